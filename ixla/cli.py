@@ -1,0 +1,47 @@
+"""`ixla` command line.  Each subcommand lives in the module that does its job;
+this file only parses arguments and turns known errors into one line and a non-zero exit."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from .kit import KitError
+from .ngspice import SimError
+
+
+class UsageError(ValueError):
+    """A bad argument: printed as one line, exit 2."""
+
+
+def _commands():
+    """(name, module) of each subcommand; a module has add_arguments(parser) and run(args)."""
+    from . import cmd_noise, cmd_size
+    cmds = [("noise", cmd_noise), ("size", cmd_size)]
+    for name, mod in (("char", "cmd_char"), ("array", "cmd_array"), ("lna", "cmd_lna"),
+                      ("check", "cmd_check")):
+        try:
+            cmds.append((name, __import__(f"ixla.{mod}", fromlist=["run"])))
+        except ModuleNotFoundError as e:
+            if e.name != f"ixla.{mod}":
+                raise
+    return cmds
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="ixla", description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    table = {}
+    for name, mod in _commands():
+        p = sub.add_parser(name, help=(mod.__doc__ or "").strip().splitlines()[0])
+        mod.add_arguments(p)
+        table[name] = mod
+    args = ap.parse_args(argv)
+    try:
+        return table[args.cmd].run(args) or 0
+    except (UsageError, KitError, SimError) as e:
+        print(f"ixla {args.cmd}: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
