@@ -61,7 +61,7 @@ def read_wrdata(path: Path, deck: Path | None = None) -> dict[str, np.ndarray]:
     if not path.is_file():
         raise SimError(f"{deck or path}: ngspice wrote no {path.name}")
     lines = path.read_text().splitlines()
-    names = lines[0].split()
+    names = list(dict.fromkeys(lines[0].split()))   # complex vectors repeat their name
     rows = [l.split() for l in lines[1:] if l.strip()]
     arr = np.array(rows, dtype=float) if rows else np.zeros((0, len(names)))
     out = {}
