@@ -5,12 +5,9 @@ from __future__ import annotations
 import argparse
 import sys
 
+from .errors import UsageError
 from .kit import KitError
 from .ngspice import SimError
-
-
-class UsageError(ValueError):
-    """A bad argument: printed as one line, exit 2."""
 
 
 def _commands():
@@ -27,9 +24,16 @@ def _commands():
     return cmds
 
 
+class _Parser(argparse.ArgumentParser):
+    """argparse, but a bad argument is one line on stderr and exit 2."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message} (see {self.prog} -h)\n")
+
+
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="ixla", description=__doc__.splitlines()[0])
-    sub = ap.add_subparsers(dest="cmd", required=True)
+    ap = _Parser(prog="ixla", description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
     table = {}
     for name, mod in _commands():
         p = sub.add_parser(name, help=(mod.__doc__ or "").strip().splitlines()[0])

@@ -11,7 +11,7 @@ def add_bias_args(p):
 
 
 def check_bias(args):
-    from .cli import UsageError
+    from .errors import UsageError
     if args.corner not in CORNERS:
         raise UsageError(f"unknown corner '{args.corner}' (use one of {', '.join(CORNERS)})")
     if not 0.2 <= args.vce <= 1.6:

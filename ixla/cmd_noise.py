@@ -17,7 +17,7 @@ def add_arguments(p):
 
 def run(args):
     check_bias(args)
-    from .cli import UsageError
+    from .errors import UsageError
     try:
         hbt_noise.validate(args.n, args.ic, args.freq, args.corner, args.temp)
     except ValueError as e:

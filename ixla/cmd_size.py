@@ -16,7 +16,7 @@ def add_arguments(p):
 
 def run(args):
     check_bias(args)
-    from .cli import UsageError
+    from .errors import UsageError
     try:
         hbt_noise.validate(1, 1e-4, args.freq, args.corner, args.temp)
         best = sizing.choose(args.freq, args.ic_max, args.corner, args.temp)

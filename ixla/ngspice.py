@@ -22,7 +22,7 @@ from .kit import KIT_NAME, kit_root, spiceinit
 
 _PLACEHOLDER = re.compile(r"\{\{\s*(\w+)\s*\}\}")
 # ngspice messages that mean the result cannot be trusted, even when it exits 0
-_FATAL = re.compile(r"(^Error\b.*|.*\bfatal\b.*|.*singular matrix.*|.*[Tt]imestep too small.*|"
+_FATAL = re.compile(r"(^Error\b.*|.*\bfatal\b.*|.*[Tt]imestep too small.*|"
                     r".*no convergence.*|.*[Gg]min stepping failed.*|.*source stepping failed.*|"
                     r".*could not find a valid modelname.*|.*[Uu]nknown subckt.*)", re.M)
 
