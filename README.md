@@ -1,0 +1,38 @@
+# Ixla
+
+Ixla generates signed-off RF front-end blocks for the open **IHP SG13G2** SiGe BiCMOS process:
+it tiles npn13G2 HBT unit cells into parallel arrays of N units, biases them with a CMOS current
+mirror on sg13_lv_nmos, and from these builds a single-stage cascode LNA for 0.5–3 GHz. Every
+cell comes with GDS, SPICE, CDL, an xschem symbol, LEF and a Verilog-A noise-and-gain model.
+Sizing follows the DC-based noise method (Bonen et al. 2022, eqs. (1)–(2); docs/noise_method.md).
+
+## What it needs
+* The kit: `PDK_ROOT` pointing at a folder holding `ihp-sg13g2` (models, KLayout tech, PCells).
+* On PATH: ngspice (45), klayout, openvaf; `PYTHON_EXE` naming a Python with klayout, pandas,
+  PyYAML and docopt for the kit's `run_drc.py` / `run_lvs.py`.
+* Python 3.11 (`python3.11` or `python3`). Everything Python that Ixla imports (gdstk, klayout,
+  numpy, scipy, matplotlib, pytest, pyyaml) is installed by make into `.venv/`.
+
+## The two commands
+```
+make          # set up .venv, then the main job: characterise, size, generate, simulate and sign off
+make test     # the test suite (short form of every bench and check)
+```
+`make -n <target>` shows what a target does. Generated output goes to `build/` (git-ignored).
+
+## Device characterisation and sizing
+```
+make char                                   # sweeps over corners/temperatures -> docs/characterization.md, docs/img/
+ixla noise --n 64 --ic 6e-3 --freq 2e9 --json   # Rn, NFmin, Zsopt, NF at 50 ohm (eq. and ngspice)
+ixla size --freq 2e9 --ic-max 10e-3 --json      # N and IC with Re(Zsopt) near 50 ohm
+```
+(`.venv/bin/ixla`, or activate `.venv`.) Bad arguments give one line and exit 2; a missing kit
+says so in one line. Hand analysis of the LNA table: docs/hand_analysis.md; the table itself:
+spec/lna.yaml.
+
+## Benches
+| bench | measures |
+|---|---|
+| benches/dc_hbt_unit.cir | IC, IB vs VBE of one unit (beta, gm) |
+| benches/sp_hbt_unit.cir | S/Y/Z and ngspice noise parameters of N units |
+| benches/noise_hbt_array.cir | .noise NF of N units from a source impedance |
