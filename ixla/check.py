@@ -1,0 +1,65 @@
+"""Hold measured figures against the specification table.
+
+Results are JSON files under build/results/: `<block>_<view>.json` with
+{"view": "schematic"|"extracted", "corners": {"typ": {"<row id>": value, ...}, ...}} and
+`<block>_layout.json` with {"corners": {"layout": {"area": value}}}.  Every row of the table is
+printed for every corner it names and every view; a missing measurement is a FAIL."""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+from . import BUILD
+from . import spec as spec_mod
+
+VIEWS = ("schematic", "extracted")
+
+
+def load_results(block: str, results_dir: Path) -> dict:
+    out = {}
+    for view in VIEWS + ("layout",):
+        p = results_dir / f"{block}_{view}.json"
+        if p.is_file():
+            out[view] = json.loads(p.read_text()).get("corners", {})
+    return out
+
+
+def evaluate(spec: dict, results: dict) -> list[dict]:
+    rows = []
+    for r in spec["rows"]:
+        views = ("layout",) if r["corners"] == ["layout"] else VIEWS
+        for view in views:
+            for corner in spec_mod.row_corners(spec, r):
+                v = results.get(view, {}).get(corner, {}).get(r["id"])
+                ok = v is not None and not (isinstance(v, float) and math.isnan(v))
+                if ok:
+                    margin = (v - r["limit"]) if r["kind"] == "min" else (r["limit"] - v)
+                    passed = margin >= 0 if r["id"] != "stability" else margin > 0
+                else:
+                    margin, passed = None, False
+                rows.append({"row": r["id"], "name": r["name"], "corner": corner, "view": view,
+                             "value": v if ok else None, "unit": r["unit"], "limit": r["limit"],
+                             "kind": r["kind"], "brief": r["brief"], "margin": margin,
+                             "pass": passed})
+    return rows
+
+
+def format_table(rows: list[dict]) -> str:
+    head = f"{'row':<16} {'view':<10} {'corner':<7} {'value':>10} {'limit':>11} {'brief':>11} {'margin':>9}  result"
+    out = [head, "-" * len(head)]
+    for x in rows:
+        sign = ">=" if x["kind"] == "min" else "<="
+        val = "missing" if x["value"] is None else f"{x['value']:.4g}"
+        mar = "" if x["margin"] is None else f"{x['margin']:+.3g}"
+        out.append(f"{x['row']:<16} {x['view']:<10} {x['corner']:<7} {val:>10} "
+                   f"{sign + format(x['limit'], 'g'):>11} {sign + format(x['brief'], 'g'):>11} {mar:>9}  "
+                   f"{'PASS' if x['pass'] else 'FAIL'} {x['unit']}")
+    n_fail = sum(not x["pass"] for x in rows)
+    out.append(f"{len(rows) - n_fail} passed, {n_fail} failed")
+    return "\n".join(out)
+
+
+def run_check(block: str = "lna", results_dir: Path | None = None, spec_path: Path | None = None):
+    spec = spec_mod.load(block, spec_path)
+    return evaluate(spec, load_results(block, results_dir or BUILD / "results"))

@@ -1,0 +1,71 @@
+"""Issue 5: the specification checker's logic (the real figures come from the LNA benches)."""
+import json
+import subprocess
+import sys
+
+import pytest
+import yaml
+
+from ixla import spec as spec_mod
+from ixla.check import evaluate, format_table
+from ixla.errors import UsageError
+
+IXLA = [sys.executable, "-m", "ixla"]
+
+
+def _all_pass_results(spec):
+    res = {"schematic": {}, "extracted": {}, "layout": {}}
+    for r in spec["rows"]:
+        good = r["limit"] + (1 if r["kind"] == "min" else -1) * max(abs(r["limit"]) * 0.1, 0.01)
+        for view in ("schematic", "extracted", "layout"):
+            for c in spec_mod.row_corners(spec, r):
+                res[view].setdefault(c, {})[r["id"]] = good
+    return res
+
+
+def test_every_row_every_corner_printed_with_brief():
+    spec = spec_mod.load("lna")
+    rows = evaluate(spec, _all_pass_results(spec))
+    assert all(r["pass"] for r in rows)
+    assert {r["row"] for r in rows} == {r["id"] for r in spec["rows"]}
+    gain = [r for r in rows if r["row"] == "gain_s21"]
+    assert {(r["view"], r["corner"]) for r in gain} == {(v, c) for v in ("schematic", "extracted")
+                                                        for c in spec["corners"]}
+    assert "brief" in format_table(rows).splitlines()[0]
+
+
+def test_missing_value_fails_and_margin_sign():
+    spec = spec_mod.load("lna")
+    res = _all_pass_results(spec)
+    del res["extracted"]["slow"]["nf_all"]
+    res["schematic"]["typ"]["gain_s21"] = 14.0
+    rows = {(r["row"], r["view"], r["corner"]): r for r in evaluate(spec, res)}
+    miss = rows[("nf_all", "extracted", "slow")]
+    assert not miss["pass"] and miss["value"] is None
+    g = rows[("gain_s21", "schematic", "typ")]
+    assert not g["pass"] and g["margin"] == pytest.approx(-1.0)
+
+
+def test_cli_exit_code_and_json(tmp_path):
+    spec = spec_mod.load("lna")
+    res = _all_pass_results(spec)
+    for view, corners in res.items():
+        (tmp_path / f"lna_{view}.json").write_text(json.dumps({"corners": corners}))
+    p = subprocess.run(IXLA + ["check", "--results", str(tmp_path), "--json"], capture_output=True, text=True)
+    assert p.returncode == 0
+    rows = json.loads(p.stdout)
+    assert set(rows[0]) >= {"row", "corner", "value", "unit", "limit", "brief", "margin", "pass", "view"}
+    res["schematic"]["typ"]["nf_typ"] = 1.3
+    (tmp_path / "lna_schematic.json").write_text(json.dumps({"corners": res["schematic"]}))
+    assert subprocess.run(IXLA + ["check", "--results", str(tmp_path)], capture_output=True).returncode == 1
+
+
+def test_malformed_spec_is_one_clear_error(tmp_path):
+    bad = yaml.safe_load(open(spec_mod.SPEC / "lna.yaml"))
+    bad["rows"][0]["limit"] = 12.0           # changed limit without a written reason
+    p = tmp_path / "bad.yaml"
+    p.write_text(yaml.safe_dump(bad))
+    with pytest.raises(UsageError, match="reason"):
+        spec_mod.load(path=p)
+    r = subprocess.run(IXLA + ["check", "--spec", str(p)], capture_output=True, text=True)
+    assert r.returncode == 2 and len(r.stderr.strip().splitlines()) == 1
