@@ -1,0 +1,1 @@
+"""Layout generators (KLayout cells) for Ixla."""

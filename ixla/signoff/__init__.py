@@ -1,0 +1,1 @@
+"""Sign-off wrappers around the kit's DRC and LVS runners (any GDS, top cell and netlist)."""

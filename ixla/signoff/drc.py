@@ -1,0 +1,68 @@
+"""The kit's full KLayout DRC deck (run_drc.py) on any GDS / top cell, density rules left out.
+
+`run_drc(gds, topcell, run_dir)` returns a DrcResult read from the result database
+(*.lyrdb): pass/fail, the total number of violations and the count per rule.  Nothing is
+waived: every rule the deck reports counts.
+"""
+from __future__ import annotations
+
+import shutil
+import subprocess
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..kit import KitError, drc_script, kit_python
+
+
+@dataclass
+class DrcResult:
+    passed: bool
+    errors: int
+    by_rule: dict = field(default_factory=dict)
+    run_dir: Path | None = None
+    returncode: int = 0
+
+    def summary(self) -> str:
+        rules = ", ".join(f"{k}: {v}" for k, v in sorted(self.by_rule.items()))
+        return f"DRC {'PASS' if self.passed else 'FAIL'}: {self.errors} violation(s)" + (
+            f" ({rules})" if rules else "")
+
+
+def parse_lyrdb(path: Path) -> Counter:
+    """Violations per rule name in a KLayout report database."""
+    root = ET.parse(path).getroot()
+    counts: Counter = Counter()
+    items = root.find("items")
+    for it in (items if items is not None else []):
+        cat = (it.findtext("category") or "?").strip().strip("'")
+        counts[cat] += 1
+    return counts
+
+
+def run_drc(gds: str | Path, topcell: str, run_dir: str | Path, *, density: bool = False,
+            extra: list[str] | None = None, timeout: float = 3600) -> DrcResult:
+    """Run the kit's DRC on `topcell` of `gds` in `run_dir` (made afresh).  density=False adds
+    --no_density (fill/density rules apply to a finished tile only)."""
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
+    if not gds.is_file():
+        raise KitError(f"DRC input missing: {gds}")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    cmd = [kit_python(), str(drc_script()), f"--path={gds}", f"--topcell={topcell}",
+           f"--run_dir={run_dir}"] + ([] if density else ["--no_density"]) + (extra or [])
+    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
+    (run_dir / "run_drc.stdout").write_text(p.stdout + p.stderr)
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        raise KitError(f"run_drc.py wrote no result database (exit {p.returncode}); see {run_dir}/run_drc.stdout")
+    counts: Counter = Counter()
+    for f in dbs:
+        counts.update(parse_lyrdb(f))
+    n = sum(counts.values())
+    # the runner exits non-zero on violations; a clean database with a failing exit is a tool error
+    if n == 0 and p.returncode != 0:
+        raise KitError(f"run_drc.py failed (exit {p.returncode}) with no violations; see {run_dir}/run_drc.stdout")
+    return DrcResult(passed=(n == 0), errors=n, by_rule=dict(counts), run_dir=run_dir,
+                     returncode=p.returncode)

@@ -1,0 +1,66 @@
+"""The kit's KLayout LVS (run_lvs.py) on any GDS / top cell against a CDL netlist.
+
+run_lvs.py exits 0 even when the netlists differ, so the outcome is read from its log
+(the summary's Status / Outcome / Errors lines) and from the cross-reference database,
+never from the exit code.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..kit import KitError, kit_python, lvs_script
+
+
+@dataclass
+class LvsResult:
+    passed: bool
+    status: str            # PASS / FAIL / ? as the runner's summary says
+    outcome: str           # the runner's Outcome line
+    errors: int
+    warnings: int
+    extracted: str         # the layout netlist the deck extracted
+    run_dir: Path | None = None
+
+    def summary(self) -> str:
+        return f"LVS {'PASS' if self.passed else 'FAIL'}: {self.outcome} ({self.errors} error(s))"
+
+
+def _field(log: str, name: str) -> str | None:
+    m = re.search(rf"\|\s*{name}\s*\|\s*(.*?)\s*\|", log)
+    return m.group(1) if m else None
+
+
+def parse_log(log: str) -> tuple[bool, str, str, int, int]:
+    status = _field(log, "Status") or "?"
+    outcome = _field(log, "Outcome") or "no outcome line"
+    errors = int(_field(log, "Errors") or -1)
+    warnings = int(_field(log, "Warnings") or -1)
+    mismatch = "Netlists don't match" in log or "do not match" in outcome
+    passed = (status == "PASS" and "netlists match" in outcome and errors == 0 and not mismatch)
+    return passed, status, outcome, errors, warnings
+
+
+def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path, *,
+            extra: list[str] | None = None, timeout: float = 3600) -> LvsResult:
+    """Compare `topcell` of `gds` against the CDL `cdl` with the kit's LVS deck in `run_dir`."""
+    gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
+    for f in (gds, cdl):
+        if not f.is_file():
+            raise KitError(f"LVS input missing: {f}")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    cmd = [kit_python(), str(lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={topcell}", f"--run_dir={run_dir}"] + (extra or [])
+    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
+    log = p.stdout + p.stderr
+    (run_dir / "run_lvs.stdout").write_text(log)
+    if "Outcome" not in log:
+        raise KitError(f"run_lvs.py gave no outcome (exit {p.returncode}); see {run_dir}/run_lvs.stdout")
+    passed, status, outcome, errors, warnings = parse_log(log)
+    ext = sorted(run_dir.glob("*_extracted.cir"))
+    return LvsResult(passed=passed, status=status, outcome=outcome, errors=errors,
+                     warnings=warnings, extracted=ext[0].read_text() if ext else "", run_dir=run_dir)
