@@ -1,18 +1,20 @@
 * sp_va_vs_hbt_array: two-port S/Y parameters and ngspice's noise figure at 50 ohm of a device in
 * common emitter (E and SUB grounded): either the transistor-level array (kit npn13G2 units, biased
-* at VBE/VCE through ideal 1 H feeds, AC-coupled by ideal 1 F) or its compiled Verilog-A
+* at VBE/VCE through ideal feeds lfeed, AC-coupled by ideal cblock) or its compiled Verilog-A
 * small-signal model (linear, no DC: the same bench with VBE = VCE = 0).  Bench-only ideal parts.
-* placeholders: corner temp vbe vce dut_include dut_line pre sweep (e.g. dec 20 1e8 2e10)
+* Keep lfeed ~1 mH, cblock ~1 uF: 1 H / 1 F make the sp matrix ill-conditioned (Y jitters ~1e-3).
+* The Y written here include the feeds; ixla.views.va de-embeds them for the extraction.
+* placeholders: corner temp vbe vce dut_include dut_line pre sweep lfeed cblock
 .lib cornerHBT.lib {{corner}}
 .temp {{temp}}
 {{dut_include}}
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 0 portnum 2 z0 50
-Cb1 p1 b 1
-Lb1 b vb 1
+Cb1 p1 b {{cblock}}
+Lb1 b vb {{lfeed}}
 Vbb vb 0 dc {{vbe}}
-Cb2 p2 c 1
-Lb2 c vc 1
+Cb2 p2 c {{cblock}}
+Lb2 c vc {{lfeed}}
 Vcc vc 0 dc {{vce}}
 {{dut_line}}
 .control

@@ -66,16 +66,18 @@ def _db(x):
 
 
 def check(n: int, ic: float | None = None, vce: float = 1.0, temp: float = 27.0,
-          corner: str = "hbt_typ", osdi: Path | None = None) -> VaCheck:
+          corner: str = "hbt_typ", osdi: Path | None = None, netlist=None) -> VaCheck:
     """Simulate reference array and compiled model; osdi None: extract and compile afresh
-    into build/sim/va_check_<cell>/ (leaves build/cells alone)."""
+    into build/sim/va_check_<cell>/ (leaves build/cells alone).  netlist: the transistor-level
+    array (default: the layout netlist if it exists, else N kit units)."""
     n = vaview.check_n(n)
     ic = vaview.default_ic(n) if ic is None else ic
     wd = BUILD / "sim" / f"va_check_{vaview.cell_name(n)}"
     if osdi is None:
-        va, _ = vaview.write(n, ic, vce, temp, corner, outdir=wd / "model")
+        va, _ = vaview.write(n, ic, vce, temp, corner, outdir=wd / "model",
+                             straps=netlist or "auto")
         osdi = va.with_suffix(".osdi")
-    source = "layout" if vaview.layout_netlist(n) else "kit"
+    source = netlist or ("layout" if vaview.layout_netlist(n) else "kit")
     op = vaview.operating_point(n, ic, vce, temp, corner, source, wd / "op")
     inc, name = vaview.dut(n, source)
     ref = vaview.sp_run(wd / "ref", inc, f"Xd c b 0 0 {name}", op["a_vbe"], vce, temp, corner,
@@ -86,7 +88,7 @@ def check(n: int, ic: float | None = None, vce: float = 1.0, temp: float = 27.0,
         out[tag] = vaview.sp_run(wd / tag, f".model {mod}_va {mod}{extra}",
                                  f"Nva c b 0 0 {mod}_va", 0, 0, temp, corner,
                                  pre=f"pre_osdi {Path(osdi).resolve()}", sweep=SWEEP)
-    return VaCheck(n, ic, vce, "layout netlist" if source == "layout" else f"{n} kit units",
+    return VaCheck(n, ic, vce, f"{n} kit units" if source == "kit" else ("layout netlist" if source == "layout" else f"netlist {source}"),
                    ref["frequency"].real, _db(ref["S_2_1"]), _db(out["va"]["S_2_1"]),
                    _db(ref["Y_2_1"]), _db(out["va"]["Y_2_1"]), ref["NF"].real,
                    out["va"]["NF"].real, out["va_phys"]["NF"].real)
@@ -100,9 +102,11 @@ def main(argv=None) -> int:
     ap.add_argument("--osdi", default=None, help="use this compiled model (single --n)")
     ap.add_argument("--report", default=None, help="write the Markdown tables here")
     a = ap.parse_args(argv)
-    ics = [vaview.parse_si(s) for s in a.ic] + [None] * (len(a.n) - len(a.ic))
     text, ok = "", True
     try:
+        if a.ic and len(a.ic) != len(a.n):
+            raise ValueError("give one --ic per --n, or none (default 0.25 mA per unit)")
+        ics = [vaview.parse_si(s) for s in a.ic] or [None] * len(a.n)
         for n, ic in zip(a.n, ics):
             r = check(n, ic, vaview.parse_si(a.vce), osdi=Path(a.osdi) if a.osdi else None)
             text += r.table() + "\n"

@@ -45,7 +45,7 @@ QE = 1.602176634e-19
 UNIT = "npn13G2 Nx=1 le=0.9u we=0.07u"
 N_MAX = 1024
 FIT_BAND = (3e8, 1e10)
-DEFAULTS = dict(vce=1.0, temp=27.0, corner="hbt_typ")
+LFEED, CBLOCK = 1e-3, 1e-6      # bench bias feeds and DC blocks, de-embedded from Y
 
 
 def cell_name(n: int) -> str:
@@ -76,14 +76,16 @@ def kit_array_subckt(n: int) -> tuple[str, str]:
     return f".subckt {name} C B E SUB\n{body}\n.ends {name}", name
 
 
-def dut(n: int, source: str) -> tuple[str, str]:
-    """(include text, subckt name) of the transistor-level array: source 'kit' or 'layout'."""
+def dut(n: int, source) -> tuple[str, str]:
+    """(include text, subckt name) of the transistor-level array: source 'kit' (N kit units),
+    'layout' (the layout helper's build/cells netlist) or a path to a netlist that defines
+    subckt hbt_array_n<N> (C B E SUB)."""
     if source == "kit":
         return kit_array_subckt(n)
-    p = layout_netlist(n)
-    if p is None:
-        raise KitError(f"no layout netlist {BUILD}/cells/{cell_name(n)}/{cell_name(n)}.spice")
-    return f".include {p}", cell_name(n)
+    p = layout_netlist(n) if source == "layout" else Path(source)
+    if p is None or not p.is_file():
+        raise KitError(f"no array netlist {p or BUILD / 'cells' / cell_name(n)}")
+    return f".include {p.resolve()}", cell_name(n)
 
 
 # ---------------------------------------------------------------- kit model card
@@ -199,19 +201,26 @@ def operating_point(n: int, ic: float, vce: float, temp: float, corner: str, sou
 def sp_run(workdir: Path, dut_include: str, dut_line: str, vbe: float, vce: float, temp: float,
            corner: str, pre: str = "", sweep: str = "dec 20 1e8 2e10") -> dict:
     deck = render("sp_va_vs_hbt_array.cir", corner=corner, temp=temp, vbe=vbe, vce=vce,
-                  dut_include=dut_include, dut_line=dut_line, pre=pre, sweep=sweep)
+                  dut_include=dut_include, dut_line=dut_line, pre=pre, sweep=sweep, lfeed=LFEED,
+                  cblock=CBLOCK)
     sim = run(deck, workdir, "sp_va_vs_hbt_array")
     d = read_sp(workdir / "sp.dat")
-    d["Y"] = np.stack([[d["Y_1_1"], d["Y_1_2"]], [d["Y_2_1"], d["Y_2_2"]]]).transpose(2, 0, 1)
+    y = np.stack([[d["Y_1_1"], d["Y_1_2"]], [d["Y_2_1"], d["Y_2_2"]]]).transpose(2, 0, 1)
+    jw = 2j * np.pi * d["frequency"].real[:, None, None]
+    eye = np.eye(2)[None]
+    # de-embed: series DC blocks at the ports, then the shunt feeds at the device pins
+    d["Y_bench"] = y
+    d["Y"] = np.linalg.inv(np.linalg.inv(y) - eye / (jw * CBLOCK)) - eye / (jw * LFEED)
     d["log"] = sim.log
     return d
 
 
 def array_sp(n, ic, vce, temp, corner, source, workdir: Path) -> tuple[dict, dict]:
     """(operating point, sp data) of the transistor-level array biased at IC total and VCE."""
-    op = operating_point(n, ic, vce, temp, corner, source, workdir / f"op_{source}")
+    tag = source if source == "kit" else "layout"
+    op = operating_point(n, ic, vce, temp, corner, source, workdir / f"op_{tag}")
     inc, name = dut(n, source)
-    sp = sp_run(workdir / f"sp_{source}", inc, f"Xd c b 0 0 {name}", op["a_vbe"], vce, temp,
+    sp = sp_run(workdir / f"sp_{tag}", inc, f"Xd c b 0 0 {name}", op["a_vbe"], vce, temp,
                 corner)
     return op, sp
 
@@ -233,7 +242,7 @@ def extract(n: int, ic: float | None = None, vce: float = 1.0, temp: float = 27.
             corner: str = "hbt_typ", workdir: Path | None = None,
             straps: str = "auto") -> Extraction:
     """Element values of the array at (IC total, VCE, temperature) from the kit model (see module
-    docstring).  straps: 'auto' (use the layout netlist if present), 'none'."""
+    docstring).  straps: 'auto' (the layout netlist if present), 'none', or a netlist path."""
     n = check_n(n)
     ic = default_ic(n) if ic is None else float(ic)
     if not 0 < ic / n < 5e-3:
@@ -241,7 +250,20 @@ def extract(n: int, ic: float | None = None, vce: float = 1.0, temp: float = 27.
     if not 0.2 <= vce <= 1.6:
         raise ValueError(f"VCE {vce} V outside 0.2..1.6 V (the kit's vce_max is 1.6 V)")
     wd = Path(workdir or BUILD / "sim" / f"va_{cell_name(n)}")
-    op, sp = array_sp(n, ic, vce, temp, corner, "kit", wd)
+    layout = layout_netlist(n) if straps == "auto" else None if straps == "none" else straps
+    strap = dict(rb=0.0, re=0.0, rc=0.0)
+    info = dict(reference="kit units")
+    vce_int = vce
+    for _ in range(2 if layout is not None else 1):
+        # the units inside a layout array see VCE less the strap drops: extract them there
+        op, sp = array_sp(n, ic, vce_int, temp, corner, "kit", wd)
+        if layout is not None:
+            strap, info["strap_spread"], info["vbe"] = strap_resistance(n, ic, vce, temp, corner,
+                                                                        wd, sp, layout)
+            info["reference"] = str(layout)
+            vce_int = vce - ic * (strap["rc"] + strap["re"]) - op["a_ib"] * strap["re"]
+        else:
+            info["vbe"] = op["a_vbe"]
     c = card(corner)
     tdev = temp + 273.15 + op["u_dt"]
     ratio = tdev / (c["tnom"] + 273.15)
@@ -256,27 +278,25 @@ def extract(n: int, ic: float | None = None, vce: float = 1.0, temp: float = 27.
     tot, rms = fit_elements(tot0, f[m], sp["Y"][m])
     unit = {k: (v * n if k[0] == "r" else v / n) for k, v in tot.items()}
     unit.update(ic=ic / n, ib=op["a_ib"] / n, rbp=c["rbp"], dt=op["u_dt"])
-    strap = dict(rb=0.0, re=0.0, rc=0.0)
-    info = dict(vbe=op["a_vbe"], fit_rms=rms, reference="kit units", op=op)
-    if straps == "auto" and layout_netlist(n) is not None:
-        strap, info["strap_resid"], info["vbe_layout"] = strap_resistance(n, ic, vce, temp,
-                                                                          corner, wd, sp)
-        info["reference"] = "layout netlist"
+    info.update(fit_rms=rms, vce_units=vce_int, op=op)
     return Extraction(n, ic, vce, temp, corner, unit, strap, info)
 
 
-def strap_resistance(n, ic, vce, temp, corner, wd, sp_kit) -> tuple[dict, float, float]:
-    """Series R the layout netlist adds at B, E, C: Z(layout) - Z(kit units) = [[rb+re, re],
-    [re, rc+re]] for lumped terminal resistors; medians over 0.5-3 GHz of the real parts."""
-    op, sp = array_sp(n, ic, vce, temp, corner, "layout", wd)
+def strap_resistance(n, ic, vce, temp, corner, wd, sp_kit: dict, layout) -> tuple[dict, float, float]:
+    """Series R a layout netlist adds at B, E and C.  For lumped resistors at the terminals,
+    Z(layout) - Z(kit units) = [[rb + re, re], [re, rc + re]] exactly (same units, same IC);
+    medians of the real parts over 0.5-3 GHz.  Returns (straps, spread of the re estimates
+    from Z12 and Z21 at 1-3 GHz: a check that the form holds, VBE of the layout array)."""
+    op, sp = array_sp(n, ic, vce, temp, corner, layout, wd)
     f = sp["frequency"].real
     m = (f >= 0.5e9) & (f <= 3e9)
     dz = np.linalg.inv(sp["Y"][m]) - np.linalg.inv(sp_kit["Y"][m])
     re_ = float(np.median(dz[:, 0, 1].real))
     rb = float(np.median(dz[:, 0, 0].real)) - re_
     rc = float(np.median(dz[:, 1, 1].real)) - re_
-    resid = float(np.max(np.abs(dz[:, 1, 0].real - re_)))
-    return {"rb": max(rb, 0.0), "re": max(re_, 0.0), "rc": max(rc, 0.0)}, resid, op["a_vbe"]
+    hi = f[m] >= 1e9
+    spread = float(np.max(np.abs(dz[hi, 1, 0].real - dz[hi, 0, 1].real)))
+    return {"rb": max(rb, 0.0), "re": max(re_, 0.0), "rc": max(rc, 0.0)}, spread, op["a_vbe"]
 
 
 # ---------------------------------------------------------------- writer
@@ -320,7 +340,7 @@ def va_text(x: Extraction) -> str:
 module {cell}(C, B, E, SUB);
     inout C, B, E, SUB;
     electrical C, B, E, SUB;
-    electrical bx, bi, ei, ci, si;
+    electrical bt, ct, et, bx, bi, ei, ci, si;
 
     // bias at extraction
     parameter integer n    = {x.n} from [1:inf);            // parallel units
@@ -341,36 +361,54 @@ module {cell}(C, B, E, SUB);
     real rbx, rbi, re, rc, rsub, rbp, tk;
 
     analog begin
-        rbx  = rbx_u / n + rb_strap;
+        rbx  = rbx_u / n;
         rbi  = rbi_u / n;
-        re   = re_u / n + re_strap;
-        rc   = rc_u / n + rc_strap;
+        re   = re_u / n;
+        rc   = rc_u / n;
         rsub = rsub_u / n;
         rbp  = rbp_u / n;
         tk   = $temperature;
 
-        I(B, bx)   <+ V(B, bx) / rbx;
+        // straps: pins B, C, E to the units' terminals bt, ct, et
+        if (rb_strap > 0) begin
+            I(B, bt) <+ V(B, bt) / rb_strap;
+            I(B, bt) <+ white_noise(4 * `P_K * tk / rb_strap, "rb_strap");
+        end else
+            V(B, bt) <+ 0;
+        if (rc_strap > 0) begin
+            I(C, ct) <+ V(C, ct) / rc_strap;
+            I(C, ct) <+ white_noise(4 * `P_K * tk / rc_strap, "rc_strap");
+        end else
+            V(C, ct) <+ 0;
+        if (re_strap > 0) begin
+            I(et, E) <+ V(et, E) / re_strap;
+            I(et, E) <+ white_noise(4 * `P_K * tk / re_strap, "re_strap");
+        end else
+            V(et, E) <+ 0;
+
+        // n units in parallel
+        I(bt, bx)  <+ V(bt, bx) / rbx;
         I(bx, bi)  <+ V(bx, bi) / rbi;
-        I(ei, E)   <+ V(ei, E) / re;
-        I(C, ci)   <+ V(C, ci) / rc;
+        I(ei, et)  <+ V(ei, et) / re;
+        I(ct, ci)  <+ V(ct, ci) / rc;
         I(bi, ei)  <+ n * gpi_u * V(bi, ei) + ddt(n * cpi_u * V(bi, ei));
         I(bi, ci)  <+ ddt(n * cmu_u * V(bi, ci));
         I(bx, ci)  <+ ddt(n * cbcx_u * V(bx, ci));
-        I(B, E)    <+ ddt(n * cbeo_u * V(B, E));
-        I(B, C)    <+ ddt(n * cbco_u * V(B, C));
+        I(bt, et)  <+ ddt(n * cbeo_u * V(bt, et));
+        I(bt, ct)  <+ ddt(n * cbco_u * V(bt, ct));
         I(ci, ei)  <+ n * gm_u * V(bi, ei) + n * go_u * V(ci, ei);
         I(ci, si)  <+ ddt(n * ccs_u * V(ci, si));
         I(si, SUB) <+ V(si, SUB) / rsub + ddt(n * csub_u * V(si, SUB));
 
-        I(B, bx)   <+ white_noise(4 * `P_K * tk / rbx, "rbx");
+        I(bt, bx)  <+ white_noise(4 * `P_K * tk / rbx, "rbx");
         I(bx, bi)  <+ white_noise(4 * `P_K * tk / rbi, "rbi");
-        I(ei, E)   <+ white_noise(4 * `P_K * tk / re, "re");
-        I(C, ci)   <+ white_noise(4 * `P_K * tk / rc, "rc");
+        I(ei, et)  <+ white_noise(4 * `P_K * tk / re, "re");
+        I(ct, ci)  <+ white_noise(4 * `P_K * tk / rc, "rc");
         I(si, SUB) <+ white_noise(4 * `P_K * tk / rsub, "rsub");
         I(bi, ei)  <+ white_noise(2 * `P_Q * ib, "ib");
         I(ci, ei)  <+ white_noise(2 * `P_Q * ic, "ic");
         if (kit_rbp_noise)
-            I(ei, E) <+ white_noise(4 * `P_K * tk / rbp, "rbp_kit");
+            I(ei, et) <+ white_noise(4 * `P_K * tk / rbp, "rbp_kit");
     end
 endmodule
 """
@@ -389,7 +427,7 @@ def compile_va(va: Path, osdi: Path | None = None) -> Path:
 
 def write(n: int, ic: float | None = None, vce: float = 1.0, temp: float = 27.0,
           corner: str = "hbt_typ", outdir: Path | None = None, do_compile: bool = True,
-          straps: str = "auto") -> tuple[Path, Extraction]:
+          straps="auto") -> tuple[Path, Extraction]:
     """Extract, write build/cells/<cell>/<cell>.va and compile it to <cell>.osdi."""
     x = extract(n, ic, vce, temp, corner, straps=straps)
     outdir = Path(outdir or BUILD / "cells" / cell_name(x.n))
