@@ -75,7 +75,7 @@ def check(n: int, ic: float | None = None, vce: float = 1.0, temp: float = 27.0,
     wd = BUILD / "sim" / f"va_check_{vaview.cell_name(n)}"
     if osdi is None:
         va, _ = vaview.write(n, ic, vce, temp, corner, outdir=wd / "model",
-                             straps=netlist or "auto")
+                             straps={None: "auto", "kit": "none"}.get(netlist, netlist))
         osdi = va.with_suffix(".osdi")
     source = netlist or ("layout" if vaview.layout_netlist(n) else "kit")
     op = vaview.operating_point(n, ic, vce, temp, corner, source, wd / "op")
