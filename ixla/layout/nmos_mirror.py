@@ -3,18 +3,24 @@ output device `ratio` times wider, in one row with a shared poly gate bar, drain
 buses, sources on Metal1 down into a substrate-tap strip.
 
 Pins: iref (Metal2: reference drain and gates), iout (Metal2: output drain), vss (Metal1:
-sources, bulk and the p-tap).
+bulk and the p-tap; also the sources unless split).  With split_sources=True the two sources
+come out on their own Metal1 pins sref and sout (stacked bias circuits), bulk stays on vss.
 """
 import klayout.db as db
 
 from ixla.layout import route
 from ixla.layout.leafkit import fmt_len, new_layout, pcell, rules, snap, um
 
-PORTS = ("iref", "iout", "vss")
 
 
-def mirror_name(ratio: int = 4, w: float = 2.0, l: float = 0.5, nf: int = 2) -> str:
-    return f"nmos_mirror_r{ratio}_w{snap(w):g}_l{snap(l):g}_nf{nf}".replace(".", "p")
+def ports(split_sources: bool = False) -> tuple:
+    return ("iref", "iout", "sref", "sout", "vss") if split_sources else ("iref", "iout", "vss")
+
+
+def mirror_name(ratio: int = 4, w: float = 2.0, l: float = 0.5, nf: int = 2,
+                split_sources: bool = False) -> str:
+    s = "_ss" if split_sources else ""
+    return f"nmos_mirror_r{ratio}_w{snap(w):g}_l{snap(l):g}_nf{nf}{s}".replace(".", "p")
 
 
 def _check(ratio, w, l, nf):
@@ -29,13 +35,15 @@ def _check(ratio, w, l, nf):
         raise ValueError(f"finger {w / nf:g} x {l:g} µm below the kit minimum")
 
 
-def mirror_cdl(ratio: int = 4, w: float = 2.0, l: float = 0.5, nf: int = 2) -> str:
+def mirror_cdl(ratio: int = 4, w: float = 2.0, l: float = 0.5, nf: int = 2,
+               split_sources: bool = False) -> str:
     """The CDL subcircuit of the same mirror (kit LVS element form)."""
     _check(ratio, w, l, nf)
-    name = mirror_name(ratio, w, l, nf)
-    return (f".SUBCKT {name} iref iout vss\n"
-            f"M1 iref iref vss vss sg13_lv_nmos w={fmt_len(w)} l={fmt_len(l)} ng={nf} m=1\n"
-            f"M2 iout iref vss vss sg13_lv_nmos w={fmt_len(w * ratio)} l={fmt_len(l)} "
+    name = mirror_name(ratio, w, l, nf, split_sources)
+    sr, so = ("sref", "sout") if split_sources else ("vss", "vss")
+    return (f".SUBCKT {name} {' '.join(ports(split_sources))}\n"
+            f"M1 iref iref {sr} vss sg13_lv_nmos w={fmt_len(w)} l={fmt_len(l)} ng={nf} m=1\n"
+            f"M2 iout iref {so} vss sg13_lv_nmos w={fmt_len(w * ratio)} l={fmt_len(l)} "
             f"ng={nf * ratio} m=1\n"
             f".ENDS {name}\n")
 
@@ -49,13 +57,14 @@ def _strips(cell):
     return ([(b.left * d, b.right * d) for b in m1], [(b.left * d, b.right * d) for b in po])
 
 
-def nmos_mirror(ratio: int = 4, w: float = 2.0, l: float = 0.5, nf: int = 2, layout=None):
+def nmos_mirror(ratio: int = 4, w: float = 2.0, l: float = 0.5, nf: int = 2,
+                split_sources: bool = False, layout=None):
     """Build the mirror: reference device of total width `w` (µm) in `nf` fingers, output
     device of `ratio`*`w` in `ratio`*`nf` fingers of the same size, length `l`.  Returns the
     cell (in `layout` if given, else in a new layout)."""
     _check(ratio, w, l, nf)
     ly = layout or new_layout()
-    name = mirror_name(ratio, w, l, nf)
+    name = mirror_name(ratio, w, l, nf, split_sources)
     if ly.has_cell(name):
         return ly.cell(name)
     top = ly.create_cell(name)
@@ -90,7 +99,9 @@ def nmos_mirror(ratio: int = 4, w: float = 2.0, l: float = 0.5, nf: int = 2, lay
     m2w = 0.28
     ve = r["V1_c1"]
     bus = {"ref": [None, None], "out": [None, None]}
-    t0, t1 = -1.10, -0.60                         # p-tap strip under the devices
+    t0, t1 = (-1.60, -1.10) if split_sources else (-1.10, -0.60)   # p-tap strip below
+    s0, s1 = -0.70, -0.30                         # split source buses
+    sbus = {"ref": [None, None], "out": [None, None]}
     for i, (dev, a, b) in enumerate(strips):
         c = (a + b) / 2
         if i % 2 if dev == "ref" else (i - len(s_ref)) % 2:
@@ -104,10 +115,17 @@ def nmos_mirror(ratio: int = 4, w: float = 2.0, l: float = 0.5, nf: int = 2, lay
             lo, hi = bus[dev]
             bus[dev] = [c - m2w / 2 if lo is None else min(lo, c - m2w / 2),
                         c + m2w / 2 if hi is None else max(hi, c + m2w / 2)]
+        elif split_sources:
+            route.box(top, "Metal1", a, s1, b, wf)
+            lo, hi = sbus[dev]
+            sbus[dev] = [a if lo is None else min(lo, a), b if hi is None else max(hi, b)]
         else:
             route.box(top, "Metal1", a, t1, b, wf)
     route.ptap_strip(top, x_lo - 0.3, t0, x_hi + 0.3, t1)
     route.pin(top, "Metal1", x_lo - 0.3, t0, x_hi + 0.3, t1, "vss")
+    if split_sources:
+        for dev, pname in (("ref", "sref"), ("out", "sout")):
+            route.pin(top, "Metal1", sbus[dev][0], s0, sbus[dev][1], s1, pname)
     for dev, pname in (("ref", "iref"), ("out", "iout")):
         lo, hi = bus[dev]
         route.pin(top, "Metal2", lo, db0, hi, db1, pname)

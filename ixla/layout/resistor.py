@@ -1,4 +1,4 @@
-"""Poly resistors (kit rppd or rsil PCell) with both terminals brought out to Metal2 pins.
+"""Poly resistors (kit rppd, rhigh or rsil PCell) with both terminals brought out to Metal2 pins.
 
 Pins: a (bottom terminal), b (top terminal), both Metal2.  The body's substrate terminal is
 the chip substrate (sub! in the leaf's CDL; the block's ground net when placed in a block).
@@ -8,7 +8,8 @@ import klayout.db as db
 from ixla.layout import pcells, route
 from ixla.layout.leafkit import fmt_len, new_layout, pcell, rules, snap
 
-KINDS = ("rppd", "rsil")
+KINDS = ("rppd", "rhigh", "rsil")
+_MINW = {"rppd": "Rppd_a", "rhigh": "Rhi_a", "rsil": "Rsil_a"}
 PORTS = ("a", "b")
 
 
@@ -20,7 +21,7 @@ def _check(kind, w, l):
     if kind not in KINDS:
         raise ValueError(f"resistor kind must be one of {KINDS}, got {kind!r}")
     r = rules()
-    wmin = r["Rppd_a"] if kind == "rppd" else r["Rsil_a"]
+    wmin = r[_MINW[kind]]
     if w < wmin - 1e-9 or l < wmin - 1e-9:
         raise ValueError(f"{kind} {w:g} x {l:g} µm below the kit minimum {wmin:g} µm")
 

@@ -1,0 +1,85 @@
+"""Leaf cells (nmos mirror, poly resistors, MIM cap): every registered case passes the kit's
+full DRC deck (density aside) and LVS against the CDL generated from the same parameters;
+a CDL with a wrong device size must fail LVS (the check can fail)."""
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+import yaml
+
+from ixla.layout import capacitor, leaves, nmos_mirror, resistor
+from ixla.signoff.drc import run_drc
+from ixla.signoff.lvs import run_lvs
+
+CASES = yaml.safe_load((Path(__file__).parent / "cases" / "leaf_cells.yaml").read_text())
+IDS = [leaves.GENERATORS[c["leaf"]][2](**c["params"]) for c in CASES]
+
+
+@pytest.fixture(scope="module")
+def signoff(tmp_path_factory):
+    """Build every case, then run all DRC and LVS jobs two at a time."""
+    root = tmp_path_factory.mktemp("leaf")
+    built = {}
+    for c in CASES:
+        gds, cdl, name = leaves.write_leaf(c["leaf"], root / "cells", **c["params"])
+        built[name] = (gds, cdl)
+    # a deliberately wrong schematic: the rppd 1 µm wide declared 1.5 µm wide
+    gds, cdl = built["rppd_w1_l5"]
+    bad = root / "cells" / "rppd_w1_l5_bad.cdl"
+    bad.write_text(cdl.read_text().replace("w=1u", "w=1.5u"))
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        for name, (gds, cdl) in built.items():
+            jobs[("drc", name)] = ex.submit(run_drc, gds, name, root / "drc" / name)
+            jobs[("lvs", name)] = ex.submit(run_lvs, gds, cdl, name, root / "lvs" / name)
+        jobs[("lvs", "bad")] = ex.submit(run_lvs, gds, bad, "rppd_w1_l5", root / "lvs" / "bad")
+        return {k: f.result() for k, f in jobs.items()}
+
+
+@pytest.mark.parametrize("name", IDS)
+def test_drc_clean(signoff, name):
+    r = signoff[("drc", name)]
+    assert r.passed and r.errors == 0, r.summary()
+
+
+@pytest.mark.parametrize("name", IDS)
+def test_lvs_match(signoff, name):
+    r = signoff[("lvs", name)]
+    assert r.passed, r.summary()
+
+
+def test_lvs_catches_wrong_size(signoff):
+    assert not signoff[("lvs", "bad")].passed
+
+
+def test_extracted_sizes(signoff):
+    """The layout's devices carry the sizes asked for (read from the extracted netlist)."""
+    ext = signoff[("lvs", "nmos_mirror_r4_w2_l0p5_nf2")].extracted
+    assert "W=2u" in ext and "W=8u" in ext and ext.count("L=0.5u") == 2, ext
+    ext = signoff[("lvs", "cmim_w10_l10")].extracted
+    assert "w=10u l=10u" in ext and "cap_cmim" in ext, ext
+
+
+def test_names_follow_parameters():
+    assert nmos_mirror.mirror_name(ratio=3, w=1.5, l=0.13, nf=3) == "nmos_mirror_r3_w1p5_l0p13_nf3"
+    assert resistor.resistor_name("rsil", 0.5, 2.25) == "rsil_w0p5_l2p25"
+    assert capacitor.cap_name(7.5, 7.5) == "cmim_w7p5_l7p5"
+
+
+def test_kit_formulas():
+    """Nominal values by the kit's PCell formulas, and their inverses."""
+    r = resistor.resistance("rppd", 2.0, resistor.length_for("rppd", 500.0, 2.0))
+    assert abs(r - 500.0) < 5.0
+    c = capacitor.capacitance(10.0, 10.0)
+    assert 1.4e-13 < c < 1.6e-13          # 1.5 fF/µm² plus edge
+    s = capacitor.side_for(2e-12)
+    assert abs(capacitor.capacitance(s, s) - 2e-12) < 0.01e-12
+
+
+def test_rejects_bad_parameters():
+    with pytest.raises(ValueError):
+        nmos_mirror.nmos_mirror(ratio=2, w=4.0, l=1.0, nf=3)      # 1.333 µm fingers: off grid
+    with pytest.raises(ValueError):
+        resistor.resistor("rppd", 0.2, 5.0)
+    with pytest.raises(ValueError):
+        capacitor.capacitor(0.5, 10.0)
