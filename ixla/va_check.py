@@ -34,11 +34,18 @@ class VaCheck:
     nf_ref: np.ndarray
     nf_va: np.ndarray
     nf_va_phys: np.ndarray      # kit_rbp_noise = 0
+    s11: tuple = ()             # (array, va) complex: input/output match, reported only
+    s22: tuple = ()
 
     def dev(self) -> dict:
         return {"S21": float(np.max(np.abs(self.s21_va - self.s21_ref))),
                 "Y21": float(np.max(np.abs(self.y21_va - self.y21_ref))),
                 "NF": float(np.max(np.abs(self.nf_va - self.nf_ref)))}
+
+    def dev_match(self) -> dict:
+        """max |S11 va - S11 array| and same for S22 (vector difference, linear)."""
+        return {k: float(np.max(np.abs(v[1] - v[0]))) for k, v in (("S11", self.s11),
+                                                                     ("S22", self.s22))}
 
     @property
     def ok(self) -> bool:
@@ -57,7 +64,9 @@ class VaCheck:
                                               self.nf_va_phys))
         d = self.dev()
         tail = (f"\nmax |deviation|: S21 {d['S21']:.3f} dB, Y21 {d['Y21']:.3f} dB, NF "
-                f"{d['NF']:.3f} dB (limit {LIMIT_DB} dB): {'PASS' if self.ok else 'FAIL'}\n")
+                f"{d['NF']:.3f} dB (limit {LIMIT_DB} dB): {'PASS' if self.ok else 'FAIL'}; "
+                f"input/output match: max |dS11| {self.dev_match()['S11']:.4f}, "
+                f"max |dS22| {self.dev_match()['S22']:.4f} (vector difference)\n")
         return head + rows + tail
 
 
@@ -91,7 +100,8 @@ def check(n: int, ic: float | None = None, vce: float = 1.0, temp: float = 27.0,
     return VaCheck(n, ic, vce, f"{n} kit units" if source == "kit" else ("layout netlist" if source == "layout" else f"netlist {source}"),
                    ref["frequency"].real, _db(ref["S_2_1"]), _db(out["va"]["S_2_1"]),
                    _db(ref["Y_2_1"]), _db(out["va"]["Y_2_1"]), ref["NF"].real,
-                   out["va"]["NF"].real, out["va_phys"]["NF"].real)
+                   out["va"]["NF"].real, out["va_phys"]["NF"].real,
+                   (ref["S_1_1"], out["va"]["S_1_1"]), (ref["S_2_2"], out["va"]["S_2_2"]))
 
 
 def main(argv=None) -> int:

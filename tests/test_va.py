@@ -26,6 +26,8 @@ def test_model_reproduces_array(n, ic):
     d = r.dev()
     assert r.f.min() == pytest.approx(0.5e9) and r.f.max() == pytest.approx(3e9)
     assert d["S21"] <= LIMIT_DB and d["Y21"] <= LIMIT_DB and d["NF"] <= LIMIT_DB, r.table()
+    # input and output admittances too: |S11|, |S22| vector differences below 0.01
+    assert max(r.dev_match().values()) < 0.01, r.table()
     # the reference is a real amplifier: gain and noise in the range the kit device gives
     assert 10 < r.s21_ref.min() and r.nf_ref.max() < 4, r.table()
 
