@@ -150,15 +150,16 @@ max |deviation|: S21 0.000 dB, Y21 0.000 dB, NF 0.009 dB (limit 0.5 dB): PASS; i
 
 
 Other points (max |deviation| over 0.5–3 GHz, layout netlists): N=1 at 0.25 mA: S21 0.000 dB,
-NF 0.009 dB; N=64 at 16 mA: S21 0.011 dB, NF 0.006 dB.  Kit units without straps: N=4 at 6 mA
-(1.5 mA/unit, quasi-saturation): S21 0.003 dB, Y21 0.004 dB, NF 0.000 dB; N=16 at 4 mA, VCE 0.6 V:
-S21 0.003 dB.  The test also plants a wrong model (gm −20 %) and asserts the check fails.
+NF 0.009 dB; N=64 at 16 mA: S21 0.011 dB, NF 0.006 dB.  Kit units without straps: N=16 at 4 mA,
+VCE 1.0 V: S21 0.0006 dB, Y21 0.0003 dB, NF 0.0001 dB; N=16 at 4 mA, VCE 0.6 V: S21 0.0005 dB,
+NF 0.0001 dB; N=4 at 6 mA (1.5 mA/unit, quasi-saturation): S21 0.003 dB, Y21 0.004 dB, NF
+0.0004 dB.  The test also plants a wrong model (gm −20 %) and asserts the check fails.
 
 ## Pitfalls found
 
 - Bias feeds of 1 H / 1 F in an `.sp` bench make the matrix ill-conditioned: Y jitters by
   ~1e-3 relative from point to point (Z differences of several 0.1 Ω).  1 mH / 1 µF, then
   de-embedding them, gives smooth data.
-- `sp` with noise on a one-port silently prints nothing; two ports work.
+- An `.sp` deck with a single port printed nothing here (no error); two ports work.
 - VBIC `.op` exposes no rbx, re or rcx and gives cbex = cbcx = 0 for this card (wbe = 1): the
   overlap capacitances cbeo/cbco are not in the `.op` list and come from the card.
