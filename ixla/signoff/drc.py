@@ -66,3 +66,19 @@ def run_drc(gds: str | Path, topcell: str, run_dir: str | Path, *, density: bool
         raise KitError(f"run_drc.py failed (exit {p.returncode}) with no violations; see {run_dir}/run_drc.stdout")
     return DrcResult(passed=(n == 0), errors=n, by_rule=dict(counts), run_dir=run_dir,
                      returncode=p.returncode)
+
+
+def main(argv=None) -> int:
+    """python -m ixla.signoff.drc GDS TOPCELL RUN_DIR : exit 0 clean, 1 violations."""
+    import sys
+    a = sys.argv[1:] if argv is None else argv
+    if len(a) != 3:
+        print("usage: python -m ixla.signoff.drc GDS TOPCELL RUN_DIR", file=sys.stderr)
+        return 2
+    r = run_drc(*a)
+    print(f"{a[1]}: {r.summary()}")
+    return 0 if r.passed else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

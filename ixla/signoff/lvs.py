@@ -64,3 +64,19 @@ def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path,
     ext = sorted(run_dir.glob("*_extracted.cir"))
     return LvsResult(passed=passed, status=status, outcome=outcome, errors=errors,
                      warnings=warnings, extracted=ext[0].read_text() if ext else "", run_dir=run_dir)
+
+
+def main(argv=None) -> int:
+    """python -m ixla.signoff.lvs GDS CDL TOPCELL RUN_DIR : exit 0 match, 1 mismatch."""
+    import sys
+    a = sys.argv[1:] if argv is None else argv
+    if len(a) != 4:
+        print("usage: python -m ixla.signoff.lvs GDS CDL TOPCELL RUN_DIR", file=sys.stderr)
+        return 2
+    r = run_lvs(*a)
+    print(f"{a[2]}: {r.summary()}")
+    return 0 if r.passed else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
