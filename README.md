@@ -30,6 +30,22 @@ ixla size --freq 2e9 --ic-max 10e-3 --json      # N and IC with Re(Zsopt) near 5
 says so in one line. Hand analysis of the LNA table: docs/hand_analysis.md; the table itself:
 spec/lna.yaml.
 
+## Arrays
+N parallel npn13G2 units (N = 1…128) as one cell `hbt_array_n<N>` with pins C, B, E, SUB
+(floor plan, current-density rule, strap resistance: docs/array.md; area per N: docs/array_area.md).
+```
+make array N=16            # all views in build/cells/hbt_array_n16/ (.gds .spice .cdl .sym .lef)
+make array-lef N=16        # one view (array-gds, -spice, -cdl, -sym, -lef)
+make drc-array N=16        # kit DRC, full deck minus density rules; exit 1 on any violation
+make lvs-array N=16        # kit LVS against the .cdl (outcome read from the log, not the exit code)
+make arrays                # N in 1 2 4 … 128, merged into build/lib/ (GDS, SPICE, CDL, LEF, symbols)
+make drc-arrays            # DRC of all N placed in one top cell
+make array-area            # docs/array_area.md
+make test-arrays           # short checks; make test-arrays-long: the long N sweep
+ixla array --n 16 --drc --lvs                 # same from the command line
+ixla array --n 4 --cut-emitter-strap --lvs --out build/faults   # planted fault: LVS must fail
+```
+
 ## Benches
 | bench | measures |
 |---|---|
