@@ -165,6 +165,20 @@ def extract(gds: str | Path, top: str, cdl: str | Path | None = None, ports: lis
     return dest
 
 
+def itf_resistances(corner: str = "typ") -> dict[str, float]:
+    """Sheet resistance (Ω/sq, CONDUCTOR RPSQ) and resistance per via (Ω, VIA RPV) by layer
+    name, from the kit's interconnect tech file parasitics/itf/sg13g2_<corner>.itf."""
+    itf = kit_root() / "libs.tech" / "parasitics" / "itf" / f"sg13g2_{corner}.itf"
+    if not itf.is_file():
+        raise KitError(f"kit tech file missing: {itf}")
+    out = {}
+    for m in re.finditer(r"^\s*(CONDUCTOR|VIA)\s+(\w+)\s*\{([^}]*)\}", itf.read_text(), re.M):
+        v = re.search(r"\b(RPSQ|RPV)\s*=\s*([0-9.eE+-]+)", m.group(3))
+        if v:
+            out[m.group(2)] = float(v.group(2))
+    return out
+
+
 # ---- reading a post-layout netlist back (for checks and reports) ----
 
 @dataclass
