@@ -1,6 +1,9 @@
 """MIM capacitor (kit cmim PCell) with pins on its plates.
 
-Pins: top (TopMetal1, the upper plate) and bot (Metal5, the lower plate).
+Both plates are brought out below the capacitor to Metal3 pins, so a block routes to them on
+the lower metals: bot through a Metal5 tab of the lower plate (bottom left), top through a
+TopMetal1 tab of the upper plate (bottom right) that drops by TopVia1 onto a Metal5 island.
+Pins: top, bot (Metal3).
 """
 import klayout.db as db
 
@@ -14,10 +17,15 @@ def cap_name(w: float = 10.0, l: float = 10.0) -> str:
     return f"cmim_w{snap(w):g}_l{snap(l):g}".replace(".", "p")
 
 
+TAB = 2.5          # tab width (µm), above TopMetal1's minimum width
+TAB_DROP = 3.0     # how far the tabs reach below the lower plate (µm)
+MIN_W = 8.0        # narrowest cap that fits both tabs side by side
+
+
 def _check(w, l):
     m = rules()["Mim_a"]
-    if w < m - 1e-9 or l < m - 1e-9:
-        raise ValueError(f"cmim {w:g} x {l:g} µm below the kit minimum {m:g} µm")
+    if w < max(m, MIN_W) - 1e-9 or l < m - 1e-9:
+        raise ValueError(f"cmim {w:g} x {l:g} µm: w must be >= {MIN_W:g} µm (tabs), l >= {m:g} µm")
 
 
 def capacitance(w: float = 10.0, l: float = 10.0) -> float:
@@ -49,8 +57,8 @@ def cap_subckt(w: float = 10.0, l: float = 10.0) -> str:
 
 
 def capacitor(w: float = 10.0, l: float = 10.0, layout=None):
-    """Build the capacitor cell: the kit cmim PCell of `w` x `l` (µm) with a TopMetal1 pin
-    `top` over the upper plate and a Metal5 pin `bot` on the lower plate's border."""
+    """Build the capacitor cell: the kit cmim PCell of `w` x `l` (µm) with its plates brought
+    out to Metal3 pins `bot` (bottom left) and `top` (bottom right) below the capacitor."""
     _check(w, l)
     ly = layout or new_layout()
     name = cap_name(w, l)
@@ -62,7 +70,16 @@ def capacitor(w: float = 10.0, l: float = 10.0, layout=None):
     d = ly.dbu
     tm = dev.bbox_per_layer(ly.layer(*route.L("TopMetal1")))
     m5 = dev.bbox_per_layer(ly.layer(*route.L("Metal5")))
-    route.pin(cell, "TopMetal1", tm.left * d, tm.bottom * d, tm.right * d, tm.top * d, "top")
-    # the lower plate's pin: its left border strip, outside the upper plate
-    route.pin(cell, "Metal5", m5.left * d, m5.bottom * d, tm.left * d - 0.1, m5.top * d, "bot")
+    x0, x1, y0 = m5.left * d, m5.right * d, m5.bottom * d
+    ya, yb = y0 - TAB_DROP, y0 - 1.0            # the via landing below the plate
+    # bot: Metal5 tab hanging from the lower plate, stacked down to Metal3
+    route.box(cell, "Metal5", x0, ya, x0 + TAB, y0)
+    route.via_stack(cell, "Metal3", "Metal5", x0, ya, x0 + TAB, yb)
+    route.pin(cell, "Metal3", x0, ya, x0 + TAB, yb, "bot")
+    # top: TopMetal1 tab from the upper plate down past the lower plate onto a Metal5 island
+    route.box(cell, "TopMetal1", x1 - TAB, ya, x1, tm.top * d - 1.0)
+    route.box(cell, "Metal5", x1 - TAB, ya, x1, yb)
+    route.via_array(cell, "TopVia1", x1 - TAB, ya, x1, yb, enc=rules()["TV1_d"])
+    route.via_stack(cell, "Metal3", "Metal5", x1 - TAB, ya, x1, yb)
+    route.pin(cell, "Metal3", x1 - TAB, ya, x1, yb, "top")
     return cell
