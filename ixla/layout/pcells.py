@@ -7,7 +7,9 @@ from __future__ import annotations
 import contextlib
 import io
 import os
+import shutil
 import sys
+import tempfile
 from functools import lru_cache
 
 import klayout.db as db
@@ -27,10 +29,19 @@ def load_library() -> db.Library:
         if str(p) not in sys.path:
             sys.path.insert(0, str(p))
     os.environ.setdefault("KLAYOUT_PATH", str(klayout_dir()))
-    # the kit's code prints a 'psutil not found' warning per import: keep stdout clean
-    with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
-        import pya  # noqa: F401  (the klayout wheel provides it; the kit's code imports it)
-        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    # The kit's loader writes each preprocessed module to <tempdir>/<name>_pre.py and deletes
+    # it: two processes importing at once race on the same /tmp file (FileNotFoundError).
+    # Give the import a private temp dir.  It also prints 'psutil not found' per module.
+    saved = tempfile.tempdir
+    private = tempfile.mkdtemp(prefix="ixla_pycell_")
+    tempfile.tempdir = private
+    try:
+        with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+            import pya  # noqa: F401  (the klayout wheel provides it; the kit's code imports it)
+            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
     lib = db.Library.library_by_name(LIB)
     if lib is None:
         raise KitError(f"kit PCell library {LIB} did not register")

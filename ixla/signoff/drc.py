@@ -48,6 +48,19 @@ def run_drc(gds: str | Path, topcell: str, run_dir: str | Path, *, density: bool
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise KitError(f"DRC input missing: {gds}")
+    for attempt in (1, 2):
+        try:
+            return _run_once(gds, topcell, run_dir, density, extra, timeout)
+        except _Crash:
+            if attempt == 2:
+                raise KitError(f"klayout crashed twice running the DRC deck; see {run_dir}/run_drc.stdout") from None
+
+
+class _Crash(Exception):
+    """KLayout died on a signal (seen once under heavy load: SIGSEGV); the run is repeated once."""
+
+
+def _run_once(gds, topcell, run_dir, density, extra, timeout) -> DrcResult:
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(drc_script()), f"--path={gds}", f"--topcell={topcell}",
@@ -62,6 +75,8 @@ def run_drc(gds: str | Path, topcell: str, run_dir: str | Path, *, density: bool
         counts.update(parse_lyrdb(f))
     n = sum(counts.values())
     # the runner exits non-zero on violations; a clean database with a failing exit is a tool error
+    if p.returncode != 0 and "Signal number" in p.stdout + p.stderr:
+        raise _Crash()
     if n == 0 and p.returncode != 0:
         raise KitError(f"run_drc.py failed (exit {p.returncode}) with no violations; see {run_dir}/run_drc.stdout")
     return DrcResult(passed=(n == 0), errors=n, by_rule=dict(counts), run_dir=run_dir,
