@@ -286,11 +286,14 @@ def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, **kw):
 
 def _strip_child_labels(top):
     """Remove the leaves' own pin labels and pin shapes inside the LNA: the LVS deck would
-    promote them to extra top-level ports.  Only the LNA's five pins stay."""
+    promote them to extra top-level ports.  Only the LNA's five pins stay.  The kit's own
+    device cells keep theirs: the DRC deck recognises an npn13G2 by its Metal2 pin "E"."""
     ly = top.layout()
     purposes = [(tech.layer(m, "text"), tech.layer(m, "pin")) for m in route.METALS]
     for ci in top.called_cells():
         c = ly.cell(ci)
+        if c.is_proxy() or c.is_library_cell() or c.is_pcell_variant():
+            continue
         for pair in purposes:
             for ln, dt in pair:
                 li = ly.find_layer(ln, dt)
