@@ -19,6 +19,26 @@ from ..kit import KitError, klayout_dir
 LIB = "SG13_dev"
 
 
+@contextlib.contextmanager
+def _quiet_fds():
+    """Send file descriptors 1 and 2 to a scratch file: KLayout's C++ logger writes the kit's
+    'psutil not found' warning there once per PCell module, past Python's redirects."""
+    sys.stdout.flush()
+    sys.stderr.flush()
+    saved = [os.dup(1), os.dup(2)]
+    with tempfile.TemporaryFile() as f:
+        os.dup2(f.fileno(), 1)
+        os.dup2(f.fileno(), 2)
+        try:
+            yield f
+        finally:
+            sys.stdout.flush()
+            sys.stderr.flush()
+            for fd, old in zip((1, 2), saved):
+                os.dup2(old, fd)
+                os.close(old)
+
+
 @lru_cache(maxsize=1)
 def load_library() -> db.Library:
     """Register the kit's SG13_dev PCell library (once per process) and return it."""
@@ -36,9 +56,12 @@ def load_library() -> db.Library:
     private = tempfile.mkdtemp(prefix="ixla_pycell_")
     tempfile.tempdir = private
     try:
-        with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
-            import pya  # noqa: F401  (the klayout wheel provides it; the kit's code imports it)
-            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+        with contextlib.redirect_stdout(io.StringIO()), _quiet_fds() as log:
+            try:
+                import pya  # noqa: F401  (the klayout wheel provides it; the kit's code imports it)
+                import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+            except Exception as e:
+                raise KitError(f"kit PCell library failed to load: {e}") from e
     finally:
         tempfile.tempdir = saved
         shutil.rmtree(private, ignore_errors=True)
