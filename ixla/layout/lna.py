@@ -278,10 +278,33 @@ def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, **kw):
         route.box(top, "Metal4", lo, t0, hi, t1)
         if net in nl.PINS:
             route.pin(top, "Metal4", lo, t0, min(hi, lo + 4.0), t1, net)
+    _substrate_tie(top, row_b)
     _strip_child_labels(top)
     b = top.bbox()
     top.transform(db.Trans(-b.left, -b.bottom))
     return top
+
+
+def _substrate_tie(top, row_b):
+    """A p-tap strip under the whole of row B, tied on Metal1 to the mirror's tap (GND) and
+    to each HBT array's ring mesh, so the substrate is held at GND by metal everywhere."""
+    y_low = min(blk.bbox()[1] for blk in row_b)
+    x_lo = min(blk.bbox()[0] for blk in row_b)
+    x_hi = max(blk.bbox()[2] for blk in row_b)
+    s1 = snap(y_low - 1.5)
+    s0 = snap(s1 - 0.6)
+    route.ptap_strip(top, x_lo, s0, x_hi, s1)
+    ly = top.layout()
+    m1 = ly.layer(*tech.layer("Metal1"))
+    for blk in row_b:
+        name = blk.cell.name
+        if name.startswith("hbt_array"):
+            mesh = blk.cell.bbox_per_layer(m1).transformed(blk.trans)
+            cx = mesh.center().x * tech.DBU
+            route.box(top, "Metal1", cx - 1.0, s1, cx + 1.0, mesh.bottom * tech.DBU + 0.3)
+        elif name.startswith("nmos_mirror"):
+            _, (x1, y1, x2, y2) = blk.pin("vss")
+            route.box(top, "Metal1", x1, s1, x1 + 1.0, y1 + 0.1)
 
 
 def _strip_child_labels(top):
