@@ -1,0 +1,37 @@
+* mc_lna_bias: Monte Carlo on the kit's mismatch libraries (fixed seed {{seed}}, {{runs}} runs):
+* supply current, the input-device bias and NF at {{fnf}} Hz per run (.sp noise through the match).
+* placeholders: netlist cell corner temp vcc iref match runs seed fnf
+.include {{netlist}}
+{{corner}}
+.temp {{temp}}
+.nodeset v(iref)=1.8
+{{match}}
+Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
+Xmatch p1 in match
+Vp2 out 0 dc 0 ac 0 portnum 2 z0 50
+Vcc vcc 0 dc {{vcc}}
+Iref 0 iref dc {{iref}}
+Xdut in out vcc 0 iref {{cell}}
+.control
+setseed {{seed}}
+let runs = {{runs}}
+let run = 0
+let icc = unitvec(runs)
+let vin = unitvec(runs)
+let nf = unitvec(runs)
+let s21 = unitvec(runs)
+dowhile run < runs
+  op
+  let icc[run] = -i(vcc)
+  let vin[run] = v(in)
+  sp lin 2 {{fnf}} {{fnf2}} 1
+  let nf[run] = real(NF[0])
+  let s21[run] = db(S_2_1[0])
+  destroy all
+  reset
+  let run = run + 1
+end
+set width=200
+print icc vin nf s21 > mc.txt
+.endc
+.end

@@ -1,0 +1,21 @@
+* op_lna: operating point of the LNA with 50 ohm terminations: supply current, IREF node,
+* and VCE/VBE of every npn13G2 (read from the device nodes in Python).
+* placeholders: netlist cell corner temp vcc iref match
+.include {{netlist}}
+{{corner}}
+.temp {{temp}}
+.nodeset v(iref)=1.8
+{{match}}
+Rs p1 0 50
+Xmatch p1 in match
+Rl out 0 50
+Vcc vcc 0 dc {{vcc}}
+Iref 0 iref dc {{iref}}
+Xdut in out vcc 0 iref {{cell}}
+.control
+set wr_vecnames
+op
+print all > op.txt
+print -i(vcc) > icc.txt
+.endc
+.end
