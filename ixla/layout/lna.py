@@ -147,10 +147,9 @@ def _blocks(p, ly):
                            rot180=True))
     for d in others:
         if d.kind == "cap":
-            if int(d.params.get("m", 1)) != 1:
-                raise ValueError(f"C{d.name}: m > 1 not placed yet")
             cell = capacitor.capacitor(_u(d.params["w"]), _u(d.params["l"]), layout=ly)
-            row_a.append(Block(cell, {"top": d.nodes[0], "bot": d.nodes[1]}))
+            for _ in range(int(d.params.get("m", 1))):      # m equal squares side by side
+                row_a.append(Block(cell, {"top": d.nodes[0], "bot": d.nodes[1]}))
     return row_b, row_a
 
 
