@@ -1,0 +1,42 @@
+# LNA layout: leaf cells and lna_n<N>
+
+## Leaf cells (`ixla/layout/`)
+| generator | cell name | pins | notes |
+|---|---|---|---|
+| `nmos_mirror.nmos_mirror(ratio, w, l, nf, split_sources)` | `nmos_mirror_r4_w2_l0p5_nf2[_ss]` | iref, iout (Metal2); vss (Metal1, p-tap); sref, sout (Metal1) when split | kit `nmos` PCells (ref: w, nf fingers; out: ratio·w, ratio·nf fingers), poly gate bar with contacts, diode connection by Via1 at the gate bar, p-tap strip under the row (LU.b) |
+| `resistor.resistor(kind, w, l)` | `rppd_w1_l5`, `rhigh_…`, `rsil_…` | a (bottom), b (top), Metal2 | kit PCell, Via1 arrays on its Metal1 heads; `resistance()` / `length_for()` call the kit's own CbResCalc |
+| `capacitor.capacitor(w, l)` | `cmim_w10_l10` | bot, top (Metal3, below the cap) | kit cmim; a Metal5 tab of the lower plate and a TopMetal1 tab of the upper plate (TopVia1 onto a Metal5 island) stacked down to Metal3; `capacitance()` / `side_for()` by the kit's CbCapCalc; w ≥ 8 µm |
+
+Each has a CDL writer from the same parameters (`mirror_cdl`, `resistor_subckt`, `cap_subckt`;
+kit LVS forms `M d g s b sg13_lv_nmos w= l= ng=`, `R a b sub rppd w= l= m= b=`,
+`C top bot cap_cmim w= l= m=`).  `python -m ixla.layout.leaves OUTDIR KIND key=value…` writes
+GDS + CDL.  Routing helpers in µm (boxes, straight/L routes, via arrays, via stacks from
+Activ/GatPoly up to TopMetal1, pins, p-tap strips) are in `ixla/layout/route.py`.
+
+## lna_n<N> (`ixla/layout/lna.py`)
+Built from `ixla.lna_netlist.devices()`: row B (input and cascode arrays rotated so E faces
+up, resistors, mirror, bias HBTs) under a channel of Metal4 tracks, one per net; row A of MIM
+caps above.  Row-B pins drop on Metal3, cap pins on Metal5, so the rows never cross.  Q1's
+emitter line is its full emitter-bus width onto the GND track (the lowest, 3 µm); IN is the
+next track.  A p-tap strip under row B is tied by Metal1 to every array's ring mesh and to
+the mirror's GND tap.  Pins IN OUT VCC GND IREF on Metal4.
+
+`make lna-layout LNA_N=8` builds `build/cells/lna_n8/lna_n8.gds` and runs DRC and LVS.
+
+| N | bbox (µm) | area (mm²) | DRC (full deck, no density) | LVS |
+|---|---|---|---|---|
+| 1 | 183.37 × 130.17 | 0.0239 | 0 | match |
+| 4 | 183.37 × 130.17 | 0.0239 | 0 | match |
+| 8 | 183.37 × 130.17 | 0.0239 | 0 | match |
+| 16 | 183.37 × 139.00 | 0.0255 | 0 | match |
+(circuit values: `LnaParams` defaults at the time of writing; the row of caps sets the width.)
+
+## Pitfalls met
+- The LVS CDL must put the HBT substrate terminal on GND: the substrate is one pwell net that
+  the GND p-taps tie, so a separate `sub!` cannot match.  `lna.layout_cdl()` does that mapping.
+- Leaf pin labels inside the LNA become extra top-level ports ("strict port mode"): the LNA
+  strips the labels of Ixla's own leaves, but never those inside kit PCells: the DRC deck
+  recognises npn13G2 by its Metal2 pin text "E" (stripping it gave nSDB.e).
+- nmos PCell `w` is the total width; a finger width off the 5 nm grid is silently rounded
+  down (W=3.99u for w=4, ng=3): the mirror generator refuses such w/nf.
+- A klayout `Cell` does not keep its `Layout` alive: keep the layout referenced.
