@@ -1,6 +1,6 @@
 * mc_lna_bias: Monte Carlo on the kit's mismatch libraries (fixed seed {{seed}}, {{runs}} runs):
-* supply current, the input-device bias and NF at {{fnf}} Hz per run (.sp noise through the match).
-* placeholders: netlist cell corner temp vcc iref match runs seed fnf
+* supply current, the input-device bias and NF at the middle of {{fnf}}..{{fnf2}} Hz per run (.sp noise through the match).
+* placeholders: netlist cell corner temp vcc iref match runs seed fnf fnf2
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
@@ -18,20 +18,20 @@ let runs = {{runs}}
 let run = 0
 let icc = unitvec(runs)
 let vin = unitvec(runs)
-let nf = unitvec(runs)
-let s21 = unitvec(runs)
+let mcnf = unitvec(runs)
+let mcs21 = unitvec(runs)
 dowhile run < runs
   op
   let icc[run] = -i(vcc)
   let vin[run] = v(in)
-  sp lin 2 {{fnf}} {{fnf2}} 1
-  let nf[run] = real(NF[0])
-  let s21[run] = db(S_2_1[0])
+  sp lin 3 {{fnf}} {{fnf2}} 1
+  let mcnf[run] = real(NF[1])
+  let mcs21[run] = db(S_2_1[1])
   destroy all
   reset
   let run = run + 1
 end
 set width=200
-print icc vin nf s21 > mc.txt
+print icc vin mcnf mcs21 > mc.txt
 .endc
 .end

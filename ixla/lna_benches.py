@@ -216,7 +216,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             index.append((cn, "p1db"))
             calls.append(("mc_lna_bias.cir", f"{tag}_mc",
                           dict(base, corner=corner_block(c, mismatch=True), runs=fm["mc_runs"],
-                               seed=dsg["mc_seed"], fnf=1.75e9, fnf2=1.76e9)))
+                               seed=dsg["mc_seed"], fnf=1.7e9, fnf2=1.8e9)))
             index.append((cn, "mc"))
     sims = run_many(calls)
     out = {cn: {"vcc_v": _vcc(dsg, sp_["corners"][cn]), "temp_c": sp_["corners"][cn]["temp"],
@@ -285,3 +285,39 @@ def check(results: dict) -> list[str]:
             need("nf_typ", cn, r["nf_max_db"], r["nf_max_db"] <= rows["nf_typ"]["limit"])
             need("p1db_in", cn, r["p1db_in_dbm"], r["p1db_in_dbm"] >= rows["p1db_in"]["limit"])
     return bad
+
+
+def write_cell(n: int | None = None) -> Path:
+    """Write the chosen design's lna_n<N> SPICE and CDL (other N: same values, IC scaled by N)."""
+    dsg = design()["params"]
+    n = n or dsg["n"]
+    kw = {k: v for k, v in dsg.items() if k not in ("n", "ic")}
+    return write(n, dsg["ic"], **kw)
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m ixla.lna_benches",
+                                 description="LNA benches over corners -> build/results/lna_<view>.json")
+    ap.add_argument("--view", default="sch", help="label of the netlist (sch, pex, ...)")
+    ap.add_argument("--form", choices=sorted(FORMS), default="short")
+    ap.add_argument("--netlist", help="netlist holding the LNA subckt (default: the generated schematic)")
+    ap.add_argument("--cell", help="subckt name in --netlist (default lna_n<N>)")
+    ap.add_argument("--write-only", action="store_true", help="only write the schematic netlists")
+    a = ap.parse_args(argv)
+    if a.write_only:
+        print(write_cell())
+        return 0
+    res = characterize(Path(a.netlist) if a.netlist else None, a.cell, a.view, a.form)
+    for cn, r in res.items():
+        print(f"{cn:5s} S21>={r['s21_min_db']:.2f} dB  S11<={r['s11_max_db']:.2f} dB  "
+              f"NF<={r['nf_max_db']:.2f} dB  mu>={r['mu_min']:.3f}  Icc={r['supply_current_a']*1e3:.2f} mA  "
+              f"VCEmax={r['vce_max_v']:.3f} V" + (f"  iP1dB={r['p1db_in_dbm']:.1f} dBm" if "p1db_in_dbm" in r else ""))
+    for line in check(res):
+        print("SPEC NOT MET:", line)
+    print(f"-> {BUILD / 'results' / f'lna_{a.view}.json'}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -11,6 +11,7 @@ Topology (docs/lna_design.md):
     RC   collector load (rppd)        VCC - col
     RF + CF  shunt feedback (rppd + cmim)   col - fb - IN
     COUT output coupling (cmim)       col - OUT
+    ROUT OUT to GND (rppd): DC path of OUT, damps the output below the band (stability)
     RD1/RD2 + CD  cascode base divider and decoupling (rppd, cmim)
     bias: IREF (sourced by the chip's bias generator) -> MN1 (diode nmos) -> QR1 (HBT diode,
           base through RBR1 = N*RB like QREF),
@@ -99,6 +100,7 @@ class LnaParams:
     rf: float = 600.0          # ohm, shunt feedback
     cf: float = 2e-12          # F, feedback DC block
     cout: float = 4e-12        # F, output coupling
+    rout: float = 2e3          # ohm, OUT to GND: DC path and low-frequency damping (mu > 1 at 50 MHz)
     rb: float = 4e3            # ohm, base bias resistor of Q1
     rd1: float = 8e3           # ohm, cascode divider VCC-vcas
     rd2: float = 10e3          # ohm, cascode divider vcas-GND
@@ -122,6 +124,7 @@ def devices(p: LnaParams) -> list[Device]:
     d.append(resistor("RF", "col", "fb", p.rf, w=2e-6))
     d.append(capacitor("CF", "fb", "IN", p.cf))
     d.append(capacitor("COUT", "col", "OUT", p.cout))
+    d.append(resistor("ROUT", "OUT", "GND", p.rout))
     d.append(resistor("RD1", "VCC", "vcas", p.rd1))
     d.append(resistor("RD2", "vcas", "GND", p.rd2))
     d.append(capacitor("CD", "vcas", "GND", p.cd))

@@ -1,0 +1,28 @@
+# LNA schematic netlist and benches (issue 4).  `make sim-lna` runs the short form of every
+# bench over the corners of spec/lna.yaml on the generated schematic and writes
+# build/results/lna_sch.json; `make sim-lna-long` the long form.  `make lna-netlist` writes
+# build/cells/lna_n<N>/lna_n<N>.{spice,cdl} of the chosen design (ixla/lna_design.yaml).
+# The same benches run on an extracted netlist: make sim-lna LNA_VIEW=pex LNA_NETLIST=<file> LNA_CELL=<subckt>
+LNA_SIM_SRC := ixla/lna_netlist.py ixla/lna_benches.py ixla/lna_design.yaml spec/lna.yaml \
+               benches/sp_lna.cir benches/noise_lna.cir benches/op_lna.cir benches/tran_lna_p1db.cir \
+               benches/mc_lna_bias.cir
+LNA_VIEW    ?= sch
+LNA_FORM    ?= short
+LNA_NETLIST ?=
+LNA_CELL    ?=
+LNA_SIM_ARGS = --view $(LNA_VIEW) $(if $(LNA_NETLIST),--netlist $(LNA_NETLIST)) $(if $(LNA_CELL),--cell $(LNA_CELL))
+
+.PHONY: lna-netlist sim-lna sim-lna-long test-lna-sim
+lna-netlist: | $(STAMP)                               ## write lna_n<N>.spice/.cdl of the design
+	$(PY) -m ixla.lna_benches --write-only
+
+$(BUILD)/results/lna_$(LNA_VIEW).json: $(LNA_SIM_SRC) $(LNA_NETLIST) | $(STAMP)
+	$(PY) -m ixla.lna_benches $(LNA_SIM_ARGS) --form $(LNA_FORM)
+
+sim-lna: $(BUILD)/results/lna_$(LNA_VIEW).json        ## LNA benches, short form, every corner
+
+sim-lna-long: | $(STAMP)                              ## LNA benches, long form (dense grids, 200 MC runs)
+	$(PY) -m ixla.lna_benches $(LNA_SIM_ARGS) --form long
+
+test-lna-sim: | $(STAMP)
+	$(PY) -m pytest -q tests/test_lna_sim.py

@@ -1,0 +1,89 @@
+"""LNA schematic (lna_n<N>) on its benches, short form, every corner of spec/lna.yaml: the real
+measured figures asserted against the spec limits.  One characterisation run is shared (~15 s)."""
+import math
+import re
+
+import pytest
+import yaml
+
+from ixla import SPEC
+from ixla import lna_benches as lb
+from ixla import lna_netlist as nl
+
+ROWS = {r["id"]: r for r in yaml.safe_load((SPEC / "lna.yaml").read_text())["rows"]}
+CORNERS = list(yaml.safe_load((SPEC / "lna.yaml").read_text())["corners"])
+
+
+@pytest.fixture(scope="module")
+def res():
+    return lb.characterize(form="short", view="sch_test", write_json=False)
+
+
+def lim(rid):
+    return float(ROWS[rid]["limit"])
+
+
+def test_netlist_only_kit_devices():
+    n = lb.design()["params"]["n"]
+    text = nl.lna_netlist(n, 8e-3)
+    body = [l for l in text.splitlines() if l and not l.startswith(("*", ".subckt", ".ends"))]
+    assert all(l.startswith("X") for l in body), "no ideal element inside the cell"
+    used = {[t for t in l.split() if "=" not in t][-1] for l in body}
+    assert used <= {"npn13G2", "sg13_lv_nmos", "rppd", "rhigh", "rsil", "cap_cmim"}
+    q1 = [l for l in body if l.startswith("XNQ1_")]
+    assert len(q1) == n and all("le=0.9u we=0.07u Nx=1" in l for l in q1)
+    cdl = nl.lna_cdl(n, 8e-3)
+    assert len([l for l in cdl.splitlines() if re.match(r"^QQ1_\d+ \S+ IN GND sub! npn13G2", l)]) == n
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_gain(res, corner):
+    assert res[corner]["s21_min_db"] >= lim("gain_s21")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_s11(res, corner):
+    assert res[corner]["s11_max_db"] <= lim("s11")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_nf_all_corners(res, corner):
+    assert res[corner]["nf_max_db"] <= lim("nf_all")
+
+
+@pytest.mark.xfail(strict=True, reason="NF typ measures 1.08 dB > 1.0 dB (docs/lna_design.md): not met")
+def test_nf_typ(res):
+    assert res["typ"]["nf_max_db"] <= lim("nf_typ")
+
+
+def test_nf_benches_agree(res):
+    """.noise (Rs at circuit temp, T0-corrected) and .sp noise agree at 27 C."""
+    assert abs(res["typ"]["nf_max_db"] - res["typ"]["nf_sp_max_db"]) < 0.1
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_stability(res, corner):
+    assert res[corner]["mu_min"] > lim("stability")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_supply_current(res, corner):
+    assert 1e-3 < res[corner]["supply_current_a"] * 1e3 <= lim("supply_current")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_vce(res, corner):
+    assert 0.3 < res[corner]["vce_max_v"] <= lim("vce_max")
+
+
+def test_p1db(res):
+    r = res["typ"]
+    assert r["compressed_in_sweep"] and not math.isnan(r["p1db_in_dbm"])
+    assert r["p1db_in_dbm"] >= lim("p1db_in")
+
+
+def test_mc_bias_spread(res):
+    mc = res["typ"]["mc"]
+    assert mc["runs"] >= 20 and mc["icc_std_a"] > 0          # mismatch really varied
+    assert mc["icc_max_a"] * 1e3 <= lim("supply_current")
+    assert mc["nf_max_db"] <= lim("nf_all")
