@@ -123,14 +123,26 @@ def _blocks(p, ly):
         row_b.append(Block(array.hbt_array(len(units), layout=ly), {"C": c, "B": b, "E": e},
                            rot180=True))
 
-    def res(name):
-        d = byname[name]
+    def res(d):
         cell = resistor.resistor(d.model, _u(d.params["w"]), _u(d.params["l"]), layout=ly)
         return Block(cell, {"a": d.nodes[0], "b": d.nodes[1]})
 
-    for name in ("RC", "RF", "RD1", "RD2", "RM2", "RB"):
-        row_b.append(res(name))
-    n1, n2 = byname["N1"], byname["N2"]
+    bias_q = [k for k in arrays if k not in ("Q1", "Q2")]
+    # each bias HBT's base resistor sits beside it; every other resistor goes in device order
+    base_res = {}
+    for k in bias_q:
+        base = arrays[k][0].nodes[1]
+        r = [d for d in others if d.kind == "res" and base in d.nodes[:2]]
+        if len(r) == 1:
+            base_res[k] = r[0]
+    paired = {d.name for d in base_res.values()}
+    for d in others:
+        if d.kind == "res" and d.name not in paired:
+            row_b.append(res(d))
+    mos = [d for d in others if d.kind == "nmos"]
+    if len(mos) != 2:
+        raise ValueError(f"expected one nmos mirror pair, found {len(mos)} nmos")
+    n1, n2 = mos
     w1, w2 = _u(n1.params["w"]), _u(n2.params["w"])
     ratio = round(w2 / w1)
     if abs(ratio * w1 - w2) > 1e-6 or n1.params["l"] != n2.params["l"] or n1.nodes[1] != n2.nodes[1]:
@@ -139,12 +151,16 @@ def _blocks(p, ly):
                                   split_sources=True, layout=ly)
     row_b.append(Block(mir, {"iref": n1.nodes[0], "iout": n2.nodes[0], "sref": n1.nodes[2],
                              "sout": n2.nodes[2], "vss": n1.nodes[3]}))
-    for rname, qname in (("RBR1", "QR1"), ("RBREF", "QREF")):
-        row_b.append(res(rname))
+    for qname in bias_q:
+        if qname in base_res:
+            row_b.append(res(base_res[qname]))
         units = arrays[qname]
         c, b, e, _ = units[0].nodes
         row_b.append(Block(array.hbt_array(len(units), layout=ly), {"C": c, "B": b, "E": e},
                            rot180=True))
+    kinds = {d.kind for d in others} - {"res", "nmos", "cap"}
+    if kinds:
+        raise ValueError(f"no placement for device kinds {sorted(kinds)}")
     for d in others:
         if d.kind == "cap":
             cell = capacitor.capacitor(_u(d.params["w"]), _u(d.params["l"]), layout=ly)
