@@ -83,3 +83,16 @@ def test_rejects_bad_parameters():
         resistor.resistor("rppd", 0.2, 5.0)
     with pytest.raises(ValueError):
         capacitor.capacitor(0.5, 10.0)
+
+
+def test_route_helpers_geometry():
+    from ixla.layout import route
+    from ixla.layout.leafkit import new_layout
+    c = new_layout().create_cell("t")
+    assert route.straight(c, "Metal2", (0, 1), (5, 1), 0.4) == (0, 0.8, 5, 1.2)
+    segs = route.l_route(c, "Metal3", (0, 0), (3, 2), 0.5)
+    assert segs == [(-0.25, -0.25, 3.25, 0.25), (2.75, -0.25, 3.25, 2.25)]
+    plate = route.via_stack(c, "Metal1", "Metal3", 0, 0, 0.1, 0.1)    # grows to fit one via
+    assert plate[2] - plate[0] >= 0.29 - 1e-9
+    n = route.via_array(c, "Via1", 0, 0, 2.0, 0.29)
+    assert n == 5                        # (2.0 - 2*0.05 + 0.22) // (0.19 + 0.22), one row
