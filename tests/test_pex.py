@@ -100,6 +100,15 @@ def test_hbt_row_devices_and_nodes(cases):
     # every emitter reaches pin E through the strap: finite, sub-10 Ω (Metal2 strap + 6 Via1)
     for e in emitters:
         assert 0.1 < nl.r_between("E", e) < 10.0
+    # the collector terminals sit on the devices' own Metal1 bars, below the Metal2 strap
+    # (0.26 µm wide) that runs over them, so unit i's collector path is the strap from the pin
+    # (x = -0.8 µm) to x = 6.3 i µm plus one Via1: hand RPSQ(Metal2) * (6.3 i + 0.8) / 0.26 + RPV
+    t = pex.itf_resistances()
+    for (name, (c, _, _, _), _, _) in nl.devices:
+        assert c.endswith(".Metal1"), (name, c)
+    measured = sorted(nl.r_between("C", d[1][0]) for d in nl.devices)
+    hand = [t["Metal2"] * (6.3 * i + 0.8) / 0.26 + t["Via1"] for i in range(4)]
+    assert measured == pytest.approx(hand, rel=0.05), (measured, hand)
 
 
 def test_mixed_devices_and_port_order(cases):

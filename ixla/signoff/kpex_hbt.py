@@ -9,11 +9,14 @@ It imports nothing from ixla. See docs/extraction.md for why each change is soun
    the kit's npn13G2 model already holds (RE), so it is left out of the network; the
    emitter terminal becomes a port on the Metal1 of the emitter net over the window
    (kpex's own rule for a terminal on a layer its tech info does not know).
-2. The collector terminal of npn13G2 is a 1 nm frame on the device outline (kit LVS
-   derivation npn13G2_tc), which overlaps no conductor, so kpex would leave the collector
-   without a node, i.e. without the resistance of its Metal1 bar. When a terminal overlaps
-   no conductor of its net, it is taken where its bounding box (the device outline)
-   overlaps the conductor of its net most: the collector bar.
+2. A device terminal on a layer kpex's tech does not know (all three of npn13G2) is put
+   where its bounding box overlaps the lowest conductor of its net. kpex takes the conductor
+   the terminal shape overlaps most, which is a Metal2 strap when the array's straps run over
+   the devices (skipping the device's own Metal1 bar and Via1), and for the collector, whose
+   kit LVS terminal (npn13G2_tc) is a 1 nm frame on the device outline, often none at all
+   (no node: no resistance of its bar). The bounding box of the frame is the device outline,
+   whose lowest collector conductor is the collector's Metal1 bar; that of the base terminal
+   gives the base bar, that of the emitter (the window) the Metal1 patch over it.
 """
 import sys
 
@@ -39,11 +42,37 @@ def _check_unnamed_layers_hbt(*args, **kwargs):
 _terminal_region_on_net = le.KLayoutExtractionContext.terminal_region_on_net
 
 
+def _lowest_conductor(self, area, net_name):
+    """The part of `area` on the lowest conductor of net `net_name` that it overlaps
+    (the device's own Metal1 bar or patch, not a strap of the same net running over the device)."""
+    bbox = area.bbox()
+    lvsdb_layer_indexes = self.lvsdb.layer_indexes()
+    for gds_pair in self.tech.process_conductor_gds_pairs:      # bottom-up
+        lyr = self.extracted_layers.get(gds_pair, None)
+        if lyr is None:
+            continue
+        net_shapes = kdb.Region()
+        for sl in lyr.source_layers:
+            info = self.tech.computed_layer_info_by_name[sl.lvs_layer_name]
+            if info.kind == le.tech_pb2.ComputedLayerInfo.Kind.KIND_PIN:
+                continue
+            idx = self.layer_index_map[lvsdb_layer_indexes[sl.index]]
+            it = self.annotated_top_cell.begin_shapes_rec_touching(idx, bbox)
+            while not it.at_end():
+                shape = it.shape()
+                if shape.property('net') == net_name and not shape.is_text():
+                    net_shapes.insert(it.trans() * shape.polygon)
+                it.next()
+        overlap = area & net_shapes
+        if overlap.area() > 0:
+            return gds_pair, overlap
+    return None
+
+
 def _terminal_region_on_net_hbt(self, terminal_shapes, net_name):
-    found = _terminal_region_on_net(self, terminal_shapes, net_name)
-    if found is None and not terminal_shapes.is_empty():
-        found = _terminal_region_on_net(self, kdb.Region(terminal_shapes.bbox()), net_name)
-    return found
+    if terminal_shapes.is_empty():
+        return _terminal_region_on_net(self, terminal_shapes, net_name)
+    return _lowest_conductor(self, kdb.Region(terminal_shapes.bbox()), net_name)
 
 
 le.KLayoutExtractionContext.check_unnamed_layers = staticmethod(_check_unnamed_layers_hbt)

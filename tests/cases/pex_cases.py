@@ -121,8 +121,9 @@ def plates(out, bottom=40.0, top_size=30.0):
 def hbt_array(out, n=4, pitch=6.3):
     """N npn13G2 (Nx=1) units in a row at the abutting pitch, C, B and E strapped.
 
-    C and B bars (Metal1) are joined by Metal1 straps over the abutted guard rings,
-    the E pads (Metal2) by a Metal2 strap; pins C, B, E. Bars of the unit PCell:
+    The B bars (Metal1) are joined by a Metal1 strap over the abutted guard rings, the E pads
+    (Metal2) by a Metal2 strap, the C bars by a Metal2 strap running over them with one Via1
+    down onto each bar; pins C, B, E. Bars of the unit PCell:
     C at y 1.01..1.25, B at y -1.26..-1.02, E pad at y -0.785..0.77 (µm)."""
     _kit_library()
     ly = _layout()
@@ -133,10 +134,13 @@ def hbt_array(out, n=4, pitch=6.3):
     for i in range(n):
         top.insert(db.CellInstArray(unit.cell_index(), db.Trans(int(round(i * pitch * UM)), 0)))
     x_end = (n - 1) * pitch
-    _box(top, ly, M1, -0.9, 1.01, x_end + 0.9, 1.25)      # collector strap
+    # collector: a Metal2 strap over the C bars, one Via1 down onto each bar
+    _box(top, ly, M2, -0.9, 1.0, x_end + 0.9, 1.26)
+    for i in range(n):
+        _box(top, ly, VIA1, i * pitch - 0.095, 1.035, i * pitch + 0.095, 1.225)
     _box(top, ly, M1, -0.9, -1.26, x_end + 0.9, -1.02)    # base strap
     _box(top, ly, M2, -0.9, -0.4, x_end + 0.9, 0.4)       # emitter strap
-    _label(top, ly, M1_TXT, "C", 0, 1.13)
+    _label(top, ly, M2_TXT, "C", -0.8, 1.13, pin=(-0.9, 1.0, -0.7, 1.26))
     _label(top, ly, M1_TXT, "B", 0, -1.14)
     _label(top, ly, M2_TXT, "E", 0, 0)
     devs = "".join(f"Q{i} C B E sub! npn13G2 le=0.9u we=0.07u Nx=1\n" for i in range(n))

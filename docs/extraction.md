@@ -26,11 +26,15 @@ Plain `kpex --mode RC` stops on npn13G2 layouts: "can't model emwind_drw (33/0)"
    overlaps the emitter net's conductor most, i.e. the Metal1 patch over the window. The same
    holds for the HBT's collector and base contacts (kpex leaves the Cont inside the HBT out:
    "2 of N shapes not within cont_*"), which are part of the PCell the model describes (rcx, rbx).
-2. **The collector terminal gets a node.** The kit's LVS collector terminal (`npn13G2_tc`) is
-   a 1 nm frame on the device outline that overlaps no conductor, so kpex would leave the
-   collector on its net's pin node with no resistance to the device. When a terminal overlaps
-   no conductor of its net, the wrapper retries with the terminal's bounding box (the device
-   outline): the collector's Metal1 bar. The substrate terminal still has no node (no
+2. **Each HBT terminal lands on the device's own Metal1.** A terminal on a layer kpex's tech
+   does not know (all three of npn13G2) goes, in kpex, onto the conductor of its net that the
+   terminal shape overlaps most. That is a Metal2 strap when the array's straps run over the
+   devices (the device's Metal1 bar and its Via1 then drop out of the path), and for the
+   collector, whose kit LVS terminal (`npn13G2_tc`) is a 1 nm frame on the device outline,
+   often nothing (no node: the collector sits on its pin node). The wrapper puts such a
+   terminal where its bounding box overlaps the **lowest** conductor of its net: the
+   collector's and the base's Metal1 bars (the frame's box is the device outline) and the
+   emitter's Metal1 patch over the window. The substrate terminal still has no node (no
    conductor), as intended.
 
 Kit devices are black boxes (`--blackbox true`): cmim stays a `cap_cmim` instance instead of
@@ -67,12 +71,18 @@ CAMET1SUB 31–37–43 aF/µm². Measured (kpex 0.6.12, KLayout 0.30.12):
 | Metal2 30 × 30 over Metal1 40 × 40 plate, coupling | 68 × 900 µm² = 61.2 fF (48.6–73.8) | 67.3 fF | band × area + 60 aF/µm edge fringe |
 | Metal1 40 × 40 plate to substrate | 37 × 1600 µm² = 59.2 fF (49.6–68.8) | 63.3 fF | same |
 | Metal1 strap 100 × 1 µm to substrate (kpex table: 35.0 aF/µm² + 39.6 aF/µm edge) | 3.5 + 8.0 = 11.5 fF | 11.5 fF (strap alone, no device) | — |
-| npn13G2 row N = 4, 6.3 µm pitch | 4 devices, base strap 0.24 µm: 0.11 × 6.3/0.24 = 2.888 Ω per pitch | 4 devices; base R steps 2.887 Ω per unit | count exact |
+| npn13G2 row N = 4, 6.3 µm pitch | 4 devices | 4 devices | exact |
+| same row, collector: Metal2 strap 0.26 µm over the C bars, 1 Via1 per unit, unit i | 0.088 × (6.3 i + 0.8)/0.26 + 9 = 9.271, 11.403, 13.535, 15.668 Ω | 9.271, 11.403, 13.535, 15.668 Ω | 5 % |
+| same row, base: Metal1 strap 0.24 µm | 0.11 × 6.3/0.24 = 2.888 Ω per pitch | 2.887 Ω per unit step | — |
 
 The extra 0.07 Ω on the Metal2 case is the current spreading in the emitter pad and patch.
 The post-layout N = 4 row simulates in ngspice with the kit models; its collector current at
 VBE 0.85 V, VCE 1.2 V is 2.266 mA, a little below the schematic's (emitter/base interconnect
 degeneration), which the test asserts (80–100 % of schematic).
+
+The array generator's `hbt_array_n16` (Metal2/Metal3 straps) extracts as 16 npn13G2 on their
+Metal1 terminals with 971 R and ~2500 C in 18 s; kpex alone, without the wrapper's rule 2,
+put its collectors and bases on the Metal2 straps.
 
 Time per extraction: 5–6 s for these cells on this machine (of which ~4–5 s is kpex's LVS,
 cached per layout in the run folder); the R/C engine itself takes well under a second here.
