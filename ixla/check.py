@@ -1,9 +1,10 @@
 """Hold measured figures against the specification table.
 
-Results are JSON files under build/results/: `<block>_<view>.json` with
-{"view": "schematic"|"extracted", "corners": {"typ": {"<row id>": value, ...}, ...}} and
-`<block>_layout.json` with {"corners": {"layout": {"area": value}}}.  Every row of the table is
-printed for every corner it names and every view; a missing measurement is a FAIL."""
+Results are the benches' JSON files under build/results/: `<block>_sch.json` (schematic) and
+`<block>_pex.json` (extracted), each {"corners": {"typ": {"<figure>": value, ...}, ...}}, and
+`<block>_layout.json` with {"corners": {"layout": {"area": value}}}.  Each spec row names its
+figure (`measure`, times `scale`).  Every row is printed for every corner it names and every
+view; a missing measurement is a FAIL."""
 from __future__ import annotations
 
 import json
@@ -14,12 +15,13 @@ from . import BUILD
 from . import spec as spec_mod
 
 VIEWS = ("schematic", "extracted")
+FILES = {"schematic": "sch", "extracted": "pex", "layout": "layout"}
 
 
 def load_results(block: str, results_dir: Path) -> dict:
     out = {}
-    for view in VIEWS + ("layout",):
-        p = results_dir / f"{block}_{view}.json"
+    for view, suffix in FILES.items():
+        p = results_dir / f"{block}_{suffix}.json"
         if p.is_file():
             out[view] = json.loads(p.read_text()).get("corners", {})
     return out
@@ -31,8 +33,10 @@ def evaluate(spec: dict, results: dict) -> list[dict]:
         views = ("layout",) if r["corners"] == ["layout"] else VIEWS
         for view in views:
             for corner in spec_mod.row_corners(spec, r):
-                v = results.get(view, {}).get(corner, {}).get(r["id"])
-                ok = v is not None and not (isinstance(v, float) and math.isnan(v))
+                v = results.get(view, {}).get(corner, {}).get(r["measure"])
+                ok = isinstance(v, (int, float)) and not math.isnan(v)
+                if ok:
+                    v = v * r.get("scale", 1.0)
                 if ok:
                     margin = (v - r["limit"]) if r["kind"] == "min" else (r["limit"] - v)
                     passed = margin >= 0 if r["id"] != "stability" else margin > 0

@@ -9,7 +9,7 @@ import yaml
 from . import SPEC
 from .errors import UsageError
 
-ROW_KEYS = {"id", "name", "unit", "kind", "brief", "limit", "condition", "corners", "bench"}
+ROW_KEYS = {"id", "name", "unit", "kind", "brief", "limit", "condition", "corners", "bench", "measure"}
 
 
 def load(block: str = "lna", path: Path | None = None) -> dict:

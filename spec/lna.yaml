@@ -1,6 +1,7 @@
 # LNA specification table: the one place each figure is written.  The checker and the
 # datasheet read it.  `brief` is the figure the brief gave; `limit` is the one in use.  A limit
-# differs from `brief` only with a `reason` pointing at docs/hand_analysis.md.
+# differs from `brief` only with a `reason` pointing at docs/hand_analysis.md.  `measure` names the
+# figure in the benches' results (build/results/lna_<view>.json, worst over the band), times `scale`.
 block: lna
 corners:
   typ:  {hbt: hbt_typ, mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00}
@@ -9,20 +10,20 @@ corners:
 band_hz: [0.5e9, 3.0e9]
 rows:
   - {id: gain_s21,      name: "gain S21",              unit: dB,  kind: min, brief: 15.0,  limit: 15.0,
-     condition: "0.5-3 GHz, 50 ohm source through the stated match, 50 ohm load", corners: all, bench: sp_lna}
+     condition: "0.5-3 GHz, 50 ohm source through the stated match, 50 ohm load", corners: all, bench: sp_lna, measure: s21_min_db}
   - {id: nf_typ,        name: "noise figure (typical)", unit: dB, kind: max, brief: 1.0,   limit: 1.0,
-     condition: "0.5-3 GHz, typical corner, 27 C", corners: [typ], bench: sp_lna}
+     condition: "0.5-3 GHz, typical corner, 27 C", corners: [typ], bench: sp_lna, measure: nf_max_db}
   - {id: nf_all,        name: "noise figure (all corners)", unit: dB, kind: max, brief: 1.8, limit: 1.8,
-     condition: "0.5-3 GHz, every corner", corners: all, bench: sp_lna}
+     condition: "0.5-3 GHz, every corner", corners: all, bench: sp_lna, measure: nf_max_db}
   - {id: supply_current, name: "supply current",       unit: mA,  kind: max, brief: 10.0,  limit: 10.0,
-     condition: "nominal supply, every corner", corners: all, bench: op_lna}
+     condition: "nominal supply, every corner", corners: all, bench: op_lna, measure: supply_current_a, scale: 1000.0}
   - {id: area,          name: "layout area",           unit: mm2, kind: max, brief: 0.030, limit: 0.030,
-     condition: "bounding box of the LNA cell", corners: [layout], bench: layout}
+     condition: "bounding box of the LNA cell", corners: [layout], bench: layout, measure: area}
   - {id: s11,           name: "input return loss S11", unit: dB,  kind: max, brief: -10.0, limit: -10.0,
-     condition: "0.5-3 GHz with the stated match", corners: all, bench: sp_lna}
+     condition: "0.5-3 GHz with the stated match", corners: all, bench: sp_lna, measure: s11_max_db}
   - {id: stability,     name: "stability mu",          unit: "",  kind: min, brief: 1.0,   limit: 1.0,
-     condition: "0.05-20 GHz, every corner (mu > 1)", corners: all, bench: sp_lna}
+     condition: "0.05-20 GHz, every corner (mu > 1)", corners: all, bench: sp_lna, measure: mu_min}
   - {id: vce_max,       name: "breakdown VCE",         unit: V,   kind: max, brief: 1.5,   limit: 1.5,
-     condition: "VCE of every npn13G2, every corner", corners: all, bench: op_lna}
+     condition: "VCE of every npn13G2, every corner", corners: all, bench: op_lna, measure: vce_max_v}
   - {id: p1db_in,       name: "input P1dB at 2 GHz",   unit: dBm, kind: min, brief: -25.0, limit: -25.0,
-     condition: "input-referred 1 dB compression at 2 GHz, typical", corners: [typ], bench: tran_lna_p1db}
+     condition: "input-referred 1 dB compression at 2 GHz, typical", corners: [typ], bench: tran_lna_p1db, measure: p1db_in_dbm}

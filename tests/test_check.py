@@ -14,12 +14,15 @@ IXLA = [sys.executable, "-m", "ixla"]
 
 
 def _all_pass_results(spec):
+    """Values 10 % inside every limit; rows that share a figure get the strictest one."""
     res = {"schematic": {}, "extracted": {}, "layout": {}}
     for r in spec["rows"]:
-        good = r["limit"] + (1 if r["kind"] == "min" else -1) * max(abs(r["limit"]) * 0.1, 0.01)
+        sign = 1 if r["kind"] == "min" else -1
+        good = (r["limit"] + sign * max(abs(r["limit"]) * 0.1, 0.01)) / r.get("scale", 1.0)
         for view in ("schematic", "extracted", "layout"):
             for c in spec_mod.row_corners(spec, r):
-                res[view].setdefault(c, {})[r["id"]] = good
+                old = res[view].setdefault(c, {}).get(r["measure"])
+                res[view][c][r["measure"]] = good if old is None else (max if sign > 0 else min)(old, good)
     return res
 
 
@@ -37,8 +40,8 @@ def test_every_row_every_corner_printed_with_brief():
 def test_missing_value_fails_and_margin_sign():
     spec = spec_mod.load("lna")
     res = _all_pass_results(spec)
-    del res["extracted"]["slow"]["nf_all"]
-    res["schematic"]["typ"]["gain_s21"] = 14.0
+    del res["extracted"]["slow"]["nf_max_db"]
+    res["schematic"]["typ"]["s21_min_db"] = 14.0
     rows = {(r["row"], r["view"], r["corner"]): r for r in evaluate(spec, res)}
     miss = rows[("nf_all", "extracted", "slow")]
     assert not miss["pass"] and miss["value"] is None
@@ -50,13 +53,14 @@ def test_cli_exit_code_and_json(tmp_path):
     spec = spec_mod.load("lna")
     res = _all_pass_results(spec)
     for view, corners in res.items():
-        (tmp_path / f"lna_{view}.json").write_text(json.dumps({"corners": corners}))
+        (tmp_path / f"lna_{ {'schematic': 'sch', 'extracted': 'pex'}.get(view, view)}.json").write_text(
+            json.dumps({"corners": corners}))
     p = subprocess.run(IXLA + ["check", "--results", str(tmp_path), "--json"], capture_output=True, text=True)
     assert p.returncode == 0
     rows = json.loads(p.stdout)
     assert set(rows[0]) >= {"row", "corner", "value", "unit", "limit", "brief", "margin", "pass", "view"}
-    res["schematic"]["typ"]["nf_typ"] = 1.3
-    (tmp_path / "lna_schematic.json").write_text(json.dumps({"corners": res["schematic"]}))
+    res["schematic"]["typ"]["nf_max_db"] = 1.3
+    (tmp_path / "lna_sch.json").write_text(json.dumps({"corners": res["schematic"]}))
     assert subprocess.run(IXLA + ["check", "--results", str(tmp_path)], capture_output=True).returncode == 1
 
 
