@@ -15,7 +15,7 @@ def _commands():
     from . import cmd_noise, cmd_size
     cmds = [("noise", cmd_noise), ("size", cmd_size)]
     for name, mod in (("char", "cmd_char"), ("array", "cmd_array"), ("lna", "cmd_lna"),
-                      ("check", "cmd_check")):
+                      ("check", "cmd_check"), ("datasheet", "cmd_datasheet")):
         try:
             cmds.append((name, __import__(f"ixla.{mod}", fromlist=["run"])))
         except ModuleNotFoundError as e:
