@@ -58,6 +58,7 @@ def run_kpex(gds: Path, top: str, cdl: Path | None, run_dir: Path, timeout: floa
     cmd = [str(kpex_python()), str(WRAPPER), "extract", "--pdk", "ihp_sg13g2",
            "--gds", str(gds), "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true",
            "--threads", str(max(1, min(4, os.cpu_count() or 1))),
+           "--log-level", "warning",      # kpex otherwise prints every R and C (minutes on big cells)
            "--out-dir", str(run_dir), "--out-netlist", str(raw)]
     if cdl is not None:
         cmd += ["--schematic", str(cdl)]

@@ -88,6 +88,11 @@ Time per extraction: 5–6 s for these cells on this machine (of which ~4–5 s 
 cached per layout in the run folder); the R/C engine itself takes well under a second here.
 
 ## Limits
+- Run time grows faster than the cell: `hbt_array_n16` 18 s, but `hbt_array_n128` (27 000
+  netlist lines) spends ~16 s in the R/C engine and then more than 10 minutes in kpex's
+  netlist expansion and its RC-netlist check (measured; `--log-level warning`, which pex.py
+  passes, saves the ~4 min kpex spends printing the R/C table). Fine for the LNA's arrays
+  (N ≤ 16); a 128-unit array needs a faster expansion or extraction per unit cell.
 - The wrapper depends on kpex 0.6.12 internals (it refuses another version): re-check both
   changes when moving the pin.
 - The substrate is one ideal node (kpex, like the kit's LVS); substrate resistance is not
