@@ -1,0 +1,89 @@
+"""Planted faults (issue 5): each fault, made in a scratch copy by ixla.faults, is caught by the
+check named for it, and the un-faulted reference (the chosen design, its layout) passes that
+same check, so the catch is due to the fault.  One reference layout build serves every layout
+fault; the kit's DRC/LVS jobs run two at a time beside the benches (about 1 min on 2 cores)."""
+import re
+
+import pytest
+
+from ixla import faults
+
+
+@pytest.fixture(scope="module")
+def res(tmp_path_factory):
+    return faults.run_all(tmp_path_factory.mktemp("faults"), corners=("typ",), jobs=2)
+
+
+def _row(rows, rid, corner="typ"):
+    return faults.row_result(rows, rid, corner)
+
+
+def _devices(extracted: str) -> list[str]:
+    return [l for l in extracted.replace("\n+ ", " ").splitlines() if re.match(r"^[MQRC]\$", l)]
+
+
+def test_unit_count_fails_noise_figure(res):
+    f = res["faults"]["unit_count"]
+    assert f["n"] == f["n_design"] // 4
+    bad, ref = _row(res["spec_unit_count"], "nf_typ"), _row(res["spec_reference"], "nf_typ")
+    assert ref["pass"], f"reference NF {ref['value']:.3f} dB should meet {ref['limit']} dB"
+    assert not bad["pass"] and bad["value"] > bad["limit"], bad
+    assert bad["value"] > ref["value"] + 0.3          # the fault, not noise of the run
+
+
+def test_mirror_ratio_fails_a_spec_row(res):
+    bad = [r for r in res["spec_mirror_ratio"] if not r["pass"]]
+    assert bad, "mirror 2x: every spec row still passes"
+    for r in bad:                                      # each row it fails, the reference meets
+        assert _row(res["spec_reference"], r["row"], r["corner"])["pass"], r
+    # the supply current is what a 2x mirror moves: the bias doubles towards it
+    cur = _row(res["spec_mirror_ratio"], "supply_current")
+    assert not cur["pass"] and cur["value"] > _row(res["spec_reference"], "supply_current")["value"] * 1.3
+
+
+def test_mirror_ratio_fails_lvs(res):
+    """Same layout (right mirror) against the CDL with N2 at 2x: LVS must fail."""
+    assert res["lvs_reference"].passed, res["lvs_reference"].summary()
+    r = res["lvs_mirror_ratio"]
+    assert not r.passed, r.summary()
+    assert "w=20u" in res["faults"]["mirror_ratio"]["cdl_line"]
+    widths = {m.group(1) for m in re.finditer(r"sg13_lv_nmos .*?W=(\S+)", r.extracted.replace("\n+ ", " "))}
+    assert widths == {"10u"}                           # the layout's mirror is unchanged
+
+
+def test_emitter_cut_fails_lvs(res):
+    n = res["faults"]["reference"]["params"].n
+    r = res["lvs_emitter_cut"]
+    assert res["lvs_reference"].passed and not r.passed, r.summary()
+    assert res["faults"]["emitter_cut"]["removed_vias"] > 0
+    q = [d for d in _devices(r.extracted) if "npn13G2" in d]
+    assert any(d.endswith(f"m={n - 1}") for d in q)                  # N-1 units still joined
+    assert any(d.split()[3] not in ("GND",) and d.split()[2] == "IN" for d in q)   # one floats
+
+
+def test_net_short_fails_lvs(res):
+    r = res["lvs_net_short"]
+    assert res["lvs_reference"].passed and not r.passed, r.summary()
+    ports = next(l for l in r.extracted.splitlines() if l.startswith(".SUBCKT")).split()[2:]
+    assert "GND|IN" in ports or "IN|GND" in ports, ports
+
+
+def test_net_open_fails_lvs(res):
+    r, ref = res["lvs_net_open"], res["lvs_reference"]
+    assert ref.passed and not r.passed, r.summary()
+
+    def on_vcc(text):
+        return sum(" VCC " in f" {d} " for d in _devices(text))
+    assert on_vcc(r.extracted) < on_vcc(ref.extracted)
+
+
+def test_spacing_cut_fails_drc(res):
+    ref, r = res["drc_reference"], res["drc_spacing_cut"]
+    assert ref.passed and ref.errors == 0, ref.summary()
+    assert not r.passed and r.by_rule.get("M4.b", 0) >= 1, r.summary()
+    assert res["faults"]["spacing_cut"]["gap_um"] < res["faults"]["spacing_cut"]["min_space_um"]
+
+
+def test_report_says_every_fault_caught(res):
+    text, ok = faults.report(res)
+    assert ok, text
