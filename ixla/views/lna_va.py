@@ -407,7 +407,8 @@ def write(n: int | None = None, outdir: Path | None = None, do_compile: bool = T
     tmp.write_text(va_text(m))
     tmp.replace(va)
     if do_compile:
-        compile_va(va)
+        osdi = compile_va(va)
+        wrapper(m.n, osdi, out / f"{cell_name(m.n)}_va.spice")
     return va, m
 
 
