@@ -18,33 +18,33 @@ C {devices/vsource.sym} 1530 0 0 0 {name=Vp2 value="dc 0 ac 0 portnum 2 z0 50"}
 C {devices/vsource.sym} 1280 -250 0 0 {name=Vcc value=2.5}
 C {devices/isource.sym} 1130 -250 0 0 {name=Iref value=0.000125}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l0 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 0 30 0 0 {name=l1 sig_type=std_logic lab=GND}
+C {devices/gnd.sym} 0 30 0 0 {name=l1 lab=GND}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l2 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l3 sig_type=std_logic lab=m0}
 C {devices/lab_pin.sym} 240 -30 0 0 {name=l4 sig_type=std_logic lab=m0}
-C {devices/lab_pin.sym} 240 30 0 0 {name=l5 sig_type=std_logic lab=GND}
+C {devices/gnd.sym} 240 30 0 0 {name=l5 lab=GND}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l6 sig_type=std_logic lab=m0}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l7 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 480 -30 0 0 {name=l8 sig_type=std_logic lab=m2}
-C {devices/lab_pin.sym} 480 30 0 0 {name=l9 sig_type=std_logic lab=GND}
+C {devices/gnd.sym} 480 30 0 0 {name=l9 lab=GND}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l10 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l11 sig_type=std_logic lab=m4}
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l12 sig_type=std_logic lab=m4}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l13 sig_type=std_logic lab=GND}
+C {devices/gnd.sym} 720 30 0 0 {name=l13 lab=GND}
 C {devices/lab_pin.sym} 840 -30 0 0 {name=l14 sig_type=std_logic lab=m4}
-C {devices/lab_pin.sym} 840 30 0 0 {name=l15 sig_type=std_logic lab=GND}
+C {devices/gnd.sym} 840 30 0 0 {name=l15 lab=GND}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l16 sig_type=std_logic lab=m4}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l17 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1180 -26.6667 0 0 {name=l18 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1180 26.6667 0 0 {name=l19 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l20 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l21 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 1280 100 0 0 {name=l22 sig_type=std_logic lab=GND}
+C {devices/gnd.sym} 1280 100 0 0 {name=l22 lab=GND}
 C {devices/lab_pin.sym} 1530 -30 0 0 {name=l23 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 1530 30 0 0 {name=l24 sig_type=std_logic lab=GND}
+C {devices/gnd.sym} 1530 30 0 0 {name=l24 lab=GND}
 C {devices/lab_pin.sym} 1280 -280 0 0 {name=l25 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 1280 -220 0 0 {name=l26 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1130 -280 0 0 {name=l27 sig_type=std_logic lab=GND}
+C {devices/gnd.sym} 1280 -220 0 0 {name=l26 lab=GND}
+C {devices/gnd.sym} 1130 -280 0 0 {name=l27 lab=GND}
 C {devices/lab_pin.sym} 1130 -220 0 0 {name=l28 sig_type=std_logic lab=IREF}
 C {devices/code_shown.sym} 0 200 0 0 {name=SIM only_toplevel=true
 format="tcleval( @value )"

@@ -75,9 +75,12 @@ def write_sym(n: int | None = None) -> Path:
 
 # ---------------------------------------------------------------- LEF
 def gds(n: int, rebuild: bool = False) -> Path:
-    """build/cells/lna_n<N>/lna_n<N>.gds; built from the design (ixla.layout.lna) if missing."""
+    """build/cells/lna_n<N>/lna_n<N>.gds; built from the design (ixla.layout.lna) when missing
+    or older than the layout generator, the netlist generator or the design file."""
     path = cell_dir(n) / f"{cell_name(n)}.gds"
-    if rebuild or not path.is_file():
+    srcs = [ROOT / "ixla" / "layout" / "lna.py", ROOT / "ixla" / "lna_netlist.py", lb.DESIGN]
+    stale = path.is_file() and path.stat().st_mtime < max(p.stat().st_mtime for p in srcs)
+    if rebuild or stale or not path.is_file():
         from ..layout import lna
         kw = dict(lb.design()["params"], n=n)
         cell = lna.lna_layout(**kw)
@@ -120,6 +123,8 @@ def _sym_pins(text: str) -> dict[str, tuple[float, float]]:
 
 
 def _lab(x, y, net, i, rot=0) -> str:
+    if net == "GND":
+        return f"C {{devices/gnd.sym}} {x:g} {y:g} 0 0 {{name=l{i} lab=GND}}"
     return f"C {{devices/lab_pin.sym}} {x:g} {y:g} {rot} 0 {{name=l{i} sig_type=std_logic lab={net}}}"
 
 
@@ -191,7 +196,8 @@ def tb_text(n: int) -> str:
 XSCHEMRC = """# Ixla xschemrc: the kit's xschemrc (kit symbols, $MODELS_NGSPICE), then the LNA's build folder.
 # Open the testbench:  cd xschem && xschem lna_tb.sch    (needs PDK_ROOT, PDK=ihp-sg13g2)
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-set IXLA_ROOT [file normalize [file dirname [file dirname [info script]]]]
+if {[info exists env(IXLA_ROOT)]} { set IXLA_ROOT $env(IXLA_ROOT) } else {
+  set IXLA_ROOT [file normalize [file dirname [file dirname [info script]]]] }
 foreach d [glob -nocomplain -type d $IXLA_ROOT/build/cells/lna_n*] { append XSCHEM_LIBRARY_PATH :$d }
 set netlist_dir $IXLA_ROOT/build/xschem
 """
@@ -221,7 +227,7 @@ def netlist_tb(tb: Path, outdir: Path) -> Path:
     rc = Path(tb).parent / "xschemrc"
     p = subprocess.run([exe, "-n", "-s", "-q", "-x", "--rcfile", str(rc), "-o", str(outdir),
                         "-N", "lna_tb.spice", str(tb)], capture_output=True, text=True,
-                       timeout=120, env=dict(os.environ, PDK="ihp-sg13g2"))
+                       timeout=120, env=dict(os.environ, PDK="ihp-sg13g2", IXLA_ROOT=str(ROOT)))
     net = outdir / "lna_tb.spice"
     if p.returncode != 0 or not net.is_file():
         raise RuntimeError(f"xschem netlisting failed ({p.returncode}): {(p.stdout + p.stderr)[-600:]}")
