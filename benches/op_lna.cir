@@ -4,7 +4,7 @@
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
-.nodeset v(iref)=1.8
+.nodeset v(iref)=1.6 v(xdut.nr)=0.95 v(xdut.nb)=0.95 v(in)=0.85 v(xdut.x1)=0.85 v(xdut.col)=1.7
 {{match}}
 Rs p1 0 50
 Xmatch p1 in match

@@ -11,6 +11,7 @@ from __future__ import annotations
 import json
 import math
 import re
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +35,7 @@ FORMS = {
 
 def design() -> dict:
     d = yaml.safe_load(DESIGN.read_text())
-    d["params"] = {k: (int(v) if k in ("n", "nc") else float(v)) for k, v in d["params"].items()}
+    d["params"] = {k: (int(v) if k in ("n", "nc", "ngm") else float(v)) for k, v in d["params"].items()}
     for e in d["match"]:
         e["value"] = float(e["value"])
     d["vcc"] = float(d["vcc"])
@@ -185,7 +186,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
     fm = FORMS[form]
     params = params or LnaParams(**dsg["params"])
     if netlist is None:
-        netlist = write(params.n, params.ic, **{k: v for k, v in dsg["params"].items()
+        netlist = write(params.n, params.ic, **{k: v for k, v in asdict(params).items()
                                                  if k not in ("n", "ic")})
     cell = cell or cell_name(params.n)
     band = [float(x) for x in sp_["band_hz"]]
@@ -241,12 +242,15 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             r["curves_nf"] = {"f_hz": d["frequency"].tolist(), "nf_db": nf.tolist()}
         elif what == "op":
             r.update(reduce_op((sim.deck.parent / "op.txt").read_text(), params))
-            r["supply_current_a"] = abs(float((sim.deck.parent / "icc.txt").read_text().split("=")[-1]))
+            # supply current = VCC current + the IREF reference current the bias generator sources
+            r["vcc_current_a"] = abs(float((sim.deck.parent / "icc.txt").read_text().split("=")[-1]))
+            r["supply_current_a"] = r["vcc_current_a"] + params.iref
         elif what == "p1db":
             amps = [math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10)) for p in fm["amps_dbm"]]
             r.update(p1db(sim, amps, 2e9, fm["nper"], fm["tstop"]))
         elif what == "mc":
             d = _read_print((sim.deck.parent / "mc.txt").read_text(), ("icc", "vin", "nf", "s21"))
+            d["icc"] = d["icc"] + params.iref          # supply current including IREF
             r["mc"] = {"runs": len(d["icc"]), "seed": dsg["mc_seed"],
                        "icc_mean_a": float(d["icc"].mean()), "icc_std_a": float(d["icc"].std(ddof=1)),
                        "icc_max_a": float(d["icc"].max()),
@@ -255,7 +259,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             mcdir = BUILD / "results"
             mcdir.mkdir(parents=True, exist_ok=True)
             np.savetxt(mcdir / f"mc_lna_bias_{view}.csv", np.column_stack([d["icc"], d["vin"], d["nf"], d["s21"]]),
-                       delimiter=",", header="icc_a,v_in_v,nf_db,s21_db", comments="")
+                       delimiter=",", header="isupply_incl_iref_a,v_in_v,nf_db,s21_db", comments="")
     if write_json:
         res = BUILD / "results"
         res.mkdir(parents=True, exist_ok=True)
@@ -311,7 +315,8 @@ def main(argv=None) -> int:
     res = characterize(Path(a.netlist) if a.netlist else None, a.cell, a.view, a.form)
     for cn, r in res.items():
         print(f"{cn:5s} S21>={r['s21_min_db']:.2f} dB  S11<={r['s11_max_db']:.2f} dB  "
-              f"NF<={r['nf_max_db']:.2f} dB  mu>={r['mu_min']:.3f}  Icc={r['supply_current_a']*1e3:.2f} mA  "
+              f"NF<={r['nf_max_db']:.3f} dB  mu>={r['mu_min']:.3f}  Icc+Iref={r['supply_current_a']*1e3:.2f} mA "
+              f"(Ivcc {r['vcc_current_a']*1e3:.2f})  "
               f"VCEmax={r['vce_max_v']:.3f} V" + (f"  iP1dB={r['p1db_in_dbm']:.1f} dBm" if "p1db_in_dbm" in r else ""))
     for line in check(res):
         print("SPEC NOT MET:", line)

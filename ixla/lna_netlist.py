@@ -57,9 +57,7 @@ class Device:
     def cdl(self) -> str:
         p = " ".join(f"{k}={v}" for k, v in self.params.items())
         letter = {"npn": "Q", "nmos": "M", "res": "R", "cap": "C"}[self.kind]
-        nodes = list(self.nodes)
-        if self.kind == "npn":
-            nodes[3] = "sub!" if nodes[3] == "GND" else nodes[3]
+        nodes = list(self.nodes)      # HBT substrate on GND: the layout's substrate is the GND net
         return f"{letter}{self.name} {' '.join(nodes)} {self.model} {p}"
 
 
@@ -70,6 +68,18 @@ def resistor(name: str, a: str, b: str, r: float, model: str = "rppd", w: float 
     if l < 0.5e-6:
         raise ValueError(f"{name}: {r:.1f} ohm too small for {model} at w={w*1e6:g} um")
     return Device(name, "res", (a, b, sub), model, {"w": _um(w), "l": _um(l), "m": 1}, r)
+
+
+def resistor_chain(name: str, a: str, b: str, r: float, model: str = "rhigh", w: float = 1e-6,
+                   lmax: float = 60e-6) -> list[Device]:
+    """Resistor r from a to b as k equal series pieces, each at most lmax long (the layout stands
+    resistors upright in the device row: a long bias resistor would set the cell's height)."""
+    l = (r - 2 * RZ[model] / w) * w / RSH[model]
+    k = max(1, math.ceil(l / lmax))
+    if k == 1:
+        return [resistor(name, a, b, r, model, w)]
+    nodes = [a] + [f"{b}_{i}" for i in range(1, k)] + [b]
+    return [resistor(f"{name}{chr(ord('a') + i)}", nodes[i], nodes[i + 1], r / k, model, w) for i in range(k)]
 
 
 def capacitor(name: str, a: str, b: str, c: float) -> Device:
@@ -110,10 +120,17 @@ class LnaParams:
     wm: float = 10e-6          # m, mirror nmos width
     lm: float = 0.5e-6         # m, mirror nmos length
     ngm: int = 2               # mirror nmos fingers
+    wrh: float = 1e-6          # m, width of the rhigh bias resistors (RB, RBR1, RBREF)
+    rbref: float = 0.0         # ohm, base resistors of QR1/QREF (0: n*rb, full base-current match)
+    iref_a: float = 0.0        # A, reference current into IREF (0: ic/n)
 
     @property
     def iref(self) -> float:
-        return self.ic / self.n
+        return self.iref_a or self.ic / self.n
+
+    @property
+    def rbr(self) -> float:
+        return self.rbref or self.rb * self.n
 
 
 def devices(p: LnaParams) -> list[Device]:
@@ -130,14 +147,14 @@ def devices(p: LnaParams) -> list[Device]:
     d.append(capacitor("CD", "vcas", "GND", p.cd))
     # bias: stacked nmos mirror + HBT diodes
     d.append(nmos("N1", "IREF", "IREF", "nr", "GND", p.wm, p.lm, p.ngm))
-    d.append(resistor("RBR1", "nr", "br1", p.rb * p.n, model="rhigh"))
+    d += resistor_chain("RBR1", "nr", "br1", p.rbr, w=p.wrh)
     d += hbt_array("QR1", 1, "nr", "br1", "GND")
     d.append(resistor("RM2", "VCC", "dm2", p.rm2))
     d.append(nmos("N2", "dm2", "IREF", "nb", "GND", p.wm, p.lm, p.ngm))
-    d.append(resistor("RBREF", "nb", "bref", p.rb * p.n, model="rhigh"))
+    d += resistor_chain("RBREF", "nb", "bref", p.rbr, w=p.wrh)
     d += hbt_array("QREF", 1, "nb", "bref", "GND")
     d.append(capacitor("CB", "nb", "GND", p.cb))
-    d.append(resistor("RB", "nb", "IN", p.rb, model="rhigh"))
+    d.append(resistor("RB", "nb", "IN", p.rb, model="rhigh", w=p.wrh))
     return d
 
 

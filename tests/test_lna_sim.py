@@ -33,7 +33,29 @@ def test_netlist_only_kit_devices():
     q1 = [l for l in body if l.startswith("XNQ1_")]
     assert len(q1) == n and all("le=0.9u we=0.07u Nx=1" in l for l in q1)
     cdl = nl.lna_cdl(n, 8e-3)
-    assert len([l for l in cdl.splitlines() if re.match(r"^QQ1_\d+ \S+ IN GND sub! npn13G2", l)]) == n
+    # HBT substrate on GND (the layout's substrate is the GND net; a separate sub! fails LVS)
+    assert len([l for l in cdl.splitlines() if re.match(r"^QQ1_\d+ \S+ IN GND GND npn13G2", l)]) == n
+    assert "sub!" not in cdl
+
+
+def test_bias_resistors_fit_the_row():
+    """Long rhigh bias resistors are split into series pieces no longer than 60 um."""
+    p = nl.LnaParams(**lb.design()["params"])
+    pieces = [d for d in nl.devices(p) if d.name.startswith(("RBR1", "RBREF"))]
+    assert len(pieces) >= 2
+    assert all(float(d.params["l"].rstrip("u")) <= 60.0 for d in pieces)
+    total = sum(d.value for d in pieces if d.name.startswith("RBREF"))
+    assert abs(total - p.rb * p.n) / (p.rb * p.n) < 1e-9
+
+
+def test_area_of_chosen_design():
+    """Bounding box of the chosen design's layout (the area row; DRC/LVS are the layout tests)."""
+    from ixla.layout.lna import lna_layout
+    prm = dict(lb.design()["params"])
+    cell = lna_layout(prm.pop("n"), prm.pop("ic"), **prm)
+    b, dbu = cell.bbox(), cell.layout().dbu
+    area_mm2 = b.width() * b.height() * dbu * dbu * 1e-6
+    assert 0.005 < area_mm2 <= lim("area")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -51,7 +73,6 @@ def test_nf_all_corners(res, corner):
     assert res[corner]["nf_max_db"] <= lim("nf_all")
 
 
-@pytest.mark.xfail(strict=True, reason="NF typ measures 1.08 dB > 1.0 dB (docs/lna_design.md): not met")
 def test_nf_typ(res):
     assert res["typ"]["nf_max_db"] <= lim("nf_typ")
 
@@ -68,7 +89,10 @@ def test_stability(res, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_supply_current(res, corner):
-    assert 1e-3 < res[corner]["supply_current_a"] * 1e3 <= lim("supply_current")
+    """Supply current counts the VCC current and the IREF reference current."""
+    r = res[corner]
+    assert r["supply_current_a"] > r["vcc_current_a"] > 1e-3
+    assert r["supply_current_a"] * 1e3 <= lim("supply_current")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
