@@ -69,7 +69,7 @@ def test_va_model_reproduces_lna(n, tmp_path):
     d = r.dev()
     assert r.f.min() == pytest.approx(0.5e9) and r.f.max() == pytest.approx(3e9)
     assert r.ok, r.table()
-    assert d["NFmin"] < 0.2, r.table()
+    assert d["NFmin"] < 0.2 and d["Rn_rel"] < 0.1, r.table()
     # a real LNA as reference: gain and noise where a cascode at this bias lands
     assert r.ref["s21_db"].min() > 10 and 0.3 < r.ref["nf_db"].max() < 3, r.table()
 

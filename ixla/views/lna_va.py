@@ -441,7 +441,8 @@ class Check:
                 "S11": float(np.max(np.abs(self.va["s11_db"] - self.ref["s11_db"]))),
                 "NF": float(np.max(np.abs(self.va["nf_db"] - self.ref["nf_db"]))),
                 "NF_sp": float(np.max(np.abs(self.va["nf_sp_db"] - self.ref["nf_sp_db"]))),
-                "NFmin": float(np.max(np.abs(self.va["nfmin_db"] - self.ref["nfmin_db"])))}
+                "NFmin": float(np.max(np.abs(self.va["nfmin_db"] - self.ref["nfmin_db"]))),
+                "Rn_rel": float(np.max(np.abs(self.va["rn"] / self.ref["rn"] - 1)))}
 
     @property
     def ok(self) -> bool:
@@ -460,7 +461,7 @@ class Check:
         rows.append("")
         rows.append(f"max |deviation| 0.5-3 GHz: S21 {d['S21']:.3f} dB (limit {LIMITS['S21']}), "
                     f"S11 {d['S11']:.3f} dB (limit {LIMITS['S11']}), NF (.noise) {d['NF']:.3f} dB "
-                    f"(limit {LIMITS['NF']}), NF (.sp) {d['NF_sp']:.3f} dB, NFmin {d['NFmin']:.3f} dB: {'PASS' if self.ok else 'FAIL'}")
+                    f"(limit {LIMITS['NF']}), NF (.sp) {d['NF_sp']:.3f} dB, NFmin {d['NFmin']:.3f} dB, Rn {100 * d['Rn_rel']:.1f} %: {'PASS' if self.ok else 'FAIL'}")
         return "\n".join(rows) + "\n"
 
 
@@ -471,7 +472,7 @@ def _bench_pair(netlist: Path, cell: str, c: dict, wd: Path, npts: int) -> dict:
     d = sp.data("sp")
     no = run(render("noise_lna.cir", **base), wd / "noise", "noise_lna")
     dn = no.data("noise")
-    return dict(f=d["frequency"].real, s21_db=20 * np.log10(np.abs(d["S_2_1"])), nfmin_db=np.real(d["NFmin"]),
+    return dict(f=d["frequency"].real, s21_db=20 * np.log10(np.abs(d["S_2_1"])), nfmin_db=np.real(d["NFmin"]), rn=np.real(d["Rn"]),
                 s11_db=20 * np.log10(np.abs(d["S_1_1"])), nf_sp_db=np.real(d["NF"]),
                 nf_db=lb.nf_from_noise(dn, c["temp"]), f_nf=dn["frequency"].real)
 
