@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 C {devices/vsource.sym} 0 0 0 0 {name=Vp1 value="dc 0 ac 1 portnum 1 z0 50"}
-C {devices/ind.sym} 120 0 0 0 {name=Lm0 value=2.1e-09 m=1}
-C {devices/capa.sym} 240 0 0 0 {name=Cm1 value=3.94e-13 m=1}
-C {devices/ind.sym} 360 0 0 0 {name=Lm2 value=4.08e-10 m=1}
-C {devices/capa.sym} 480 0 0 0 {name=Cm3 value=7.41e-13 m=1}
-C {devices/ind.sym} 600 0 0 0 {name=Lm4 value=3.71e-09 m=1}
-C {devices/capa.sym} 720 0 0 0 {name=Cm5 value=8.1e-14 m=1}
-C {devices/ind.sym} 840 0 0 0 {name=Lm6 value=1.97e-07 m=1}
-C {devices/capa.sym} 960 0 0 0 {name=Cm7 value=2.16e-11 m=1}
+C {devices/ind.sym} 120 0 0 0 {name=Lm0 value=2.476e-09 m=1}
+C {devices/capa.sym} 240 0 0 0 {name=Cm1 value=1.26e-12 m=1}
+C {devices/ind.sym} 360 0 0 0 {name=Lm2 value=5.658e-09 m=1}
+C {devices/capa.sym} 480 0 0 0 {name=Cm3 value=1.197e-12 m=1}
+C {devices/ind.sym} 600 0 0 0 {name=Lm4 value=5.498e-09 m=1}
+C {devices/capa.sym} 720 0 0 0 {name=Cm5 value=9.682e-14 m=1}
+C {devices/ind.sym} 840 0 0 0 {name=Lm6 value=1.96e-07 m=1}
+C {devices/capa.sym} 960 0 0 0 {name=Cm7 value=8.425e-12 m=1}
 C {lna_n64.sym} 1280 0 0 0 {name=lna}
 C {devices/vsource.sym} 1530 0 0 0 {name=Vp2 value="dc 0 ac 0 portnum 2 z0 50"}
 C {devices/vsource.sym} 1280 -250 0 0 {name=Vcc value=2.5}
