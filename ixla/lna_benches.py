@@ -25,7 +25,7 @@ K, T0 = 1.380649e-23, 290.0
 DESIGN = Path(__file__).with_name("lna_design.yaml")
 
 FORMS = {
-    "short": dict(sp_npts=12, band_npts=11, noise_npts=11, amps_dbm=(-45, -33, -30, -27, -24, -21, -18),
+    "short": dict(sp_npts=20, band_npts=11, noise_npts=11, amps_dbm=(-45, -33, -30, -27, -24, -21, -18),
                   mc_runs=20, tstop=6e-9, tstep=4e-12, nper=6),
     "long": dict(sp_npts=40, band_npts=51, noise_npts=51,
                  amps_dbm=tuple(range(-45, -29, 5)) + tuple(range(-30, -13, 1)),
@@ -73,16 +73,21 @@ def match_netlist(elements: list[dict] | None = None) -> str:
     return "\n".join(lines)
 
 
+# test fixture of the stability bench: an ideal DC block in place of the match (not part of the cell)
+DC_BLOCK = ".subckt match a b\nCblock a b 1\n.ends match"
+
+
 def _vcc(dsg: dict, c: dict) -> float:
     return round(dsg["vcc"] * c["supply"], 4)
 
 
 def mu_k(s11, s12, s21, s22):
-    """Edwards-Sinsky mu (input side) and Rollett K, |Delta| from S."""
+    """Edwards-Sinsky mu (load plane) and mu' (source plane), Rollett K, |Delta| from S."""
     delta = s11 * s22 - s12 * s21
     mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+    mu_p = (1 - abs(s22) ** 2) / (abs(s11 - delta * np.conj(s22)) + abs(s12 * s21))
     k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
-    return mu, k, abs(delta)
+    return mu, k, abs(delta), mu_p
 
 
 def _db(x):
@@ -98,11 +103,11 @@ def reduce_sp(d: dict, band) -> dict:
     f = d["frequency"]
     b = _in_band(f, *band)
     st = _in_band(f, 0.05e9, 20e9)
-    mu, k, delta = mu_k(d["S_1_1"], d["S_1_2"], d["S_2_1"], d["S_2_2"])
+    mu, k, delta, mu_p = mu_k(d["S_1_1"], d["S_1_2"], d["S_2_1"], d["S_2_2"])
     return {"s21_min_db": float(_db(d["S_2_1"][b]).min()), "s21_max_db": float(_db(d["S_2_1"][b]).max()),
             "s11_max_db": float(_db(d["S_1_1"][b]).max()), "s22_max_db": float(_db(d["S_2_2"][b]).max()),
             "nf_sp_max_db": float(np.real(d["NF"][b]).max()),
-            "mu_min": float(mu[st].min()), "k_min": float(k[st].min()), "delta_max": float(delta[st].max())}
+            "mu_min": float(mu[st].min()), "mu_prime_min": float(mu_p[st].min()), "k_min": float(k[st].min()), "delta_max": float(delta[st].max())}
 
 
 def nf_from_noise(d: dict, temp_c: float, rs: float = 50.0) -> np.ndarray:
@@ -201,7 +206,10 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
         calls.append(("sp_lna.cir", f"{tag}_sp_band", dict(base, fstart=band[0], fstop=band[1],
                                                            npts=fm["band_npts"]) | {"sweep": "lin"}))
         index.append((cn, "sp_band"))
-        calls.append(("sp_lna.cir", f"{tag}_sp_wide", dict(base, fstart=0.05e9, fstop=20e9,
+        # stability of the cell itself between 50 ohm ports (a DC block only): mu is invariant
+        # under the lossless input match, whose total reflection far above the band (|S11| = 1)
+        # would make mu of the cascade 0/0 there
+        calls.append(("sp_lna.cir", f"{tag}_sp_wide", dict(base, fstart=0.05e9, fstop=20e9, match=DC_BLOCK,
                                                            npts=fm["sp_npts"], sweep="dec")))
         index.append((cn, "sp_wide"))
         calls.append(("noise_lna.cir", f"{tag}_noise", dict(base, fstart=band[0], fstop=band[1],
@@ -233,7 +241,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
                            "s11_db": _db(d["S_1_1"]).tolist(), "nf_sp_db": np.real(d["NF"]).tolist()}
         elif what == "sp_wide":
             red = reduce_sp(sim.data("sp"), (0.05e9, 20e9))
-            r.update({k: red[k] for k in ("mu_min", "k_min", "delta_max")})
+            r.update({k: red[k] for k in ("mu_min", "mu_prime_min", "k_min", "delta_max")})
         elif what == "noise":
             d = sim.data("noise")
             nf = nf_from_noise(d, sp_["corners"][cn]["temp"])

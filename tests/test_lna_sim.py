@@ -84,7 +84,9 @@ def test_nf_benches_agree(res):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_stability(res, corner):
+    """Cell between 50 ohm ports, 0.05-20 GHz: mu (load plane) and mu' (source plane) > 1."""
     assert res[corner]["mu_min"] > lim("stability")
+    assert res[corner]["mu_prime_min"] > 1.0
 
 
 @pytest.mark.parametrize("corner", CORNERS)
