@@ -132,8 +132,11 @@ def reduce_op(text: str, params: LnaParams) -> dict:
     for d in devices(params):
         if d.kind == "npn":
             vce[d.name] = node(d.nodes[0]) - node(d.nodes[2])
+    vds = {d.name: node(d.nodes[0]) - node(d.nodes[2]) for d in devices(params) if d.kind == "nmos"}
     worst = max(vce, key=vce.get)
-    return {"vce_max_v": vce[worst], "vce_max_device": worst, "v_in": node("IN"),
+    wm = max(vds, key=vds.get)
+    return {"vce_max_v": vce[worst], "vce_max_device": worst, "vds_max_v": vds[wm], "vds_max_device": wm,
+            "v_in": node("IN"),
             "v_iref": node("IREF")}
 
 

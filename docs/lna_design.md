@@ -1,10 +1,10 @@
 # LNA at transistor level: lna_n<N> (schematic)
 
 Generator `ixla/lna_netlist.py` (`lna_netlist(n, ic, ...)` → SPICE subckt `lna_n<N>`, `lna_cdl` → CDL with
-Q/M/R/C letters, `write` → `build/cells/lna_n<N>/lna_n<N>.{spice,cdl}`); chosen values in
-`ixla/lna_design.yaml`; benches in `benches/` run by `ixla/lna_benches.py` (`make sim-lna`,
+Q/M/R/C letters and the HBT substrate terminal on GND, `write` → `build/cells/lna_n<N>/lna_n<N>.{spice,cdl}`);
+chosen values in `ixla/lna_design.yaml`; benches in `benches/` run by `ixla/lna_benches.py` (`make sim-lna`,
 `make sim-lna-long`, `make sim-lna LNA_VIEW=pex LNA_NETLIST=<file> LNA_CELL=<subckt>` for an extracted
-netlist); tests `tests/test_lna_sim.py` (short form, ~10 s).
+netlist); tests `tests/test_lna_sim.py` (short form, ~20 s on 2 cores, including the layout's bounding box).
 
 ## Topology
 Pins `IN OUT VCC GND IREF`.  Kit devices only (npn13G2 Nx=1 le=0.9u we=0.07u, sg13_lv_nmos, rppd,
@@ -12,71 +12,117 @@ rhigh, cap_cmim); no inductor (the kit has no ngspice model for inductor2).
 
 | element | value (design) | role |
 |---|---|---|
-| Q1 | 32 × npn13G2, C=x1 B=IN E=GND | input array |
+| Q1 | 64 × npn13G2, C=x1 B=IN E=GND, IC = 8 mA (125 µA per unit) | input array |
 | Q2 | 8 × npn13G2, C=col B=vcas E=x1 | cascode |
 | RC | 100 Ω rppd w=4u | collector load VCC–col |
-| RF + CF | 700 Ω rppd + 2 pF cmim | shunt feedback col–IN (broadband real input) |
+| RF + CF | 800 Ω rppd w=2u + 2 pF cmim | shunt feedback col–IN (broadband real input) |
 | COUT | 4 pF cmim | output coupling col–OUT |
 | ROUT | 2 kΩ rppd | OUT–GND: DC path, damps the output below the band (μ > 1 at 50 MHz) |
-| RD1/RD2, CD | 6 k / 14 k rppd, 3 pF | cascode base ≈ 0.7·VCC |
-| MN1, MN2 | sg13_lv_nmos w=10u l=0.5u ng=2 | current mirror |
-| QR1, QREF | 1 unit each, bases through RBR1 = RBREF = N·RB = 640 kΩ rhigh | HBT diodes of the stacked mirror |
-| RB | 20 kΩ rhigh | base feed of Q1 from the bias node nb |
-| CB | 5 pF cmim | bias-node decoupling |
-| RM2 | 800 Ω rppd | drops MN2's drain so the lv nmos stays within ~1.2 V |
+| RD1/RD2, CD | 6 k / 14 k rppd, 2 pF | cascode base ≈ 0.7·VCC |
+| MN1, MN2 | sg13_lv_nmos w=10u l=1u ng=2 | current mirror (stacked on the HBT diodes) |
+| QR1, QREF | 1 unit each, bases through RBR1 = RBREF = N·RB = 448 kΩ rhigh w=0.5u | HBT diodes of the stacked mirror |
+| RBR1, RBREF | each 3 series pieces of 149 kΩ (rhigh w=0.5u l=54.9u) | `resistor_chain`: no piece longer than 60 µm, so the bias resistors stay within the height of the Q1 array in the layout row |
+| RB | 7 kΩ rhigh w=0.5u | base feed of Q1 from the bias node nb |
+| CB | 1 pF cmim | bias-node decoupling |
+| RM2 | 4.5 kΩ rppd | drops MN2's drain: VDS(MN2) 1.02 V typ, 1.31 V fast, 0.61 V slow (MN1: VDS = VGS ≈ 0.6 V) |
 
-Bias: the chip's bias generator **sources IREF = IC/N = 250 µA** into the IREF pin (compliance:
-V(IREF) = 1.69 V typ, 2.11 V slow, 1.52 V fast).  IREF flows through the diode MN1 and the HBT
+Bias: the chip's bias generator **sources IREF = IC/N = 125 µA** into the IREF pin (compliance:
+V(IREF) = 1.48 V typ, 1.63 V slow, 1.42 V fast).  IREF flows through the diode MN1 and the HBT
 diode QR1.  MN2 (same size, gate on IREF, drain from VCC via RM2) feeds QREF; because the two
-stacks VGS+VBE are equal and built alike (same devices, same base resistors), I(QREF) = IREF.  An
-nmos mirror alone only sinks current, so the HBT diode is put *under* the nmos source (the stack)
-rather than beside it.  Q1 mirrors QREF 32:1 through RB; QREF's base resistor N·RB makes the two
-base-current drops equal.  Supply VCC = 2.5 V nominal (2.25 V slow, 2.75 V fast).
+stacks VGS+VBE are equal and built alike (same devices, same base resistors), I(QREF) = IREF.
+Q1 mirrors QREF 64:1 through RB; QREF's base resistor N·RB makes the two base-current drops equal
+(≈ 84 mV typ across RB).  Supply VCC = 2.5 V nominal (2.25 V slow, 2.75 V fast).
+
+**Supply current** is reported as `supply_current_a` = VCC current + IREF (the reference current
+is counted), with the VCC current alone in `vcc_current_a`.
 
 ## Stated external input match (ideal, fixed values over the whole band)
-From the 50 Ω source towards IN: series L 2.60 nH, shunt C 1.29 pF, series L 4.67 nH, shunt C
-0.605 pF, shunt L 99.8 nH, series C 14.6 pF (DC block at IN).  Values found by optimising the
-ladder on the cell's S-parameters and noise parameters at all three corners together
-(worst S11 ≤ −10.5 dB, S21 ≥ 15.5 dB, minimum typ NF), then checked in ngspice.
+From the 50 Ω source towards IN (8 elements):
+
+| # | element | value |
+|---|---|---|
+| 1 | series L | 2.476 nH |
+| 2 | shunt C | 1.260 pF |
+| 3 | series L | 5.658 nH |
+| 4 | shunt C | 1.197 pF |
+| 5 | series L | 5.498 nH |
+| 6 | shunt C | 0.0968 pF |
+| 7 | shunt L | 196 nH |
+| 8 | series C (DC block at IN) | 8.425 pF |
+
+How the values were found: the cell's two-port S-parameters and noise parameters (NFmin, Rn,
+Γopt from ngspice `.sp` with noise, port 1 at IN through a DC block only, 21 points over
+0.5–3 GHz) were taken at the three corners; the ladder's ABCD matrix was cascaded with them in
+Python (exact: the match is lossless, so NF = F_cell(Zs′) with Zs′ the source impedance the match
+presents), and `scipy.optimize.differential_evolution` (three seeds, same optimum to 1e-4 dB)
+minimised the worst typ NF over the band subject to S11 ≤ −11.3 dB and S21 ≥ 15.8 dB at **all three
+corners** at once.  The model reproduces ngspice's S11/S21 exactly and its NF within 0.03 dB
+(ngspice `.sp` NF uses the circuit temperature; the spec uses the T0-corrected `.noise`).  The match
+presents Zs′ ≈ 52 − j12 Ω at 0.5 GHz, 77 + j15 Ω at 1.75 GHz, 51 + j30 Ω at 3 GHz: a mild step-up
+towards the array's Ropt in mid-band.
 
 ## Measured (short form, `make sim-lna`, build/results/lna_sch.json), worst over 0.5–3 GHz
 
 | row | limit | typ | slow | fast | worst margin |
 |---|---|---|---|---|---|
-| S21 min | ≥ 15 dB | 16.21 | 15.13 | 16.54 | +0.13 dB (slow) |
-| NF max (.noise, T0-corrected) | ≤ 1.0 typ | **1.08** | – | – | **−0.08 dB: not met** |
-| NF max every corner | ≤ 1.8 dB | 1.08 | 1.64 | 0.78 | +0.16 dB (slow) |
-| S11 max | ≤ −10 dB | −16.4 | −10.4 | −15.3 | 0.41 dB (slow) |
-| μ min 0.05–20 GHz | > 1 | 1.043 | 1.041 | 1.046 | K min 1.10 |
-| supply current (VCC) | ≤ 10 mA | 8.57 | 7.73 | 9.38 | 0.62 mA (fast) |
-| VCE max of any npn13G2 | ≤ 1.5 V | 1.05 (QREF) | 1.37 (QR1) | 0.99 (Q1) | 0.13 V (slow) |
-| input P1dB at 2 GHz | ≥ −25 dBm | −18.9 | – | – | +6.1 dB |
-| area | ≤ 0.030 mm² | layout (docs/layout_lna.md) | | | |
+| S21 min | ≥ 15 dB | 17.31 | 16.17 | 17.68 | +1.17 dB (slow) |
+| NF max (.noise, T0-corrected), typ | ≤ 1.0 dB | **0.885** | – | – | **+0.115 dB** |
+| NF max every corner | ≤ 1.8 dB | 0.885 | 1.372 | 0.672 | +0.43 dB (slow) |
+| S11 max | ≤ −10 dB | −17.14 | −11.16 | −12.45 | 1.16 dB (slow) |
+| μ min 0.05–20 GHz (cell, 50 Ω ports) | > 1 | 1.045 | 1.043 | 1.049 | 0.043 (slow); μ′ ≥ 1.075, K ≥ 1.10, \|Δ\| ≤ 0.55 |
+| supply current (VCC + IREF) | ≤ 10 mA | 8.19 (8.06 + 0.125) | 7.49 (7.36 + 0.125) | 9.05 (8.92 + 0.125) | 0.95 mA (fast) |
+| VCE max of any npn13G2 | ≤ 1.5 V | 0.90 (Q2) | 0.96 (QR1) | 0.99 (Q1) | 0.51 V (fast) |
+| input P1dB at 2 GHz | ≥ −25 dBm | −21.8 | – | – | +3.2 dB |
+| area (layout of this design) | ≤ 0.030 mm² | 172.38 × 161.60 µm = **0.0279 mm²** | | | 0.0021 mm² |
 
-S22 (not a spec row): −3.7 dB typ.  IREF (250 µA) is not counted in the supply current.
-Monte Carlo (mismatch libs, seed 12345, 20 runs, typ): Icc 8.55 ± 0.14 mA (max 8.87 mA), NF at 1.75 GHz
-1.015 ± 0.006 dB, S21 ≥ 18.7 dB.
+S22 (not a spec row): −3.9 dB typ.  The layout of exactly this design (`ixla.layout.lna.lna_layout`
+with the values of `lna_design.yaml`) was checked once by hand: DRC (full deck, no density) 0
+violations, LVS match (`ixla.signoff.lvs`).  `make lna-layout LNA_N=64` builds from the generator's
+defaults, not from the design file: the area row must come from the design's values.
+Monte Carlo (mismatch libs, seed 12345, 20 runs, typ): supply current (incl. IREF) 8.04 ± 0.31 mA
+(max 8.61 mA), NF at 1.75 GHz 0.844 ± 0.004 dB (max 0.851), S21 ≥ 19.5 dB.
 
-**NF typ ≤ 1.0 dB is not met: 1.08 dB** (the test is `xfail(strict=True)` so it flips when met).
-Cause: the shunt feedback resistor needed for a broadband real input.  Without feedback the cell's
-noise is low (NFmin 0.4–0.6 dB) but its input is a high-Q RC; by Bode–Fano no fixed lossless
-network reaches S11 ≤ −10 dB over 0.5–3 GHz (best found −7 to −9 dB).  The trade measured on the
-cell (N, RF → worst S11 over corners / NF typ, optimised 6-element match):
-N=32 RF=700: −10.5 dB / 1.02 dB (model estimate; ngspice 1.08);  N=32 RF=900: −8.9 / 1.13;
-N=48 RF=700 (CF=COUT=6 pF): −9.4 / 1.02;  N=48 RF=800: −8.2 / 0.94.  Every design meeting NF typ
-≤ 1.0 dB that was found fails S11 at the slow corner.  Not tried for lack of time: N=48–64 with
-IC ≈ 9 mA and a 8-element match optimised on the ngspice NF directly.
+Noise budget (typ, `.noise` per-device contributions integrated over 1–2 GHz, referred to the
+50 Ω source at T0): F − 1 = 0.22 → 0.86 dB: feedback resistor RF 0.118, input array Q1 0.091,
+base feed RB 0.010, cascode 0.003, RC 0.003, the rest < 0.001.  RF is still half of the excess
+noise: its share is set by the loop gain gm·(RC ∥ 50 Ω) and by how far Rin may sit above the
+source (S11 ≤ −10 dB allows Rin ≤ ~1.9·Rs).
+
+### How NF typ went from 1.08 dB to 0.885 dB
+| step | NF typ (.noise) | worst other row |
+|---|---|---|
+| previous: N=32, IC 8 mA, RF 700, 6-element match | 1.08 | S21 slow 15.13 |
+| N=64 at the same 8 mA (half the base/emitter resistance, 125 µA per unit nearer the gm peak), 8-element match re-optimised | 0.885 | supply fast 9.82 mA (IREF counted), but the bias resistors N·RB = 1.28 MΩ rhigh made the layout 0.116 mm² |
+| RM2 800 → 3 k, mirror L 0.5 → 1 µm (MN2's VDS nearer MN1's: fast current 9.82 → 9.2 mA) | 0.89 | area |
+| RB 20 k → 7 k rhigh w=0.5u, N·RB split in ≤ 60 µm pieces, CB 5 → 1 pF, CD 3 → 2 pF | 0.91 | area 0.0279 mm² |
+| RF 700 → 800, match re-optimised, RM2 4.5 k | **0.885** | all rows met |
+
+Trade measured on the way (cell + optimised 8-element match, .sp NF → T0): RF 650 / 700 / 800 / 900:
+0.93 / 0.91 / 0.88 / 0.97 dB (RF ≥ 900 cannot hold S11 ≤ −11 dB at slow/fast); RC 120 with RF 800: same NF,
++0.5 dB S21; NC 16: −0.015 dB (costs area); COUT 5 pF: no NF gain; RB 5 k: +0.04 dB; RB 10 k would
+leave NF 0.90 but the area at 0.0295 mm².  VCC 3.0 V with RC 150–200 gave no better NF than
+2.5 V at the same S11.
 
 ## Benches
 | bench | measures |
 |---|---|
-| sp_lna.cir | .sp with noise through the match: S11, S21, S22, NF(sp); μ, K, |Δ| from S (0.05–20 GHz) |
+| sp_lna.cir | .sp with noise through the match: S11, S21, S22, NF(sp) in band; the same bench with a DC block in place of the match, 0.05–20 GHz: μ, μ′, K, \|Δ\| of the cell |
 | noise_lna.cir | .noise at 50 Ω through the match; Rs at circuit T, F(T0) = 1 + (vn² − 4kTRs)/(4kT0Rs) |
-| op_lna.cir | supply current, V(IREF), VCE of every npn13G2 (from the device list) |
+| op_lna.cir | supply current (VCC + IREF), V(IREF), VCE of every npn13G2 and VDS of the nmos (from the device list) |
 | tran_lna_p1db.cir | 2 GHz transient power sweep, fundamental by DFT over the last whole periods |
-| mc_lna_bias.cir | mismatch MC (fixed seed): Icc, V(IN), NF and S21 at 1.75 GHz per run |
+| mc_lna_bias.cir | mismatch MC (fixed seed): supply current (+ IREF), V(IN), NF and S21 at 1.75 GHz per run |
 
-Pitfalls found: the stacked bias needs `.nodeset v(iref)=1.8` (NaN/gmin-stepping failures otherwise);
-ngspice's `.sp` noise NF differs from the T0-corrected `.noise` away from 27 °C (slow 1.26 vs 1.64 dB):
-the spec uses `.noise`; in `.control`, a vector named `nf` clashes with the `.sp` vector `NF`
-(case-insensitive); `sp lin 2` yields one point (use 3); PyYAML reads `6.0e3` as a string.
+Pitfalls found:
+- Stability through an ideal lossless match: far above the band the low-pass ladder reflects totally
+  (|S11| = 1 at ~17 GHz), and μ of the cascade becomes 0/0 (the long form read μ = −2.5 there; the
+  short form's 12 points/decade missed it).  μ is invariant under lossless embedding at the other port,
+  so the bench computes μ and μ′ of the cell itself between 50 Ω ports.
+- Bias resistors N·RB grow with N: 1.28 MΩ rhigh (w=1u: 940 µm long) set the layout height to 569 µm
+  (0.116 mm²) — the N=32 design was 0.116 mm² too.  `resistor_chain` splits them.
+- The stacked bias needs nodesets (`v(iref) v(xdut.nr) v(xdut.nb) v(in) v(xdut.x1) v(xdut.col)`);
+  several variants (RB 10 k with w=1u chains, mirror w=20u) still hit "Dynamic gmin stepping failed"
+  (true gmin stepping then converges, but the runner treats the warning as fatal).  Re-check
+  convergence after any change of the bias values.
+- ngspice's `.sp` noise NF differs from the T0-corrected `.noise` away from 27 °C (slow 1.04 vs 1.37 dB):
+  the spec uses `.noise`; in `.control`, a vector named `nf` clashes with the `.sp` vector `NF`
+  (case-insensitive); `sp lin 2` yields one point (use 3); PyYAML reads `6.0e3` as a string.
