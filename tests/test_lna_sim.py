@@ -113,3 +113,18 @@ def test_mc_bias_spread(res):
     assert mc["runs"] >= 20 and mc["icc_std_a"] > 0          # mismatch really varied
     assert mc["icc_max_a"] * 1e3 <= lim("supply_current")
     assert mc["nf_max_db"] <= lim("nf_all")
+
+
+def test_match_model_reproduces_ngspice(res):
+    """The cascade model the match was designed with (cell two-port + ideal ladder) gives the
+    benches' S11/S21 and NF(.sp) at the typical corner."""
+    from ixla import lna_match as lm
+    dsg = lb.design()
+    d = lm.cell_twoport(nl.LnaParams(**dsg["params"]), dsg["vcc"], corners=["typ"], npts=11, tag="test")["typ"]
+    kinds = [e["kind"] for e in dsg["match"]]
+    vals = [e["value"] for e in dsg["match"]]
+    s11, s21, nf, _ = lm.cascade(d, kinds, vals)
+    r = res["typ"]
+    assert abs(s11.max() - r["s11_max_db"]) < 0.3
+    assert abs(s21.min() - r["s21_min_db"]) < 0.1
+    assert abs(nf.max() - r["nf_sp_max_db"]) < 0.03

@@ -1,0 +1,109 @@
+"""Design of the LNA's stated external input match (ideal, lossless, fixed values) on the cell's
+own two-port data: S-parameters and noise parameters (NFmin, Rn, Gamma_opt) of lna_n<N> from
+ngspice `.sp` with noise, port 1 at IN through a DC block only, at every corner.  A ladder of
+series/shunt L and C is cascaded with them exactly (ABCD; the ladder is lossless, so the cascade's
+NF is the cell's F at the source impedance Zs' the ladder presents), and
+scipy's differential evolution minimises the worst typical NF over the band subject to S11 and
+S21 limits at all corners together.  The result is checked by the benches (ixla.lna_benches).
+
+    python -m ixla.lna_match [--s11 -11.3] [--s21 15.8] [--seed 0]  -> prints the ladder values
+"""
+from __future__ import annotations
+
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from . import BUILD
+from . import lna_benches as lb
+from .lna_netlist import LnaParams, cell_name, write
+from .ngspice import run_many
+
+Z0 = 50.0
+LADDER8 = ("series_l", "shunt_c", "series_l", "shunt_c", "series_l", "shunt_c", "shunt_l", "series_c")
+BOUNDS = {"series_l": (0.1e-9, 30e-9), "shunt_c": (0.05e-12, 10e-12), "shunt_l": (0.5e-9, 200e-9),
+          "series_c": (0.3e-12, 100e-12)}
+
+
+def cell_twoport(params: LnaParams, vcc: float, corners=None, npts: int = 21, tag: str = "match") -> dict:
+    """{corner: sp data} of the cell between 50 ohm ports (DC block at IN), 0.5-3 GHz."""
+    sp_ = lb.spec()
+    corners = corners or list(sp_["corners"])
+    net = write(params.n, params.ic, outdir=BUILD / "cells" / f"{cell_name(params.n)}_{tag}",
+                **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
+    band = [float(x) for x in sp_["band_hz"]]
+    calls = []
+    for cn in corners:
+        c = sp_["corners"][cn]
+        calls.append(("sp_lna.cir", f"lna_{tag}_{cn}_twoport",
+                      dict(netlist=net.resolve(), cell=cell_name(params.n), corner=lb.corner_block(c),
+                           temp=c["temp"], vcc=round(vcc * c["supply"], 4), iref=params.iref,
+                           match=lb.DC_BLOCK, fstart=band[0], fstop=band[1], npts=npts, sweep="lin")))
+    return {cn: s.data("sp") for cn, s in zip(corners, run_many(calls))}
+
+
+def cascade(d: dict, kinds, values):
+    """S11 (dB), transducer gain (dB), NF (dB, at the circuit temperature as ngspice's .sp) and
+    Zs' of ladder + cell, from the cell's two-port data d (arrays over frequency)."""
+    w = 2 * np.pi * d["frequency"]
+    s11, s21 = d["S_1_1"], d["S_2_1"]
+    zin = Z0 * (1 + s11) / (1 - s11)
+    a, b, c, dd = (np.ones_like(w, complex), np.zeros_like(w, complex), np.zeros_like(w, complex),
+                   np.ones_like(w, complex))
+    for k, v in zip(kinds, values):
+        if k.startswith("series"):
+            z = 1j * w * v if k.endswith("_l") else 1 / (1j * w * v)
+            a, b, c, dd = a, a * z + b, c, c * z + dd
+        else:
+            y = 1 / (1j * w * v) if k.endswith("_l") else 1j * w * v
+            a, b, c, dd = a + b * y, b, c + dd * y, dd
+    zi = (a * zin + b) / (c * zin + dd)
+    zs = (dd * Z0 + b) / (c * Z0 + a)              # source impedance seen by the cell
+    gs = (zs - Z0) / (zs + Z0)
+    gt = (1 - abs(gs) ** 2) * abs(s21) ** 2 / abs(1 - s11 * gs) ** 2
+    fmin, rn, gopt = 10 ** (np.real(d["NFmin"]) / 10), np.real(d["Rn"]), d["SOpt"]
+    f = fmin + 4 * rn / Z0 * abs(gs - gopt) ** 2 / ((1 - abs(gs) ** 2) * abs(1 + gopt) ** 2)
+    return 20 * np.log10(abs((zi - Z0) / (zi + Z0))), 10 * np.log10(gt), 10 * np.log10(f), zs
+
+
+def optimise(data: dict, kinds=LADDER8, s11_max=-11.3, s21_min=15.8, seed=0, maxiter=500):
+    """Ladder values minimising the worst typ NF with S11/S21 limits at every corner in data."""
+    from scipy.optimize import differential_evolution
+    lo = np.log([BOUNDS[k][0] for k in kinds])
+    hi = np.log([BOUNDS[k][1] for k in kinds])
+
+    def cost(x):
+        v, pen, nf = np.exp(x), 0.0, 0.0
+        for cn, d in data.items():
+            s11, s21, nfc, _ = cascade(d, kinds, v)
+            pen += 10 * max(0.0, s11.max() - s11_max) + 10 * max(0.0, s21_min - s21.min())
+            if cn == "typ":
+                nf = nfc.max()
+        return nf + pen
+    r = differential_evolution(cost, list(zip(lo, hi)), seed=seed, maxiter=maxiter, popsize=20,
+                               tol=1e-7, polish=True)
+    return [float(v) for v in np.exp(r.x)], float(r.fun)
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m ixla.lna_match", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--s11", type=float, default=-11.3, help="S11 limit in the optimisation (dB)")
+    ap.add_argument("--s21", type=float, default=15.8, help="S21 floor in the optimisation (dB)")
+    ap.add_argument("--seed", type=int, default=0)
+    a = ap.parse_args(argv)
+    dsg = lb.design()
+    data = cell_twoport(LnaParams(**dsg["params"]), dsg["vcc"])
+    v, cost = optimise(data, LADDER8, a.s11, a.s21, a.seed)
+    print("match:")
+    for k, x in zip(LADDER8, v):
+        print(f"  - {{kind: {k + ',':9s} value: {x:.4g}}}")
+    for cn, d in data.items():
+        s11, s21, nf, _ = cascade(d, LADDER8, v)
+        print(f"# {cn}: S11 <= {s11.max():.2f} dB  S21 >= {s21.min():.2f} dB  NF(.sp) <= {nf.max():.3f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

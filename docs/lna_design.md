@@ -50,14 +50,16 @@ From the 50 Ω source towards IN (8 elements):
 | 7 | shunt L | 196 nH |
 | 8 | series C (DC block at IN) | 8.425 pF |
 
-How the values were found: the cell's two-port S-parameters and noise parameters (NFmin, Rn,
+How the values were found (`python -m ixla.lna_match`, module `ixla/lna_match.py`): the cell's two-port S-parameters and noise parameters (NFmin, Rn,
 Γopt from ngspice `.sp` with noise, port 1 at IN through a DC block only, 21 points over
 0.5–3 GHz) were taken at the three corners; the ladder's ABCD matrix was cascaded with them in
 Python (exact: the match is lossless, so NF = F_cell(Zs′) with Zs′ the source impedance the match
 presents), and `scipy.optimize.differential_evolution` (three seeds, same optimum to 1e-4 dB)
 minimised the worst typ NF over the band subject to S11 ≤ −11.3 dB and S21 ≥ 15.8 dB at **all three
 corners** at once.  The model reproduces ngspice's S11/S21 exactly and its NF within 0.03 dB
-(ngspice `.sp` NF uses the circuit temperature; the spec uses the T0-corrected `.noise`).  The match
+(ngspice `.sp` NF uses the circuit temperature; the spec uses the T0-corrected `.noise`);
+`tests/test_lna_sim.py::test_match_model_reproduces_ngspice` checks that agreement.  Re-running the
+optimiser after RM2 800 → 4.5 kΩ gives the same ladder within 4 % per element and the same NF.  The match
 presents Zs′ ≈ 52 − j12 Ω at 0.5 GHz, 77 + j15 Ω at 1.75 GHz, 51 + j30 Ω at 3 GHz: a mild step-up
 towards the array's Ropt in mid-band.
 
