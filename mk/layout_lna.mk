@@ -2,7 +2,8 @@
 # `make leaf-signoff` builds the registered leaf cases and runs DRC + LVS on each;
 # `make lna-gds lna-drc lna-lvs` builds and signs off lna_n$(LNA_N).
 LEAF_DIR  := $(BUILD)/leaf
-LNA_N     ?= 8
+# N defaults to the chosen design's (ixla/lna_design.yaml)
+LNA_N     ?= $(strip $(shell awk '/^ *n:/{print $$2; exit}' ixla/lna_design.yaml))
 LNA_DIR   := $(BUILD)/cells/lna_n$(LNA_N)
 LNA_GDS   := $(LNA_DIR)/lna_n$(LNA_N).gds
 LNA_LCDL  := $(LNA_DIR)/lna_n$(LNA_N)_layout.cdl
@@ -13,7 +14,7 @@ leaf-signoff: venv
 	$(PY) -m pytest -q tests/test_leaf_cells.py
 
 lna-gds: $(LNA_GDS)
-$(LNA_GDS): venv ixla/layout/lna.py ixla/lna_netlist.py ixla/layout/array.py
+$(LNA_GDS): venv ixla/layout/lna.py ixla/lna_netlist.py ixla/layout/array.py ixla/lna_design.yaml
 	$(PY) -m ixla.layout.lna $(LNA_N) $(LNA_DIR)
 
 lna-drc: $(LNA_DIR)/drc.ok

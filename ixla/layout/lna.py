@@ -16,7 +16,8 @@ bus and lands on the GND track next to the array; the input (IN) track is the se
 The substrate is tied through the mirror's p-tap (GND) and the arrays' own ring meshes.
 Pins IN, OUT, VCC, GND, IREF are Metal4 labels on their tracks.
 
-    python -m ixla.layout.lna N OUTDIR   ->  OUTDIR/lna_n<N>.gds, lna_n<N>_layout.cdl
+    python -m ixla.layout.lna [N] OUTDIR   ->  OUTDIR/lna_n<N>.gds, lna_n<N>_layout.cdl
+    (the chosen design's values from ixla/lna_design.yaml; N defaults to the design's)
 """
 import re
 import sys
@@ -350,16 +351,27 @@ def area_um2(cell) -> float:
     return b.width() * b.height() * tech.DBU ** 2
 
 
+def design_kw(n: int | None = None) -> tuple[int, float, dict]:
+    """(n, ic, other LnaParams) of the chosen design (ixla/lna_design.yaml); `n` overrides its N
+    (other N: the same values, as ixla.lna_benches.write_cell does)."""
+    from ixla.lna_benches import design
+    p = dict(design()["params"])
+    dn, ic = p.pop("n"), p.pop("ic")
+    return (n or dn), ic, p
+
+
 def main(argv=None) -> int:
+    """python -m ixla.layout.lna [N] OUTDIR: lna_n<N> of the chosen design (N defaults to its)."""
     a = sys.argv[1:] if argv is None else argv
-    if len(a) != 2:
-        print("usage: python -m ixla.layout.lna N OUTDIR", file=sys.stderr)
+    if len(a) not in (1, 2):
+        print("usage: python -m ixla.layout.lna [N] OUTDIR", file=sys.stderr)
         return 2
-    n, out = int(a[0]), Path(a[1])
+    n, ic, kw = design_kw(int(a[0]) if len(a) == 2 else None)
+    out = Path(a[-1])
     out.mkdir(parents=True, exist_ok=True)
-    cell = lna_layout(n)
+    cell = lna_layout(n, ic, **kw)
     cell.write(str(out / f"{cell.name}.gds"))
-    (out / f"{cell.name}_layout.cdl").write_text(layout_cdl(n))
+    (out / f"{cell.name}_layout.cdl").write_text(layout_cdl(n, ic, **kw))
     b = cell.bbox()
     print(f"{cell.name}: {b.width() / 1000:.2f} x {b.height() / 1000:.2f} um = "
           f"{area_um2(cell) * 1e-6:.4f} mm2")
