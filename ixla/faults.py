@@ -254,8 +254,8 @@ def run_benches(netlist: Path, cell: str, params: nl.LnaParams, corners: list[st
         t = f"fault_{tag}_{cn}"
         calls += [("sp_lna.cir", f"{t}_sp_band", dict(base, fstart=band[0], fstop=band[1],
                                                       npts=fm["band_npts"], sweep="lin")),
-                  ("sp_lna.cir", f"{t}_sp_wide", dict(base, fstart=0.05e9, fstop=20e9,
-                                                      npts=fm["sp_npts"], sweep="dec")),
+                  ("sp_lna.cir", f"{t}_sp_wide", dict(base, fstart=0.05e9, fstop=20e9, match=lb.DC_BLOCK,
+                                                      npts=fm["sp_npts"], sweep="dec")),   # as lna_benches
                   ("noise_lna.cir", f"{t}_noise", dict(base, fstart=band[0], fstop=band[1],
                                                        npts=fm["noise_npts"])),
                   ("op_lna.cir", f"{t}_op", base)]
