@@ -81,8 +81,9 @@ Long form (`make sim-lna-long`: 51 band points, 40 points/decade for stability, 
 build/results/lna_long.json): S21 ≥ 17.31 / 16.17 / 17.68 dB, S11 ≤ −16.80 / −11.14 / −12.36 dB,
 NF ≤ 0.885 / 1.372 / 0.672 dB, μ ≥ 1.045 / 1.043 / 1.049 (typ / slow / fast) — the same margins;
 Monte Carlo 200 runs: supply current 8.02 ± 0.29 mA (max 8.73 mA), NF 0.843 ± 0.004 dB (max 0.855).
-The current spread (3.6 % σ) is mostly the short RB (rhigh w=0.5u l=2.6u) against RBREF: the
-≈ 84 mV base drop they cancel is sensitive to their mismatch.
+The current spread (3.6 % σ, 1.7 % in the N=32 design) is not yet broken down; a likely part is
+the short RB (rhigh w=0.5u l=2.6u) against RBREF, since the ≈ 84 mV base drop they cancel is
+sensitive to their mismatch, and the smaller IREF (125 µA) in the nmos pair.
 
 S22 (not a spec row): −3.9 dB typ.  The layout of exactly this design (`ixla.layout.lna.lna_layout`
 with the values of `lna_design.yaml`) was checked once by hand: DRC (full deck, no density) 0
