@@ -14,7 +14,7 @@ leaf-signoff: venv
 	$(PY) -m pytest -q tests/test_leaf_cells.py
 
 lna-gds: $(LNA_GDS)
-$(LNA_GDS): venv ixla/layout/lna.py ixla/lna_netlist.py ixla/layout/array.py ixla/lna_design.yaml
+$(LNA_GDS): ixla/layout/lna.py ixla/lna_netlist.py ixla/layout/array.py ixla/lna_design.yaml | $(STAMP)
 	$(PY) -m ixla.layout.lna $(LNA_N) $(LNA_DIR)
 
 lna-drc: $(LNA_DIR)/drc.ok

@@ -1,4 +1,5 @@
-"""Run klayout-pex (kpex) with the two changes that let its RC mode take npn13G2 layouts.
+"""Run klayout-pex (kpex) with the two changes that let its RC mode take npn13G2 layouts
+(and one that only saves time: change 3 below).
 
 Runs under the Python 3.12 venv that holds kpex (.venv-pex), not the project venv:
     .venv-pex/bin/python ixla/signoff/kpex_hbt.py extract --pdk ihp_sg13g2 --2.5D --mode RC ...
@@ -24,6 +25,7 @@ KPEX_VERSION = "0.6.12"   # the internals patched below are those of this versio
 
 import klayout.db as kdb
 import klayout_pex.klayout.lvsdb_extractor as le
+import klayout_pex.rcx25.extraction_results as er
 from klayout_pex.version import __version__ as _kpex_version
 
 if _kpex_version != KPEX_VERSION:
@@ -75,6 +77,21 @@ def _terminal_region_on_net_hbt(self, terminal_shapes, net_name):
     return _lowest_conductor(self, kdb.Region(terminal_shapes.bbox()), net_name)
 
 
+# 3. (speed only, no change of result) kpex 0.6.12 calls ExtractionResults.summarize() three
+#    times on the same results (CSV, SPICE expansion, RC netlist check); its capacitance
+#    distribution is pure Python and takes minutes on an LNA (lna_n64: ~2.5 min each), so the
+#    summary of one results object is computed once.  No caller modifies the summary.
+_summarize = er.ExtractionResults.summarize
+
+
+def _summarize_once(self):
+    s = self.__dict__.get("_ixla_summary")
+    if s is None:
+        s = self.__dict__["_ixla_summary"] = _summarize(self)
+    return s
+
+
+er.ExtractionResults.summarize = _summarize_once
 le.KLayoutExtractionContext.check_unnamed_layers = staticmethod(_check_unnamed_layers_hbt)
 le.KLayoutExtractionContext.terminal_region_on_net = _terminal_region_on_net_hbt
 

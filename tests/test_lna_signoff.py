@@ -1,0 +1,109 @@
+"""Sign-off chain of the chosen LNA (design N from ixla/lna_design.yaml): layout DRC-clean on
+the kit's full deck, LVS match, RC extraction with parasitic R and C on IN and OUT, the
+post-layout netlist on the benches within sane deltas of the schematic, and a filled tile that
+passes the kit's density rules.
+
+The extraction of the design's LNA takes minutes (kpex's capacitance distribution is pure
+Python), so the extraction/simulation test is marked slow; the short form signs off the layout
+and the filled tile, and checks the net naming of the extraction on kpex's own LVS database.
+"""
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from ixla import lna_benches as lb
+from ixla import lna_signoff as so
+from ixla.layout import fill, lna
+from ixla.lna_netlist import PINS, cell_name
+from ixla.signoff.drc import run_drc
+from ixla.signoff.lvs import run_lvs
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    root = tmp_path_factory.mktemp("lna_signoff")
+    n, ic, kw = lna.design_kw()
+    cell = lna.lna_layout(n, ic, **kw)
+    gds, cdl = root / f"{cell.name}.gds", root / f"{cell.name}_layout.cdl"
+    cell.write(str(gds))
+    cdl.write_text(lna.layout_cdl(n, ic, **kw))
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        d = ex.submit(run_drc, gds, cell.name, root / "drc")
+        v = ex.submit(run_lvs, gds, cdl, cell.name, root / "lvs")
+        drc, lvs = d.result(), v.result()
+    return {"root": root, "n": n, "gds": gds, "cdl": cdl, "top": cell.name, "drc": drc, "lvs": lvs}
+
+
+def test_layout_is_the_design(layout):
+    assert layout["n"] == lb.design()["params"]["n"]
+    assert layout["top"] == cell_name(layout["n"])
+    cdl = layout["cdl"].read_text()
+    assert "sub!" not in cdl                      # HBT substrate on GND, as the layout ties it
+    assert sum(1 for l in cdl.splitlines() if l.startswith("QQ1_")) == layout["n"]
+
+
+def test_layout_drc_clean_full_deck(layout):
+    r = layout["drc"]
+    assert r.passed and r.errors == 0, r.summary()
+
+
+def test_layout_lvs_match(layout):
+    r = layout["lvs"]
+    assert r.passed, r.summary()
+    ports = next(l for l in r.extracted.splitlines() if l.startswith(".SUBCKT")).split()[2:]
+    assert sorted(ports) == sorted(PINS)
+
+
+def test_layout_summary_json(layout):
+    s = so.layout_summary(layout["gds"], layout["top"], layout["drc"].run_dir, layout["lvs"].run_dir)
+    w, h = s["bbox_um"]
+    assert s["n"] == layout["n"] and s["drc"]["errors"] == 0 and s["lvs"]["match"]
+    assert s["corners"]["layout"]["area"] == pytest.approx(w * h * 1e-6)
+    assert 0.005 < s["corners"]["layout"]["area"] < 0.2
+
+
+def test_filled_tile_passes_density(layout):
+    """The LNA alone fails the kit's density rules (no fill); the filled tile passes the full deck
+    with density, and its densities (own count) are inside the kit's global windows."""
+    bare = run_drc(layout["gds"], layout["top"], layout["root"] / "drc_bare_density",
+                   extra=["--density_only"], density=True)
+    assert not bare.passed and any(k.startswith(("AFil.g", "M1.j", "GFil.g")) for k in bare.by_rule), bare.summary()
+    r = so.fill_and_check(layout["gds"], layout["top"], layout["root"] / "tile")
+    assert r["drc"]["passed"] and r["drc"]["errors"] == 0, r["drc"]
+    d = r["density"]
+    assert 0.35 <= d["Activ"] <= 0.55 and d["GatPoly"] >= 0.15
+    assert all(0.35 <= d[m] <= 0.60 for m in fill.METALS)
+    assert all(0.25 <= d[m] <= 0.70 for m in fill.TOPMETALS)
+
+
+def test_rename_nets_maps_kpex_unnamed_nets():
+    raw = ("X$1 \\$24 GND.P0.Metal5 cap_cmim w=1e-05 l=1e-05 m=1\n"
+           "R$2 \\$24.P0.Metal1 \\$240.P1.Metal1 0.5\n")
+    out = so.rename_nets(raw, {"$24": "nb", "$240": "x1"})
+    assert out.splitlines()[0].split()[1] == "nb"
+    assert out.splitlines()[1].split()[1:3] == ["nb.P0.Metal1", "x1.P1.Metal1"]
+
+
+@pytest.mark.slow
+def test_pex_simulates_near_schematic(layout):
+    """Extract the design's LNA (several minutes), run the short benches at every corner and
+    compare with the schematic: parasitic R and C on IN and OUT, same devices, figures within
+    sane deltas.  (Whether the post-layout figures meet the spec is the datasheet's business.)"""
+    out = so.extract(layout["gds"], layout["top"], layout["cdl"], layout["root"] / "pex.spice")
+    from ixla.signoff import pex
+    nl = pex.read(out)
+    assert nl.ports == list(PINS)
+    assert nl.device_count("npn13G2") == layout["n"] + lb.design()["params"]["nc"] + 2
+    for net in ("IN", "OUT"):
+        nr, nc, ct = so.parasitics_on(out, net)
+        assert nr > 0 and nc > 0 and ct > 1e-15, (net, nr, nc, ct)
+    pre = lb.characterize(view="sch_signoff_test", write_json=False, corners=["slow", "fast"])
+    post = lb.characterize(out, layout["top"], view="pex_signoff_test", write_json=False,
+                           corners=["slow", "fast"])
+    for cn, row in so.deltas(pre, post).items():
+        s21, _, d21 = row["s21_min_db"]
+        assert abs(d21) < 2.0, (cn, row["s21_min_db"])
+        assert abs(row["supply_current_a"][2]) < 0.05 * row["supply_current_a"][0]
+        assert abs(row["vce_max_v"][2]) < 0.05
+        assert -0.05 < row["nf_max_db"][2] < 1.5      # interconnect adds noise, never removes it
