@@ -26,6 +26,7 @@ KPEX_VERSION = "0.6.12"   # the internals patched below are those of this versio
 import klayout.db as kdb
 import klayout_pex.klayout.lvsdb_extractor as le
 import klayout_pex.rcx25.extraction_results as er
+import klayout_pex.rcx25.capacitance_distributor as cd
 from klayout_pex.version import __version__ as _kpex_version
 
 if _kpex_version != KPEX_VERSION:
@@ -92,6 +93,40 @@ def _summarize_once(self):
 
 
 er.ExtractionResults.summarize = _summarize_once
+
+# 4. (speed only, same result) Area.clipped_to_cell clips an area by the bisector half-plane of
+#    every other candidate site, O(sites²) pure-Python polygon clips.  A site o at distance d from
+#    the cell's site s cannot cut contours whose points all lie within R of s when d >= 2R
+#    (|x-o| >= d-|x-s| >= R >= |x-s|): that clip returns its contour unchanged, so it is skipped.
+#    Same half-planes in the same order otherwise: the same contours, bit for bit.
+_clip = cd.clip
+
+
+def _clipped_to_cell_fast(self, sites, index, origin):
+    sx, sy = sites[index].x - origin.x, sites[index].y - origin.y
+    contours = self.contours
+
+    def reach2(cs):
+        return max(((x - sx) ** 2 + (y - sy) ** 2 for c, _ in cs for x, y in c), default=0.0)
+
+    r2 = reach2(contours)
+    for j, other in enumerate(sites):
+        if j == index:
+            continue
+        if not contours:
+            break
+        ox, oy = other.x - origin.x, other.y - origin.y
+        nx, ny = ox - sx, oy - sy
+        if nx * nx + ny * ny >= 4.0 * r2:
+            continue
+        c = (ox * ox + oy * oy - sx * sx - sy * sy) / 2.0
+        contours = [(clipped, sign) for contour, sign in contours
+                    if len(clipped := _clip(contour, nx, ny, c)) >= 3]
+        r2 = reach2(contours)
+    return cd.Area(contours)
+
+
+cd.Area.clipped_to_cell = _clipped_to_cell_fast
 le.KLayoutExtractionContext.check_unnamed_layers = staticmethod(_check_unnamed_layers_hbt)
 le.KLayoutExtractionContext.terminal_region_on_net = _terminal_region_on_net_hbt
 

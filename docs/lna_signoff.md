@@ -1,0 +1,111 @@
+# LNA sign-off: layout, DRC/LVS, RC extraction, post-layout benches, filled tile
+
+Everything below runs on the chosen design: `ixla/lna_design.yaml` (read through
+`ixla.lna_benches.design()`), so N and the values are never typed in the flow.
+`LNA_N` in `mk/layout_lna.mk` defaults to the design's N.
+
+| target | does | writes |
+|---|---|---|
+| `make lna-layout` | `python -m ixla.layout.lna N DIR` (the design's values), the kit's full DRC deck without density, the kit's LVS against the LNA CDL | `build/cells/lna_n<N>/lna_n<N>.gds`, `build/results/lna_layout.json` |
+| `make lna-pex` | kpex 2.5D RC extraction (`ixla.signoff.pex`, docs/extraction.md), nets renamed to the schematic's names | `build/cells/lna_n<N>/lna_n<N>.pex.spice` |
+| `make sim-lna-pex` | the same benches and corners as `make sim-lna` on the extracted netlist, then the comparison | `build/results/lna_pex.json`, `build/reports/lna_pre_post.md` |
+| `make lna-fill-drc` | Ixla's own density fill of a tile around the LNA, then the kit's full DRC deck **with** density | `build/cells/lna_n<N>_tile/`, `build/results/lna_fill.json` |
+| `make lna-signoff` | all of the above | |
+| `make test-lna-signoff` | `tests/test_lna_signoff.py` | |
+
+`lna_layout.json` is what the checker reads: `{"corners": {"layout": {"area": mm²}}, "bbox_um": [w, h], "n": N}`
+plus the DRC count per rule and the LVS outcome.
+
+## LVS netlist
+The CDL compared is `ixla.layout.lna.layout_cdl()` = `ixla.lna_netlist.lna_cdl()` of the design
+values; the HBT substrate terminal is GND in it (the layout ties the substrate to GND through p-taps;
+a separate `sub!` does not match).
+
+## Extraction with schematic net names
+`ixla.lna_signoff.extract()` runs `ixla.signoff.pex.run_kpex` (kpex 2.5D RC through the HBT wrapper)
+and `pex.stitch` (ports in the CDL's order). Between the two it renames kpex's unnamed nets
+(`$24`, `$24.P0.Metal1`, …) to the schematic names (`nb`, `nb.P0.Metal1`) from the cross
+reference of kpex's own LVS database (`build/pex/<top>/<top>__<top>/<top>.lvsdb.gz`).
+Every net keeps one bare node of its own name, so the benches' node names (`xdut.x1`,
+`xdut.nb`, … in `.nodeset` and in the VCE reduction) exist in the post-layout netlist as in
+the schematic, and the op bench's VCE is read at the devices' own terminal nodes' nets.
+
+kpex's own LVS run reports "NoMatch" on this cell: it runs the deck with device combination off,
+so each 2-finger mirror nmos comes out as two 1-finger devices (w = 5 µm each). The extracted
+netlist holds them as such (same total W); the nets are still paired in its cross reference.
+The sign-off LVS is the kit's `run_lvs.py` (device combination on), which matches.
+
+Extraction time on lna_n64 (design of 2026-12-16, 95 kit devices, 7022 R, 14251 C): 7.5 min with
+kpex 0.6.12 as is; 2.7 min after the wrapper's change 3 (kpex computed the same capacitance
+summary three times: once for its CSV, once for the SPICE netlist, once for its RC check). The
+netlist is identical line for line. The rest is kpex's pure-Python capacitance distribution.
+
+## Pre vs post layout (measured, short form, `build/reports/lna_pre_post.md`)
+lna_n64, IN net: 1006 R, 4957 C, 138 fF; OUT net: 71 R, 242 C, 42 fF.
+
+| figure | typ pre → post | slow pre → post | fast pre → post |
+|---|---|---|---|
+| S21 min in band (dB) | 17.31 → 17.09 | 16.17 → 15.85 | 17.68 → 17.54 |
+| S11 max in band (dB) | −17.1 → −13.1 | −11.2 → −9.85 | −12.5 → −14.1 |
+| NF max in band (dB) | 0.89 → 1.65 | 1.37 → 2.35 | 0.67 → 1.23 |
+| μ min | 1.045 → 1.045 | 1.043 → 1.042 | 1.049 → 1.049 |
+| supply current (mA) | 8.19 → 8.14 | 7.49 → 7.43 | 9.05 → 9.01 |
+| VCE max (V) | 0.90 → 0.88 | 0.96 → 0.96 | 0.99 → 0.99 |
+| input P1dB (dBm) | −21.8 → −20.4 | | |
+
+Post-layout the noise figure misses its rows (typ 1.65 dB > 1.0; slow 2.35 dB > 1.8) and S11 at
+the slow corner is −9.85 dB. Where the noise comes from (slow corner, each variant re-simulated):
+
+| variant of the extracted netlist | NF max (dB) |
+|---|---|
+| schematic | 1.37 |
+| extracted, all R and C | 2.35 |
+| all C removed | 2.35 |
+| all R shorted (1e-4 Ω) | 1.38 |
+| only the IN net's R shorted | 1.51 |
+| only GND's / x1's / vcas's R shorted | 2.31 / 2.31 / 2.30 |
+
+So the added noise is the **series resistance of the input net** between the IN pin and the Q1
+bases: each unit's base sees 9.6–17.7 Ω (mean 13.6 Ω) from the pin (Metal4 track up to 5.7 Ω,
+the Metal3 drop 2.5–8.7 Ω, the array's Metal2 base strap 7.4–17.7 Ω), much of it common to all 64
+units and therefore in series with the 50 Ω source at full thermal noise. The emitters see
+2.2–5.1 Ω to the GND pin (0.04 dB). The capacitance is harmless for NF. The fix is in the layout
+of the input path (pin at Q1, a wide/short IN drop, base straps fed from both ends or on a wider
+metal), not in the flow; after it the input match may be re-tuned on the extracted cell.
+
+## Filled tile (`ixla/layout/fill.py`)
+Ixla's own fill generator with klayout.db (no kit fill code): the tile `lna_n<N>_tile` holds the
+LNA, one fill cell and a prBoundary rectangle `margin` (20 µm) outside the LNA; the density deck
+takes prBoundary as the chip area. Fill is drawn inside the LNA's empty regions too, at the keep-outs
+below, so the tile is not mostly empty margin. Rule values come from the DRC deck's tech JSON:
+
+- Activ:filler squares (kit size 3.4 µm, 1.6 µm apart; grown in 0.2 µm steps up to AFil_a = 5 µm
+  while the global Activ density stays below AFil_g + 3 %), each with two GatPoly:filler stripes
+  across it, 0.2 µm end caps (GFil.j 0.18, in sg13g2_maximal.drc; the JSON's `GFil_j` is another
+  value) and ≥ GFil_c apart. Keep-out 1.3 µm (the largest of AFil_c/c1/d/e, GFil_d/e/f, plus the
+  end cap) from Activ, GatPoly, Cont, pSD, nSD, SalBlock, TRANS, PolyRes, the HBT layers and the
+  nofill layers; NWell, nBuLay, PWell:block and nSD:block excluded whole.
+- Metal1–5:filler 5 × 2 µm at 1.2 µm (MFil_size/space), 1.0 µm from the block's metal of the same
+  layer (Ixla's choice, wider than MFil_c = 0.42 µm, to limit coupling onto RF nets), MFil_d from TRANS.
+- TopMetal1/2:filler 5 × 10 µm at 3 µm, TM*Fil_c = 3 µm from the same metal (and TopMetal1 from MIM).
+
+Measured on lna_n64 (tile 212.4 × 201.6 µm): Activ 40.7 %, GatPoly 30.3 %, Metal1 44.7 %,
+Metal2 48.3 %, Metal3 43.5 %, Metal4 44.4 %, Metal5 50.8 %, TopMetal1 39.5 %, TopMetal2 37.4 %;
+the kit's full deck with density rules: 0 violations (27 s). The LNA alone fails the density rules
+(the test checks that too).
+
+## Tests (`tests/test_lna_signoff.py`)
+Short form (~85 s on this machine): layout of the design's N, DRC 0 on the full deck, LVS match
+with the five pins, lna_layout.json content, the bare LNA failing and the filled tile passing the
+density rules with densities inside the kit's windows, the net renaming. Slow
+(`@pytest.mark.slow`, ~5 min: extraction 2.7 min + benches at slow and fast for schematic and
+extraction): the extracted netlist has the kit devices, parasitic R and C on IN and OUT,
+|ΔS21| < 2 dB, supply current within 5 %, VCE within 50 mV, 0 ≤ ΔNF < 1.5 dB.
+
+## Pitfalls
+- `$(LNA_GDS)` depended on the phony `venv` target, so every make rebuilt the GDS and re-ran DRC/LVS;
+  it is order-only on the venv stamp now.
+- KLayout (0.30.8, run_drc's sg13g2_maximal deck, 8 threads) segfaulted twice in a row once under load
+  while kpex ran beside it; `ixla.signoff.drc` retries once only. A re-run passed.
+- kpex names nets without a label `$<n>` and writes them `\$<n>`; `ixla.signoff.pex.stitch` maps
+  them to `_n<n>` unless renamed first (above).
