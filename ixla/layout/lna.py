@@ -37,6 +37,10 @@ TRACK_ORDER = ["GND", "IN", "x1", "col", "VCC", "vcas", "fb", "OUT", "IREF", "nr
                "dm2", "nb", "bref"]
 V_MIN = 0.3          # narrowest Metal3 drop (one Via3 with its enclosures fits in 0.29)
 V_SPACE = 0.3        # least clearance between drops of different nets
+# a pin sits on its track right above this block's drop (else at the track's left end): the
+# input pin above Q1's base drop, so no length of the IN track is in series with every base
+# (post-layout NF, docs/lna_signoff.md)
+PIN_AT = {"IN": ("Q1", "B")}
 
 
 def _u(v) -> float:
@@ -123,6 +127,7 @@ def _blocks(p, ly):
         c, b, e, _ = units[0].nodes
         row_b.append(Block(array.hbt_array(len(units), layout=ly), {"C": c, "B": b, "E": e},
                            rot180=True))
+        row_b[-1].name = key
 
     def res(d):
         cell = resistor.resistor(d.model, _u(d.params["w"]), _u(d.params["l"]), layout=ly)
@@ -275,7 +280,10 @@ def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, **kw):
     drops = []
     for blk in row_b + row_a:
         for pname in blk.pins:
+            k = len(drops)
             _access(top, blk, pname, drops)
+            for dr in drops[k:]:
+                dr.src = (getattr(blk, "name", blk.cell.name), pname)
     for dr in drops:
         t0, t1 = tracks[dr.net]
         dr.y_t = t1 if dr.y < t0 else t0
@@ -293,7 +301,13 @@ def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, **kw):
         lo, hi = span[net]
         route.box(top, "Metal4", lo, t0, hi, t1)
         if net in nl.PINS:
-            route.pin(top, "Metal4", lo, t0, min(hi, lo + 4.0), t1, net)
+            at = [dr for dr in drops if dr.net == net and dr.src == PIN_AT.get(net)]
+            if at:                              # the pin right above that drop
+                cx = (at[0].x1 + at[0].x2) / 2
+                px = snap(min(max(lo, cx - 2.0), hi - 4.0))
+                route.pin(top, "Metal4", px, t0, min(hi, px + 4.0), t1, net)
+            else:
+                route.pin(top, "Metal4", lo, t0, min(hi, lo + 4.0), t1, net)
     _substrate_tie(top, row_b)
     _strip_child_labels(top)
     b = top.bbox()
