@@ -94,11 +94,13 @@ def _summarize_once(self):
 
 er.ExtractionResults.summarize = _summarize_once
 
-# 4. (speed only, same result) Area.clipped_to_cell clips an area by the bisector half-plane of
-#    every other candidate site, O(sites²) pure-Python polygon clips.  A site o at distance d from
-#    the cell's site s cannot cut contours whose points all lie within R of s when d >= 2R
-#    (|x-o| >= d-|x-s| >= R >= |x-s|): that clip returns its contour unchanged, so it is skipped.
-#    Same half-planes in the same order otherwise: the same contours, bit for bit.
+# 4. (speed only) Area.clipped_to_cell clips an area by the bisector half-plane of every other
+#    candidate site: O(sites²) pure-Python polygon clips.  A site o at distance d from the cell's
+#    site s cannot cut contours whose points all lie within R of s when d >= 2R
+#    (|x-o| >= d-|x-s| >= R >= |x-s|): that clip would return its contour unchanged.  The other
+#    sites are taken nearest first, so the contours shrink early and the loop ends at the first
+#    site with d >= 2R.  The same half-planes cut the area, in another order: the same part,
+#    its area equal up to floating-point rounding.
 _clip = cd.clip
 
 
@@ -109,16 +111,14 @@ def _clipped_to_cell_fast(self, sites, index, origin):
     def reach2(cs):
         return max(((x - sx) ** 2 + (y - sy) ** 2 for c, _ in cs for x, y in c), default=0.0)
 
+    others = sorted(((o.x - origin.x - sx) ** 2 + (o.y - origin.y - sy) ** 2, j)
+                    for j, o in enumerate(sites) if j != index)
     r2 = reach2(contours)
-    for j, other in enumerate(sites):
-        if j == index:
-            continue
-        if not contours:
+    for d2, j in others:
+        if not contours or d2 >= 4.0 * r2:
             break
-        ox, oy = other.x - origin.x, other.y - origin.y
+        ox, oy = sites[j].x - origin.x, sites[j].y - origin.y
         nx, ny = ox - sx, oy - sy
-        if nx * nx + ny * ny >= 4.0 * r2:
-            continue
         c = (ox * ox + oy * oy - sx * sx - sy * sy) / 2.0
         contours = [(clipped, sign) for contour, sign in contours
                     if len(clipped := _clip(contour, nx, ny, c)) >= 3]
