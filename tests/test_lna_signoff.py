@@ -3,9 +3,8 @@ the kit's full deck, LVS match, RC extraction with parasitic R and C on IN and O
 post-layout netlist on the benches within sane deltas of the schematic, and a filled tile that
 passes the kit's density rules.
 
-The extraction of the design's LNA takes minutes (kpex's capacitance distribution is pure
-Python), so the extraction/simulation test is marked slow; the short form signs off the layout
-and the filled tile, and checks the net naming of the extraction on kpex's own LVS database.
+All short form: about 2.5 min on this machine (layout + DRC/LVS ~30 s, filled tile ~45 s,
+extraction ~50 s, benches at the slow and fast corners for schematic and extraction ~40 s).
 """
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -85,9 +84,8 @@ def test_rename_nets_maps_kpex_unnamed_nets():
     assert out.splitlines()[1].split()[1:3] == ["nb.P0.Metal1", "x1.P1.Metal1"]
 
 
-@pytest.mark.slow
 def test_pex_simulates_near_schematic(layout):
-    """Extract the design's LNA (several minutes), run the short benches at every corner and
+    """Extract the design's LNA (~1 min), run the short benches at every corner and
     compare with the schematic: parasitic R and C on IN and OUT, same devices, figures within
     sane deltas.  (Whether the post-layout figures meet the spec is the datasheet's business.)"""
     out = so.extract(layout["gds"], layout["top"], layout["cdl"], layout["root"] / "pex.spice")
