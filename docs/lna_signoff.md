@@ -35,26 +35,31 @@ so each 2-finger mirror nmos comes out as two 1-finger devices (w = 5 µm each).
 netlist holds them as such (same total W); the nets are still paired in its cross reference.
 The sign-off LVS is the kit's `run_lvs.py` (device combination on), which matches.
 
-Extraction time on lna_n64 (design of 2026-12-16, 95 kit devices, 7022 R, 14251 C): 7.5 min with
-kpex 0.6.12 as is; 2.7 min after the wrapper's change 3 (kpex computed the same capacitance
-summary three times: once for its CSV, once for the SPICE netlist, once for its RC check). The
-netlist is identical line for line. The rest is kpex's pure-Python capacitance distribution.
+Extraction time on lna_n64 (design of 2026-12-16, 95 kit devices, 7022 R, 14249 C): 7.5 min with
+kpex 0.6.12 as is, 2.7 min after the wrapper's change 3 (kpex computed the same capacitance summary
+three times: for its CSV, its SPICE netlist and its RC check; netlist identical line for line),
+47 s after change 4 (the Voronoi clipping of the capacitance distribution takes the other node
+sites nearest first and stops at the first one that cannot cut the remaining part; the same
+elements, all values equal except two nodes of `vcas` at mirrored, equidistant positions that swap
+0.47 aF of a 36 aF capacitance, i.e. a tie broken the other way). `tests/test_pex.py` passes.
 
 ## Pre vs post layout (measured, short form, `build/reports/lna_pre_post.md`)
-lna_n64, IN net: 1006 R, 4957 C, 138 fF; OUT net: 71 R, 242 C, 42 fF.
+lna_n64, IN net: 1006 R, 4955 C, 138 fF; OUT net: 71 R, 242 C, 42 fF.
 
 | figure | typ pre → post | slow pre → post | fast pre → post |
 |---|---|---|---|
-| S21 min in band (dB) | 17.31 → 17.09 | 16.17 → 15.85 | 17.68 → 17.54 |
-| S11 max in band (dB) | −17.1 → −13.1 | −11.2 → −9.85 | −12.5 → −14.1 |
-| NF max in band (dB) | 0.89 → 1.65 | 1.37 → 2.35 | 0.67 → 1.23 |
+| S21 min in band (dB) | 17.31 → 17.10 | 16.17 → 15.87 | 17.68 → 17.56 |
+| S11 max in band (dB) | −17.1 → −12.2 | −11.2 → −9.27 | −12.5 → −13.6 |
+| NF max in band, .noise (dB) | 0.89 → 1.45 | 1.37 → 2.11 | 0.67 → 1.06 |
 | μ min | 1.045 → 1.045 | 1.043 → 1.042 | 1.049 → 1.049 |
 | supply current (mA) | 8.19 → 8.14 | 7.49 → 7.43 | 9.05 → 9.01 |
 | VCE max (V) | 0.90 → 0.88 | 0.96 → 0.96 | 0.99 → 0.99 |
-| input P1dB (dBm) | −21.8 → −20.4 | | |
+| input P1dB (dBm) | −21.8 → −20.5 | | |
+| MC NF mean / σ (dB) | 0.844 / 0.004 → 1.232 / 0.004 | | |
 
-Post-layout the noise figure misses its rows (typ 1.65 dB > 1.0; slow 2.35 dB > 1.8) and S11 at
-the slow corner is −9.85 dB. Where the noise comes from (slow corner, each variant re-simulated):
+Post-layout the noise figure misses its rows (typ 1.45 dB > 1.0; slow 2.11 dB > 1.8) and S11 at
+the slow corner is −9.27 dB (> −10). Where the noise comes from (slow corner, each variant of the
+extraction re-simulated; layout before the IN pin was moved, post-layout NF then 2.35 dB):
 
 | variant of the extracted netlist | NF max (dB) |
 |---|---|
@@ -69,9 +74,15 @@ So the added noise is the **series resistance of the input net** between the IN 
 bases: each unit's base sees 9.6–17.7 Ω (mean 13.6 Ω) from the pin (Metal4 track up to 5.7 Ω,
 the Metal3 drop 2.5–8.7 Ω, the array's Metal2 base strap 7.4–17.7 Ω), much of it common to all 64
 units and therefore in series with the 50 Ω source at full thermal noise. The emitters see
-2.2–5.1 Ω to the GND pin (0.04 dB). The capacitance is harmless for NF. The fix is in the layout
-of the input path (pin at Q1, a wide/short IN drop, base straps fed from both ends or on a wider
-metal), not in the flow; after it the input match may be re-tuned on the extracted cell.
+2.2–5.1 Ω to the GND pin (0.04 dB). The capacitance is harmless for NF.
+
+First fix, in `ixla/layout/lna.py` (`PIN_AT`): the IN pin now sits on the IN track right above
+Q1's base drop instead of at the track's left end, 60 µm away. The base path then measures
+7.0–15.0 Ω per unit (mean 11.0 Ω) and NF goes 2.35 → 2.11 dB (slow), 1.65 → 1.45 dB (typ). The rest
+is inside and at the array: the 1 µm Metal3 drop onto the array's 1 µm Metal2 base bus on one
+side of the 8 × 8 array, and the thin per-row base straps (array generator, `ixla/layout/array.py`):
+wider/more drops, a base bus on both sides, or a base strap on a wider metal are needed, and the
+input match may then be re-tuned on the extracted cell (`ixla/lna_match.py` takes any netlist).
 
 ## Filled tile (`ixla/layout/fill.py`)
 Ixla's own fill generator with klayout.db (no kit fill code): the tile `lna_n<N>_tile` holds the
@@ -95,12 +106,13 @@ the kit's full deck with density rules: 0 violations (27 s). The LNA alone fails
 (the test checks that too).
 
 ## Tests (`tests/test_lna_signoff.py`)
-Short form (~85 s on this machine): layout of the design's N, DRC 0 on the full deck, LVS match
-with the five pins, lna_layout.json content, the bare LNA failing and the filled tile passing the
-density rules with densities inside the kit's windows, the net renaming. Slow
-(`@pytest.mark.slow`, ~5 min: extraction 2.7 min + benches at slow and fast for schematic and
-extraction): the extracted netlist has the kit devices, parasitic R and C on IN and OUT,
-|ΔS21| < 2 dB, supply current within 5 %, VCE within 50 mV, 0 ≤ ΔNF < 1.5 dB.
+All short form, 3.5 min on 2 cores (`taskset -c 0,1`): layout of the design's N, DRC 0 on the
+full deck, LVS match with the five pins, lna_layout.json content, the bare LNA failing and the
+filled tile passing the density rules with densities inside the kit's windows, the net renaming,
+and the extraction (~50 s) simulated at the slow and fast corners against the schematic: kit
+devices, parasitic R and C on IN and OUT, |ΔS21| < 2 dB, supply current within 5 %, VCE within
+50 mV, −0.05 < ΔNF < 1.5 dB. `make lna-signoff` from scratch: 11.8 min (most of it the post-layout
+benches' Monte Carlo and P1dB on the 21 k-element netlist).
 
 ## Pitfalls
 - `$(LNA_GDS)` depended on the phony `venv` target, so every make rebuilt the GDS and re-ran DRC/LVS;
