@@ -87,6 +87,12 @@ put its collectors and bases on the Metal2 straps.
 Time per extraction: 5–6 s for these cells on this machine (of which ~4–5 s is kpex's LVS,
 cached per layout in the run folder); the R/C engine itself takes well under a second here.
 
+The wrapper also carries two changes that only save time (added for the LNA, docs/lna_signoff.md):
+(3) kpex's capacitance summary is computed once instead of three times, (4) the Voronoi clipping
+of its capacitance distribution takes the node sites nearest first and stops at the first that
+cannot cut. lna_n64 (7022 R, 14249 C): 7.5 min → 47 s, same elements and values (one tie between
+two equidistant nodes broken the other way).
+
 ## Limits
 - Run time grows faster than the cell: `hbt_array_n16` 18 s, but `hbt_array_n128` (27 000
   netlist lines) spends ~16 s in the R/C engine and then more than 10 minutes in kpex's
