@@ -46,9 +46,33 @@ ixla array --n 16 --drc --lvs                 # same from the command line
 ixla array --n 4 --cut-emitter-strap --lvs --out build/faults   # planted fault: LVS must fail
 ```
 
+## The LNA
+`lna_n<N>`: cascode LNA for 0.5–3 GHz from the compiled arrays, kit resistors/caps and an nmos
+mirror; the chosen design and the stated external input match are data in ixla/lna_design.yaml
+(docs/lna_design.md). Views in build/cells/lna_n<N>/: .gds .spice .cdl .sym .lef .va, and an
+xschem testbench in xschem/ (docs/lna_views.md).
+```
+make sim-lna               # every bench, every corner, schematic  -> build/results/lna_sch.json
+make lna-layout            # GDS, DRC (full deck, no density), LVS -> build/results/lna_layout.json
+make lna-pex               # RC extraction (klayout-pex 2.5D, docs/extraction.md)
+make sim-lna-pex           # the same benches on the extracted netlist; build/reports/lna_pre_post.md
+make lna-fill-drc          # filled tile of the LNA through the density rules
+make lna-views             # .sym .lef .va (compiled) and the xschem testbench netlist
+make check                 # ixla check: every spec row, corner and view; exit 1 on a FAIL
+make datasheet             # docs/datasheet.md from the results
+make faults                # planted faults and the check that catches each
+make bench                 # time per stage against N -> docs/bench.md
+```
+
 ## Benches
 | bench | measures |
 |---|---|
 | benches/dc_hbt_unit.cir | IC, IB vs VBE of one unit (beta, gm) |
 | benches/sp_hbt_unit.cir | S/Y/Z and ngspice noise parameters of N units |
 | benches/noise_hbt_array.cir | .noise NF of N units from a source impedance |
+| benches/op_hbt_array.cir, sp_va_vs_hbt_array.cir | array bias point; Verilog-A model vs transistors |
+| benches/sp_lna.cir | LNA S-parameters and .sp noise through the stated match; μ of the cell |
+| benches/noise_lna.cir | LNA NF by .noise (T0-corrected) |
+| benches/op_lna.cir | supply current, VCE of every HBT, mirror VDS |
+| benches/tran_lna_p1db.cir | input 1 dB compression at 2 GHz (power sweep, transient) |
+| benches/mc_lna_bias.cir | Monte Carlo on the mismatch libraries, fixed seed |
