@@ -36,7 +36,6 @@ from . import check as spec_check
 from . import lna_benches as lb
 from . import lna_netlist as nl
 from . import spec as spec_mod
-from .ngspice import run_many
 
 ROOT = BUILD / "faults"
 
@@ -240,42 +239,10 @@ def spacing_cut(ref: dict, root: Path | None = None, a: str = "GND", b: str = "I
 def run_benches(netlist: Path, cell: str, params: nl.LnaParams, corners: list[str], tag: str,
                 form: str = "short") -> dict:
     """The LNA benches that hold the electrical rows (S-parameters in band and wide, noise,
-    operating point; no P1dB sweep, no Monte Carlo) on `netlist`, reduced as
-    ixla.lna_benches.characterize reduces them: {corner: {figure: value}}."""
-    dsg, sp_ = lb.design(), lb.spec()
-    fm = lb.FORMS[form]
-    band = [float(x) for x in sp_["band_hz"]]
-    match = lb.match_netlist(dsg["match"])
-    calls, index = [], []
-    for cn in corners:
-        c = sp_["corners"][cn]
-        base = dict(netlist=Path(netlist).resolve(), cell=cell, corner=lb.corner_block(c),
-                    temp=c["temp"], vcc=lb._vcc(dsg, c), iref=params.iref, match=match)
-        t = f"fault_{tag}_{cn}"
-        calls += [("sp_lna.cir", f"{t}_sp_band", dict(base, fstart=band[0], fstop=band[1],
-                                                      npts=fm["band_npts"], sweep="lin")),
-                  ("sp_lna.cir", f"{t}_sp_wide", dict(base, fstart=0.05e9, fstop=20e9, match=lb.DC_BLOCK,
-                                                      npts=fm["sp_npts"], sweep="dec")),   # as lna_benches
-                  ("noise_lna.cir", f"{t}_noise", dict(base, fstart=band[0], fstop=band[1],
-                                                       npts=fm["noise_npts"])),
-                  ("op_lna.cir", f"{t}_op", base)]
-        index += [(cn, "sp_band"), (cn, "sp_wide"), (cn, "noise"), (cn, "op")]
-    sims = run_many(calls)
-    out = {cn: {} for cn in corners}
-    for (cn, what), sim in zip(index, sims):
-        r = out[cn]
-        if what == "sp_band":
-            r.update(lb.reduce_sp(sim.data("sp"), band))
-        elif what == "sp_wide":
-            red = lb.reduce_sp(sim.data("sp"), (0.05e9, 20e9))
-            r.update({k: red[k] for k in ("mu_min", "k_min")})
-        elif what == "noise":
-            r["nf_max_db"] = float(lb.nf_from_noise(sim.data("noise"), sp_["corners"][cn]["temp"]).max())
-        else:
-            r.update(lb.reduce_op((sim.deck.parent / "op.txt").read_text(), params))
-            i_vcc = abs(float((sim.deck.parent / "icc.txt").read_text().split("=")[-1]))
-            r["supply_current_a"] = i_vcc + params.iref
-    return out
+    operating point; no P1dB sweep, no Monte Carlo) on `netlist`: {corner: {figure: value}}."""
+    return lb.characterize(Path(netlist), cell, view=f"fault_{tag}", form=form, corners=corners,
+                           params=params, write_json=False,
+                           benches=("sp_band", "sp_wide", "noise", "op"), tag=f"fault_{tag}")
 
 
 def spec_rows(figures: dict) -> list[dict]:

@@ -185,10 +185,15 @@ def _tran_sweep(amps, fin, tstep, tstop) -> str:
     return "\n".join(out)
 
 
+ALL_BENCHES = ("sp_band", "sp_wide", "noise", "op", "p1db", "mc")
+
+
 def characterize(netlist: Path | None = None, cell: str | None = None, view: str = "sch",
                  form: str = "short", corners: list[str] | None = None, params: LnaParams | None = None,
-                 write_json: bool = True) -> dict:
-    """Run every bench at every corner; return {corner: {figure: value}} (worst over band)."""
+                 write_json: bool = True, benches: tuple[str, ...] = ALL_BENCHES,
+                 tag: str | None = None) -> dict:
+    """Run the benches (default: every one) at every corner; return {corner: {figure: value}}
+    (worst over band).  `benches` picks a subset of ALL_BENCHES; `tag` names the run folders."""
     dsg = design()
     sp_ = spec()
     fm = FORMS[form]
@@ -205,31 +210,33 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
         c = sp_["corners"][cn]
         base = dict(netlist=Path(netlist).resolve(), cell=cell, corner=corner_block(c), temp=c["temp"],
                     vcc=_vcc(dsg, c), iref=params.iref, match=match)
-        tag = f"lna_{view}_{form}_{cn}"
-        calls.append(("sp_lna.cir", f"{tag}_sp_band", dict(base, fstart=band[0], fstop=band[1],
+        t = f"{tag or f'lna_{view}_{form}'}_{cn}"
+        calls.append(("sp_lna.cir", f"{t}_sp_band", dict(base, fstart=band[0], fstop=band[1],
                                                            npts=fm["band_npts"]) | {"sweep": "lin"}))
         index.append((cn, "sp_band"))
         # stability of the cell itself between 50 ohm ports (a DC block only): mu is invariant
         # under the lossless input match, whose total reflection far above the band (|S11| = 1)
         # would make mu of the cascade 0/0 there
-        calls.append(("sp_lna.cir", f"{tag}_sp_wide", dict(base, fstart=0.05e9, fstop=20e9, match=DC_BLOCK,
+        calls.append(("sp_lna.cir", f"{t}_sp_wide", dict(base, fstart=0.05e9, fstop=20e9, match=DC_BLOCK,
                                                            npts=fm["sp_npts"], sweep="dec")))
         index.append((cn, "sp_wide"))
-        calls.append(("noise_lna.cir", f"{tag}_noise", dict(base, fstart=band[0], fstop=band[1],
+        calls.append(("noise_lna.cir", f"{t}_noise", dict(base, fstart=band[0], fstop=band[1],
                                                             npts=fm["noise_npts"])))
         index.append((cn, "noise"))
-        calls.append(("op_lna.cir", f"{tag}_op", base))
+        calls.append(("op_lna.cir", f"{t}_op", base))
         index.append((cn, "op"))
         if cn == "typ":
             fin = 2e9
             amps = [math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10)) for p in fm["amps_dbm"]]
-            calls.append(("tran_lna_p1db.cir", f"{tag}_p1db",
+            calls.append(("tran_lna_p1db.cir", f"{t}_p1db",
                           dict(base, fin=fin, sweep=_tran_sweep(amps, fin, fm["tstep"], fm["tstop"]))))
             index.append((cn, "p1db"))
-            calls.append(("mc_lna_bias.cir", f"{tag}_mc",
+            calls.append(("mc_lna_bias.cir", f"{t}_mc",
                           dict(base, corner=corner_block(c, mismatch=True), runs=fm["mc_runs"],
                                seed=dsg["mc_seed"], fnf=1.7e9, fnf2=1.8e9)))
             index.append((cn, "mc"))
+    keep = [k for k, (_, what) in enumerate(index) if what in benches]
+    calls, index = [calls[k] for k in keep], [index[k] for k in keep]
     sims = run_many(calls)
     out = {cn: {"vcc_v": _vcc(dsg, sp_["corners"][cn]), "temp_c": sp_["corners"][cn]["temp"],
                 "iref_a": params.iref} for cn in corners}
