@@ -10,16 +10,27 @@ VA_SRC  := ixla/views/va.py benches/op_hbt_array.cir benches/sp_va_vs_hbt_array.
 .PHONY: va va-check va-lib
 va: $(VA_DIR)/$(VA_CELL).osdi           ## Verilog-A view of hbt_array_n$(N), compiled
 
-# a layout netlist, when the array has one, sets the strap resistances in the model
-$(VA_DIR)/$(VA_CELL).va: $(VA_SRC) $(wildcard $(VA_DIR)/$(VA_CELL).spice) | $(STAMP)
-	$(PY) -m ixla.views.va --n $(VA_N) $(if $(IC),--ic $(IC)) --vce $(or $(VCE),1.0) --no-compile
+# one rule pair per N (the arrays' N list and N itself); the layout netlist, built first,
+# sets the strap resistances in the model
+define VA_RULE
+$(BUILD)/cells/hbt_array_n$(1)/hbt_array_n$(1).va: $$(VA_SRC) $(BUILD)/cells/hbt_array_n$(1)/hbt_array_n$(1).spice | $$(STAMP)
+	$$(PY) -m ixla.views.va --n $(1) $$(if $$(IC),--ic $$(IC)) --vce $$(or $$(VCE),1.0) --no-compile
 
-$(VA_DIR)/$(VA_CELL).osdi: $(VA_DIR)/$(VA_CELL).va
-	openvaf $< -o $@
+$(BUILD)/cells/hbt_array_n$(1)/hbt_array_n$(1).osdi: $(BUILD)/cells/hbt_array_n$(1)/hbt_array_n$(1).va
+	openvaf $$< -o $$@
+endef
+$(foreach n,$(sort $(ARRAY_NS) $(VA_N)),$(eval $(call VA_RULE,$(n))))
+
+# the sixth view of `make array N=..`, and of every N that `make arrays` builds
+array array-va: $(VA_DIR)/$(VA_CELL).osdi
 
 va-check: $(STAMP) $(VA_SRC) ixla/va_check.py  ## compiled model vs transistor-level array
 	$(PY) -m ixla.va_check --n 16 --ic 4m --n 4 --ic 2m --vce 1.0 --report $(BUILD)/reports/va_check.md
 
-va-lib: $(STAMP)                         ## all built .va/.osdi into build/lib/va/
-	mkdir -p $(BUILD)/lib/va
-	cp $(wildcard $(BUILD)/cells/hbt_array_n*/hbt_array_n*.va) $(wildcard $(BUILD)/cells/hbt_array_n*/hbt_array_n*.osdi) $(BUILD)/lib/va/
+ARRAY_OSDI := $(foreach n,$(ARRAY_NS),$(BUILD)/cells/hbt_array_n$(n)/hbt_array_n$(n).osdi)
+va-lib: $(BUILD)/lib/va/.copied          ## every N's .va/.osdi into build/lib/va/
+arrays: $(BUILD)/lib/va/.copied
+$(BUILD)/lib/va/.copied: $(ARRAY_OSDI)
+	mkdir -p $(@D)
+	cp $(ARRAY_OSDI) $(ARRAY_OSDI:.osdi=.va) $(@D)/
+	touch $@
