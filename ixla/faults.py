@@ -142,8 +142,25 @@ def tracks(ly: db.Layout, top: db.Cell) -> dict:
             pt = s.text.trans.disp
             hit = [b for b in boxes if b.contains(db.Point(pt.x, pt.y))]
             if hit:
-                out[s.text.string] = max(hit, key=lambda b: b.width())
+                b = max(hit, key=lambda b: b.width())
+                if s.text.string in PIN_ON_BUS:    # a pin plate off the tracks (IN on Q1's
+                    b = _track_below(ly, top, b, boxes) or b    # base bus): its net's track
+                out[s.text.string] = b
     return out
+
+
+from .layout.lna import PIN_ON_BUS  # noqa: E402
+
+
+def _track_below(ly, top, plate, boxes):
+    """The widest Metal4 track joined to a Metal4 pin plate through the top-level Metal3 under
+    it (the plate's Metal3 and its drop to the track are one shape once merged)."""
+    m3 = db.Region(top.shapes(_li(ly, "Metal3"))).merged()
+    joined = db.Region([p for p in m3.each() if p.bbox().overlaps(plate)])
+    vias = db.Region(top.shapes(_li(ly, "Via3"))).inside(joined) - db.Region(plate)
+    cand = [b for b in boxes if b != plate and b.width() >= 4 * b.height()
+            and not vias.interacting(db.Region(b)).is_empty()]
+    return max(cand, key=lambda b: b.width()) if cand else None
 
 
 def emitter_cut(ref: dict, root: Path | None = None) -> dict:

@@ -120,6 +120,76 @@ def parasitics_on(netlist: Path, net: str) -> tuple[int, int, float]:
     return nr, len(cs), sum(cs)
 
 
+def input_path_resistance(netlist: Path, pin: str = "IN", model: str = "npn13G2") -> dict:
+    """Effective resistance (Ω) from the `pin` node to all input-transistor bases of a
+    post-layout netlist, by a nodal solve over its R elements: the Q1 units are the `model`
+    instances whose base node is on net `pin` (name starts with it); their base terminals are
+    shorted together as the sink, 1 A is driven in at the pin node.  Also the per-unit
+    resistance from the pin (other bases left open), min / mean / max.
+    Returns {"r_eff", "r_unit_min", "r_unit_mean", "r_unit_max", "units"}."""
+    import numpy as np
+    import scipy.sparse as sp
+    import scipy.sparse.linalg as sla
+    from .signoff import pex
+    nl = pex.read(netlist)
+    bases = sorted({nodes[1] for _, nodes, mdl, _ in nl.devices
+                    if mdl == model and len(nodes) >= 4 and nodes[1].startswith(pin)})
+    if not bases:
+        raise ValueError(f"{netlist}: no {model} with its base on {pin}")
+    idx = {}
+
+    def ix(n):
+        return idx.setdefault(n, len(idx))
+    rows, cols, vals = [], [], []
+    for a, b, r in nl.resistors:
+        g = 1.0 / max(float(r), 1e-9)
+        i, j = ix(a), ix(b)
+        rows += [i, j, i, j]
+        cols += [i, j, j, i]
+        vals += [g, g, -g, -g]
+    if pin not in idx:
+        raise ValueError(f"{netlist}: no resistor at node {pin}")
+    for b in bases:
+        ix(b)
+    n = len(idx)
+    G = sp.csr_matrix((vals, (rows, cols)), shape=(n, n)).tolil()
+    src = idx[pin]
+    sinks = [idx[b] for b in bases]
+    # all bases shorted and grounded: drop their rows/columns (potential 0)
+    keep = np.ones(n, bool)
+    keep[sinks] = False
+    kept = np.flatnonzero(keep)
+    Gk = G.tocsr()[kept][:, kept]
+    # nodes of other nets (no path to the sink) make Gk singular: keep the sink's component
+    ncomp, lab = sp.csgraph.connected_components(G.tocsr(), directed=False)
+    comp = lab[src]
+    sel = np.flatnonzero(lab[kept] == comp)
+    Gc = Gk[sel][:, sel].tocsc()
+    pos = {k: i for i, k in enumerate(kept[sel])}
+    rhs = np.zeros(len(sel))
+    rhs[pos[src]] = 1.0
+    lu = sla.splu(Gc)
+    r_eff = float(lu.solve(rhs)[pos[src]])
+    # per unit: one base grounded at a time (all on the same component)
+    ground = np.zeros(n, bool)
+    ground[[i for i in range(n) if lab[i] != comp]] = True
+    units = []
+    Gfull = G.tocsr()
+    for b in bases:
+        k = idx[b]
+        m = np.ones(n, bool)
+        m[k] = False
+        m &= lab == comp
+        ids = np.flatnonzero(m)
+        p = {v: i for i, v in enumerate(ids)}
+        rh = np.zeros(len(ids))
+        rh[p[src]] = 1.0
+        v = sla.spsolve(Gfull[ids][:, ids].tocsc(), rh)
+        units.append(float(v[p[src]]))
+    return {"r_eff": r_eff, "r_unit_min": min(units), "r_unit_mean": sum(units) / len(units),
+            "r_unit_max": max(units), "units": len(units)}
+
+
 # ---- pre/post comparison ----
 
 FIGURES = [  # key, label, unit, scale

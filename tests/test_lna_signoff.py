@@ -96,6 +96,12 @@ def test_pex_simulates_near_schematic(layout):
     for net in ("IN", "OUT"):
         nr, nc, ct = so.parasitics_on(out, net)
         assert nr > 0 and nc > 0 and ct > 1e-15, (net, nr, nc, ct)
+    r = so.input_path_resistance(out)
+    assert r["units"] == layout["n"]
+    # IN pin -> all Q1 bases (shorted) by a nodal solve: 5.4 ohm before the stacked base bus
+    # with the pin on it, 0.22 ohm after (docs/lna_signoff.md); the array's rb/N is 1.7 ohm
+    assert 0.01 < r["r_eff"] < 0.5, r
+    assert r["r_unit_max"] < 10.0, r
     pre = lb.characterize(view="sch_signoff_test", write_json=False, corners=["slow", "fast"])
     post = lb.characterize(out, layout["top"], view="pex_signoff_test", write_json=False,
                            corners=["slow", "fast"])
@@ -105,3 +111,18 @@ def test_pex_simulates_near_schematic(layout):
         assert abs(row["supply_current_a"][2]) < 0.05 * row["supply_current_a"][0]
         assert abs(row["vce_max_v"][2]) < 0.05
         assert -0.05 < row["nf_max_db"][2] < 1.5      # interconnect adds noise, never removes it
+
+
+def test_input_path_resistance_nodal_solve(tmp_path):
+    """The nodal solve on a small hand-made netlist: 1 ohm common, then 2 ohm to each of two
+    bases -> 2 ohm to both shorted, 3 ohm to each alone; a base off IN is not a Q1."""
+    f = tmp_path / "t.spice"
+    f.write_text(".subckt t IN GND\n"
+                 "R1 IN IN.a 1\nR2 IN.a IN.b1 2\nR3 IN.a IN.b2 2\nR4 IN.b2 IN.x 5\n"
+                 "X1 c IN.b1 GND GND npn13G2 le=9e-07 we=7e-08 Nx=1 m=1\n"
+                 "X2 c IN.b2 GND GND npn13G2 le=9e-07 we=7e-08 Nx=1 m=1\n"
+                 "X3 c nb GND GND npn13G2 le=9e-07 we=7e-08 Nx=1 m=1\n.ends t\n")
+    r = so.input_path_resistance(f)
+    assert r["units"] == 2
+    assert abs(r["r_eff"] - 2.0) < 1e-6
+    assert abs(r["r_unit_min"] - 3.0) < 1e-6 and abs(r["r_unit_max"] - 3.0) < 1e-6

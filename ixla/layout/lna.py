@@ -37,10 +37,14 @@ TRACK_ORDER = ["GND", "IN", "x1", "col", "VCC", "vcas", "fb", "OUT", "IREF", "nr
                "dm2", "nb", "bref"]
 V_MIN = 0.3          # narrowest Metal3 drop (one Via3 with its enclosures fits in 0.29)
 V_SPACE = 0.3        # least clearance between drops of different nets
-# a pin sits on its track right above this block's drop (else at the track's left end): the
-# input pin above Q1's base drop, so no length of the IN track is in series with every base
-# (post-layout NF, docs/lna_signoff.md)
-PIN_AT = {"IN": ("Q1", "B")}
+# a pin sits on its track right above this block's drop (else at the track's left end)
+PIN_AT = {}
+# a pin landed on an array's base bus instead of a track: the bus is widened outside the array
+# by BUS_EXT µm and stacked Metal2+Metal3+Metal4 over its whole length (via arrays), its Metal3
+# drop to the track is as wide, and the pin is the Metal4 plate at the bus's middle.  Then no
+# drop, via or track is in series with every Q1 base (post-layout NF, docs/lna_signoff.md)
+PIN_ON_BUS = {"IN": ("Q1", "B")}
+BUS_EXT = 3.0
 
 
 def _u(v) -> float:
@@ -194,6 +198,16 @@ def _access(top, blk: Block, name: str, drops: list):
         if metal == "Metal3":                   # E: the whole emitter bus width
             drops.append(Drop(net, x1, x2, y2))
             return
+        if (getattr(blk, "name", None), name) in PIN_ON_BUS.values():
+            # the widened, stacked bus; the block is rot180, so the bus is on its right side
+            xb = x2 + BUS_EXT
+            route.box(top, "Metal2", x1, y1, xb, y2)
+            route.via_stack(top, "Metal2", "Metal4", x1, y1, xb, y2)
+            pin_net = [k for k, v in PIN_ON_BUS.items() if v == (blk.name, name)][0]
+            ym = (y1 + y2) / 2
+            route.pin(top, "Metal4", x1, snap(ym - 2.0), xb, snap(ym + 2.0), pin_net)
+            drops.append(Drop(net, x1, xb, y2 - 1.0))
+            return
         yb = y2 - 1.0                           # C/B buses: land at their top end
         w = min(x2 - x1, 2.0)
         route.via_stack(top, metal, "Metal3", cx - w / 2, yb, cx + w / 2, y2)
@@ -254,6 +268,8 @@ def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, **kw):
     for blk in row_b:
         blk.place(x, 0.0, "top")
         x = blk.bbox()[2] + GAP
+        if getattr(blk, "name", None) in {b for b, _ in PIN_ON_BUS.values()}:
+            x += BUS_EXT
     width_b = x
 
     nets = [t for t in TRACK_ORDER]
@@ -300,7 +316,7 @@ def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, **kw):
     for net, (t0, t1) in tracks.items():
         lo, hi = span[net]
         route.box(top, "Metal4", lo, t0, hi, t1)
-        if net in nl.PINS:
+        if net in nl.PINS and net not in PIN_ON_BUS:
             at = [dr for dr in drops if dr.net == net and dr.src == PIN_AT.get(net)]
             if at:                              # the pin right above that drop
                 cx = (at[0].x1 + at[0].x2) / 2
