@@ -10,6 +10,7 @@ from __future__ import annotations
 
 import json
 import math
+import sys
 import re
 from dataclasses import asdict
 from pathlib import Path
@@ -19,7 +20,7 @@ import yaml
 
 from . import BUILD, SPEC
 from .lna_netlist import LnaParams, cell_name, devices, write
-from .ngspice import run_many
+from .ngspice import SimError, run_many
 
 K, T0 = 1.380649e-23, 290.0
 DESIGN = Path(__file__).with_name("lna_design.yaml")
@@ -330,7 +331,11 @@ def main(argv=None) -> int:
     if a.write_only:
         print(write_cell())
         return 0
-    res = characterize(Path(a.netlist) if a.netlist else None, a.cell, a.view, a.form)
+    try:
+        res = characterize(Path(a.netlist) if a.netlist else None, a.cell, a.view, a.form)
+    except SimError as e:
+        print(f"lna_benches: error: {e}", file=sys.stderr)
+        return 1
     for cn, r in res.items():
         print(f"{cn:5s} S21>={r['s21_min_db']:.2f} dB  S11<={r['s11_max_db']:.2f} dB  "
               f"NF<={r['nf_max_db']:.3f} dB  mu>={r['mu_min']:.3f}  Icc+Iref={r['supply_current_a']*1e3:.2f} mA "

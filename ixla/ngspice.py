@@ -85,8 +85,13 @@ def _quote_error(log: str) -> str:
     return lines[-1] if lines else "no output"
 
 
-def run(deck_text: str, workdir: Path, name: str = "deck", timeout: float = 600) -> Sim:
+# seconds one deck may run: the extracted LNA's P1dB transient takes ~10 min on one core
+TIMEOUT = float(os.environ.get("IXLA_SIM_TIMEOUT", 2400))
+
+
+def run(deck_text: str, workdir: Path, name: str = "deck", timeout: float | None = None) -> Sim:
     """Write deck_text to workdir/name.cir, copy the kit's .spiceinit beside it, run ngspice -b."""
+    timeout = timeout or TIMEOUT
     workdir = Path(workdir)
     if workdir.exists():
         for old in workdir.glob("*.dat"):
