@@ -84,6 +84,31 @@ side of the 8 × 8 array, and the thin per-row base straps (array generator, `ix
 wider/more drops, a base bus on both sides, or a base strap on a wider metal are needed, and the
 input match may then be re-tuned on the extracted cell (`ixla/lna_match.py` takes any netlist).
 
+Second fix (`ixla/layout/lna.py`, `PIN_ON_BUS`, `BUS_EXT`): the IN pin is now a Metal4 plate
+on Q1's base bus. The bus is widened by 3 µm outside the array (Metal2) and stacked
+Metal2+Metal3+Metal4 over its whole 48 µm with via arrays; its Metal3 drop to the IN track is as
+wide. The track, the drop and the Via3 are off the series path (they feed only the feedback cap
+and the bias resistor). `ixla.lna_signoff.input_path_resistance(netlist)` measures it: nodal solve
+over the extracted R elements, 1 A in at the IN node, all Q1 bases (npn13G2 with base node on IN)
+shorted as the sink. Before: 5.36 Ω (per unit 7.0–15.0 Ω; power by layer: Via2 bus→drop 2.25 Ω,
+Metal3 drop 1.63, Via3 0.90, Metal2 straps/bus 0.40, Via1 0.16). After: **0.22 Ω** (per unit
+2.3–6.5 Ω, the base straps per row). Area 0.0283 mm² (was 0.0279). Test: < 0.5 Ω in
+`test_pex_simulates_near_schematic`, plus a hand-checked 3-resistor case.
+
+Post-layout after the second fix (short form, every bench but P1dB/MC, which timed out at 600 s
+per tran under load; `make sim-lna-pex` must be re-run with a longer timeout for the report):
+
+| figure | typ pre → post | slow pre → post | fast pre → post |
+|---|---|---|---|
+| NF max in band, .noise (dB) | 0.89 → 0.98 | 1.37 → 1.54 | 0.67 → 0.68 |
+| S11 max in band (dB) | −17.1 → −10.19 | −11.2 → −7.52 | −12.5 → −12.06 |
+| S21 min in band (dB) | 17.31 → 17.11 | 16.17 → 15.89 | 17.68 → 17.56 |
+| supply current (mA) | 8.19 → 8.15 | 7.49 → 7.44 | 9.05 → 9.02 |
+
+NF now meets its rows (typ ≤ 1.0, slow ≤ 1.8). S11 at the slow corner (−7.5 dB > −10) does not:
+the lower base resistance moved the input impedance; the input match must be re-tuned on the
+extracted cell (`ixla/lna_match.py`).
+
 ## Filled tile (`ixla/layout/fill.py`)
 Ixla's own fill generator with klayout.db (no kit fill code): the tile `lna_n<N>_tile` holds the
 LNA, one fill cell and a prBoundary rectangle `margin` (20 µm) outside the LNA; the density deck
