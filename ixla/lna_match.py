@@ -6,7 +6,8 @@ NF is the cell's F at the source impedance Zs' the ladder presents), and
 scipy's differential evolution minimises the worst typical NF over the band subject to S11 and
 S21 limits at all corners together.  The result is checked by the benches (ixla.lna_benches).
 
-    python -m ixla.lna_match [--s11 -11.3] [--s21 15.8] [--seed 0]  -> prints the ladder values
+    python -m ixla.lna_match [--s11 -11.3] [--s21 15.8] [--seed 0] [--pex build/cells/lna_n64/lna_n64.pex.spice]
+        -> prints the ladder values (with --pex: worst case over the schematic and extracted cells)
 """
 from __future__ import annotations
 
@@ -26,18 +27,23 @@ BOUNDS = {"series_l": (0.1e-9, 30e-9), "shunt_c": (0.05e-12, 10e-12), "shunt_l":
           "series_c": (0.3e-12, 100e-12)}
 
 
-def cell_twoport(params: LnaParams, vcc: float, corners=None, npts: int = 21, tag: str = "match") -> dict:
-    """{corner: sp data} of the cell between 50 ohm ports (DC block at IN), 0.5-3 GHz."""
+def cell_twoport(params: LnaParams, vcc: float, corners=None, npts: int = 21, tag: str = "match",
+                 netlist: Path | None = None, cell: str | None = None) -> dict:
+    """{corner: sp data} of the cell between 50 ohm ports (DC block at IN), 0.5-3 GHz; the generated
+    schematic unless `netlist` (e.g. the extracted lna_n<N>.pex.spice holding subckt `cell`) is given."""
     sp_ = lb.spec()
     corners = corners or list(sp_["corners"])
-    net = write(params.n, params.ic, outdir=BUILD / "cells" / f"{cell_name(params.n)}_{tag}",
-                **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
+    if netlist is None:
+        net = write(params.n, params.ic, outdir=BUILD / "cells" / f"{cell_name(params.n)}_{tag}",
+                    **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
+    else:
+        net = Path(netlist)
     band = [float(x) for x in sp_["band_hz"]]
     calls = []
     for cn in corners:
         c = sp_["corners"][cn]
         calls.append(("sp_lna.cir", f"lna_{tag}_{cn}_twoport",
-                      dict(netlist=net.resolve(), cell=cell_name(params.n), corner=lb.corner_block(c),
+                      dict(netlist=net.resolve(), cell=cell or cell_name(params.n), corner=lb.corner_block(c),
                            temp=c["temp"], vcc=round(vcc * c["supply"], 4), iref=params.iref,
                            match=lb.DC_BLOCK, fstart=band[0], fstop=band[1], npts=npts, sweep="lin")))
     return {cn: s.data("sp") for cn, s in zip(corners, run_many(calls))}
@@ -68,7 +74,9 @@ def cascade(d: dict, kinds, values):
 
 
 def optimise(data: dict, kinds=LADDER8, s11_max=-11.3, s21_min=15.8, seed=0, maxiter=500):
-    """Ladder values minimising the worst typ NF with S11/S21 limits at every corner in data."""
+    """Ladder values minimising the worst typ NF with S11/S21 limits at every corner in data.
+    data is {corner: sp data} or, for several views at once, {(view, corner): sp data}; the typ NF
+    is then the worst over the views' typ corners."""
     from scipy.optimize import differential_evolution
     lo = np.log([BOUNDS[k][0] for k in kinds])
     hi = np.log([BOUNDS[k][1] for k in kinds])
@@ -78,8 +86,8 @@ def optimise(data: dict, kinds=LADDER8, s11_max=-11.3, s21_min=15.8, seed=0, max
         for cn, d in data.items():
             s11, s21, nfc, _ = cascade(d, kinds, v)
             pen += 10 * max(0.0, s11.max() - s11_max) + 10 * max(0.0, s21_min - s21.min())
-            if cn == "typ":
-                nf = nfc.max()
+            if cn == "typ" or (isinstance(cn, tuple) and cn[-1] == "typ"):
+                nf = max(nf, nfc.max())
         return nf + pen
     r = differential_evolution(cost, list(zip(lo, hi)), seed=seed, maxiter=maxiter, popsize=20,
                                tol=1e-7, polish=True)
@@ -92,15 +100,24 @@ def main(argv=None) -> int:
     ap.add_argument("--s11", type=float, default=-11.3, help="S11 limit in the optimisation (dB)")
     ap.add_argument("--s21", type=float, default=15.8, help="S21 floor in the optimisation (dB)")
     ap.add_argument("--seed", type=int, default=0)
+    ap.add_argument("--pex", help="also fit the extracted netlist (e.g. build/cells/lna_n64/lna_n64.pex.spice): "
+                                  "worst case over the schematic and extracted cells")
+    ap.add_argument("--cell", help="subckt name in --pex (default lna_n<N>)")
     a = ap.parse_args(argv)
     dsg = lb.design()
-    data = cell_twoport(LnaParams(**dsg["params"]), dsg["vcc"])
+    pr = LnaParams(**dsg["params"])
+    data = cell_twoport(pr, dsg["vcc"])
+    if a.pex:
+        data = {("sch", cn): d for cn, d in data.items()}
+        data.update({("pex", cn): d for cn, d in
+                     cell_twoport(pr, dsg["vcc"], tag="match_pex", netlist=Path(a.pex), cell=a.cell).items()})
     v, cost = optimise(data, LADDER8, a.s11, a.s21, a.seed)
     print("match:")
     for k, x in zip(LADDER8, v):
         print(f"  - {{kind: {k + ',':9s} value: {x:.4g}}}")
     for cn, d in data.items():
         s11, s21, nf, _ = cascade(d, LADDER8, v)
+        cn = "/".join(cn) if isinstance(cn, tuple) else cn
         print(f"# {cn}: S11 <= {s11.max():.2f} dB  S21 >= {s21.min():.2f} dB  NF(.sp) <= {nf.max():.3f} dB")
     return 0
 
