@@ -77,8 +77,17 @@ def read_wrdata(path: Path, deck: Path | None = None) -> dict[str, np.ndarray]:
     return out
 
 
+# a failed dynamic gmin stepping that ngspice then recovers from (its next homotopy, true gmin
+# or source stepping, completes) leaves a converged operating point: not fatal
+_RECOVERED = re.compile(r"^.*[Dd]ynamic gmin stepping failed.*\n(?=(?:.*\n)*?.*(?:[Tt]rue gmin|[Ss]ource) stepping completed)", re.M)
+
+
+def _fatal(log: str) -> bool:
+    return bool(_FATAL.search(_RECOVERED.sub("", log)))
+
+
 def _quote_error(log: str) -> str:
-    hits = [m.group(0).strip() for m in _FATAL.finditer(log)]
+    hits = [m.group(0).strip() for m in _FATAL.finditer(_RECOVERED.sub("", log))]
     if hits:
         return "; ".join(dict.fromkeys(hits[:3]))
     lines = log.strip().splitlines()
@@ -110,7 +119,7 @@ def run(deck_text: str, workdir: Path, name: str = "deck", timeout: float | None
         raise SimError(f"{deck}: ngspice did not finish within {timeout:.0f} s") from None
     log = p.stdout + p.stderr
     (workdir / f"{name}.log").write_text(log)
-    if p.returncode != 0 or _FATAL.search(log):
+    if p.returncode != 0 or _fatal(log):
         raise SimError(f"{deck}: ngspice failed (exit {p.returncode}): {_quote_error(log)}  "
                        f"[log: {workdir / (name + '.log')}]")
     return Sim(deck, log)
