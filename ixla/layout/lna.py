@@ -32,19 +32,31 @@ from ixla.layout.leafkit import new_layout, snap, um
 GAP = 2.5            # between row-B blocks: room for an escape line
 CAP_GAP = 3.0        # between capacitors
 TRACK_SPACE = 0.6
-TRACK_W = {"GND": 3.0, "IN": 2.0, "x1": 2.0, "col": 2.0, "VCC": 2.0}
+TRACK_W = {"GND": 3.0, "IN": 2.0, "x1": 2.0, "col": 2.0, "VCC": 2.0, "vcas": 2.0}
 TRACK_ORDER = ["GND", "IN", "x1", "col", "VCC", "vcas", "fb", "OUT", "IREF", "nr", "br1",
                "dm2", "nb", "bref"]
 V_MIN = 0.3          # narrowest Metal3 drop (one Via3 with its enclosures fits in 0.29)
 V_SPACE = 0.3        # least clearance between drops of different nets
 # a pin sits on its track right above this block's drop (else at the track's left end)
-PIN_AT = {}
+PIN_AT = {"GND": ("Q1", "E")}
 # a pin landed on an array's base bus instead of a track: the bus is widened outside the array
 # by BUS_EXT µm and stacked Metal2+Metal3+Metal4 over its whole length (via arrays), its Metal3
 # drop to the track is as wide, and the pin is the Metal4 plate at the bus's middle.  Then no
 # drop, via or track is in series with every Q1 base (post-layout NF, docs/lna_signoff.md)
 PIN_ON_BUS = {"IN": ("Q1", "B")}
 BUS_EXT = 3.0
+# array buses stacked Metal2+Metal3+Metal4 over their whole length, with a drop as wide as the
+# bus, and how far each is widened outside the array (µm): the input's base bus (IN), Q1's
+# collector bus, Q2's base and collector buses (x1, vcas, col: their R is in series with the cascode's emitter and
+# base, post-layout NF and S11, docs/lna_signoff.md)
+STACKED_BUS = {("Q1", "B"): BUS_EXT, ("Q1", "C"): 0.0, ("Q2", "B"): BUS_EXT, ("Q2", "C"): 0.0}
+# orientation of each array in row B (E must face the channel above): "flip" mirrors it
+# top-down (B bus left, C bus right), "rot180" turns it (C left, B right).  Q1's collector bus
+# then faces Q2's emitter bus, and Q2's base bus the cascode's divider and decoupling.
+ORIENT = {"Q1": "flip", "Q2": "rot180"}
+# row A: capacitors in this order of the first of their nets found here (else device order):
+# CF by IN, the cascode-base decoupling CD over Q1/Q2, COUT beside it, CB last
+CAP_ORDER = ["IN", "vcas", "col", "nb"]
 
 
 def _u(v) -> float:
@@ -79,8 +91,10 @@ def cell_pins(cell) -> dict:
 class Block:
     """A placed leaf: cell, transformation, and which LNA net each of its pins carries."""
 
-    def __init__(self, cell, conns: dict, rot180: bool = False):
-        self.cell, self.conns, self.rot180 = cell, conns, rot180
+    def __init__(self, cell, conns: dict, orient: str | None = None):
+        if orient not in (None, "rot180", "flip"):
+            raise ValueError(f"orientation {orient!r}: None, 'rot180' or 'flip'")
+        self.cell, self.conns, self.orient = cell, conns, orient
         self.trans = db.Trans()
         self.pins = cell_pins(cell)
 
@@ -92,7 +106,7 @@ class Block:
         """Put the block's bbox left edge at x_left and its top (align='top') or bottom edge
         at y_ref."""
         b = self.cell.bbox()
-        rot = db.Trans(2, False, 0, 0) if self.rot180 else db.Trans()
+        rot = {"rot180": db.Trans(2, False, 0, 0), "flip": db.Trans(db.Trans.M0), None: db.Trans()}[self.orient]
         bb = b.transformed(rot)
         dy = um(y_ref) - (bb.top if align == "top" else bb.bottom)
         self.trans = db.Trans(um(x_left) - bb.left, dy) * rot
@@ -130,7 +144,7 @@ def _blocks(p, ly):
         units = arrays[key]
         c, b, e, _ = units[0].nodes
         row_b.append(Block(array.hbt_array(len(units), layout=ly), {"C": c, "B": b, "E": e},
-                           rot180=True))
+                           orient=ORIENT[key]))
         row_b[-1].name = key
 
     def res(d):
@@ -167,16 +181,33 @@ def _blocks(p, ly):
         units = arrays[qname]
         c, b, e, _ = units[0].nodes
         row_b.append(Block(array.hbt_array(len(units), layout=ly), {"C": c, "B": b, "E": e},
-                           rot180=True))
+                           orient="rot180"))
     kinds = {d.kind for d in others} - {"res", "nmos", "cap"}
     if kinds:
         raise ValueError(f"no placement for device kinds {sorted(kinds)}")
-    for d in others:
-        if d.kind == "cap":
+    def cap_rank(d):
+        hit = [CAP_ORDER.index(x) for x in d.nodes[:2] if x in CAP_ORDER]
+        return min(hit) if hit else len(CAP_ORDER)
+    for d in sorted((d for d in others if d.kind == "cap"), key=cap_rank):
+        if True:
             cell = capacitor.capacitor(_u(d.params["w"]), _u(d.params["l"]), layout=ly)
             for _ in range(int(d.params.get("m", 1))):      # m equal squares side by side
                 row_a.append(Block(cell, {"top": d.nodes[0], "bot": d.nodes[1]}))
     return row_b, row_a
+
+
+def _bus_ext(blk: Block) -> tuple[float, float]:
+    """(left, right) room a placed array block needs outside its bbox for its widened buses."""
+    left = right = 0.0
+    bx1, _, bx2, _ = blk.bbox()
+    for (name, pin), ext in STACKED_BUS.items():
+        if getattr(blk, "name", None) == name and ext:
+            _, (x1, _, x2, _) = blk.pin(pin)
+            if (x1 + x2) / 2 > (bx1 + bx2) / 2:
+                right = max(right, ext)
+            else:
+                left = max(left, ext)
+    return left, right
 
 
 class Drop:
@@ -198,15 +229,22 @@ def _access(top, blk: Block, name: str, drops: list):
         if metal == "Metal3":                   # E: the whole emitter bus width
             drops.append(Drop(net, x1, x2, y2))
             return
-        if (getattr(blk, "name", None), name) in PIN_ON_BUS.values():
-            # the widened, stacked bus; the block is rot180, so the bus is on its right side
-            xb = x2 + BUS_EXT
-            route.box(top, "Metal2", x1, y1, xb, y2)
-            route.via_stack(top, "Metal2", "Metal4", x1, y1, xb, y2)
-            pin_net = [k for k, v in PIN_ON_BUS.items() if v == (blk.name, name)][0]
-            ym = (y1 + y2) / 2
-            route.pin(top, "Metal4", x1, snap(ym - 2.0), xb, snap(ym + 2.0), pin_net)
-            drops.append(Drop(net, x1, xb, y2 - 1.0))
+        key = (getattr(blk, "name", None), name)
+        if key in STACKED_BUS:
+            # the stacked bus, widened outwards (away from the array) by STACKED_BUS[key]
+            ext = STACKED_BUS[key]
+            bx1, _, bx2, _ = blk.bbox()
+            if (x1 + x2) / 2 > (bx1 + bx2) / 2:
+                x2 = x2 + ext
+            else:
+                x1 = x1 - ext
+            route.box(top, "Metal2", x1, y1, x2, y2)
+            route.via_stack(top, "Metal2", "Metal4", x1, y1, x2, y2)
+            if key in PIN_ON_BUS.values():
+                pin_net = [k for k, v in PIN_ON_BUS.items() if v == key][0]
+                ym = (y1 + y2) / 2
+                route.pin(top, "Metal4", x1, snap(ym - 2.0), x2, snap(ym + 2.0), pin_net)
+            drops.append(Drop(net, x1, x2, y2 - 1.0))
             return
         yb = y2 - 1.0                           # C/B buses: land at their top end
         w = min(x2 - x1, 2.0)
@@ -267,10 +305,10 @@ def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, **kw):
     x = 2.0
     for blk in row_b:
         blk.place(x, 0.0, "top")
-        x = blk.bbox()[2] + GAP
-        if getattr(blk, "name", None) in {b for b, _ in PIN_ON_BUS.values()}:
-            x += BUS_EXT
-    width_b = x
+        left, right = _bus_ext(blk)
+        if left:
+            blk.place(x + left, 0.0, "top")
+        x = blk.bbox()[2] + right + GAP
 
     nets = [t for t in TRACK_ORDER]
     for blk in row_b + row_a:

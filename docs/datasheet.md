@@ -6,23 +6,23 @@ Every figure below is read from the benches' results (build/results/); nothing i
 
 | row | condition | limit | brief | typ (sch) | worst (sch) | typ (pex) | worst (pex) | worst margin | result |
 |---|---|---|---|---|---|---|---|---|---|
-| gain S21 | 0.5-3 GHz, 50 ohm source through the stated match, 50 ohm load | ≥ 15 dB | ≥ 15 dB | 17.31 | 16.17 (slow) | 17.11 | 15.89 (slow) | +0.894 | PASS |
-| noise figure (typical) | 0.5-3 GHz, typical corner, 27 C | ≤ 1 dB | ≤ 1 dB | 0.8854 | 0.8854 (typ) | 0.9753 | 0.9753 (typ) | +0.0247 | PASS |
-| noise figure (all corners) | 0.5-3 GHz, every corner | ≤ 1.8 dB | ≤ 1.8 dB | 0.8854 | 1.372 (slow) | 0.9753 | 1.54 (slow) | +0.26 | PASS |
-| supply current | nominal supply, every corner | ≤ 10 mA | ≤ 10 mA | 8.189 | 9.048 (fast) | 8.148 | 9.021 (fast) | +0.952 | PASS |
-| layout area | bounding box of the LNA cell | ≤ 0.03 mm2 | ≤ 0.03 mm2 | 0.02834 | 0.02834 (layout) | 0.02834 | 0.02834 (layout) | +0.00166 | PASS |
-| input return loss S11 | 0.5-3 GHz with the stated match | ≤ -10 dB | ≤ -10 dB | -17.14 | -11.16 (slow) | -10.19 | -7.52 (slow) | -2.48 | FAIL |
-| stability mu | 0.05-20 GHz, every corner (mu > 1) | ≥ 1  | ≥ 1  | 1.045 | 1.043 (slow) | 1.045 | 1.042 (slow) | +0.0423 | PASS |
-| breakdown VCE | VCE of every npn13G2, every corner | ≤ 1.5 V | ≤ 1.5 V | 0.8995 | 0.9922 (fast) | 0.883 | 0.9903 (fast) | +0.508 | PASS |
-| input P1dB at 2 GHz | input-referred 1 dB compression at 2 GHz, typical | ≥ -25 dBm | ≥ -25 dBm | -21.79 | -21.79 (typ) | -20.59 | -20.59 (typ) | +3.21 | PASS |
+| gain S21 | 0.5-3 GHz, 50 ohm source through the stated match, 50 ohm load | ≥ 15 dB | ≥ 15 dB | 17.31 | 16.18 (slow) | 17.08 | 15.9 (slow) | +0.896 | PASS |
+| noise figure (typical) | 0.5-3 GHz, typical corner, 27 C | ≤ 1 dB | ≤ 1 dB | 0.912 | 0.912 (typ) | 0.9461 | 0.9461 (typ) | +0.0539 | PASS |
+| noise figure (all corners) | 0.5-3 GHz, every corner | ≤ 1.8 dB | ≤ 1.8 dB | 0.912 | 1.405 (slow) | 0.9461 | 1.477 (slow) | +0.323 | PASS |
+| supply current | nominal supply, every corner | ≤ 10 mA | ≤ 10 mA | 8.189 | 9.048 (fast) | 8.14 | 9.008 (fast) | +0.952 | PASS |
+| layout area | bounding box of the LNA cell | ≤ 0.03 mm2 | ≤ 0.03 mm2 | 0.02898 | 0.02898 (layout) | 0.02898 | 0.02898 (layout) | +0.00102 | PASS |
+| input return loss S11 | 0.5-3 GHz with the stated match | ≤ -10 dB | ≤ -10 dB | -15.86 | -10.52 (slow) | -16.7 | -10.5 (slow) | +0.499 | PASS |
+| stability mu | 0.05-20 GHz, every corner (mu > 1) | ≥ 1  | ≥ 1  | 1.045 | 1.043 (slow) | 1.045 | 1.043 (slow) | +0.0427 | PASS |
+| breakdown VCE | VCE of every npn13G2, every corner | ≤ 1.5 V | ≤ 1.5 V | 0.8995 | 0.9922 (fast) | 0.8823 | 0.9904 (fast) | +0.508 | PASS |
+| input P1dB at 2 GHz | input-referred 1 dB compression at 2 GHz, typical | ≥ -25 dBm | ≥ -25 dBm | -21.11 | -21.11 (typ) | -20.59 | -20.59 (typ) | +3.89 | PASS |
 
-40 of 41 row/corner/view checks pass. Failing: s11 (extracted, slow)
+41 of 41 row/corner/view checks pass.
 
 Corners: **typ**: hbt_typ/mos_tt/res_typ/cap_typ, 27 °C, 1×VCC; **slow**: hbt_wcs/mos_ss/res_wcs/cap_wcs, 125 °C, 0.9×VCC; **fast**: hbt_bcs/mos_ff/res_bcs/cap_bcs, -40 °C, 1.1×VCC
 
 ## Monte Carlo (mismatch libraries, typical corner)
 
-20 runs, seed 12345: supply current 8.034 ± 0.308 mA (worst 8.613 mA); NF 0.844 ± 0.004 dB (worst 0.850 dB).
+20 runs, seed 12345: supply current 8.011 ± 0.329 mA (worst 8.613 mA); NF 0.818 ± 0.005 dB (worst 0.827 dB).
 
 ## Operating conditions
 
@@ -35,14 +35,12 @@ From the 50 Ω source towards IN:
 
 | # | element | value |
 |---|---|---|
-| 1 | series l | 2.476 nH |
-| 2 | shunt c | 1.26 pF |
-| 3 | series l | 5.658 nH |
-| 4 | shunt c | 1.197 pF |
-| 5 | series l | 5.498 nH |
-| 6 | shunt c | 0.09682 pF |
-| 7 | shunt l | 196 nH |
-| 8 | series c | 8.425 pF |
+| 1 | series l | 2.194 nH |
+| 2 | shunt c | 1.384 pF |
+| 3 | series l | 4.791 nH |
+| 4 | shunt c | 1.383 pF |
+| 5 | series l | 4.786 nH |
+| 6 | series c | 17.44 pF |
 
 ## Pinout
 
@@ -56,7 +54,7 @@ From the 50 Ω source towards IN:
 
 ## Area
 
-* lna_n64: 0.0283 mm² (175.4 × 161.6 µm)
+* lna_n64: 0.0290 mm² (178.2 × 162.6 µm)
 * Input arrays hbt_array_n<N> for every N: docs/array_area.md
 
 ## Plots

@@ -14,22 +14,28 @@ GDS + CDL.  Routing helpers in µm (boxes, straight/L routes, via arrays, via st
 Activ/GatPoly up to TopMetal1, pins, p-tap strips) are in `ixla/layout/route.py`.
 
 ## lna_n<N> (`ixla/layout/lna.py`)
-Built from `ixla.lna_netlist.devices()`: row B (input and cascode arrays rotated so E faces
-up, resistors, mirror, bias HBTs) under a channel of Metal4 tracks, one per net; row A of MIM
+Built from `ixla.lna_netlist.devices()`: row B (input and cascode arrays with E facing up,
+resistors, mirror, bias HBTs) under a channel of Metal4 tracks, one per net; row A of MIM
 caps above.  Row-B pins drop on Metal3, cap pins on Metal5, so the rows never cross.  Q1's
-emitter line is its full emitter-bus width onto the GND track (the lowest, 3 µm); IN is the
-next track.  A p-tap strip under row B is tied by Metal1 to every array's ring mesh and to
+emitter line is its full emitter-bus width onto the GND track (the lowest, 3 µm), with the GND
+pin right above it (`PIN_AT`); IN is the next track and its pin a Metal4 plate on Q1's base bus.
+Q1 is flipped top-down (B bus left, C bus right) so that its collector bus faces the cascode's
+emitter bus; Q1's B and C buses and Q2's B and C buses are stacked Metal2+Metal3+Metal4 over
+their whole length with a drop as wide as the bus (`STACKED_BUS`; the 1 µm base buses widened
+by 3 µm).  The caps are ordered CF, CD (cascode-base decoupling, over Q1/Q2), COUT, CB
+(`CAP_ORDER`).  A p-tap strip under row B is tied by Metal1 to every array's ring mesh and to
 the mirror's GND tap.  Pins IN OUT VCC GND IREF on Metal4.
 
 `make lna-layout LNA_N=8` builds `build/cells/lna_n8/lna_n8.gds` and runs DRC and LVS.
 
 | N | bbox (µm) | area (mm²) | DRC (full deck, no density) | LVS |
 |---|---|---|---|---|
-| 1 | 183.37 × 130.17 | 0.0239 | 0 | match |
-| 4 | 183.37 × 130.17 | 0.0239 | 0 | match |
-| 8 | 183.37 × 130.17 | 0.0239 | 0 | match |
-| 16 | 183.37 × 139.00 | 0.0255 | 0 | match |
-(circuit values: `LnaParams` defaults at the time of writing; the row of caps sets the width.)
+| 1 | 164.29 × 146.56 | 0.0241 | 0 | match |
+| 8 | 164.29 × 146.56 | 0.0241 | 0 | match |
+| 16 | 164.29 × 146.56 | 0.0241 | 0 | match |
+| 64 (the design) | 178.20 × 162.60 | 0.0290 | 0 | match |
+(the chosen design's values with N replaced, as `python -m ixla.layout.lna N OUTDIR` builds them;
+the row of caps and the channel set the size up to N = 16.)
 
 ## Pitfalls met
 - The LVS CDL must put the HBT substrate terminal on GND: the substrate is one pwell net that

@@ -37,31 +37,37 @@ Q1 mirrors QREF 64:1 through RB; QREF's base resistor N·RB makes the two base-c
 is counted), with the VCC current alone in `vcc_current_a`.
 
 ## Stated external input match (ideal, fixed values over the whole band)
-From the 50 Ω source towards IN (8 elements):
+From the 50 Ω source towards IN (6 elements; three L–C low-pass sections and the DC block):
 
 | # | element | value |
 |---|---|---|
-| 1 | series L | 2.476 nH |
-| 2 | shunt C | 1.260 pF |
-| 3 | series L | 5.658 nH |
-| 4 | shunt C | 1.197 pF |
-| 5 | series L | 5.498 nH |
-| 6 | shunt C | 0.0968 pF |
-| 7 | shunt L | 196 nH |
-| 8 | series C (DC block at IN) | 8.425 pF |
+| 1 | series L | 2.194 nH |
+| 2 | shunt C | 1.384 pF |
+| 3 | series L | 4.791 nH |
+| 4 | shunt C | 1.383 pF |
+| 5 | series L | 4.786 nH |
+| 6 | series C (DC block at IN) | 17.44 pF |
 
-How the values were found (`python -m ixla.lna_match`, module `ixla/lna_match.py`): the cell's two-port S-parameters and noise parameters (NFmin, Rn,
+How the values were found (`python -m ixla.lna_match --pex build/cells/lna_n64/lna_n64.pex.spice --s11 -10.5`,
+module `ixla/lna_match.py`): the cell's two-port S-parameters and noise parameters (NFmin, Rn,
 Γopt from ngspice `.sp` with noise, port 1 at IN through a DC block only, 21 points over
-0.5–3 GHz) were taken at the three corners; the ladder's ABCD matrix was cascaded with them in
-Python (exact: the match is lossless, so NF = F_cell(Zs′) with Zs′ the source impedance the match
-presents), and `scipy.optimize.differential_evolution` (three seeds, same optimum to 1e-4 dB)
-minimised the worst typ NF over the band subject to S11 ≤ −11.3 dB and S21 ≥ 15.8 dB at **all three
-corners** at once.  The model reproduces ngspice's S11/S21 exactly and its NF within 0.03 dB
-(ngspice `.sp` NF uses the circuit temperature; the spec uses the T0-corrected `.noise`);
-`tests/test_lna_sim.py::test_match_model_reproduces_ngspice` checks that agreement.  Re-running the
-optimiser after RM2 800 → 4.5 kΩ gives the same ladder within 4 % per element and the same NF.  The match
-presents Zs′ ≈ 52 − j12 Ω at 0.5 GHz, 77 + j15 Ω at 1.75 GHz, 51 + j30 Ω at 3 GHz: a mild step-up
-towards the array's Ropt in mid-band.
+0.5–3 GHz) were taken at the three corners **of both the schematic and the extracted cell**; the
+ladder's ABCD matrix was cascaded with them in Python (exact: the match is lossless, so NF =
+F_cell(Zs′) with Zs′ the source impedance the match presents), and a minimax program (minimise t
+subject to NF_typ(f) ≤ t, S11(f) ≤ −10.5 dB, S21(f) ≥ 15.8 dB at every frequency and all six
+view/corner cases; SLSQP on the log element values from the stated match and 8 random starts)
+found the values.  −10.5 dB keeps 0.5 dB of the S11 row's margin for the difference between
+this model and the benches.  The model reproduces ngspice's S11/S21 exactly and its NF within
+0.03 dB (ngspice `.sp` NF uses the circuit temperature; the spec uses the T0-corrected `.noise`);
+`tests/test_lna_sim.py::test_match_model_reproduces_ngspice` checks that agreement.
+
+History: the first match (8 elements, S11 ≤ −11.3 dB on the schematic only, by differential
+evolution) left the extracted cell at S11 −7.5 dB at the slow corner (`docs/lna_signoff.md`).
+Differential evolution did not find the known optimum reliably on the 6-case problem; the smooth
+minimax with SLSQP converges to the same values from different starts.  On the 8-element ladder
+the extra shunt C and shunt L ran to their bounds (50 fF, 200 nH: out of the circuit), so the
+stated network has 6 elements (NF .sp 0.917 vs 0.919 dB for the 8-element one).  Trade on the
+extracted cell (typ NF, .sp): S11 limit −10.0 / −10.5 / −11.0 dB → 0.909 / 0.917 / 0.952 dB.
 
 ## Measured (short form, `make sim-lna`, build/results/lna_sch.json), worst over 0.5–3 GHz
 
