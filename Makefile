@@ -11,7 +11,7 @@ export PDK ?= ihp-sg13g2
 # the main job: characterise and size, generate the arrays and the LNA with every view, simulate
 # it at every corner, sign it off (DRC, LVS, RC extraction, post-layout benches, filled tile),
 # write the datasheet, then hold everything against the specification table (exit 1 on a FAIL)
-all: venv char arrays sim-lna lna-signoff lna-views datasheet check
+all: venv char arrays sim-lna sim-lna-iref lna-signoff lna-area lna-views datasheet check
 
 venv: $(STAMP)
 $(STAMP): pyproject.toml

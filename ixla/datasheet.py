@@ -48,27 +48,73 @@ def _plots(results: dict) -> list[str]:
     IMG.mkdir(parents=True, exist_ok=True)
     out = []
     fig, ax = plt.subplots(1, 3, figsize=(13, 3.8))
+    colour = {"typ": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
     for view, style in (("schematic", "-"), ("extracted", "--")):
         for corner, r in results.get(view, {}).items():
+            kw = dict(color=colour.get(corner), label=f"{corner} {view[:3]}")
             c = r.get("curves") or {}
             if c:
                 f = [x / 1e9 for x in c["f_hz"]]
-                ax[0].plot(f, c["s21_db"], style, label=f"{corner} {view[:3]}")
-                ax[1].plot(f, c["s11_db"], style, label=f"{corner} {view[:3]}")
+                ax[0].plot(f, c["s21_db"], style, **kw)
+                ax[1].plot(f, c["s11_db"], style, **kw)
             n = r.get("curves_nf") or {}
             if n:
-                ax[2].plot([x / 1e9 for x in n["f_hz"]], n["nf_db"], style, label=f"{corner} {view[:3]}")
+                ax[2].plot([x / 1e9 for x in n["f_hz"]], n["nf_db"], style, **kw)
     for a, t in zip(ax, ("S21 (dB)", "S11 (dB)", "NF (dB), .noise, T0 = 290 K")):
         a.set(xlabel="GHz", title=t)
         a.grid(alpha=.3)
     ax[0].axhline(15, color="k", lw=.8)
     ax[1].axhline(-10, color="k", lw=.8)
+    ax[2].axhline(1.0, color="k", lw=.8)
+    ax[2].axhline(1.8, color="k", lw=.8, ls=":")
     ax[2].legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(IMG / "lna_sparams_nf.png", dpi=75)
     plt.close(fig)
     out.append("lna_sparams_nf.png")
     return out
+
+
+def _iref_section(path: Path) -> list[str]:
+    """Supply current against IREF per corner (ixla.lna_iref): a table and a plot."""
+    if not path.is_file():
+        return []
+    d = json.loads(path.read_text())
+    corners = list(d)
+    irefs = d[corners[0]]["iref_a"]
+    L = ["## Supply current against the reference current", "",
+         "VCC + IREF (mA) at each corner's supply and temperature, IREF swept around the design value "
+         "(`make sim-lna-iref`, operating-point bench):", "",
+         "| IREF (µA) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for k, i in enumerate(irefs):
+        L.append(f"| {i * 1e6:.1f} | " + " | ".join(f"{d[c]['supply_current_a'][k] * 1e3:.2f}" for c in corners) + " |")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5, 3.4))
+    for c in corners:
+        ax.plot([x * 1e6 for x in d[c]["iref_a"]], [x * 1e3 for x in d[c]["supply_current_a"]], "o-", label=c)
+    ax.axhline(10, color="k", lw=.8)
+    ax.set(xlabel="IREF (µA)", ylabel="VCC + IREF current (mA)", title="supply current vs IREF")
+    ax.grid(alpha=.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    IMG.mkdir(parents=True, exist_ok=True)
+    fig.savefig(IMG / "lna_iref.png", dpi=75)
+    plt.close(fig)
+    return L + ["", "![lna_iref.png](img/lna_iref.png)", ""]
+
+
+def _area_lines(path: Path) -> list[str]:
+    """Layout area of lna_n<N> for each N built (ixla.lna_area)."""
+    if not path.is_file():
+        return []
+    d = json.loads(path.read_text())
+    L = ["", "lna_n<N> for each N built (`make lna-area`; the design's values, N replaced):", "",
+         "| N | bbox (µm) | area (mm²) |", "|---|---|---|"]
+    for n, r in sorted(d.items(), key=lambda x: int(x[0])):
+        L.append(f"| {n} | {r['w_um']:.2f} × {r['h_um']:.2f} | {r['area_mm2']:.4f} |")
+    return L + [""]
 
 
 def _layout_png(gds: Path, top: str) -> str | None:
@@ -145,7 +191,9 @@ def write(results_dir: Path | None = None) -> Path:
     if lay:
         L.append(f"* {cell}: {lay['corners']['layout']['area']:.4f} mm²"
                  + (f" ({lay['bbox_um'][0]:.1f} × {lay['bbox_um'][1]:.1f} µm)" if "bbox_um" in lay else ""))
+    L += _area_lines(results_dir / "lna_area.json")
     L += ["* Input arrays hbt_array_n<N> for every N: docs/array_area.md", ""]
+    L += _iref_section(results_dir / "lna_iref_sch.json")
     pics = _plots(raw_curves(raw))
     png = _layout_png(BUILD / "cells" / cell / f"{cell}.gds", cell)
     L += ["## Plots", ""] + [f"![{x}](img/{x})" for x in pics + ([png] if png else [])] + [""]

@@ -136,23 +136,12 @@ def input_path_resistance(netlist: Path, pin: str = "IN", model: str = "npn13G2"
                     if mdl == model and len(nodes) >= 4 and nodes[1].startswith(pin)})
     if not bases:
         raise ValueError(f"{netlist}: no {model} with its base on {pin}")
-    idx = {}
-
-    def ix(n):
-        return idx.setdefault(n, len(idx))
-    rows, cols, vals = [], [], []
-    for a, b, r in nl.resistors:
-        g = 1.0 / max(float(r), 1e-9)
-        i, j = ix(a), ix(b)
-        rows += [i, j, i, j]
-        cols += [i, j, j, i]
-        vals += [g, g, -g, -g]
+    from .signoff.path_r import conductance
+    G, idx = conductance(nl, bases)
     if pin not in idx:
         raise ValueError(f"{netlist}: no resistor at node {pin}")
-    for b in bases:
-        ix(b)
     n = len(idx)
-    G = sp.csr_matrix((vals, (rows, cols)), shape=(n, n)).tolil()
+    G = G.tolil()
     src = idx[pin]
     sinks = [idx[b] for b in bases]
     # all bases shorted and grounded: drop their rows/columns (potential 0)
@@ -235,6 +224,10 @@ def compare_report(sch_json: Path, pex_json: Path, layout_json: Path | None = No
         for net in ("IN", "OUT"):
             nr, nc, ct = parasitics_on(Path(pex_netlist), net)
             lines.append(f"- {net}: {nr} R, {nc} C, {ct * 1e15:.1f} fF in total")
+        from .signoff.path_r import signal_paths
+        lines += ["", "Series R of the signal paths (power-equivalent, nodal solve over the extracted R):", "",
+                  "| path | Ω |", "|---|---|"]
+        lines += [f"| {k} | {v:.3f} |" for k, v in signal_paths(pex_netlist).items()]
         lines.append("")
     if layout_json is not None and Path(layout_json).is_file():
         lay = json.loads(Path(layout_json).read_text())

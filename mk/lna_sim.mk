@@ -26,3 +26,14 @@ sim-lna-long: | $(STAMP)                              ## LNA benches, long form 
 
 test-lna-sim: | $(STAMP)
 	$(PY) -m pytest -q tests/test_lna_sim.py
+
+# supply current against the reference current IREF, every corner (datasheet)
+.PHONY: sim-lna-iref lna-area
+LNA_AREA_NS ?= 1 8 16 32 64 128
+sim-lna-iref: $(BUILD)/results/lna_iref_sch.json
+$(BUILD)/results/lna_iref_sch.json: $(LNA_SIM_SRC) ixla/lna_iref.py | $(STAMP)
+	$(PY) -m ixla.lna_iref
+
+lna-area: $(BUILD)/results/lna_area.json              ## layout area of lna_n<N> for each N in LNA_AREA_NS
+$(BUILD)/results/lna_area.json: ixla/layout/lna.py ixla/layout/array.py ixla/lna_design.yaml ixla/lna_area.py | $(STAMP)
+	$(PY) -m ixla.lna_area $(LNA_AREA_NS)

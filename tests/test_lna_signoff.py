@@ -17,6 +17,7 @@ from ixla.layout import fill, lna
 from ixla.lna_netlist import PINS, cell_name
 from ixla.signoff.drc import run_drc
 from ixla.signoff.lvs import run_lvs
+from ixla.signoff.path_r import group_resistance, signal_paths
 
 
 @pytest.fixture(scope="module")
@@ -102,6 +103,12 @@ def test_pex_simulates_near_schematic(layout):
     # with the pin on it, 0.22 ohm after (docs/lna_signoff.md); the array's rb/N is 1.7 ohm
     assert 0.01 < r["r_eff"] < 0.5, r
     assert r["r_unit_max"] < 10.0, r
+    # the cascode's emitter/base and the emitter return (docs/lna_signoff.md, third fix):
+    # x1 6.8 -> 2.0 ohm, vcas 14.3 -> 4.5 ohm, GND 0.30 -> 0.24 ohm
+    paths = signal_paths(out)
+    assert paths["x1: Q1 collectors -> Q2 emitters"] < 3.0, paths
+    assert paths["vcas: Q2 bases -> decoupling cap"] < 6.0, paths
+    assert paths["Q1 emitters -> GND pin"] < 0.3, paths
     pre = lb.characterize(view="sch_signoff_test", write_json=False, corners=["slow", "fast"])
     post = lb.characterize(out, layout["top"], view="pex_signoff_test", write_json=False,
                            corners=["slow", "fast"])
@@ -111,6 +118,19 @@ def test_pex_simulates_near_schematic(layout):
         assert abs(row["supply_current_a"][2]) < 0.05 * row["supply_current_a"][0]
         assert abs(row["vce_max_v"][2]) < 0.05
         assert -0.05 < row["nf_max_db"][2] < 1.5      # interconnect adds noise, never removes it
+
+
+def test_group_resistance_hand_case(tmp_path):
+    """Power-equivalent R on a hand-made network: two sources through 2 ohm each to a common
+    node, 1 ohm to the sink -> P = 2*(0.5^2*2) + 1 = 2 W at 1 A -> 2 ohm; an open source raises."""
+    f = tmp_path / "g.spice"
+    f.write_text(".subckt g a b\nR1 s1 m 2\nR2 s2 m 2\nR3 m d 1\nR4 x y 1\n.ends g\n")
+    from ixla.signoff import pex
+    nl = pex.read(f)
+    assert abs(group_resistance(nl, ["s1", "s2"], ["d"]) - 2.0) < 1e-9
+    assert abs(group_resistance(nl, ["s1"], ["s2"]) - 4.0) < 1e-9
+    with pytest.raises(ValueError):
+        group_resistance(nl, ["s1"], ["x"])
 
 
 def test_input_path_resistance_nodal_solve(tmp_path):

@@ -1,0 +1,48 @@
+"""Layout area of lna_n<N> for each N: the generator's bounding box with the chosen design's
+values and N replaced (as `python -m ixla.layout.lna N DIR` builds it).  Writes
+build/results/lna_area.json: {"N": {"w_um", "h_um", "area_mm2"}}.
+
+    python -m ixla.lna_area 8 16 32 64 128
+"""
+from __future__ import annotations
+
+import json
+import sys
+
+from . import BUILD
+from .layout import lna
+from .layout.array import check_n
+
+
+def areas(ns) -> dict:
+    out = {}
+    for n in ns:
+        n = check_n(n)
+        nn, ic, kw = lna.design_kw(n)
+        cell = lna.lna_layout(nn, ic, **kw)
+        b = cell.bbox()
+        w, h = b.width() / 1000, b.height() / 1000
+        out[str(n)] = {"w_um": round(w, 3), "h_um": round(h, 3), "area_mm2": round(w * h * 1e-6, 6)}
+        print(f"lna_n{n}: {w:.2f} x {h:.2f} um = {w * h * 1e-6:.4f} mm2", flush=True)
+    return out
+
+
+def main(argv=None) -> int:
+    a = sys.argv[1:] if argv is None else argv
+    if not a:
+        print("usage: python -m ixla.lna_area N [N ...]", file=sys.stderr)
+        return 2
+    try:
+        out = areas(a)
+    except ValueError as e:
+        print(f"ixla.lna_area: {e}", file=sys.stderr)
+        return 2
+    res = BUILD / "results"
+    res.mkdir(parents=True, exist_ok=True)
+    (res / "lna_area.json").write_text(json.dumps(out, indent=1))
+    print(f"-> {res / 'lna_area.json'}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

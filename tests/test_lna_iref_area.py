@@ -1,0 +1,27 @@
+"""Datasheet extras of issue 4: supply current against IREF over corners, area for each N."""
+import pytest
+
+from ixla import lna_area, lna_iref
+from ixla.layout.array import ArrayError
+
+
+def test_supply_current_follows_iref_at_every_corner():
+    d = lna_iref.sweep()
+    assert set(d) == {"typ", "slow", "fast"}
+    for cn, r in d.items():
+        i, s = r["iref_a"], r["supply_current_a"]
+        assert all(b > a for a, b in zip(s, s[1:])), (cn, s)          # the mirror follows IREF
+        k = i.index(min(i, key=lambda x: abs(x / i[2] - 1)))
+        # design point: about N*IREF = 8 mA plus divider and bias branches
+        assert 7.0e-3 < s[k] < 10.0e-3, (cn, s[k])
+        # half the reference: the input array's share halves (divider/bias branches stay)
+        assert 0.45 < s[0] / s[k] < 0.62, (cn, s[0] / s[k])
+        assert max(r["vce_max_v"]) < 1.5
+
+
+def test_area_for_each_n_and_bad_n():
+    a = lna_area.areas([8, 64])
+    assert a["64"]["area_mm2"] >= a["8"]["area_mm2"] > 0.005
+    assert a["64"]["area_mm2"] <= 0.030                    # the area row of the chosen design
+    with pytest.raises(ArrayError):
+        lna_area.areas([0])

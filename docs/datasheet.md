@@ -55,7 +55,33 @@ From the 50 Ω source towards IN:
 ## Area
 
 * lna_n64: 0.0290 mm² (178.2 × 162.6 µm)
+
+lna_n<N> for each N built (`make lna-area`; the design's values, N replaced):
+
+| N | bbox (µm) | area (mm²) |
+|---|---|---|
+| 1 | 164.29 × 146.56 | 0.0241 |
+| 8 | 164.29 × 146.56 | 0.0241 |
+| 16 | 164.29 × 146.56 | 0.0241 |
+| 32 | 171.40 × 149.75 | 0.0257 |
+| 64 | 178.20 × 162.60 | 0.0290 |
+| 128 | 249.00 × 172.21 | 0.0429 |
+
 * Input arrays hbt_array_n<N> for every N: docs/array_area.md
+
+## Supply current against the reference current
+
+VCC + IREF (mA) at each corner's supply and temperature, IREF swept around the design value (`make sim-lna-iref`, operating-point bench):
+
+| IREF (µA) | typ | slow | fast |
+|---|---|---|---|
+| 62.5 | 4.48 | 3.97 | 5.07 |
+| 93.8 | 6.36 | 5.74 | 7.10 |
+| 125.0 | 8.19 | 7.49 | 9.05 |
+| 156.2 | 9.99 | 9.15 | 10.93 |
+| 187.5 | 11.75 | 10.19 | 12.77 |
+
+![lna_iref.png](img/lna_iref.png)
 
 ## Plots
 

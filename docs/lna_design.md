@@ -73,15 +73,19 @@ extracted cell (typ NF, .sp): S11 limit −10.0 / −10.5 / −11.0 dB → 0.909
 
 | row | limit | typ | slow | fast | worst margin |
 |---|---|---|---|---|---|
-| S21 min | ≥ 15 dB | 17.31 | 16.17 | 17.68 | +1.17 dB (slow) |
-| NF max (.noise, T0-corrected), typ | ≤ 1.0 dB | **0.885** | – | – | **+0.115 dB** |
-| NF max every corner | ≤ 1.8 dB | 0.885 | 1.372 | 0.672 | +0.43 dB (slow) |
-| S11 max | ≤ −10 dB | −17.14 | −11.16 | −12.45 | 1.16 dB (slow) |
+| S21 min | ≥ 15 dB | 17.31 | 16.18 | 17.69 | +1.18 dB (slow) |
+| NF max (.noise, T0-corrected), typ | ≤ 1.0 dB | **0.912** | – | – | **+0.088 dB** |
+| NF max every corner | ≤ 1.8 dB | 0.912 | 1.405 | 0.654 | +0.40 dB (slow) |
+| S11 max | ≤ −10 dB | −15.86 | −10.52 | −14.71 | 0.52 dB (slow) |
 | μ min 0.05–20 GHz (cell, 50 Ω ports) | > 1 | 1.045 | 1.043 | 1.049 | 0.043 (slow); μ′ ≥ 1.075, K ≥ 1.10, \|Δ\| ≤ 0.55 |
 | supply current (VCC + IREF) | ≤ 10 mA | 8.19 (8.06 + 0.125) | 7.49 (7.36 + 0.125) | 9.05 (8.92 + 0.125) | 0.95 mA (fast) |
 | VCE max of any npn13G2 | ≤ 1.5 V | 0.90 (Q2) | 0.96 (QR1) | 0.99 (Q1) | 0.51 V (fast) |
-| input P1dB at 2 GHz | ≥ −25 dBm | −21.8 | – | – | +3.2 dB |
-| area (layout of this design) | ≤ 0.030 mm² | 172.38 × 161.60 µm = **0.0279 mm²** | | | 0.0021 mm² |
+| input P1dB at 2 GHz | ≥ −25 dBm | −21.1 | – | – | +3.9 dB |
+| area (layout of this design) | ≤ 0.030 mm² | 178.20 × 162.60 µm = **0.0290 mm²** | | | 0.0010 mm² |
+
+(With the 6-element match of the extracted cell, the schematic's NF typ is 0.912 dB, up from 0.885
+with the first, schematic-only match: the match now also holds S11 ≤ −10.5 dB on the extracted cell
+at the slow corner.  Post-layout figures: docs/lna_signoff.md and docs/datasheet.md.)
 
 Long form (`make sim-lna-long`: 51 band points, 40 points/decade for stability, 200 Monte Carlo runs,
 build/results/lna_long.json): S21 ≥ 17.31 / 16.17 / 17.68 dB, S11 ≤ −16.80 / −11.14 / −12.36 dB,
@@ -91,12 +95,10 @@ The current spread (3.6 % σ, 1.7 % in the N=32 design) is not yet broken down; 
 the short RB (rhigh w=0.5u l=2.6u) against RBREF, since the ≈ 84 mV base drop they cancel is
 sensitive to their mismatch, and the smaller IREF (125 µA) in the nmos pair.
 
-S22 (not a spec row): −3.9 dB typ.  The layout of exactly this design (`ixla.layout.lna.lna_layout`
-with the values of `lna_design.yaml`) was checked once by hand: DRC (full deck, no density) 0
-violations, LVS match (`ixla.signoff.lvs`).  `make lna-layout LNA_N=64` builds from the generator's
-defaults, not from the design file: the area row must come from the design's values.
-Monte Carlo (mismatch libs, seed 12345, 20 runs, typ): supply current (incl. IREF) 8.04 ± 0.31 mA
-(max 8.61 mA), NF at 1.75 GHz 0.844 ± 0.004 dB (max 0.851), S21 ≥ 19.5 dB.
+S22 (not a spec row): −3.7 dB typ.  `make lna-layout` builds the layout of exactly this design
+(`python -m ixla.layout.lna`, values of `lna_design.yaml`) and runs DRC and LVS.
+Monte Carlo (mismatch libs, seed 12345, 20 runs, typ): supply current (incl. IREF) 8.01 ± 0.33 mA
+(max 8.61 mA), NF at 1.75 GHz 0.818 ± 0.005 dB (max 0.827), S21 ≥ 19.4 dB.
 
 Noise budget (typ, `.noise` per-device contributions integrated over 1–2 GHz, referred to the
 50 Ω source at T0): F − 1 = 0.22 → 0.86 dB: feedback resistor RF 0.118, input array Q1 0.091,

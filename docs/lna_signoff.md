@@ -109,6 +109,48 @@ NF now meets its rows (typ ≤ 1.0, slow ≤ 1.8). S11 at the slow corner (−7.
 the lower base resistance moved the input impedance; the input match must be re-tuned on the
 extracted cell (`ixla/lna_match.py`).
 
+Third fix (this layout; `ixla/layout/lna.py` `ORIENT`, `STACKED_BUS`, `PIN_AT`, `CAP_ORDER`) and
+the match re-tuned on the extracted cell.  With the base path fixed, the remaining parasitic R
+was measured per net as a power-equivalent resistance (nodal solve over the extracted R: 1 A
+spread equally over one group of device terminals, out equally at the other; values before → after):
+
+| path | before | after | what changed |
+|---|---|---|---|
+| x1: Q1 collectors → Q2 emitters | 6.83 Ω | 2.01 Ω | Q1 flipped top-down, its C bus now faces Q2's E bus (the x1 track was 86 µm × 2 µm of Metal4); Q1's C bus stacked to Metal4 with a bus-wide drop (was a 2 × 1 µm via stack: 2.86 → 0.21 Ω) |
+| vcas: Q2 bases → CD | 14.3 Ω | 4.46 Ω | Q2's 1 µm base bus widened by 3 µm and stacked (7.57 → 0.43 Ω), vcas track 1 → 2 µm, CD placed over Q2 |
+| CD's other plate → GND pin | 3.95 Ω | 2.74 Ω | CD moved next to Q1 |
+| Q1 emitters → GND pin | 0.30 Ω | 0.235 Ω | GND pin right above Q1's emitter drop (was at the track's left end) |
+| col: Q2 collectors → COUT | 6.58 Ω | 6.33 Ω | Q2's C bus stacked (2.95 → 0.41 Ω to the track); the col track is now longer |
+| IN pin → Q1 bases | 0.31 Ω | 0.31 Ω | (second fix) |
+
+Measured on the cell between 50 Ω ports (`.sp`, 3 GHz, typ): NFmin 0.913 → 0.884 dB, Zin
+29.3 − 39.3j → 37.2 − 41.5j Ω (the x1 resistance had lowered Re(Zin) at the top of the band: the
+cascode's input impedance rises with it, and Q1's 64 × Cbc then carries more Miller current).
+Slow corner Zin at 3 GHz 23.7 − 44.2j → 29.4 − 48.8j Ω.  The area grows to 178.20 × 162.60 µm =
+0.0290 mm² (the two widened buses and the 2 µm vcas track).  What was measured on the way, before
+the layout change (the extracted cell, the 8-element ladder re-optimised each time, .sp NF typ
+at S11 ≤ −10 dB): shorting all R 0.821 dB NFmin at 3 GHz (0.920 extracted); only GND's R 0.880,
+only IN's 0.892, only vcas's 0.895, only x1's 0.904; removing the IN net's C 0.901.  A PTAT-like
+IREF ∝ (T/300 K)^x, x = 0.5 / 1, moved the matched NF by < 0.005 dB and raises the slow corner's
+current (x = 1: 9.9 mA), so the bias stays a fixed IREF.
+
+Then the stated match was re-optimised on the schematic and the extracted cell together
+(`python -m ixla.lna_match --pex build/cells/lna_n64/lna_n64.pex.spice --s11 -10.5`, six cases,
+docs/lna_design.md): a 6-element ladder.  Sign-off after the third fix (short form, every bench):
+
+| figure | typ pre → post | slow pre → post | fast pre → post |
+|---|---|---|---|
+| NF max in band, .noise (dB) | 0.912 → 0.946 | 1.405 → 1.477 | 0.654 → 0.668 |
+| S11 max in band (dB) | −15.86 → −16.70 | −10.52 → −10.50 | −14.71 → −17.67 |
+| S21 min in band (dB) | 17.31 → 17.08 | 16.18 → 15.90 | 17.69 → 17.53 |
+| μ min | 1.045 → 1.045 | 1.043 → 1.043 | 1.049 → 1.049 |
+| supply current (mA) | 8.19 → 8.14 | 7.49 → 7.43 | 9.05 → 9.01 |
+| VCE max (V) | 0.90 → 0.88 | 0.96 → 0.96 | 0.99 → 0.99 |
+| input P1dB (dBm) | −21.1 → −20.6 | | |
+
+All 41 row/corner/view checks pass (`ixla check`).  The tightest margins: S11 at the slow corner
+0.50 dB (schematic 0.52), NF typ post-layout 0.054 dB, stability μ 0.043, area 0.001 mm².
+
 ## Filled tile (`ixla/layout/fill.py`)
 Ixla's own fill generator with klayout.db (no kit fill code): the tile `lna_n<N>_tile` holds the
 LNA, one fill cell and a prBoundary rectangle `margin` (20 µm) outside the LNA; the density deck
