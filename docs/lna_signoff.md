@@ -112,7 +112,7 @@ extracted cell (`ixla/lna_match.py`).
 Third fix (this layout; `ixla/layout/lna.py` `ORIENT`, `STACKED_BUS`, `PIN_AT`, `CAP_ORDER`) and
 the match re-tuned on the extracted cell.  With the base path fixed, the remaining parasitic R
 was measured per net as a power-equivalent resistance (nodal solve over the extracted R: 1 A
-spread equally over one group of device terminals, out equally at the other; values before → after):
+spread equally over one group of device terminals, out equally at the other; `ixla.signoff.path_r.signal_paths(netlist)`, printed in `build/reports/lna_pre_post.md`; `tests/test_lna_signoff.py` holds x1 < 3 Ω, vcas < 6 Ω, emitters < 0.3 Ω; values before → after):
 
 | path | before | after | what changed |
 |---|---|---|---|
