@@ -87,10 +87,11 @@ extracted cell (typ NF, .sp): S11 limit −10.0 / −10.5 / −11.0 dB → 0.909
 with the first, schematic-only match: the match now also holds S11 ≤ −10.5 dB on the extracted cell
 at the slow corner.  Post-layout figures: docs/lna_signoff.md and docs/datasheet.md.)
 
-Long form (`make sim-lna-long`: 51 band points, 40 points/decade for stability, 200 Monte Carlo runs,
-build/results/lna_long.json): S21 ≥ 17.31 / 16.17 / 17.68 dB, S11 ≤ −16.80 / −11.14 / −12.36 dB,
-NF ≤ 0.885 / 1.372 / 0.672 dB, μ ≥ 1.045 / 1.043 / 1.049 (typ / slow / fast) — the same margins;
-Monte Carlo 200 runs: supply current 8.02 ± 0.29 mA (max 8.73 mA), NF 0.843 ± 0.004 dB (max 0.855).
+Long form (`make sim-lna-long`: 51 band points, 40 points/decade for stability, 200 Monte Carlo runs;
+this match, run as view `schlong`): S21 ≥ 17.31 / 16.18 / 17.69 dB, S11 ≤ −15.64 / −10.51 / −14.64 dB,
+NF ≤ 0.914 / 1.405 / 0.654 dB, μ ≥ 1.045 / 1.043 / 1.049 (typ / slow / fast), P1dB −21.1 dBm — the
+short form's margins within 0.02 dB; Monte Carlo 200 runs: supply current 8.02 ± 0.29 mA (max
+8.73 mA), NF at 1.75 GHz 0.817 ± 0.005 dB (max 0.832), S21 ≥ 19.2 dB.
 The current spread (3.6 % σ, 1.7 % in the N=32 design) is not yet broken down; a likely part is
 the short RB (rhigh w=0.5u l=2.6u) against RBREF, since the ≈ 84 mV base drop they cancel is
 sensitive to their mismatch, and the smaller IREF (125 µA) in the nmos pair.

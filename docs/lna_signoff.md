@@ -148,7 +148,9 @@ docs/lna_design.md): a 6-element ladder.  Sign-off after the third fix (short fo
 | VCE max (V) | 0.90 → 0.88 | 0.96 → 0.96 | 0.99 → 0.99 |
 | input P1dB (dBm) | −21.1 → −20.6 | | |
 
-All 41 row/corner/view checks pass (`ixla check`).  The tightest margins: S11 at the slow corner
+All 41 row/corner/view checks pass (`ixla check`).  Long form on the extracted cell (51 band
+points): S11 ≤ −16.69 / −10.49 / −17.51 dB, S21 ≥ 17.08 / 15.90 / 17.53 dB, NF ≤ 0.946 / 1.477 /
+0.670 dB (typ / slow / fast) — the short form's figures within 0.01 dB.  The tightest margins: S11 at the slow corner
 0.50 dB (schematic 0.52), NF typ post-layout 0.054 dB, stability μ 0.043, area 0.001 mm².
 
 ## Filled tile (`ixla/layout/fill.py`)
