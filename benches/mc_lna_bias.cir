@@ -1,6 +1,8 @@
 * mc_lna_bias: Monte Carlo on the kit's mismatch libraries (fixed seed {{seed}}, {{runs}} runs):
 * supply current, the input-device bias and NF at the middle of {{fnf}}..{{fnf2}} Hz per run (.sp noise through the match).
 * placeholders: netlist cell corner temp vcc iref match runs seed fnf fnf2
+* The mismatch values drawn while the deck is parsed are unseeded: `reset` after setseed redraws
+* them, so run 1 is reproducible too.
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
@@ -14,6 +16,7 @@ Iref 0 iref dc {{iref}}
 Xdut in out vcc 0 iref {{cell}}
 .control
 setseed {{seed}}
+reset
 let runs = {{runs}}
 let run = 0
 let icc = unitvec(runs)

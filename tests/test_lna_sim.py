@@ -128,3 +128,12 @@ def test_match_model_reproduces_ngspice(res):
     assert abs(s11.max() - r["s11_max_db"]) < 0.3
     assert abs(s21.min() - r["s21_min_db"]) < 0.1
     assert abs(nf.max() - r["nf_sp_max_db"]) < 0.03
+
+
+def test_monte_carlo_is_reproducible_with_its_seed():
+    """Two runs of the mismatch bench with the design's seed give the same runs, the first one
+    included (the values drawn while ngspice parses the deck are unseeded: the bench redraws)."""
+    a, b = (lb.characterize(view=f"mc_repro_{k}", write_json=False, corners=["typ"], benches=("mc",),
+                            tag=f"mc_repro_{k}")["typ"]["mc"] for k in (1, 2))
+    assert a == b
+    assert a["icc_std_a"] > 0          # mismatch is on: the runs differ from each other

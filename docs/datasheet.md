@@ -22,7 +22,7 @@ Corners: **typ**: hbt_typ/mos_tt/res_typ/cap_typ, 27 °C, 1×VCC; **slow**: hbt_
 
 ## Monte Carlo (mismatch libraries, typical corner)
 
-20 runs, seed 12345: supply current 8.011 ± 0.329 mA (worst 8.613 mA); NF 0.818 ± 0.005 dB (worst 0.827 dB).
+20 runs, seed 12345: supply current 8.049 ± 0.312 mA (worst 8.613 mA); NF 0.818 ± 0.005 dB (worst 0.827 dB).
 
 ## Operating conditions
 

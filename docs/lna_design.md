@@ -98,7 +98,7 @@ sensitive to their mismatch, and the smaller IREF (125 µA) in the nmos pair.
 
 S22 (not a spec row): −3.7 dB typ.  `make lna-layout` builds the layout of exactly this design
 (`python -m ixla.layout.lna`, values of `lna_design.yaml`) and runs DRC and LVS.
-Monte Carlo (mismatch libs, seed 12345, 20 runs, typ): supply current (incl. IREF) 8.01 ± 0.33 mA
+Monte Carlo (mismatch libs, seed 12345, 20 runs, typ): supply current (incl. IREF) 8.05 ± 0.31 mA
 (max 8.61 mA), NF at 1.75 GHz 0.818 ± 0.005 dB (max 0.827), S21 ≥ 19.4 dB.
 
 Noise budget (typ, `.noise` per-device contributions integrated over 1–2 GHz, referred to the
