@@ -48,16 +48,20 @@ def run_drc(gds: str | Path, topcell: str, run_dir: str | Path, *, density: bool
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise KitError(f"DRC input missing: {gds}")
-    for attempt in (1, 2):
+    # a crashed run is repeated on one thread (the deck's `threads`, --density_thr): the crashes
+    # seen were SIGSEGV in the multi-threaded deep-mode deck under load
+    for attempt, more in enumerate(([], ["--density_thr=1"], ["--density_thr=1"]), 1):
         try:
-            return _run_once(gds, topcell, run_dir, density, extra, timeout)
+            return _run_once(gds, topcell, run_dir, density, (extra or []) + more, timeout)
         except _Crash:
-            if attempt == 2:
-                raise KitError(f"klayout crashed twice running the DRC deck; see {run_dir}/run_drc.stdout") from None
+            if attempt == 3:
+                raise KitError(f"klayout crashed three times running the DRC deck (the last two on one "
+                               f"thread); see {run_dir}/run_drc.stdout") from None
 
 
 class _Crash(Exception):
-    """KLayout died on a signal (seen once under heavy load: SIGSEGV); the run is repeated once."""
+    """KLayout died on a signal (SIGSEGV, seen under load with the deck's threads); the run is
+    repeated on one thread."""
 
 
 def _run_once(gds, topcell, run_dir, density, extra, timeout) -> DrcResult:
