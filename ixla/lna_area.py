@@ -10,7 +10,7 @@ import json
 import sys
 
 from . import BUILD
-from .layout import lna
+from .layout import lna, tech
 from .layout.array import check_n
 
 
@@ -20,10 +20,10 @@ def areas(ns) -> dict:
         n = check_n(n)
         nn, ic, kw = lna.design_kw(n)
         cell = lna.lna_layout(nn, ic, **kw)
-        b = cell.bbox()
-        w, h = b.width() / 1000, b.height() / 1000
-        out[str(n)] = {"w_um": round(w, 3), "h_um": round(h, 3), "area_mm2": round(w * h * 1e-6, 6)}
-        print(f"lna_n{n}: {w:.2f} x {h:.2f} um = {w * h * 1e-6:.4f} mm2", flush=True)
+        b, a = cell.bbox(), lna.area_um2(cell) * 1e-6
+        w, h = b.width() * tech.DBU, b.height() * tech.DBU
+        out[str(n)] = {"w_um": round(w, 3), "h_um": round(h, 3), "area_mm2": round(a, 6)}
+        print(f"lna_n{n}: {w:.2f} x {h:.2f} um = {a:.4f} mm2", flush=True)
     return out
 
 

@@ -141,6 +141,15 @@ def reduce_op(text: str, params: LnaParams) -> dict:
             "v_iref": node("IREF")}
 
 
+def op_figures(sim, params: LnaParams, iref: float) -> dict:
+    """Figures of an op_lna.cir run: reduce_op's, the VCC current, and the supply current
+    (VCC current + the IREF the bias generator sources)."""
+    r = reduce_op((sim.deck.parent / "op.txt").read_text(), params)
+    r["vcc_current_a"] = abs(float((sim.deck.parent / "icc.txt").read_text().split("=")[-1]))
+    r["supply_current_a"] = r["vcc_current_a"] + iref
+    return r
+
+
 def p1db(sims, amps_v, fin, nper, tstop) -> dict:
     pin_dbm, pout_dbm = [], []
     for k, a in enumerate(amps_v):
@@ -260,10 +269,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             r["nf_min_db"] = float(nf.min())
             r["curves_nf"] = {"f_hz": d["frequency"].tolist(), "nf_db": nf.tolist()}
         elif what == "op":
-            r.update(reduce_op((sim.deck.parent / "op.txt").read_text(), params))
-            # supply current = VCC current + the IREF reference current the bias generator sources
-            r["vcc_current_a"] = abs(float((sim.deck.parent / "icc.txt").read_text().split("=")[-1]))
-            r["supply_current_a"] = r["vcc_current_a"] + params.iref
+            r.update(op_figures(sim, params, params.iref))
         elif what == "p1db":
             amps = [math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10)) for p in fm["amps_dbm"]]
             r.update(p1db(sim, amps, 2e9, fm["nper"], fm["tstop"]))

@@ -35,17 +35,15 @@ def sweep(netlist: Path | None = None, cell: str | None = None, view: str = "sch
             iref = params.iref * s
             calls.append(("op_lna.cir", f"lna_{view}_iref_{cn}_{s:g}",
                           dict(netlist=Path(netlist).resolve(), cell=cell, corner=lb.corner_block(c),
-                               temp=c["temp"], vcc=round(dsg["vcc"] * c["supply"], 4), iref=iref, match=match)))
+                               temp=c["temp"], vcc=lb._vcc(dsg, c), iref=iref, match=match)))
             index.append((cn, iref))
     out: dict = {}
     for (cn, iref), sim in zip(index, run_many(calls)):
         r = out.setdefault(cn, {"iref_a": [], "supply_current_a": [], "vcc_current_a": [], "vce_max_v": []})
-        icc = abs(float((sim.deck.parent / "icc.txt").read_text().split("=")[-1]))
-        op = lb.reduce_op((sim.deck.parent / "op.txt").read_text(), params)
+        op = lb.op_figures(sim, params, iref)
         r["iref_a"].append(iref)
-        r["vcc_current_a"].append(icc)
-        r["supply_current_a"].append(icc + iref)
-        r["vce_max_v"].append(op["vce_max_v"])
+        for k in ("supply_current_a", "vcc_current_a", "vce_max_v"):
+            r[k].append(op[k])
     return out
 
 

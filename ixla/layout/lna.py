@@ -189,21 +189,25 @@ def _blocks(p, ly):
         hit = [CAP_ORDER.index(x) for x in d.nodes[:2] if x in CAP_ORDER]
         return min(hit) if hit else len(CAP_ORDER)
     for d in sorted((d for d in others if d.kind == "cap"), key=cap_rank):
-        if True:
-            cell = capacitor.capacitor(_u(d.params["w"]), _u(d.params["l"]), layout=ly)
-            for _ in range(int(d.params.get("m", 1))):      # m equal squares side by side
-                row_a.append(Block(cell, {"top": d.nodes[0], "bot": d.nodes[1]}))
+        cell = capacitor.capacitor(_u(d.params["w"]), _u(d.params["l"]), layout=ly)
+        for _ in range(int(d.params.get("m", 1))):      # m equal squares side by side
+            row_a.append(Block(cell, {"top": d.nodes[0], "bot": d.nodes[1]}))
     return row_b, row_a
+
+
+def _on_right(blk: Block, x1: float, x2: float) -> bool:
+    """Whether the span x1..x2 (a placed block's bus) lies in the right half of the block."""
+    bx1, _, bx2, _ = blk.bbox()
+    return (x1 + x2) / 2 > (bx1 + bx2) / 2
 
 
 def _bus_ext(blk: Block) -> tuple[float, float]:
     """(left, right) room a placed array block needs outside its bbox for its widened buses."""
     left = right = 0.0
-    bx1, _, bx2, _ = blk.bbox()
     for (name, pin), ext in STACKED_BUS.items():
         if getattr(blk, "name", None) == name and ext:
             _, (x1, _, x2, _) = blk.pin(pin)
-            if (x1 + x2) / 2 > (bx1 + bx2) / 2:
+            if _on_right(blk, x1, x2):
                 right = max(right, ext)
             else:
                 left = max(left, ext)
@@ -233,8 +237,7 @@ def _access(top, blk: Block, name: str, drops: list):
         if key in STACKED_BUS:
             # the stacked bus, widened outwards (away from the array) by STACKED_BUS[key]
             ext = STACKED_BUS[key]
-            bx1, _, bx2, _ = blk.bbox()
-            if (x1 + x2) / 2 > (bx1 + bx2) / 2:
+            if _on_right(blk, x1, x2):
                 x2 = x2 + ext
             else:
                 x1 = x1 - ext
