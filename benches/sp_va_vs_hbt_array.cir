@@ -3,7 +3,7 @@
 * at VBE/VCE through ideal feeds lfeed, AC-coupled by ideal cblock) or its compiled Verilog-A
 * small-signal model (linear, no DC: the same bench with VBE = VCE = 0).  Bench-only ideal parts.
 * Keep lfeed ~1 mH, cblock ~1 uF: 1 H / 1 F make the sp matrix ill-conditioned (Y jitters ~1e-3).
-* The Y written here include the feeds; ixla.views.va de-embeds them for the extraction.
+* The Y written here include the feeds; ixla.blocks.array.va de-embeds them for the extraction.
 * placeholders: corner temp vbe vce dut_include dut_line pre sweep lfeed cblock
 .lib cornerHBT.lib {{corner}}
 .temp {{temp}}

@@ -26,7 +26,7 @@ import time
 import traceback
 from pathlib import Path
 
-from . import BUILD, ROOT
+from ixla import BUILD, ROOT
 
 OUT = BUILD / "bench"
 _REAL_RUN = subprocess.run
@@ -115,22 +115,22 @@ class Stage:
 
 
 def _corners() -> dict:
-    from .lna_benches import spec
+    from ixla.blocks.lna.benches import spec
     return spec()["corners"]
 
 
 def stage_char(rec):
-    from . import char_report
+    from ixla.device import report as char_report
     with Stage(rec, "characterisation (ixla char --short)"):
         char_report.write_report(short=True)
 
 
 def stage_arrays(rec, ns, pex_timeout: float, skip: set):
-    from .layout import array as arr
-    from .signoff import pex
-    from .signoff.drc import run_drc
-    from .signoff.lvs import run_lvs
-    from .views import array_views, va
+    from ixla.blocks.array import layout as arr
+    from ixla.signoff import pex
+    from ixla.signoff.drc import run_drc
+    from ixla.signoff.lvs import run_lvs
+    from ixla.blocks.array import views as array_views, va
     root = OUT / "arrays"
     for n in ns:
         name = f"hbt_array_n{n}"
@@ -170,12 +170,12 @@ def stage_arrays(rec, ns, pex_timeout: float, skip: set):
 
 
 def stage_lna(rec, pex_timeout: float, skip: set):
-    from . import faults, lna_benches
-    from .signoff import pex
-    from .signoff.drc import run_drc
-    from .signoff.lvs import run_lvs
+    from ixla.blocks.lna import faults, benches as lna_benches
+    from ixla.signoff import pex
+    from ixla.signoff.drc import run_drc
+    from ixla.signoff.lvs import run_lvs
     import klayout.db as db
-    from .layout import lna
+    from ixla.blocks.lna import layout as lna
     p = faults.design_params()
     with Stage(rec, "LNA layout + netlists", p.n) as r:
         ref = faults.reference(OUT / "lna")

@@ -5,23 +5,20 @@ from __future__ import annotations
 import argparse
 import sys
 
-from .errors import UsageError
-from .kit import KitError
-from .ngspice import SimError
+from ixla.errors import UsageError
+from ixla.kit import KitError
+from ixla.sim.ngspice import SimError
+
+
+COMMANDS = (("noise", "ixla.cmd.noise"), ("size", "ixla.cmd.size"), ("char", "ixla.cmd.char"),
+            ("array", "ixla.blocks.array.cmd"), ("check", "ixla.cmd.check"),
+            ("datasheet", "ixla.cmd.datasheet"))
 
 
 def _commands():
     """(name, module) of each subcommand; a module has add_arguments(parser) and run(args)."""
-    from . import cmd_noise, cmd_size
-    cmds = [("noise", cmd_noise), ("size", cmd_size)]
-    for name, mod in (("char", "cmd_char"), ("array", "cmd_array"), ("lna", "cmd_lna"),
-                      ("check", "cmd_check"), ("datasheet", "cmd_datasheet")):
-        try:
-            cmds.append((name, __import__(f"ixla.{mod}", fromlist=["run"])))
-        except ModuleNotFoundError as e:
-            if e.name != f"ixla.{mod}":
-                raise
-    return cmds
+    import importlib
+    return [(name, importlib.import_module(mod)) for name, mod in COMMANDS]
 
 
 class _Parser(argparse.ArgumentParser):

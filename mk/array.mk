@@ -3,9 +3,9 @@
 # `make arrays` builds N in ARRAY_NS and merges them into build/lib/.
 ARRAY_NS   ?= 1 2 4 8 16 32 64 128
 ARRAY_VIEWS := gds spice cdl sym lef
-ARRAY_SRC  := ixla/layout/array.py ixla/layout/draw.py ixla/layout/tech.py ixla/layout/pcells.py \
-              ixla/layout/em_rules.yaml ixla/views/array_views.py ixla/views/cdl.py ixla/views/spice.py \
-              ixla/views/sym.py ixla/views/lef.py ixla/views/pins.py ixla/cmd_array.py
+ARRAY_SRC  := ixla/blocks/array/layout.py ixla/layout/draw.py ixla/layout/tech.py ixla/layout/pcells.py \
+              ixla/layout/em_rules.yaml ixla/blocks/array/views.py ixla/views/cdl.py ixla/views/spice.py \
+              ixla/views/sym.py ixla/views/lef.py ixla/views/pins.py ixla/blocks/array/cmd.py
 CELLS      := $(BUILD)/cells
 ALIB       := $(BUILD)/lib
 N          ?= 16
@@ -34,7 +34,7 @@ lvs-array: $(CELLS)/$(ACELL)/$(ACELL).gds $(CELLS)/$(ACELL)/$(ACELL).cdl   ## ki
 # libraries: one GDS, SPICE, CDL, LEF and the symbols folder (+ Verilog-A files if built)
 ALL_ARRAY_VIEWS := $(foreach n,$(ARRAY_NS),$(foreach v,$(ARRAY_VIEWS),$(CELLS)/hbt_array_n$(n)/hbt_array_n$(n).$(v)))
 ALIB_FILES := $(ALIB)/hbt_arrays.gds $(ALIB)/hbt_arrays.spice $(ALIB)/hbt_arrays.cdl $(ALIB)/hbt_arrays.lef
-$(ALIB_FILES) &: $(ALL_ARRAY_VIEWS) ixla/views/array_lib.py
+$(ALIB_FILES) &: $(ALL_ARRAY_VIEWS) ixla/blocks/array/lib.py
 	$(IXLA) array --merge $(subst $() ,$(comma),$(strip $(ARRAY_NS)))
 arrays: $(ALIB_FILES)                                 ## build all N and merge into build/lib/
 arrays-gds: $(ALIB)/hbt_arrays.gds

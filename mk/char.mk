@@ -1,6 +1,6 @@
 # Characterisation of the npn13G2 unit and the DC-based noise method (issue 2).
-CHAR_SRC := ixla/characterize.py ixla/hbt_noise.py ixla/sizing.py ixla/noise_params.py \
-            ixla/char_report.py benches/dc_hbt_unit.cir benches/sp_hbt_unit.cir benches/noise_hbt_array.cir
+CHAR_SRC := ixla/device/characterize.py ixla/device/hbt_noise.py ixla/device/sizing.py ixla/device/noise_params.py \
+            ixla/device/report.py benches/dc_hbt_unit.cir benches/sp_hbt_unit.cir benches/noise_hbt_array.cir
 .PHONY: char char-short size
 char: docs/characterization.md           ## sweeps over corners and temperatures, plots, report
 docs/characterization.md: $(CHAR_SRC) | $(STAMP)

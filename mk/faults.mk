@@ -1,4 +1,4 @@
-# Planted faults (issue 5): ixla/faults.py writes each fault as a scratch copy under
+# Planted faults (issue 5): ixla/blocks/lna/faults.py writes each fault as a scratch copy under
 # build/faults/<fault>/ and runs the check that must catch it (spec rows via the LNA benches,
 # the kit's LVS, the kit's DRC) beside the un-faulted reference.  `make faults` prints what
 # caught what and writes build/faults/report.json; exit 1 if a fault went uncaught.
@@ -7,7 +7,7 @@ FAULT_CORNERS ?= typ
 
 .PHONY: faults test-faults
 faults: | $(STAMP)
-	$(PY) -m ixla.faults --corners $(FAULT_CORNERS)
+	$(PY) -m ixla.blocks.lna.faults --corners $(FAULT_CORNERS)
 
 test-faults: | $(STAMP)
 	$(PY) -m pytest -q tests/test_faults.py

@@ -2,8 +2,8 @@
 # `make leaf-signoff` builds the registered leaf cases and runs DRC + LVS on each;
 # `make lna-gds lna-drc lna-lvs` builds and signs off lna_n$(LNA_N).
 LEAF_DIR  := $(BUILD)/leaf
-# N defaults to the chosen design's (ixla/lna_design.yaml)
-LNA_N     ?= $(strip $(shell awk '/^ *n:/{print $$2; exit}' ixla/lna_design.yaml))
+# N defaults to the chosen design's (ixla/blocks/lna/design.yaml)
+LNA_N     ?= $(strip $(shell awk '/^ *n:/{print $$2; exit}' ixla/blocks/lna/design.yaml))
 LNA_DIR   := $(BUILD)/cells/lna_n$(LNA_N)
 LNA_GDS   := $(LNA_DIR)/lna_n$(LNA_N).gds
 LNA_LCDL  := $(LNA_DIR)/lna_n$(LNA_N)_layout.cdl
@@ -14,8 +14,8 @@ leaf-signoff: venv
 	$(PY) -m pytest -q tests/test_leaf_cells.py
 
 lna-gds: $(LNA_GDS)
-$(LNA_GDS): ixla/layout/lna.py ixla/lna_netlist.py ixla/layout/array.py ixla/lna_design.yaml | $(STAMP)
-	$(PY) -m ixla.layout.lna $(LNA_N) $(LNA_DIR)
+$(LNA_GDS): ixla/blocks/lna/layout.py ixla/blocks/lna/netlist.py ixla/blocks/array/layout.py ixla/blocks/lna/design.yaml | $(STAMP)
+	$(PY) -m ixla.blocks.lna.layout $(LNA_N) $(LNA_DIR)
 
 lna-drc: $(LNA_DIR)/drc.ok
 $(LNA_DIR)/drc.ok: $(LNA_GDS)

@@ -1,5 +1,5 @@
 # LNA layout-to-post-layout sign-off (docs/lna_signoff.md), for the chosen design's N
-# (LNA_N, LNA_DIR, LNA_GDS from mk/layout_lna.mk; the design from ixla/lna_design.yaml).
+# (LNA_N, LNA_DIR, LNA_GDS from mk/layout_lna.mk; the design from ixla/blocks/lna/design.yaml).
 #   make lna-layout     GDS, DRC (full deck, no density), LVS  -> build/results/lna_layout.json
 #   make lna-pex        RC extraction                          -> $(LNA_DIR)/lna_n<N>.pex.spice
 #   make sim-lna-pex    benches on it -> build/results/lna_pex.json, build/reports/lna_pre_post.md
@@ -13,23 +13,23 @@ LNA_FILLJSON := $(BUILD)/results/lna_fill.json
 .PHONY: lna-pex sim-lna-pex lna-fill-drc lna-signoff test-lna-signoff
 
 lna-layout: $(LNA_LAYJSON)
-$(LNA_LAYJSON): $(LNA_DIR)/drc.ok $(LNA_DIR)/lvs.ok ixla/lna_signoff.py
-	$(PY) -m ixla.lna_signoff layout-json
+$(LNA_LAYJSON): $(LNA_DIR)/drc.ok $(LNA_DIR)/lvs.ok ixla/blocks/lna/signoff.py
+	$(PY) -m ixla.blocks.lna.signoff layout-json
 
 lna-pex: $(LNA_PEX)
-$(LNA_PEX): $(LNA_DIR)/lvs.ok ixla/signoff/pex.py ixla/signoff/kpex_hbt.py ixla/lna_signoff.py | pex-venv
-	$(PY) -m ixla.lna_signoff pex
+$(LNA_PEX): $(LNA_DIR)/lvs.ok ixla/signoff/pex.py ixla/signoff/kpex_hbt.py ixla/blocks/lna/signoff.py | pex-venv
+	$(PY) -m ixla.blocks.lna.signoff pex
 
 $(LNA_PEXJSON): $(LNA_PEX) $(LNA_SIM_SRC)
-	$(PY) -m ixla.lna_benches --view pex --netlist $(LNA_PEX) --cell lna_n$(LNA_N) --form $(LNA_FORM)
+	$(PY) -m ixla.blocks.lna.benches --view pex --netlist $(LNA_PEX) --cell lna_n$(LNA_N) --form $(LNA_FORM)
 
 sim-lna-pex: $(LNA_PREPOST)
 $(LNA_PREPOST): $(LNA_PEXJSON) $(BUILD)/results/lna_sch.json $(LNA_LAYJSON)
-	$(PY) -m ixla.lna_signoff compare
+	$(PY) -m ixla.blocks.lna.signoff compare
 
 lna-fill-drc: $(LNA_FILLJSON)
-$(LNA_FILLJSON): $(LNA_GDS) ixla/layout/fill.py ixla/lna_signoff.py
-	$(PY) -m ixla.lna_signoff fill
+$(LNA_FILLJSON): $(LNA_GDS) ixla/layout/fill.py ixla/blocks/lna/signoff.py
+	$(PY) -m ixla.blocks.lna.signoff fill
 
 lna-signoff: lna-layout sim-lna-pex lna-fill-drc
 

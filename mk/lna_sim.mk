@@ -1,9 +1,9 @@
 # LNA schematic netlist and benches (issue 4).  `make sim-lna` runs the short form of every
 # bench over the corners of spec/lna.yaml on the generated schematic and writes
 # build/results/lna_sch.json; `make sim-lna-long` the long form.  `make lna-netlist` writes
-# build/cells/lna_n<N>/lna_n<N>.{spice,cdl} of the chosen design (ixla/lna_design.yaml).
+# build/cells/lna_n<N>/lna_n<N>.{spice,cdl} of the chosen design (ixla/blocks/lna/design.yaml).
 # The same benches run on an extracted netlist: make sim-lna LNA_VIEW=pex LNA_NETLIST=<file> LNA_CELL=<subckt>
-LNA_SIM_SRC := ixla/lna_netlist.py ixla/lna_benches.py ixla/lna_design.yaml spec/lna.yaml \
+LNA_SIM_SRC := ixla/blocks/lna/netlist.py ixla/blocks/lna/benches.py ixla/blocks/lna/design.yaml spec/lna.yaml \
                benches/sp_lna.cir benches/noise_lna.cir benches/op_lna.cir benches/tran_lna_p1db.cir \
                benches/mc_lna_bias.cir
 LNA_VIEW    ?= sch
@@ -14,15 +14,15 @@ LNA_SIM_ARGS = --view $(LNA_VIEW) $(if $(LNA_NETLIST),--netlist $(LNA_NETLIST)) 
 
 .PHONY: lna-netlist sim-lna sim-lna-long test-lna-sim
 lna-netlist: | $(STAMP)                               ## write lna_n<N>.spice/.cdl of the design
-	$(PY) -m ixla.lna_benches --write-only
+	$(PY) -m ixla.blocks.lna.benches --write-only
 
 $(BUILD)/results/lna_$(LNA_VIEW).json: $(LNA_SIM_SRC) $(LNA_NETLIST) | $(STAMP)
-	$(PY) -m ixla.lna_benches $(LNA_SIM_ARGS) --form $(LNA_FORM)
+	$(PY) -m ixla.blocks.lna.benches $(LNA_SIM_ARGS) --form $(LNA_FORM)
 
 sim-lna: $(BUILD)/results/lna_$(LNA_VIEW).json        ## LNA benches, short form, every corner
 
 sim-lna-long: | $(STAMP)                              ## LNA benches, long form (dense grids, 200 MC runs)
-	$(PY) -m ixla.lna_benches $(LNA_SIM_ARGS) --form long
+	$(PY) -m ixla.blocks.lna.benches $(LNA_SIM_ARGS) --form long
 
 test-lna-sim: | $(STAMP)
 	$(PY) -m pytest -q tests/test_lna_sim.py
@@ -31,9 +31,9 @@ test-lna-sim: | $(STAMP)
 .PHONY: sim-lna-iref lna-area
 LNA_AREA_NS ?= 1 8 16 32 64 128
 sim-lna-iref: $(BUILD)/results/lna_iref_sch.json
-$(BUILD)/results/lna_iref_sch.json: $(LNA_SIM_SRC) ixla/lna_iref.py | $(STAMP)
-	$(PY) -m ixla.lna_iref
+$(BUILD)/results/lna_iref_sch.json: $(LNA_SIM_SRC) ixla/blocks/lna/iref.py | $(STAMP)
+	$(PY) -m ixla.blocks.lna.iref
 
 lna-area: $(BUILD)/results/lna_area.json              ## layout area of lna_n<N> for each N in LNA_AREA_NS
-$(BUILD)/results/lna_area.json: ixla/layout/lna.py ixla/layout/array.py ixla/lna_design.yaml ixla/lna_area.py | $(STAMP)
-	$(PY) -m ixla.lna_area $(LNA_AREA_NS)
+$(BUILD)/results/lna_area.json: ixla/blocks/lna/layout.py ixla/blocks/array/layout.py ixla/blocks/lna/design.yaml ixla/blocks/lna/area.py | $(STAMP)
+	$(PY) -m ixla.blocks.lna.area $(LNA_AREA_NS)

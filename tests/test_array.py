@@ -15,12 +15,13 @@ from pathlib import Path
 
 import pytest
 
-from ixla import ngspice
-from ixla.layout import array as arr
+from ixla.sim import ngspice
+from ixla.blocks.array import layout as arr
 from ixla.signoff.drc import run_drc
 from ixla.signoff.lvs import run_lvs
-from ixla.views import array_views, cdl, lef, pins, sym
-from ixla.views.array_lib import merge_all, merge_gds, cell_dirs
+from ixla.blocks.array import views as array_views
+from ixla.views import cdl, lef, pins, sym
+from ixla.blocks.array.lib import merge_all, merge_gds, cell_dirs
 
 SHORT_NS = (1, 4, 16, 64)
 LONG_NS = (2, 3, 5, 7, 8, 12, 32, 100, 128)

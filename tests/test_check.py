@@ -6,8 +6,8 @@ import sys
 import pytest
 import yaml
 
-from ixla import spec as spec_mod
-from ixla.check import evaluate, format_table
+from ixla.check import spec as spec_mod
+from ixla.check.table import evaluate, format_table
 from ixla.errors import UsageError
 
 IXLA = [sys.executable, "-m", "ixla"]

@@ -1,4 +1,4 @@
-"""Planted faults (issue 5): each fault, made in a scratch copy by ixla.faults, is caught by the
+"""Planted faults (issue 5): each fault, made in a scratch copy by ixla.blocks.lna.faults, is caught by the
 check named for it, and the un-faulted reference (the chosen design, its layout) passes that
 same check, so the catch is due to the fault.  One reference layout build serves every layout
 fault; the kit's DRC/LVS jobs run two at a time beside the benches (about 1 min on 2 cores)."""
@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from ixla import faults
+from ixla.blocks.lna import faults
 
 
 @pytest.fixture(scope="module")

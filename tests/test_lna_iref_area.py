@@ -1,8 +1,8 @@
 """Datasheet extras of issue 4: supply current against IREF over corners, area for each N."""
 import pytest
 
-from ixla import lna_area, lna_iref
-from ixla.layout.array import ArrayError
+from ixla.blocks.lna import area as lna_area, iref as lna_iref
+from ixla.blocks.array.layout import ArrayError
 
 
 def test_supply_current_follows_iref_at_every_corner():

@@ -1,4 +1,4 @@
-"""lna_n<N> layout: one cell built from ixla.lna_netlist's device list, clean on the kit's
+"""lna_n<N> layout: one cell built from ixla.blocks.lna.netlist's device list, clean on the kit's
 full DRC deck (density aside), LVS-matching the LNA CDL with its five pins, and within the
 spec table's area limit.  Short form: N=8; long form (slow): more N."""
 from concurrent.futures import ThreadPoolExecutor
@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from ixla import lna_netlist as nl
-from ixla.layout import lna
+from ixla.blocks.lna import netlist as nl
+from ixla.blocks.lna import layout as lna
 from ixla.signoff.drc import run_drc
 from ixla.signoff.lvs import run_lvs
 

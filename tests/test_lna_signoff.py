@@ -1,4 +1,4 @@
-"""Sign-off chain of the chosen LNA (design N from ixla/lna_design.yaml): layout DRC-clean on
+"""Sign-off chain of the chosen LNA (design N from ixla/blocks/lna/design.yaml): layout DRC-clean on
 the kit's full deck, LVS match, RC extraction with parasitic R and C on IN and OUT, the
 post-layout netlist on the benches within sane deltas of the schematic, and a filled tile that
 passes the kit's density rules.
@@ -11,10 +11,11 @@ from pathlib import Path
 
 import pytest
 
-from ixla import lna_benches as lb
-from ixla import lna_signoff as so
-from ixla.layout import fill, lna
-from ixla.lna_netlist import PINS, cell_name
+from ixla.blocks.lna import benches as lb
+from ixla.blocks.lna import signoff as so
+from ixla.layout import fill
+from ixla.blocks.lna import layout as lna
+from ixla.blocks.lna.netlist import PINS, cell_name
 from ixla.signoff.drc import run_drc
 from ixla.signoff.lvs import run_lvs
 from ixla.signoff.path_r import group_resistance, signal_paths

@@ -7,8 +7,8 @@ import pytest
 import yaml
 
 from ixla import SPEC
-from ixla import lna_benches as lb
-from ixla import lna_netlist as nl
+from ixla.blocks.lna import benches as lb
+from ixla.blocks.lna import netlist as nl
 
 ROWS = {r["id"]: r for r in yaml.safe_load((SPEC / "lna.yaml").read_text())["rows"]}
 CORNERS = list(yaml.safe_load((SPEC / "lna.yaml").read_text())["corners"])
@@ -50,7 +50,7 @@ def test_bias_resistors_fit_the_row():
 
 def test_area_of_chosen_design():
     """Bounding box of the chosen design's layout (the area row; DRC/LVS are the layout tests)."""
-    from ixla.layout.lna import lna_layout
+    from ixla.blocks.lna.layout import lna_layout
     prm = dict(lb.design()["params"])
     cell = lna_layout(prm.pop("n"), prm.pop("ic"), **prm)
     b, dbu = cell.bbox(), cell.layout().dbu
@@ -118,7 +118,7 @@ def test_mc_bias_spread(res):
 def test_match_model_reproduces_ngspice(res):
     """The cascade model the match was designed with (cell two-port + ideal ladder) gives the
     benches' S11/S21 and NF(.sp) at the typical corner."""
-    from ixla import lna_match as lm
+    from ixla.blocks.lna import match as lm
     dsg = lb.design()
     d = lm.cell_twoport(nl.LnaParams(**dsg["params"]), dsg["vcc"], corners=["typ"], npts=11, tag="test")["typ"]
     kinds = [e["kind"] for e in dsg["match"]]

@@ -6,10 +6,11 @@ import shutil
 import numpy as np
 import pytest
 
-from ixla import lna_benches as lb
-from ixla.lna_netlist import cell_name
-from ixla.ngspice import run
-from ixla.views import lef, lna_va, lna_views, sym
+from ixla.blocks.lna import benches as lb
+from ixla.blocks.lna.netlist import cell_name
+from ixla.sim.ngspice import run
+from ixla.views import lef, sym
+from ixla.blocks.lna import va as lna_va, views as lna_views
 
 DESIGN_N = lb.design()["params"]["n"]
 needs_sim = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("openvaf") is None,
@@ -25,7 +26,7 @@ def test_symbol_pins_are_the_subckt_ports(n):
 
 
 def _layout(n, tmp_path, drop_label=None):
-    from ixla.layout import lna
+    from ixla.blocks.lna import layout as lna
     import klayout.db as db
     cell = lna.lna_layout(**dict(lb.design()["params"], n=n))
     if drop_label:

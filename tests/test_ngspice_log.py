@@ -1,7 +1,7 @@
 """ngspice log triage: a recovered gmin step is not an error, an unrecovered one is."""
 from pathlib import Path
 
-from ixla.ngspice import _fatal, _quote_error
+from ixla.sim.ngspice import _fatal, _quote_error
 
 LOGS = Path(__file__).parent / "cases" / "ngspice_logs"
 

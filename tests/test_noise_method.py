@@ -7,11 +7,11 @@ import sys
 import numpy as np
 import pytest
 
-from ixla import characterize as ch
-from ixla import hbt_noise, sizing
-from ixla import noise_params as npar
-from ixla.model_params import predicted_beta_gm
-from ixla.ngspice import SimError, run
+from ixla.device import characterize as ch
+from ixla.device import hbt_noise, sizing
+from ixla.device import noise_params as npar
+from ixla.device.model_params import predicted_beta_gm
+from ixla.sim.ngspice import SimError, run
 
 IXLA = [sys.executable, "-m", "ixla"]
 

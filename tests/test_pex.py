@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from ixla import ngspice
+from ixla.sim import ngspice
 from ixla.signoff import pex
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))

@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 
 from ixla import ROOT
-from ixla.va_check import LIMIT_DB, check
-from ixla.views import va
+from ixla.blocks.array.va_check import LIMIT_DB, check
+from ixla.blocks.array import va
 
 pytestmark = pytest.mark.skipif(shutil.which("openvaf") is None or shutil.which("ngspice") is None,
                                 reason="needs openvaf and ngspice")
@@ -77,7 +77,7 @@ def test_card_read_from_kit():
 
 @pytest.mark.parametrize("n", ["0", "-3", "2.5", "100000", "x"])
 def test_bad_n_one_line_error_no_files(n, tmp_path):
-    p = subprocess.run([sys.executable, "-m", "ixla.views.va", "--n", n, "--outdir",
+    p = subprocess.run([sys.executable, "-m", "ixla.blocks.array.va", "--n", n, "--outdir",
                         str(tmp_path / "out")], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 2
     assert len(p.stderr.strip().splitlines()) == 1 and "error" in p.stderr

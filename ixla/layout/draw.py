@@ -6,7 +6,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from . import tech
+from ixla.layout import tech
 
 
 def li(layout: db.Layout, name: str, purpose: str = "drawing") -> int:

@@ -14,7 +14,7 @@ from functools import lru_cache
 
 import klayout.db as db
 
-from ..kit import KitError, klayout_dir
+from ixla.kit import KitError, klayout_dir
 
 LIB = "SG13_dev"
 

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import yaml
 
-from ..kit import KitError, klayout_dir, kit_root
+from ixla.kit import KitError, klayout_dir, kit_root
 
 DBU = 0.001  # µm per database unit (the kit's PCells use 1 nm)
 

@@ -13,7 +13,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..kit import KitError, drc_script, kit_python
+from ixla.kit import KitError, drc_script, kit_python
 
 
 @dataclass

@@ -12,7 +12,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..kit import KitError, kit_python, lvs_script
+from ixla.kit import KitError, kit_python, lvs_script
 
 
 @dataclass

@@ -14,7 +14,7 @@ import numpy as np
 import scipy.sparse as sp
 import scipy.sparse.linalg as sla
 
-from . import pex
+from ixla.signoff import pex
 
 
 def _net(node: str) -> str:

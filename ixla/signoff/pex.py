@@ -19,8 +19,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import BUILD, ROOT
-from ..kit import KIT_NAME, KitError, kit_root
+from ixla import BUILD, ROOT
+from ixla.kit import KIT_NAME, KitError, kit_root
 
 WRAPPER = Path(__file__).with_name("kpex_hbt.py")
 PEX_VENV = ROOT / ".venv-pex"

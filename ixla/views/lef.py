@@ -6,8 +6,8 @@ import re
 
 import klayout.db as db
 
-from ..layout import tech
-from .pins import cell_pins, metal_layers
+from ixla.layout import tech
+from ixla.views.pins import cell_pins, metal_layers
 
 
 def _um(v: int) -> str:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..layout import tech
+from ixla.layout import tech
 
 
 def metal_layers() -> list[str]:

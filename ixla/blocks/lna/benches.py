@@ -1,0 +1,357 @@
+"""Run the LNA benches (benches/*_lna*.cir) over corners and reduce them to the figures of
+spec/lna.yaml, worst over the band per corner.  One set of benches serves the schematic and the
+extracted netlist: `characterize(netlist, cell, view)` takes any netlist holding subckt `cell`
+with pins IN OUT VCC GND IREF.
+
+Short form (CI): fewer frequency points, fewer amplitudes, ~20 Monte Carlo runs.
+Long form: dense grids, 200 Monte Carlo runs.
+"""
+from __future__ import annotations
+
+import json
+import math
+import sys
+import re
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from ixla import BUILD, SPEC
+from ixla.blocks.lna.netlist import LnaParams, cell_name, devices, write
+from ixla.sim.ngspice import SimError, run_many
+
+K, T0 = 1.380649e-23, 290.0
+DESIGN = Path(__file__).with_name("design.yaml")
+
+FORMS = {
+    "short": dict(sp_npts=20, band_npts=11, noise_npts=11, amps_dbm=(-45, -33, -30, -27, -24, -21, -18),
+                  mc_runs=20, tstop=6e-9, tstep=4e-12, nper=6),
+    "long": dict(sp_npts=40, band_npts=51, noise_npts=51,
+                 amps_dbm=tuple(range(-45, -29, 5)) + tuple(range(-30, -13, 1)),
+                 mc_runs=200, tstop=12e-9, tstep=2e-12, nper=12),
+}
+
+
+def design() -> dict:
+    d = yaml.safe_load(DESIGN.read_text())
+    d["params"] = {k: (int(v) if k in ("n", "nc", "ngm") else float(v)) for k, v in d["params"].items()}
+    for e in d["match"]:
+        e["value"] = float(e["value"])
+    d["vcc"] = float(d["vcc"])
+    return d
+
+
+def spec() -> dict:
+    return yaml.safe_load((SPEC / "lna.yaml").read_text())
+
+
+def corner_block(c: dict, mismatch: bool = False) -> str:
+    sfx = "_mismatch" if mismatch else ""
+    return "\n".join([f".lib cornerHBT.lib {c['hbt']}{sfx}", f".lib cornerMOSlv.lib {c['mos']}{sfx}",
+                      f".lib cornerRES.lib {c['res']}{sfx}", f".lib cornerCAP.lib {c['cap']}{sfx}"])
+
+
+def match_netlist(elements: list[dict] | None = None) -> str:
+    """The stated external input match as subckt `match a b` (a: 50 ohm side, b: LNA IN).
+    Elements in order from the source: {kind: series_l|series_c|shunt_l|shunt_c, value: ...}."""
+    elements = elements if elements is not None else design()["match"]
+    lines, node = [".subckt match a b"], "a"
+    for i, e in enumerate(elements):
+        last = i == len(elements) - 1
+        nxt = "b" if last else f"m{i}"
+        kind, v = e["kind"], float(e["value"])
+        letter = "L" if kind.endswith("_l") else "C"
+        if kind.startswith("series"):
+            lines.append(f"{letter}{i} {node} {nxt} {v:.6g}")
+            node = nxt
+        else:
+            lines.append(f"{letter}{i} {node} 0 {v:.6g}")
+            if last:
+                lines.append(f"Rshort{i} {node} b 1e-6")
+    lines.append(".ends match")
+    return "\n".join(lines)
+
+
+# test fixture of the stability bench: an ideal DC block in place of the match (not part of the cell)
+DC_BLOCK = ".subckt match a b\nCblock a b 1\n.ends match"
+
+
+def _vcc(dsg: dict, c: dict) -> float:
+    return round(dsg["vcc"] * c["supply"], 4)
+
+
+def mu_k(s11, s12, s21, s22):
+    """Edwards-Sinsky mu (load plane) and mu' (source plane), Rollett K, |Delta| from S."""
+    delta = s11 * s22 - s12 * s21
+    mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+    mu_p = (1 - abs(s22) ** 2) / (abs(s11 - delta * np.conj(s22)) + abs(s12 * s21))
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+    return mu, k, abs(delta), mu_p
+
+
+def _db(x):
+    return 20 * np.log10(np.abs(x))
+
+
+def _in_band(f, lo, hi):
+    lo, hi = float(lo), float(hi)
+    return (f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9))
+
+
+def reduce_sp(d: dict, band) -> dict:
+    f = d["frequency"]
+    b = _in_band(f, *band)
+    st = _in_band(f, 0.05e9, 20e9)
+    mu, k, delta, mu_p = mu_k(d["S_1_1"], d["S_1_2"], d["S_2_1"], d["S_2_2"])
+    return {"s21_min_db": float(_db(d["S_2_1"][b]).min()), "s21_max_db": float(_db(d["S_2_1"][b]).max()),
+            "s11_max_db": float(_db(d["S_1_1"][b]).max()), "s22_max_db": float(_db(d["S_2_2"][b]).max()),
+            "nf_sp_max_db": float(np.real(d["NF"][b]).max()),
+            "mu_min": float(mu[st].min()), "mu_prime_min": float(mu_p[st].min()), "k_min": float(k[st].min()), "delta_max": float(delta[st].max())}
+
+
+def nf_from_noise(d: dict, temp_c: float, rs: float = 50.0) -> np.ndarray:
+    """F(T0) in dB from input-referred noise with Rs at circuit temperature T."""
+    t = temp_c + 273.15
+    vn2 = np.abs(d["inoise_spectrum"]) ** 2
+    f = 1 + (vn2 - 4 * K * t * rs) / (4 * K * T0 * rs)
+    return 10 * np.log10(f)
+
+
+def reduce_op(text: str, params: LnaParams) -> dict:
+    v = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\S+) = (\S+)", text, re.M)}
+
+    def node(n):
+        if n == "GND":
+            return 0.0
+        for key in (n.lower(), f"xdut.{n.lower()}"):
+            if key in v:
+                return v[key]
+        raise KeyError(n)
+    vce = {}
+    for d in devices(params):
+        if d.kind == "npn":
+            vce[d.name] = node(d.nodes[0]) - node(d.nodes[2])
+    vds = {d.name: node(d.nodes[0]) - node(d.nodes[2]) for d in devices(params) if d.kind == "nmos"}
+    worst = max(vce, key=vce.get)
+    wm = max(vds, key=vds.get)
+    return {"vce_max_v": vce[worst], "vce_max_device": worst, "vds_max_v": vds[wm], "vds_max_device": wm,
+            "v_in": node("IN"),
+            "v_iref": node("IREF")}
+
+
+def op_figures(sim, params: LnaParams, iref: float) -> dict:
+    """Figures of an op_lna.cir run: reduce_op's, the VCC current, and the supply current
+    (VCC current + the IREF the bias generator sources)."""
+    r = reduce_op((sim.deck.parent / "op.txt").read_text(), params)
+    r["vcc_current_a"] = abs(float((sim.deck.parent / "icc.txt").read_text().split("=")[-1]))
+    r["supply_current_a"] = r["vcc_current_a"] + iref
+    return r
+
+
+def p1db(sims, amps_v, fin, nper, tstop) -> dict:
+    pin_dbm, pout_dbm = [], []
+    for k, a in enumerate(amps_v):
+        d = sims.data(f"tran_{k}")
+        t, y = d["time"], d["v(out)"] if "v(out)" in d else list(d.values())[1]
+        t0 = tstop - nper / fin
+        sel = t >= t0 - 1e-15
+        ts, ys = t[sel], y[sel]
+        w = 2 * math.pi * fin
+        c = 2 * np.trapezoid(ys * np.cos(w * ts), ts) / (ts[-1] - ts[0])
+        s = 2 * np.trapezoid(ys * np.sin(w * ts), ts) / (ts[-1] - ts[0])
+        vo = math.hypot(c, s)
+        pin_dbm.append(10 * math.log10(a ** 2 / (8 * 50) / 1e-3))
+        pout_dbm.append(10 * math.log10(vo ** 2 / (2 * 50) / 1e-3))
+    pin, pout = np.array(pin_dbm), np.array(pout_dbm)
+    g = pout - pin
+    g0 = g[0]
+    below = np.nonzero(g <= g0 - 1)[0]
+    if len(below) == 0:
+        ip1 = float("nan") if len(pin) < 2 else float(pin[-1])   # not compressed in the sweep
+        comp = False
+    else:
+        i = below[0]
+        x0, x1, y0, y1 = pin[i - 1], pin[i], g[i - 1] - g0, g[i] - g0
+        ip1 = float(x0 + (-1 - y0) * (x1 - x0) / (y1 - y0))
+        comp = True
+    return {"p1db_in_dbm": ip1, "compressed_in_sweep": comp, "gain_2ghz_db": float(g0),
+            "sweep_pin_dbm": pin.tolist(), "sweep_gain_db": g.tolist()}
+
+
+def _read_print(text: str, names) -> dict:
+    """Columns of an ngspice `print v1 v2 ... > file` listing (index first)."""
+    rows = [l.split() for l in text.splitlines() if re.match(r"^\s*\d+\s", l)]
+    arr = np.array([[float(x) for x in r[1:1 + len(names)]] for r in rows])
+    return {n: arr[:, i] for i, n in enumerate(names)}
+
+
+def _tran_sweep(amps, fin, tstep, tstop) -> str:
+    out = []
+    for k, a in enumerate(amps):
+        out += [f"alter @vin[sin] = [ 0 {a:.6g} {fin:.6g} ]", f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}",
+                "linearize v(out)", f"wrdata tran_{k}.dat v(out)", "destroy all"]
+    return "\n".join(out)
+
+
+ALL_BENCHES = ("sp_band", "sp_wide", "noise", "op", "p1db", "mc")
+
+
+def characterize(netlist: Path | None = None, cell: str | None = None, view: str = "sch",
+                 form: str = "short", corners: list[str] | None = None, params: LnaParams | None = None,
+                 write_json: bool = True, benches: tuple[str, ...] = ALL_BENCHES,
+                 tag: str | None = None) -> dict:
+    """Run the benches (default: every one) at every corner; return {corner: {figure: value}}
+    (worst over band).  `benches` picks a subset of ALL_BENCHES; `tag` names the run folders."""
+    dsg = design()
+    sp_ = spec()
+    fm = FORMS[form]
+    params = params or LnaParams(**dsg["params"])
+    if netlist is None:
+        netlist = write(params.n, params.ic, **{k: v for k, v in asdict(params).items()
+                                                 if k not in ("n", "ic")})
+    cell = cell or cell_name(params.n)
+    band = [float(x) for x in sp_["band_hz"]]
+    match = match_netlist(dsg["match"])
+    corners = corners or list(sp_["corners"])
+    calls, index = [], []
+    for cn in corners:
+        c = sp_["corners"][cn]
+        base = dict(netlist=Path(netlist).resolve(), cell=cell, corner=corner_block(c), temp=c["temp"],
+                    vcc=_vcc(dsg, c), iref=params.iref, match=match)
+        t = f"{tag or f'lna_{view}_{form}'}_{cn}"
+        calls.append(("sp_lna.cir", f"{t}_sp_band", dict(base, fstart=band[0], fstop=band[1],
+                                                           npts=fm["band_npts"]) | {"sweep": "lin"}))
+        index.append((cn, "sp_band"))
+        # stability of the cell itself between 50 ohm ports (a DC block only): mu is invariant
+        # under the lossless input match, whose total reflection far above the band (|S11| = 1)
+        # would make mu of the cascade 0/0 there
+        calls.append(("sp_lna.cir", f"{t}_sp_wide", dict(base, fstart=0.05e9, fstop=20e9, match=DC_BLOCK,
+                                                           npts=fm["sp_npts"], sweep="dec")))
+        index.append((cn, "sp_wide"))
+        calls.append(("noise_lna.cir", f"{t}_noise", dict(base, fstart=band[0], fstop=band[1],
+                                                            npts=fm["noise_npts"])))
+        index.append((cn, "noise"))
+        calls.append(("op_lna.cir", f"{t}_op", base))
+        index.append((cn, "op"))
+        if cn == "typ":
+            fin = 2e9
+            amps = [math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10)) for p in fm["amps_dbm"]]
+            calls.append(("tran_lna_p1db.cir", f"{t}_p1db",
+                          dict(base, fin=fin, sweep=_tran_sweep(amps, fin, fm["tstep"], fm["tstop"]))))
+            index.append((cn, "p1db"))
+            calls.append(("mc_lna_bias.cir", f"{t}_mc",
+                          dict(base, corner=corner_block(c, mismatch=True), runs=fm["mc_runs"],
+                               seed=dsg["mc_seed"], fnf=1.7e9, fnf2=1.8e9)))
+            index.append((cn, "mc"))
+    keep = [k for k, (_, what) in enumerate(index) if what in benches]
+    calls, index = [calls[k] for k in keep], [index[k] for k in keep]
+    sims = run_many(calls)
+    out = {cn: {"vcc_v": _vcc(dsg, sp_["corners"][cn]), "temp_c": sp_["corners"][cn]["temp"],
+                "iref_a": params.iref} for cn in corners}
+    for (cn, what), sim in zip(index, sims):
+        r = out[cn]
+        if what == "sp_band":
+            d = sim.data("sp")
+            red = reduce_sp(d, band)
+            r.update({k: red[k] for k in ("s21_min_db", "s21_max_db", "s11_max_db", "s22_max_db",
+                                          "nf_sp_max_db")})
+            r["curves"] = {"f_hz": d["frequency"].tolist(), "s21_db": _db(d["S_2_1"]).tolist(),
+                           "s11_db": _db(d["S_1_1"]).tolist(), "nf_sp_db": np.real(d["NF"]).tolist()}
+        elif what == "sp_wide":
+            red = reduce_sp(sim.data("sp"), (0.05e9, 20e9))
+            r.update({k: red[k] for k in ("mu_min", "mu_prime_min", "k_min", "delta_max")})
+        elif what == "noise":
+            d = sim.data("noise")
+            nf = nf_from_noise(d, sp_["corners"][cn]["temp"])
+            r["nf_max_db"] = float(nf.max())
+            r["nf_min_db"] = float(nf.min())
+            r["curves_nf"] = {"f_hz": d["frequency"].tolist(), "nf_db": nf.tolist()}
+        elif what == "op":
+            r.update(op_figures(sim, params, params.iref))
+        elif what == "p1db":
+            amps = [math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10)) for p in fm["amps_dbm"]]
+            r.update(p1db(sim, amps, 2e9, fm["nper"], fm["tstop"]))
+        elif what == "mc":
+            d = _read_print((sim.deck.parent / "mc.txt").read_text(), ("icc", "vin", "nf", "s21"))
+            d["icc"] = d["icc"] + params.iref          # supply current including IREF
+            r["mc"] = {"runs": len(d["icc"]), "seed": dsg["mc_seed"],
+                       "icc_mean_a": float(d["icc"].mean()), "icc_std_a": float(d["icc"].std(ddof=1)),
+                       "icc_max_a": float(d["icc"].max()),
+                       "nf_mean_db": float(d["nf"].mean()), "nf_std_db": float(d["nf"].std(ddof=1)),
+                       "nf_max_db": float(d["nf"].max()), "s21_min_db": float(d["s21"].min())}
+            mcdir = BUILD / "results"
+            mcdir.mkdir(parents=True, exist_ok=True)
+            np.savetxt(mcdir / f"mc_lna_bias_{view}.csv", np.column_stack([d["icc"], d["vin"], d["nf"], d["s21"]]),
+                       delimiter=",", header="isupply_incl_iref_a,v_in_v,nf_db,s21_db", comments="")
+    if write_json:
+        res = BUILD / "results"
+        res.mkdir(parents=True, exist_ok=True)
+        (res / f"lna_{view}.json").write_text(json.dumps({"form": form, "cell": cell, "netlist": str(netlist),
+                                                          "corners": out}, indent=1))
+    return out
+
+
+def check(results: dict) -> list[str]:
+    """Spec rows (spec/lna.yaml) violated by results: one line each with the numbers."""
+    rows = {r["id"]: r for r in spec()["rows"]}
+    bad = []
+
+    def need(rid, cn, val, ok):
+        if not ok:
+            r = rows[rid]
+            bad.append(f"{rid} {cn}: {val:.3g} {r['unit']} vs limit {r['limit']}")
+    for cn, r in results.items():
+        need("gain_s21", cn, r["s21_min_db"], r["s21_min_db"] >= rows["gain_s21"]["limit"])
+        need("nf_all", cn, r["nf_max_db"], r["nf_max_db"] <= rows["nf_all"]["limit"])
+        need("s11", cn, r["s11_max_db"], r["s11_max_db"] <= rows["s11"]["limit"])
+        need("stability", cn, r["mu_min"], r["mu_min"] > rows["stability"]["limit"])
+        need("vce_max", cn, r["vce_max_v"], r["vce_max_v"] <= rows["vce_max"]["limit"])
+        need("supply_current", cn, r["supply_current_a"] * 1e3,
+             r["supply_current_a"] * 1e3 <= rows["supply_current"]["limit"])
+        if cn == "typ":
+            need("nf_typ", cn, r["nf_max_db"], r["nf_max_db"] <= rows["nf_typ"]["limit"])
+            need("p1db_in", cn, r["p1db_in_dbm"], r["p1db_in_dbm"] >= rows["p1db_in"]["limit"])
+    return bad
+
+
+def write_cell(n: int | None = None) -> Path:
+    """Write the chosen design's lna_n<N> SPICE and CDL (other N: same values, IC scaled by N)."""
+    dsg = design()["params"]
+    n = n or dsg["n"]
+    kw = {k: v for k, v in dsg.items() if k not in ("n", "ic")}
+    return write(n, dsg["ic"], **kw)
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m ixla.blocks.lna.benches",
+                                 description="LNA benches over corners -> build/results/lna_<view>.json")
+    ap.add_argument("--view", default="sch", help="label of the netlist (sch, pex, ...)")
+    ap.add_argument("--form", choices=sorted(FORMS), default="short")
+    ap.add_argument("--netlist", help="netlist holding the LNA subckt (default: the generated schematic)")
+    ap.add_argument("--cell", help="subckt name in --netlist (default lna_n<N>)")
+    ap.add_argument("--write-only", action="store_true", help="only write the schematic netlists")
+    a = ap.parse_args(argv)
+    if a.write_only:
+        print(write_cell())
+        return 0
+    try:
+        res = characterize(Path(a.netlist) if a.netlist else None, a.cell, a.view, a.form)
+    except SimError as e:
+        print(f"lna_benches: error: {e}", file=sys.stderr)
+        return 1
+    for cn, r in res.items():
+        print(f"{cn:5s} S21>={r['s21_min_db']:.2f} dB  S11<={r['s11_max_db']:.2f} dB  "
+              f"NF<={r['nf_max_db']:.3f} dB  mu>={r['mu_min']:.3f}  Icc+Iref={r['supply_current_a']*1e3:.2f} mA "
+              f"(Ivcc {r['vcc_current_a']*1e3:.2f})  "
+              f"VCEmax={r['vce_max_v']:.3f} V" + (f"  iP1dB={r['p1db_in_dbm']:.1f} dBm" if "p1db_in_dbm" in r else ""))
+    for line in check(res):
+        print("SPEC NOT MET:", line)
+    print(f"-> {BUILD / 'results' / f'lna_{a.view}.json'}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,69 @@
+"""Supply current of lna_n<N> against its reference current IREF, at every corner.
+
+The chip's bias generator sources IREF into the IREF pin; the mirror sets the input array's
+current to N·IREF.  This runs the operating-point bench (benches/op_lna.cir) at IREF scaled by
+SCALES around the design's IC/N at each corner of spec/lna.yaml and writes
+build/results/lna_iref.json: {corner: {"iref_a": [...], "supply_current_a": [...] (VCC + IREF),
+"vcc_current_a": [...], "vce_max_v": [...]}}.
+
+    python -m ixla.blocks.lna.iref [--netlist F --cell C --view pex]
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+from ixla import BUILD
+from ixla.blocks.lna import benches as lb
+from ixla.blocks.lna.netlist import LnaParams, cell_name, write
+from ixla.sim.ngspice import run_many
+
+SCALES = (0.5, 0.75, 1.0, 1.25, 1.5)
+
+
+def sweep(netlist: Path | None = None, cell: str | None = None, view: str = "sch") -> dict:
+    dsg, sp_ = lb.design(), lb.spec()
+    params = LnaParams(**dsg["params"])
+    if netlist is None:
+        netlist = write(params.n, params.ic, **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
+    cell = cell or cell_name(params.n)
+    match = lb.match_netlist(dsg["match"])
+    calls, index = [], []
+    for cn, c in sp_["corners"].items():
+        for s in SCALES:
+            iref = params.iref * s
+            calls.append(("op_lna.cir", f"lna_{view}_iref_{cn}_{s:g}",
+                          dict(netlist=Path(netlist).resolve(), cell=cell, corner=lb.corner_block(c),
+                               temp=c["temp"], vcc=lb._vcc(dsg, c), iref=iref, match=match)))
+            index.append((cn, iref))
+    out: dict = {}
+    for (cn, iref), sim in zip(index, run_many(calls)):
+        r = out.setdefault(cn, {"iref_a": [], "supply_current_a": [], "vcc_current_a": [], "vce_max_v": []})
+        op = lb.op_figures(sim, params, iref)
+        r["iref_a"].append(iref)
+        for k in ("supply_current_a", "vcc_current_a", "vce_max_v"):
+            r[k].append(op[k])
+    return out
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m ixla.blocks.lna.iref", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--netlist")
+    ap.add_argument("--cell")
+    ap.add_argument("--view", default="sch")
+    a = ap.parse_args(argv)
+    out = sweep(Path(a.netlist) if a.netlist else None, a.cell, a.view)
+    res = BUILD / "results"
+    res.mkdir(parents=True, exist_ok=True)
+    path = res / f"lna_iref_{a.view}.json"
+    path.write_text(json.dumps(out, indent=1))
+    for cn, r in out.items():
+        print(f"{cn:5s} " + "  ".join(f"{i * 1e6:.0f}uA->{s * 1e3:.2f}mA" for i, s in zip(r["iref_a"], r["supply_current_a"])))
+    print(f"-> {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,454 @@
+"""Layout of the single-stage cascode LNA lna_n<N> in one cell, placed and routed by Ixla.
+
+The device list is ixla.blocks.lna.netlist's (the same source as the LNA's SPICE and CDL), so the
+layout follows the circuit's parameters.  Floorplan (y up):
+
+    row A   MIM capacitors (cmim leaves), pins hanging below them on Metal3
+    channel one horizontal Metal4 track per net (wide for GND, the emitter/input nets)
+    row B   HBT arrays (rotated so E faces the channel), poly resistors, nmos mirror,
+            tops aligned under the channel
+
+Every row-B pin drops to its net's track on a vertical Metal3 line (Via3 where it lands), every
+capacitor pin on a Metal5 line (Via4), so the two rows never cross each other; Metal3 is
+free over the resistors and the mirror, and the arrays' C/B/E leave at their top edge, so
+the lines never cross a device's own Metal3.  Q1's emitter line is as wide as its emitter
+bus and lands on the GND track next to the array; the input (IN) track is the second.
+The substrate is tied through the mirror's p-tap (GND) and the arrays' own ring meshes.
+Pins IN, OUT, VCC, GND, IREF are Metal4 labels on their tracks.
+
+    python -m ixla.blocks.lna.layout [N] OUTDIR   ->  OUTDIR/lna_n<N>.gds, lna_n<N>_layout.cdl
+    (the chosen design's values from ixla/blocks/lna/design.yaml; N defaults to the design's)
+"""
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from ixla.blocks.lna import netlist as nl
+from ixla.blocks.array import layout as array
+from ixla.layout import capacitor, nmos_mirror, resistor, route, tech
+from ixla.layout.leafkit import new_layout, snap, um
+
+GAP = 2.5            # between row-B blocks: room for an escape line
+CAP_GAP = 3.0        # between capacitors
+TRACK_SPACE = 0.6
+TRACK_W = {"GND": 3.0, "IN": 2.0, "x1": 2.0, "col": 2.0, "VCC": 2.0, "vcas": 2.0}
+TRACK_ORDER = ["GND", "IN", "x1", "col", "VCC", "vcas", "fb", "OUT", "IREF", "nr", "br1",
+               "dm2", "nb", "bref"]
+V_MIN = 0.3          # narrowest Metal3 drop (one Via3 with its enclosures fits in 0.29)
+V_SPACE = 0.3        # least clearance between drops of different nets
+# a pin sits on its track right above this block's drop (else at the track's left end)
+PIN_AT = {"GND": ("Q1", "E")}
+# a pin landed on an array's base bus instead of a track: the bus is widened outside the array
+# by BUS_EXT µm and stacked Metal2+Metal3+Metal4 over its whole length (via arrays), its Metal3
+# drop to the track is as wide, and the pin is the Metal4 plate at the bus's middle.  Then no
+# drop, via or track is in series with every Q1 base (post-layout NF, docs/lna_signoff.md)
+PIN_ON_BUS = {"IN": ("Q1", "B")}
+BUS_EXT = 3.0
+# array buses stacked Metal2+Metal3+Metal4 over their whole length, with a drop as wide as the
+# bus, and how far each is widened outside the array (µm): the input's base bus (IN), Q1's
+# collector bus, Q2's base and collector buses (x1, vcas, col: their R is in series with the cascode's emitter and
+# base, post-layout NF and S11, docs/lna_signoff.md)
+STACKED_BUS = {("Q1", "B"): BUS_EXT, ("Q1", "C"): 0.0, ("Q2", "B"): BUS_EXT, ("Q2", "C"): 0.0}
+# orientation of each array in row B (E must face the channel above): "flip" mirrors it
+# top-down (B bus left, C bus right), "rot180" turns it (C left, B right).  Q1's collector bus
+# then faces Q2's emitter bus, and Q2's base bus the cascode's divider and decoupling.
+ORIENT = {"Q1": "flip", "Q2": "rot180"}
+# row A: capacitors in this order of the first of their nets found here (else device order):
+# CF by IN, the cascode-base decoupling CD over Q1/Q2, COUT beside it, CB last
+CAP_ORDER = ["IN", "vcas", "col", "nb"]
+
+
+def _u(v) -> float:
+    """'36.515u' -> 36.515 (µm)."""
+    m = re.fullmatch(r"([0-9.eE+-]+)u", str(v))
+    return float(m.group(1)) if m else float(v) * 1e6
+
+
+def cell_pins(cell) -> dict:
+    """{label: (metal, (x1, y1, x2, y2) µm)} of a cell's top-level pins: each text label on
+    a <metal>.text layer with the <metal>.pin rectangle under it."""
+    ly, d = cell.layout(), cell.layout().dbu
+    out = {}
+    for m in route.METALS:
+        t_li = ly.find_layer(*tech.layer(m, "text"))
+        p_li = ly.find_layer(*tech.layer(m, "pin"))
+        if t_li is None:
+            continue
+        for s in cell.shapes(t_li).each():
+            if not s.is_text():
+                continue
+            pt = s.text.trans.disp
+            boxes = [b.bbox() for b in cell.shapes(p_li).each()] if p_li is not None else []
+            hit = [b for b in boxes if b.contains(db.Point(pt.x, pt.y))]
+            if not hit:
+                raise RuntimeError(f"{cell.name}: label {s.text.string} has no pin shape")
+            b = min(hit, key=lambda b: b.area())
+            out[s.text.string] = (m, (b.left * d, b.bottom * d, b.right * d, b.top * d))
+    return out
+
+
+class Block:
+    """A placed leaf: cell, transformation, and which LNA net each of its pins carries."""
+
+    def __init__(self, cell, conns: dict, orient: str | None = None):
+        if orient not in (None, "rot180", "flip"):
+            raise ValueError(f"orientation {orient!r}: None, 'rot180' or 'flip'")
+        self.cell, self.conns, self.orient = cell, conns, orient
+        self.trans = db.Trans()
+        self.pins = cell_pins(cell)
+
+    def size(self):
+        b = self.cell.bbox()
+        return b.width() * tech.DBU, b.height() * tech.DBU
+
+    def place(self, x_left: float, y_ref: float, align: str):
+        """Put the block's bbox left edge at x_left and its top (align='top') or bottom edge
+        at y_ref."""
+        b = self.cell.bbox()
+        rot = {"rot180": db.Trans(2, False, 0, 0), "flip": db.Trans(db.Trans.M0), None: db.Trans()}[self.orient]
+        bb = b.transformed(rot)
+        dy = um(y_ref) - (bb.top if align == "top" else bb.bottom)
+        self.trans = db.Trans(um(x_left) - bb.left, dy) * rot
+
+    def bbox(self):
+        b = self.cell.bbox().transformed(self.trans)
+        d = tech.DBU
+        return (b.left * d, b.bottom * d, b.right * d, b.top * d)
+
+    def pin(self, name):
+        m, (x1, y1, x2, y2) = self.pins[name]
+        b = db.Box(um(x1), um(y1), um(x2), um(y2)).transformed(self.trans)
+        d = tech.DBU
+        return m, (b.left * d, b.bottom * d, b.right * d, b.top * d)
+
+
+def _group(devs):
+    """HBT units grouped into arrays by name prefix ('Q1_3' -> 'Q1'), other devices by name."""
+    arrays, others = {}, []
+    for d in devs:
+        if d.kind == "npn":
+            key = d.name.rsplit("_", 1)[0]
+            arrays.setdefault(key, []).append(d)
+        else:
+            others.append(d)
+    return arrays, others
+
+
+def _blocks(p, ly):
+    devs = nl.devices(p)
+    arrays, others = _group(devs)
+    byname = {d.name: d for d in others}
+    row_b, row_a = [], []
+    for key in ("Q1", "Q2"):
+        units = arrays[key]
+        c, b, e, _ = units[0].nodes
+        row_b.append(Block(array.hbt_array(len(units), layout=ly), {"C": c, "B": b, "E": e},
+                           orient=ORIENT[key]))
+        row_b[-1].name = key
+
+    def res(d):
+        cell = resistor.resistor(d.model, _u(d.params["w"]), _u(d.params["l"]), layout=ly)
+        return Block(cell, {"a": d.nodes[0], "b": d.nodes[1]})
+
+    bias_q = [k for k in arrays if k not in ("Q1", "Q2")]
+    # each bias HBT's base resistor sits beside it; every other resistor goes in device order
+    base_res = {}
+    for k in bias_q:
+        base = arrays[k][0].nodes[1]
+        r = [d for d in others if d.kind == "res" and base in d.nodes[:2]]
+        if len(r) == 1:
+            base_res[k] = r[0]
+    paired = {d.name for d in base_res.values()}
+    for d in others:
+        if d.kind == "res" and d.name not in paired:
+            row_b.append(res(d))
+    mos = [d for d in others if d.kind == "nmos"]
+    if len(mos) != 2:
+        raise ValueError(f"expected one nmos mirror pair, found {len(mos)} nmos")
+    n1, n2 = mos
+    w1, w2 = _u(n1.params["w"]), _u(n2.params["w"])
+    ratio = round(w2 / w1)
+    if abs(ratio * w1 - w2) > 1e-6 or n1.params["l"] != n2.params["l"] or n1.nodes[1] != n2.nodes[1]:
+        raise ValueError("N1/N2 are not a mirror pair of integer ratio with a common gate")
+    mir = nmos_mirror.nmos_mirror(ratio, w1, _u(n1.params["l"]), int(n1.params["ng"]),
+                                  split_sources=True, layout=ly)
+    row_b.append(Block(mir, {"iref": n1.nodes[0], "iout": n2.nodes[0], "sref": n1.nodes[2],
+                             "sout": n2.nodes[2], "vss": n1.nodes[3]}))
+    for qname in bias_q:
+        if qname in base_res:
+            row_b.append(res(base_res[qname]))
+        units = arrays[qname]
+        c, b, e, _ = units[0].nodes
+        row_b.append(Block(array.hbt_array(len(units), layout=ly), {"C": c, "B": b, "E": e},
+                           orient="rot180"))
+    kinds = {d.kind for d in others} - {"res", "nmos", "cap"}
+    if kinds:
+        raise ValueError(f"no placement for device kinds {sorted(kinds)}")
+    def cap_rank(d):
+        hit = [CAP_ORDER.index(x) for x in d.nodes[:2] if x in CAP_ORDER]
+        return min(hit) if hit else len(CAP_ORDER)
+    for d in sorted((d for d in others if d.kind == "cap"), key=cap_rank):
+        cell = capacitor.capacitor(_u(d.params["w"]), _u(d.params["l"]), layout=ly)
+        for _ in range(int(d.params.get("m", 1))):      # m equal squares side by side
+            row_a.append(Block(cell, {"top": d.nodes[0], "bot": d.nodes[1]}))
+    return row_b, row_a
+
+
+def _on_right(blk: Block, x1: float, x2: float) -> bool:
+    """Whether the span x1..x2 (a placed block's bus) lies in the right half of the block."""
+    bx1, _, bx2, _ = blk.bbox()
+    return (x1 + x2) / 2 > (bx1 + bx2) / 2
+
+
+def _bus_ext(blk: Block) -> tuple[float, float]:
+    """(left, right) room a placed array block needs outside its bbox for its widened buses."""
+    left = right = 0.0
+    for (name, pin), ext in STACKED_BUS.items():
+        if getattr(blk, "name", None) == name and ext:
+            _, (x1, _, x2, _) = blk.pin(pin)
+            if _on_right(blk, x1, x2):
+                right = max(right, ext)
+            else:
+                left = max(left, ext)
+    return left, right
+
+
+class Drop:
+    """A vertical Metal3 line from a pin's access point to its net's track."""
+
+    def __init__(self, net, x1, x2, y, metal="Metal3"):
+        self.net, self.x1, self.x2, self.y = net, snap(x1), snap(x2), snap(y)
+        self.metal = metal
+
+
+def _access(top, blk: Block, name: str, drops: list):
+    """Bring pin `name` of `blk` up to Metal3 and record where its drop starts."""
+    net = blk.conns.get(name)
+    if net is None:
+        return
+    metal, (x1, y1, x2, y2) = blk.pin(name)
+    cx = (x1 + x2) / 2
+    if isinstance(blk.cell, db.Cell) and blk.cell.name.startswith("hbt_array"):
+        if metal == "Metal3":                   # E: the whole emitter bus width
+            drops.append(Drop(net, x1, x2, y2))
+            return
+        key = (getattr(blk, "name", None), name)
+        if key in STACKED_BUS:
+            # the stacked bus, widened outwards (away from the array) by STACKED_BUS[key]
+            ext = STACKED_BUS[key]
+            if _on_right(blk, x1, x2):
+                x2 = x2 + ext
+            else:
+                x1 = x1 - ext
+            route.box(top, "Metal2", x1, y1, x2, y2)
+            route.via_stack(top, "Metal2", "Metal4", x1, y1, x2, y2)
+            if key in PIN_ON_BUS.values():
+                pin_net = [k for k, v in PIN_ON_BUS.items() if v == key][0]
+                ym = (y1 + y2) / 2
+                route.pin(top, "Metal4", x1, snap(ym - 2.0), x2, snap(ym + 2.0), pin_net)
+            drops.append(Drop(net, x1, x2, y2 - 1.0))
+            return
+        yb = y2 - 1.0                           # C/B buses: land at their top end
+        w = min(x2 - x1, 2.0)
+        route.via_stack(top, metal, "Metal3", cx - w / 2, yb, cx + w / 2, y2)
+        drops.append(Drop(net, cx - w / 2, cx + w / 2, yb))
+        return
+    if blk.cell.name.startswith(("rppd", "rsil", "rhigh")):
+        st = route.via_stack(top, metal, "Metal3", x1, y1, x2, y2)
+        if name == "b":
+            w = max(V_MIN, min(x2 - x1, 1.0))
+            drops.append(Drop(net, cx - w / 2, cx + w / 2, y1))
+        else:                                   # a: escape along the block's left side
+            bx = blk.bbox()[0]
+            ex1, ex2 = bx - 1.6, bx - 1.0
+            route.box(top, "Metal3", ex1, st[1], st[2], st[3])
+            drops.append(Drop(net, ex1, ex2, st[1]))
+        return
+    if blk.cell.name.startswith("nmos_mirror"):
+        if name in ("iref", "iout"):
+            w = max(V_MIN, x2 - x1) if x2 - x1 < 0.6 else 0.6
+            route.via_stack(top, metal, "Metal3", cx - w / 2, y1, cx + w / 2, y2)
+            drops.append(Drop(net, cx - w / 2, cx + w / 2, y1))
+        elif name in ("sref", "sout"):
+            xa, xb = (x1, x1 + 0.4) if name == "sref" else (x2 - 0.4, x2)
+            route.via_stack(top, metal, "Metal3", xa, y1, xb, y2)
+            drops.append(Drop(net, xa, xb, y1))
+        else:                                   # vss: a Metal1 stub out of the left end
+            route.box(top, "Metal1", x1 - 1.5, y1, x1, y2)
+            route.via_stack(top, "Metal1", "Metal3", x1 - 1.5, y1, x1 - 1.0, y2)
+            drops.append(Drop(net, x1 - 1.5, x1 - 1.0, y1))
+        return
+    if blk.cell.name.startswith("cmim"):
+        drops.append(Drop(net, x1, x2, y1, "Metal5"))   # down from the Metal5 of the tab
+        return
+    raise RuntimeError(f"no access rule for {blk.cell.name}.{name}")
+
+
+def _check_drops(drops):
+    """Drops of different nets must keep V_SPACE apart where their y spans overlap."""
+    for i, a in enumerate(drops):
+        for b in drops[i + 1:]:
+            if a.net == b.net or a.metal != b.metal:
+                continue
+            if a.x1 - V_SPACE < b.x2 and b.x1 - V_SPACE < a.x2 and \
+                    min(a.y, a.y_t) < max(b.y, b.y_t) and min(b.y, b.y_t) < max(a.y, a.y_t):
+                raise RuntimeError(f"drops {a.net} [{a.x1}, {a.x2}] and {b.net} [{b.x1}, {b.x2}] collide")
+
+
+def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, **kw):
+    """Build lna_n<n> (circuit parameters as ixla.blocks.lna.netlist.LnaParams) and return the cell.
+    Its bounding box starts at (0, 0)."""
+    p = nl.LnaParams(n=n, ic=ic, **kw)
+    ly = layout or new_layout()
+    name = nl.cell_name(n)
+    top = ly.create_cell(name)
+    row_b, row_a = _blocks(p, ly)
+
+    x = 2.0
+    for blk in row_b:
+        blk.place(x, 0.0, "top")
+        left, right = _bus_ext(blk)
+        if left:
+            blk.place(x + left, 0.0, "top")
+        x = blk.bbox()[2] + right + GAP
+
+    nets = [t for t in TRACK_ORDER]
+    for blk in row_b + row_a:
+        for net in blk.conns.values():
+            if net not in nets:
+                nets.append(net)
+    used = {net for blk in row_b + row_a for net in blk.conns.values()}
+    tracks, y = {}, 2.0
+    for net in nets:
+        if net in used:
+            w = TRACK_W.get(net, 1.0)
+            tracks[net] = (snap(y), snap(y + w))
+            y += w + TRACK_SPACE
+    y_a = snap(y + 2.0)
+    x = 2.0
+    for blk in row_a:
+        blk.place(x, y_a, "bottom")
+        x = blk.bbox()[2] + CAP_GAP
+
+    for blk in row_b + row_a:
+        top.insert(db.CellInstArray(blk.cell.cell_index(), blk.trans))
+
+    drops = []
+    for blk in row_b + row_a:
+        for pname in blk.pins:
+            k = len(drops)
+            _access(top, blk, pname, drops)
+            for dr in drops[k:]:
+                dr.src = (getattr(blk, "name", blk.cell.name), pname)
+    for dr in drops:
+        t0, t1 = tracks[dr.net]
+        dr.y_t = t1 if dr.y < t0 else t0
+    _check_drops(drops)
+
+    span = {}
+    for dr in drops:
+        t0, t1 = tracks[dr.net]
+        ya, yb = (dr.y, t1) if dr.y < t0 else (t0, dr.y)
+        route.box(top, dr.metal, dr.x1, ya, dr.x2, yb)
+        route.via_array(top, "Via3" if dr.metal == "Metal3" else "Via4", dr.x1, t0, dr.x2, t1)
+        lo, hi = span.get(dr.net, (dr.x1, dr.x2))
+        span[dr.net] = (min(lo, dr.x1), max(hi, dr.x2))
+    for net, (t0, t1) in tracks.items():
+        lo, hi = span[net]
+        route.box(top, "Metal4", lo, t0, hi, t1)
+        if net in nl.PINS and net not in PIN_ON_BUS:
+            at = [dr for dr in drops if dr.net == net and dr.src == PIN_AT.get(net)]
+            if at:                              # the pin right above that drop
+                cx = (at[0].x1 + at[0].x2) / 2
+                px = snap(min(max(lo, cx - 2.0), hi - 4.0))
+                route.pin(top, "Metal4", px, t0, min(hi, px + 4.0), t1, net)
+            else:
+                route.pin(top, "Metal4", lo, t0, min(hi, lo + 4.0), t1, net)
+    _substrate_tie(top, row_b)
+    _strip_child_labels(top)
+    b = top.bbox()
+    top.transform(db.Trans(-b.left, -b.bottom))
+    return top
+
+
+def _substrate_tie(top, row_b):
+    """A p-tap strip under the whole of row B, tied on Metal1 to the mirror's tap (GND) and
+    to each HBT array's ring mesh, so the substrate is held at GND by metal everywhere."""
+    y_low = min(blk.bbox()[1] for blk in row_b)
+    x_lo = min(blk.bbox()[0] for blk in row_b)
+    x_hi = max(blk.bbox()[2] for blk in row_b)
+    s1 = snap(y_low - 1.5)
+    s0 = snap(s1 - 0.6)
+    route.ptap_strip(top, x_lo, s0, x_hi, s1)
+    ly = top.layout()
+    m1 = ly.layer(*tech.layer("Metal1"))
+    for blk in row_b:
+        name = blk.cell.name
+        if name.startswith("hbt_array"):
+            mesh = blk.cell.bbox_per_layer(m1).transformed(blk.trans)
+            cx = mesh.center().x * tech.DBU
+            route.box(top, "Metal1", cx - 1.0, s1, cx + 1.0, mesh.bottom * tech.DBU + 0.3)
+        elif name.startswith("nmos_mirror"):
+            _, (x1, y1, x2, y2) = blk.pin("vss")
+            route.box(top, "Metal1", x1, s1, x1 + 1.0, y1 + 0.1)
+
+
+def _strip_child_labels(top):
+    """Remove the leaves' own pin labels and pin shapes inside the LNA: the LVS deck would
+    promote them to extra top-level ports.  Only the LNA's five pins stay.  The kit's own
+    device cells keep theirs: the DRC deck recognises an npn13G2 by its Metal2 pin "E"."""
+    ly = top.layout()
+    purposes = [(tech.layer(m, "text"), tech.layer(m, "pin")) for m in route.METALS]
+    for ci in top.called_cells():
+        c = ly.cell(ci)
+        if c.is_proxy() or c.is_library_cell() or c.is_pcell_variant():
+            continue
+        for pair in purposes:
+            for ln, dt in pair:
+                li = ly.find_layer(ln, dt)
+                if li is not None:
+                    c.shapes(li).clear()
+
+
+def layout_cdl(n: int = 8, ic: float = 6e-3, **kw) -> str:
+    """The LNA's CDL as LVS compares it with this layout: ixla.blocks.lna.netlist's CDL, with the
+    HBT substrate terminal on GND (the layout ties the substrate to GND through p-taps)."""
+    return nl.lna_cdl(n, ic, **kw).replace(" sub! ", " GND ")
+
+
+def area_um2(cell) -> float:
+    b = cell.bbox()
+    return b.width() * b.height() * tech.DBU ** 2
+
+
+def design_kw(n: int | None = None) -> tuple[int, float, dict]:
+    """(n, ic, other LnaParams) of the chosen design (ixla/blocks/lna/design.yaml); `n` overrides its N
+    (other N: the same values, as ixla.blocks.lna.benches.write_cell does)."""
+    from ixla.blocks.lna.benches import design
+    p = dict(design()["params"])
+    dn, ic = p.pop("n"), p.pop("ic")
+    return (n or dn), ic, p
+
+
+def main(argv=None) -> int:
+    """python -m ixla.blocks.lna.layout [N] OUTDIR: lna_n<N> of the chosen design (N defaults to its)."""
+    a = sys.argv[1:] if argv is None else argv
+    if len(a) not in (1, 2):
+        print("usage: python -m ixla.blocks.lna.layout [N] OUTDIR", file=sys.stderr)
+        return 2
+    n, ic, kw = design_kw(int(a[0]) if len(a) == 2 else None)
+    out = Path(a[-1])
+    out.mkdir(parents=True, exist_ok=True)
+    cell = lna_layout(n, ic, **kw)
+    cell.write(str(out / f"{cell.name}.gds"))
+    (out / f"{cell.name}_layout.cdl").write_text(layout_cdl(n, ic, **kw))
+    b = cell.bbox()
+    print(f"{cell.name}: {b.width() / 1000:.2f} x {b.height() / 1000:.2f} um = "
+          f"{area_um2(cell) * 1e-6:.4f} mm2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,199 @@
+"""Transistor-level netlist of the single-stage cascode LNA `lna_n<N>` (SPICE and CDL).
+
+One function of its parameters, `lna_netlist(n, ic, ...)`, returns the SPICE subckt text; the
+CDL form (LVS element letters, per KIT_NOTES) comes from the same device list.  Every element
+is a kit device: npn13G2 (Nx=1 units, le=0.9u we=0.07u), sg13_lv_nmos, rppd/rhigh/rsil, cap_cmim.
+The input match is external (benches, `match_netlist`); nothing ideal is inside the cell.
+
+Topology (docs/lna_design.md):
+    Q1   input array, N units:        C=x1   B=IN    E=GND
+    Q2   cascode array, NC units:     C=col  B=vcas  E=x1
+    RC   collector load (rppd)        VCC - col
+    RF + CF  shunt feedback (rppd + cmim)   col - fb - IN
+    COUT output coupling (cmim)       col - OUT
+    ROUT OUT to GND (rppd): DC path of OUT, damps the output below the band (stability)
+    RD1/RD2 + CD  cascode base divider and decoupling (rppd, cmim)
+    bias: IREF (sourced by the chip's bias generator) -> MN1 (diode nmos) -> QR1 (HBT diode,
+          base through RBR1 = N*RB like QREF),
+          MN2 (gate = IREF node, same size as MN1) -> QREF (1 unit); the equal VGS+VBE stacks
+          force I(QREF) = IREF.  Q1 mirrors QREF through RB (rhigh) into IN; QREF's base sees
+          RBREF = N*RB so the base-current drops match.  CB decouples the bias node.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field, asdict
+from pathlib import Path
+
+from ixla import BUILD
+
+UNIT = "le=0.9u we=0.07u Nx=1"
+RSH = {"rppd": 260.0, "rhigh": 1360.0, "rsil": 7.0}      # ohm/sq, res_typ (cornerRES.lib)
+RZ = {"rppd": 35e-6, "rhigh": 0.0, "rsil": 4.5e-6}         # ohm*m head resistance (rzspec)
+CMIM_F_PER_M2 = 1.5e-3                                     # cap_carea 1.5 fF/um^2 (cap_typ)
+CMIM_MAX_SIDE = 75.0                                       # um; larger caps are split (m>1)
+
+
+def _um(x: float) -> str:
+    """A length in metres as a kit parameter string on the 5 nm grid ('1.235u')."""
+    v = round(x * 1e6 / 0.005) * 0.005
+    return f"{v:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+@dataclass
+class Device:
+    """One kit device: name without prefix letter, kind, nodes, kit parameters."""
+    name: str
+    kind: str            # npn | nmos | res | cap
+    nodes: tuple
+    model: str
+    params: dict = field(default_factory=dict)
+    value: float = 0.0   # nominal R or C, for documentation
+
+    def spice(self) -> str:
+        p = " ".join(f"{k}={v}" for k, v in self.params.items())
+        return f"X{self.kind[0].upper()}{self.name} {' '.join(self.nodes)} {self.model} {p}"
+
+    def cdl(self) -> str:
+        p = " ".join(f"{k}={v}" for k, v in self.params.items())
+        letter = {"npn": "Q", "nmos": "M", "res": "R", "cap": "C"}[self.kind]
+        nodes = list(self.nodes)      # HBT substrate on GND: the layout's substrate is the GND net
+        return f"{letter}{self.name} {' '.join(nodes)} {self.model} {p}"
+
+
+def resistor(name: str, a: str, b: str, r: float, model: str = "rppd", w: float = 1e-6,
+             sub: str = "GND") -> Device:
+    """Kit poly resistor of nominal value r: l from sheet and head resistance at width w."""
+    l = (r - 2 * RZ[model] / w) * w / RSH[model]
+    if l < 0.5e-6:
+        raise ValueError(f"{name}: {r:.1f} ohm too small for {model} at w={w*1e6:g} um")
+    return Device(name, "res", (a, b, sub), model, {"w": _um(w), "l": _um(l), "m": 1}, r)
+
+
+def resistor_chain(name: str, a: str, b: str, r: float, model: str = "rhigh", w: float = 1e-6,
+                   lmax: float = 60e-6) -> list[Device]:
+    """Resistor r from a to b as k equal series pieces, each at most lmax long (the layout stands
+    resistors upright in the device row: a long bias resistor would set the cell's height)."""
+    l = (r - 2 * RZ[model] / w) * w / RSH[model]
+    k = max(1, math.ceil(l / lmax))
+    if k == 1:
+        return [resistor(name, a, b, r, model, w)]
+    nodes = [a] + [f"{b}_{i}" for i in range(1, k)] + [b]
+    return [resistor(f"{name}{chr(ord('a') + i)}", nodes[i], nodes[i + 1], r / k, model, w) for i in range(k)]
+
+
+def capacitor(name: str, a: str, b: str, c: float) -> Device:
+    """Kit MIM capacitor of about c (square plates, split into m equal squares above 75 um)."""
+    m = max(1, math.ceil(c / (CMIM_F_PER_M2 * 1e-12 * CMIM_MAX_SIDE ** 2)))
+    side = math.sqrt(c / m / (CMIM_F_PER_M2 * 1e-12)) * 1e-6
+    return Device(name, "cap", (a, b), "cap_cmim", {"w": _um(side), "l": _um(side), "m": m}, c)
+
+
+def hbt_array(name: str, n: int, c: str, b: str, e: str, sub: str = "GND") -> list[Device]:
+    """N parallel npn13G2 Nx=1 units (what the kit's LVS extracts as one device with m=N)."""
+    return [Device(f"{name}_{i}", "npn", (c, b, e, sub), "npn13G2",
+                   {"le": "0.9u", "we": "0.07u", "Nx": 1}) for i in range(n)]
+
+
+def nmos(name: str, d: str, g: str, s: str, b: str, w: float, l: float, ng: int = 1) -> Device:
+    return Device(name, "nmos", (d, g, s, b), "sg13_lv_nmos", {"w": _um(w), "l": _um(l), "ng": ng})
+
+
+@dataclass
+class LnaParams:
+    """Design values of lna_n<N> (defaults: the chosen design, docs/lna_design.md)."""
+    n: int = 8                 # input array units
+    ic: float = 6e-3           # A, input-device collector current (IREF = ic / n)
+    nc: int = 8                # cascode array units
+    rc: float = 150.0          # ohm, collector load
+    wrc: float = 4e-6          # m, collector load width (carries IC)
+    rf: float = 600.0          # ohm, shunt feedback
+    cf: float = 2e-12          # F, feedback DC block
+    cout: float = 4e-12        # F, output coupling
+    rout: float = 2e3          # ohm, OUT to GND: DC path and low-frequency damping (mu > 1 at 50 MHz)
+    rb: float = 4e3            # ohm, base bias resistor of Q1
+    rd1: float = 8e3           # ohm, cascode divider VCC-vcas
+    rd2: float = 10e3          # ohm, cascode divider vcas-GND
+    cd: float = 3e-12          # F, cascode-base decoupling
+    cb: float = 2e-12          # F, bias-node decoupling
+    rm2: float = 800.0         # ohm, drain resistor of MN2 (keeps lv nmos VDS within 1.2 V)
+    wm: float = 10e-6          # m, mirror nmos width
+    lm: float = 0.5e-6         # m, mirror nmos length
+    ngm: int = 2               # mirror nmos fingers
+    wrh: float = 1e-6          # m, width of the rhigh bias resistors (RB, RBR1, RBREF)
+    rbref: float = 0.0         # ohm, base resistors of QR1/QREF (0: n*rb, full base-current match)
+    iref_a: float = 0.0        # A, reference current into IREF (0: ic/n)
+
+    @property
+    def iref(self) -> float:
+        return self.iref_a or self.ic / self.n
+
+    @property
+    def rbr(self) -> float:
+        return self.rbref or self.rb * self.n
+
+
+def devices(p: LnaParams) -> list[Device]:
+    d = []
+    d += hbt_array("Q1", p.n, "x1", "IN", "GND")
+    d += hbt_array("Q2", p.nc, "col", "vcas", "x1")
+    d.append(resistor("RC", "VCC", "col", p.rc, w=p.wrc))
+    d.append(resistor("RF", "col", "fb", p.rf, w=2e-6))
+    d.append(capacitor("CF", "fb", "IN", p.cf))
+    d.append(capacitor("COUT", "col", "OUT", p.cout))
+    d.append(resistor("ROUT", "OUT", "GND", p.rout))
+    d.append(resistor("RD1", "VCC", "vcas", p.rd1))
+    d.append(resistor("RD2", "vcas", "GND", p.rd2))
+    d.append(capacitor("CD", "vcas", "GND", p.cd))
+    # bias: stacked nmos mirror + HBT diodes
+    d.append(nmos("N1", "IREF", "IREF", "nr", "GND", p.wm, p.lm, p.ngm))
+    d += resistor_chain("RBR1", "nr", "br1", p.rbr, w=p.wrh)
+    d += hbt_array("QR1", 1, "nr", "br1", "GND")
+    d.append(resistor("RM2", "VCC", "dm2", p.rm2))
+    d.append(nmos("N2", "dm2", "IREF", "nb", "GND", p.wm, p.lm, p.ngm))
+    d += resistor_chain("RBREF", "nb", "bref", p.rbr, w=p.wrh)
+    d += hbt_array("QREF", 1, "nb", "bref", "GND")
+    d.append(capacitor("CB", "nb", "GND", p.cb))
+    d.append(resistor("RB", "nb", "IN", p.rb, model="rhigh", w=p.wrh))
+    return d
+
+
+PINS = ("IN", "OUT", "VCC", "GND", "IREF")
+
+
+def cell_name(n: int) -> str:
+    return f"lna_n{n}"
+
+
+def _header(p: LnaParams, kind: str) -> list[str]:
+    return [f"* {cell_name(p.n)} ({kind}): single-stage cascode LNA, generated by ixla.blocks.lna.netlist",
+            f"* N={p.n} IC={p.ic*1e3:g} mA NC={p.nc} RC={p.rc:g} RF={p.rf:g} IREF={p.iref*1e6:g} uA",
+            f"* pins: {' '.join(PINS)}; IREF is sourced by the chip's bias generator"]
+
+
+def lna_netlist(n: int = 8, ic: float = 6e-3, **kw) -> str:
+    """SPICE subckt text of lna_n<n> biased for collector current ic (A) in the input array."""
+    p = LnaParams(n=n, ic=ic, **kw)
+    lines = _header(p, "spice") + [f".subckt {cell_name(n)} {' '.join(PINS)}"]
+    lines += [d.spice() for d in devices(p)]
+    lines.append(f".ends {cell_name(n)}")
+    return "\n".join(lines) + "\n"
+
+
+def lna_cdl(n: int = 8, ic: float = 6e-3, **kw) -> str:
+    """CDL (LVS) form of the same circuit: Q/M/R/C element letters."""
+    p = LnaParams(n=n, ic=ic, **kw)
+    lines = _header(p, "cdl") + [f".SUBCKT {cell_name(n)} {' '.join(PINS)}"]
+    lines += [d.cdl() for d in devices(p)]
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+def write(n: int = 8, ic: float = 6e-3, outdir: Path | None = None, **kw) -> Path:
+    """Write build/cells/lna_n<n>/lna_n<n>.spice and .cdl; return the .spice path."""
+    out = Path(outdir or BUILD / "cells" / cell_name(n))
+    out.mkdir(parents=True, exist_ok=True)
+    sp = out / f"{cell_name(n)}.spice"
+    sp.write_text(lna_netlist(n, ic, **kw))
+    (out / f"{cell_name(n)}.cdl").write_text(lna_cdl(n, ic, **kw))
+    return sp

@@ -48,7 +48,7 @@ ixla array --n 4 --cut-emitter-strap --lvs --out build/faults   # planted fault:
 
 ## The LNA
 `lna_n<N>`: cascode LNA for 0.5–3 GHz from the compiled arrays, kit resistors/caps and an nmos
-mirror; the chosen design and the stated external input match are data in ixla/lna_design.yaml
+mirror; the chosen design and the stated external input match are data in ixla/blocks/lna/design.yaml
 (docs/lna_design.md). Views in build/cells/lna_n<N>/: .gds .spice .cdl .sym .lef .va, and an
 xschem testbench in xschem/ (docs/lna_views.md).
 ```

@@ -1,6 +1,6 @@
 # npn13G2 arrays (`hbt_array_n<N>`)
 
-`ixla.layout.array.hbt_array(n)` tiles N units of the kit's PCell **npn13G2** (Nx=1,
+`ixla.blocks.array.layout.hbt_array(n)` tiles N units of the kit's PCell **npn13G2** (Nx=1,
 le=0.9 µm, we=0.07 µm, from library SG13_dev at build time) into one cell with pins
 **C, B, E, SUB**; N = 1…128 (anything else: one-line error, no files).
 

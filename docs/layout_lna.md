@@ -13,8 +13,8 @@ kit LVS forms `M d g s b sg13_lv_nmos w= l= ng=`, `R a b sub rppd w= l= m= b=`,
 GDS + CDL.  Routing helpers in µm (boxes, straight/L routes, via arrays, via stacks from
 Activ/GatPoly up to TopMetal1, pins, p-tap strips) are in `ixla/layout/route.py`.
 
-## lna_n<N> (`ixla/layout/lna.py`)
-Built from `ixla.lna_netlist.devices()`: row B (input and cascode arrays with E facing up,
+## lna_n<N> (`ixla/blocks/lna/layout.py`)
+Built from `ixla.blocks.lna.netlist.devices()`: row B (input and cascode arrays with E facing up,
 resistors, mirror, bias HBTs) under a channel of Metal4 tracks, one per net; row A of MIM
 caps above.  Row-B pins drop on Metal3, cap pins on Metal5, so the rows never cross.  Q1's
 emitter line is its full emitter-bus width onto the GND track (the lowest, 3 µm), with the GND
@@ -34,7 +34,7 @@ the mirror's GND tap.  Pins IN OUT VCC GND IREF on Metal4.
 | 8 | 164.29 × 146.56 | 0.0241 | 0 | match |
 | 16 | 164.29 × 146.56 | 0.0241 | 0 | match |
 | 64 (the design) | 178.20 × 162.60 | 0.0290 | 0 | match |
-(the chosen design's values with N replaced, as `python -m ixla.layout.lna N OUTDIR` builds them;
+(the chosen design's values with N replaced, as `python -m ixla.blocks.lna.layout N OUTDIR` builds them;
 the row of caps and the channel set the size up to N = 16.)
 
 ## Pitfalls met

@@ -1,8 +1,8 @@
 # LNA at transistor level: lna_n<N> (schematic)
 
-Generator `ixla/lna_netlist.py` (`lna_netlist(n, ic, ...)` → SPICE subckt `lna_n<N>`, `lna_cdl` → CDL with
+Generator `ixla/blocks/lna/netlist.py` (`lna_netlist(n, ic, ...)` → SPICE subckt `lna_n<N>`, `lna_cdl` → CDL with
 Q/M/R/C letters and the HBT substrate terminal on GND, `write` → `build/cells/lna_n<N>/lna_n<N>.{spice,cdl}`);
-chosen values in `ixla/lna_design.yaml`; benches in `benches/` run by `ixla/lna_benches.py` (`make sim-lna`,
+chosen values in `ixla/blocks/lna/design.yaml`; benches in `benches/` run by `ixla/blocks/lna/benches.py` (`make sim-lna`,
 `make sim-lna-long`, `make sim-lna LNA_VIEW=pex LNA_NETLIST=<file> LNA_CELL=<subckt>` for an extracted
 netlist); tests `tests/test_lna_sim.py` (short form, ~20 s on 2 cores, including the layout's bounding box).
 
@@ -48,8 +48,8 @@ From the 50 Ω source towards IN (6 elements; three L–C low-pass sections and 
 | 5 | series L | 4.786 nH |
 | 6 | series C (DC block at IN) | 17.44 pF |
 
-How the values were found (`python -m ixla.lna_match --pex build/cells/lna_n64/lna_n64.pex.spice --s11 -10.5`,
-module `ixla/lna_match.py`): the cell's two-port S-parameters and noise parameters (NFmin, Rn,
+How the values were found (`python -m ixla.blocks.lna.match --pex build/cells/lna_n64/lna_n64.pex.spice --s11 -10.5`,
+module `ixla/blocks/lna/match.py`): the cell's two-port S-parameters and noise parameters (NFmin, Rn,
 Γopt from ngspice `.sp` with noise, port 1 at IN through a DC block only, 21 points over
 0.5–3 GHz) were taken at the three corners **of both the schematic and the extracted cell**; the
 ladder's ABCD matrix was cascaded with them in Python (exact: the match is lossless, so NF =
@@ -97,7 +97,7 @@ the short RB (rhigh w=0.5u l=2.6u) against RBREF, since the ≈ 84 mV base drop 
 sensitive to their mismatch, and the smaller IREF (125 µA) in the nmos pair.
 
 S22 (not a spec row): −3.7 dB typ.  `make lna-layout` builds the layout of exactly this design
-(`python -m ixla.layout.lna`, values of `lna_design.yaml`) and runs DRC and LVS.
+(`python -m ixla.blocks.lna.layout`, values of `lna_design.yaml`) and runs DRC and LVS.
 Monte Carlo (mismatch libs, seed 12345, 20 runs, typ): supply current (incl. IREF) 8.05 ± 0.31 mA
 (max 8.61 mA), NF at 1.75 GHz 0.818 ± 0.005 dB (max 0.827), S21 ≥ 19.4 dB.
 

@@ -1,12 +1,12 @@
 # LNA sign-off: layout, DRC/LVS, RC extraction, post-layout benches, filled tile
 
-Everything below runs on the chosen design: `ixla/lna_design.yaml` (read through
-`ixla.lna_benches.design()`), so N and the values are never typed in the flow.
+Everything below runs on the chosen design: `ixla/blocks/lna/design.yaml` (read through
+`ixla.blocks.lna.benches.design()`), so N and the values are never typed in the flow.
 `LNA_N` in `mk/layout_lna.mk` defaults to the design's N.
 
 | target | does | writes |
 |---|---|---|
-| `make lna-layout` | `python -m ixla.layout.lna N DIR` (the design's values), the kit's full DRC deck without density, the kit's LVS against the LNA CDL | `build/cells/lna_n<N>/lna_n<N>.gds`, `build/results/lna_layout.json` |
+| `make lna-layout` | `python -m ixla.blocks.lna.layout N DIR` (the design's values), the kit's full DRC deck without density, the kit's LVS against the LNA CDL | `build/cells/lna_n<N>/lna_n<N>.gds`, `build/results/lna_layout.json` |
 | `make lna-pex` | kpex 2.5D RC extraction (`ixla.signoff.pex`, docs/extraction.md), nets renamed to the schematic's names | `build/cells/lna_n<N>/lna_n<N>.pex.spice` |
 | `make sim-lna-pex` | the same benches and corners as `make sim-lna` on the extracted netlist, then the comparison | `build/results/lna_pex.json`, `build/reports/lna_pre_post.md` |
 | `make lna-fill-drc` | Ixla's own density fill of a tile around the LNA, then the kit's full DRC deck **with** density | `build/cells/lna_n<N>_tile/`, `build/results/lna_fill.json` |
@@ -17,12 +17,12 @@ Everything below runs on the chosen design: `ixla/lna_design.yaml` (read through
 plus the DRC count per rule and the LVS outcome.
 
 ## LVS netlist
-The CDL compared is `ixla.layout.lna.layout_cdl()` = `ixla.lna_netlist.lna_cdl()` of the design
+The CDL compared is `ixla.blocks.lna.layout.layout_cdl()` = `ixla.blocks.lna.netlist.lna_cdl()` of the design
 values; the HBT substrate terminal is GND in it (the layout ties the substrate to GND through p-taps;
 a separate `sub!` does not match).
 
 ## Extraction with schematic net names
-`ixla.lna_signoff.extract()` runs `ixla.signoff.pex.run_kpex` (kpex 2.5D RC through the HBT wrapper)
+`ixla.blocks.lna.signoff.extract()` runs `ixla.signoff.pex.run_kpex` (kpex 2.5D RC through the HBT wrapper)
 and `pex.stitch` (ports in the CDL's order). Between the two it renames kpex's unnamed nets
 (`$24`, `$24.P0.Metal1`, …) to the schematic names (`nb`, `nb.P0.Metal1`) from the cross
 reference of kpex's own LVS database (`build/pex/<top>/<top>__<top>/<top>.lvsdb.gz`).
@@ -76,19 +76,19 @@ the Metal3 drop 2.5–8.7 Ω, the array's Metal2 base strap 7.4–17.7 Ω), much
 units and therefore in series with the 50 Ω source at full thermal noise. The emitters see
 2.2–5.1 Ω to the GND pin (0.04 dB). The capacitance is harmless for NF.
 
-First fix, in `ixla/layout/lna.py` (`PIN_AT`): the IN pin now sits on the IN track right above
+First fix, in `ixla/blocks/lna/layout.py` (`PIN_AT`): the IN pin now sits on the IN track right above
 Q1's base drop instead of at the track's left end, 60 µm away. The base path then measures
 7.0–15.0 Ω per unit (mean 11.0 Ω) and NF goes 2.35 → 2.11 dB (slow), 1.65 → 1.45 dB (typ). The rest
 is inside and at the array: the 1 µm Metal3 drop onto the array's 1 µm Metal2 base bus on one
-side of the 8 × 8 array, and the thin per-row base straps (array generator, `ixla/layout/array.py`):
+side of the 8 × 8 array, and the thin per-row base straps (array generator, `ixla/blocks/array/layout.py`):
 wider/more drops, a base bus on both sides, or a base strap on a wider metal are needed, and the
-input match may then be re-tuned on the extracted cell (`ixla/lna_match.py` takes any netlist).
+input match may then be re-tuned on the extracted cell (`ixla/blocks/lna/match.py` takes any netlist).
 
-Second fix (`ixla/layout/lna.py`, `PIN_ON_BUS`, `BUS_EXT`): the IN pin is now a Metal4 plate
+Second fix (`ixla/blocks/lna/layout.py`, `PIN_ON_BUS`, `BUS_EXT`): the IN pin is now a Metal4 plate
 on Q1's base bus. The bus is widened by 3 µm outside the array (Metal2) and stacked
 Metal2+Metal3+Metal4 over its whole 48 µm with via arrays; its Metal3 drop to the IN track is as
 wide. The track, the drop and the Via3 are off the series path (they feed only the feedback cap
-and the bias resistor). `ixla.lna_signoff.input_path_resistance(netlist)` measures it: nodal solve
+and the bias resistor). `ixla.blocks.lna.signoff.input_path_resistance(netlist)` measures it: nodal solve
 over the extracted R elements, 1 A in at the IN node, all Q1 bases (npn13G2 with base node on IN)
 shorted as the sink. Before: 5.36 Ω (per unit 7.0–15.0 Ω; power by layer: Via2 bus→drop 2.25 Ω,
 Metal3 drop 1.63, Via3 0.90, Metal2 straps/bus 0.40, Via1 0.16). After: **0.22 Ω** (per unit
@@ -107,9 +107,9 @@ per tran under load; `make sim-lna-pex` must be re-run with a longer timeout for
 
 NF now meets its rows (typ ≤ 1.0, slow ≤ 1.8). S11 at the slow corner (−7.5 dB > −10) does not:
 the lower base resistance moved the input impedance; the input match must be re-tuned on the
-extracted cell (`ixla/lna_match.py`).
+extracted cell (`ixla/blocks/lna/match.py`).
 
-Third fix (this layout; `ixla/layout/lna.py` `ORIENT`, `STACKED_BUS`, `PIN_AT`, `CAP_ORDER`) and
+Third fix (this layout; `ixla/blocks/lna/layout.py` `ORIENT`, `STACKED_BUS`, `PIN_AT`, `CAP_ORDER`) and
 the match re-tuned on the extracted cell.  With the base path fixed, the remaining parasitic R
 was measured per net as a power-equivalent resistance (nodal solve over the extracted R: 1 A
 spread equally over one group of device terminals, out equally at the other; `ixla.signoff.path_r.signal_paths(netlist)`, printed in `build/reports/lna_pre_post.md`; `tests/test_lna_signoff.py` holds x1 < 3 Ω, vcas < 6 Ω, emitters < 0.3 Ω; values before → after):
@@ -135,7 +135,7 @@ IREF ∝ (T/300 K)^x, x = 0.5 / 1, moved the matched NF by < 0.005 dB and raises
 current (x = 1: 9.9 mA), so the bias stays a fixed IREF.
 
 Then the stated match was re-optimised on the schematic and the extracted cell together
-(`python -m ixla.lna_match --pex build/cells/lna_n64/lna_n64.pex.spice --s11 -10.5`, six cases,
+(`python -m ixla.blocks.lna.match --pex build/cells/lna_n64/lna_n64.pex.spice --s11 -10.5`, six cases,
 docs/lna_design.md): a 6-element ladder.  Sign-off after the third fix (short form, every bench):
 
 | figure | typ pre → post | slow pre → post | fast pre → post |

@@ -27,13 +27,13 @@ so all figures of a point share one operating point (self-heating included, as t
   moderate and high current. At low current density (< ~0.1 mA per unit) Z11 − Z12 still holds
   the intrinsic input impedance at 20 GHz (it is not flat up to 100 GHz), so rB is bounded above
   by the card's unmodulated RBX + RBI (108 Ω at typ/27 °C, read from the kit's model file by
-  `ixla/model_params.py`, never retyped). Using the plateau below the bound and the bound above it
+  `ixla/device/model_params.py`, never retyped). Using the plateau below the bound and the bound above it
   keeps eq. (2) within 0.03 dB of ngspice at every tabulated point.
 * In saturation rB reads 35–55 Ω: RBI is conductivity-modulated there; the table in
   docs/characterization.md sets these beside the card.
 
 ## Eqs. (1), (2) and Zsopt
-`ixla/noise_params.py` implements eq. (1) (Rn) and eq. (2) (TMIN) as printed, Fmin = 1 + TMIN/T0.
+`ixla/device/noise_params.py` implements eq. (1) (Rn) and eq. (2) (TMIN) as printed, Fmin = 1 + TMIN/T0.
 The same noise model — collector shot noise 2qIC, base shot noise 2qIB and thermal noise
 4kT(rE + rB), referred to the input of the simulated two-port Y — gives the input noise pair
 
@@ -48,7 +48,7 @@ F = Fmin + Rn/Gs·|Ys − Ysopt|².
 
 ## N parallel units
 At a fixed current per unit, N units are N parallel copies: Y ×N, rE and rB ×1/N, so Rn and Zsopt
-scale by 1/N and TMIN stays. `ixla/sizing.py` computes the unit once over 25 currents per unit
+scale by 1/N and TMIN stays. `ixla/device/sizing.py` computes the unit once over 25 currents per unit
 (20 µA–2 mA) and scales; `ixla noise` simulates the array itself (m = N), so the tests compare
 the scaling against the direct simulation too.
 

@@ -10,7 +10,7 @@ make va-check                    # N=16 @ 4 mA and N=4 @ 2 mA vs the transistor-
 make va-lib                      # copy all built .va/.osdi to build/lib/va/
 ```
 IC is the total collector current (default 0.25 mA per unit, the LNA's density: 4 mA at N=16).
-Code: `ixla/views/va.py` (extraction + writer + compile), `ixla/va_check.py` (check),
+Code: `ixla/blocks/array/va.py` (extraction + writer + compile), `ixla/blocks/array/va_check.py` (check),
 benches `benches/op_hbt_array.cir`, `benches/sp_va_vs_hbt_array.cir`, tests `tests/test_va.py`.
 
 ## What the model contains
@@ -70,7 +70,7 @@ pre_osdi build/cells/hbt_array_n16/hbt_array_n16.osdi
 ...
 ```
 
-## How the values are extracted (`ixla.views.va.extract`)
+## How the values are extracted (`ixla.blocks.array.va.extract`)
 
 1. **.op** (`benches/op_hbt_array.cir`): a servo holds the collector current exactly: base at
    0 V through a 0 V sense source, the emitter pulled by a current source of IC plus a CCCS
