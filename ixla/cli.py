@@ -12,7 +12,7 @@ from ixla.sim.ngspice import SimError
 
 COMMANDS = (("noise", "ixla.cmd.noise"), ("size", "ixla.cmd.size"), ("char", "ixla.cmd.char"),
             ("array", "ixla.blocks.array.cmd"), ("check", "ixla.cmd.check"),
-            ("datasheet", "ixla.cmd.datasheet"))
+            ("datasheet", "ixla.cmd.datasheet"), ("release", "ixla.cmd.release"))
 
 
 def _commands():

@@ -1,7 +1,15 @@
-# Sign-off summary of the LNA: the checker over every row/corner/view, and the datasheet.
-.PHONY: check datasheet
-check: | $(STAMP)                         ## spec table vs measured results (exit 1 on any FAIL)
+# Sign-off summary of every block with a spec/<block>.yaml: the checker over every row, corner
+# and view, the datasheets, and the release (refused while spec/unmet.yaml holds an entry).
+.PHONY: check datasheet unmet release
+check: | $(STAMP)                         ## every spec table vs measured results; exit 1 on a FAIL not in spec/unmet.yaml
 	$(IXLA) check
 
-datasheet: | $(STAMP)                     ## docs/datasheet.md + plots from build/results/
+datasheet: | $(STAMP)                     ## each block's datasheet (docs/) + plots from build/results/
 	$(IXLA) datasheet
+
+unmet: | $(STAMP)                         ## print the one list of figures not yet met
+	@$(PY) -c "from ixla.check import unmet; print(unmet.describe(unmet.load()))"
+
+release: | $(STAMP)                       ## tag VERSION and write docs/releases/v$(VERSION).md (refused on an unmet figure)
+	@test -n "$(VERSION)" || { echo "usage: make release VERSION=x.y.z"; exit 2; }
+	$(IXLA) release --version $(VERSION)

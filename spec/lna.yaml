@@ -3,11 +3,32 @@
 # differs from `brief` only with a `reason` pointing at docs/hand_analysis.md.  `measure` names the
 # figure in the benches' results (build/results/lna_<view>.json, worst over the band), times `scale`.
 block: lna
+title: "single-stage cascode LNA, 0.5–3 GHz, IHP SG13G2"
 corners:
   typ:  {hbt: hbt_typ, mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00}
   slow: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90}
   fast: {hbt: hbt_bcs, mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10}
-band_hz: [0.5e9, 3.0e9]
+band_hz: [0.5e+9, 3.0e+9]
+# result files build/results/lna_<suffix>.json per view
+views: {schematic: sch, extracted: pex, layout: layout}
+pins:
+  IN: "RF input (AC-coupled by the external network's series C)"
+  OUT: "RF output, 50 Ω load, AC-coupled on chip"
+  VCC: "supply"
+  GND: "ground and substrate"
+  IREF: "bias reference current, sourced into the pin"
+datasheet:
+  path: docs/datasheet.md
+  sections: [mc, operating, match, pinout, area, iref]     # pinout generic; the rest ixla/blocks/lna/datasheet.py
+  plots:
+    - file: lna_sparams_nf.png
+      size: [13, 3.8]
+      colours: {typ: tab:blue, slow: tab:red, fast: tab:green}
+      panels:
+        - {curves: curves, x: f_hz, y: s21_db, x_scale: 1.0e-9, xlabel: GHz, title: "S21 (dB)", limit_rows: [gain_s21]}
+        - {curves: curves, x: f_hz, y: s11_db, x_scale: 1.0e-9, xlabel: GHz, title: "S11 (dB)", limit_rows: [s11]}
+        - {curves: curves_nf, x: f_hz, y: nf_db, x_scale: 1.0e-9, xlabel: GHz, title: "NF (dB), .noise, T0 = 290 K",
+           limit_rows: [nf_typ, nf_all], legend: true}
 rows:
   - {id: gain_s21,      name: "gain S21",              unit: dB,  kind: min, brief: 15.0,  limit: 15.0,
      condition: "0.5-3 GHz, 50 ohm source through the stated match, 50 ohm load", corners: all, bench: sp_lna, measure: s21_min_db}
@@ -18,11 +39,11 @@ rows:
   - {id: supply_current, name: "supply current",       unit: mA,  kind: max, brief: 10.0,  limit: 10.0,
      condition: "nominal supply, every corner", corners: all, bench: op_lna, measure: supply_current_a, scale: 1000.0}
   - {id: area,          name: "layout area",           unit: mm2, kind: max, brief: 0.030, limit: 0.030,
-     condition: "bounding box of the LNA cell", corners: [layout], bench: layout, measure: area}
+     condition: "bounding box of the LNA cell", corners: [layout], views: [layout], bench: layout, measure: area}
   - {id: s11,           name: "input return loss S11", unit: dB,  kind: max, brief: -10.0, limit: -10.0,
      condition: "0.5-3 GHz with the stated match", corners: all, bench: sp_lna, measure: s11_max_db}
   - {id: stability,     name: "stability mu",          unit: "",  kind: min, brief: 1.0,   limit: 1.0,
-     condition: "0.05-20 GHz, every corner (mu > 1)", corners: all, bench: sp_lna, measure: mu_min}
+     condition: "0.05-20 GHz, every corner (mu > 1)", corners: all, bench: sp_lna, measure: mu_min, strict: true}
   - {id: vce_max,       name: "breakdown VCE",         unit: V,   kind: max, brief: 1.5,   limit: 1.5,
      condition: "VCE of every npn13G2, every corner", corners: all, bench: op_lna, measure: vce_max_v}
   - {id: p1db_in,       name: "input P1dB at 2 GHz",   unit: dBm, kind: min, brief: -25.0, limit: -25.0,

@@ -19,7 +19,7 @@ def _all_pass_results(spec):
     for r in spec["rows"]:
         sign = 1 if r["kind"] == "min" else -1
         good = (r["limit"] + sign * max(abs(r["limit"]) * 0.1, 0.01)) / r.get("scale", 1.0)
-        for view in ("schematic", "extracted", "layout"):
+        for view in spec_mod.row_views(spec, r):
             for c in spec_mod.row_corners(spec, r):
                 old = res[view].setdefault(c, {}).get(r["measure"])
                 res[view][c][r["measure"]] = good if old is None else (max if sign > 0 else min)(old, good)
@@ -57,7 +57,7 @@ def test_cli_exit_code_and_json(tmp_path):
             json.dumps({"corners": corners}))
     p = subprocess.run(IXLA + ["check", "--results", str(tmp_path), "--json"], capture_output=True, text=True)
     assert p.returncode == 0
-    rows = json.loads(p.stdout)
+    rows = json.loads(p.stdout)["checks"]
     assert set(rows[0]) >= {"row", "corner", "value", "unit", "limit", "brief", "margin", "pass", "view"}
     res["schematic"]["typ"]["nf_max_db"] = 1.3
     (tmp_path / "lna_sch.json").write_text(json.dumps({"corners": res["schematic"]}))

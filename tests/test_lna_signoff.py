@@ -6,7 +6,6 @@ passes the kit's density rules.
 All short form: about 2.5 min on this machine (layout + DRC/LVS ~30 s, filled tile ~45 s,
 extraction ~50 s, benches at the slow and fast corners for schematic and extraction ~40 s).
 """
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -14,26 +13,14 @@ import pytest
 from ixla.blocks.lna import benches as lb
 from ixla.blocks.lna import signoff as so
 from ixla.layout import fill
-from ixla.blocks.lna import layout as lna
 from ixla.blocks.lna.netlist import PINS, cell_name
 from ixla.signoff.drc import run_drc
-from ixla.signoff.lvs import run_lvs
 from ixla.signoff.path_r import group_resistance, signal_paths
 
 
 @pytest.fixture(scope="module")
-def layout(tmp_path_factory):
-    root = tmp_path_factory.mktemp("lna_signoff")
-    n, ic, kw = lna.design_kw()
-    cell = lna.lna_layout(n, ic, **kw)
-    gds, cdl = root / f"{cell.name}.gds", root / f"{cell.name}_layout.cdl"
-    cell.write(str(gds))
-    cdl.write_text(lna.layout_cdl(n, ic, **kw))
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        d = ex.submit(run_drc, gds, cell.name, root / "drc")
-        v = ex.submit(run_lvs, gds, cdl, cell.name, root / "lvs")
-        drc, lvs = d.result(), v.result()
-    return {"root": root, "n": n, "gds": gds, "cdl": cdl, "top": cell.name, "drc": drc, "lvs": lvs}
+def layout(lna_layout):
+    return lna_layout
 
 
 def test_layout_is_the_design(layout):
@@ -86,11 +73,11 @@ def test_rename_nets_maps_kpex_unnamed_nets():
     assert out.splitlines()[1].split()[1:3] == ["nb.P0.Metal1", "x1.P1.Metal1"]
 
 
-def test_pex_simulates_near_schematic(layout):
+def test_pex_simulates_near_schematic(layout, lna_sch, lna_pex):
     """Extract the design's LNA (~1 min), run the short benches at every corner and
     compare with the schematic: parasitic R and C on IN and OUT, same devices, figures within
     sane deltas.  (Whether the post-layout figures meet the spec is the datasheet's business.)"""
-    out = so.extract(layout["gds"], layout["top"], layout["cdl"], layout["root"] / "pex.spice")
+    out = lna_pex["netlist"]
     from ixla.signoff import pex
     nl = pex.read(out)
     assert nl.ports == list(PINS)
@@ -110,9 +97,7 @@ def test_pex_simulates_near_schematic(layout):
     assert paths["x1: Q1 collectors -> Q2 emitters"] < 3.0, paths
     assert paths["vcas: Q2 bases -> decoupling cap"] < 6.0, paths
     assert paths["Q1 emitters -> GND pin"] < 0.3, paths
-    pre = lb.characterize(view="sch_signoff_test", write_json=False, corners=["slow", "fast"])
-    post = lb.characterize(out, layout["top"], view="pex_signoff_test", write_json=False,
-                           corners=["slow", "fast"])
+    pre, post = lna_sch, lna_pex["corners"]
     for cn, row in so.deltas(pre, post).items():
         s21, _, d21 = row["s21_min_db"]
         assert abs(d21) < 2.0, (cn, row["s21_min_db"])

@@ -15,8 +15,8 @@ CORNERS = list(yaml.safe_load((SPEC / "lna.yaml").read_text())["corners"])
 
 
 @pytest.fixture(scope="module")
-def res():
-    return lb.characterize(form="short", view="sch_test", write_json=False)
+def res(lna_sch):
+    return lna_sch
 
 
 def lim(rid):

@@ -1,7 +1,6 @@
 """Views of lna_n<N> (issue 4): xschem symbol, LEF from the GDS, Verilog-A model against the
 transistor-level LNA on the project's benches, xschem testbench netlisted in batch and run."""
 import re
-import shutil
 
 import numpy as np
 import pytest
@@ -13,8 +12,6 @@ from ixla.views import lef, sym
 from ixla.blocks.lna import va as lna_va, views as lna_views
 
 DESIGN_N = lb.design()["params"]["n"]
-needs_sim = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("openvaf") is None,
-                               reason="needs ngspice and openvaf")
 
 
 @pytest.mark.parametrize("n", sorted({8, DESIGN_N}))
@@ -62,7 +59,6 @@ def test_lef_refuses_missing_pin(tmp_path):
         lna_views.lef_text(gds, 8)
 
 
-@needs_sim
 @pytest.mark.parametrize("n", sorted({DESIGN_N, 32}))
 def test_va_model_reproduces_lna(n, tmp_path):
     """S21 and NF within 0.5 dB, S11 within 2 dB over 0.5-3 GHz, same benches and stated match."""
@@ -75,7 +71,6 @@ def test_va_model_reproduces_lna(n, tmp_path):
     assert r.ref["s21_db"].min() > 10 and 0.3 < r.ref["nf_db"].max() < 3, r.table()
 
 
-@needs_sim
 def test_va_check_catches_wrong_model(tmp_path):
     ref = lna_va.reference(DESIGN_N, workdir=tmp_path / "ref")
     m = lna_va.fit(ref)
@@ -92,8 +87,6 @@ def _meas(log, name):
     return float(re.search(rf"^{name}\s*=\s*(\S+)", log, re.M).group(1))
 
 
-@needs_sim
-@pytest.mark.skipif(shutil.which("xschem") is None, reason="needs xschem")
 def test_xschem_testbench_netlists_and_runs(tmp_path):
     tb = lna_views.write_tb(DESIGN_N, outdir=tmp_path / "xschem")
     text = tb.read_text()

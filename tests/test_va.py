@@ -2,7 +2,6 @@
 transistor-level array in ngspice (issue 3).  Short form, well under a minute."""
 import dataclasses
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,8 +13,6 @@ from ixla import ROOT
 from ixla.blocks.array.va_check import LIMIT_DB, check
 from ixla.blocks.array import va
 
-pytestmark = pytest.mark.skipif(shutil.which("openvaf") is None or shutil.which("ngspice") is None,
-                                reason="needs openvaf and ngspice")
 CASES = ROOT / "tests" / "cases"
 
 

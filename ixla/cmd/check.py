@@ -1,20 +1,44 @@
-"""Hold the measured figures against the specification table (every row, corner and view)."""
+"""Hold the measured figures against the specification tables (every row, corner and view)."""
 from __future__ import annotations
 
 import json
 from pathlib import Path
 
+from ixla.check import spec as spec_mod
+from ixla.check import unmet
 from ixla.check.table import format_table, run_check
 
 
 def add_arguments(p):
-    p.add_argument("--block", default="lna")
+    p.add_argument("--block", default=None, help="one block (default: every block with a spec/<block>.yaml)")
     p.add_argument("--results", type=Path, default=None, help="folder of result JSON files")
-    p.add_argument("--spec", type=Path, default=None, help="spec YAML (default spec/<block>.yaml)")
+    p.add_argument("--spec", type=Path, default=None, help="a spec YAML file instead of spec/<block>.yaml")
+    p.add_argument("--unmet", type=Path, default=None, help="the unmet list (default spec/unmet.yaml)")
     p.add_argument("--json", action="store_true")
 
 
 def run(args):
-    rows = run_check(args.block, args.results, args.spec)
-    print(json.dumps(rows, indent=1) if args.json else format_table(rows))
-    return 0 if all(r["pass"] for r in rows) else 1
+    """Exit 0 when every FAIL stands in the unmet list and every listed entry still fails."""
+    if args.spec:                          # a spec file names its own block
+        spec = spec_mod.load(path=args.spec)
+        blocks = [spec["block"]]
+    else:
+        blocks = [args.block] if args.block else spec_mod.blocks()
+    entries = unmet.load(args.unmet)
+    rows = []
+    for b in blocks:
+        rows += run_check(b, args.results, args.spec)
+    new, stale = unmet.compare(rows, entries, blocks)
+    if args.json:
+        print(json.dumps({"checks": rows, "not_listed": sorted(new), "listed_but_pass": sorted(stale)}, indent=1))
+    else:
+        listed = unmet.keys(entries)
+        for b in blocks:
+            print(f"== {b}")
+            print(format_table([r for r in rows if r["block"] == b], listed))
+        for k in sorted(new):
+            print("FAIL not in the unmet list: " + " ".join(k))
+        for k in sorted(stale):
+            print("unmet entry that no longer fails (remove it): " + " ".join(k))
+        print(unmet.describe([e for e in entries if e["block"] in blocks]))
+    return 1 if new or stale else 0

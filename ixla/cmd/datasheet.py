@@ -1,10 +1,15 @@
-"""Write docs/datasheet.md from the measured results."""
+"""Write a block's datasheet (its spec's datasheet.path) from the measured results."""
+from pathlib import Path
+
 from ixla.check import datasheet
+from ixla.check import spec as spec_mod
 
 
 def add_arguments(p):
-    pass
+    p.add_argument("--block", default=None, help="one block (default: every block with a spec)")
+    p.add_argument("--results", type=Path, default=None, help="folder of result JSON files")
 
 
 def run(args):
-    print(datasheet.write())
+    for b in [args.block] if args.block else spec_mod.blocks():
+        print(datasheet.write(b, args.results))

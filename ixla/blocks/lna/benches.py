@@ -44,7 +44,9 @@ def design() -> dict:
 
 
 def spec() -> dict:
-    return yaml.safe_load((SPEC / "lna.yaml").read_text())
+    """spec/lna.yaml, validated (ixla.check.spec)."""
+    from ixla.check import spec as spec_mod
+    return spec_mod.load("lna")
 
 
 def corner_block(c: dict, mismatch: bool = False) -> str:

@@ -78,7 +78,8 @@ def gds(n: int, rebuild: bool = False) -> Path:
     """build/cells/lna_n<N>/lna_n<N>.gds; built from the design (ixla.blocks.lna.layout) when missing
     or older than the layout generator, the netlist generator or the design file."""
     path = cell_dir(n) / f"{cell_name(n)}.gds"
-    srcs = [ROOT / "ixla" / "layout" / "lna.py", ROOT / "ixla" / "lna_netlist.py", lb.DESIGN]
+    from ixla.blocks.lna import layout as lna_layout, netlist as lna_netlist
+    srcs = [Path(lna_layout.__file__), Path(lna_netlist.__file__), lb.DESIGN]
     stale = path.is_file() and path.stat().st_mtime < max(p.stat().st_mtime for p in srcs)
     if rebuild or stale or not path.is_file():
         from ixla.blocks.lna import layout as lna

@@ -1,0 +1,93 @@
+"""The LNA's own datasheet sections (named in spec/lna.yaml `datasheet.sections`; the generic
+datasheet, ixla.check.datasheet, calls each as f(ctx) -> Markdown lines)."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from ixla.blocks.lna.benches import design
+from ixla.blocks.lna.netlist import cell_name
+
+
+def cell() -> str:
+    return cell_name(design()["params"]["n"])
+
+
+def mc(ctx) -> list[str]:
+    m = (ctx.raw.get("schematic", {}).get("corners", {}).get("typ", {}) or {}).get("mc")
+    if not m:
+        return []
+    return ["## Monte Carlo (mismatch libraries, typical corner)", "",
+            f"{m['runs']} runs, seed {m['seed']}: supply current {m['icc_mean_a'] * 1e3:.3f} ± "
+            f"{m['icc_std_a'] * 1e3:.3f} mA (worst {m['icc_max_a'] * 1e3:.3f} mA); NF "
+            f"{m['nf_mean_db']:.3f} ± {m['nf_std_db']:.3f} dB (worst {m['nf_max_db']:.3f} dB).", ""]
+
+
+def operating(ctx) -> list[str]:
+    dsg = design()
+    p = dsg["params"]
+    return ["## Operating conditions", "",
+            f"* Supply VCC = {dsg['vcc']:g} V nominal; IREF = IC/N = {p['ic'] / p['n'] * 1e6:.1f} µA sourced "
+            "into the IREF pin by the chip's bias generator (the input array runs at "
+            f"{p['ic'] * 1e3:g} mA through an HBT/nmos mirror).",
+            f"* Input array N = {p['n']} npn13G2 units (Nx=1, 0.07 × 0.9 µm); cascode {p['nc']} units.", ""]
+
+
+def match(ctx) -> list[str]:
+    L = ["## External input network (ideal, fixed values, not part of the cell)", "",
+         "From the 50 Ω source towards IN:", "", "| # | element | value |", "|---|---|---|"]
+    for i, e in enumerate(design()["match"], 1):
+        v = float(e["value"])
+        val = f"{v * 1e9:.4g} nH" if e["kind"].endswith("_l") else f"{v * 1e12:.4g} pF"
+        L.append(f"| {i} | {e['kind'].replace('_', ' ')} | {val} |")
+    return L + [""]
+
+
+def area(ctx) -> list[str]:
+    """This cell's area, then lna_n<N> for each N built (ixla.blocks.lna.area)."""
+    L = ["## Area", ""]
+    lay = ctx.raw.get("layout", {})
+    if lay:
+        L.append(f"* {ctx.cell}: {lay['corners']['layout']['area']:.4f} mm²"
+                 + (f" ({lay['bbox_um'][0]:.1f} × {lay['bbox_um'][1]:.1f} µm)" if "bbox_um" in lay else ""))
+    path = Path(ctx.results_dir) / "lna_area.json"
+    if path.is_file():
+        d = json.loads(path.read_text())
+        L += ["", "lna_n<N> for each N built (`make lna-area`; the design's values, N replaced):", "",
+              "| N | bbox (µm) | area (mm²) |", "|---|---|---|"]
+        for n, r in sorted(d.items(), key=lambda x: int(x[0])):
+            L.append(f"| {n} | {r['w_um']:.2f} × {r['h_um']:.2f} | {r['area_mm2']:.4f} |")
+        L += [""]
+    return L + ["* Input arrays hbt_array_n<N> for every N: docs/array_area.md", ""]
+
+
+def iref(ctx) -> list[str]:
+    """Supply current against IREF per corner (ixla.blocks.lna.iref): a table and a plot."""
+    path = Path(ctx.results_dir) / "lna_iref_sch.json"
+    if not path.is_file():
+        return []
+    d = json.loads(path.read_text())
+    corners = list(d)
+    irefs = d[corners[0]]["iref_a"]
+    L = ["## Supply current against the reference current", "",
+         "VCC + IREF (mA) at each corner's supply and temperature, IREF swept around the design value "
+         "(`make sim-lna-iref`, operating-point bench):", "",
+         "| IREF (µA) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for k, i in enumerate(irefs):
+        L.append(f"| {i * 1e6:.1f} | " + " | ".join(f"{d[c]['supply_current_a'][k] * 1e3:.2f}" for c in corners) + " |")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(5, 3.4))
+    for c in corners:
+        ax.plot([x * 1e6 for x in d[c]["iref_a"]], [x * 1e3 for x in d[c]["supply_current_a"]], "o-", label=c)
+    limit = next(r["limit"] for r in ctx.spec["rows"] if r["id"] == "supply_current")
+    ax.axhline(limit, color="k", lw=.8)
+    ax.set(xlabel="IREF (µA)", ylabel="VCC + IREF current (mA)", title="supply current vs IREF")
+    ax.grid(alpha=.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    ctx.img.mkdir(parents=True, exist_ok=True)
+    fig.savefig(ctx.img / "lna_iref.png", dpi=75)
+    plt.close(fig)
+    return L + ["", "![lna_iref.png](img/lna_iref.png)", ""]

@@ -1,0 +1,51 @@
+"""Shared, session-wide results of the short-form flow, and the unmet list printed at the end
+of every run (also when it is empty: "unmet: none")."""
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+
+def pytest_terminal_summary(terminalreporter):
+    from ixla.check import unmet
+    terminalreporter.section("figures not yet met (spec/unmet.yaml)")
+    try:
+        terminalreporter.write_line(unmet.describe(unmet.load()))
+    except Exception as e:                       # an unreadable list is itself a failure
+        terminalreporter.write_line(f"unmet: list unreadable: {e}")
+
+
+@pytest.fixture(scope="session")
+def lna_sch():
+    """Every LNA bench, short form, every corner of spec/lna.yaml, on the generated schematic."""
+    from ixla.blocks.lna import benches as lb
+    return lb.characterize(form="short", view="sch_test", write_json=False)
+
+
+@pytest.fixture(scope="session")
+def lna_layout(tmp_path_factory):
+    """The design's LNA layout with its layout CDL, the kit's full DRC (no density) and LVS."""
+    from ixla.blocks.lna import layout as lna
+    from ixla.signoff.drc import run_drc
+    from ixla.signoff.lvs import run_lvs
+    root = tmp_path_factory.mktemp("lna_signoff")
+    n, ic, kw = lna.design_kw()
+    cell = lna.lna_layout(n, ic, **kw)
+    gds, cdl = root / f"{cell.name}.gds", root / f"{cell.name}_layout.cdl"
+    cell.write(str(gds))
+    cdl.write_text(lna.layout_cdl(n, ic, **kw))
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        d = ex.submit(run_drc, gds, cell.name, root / "drc")
+        v = ex.submit(run_lvs, gds, cdl, cell.name, root / "lvs")
+        drc, lvs = d.result(), v.result()
+    return {"root": root, "n": n, "gds": gds, "cdl": cdl, "top": cell.name, "drc": drc, "lvs": lvs}
+
+
+@pytest.fixture(scope="session")
+def lna_pex(lna_layout):
+    """The extracted LNA (kpex 2.5D RC) and every bench on it, short form, every corner."""
+    from ixla.blocks.lna import benches as lb
+    from ixla.blocks.lna import signoff as so
+    lay = lna_layout
+    out = so.extract(lay["gds"], lay["top"], lay["cdl"], lay["root"] / "pex.spice")
+    figs = lb.characterize(out, lay["top"], view="pex_test", write_json=False)
+    return {"netlist": out, "corners": figs}

@@ -1,0 +1,115 @@
+"""The one list of figures not yet met (spec/unmet.yaml), strict both ways: the set of failing
+(block, row, corner, view) checks of this run's short-form results equals the list; `make
+release` refuses while the list holds an entry; the checker refuses a spec it does not fully
+understand, so that no row can vanish."""
+import json
+import subprocess
+import sys
+
+import pytest
+import yaml
+
+from ixla.check import spec as spec_mod
+from ixla.check import unmet
+from ixla.check.table import evaluate, expected, key
+from ixla.errors import UsageError
+
+IXLA = [sys.executable, "-m", "ixla"]
+
+
+@pytest.fixture(scope="module")
+def lna_results(lna_sch, lna_pex, lna_layout):
+    from ixla.blocks.lna import signoff as so
+    lay = so.layout_summary(lna_layout["gds"], lna_layout["top"], lna_layout["drc"].run_dir,
+                            lna_layout["lvs"].run_dir)
+    return {"schematic": lna_sch, "extracted": lna_pex["corners"], "layout": lay["corners"]}
+
+
+def test_unmet_list_equals_the_failing_checks(lna_results):
+    """Every FAIL of this run is listed, and every listed LNA entry still fails."""
+    spec = spec_mod.load("lna")
+    rows = evaluate(spec, lna_results)
+    assert len(rows) == expected(spec) == 41
+    new, stale = unmet.compare(rows, unmet.load(), ["lna"])
+    assert not new, f"failing checks missing from spec/unmet.yaml: {sorted(new)}"
+    assert not stale, f"spec/unmet.yaml entries that pass now (remove them): {sorted(stale)}"
+
+
+def test_every_listed_block_has_a_spec():
+    assert {e["block"] for e in unmet.load()} <= set(spec_mod.blocks())
+
+
+def _plant(tmp_path, entry=None):
+    e = entry or {"block": "lna", "row": "gain_s21", "corner": "slow", "view": "extracted", "value": 14.2,
+                  "limit": 15.0, "why": "planted by a test", "plan": "none"}
+    p = tmp_path / "unmet.yaml"
+    p.write_text(yaml.safe_dump({"unmet": [e]}))
+    return p
+
+
+def test_release_refuses_on_a_listed_figure(tmp_path):
+    p = _plant(tmp_path)
+    tags = subprocess.run(["git", "tag"], capture_output=True, text=True).stdout
+    r = subprocess.run(IXLA + ["release", "--version", "99.0.0", "--unmet", str(p)], capture_output=True, text=True)
+    assert r.returncode == 2 and "release refused: the unmet list holds 1" in r.stderr
+    assert len(r.stderr.strip().splitlines()) == 1
+    assert subprocess.run(["git", "tag"], capture_output=True, text=True).stdout == tags
+
+
+def test_check_marks_listed_and_unlisted_fails(tmp_path):
+    """A FAIL that is listed passes the check's exit code; one that is not, or a listed entry
+    that passes, fails it."""
+    from test_check import _all_pass_results
+    spec = spec_mod.load("lna")
+    res = _all_pass_results(spec)
+    res["extracted"]["slow"]["s21_min_db"] = 14.2
+    for view, corners in res.items():
+        (tmp_path / f"lna_{spec['views'][view]}.json").write_text(json.dumps({"corners": corners}))
+    args = IXLA + ["check", "--block", "lna", "--results", str(tmp_path)]
+    empty = tmp_path / "empty.yaml"
+    empty.write_text("unmet: []\n")
+    r = subprocess.run(args + ["--unmet", str(empty)], capture_output=True, text=True)
+    assert r.returncode == 1 and "FAIL not in the unmet list: lna gain_s21 slow extracted" in r.stdout
+    r = subprocess.run(args + ["--unmet", str(_plant(tmp_path))], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout
+    assert "FAIL (unmet list)" in r.stdout and "unmet: 1 figure(s)" in r.stdout
+    res["extracted"]["slow"]["s21_min_db"] = 15.5
+    (tmp_path / "lna_pex.json").write_text(json.dumps({"corners": res["extracted"]}))
+    r = subprocess.run(args + ["--unmet", str(_plant(tmp_path))], capture_output=True, text=True)
+    assert r.returncode == 1 and "no longer fails" in r.stdout
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda s: s.update(cornerz=s.pop("corners")), "unknown key(s) cornerz"),
+    (lambda s: s.pop("views"), "missing key(s) views"),
+    (lambda s: s["rows"][0].update(corners=["typ", "hot"]), "corner(s) hot not defined"),
+    (lambda s: s["rows"][0].update(unit="dBB"), "unknown unit 'dBB'"),
+    (lambda s: s["rows"][3].update(scale="1e3"), "must be a finite number"),
+    (lambda s: s["rows"][0].update(limitt=1), "unknown key(s) limitt"),
+    (lambda s: s["corners"]["slow"].update(hbt="hbt_slow"), "'hbt_slow' is not one of"),
+    (lambda s: s["rows"][0].update(views=["schematic", "post"]), "must be a list of defined views"),
+])
+def test_spec_it_does_not_understand_is_refused(tmp_path, edit, words):
+    s = yaml.safe_load((spec_mod.SPEC / "lna.yaml").read_text())
+    edit(s)
+    p = tmp_path / "lna.yaml"
+    p.write_text(yaml.safe_dump(s, allow_unicode=True))
+    with pytest.raises(UsageError, match=words.replace("(", r"\(").replace(")", r"\)")):
+        spec_mod.load(path=p)
+    r = subprocess.run(IXLA + ["check", "--block", "lna", "--spec", str(p)], capture_output=True, text=True)
+    assert r.returncode == 2 and len(r.stderr.strip().splitlines()) == 1 and str(p) in r.stderr
+
+
+def test_yaml_syntax_error_names_its_line(tmp_path):
+    p = tmp_path / "lna.yaml"
+    p.write_text((spec_mod.SPEC / "lna.yaml").read_text().replace("rows:", "rows: [", 1))
+    with pytest.raises(UsageError, match=r"line \d+"):
+        spec_mod.load(path=p)
+
+
+def test_unmet_entry_needs_every_key(tmp_path):
+    p = tmp_path / "u.yaml"
+    p.write_text(yaml.safe_dump({"unmet": [{"block": "lna", "row": "s11"}]}))
+    with pytest.raises(UsageError, match="needs exactly the keys"):
+        unmet.load(p)
+    assert key({"block": "b", "row": "r", "corner": "c", "view": "v"}) == ("b", "r", "c", "v")
