@@ -6,6 +6,13 @@ mirror on sg13_lv_nmos, and from these builds a single-stage cascode LNA for 0.5
 cell comes with GDS, SPICE, CDL, an xschem symbol, LEF and a Verilog-A noise-and-gain model.
 Sizing follows the DC-based noise method (Bonen et al. 2022, eqs. (1)–(2); docs/noise_method.md).
 
+## Where things are
+Generic machinery in `ixla/device/` (noise method), `ixla/sim/` (ngspice), `ixla/layout/` (kit
+drawing, leaf cells, the tiler), `ixla/signoff/` (DRC, LVS, extraction), `ixla/views/` (view
+writers and their proofs), `ixla/check/` (spec tables, checker, datasheets, the unmet list);
+one folder per block in `ixla/blocks/<block>/` with its own README; one spec table per block in
+`spec/<block>.yaml`.  The whole picture and how a new block plugs in: docs/architecture.md.
+
 ## What it needs
 * The kit: `PDK_ROOT` pointing at a folder holding `ihp-sg13g2` (models, KLayout tech, PCells).
 * On PATH: ngspice (45), klayout, openvaf; `PYTHON_EXE` naming a Python with klayout, pandas,
@@ -58,8 +65,10 @@ make lna-pex               # RC extraction (klayout-pex 2.5D, docs/extraction.md
 make sim-lna-pex           # the same benches on the extracted netlist; build/reports/lna_pre_post.md
 make lna-fill-drc          # filled tile of the LNA through the density rules
 make lna-views             # .sym .lef .va (compiled) and the xschem testbench netlist
-make check                 # ixla check: every spec row, corner and view; exit 1 on a FAIL
-make datasheet             # docs/datasheet.md from the results
+make check                 # ixla check: every block's spec rows × corners × views; exit 1 on a FAIL not in spec/unmet.yaml
+make datasheet             # each block's datasheet (docs/datasheet.md for the LNA) from the results
+make unmet                 # the one list of figures not yet met (spec/unmet.yaml; CI prints it too)
+make release VERSION=x.y.z # tag + docs/releases/; refused while spec/unmet.yaml holds an entry
 make faults                # planted faults and the check that catches each
 make bench                 # time per stage against N -> docs/bench.md
 ```
