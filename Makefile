@@ -5,28 +5,44 @@ PY      := $(VENV)/bin/python
 IXLA    := $(VENV)/bin/ixla
 STAMP   := $(VENV)/.installed
 BUILD   := build
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2        # the shell may say sky130A: the kit here is ihp-sg13g2
 
 .PHONY: all venv test test-long clean
 # the main job: characterise and size, generate the arrays and the LNA with every view, simulate
 # it at every corner, sign it off (DRC, LVS, RC extraction, post-layout benches, filled tile),
 # write the datasheet, then hold everything against the specification table (exit 1 on a FAIL)
-all: venv char arrays sim-lna sim-lna-iref lna-signoff lna-area lna-views datasheet check
+all: venv char   ## the main job: generate, simulate, sign off every block, datasheets, check
+all: arrays sim-lna sim-lna-iref lna-signoff lna-area lna-views datasheet check
 
-venv: $(STAMP)
+venv: $(STAMP)                            ## Python venv (.venv) with Ixla and what it imports
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -e .
 	touch $@
 
-test: venv
+test: venv                                ## the test suite, short forms (CI)
 	$(PY) -m pytest -q -m "not slow" --durations=25 tests
 
-test-long: venv
+test-long: venv                           ## every test, long forms included
 	$(PY) -m pytest -q tests
 
-clean:
+clean:                                    ## remove build/
 	rm -rf $(BUILD)
+
+# what each entry module reads (its imports, data files, benches, spec), derived by ixla.deps:
+# DEPS_<module>; and the blocks' design values make needs (e.g. LNA_DESIGN_N)
+PKG_FILES := $(shell find ixla -name '*.py' -o -name '*.yaml') $(wildcard benches/*.cir spec/*.yaml)
+DEPS_MK   := $(BUILD)/deps.mk
+$(DEPS_MK): $(PKG_FILES) | $(STAMP)
+	$(PY) -m ixla.deps $@
+ifeq ($(filter clean help,$(MAKECMDGOALS)),)
+include $(DEPS_MK)
+endif
+
+.PHONY: help
+help:                                     ## this list: every target with a one-line description
+	@grep -hE '^[a-zA-Z0-9_. -]+:.*## ' Makefile mk/*.mk | sed -E 's/^([^:]+):.*## (.*)$$/\1|\2/' | \
+	  sort -u | awk -F'|' '{printf "  %-22s %s\n", $$1, $$2}'
 
 include $(sort $(wildcard mk/*.mk))

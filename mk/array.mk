@@ -3,9 +3,7 @@
 # `make arrays` builds N in ARRAY_NS and merges them into build/lib/.
 ARRAY_NS   ?= 1 2 4 8 16 32 64 128
 ARRAY_VIEWS := gds spice cdl sym lef
-ARRAY_SRC  := ixla/blocks/array/layout.py ixla/layout/draw.py ixla/layout/tech.py ixla/layout/pcells.py \
-              ixla/layout/em_rules.yaml ixla/blocks/array/views.py ixla/views/cdl.py ixla/views/spice.py \
-              ixla/views/sym.py ixla/views/lef.py ixla/views/pins.py ixla/blocks/array/cmd.py
+ARRAY_SRC   = $(DEPS_ixla.blocks.array.cmd)
 CELLS      := $(BUILD)/cells
 ALIB       := $(BUILD)/lib
 N          ?= 16
@@ -15,26 +13,26 @@ comma      := ,
 .PHONY: array $(addprefix array-,$(ARRAY_VIEWS)) drc-array lvs-array arrays \
         $(addprefix arrays-,$(ARRAY_VIEWS) symbols) drc-arrays array-area test-arrays test-arrays-long
 
-# one file rule per (N, view)
+# one grouped rule per N: the cell is built once and all its views written together
 define ARRAY_VIEW_RULE
-$(CELLS)/hbt_array_n$(1)/hbt_array_n$(1).$(2): $$(ARRAY_SRC) | $$(STAMP)
-	$$(IXLA) array --n $(1) --views $(2)
+$(foreach v,$(ARRAY_VIEWS),$(CELLS)/hbt_array_n$(1)/hbt_array_n$(1).$(v)) &: $$(ARRAY_SRC) | $$(STAMP)
+	$$(IXLA) array --n $(1)
 endef
-$(foreach n,$(sort $(ARRAY_NS) $(N)),$(foreach v,$(ARRAY_VIEWS),$(eval $(call ARRAY_VIEW_RULE,$(n),$(v)))))
+$(foreach n,$(sort $(ARRAY_NS) $(N)),$(eval $(call ARRAY_VIEW_RULE,$(n))))
 
 array: $(foreach v,$(ARRAY_VIEWS),$(CELLS)/$(ACELL)/$(ACELL).$(v))   ## all views of hbt_array_n$(N)
 $(foreach v,$(ARRAY_VIEWS),$(eval array-$(v): $(CELLS)/$(ACELL)/$(ACELL).$(v)))
 
-drc-array: $(CELLS)/$(ACELL)/$(ACELL).gds            ## kit DRC (full deck, no density) of N
+drc-array: $(CELLS)/$(ACELL)/$(ACELL).gds | $(STAMP)   ## kit DRC (full deck, no density) of N
 	$(PY) -m ixla.signoff.drc $< $(ACELL) $(BUILD)/drc/$(ACELL)
 
-lvs-array: $(CELLS)/$(ACELL)/$(ACELL).gds $(CELLS)/$(ACELL)/$(ACELL).cdl   ## kit LVS of N vs its .cdl
+lvs-array: $(CELLS)/$(ACELL)/$(ACELL).gds $(CELLS)/$(ACELL)/$(ACELL).cdl | $(STAMP)   ## kit LVS of N vs its .cdl
 	$(PY) -m ixla.signoff.lvs $^ $(ACELL) $(BUILD)/lvs/$(ACELL)
 
 # libraries: one GDS, SPICE, CDL, LEF and the symbols folder (+ Verilog-A files if built)
 ALL_ARRAY_VIEWS := $(foreach n,$(ARRAY_NS),$(foreach v,$(ARRAY_VIEWS),$(CELLS)/hbt_array_n$(n)/hbt_array_n$(n).$(v)))
 ALIB_FILES := $(ALIB)/hbt_arrays.gds $(ALIB)/hbt_arrays.spice $(ALIB)/hbt_arrays.cdl $(ALIB)/hbt_arrays.lef
-$(ALIB_FILES) &: $(ALL_ARRAY_VIEWS) ixla/blocks/array/lib.py
+$(ALIB_FILES) &: $(ALL_ARRAY_VIEWS) $(DEPS_ixla.blocks.array.lib)
 	$(IXLA) array --merge $(subst $() ,$(comma),$(strip $(ARRAY_NS)))
 arrays: $(ALIB_FILES)                                 ## build all N and merge into build/lib/
 arrays-gds: $(ALIB)/hbt_arrays.gds

@@ -8,5 +8,5 @@ BENCH_PEX_TIMEOUT ?= 900
 BENCH_SKIP        ?=
 
 .PHONY: bench
-bench: | $(STAMP) pex-venv
+bench: | $(STAMP) pex-venv                                   ## time per flow stage against N -> docs/bench.md
 	$(PY) -m ixla.bench --ns $(BENCH_NS) --pex-timeout $(BENCH_PEX_TIMEOUT) $(if $(BENCH_SKIP),--skip $(BENCH_SKIP)) --out docs/bench.md

@@ -1,6 +1,5 @@
 # Characterisation of the npn13G2 unit and the DC-based noise method (issue 2).
-CHAR_SRC := ixla/device/characterize.py ixla/device/hbt_noise.py ixla/device/sizing.py ixla/device/noise_params.py \
-            ixla/device/report.py benches/dc_hbt_unit.cir benches/sp_hbt_unit.cir benches/noise_hbt_array.cir
+CHAR_SRC  = $(DEPS_ixla.cmd.char)
 .PHONY: char char-short size
 char: docs/characterization.md           ## sweeps over corners and temperatures, plots, report
 docs/characterization.md: $(CHAR_SRC) | $(STAMP)

@@ -6,8 +6,8 @@
 FAULT_CORNERS ?= typ
 
 .PHONY: faults test-faults
-faults: | $(STAMP)
+faults: | $(STAMP)                                           ## planted faults and the check that must catch each
 	$(PY) -m ixla.blocks.lna.faults --corners $(FAULT_CORNERS)
 
-test-faults: | $(STAMP)
+test-faults: | $(STAMP)                                      ## the planted-fault tests
 	$(PY) -m pytest -q tests/test_faults.py

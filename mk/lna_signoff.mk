@@ -12,26 +12,26 @@ LNA_FILLJSON := $(BUILD)/results/lna_fill.json
 
 .PHONY: lna-pex sim-lna-pex lna-fill-drc lna-signoff test-lna-signoff
 
-lna-layout: $(LNA_LAYJSON)
-$(LNA_LAYJSON): $(LNA_DIR)/drc.ok $(LNA_DIR)/lvs.ok ixla/blocks/lna/signoff.py
+lna-layout: $(LNA_LAYJSON)                                   ## GDS, DRC, LVS -> build/results/lna_layout.json
+$(LNA_LAYJSON): $(LNA_DIR)/drc.ok $(LNA_DIR)/lvs.ok $(DEPS_ixla.blocks.lna.signoff)
 	$(PY) -m ixla.blocks.lna.signoff layout-json
 
-lna-pex: $(LNA_PEX)
-$(LNA_PEX): $(LNA_DIR)/lvs.ok ixla/signoff/pex.py ixla/signoff/kpex_hbt.py ixla/blocks/lna/signoff.py | pex-venv
+lna-pex: $(LNA_PEX)                                          ## RC extraction of the LNA (klayout-pex 2.5D)
+$(LNA_PEX): $(LNA_DIR)/lvs.ok $(DEPS_ixla.blocks.lna.signoff) ixla/signoff/kpex_hbt.py | pex-venv
 	$(PY) -m ixla.blocks.lna.signoff pex
 
 $(LNA_PEXJSON): $(LNA_PEX) $(LNA_SIM_SRC)
 	$(PY) -m ixla.blocks.lna.benches --view pex --netlist $(LNA_PEX) --cell lna_n$(LNA_N) --form $(LNA_FORM)
 
-sim-lna-pex: $(LNA_PREPOST)
-$(LNA_PREPOST): $(LNA_PEXJSON) $(BUILD)/results/lna_sch.json $(LNA_LAYJSON)
+sim-lna-pex: $(LNA_PREPOST)                                  ## benches on the extracted LNA; pre/post report
+$(LNA_PREPOST): $(LNA_PEXJSON) $(BUILD)/results/lna_sch.json $(LNA_LAYJSON) $(DEPS_ixla.blocks.lna.signoff)
 	$(PY) -m ixla.blocks.lna.signoff compare
 
-lna-fill-drc: $(LNA_FILLJSON)
-$(LNA_FILLJSON): $(LNA_GDS) ixla/layout/fill.py ixla/blocks/lna/signoff.py
+lna-fill-drc: $(LNA_FILLJSON)                                ## filled tile of the LNA through the density rules
+$(LNA_FILLJSON): $(LNA_GDS) $(DEPS_ixla.blocks.lna.signoff)
 	$(PY) -m ixla.blocks.lna.signoff fill
 
-lna-signoff: lna-layout sim-lna-pex lna-fill-drc
+lna-signoff: lna-layout sim-lna-pex lna-fill-drc             ## the LNA's whole sign-off: layout, extraction, post-layout benches, filled tile
 
-test-lna-signoff: venv pex-venv
+test-lna-signoff: venv pex-venv                              ## tests of the LNA sign-off chain
 	$(PY) -m pytest -q tests/test_lna_signoff.py

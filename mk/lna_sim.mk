@@ -3,9 +3,7 @@
 # build/results/lna_sch.json; `make sim-lna-long` the long form.  `make lna-netlist` writes
 # build/cells/lna_n<N>/lna_n<N>.{spice,cdl} of the chosen design (ixla/blocks/lna/design.yaml).
 # The same benches run on an extracted netlist: make sim-lna LNA_VIEW=pex LNA_NETLIST=<file> LNA_CELL=<subckt>
-LNA_SIM_SRC := ixla/blocks/lna/netlist.py ixla/blocks/lna/benches.py ixla/blocks/lna/design.yaml spec/lna.yaml \
-               benches/sp_lna.cir benches/noise_lna.cir benches/op_lna.cir benches/tran_lna_p1db.cir \
-               benches/mc_lna_bias.cir
+LNA_SIM_SRC  = $(DEPS_ixla.blocks.lna.benches)
 LNA_VIEW    ?= sch
 LNA_FORM    ?= short
 LNA_NETLIST ?=
@@ -24,16 +22,16 @@ sim-lna: $(BUILD)/results/lna_$(LNA_VIEW).json        ## LNA benches, short form
 sim-lna-long: | $(STAMP)                              ## LNA benches, long form (dense grids, 200 MC runs)
 	$(PY) -m ixla.blocks.lna.benches $(LNA_SIM_ARGS) --form long
 
-test-lna-sim: | $(STAMP)
+test-lna-sim: | $(STAMP)                                     ## tests of the LNA benches
 	$(PY) -m pytest -q tests/test_lna_sim.py
 
 # supply current against the reference current IREF, every corner (datasheet)
 .PHONY: sim-lna-iref lna-area
 LNA_AREA_NS ?= 1 8 16 32 64 128
-sim-lna-iref: $(BUILD)/results/lna_iref_sch.json
-$(BUILD)/results/lna_iref_sch.json: $(LNA_SIM_SRC) ixla/blocks/lna/iref.py | $(STAMP)
+sim-lna-iref: $(BUILD)/results/lna_iref_sch.json             ## supply current against IREF at every corner
+$(BUILD)/results/lna_iref_sch.json: $(DEPS_ixla.blocks.lna.iref) | $(STAMP)
 	$(PY) -m ixla.blocks.lna.iref
 
 lna-area: $(BUILD)/results/lna_area.json              ## layout area of lna_n<N> for each N in LNA_AREA_NS
-$(BUILD)/results/lna_area.json: ixla/blocks/lna/layout.py ixla/blocks/array/layout.py ixla/blocks/lna/design.yaml ixla/blocks/lna/area.py | $(STAMP)
+$(BUILD)/results/lna_area.json: $(DEPS_ixla.blocks.lna.area) | $(STAMP)
 	$(PY) -m ixla.blocks.lna.area $(LNA_AREA_NS)

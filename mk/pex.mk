@@ -6,7 +6,7 @@ PEX_STAMP  := $(PEX_VENV)/.installed
 KPEX_PIN   := klayout-pex==0.6.12
 
 .PHONY: pex-venv pex
-pex-venv: $(PEX_STAMP)
+pex-venv: $(PEX_STAMP)                                       ## klayout-pex in its own Python 3.12 venv
 $(PEX_STAMP): mk/pex.mk
 	@test -n "$(PEX_PYTHON)" || { echo "pex-venv: no Python 3.12 found (set PEX_PYTHON=...)"; exit 2; }
 	$(PEX_PYTHON) -m venv $(PEX_VENV)
@@ -14,7 +14,7 @@ $(PEX_STAMP): mk/pex.mk
 	$(PEX_VENV)/bin/pip install -q $(KPEX_PIN)
 	touch $@
 
-pex: venv pex-venv
+pex: venv pex-venv                                           ## RC extraction of any GDS: make pex GDS=x.gds TOP=cell
 	@test -n "$(GDS)" -a -n "$(TOP)" || { echo "usage: make pex GDS=x.gds TOP=cell [CDL=x.cdl]"; exit 2; }
 	$(PY) -m ixla.signoff.pex $(GDS) $(TOP) $(if $(CDL),--cdl $(CDL)) $(if $(PEX_OUT),--out $(PEX_OUT))
 

@@ -5,7 +5,7 @@
 VA_N    = $(or $(N),16)
 VA_CELL = hbt_array_n$(VA_N)
 VA_DIR  = $(BUILD)/cells/$(VA_CELL)
-VA_SRC  := ixla/blocks/array/va.py benches/op_hbt_array.cir benches/sp_va_vs_hbt_array.cir
+VA_SRC   = $(DEPS_ixla.blocks.array.va)
 
 .PHONY: va va-check va-lib
 va: $(VA_DIR)/$(VA_CELL).osdi           ## Verilog-A view of hbt_array_n$(N), compiled
@@ -17,14 +17,14 @@ $(BUILD)/cells/hbt_array_n$(1)/hbt_array_n$(1).va: $$(VA_SRC) $(BUILD)/cells/hbt
 	$$(PY) -m ixla.blocks.array.va --n $(1) $$(if $$(IC),--ic $$(IC)) --vce $$(or $$(VCE),1.0) --no-compile
 
 $(BUILD)/cells/hbt_array_n$(1)/hbt_array_n$(1).osdi: $(BUILD)/cells/hbt_array_n$(1)/hbt_array_n$(1).va
-	openvaf $$< -o $$@
+	$$(PY) -m ixla.views.va $$< -o $$@
 endef
 $(foreach n,$(sort $(ARRAY_NS) $(VA_N)),$(eval $(call VA_RULE,$(n))))
 
 # the sixth view of `make array N=..`, and of every N that `make arrays` builds
 array array-va: $(VA_DIR)/$(VA_CELL).osdi
 
-va-check: $(STAMP) $(VA_SRC) ixla/blocks/array/va_check.py  ## compiled model vs transistor-level array
+va-check: $(STAMP) $(DEPS_ixla.blocks.array.va_check)  ## compiled model vs transistor-level array
 	$(PY) -m ixla.blocks.array.va_check --n 16 --ic 4m --n 4 --ic 2m --vce 1.0 --report $(BUILD)/reports/va_check.md
 
 ARRAY_OSDI := $(foreach n,$(ARRAY_NS),$(BUILD)/cells/hbt_array_n$(n)/hbt_array_n$(n).osdi)
