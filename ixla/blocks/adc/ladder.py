@@ -1,0 +1,304 @@
+"""The flash ADC's reference ladder `adc_ladder_b<B>_...`: 2^B equal kit poly resistors in series
+between VRN (bottom) and VRP (top), a tap at every segment boundary, `n_dummy` dummy segments at
+each end (both terminals on the end node), laid as one column of pitch `pitch_um` so that part 2
+can stand it beside the comparator slices (docs/adc_ladder_encoder.md).
+
+Pins: vrp, vrn (Metal2, right edge), t1 .. t<2^B-1> (Metal2, right edge, tap k at
+y = (n_dummy + k) * pitch), vss (Metal1 p-tap strip on the left: the resistors' substrate).
+Tap k is at VRN + k (VRP - VRN) / 2^B.
+
+The segment resistance comes from the kickback/settling analysis `analysis()` with the design
+data in ladder.yaml; `ladder(b, r_seg, ...)` itself is a plain function of its parameters.
+"""
+from __future__ import annotations
+
+import math
+import os
+import shutil
+import tempfile
+from functools import lru_cache
+from pathlib import Path
+
+import klayout.db as db
+import yaml
+
+from ixla import BUILD
+from ixla.layout import resistor, route
+from ixla.layout.leafkit import fmt_len, new_layout, pcell, rules, snap, um
+from ixla.views import cdl as cdlv
+from ixla.views import lef, pins, sym
+
+DESIGN = Path(__file__).with_name("ladder.yaml")
+KINDS = resistor.KINDS
+HEAD = {"rsil": 0.53, "rppd": 0.61, "rhigh": 0.61}   # PCell bbox beyond the body, each end (um)
+TAP_LEN = 1.0                                       # tap pin length beyond the column (um)
+
+
+@lru_cache(maxsize=1)
+def design() -> dict:
+    return yaml.safe_load(DESIGN.read_text())
+
+
+def check_b(b) -> int:
+    if isinstance(b, bool) or not isinstance(b, int) or not 2 <= b <= 8:
+        raise ValueError(f"b (resolution) must be an integer 2..8, got {b!r}")
+    return b
+
+
+# ---------------------------------------------------------------- analysis
+def analysis(b: int, r_seg: float | None = None, c_kb: float | None = None,
+             d: dict | None = None) -> dict:
+    """Hand analysis of the ladder for resolution `b` (docs/adc_ladder_encoder.md).
+
+    Every tap carries C_tap = per_tap * c_gate + c_route + c_kb; at a clock edge every
+    comparator kicks its taps through c_kb with the full swing, all with the same sign, so all
+    taps jump by dv0 = c_kb * swing / C_tap at once.  The ladder held at both ends by the
+    reference drivers is a uniform RC line: the middle tap relaxes as (4/pi) dv0 exp(-t/tau1),
+    tau1 = R_tot C_tot / pi^2 (slowest mode).  Settling to eps = settle_lsb * LSB_diff within
+    half a period needs tau1 <= (T/2) / ln(4 dv0 / (pi eps)), which bounds R_tot; the worst
+    corner's resistance (r_worst_factor) must stay under that bound."""
+    d = d or design()
+    n = 2 ** check_b(b)
+    ld, k = d["load"], d["kick"]
+    c_kb = k["c_kb"] if c_kb is None else c_kb
+    c_tap = ld["per_tap"] * ld["c_gate"] + ld["c_route"] + c_kb
+    vfs = d["references"]["vrp"] - d["references"]["vrn"]
+    lsb_se = vfs / n
+    lsb_diff = 2 * lsb_se
+    eps = d["settle_lsb"] * lsb_diff
+    dv0 = c_kb * k["swing"] / c_tap
+    t_half = 0.5 / d["fs"]
+    tau_max = t_half / math.log(max(4 * dv0 / (math.pi * eps), math.e))
+    c_tot = n * c_tap
+    r_tot_max = tau_max * math.pi ** 2 / c_tot
+    out = dict(b=b, n=n, c_tap=c_tap, dv0=dv0, lsb_se=lsb_se, lsb_diff=lsb_diff, eps=eps,
+               tau_max=tau_max, r_tot_max_worst=r_tot_max,
+               r_tot_max_typ=r_tot_max / d["r_worst_factor"], r_drv_max=r_tot_max / 20)
+    if r_seg is not None:
+        r_tot = n * r_seg
+        tau = r_tot * c_tot / math.pi ** 2
+        i = vfs / r_tot
+        out.update(r_seg=r_seg, r_tot=r_tot, tau_typ=tau, tau_worst=tau * d["r_worst_factor"],
+                   t_settle_typ=tau * math.log(max(4 * dv0 / (math.pi * eps), 1.0)),
+                   t_settle_worst=tau * d["r_worst_factor"] * math.log(max(4 * dv0 / (math.pi * eps), 1.0)),
+                   current=i, power_vdd=i * d["vdd"], power_ladder=i * vfs,
+                   r_thev_mid=r_tot / 4)
+    return out
+
+
+# ---------------------------------------------------------------- geometry
+def l_max(kind: str, pitch_um: float) -> float:
+    """Longest body that fits a segment in `pitch_um` with 1 um between neighbouring PCells
+    (room for the joint's via array and tap pin)."""
+    return snap(pitch_um - 2 * HEAD[kind] - 1.0)
+
+
+def geometry(kind: str, r_seg: float, l: float, pitch_um: float) -> tuple[float, float]:
+    """(w, l) in um of one segment: body length `l`, width from the kit's PCell formula."""
+    if kind not in KINDS:
+        raise ValueError(f"kind must be one of {KINDS}, got {kind!r}")
+    if not r_seg > 0:
+        raise ValueError(f"r_seg must be positive, got {r_seg!r}")
+    lm = l_max(kind, pitch_um)
+    if not 0 < l <= lm + 1e-9:
+        raise ValueError(f"l = {l:g} um does not fit pitch_um = {pitch_um:g} (max {lm:g} um)")
+    resistor._kit_calc()                        # loads the kit's techparams
+    w_m = resistor._kit_calc()("w", r_seg, l * 1e-6, 0, 0, 0, kind)
+    w = snap(w_m * 1e6)
+    wmin = rules()[resistor._MINW[kind]]
+    if w < wmin:
+        raise ValueError(f"r_seg = {r_seg:g} ohm needs w = {w:g} um < {wmin:g} um: raise l")
+    return w, snap(l)
+
+
+def ladder_name(b: int = 6, r_seg: float = 2.5, kind: str = "rsil", l: float = 3.0,
+                pitch_um: float = 10.0, n_dummy: int = 1) -> str:
+    w, l = geometry(kind, r_seg, l, pitch_um)
+    s = f"adc_ladder_b{check_b(b)}_{kind}_w{w:g}_l{l:g}_p{snap(pitch_um):g}"
+    return (s + (f"_d{n_dummy}" if n_dummy != 1 else "")).replace(".", "p")
+
+
+def ports(b: int) -> list[str]:
+    n = 2 ** check_b(b)
+    return ["vrp", "vrn"] + [f"t{k}" for k in range(1, n)] + ["vss"]
+
+
+def _node(k: int, n: int) -> str:
+    return "vrn" if k == 0 else "vrp" if k == n else f"t{k}"
+
+
+def segments(b: int, n_dummy: int = 1) -> list[tuple[str, str, str, int]]:
+    """(name, bottom node, top node, slot) from the bottom: dummies, segments, dummies."""
+    n = 2 ** check_b(b)
+    if isinstance(n_dummy, bool) or not isinstance(n_dummy, int) or n_dummy < 1:
+        raise ValueError(f"n_dummy must be a positive integer (dummies at both ends), got {n_dummy!r}")
+    out = [(f"D{i + 1}", "vrn", "vrn", i) for i in range(n_dummy)]
+    out += [(f"S{k + 1}", _node(k, n), _node(k + 1, n), n_dummy + k) for k in range(n)]
+    out += [(f"D{n_dummy + i + 1}", "vrp", "vrp", n_dummy + n + i) for i in range(n_dummy)]
+    return out
+
+
+def cdl_text(b: int = 6, r_seg: float = 2.5, kind: str = "rsil", l: float = 3.0,
+             pitch_um: float = 10.0, n_dummy: int = 1) -> str:
+    """LVS netlist: one R element per segment and dummy (kit LVS form R a b sub model w l)."""
+    w, l = geometry(kind, r_seg, l, pitch_um)
+    name = ladder_name(b, r_seg, kind, l, pitch_um, n_dummy)
+    devs = [(f"R{s}", [lo, hi, "vss"], kind, {"w": fmt_len(w), "l": fmt_len(l), "m": 1, "b": 0})
+            for s, lo, hi, _ in segments(b, n_dummy)]
+    return cdlv.subckt(name, ports(b), devs)
+
+
+def spice_text(b: int = 6, r_seg: float = 2.5, kind: str = "rsil", l: float = 3.0,
+               pitch_um: float = 10.0, n_dummy: int = 1) -> str:
+    """Simulation netlist: the kit's resistor subckts (X...), dummies included."""
+    w, l = geometry(kind, r_seg, l, pitch_um)
+    name = ladder_name(b, r_seg, kind, l, pitch_um, n_dummy)
+    r_nom = resistor.resistance(kind, w, l)
+    lines = [f"* {name}: reference ladder written by ixla (kit {kind}, cornerRES.lib)",
+             f"* {2 ** b} segments of {r_nom:.4g} ohm nominal (w={w:g}u l={l:g}u), "
+             f"{n_dummy} dummy per end; tap k = vrn + k (vrp - vrn) / {2 ** b}",
+             f".subckt {name} {' '.join(ports(b))}"]
+    for s, lo, hi, _ in segments(b, n_dummy):
+        lines.append(f"XR{s} {lo} {hi} vss {kind} w={fmt_len(w)} l={fmt_len(l)}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------- layout
+def segment_cell(kind: str, w: float, l: float, layout):
+    """One segment: the kit `kind` PCell, body vertical (its Metal1 terminal bars below and
+    above the body), with no labels of its own (labels in a child cell would name the
+    ladder's nets after the child's pins; ixla.layout.resistor's leaf carries pins a/b)."""
+    name = f"adc_ladder_seg_{resistor.resistor_name(kind, w, l)}"
+    if layout.has_cell(name):
+        return layout.cell(name)
+    c = layout.create_cell(name)
+    dev = pcell(layout, kind, w=fmt_len(w), l=fmt_len(l))
+    c.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
+    return c
+
+
+def _bars(cell):
+    ly = cell.layout()
+    it = cell.begin_shapes_rec(ly.layer(*route.L("Metal1")))
+    out = []
+    while not it.at_end():
+        bb = it.shape().bbox().transformed(it.trans())
+        out.append((bb.left * ly.dbu, bb.bottom * ly.dbu, bb.right * ly.dbu, bb.top * ly.dbu))
+        it.next()
+    out = sorted(set(out), key=lambda t: t[1])
+    if len(out) != 2:
+        raise RuntimeError(f"{cell.name}: expected 2 Metal1 terminal bars, found {len(out)}")
+    return out
+
+
+def ladder(b: int = 6, r_seg: float = 2.5, kind: str = "rsil", l: float = 3.0,
+           pitch_um: float = 10.0, n_dummy: int = 1, layout=None):
+    """Build the ladder column: segment s (dummies included) centred in slot s of height
+    `pitch_um`; neighbouring terminal bars joined by Metal1 across the full width (no via in
+    the current path); every tap joint brought through a Via1 array to a Metal2 pin at the
+    right edge; dummy terminals tied to their end node by a Metal1 strap on the left; a p-tap
+    strip (vss) on the far left over the column's full height."""
+    w, l = geometry(kind, r_seg, l, pitch_um)
+    ly = layout or new_layout()
+    name = ladder_name(b, r_seg, kind, l, pitch_um, n_dummy)
+    if ly.has_cell(name):
+        return ly.cell(name)
+    top = ly.create_cell(name)
+    seg = segment_cell(kind, w, l, ly)
+    bar_lo, bar_hi = _bars(seg)
+    r = rules()
+    p = snap(pitch_um)
+    segs = segments(b, n_dummy)
+    n_slots = len(segs)
+    y_off = [snap(s * p + (p - l) / 2) for s in range(n_slots)]
+    for s in range(n_slots):
+        top.insert(db.CellInstArray(seg.cell_index(), db.Trans(0, um(y_off[s]))))
+    x0, x1 = bar_lo[0], bar_lo[2]
+    x_right = snap(x1 + TAP_LEN)
+    m2h = 0.5
+    via_w = max(0.6, r["V1_a"] + 2 * r["V1_c1"])
+    node_y = {}
+    for s in range(1, n_slots):
+        ylo = snap(y_off[s - 1] + bar_hi[1])
+        yhi = snap(y_off[s] + bar_lo[3])
+        route.box(top, "Metal1", x0, ylo, x1, yhi)
+        node = segs[s][1]
+        if segs[s - 1][0].startswith("S") or segs[s][0].startswith("S"):
+            y = snap((ylo + yhi) / 2)
+            node_y[node] = y
+            route.via_array(top, "Via1", snap(x1 - via_w), y - m2h / 2, x1, y + m2h / 2,
+                            enc=(r["V1_c1"], r["V1_c1"]))
+            route.pin(top, "Metal2", snap(x1 - via_w), y - m2h / 2, x_right, y + m2h / 2, node)
+
+    # dummies: both terminal bars of every dummy on a Metal1 strap to the end node's joint
+    xs = (snap(x0 - 0.3 - 0.5), snap(x0 - 0.3))
+    for end in ("vrn", "vrp"):
+        ys = []
+        for _, _, _, s in (sg for sg in segs if sg[0].startswith("D") and sg[1] == end):
+            for bar in (bar_lo, bar_hi):
+                ya, yb = snap(y_off[s] + bar[1]), snap(y_off[s] + bar[3])
+                route.box(top, "Metal1", xs[0], ya, x0 + 0.5, yb)
+                ys += [ya, yb]
+        route.box(top, "Metal1", xs[0], min(ys), xs[1], max(ys))
+
+    # substrate tap along the left edge
+    t1 = snap(xs[0] - r["M1_b"] - 0.3)
+    t0 = snap(t1 - 0.6)
+    route.ptap_strip(top, t0, 0.3, t1, snap(n_slots * p - 0.3))
+    route.pin(top, "Metal1", t0, 0.3, t1, snap(n_slots * p - 0.3), "vss")
+    return top
+
+
+def tap_y(b: int, k: int, pitch_um: float = 10.0, n_dummy: int = 1) -> float:
+    """y (um) of tap k's pin centre in the ladder cell (k = 0: vrn, k = 2^B: vrp)."""
+    return snap((n_dummy + k) * pitch_um)
+
+
+# ---------------------------------------------------------------- views
+CELLS = BUILD / "cells"
+VIEWS = ("gds", "spice", "cdl", "sym", "lef")
+
+
+def design_params(b: int) -> dict:
+    dd = design()
+    dz = dd["design"][check_b(b)]
+    return dict(b=b, r_seg=float(dz["r_seg"]), kind=dd["kind"], l=float(dz["l"]),
+                pitch_um=float(dd["pitch_um"]), n_dummy=int(dd["n_dummy"]))
+
+
+def write_views(root: Path = CELLS, views=VIEWS, **params) -> Path:
+    """Build one ladder and write its views into root/<name>/ (atomically, like the arrays)."""
+    params = {**design_params(params.get("b", 6)), **params}
+    name = ladder_name(**params)
+    cell = ladder(**params)
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    final = root / name
+    tmp = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=root))
+    try:
+        texts = {}
+        if "gds" in views:
+            cell.layout().write(str(tmp / f"{name}.gds"))
+        if "cdl" in views:
+            texts["cdl"] = cdl_text(**params)
+        if "spice" in views:
+            texts["spice"] = spice_text(**params)
+        if "sym" in views:
+            sides = {pn: "right" for pn in ports(params["b"]) if pn.startswith("t")}
+            sides.update(vrp="top", vrn="bottom", vss="left")
+            texts["sym"] = sym.symbol(name, ports(params["b"]), sides=sides,
+                                      title=f"{2 ** params['b']}-segment {params['kind']} ladder")
+        if "lef" in views:
+            texts["lef"] = lef.library([lef.macro(cell, {"vss": "GROUND"})])
+        for ext, t in texts.items():
+            (tmp / f"{name}.{ext}").write_text(t)
+        got = set(pins.cell_pins(cell))
+        if got != set(ports(params["b"])):
+            raise RuntimeError(f"{name}: GDS pins {sorted(got)} != ports {ports(params['b'])}")
+        final.mkdir(parents=True, exist_ok=True)
+        for f in tmp.iterdir():
+            os.replace(f, final / f.name)
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+    return final
