@@ -1,13 +1,11 @@
-"""`ixla` command line.  Each subcommand lives in the module that does its job;
-this file only parses arguments and turns known errors into one line and a non-zero exit."""
+"""Ixla: signed-off SiGe HBT front-end blocks for IHP SG13G2 (arrays, LNA, ADC leaf cells).
+
+Each subcommand's --help tells what it does; `make help` lists the flow's targets."""
 from __future__ import annotations
 
 import argparse
 import sys
 
-from ixla.errors import UsageError
-from ixla.kit import KitError
-from ixla.sim.ngspice import SimError
 
 
 COMMANDS = (("noise", "ixla.cmd.noise"), ("size", "ixla.cmd.size"), ("char", "ixla.cmd.char"),
@@ -29,7 +27,7 @@ class _Parser(argparse.ArgumentParser):
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = _Parser(prog="ixla", description=__doc__.splitlines()[0])
+    ap = _Parser(prog="ixla", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True, parser_class=_Parser)
     table = {}
     for name, mod in _commands():
@@ -37,11 +35,8 @@ def main(argv: list[str] | None = None) -> int:
         mod.add_arguments(p)
         table[name] = mod
     args = ap.parse_args(argv)
-    try:
-        return table[args.cmd].run(args) or 0
-    except (UsageError, KitError, SimError) as e:
-        print(f"ixla {args.cmd}: error: {e}", file=sys.stderr)
-        return 2
+    from ixla.entry import run_main
+    return run_main(f"ixla {args.cmd}", lambda _: table[args.cmd].run(args))
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ from __future__ import annotations
 
 import importlib
 import json
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -180,11 +181,27 @@ def document(block: str, results_dir: Path | None = None, img: Path = IMG) -> tu
     return "\n".join(L), rows
 
 
-def write(block: str = "lna", results_dir: Path | None = None) -> Path:
+def write(block: str = "lna", results_dir: Path | None = None, unmet_path: Path | None = None) -> Path:
+    """Write the datasheet, only from complete results: a figure that is missing refuses the
+    write (the file stays as it was) unless it stands in the unmet list, in which case the
+    datasheet says so on its first line."""
+    from ixla.check import unmet
+    from ixla.check.table import key
     spec = spec_mod.load(block)
     path = ROOT / (spec.get("datasheet") or {}).get("path", f"docs/{block}_datasheet.md")
-    text, _ = document(block, results_dir)
-    tmp = path.with_suffix(".md.tmp")
+    rows = evaluate(spec, load_results(spec, Path(results_dir or BUILD / "results")))
+    missing = [r for r in rows if r["value"] is None]
+    listed = unmet.keys(unmet.load(unmet_path))
+    unlisted = [r for r in missing if key(r) not in listed]
+    if unlisted:
+        r = unlisted[0]
+        raise UsageError(f"datasheet {path.name} not written: {len(unlisted)} figure(s) missing from the results "
+                         f"(first: {r['row']} {r['view']} {r['corner']}); run the benches (make all)")
+    text, _ = document(block, results_dir)        # plots are drawn only now
+    if missing:
+        text = (f"**Incomplete: {len(missing)} figure(s) not measured yet, listed in spec/unmet.yaml: "
+                + ", ".join(f"{r['row']} ({r['view']}, {r['corner']})" for r in missing) + "**\n\n" + text)
+    tmp = path.with_suffix(f".md.{os.getpid()}.tmp")
     tmp.write_text(text)
     tmp.replace(path)
     return path

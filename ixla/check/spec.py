@@ -19,10 +19,9 @@ from __future__ import annotations
 import math
 from pathlib import Path
 
-import yaml
-
 from ixla import SPEC
 from ixla.errors import UsageError
+from ixla.schema import read_yaml  # noqa: F401  (also used by ixla.check.unmet)
 
 UNMET_FILE = "unmet.yaml"     # spec/unmet.yaml: the one list of figures not yet met (not a block)
 TOP_REQUIRED = {"block", "title", "corners", "views", "rows"}
@@ -63,20 +62,6 @@ def _keys(path, where, d, required, optional):
     missing = required - set(d)
     if missing:
         _err(path, where, f"missing key(s) {', '.join(sorted(missing))}")
-
-
-def read_yaml(path: Path):
-    """YAML text -> data, or one line naming the file and the line of a syntax error."""
-    try:
-        text = Path(path).read_text()
-    except OSError as e:
-        raise UsageError(f"{path}: cannot read: {e.strerror}") from None
-    try:
-        return yaml.safe_load(text)
-    except yaml.YAMLError as e:
-        mark = getattr(e, "problem_mark", None)
-        where = f"line {mark.line + 1}, column {mark.column + 1}: " if mark else ""
-        raise UsageError(f"{path}: YAML error: {where}{getattr(e, 'problem', None) or str(e).splitlines()[0]}") from None
 
 
 def validate(spec, path) -> dict:

@@ -9,7 +9,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from ixla import SPEC
-from ixla.check.spec import UNMET_FILE, read_yaml
+from ixla.check.spec import UNMET_FILE
+from ixla.schema import read_yaml
 from ixla.check.table import key
 from ixla.errors import UsageError
 

@@ -229,4 +229,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from ixla.entry import run_main
+    sys.exit(run_main("python -m ixla.layout.fill", main))

@@ -14,7 +14,6 @@ import xml.etree.ElementTree as ET
 from functools import lru_cache
 from pathlib import Path
 
-import yaml
 
 from ixla.kit import KitError, klayout_dir, kit_root
 
@@ -161,7 +160,11 @@ def via_res(via: str) -> float:
 # ---------------------------------------------------------------- electromigration
 @lru_cache(maxsize=None)
 def em_rules() -> dict:
-    return yaml.safe_load((Path(__file__).with_name("em_rules.yaml")).read_text())
+    """Ixla's EM design rule (em_rules.yaml), validated."""
+    from ixla.schema import Int, Map, Num, load
+    return load(Map({"j_area_mA_per_um2": Num(0.1, 20), "via_cut_mA": Num(0.01, 5), "i_bias_max_mA": Num(0.1, 100),
+                     "beta_min": Int(1, 2000), "bus_min_width_um": Num(0.1, 50),
+                     "row_strap_min_width_um": Num(0.1, 50)}), Path(__file__).with_name("em_rules.yaml"))
 
 
 def j_max(metal: str) -> float:

@@ -73,7 +73,9 @@ def _run_once(gds, topcell, run_dir, density, extra, timeout) -> DrcResult:
     (run_dir / "run_drc.stdout").write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
-        raise KitError(f"run_drc.py wrote no result database (exit {p.returncode}); see {run_dir}/run_drc.stdout")
+        last = next((l for l in reversed((p.stdout + p.stderr).splitlines()) if l.strip()), "")
+        raise KitError(f"run_drc.py wrote no result database (exit {p.returncode}: {last.strip()[:160]}); "
+                       f"see {run_dir}/run_drc.stdout")
     counts: Counter = Counter()
     for f in dbs:
         counts.update(parse_lyrdb(f))
@@ -100,4 +102,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from ixla.entry import run_main
+    raise SystemExit(run_main("python -m ixla.signoff.drc", main))

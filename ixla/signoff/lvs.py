@@ -79,4 +79,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from ixla.entry import run_main
+    raise SystemExit(run_main("python -m ixla.signoff.lvs", main))

@@ -283,4 +283,5 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from ixla.entry import run_main
+    raise SystemExit(run_main("python -m ixla.signoff.pex", main))

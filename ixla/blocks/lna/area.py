@@ -46,4 +46,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from ixla.entry import run_main
+    raise SystemExit(run_main("python -m ixla.blocks.lna.area", main))

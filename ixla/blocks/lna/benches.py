@@ -16,7 +16,6 @@ from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
-import yaml
 
 from ixla import BUILD, SPEC
 from ixla.blocks.lna.netlist import LnaParams, cell_name, devices, write
@@ -34,13 +33,23 @@ FORMS = {
 }
 
 
-def design() -> dict:
-    d = yaml.safe_load(DESIGN.read_text())
-    d["params"] = {k: (int(v) if k in ("n", "nc", "ngm") else float(v)) for k, v in d["params"].items()}
-    for e in d["match"]:
-        e["value"] = float(e["value"])
-    d["vcc"] = float(d["vcc"])
-    return d
+def _design_schema():
+    from ixla.blocks.array.layout import MAX_N
+    from ixla.schema import Int, ListOf, Map, Num, Word
+    ohm, farad, metre = Num(1.0, 1e6, "ohm"), Num(1e-15, 1e-9, "F"), Num(0.1e-6, 100e-6, "m")
+    params = {"n": Int(1, MAX_N), "ic": Num(10e-6, 40e-3, "A"), "nc": Int(1, MAX_N)}
+    optional = {"rc": ohm, "wrc": metre, "rf": ohm, "cf": farad, "cout": farad, "rout": ohm, "rb": ohm,
+                "rd1": ohm, "rd2": ohm, "cd": farad, "cb": farad, "rm2": ohm, "wm": metre, "lm": metre,
+                "ngm": Int(1, 64), "wrh": metre, "rbref": Num(0, 1e7, "ohm"), "iref_a": Num(0, 1e-2, "A")}
+    element = Map({"kind": Word("series_l", "series_c", "shunt_l", "shunt_c"), "value": Num(1e-15, 1e-6)})
+    return Map({"vcc": Num(1.0, 3.3, "V"), "mc_seed": Int(0, 2 ** 31 - 1),
+                "params": Map(params, optional), "match": ListOf(element, 1)})
+
+
+def design(path: Path | None = None) -> dict:
+    """The chosen design (design.yaml), validated: one line naming the key on a bad value."""
+    from ixla.schema import load
+    return load(_design_schema(), path or DESIGN)
 
 
 def spec() -> dict:
@@ -356,4 +365,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from ixla.entry import run_main
+    raise SystemExit(run_main("python -m ixla.blocks.lna.benches", main))

@@ -429,7 +429,7 @@ def design_kw(n: int | None = None) -> tuple[int, float, dict]:
     from ixla.blocks.lna.benches import design
     p = dict(design()["params"])
     dn, ic = p.pop("n"), p.pop("ic")
-    return (n or dn), ic, p
+    return (dn if n is None else n), ic, p
 
 
 def main(argv=None) -> int:
@@ -438,10 +438,11 @@ def main(argv=None) -> int:
     if len(a) not in (1, 2):
         print("usage: python -m ixla.blocks.lna.layout [N] OUTDIR", file=sys.stderr)
         return 2
-    n, ic, kw = design_kw(int(a[0]) if len(a) == 2 else None)
+    from ixla.blocks.array.layout import check_n
+    n, ic, kw = design_kw(check_n(a[0]) if len(a) == 2 else None)
+    cell = lna_layout(n, ic, **kw)          # built (and validated) before anything is written
     out = Path(a[-1])
     out.mkdir(parents=True, exist_ok=True)
-    cell = lna_layout(n, ic, **kw)
     cell.write(str(out / f"{cell.name}.gds"))
     (out / f"{cell.name}_layout.cdl").write_text(layout_cdl(n, ic, **kw))
     b = cell.bbox()
@@ -451,4 +452,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from ixla.entry import run_main
+    sys.exit(run_main("python -m ixla.blocks.lna.layout", main))

@@ -124,6 +124,17 @@ class LnaParams:
     rbref: float = 0.0         # ohm, base resistors of QR1/QREF (0: n*rb, full base-current match)
     iref_a: float = 0.0        # A, reference current into IREF (0: ic/n)
 
+    def __post_init__(self):
+        from ixla.blocks.array.layout import MAX_N
+        for k in ("n", "nc", "ngm"):
+            v = getattr(self, k)
+            if isinstance(v, bool) or not isinstance(v, int) or not 1 <= v <= MAX_N:
+                raise ValueError(f"LNA parameter {k} must be an integer 1..{MAX_N}, got {v!r}")
+        for k, v in vars(self).items():
+            if k not in ("n", "nc", "ngm") and (not isinstance(v, (int, float)) or not v >= 0
+                                                 or (v == 0 and k not in ("rbref", "iref_a"))):
+                raise ValueError(f"LNA parameter {k} must be a positive number, got {v!r}")
+
     @property
     def iref(self) -> float:
         return self.iref_a or self.ic / self.n
