@@ -73,7 +73,7 @@ def analysis(b: int, r_seg: float | None = None, c_kb: float | None = None,
     r_tot_max = tau_max * math.pi ** 2 / c_tot
     out = dict(b=b, n=n, c_tap=c_tap, dv0=dv0, lsb_se=lsb_se, lsb_diff=lsb_diff, eps=eps,
                tau_max=tau_max, r_tot_max_worst=r_tot_max,
-               r_tot_max_typ=r_tot_max / d["r_worst_factor"], r_drv_max=r_tot_max / 20)
+               r_tot_max_typ=r_tot_max / d["r_worst_factor"], r_drv_max=r_tot_max / 50)
     if r_seg is not None:
         r_tot = n * r_seg
         tau = r_tot * c_tot / math.pi ** 2
@@ -302,3 +302,153 @@ def write_views(root: Path = CELLS, views=VIEWS, **params) -> Path:
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
     return final
+
+
+# ---------------------------------------------------------------- benches
+def _netlist_file(params: dict, where: Path) -> Path:
+    where.mkdir(parents=True, exist_ok=True)
+    f = where / f"{ladder_name(**params)}.spice"
+    f.write_text(spice_text(**params))
+    return f
+
+
+def _taps(b: int) -> list[str]:
+    return [f"t{k}" for k in range(1, 2 ** b)]
+
+
+def _mc_vectors(b: int) -> dict:
+    """Per-run vectors of the MC bench: every tap and both end nodes."""
+    nodes = _taps(b) + ["vrp", "vrn"]
+    return dict(vec_init="\n".join(f"let m{t} = vector(runs)" for t in nodes),
+                vec_store="\n".join(f"  let m{t}[run] = v({t})" for t in nodes),
+                vec_names=" ".join(f"m{t}" for t in nodes))
+
+
+def mc(b: int = 6, runs: int = 20, seed: int = 12, temp: float = 27.0, tag: str | None = None,
+       **over) -> dict:
+    """Monte Carlo of the tap voltages on res_typ_mismatch (benches/mc_adc_ladder.cir).
+    Returns the taps per run (V), the ladder current and the INL per tap in LSB: single-ended
+    (tap against its ideal VRN + k LSB_se, the references being the endpoints) and
+    differential (the comparator's threshold t_k - t_(N-k) against its ideal, in LSB_diff)."""
+    import numpy as np
+
+    from ixla.sim.ngspice import run_bench
+    params = {**design_params(b), **over}
+    d = design()
+    tag = tag or f"adc_ladder/mc_b{b}_s{seed}_r{runs}"
+    where = BUILD / "sim" / tag
+    net = _netlist_file(params, where.parent / (where.name + "_net"))
+    taps = _taps(b)
+    sim = run_bench("mc_adc_ladder.cir", tag, netlist=net, cell=ladder_name(**params),
+                    reslib="res_typ_mismatch", temp=temp, vrp=d["references"]["vrp"],
+                    vrn=d["references"]["vrn"], rdrv=d["r_drv"], runs=runs, seed=seed,
+                    ports=" ".join(ports(b)),
+                    **_mc_vectors(b))
+    data = sim.data("mc")
+    v = np.array([data[f"m{t}"] for t in taps]).T          # runs x (N-1)
+    return reduce_taps(b, v, data["iref"], data["mvrp"], data["mvrn"])
+
+
+def reduce_taps(b: int, v, iref=None, vrp=None, vrn=None) -> dict:
+    """INL of measured tap voltages v (runs x (2^B - 1)), endpoint fit: the ideal line joins
+    the measured end nodes vrp, vrn of each run (the nominal references if not given), so the
+    drop across the drivers' resistance is a gain error, not INL."""
+    import numpy as np
+    d = design()
+    n = 2 ** b
+    v = np.atleast_2d(v)
+    vrp = np.full(v.shape[0], d["references"]["vrp"]) if vrp is None else np.asarray(vrp)
+    vrn = np.full(v.shape[0], d["references"]["vrn"]) if vrn is None else np.asarray(vrn)
+    lsb = ((vrp - vrn) / n)[:, None]
+    k = np.arange(1, n)[None, :]
+    ideal = vrn[:, None] + k * lsb
+    inl_se = (v - ideal) / lsb
+    th = v - v[:, ::-1]                                   # t_k - t_(N-k)
+    inl_diff = (th - (ideal - ideal[:, ::-1])) / (2 * lsb)
+    out = dict(b=b, runs=v.shape[0], v=v, inl_se=inl_se, inl_diff=inl_diff,
+               max_inl_se=np.abs(inl_se).max(axis=1), max_inl_diff=np.abs(inl_diff).max(axis=1),
+               sigma_mid_se=float(inl_se[:, n // 2 - 1].std(ddof=1)) if v.shape[0] > 1 else 0.0,
+               sigma_inl_se=float(inl_se.std(ddof=1, axis=0).max()) if v.shape[0] > 1 else 0.0,
+               sigma_inl_diff=float(inl_diff.std(ddof=1, axis=0).max()) if v.shape[0] > 1 else 0.0)
+    if iref is not None:
+        out["iref"] = np.asarray(iref)
+    return out
+
+
+def op(b: int = 6, reslib: str = "res_typ", temp: float = 27.0, tag: str | None = None, **over) -> dict:
+    """Tap voltages at one resistor corner (the MC bench with one run on a corner library)."""
+    from ixla.sim.ngspice import run_bench
+    params = {**design_params(b), **over}
+    d = design()
+    tag = tag or f"adc_ladder/op_b{b}_{reslib}_{temp:g}"
+    where = BUILD / "sim" / tag
+    net = _netlist_file(params, where.parent / (where.name + "_net"))
+    taps = _taps(b)
+    sim = run_bench("mc_adc_ladder.cir", tag, netlist=net, cell=ladder_name(**params),
+                    reslib=reslib, temp=temp, vrp=d["references"]["vrp"], vrn=d["references"]["vrn"],
+                    rdrv=d["r_drv"], runs=1, seed=1, ports=" ".join(ports(b)),
+                    **_mc_vectors(b))
+    import numpy as np
+    data = sim.data("mc")
+    v = np.array([data[f"m{t}"] for t in taps]).T
+    return reduce_taps(b, v, data["iref"], data["mvrp"], data["mvrn"])
+
+
+def kick(b: int = 6, corner: str = "mos_tt", reslib: str = "res_typ", temp: float = 27.0,
+         c_kb: float | None = None, rdrv: float | None = None, tag: str | None = None,
+         tstep: float = 2e-12, **over) -> dict:
+    """Kickback settling (benches/tran_adc_ladder_kick.cir): kicks at t1 (evaluation edge) and
+    t2 = t1 + T/2 (reset edge).  Returns, per edge, the worst tap, its peak error and the time
+    after the edge until every tap stays within eps = settle_lsb * LSB_diff of its value before
+    the kick, and each tap's error at the end of the half period (when the next edge comes)."""
+    import numpy as np
+
+    from ixla.sim.ngspice import run_bench
+    params = {**design_params(b), **over}
+    d = design()
+    k, ld = d["kick"], d["load"]
+    c_kb = k["c_kb"] if c_kb is None else c_kb
+    rdrv = d["r_drv"] if rdrv is None else rdrv
+    half = 0.5 / d["fs"]
+    t1 = 0.5e-9
+    t2 = t1 + half
+    tstop = t2 + half
+    tag = tag or f"adc_ladder/kick_b{b}_{corner}_{reslib}_{temp:g}_{c_kb * 1e15:g}f_{rdrv:g}"
+    where = BUILD / "sim" / tag
+    net = _netlist_file(params, where.parent / (where.name + "_net"))
+    taps = _taps(b)
+    loads = []
+    for t in taps:
+        for j in range(ld["per_tap"]):
+            loads.append(f"XL{t}_{j} vdd {t} tail 0 sg13_lv_nmos w={ld['w']}u l={ld['l']}u ng={ld['ng']}")
+        loads.append(f"Ckb_{t} {t} kick {c_kb:.6g}")
+    sim = run_bench("tran_adc_ladder_kick.cir", tag, netlist=net, cell=ladder_name(**params),
+                    corner=corner, reslib=reslib, temp=temp, vrp=d["references"]["vrp"],
+                    vrn=d["references"]["vrn"], rdrv=rdrv, ports=" ".join(ports(b)),
+                    loads="\n".join(loads), ckb=f"{c_kb:.6g}", swing=k["swing"], edge=k["edge"],
+                    t1=f"{t1:.6g}", t2=f"{t2:.6g}", tstop=f"{tstop:.6g}", tstep=f"{tstep:.6g}",
+                    per_tap=ld["per_tap"], lw=ld["w"], ll=ld["l"], lng=ld["ng"],
+                    vec_names=" ".join(f"v({t})" for t in taps))
+    data = sim.data("kick")
+    time = data["time"]
+    v = np.array([data[f"v({t})"] for t in taps])
+    n = 2 ** b
+    eps = d["settle_lsb"] * 2 * (d["references"]["vrp"] - d["references"]["vrn"]) / n
+    v0 = np.array([np.interp(t1 - 1e-12, time, vv) for vv in v])
+    out = dict(b=b, eps=eps, c_kb=c_kb, rdrv=rdrv, corner=corner, reslib=reslib, temp=temp,
+               time=time, v=v, v0=v0, t1=t1, t2=t2, half=half, edges=[])
+    for te in (t1, t2):
+        sel = (time >= te) & (time <= te + half)
+        tt = time[sel] - te
+        err = v[:, sel] - v0[:, None]
+        worst = int(np.abs(err).max(axis=1).argmax())
+        bad = np.abs(err).max(axis=0) > eps
+        t_settle = float(tt[np.nonzero(bad)[0][-1] + 1]) if bad.any() and bad.nonzero()[0][-1] + 1 < len(tt) \
+            else (0.0 if not bad.any() else float("inf"))
+        end = np.array([np.interp(te + half - 1e-12, time, vv) for vv in v]) - v0
+        out["edges"].append(dict(edge=te, worst_tap=taps[worst], peak=float(np.abs(err).max()),
+                                 t_settle=t_settle, err_end_max=float(np.abs(end).max()),
+                                 err_end_diff_max=float(np.abs(end - end[::-1]).max()),
+                                 err_end_mid=float(end[n // 2 - 1])))
+    out["t_settle"] = max(e["t_settle"] for e in out["edges"])
+    return out
