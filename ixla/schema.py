@@ -12,6 +12,8 @@ problem.  YAML 1.1 reads `1e3` as a string: such a value is refused with the fix
     Bool()
     ListOf(item, min_len)    a list of items
     Map(fields, optional)    a mapping with exactly these keys (optional ones may be absent)
+    DictOf(value)            a mapping of names to values of one kind
+    Either(a, b, ...)        the first node that accepts the value
 """
 from __future__ import annotations
 
@@ -134,6 +136,41 @@ class Map:
             node = self.fields.get(k) or self.optional[k]
             out[k] = node.check(x, f"{where}.{k}" if where else k)
         return out
+
+
+@dataclass
+class DictOf:
+    """A mapping of names (non-empty strings) to values of one kind."""
+    value: object
+    min_len: int = 0
+
+    def check(self, v, where):
+        if not isinstance(v, dict) or len(v) < self.min_len:
+            raise _Bad(where, f"must be a mapping with at least {self.min_len} entry(ies)")
+        for k in v:
+            if not isinstance(k, str) or not k:
+                raise _Bad(where, f"key {k!r} must be a name")
+        return {k: self.value.check(x, f"{where}.{k}" if where else k) for k, x in v.items()}
+
+
+class Either:
+    """The first of the nodes that accepts the value; else the first one's complaint."""
+
+    def __init__(self, *nodes):
+        self.nodes = nodes
+
+    def check(self, v, where):
+        first = None
+        for n in self.nodes:
+            try:
+                return n.check(v, where)
+            except _Bad as e:
+                first = first or e
+        raise first
+
+
+class Bad(_Bad):
+    """Raised by a cross-check after the structure is known good."""
 
 
 def validate(schema, data, file) -> object:

@@ -83,11 +83,13 @@ def test_check_marks_listed_and_unlisted_fails(tmp_path):
     (lambda s: s.update(cornerz=s.pop("corners")), "unknown key(s) cornerz"),
     (lambda s: s.pop("views"), "missing key(s) views"),
     (lambda s: s["rows"][0].update(corners=["typ", "hot"]), "corner(s) hot not defined"),
-    (lambda s: s["rows"][0].update(unit="dBB"), "unknown unit 'dBB'"),
+    (lambda s: s["rows"][0].update(unit="dBB"), "unit: 'dBB' is not one of"),
     (lambda s: s["rows"][3].update(scale="1e3"), "must be a finite number"),
     (lambda s: s["rows"][0].update(limitt=1), "unknown key(s) limitt"),
     (lambda s: s["corners"]["slow"].update(hbt="hbt_slow"), "'hbt_slow' is not one of"),
-    (lambda s: s["rows"][0].update(views=["schematic", "post"]), "must be a list of defined views"),
+    (lambda s: s["rows"][0].update(views=["schematic", "post"]), "'post' is not one of"),
+    (lambda s: s["rows"][4].update(views=["layout"], corners=["typ"]) or s["views"].pop("layout"),
+     "must be a list of defined views"),
 ])
 def test_spec_it_does_not_understand_is_refused(tmp_path, edit, words):
     s = yaml.safe_load((spec_mod.SPEC / "lna.yaml").read_text())

@@ -16,7 +16,6 @@ Top level:
 """
 from __future__ import annotations
 
-import math
 from pathlib import Path
 
 from ixla import SPEC
@@ -41,122 +40,64 @@ UNITS = {"", "dB", "dBm", "dBc", "mA", "mW", "V", "mV", "mm2", "um2", "bit", "LS
 VIEW_NAMES = {"schematic", "extracted", "layout"}
 
 
-def _err(path, where, msg):
-    raise UsageError(f"spec {path}: {where}: {msg}")
-
-
-def _number(path, where, v) -> float:
-    """A YAML number; YAML 1.1 reads `1e3` as a string, so such strings are refused by name."""
-    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
-        _err(path, where, f"must be a finite number, got {v!r}"
-             + (" (write 1.0e3, not 1e3: YAML reads the latter as a string)" if isinstance(v, str) else ""))
-    return float(v)
-
-
-def _keys(path, where, d, required, optional):
-    if not isinstance(d, dict):
-        _err(path, where, f"must be a mapping, got {type(d).__name__}")
-    unknown = set(d) - required - optional
-    if unknown:
-        _err(path, where, f"unknown key(s) {', '.join(sorted(map(str, unknown)))}")
-    missing = required - set(d)
-    if missing:
-        _err(path, where, f"missing key(s) {', '.join(sorted(missing))}")
+def _schema():
+    from ixla.schema import Bool, DictOf, Either, ListOf, Map, Num, Str, Word
+    corner = Map({"temp": Num(-60, 175, "°C"), "supply": Num(0.5, 1.5)},
+                 {k: Word(*sorted(v)) for k, v in DEVICE_CORNERS.items()})
+    row = Map({"id": Str(), "name": Str(), "unit": Word(*sorted(UNITS)), "kind": Word("min", "max"),
+               "brief": Num(), "limit": Num(), "condition": Str(), "corners": Either(Word("all"), ListOf(Str(), 1)),
+               "bench": Str(), "measure": Str()},
+              {"scale": Num(), "reason": Str(), "strict": Bool(), "views": ListOf(Word(*sorted(VIEW_NAMES)), 1)})
+    panel = Map({"curves": Str(), "x": Str(), "y": Str()},
+                {"x_scale": Num(), "xlabel": Str(), "title": Str(), "limit_rows": ListOf(Str()), "legend": Bool()})
+    plot = Map({"file": Str(), "panels": ListOf(panel, 1)},
+               {"size": ListOf(Num(1, 40), 2), "colours": DictOf(Str())})
+    return Map({"block": Str(), "title": Str(), "corners": DictOf(corner, 1),
+                "views": DictOf(Str(), 1), "rows": ListOf(row, 1)},
+               {"band_hz": ListOf(Num(1.0, 1e12, "Hz"), 2), "pins": DictOf(Str()),
+                "datasheet": Map({"path": Str()}, {"sections": ListOf(Str()), "plots": ListOf(plot)})})
 
 
 def validate(spec, path) -> dict:
-    _keys(path, "top level", spec, TOP_REQUIRED, TOP_OPTIONAL)
-    if not isinstance(spec["block"], str) or not spec["block"]:
-        _err(path, "block", "must be a name")
-    if Path(path).stem not in (spec["block"], "") and Path(path).parent.resolve() == SPEC.resolve():
-        _err(path, "block", f"{spec['block']!r} differs from the file's name")
-    if not isinstance(spec["title"], str):
-        _err(path, "title", "must be a string")
-    corners = spec["corners"]
-    if not isinstance(corners, dict) or not corners:
-        _err(path, "corners", "must be a non-empty mapping of corner name -> conditions")
-    for name, c in corners.items():
-        _keys(path, f"corners.{name}", c, CORNER_KEYS, CORNER_OPTIONAL)
-        _number(path, f"corners.{name}.temp", c["temp"])
-        if not -60 <= c["temp"] <= 175:
-            _err(path, f"corners.{name}.temp", f"{c['temp']} °C is outside -60..175")
-        if not 0.5 <= _number(path, f"corners.{name}.supply", c["supply"]) <= 1.5:
-            _err(path, f"corners.{name}.supply", "is a factor of the nominal supply, 0.5..1.5")
-        for k in CORNER_OPTIONAL & set(c):
-            if c[k] not in DEVICE_CORNERS[k]:
-                _err(path, f"corners.{name}.{k}", f"{c[k]!r} is not one of {', '.join(sorted(DEVICE_CORNERS[k]))}")
-    views = spec["views"]
-    if not isinstance(views, dict) or not views or set(views) - VIEW_NAMES:
-        _err(path, "views", f"must map some of {', '.join(sorted(VIEW_NAMES))} to a results-file suffix")
-    if "band_hz" in spec:
-        b = spec["band_hz"]
-        if not isinstance(b, list) or len(b) != 2:
-            _err(path, "band_hz", "must be [f_lo, f_hi]")
-        lo, hi = (_number(path, "band_hz", x) for x in b)
-        if not 0 < lo < hi:
-            _err(path, "band_hz", f"needs 0 < f_lo < f_hi, got {b}")
-    if "pins" in spec and (not isinstance(spec["pins"], dict)
-                           or not all(isinstance(v, str) for v in spec["pins"].values())):
-        _err(path, "pins", "must map each pin to a one-line function")
-    if "datasheet" in spec:
-        _datasheet(path, spec)
-    rows = spec["rows"]
-    if not isinstance(rows, list) or not rows:
-        _err(path, "rows", "needs a non-empty list")
-    seen = set()
-    for i, r in enumerate(rows):
-        rid = (r or {}).get("id", "?") if isinstance(r, dict) else "?"
-        where = f"row {i} ({rid})"
-        _keys(path, where, r, ROW_KEYS, ROW_OPTIONAL)
-        if rid in seen:
-            _err(path, where, "id used twice")
-        seen.add(rid)
-        if r["kind"] not in ("min", "max"):
-            _err(path, f"{where}.kind", f"must be min or max, got {r['kind']!r}")
-        if r["unit"] not in UNITS:
-            _err(path, f"{where}.unit", f"unknown unit {r['unit']!r} (known: {', '.join(sorted(u for u in UNITS if u))})")
-        for k in ("brief", "limit"):
-            _number(path, f"{where}.{k}", r[k])
-        if "scale" in r:
-            _number(path, f"{where}.scale", r["scale"])
-        if "strict" in r and not isinstance(r["strict"], bool):
-            _err(path, f"{where}.strict", "must be true or false")
+    """The structure by the schema, then the cross-checks (names that must agree)."""
+    from ixla.schema import validate as check_schema
+    spec = check_schema(_schema(), spec, f"spec {path}")
+
+    def bad(where, msg):
+        raise UsageError(f"spec {path}: {where}: {msg}")
+
+    if Path(path).parent.resolve() == SPEC.resolve() and Path(path).stem != spec["block"]:
+        bad("block", f"{spec['block']!r} differs from the file's name")
+    if set(spec["views"]) - VIEW_NAMES:
+        bad("views", f"must map some of {', '.join(sorted(VIEW_NAMES))} to a results-file suffix")
+    if "band_hz" in spec and (len(spec["band_hz"]) != 2 or not spec["band_hz"][0] < spec["band_hz"][1]):
+        bad("band_hz", f"must be [f_lo, f_hi] with f_lo < f_hi, got {spec['band_hz']}")
+    ids = [r["id"] for r in spec["rows"]]
+    for i, r in enumerate(spec["rows"]):
+        where = f"row {i} ({r['id']})"
+        if ids.count(r["id"]) > 1:
+            bad(where, "id used twice")
         if r["limit"] != r["brief"] and not r.get("reason"):
-            _err(path, where, "limit differs from the brief's figure without a 'reason' (docs/)")
-        for k in ("name", "condition", "bench", "measure"):
-            if not isinstance(r[k], str) or not r[k]:
-                _err(path, f"{where}.{k}", "must be a non-empty string")
-        rv = r.get("views", [v for v in views if v != "layout"])
-        if not isinstance(rv, list) or not rv or set(rv) - set(views):
-            _err(path, f"{where}.views", f"must be a list of defined views ({', '.join(views)}), got {rv!r}")
-        if r["corners"] == "all":
-            pass
-        elif not isinstance(r["corners"], list) or not r["corners"]:
-            _err(path, f"{where}.corners", "must be 'all' or a non-empty list of corner names")
-        else:
-            bad = [c for c in r["corners"] if c not in corners and not (c == "layout" and rv == ["layout"])]
-            if bad:
-                _err(path, f"{where}.corners", f"corner(s) {', '.join(map(str, bad))} not defined under 'corners'")
+            bad(where, "limit differs from the brief's figure without a 'reason' (docs/)")
+        rv = r.get("views", [v for v in spec["views"] if v != "layout"])
+        if not rv or set(rv) - set(spec["views"]):
+            bad(f"{where}.views", f"must be a list of defined views ({', '.join(spec['views'])}), got {rv!r}")
+        if r["corners"] != "all":
+            undefined = [c for c in r["corners"] if c not in spec["corners"] and not (c == "layout" and rv == ["layout"])]
+            if undefined:
+                bad(f"{where}.corners", f"corner(s) {', '.join(undefined)} not defined under 'corners'")
+    ds = spec.get("datasheet") or {}
+    for i, p in enumerate(ds.get("plots", [])):
+        for j, q in enumerate(p["panels"]):
+            unknown = set(q.get("limit_rows", [])) - set(ids)
+            if unknown:
+                bad(f"datasheet.plots[{i}].panels[{j}].limit_rows", f"no such row(s): {', '.join(sorted(unknown))}")
     return spec
 
 
-def _datasheet(path, spec):
-    ds = spec["datasheet"]
-    _keys(path, "datasheet", ds, {"path"}, {"sections", "plots"})
-    if not isinstance(ds.get("sections", []), list):
-        _err(path, "datasheet.sections", "must be a list of section names")
-    ids = {r.get("id") for r in spec["rows"] if isinstance(r, dict)} if isinstance(spec["rows"], list) else set()
-    for i, p in enumerate(ds.get("plots", [])):
-        _keys(path, f"datasheet.plots[{i}]", p, {"file", "panels"}, {"size", "colours"})
-        for j, q in enumerate(p["panels"]):
-            where = f"datasheet.plots[{i}].panels[{j}]"
-            _keys(path, where, q, {"curves", "x", "y"}, {"x_scale", "xlabel", "title", "limit_rows", "legend"})
-            bad = set(q.get("limit_rows", [])) - ids
-            if bad:
-                _err(path, f"{where}.limit_rows", f"no such row(s): {', '.join(sorted(bad))}")
-
-
 def load(block: str = "lna", path: Path | None = None) -> dict:
+    if path is None and block not in blocks():
+        raise UsageError(f"no block {block!r} (blocks with a spec under spec/: {', '.join(blocks()) or 'none'})")
     path = Path(path or SPEC / f"{block}.yaml")
     if not path.is_file():
         raise UsageError(f"spec {path}: no such file (blocks with a spec: {', '.join(blocks()) or 'none'})")

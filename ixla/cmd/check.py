@@ -23,7 +23,7 @@ def run(args):
         spec = spec_mod.load(path=args.spec)
         blocks = [spec["block"]]
     else:
-        blocks = [args.block] if args.block else spec_mod.blocks()
+        blocks = [args.block] if args.block is not None else spec_mod.blocks()
     entries = unmet.load(args.unmet)
     rows = []
     for b in blocks:

@@ -11,5 +11,5 @@ def add_arguments(p):
 
 
 def run(args):
-    for b in [args.block] if args.block else spec_mod.blocks():
+    for b in [args.block] if args.block is not None else spec_mod.blocks():
         print(datasheet.write(b, args.results))
