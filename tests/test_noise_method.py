@@ -64,11 +64,13 @@ def test_method_agrees_with_ngspice(n, ic, freq):
 
 
 def test_sizing_puts_ropt_near_50_ohm():
-    best = sizing.choose(2e9, 10e-3)
-    assert best["ropt_target_met"]
+    # 30 mA: with N capped at the tiler's 128 units (issue 10.3), 10 mA no longer reaches
+    # 50 ohm at 2 GHz (that needs N = 230); 30 mA does with N <= 128
+    best = sizing.choose(2e9, 30e-3)
+    assert best["ropt_target_met"] and best["n"] <= sizing.N_MAX
     p = hbt_noise.point(best["n"], best["ic_a"], 2e9)
     assert abs(p["zsopt_ohm"][0] - 50) <= 5.0
-    assert p["ic_a"] <= 10e-3 * 1.02
+    assert p["ic_a"] <= 30e-3 * 1.02
     # ngspice's own .sp optimum for the chosen array sits within 25 % of 50 ohm too
     assert abs(p["zsopt_ohm_ngspice_sp"][0] - 50) <= 12.5
 
@@ -84,10 +86,10 @@ def test_cli_noise_json():
 
 
 def test_cli_size_json():
-    out = subprocess.run(IXLA + ["size", "--freq", "2e9", "--ic-max", "10e-3", "--json"],
+    out = subprocess.run(IXLA + ["size", "--freq", "2e9", "--ic-max", "30e-3", "--json"],
                          capture_output=True, text=True, check=True).stdout
     r = json.loads(out)
-    assert abs(r["zsopt_ohm"][0] - 50) <= 5 and r["ic_a"] <= 10.2e-3
+    assert abs(r["zsopt_ohm"][0] - 50) <= 5 and r["ic_a"] <= 30.6e-3 and r["n"] <= sizing.N_MAX
 
 
 @pytest.mark.parametrize("args", [

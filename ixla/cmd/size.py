@@ -1,8 +1,7 @@
 """Choose N and IC so that Re(Zsopt) sits near 50 ohm under a current budget."""
 from __future__ import annotations
 
-import json
-
+from ixla import jsonout
 from ixla.device import hbt_noise, sizing
 from ixla.cmd.common import add_bias_args, check_bias, fmt_table
 
@@ -25,4 +24,7 @@ def run(args):
     r = hbt_noise.point(best["n"], best["ic_a"], args.freq, args.corner, args.temp, args.vce)
     r["ropt_target_met"] = best["ropt_target_met"]
     r["ic_max_a"] = args.ic_max
-    print(json.dumps(r) if args.json else fmt_table(r))
+    r["n_max"] = sizing.N_MAX
+    if "n_capped" in best:
+        r["n_capped"] = best["n_capped"]
+    print(jsonout.dumps(r) if args.json else fmt_table(r))

@@ -13,13 +13,18 @@ from functools import lru_cache
 
 import numpy as np
 
+from ixla.errors import OutOfRange
 from ixla.sim.ngspice import SimError, run_bench, run_many
 from ixla.device.noise_params import K, T0, kelvin, y_from_s, z_from_y
 
 UNIT = {"nx": 1, "le_um": 0.9, "we_um": 0.07}
 CORNERS = {"typ": "hbt_typ", "bcs": "hbt_bcs", "wcs": "hbt_wcs"}
 VCE_BIAS = 1.0          # V: VCE of the input device under the cascode (docs/hand_analysis.md)
+IC_UNIT_MIN = 1e-6      # A: the sweep's lower end
 IC_UNIT_MAX = 4.5e-3    # A: 2 x IKF of one unit (IKF = 2.25 mA): the sweep's upper end
+# VBE sweep wide enough that IC_UNIT_MIN..IC_UNIT_MAX is inside it at every corner from -55 to
+# 150 C (measured: 1 uA needs 0.475 V at bcs 150 C, 4.5 mA needs 1.106 V at wcs -55 C)
+VBE_SWEEP = (0.40, 1.20, 0.002)
 FREQ_MIN, FREQ_MAX = 1e6, 100e9   # range where the model is used here
 
 
@@ -42,14 +47,33 @@ def _op(sim) -> dict:
 
 @lru_cache(maxsize=64)
 def dc_sweep(corner: str = "typ", temp: float = 27.0, vce: float = VCE_BIAS) -> dict:
-    """IC, IB, beta and gm of one unit against VBE, from 1 uA to 2 x IKF."""
+    """IC, IB, beta and gm of one unit against VBE, from 1 uA to 2 x IKF (the kept points
+    bracket IC_UNIT_MIN..IC_UNIT_MAX, so at_ic covers that whole range)."""
+    v0, v1, dv = VBE_SWEEP
     sim = run_bench("dc_hbt_unit.cir", _tag("dc", corner, temp, vce), corner=corner_lib(corner),
-                    temp=temp, vce=vce, nx=UNIT["nx"], vbe_start=0.55, vbe_stop=1.05,
-                    vbe_step=0.002)
+                    temp=temp, vce=vce, nx=UNIT["nx"], vbe_start=v0, vbe_stop=v1, vbe_step=dv)
     d = sim.data("dc")
     vbe, ic, ib = d["v-sweep"], d["ic"], d["ib"]
     gm = np.gradient(ic, vbe)
-    keep = (ic >= 1e-6) & (ic <= IC_UNIT_MAX)
+    # the usable part: the longest run of points with IC > 0, IB > 0 (no avalanche reversal)
+    # and IC rising with VBE (no saturation roll-off), bracketing IC_UNIT_MIN..IC_UNIT_MAX
+    ok = (ic > 0) & (ib > 0) & np.r_[True, np.diff(ic) > 0]
+    runs, start = [], None
+    for i, good in enumerate(np.r_[ok, False]):
+        if good and start is None:
+            start = i
+        elif not good and start is not None:
+            runs.append((start, i - 1))
+            start = None
+    if not runs:
+        raise SimError(f"{sim.deck}: no forward-active point in the DC sweep ({corner}, {temp:g} C, "
+                       f"VCE {vce:g} V)")
+    a, b = max(runs, key=lambda r: r[1] - r[0])
+    seg = np.arange(a, b + 1)
+    below, above = seg[ic[seg] < IC_UNIT_MIN], seg[ic[seg] > IC_UNIT_MAX]
+    i0 = below[-1] if below.size else a
+    i1 = above[0] if above.size else b
+    keep = slice(i0, i1 + 1)
     return {"vbe": vbe[keep], "ic": ic[keep], "ib": ib[keep], "beta": (ic / ib)[keep],
             "gm": gm[keep], "corner": corner, "temp": temp, "vce": vce}
 
@@ -57,8 +81,10 @@ def dc_sweep(corner: str = "typ", temp: float = 27.0, vce: float = VCE_BIAS) -> 
 def at_ic(dc: dict, ic_unit: float, key: str) -> float:
     """Interpolate a DC-sweep quantity at a collector current per unit (log-IC axis)."""
     if not dc["ic"][0] <= ic_unit <= dc["ic"][-1]:
-        raise ValueError(f"IC per unit {ic_unit:.3g} A outside the characterised range "
-                         f"{dc['ic'][0]:.3g}..{dc['ic'][-1]:.3g} A")
+        lo, hi = max(dc["ic"][0], IC_UNIT_MIN), min(dc["ic"][-1], IC_UNIT_MAX)
+        raise OutOfRange(f"IC per unit {ic_unit:.3g} A outside {lo:.3g}..{hi:.3g} A, the range "
+                         f"where the unit is forward-active with IB > 0 at {dc['corner']}, "
+                         f"{dc['temp']:g} C, VCE {dc['vce']:g} V")
     return float(np.interp(np.log(ic_unit), np.log(dc["ic"]), dc[key]))
 
 

@@ -11,6 +11,7 @@ from functools import lru_cache
 
 import numpy as np
 
+from ixla.blocks.array.layout import MAX_N as N_MAX   # the arrays the tiler builds
 from ixla.device import characterize as ch
 from ixla.device import noise_params as npar
 from ixla.device.model_params import unit_resistances
@@ -20,8 +21,8 @@ RB_FREQ = 20e9   # Hz: Re{Z11 - Z12} is flat here (2022 paper, Fig. 4; docs/nois
 
 def validate(n: int, ic: float, freq: float, corner: str, temp: float) -> None:
     """Raise ValueError (one line) on inputs outside what the method covers."""
-    if not isinstance(n, (int, np.integer)) or n < 1:
-        raise ValueError(f"N must be an integer >= 1 (got {n})")
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or not 1 <= n <= N_MAX:
+        raise ValueError(f"N must be an integer 1..{N_MAX} (the arrays the tiler builds), got {n}")
     if not ic > 0:
         raise ValueError(f"collector current must be > 0 A (got {ic})")
     if not ch.FREQ_MIN <= freq <= ch.FREQ_MAX:
@@ -30,8 +31,8 @@ def validate(n: int, ic: float, freq: float, corner: str, temp: float) -> None:
     if not -55 <= temp <= 150:
         raise ValueError(f"temperature {temp} C outside the model's -55..150 C")
     ic_unit = ic / n
-    if not 1e-6 <= ic_unit <= ch.IC_UNIT_MAX:
-        raise ValueError(f"IC per unit {ic_unit:.3g} A outside 1 uA..{ch.IC_UNIT_MAX:.3g} A "
+    if not ch.IC_UNIT_MIN <= ic_unit <= ch.IC_UNIT_MAX:
+        raise ValueError(f"IC per unit {ic_unit:.3g} A outside {ch.IC_UNIT_MIN:.3g}..{ch.IC_UNIT_MAX:.3g} A "
                          f"(2 x IKF): change N or IC")
 
 

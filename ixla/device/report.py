@@ -2,17 +2,28 @@
 against ngspice, and the plots and Markdown report that `make char` writes."""
 from __future__ import annotations
 
-import json
+import os
 import time
 from pathlib import Path
 
 import numpy as np
 
-from ixla import BUILD, ROOT
+from ixla import BUILD, ROOT, jsonout
 from ixla.device import characterize as ch
 from ixla.device import hbt_noise, sizing
 from ixla.device import noise_params as npar
 from ixla.device.model_params import unit_resistances
+from ixla.sim.ngspice import write_atomic
+
+
+def _savefig(fig, path: Path) -> None:
+    """fig.savefig to a temporary name in the same folder, then rename into place."""
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp.png")
+    try:
+        fig.savefig(tmp, dpi=80)
+        os.replace(tmp, path)
+    finally:
+        tmp.unlink(missing_ok=True)
 
 TEMPS = (-40.0, 27.0, 125.0)
 FREQS = (0.5e9, 1e9, 2e9, 3e9)
@@ -92,7 +103,7 @@ def plot_all(dcs, noises, nmap, img: Path) -> list[str]:
     for a in ax:
         a.grid(True, which="both", alpha=.3)
     fig.tight_layout()
-    fig.savefig(img / "beta_gm.png", dpi=80)
+    _savefig(fig, img / "beta_gm.png")
     names.append("beta_gm.png")
     plt.close(fig)
 
@@ -109,7 +120,7 @@ def plot_all(dcs, noises, nmap, img: Path) -> list[str]:
     for a in ax:
         a.grid(True, which="both", alpha=.3)
     fig.tight_layout()
-    fig.savefig(img / "nfmin_ropt.png", dpi=80)
+    _savefig(fig, img / "nfmin_ropt.png")
     names.append("nfmin_ropt.png")
     plt.close(fig)
 
@@ -121,7 +132,7 @@ def plot_all(dcs, noises, nmap, img: Path) -> list[str]:
     ax.grid(True, which="both", alpha=.3)
     ax.legend()
     fig.tight_layout()
-    fig.savefig(img / "nf50_vs_n.png", dpi=80)
+    _savefig(fig, img / "nf50_vs_n.png")
     names.append("nf50_vs_n.png")
     plt.close(fig)
     return names
@@ -152,10 +163,10 @@ def write_report(short: bool = False, out_md: Path | None = None) -> dict:
     plots = plot_all(dcs, noises, nmap, img)
     res = {"agreement": agree, "rb_re": rbre, "seconds": time.time() - t0}
     (BUILD / "char").mkdir(parents=True, exist_ok=True)
-    (BUILD / "char" / "agreement.json").write_text(json.dumps(res, indent=1))
+    write_atomic(BUILD / "char" / "agreement.json", jsonout.dumps(res, indent=1))
     if not short:
         md = _markdown(dcs, agree, rbre, plots)
-        (out_md or ROOT / "docs" / "characterization.md").write_text(md)
+        write_atomic(out_md or ROOT / "docs" / "characterization.md", md)
     _say(f"done in {res['seconds']:.0f} s")
     return res
 

@@ -12,7 +12,8 @@ from ixla.device import characterize as ch
 from ixla.device import hbt_noise
 from ixla.device import noise_params as npar
 
-N_MAX = 256                        # largest array the sizing proposes (the tiler supports it)
+from ixla.blocks.array.layout import MAX_N as N_MAX   # largest array the tiler builds: sizing stops there
+N_SEARCH = 4 * N_MAX               # how far the unconstrained optimum is looked for (reported only)
 IC_UNIT_GRID = np.geomspace(20e-6, 2.0e-3, 25)   # A per unit: 20 uA .. IKF-ish
 R_TARGET = 50.0
 R_TOL = 0.10                       # Re(Zsopt) within 10 % of 50 ohm
@@ -62,21 +63,34 @@ def array_map(freq: float, ns, corner: str = "typ", temp: float = 27.0) -> list[
     return rows
 
 
-def choose(freq: float, ic_max: float, corner: str = "typ", temp: float = 27.0) -> dict:
-    """N and IC_total <= ic_max with Re(Zsopt) within 10 % of 50 ohm and the lowest NF at 50 ohm
-    (then least current, then least N: area); if no point reaches 50 ohm under the budget, the
-    lowest NF at 50 ohm overall, flagged ropt_target_met = False."""
-    if not ic_max > 0:
-        raise ValueError(f"--ic-max must be > 0 A (got {ic_max})")
-    rows = [r for r in array_map(freq, range(1, N_MAX + 1), corner, temp) if r["ic_a"] <= ic_max]
-    if not rows:
-        raise ValueError(f"no array fits a {ic_max:.3g} A budget (one unit needs "
-                         f"{IC_UNIT_GRID[0]:.2g} A at least)")
+def _pick(rows: list[dict]) -> dict:
     ok = [r for r in rows if abs(r["ropt_ohm"] - R_TARGET) <= R_TOL * R_TARGET]
     if ok:
-        best = min(ok, key=lambda r: (round(r["nf50_db"], 3), round(r["ic_a"], 5), r["n"]))
+        best = dict(min(ok, key=lambda r: (round(r["nf50_db"], 3), round(r["ic_a"], 5), r["n"])))
         best["ropt_target_met"] = True
     else:
-        best = min(rows, key=lambda r: r["nf50_db"])
+        best = dict(min(rows, key=lambda r: r["nf50_db"]))
         best["ropt_target_met"] = False
+    return best
+
+
+def choose(freq: float, ic_max: float, corner: str = "typ", temp: float = 27.0) -> dict:
+    """N <= N_MAX (the tiler's largest array) and IC_total <= ic_max with Re(Zsopt) within 10 %
+    of 50 ohm and the lowest NF at 50 ohm (then least current, then least N: area); if no point
+    reaches 50 ohm under the budget, the lowest NF at 50 ohm overall, flagged ropt_target_met =
+    False.  When the same search without the N cap would pick a larger N, 'n_capped' says so
+    (with that N and its figures): sizing never proposes an array that cannot be built."""
+    if not ic_max > 0:
+        raise ValueError(f"--ic-max must be > 0 A (got {ic_max})")
+    rows = [r for r in array_map(freq, range(1, N_SEARCH + 1), corner, temp) if r["ic_a"] <= ic_max]
+    built = [r for r in rows if r["n"] <= N_MAX]
+    if not built:
+        raise ValueError(f"no array fits a {ic_max:.3g} A budget (one unit needs "
+                         f"{IC_UNIT_GRID[0]:.2g} A at least)")
+    best = _pick(built)
+    free = _pick(rows)
+    if free["n"] > N_MAX:
+        best["n_capped"] = (f"N capped at {N_MAX} (largest array the tiler builds); unconstrained "
+                            f"optimum N={free['n']} at {free['ic_a'] * 1e3:.3g} mA "
+                            f"(Re(Zsopt) {free['ropt_ohm']:.1f} ohm, NF50 {free['nf50_db']:.2f} dB)")
     return best

@@ -4,6 +4,13 @@ parse what the deck wrote with `wrdata`, run independent decks in parallel.
 Benches are files under benches/ with placeholders written {{name}}.  A deck writes its
 results with `set wr_vecnames` / `set wr_singlescale` and `wrdata <file>.dat v1 v2 ...`;
 `Sim.data(<file>)` returns those columns as a dict of numpy arrays.
+
+Concurrency: every run happens in its own scratch folder (<workdir>/.<name>.<pid>.<random>/,
+made by tempfile.mkdtemp), so runs of the same deck by several processes or threads never
+share a .spiceinit, a deck or a data file.  What the run wrote is read into the Sim, then
+published into <workdir>/ atomically (temp name + os.replace); the scratch folder is removed
+on success and kept on failure (the error names its log).  Every file the deck promises with
+`wrdata <file>` or `print ... > <file>` must exist afterwards, else the run failed.
 """
 from __future__ import annotations
 
@@ -11,6 +18,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -49,18 +57,35 @@ class Sim:
     deck: Path
     log: str
     files: dict = field(default_factory=dict)
+    outputs: dict = field(default_factory=dict)   # file name -> text, as this run wrote it
+
+    def text(self, filename: str) -> str:
+        """Text of a file this run wrote (its own copy, not the published one)."""
+        if filename in self.outputs:
+            return self.outputs[filename]
+        path = self.deck.parent / filename
+        if not path.is_file():
+            raise SimError(f"{self.deck}: ngspice wrote no {filename}")
+        return path.read_text()
 
     def data(self, name: str) -> dict[str, np.ndarray]:
         if name not in self.files:
-            self.files[name] = read_wrdata(self.deck.parent / f"{name}.dat", self.deck)
+            fn = f"{name}.dat"
+            self.files[name] = read_wrdata(self.deck.parent / fn, self.deck,
+                                           text=self.outputs.get(fn))
         return self.files[name]
 
 
-def read_wrdata(path: Path, deck: Path | None = None) -> dict[str, np.ndarray]:
-    """Parse a `wrdata` file written with wr_vecnames (complex vectors come as re/im pairs)."""
-    if not path.is_file():
-        raise SimError(f"{deck or path}: ngspice wrote no {path.name}")
-    lines = path.read_text().splitlines()
+def read_wrdata(path: Path, deck: Path | None = None, text: str | None = None) -> dict[str, np.ndarray]:
+    """Parse a `wrdata` file written with wr_vecnames (complex vectors come as re/im pairs);
+    text: its content when already read."""
+    if text is None:
+        if not path.is_file():
+            raise SimError(f"{deck or path}: ngspice wrote no {path.name}")
+        text = path.read_text()
+    lines = text.splitlines()
+    if not lines or not lines[0].split():
+        raise SimError(f"{path}: empty data file (ngspice wrote no vectors)")
     names = list(dict.fromkeys(lines[0].split()))   # complex vectors repeat their name
     rows = [l.split() for l in lines[1:] if l.strip()]
     arr = np.array(rows, dtype=float) if rows else np.zeros((0, len(names)))
@@ -98,31 +123,91 @@ def _quote_error(log: str) -> str:
 TIMEOUT = float(os.environ.get("IXLA_SIM_TIMEOUT", 2400))
 
 
+# files a deck promises: `wrdata <file> ...` and `print|echo ... > <file>` (literal names only)
+_PROMISED = re.compile(r"^[ \t]*(?:wrdata[ \t]+([^\s$`{}]+)|(?:print|echo)\b[^\n>]*>[ \t]*([^\s$`{}]+))",
+                       re.M | re.I)
+
+
+def promised_files(deck_text: str) -> list[str]:
+    return list(dict.fromkeys(a or b for a, b in _PROMISED.findall(deck_text)))
+
+
+def write_atomic(path: Path, data: str | bytes) -> None:
+    """Write a file under a temporary name in its folder, then rename it into place."""
+    path = Path(path)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(fd, "wb" if isinstance(data, bytes) else "w") as f:
+            f.write(data)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+
+
+def scratch_dir(parent: Path, name: str) -> Path:
+    """A fresh private folder <parent>/.<name>.<pid>.<random>/ (never shared)."""
+    parent = Path(parent)
+    try:
+        parent.mkdir(parents=True, exist_ok=True)
+        return Path(tempfile.mkdtemp(prefix=f".{name}.{os.getpid()}.", dir=parent))
+    except OSError as e:
+        raise SimError(f"cannot create a scratch folder in {parent}: {e.strerror or e}") from None
+
+
 def run(deck_text: str, workdir: Path, name: str = "deck", timeout: float | None = None) -> Sim:
-    """Write deck_text to workdir/name.cir, copy the kit's .spiceinit beside it, run ngspice -b."""
+    """Run deck_text with ngspice -b in a private scratch folder under workdir (beside a copy of
+    the kit's .spiceinit), check every promised output exists, publish the deck, its log and
+    its outputs atomically into workdir and return them (read into the Sim)."""
     timeout = timeout or TIMEOUT
     workdir = Path(workdir)
-    if workdir.exists():
-        for old in workdir.glob("*.dat"):
-            old.unlink()
-    workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / f"{name}.cir"
-    deck.write_text(deck_text)
-    shutil.copy(spiceinit(), workdir / ".spiceinit")
-    env = dict(os.environ, PDK=KIT_NAME, PDK_ROOT=str(kit_root().parent))
     if shutil.which("ngspice") is None:
         raise SimError("ngspice not found on PATH")
+    init = spiceinit()
+    env = dict(os.environ, PDK=KIT_NAME, PDK_ROOT=str(kit_root().parent))
+    wd = scratch_dir(workdir, name)
+    keep = True
     try:
-        p = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=env, capture_output=True,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{deck}: ngspice did not finish within {timeout:.0f} s") from None
-    log = p.stdout + p.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if p.returncode != 0 or _fatal(log):
-        raise SimError(f"{deck}: ngspice failed (exit {p.returncode}): {_quote_error(log)}  "
-                       f"[log: {workdir / (name + '.log')}]")
-    return Sim(deck, log)
+        deck = wd / f"{name}.cir"
+        deck.write_text(deck_text)
+        shutil.copy(init, wd / ".spiceinit")
+        try:
+            p = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, env=env, capture_output=True,
+                               text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimError(f"{deck}: ngspice did not finish within {timeout:.0f} s") from None
+        log = p.stdout + p.stderr
+        logf = wd / f"{name}.log"
+        logf.write_text(log)
+        if p.returncode != 0 or _fatal(log):
+            raise SimError(f"{workdir / deck.name}: ngspice failed (exit {p.returncode}): "
+                           f"{_quote_error(log)}  [log: {logf}]")
+        missing = [f for f in promised_files(deck_text) if not (wd / f).is_file()]
+        if missing:
+            raise SimError(f"{workdir / deck.name}: ngspice exited 0 but wrote no "
+                           f"{', '.join(missing)} (the deck writes it)  [log: {logf}]")
+        outputs = {}
+        for f in sorted(wd.iterdir()):
+            if f.is_file() and f.name != ".spiceinit":
+                try:
+                    outputs[f.name] = f.read_text()
+                except UnicodeDecodeError:
+                    continue
+        for fn, text in outputs.items():
+            try:
+                write_atomic(workdir / fn, text)
+            except OSError as e:
+                raise SimError(f"cannot write {workdir / fn}: {e.strerror or e}") from None
+        keep = False
+        return Sim(workdir / deck.name, log, outputs=outputs)
+    except SimError:
+        raise
+    except BaseException:           # interrupted or crashed: nothing worth keeping
+        keep = False
+        raise
+    finally:
+        if not keep:
+            shutil.rmtree(wd, ignore_errors=True)
 
 
 def run_bench(bench: str, tag: str, **params) -> Sim:

@@ -36,7 +36,7 @@ import numpy as np
 
 from ixla import BUILD
 from ixla.kit import KitError, ngspice_dir
-from ixla.sim.ngspice import SimError, render, run
+from ixla.sim.ngspice import SimError, render, run, write_atomic
 from ixla.views.va import compile_va, parse_si
 
 KB = 1.380649e-23
@@ -175,11 +175,16 @@ def _opv(log: str) -> dict:
         l for l in log.splitlines() if l.startswith("OPV")))}
 
 
-def read_sp(path: Path) -> dict:
-    """wrdata of complex vectors (each name printed twice, re and im) -> dict of arrays."""
-    if not path.is_file():
-        raise SimError(f"ngspice wrote no {path}")
-    lines = path.read_text().splitlines()
+def read_sp(path: Path, text: str | None = None) -> dict:
+    """wrdata of complex vectors (each name printed twice, re and im) -> dict of arrays;
+    text: the file's content when already read (a Sim's own copy)."""
+    if text is None:
+        if not path.is_file():
+            raise SimError(f"ngspice wrote no {path}")
+        text = path.read_text()
+    lines = text.splitlines()
+    if not lines or not lines[0].split():
+        raise SimError(f"{path}: empty data file")
     names = lines[0].split()
     arr = np.array([l.split() for l in lines[1:] if l.strip()], float)
     out, j = {"frequency": arr[:, 0]}, 1
@@ -203,7 +208,7 @@ def sp_run(workdir: Path, dut_include: str, dut_line: str, vbe: float, vce: floa
                   dut_include=dut_include, dut_line=dut_line, pre=pre, sweep=sweep, lfeed=LFEED,
                   cblock=CBLOCK)
     sim = run(deck, workdir, "sp_va_vs_hbt_array")
-    d = read_sp(workdir / "sp.dat")
+    d = read_sp(workdir / "sp.dat", sim.text("sp.dat"))
     y = np.stack([[d["Y_1_1"], d["Y_1_2"]], [d["Y_2_1"], d["Y_2_2"]]]).transpose(2, 0, 1)
     jw = 2j * np.pi * d["frequency"].real[:, None, None]
     eye = np.eye(2)[None]
@@ -419,11 +424,12 @@ def write(n: int, ic: float | None = None, vce: float = 1.0, temp: float = 27.0,
     """Extract, write build/cells/<cell>/<cell>.va and compile it to <cell>.osdi."""
     x = extract(n, ic, vce, temp, corner, straps=straps)
     outdir = Path(outdir or BUILD / "cells" / cell_name(x.n))
-    outdir.mkdir(parents=True, exist_ok=True)
     va = outdir / f"{cell_name(x.n)}.va"
-    tmp = va.with_suffix(".va.tmp")
-    tmp.write_text(va_text(x))
-    tmp.replace(va)
+    try:
+        outdir.mkdir(parents=True, exist_ok=True)
+        write_atomic(va, va_text(x))
+    except OSError as e:
+        raise SimError(f"cannot write {va}: {e.strerror or e}") from None
     if do_compile:
         compile_va(va)
     return va, x
@@ -455,4 +461,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from ixla.entry import run_main
+    sys.exit(run_main("python -m ixla.blocks.array.va", main))
