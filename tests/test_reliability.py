@@ -65,6 +65,9 @@ def test_runner_threads_share_a_workdir_safely(tmp_path):
     # the scratch folders are gone, the last result is published in the workdir
     assert not [p for p in tmp_path.iterdir() if p.is_dir()]
     assert (tmp_path / "op.dat").is_file() and (tmp_path / "div.log").is_file()
+    umask = os.umask(0o022)
+    os.umask(umask)
+    assert (tmp_path / "op.dat").stat().st_mode & 0o777 == 0o666 & ~umask   # not mkstemp's 0600
 
 
 def test_ngspice_exit_0_without_promised_file_fails(tmp_path):

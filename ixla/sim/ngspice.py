@@ -132,11 +132,25 @@ def promised_files(deck_text: str) -> list[str]:
     return list(dict.fromkeys(a or b for a, b in _PROMISED.findall(deck_text)))
 
 
+def _umask() -> int:
+    try:                                        # Linux: read it without changing it
+        for line in Path("/proc/self/status").read_text().splitlines():
+            if line.startswith("Umask:"):
+                return int(line.split()[1], 8)
+    except OSError:
+        pass
+    return 0o022
+
+
+_UMASK = _umask()
+
+
 def write_atomic(path: Path, data: str | bytes) -> None:
     """Write a file under a temporary name in its folder, then rename it into place."""
     path = Path(path)
     fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
     try:
+        os.fchmod(fd, 0o666 & ~_UMASK)          # mkstemp makes 0600; a published file is not private
         with os.fdopen(fd, "wb" if isinstance(data, bytes) else "w") as f:
             f.write(data)
         os.replace(tmp, path)
