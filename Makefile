@@ -5,7 +5,10 @@ PY      := $(VENV)/bin/python
 IXLA    := $(VENV)/bin/ixla
 STAMP   := $(VENV)/.installed
 BUILD   := build
-export PDK := ihp-sg13g2        # the shell may say sky130A: the kit here is ihp-sg13g2
+# the Python side writes where make looks
+export IXLA_BUILD = $(abspath $(BUILD))
+# the shell may say sky130A: the kit here is ihp-sg13g2
+export PDK := ihp-sg13g2
 
 .PHONY: all venv test test-long clean
 # the main job: characterise and size, generate the arrays and the LNA with every view, simulate

@@ -230,3 +230,20 @@ def test_unwritable_build_is_one_line(tmp_path, monkeypatch, capsys):
     err = capsys.readouterr().err
     assert rc in (1, 2), err                   # 1: the run failed (ixla.entry's convention)
     assert len(err.strip().splitlines()) == 1 and str(blocker) in err and "Traceback" not in err
+
+
+def test_two_makes_of_one_target_at_once(tmp_path):
+    """Issue 10: two `make array N=2` in one tree at once (own build folder) both end with every
+    view written, the Verilog-A compiled included; never 'success' with a missing output."""
+    import subprocess as sp
+    from ixla import ROOT
+    b = tmp_path / "build"
+    cmd = ["make", "-C", str(ROOT), f"BUILD={b}", "array", "N=2"]
+    procs = [sp.Popen(cmd, stdout=sp.PIPE, stderr=sp.STDOUT, text=True) for _ in range(2)]
+    outs = [(p.wait(timeout=900), p.stdout.read()) for p in procs]
+    views = [b / "cells" / "hbt_array_n2" / f"hbt_array_n2.{v}" for v in ("gds", "spice", "cdl", "sym", "lef", "va", "osdi")]
+    for rc, out in outs:
+        assert rc == 0 or "busy" in out, out[-800:]
+    assert any(rc == 0 for rc, _ in outs)
+    missing = [v.name for v in views if not v.is_file() or v.stat().st_size == 0]
+    assert not missing, (missing, outs[0][1][-500:], outs[1][1][-500:])

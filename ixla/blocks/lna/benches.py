@@ -155,8 +155,8 @@ def reduce_op(text: str, params: LnaParams) -> dict:
 def op_figures(sim, params: LnaParams, iref: float) -> dict:
     """Figures of an op_lna.cir run: reduce_op's, the VCC current, and the supply current
     (VCC current + the IREF the bias generator sources)."""
-    r = reduce_op((sim.deck.parent / "op.txt").read_text(), params)
-    r["vcc_current_a"] = abs(float((sim.deck.parent / "icc.txt").read_text().split("=")[-1]))
+    r = reduce_op(sim.text("op.txt"), params)
+    r["vcc_current_a"] = abs(float(sim.text("icc.txt").split("=")[-1]))
     r["supply_current_a"] = r["vcc_current_a"] + iref
     return r
 
@@ -285,7 +285,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             amps = [math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10)) for p in fm["amps_dbm"]]
             r.update(p1db(sim, amps, 2e9, fm["nper"], fm["tstop"]))
         elif what == "mc":
-            d = _read_print((sim.deck.parent / "mc.txt").read_text(), ("icc", "vin", "nf", "s21"))
+            d = _read_print(sim.text("mc.txt"), ("icc", "vin", "nf", "s21"))
             d["icc"] = d["icc"] + params.iref          # supply current including IREF
             r["mc"] = {"runs": len(d["icc"]), "seed": dsg["mc_seed"],
                        "icc_mean_a": float(d["icc"].mean()), "icc_std_a": float(d["icc"].std(ddof=1)),

@@ -32,7 +32,7 @@ from ixla import BUILD
 from ixla.blocks.lna import benches as lb
 from ixla.kit import KitError
 from ixla.blocks.lna.netlist import LnaParams, cell_name
-from ixla.sim.ngspice import SimError, read_wrdata, render, run
+from ixla.sim.ngspice import SimError, render, run
 from ixla.views.va import compile_va
 
 KB = 1.380649e-23
@@ -90,13 +90,13 @@ def reference(n: int | None = None, netlist: Path | None = None, workdir: Path |
     wd = Path(workdir or BUILD / "sim" / f"va_{cell_name(c['n'])}")
     deck = render(REF_BENCH, netlist=netlist.resolve(), cell=cell_name(c["n"]), corner=c["corner"],
                   temp=c["temp"], vcc=c["vcc"], iref=c["iref"], ppd=ppd, fstart=FIT_Y[0], fstop=FIT_Y[1])
-    run(deck, wd, "sp_lna_dut")
+    sim = run(deck, wd, "sp_lna_dut")
     op = {}
-    for line in (wd / "op.txt").read_text().splitlines():
+    for line in sim.text("op.txt").splitlines():
         if "=" in line:
             k, v = line.split("=")
             op[k.strip()] = float(v)
-    d = read_wrdata(wd / "sp.dat")
+    d = sim.data("sp")
     f = d["frequency"].real
     s = np.stack([[d["S_1_1"], d["S_1_2"]], [d["S_2_1"], d["S_2_2"]]]).transpose(2, 0, 1)
     eye = np.eye(2)[None]

@@ -31,7 +31,8 @@ make test     # the test suite (short form of every bench and check)
 ```
 make char                                   # sweeps over corners/temperatures -> docs/characterization.md, docs/img/
 ixla noise --n 64 --ic 6e-3 --freq 2e9 --json   # Rn, NFmin, Zsopt, NF at 50 ohm (eq. and ngspice)
-ixla size --freq 2e9 --ic-max 10e-3 --json      # N and IC with Re(Zsopt) near 50 ohm
+ixla size --freq 2e9 --ic-max 30e-3 --json      # N and IC with Re(Zsopt) near 50 ohm (N <= 128, the tiler's range;
+                                                # at 10 mA the optimum N=230 is capped and says so)
 ```
 (`.venv/bin/ixla`, or activate `.venv`.) Bad arguments give one line and exit 2; a missing kit
 says so in one line. Hand analysis of the LNA table: docs/hand_analysis.md; the table itself:
