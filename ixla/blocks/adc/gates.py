@@ -450,6 +450,8 @@ def compile_cell(spec: Spec, tmpl: Template | None = None, layout=None):
     route.box(top, "Metal1", 0, 0, W, tmpl.RAIL)
     route.pin(top, "Metal1", 0, 0, W, tmpl.RAIL, "vss")
     _tap(top, "p", 0.3, tmpl.TAP[0], W - 0.3, tmpl.TAP[1])
+    e = r["pSD_c"]            # the tap's pSD over the full width: abutting cells' pSD merge
+    route.box(top, "pSD", 0, tmpl.TAP[0] - e, W, tmpl.TAP[1] + e)
     yv = tmpl.y_vdd
     route.pin(top, "Metal1", 0, yv, W, H, "vdd")
     _tap(top, "n", 0.3, yv + tmpl.TAP[0], W - 0.3, yv + tmpl.TAP[1])
