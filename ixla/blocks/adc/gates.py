@@ -611,3 +611,31 @@ def write_views(spec: Spec, tmpl: Template, root: Path = BUILD / "cells", layout
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
     return final
+
+
+def sheet(specs: list[Spec], tmpl: Template, name: str = "adc_gates_sheet", gap: float = 4.0):
+    """Every cell of `specs` side by side, `gap` um apart, in one top cell (one DRC run signs
+    off the whole library; each cell keeps its own LVS against its CDL)."""
+    ly = new_layout()
+    top = ly.create_cell(name)
+    x = 0.0
+    for s in specs:
+        c = compile_cell(s, tmpl, ly)
+        top.insert(db.CellInstArray(c.cell_index(), db.Trans(um(x), 0)))
+        x = snap(x + layout_plan(s)["width"] + gap)
+    return top
+
+
+def main(argv=None) -> int:
+    """python -m ixla.blocks.adc.gates [OUTDIR]: views of every default cell (build/cells)."""
+    import sys
+    a = sys.argv[1:] if argv is None else argv
+    root = Path(a[0]) if a else BUILD / "cells"
+    specs, tmpl = library()
+    for s in specs:
+        print(write_views(s, tmpl, root))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,129 @@
+"""Flash-ADC digital leaf cells (ixla.blocks.adc.gates) and the encoder built from them
+(ixla.blocks.adc.encoder): every gate passes the kit's DRC (full deck, no density; one run
+over a sheet of all cells) and LVS with device sizes; a wrong-size CDL fails LVS; the B=4
+encoder passes DRC and hierarchical LVS; the gate-level model encodes every code and bounds
+bubble errors; the B=4 encoder at transistor level registers every code, single and double
+bubble correctly at the worst corner (mos_ss, 125 C, 1.08 V) and 500 MS/s."""
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from ixla.blocks.adc import digital_benches as DB
+from ixla.blocks.adc import encoder as E
+from ixla.blocks.adc import gates as G
+from ixla.signoff.drc import run_drc
+from ixla.signoff.lvs import run_lvs
+from ixla.views import lef, sym
+
+SPECS, TMPL = G.library()
+NAMES = [G.cell_name(s, TMPL) for s in SPECS]
+
+
+@pytest.fixture(scope="module")
+def signoff(tmp_path_factory):
+    root = tmp_path_factory.mktemp("gates")
+    dirs = {G.cell_name(s, TMPL): G.write_views(s, TMPL, root / "cells") for s in SPECS}
+    sheet = G.sheet(SPECS, TMPL)
+    sheet_gds = root / "sheet.gds"
+    sheet.layout().write(str(sheet_gds))
+    enc = E.write_views(4, root / "cells")
+    inv = dirs[NAMES[0]]
+    bad = root / "inv_bad.cdl"
+    bad.write_text((inv / f"{inv.name}.cdl").read_text().replace("w=0.5u", "w=0.6u"))
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        jobs["drc_sheet"] = ex.submit(run_drc, sheet_gds, sheet.name, root / "drc" / "sheet")
+        jobs["drc_enc"] = ex.submit(run_drc, enc / f"{enc.name}.gds", enc.name, root / "drc" / "enc")
+        for n, d in dirs.items():
+            jobs[("lvs", n)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n)
+        jobs["lvs_bad"] = ex.submit(run_lvs, inv / f"{inv.name}.gds", bad, inv.name, root / "lvs" / "bad")
+        jobs["lvs_enc"] = ex.submit(run_lvs, enc / f"{enc.name}.gds", enc / f"{enc.name}.cdl", enc.name,
+                                    root / "lvs" / "enc", extra=["--run_mode=deep"])
+        out = {k: f.result() for k, f in jobs.items()}
+    out["dirs"], out["enc"] = dirs, enc
+    return out
+
+
+def test_drc_every_gate(signoff):
+    r = signoff["drc_sheet"]
+    assert r.passed and r.errors == 0, r.summary()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_lvs_every_gate(signoff, name):
+    r = signoff[("lvs", name)]
+    assert r.passed, r.summary()
+    # the layout's devices carry the sizes asked for: the extracted (model, W) list equals the
+    # spec's after parallel devices are combined (as the LVS deck does)
+    spec = SPECS[NAMES.index(name)]
+    want = {}
+    for f in spec.fets:
+        key = (f.model, f.g, frozenset((f.d, f.s)), f.l)
+        want[key] = want.get(key, 0.0) + f.w
+    want = sorted((k[0], round(w, 3)) for k, w in want.items())
+    got = sorted((m, round(float(w), 3)) for m, w in
+                 re.findall(r"(sg13_lv_[np]mos) L=[\d.]+u W=([\d.]+)u", r.extracted))
+    assert got == want, r.extracted
+
+
+def test_lvs_catches_wrong_size(signoff):
+    assert not signoff["lvs_bad"].passed
+
+
+def test_encoder_drc_lvs(signoff):
+    assert signoff["drc_enc"].passed, signoff["drc_enc"].summary()
+    assert signoff["lvs_enc"].passed, signoff["lvs_enc"].summary()
+
+
+def test_views_agree(signoff):
+    for s in SPECS[:3] + SPECS[-2:]:
+        d = signoff["dirs"][G.cell_name(s, TMPL)]
+        n = d.name
+        assert sym.symbol_pins((d / f"{n}.sym").read_text()) == s.ports
+        assert set(lef.lef_pins((d / f"{n}.lef").read_text())) == set(s.ports)
+        assert f".SUBCKT {n} {' '.join(s.ports)}" in (d / f"{n}.cdl").read_text()
+    d = signoff["enc"]
+    assert sym.symbol_pins((d / f"{d.name}.sym").read_text()) == E.ports(4)
+
+
+def test_cells_abut_on_one_template():
+    """Every cell of the library has the same height and rails: they abut into rows."""
+    hs = set()
+    for s in SPECS:
+        c = G.compile_cell(s, TMPL)
+        hs.add(round(c.dbbox().top, 3))
+    assert len(hs) == 1
+
+
+def test_gate_level_model():
+    for b in (4, 5, 6):
+        n = 2 ** b
+        assert [E.code(b, E.thermometer(b, c)) for c in range(n)] == list(range(n))
+        for x, c in E.bubble_patterns(b, "single"):
+            assert E.code(b, x) == E.majority_count(x)
+            assert abs(E.code(b, x) - c) <= 1
+        for x, c in E.bubble_patterns(b, "double"):
+            assert abs(E.code(b, x) - sum(x)) <= 2, (x, c, E.code(b, x))
+
+
+def test_encoder_at_worst_corner():
+    """Every B = 4 code, its single and double bubbles: 108 patterns at mos_ss, 125 C, 1.08 V,
+    500 MS/s; every registered code equals the gate-level model; the combinational path
+    leaves setup slack in the period."""
+    r = DB.encoder_functional(4, **DB.WORST, fs=500e6)
+    assert r["patterns"] == 108
+    assert r["fails"] == 0, r["failed"]
+    assert 0.1e-9 < r["delay"] and r["setup_slack"] > 0.1e-9, (r["delay"], r["setup_slack"])
+    assert 10e-6 < r["power"] < 1e-3
+
+
+def test_bad_parameters():
+    with pytest.raises(ValueError, match="wn"):
+        G.inv(wn=0.05)
+    with pytest.raises(ValueError, match="stages"):
+        G.clkbuf(stages=(0,))
+    with pytest.raises(ValueError, match="b "):
+        E.netlist(2)
+    with pytest.raises(ValueError, match="therm"):
+        E.code(4, [1, 0])
