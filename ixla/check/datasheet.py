@@ -72,7 +72,7 @@ def _table(spec, rows) -> list[str]:
 def _corners_line(spec) -> str:
     def dev(v):
         return "/".join(v[k] for k in ("hbt", "mos", "res", "cap") if k in v)
-    return "Corners: " + "; ".join(f"**{k}**: {dev(v)}, {v['temp']} °C, {v['supply']:g}×VCC"
+    return "Corners: " + "; ".join(f"**{k}**: {dev(v)}, {v['temp']:g} °C, {v['supply']:g}×VCC"
                                    for k, v in spec["corners"].items())
 
 
