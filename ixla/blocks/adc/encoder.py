@@ -368,3 +368,21 @@ def write_views(b: int, root: Path = BUILD / "cells") -> Path:
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
     return final
+
+
+def main(argv=None) -> int:
+    """python -m ixla.blocks.adc.encoder [B ...]: views of adc_enc_b<B> into build/cells."""
+    import sys
+    a = sys.argv[1:] if argv is None else argv
+    try:
+        bs = [int(x) for x in a] or [4, 5, 6]
+        for b in bs:
+            print(write_views(check_b(b)))
+    except ValueError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

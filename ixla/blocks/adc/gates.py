@@ -148,7 +148,7 @@ def xor2(wn: float = 1.0, wp: float = 2.0, wn_inv: float = 0.5, wp_inv: float = 
 
 
 def dff(wn: float = 0.5, wp: float = 1.0, wn_tg: float = 0.5, wp_tg: float = 1.0) -> Spec:
-    """Positive-edge static master-slave flip-flop with transmission gates (18 devices):
+    """Positive-edge static master-slave flip-flop with transmission gates (20 devices):
     clock inverters ckn = !clk, ckp = !ckn; master transparent while clk = 0 (TG d->m1,
     m2 = !m1, feedback m3 = !m2 through a TG on while clk = 1); slave transparent while
     clk = 1 (TG m2->s1, q = !s1, feedback s3 = !q through a TG on while clk = 0)."""

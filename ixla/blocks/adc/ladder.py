@@ -452,3 +452,147 @@ def kick(b: int = 6, corner: str = "mos_tt", reslib: str = "res_typ", temp: floa
                                  err_end_mid=float(end[n // 2 - 1])))
     out["t_settle"] = max(e["t_settle"] for e in out["edges"])
     return out
+
+
+# ---------------------------------------------------------------- report
+CORNERS = (("mos_tt", "res_typ", 27.0), ("mos_ss", "res_wcs", 125.0), ("mos_ff", "res_bcs", -40.0))
+
+
+def report(runs: int = 200, seed: int = 12, img: Path | None = None) -> dict:
+    """The figures of docs/adc_ladder_encoder.md: per B the hand analysis, tap INL at res_typ,
+    Monte Carlo INL (`runs`, fixed seed) and the kick settling at three corners; with `img`,
+    the MC histogram and the settling plot as PNGs there."""
+    import numpy as np
+    out = {}
+    for b in (4, 5, 6):
+        p = design_params(b)
+        a = analysis(b, p["r_seg"])
+        w, l = geometry(p["kind"], p["r_seg"], p["l"], p["pitch_um"])
+        m = mc(b, runs=runs, seed=seed)
+        t = op(b)
+        kicks = {c: kick(b, corner=c[0], reslib=c[1], temp=c[2]) for c in CORNERS}
+        out[b] = dict(
+            name=ladder_name(**p), w=w, l=l, r_seg_nom=resistor.resistance(p["kind"], w, l),
+            analysis=a, i_typ=float(t["iref"][0]), inl_typ=float(np.abs(t["inl_se"]).max()),
+            mc=dict(runs=runs, seed=seed, sigma_inl_se=m["sigma_inl_se"], sigma_mid_se=m["sigma_mid_se"],
+                    sigma_inl_diff=m["sigma_inl_diff"], max_inl_se=float(m["max_inl_se"].max()),
+                    max_inl_diff=float(m["max_inl_diff"].max()),
+                    p99_inl_diff=float(np.percentile(m["max_inl_diff"], 99))),
+            kick={f"{c[0]}/{c[1]}/{c[2]:g}C": dict(t_settle=k["t_settle"],
+                                                   peak=max(e["peak"] for e in k["edges"]),
+                                                   err_end=max(e["err_end_max"] for e in k["edges"]),
+                                                   err_end_diff=max(e["err_end_diff_max"] for e in k["edges"]))
+                  for c, k in kicks.items()})
+        if img is not None and b == 6:
+            _plots(b, m, kicks, Path(img))
+    return out
+
+
+def _plots(b, m, kicks, img: Path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    img.mkdir(parents=True, exist_ok=True)
+    fig, ax = plt.subplots(1, 2, figsize=(10, 3.6))
+    ax[0].hist(m["max_inl_se"], bins=20, color="C0")
+    ax[0].set_xlabel("max |INL| of the taps (LSB single-ended)")
+    ax[0].set_ylabel("runs")
+    ax[0].set_title(f"B={b}: {m['runs']} MC runs, res_typ_mismatch")
+    k = np.arange(1, 2 ** b)
+    ax[1].plot(k, m["inl_se"].std(axis=0, ddof=1), label="tap (single-ended)")
+    ax[1].plot(k, m["inl_diff"].std(axis=0, ddof=1), label="threshold t_k - t_(N-k)")
+    ax[1].set_xlabel("tap k")
+    ax[1].set_ylabel("sigma INL (LSB)")
+    ax[1].set_ylim(0, 1.4 * m["inl_se"].std(axis=0, ddof=1).max())
+    ax[1].legend(loc="upper center", fontsize=8, ncol=2)
+    fig.tight_layout()
+    fig.savefig(img / "adc_ladder_mc.png", dpi=90)
+    plt.close(fig)
+    fig, ax = plt.subplots(figsize=(7, 3.6))
+    for (c, kk) in kicks.items():
+        mid = 2 ** b // 2 - 1
+        worst = int(np.abs(kk["v"] - kk["v0"][:, None]).max(axis=1).argmax())
+        for idx, ls in ((mid, "-"), (worst, ":")):
+            ax.plot(kk["time"] * 1e9, (kk["v"][idx] - kk["v0"][idx]) * 1e3, ls,
+                    label=f"{c[0]}/{c[1]}/{c[2]:g}C t{idx + 1}")
+    e = kicks[CORNERS[0]]["eps"] * 1e3
+    ax.axhline(e, color="k", lw=0.5)
+    ax.axhline(-e, color="k", lw=0.5)
+    ax.set_ylim(-30, 30)
+    ax.set_xlabel("time (ns)")
+    ax.set_ylabel("tap error (mV)")
+    ax.set_title(f"B={b}: kickback 20 fF x 1.2 V on every tap; +-1/4 LSB lines")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(img / "adc_ladder_kick.png", dpi=90)
+    plt.close(fig)
+
+
+def layout_png(cell, out: Path, window: tuple | None = None, size=(1000, 700)) -> Path:
+    """A picture of `cell` (klayout's renderer, the kit's layer colours); window = (x1, y1, x2,
+    y2) in um to show a part."""
+    import klayout.lay as lay
+
+    from ixla.layout import tech
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory() as tdir:
+        gds = Path(tdir) / "c.gds"
+        ly = db.Layout()
+        ly.dbu = cell.layout().dbu
+        ly.create_cell(cell.name).copy_tree(cell)
+        ly.write(str(gds))
+        v = lay.LayoutView()
+        v.load_layout(str(gds), True)
+        v.load_layer_props(str(tech.lyp_file()))
+        v.max_hier()
+        if window:
+            v.zoom_box(db.DBox(*window))
+        else:
+            v.zoom_fit()
+        v.save_image(str(out), *size)
+    return out
+
+
+def pictures(img: Path) -> list[Path]:
+    """Layout pictures of docs/adc_ladder_encoder.md: the bottom of the B=6 ladder, a sheet of
+    the gate cells, the left end of the B=4 encoder."""
+    from ixla.blocks.adc import encoder as E
+    from ixla.blocks.adc import gates as G
+    img = Path(img)
+    lad = ladder(**design_params(6))
+    out = [layout_png(lad, img / "adc_ladder_layout.png", (-4, -1, 17, 42), (700, 1000))]
+    specs, tmpl = G.library()
+    sh = G.sheet(specs, tmpl)
+    out.append(layout_png(sh, img / "adc_ladder_gates.png", None, (1400, 300)))
+    enc = E.encoder(4)
+    out.append(layout_png(enc, img / "adc_ladder_enc_layout.png", (-1, -6.5, 80, 10.5), (1400, 300)))
+    return out
+
+
+def main(argv=None) -> int:
+    """python -m ixla.blocks.adc.ladder views [B ...] | report | pictures"""
+    import json
+    import sys
+    a = sys.argv[1:] if argv is None else argv
+    if not a or a[0] not in ("views", "report", "pictures"):
+        print("usage: python -m ixla.blocks.adc.ladder views [B ...] | report | pictures", file=sys.stderr)
+        return 2
+    if a[0] == "pictures":
+        from ixla import ROOT
+        for f in pictures(ROOT / "docs" / "img"):
+            print(f)
+        return 0
+    if a[0] == "views":
+        for b in ([int(x) for x in a[1:]] or [4, 5, 6]):
+            print(write_views(b=b))
+        return 0
+    from ixla import ROOT
+    r = report(img=ROOT / "docs" / "img")
+    print(json.dumps(r, indent=1, default=float))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
