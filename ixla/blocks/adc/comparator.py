@@ -25,7 +25,10 @@ import yaml
 
 from ixla.layout.leafkit import rules, snap
 
-PINS = ("VIP", "VIN", "VRP", "VRN", "CLK", "OUTP", "OUTN", "VDD", "VSS")
+def pins(trim_bits: int = 4) -> tuple:
+    """Port order of the subckt."""
+    return (("VIP", "VIN", "VRP", "VRN", "CLK") + tuple(f"TP{k}" for k in range(trim_bits))
+            + tuple(f"TN{k}" for k in range(trim_bits)) + ("OUTP", "OUTN", "VDD", "VSS"))
 DESIGN = Path(__file__).with_name("comparator.yaml")
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 
@@ -48,7 +51,12 @@ class CompParams:
     w_invn: float = 1.0
     w_norp: float = 1.0
     w_norn: float = 0.5
+    l_tail: float = 0.13
+    l_lat: float = 0.13
     l_dig: float = 0.13
+    w_trim: float = 0.15
+    l_trim: float = 4.0
+    trim_bits: int = 4
 
 
 def design_data() -> dict:
@@ -63,7 +71,7 @@ def design(**over) -> CompParams:
     if bad:
         raise ValueError(f"unknown comparator parameter(s): {', '.join(bad)}")
     d.update(over)
-    return check(CompParams(**{k: (int(v) if k.startswith("ng") else float(v)) for k, v in d.items()}))
+    return check(CompParams(**{k: (int(v) if k.startswith("ng") or k == "trim_bits" else float(v)) for k, v in d.items()}))
 
 
 def check(p: CompParams) -> CompParams:
@@ -71,7 +79,7 @@ def check(p: CompParams) -> CompParams:
     r = rules()
     for f in fields(p):
         v = getattr(p, f.name)
-        if f.name.startswith("ng"):
+        if f.name.startswith("ng") or f.name == "trim_bits":
             if int(v) != v or v < 1:
                 raise ValueError(f"{f.name} must be a positive integer, got {v}")
         elif not v > 0:
@@ -111,9 +119,9 @@ class Mos:
     def params(self) -> dict:
         return {"w": f"{snap(self.w):g}u", "l": f"{snap(self.l):g}u", "ng": self.ng}
 
-    def spice(self) -> str:
+    def spice(self, mm: bool = True) -> str:
         ps = " ".join(f"{k}={v}" for k, v in self.params().items())
-        return f"X{self.name} {' '.join(self.nets)} {MODELS[self.kind]} {ps}"
+        return f"X{self.name} {' '.join(self.nets)} {MODELS[self.kind]} {ps}" + ("" if mm else " mm_ok=0")
 
     def cdl(self) -> str:
         ps = " ".join(f"{k}={v}" for k, v in self.params().items())
@@ -128,16 +136,16 @@ def devices(p: CompParams) -> list[Mos]:
         Mos("M2", "n", "fp", "VIN", "cs", "VSS", p.w_in, li, p.ng_in, "input VIN"),
         Mos("M3", "n", "fp", "VRP", "cs", "VSS", p.w_in, li, p.ng_in, "input VRP"),
         Mos("M4", "n", "fn", "VRN", "cs", "VSS", p.w_in, li, p.ng_in, "input VRN"),
-        Mos("M0", "n", "cs", "CLK", "VSS", "VSS", p.w_tail, ld, p.ng_tail, "first-stage tail"),
+        Mos("M0", "n", "cs", "CLK", "VSS", "VSS", p.w_tail, p.l_tail, p.ng_tail, "first-stage tail"),
         Mos("M5", "p", "fn", "CLK", "VDD", "VDD", p.w_rst, ld, 1, "reset fn"),
         Mos("M6", "p", "fp", "CLK", "VDD", "VDD", p.w_rst, ld, 1, "reset fp"),
         Mos("M7", "p", "ls", "clkb", "VDD", "VDD", p.w_ltail, ld, p.ng_ltail, "latch tail"),
-        Mos("M8", "p", "lp", "ln", "ls", "VDD", p.w_lp, ld, 1, "latch pmos"),
-        Mos("M9", "p", "ln", "lp", "ls", "VDD", p.w_lp, ld, 1, "latch pmos"),
-        Mos("M10", "n", "lp", "ln", "VSS", "VSS", p.w_ln, ld, 1, "latch nmos"),
-        Mos("M11", "n", "ln", "lp", "VSS", "VSS", p.w_ln, ld, 1, "latch nmos"),
-        Mos("M12", "n", "lp", "fn", "VSS", "VSS", p.w_lin, ld, 1, "latch input (fn)"),
-        Mos("M13", "n", "ln", "fp", "VSS", "VSS", p.w_lin, ld, 1, "latch input (fp)"),
+        Mos("M8", "p", "lp", "ln", "ls", "VDD", p.w_lp, p.l_lat, 1, "latch pmos"),
+        Mos("M9", "p", "ln", "lp", "ls", "VDD", p.w_lp, p.l_lat, 1, "latch pmos"),
+        Mos("M10", "n", "lp", "ln", "VSS", "VSS", p.w_ln, p.l_lat, 1, "latch nmos"),
+        Mos("M11", "n", "ln", "lp", "VSS", "VSS", p.w_ln, p.l_lat, 1, "latch nmos"),
+        Mos("M12", "n", "lp", "fn", "VSS", "VSS", p.w_lin, p.l_lat, 1, "latch input (fn)"),
+        Mos("M13", "n", "ln", "fp", "VSS", "VSS", p.w_lin, p.l_lat, 1, "latch input (fp)"),
         Mos("M14", "p", "clkb", "CLK", "VDD", "VDD", p.w_invp, ld, 1, "clock inverter"),
         Mos("M15", "n", "clkb", "CLK", "VSS", "VSS", p.w_invn, ld, 1, "clock inverter"),
         Mos("M16", "p", "x1", "ln", "VDD", "VDD", p.w_norp, ld, 1, "NOR OUTP"),
@@ -148,7 +156,9 @@ def devices(p: CompParams) -> list[Mos]:
         Mos("M21", "p", "OUTN", "OUTP", "x2", "VDD", p.w_norp, ld, 1, "NOR OUTN"),
         Mos("M22", "n", "OUTN", "lp", "VSS", "VSS", p.w_norn, ld, 1, "NOR OUTN"),
         Mos("M23", "n", "OUTN", "OUTP", "VSS", "VSS", p.w_norn, ld, 1, "NOR OUTN"),
-    ]
+    ] + [Mos(f"MT{side}{k}", "n", f"T{side}{k}", node, f"T{side}{k}", "VSS", p.w_trim * 2 ** k, p.l_trim, 1,
+             f"offset trim bit {k}: MOS capacitor on {node}, switched off when T{side}{k} is high")
+         for side, node in (("P", "fp"), ("N", "fn")) for k in range(p.trim_bits)]
 
 
 def _fmt(x: float) -> str:
@@ -171,15 +181,17 @@ def _header(p: CompParams, kind: str) -> list[str]:
     return [f"* {cell_name(p)} ({kind}): DD double-tail comparator + SR latch, generated by "
             "ixla.blocks.adc.comparator",
             "* " + " ".join(f"{k}={v:g}" for k, v in asdict(p).items()),
-            f"* pins: {' '.join(PINS)}"]
+            f"* pins: {' '.join(pins(p.trim_bits))}"]
 
 
-def spice(p: CompParams | None = None) -> str:
-    """SPICE subckt text (X-instances of the kit's MOS subckts)."""
+def spice(p: CompParams | None = None, mismatch_in: set | None = None) -> str:
+    """SPICE subckt text (X-instances of the kit's MOS subckts).  For the offset budget only,
+    `mismatch_in` (a set of device names such as {'M1', 'M2'}) keeps the kit's mismatch on those
+    devices and switches it off (mm_ok=0) on every other one."""
     p = p or design()
     name = cell_name(p)
-    lines = _header(p, "spice") + [f".subckt {name} {' '.join(PINS)}"]
-    lines += [m.spice() for m in devices(p)]
+    lines = _header(p, "spice") + [f".subckt {name} {' '.join(pins(p.trim_bits))}"]
+    lines += [m.spice(mismatch_in is None or m.name in mismatch_in) for m in devices(p)]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -188,7 +200,7 @@ def cdl(p: CompParams | None = None) -> str:
     """CDL (LVS) text of the same circuit: M-elements."""
     p = p or design()
     name = cell_name(p)
-    lines = _header(p, "cdl") + [f".SUBCKT {name} {' '.join(PINS)}"]
+    lines = _header(p, "cdl") + [f".SUBCKT {name} {' '.join(pins(p.trim_bits))}"]
     lines += [m.cdl() for m in devices(p)]
     lines.append(f".ENDS {name}")
     return "\n".join(lines) + "\n"
