@@ -10,14 +10,14 @@
 * them, so run 1 is reproducible too; each later `reset` draws the next run.  Loop variables live
 * in the const plot; each tran's plot (tran1) is read, then destroyed.
 * placeholders: netlist cell trim_code trim_sources trim_nets corner temp vdd vcm vrd rtap cload tr
-*               tstep span nbis runs seed trim cmax cbits set_bits
+*               tstep tstop span nbis runs seed trim cmax cbits set_bits
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
 .param vdd={{vdd}} vcm={{vcm}} vrd={{vrd}} tr={{tr}}
 Vdd vdd 0 dc {vdd}
 Vss vss 0 dc 0
-* one reset (0..0.3 ns) then evaluate from 0.3 ns
+* one reset (0..0.3 ns) then evaluate from 0.3 ns for half a clock period (decision read at {{tstop}})
 Vclk clk 0 pulse(0 {vdd} 0.3n {tr} {tr} 10n 20n)
 Vid vid 0 dc 0
 Bip vip 0 v=vcm+v(vid)/2
@@ -57,7 +57,7 @@ dowhile run lt runs
         let code = floor((clo + chi) / 2)
 {{set_bits}}
         alter vid dc = {{vrd}}
-        tran {{tstep}} 1.6n
+        tran {{tstep}} {{tstop}}
         let dec = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
         setplot const
         if tran1.dec gt 0
@@ -81,7 +81,7 @@ dowhile run lt runs
       dowhile k lt nbis
         let mid = (lo + hi) / 2
         alter vid dc = mid
-        tran {{tstep}} 1.6n
+        tran {{tstep}} {{tstop}}
         let dec = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
         setplot const
         if tran1.dec gt 0

@@ -2,7 +2,7 @@
 * (nominal devices, no noise): per code, bisection of vid = VIP - VIN over +-{{span}} V in
 * {{nbis}} clocked decisions, references at vrd = {{vrd}} V.  Writes the threshold minus vrd per code.
 * placeholders: netlist cell trim_code trim_sources trim_nets corner temp vdd vcm vrd rtap cload tr
-*               tstep span nbis cmax set_bits
+*               tstep tstop span nbis cmax set_bits
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
@@ -35,7 +35,7 @@ dowhile code le cmax
   dowhile k lt nbis
     let mid = (lo + hi) / 2
     alter vid dc = mid
-    tran {{tstep}} 1.6n
+    tran {{tstep}} {{tstop}}
     let dec = v(outp)[length(v(outp)) - 1] - v(outn)[length(v(outn)) - 1]
     setplot const
     if tran1.dec gt 0

@@ -100,15 +100,22 @@ def _cross(t, y, lvl, t0, t1):
     return float(tt[i] - yy[i] * (tt[i + 1] - tt[i]) / (yy[i + 1] - yy[i]))
 
 
-def functional_calls(netlist, p, corner, vids, vrd=0.0, code=0, name="func"):
+def functional_calls(netlist, p, corner, vids, vrd=0.0, code=0, name="func", sin_amp=0.0,
+                     sin_freq=1e6, options="", save="", extra="", tstep="1p", rtap=None, ncyc=None):
+    """Deck of the clocked tran bench: input vid = vids[i] during clock period i (changing at the
+    falling edge, held through reset and evaluation) plus an optional sine."""
     c = conditions()
     T = 1 / c["fs"]
     pw = []
     for i, v in enumerate(vids):
         pw += [f"{i * T:.6g} {v:.6g}", f"{(i + 1) * T - 1e-12:.6g} {v:.6g}"]
     prm = base_params(netlist, p, corner, code)
-    prm.update(vrd=vrd, tclk=T, vid_pwl=" ".join(pw), tstop=(len(vids) + 0.5) * T, tstep="1p")
-    return ("tran_adc_comp.cir", tag(name, *corner, code), prm)
+    if rtap is not None:
+        prm["rtap"] = rtap
+    n = len(vids) if ncyc is None else ncyc
+    prm.update(vrd=vrd, tclk=T, vid_pwl=" ".join(pw), tstop=(n + 0.5) * T, tstep=tstep,
+               sin_amp=sin_amp, sin_freq=sin_freq, options=options, save=save, extra=extra)
+    return ("tran_adc_comp.cir", tag(name, *corner, code, vrd), prm)
 
 
 def functional_reduce(sim, corner, vids) -> list[dict]:
@@ -152,7 +159,7 @@ def _bits_params(p, vdd) -> dict:
 def trim_calls(netlist, p, corner, vrd=0.0, span=0.06, nbis=12, name="trim"):
     """Deck: threshold (minus vrd) at every trim code, nominal devices."""
     prm = base_params(netlist, p, corner)
-    prm.update(vrd=vrd, tstep="10p", span=span, nbis=nbis, **_bits_params(p, corner[2]))
+    prm.update(vrd=vrd, tstep="10p", tstop=eval_end(), span=span, nbis=nbis, **_bits_params(p, corner[2]))
     return ("tran_adc_comp_trim.cir", tag(name, *corner, vrd), prm)
 
 
@@ -163,14 +170,20 @@ def trim_reduce(sim) -> dict:
     return dict(codes=codes, thr=thr, shift=[t - thr[codes.index(0)] for t in thr])
 
 
-def offset_calls(netlist, p, corner, runs, seed, *, vrd=0.0, trim=True, span=0.05, nbis=11,
+def eval_end() -> float:
+    """End of the single evaluation phase of the bisection decks: the clock rises at 0.3 ns and
+    the decision is read half a period later."""
+    return 0.3e-9 + 0.5 / conditions()["fs"]
+
+
+def offset_calls(netlist, p, corner, runs, seed, *, vrd=0.0, trim=True, span=0.05, nbis=9,
                  name="mc", mismatch=True):
     """One Monte Carlo deck: `runs` runs, each bisecting the threshold in `nbis` decisions (raw
     offset); with `trim` each run is then calibrated (binary search of the trim code with the
     input at the ideal threshold) and its threshold bisected again (residual offset)."""
     prm = base_params(netlist, p, corner)
     prm["corner"] = corner_lib(corner[0], mismatch)
-    prm.update(vrd=vrd, tstep="10p", span=span, nbis=nbis, runs=runs, seed=seed,
+    prm.update(vrd=vrd, tstep="10p", tstop=eval_end(), span=span, nbis=nbis, runs=runs, seed=seed,
                trim=int(trim), cbits=p.trim_bits + 1, **_bits_params(p, corner[2]))
     return ("mc_adc_comp_offset.cir", tag(name, *corner, vrd, seed), prm)
 
@@ -179,3 +192,177 @@ def offset_reduce(sim) -> dict:
     d = sim.data("mc")
     return dict(raw=[float(x) for x in d["offs"]], trimmed=[float(x) for x in d["offt"]],
                 codes=[int(round(x)) for x in d["codes"]])
+
+
+# ---------------------------------------------------------------- decision time, tau, metastability
+REGEN_VIDS = [3.90625e-3, 1e-3, 3e-4, 1e-4, 3e-5, 1e-5, 3e-6, 1e-6]
+TIGHT = ".options reltol=1e-5 abstol=1e-15 vntol=1e-9"
+
+
+def decision_calls(netlist, p, corner, name="dec"):
+    """Inputs of decreasing size, alternating in sign (the output toggles every period)."""
+    vids = []
+    for v in REGEN_VIDS:
+        vids += [v, -v]
+    return functional_calls(netlist, p, corner, vids, name=name, options=TIGHT, tstep="1p")
+
+
+def decision_reduce(sim, corner) -> dict:
+    """Decision times against |vid|, tau from t_latch = a - tau ln|vid| over |vid| <= 1 mV, the
+    input band dv_meta that is still unresolved at the end of the evaluation phase (T/2 after
+    the rising edge) and the metastability error rate per sample, 2 dv_meta / LSB (input uniform
+    over the full scale; one comparator threshold per LSB)."""
+    c = conditions()
+    T = 1 / c["fs"]
+    vids = []
+    for v in REGEN_VIDS:
+        vids += [v, -v]
+    rows = functional_reduce(sim, corner, vids)
+    ok = all(r["bit"] == (1 if r["vid"] > 0 else 0) for r in rows)
+    a = np.array([abs(r["vid"]) for r in rows])
+    tl = np.array([r["t_latch"] if r["t_latch"] is not None else np.nan for r in rows])
+    to = np.array([r["t_out"] if r["t_out"] is not None else np.nan for r in rows])
+    m = (a <= 1.01e-3) & np.isfinite(tl)
+    slope, icpt = np.polyfit(np.log(a[m]), tl[m], 1)
+    tau = -slope
+    dv_meta = float(np.exp((icpt - T / 2) / tau)) if tau > 0 else float("inf")
+    q = lsb()
+    i_q = [i for i, r in enumerate(rows) if abs(abs(r["vid"]) - q / 4) < 1e-9]
+    return dict(corner=list(corner), correct=ok, tau=float(tau),
+                t_latch_qlsb=float(np.nanmax(tl[i_q])), t_out_qlsb=float(np.nanmax(to[i_q])),
+                t_latch_1uV=float(np.nanmax(tl[a <= 1.01e-6])), t_out_1uV=float(np.nanmax(to[a <= 1.01e-6])),
+                dv_meta=dv_meta, p_meta=2 * dv_meta / q,
+                table=[dict(vid=float(r["vid"]), t_latch=r["t_latch"], t_out=r["t_out"]) for r in rows])
+
+
+# ---------------------------------------------------------------- kickback and power
+def kick_calls(netlist, p, corner, rtap, name="kick"):
+    """Input and references at the same point (vid = vrd = 0: the slice at its threshold), eight
+    periods, the tap sources behind rtap."""
+    return functional_calls(netlist, p, corner, [0.0] * 8, name=f"{name}{int(rtap)}", rtap=rtap, tstep="1p")
+
+
+def kick_reduce(sim, corner, rtap) -> dict:
+    """Disturbance of the VRP and VRN pins (the ladder taps) behind rtap over the last six
+    periods: peak (V), charge per clock edge into the tap (C, the integral of the tap current
+    over the half period after the edge), its equivalent coupling capacitance Q / VDD, the
+    residual error at the next rising edge (when the comparator samples), and the time after
+    each edge until the tap stays within 0.1 mV."""
+    c = conditions()
+    T, vdd = 1 / c["fs"], corner[2]
+    d = sim.data("tran")
+    t = d["time"]
+    out = {}
+    for pin, v0 in (("vrp", c["vcm"]), ("vrn", c["vcm"])):
+        dev = d[f"v({pin})"] - v0
+        m = t >= 2 * T
+        peak = float(np.max(np.abs(dev[m])))
+        qs, settle = [], []
+        for i in range(2, 8):
+            for te in (i * T + T / 2, (i + 1) * T):          # rising, falling edge
+                w = (t >= te) & (t <= te + T / 2)
+                qs.append(float(np.trapezoid(-dev[w] / rtap, t[w])))
+                big = np.where(np.abs(dev[w]) > 1e-4)[0]
+                settle.append(float(t[w][big[-1]] - te) if len(big) else 0.0)
+        k = [int(np.searchsorted(t, i * T + T / 2 - 5e-12)) for i in range(3, 8)]
+        out[pin] = dict(peak=peak, q_edge=float(np.max(np.abs(qs))), c_kb=float(np.max(np.abs(qs)) / vdd),
+                        at_sample=float(np.max(np.abs(dev[k]))), settle_0p1mV=float(np.max(settle)))
+    return dict(corner=list(corner), rtap=rtap, **out)
+
+
+def power_reduce(sim, corner, first=2) -> dict:
+    """Energy per conversion from the supply (and, separately, from the clock source driving
+    CLK) averaged over whole periods after the first `first`; power at fs."""
+    c = conditions()
+    T, vdd = 1 / c["fs"], corner[2]
+    d = sim.data("tran")
+    t = d["time"]
+    n = int(round((t[-1] - T / 2) / T)) - first
+    w = (t >= first * T + T / 2) & (t <= (first + n) * T + T / 2)
+    e_vdd = float(np.trapezoid(d["idd"][w], t[w]) * vdd / n)
+    e_clk = float(np.trapezoid(d["iclk"][w] * d["v(clk)"][w], t[w]) / n)
+    return dict(corner=list(corner), e_conv=e_vdd, p_fs=e_vdd * c["fs"], e_clk=e_clk,
+                p_total_fs=(e_vdd + e_clk) * c["fs"])
+
+
+# ---------------------------------------------------------------- input capacitance
+CIN_CYC = 16
+CIN_HARM = 3          # sine at fs * 3 / 16: coherent over 16 periods
+
+
+def cin_calls(netlist, p, corner, vrd, amp=0.05, name="cin"):
+    c = conditions()
+    f = c["fs"] * CIN_HARM / CIN_CYC
+    return functional_calls(netlist, p, corner, [0.0] * (CIN_CYC + 2), vrd=vrd, name=name,
+                            sin_amp=amp, sin_freq=f, tstep="1p")
+
+
+def cin_reduce(sim, corner, vrd) -> dict:
+    """Differential input admittance at the sine's frequency from the currents into VIP and VIN
+    over the last 16 periods: i_d = (i_VIP - i_VIN) / 2 against v_d = VIP - VIN; C_diff =
+    Im(I_d / V_d) / w (per comparator; a node-to-ground C at each input gives C/2)."""
+    c = conditions()
+    T = 1 / c["fs"]
+    f = c["fs"] * CIN_HARM / CIN_CYC
+    d = sim.data("tran")
+    t = d["time"]
+    w = (t >= 2 * T + T / 2) & (t <= (2 + CIN_CYC) * T + T / 2)
+    tt = t[w]
+    ph = np.exp(-2j * np.pi * f * tt)
+    vd = d["v(vid)"][w]
+    idf = (d["iip"][w] - d["iin"][w]) / 2
+    V = np.trapezoid(vd * ph, tt)
+    I = np.trapezoid(idf * ph, tt)
+    y = I / V
+    return dict(corner=list(corner), vrd=vrd, c_diff=float(y.imag / (2 * np.pi * f)), g_diff=float(y.real))
+
+
+# ---------------------------------------------------------------- noise (LTV)
+K = 1.380649e-23
+NOISE_DEVS = ("M1", "M2", "M3", "M4")
+
+
+def gamma_calls(p, corner, vgs=0.5, vds=0.6):
+    mos, temp, vdd = corner
+    return ("noise_adc_comp_dev.cir", tag("gamma", *corner),
+            dict(corner=corner_lib(mos), temp=temp, w=f"{p.w_in:g}", l=f"{p.l_in:g}", ng=p.ng_in,
+                 vgs=vgs, vds=vds, freq=1e9, freq2=1.1e9))
+
+
+def gamma_reduce(sim, corner) -> float:
+    sid = float(sim.data("noise")["sid"][0])
+    gm = float(sim.data("op")["gm"][0])
+    return sid / (4 * K * (corner[1] + 273.15) * gm)
+
+
+def noise_calls(netlist, p, corner, name="ltv"):
+    """A tran at a small input (+-0.1 mV) saving gm of the four input devices."""
+    vecs = " ".join(f"@n.xdut.x{m.lower()}.nsg13_lv_nmos[gm]" for m in NOISE_DEVS)
+    save = "save all " + vecs
+    return functional_calls(netlist, p, corner, [1e-4, -1e-4] * 3, name=name, save=save,
+                            extra=vecs, tstep="1p")
+
+
+def noise_reduce(sim, corner, gamma) -> dict:
+    """Input-referred noise by linear time-varying integration of the simulated evaluation phase
+    (ngspice has no device noise in transient): from the rising edge to t_end, the time the
+    latch has separated lp and ln by 50 mV, every input device integrates its drain thermal
+    noise (one-sided 4kT gamma gm(t), gamma of the kit model from noise_adc_comp_dev.cir) on the
+    fn/fp nodes, while the input integrates gm(t) vid:
+        sigma^2 = sum_k int 2 k T gamma gm_k dt / (int (gm_VIP + gm_VIN)/2 dt)^2
+    The latch's own noise is not included (it is divided by the first stage's gain)."""
+    c = conditions()
+    T = 1 / c["fs"]
+    d = sim.data("tran")
+    t = d["time"]
+    kt = K * (corner[1] + 273.15)
+    gms = {m: d[f"@n.xdut.x{m.lower()}.nsg13_lv_nmos[gm]"] for m in NOISE_DEVS}
+    sig = []
+    for i in range(2, 6):
+        t0 = i * T + T / 2
+        te = _cross(t, np.abs(d["v(xdut.lp)"] - d["v(xdut.ln)"]), 0.05, t0, t0 + T / 2)
+        w = (t >= t0) & (t <= te)
+        gsig = np.trapezoid((gms["M1"][w] + gms["M2"][w]) / 2, t[w])
+        var = sum(np.trapezoid(2 * kt * gamma * np.abs(g[w]), t[w]) for g in gms.values())
+        sig.append(float(np.sqrt(var) / gsig))
+    return dict(corner=list(corner), gamma=gamma, sigma_n=float(np.mean(sig)))

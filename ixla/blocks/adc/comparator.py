@@ -156,9 +156,17 @@ def devices(p: CompParams) -> list[Mos]:
         Mos("M21", "p", "OUTN", "OUTP", "x2", "VDD", p.w_norp, ld, 1, "NOR OUTN"),
         Mos("M22", "n", "OUTN", "lp", "VSS", "VSS", p.w_norn, ld, 1, "NOR OUTN"),
         Mos("M23", "n", "OUTN", "OUTP", "VSS", "VSS", p.w_norn, ld, 1, "NOR OUTN"),
-    ] + [Mos(f"MT{side}{k}", "n", f"T{side}{k}", node, f"T{side}{k}", "VSS", p.w_trim * 2 ** k, p.l_trim, 1,
+    ] + [Mos(f"MT{side}{k}", "n", f"T{side}{k}", node, f"T{side}{k}", "VSS", p.w_trim * 2 ** k, p.l_trim,
+             _trim_ng(p.w_trim * 2 ** k),
              f"offset trim bit {k}: MOS capacitor on {node}, switched off when T{side}{k} is high")
          for side, node in (("P", "fp"), ("N", "fn")) for k in range(p.trim_bits)]
+
+
+TRIM_FINGER = 1.2      # µm, widest finger of a trim capacitor
+
+
+def _trim_ng(w: float) -> int:
+    return max(1, int(-(-round(w / TRIM_FINGER, 6) // 1)))
 
 
 def _fmt(x: float) -> str:

@@ -46,7 +46,7 @@ PAD_L = 0.75          # via pads: 0.2 x 0.75 µm holds the Metal1..Metal3 minimu
 PAD_M1 = 0.45         # Metal1 via pad on a strip: 0.21 x 0.45 µm >= the Metal1 minimum area
 
 # device order in the rows (left to right): inputs around the shared tail, then trim, latch, logic
-NROW = ["M4", "M1", "M0", "M2", "M3", "MTN3", "MTN2", "MTN1", "MTN0", "MTP0", "MTP1", "MTP2", "MTP3",
+NROW = ["M4", "M1", "M0", "M2", "M3", "MTN4", "MTN3", "MTN2", "MTN1", "MTN0", "MTP0", "MTP1", "MTP2", "MTP3", "MTP4",
         "M12", "M10", "M11", "M13", "M15", "M18", "M19", "M22", "M23"]
 PROW = ["M5", "M6", "M14", "M7", "M8", "M9", "M16", "M17", "M20", "M21"]
 LEFT_PINS = ("VRP", "VRN")
