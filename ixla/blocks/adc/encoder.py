@@ -20,9 +20,6 @@ channel's bottom edge.
 """
 from __future__ import annotations
 
-import os
-import shutil
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -32,7 +29,8 @@ from ixla import BUILD
 from ixla.blocks.adc import gates as G
 from ixla.layout import route
 from ixla.layout.leafkit import new_layout, snap, um
-from ixla.views import lef, pins, sym
+from ixla.views import pins
+from ixla.views.publish import publish
 
 
 def check_b(b) -> int:
@@ -339,35 +337,12 @@ def channel_tracks(b: int) -> int:
 def write_views(b: int, root: Path = BUILD / "cells") -> Path:
     """GDS (with its gate cells), SPICE, CDL (hierarchical, gate subckts first), symbol, LEF."""
     cell = encoder(b)
-    name = cell.name
-    root = Path(root)
-    root.mkdir(parents=True, exist_ok=True)
-    final = root / name
-    tmp = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=root))
-    try:
-        ly = db.Layout()
-        ly.dbu = cell.layout().dbu
-        tc = ly.create_cell(name)
-        tc.copy_tree(cell)
-        ly.write(str(tmp / f"{name}.gds"))
-        sides = {p: "left" for p in ports(b) if p.startswith("t") or p == "clk"}
-        sides.update({f"d{j}": "right" for j in range(b)})
-        sides.update(vdd="top", vss="bottom")
-        texts = {"cdl": cdl_text(b), "spice": spice_text(b),
-                 "sym": sym.symbol(name, ports(b), sides=sides,
-                                   title=f"{b}-bit thermometer-Gray-binary encoder, registered"),
-                 "lef": lef.library([lef.macro(tc, {"vdd": "POWER", "vss": "GROUND"})])}
-        for ext, t in texts.items():
-            (tmp / f"{name}.{ext}").write_text(t)
-        got = set(pins.cell_pins(tc))
-        if got != set(ports(b)):
-            raise RuntimeError(f"{name}: GDS pins {sorted(got)} != ports {ports(b)}")
-        final.mkdir(parents=True, exist_ok=True)
-        for f in tmp.iterdir():
-            os.replace(f, final / f.name)
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
-    return final
+    sides = {p: "left" for p in ports(b) if p.startswith("t") or p == "clk"}
+    sides.update({f"d{j}": "right" for j in range(b)})
+    sides.update(vdd="top", vss="bottom")
+    return publish(cell, ports(b), root, spice=lambda: spice_text(b), cdl=lambda: cdl_text(b), sides=sides,
+                   title=f"{b}-bit thermometer-Gray-binary encoder, registered",
+                   uses={"vdd": "POWER", "vss": "GROUND"}, standalone_gds=True)
 
 
 def main(argv=None) -> int:

@@ -23,10 +23,7 @@ Pins of every cell: its signal pins (Metal3), vdd and vss (Metal1 rails).
 from __future__ import annotations
 
 import itertools
-import os
 import random
-import shutil
-import tempfile
 from dataclasses import dataclass, field, replace
 from functools import lru_cache
 from pathlib import Path
@@ -37,7 +34,7 @@ from ixla import BUILD
 from ixla.layout import route
 from ixla.layout.leafkit import fmt_len, new_layout, pcell, rules, snap, um
 from ixla.views import cdl as cdlv
-from ixla.views import lef, pins, sym
+from ixla.views.publish import publish
 
 L_DEF = 0.13           # channel length of every logic device (um)
 
@@ -580,37 +577,15 @@ def _renamed(text: str, old: str, new: str) -> str:
 
 
 def write_views(spec: Spec, tmpl: Template, root: Path = BUILD / "cells", layout=None) -> Path:
-    """GDS, SPICE, CDL, symbol and LEF of one cell into root/<cell>/ (atomically)."""
+    """GDS, SPICE, CDL, symbol and LEF of one cell into root/<cell>/ (together or not at all)."""
     cell = compile_cell(spec, tmpl, layout)
     name = cell.name
-    root = Path(root)
-    root.mkdir(parents=True, exist_ok=True)
-    final = root / name
-    tmp = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=root))
-    try:
-        ly = db.Layout()
-        ly.dbu = cell.layout().dbu
-        tc = ly.create_cell(name)
-        tc.copy_tree(cell)
-        ly.write(str(tmp / f"{name}.gds"))
-        sides = {p: "left" for p in spec.inputs}
-        sides.update({p: "right" for p in spec.outputs})
-        sides.update(vdd="top", vss="bottom")
-        texts = {"cdl": _renamed(cdl_text(spec), spec.name, name),
-                 "spice": _renamed(spice_text(spec), spec.name, name),
-                 "sym": sym.symbol(name, spec.ports, sides=sides, title=spec.doc),
-                 "lef": lef.library([lef.macro(cell, {"vdd": "POWER", "vss": "GROUND"})])}
-        for ext, t in texts.items():
-            (tmp / f"{name}.{ext}").write_text(t)
-        got = set(pins.cell_pins(cell))
-        if got != set(spec.ports):
-            raise RuntimeError(f"{name}: GDS pins {sorted(got)} != ports {spec.ports}")
-        final.mkdir(parents=True, exist_ok=True)
-        for f in tmp.iterdir():
-            os.replace(f, final / f.name)
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
-    return final
+    sides = {p: "left" for p in spec.inputs}
+    sides.update({p: "right" for p in spec.outputs})
+    sides.update(vdd="top", vss="bottom")
+    return publish(cell, spec.ports, root, spice=lambda: _renamed(spice_text(spec), spec.name, name),
+                   cdl=lambda: _renamed(cdl_text(spec), spec.name, name), sides=sides, title=spec.doc,
+                   uses={"vdd": "POWER", "vss": "GROUND"}, standalone_gds=True)
 
 
 def sheet(specs: list[Spec], tmpl: Template, name: str = "adc_gates_sheet", gap: float = 4.0):

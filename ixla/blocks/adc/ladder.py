@@ -13,8 +13,6 @@ data in ladder.yaml; `ladder(b, r_seg, ...)` itself is a plain function of its p
 from __future__ import annotations
 
 import math
-import os
-import shutil
 import tempfile
 from functools import lru_cache
 from pathlib import Path
@@ -26,7 +24,7 @@ from ixla import BUILD
 from ixla.layout import resistor, route
 from ixla.layout.leafkit import fmt_len, new_layout, pcell, rules, snap, um
 from ixla.views import cdl as cdlv
-from ixla.views import lef, pins, sym
+from ixla.views.publish import VIEWS, publish
 
 DESIGN = Path(__file__).with_name("ladder.yaml")
 KINDS = resistor.KINDS
@@ -257,7 +255,6 @@ def tap_y(b: int, k: int, pitch_um: float = 10.0, n_dummy: int = 1) -> float:
 
 # ---------------------------------------------------------------- views
 CELLS = BUILD / "cells"
-VIEWS = ("gds", "spice", "cdl", "sym", "lef")
 
 
 def design_params(b: int) -> dict:
@@ -268,40 +265,14 @@ def design_params(b: int) -> dict:
 
 
 def write_views(root: Path = CELLS, views=VIEWS, **params) -> Path:
-    """Build one ladder and write its views into root/<name>/ (atomically, like the arrays)."""
+    """Build one ladder and write its views into root/<name>/ (together or not at all)."""
     params = {**design_params(params.get("b", 6)), **params}
-    name = ladder_name(**params)
     cell = ladder(**params)
-    root = Path(root)
-    root.mkdir(parents=True, exist_ok=True)
-    final = root / name
-    tmp = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=root))
-    try:
-        texts = {}
-        if "gds" in views:
-            cell.layout().write(str(tmp / f"{name}.gds"))
-        if "cdl" in views:
-            texts["cdl"] = cdl_text(**params)
-        if "spice" in views:
-            texts["spice"] = spice_text(**params)
-        if "sym" in views:
-            sides = {pn: "right" for pn in ports(params["b"]) if pn.startswith("t")}
-            sides.update(vrp="top", vrn="bottom", vss="left")
-            texts["sym"] = sym.symbol(name, ports(params["b"]), sides=sides,
-                                      title=f"{2 ** params['b']}-segment {params['kind']} ladder")
-        if "lef" in views:
-            texts["lef"] = lef.library([lef.macro(cell, {"vss": "GROUND"})])
-        for ext, t in texts.items():
-            (tmp / f"{name}.{ext}").write_text(t)
-        got = set(pins.cell_pins(cell))
-        if got != set(ports(params["b"])):
-            raise RuntimeError(f"{name}: GDS pins {sorted(got)} != ports {ports(params['b'])}")
-        final.mkdir(parents=True, exist_ok=True)
-        for f in tmp.iterdir():
-            os.replace(f, final / f.name)
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
-    return final
+    sides = {pn: "right" for pn in ports(params["b"]) if pn.startswith("t")}
+    sides.update(vrp="top", vrn="bottom", vss="left")
+    return publish(cell, ports(params["b"]), root, views=views, spice=lambda: spice_text(**params),
+                   cdl=lambda: cdl_text(**params), sides=sides,
+                   title=f"{2 ** params['b']}-segment {params['kind']} ladder", uses={"vss": "GROUND"})
 
 
 # ---------------------------------------------------------------- benches

@@ -3,16 +3,13 @@
 they are written in a scratch folder and moved into place only when every view succeeded."""
 from __future__ import annotations
 
-import os
-import shutil
-import tempfile
 from pathlib import Path
 
 from ixla import BUILD
 from ixla.blocks.array import layout as arr
-from ixla.views import cdl, lef, pins, spice, sym
+from ixla.views import cdl, spice
+from ixla.views.publish import VIEWS, publish
 
-VIEWS = ("gds", "spice", "cdl", "sym", "lef")
 CELLS = BUILD / "cells"
 UNIT_CDL = {"le": "0.9u", "we": "0.07u", "Nx": 1}
 UNIT_SPICE = {"Nx": 1, "le": "0.9e-6", "we": "0.07e-6"}
@@ -36,36 +33,10 @@ def spice_text(name: str, p: arr.Plan) -> str:
 
 def write_array(n, root: Path = CELLS, views=VIEWS, **faults) -> Path:
     """Build hbt_array_n<N> (faults: cut_emitter_strap / spacing_cut) and write its views into
-    root/<cell>/.  Returns that folder.  Raises ArrayError on a bad N before writing anything."""
+    root/<cell>/ (together or not at all).  Raises ArrayError on a bad N before writing anything."""
     n = arr.check_n(n)
     name = arr.array_name(n, **faults)
     cell = arr.hbt_array(n, **faults)
     p = arr.array_plan(n)
-    root = Path(root)
-    root.mkdir(parents=True, exist_ok=True)
-    final = root / name
-    tmp = Path(tempfile.mkdtemp(prefix=f".{name}.", dir=root))
-    try:
-        texts = {}
-        if "gds" in views:
-            cell.layout().write(str(tmp / f"{name}.gds"))
-        if "cdl" in views:
-            texts["cdl"] = cdl_text(name, n)
-        if "spice" in views:
-            texts["spice"] = spice_text(name, p)
-        if "sym" in views:
-            texts["sym"] = sym.symbol(name, list(arr.PORTS), title=f"{n} x npn13G2 le=0.9u we=0.07u")
-        if "lef" in views:
-            texts["lef"] = lef.library([lef.macro(cell, USES)])
-        for ext, t in texts.items():
-            (tmp / f"{name}.{ext}").write_text(t)
-        # sanity before publishing: the layout's pin labels are exactly the netlist ports
-        got = set(pins.cell_pins(cell))
-        if got != set(arr.PORTS):
-            raise RuntimeError(f"{name}: GDS pins {sorted(got)} != ports {list(arr.PORTS)}")
-        final.mkdir(parents=True, exist_ok=True)
-        for f in tmp.iterdir():
-            os.replace(f, final / f.name)
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
-    return final
+    return publish(cell, list(arr.PORTS), root, views=views, spice=lambda: spice_text(name, p),
+                   cdl=lambda: cdl_text(name, n), title=f"{n} x npn13G2 le=0.9u we=0.07u", uses=USES)
