@@ -75,8 +75,8 @@ dowhile run lt runs
       let codes[run] = code
     else
 {{set_bits}}
-      let lo = -{{span}}
-      let hi = {{span}}
+      let lo = {{vrd}} - {{span}}
+      let hi = {{vrd}} + {{span}}
       let k = 0
       dowhile k lt nbis
         let mid = (lo + hi) / 2

@@ -29,8 +29,8 @@ let thr = unitvec(2 * cmax + 1)
 let code = -cmax
 dowhile code le cmax
 {{set_bits}}
-  let lo = -{{span}}
-  let hi = {{span}}
+  let lo = {{vrd}} - {{span}}
+  let hi = {{vrd}} + {{span}}
   let k = 0
   dowhile k lt nbis
     let mid = (lo + hi) / 2

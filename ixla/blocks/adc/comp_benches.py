@@ -195,44 +195,87 @@ def offset_reduce(sim) -> dict:
 
 
 # ---------------------------------------------------------------- decision time, tau, metastability
-REGEN_VIDS = [3.90625e-3, 1e-3, 3e-4, 1e-4, 3e-5, 1e-5, 3e-6, 1e-6]
+REGEN_VIDS = [1e-3, 3e-4, 1e-4, 3e-5, 1e-5]
+BIG = 0.02
 TIGHT = ".options reltol=1e-5 abstol=1e-15 vntol=1e-9"
 
 
+def decision_vids(q: float) -> list[float]:
+    """+-1/4 LSB alternating, then each small input twice after a large input of the opposite
+    sign and twice after one of the same sign (the previous decision may help or hurt: the
+    slower of the two counts)."""
+    v = [q / 4, -q / 4, q / 4, -q / 4]
+    for a in REGEN_VIDS:
+        v += [BIG, -a, -BIG, a, -BIG, -a, BIG, a]
+    return v
+
+
 def decision_calls(netlist, p, corner, name="dec"):
-    """Inputs of decreasing size, alternating in sign (the output toggles every period)."""
-    vids = []
-    for v in REGEN_VIDS:
-        vids += [v, -v]
-    return functional_calls(netlist, p, corner, vids, name=name, options=TIGHT, tstep="1p")
+    return functional_calls(netlist, p, corner, decision_vids(lsb()), name=name, options=TIGHT, tstep="1p")
+
+
+def _regen_tau(t, dl, t0, t1):
+    """Regeneration time constant from the exponential growth of |lp - ln| between 2 and 60 mV."""
+    m = (t >= t0) & (t <= t1)
+    tt, y = t[m], np.abs(dl[m])
+    i0 = np.argmax(y > 2e-3)
+    i1 = np.argmax(y > 60e-3)
+    if i1 <= i0 + 3:
+        return float("nan")
+    k = slice(i0, i1)
+    return float(1 / np.polyfit(tt[k], np.log(y[k]), 1)[0])
 
 
 def decision_reduce(sim, corner) -> dict:
-    """Decision times against |vid|, tau from t_latch = a - tau ln|vid| over |vid| <= 1 mV, the
-    input band dv_meta that is still unresolved at the end of the evaluation phase (T/2 after
-    the rising edge) and the metastability error rate per sample, 2 dv_meta / LSB (input uniform
-    over the full scale; one comparator threshold per LSB)."""
+    """Decision times at +-1/4 LSB (latch: CLK 50 % to |lp - ln| = VDD/2; output: to OUTP =
+    OUTN); the regeneration time constant tau of the latch (growth of |lp - ln|, smallest inputs);
+    for each small |vid| the slower of its four decisions; tau_in, the slope of that decision time
+    against ln(1/|vid|) from 1 mV down to 10 uV; dv_meta, the input still unresolved at the end of
+    the evaluation phase (T/2 after the rising edge) by t_latch = a - tau_in ln|vid|, extrapolated
+    with the larger of tau and tau_in; the metastability error rate per sample 2 dv_meta / LSB
+    (input uniform over the full scale, one threshold per LSB).  `wrong` counts decisions of the
+    wrong sign among the small inputs (memory of the previous decision, ngspice has no noise)."""
     c = conditions()
-    T = 1 / c["fs"]
-    vids = []
-    for v in REGEN_VIDS:
-        vids += [v, -v]
-    rows = functional_reduce(sim, corner, vids)
-    ok = all(r["bit"] == (1 if r["vid"] > 0 else 0) for r in rows)
-    a = np.array([abs(r["vid"]) for r in rows])
-    tl = np.array([r["t_latch"] if r["t_latch"] is not None else np.nan for r in rows])
-    to = np.array([r["t_out"] if r["t_out"] is not None else np.nan for r in rows])
-    m = (a <= 1.01e-3) & np.isfinite(tl)
-    slope, icpt = np.polyfit(np.log(a[m]), tl[m], 1)
-    tau = -slope
-    dv_meta = float(np.exp((icpt - T / 2) / tau)) if tau > 0 else float("inf")
+    T, vdd = 1 / c["fs"], corner[2]
     q = lsb()
-    i_q = [i for i, r in enumerate(rows) if abs(abs(r["vid"]) - q / 4) < 1e-9]
-    return dict(corner=list(corner), correct=ok, tau=float(tau),
-                t_latch_qlsb=float(np.nanmax(tl[i_q])), t_out_qlsb=float(np.nanmax(to[i_q])),
-                t_latch_1uV=float(np.nanmax(tl[a <= 1.01e-6])), t_out_1uV=float(np.nanmax(to[a <= 1.01e-6])),
-                dv_meta=dv_meta, p_meta=2 * dv_meta / q,
-                table=[dict(vid=float(r["vid"]), t_latch=r["t_latch"], t_out=r["t_out"]) for r in rows])
+    vids = decision_vids(q)
+    rows = functional_reduce(sim, corner, vids)
+    d = sim.data("tran")
+    t = d["time"]
+    dl = d["v(xdut.lp)"] - d["v(xdut.ln)"]
+    head = rows[:4]
+    ok_q = all(r["bit"] == (1 if r["vid"] > 0 else 0) and r["full_swing"] for r in head)
+    per = {}
+    wrong = 0
+    taus = []
+    for i, r in enumerate(rows[4:], 4):
+        if abs(r["vid"]) >= BIG:
+            continue
+        a = abs(r["vid"])
+        tl = r["t_latch"] if r["t_latch"] is not None else float("inf")
+        per[a] = max(per.get(a, 0.0), tl)
+        wrong += int(r["bit"] != (1 if r["vid"] > 0 else 0))
+        if a <= 1e-4:
+            t0 = i * T + T / 2
+            taus.append(_regen_tau(t, dl, t0, t0 + T / 2))
+    amps = np.array(sorted(per))
+    tls = np.array([per[a] for a in amps])
+    fin = np.isfinite(tls)
+    slope = np.polyfit(np.log(amps[fin]), tls[fin], 1)[0] if fin.sum() >= 2 else float("nan")
+    tau_in = -float(slope)
+    tau = float(np.nanmax(taus)) if taus else float("nan")
+    ttau = max(tau, tau_in)
+    # extrapolate from the slowest measured point along the steeper slope
+    j = int(np.argmin(amps))
+    if np.isfinite(tls[j]) and ttau > 0:
+        dv_meta = float(amps[j] * np.exp((tls[j] - T / 2) / ttau))
+    else:
+        dv_meta = float(amps[j])                     # unresolved already at the smallest input
+    return dict(corner=list(corner), correct_qlsb=ok_q,
+                t_latch_qlsb=float(max(r["t_latch"] or np.inf for r in head)),
+                t_out_qlsb=float(max(r["t_out"] or np.inf for r in head[1:])),
+                tau=tau, tau_in=tau_in, dv_meta=dv_meta, p_meta=min(1.0, 2 * dv_meta / q),
+                wrong_small=wrong, t_latch_small={f"{a:.0e}": float(per[a]) for a in amps})
 
 
 # ---------------------------------------------------------------- kickback and power
@@ -366,3 +409,144 @@ def noise_reduce(sim, corner, gamma) -> dict:
         var = sum(np.trapezoid(2 * kt * gamma * np.abs(g[w]), t[w]) for g in gms.values())
         sig.append(float(np.sqrt(var) / gsig))
     return dict(corner=list(corner), gamma=gamma, sigma_n=float(np.mean(sig)))
+
+
+# ---------------------------------------------------------------- linearity yield
+def linearity_yield(sigma_lsb: float, bits: int = 6, n: int = 100_000, seed: int = 1) -> float:
+    """P(max |DNL| <= 0.5 and max |INL| <= 0.5 LSB, endpoint fit) of a flash converter whose
+    2^B - 1 transition levels carry independent Gaussian errors of sigma_lsb (LSB)."""
+    rng = np.random.default_rng(seed)
+    m = 2 ** bits - 1
+    ok = 0
+    for k in range(0, n, 20_000):
+        nn = min(20_000, n - k)
+        tr = np.arange(1, m + 1) + rng.normal(0, sigma_lsb, (nn, m))
+        step = (tr[:, -1] - tr[:, 0]) / (m - 1)
+        dnl = np.diff(tr, axis=1) / step[:, None] - 1
+        inl = (tr - (tr[:, :1] + np.arange(m) * step[:, None])) / step[:, None]
+        ok += int(np.sum((np.abs(dnl).max(1) <= 0.5) & (np.abs(inl).max(1) <= 0.5)))
+    return ok / n
+
+
+def sigma_for_yield(target: float = 0.95, bits: int = 6) -> float:
+    """Largest sigma (LSB) with linearity_yield >= target (bisection, common random numbers)."""
+    lo, hi = 0.05, 0.2
+    for _ in range(14):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if linearity_yield(mid, bits, 40_000) >= target else (lo, mid)
+    return lo
+
+
+# ---------------------------------------------------------------- the corner loop
+FORMS = {
+    # short: the typical corner and the slow corner (longest decision time: mos_ss, -40 C, 1.08 V)
+    "short": dict(corners=[TYP, ("mos_ss", -40, 1.08)], mc_corners=[TYP], mc_runs=20, mc_chunk=10,
+                  extremes=False, cin_all=False),
+    # long: all 45 corners; Monte Carlo (200 runs) at the typical corner, the four process corners
+    # at their harshest temperature/supply for offset (125 C or -40 C, see docs) and at the top slice
+    "long": dict(corners=CORNERS, mc_corners=[TYP, ("mos_ss", -40, 1.08), ("mos_ff", 125, 1.32),
+                                              ("mos_sf", -40, 1.08), ("mos_fs", 125, 1.32)],
+                 mc_runs=200, mc_chunk=25, extremes=True, cin_all=True),
+}
+MC_SEED = 20261216
+
+
+def characterize(form: str = "short", p: comp.CompParams | None = None, netlist: Path | None = None,
+                 out: Path | None = None, corners=None) -> dict:
+    """Run every comparator bench over the form's corners and reduce them (JSON-able dict)."""
+    if form not in FORMS:
+        raise ValueError(f"form must be one of {sorted(FORMS)}, got {form!r}")
+    f = dict(FORMS[form])
+    if corners is not None:
+        f["corners"] = corners
+    p = p or comp.design()
+    n = Path(netlist) if netlist else write_netlist(p)
+    q = lsb()
+    vtop = 0.5 * (1 - 2 / 64)
+    calls, keys = [], []
+
+    def add(key, call):
+        keys.append(key)
+        calls.append(call)
+
+    func_vids = [q / 4, -q / 4, q / 4, -q / 4]
+    for co in f["corners"]:
+        add(("dec", co), decision_calls(n, p, co))
+        add(("func", co, 0.0), functional_calls(n, p, co, func_vids, vrd=0.0))
+        if f["extremes"] or co == TYP:
+            for v in (vtop, -vtop):
+                add(("func", co, v), functional_calls(n, p, co, [v + x for x in func_vids], vrd=v))
+        add(("kick", co), kick_calls(n, p, co, conditions()["rtap"]))
+        add(("gamma", co), gamma_calls(p, co))
+        add(("ltv", co), noise_calls(n, p, co))
+        if f["cin_all"] or co == TYP:
+            for v in (0.0, vtop):
+                add(("cin", co, v), cin_calls(n, p, co, v))
+    add(("kick800", TYP), kick_calls(n, p, TYP, 800.0))
+    for co in f["mc_corners"]:
+        for k in range(0, f["mc_runs"], f["mc_chunk"]):
+            add(("mc", co, 0.0, k), offset_calls(n, p, co, f["mc_chunk"], MC_SEED + k))
+    if f["extremes"]:
+        for k in range(0, f["mc_runs"], f["mc_chunk"]):
+            add(("mc", TYP, vtop, k), offset_calls(n, p, TYP, f["mc_chunk"], MC_SEED + k, vrd=vtop))
+    sims = dict(zip(keys, run_many(calls)))
+
+    res = dict(form=form, cell=comp.cell_name(p), params=asdict(p), conditions=conditions(), lsb=q,
+               corners={})
+    for co in f["corners"]:
+        key = f"{co[0]}/{co[1]}/{co[2]}"
+        d = decision_reduce(sims[("dec", co)], co)
+        funcs = {}
+        for k_, s in sims.items():
+            if k_[0] == "func" and k_[1] == co:
+                rows = functional_reduce(s, co, [k_[2] + x for x in func_vids])
+                funcs[k_[2]] = all(r["bit"] == (1 if x > 0 else 0) and r["full_swing"]
+                                   for r, x in zip(rows, func_vids))
+        g = gamma_reduce(sims[("gamma", co)], co)
+        r = dict(decision=d, functional={f"{v:+.4f}": ok for v, ok in funcs.items()},
+                 power=power_reduce(sims[("func", co, 0.0)], co),
+                 kick=kick_reduce(sims[("kick", co)], co, conditions()["rtap"]),
+                 noise=noise_reduce(sims[("ltv", co)], co, g))
+        cins = {f"{k_[2]:+.4f}": cin_reduce(s, co, k_[2])["c_diff"] for k_, s in sims.items()
+                if k_[0] == "cin" and k_[1] == co}
+        if cins:
+            r["cin"] = cins
+        res["corners"][key] = r
+    res["kick_800"] = kick_reduce(sims[("kick800", TYP)], TYP, 800.0)
+    mc = {}
+    for k_, s in sims.items():
+        if k_[0] != "mc":
+            continue
+        key = f"{k_[1][0]}/{k_[1][1]}/{k_[1][2]}@{k_[2]:+.4f}"
+        o = offset_reduce(s)
+        e = mc.setdefault(key, dict(raw=[], trimmed=[], codes=[]))
+        for a in ("raw", "trimmed", "codes"):
+            e[a] += o[a]
+    for key, e in mc.items():
+        raw, tr = np.array(e["raw"]), np.array(e["trimmed"])
+        e.update(n=len(raw), sigma_raw=float(raw.std(ddof=1)), mean_raw=float(raw.mean()),
+                 sigma_trim=float(tr.std(ddof=1)), mean_trim=float(tr.mean()),
+                 max_code=int(max(abs(c) for c in e["codes"])),
+                 code_range_sigma=float((2 ** p.trim_bits - 1) * _unit_estimate(e) / raw.std(ddof=1)),
+                 shapiro_p_raw=_shapiro(raw), shapiro_p_trim=_shapiro(tr),
+                 yield_trim=linearity_yield(float(tr.std(ddof=1)) / q, n=40_000))
+    res["mc"] = mc
+    if out:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(out).write_text(json.dumps(res, indent=1))
+    return res
+
+
+def _unit_estimate(e) -> float:
+    """Trim step (V per code) estimated from the runs: raw offset against the code chosen."""
+    c = np.array(e["codes"], float)
+    raw = np.array(e["raw"])
+    m = c != 0
+    if m.sum() < 2:
+        return float("nan")
+    return float(-np.polyfit(c[m], raw[m], 1)[0])
+
+
+def _shapiro(x) -> float:
+    from scipy import stats
+    return float(stats.shapiro(x).pvalue) if len(x) >= 3 else float("nan")

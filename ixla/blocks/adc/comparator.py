@@ -14,7 +14,9 @@ Topology (docs/adc_comparator.md):
   second stage, latch (tail M7 on clkb = CLK inverted in the cell by M14/M15)
     M8/M9 pmos and M10/M11 nmos cross-coupled on lp/ln; M12 (gate fn) resets lp, M13 (gate fp)
     resets ln while CLK is low and releases them as fn/fp fall: the faster side rises.
-  output SR latch of two NOR2: OUTP = NOR(ln, OUTN), OUTN = NOR(lp, OUTP)
+  latch buffers M24..M27: lpb = not lp, lnb = not ln (their input load does not depend on the
+    held output: no decision memory)
+  output SR latch of two NAND2: OUTP = NAND(lpb, OUTN), OUTN = NAND(lnb, OUTP)
 """
 from __future__ import annotations
 
@@ -45,12 +47,16 @@ class CompParams:
     w_ltail: float = 4.0
     ng_ltail: int = 2
     w_lp: float = 1.0
+    ng_lp: int = 1
     w_ln: float = 1.0
+    ng_ln: int = 1
     w_lin: float = 1.0
     w_invp: float = 2.0
     w_invn: float = 1.0
-    w_norp: float = 1.0
-    w_norn: float = 0.5
+    w_invlp: float = 1.0
+    w_invln: float = 0.5
+    w_srp: float = 1.0
+    w_srn: float = 1.0
     l_tail: float = 0.13
     l_lat: float = 0.13
     l_dig: float = 0.13
@@ -84,7 +90,8 @@ def check(p: CompParams) -> CompParams:
                 raise ValueError(f"{f.name} must be a positive integer, got {v}")
         elif not v > 0:
             raise ValueError(f"{f.name} must be positive, got {v}")
-    for w, ng in (("w_in", "ng_in"), ("w_tail", "ng_tail"), ("w_ltail", "ng_ltail")):
+    for w, ng in (("w_in", "ng_in"), ("w_tail", "ng_tail"), ("w_ltail", "ng_ltail"), ("w_lp", "ng_lp"),
+                  ("w_ln", "ng_ln")):
         wf = getattr(p, w) / getattr(p, ng)
         if abs(snap(wf) - wf) > 1e-6:
             raise ValueError(f"{w}/{ng} = {wf:g} um is off the 5 nm grid")
@@ -140,22 +147,26 @@ def devices(p: CompParams) -> list[Mos]:
         Mos("M5", "p", "fn", "CLK", "VDD", "VDD", p.w_rst, ld, 1, "reset fn"),
         Mos("M6", "p", "fp", "CLK", "VDD", "VDD", p.w_rst, ld, 1, "reset fp"),
         Mos("M7", "p", "ls", "clkb", "VDD", "VDD", p.w_ltail, ld, p.ng_ltail, "latch tail"),
-        Mos("M8", "p", "lp", "ln", "ls", "VDD", p.w_lp, p.l_lat, 1, "latch pmos"),
-        Mos("M9", "p", "ln", "lp", "ls", "VDD", p.w_lp, p.l_lat, 1, "latch pmos"),
-        Mos("M10", "n", "lp", "ln", "VSS", "VSS", p.w_ln, p.l_lat, 1, "latch nmos"),
-        Mos("M11", "n", "ln", "lp", "VSS", "VSS", p.w_ln, p.l_lat, 1, "latch nmos"),
+        Mos("M8", "p", "lp", "ln", "ls", "VDD", p.w_lp, p.l_lat, p.ng_lp, "latch pmos"),
+        Mos("M9", "p", "ln", "lp", "ls", "VDD", p.w_lp, p.l_lat, p.ng_lp, "latch pmos"),
+        Mos("M10", "n", "lp", "ln", "VSS", "VSS", p.w_ln, p.l_lat, p.ng_ln, "latch nmos"),
+        Mos("M11", "n", "ln", "lp", "VSS", "VSS", p.w_ln, p.l_lat, p.ng_ln, "latch nmos"),
         Mos("M12", "n", "lp", "fn", "VSS", "VSS", p.w_lin, p.l_lat, 1, "latch input (fn)"),
         Mos("M13", "n", "ln", "fp", "VSS", "VSS", p.w_lin, p.l_lat, 1, "latch input (fp)"),
         Mos("M14", "p", "clkb", "CLK", "VDD", "VDD", p.w_invp, ld, 1, "clock inverter"),
         Mos("M15", "n", "clkb", "CLK", "VSS", "VSS", p.w_invn, ld, 1, "clock inverter"),
-        Mos("M16", "p", "x1", "ln", "VDD", "VDD", p.w_norp, ld, 1, "NOR OUTP"),
-        Mos("M17", "p", "OUTP", "OUTN", "x1", "VDD", p.w_norp, ld, 1, "NOR OUTP"),
-        Mos("M18", "n", "OUTP", "ln", "VSS", "VSS", p.w_norn, ld, 1, "NOR OUTP"),
-        Mos("M19", "n", "OUTP", "OUTN", "VSS", "VSS", p.w_norn, ld, 1, "NOR OUTP"),
-        Mos("M20", "p", "x2", "lp", "VDD", "VDD", p.w_norp, ld, 1, "NOR OUTN"),
-        Mos("M21", "p", "OUTN", "OUTP", "x2", "VDD", p.w_norp, ld, 1, "NOR OUTN"),
-        Mos("M22", "n", "OUTN", "lp", "VSS", "VSS", p.w_norn, ld, 1, "NOR OUTN"),
-        Mos("M23", "n", "OUTN", "OUTP", "VSS", "VSS", p.w_norn, ld, 1, "NOR OUTN"),
+        Mos("M24", "p", "lpb", "lp", "VDD", "VDD", p.w_invlp, ld, 1, "latch buffer lp"),
+        Mos("M25", "n", "lpb", "lp", "VSS", "VSS", p.w_invln, ld, 1, "latch buffer lp"),
+        Mos("M26", "p", "lnb", "ln", "VDD", "VDD", p.w_invlp, ld, 1, "latch buffer ln"),
+        Mos("M27", "n", "lnb", "ln", "VSS", "VSS", p.w_invln, ld, 1, "latch buffer ln"),
+        Mos("M16", "p", "OUTP", "lpb", "VDD", "VDD", p.w_srp, ld, 1, "NAND OUTP"),
+        Mos("M17", "p", "OUTP", "OUTN", "VDD", "VDD", p.w_srp, ld, 1, "NAND OUTP"),
+        Mos("M18", "n", "OUTP", "lpb", "x1", "VSS", p.w_srn, ld, 1, "NAND OUTP"),
+        Mos("M19", "n", "x1", "OUTN", "VSS", "VSS", p.w_srn, ld, 1, "NAND OUTP"),
+        Mos("M20", "p", "OUTN", "lnb", "VDD", "VDD", p.w_srp, ld, 1, "NAND OUTN"),
+        Mos("M21", "p", "OUTN", "OUTP", "VDD", "VDD", p.w_srp, ld, 1, "NAND OUTN"),
+        Mos("M22", "n", "OUTN", "lnb", "x2", "VSS", p.w_srn, ld, 1, "NAND OUTN"),
+        Mos("M23", "n", "x2", "OUTP", "VSS", "VSS", p.w_srn, ld, 1, "NAND OUTN"),
     ] + [Mos(f"MT{side}{k}", "n", f"T{side}{k}", node, f"T{side}{k}", "VSS", p.w_trim * 2 ** k, p.l_trim,
              _trim_ng(p.w_trim * 2 ** k),
              f"offset trim bit {k}: MOS capacitor on {node}, switched off when T{side}{k} is high")

@@ -47,8 +47,8 @@ PAD_M1 = 0.45         # Metal1 via pad on a strip: 0.21 x 0.45 µm >= the Metal1
 
 # device order in the rows (left to right): inputs around the shared tail, then trim, latch, logic
 NROW = ["M4", "M1", "M0", "M2", "M3", "MTN4", "MTN3", "MTN2", "MTN1", "MTN0", "MTP0", "MTP1", "MTP2", "MTP3", "MTP4",
-        "M12", "M10", "M11", "M13", "M15", "M18", "M19", "M22", "M23"]
-PROW = ["M5", "M6", "M14", "M7", "M8", "M9", "M16", "M17", "M20", "M21"]
+        "M12", "M10", "M11", "M13", "M15", "M25", "M27", "M18", "M19", "M22", "M23"]
+PROW = ["M5", "M6", "M14", "M7", "M8", "M9", "M24", "M26", "M16", "M17", "M20", "M21"]
 LEFT_PINS = ("VRP", "VRN")
 RAIL_PINS = tuple(PIN_RAILS)
 
