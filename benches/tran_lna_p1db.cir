@@ -16,7 +16,7 @@ Rl out 0 50
 Vcc vcc 0 dc {{vcc}}
 Iref 0 iref dc {{iref}}
 Xdut in out vcc 0 iref {{cell}}
-.options method=gear
+.options method=gear klu
 .control
 set wr_vecnames
 set wr_singlescale

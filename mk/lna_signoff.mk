@@ -5,6 +5,8 @@
 #   make sim-lna-pex    benches on it -> build/results/lna_pex.json, build/reports/lna_pre_post.md
 #   make lna-fill-drc   filled tile + full DRC with density    -> build/results/lna_fill.json
 LNA_PEX      := $(LNA_DIR)/lna_n$(LNA_N).pex.spice
+# the benches run on the reduced RC network (TICER, docs/reduction.md: every row within 2e-5 dB)
+LNA_PEX_RED  := $(LNA_DIR)/lna_n$(LNA_N).pex_red.spice
 LNA_LAYJSON  := $(BUILD)/results/lna_layout.json
 LNA_PEXJSON  := $(BUILD)/results/lna_pex.json
 LNA_PREPOST  := $(BUILD)/reports/lna_pre_post.md
@@ -20,8 +22,11 @@ lna-pex: $(LNA_PEX)                                          ## RC extraction of
 $(LNA_PEX): $(LNA_DIR)/lvs.ok $(DEPS_ixla.blocks.lna.signoff) ixla/signoff/kpex_hbt.py | pex-venv
 	$(PY) -m ixla.blocks.lna.signoff pex
 
-$(LNA_PEXJSON): $(LNA_PEX) $(LNA_SIM_SRC)
-	$(PY) -m ixla.blocks.lna.benches --view pex --netlist $(LNA_PEX) --cell lna_n$(LNA_N) --form $(LNA_FORM)
+$(LNA_PEX_RED): $(LNA_PEX) $(DEPS_ixla.signoff.reduce)
+	$(PY) -m ixla.blocks.lna.signoff reduce
+
+$(LNA_PEXJSON): $(LNA_PEX_RED) $(LNA_SIM_SRC)
+	$(PY) -m ixla.blocks.lna.benches --view pex --netlist $(LNA_PEX_RED) --cell lna_n$(LNA_N) --form $(LNA_FORM)
 
 sim-lna-pex: $(LNA_PREPOST)                                  ## benches on the extracted LNA; pre/post report
 $(LNA_PREPOST): $(LNA_PEXJSON) $(BUILD)/results/lna_sch.json $(LNA_LAYJSON) $(DEPS_ixla.blocks.lna.signoff)

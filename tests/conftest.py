@@ -42,10 +42,14 @@ def lna_layout(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def lna_pex(lna_layout):
-    """The extracted LNA (kpex 2.5D RC) and every bench on it, short form, every corner."""
+    """The extracted LNA (kpex 2.5D RC), its reduced RC network (ixla.signoff.reduce, as the
+    flow does) and every bench on the reduced one, short form, every corner."""
     from ixla.blocks.lna import benches as lb
     from ixla.blocks.lna import signoff as so
+    from ixla.signoff.reduce import reduce
     lay = lna_layout
     out = so.extract(lay["gds"], lay["top"], lay["cdl"], lay["root"] / "pex.spice")
-    figs = lb.characterize(out, lay["top"], view="pex_test", write_json=False)
-    return {"netlist": out, "corners": figs}
+    red = lay["root"] / "pex_red.spice"
+    reduce(out, red)
+    figs = lb.characterize(red, lay["top"], view="pex_test", write_json=False)
+    return {"netlist": out, "reduced": red, "corners": figs}

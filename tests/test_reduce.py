@@ -125,18 +125,21 @@ def test_negative_resistor_rejected(tmp_path):
 # ---- the extracted LNA: reduced vs full, same benches (shares the session's lna_pex fixture) ----
 
 def test_lna_reduced_matches_full_extraction(lna_pex, tmp_path):
+    """The flow's benches run on the reduced network (lna_pex["corners"]); the full extraction
+    on the same benches at typ (all but the transient) gives the same figures."""
     from ixla.blocks.lna import benches as lb
-    full = lna_pex["netlist"]
-    red = tmp_path / "lna_red.spice"
-    rep = rd.reduce(full, red)
+    full, red = lna_pex["netlist"], lna_pex["reduced"]
+    rep = rd.reduce(full, tmp_path / "again.spice")
     a, b = rd.parse(full), rd.parse(red)
     assert b.header == a.header and b.other == a.other           # ports, devices untouched
     assert rep.nodes_after < rep.nodes_before / 4 and rep.r_after < rep.r_before / 4
     assert rep.c_after < rep.c_before / 2
     assert rd.admittance_error(full, red) < 5e-3
-    got = lb.characterize(red, a.header.split()[1], view="red_test", write_json=False,
+    body = lambda f: [l for l in f.read_text().splitlines() if not l.startswith("*")]   # noqa: E731
+    assert body(tmp_path / "again.spice") == body(red)                     # deterministic (times aside)
+    ref = lb.characterize(full, a.header.split()[1], view="full_test", write_json=False,
                           benches=("sp_band", "sp_wide", "noise", "op"), corners=["typ"])["typ"]
-    ref = lna_pex["corners"]["typ"]
+    got = lna_pex["corners"]["typ"]
     for k in ("s21_min_db", "nf_max_db", "s11_max_db"):
         assert abs(got[k] - ref[k]) < 0.02, (k, got[k], ref[k])
     for k in ("mu_min", "supply_current_a", "vce_max_v"):

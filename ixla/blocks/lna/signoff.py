@@ -283,7 +283,7 @@ def fill_and_check(gds: Path, top: str, out_dir: Path, margin: float = 20.0) -> 
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m ixla.blocks.lna.signoff")
-    ap.add_argument("step", choices=["layout-json", "pex", "compare", "fill"])
+    ap.add_argument("step", choices=["layout-json", "pex", "reduce", "compare", "fill"])
     ap.add_argument("--margin", type=float, default=20.0, help="fill: tile margin around the LNA (µm)")
     a = ap.parse_args(argv)
     p = params()
@@ -303,6 +303,11 @@ def main(argv=None) -> int:
         print(f"{out}: {len(nl.devices)} devices, {len(nl.resistors)} R, {len(nl.capacitors)} C; " +
               ", ".join(f"{net}: %d R %d C %.1f fF" % (lambda t: (t[0], t[1], t[2] * 1e15))(parasitics_on(out, net))
                         for net in ("IN", "OUT")))
+        return 0
+    if a.step == "reduce":
+        from ixla.signoff.reduce import reduce
+        rep = reduce(cdir / f"{top}.pex.spice", cdir / f"{top}.pex_red.spice")
+        print(f"{cdir / f'{top}.pex_red.spice'}: {rep.line()}")
         return 0
     if a.step == "compare":
         REPORTS.mkdir(parents=True, exist_ok=True)
