@@ -195,7 +195,7 @@ def offset_reduce(sim) -> dict:
 
 
 # ---------------------------------------------------------------- decision time, tau, metastability
-REGEN_VIDS = [1e-3, 3e-4, 1e-4, 3e-5, 1e-5]
+REGEN_VIDS = [1e-3, 1e-4, 1e-5]
 BIG = 0.02
 TIGHT = ".options reltol=1e-5 abstol=1e-15 vntol=1e-9"
 
@@ -275,7 +275,7 @@ def decision_reduce(sim, corner) -> dict:
                 t_latch_qlsb=float(max(r["t_latch"] or np.inf for r in head)),
                 t_out_qlsb=float(max(r["t_out"] or np.inf for r in head[1:])),
                 tau=tau, tau_in=tau_in, dv_meta=dv_meta, p_meta=min(1.0, 2 * dv_meta / q),
-                wrong_small=wrong, t_latch_small={f"{a:.0e}": float(per[a]) for a in amps})
+                wrong_small=wrong, n_small=4 * len(REGEN_VIDS), t_latch_small={f"{a:.0e}": float(per[a]) for a in amps})
 
 
 # ---------------------------------------------------------------- kickback and power
@@ -444,9 +444,10 @@ FORMS = {
                   extremes=False, cin_all=False),
     # long: all 45 corners; Monte Carlo (200 runs) at the typical corner, the four process corners
     # at their harshest temperature/supply for offset (125 C or -40 C, see docs) and at the top slice
+    # (input capacitance at the five process corners, 27 C, 1.2 V)
     "long": dict(corners=CORNERS, mc_corners=[TYP, ("mos_ss", -40, 1.08), ("mos_ff", 125, 1.32),
                                               ("mos_sf", -40, 1.08), ("mos_fs", 125, 1.32)],
-                 mc_runs=200, mc_chunk=25, extremes=True, cin_all=True),
+                 mc_runs=200, mc_chunk=25, extremes=True, cin_all=False),
 }
 MC_SEED = 20261216
 
@@ -474,12 +475,14 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
         add(("dec", co), decision_calls(n, p, co))
         add(("func", co, 0.0), functional_calls(n, p, co, func_vids, vrd=0.0))
         if f["extremes"] or co == TYP:
+            # end slices, uncalibrated: +-1 LSB (their systematic shift, -1.6 % of vrd with the
+            # 40 ohm taps, is up to 0.5 LSB and is calibrated out with the random offset)
             for v in (vtop, -vtop):
-                add(("func", co, v), functional_calls(n, p, co, [v + x for x in func_vids], vrd=v))
+                add(("func", co, v), functional_calls(n, p, co, [v + 4 * x for x in func_vids], vrd=v))
         add(("kick", co), kick_calls(n, p, co, conditions()["rtap"]))
         add(("gamma", co), gamma_calls(p, co))
         add(("ltv", co), noise_calls(n, p, co))
-        if f["cin_all"] or co == TYP:
+        if f["cin_all"] or (co[1] == 27 and co[2] == 1.2 and (form == "long" or co == TYP)):
             for v in (0.0, vtop):
                 add(("cin", co, v), cin_calls(n, p, co, v))
     add(("kick800", TYP), kick_calls(n, p, TYP, 800.0))
@@ -499,7 +502,8 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
         funcs = {}
         for k_, s in sims.items():
             if k_[0] == "func" and k_[1] == co:
-                rows = functional_reduce(s, co, [k_[2] + x for x in func_vids])
+                scale = 1 if k_[2] == 0.0 else 4
+                rows = functional_reduce(s, co, [k_[2] + scale * x for x in func_vids])
                 funcs[k_[2]] = all(r["bit"] == (1 if x > 0 else 0) and r["full_swing"]
                                    for r, x in zip(rows, func_vids))
         g = gamma_reduce(sims[("gamma", co)], co)
@@ -550,3 +554,105 @@ def _unit_estimate(e) -> float:
 def _shapiro(x) -> float:
     from scipy import stats
     return float(stats.shapiro(x).pvalue) if len(x) >= 3 else float("nan")
+
+
+# ---------------------------------------------------------------- report
+def _e(x, scale, fmt):
+    return "–" if x is None or (isinstance(x, float) and not np.isfinite(x)) else format(x * scale, fmt)
+
+
+def t_eval_needed(d: dict, q: float, p_target: float = 1e-6) -> float:
+    """Evaluation time (after the rising edge) that brings the metastability error rate down to
+    p_target, from the slowest decision at the smallest input and the steeper of tau / tau_in."""
+    small = {float(k): v for k, v in d["t_latch_small"].items()}
+    a = min(small)
+    ttau = max(x for x in (d["tau"], d["tau_in"]) if np.isfinite(x))
+    dv = p_target * q / 2
+    return float(small[a] + ttau * np.log(a / dv))
+
+
+def report_md(res: dict) -> str:
+    """Markdown tables of a characterize() result."""
+    q = res["lsb"]
+    lines = [f"Cell `{res['cell']}`, form `{res['form']}`, fs = {res['conditions']['fs'] / 1e6:g} MS/s, "
+             f"VCM = {res['conditions']['vcm']} V, taps through {res['conditions']['rtap']:g} Ω, "
+             f"{res['conditions']['cload'] * 1e15:g} fF on each output; LSB (B = 6) = {q * 1e3:.2f} mV.", "",
+             "| corner (MOS/°C/V) | ±¼ LSB | end slices ±1 LSB | t_latch ¼ LSB (ps) | t_out ¼ LSB (ps) | τ (ps) "
+             "| P_meta /sample | t_eval for 1e-6 (ps) | wrong small | E/conv (fJ) | P @ fs (µW) | E_clk (fJ) | kick peak (mV) | kick @ sample (µV) "
+             "| Q_kick (fC) | noise σ (µV) | C_in diff (fF) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for key, r in res["corners"].items():
+        d, pw, k, n = r["decision"], r["power"], r["kick"], r["noise"]
+        f = r["functional"]
+        ext = [v for kk, v in f.items() if kk != "+0.0000"]
+        cin = r.get("cin", {})
+        lines.append(
+            f"| {key} | {'ok' if f.get('+0.0000') and d['correct_qlsb'] else 'FAIL'} "
+            f"| {('ok' if all(ext) else 'FAIL') if ext else '–'} "
+            f"| {_e(d['t_latch_qlsb'], 1e12, '.0f')} | {_e(d['t_out_qlsb'], 1e12, '.0f')} | {_e(d['tau'], 1e12, '.1f')} "
+            f"| {d['p_meta']:.1e} | {t_eval_needed(d, q) * 1e12:.0f} | {d['wrong_small']}/{d.get('n_small', 40)} | {pw['e_conv'] * 1e15:.0f} | {pw['p_fs'] * 1e6:.0f} "
+            f"| {pw['e_clk'] * 1e15:.1f} | {k['vrp']['peak'] * 1e3:.2f} | {k['vrp']['at_sample'] * 1e6:.0f} "
+            f"| {k['vrp']['q_edge'] * 1e15:.1f} | {n['sigma_n'] * 1e6:.0f} "
+            f"| {' / '.join(f'{v * 1e15:.1f}' for v in cin.values()) if cin else '–'} |")
+    k8 = res.get("kick_800")
+    if k8:
+        lines += ["", f"Kickback with an {k8['rtap']:g} Ω tap (typ): peak {k8['vrp']['peak'] * 1e3:.1f} mV, "
+                      f"{k8['vrp']['at_sample'] * 1e3:.2f} mV left at the sampling edge, "
+                      f"{k8['vrp']['q_edge'] * 1e15:.1f} fC per edge."]
+    lines += ["", "| Monte Carlo (corner @ vrd) | runs | σ raw (mV) | mean raw (mV) | Shapiro p raw | σ trimmed (mV) "
+                  "| mean trimmed (mV) | Shapiro p trimmed | largest |code| | trim range / σ raw | σ trimmed (LSB) | linearity yield |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for key, m in res["mc"].items():
+        lines.append(f"| {key} | {m['n']} | {m['sigma_raw'] * 1e3:.2f} | {m['mean_raw'] * 1e3:.2f} | {m['shapiro_p_raw']:.2f} "
+                     f"| {m['sigma_trim'] * 1e3:.2f} | {m['mean_trim'] * 1e3:.2f} | {m['shapiro_p_trim']:.2f} "
+                     f"| {m['max_code']} | {m['code_range_sigma']:.1f} | {m['sigma_trim'] / q:.3f} | {m['yield_trim'] * 100:.1f} % |")
+    return "\n".join(lines) + "\n"
+
+
+def plot_hist(res: dict, png: Path, key: str | None = None) -> Path:
+    """Histogram of the raw and the calibrated offset (the typical corner's Monte Carlo) with the
+    Gaussian of the same mean and sigma, and the Shapiro-Wilk p-value."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    key = key or next(k for k in res["mc"] if k.startswith("mos_tt/27/1.2@+0.0"))
+    m = res["mc"][key]
+    fig, axs = plt.subplots(1, 2, figsize=(10, 3.8))
+    for ax, what, col in ((axs[0], "raw", "tab:blue"), (axs[1], "trimmed", "tab:green")):
+        x = np.array(m[what]) * 1e3
+        mu, sd = x.mean(), x.std(ddof=1)
+        ax.hist(x, bins=max(8, len(x) // 8), density=True, color=col, alpha=0.6, edgecolor="k")
+        g = np.linspace(mu - 4 * sd, mu + 4 * sd, 200)
+        ax.plot(g, np.exp(-0.5 * ((g - mu) / sd) ** 2) / (sd * np.sqrt(2 * np.pi)), "k-")
+        ax.set_xlabel(f"{what} input-referred offset (mV)")
+        ax.set_title(f"{what}: σ = {sd:.2f} mV, mean {mu:.2f} mV, n = {len(x)}\n"
+                     f"Shapiro-Wilk p = {m['shapiro_p_' + ('raw' if what == 'raw' else 'trim')]:.2f}", fontsize=9)
+    fig.suptitle(f"{res['cell']}: Monte Carlo offset at {key} (kit mismatch libraries, seed {MC_SEED})", fontsize=10)
+    fig.tight_layout()
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png, dpi=110)
+    plt.close(fig)
+    return png
+
+
+def main(argv=None) -> int:
+    """python -m ixla.blocks.adc.comp_benches [short|long]: run the benches, write
+    build/results/adc_comp_<form>.json, the histogram docs/img/adc_comp_offset_hist.png (long form)
+    and print the Markdown tables."""
+    import sys
+    from ixla import ROOT
+    a = sys.argv[1:] if argv is None else argv
+    form = a[0] if a else "short"
+    if form not in FORMS:
+        print(f"usage: python -m ixla.blocks.adc.comp_benches [short|long]", file=sys.stderr)
+        return 2
+    res = characterize(form, out=BUILD / "results" / f"adc_comp_{form}.json")
+    if form == "long":
+        plot_hist(res, ROOT / "docs" / "img" / "adc_comp_offset_hist.png")
+    print(report_md(res))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

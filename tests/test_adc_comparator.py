@@ -1,0 +1,148 @@
+"""Flash-ADC comparator leaf cell (issue 12), short form: the cell builds on its slice pitch with
+its pins, passes the kit's DRC (full deck, density aside) and LVS against its CDL (a CDL with a
+wrong input-device size fails), resolves +-1/4 LSB at the typical corner, its Monte Carlo offset
+(20 runs, kit mismatch libraries, fixed seed) stays inside the trim range and below the stated
+limit after calibration, and it decides within half a clock period at the slow corner.
+Long form: `python -m ixla.blocks.adc.comp_benches long` (docs/adc_comparator.md)."""
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from ixla.blocks.adc import comp_benches as cb
+from ixla.blocks.adc import comparator as comp
+from ixla.blocks.adc import comparator_layout as cl
+from ixla.signoff.drc import run_drc
+from ixla.signoff.lvs import run_lvs
+from ixla.sim.ngspice import run_many
+from ixla.views import cdl as cdlv
+from ixla.views import lef, pins, sym
+
+SLOW = ("mos_ss", -40, 1.08)
+LIMITS = comp.design_data()["limits"]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    root = tmp_path_factory.mktemp("adc_comp")
+    return root, cl.write_views(root=root / "cells")
+
+
+@pytest.fixture(scope="module")
+def results(built):
+    """DRC, LVS (right and wrong CDL) and the benches, two jobs at a time."""
+    root, folder = built
+    p = comp.design()
+    name = comp.cell_name(p)
+    gds, cdl = folder / f"{name}.gds", folder / f"{name}.cdl"
+    bad = root / f"{name}_bad.cdl"
+    bad.write_text(cdl.read_text().replace(f"w={p.w_in:g}u l={p.l_in:g}u", f"w={p.w_in + 1:g}u l={p.l_in:g}u", 1))
+    net = cb.write_netlist(p, path=root / "comp.spice")
+    q = cb.lsb()
+    vids = [q / 4, -q / 4, q / 4, -q / 4]
+    calls = [cb.functional_calls(net, p, cb.TYP, vids, name="t_func"),
+             cb.functional_calls(net, p, SLOW, vids, name="t_slow")]
+    calls += [cb.offset_calls(net, p, cb.TYP, 10, cb.MC_SEED + k, name="t_mc") for k in (0, 10)]
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        drc = ex.submit(run_drc, gds, name, root / "drc")
+        lvs = ex.submit(run_lvs, gds, cdl, name, root / "lvs")
+        lvs_bad = ex.submit(run_lvs, gds, bad, name, root / "lvs_bad")
+        sims = run_many(calls, workers=2)
+        out = dict(drc=drc.result(), lvs=lvs.result(), lvs_bad=lvs_bad.result())
+    out["func"] = cb.functional_reduce(sims[0], cb.TYP, vids)
+    out["slow"] = cb.functional_reduce(sims[1], SLOW, vids)
+    mc = [cb.offset_reduce(s) for s in sims[2:]]
+    out["mc"] = {k: sum((m[k] for m in mc), []) for k in ("raw", "trimmed", "codes")}
+    return out
+
+
+def test_cell_builds_on_its_pitch(built):
+    _, folder = built
+    p = comp.design()
+    name = comp.cell_name(p)
+    for ext in cl.VIEWS:
+        assert (folder / f"{name}.{ext}").is_file(), ext
+    cell = cl.comparator_cell(p)
+    pitch = float(comp.design_data()["layout"]["slice_pitch"])
+    bb = cell.dbbox()
+    assert abs(bb.height() - pitch) < 1e-6 and bb.bottom == 0 and bb.left == 0
+    got = pins.cell_pins(cell)
+    assert set(got) == set(comp.pins(p.trim_bits))
+    # VIP/VIN/CLK rails run the full height; VDD/VSS at the top/bottom edge; VRP/VRN on the
+    # left edge, outputs and trim bits on the right edge
+    for n in ("VIP", "VIN", "CLK"):
+        b = got[n][1][0]
+        assert got[n][0] == "Metal4" and b.bottom == 0 and abs(b.top * 0.001 - pitch) < 1e-6
+    assert got["VSS"][1][0].bottom == 0 and abs(got["VDD"][1][0].top * 0.001 - pitch) < 1e-6
+    assert all(got[n][1][0].left == 0 for n in ("VRP", "VRN"))
+    right = cell.bbox().right
+    assert all(got[n][1][0].right == right for n in ("OUTP", "OUTN", "TP0", "TN4"))
+    text = (folder / f"{name}.lef").read_text()
+    assert abs(lef.lef_size(text)[1] - pitch) < 1e-3
+    assert sym.symbol_pins((folder / f"{name}.sym").read_text()) == list(comp.pins(p.trim_bits))
+    # the CDL holds the same devices as the SPICE netlist, M-elements for the kit's LVS
+    c = cdlv.parse_devices((folder / f"{name}.cdl").read_text())
+    s = cdlv.parse_devices((folder / f"{name}.spice").read_text())
+    assert len(c) == len(s) == len(comp.devices(p)) and all(d[0].startswith("M") for d in c)
+
+
+def test_drc_clean(results):
+    r = results["drc"]
+    assert r.passed and r.errors == 0, r.summary()
+
+
+def test_lvs_match(results):
+    r = results["lvs"]
+    assert r.passed, r.summary()
+    p = comp.design()
+    assert f"W={p.w_in:g}u" in r.extracted and f"L={p.l_in:g}u" in r.extracted, r.extracted[:400]
+
+
+def test_lvs_catches_wrong_input_size(results):
+    assert not results["lvs_bad"].passed
+
+
+def test_resolves_quarter_lsb_at_tt(results):
+    rows = results["func"]
+    assert [r["bit"] for r in rows] == [1, 0, 1, 0]
+    assert all(r["full_swing"] for r in rows)
+
+
+def test_offset_monte_carlo(results):
+    """20 runs at mos_tt_mismatch: the raw offset stays inside the trim range (no run clips at
+    the end code) and the calibrated offset is below the stated limit."""
+    mc = results["mc"]
+    raw, trim, codes = np.array(mc["raw"]), np.array(mc["trimmed"]), mc["codes"]
+    cmax = 2 ** comp.design().trim_bits - 1
+    assert len(raw) == 20
+    assert raw.std(ddof=1) > 1e-3                      # mismatch is really drawn
+    assert raw.std(ddof=1) < LIMITS["sigma_raw"], raw.std(ddof=1)
+    assert max(abs(c) for c in codes) < cmax, codes
+    assert trim.std(ddof=1) < LIMITS["sigma_trim"], trim.std(ddof=1)
+    assert np.max(np.abs(trim - trim.mean())) < 4 * LIMITS["sigma_trim"]
+
+
+def test_decides_within_half_period_at_slow_corner(results):
+    rows = results["slow"]
+    half = 0.5 / cb.conditions()["fs"]
+    assert [r["bit"] for r in rows] == [1, 0, 1, 0]
+    touts = [r["t_out"] for r in rows[1:]]             # outputs toggle from the 2nd period on
+    assert all(t is not None and t < half for t in touts), touts
+
+
+def test_bad_parameters_rejected():
+    with pytest.raises(ValueError, match="w_in"):
+        comp.design(w_in=6.01)
+    with pytest.raises(ValueError, match="l_in"):
+        comp.design(l_in=0.1)
+    with pytest.raises(ValueError, match="unknown"):
+        comp.design(w_foo=1.0)
+    with pytest.raises(ValueError, match="pitch"):
+        cl.comparator_cell(comp.design(), pitch=10.0)
+
+
+def test_linearity_yield_model():
+    """The yield model behind the offset target: sigma = 0.1 LSB gives ~97 %, 3 sigma = 0.5 LSB
+    (sigma 0.167 LSB) gives ~10 % (KIT_NOTES)."""
+    assert 0.95 < cb.linearity_yield(0.10, n=40_000) < 0.99
+    assert cb.linearity_yield(0.167, n=40_000) < 0.15
