@@ -6,6 +6,8 @@ nothing else, so a row can never silently drop out.
 
 Top level:
     block       the block's name (= the file's stem)
+    family      optional: the block folder whose code serves it (ixla/blocks/<family>/; default
+                the block itself), e.g. several chips' LNAs (spec/<chip>.yaml) served by `lna`
     title       one line for the datasheet's heading
     corners     name -> {temp, supply, and the device corners: hbt, mos, res, cap}
     views       view -> suffix of its results file build/results/<block>_<suffix>.json
@@ -18,7 +20,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ixla import SPEC
+from ixla import ROOT, SPEC
 from ixla.errors import UsageError
 from ixla.schema import read_yaml  # noqa: F401  (also used by ixla.check.unmet)
 
@@ -54,7 +56,7 @@ def _schema():
                {"size": ListOf(Num(1, 40), 2), "colours": DictOf(Str())})
     return Map({"block": Str(), "title": Str(), "corners": DictOf(corner, 1),
                 "views": DictOf(Str(), 1), "rows": ListOf(row, 1)},
-               {"band_hz": ListOf(Num(1.0, 1e12, "Hz"), 2), "pins": DictOf(Str()),
+               {"family": Str(), "band_hz": ListOf(Num(1.0, 1e12, "Hz"), 2), "pins": DictOf(Str()),
                 "datasheet": Map({"path": Str()}, {"sections": ListOf(Str()), "plots": ListOf(plot)})})
 
 
@@ -72,6 +74,9 @@ def validate(spec, path) -> dict:
         bad("views", f"must map some of {', '.join(sorted(VIEW_NAMES))} to a results-file suffix")
     if "band_hz" in spec and (len(spec["band_hz"]) != 2 or not spec["band_hz"][0] < spec["band_hz"][1]):
         bad("band_hz", f"must be [f_lo, f_hi] with f_lo < f_hi, got {spec['band_hz']}")
+    fam = spec.get("family", spec["block"])
+    if not (ROOT / "ixla" / "blocks" / fam / "__init__.py").is_file():
+        bad("family" if "family" in spec else "block", f"no block folder ixla/blocks/{fam}/ serves {spec['block']!r}")
     ids = [r["id"] for r in spec["rows"]]
     for i, r in enumerate(spec["rows"]):
         where = f"row {i} ({r['id']})"
