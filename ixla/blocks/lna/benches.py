@@ -1,7 +1,8 @@
 """Run the LNA benches (benches/*_lna*.cir) over corners and reduce them to the figures of
-spec/lna.yaml, worst over the band per corner.  One set of benches serves the schematic and the
-extracted netlist: `characterize(netlist, cell, view)` takes any netlist holding subckt `cell`
-with pins IN OUT VCC GND IREF.
+spec/lna.yaml (or of a chip's spec/<chip>.yaml: `chip=`, an ixla.blocks.lna.chip.Chip), worst
+over the band per corner.  One set of benches serves the schematic and the extracted netlist:
+`characterize(netlist, cell, view)` takes any netlist holding subckt `cell` with pins IN OUT VCC
+GND IREF.
 
 Short form (CI): fewer frequency points, fewer amplitudes, ~20 Monte Carlo runs.
 Long form: dense grids, 200 Monte Carlo runs.
@@ -18,11 +19,11 @@ from pathlib import Path
 import numpy as np
 
 from ixla import BUILD, SPEC
+from ixla.blocks.lna.chip import DESIGN, MC_HZ, P1DB_HZ
 from ixla.blocks.lna.netlist import LnaParams, cell_name, devices, write
 from ixla.sim.ngspice import SimError, run_many
 
 K, T0 = 1.380649e-23, 290.0
-DESIGN = Path(__file__).with_name("design.yaml")
 
 FORMS = {
     "short": dict(sp_npts=20, band_npts=11, noise_npts=11, amps_dbm=(-45, -33, -30, -27, -24, -21, -18),
@@ -35,27 +36,49 @@ FORMS = {
 
 def _design_schema():
     from ixla.blocks.array.layout import MAX_N
-    from ixla.schema import Int, ListOf, Map, Num, Word
+    from ixla.schema import Int, ListOf, Map, Num, Str, Word
     ohm, farad, metre = Num(1.0, 1e6, "ohm"), Num(1e-15, 1e-9, "F"), Num(0.1e-6, 100e-6, "m")
     params = {"n": Int(1, MAX_N), "ic": Num(10e-6, 40e-3, "A"), "nc": Int(1, MAX_N)}
     optional = {"rc": ohm, "wrc": metre, "rf": ohm, "cf": farad, "cout": farad, "rout": ohm, "rb": ohm,
                 "rd1": ohm, "rd2": ohm, "cd": farad, "cb": farad, "rm2": ohm, "wm": metre, "lm": metre,
                 "ngm": Int(1, 64), "wrh": metre, "rbref": Num(0, 1e7, "ohm"), "iref_a": Num(0, 1e-2, "A")}
     element = Map({"kind": Word("series_l", "series_c", "shunt_l", "shunt_c"), "value": Num(1e-15, 1e-6)})
+    hz = Num(1e6, 1e11, "Hz")
+    # a generated chip's design record (ixla.blocks.lna.generator) adds the bench frequencies
+    # and the generator's record of each choice
+    extra = {"block": Str(), "p1db_hz": hz, "mc_hz": ListOf(hz, 2), "spec_digest": Str(), "record": _Record()}
     return Map({"vcc": Num(1.0, 3.3, "V"), "mc_seed": Int(0, 2 ** 31 - 1),
-                "params": Map(params, optional), "match": ListOf(element, 1)})
+                "params": Map(params, optional), "match": ListOf(element, 1)}, extra)
+
+
+class _Record:
+    """The generator's record of its choices: a mapping, kept as written (documentation)."""
+
+    def check(self, v, where):
+        from ixla.schema import _Bad
+        if not isinstance(v, dict):
+            raise _Bad(where, f"must be a mapping, got {type(v).__name__}")
+        return v
 
 
 def design(path: Path | None = None) -> dict:
-    """The chosen design (design.yaml), validated: one line naming the key on a bad value."""
+    """The chosen design (design.yaml, or a chip's design record), validated: one line naming
+    the key on a bad value."""
     from ixla.schema import load
     return load(_design_schema(), path or DESIGN)
 
 
-def spec() -> dict:
-    """spec/lna.yaml, validated (ixla.check.spec)."""
+def spec(block: str = "lna") -> dict:
+    """spec/<block>.yaml (default spec/lna.yaml), validated (ixla.check.spec)."""
     from ixla.check import spec as spec_mod
-    return spec_mod.load("lna")
+    return spec_mod.load(block)
+
+
+def _chip(chip):
+    if chip is None:
+        from ixla.blocks.lna import chip as chip_mod
+        return chip_mod.load("lna")
+    return chip
 
 
 def corner_block(c: dict, mismatch: bool = False) -> str:
@@ -198,6 +221,14 @@ def _read_print(text: str, names) -> dict:
     return {n: arr[:, i] for i, n in enumerate(names)}
 
 
+def tran_stop(fm: dict, fin: float) -> float:
+    """Transient length: the form's settling time (its tstop less nper periods of 2 GHz) plus
+    nper periods of fin (at 2 GHz exactly the form's tstop)."""
+    if fin == P1DB_HZ:
+        return fm["tstop"]
+    return fm["tstop"] - fm["nper"] / P1DB_HZ + fm["nper"] / fin
+
+
 def _tran_sweep(amps, fin, tstep, tstop) -> str:
     out = []
     for k, a in enumerate(amps):
@@ -212,26 +243,33 @@ ALL_BENCHES = ("sp_band", "sp_wide", "noise", "op", "p1db", "mc")
 def characterize(netlist: Path | None = None, cell: str | None = None, view: str = "sch",
                  form: str = "short", corners: list[str] | None = None, params: LnaParams | None = None,
                  write_json: bool = True, benches: tuple[str, ...] = ALL_BENCHES,
-                 tag: str | None = None) -> dict:
+                 tag: str | None = None, chip=None, match: list[dict] | None = None) -> dict:
     """Run the benches (default: every one) at every corner; return {corner: {figure: value}}
-    (worst over band).  `benches` picks a subset of ALL_BENCHES; `tag` names the run folders."""
-    dsg = design()
-    sp_ = spec()
+    (worst over band).  `benches` picks a subset of ALL_BENCHES; `tag` names the run folders.
+    `chip` (ixla.blocks.lna.chip.Chip, default the block `lna`) gives the spec (corners, band)
+    and the design (supply, match, MC seed, bench frequencies); `match` replaces its match."""
+    chip = _chip(chip)
+    dsg = chip.design
+    sp_ = chip.spec
     fm = FORMS[form]
     params = params or LnaParams(**dsg["params"])
     if netlist is None:
-        netlist = write(params.n, params.ic, **{k: v for k, v in asdict(params).items()
-                                                 if k not in ("n", "ic")})
-    cell = cell or cell_name(params.n)
+        netlist = write(params.n, params.ic, block=chip.block,
+                        **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
+    cell = cell or cell_name(params.n, chip.block)
     band = [float(x) for x in sp_["band_hz"]]
-    match = match_netlist(dsg["match"])
+    match = match_netlist(match if match is not None else dsg["match"])
     corners = corners or list(sp_["corners"])
+    fin = chip.p1db_hz
+    tstop = tran_stop(fm, fin)
+    fnf, fnf2 = chip.mc_hz
+    pre = "lna" if chip.block == "lna" else chip.block
     calls, index = [], []
     for cn in corners:
         c = sp_["corners"][cn]
         base = dict(netlist=Path(netlist).resolve(), cell=cell, corner=corner_block(c), temp=c["temp"],
                     vcc=_vcc(dsg, c), iref=params.iref, match=match)
-        t = f"{tag or f'lna_{view}_{form}'}_{cn}"
+        t = f"{tag or f'{pre}_{view}_{form}'}_{cn}"
         calls.append(("sp_lna.cir", f"{t}_sp_band", dict(base, fstart=band[0], fstop=band[1],
                                                            npts=fm["band_npts"]) | {"sweep": "lin"}))
         index.append((cn, "sp_band"))
@@ -247,14 +285,13 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
         calls.append(("op_lna.cir", f"{t}_op", base))
         index.append((cn, "op"))
         if cn == "typ":
-            fin = 2e9
             amps = [math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10)) for p in fm["amps_dbm"]]
             calls.append(("tran_lna_p1db.cir", f"{t}_p1db",
-                          dict(base, fin=fin, sweep=_tran_sweep(amps, fin, fm["tstep"], fm["tstop"]))))
+                          dict(base, fin=fin, sweep=_tran_sweep(amps, fin, fm["tstep"], tstop))))
             index.append((cn, "p1db"))
             calls.append(("mc_lna_bias.cir", f"{t}_mc",
                           dict(base, corner=corner_block(c, mismatch=True), runs=fm["mc_runs"],
-                               seed=dsg["mc_seed"], fnf=1.7e9, fnf2=1.8e9)))
+                               seed=dsg["mc_seed"], fnf=fnf, fnf2=fnf2)))
             index.append((cn, "mc"))
     keep = [k for k, (_, what) in enumerate(index) if what in benches]
     calls, index = [calls[k] for k in keep], [index[k] for k in keep]
@@ -283,7 +320,9 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             r.update(op_figures(sim, params, params.iref))
         elif what == "p1db":
             amps = [math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10)) for p in fm["amps_dbm"]]
-            r.update(p1db(sim, amps, 2e9, fm["nper"], fm["tstop"]))
+            r.update(p1db(sim, amps, fin, fm["nper"], tstop))
+            if fin != P1DB_HZ:
+                r["p1db_hz"] = fin
         elif what == "mc":
             d = _read_print(sim.text("mc.txt"), ("icc", "vin", "nf", "s21"))
             d["icc"] = d["icc"] + params.iref          # supply current including IREF
@@ -292,76 +331,86 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
                        "icc_max_a": float(d["icc"].max()),
                        "nf_mean_db": float(d["nf"].mean()), "nf_std_db": float(d["nf"].std(ddof=1)),
                        "nf_max_db": float(d["nf"].max()), "s21_min_db": float(d["s21"].min())}
+            if (fnf, fnf2) != MC_HZ:
+                r["mc"]["f_hz"] = [fnf, fnf2]
             mcdir = BUILD / "results"
             mcdir.mkdir(parents=True, exist_ok=True)
-            np.savetxt(mcdir / f"mc_lna_bias_{view}.csv", np.column_stack([d["icc"], d["vin"], d["nf"], d["s21"]]),
+            np.savetxt(mcdir / f"mc_{pre}_bias_{view}.csv", np.column_stack([d["icc"], d["vin"], d["nf"], d["s21"]]),
                        delimiter=",", header="isupply_incl_iref_a,v_in_v,nf_db,s21_db", comments="")
     if write_json:
-        res = BUILD / "results"
-        res.mkdir(parents=True, exist_ok=True)
-        (res / f"lna_{view}.json").write_text(json.dumps({"form": form, "cell": cell, "netlist": str(netlist),
-                                                          "corners": out}, indent=1))
+        res = chip.results(view)
+        res.parent.mkdir(parents=True, exist_ok=True)
+        res.write_text(json.dumps({"form": form, "cell": cell, "netlist": str(netlist), "corners": out}, indent=1))
     return out
 
 
-def check(results: dict) -> list[str]:
-    """Spec rows (spec/lna.yaml) violated by results: one line each with the numbers."""
-    rows = {r["id"]: r for r in spec()["rows"]}
+def check(results: dict, spec_: dict | None = None) -> list[str]:
+    """Spec rows violated by results (spec/lna.yaml unless `spec_`, a chip's table): one line
+    each with the numbers.  Every row the table has, at the corners it names, of the figures in
+    `results` ({corner: figures}; the layout's area is not among them)."""
+    from ixla.check import spec as spec_mod
+    sp_ = spec_ or spec()
     bad = []
-
-    def need(rid, cn, val, ok):
-        if not ok:
-            r = rows[rid]
-            bad.append(f"{rid} {cn}: {val:.3g} {r['unit']} vs limit {r['limit']}")
-    for cn, r in results.items():
-        need("gain_s21", cn, r["s21_min_db"], r["s21_min_db"] >= rows["gain_s21"]["limit"])
-        need("nf_all", cn, r["nf_max_db"], r["nf_max_db"] <= rows["nf_all"]["limit"])
-        need("s11", cn, r["s11_max_db"], r["s11_max_db"] <= rows["s11"]["limit"])
-        need("stability", cn, r["mu_min"], r["mu_min"] > rows["stability"]["limit"])
-        need("vce_max", cn, r["vce_max_v"], r["vce_max_v"] <= rows["vce_max"]["limit"])
-        need("supply_current", cn, r["supply_current_a"] * 1e3,
-             r["supply_current_a"] * 1e3 <= rows["supply_current"]["limit"])
-        if cn == "typ":
-            need("nf_typ", cn, r["nf_max_db"], r["nf_max_db"] <= rows["nf_typ"]["limit"])
-            need("p1db_in", cn, r["p1db_in_dbm"], r["p1db_in_dbm"] >= rows["p1db_in"]["limit"])
+    for r in sp_["rows"]:
+        for cn in spec_mod.row_corners(sp_, r):
+            if cn not in results or r["measure"] not in results[cn]:
+                continue
+            v = results[cn][r["measure"]]
+            if not isinstance(v, (int, float)) or isinstance(v, bool):
+                continue
+            v = v * r.get("scale", 1.0)
+            m = (v - r["limit"]) if r["kind"] == "min" else (r["limit"] - v)
+            if not (m > 0 if r.get("strict") else m >= 0) or not math.isfinite(v):
+                bad.append(f"{r['id']} {cn}: {v:.3g} {r['unit']} vs limit {r['limit']}")
     return bad
 
 
-def write_cell(n: int | None = None) -> Path:
-    """Write the chosen design's lna_n<N> SPICE and CDL (other N: same values, IC scaled by N)."""
-    dsg = design()["params"]
+def write_cell(n: int | None = None, chip=None) -> Path:
+    """Write the chosen design's lna_n<N> (or the chip's <chip>_n<N>) SPICE and CDL (other N:
+    same values, IC scaled by N)."""
+    chip = _chip(chip)
+    dsg = chip.design["params"]
     n = n or dsg["n"]
     kw = {k: v for k, v in dsg.items() if k not in ("n", "ic")}
-    return write(n, dsg["ic"], **kw)
+    return write(n, dsg["ic"], block=chip.block, **kw)
 
 
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m ixla.blocks.lna.benches",
-                                 description="LNA benches over corners -> build/results/lna_<view>.json")
+                                 description="LNA benches over corners -> build/results/<block>_<view>.json")
+    ap.add_argument("--block", default="lna", help="the LNA's spec block: lna (default) or a chip (spec/<chip>.yaml)")
     ap.add_argument("--view", default="sch", help="label of the netlist (sch, pex, ...)")
     ap.add_argument("--form", choices=sorted(FORMS), default="short")
     ap.add_argument("--netlist", help="netlist holding the LNA subckt (default: the generated schematic)")
-    ap.add_argument("--cell", help="subckt name in --netlist (default lna_n<N>)")
+    ap.add_argument("--cell", help="subckt name in --netlist (default <block>_n<N>)")
     ap.add_argument("--write-only", action="store_true", help="only write the schematic netlists")
     a = ap.parse_args(argv)
+    from ixla.blocks.lna import chip as chip_mod
+    chip = chip_mod.load(a.block)
     if a.write_only:
-        print(write_cell())
+        print(write_cell(chip=chip))
         return 0
     try:
-        res = characterize(Path(a.netlist) if a.netlist else None, a.cell, a.view, a.form)
+        res = characterize(Path(a.netlist) if a.netlist else None, a.cell, a.view, a.form, chip=chip)
     except SimError as e:
         print(f"lna_benches: error: {e}", file=sys.stderr)
         return 1
-    for cn, r in res.items():
-        print(f"{cn:5s} S21>={r['s21_min_db']:.2f} dB  S11<={r['s11_max_db']:.2f} dB  "
-              f"NF<={r['nf_max_db']:.3f} dB  mu>={r['mu_min']:.3f}  Icc+Iref={r['supply_current_a']*1e3:.2f} mA "
-              f"(Ivcc {r['vcc_current_a']*1e3:.2f})  "
-              f"VCEmax={r['vce_max_v']:.3f} V" + (f"  iP1dB={r['p1db_in_dbm']:.1f} dBm" if "p1db_in_dbm" in r else ""))
-    for line in check(res):
+    for line in summary(res):
+        print(line)
+    for line in check(res, chip.spec):
         print("SPEC NOT MET:", line)
-    print(f"-> {BUILD / 'results' / f'lna_{a.view}.json'}")
+    print(f"-> {chip.results(a.view)}")
     return 0
+
+
+def summary(res: dict) -> list[str]:
+    """One line per corner with the rows' figures."""
+    return [f"{cn:5s} S21>={r['s21_min_db']:.2f} dB  S11<={r['s11_max_db']:.2f} dB  "
+            f"NF<={r['nf_max_db']:.3f} dB  mu>={r['mu_min']:.3f}  Icc+Iref={r['supply_current_a']*1e3:.2f} mA "
+            f"(Ivcc {r['vcc_current_a']*1e3:.2f})  "
+            f"VCEmax={r['vce_max_v']:.3f} V" + (f"  iP1dB={r['p1db_in_dbm']:.1f} dBm" if "p1db_in_dbm" in r else "")
+            for cn, r in res.items()]
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
-"""The LNA's own datasheet sections (named in spec/lna.yaml `datasheet.sections`; the generic
-datasheet, ixla.check.datasheet, calls each as f(ctx) -> Markdown lines)."""
+"""The LNA's own datasheet sections (named in spec/lna.yaml `datasheet.sections`, or a chip's
+spec/<chip>.yaml with `family: lna`; the generic datasheet, ixla.check.datasheet, calls each as
+f(ctx) -> Markdown lines).  The design read is the one of the spec's block (ixla.blocks.lna.chip)."""
 from __future__ import annotations
 
 import json
@@ -13,18 +14,34 @@ def cell() -> str:
     return cell_name(design()["params"]["n"])
 
 
+def _design(ctx) -> dict:
+    from ixla.blocks.lna import chip as chip_mod
+    block = ctx.spec.get("block", "lna")
+    return design() if block == "lna" else design(chip_mod.design_path(block))
+
+
 def mc(ctx) -> list[str]:
-    m = (ctx.raw.get("schematic", {}).get("corners", {}).get("typ", {}) or {}).get("mc")
-    if not m:
-        return []
-    return ["## Monte Carlo (mismatch libraries, typical corner)", "",
+    L = []
+    for view in ("schematic", "extracted"):
+        m = (ctx.raw.get(view, {}).get("corners", {}).get("typ", {}) or {}).get("mc")
+        if m and (view == "schematic" or ctx.spec.get("block", "lna") != "lna"):
+            L += _mc(m, view)
+    return L
+
+
+def _mc(m: dict, view: str) -> list[str]:
+    where = "" if view == "schematic" else " (extracted netlist)"
+    f = m.get("f_hz")
+    at = f" at {(f[0] + f[1]) / 2e9:.3g} GHz" if f else ""
+    return [f"## Monte Carlo (mismatch libraries, typical corner){where}", "",
             f"{m['runs']} runs, seed {m['seed']}: supply current {m['icc_mean_a'] * 1e3:.3f} ± "
-            f"{m['icc_std_a'] * 1e3:.3f} mA (worst {m['icc_max_a'] * 1e3:.3f} mA); NF "
-            f"{m['nf_mean_db']:.3f} ± {m['nf_std_db']:.3f} dB (worst {m['nf_max_db']:.3f} dB).", ""]
+            f"{m['icc_std_a'] * 1e3:.3f} mA (worst {m['icc_max_a'] * 1e3:.3f} mA); NF{at} "
+            f"{m['nf_mean_db']:.3f} ± {m['nf_std_db']:.3f} dB (worst {m['nf_max_db']:.3f} dB)"
+            + (f"; S21 ≥ {m['s21_min_db']:.2f} dB" if view != "schematic" or f else "") + ".", ""]
 
 
 def operating(ctx) -> list[str]:
-    dsg = design()
+    dsg = _design(ctx)
     p = dsg["params"]
     return ["## Operating conditions", "",
             f"* Supply VCC = {dsg['vcc']:g} V nominal; IREF = IC/N = {p['ic'] / p['n'] * 1e6:.1f} µA sourced "
@@ -36,7 +53,7 @@ def operating(ctx) -> list[str]:
 def match(ctx) -> list[str]:
     L = ["## External input network (ideal, fixed values, not part of the cell)", "",
          "From the 50 Ω source towards IN:", "", "| # | element | value |", "|---|---|---|"]
-    for i, e in enumerate(design()["match"], 1):
+    for i, e in enumerate(_design(ctx)["match"], 1):
         v = float(e["value"])
         val = f"{v * 1e9:.4g} nH" if e["kind"].endswith("_l") else f"{v * 1e12:.4g} pF"
         L.append(f"| {i} | {e['kind'].replace('_', ' ')} | {val} |")
@@ -51,7 +68,7 @@ def area(ctx) -> list[str]:
         L.append(f"* {ctx.cell}: {lay['corners']['layout']['area']:.4f} mm²"
                  + (f" ({lay['bbox_um'][0]:.1f} × {lay['bbox_um'][1]:.1f} µm)" if "bbox_um" in lay else ""))
     path = Path(ctx.results_dir) / "lna_area.json"
-    if path.is_file():
+    if path.is_file() and ctx.spec.get("block", "lna") == "lna":
         d = json.loads(path.read_text())
         L += ["", "lna_n<N> for each N built (`make lna-area`; the design's values, N replaced):", "",
               "| N | bbox (µm) | area (mm²) |", "|---|---|---|"]
@@ -63,7 +80,8 @@ def area(ctx) -> list[str]:
 
 def iref(ctx) -> list[str]:
     """Supply current against IREF per corner (ixla.blocks.lna.iref): a table and a plot."""
-    path = Path(ctx.results_dir) / "lna_iref_sch.json"
+    block = ctx.spec.get("block", "lna")
+    path = Path(ctx.results_dir) / f"{block}_iref_sch.json"
     if not path.is_file():
         return []
     d = json.loads(path.read_text())
@@ -88,6 +106,6 @@ def iref(ctx) -> list[str]:
     ax.legend(fontsize=8)
     fig.tight_layout()
     ctx.img.mkdir(parents=True, exist_ok=True)
-    fig.savefig(ctx.img / "lna_iref.png", dpi=75)
+    fig.savefig(ctx.img / f"{block}_iref.png", dpi=75)
     plt.close(fig)
-    return L + ["", "![lna_iref.png](img/lna_iref.png)", ""]
+    return L + ["", f"![{block}_iref.png](img/{block}_iref.png)", ""]

@@ -22,18 +22,20 @@ from ixla.sim.ngspice import run_many
 SCALES = (0.5, 0.75, 1.0, 1.25, 1.5)
 
 
-def sweep(netlist: Path | None = None, cell: str | None = None, view: str = "sch") -> dict:
-    dsg, sp_ = lb.design(), lb.spec()
+def sweep(netlist: Path | None = None, cell: str | None = None, view: str = "sch", chip=None) -> dict:
+    chip = lb._chip(chip)
+    dsg, sp_ = chip.design, chip.spec
     params = LnaParams(**dsg["params"])
     if netlist is None:
-        netlist = write(params.n, params.ic, **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
-    cell = cell or cell_name(params.n)
+        netlist = write(params.n, params.ic, block=chip.block,
+                        **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
+    cell = cell or cell_name(params.n, chip.block)
     match = lb.match_netlist(dsg["match"])
     calls, index = [], []
     for cn, c in sp_["corners"].items():
         for s in SCALES:
             iref = params.iref * s
-            calls.append(("op_lna.cir", f"lna_{view}_iref_{cn}_{s:g}",
+            calls.append(("op_lna.cir", f"{chip.block}_{view}_iref_{cn}_{s:g}",
                           dict(netlist=Path(netlist).resolve(), cell=cell, corner=lb.corner_block(c),
                                temp=c["temp"], vcc=lb._vcc(dsg, c), iref=iref, match=match)))
             index.append((cn, iref))
@@ -53,11 +55,13 @@ def main(argv=None) -> int:
     ap.add_argument("--netlist")
     ap.add_argument("--cell")
     ap.add_argument("--view", default="sch")
+    ap.add_argument("--block", default="lna", help="the LNA's spec block: lna (default) or a chip")
     a = ap.parse_args(argv)
-    out = sweep(Path(a.netlist) if a.netlist else None, a.cell, a.view)
+    from ixla.blocks.lna import chip as chip_mod
+    out = sweep(Path(a.netlist) if a.netlist else None, a.cell, a.view, chip_mod.load(a.block))
     res = BUILD / "results"
     res.mkdir(parents=True, exist_ok=True)
-    path = res / f"lna_iref_{a.view}.json"
+    path = res / f"{a.block}_iref_{a.view}.json"
     path.write_text(json.dumps(out, indent=1))
     for cn, r in out.items():
         print(f"{cn:5s} " + "  ".join(f"{i * 1e6:.0f}uA->{s * 1e3:.2f}mA" for i, s in zip(r["iref_a"], r["supply_current_a"])))

@@ -297,12 +297,12 @@ def _check_drops(drops):
                 raise RuntimeError(f"drops {a.net} [{a.x1}, {a.x2}] and {b.net} [{b.x1}, {b.x2}] collide")
 
 
-def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, **kw):
-    """Build lna_n<n> (circuit parameters as ixla.blocks.lna.netlist.LnaParams) and return the cell.
-    Its bounding box starts at (0, 0)."""
+def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, block: str = "lna", **kw):
+    """Build <block>_n<n> (circuit parameters as ixla.blocks.lna.netlist.LnaParams; `block` names
+    the chip, lna_n<n> by default) and return the cell.  Its bounding box starts at (0, 0)."""
     p = nl.LnaParams(n=n, ic=ic, **kw)
     ly = layout or new_layout()
-    name = nl.cell_name(n)
+    name = nl.cell_name(n, block)
     top = ly.create_cell(name)
     row_b, row_a = _blocks(p, ly)
 
@@ -423,23 +423,35 @@ def area_um2(cell) -> float:
     return b.width() * b.height() * tech.DBU ** 2
 
 
-def design_kw(n: int | None = None) -> tuple[int, float, dict]:
-    """(n, ic, other LnaParams) of the chosen design (ixla/blocks/lna/design.yaml); `n` overrides its N
+def design_kw(n: int | None = None, chip=None) -> tuple[int, float, dict]:
+    """(n, ic, other LnaParams) of the chosen design (ixla/blocks/lna/design.yaml, or the design of
+    `chip`, an ixla.blocks.lna.chip.Chip: then kw also names its block); `n` overrides its N
     (other N: the same values, as ixla.blocks.lna.benches.write_cell does)."""
-    from ixla.blocks.lna.benches import design
-    p = dict(design()["params"])
+    if chip is None:
+        from ixla.blocks.lna.benches import design
+        p = dict(design()["params"])
+    else:
+        p = dict(chip.design["params"])
+        if chip.block != "lna":
+            p["block"] = chip.block
     dn, ic = p.pop("n"), p.pop("ic")
     return (dn if n is None else n), ic, p
 
 
 def main(argv=None) -> int:
-    """python -m ixla.blocks.lna.layout [N] OUTDIR: lna_n<N> of the chosen design (N defaults to its)."""
-    a = sys.argv[1:] if argv is None else argv
+    """python -m ixla.blocks.lna.layout [--block B] [N] OUTDIR: lna_n<N> of the chosen design (N
+    defaults to its), or <B>_n<N> of the chip B's design."""
+    a = list(sys.argv[1:] if argv is None else argv)
+    chip = None
+    if len(a) >= 2 and a[0] == "--block":
+        from ixla.blocks.lna import chip as chip_mod
+        chip = chip_mod.load(a[1])
+        a = a[2:]
     if len(a) not in (1, 2):
-        print("usage: python -m ixla.blocks.lna.layout [N] OUTDIR", file=sys.stderr)
+        print("usage: python -m ixla.blocks.lna.layout [--block B] [N] OUTDIR", file=sys.stderr)
         return 2
     from ixla.blocks.array.layout import check_n
-    n, ic, kw = design_kw(check_n(a[0]) if len(a) == 2 else None)
+    n, ic, kw = design_kw(check_n(a[0]) if len(a) == 2 else None, chip)
     cell = lna_layout(n, ic, **kw)          # built (and validated) before anything is written
     out = Path(a[-1])
     out.mkdir(parents=True, exist_ok=True)

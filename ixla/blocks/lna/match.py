@@ -32,22 +32,26 @@ BOUNDS = {"series_l": (0.1e-9, 30e-9), "shunt_c": (0.05e-12, 10e-12), "shunt_l":
 
 
 def cell_twoport(params: LnaParams, vcc: float, corners=None, npts: int = 21, tag: str = "match",
-                 netlist: Path | None = None, cell: str | None = None) -> dict:
-    """{corner: sp data} of the cell between 50 ohm ports (DC block at IN), 0.5-3 GHz; the generated
-    schematic unless `netlist` (e.g. the extracted lna_n<N>.pex.spice holding subckt `cell`) is given."""
-    sp_ = lb.spec()
+                 netlist: Path | None = None, cell: str | None = None, chip=None,
+                 band: tuple[float, float] | None = None) -> dict:
+    """{corner: sp data} of the cell between 50 ohm ports (DC block at IN) over the band of the
+    spec (spec/lna.yaml, or `chip`'s; `band` overrides it); the generated schematic unless
+    `netlist` (e.g. the extracted lna_n<N>.pex.spice holding subckt `cell`) is given."""
+    chip = lb._chip(chip)
+    sp_ = chip.spec
     corners = corners or list(sp_["corners"])
+    name = cell or cell_name(params.n, chip.block)
     if netlist is None:
-        net = write(params.n, params.ic, outdir=BUILD / "cells" / f"{cell_name(params.n)}_{tag}",
-                    **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
+        net = write(params.n, params.ic, outdir=BUILD / "cells" / f"{cell_name(params.n, chip.block)}_{tag}",
+                    block=chip.block, **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
     else:
         net = Path(netlist)
-    band = [float(x) for x in sp_["band_hz"]]
+    band = [float(x) for x in (band or sp_["band_hz"])]
     calls = []
     for cn in corners:
         c = sp_["corners"][cn]
-        calls.append(("sp_lna.cir", f"lna_{tag}_{cn}_twoport",
-                      dict(netlist=net.resolve(), cell=cell or cell_name(params.n), corner=lb.corner_block(c),
+        calls.append(("sp_lna.cir", f"{chip.block}_{tag}_{cn}_twoport",
+                      dict(netlist=net.resolve(), cell=name, corner=lb.corner_block(c),
                            temp=c["temp"], vcc=round(vcc * c["supply"], 4), iref=params.iref,
                            match=lb.DC_BLOCK, fstart=band[0], fstop=band[1], npts=npts, sweep="lin")))
     return {cn: s.data("sp") for cn, s in zip(corners, run_many(calls))}

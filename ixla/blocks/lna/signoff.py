@@ -1,15 +1,17 @@
 """Layout-to-post-layout sign-off chain of the chosen LNA (docs/lna_signoff.md).
 
-Every step reads the design from ixla/blocks/lna/design.yaml (ixla.blocks.lna.benches.design()); N is never
-typed here.  Steps (one make target each, mk/lna_signoff.mk):
+Every step reads the design from ixla/blocks/lna/design.yaml (ixla.blocks.lna.benches.design()),
+or with --block <chip> the chip's spec and design record (ixla.blocks.lna.chip); N is never
+typed here.  Steps (one make target each, mk/lna_signoff.mk; <b> is the block, lna by default):
 
-    layout-json  DRC/LVS results of build/cells/lna_n<N>  -> build/results/lna_layout.json
+    layout-json  DRC/LVS results of build/cells/<cell>  -> build/results/<b>_layout.json
     pex          RC extraction (ixla.signoff.pex, kpex 2.5D RC) with schematic net names
-                 -> build/cells/lna_n<N>/lna_n<N>.pex.spice (ports in schematic order)
-    compare      build/results/lna_sch.json vs lna_pex.json -> build/reports/lna_pre_post.md
-    fill         filled tile + the kit's full DRC with density -> build/results/lna_fill.json
+                 -> build/cells/<cell>/<cell>.pex.spice (ports in schematic order)
+    reduce       the reduced RC network -> build/cells/<cell>/<cell>.pex_red.spice
+    compare      build/results/<b>_sch.json vs <b>_pex.json -> build/reports/<b>_pre_post.md
+    fill         filled tile + the kit's full DRC with density -> build/results/<b>_fill.json
 
-    python -m ixla.blocks.lna.signoff layout-json|pex|compare|fill
+    python -m ixla.blocks.lna.signoff [--block B] layout-json|pex|reduce|compare|fill
 """
 from __future__ import annotations
 
@@ -27,17 +29,17 @@ RESULTS = BUILD / "results"
 REPORTS = BUILD / "reports"
 
 
-def params() -> LnaParams:
-    return LnaParams(**design()["params"])
+def params(chip=None) -> LnaParams:
+    return chip.params if chip is not None else LnaParams(**design()["params"])
 
 
-def cell_dir(n: int | None = None) -> Path:
-    return BUILD / "cells" / cell_name(n or params().n)
+def cell_dir(n: int | None = None, chip=None) -> Path:
+    return BUILD / "cells" / cell_name(n or params(chip).n, chip.block if chip is not None else "lna")
 
 
 # ---- layout: DRC / LVS results -> lna_layout.json ----
 
-def layout_summary(gds: Path, top: str, drc_dir: Path, lvs_dir: Path) -> dict:
+def layout_summary(gds: Path, top: str, drc_dir: Path, lvs_dir: Path, n: int | None = None) -> dict:
     """Area and bounding box of `top`, the DRC violation count (result database of a run of the
     kit's full deck without density) and the LVS outcome (the runner's log), as the checker
     reads them."""
@@ -58,7 +60,7 @@ def layout_summary(gds: Path, top: str, drc_dir: Path, lvs_dir: Path) -> dict:
     log = (Path(lvs_dir) / "run_lvs.stdout").read_text()
     passed, status, outcome, errors, _ = parse_log(log)
     return {"corners": {"layout": {"area": w * h * 1e-6}}, "bbox_um": [round(w, 3), round(h, 3)],
-            "n": params().n, "cell": top,
+            "n": n or params().n, "cell": top,
             "drc": {"errors": sum(by_rule.values()), "by_rule": by_rule, "deck": "full, no density"},
             "lvs": {"match": passed, "outcome": outcome, "errors": errors}}
 
@@ -91,7 +93,7 @@ def rename_nets(raw: str, names: dict[str, str]) -> str:
     return re.sub(r"\\\$(\d+)(?=[.\s]|$)", sub, raw, flags=re.M)
 
 
-def extract(gds: Path, top: str, cdl: Path, out: Path) -> Path:
+def extract(gds: Path, top: str, cdl: Path, out: Path, p: LnaParams | None = None) -> Path:
     """RC-extract `top` (ixla.signoff.pex's kpex 2.5D RC method) into `out`: ports in the
     order of the CDL's .SUBCKT, kit devices, interconnect R and C; internal nets carry their
     schematic names (from kpex's own LVS cross reference), so the benches' node names (x1, nb,
@@ -101,7 +103,7 @@ def extract(gds: Path, top: str, cdl: Path, out: Path) -> Path:
     run_dir = BUILD / "pex" / top
     raw = pex.run_kpex(Path(gds).resolve(), top, Path(cdl).resolve(), run_dir)
     lvsdb = run_dir / f"{top}__{top}" / f"{top}.lvsdb.gz"
-    nets = {n for d in devices(params()) for n in d.nodes}
+    nets = {n for d in devices(p or params()) for n in d.nodes}
     names = lvs_net_names(lvsdb, nets)
     text = pex.stitch(rename_nets(raw.read_text(), names), top, pex.subckt_ports(cdl, top))
     dt = time.monotonic() - t0
@@ -208,7 +210,7 @@ def deltas(sch: dict, pex: dict) -> dict:
 
 
 def compare_report(sch_json: Path, pex_json: Path, layout_json: Path | None = None,
-                   pex_netlist: Path | None = None) -> str:
+                   pex_netlist: Path | None = None, spec_: dict | None = None) -> str:
     sch, pex = json.loads(sch_json.read_text()), json.loads(pex_json.read_text())
     d = deltas(sch["corners"], pex["corners"])
     corners = list(d)
@@ -255,8 +257,8 @@ def compare_report(sch_json: Path, pex_json: Path, layout_json: Path | None = No
                            ("nf_mean_db", "NF mean (dB)", 1), ("nf_std_db", "NF σ (dB)", 1),
                            ("s21_min_db", "S21 min (dB)", 1)):
             lines.append(f"| {lab} | {ms[k] * sc:.3f} | {mp[k] * sc:.3f} |")
-    bad_s, bad_p = check(sch["corners"]), check(pex["corners"])
-    lines += ["", "Spec rows not met (spec/lna.yaml):", "",
+    bad_s, bad_p = check(sch["corners"], spec_), check(pex["corners"], spec_)
+    lines += ["", f"Spec rows not met (spec/{(spec_ or {}).get('block', 'lna')}.yaml):", "",
               f"- pre-layout: {'; '.join(bad_s) if bad_s else 'none'}",
               f"- post-layout: {'; '.join(bad_p) if bad_p else 'none'}", ""]
     return "\n".join(lines)
@@ -283,45 +285,56 @@ def fill_and_check(gds: Path, top: str, out_dir: Path, margin: float = 20.0) -> 
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m ixla.blocks.lna.signoff")
+    ap.add_argument("--block", default="lna", help="the LNA's spec block: lna (default) or a chip")
     ap.add_argument("step", choices=["layout-json", "pex", "reduce", "compare", "fill"])
     ap.add_argument("--margin", type=float, default=20.0, help="fill: tile margin around the LNA (µm)")
     a = ap.parse_args(argv)
-    p = params()
-    top, cdir = cell_name(p.n), cell_dir(p.n)
+    from ixla.blocks.lna import chip as chip_mod
+    chip = chip_mod.load(a.block)
+    rc = step(chip, a.step, a.margin)
+    return rc
+
+
+def step(chip, name: str, margin: float = 20.0, quiet: bool = False) -> int:
+    """Run one sign-off step of `chip` (ixla.blocks.lna.chip.Chip); 0 when it passed."""
+    say = (lambda *_: None) if quiet else print
+    p = chip.params
+    top, cdir = chip.cell, chip.cell_dir
+    b = chip.block
     gds = cdir / f"{top}.gds"
     RESULTS.mkdir(parents=True, exist_ok=True)
-    if a.step == "layout-json":
-        s = layout_summary(gds, top, cdir / "drc", cdir / "lvs")
-        (RESULTS / "lna_layout.json").write_text(json.dumps(s, indent=1))
-        print(f"{top}: {s['bbox_um'][0]} x {s['bbox_um'][1]} um = {s['corners']['layout']['area']:.4f} mm2, "
-              f"DRC {s['drc']['errors']}, LVS {'match' if s['lvs']['match'] else 'MISMATCH'}")
+    if name == "layout-json":
+        s = layout_summary(gds, top, cdir / "drc", cdir / "lvs", p.n)
+        (RESULTS / f"{b}_layout.json").write_text(json.dumps(s, indent=1))
+        say(f"{top}: {s['bbox_um'][0]} x {s['bbox_um'][1]} um = {s['corners']['layout']['area']:.4f} mm2, "
+            f"DRC {s['drc']['errors']}, LVS {'match' if s['lvs']['match'] else 'MISMATCH'}")
         return 0 if s["drc"]["errors"] == 0 and s["lvs"]["match"] else 1
-    if a.step == "pex":
-        out = extract(gds, top, cdir / f"{top}_layout.cdl", cdir / f"{top}.pex.spice")
+    if name == "pex":
+        out = extract(gds, top, cdir / f"{top}_layout.cdl", cdir / f"{top}.pex.spice", p)
         from ixla.signoff import pex as px
         nl = px.read(out)
-        print(f"{out}: {len(nl.devices)} devices, {len(nl.resistors)} R, {len(nl.capacitors)} C; " +
-              ", ".join(f"{net}: %d R %d C %.1f fF" % (lambda t: (t[0], t[1], t[2] * 1e15))(parasitics_on(out, net))
-                        for net in ("IN", "OUT")))
+        say(f"{out}: {len(nl.devices)} devices, {len(nl.resistors)} R, {len(nl.capacitors)} C; " +
+            ", ".join(f"{net}: %d R %d C %.1f fF" % (lambda t: (t[0], t[1], t[2] * 1e15))(parasitics_on(out, net))
+                      for net in ("IN", "OUT")))
         return 0
-    if a.step == "reduce":
+    if name == "reduce":
         from ixla.signoff.reduce import reduce
         rep = reduce(cdir / f"{top}.pex.spice", cdir / f"{top}.pex_red.spice")
-        print(f"{cdir / f'{top}.pex_red.spice'}: {rep.line()}")
+        say(f"{cdir / f'{top}.pex_red.spice'}: {rep.line()}")
         return 0
-    if a.step == "compare":
+    if name == "compare":
         REPORTS.mkdir(parents=True, exist_ok=True)
-        md = compare_report(RESULTS / "lna_sch.json", RESULTS / "lna_pex.json", RESULTS / "lna_layout.json",
-                            cdir / f"{top}.pex.spice")
-        (REPORTS / "lna_pre_post.md").write_text(md)
-        print(f"-> {REPORTS / 'lna_pre_post.md'}")
+        md = compare_report(chip.results("sch"), chip.results("pex"), chip.results("layout"),
+                            cdir / f"{top}.pex.spice", chip.spec)
+        (REPORTS / f"{b}_pre_post.md").write_text(md)
+        say(f"-> {REPORTS / f'{b}_pre_post.md'}")
         return 0
-    if a.step == "fill":
-        r = fill_and_check(gds, top, BUILD / "cells" / f"{top}_tile", a.margin)
-        (RESULTS / "lna_fill.json").write_text(json.dumps(r, indent=1))
-        print(f"{r['cell']} {r['tile_um'][0]} x {r['tile_um'][1]} um: " +
-              ", ".join(f"{k} {v * 100:.1f}%" for k, v in r["density"].items()) +
-              f"; DRC with density: {r['drc']['errors']} violation(s)")
+    if name == "fill":
+        r = fill_and_check(gds, top, BUILD / "cells" / f"{top}_tile", margin)
+        (RESULTS / f"{b}_fill.json").write_text(json.dumps(r, indent=1))
+        say(f"{r['cell']} {r['tile_um'][0]} x {r['tile_um'][1]} um: " +
+            ", ".join(f"{k} {v * 100:.1f}%" for k, v in r["density"].items()) +
+            f"; DRC with density: {r['drc']['errors']} violation(s)")
         return 0 if r["drc"]["passed"] else 1
     return 2
 

@@ -29,12 +29,20 @@ USES = {"VCC": "POWER", "GND": "GROUND"}
 XSCHEM_DIR = ROOT / "xschem"
 
 
-def cell_dir(n: int) -> Path:
-    return BUILD / "cells" / cell_name(n)
+def _blk(chip) -> str:
+    return chip.block if chip is not None else "lna"
 
 
-def design_n(n: int | None = None) -> int:
-    n = n if n is not None else lb.design()["params"]["n"]
+def _dsg(chip) -> dict:
+    return chip.design if chip is not None else lb.design()
+
+
+def cell_dir(n: int, chip=None) -> Path:
+    return BUILD / "cells" / cell_name(n, _blk(chip))
+
+
+def design_n(n: int | None = None, chip=None) -> int:
+    n = n if n is not None else _dsg(chip)["params"]["n"]
     if isinstance(n, bool) or not isinstance(n, int) or n < 1:
         raise ValueError(f"N must be a positive integer, got {n!r}")
     return n
@@ -48,42 +56,45 @@ def spice_ports(spice: Path, cell: str) -> list[str]:
     return m.group(1).split()
 
 
-def netlist(n: int) -> Path:
+def netlist(n: int, chip=None) -> Path:
     """The cell's SPICE netlist (written from the design if missing)."""
-    sp = cell_dir(n) / f"{cell_name(n)}.spice"
-    return sp if sp.is_file() else lb.write_cell(n)
+    sp = cell_dir(n, chip) / f"{cell_name(n, _blk(chip))}.spice"
+    return sp if sp.is_file() else lb.write_cell(n, chip)
 
 
 # ---------------------------------------------------------------- symbol
-def sym_text(n: int) -> str:
-    name = cell_name(n)
-    ports = spice_ports(netlist(n), name)
-    p = lb.design()["params"]
+def sym_text(n: int, chip=None) -> str:
+    name = cell_name(n, _blk(chip))
+    ports = spice_ports(netlist(n, chip), name)
+    p = _dsg(chip)["params"]
     text = sym.symbol(name, ports, SIDES, title=f"cascode LNA, {n} x npn13G2, IC {p['ic'] * 1e3:g} mA")
     # the cell's netlist comes from its .spice (or the Verilog-A wrapper), not from a schematic:
     # the netlister must not descend and write an empty .subckt over the included one
     return text.replace("K {type=subcircuit\n", "K {type=subcircuit\nspice_primitive=true\n", 1)
 
 
-def write_sym(n: int | None = None) -> Path:
-    n = design_n(n)
-    out = cell_dir(n) / f"{cell_name(n)}.sym"
+def write_sym(n: int | None = None, chip=None) -> Path:
+    n = design_n(n, chip)
+    out = cell_dir(n, chip) / f"{cell_name(n, _blk(chip))}.sym"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(sym_text(n))
+    out.write_text(sym_text(n, chip))
     return out
 
 
 # ---------------------------------------------------------------- LEF
-def gds(n: int, rebuild: bool = False) -> Path:
-    """build/cells/lna_n<N>/lna_n<N>.gds; built from the design (ixla.blocks.lna.layout) when missing
-    or older than the layout generator, the netlist generator or the design file."""
-    path = cell_dir(n) / f"{cell_name(n)}.gds"
+def gds(n: int, rebuild: bool = False, chip=None) -> Path:
+    """build/cells/lna_n<N>/lna_n<N>.gds (a chip's <chip>_n<N>); built from the design
+    (ixla.blocks.lna.layout) when missing or older than the layout generator, the netlist
+    generator or the design file."""
+    path = cell_dir(n, chip) / f"{cell_name(n, _blk(chip))}.gds"
     from ixla.blocks.lna import layout as lna_layout, netlist as lna_netlist
-    srcs = [Path(lna_layout.__file__), Path(lna_netlist.__file__), lb.DESIGN]
+    srcs = [Path(lna_layout.__file__), Path(lna_netlist.__file__), chip.design_path if chip is not None else lb.DESIGN]
     stale = path.is_file() and path.stat().st_mtime < max(p.stat().st_mtime for p in srcs)
     if rebuild or stale or not path.is_file():
         from ixla.blocks.lna import layout as lna
-        kw = dict(lb.design()["params"], n=n)
+        kw = dict(_dsg(chip)["params"], n=n)
+        if chip is not None and chip.block != "lna":
+            kw["block"] = chip.block
         cell = lna.lna_layout(**kw)
         path.parent.mkdir(parents=True, exist_ok=True)
         tmp = path.with_name(f".{path.stem}.tmp.gds")
@@ -92,24 +103,25 @@ def gds(n: int, rebuild: bool = False) -> Path:
     return path
 
 
-def lef_text(gds_path: Path, n: int) -> str:
+def lef_text(gds_path: Path, n: int, chip=None) -> str:
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds_path))
-    cell = ly.cell(cell_name(n))
+    name = cell_name(n, _blk(chip))
+    cell = ly.cell(name)
     if cell is None:
-        raise ValueError(f"{gds_path}: no top cell {cell_name(n)}")
+        raise ValueError(f"{gds_path}: no top cell {name}")
     got = pins.cell_pins(cell)
-    ports = spice_ports(netlist(n), cell_name(n))
+    ports = spice_ports(netlist(n, chip), name)
     if set(got) != set(ports) or any(not boxes for _, boxes in got.values()):
         raise ValueError(f"{gds_path}: GDS pins {sorted(got)} (each needs a pin shape) != subckt ports {ports}")
     return lef.library([lef.macro(cell, USES)])
 
 
-def write_lef(n: int | None = None, rebuild_gds: bool = False) -> Path:
-    n = design_n(n)
-    out = cell_dir(n) / f"{cell_name(n)}.lef"
-    out.write_text(lef_text(gds(n, rebuild_gds), n))
+def write_lef(n: int | None = None, rebuild_gds: bool = False, chip=None) -> Path:
+    n = design_n(n, chip)
+    out = cell_dir(n, chip) / f"{cell_name(n, _blk(chip))}.lef"
+    out.write_text(lef_text(gds(n, rebuild_gds, chip), n, chip))
     return out
 
 
@@ -242,12 +254,17 @@ def main(argv=None) -> int:
     ap.add_argument("--n", type=int, default=None, help="default: the design's N")
     ap.add_argument("--rebuild-gds", action="store_true")
     ap.add_argument("--outdir", default=None, help="xschem: testbench folder (default xschem/)")
+    ap.add_argument("--block", default="lna", help="sym, lef: the LNA's spec block, lna (default) or a chip")
     a = ap.parse_args(argv)
+    chip = None
+    if a.block != "lna":
+        from ixla.blocks.lna import chip as chip_mod
+        chip = chip_mod.load(a.block)
     try:
         if a.view == "sym":
-            print(write_sym(a.n))
+            print(write_sym(a.n, chip))
         elif a.view == "lef":
-            print(write_lef(a.n, a.rebuild_gds))
+            print(write_lef(a.n, a.rebuild_gds, chip))
         else:
             tb = write_tb(a.n, Path(a.outdir) if a.outdir else None)
             net = netlist_tb(tb, BUILD / "xschem")
