@@ -2,4 +2,118 @@
 # FAIL that `ixla check` finds is listed here, and every entry here still fails; CI prints the
 # list on every run and `make release` refuses while it holds an entry.  Entry keys:
 #   {block, row, corner, view, value, limit, why, plan}
-unmet: []
+# The ADC (spec/adc.yaml) is specified but not yet assembled: every one of its checks is missing.
+unmet:
+  - {block: adc, row: resolution, corner: typ, view: schematic, value: null, limit: 6.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: resolution, corner: typ, view: extracted, value: null, limit: 6.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: typ, view: schematic, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: ss_cold, view: schematic, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: ss_hot, view: schematic, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: ff_cold, view: schematic, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: ff_hot, view: schematic, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: sf, view: schematic, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: fs, view: schematic, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: typ, view: extracted, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: ss_cold, view: extracted, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: ss_hot, view: extracted, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: ff_cold, view: extracted, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: ff_hot, view: extracted, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: sf, view: extracted, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sample_rate, corner: fs, view: extracted, value: null, limit: 500.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_low, corner: typ, view: schematic, value: null, limit: 5.3, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_low, corner: typ, view: extracted, value: null, limit: 5.3, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: typ, view: schematic, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: ss_cold, view: schematic, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: ss_hot, view: schematic, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: ff_cold, view: schematic, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: ff_hot, view: schematic, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: sf, view: schematic, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: fs, view: schematic, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: typ, view: extracted, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: ss_cold, view: extracted, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: ss_hot, view: extracted, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: ff_cold, view: extracted, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: ff_hot, view: extracted, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: sf, view: extracted, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: enob_nyq, corner: fs, view: extracted, value: null, limit: 5.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sfdr, corner: typ, view: schematic, value: null, limit: 40.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: sfdr, corner: typ, view: extracted, value: null, limit: 40.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: typ, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: ss_cold, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: ss_hot, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: ff_cold, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: ff_hot, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: sf, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: fs, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: typ, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: ss_cold, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: ss_hot, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: ff_cold, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: ff_hot, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: sf, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: dnl, corner: fs, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: typ, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: ss_cold, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: ss_hot, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: ff_cold, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: ff_hot, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: sf, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: fs, view: schematic, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: typ, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: ss_cold, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: ss_hot, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: ff_cold, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: ff_hot, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: sf, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: inl, corner: fs, view: extracted, value: null, limit: 0.5, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: typ, view: schematic, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: ss_cold, view: schematic, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: ss_hot, view: schematic, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: ff_cold, view: schematic, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: ff_hot, view: schematic, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: sf, view: schematic, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: fs, view: schematic, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: typ, view: extracted, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: ss_cold, view: extracted, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: ss_hot, view: extracted, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: ff_cold, view: extracted, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: ff_hot, view: extracted, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: sf, view: extracted, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: missing_codes, corner: fs, view: extracted, value: null, limit: 0.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: lin_yield, corner: typ, view: schematic, value: null, limit: 95.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: lin_yield, corner: typ, view: extracted, value: null, limit: 95.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: typ, view: schematic, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: ss_cold, view: schematic, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: ss_hot, view: schematic, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: ff_cold, view: schematic, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: ff_hot, view: schematic, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: sf, view: schematic, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: fs, view: schematic, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: typ, view: extracted, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: ss_cold, view: extracted, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: ss_hot, view: extracted, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: ff_cold, view: extracted, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: ff_hot, view: extracted, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: sf, view: extracted, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: power, corner: fs, view: extracted, value: null, limit: 20.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: fom, corner: typ, view: schematic, value: null, limit: 1.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: fom, corner: typ, view: extracted, value: null, limit: 1.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: cin, corner: typ, view: schematic, value: null, limit: 2.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: cin, corner: typ, view: extracted, value: null, limit: 2.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: latency, corner: typ, view: schematic, value: null, limit: 2.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: latency, corner: typ, view: extracted, value: null, limit: 2.0, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: typ, view: schematic, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: ss_cold, view: schematic, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: ss_hot, view: schematic, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: ff_cold, view: schematic, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: ff_hot, view: schematic, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: sf, view: schematic, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: fs, view: schematic, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: typ, view: extracted, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: ss_cold, view: extracted, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: ss_hot, view: extracted, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: ff_cold, view: extracted, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: ff_hot, view: extracted, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: sf, view: extracted, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: p_meta, corner: fs, view: extracted, value: null, limit: 1.0e-06, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}
+  - {block: adc, row: area, corner: layout, view: layout, value: null, limit: 0.15, why: 'adc_b6 not built yet: the leaf cells are signed off (issue 12), the converter is issue 13', plan: 'issue 13: tile comparator/ladder/trim/encoder slices into adc_b<B>, its benches write build/results/adc_<view>.json'}

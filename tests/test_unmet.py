@@ -25,14 +25,25 @@ def lna_results(lna_sch, lna_pex, lna_layout):
     return {"schematic": lna_sch, "extracted": lna_pex["corners"], "layout": lay["corners"]}
 
 
-def test_unmet_list_equals_the_failing_checks(lna_results):
-    """Every FAIL of this run is listed, and every listed LNA entry still fails."""
-    spec = spec_mod.load("lna")
-    rows = evaluate(spec, lna_results)
-    assert len(rows) == expected(spec) == 41
-    new, stale = unmet.compare(rows, unmet.load(), ["lna"])
-    assert not new, f"failing checks missing from spec/unmet.yaml: {sorted(new)}"
-    assert not stale, f"spec/unmet.yaml entries that pass now (remove them): {sorted(stale)}"
+@pytest.fixture(scope="module")
+def block_results(lna_results):
+    """This run's short-form results of every block with a spec.  adc: the converter is not
+    assembled yet (issue 13), so no view has results and every check is missing."""
+    return {"lna": lna_results, "adc": {}}
+
+
+def test_unmet_list_equals_the_failing_checks(block_results):
+    """Every FAIL of this run is listed, and every listed entry still fails, block by block."""
+    assert set(block_results) == set(spec_mod.blocks()), "a block with a spec has no results fixture here"
+    entries = unmet.load()
+    for block, res in block_results.items():
+        spec = spec_mod.load(block)
+        rows = evaluate(spec, res)
+        assert len(rows) == expected(spec)
+        new, stale = unmet.compare(rows, entries, [block])
+        assert not new, f"{block}: failing checks missing from spec/unmet.yaml: {sorted(new)[:5]}"
+        assert not stale, f"{block}: spec/unmet.yaml entries that pass now (remove them): {sorted(stale)[:5]}"
+    assert expected(spec_mod.load("lna")) == 41
 
 
 def test_every_listed_block_has_a_spec():
