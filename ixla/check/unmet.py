@@ -49,11 +49,16 @@ def compare(rows: list[dict], entries: list[dict], blocks: list[str]) -> tuple[s
 
 
 def describe(entries: list[dict]) -> str:
-    """The list as CI prints it."""
+    """The list as CI prints it: one line per (block, row) with its checks, why and plan."""
     if not entries:
         return "unmet: none"
-    out = [f"unmet: {len(entries)} figure(s) not yet met (spec/{UNMET_FILE})"]
+    out = [f"unmet: {len(entries)} check(s) not yet met (spec/{UNMET_FILE})"]
+    groups: dict = {}
     for e in entries:
-        out.append(f"  {e['block']}/{e['row']} {e['view']} {e['corner']}: {e['value']} vs limit {e['limit']}"
-                   f" - {e['why'].strip()} | plan: {e['plan'].strip()}")
+        groups.setdefault((e["block"], e["row"], e["limit"], e["why"].strip(), e["plan"].strip()), []).append(e)
+    for (block, row, limit, why, plan), es in groups.items():
+        checks = ", ".join(f"{e['view']}/{e['corner']}={'missing' if e['value'] is None else format(e['value'], '.4g')}"
+                           for e in es)
+        out.append(f"  {block}/{row} (limit {limit:g}): {checks}")
+        out.append(f"      why: {why} | plan: {plan}")
     return "\n".join(out)
