@@ -83,7 +83,7 @@ def test_check_marks_listed_and_unlisted_fails(tmp_path):
     assert r.returncode == 1 and "FAIL not in the unmet list: lna gain_s21 slow extracted" in r.stdout
     r = subprocess.run(args + ["--unmet", str(_plant(tmp_path))], capture_output=True, text=True)
     assert r.returncode == 0, r.stdout
-    assert "FAIL (unmet list)" in r.stdout and "unmet: 1 figure(s)" in r.stdout
+    assert "FAIL (unmet list)" in r.stdout and "unmet: 1 check(s)" in r.stdout
     res["extracted"]["slow"]["s21_min_db"] = 15.5
     (tmp_path / "lna_pex.json").write_text(json.dumps({"corners": res["extracted"]}))
     r = subprocess.run(args + ["--unmet", str(_plant(tmp_path))], capture_output=True, text=True)
