@@ -39,7 +39,7 @@ def signoff(tmp_path_factory):
             jobs[("lvs", n)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n)
         jobs["lvs_bad"] = ex.submit(run_lvs, inv / f"{inv.name}.gds", bad, inv.name, root / "lvs" / "bad")
         jobs["lvs_enc"] = ex.submit(run_lvs, enc / f"{enc.name}.gds", enc / f"{enc.name}.cdl", enc.name,
-                                    root / "lvs" / "enc", extra=["--run_mode=deep"])
+                                    root / "lvs" / "enc", deep=True)
         out = {k: f.result() for k, f in jobs.items()}
     out["dirs"], out["enc"] = dirs, enc
     return out

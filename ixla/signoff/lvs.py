@@ -45,8 +45,11 @@ def parse_log(log: str) -> tuple[bool, str, str, int, int]:
 
 
 def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path, *,
-            extra: list[str] | None = None, timeout: float = 3600) -> LvsResult:
-    """Compare `topcell` of `gds` against the CDL `cdl` with the kit's LVS deck in `run_dir`."""
+            extra: list[str] | None = None, timeout: float = 3600, deep: bool = False) -> LvsResult:
+    """Compare `topcell` of `gds` against the CDL `cdl` with the kit's LVS deck in `run_dir`.
+    deep=True: hierarchical comparison (--run_mode=deep), for cells built from own sub-cells
+    whose CDL holds their subckts (the flat mode names nets after the sub-cells' pin labels)."""
+    extra = list(extra or []) + (["--run_mode=deep"] if deep and "--run_mode=deep" not in (extra or []) else [])
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     for f in (gds, cdl):
         if not f.is_file():
