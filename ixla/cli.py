@@ -10,7 +10,7 @@ import sys
 
 COMMANDS = (("noise", "ixla.cmd.noise"), ("size", "ixla.cmd.size"), ("char", "ixla.cmd.char"),
             ("array", "ixla.blocks.array.cmd"), ("check", "ixla.cmd.check"),
-            ("datasheet", "ixla.cmd.datasheet"), ("release", "ixla.cmd.release"))
+            ("datasheet", "ixla.cmd.datasheet"), ("release", "ixla.cmd.release"), ("lna", "ixla.cmd.lna"))
 
 
 def _commands():

@@ -109,3 +109,19 @@ def iref(ctx) -> list[str]:
     fig.savefig(ctx.img / f"{block}_iref.png", dpi=75)
     plt.close(fig)
     return L + ["", f"![{block}_iref.png](img/{block}_iref.png)", ""]
+
+
+def generator(ctx) -> list[str]:
+    """A generated chip: where its design came from (the record and the note)."""
+    block = ctx.spec.get("block", "lna")
+    d = _design(ctx)
+    p = d["params"]
+    rec = d.get("record", {})
+    sz = rec.get("sizing", {})
+    return ["## Design", "",
+            f"Generated from this table by `ixla lna --spec spec/{block}.yaml` (design record "
+            f"`ixla/blocks/lna/designs/{block}.yaml`, note `docs/{block}_design.md`): input array N = {p['n']} "
+            f"npn13G2 units at IC = {p['ic'] * 1e3:.3f} mA (DC-based noise method at "
+            f"{sz.get('freq_hz', 0) / 1e9:.3g} GHz, hand NF {sz.get('hand', {}).get('nf_db', float('nan')):.3f} dB), "
+            f"cascode {p['nc']} units, RC {p['rc']:g} Ω, RF {p['rf']:g} Ω, "
+            f"{len(rec.get('search', []))} candidates simulated.", ""]

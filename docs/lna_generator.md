@@ -1,0 +1,79 @@
+# LNA generator: from a receiver's requirement to a signed-off LNA (issue 14)
+
+```
+ixla lna --spec spec/<chip>.yaml [--form short|long] [--search] [--budget 16] [--out DIR]
+make lna SPEC=<chip>          # the same; make lna-chips: every chip (part of `make`)
+```
+
+A chip's table is an ordinary spec (`spec/<chip>.yaml`, validated by ixla/check/spec.py) with
+`family: lna`, so the checker, the unmet list and the datasheet treat it like any block; the
+code is ixla/blocks/lna/ (generator.py, chip.py, design_note.py).  Outputs: the design record
+`ixla/blocks/lna/designs/<chip>.yaml` (committed), the note `docs/<chip>_design.md`, results
+`build/results/<chip>_{sch,pex,layout,iref_sch,gen}.json`, the cell `build/cells/<chip>_n<N>/`
+(GDS, SPICE, CDL, layout CDL, extracted and reduced netlists, symbol, LEF) and the datasheet the
+spec names.  Exit 0 when every row is met or listed in spec/unmet.yaml, 1 otherwise (each row
+not met printed with its best figure), 2 on a requirement no sizing can meet.
+
+## The rows the generator designs to
+`gain_s21` (min of S21 in band), `nf_typ`, `nf_all` (max NF, T0-referred `.noise`),
+`supply_current` (VCC + IREF, every corner), `supply_v` (the supply the chip gives: max of the
+benches' nominal VCC), `area` (layout bbox), `s11`, `stability` (μ), `vce_max`; optional
+`p1db_in`.  A missing row is one line naming it.  The P1dB tone is 2 GHz when the band holds it
+(the LNA table's frequency), else the band's centre; Monte Carlo reads NF at that tone ± 50 MHz.
+
+## Refusals (step 1; analytic, nothing simulated or written)
+* **band**: `band_hz` missing or not f_lo < f_hi (the spec loader), or outside 0.1–10 GHz.
+* **supply**: the load RC drops about the same voltage at the lowest and the highest supply
+  corner; it must leave 2 × 0.4 V across the cascode at the lowest and at most 2 × vce_max at the
+  highest, so the corners' spread (VCC × (max − min supply factor)) must fit in
+  2 × (vce_max − 0.4 V): 11 V at ±10 % and 1.5 V.  Also 1.6 V ≤ VCC·min (bias stack) and
+  VCC ≤ 3.3 V (the lv-nmos mirror's resistor rule).
+* **current**: resistive shunt feedback adds at least 1/(1.92 (1 + gm Z0)) to F − 1 even with a
+  noiseless array (its noise current against the source, RL′ < 50 Ω, Rin up to 1.92 × the source
+  within S11 ≤ −10 dB), gm ≤ IC/VT; if that alone exceeds nf_typ the current is refused and the
+  least current named.  Gain: GT < (gm_hot Z0)² × 12 (step-up of a lossless input network).
+
+## Sizing by the DC-based noise method (step 2)
+IC = (budget × 0.96 − bias branches)/1.10 (the fast corner's rise).  For N = 8…128 (steps of
+8) the method's unit table at f_hi (ixla.device.sizing: eqs. (1)–(2), N parallel units) gives
+Fmin, Rn, Yopt at IC/N per unit; a hand model of the shunt-feedback cascode adds
+F_RF = Rs/RF (1 + 1/Av)², F_RB = Rs/RB, F_RC = 1/(gm² RC Rs) at the source the match presents
+(Rs = Rin/1.5, Rin = (RF + RL′)/(1 + gm RL′)), and the gain GT = Av² Rin/Z0 (1 − Γ²) at the
+hottest corner (gm × 0.93 × T/T_hot).  Over an RF grid and loads up to the headroom's
+(RC·IC ≤ 0.9 VCC − 0.95 V) it keeps, per N, the least hand NF with GT_hot ≥ gain + 0.5 dB, Rin
+within the step-up the band allows (1.9 × (1.4/fbw)^1.3 × Z0, ≤ 12 Z0) and, where possible, the
+P1dB row (hand: input swing 0.92 VT (1 + gm rE/N) at Rin, calibrated on lna_n64's −21.1 dBm).
+Then the area row on the generator's own layouts: the largest N that fits (bisection over N),
+or the smaller N within 0.01 dB.
+
+Rules for the values not searched (docs/lna_design.md's lna_n64 at 0.5 GHz as the anchor):
+CF = 5/(ω_lo RF); COUT ≈ 70 Ω at f_lo (1–4 pF); CD = 2 pF, CB = 1 pF scaled by 0.5 GHz/f_lo
+(≥ 0.5 pF); cascode NC = N/8; cascode divider 20 kΩ (rppd pieces fit the device row) set for
+equal VCE of Q1/Q2; RM2 for ~1 V across MN2; RB 7 kΩ rhigh; mirror as lna_n64.
+
+## Bias (step 4) and search (step 3)
+The operating-point bench at every corner trims IC until the worst supply current sits 4 % under
+the row and moves the cascode base until Q1 and Q2 share the headroom at the corner with the
+least (≤ 3 rounds; again for the chosen candidate).  The search is a bounded coordinate search
+(at most 16 simulations, a line per step): moves RF ×1.25/×0.8, NC ×1.5/×0.67, COUT ×0.7/×1.4,
+N ± 8, RC ×0.8/×1.2; first improvement, the last successful move first.  Each candidate: the
+cell's two-port (DC block at IN) and operating point at every corner, the external match fitted
+on it (ixla/blocks/lna/match.py: cascade with the ideal ladder, exact; SLSQP minimax of the typ
+NF with S11 ≤ −10.5 dB and S21 ≥ gain + 0.8 dB at every corner, then −10.3/+0.5, else the least
+shortfall), the layout's area.  Order: the least total shortfall against the rows (S11 and gain
+with 0.3/0.5 dB to spare for the extraction), then the least NF typ.  With a P1dB row the
+transient runs on the hand point (to calibrate the hand estimate the neighbours carry) and on
+each round's leader.
+
+## Layout and sign-off (steps 5–6)
+The whole cell (ixla/blocks/lna/layout.py, a function of LnaParams), kit DRC (full deck, no
+density) and LVS, RC extraction (kpex 2.5D) and TICER reduction, then the match refitted on the
+schematic and the extracted cell together (every corner of both; relaxations as above, else the
+least worst shortfall).  When only the least-shortfall ladder exists, a post-layout search over
+RF, RC and COUT (each candidate's extraction estimated as its schematic plus the measured
+extracted − schematic shift) may choose new values; the cell is then drawn, checked, extracted
+and refitted once more.  Every bench at every corner on both netlists (Monte Carlo included),
+the IREF sweep, the pre/post report, symbol and LEF, the checker over the table, the datasheet.
+
+Not in the chips' flow (lna_n64 has them): the filled-tile density DRC, the Verilog-A model, the
+xschem testbench.
