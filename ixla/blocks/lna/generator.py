@@ -406,7 +406,9 @@ def size(req: Requirement, ic: float, log=say) -> dict:
     best = min(pref, key=lambda r: (round(r["nf_db"], 2), r["n"]))   # within 0.01 dB: the smaller array
     area(best)
     return {"n": best["n"], "rf": float(round(best["rf"], -1)), "rc": best["rc"], "rb": rb, "hand": best,
-            "table": table, "rin_max_ohm": rmax, "area_fits": fit}
+            "table": table, "rin_max_ohm": rmax, "area_fits": fit,
+            "p1db_reachable": req.p1db_dbm is None or any(
+                r["p1db_dbm"] >= req.p1db_dbm + MARGIN["p1db_db"] and r["nf_db"] <= req.nf_typ_db for r in table)}
 
 
 # ---------------------------------------------------------------- 3. search (simulation in a bounded loop)
@@ -417,6 +419,7 @@ class Candidate:
     match: list = field(default_factory=list)
     violations: dict = field(default_factory=dict)
     nf_typ_db: float = float("inf")
+    secondary: float = 0.0                   # P1dB shortfall when that row does not steer (search)
 
     @property
     def ok(self) -> bool:
@@ -425,7 +428,7 @@ class Candidate:
     def key(self):
         """The least total shortfall first (each row's in its unit: dB, mA, 0.001 mm2, V), then
         the least NF typ."""
-        return (round(-sum(self.violations.values()), 2), round(self.nf_typ_db, 3), self.p["n"])
+        return (round(-sum(self.violations.values()), 2), self.secondary, round(self.nf_typ_db, 3), self.p["n"])
 
     def line(self) -> str:
         f = self.figures
@@ -519,8 +522,9 @@ class Evaluator:
         data = {cn: sims[2 * i].data("sp") for i, cn in enumerate(corners)}
         ops = {cn: _vce_all(sims[2 * i + 1], p) for i, cn in enumerate(corners)}
         if self.delta:            # the extracted cell estimated: this schematic + the measured shift
-            data = dict({("sch", cn): d for cn, d in data.items()},
-                        **{("pex", cn): shifted(d, self.delta[cn]) for cn, d in data.items()})
+            est = {("sch", cn): d for cn, d in data.items()}
+            est.update({("pex", cn): shifted(d, self.delta[cn]) for cn, d in data.items()})
+            data = est
         cand = Candidate(dict(p))
         fig = cand.figures
         fig["i_max_a"] = max(o["supply_current_a"] for o in ops.values())
@@ -681,8 +685,16 @@ def search(chip, req: Requirement, sized: dict, ic: float, log=say, budget: int 
     cur = ev(mk(sized["n"], sized["rf"], sized["rc"], p0["nc"], p0["cout"]), "hand")
     ev.x0 = cur.match
     offset = None
+    # a P1dB row the hand model cannot reach together with the gain and NF rows (no N, RF, RC in
+    # step 2 meets all three: they want Rin in opposite directions) is no shortfall of the search:
+    # among candidates that meet every other row with NF typ 0.05 dB under its limit, the higher
+    # (estimated) P1dB wins; the chosen design's is measured and reported
+    reach = sized.get("p1db_reachable", True)
     if req.p1db_dbm is not None:
         offset = _p1db_leader(ev, cur, req)
+        if not reach:
+            cur.violations.pop("p1db", None)
+            _secondary(cur, req)
     tried = [cur]
     moves = [("RF x1.25", "rf", 1.25), ("RF x0.8", "rf", 0.8), ("NC x1.5", "nc", 1.5), ("COUT x0.7", "cout", 0.7),
              ("N -8", "n", -N_STEP), ("N +8", "n", N_STEP), ("NC x0.67", "nc", 1 / 1.5), ("RC x0.8", "rc", 0.8),
@@ -707,7 +719,9 @@ def search(chip, req: Requirement, sized: dict, ic: float, log=say, budget: int 
                 if c is None:
                     break
                 if offset is not None and "p1db_dbm" not in c.figures:
-                    _p1db_estimate(c, req, offset)
+                    _p1db_estimate(c, req, offset, reach)
+                if offset is not None and not reach:
+                    _secondary(c, req)
                 tried.append(c)
                 if c.key() < cur.key():
                     cur, last, moved = c, m, True
@@ -716,7 +730,7 @@ def search(chip, req: Requirement, sized: dict, ic: float, log=say, budget: int 
             if not moved:
                 break
         # the leader's P1dB measured (the transient is the search's most costly bench: once per round)
-        if offset is None or "p1db_dbm" in cur.figures:
+        if offset is None or "p1db_dbm" in cur.figures or not reach:
             break
         offset = _p1db_leader(ev, cur, req)
         if "p1db" not in cur.violations or ev.count >= ev.budget:
@@ -744,11 +758,21 @@ def _p1db_leader(ev, c: Candidate, req: Requirement) -> float:
     return (v if math.isfinite(v) else -99.0) - _p1db_hand_of(c, req)
 
 
-def _p1db_estimate(c: Candidate, req: Requirement, offset: float) -> None:
+def _p1db_estimate(c: Candidate, req: Requirement, offset: float, violation: bool = True) -> None:
     v = _p1db_hand_of(c, req) + offset
     c.figures["p1db_est_dbm"] = v
-    if not v >= req.p1db_dbm + 0.3:
+    if violation and not v >= req.p1db_dbm + 0.3:
         c.violations["p1db"] = v - req.p1db_dbm - 0.3
+
+
+def _secondary(c: Candidate, req: Requirement) -> None:
+    """P1dB shortfall (0.1 dB steps) of a candidate meeting every row with NF typ 0.05 dB to
+    spare; 99 for the others (their NF decides)."""
+    v = c.figures.get("p1db_dbm", c.figures.get("p1db_est_dbm"))
+    if v is None or c.violations or c.nf_typ_db > req.nf_typ_db - 0.05:
+        c.secondary = 99.0
+    else:
+        c.secondary = round(max(req.p1db_dbm + MARGIN["p1db_db"] - v, 0.0), 1)
 
 
 # ---------------------------------------------------------------- the design record
@@ -798,6 +822,10 @@ def design_search(spec: dict, req: Requirement, log=say, budget: int = SEARCH_MA
     sz = size(req, ic, log)
     log(f"{req.block}: sized N={sz['n']} RF={sz['rf']:.0f} RC={sz['rc']:.0f} (hand NF {sz['hand']['nf_db']:.3f} dB); "
         f"step 4 first, bias at the hand point")
+    if not sz["p1db_reachable"]:
+        log(f"{req.block}: the hand model meets p1db_in {req.p1db_dbm:g} dBm with no N, RF, RC that keeps "
+            f"gain_s21 at the hottest corner and nf_typ (best {max(r['p1db_dbm'] for r in sz['table']):.1f} dBm): "
+            f"the search optimises the other rows and reports P1dB")
     design = {"block": req.block, "vcc": float(req.vcc), "mc_seed": 12345, **fr}
     chip = Chip(req.block, spec, dict(design, params={}, match=[]), DESIGNS / f"{req.block}.yaml")
     ic, shift, rounds = trim_bias(chip, req, sz["n"], ic, sz["rf"], sz["rc"], sz["rb"], log)
@@ -814,8 +842,8 @@ def design_search(spec: dict, req: Requirement, log=say, budget: int = SEARCH_MA
         best = ev(dict(base_params(req, q["n"], ic2, q["rf"], q["rc"], q["rb"], shift2), **extra), "re-biased") or best
         rounds += rounds2
         ic, shift = ic2, shift2
-        if req.p1db_dbm is not None:
-            ev.p1db(best)
+    if req.p1db_dbm is not None and "p1db_dbm" not in best.figures:
+        Evaluator(chip, req, 0, log).p1db(best)
     design["params"] = {k: _short(v) for k, v in best.p.items()}
     design["match"] = best.match
     hand_best = sz["hand"]
@@ -825,7 +853,7 @@ def design_search(spec: dict, req: Requirement, log=say, budget: int = SEARCH_MA
         "sizing": {"method": "DC-based noise method (eqs. (1)-(2)), unit table at f_hi, N parallel units, in the "
                              "hand model of the shunt-feedback stage (ixla.blocks.lna.generator.hand)",
                    "freq_hz": req.f_hi, "ic_a": ic, "n": sz["n"], "rf_ohm": sz["rf"], "rc_ohm": sz["rc"],
-                   "rb_ohm": sz["rb"], "rin_max_ohm": sz["rin_max_ohm"],
+                   "rb_ohm": sz["rb"], "rin_max_ohm": sz["rin_max_ohm"], "p1db_reachable": sz["p1db_reachable"],
                    "hand": {k: hand_best[k] for k in ("nf_db", "gt_db", "gt_slow_db", "rin", "rs", "av", "gm_s",
                                                       "f_dev", "f_rf", "f_rb", "f_rc", "nfmin_db", "zopt", "rn",
                                                       "p1db_dbm", "area_mm2") if k in hand_best},

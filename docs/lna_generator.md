@@ -63,7 +63,11 @@ NF with S11 ≤ −10.5 dB and S21 ≥ gain + 0.8 dB at every corner, then −10
 shortfall), the layout's area.  Order: the least total shortfall against the rows (S11 and gain
 with 0.3/0.5 dB to spare for the extraction), then the least NF typ.  With a P1dB row the
 transient runs on the hand point (to calibrate the hand estimate the neighbours carry) and on
-each round's leader.
+each round's leader -- when the hand model finds some N, RF, RC meeting P1dB (with 1 dB to
+spare), NF typ and the hot gain together.  Otherwise P1dB and NF (or gain) pull Rin in opposite
+directions: the input swing at compression is ~0.92 VT (1 + gm rE/N) at Rin, so the input P1dB
+falls as Rin rises, while the feedback's noise share and the gain want Rin high.  Then P1dB does
+not steer the search; it is measured on the chosen design and reported (GNSS, 2.4 GHz).
 
 ## Layout and sign-off (steps 5–6)
 The whole cell (ixla/blocks/lna/layout.py, a function of LnaParams), kit DRC (full deck, no
