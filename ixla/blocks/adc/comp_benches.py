@@ -25,7 +25,7 @@ import numpy as np
 
 from ixla import BUILD
 from ixla.blocks.adc import comparator as comp
-from ixla.sim.ngspice import run_many
+from ixla.sim.ngspice import Sim, jobs, promised_files, render, run_bench
 
 CORNERS = [(m, t, v) for m in ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
            for t in (-40, 27, 125) for v in (1.08, 1.2, 1.32)]
@@ -45,10 +45,15 @@ def lsb(bits: int = 6) -> float:
 
 
 def write_netlist(p: comp.CompParams | None = None, path: Path | None = None, **kw) -> Path:
+    """The comparator's SPICE netlist; by default in build/adc_comp/netlists/<cell>_<hash>.spice,
+    named after its content so that a deck's text identifies the netlist it ran (run_all's resume)."""
+    import hashlib
     p = p or comp.design()
-    path = Path(path or WORK / "netlists" / f"{comp.cell_name(p)}.spice")
+    text = comp.spice(p, **kw)
+    h = hashlib.sha256(text.encode()).hexdigest()[:10]
+    path = Path(path or WORK / "netlists" / f"{comp.cell_name(p)}_{h}.spice")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(comp.spice(p, **kw))
+    path.write_text(text)
     return path
 
 
@@ -438,23 +443,67 @@ def sigma_for_yield(target: float = 0.95, bits: int = 6) -> float:
 
 
 # ---------------------------------------------------------------- the corner loop
+# The long form's corners: the seven of spec/adc.yaml (typ; ss and ff at -40/125 C with -/+10 %
+# supply; sf and fs at 27 C): every process, every temperature and both supply limits of the
+# issue's grid appear, at the combinations the ADC's table checks.  The full 45-point grid (CORNERS)
+# costs ~6x more: a corner's decision deck takes 10-25 min on one (shared) core; characterize(
+# corners=CORNERS) runs it.
+LONG_CORNERS = [TYP, ("mos_ss", -40, 1.08), ("mos_ss", 125, 1.08), ("mos_ff", -40, 1.32), ("mos_ff", 125, 1.32),
+                ("mos_sf", 27, 1.2), ("mos_fs", 27, 1.2)]
 FORMS = {
     # short: the typical corner and the slow corner (longest decision time: mos_ss, -40 C, 1.08 V)
     "short": dict(corners=[TYP, ("mos_ss", -40, 1.08)], mc_corners=[TYP], mc_runs=20, mc_chunk=10,
                   extremes=False, cin_all=False),
-    # long: all 45 corners; Monte Carlo (200 runs) at the typical corner, the four process corners
-    # at their harshest temperature/supply for offset (125 C or -40 C, see docs) and at the top slice
-    # (input capacitance at the five process corners, 27 C, 1.2 V)
-    "long": dict(corners=CORNERS, mc_corners=[TYP, ("mos_ss", -40, 1.08), ("mos_ff", 125, 1.32),
-                                              ("mos_sf", -40, 1.08), ("mos_fs", 125, 1.32)],
-                 mc_runs=200, mc_chunk=25, extremes=True, cin_all=False),
+    # long: LONG_CORNERS; Monte Carlo (200 runs, fixed seed) at the typical corner and at the two
+    # corners that bound the offset and the trim step: ss/-40 C/1.08 V (smallest trim step) and
+    # ff/125 C/1.32 V (largest raw sigma); end slices and input capacitance at the typical corner
+    "long": dict(corners=LONG_CORNERS, mc_corners=[TYP, ("mos_ss", -40, 1.08), ("mos_ff", 125, 1.32)],
+                 mc_runs=200, mc_chunk=25, extremes=False, cin_all=False),
 }
 MC_SEED = 20261216
 
 
+def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int | None = None):
+    """Run the decks (bench, tag, params) in parallel on the cores this process may use.  Returns
+    ({key: Sim} of the decks that finished, {key: error message} of those that failed): one failed
+    deck costs its own figures, not the whole corner loop.  resume=True reuses a deck already run
+    in build/sim/<tag>/ when its text (which names the netlist by its content hash) is the same
+    and every file it writes is there."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from ixla.sim.ngspice import BUILD as SIMBUILD
+
+    def one(call):
+        bench, tg, prm = call
+        if resume:
+            d = SIMBUILD / "sim" / tg
+            deck = d / Path(bench).with_suffix(".cir").name
+            text = render(bench, **prm)
+            log = d / f"{deck.stem}.log"
+            if deck.is_file() and log.is_file() and deck.read_text() == text and \
+                    all((d / f).is_file() for f in promised_files(text)):
+                return Sim(deck, log.read_text())
+        return run_bench(bench, tg, **prm)
+
+    sims, errors = {}, {}
+    with ThreadPoolExecutor(max_workers=workers or jobs()) as ex:
+        futs = {k: ex.submit(one, c) for k, c in zip(keys, calls)}
+        for k, f in futs.items():
+            try:
+                sims[k] = f.result()
+            except Exception as e:          # noqa: BLE001 - reported per deck in the results
+                errors[k] = f"{type(e).__name__}: {e}"
+    return sims, errors
+
+
 def characterize(form: str = "short", p: comp.CompParams | None = None, netlist: Path | None = None,
-                 out: Path | None = None, corners=None) -> dict:
-    """Run every comparator bench over the form's corners and reduce them (JSON-able dict)."""
+                 out: Path | None = None, corners=None, resume: bool | None = None) -> dict:
+    """Run every comparator bench over the form's corners and reduce them (JSON-able dict).  A
+    deck that fails is listed under "errors" and its figures are missing (None); resume (default:
+    the long form) reuses identical decks already run (run_all)."""
+    import time
+    t_start = time.time()
+    resume = form == "long" if resume is None else resume
     if form not in FORMS:
         raise ValueError(f"form must be one of {sorted(FORMS)}, got {form!r}")
     f = dict(FORMS[form])
@@ -482,23 +531,28 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
         add(("kick", co), kick_calls(n, p, co, conditions()["rtap"]))
         add(("gamma", co), gamma_calls(p, co))
         add(("ltv", co), noise_calls(n, p, co))
-        if f["cin_all"] or (co[1] == 27 and co[2] == 1.2 and (form == "long" or co == TYP)):
+        if f["cin_all"] or co == TYP:
             for v in (0.0, vtop):
                 add(("cin", co, v), cin_calls(n, p, co, v))
     add(("kick800", TYP), kick_calls(n, p, TYP, 800.0))
     for co in f["mc_corners"]:
         for k in range(0, f["mc_runs"], f["mc_chunk"]):
             add(("mc", co, 0.0, k), offset_calls(n, p, co, f["mc_chunk"], MC_SEED + k))
-    if f["extremes"]:
+    if f["extremes"]:                         # Monte Carlo at the top slice too
         for k in range(0, f["mc_runs"], f["mc_chunk"]):
             add(("mc", TYP, vtop, k), offset_calls(n, p, TYP, f["mc_chunk"], MC_SEED + k, vrd=vtop))
-    sims = dict(zip(keys, run_many(calls)))
+    # longest decks first (decision, Monte Carlo), so the short ones fill the cores at the end
+    order = sorted(range(len(keys)), key=lambda i: {"dec": 0, "mc": 1}.get(keys[i][0], 2))
+    keys, calls = [keys[i] for i in order], [calls[i] for i in order]
+    sims, errors = run_all(calls, keys, resume=resume)
+
+    def red(k, fn, *args):
+        return fn(sims[k], *args) if k in sims else None
 
     res = dict(form=form, cell=comp.cell_name(p), params=asdict(p), conditions=conditions(), lsb=q,
                corners={})
     for co in f["corners"]:
         key = f"{co[0]}/{co[1]}/{co[2]}"
-        d = decision_reduce(sims[("dec", co)], co)
         funcs = {}
         for k_, s in sims.items():
             if k_[0] == "func" and k_[1] == co:
@@ -506,17 +560,18 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
                 rows = functional_reduce(s, co, [k_[2] + scale * x for x in func_vids])
                 funcs[k_[2]] = all(r["bit"] == (1 if x > 0 else 0) and r["full_swing"]
                                    for r, x in zip(rows, func_vids))
-        g = gamma_reduce(sims[("gamma", co)], co)
-        r = dict(decision=d, functional={f"{v:+.4f}": ok for v, ok in funcs.items()},
-                 power=power_reduce(sims[("func", co, 0.0)], co),
-                 kick=kick_reduce(sims[("kick", co)], co, conditions()["rtap"]),
-                 noise=noise_reduce(sims[("ltv", co)], co, g))
+        g = red(("gamma", co), gamma_reduce, co)
+        r = dict(decision=red(("dec", co), decision_reduce, co),
+                 functional={f"{v:+.4f}": ok for v, ok in funcs.items()},
+                 power=red(("func", co, 0.0), power_reduce, co),
+                 kick=red(("kick", co), kick_reduce, co, conditions()["rtap"]),
+                 noise=red(("ltv", co), noise_reduce, co, g) if g is not None else None)
         cins = {f"{k_[2]:+.4f}": cin_reduce(s, co, k_[2])["c_diff"] for k_, s in sims.items()
                 if k_[0] == "cin" and k_[1] == co}
         if cins:
             r["cin"] = cins
         res["corners"][key] = r
-    res["kick_800"] = kick_reduce(sims[("kick800", TYP)], TYP, 800.0)
+    res["kick_800"] = red(("kick800", TYP), kick_reduce, TYP, 800.0)
     mc = {}
     for k_, s in sims.items():
         if k_[0] != "mc":
@@ -528,13 +583,15 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
             e[a] += o[a]
     for key, e in mc.items():
         raw, tr = np.array(e["raw"]), np.array(e["trimmed"])
-        e.update(n=len(raw), sigma_raw=float(raw.std(ddof=1)), mean_raw=float(raw.mean()),
+        e.update(n=len(raw), seed=MC_SEED, sigma_raw=float(raw.std(ddof=1)), mean_raw=float(raw.mean()),
                  sigma_trim=float(tr.std(ddof=1)), mean_trim=float(tr.mean()),
                  max_code=int(max(abs(c) for c in e["codes"])),
                  code_range_sigma=float((2 ** p.trim_bits - 1) * _unit_estimate(e) / raw.std(ddof=1)),
                  shapiro_p_raw=_shapiro(raw), shapiro_p_trim=_shapiro(tr),
                  yield_trim=linearity_yield(float(tr.std(ddof=1)) / q, n=40_000))
     res["mc"] = mc
+    res["errors"] = {"/".join(map(str, k)): v for k, v in errors.items()}
+    res["run"] = dict(decks=len(calls), failed=len(errors), workers=jobs(), wall_s=round(time.time() - t_start, 1))
     if out:
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).write_text(json.dumps(res, indent=1))
@@ -571,29 +628,37 @@ def t_eval_needed(d: dict, q: float, p_target: float = 1e-6) -> float:
     return float(small[a] + ttau * np.log(a / dv))
 
 
+def _row(key: str, r: dict, q: float) -> str:
+    d, pw, k, n = r["decision"], r["power"], r["kick"], r["noise"]
+    f = r["functional"]
+    ext = [v for kk, v in f.items() if kk != "+0.0000"]
+    cin = r.get("cin", {})
+    na = "–"
+    dec = (f"| {_e(d['t_latch_qlsb'], 1e12, '.0f')} | {_e(d['t_out_qlsb'], 1e12, '.0f')} | {_e(d['tau'], 1e12, '.1f')} "
+           f"| {d['p_meta']:.1e} | {t_eval_needed(d, q) * 1e12:.0f} | {d['wrong_small']}/{d.get('n_small', 40)} ") \
+        if d else "| – " * 6
+    pws = (f"| {pw['e_conv'] * 1e15:.0f} | {pw['p_fs'] * 1e6:.0f} | {pw['e_clk'] * 1e15:.1f} ") if pw else "| – " * 3
+    kk_ = (f"| {k['vrp']['peak'] * 1e3:.2f} | {k['vrp']['at_sample'] * 1e6:.0f} | {k['vrp']['settle_0p1mV'] * 1e12:.0f} "
+           f"| {k['vrp']['q_edge'] * 1e15:.1f} ") if k else "| – " * 4
+    ok_q = bool(f.get("+0.0000")) and bool(d and d["correct_qlsb"])
+    return (f"| {key} | {'ok' if ok_q else 'FAIL'} | {('ok' if all(ext) else 'FAIL') if ext else na} {dec}{pws}{kk_}"
+            f"| {_e(n['sigma_n'], 1e6, '.0f') if n else na} "
+            f"| {' / '.join(f'{v * 1e15:.1f}' for v in cin.values()) if cin else na} |")
+
+
 def report_md(res: dict) -> str:
-    """Markdown tables of a characterize() result."""
+    """Markdown tables of a characterize() result: one row per corner, the Monte Carlo sets."""
     q = res["lsb"]
-    lines = [f"Cell `{res['cell']}`, form `{res['form']}`, fs = {res['conditions']['fs'] / 1e6:g} MS/s, "
-             f"VCM = {res['conditions']['vcm']} V, taps through {res['conditions']['rtap']:g} Ω, "
-             f"{res['conditions']['cload'] * 1e15:g} fF on each output; LSB (B = 6) = {q * 1e3:.2f} mV.", "",
+    c = res["conditions"]
+    lines = [f"Cell `{res['cell']}`, form `{res['form']}`, fs = {c['fs'] / 1e6:g} MS/s, "
+             f"VCM = {c['vcm']} V, taps through {c['rtap']:g} Ω, "
+             f"{c['cload'] * 1e15:g} fF on each output; LSB (B = 6) = {q * 1e3:.2f} mV.", "",
              "| corner (MOS/°C/V) | ±¼ LSB | end slices ±1 LSB | t_latch ¼ LSB (ps) | t_out ¼ LSB (ps) | τ (ps) "
-             "| P_meta /sample | t_eval for 1e-6 (ps) | wrong small | E/conv (fJ) | P @ fs (µW) | E_clk (fJ) | kick peak (mV) | kick @ sample (µV) "
-             "| Q_kick (fC) | noise σ (µV) | C_in diff (fF) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for key, r in res["corners"].items():
-        d, pw, k, n = r["decision"], r["power"], r["kick"], r["noise"]
-        f = r["functional"]
-        ext = [v for kk, v in f.items() if kk != "+0.0000"]
-        cin = r.get("cin", {})
-        lines.append(
-            f"| {key} | {'ok' if f.get('+0.0000') and d['correct_qlsb'] else 'FAIL'} "
-            f"| {('ok' if all(ext) else 'FAIL') if ext else '–'} "
-            f"| {_e(d['t_latch_qlsb'], 1e12, '.0f')} | {_e(d['t_out_qlsb'], 1e12, '.0f')} | {_e(d['tau'], 1e12, '.1f')} "
-            f"| {d['p_meta']:.1e} | {t_eval_needed(d, q) * 1e12:.0f} | {d['wrong_small']}/{d.get('n_small', 40)} | {pw['e_conv'] * 1e15:.0f} | {pw['p_fs'] * 1e6:.0f} "
-            f"| {pw['e_clk'] * 1e15:.1f} | {k['vrp']['peak'] * 1e3:.2f} | {k['vrp']['at_sample'] * 1e6:.0f} "
-            f"| {k['vrp']['q_edge'] * 1e15:.1f} | {n['sigma_n'] * 1e6:.0f} "
-            f"| {' / '.join(f'{v * 1e15:.1f}' for v in cin.values()) if cin else '–'} |")
+             "| P_meta /sample | t_eval for 1e-6 (ps) | wrong small | E/conv (fJ) | P @ fs (µW) | E_clk (fJ) "
+             "| kick peak (mV) | kick @ sample (µV) | kick settle 0.1 mV (ps) | Q_kick (fC) | noise σ (µV) "
+             "| C_in diff (fF) at 0 / top slice |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += [_row(key, r, q) for key, r in res["corners"].items()]
     k8 = res.get("kick_800")
     if k8:
         lines += ["", f"Kickback with an {k8['rtap']:g} Ω tap (typ): peak {k8['vrp']['peak'] * 1e3:.1f} mV, "
@@ -606,7 +671,136 @@ def report_md(res: dict) -> str:
         lines.append(f"| {key} | {m['n']} | {m['sigma_raw'] * 1e3:.2f} | {m['mean_raw'] * 1e3:.2f} | {m['shapiro_p_raw']:.2f} "
                      f"| {m['sigma_trim'] * 1e3:.2f} | {m['mean_trim'] * 1e3:.2f} | {m['shapiro_p_trim']:.2f} "
                      f"| {m['max_code']} | {m['code_range_sigma']:.1f} | {m['sigma_trim'] / q:.3f} | {m['yield_trim'] * 100:.1f} % |")
+    if res.get("errors"):
+        lines += ["", "Decks that failed (their figures are missing above):", ""]
+        lines += [f"- `{k}`: {v[:200]}" for k, v in res["errors"].items()]
     return "\n".join(lines) + "\n"
+
+
+# the rest of the converter's power at its worst corner (docs/adc_hand_analysis.md: ladder 4.8 mW
+# at res_bcs/-40 C, encoder 0.45 mW, clock distribution 0.8 mW): the comparators' share of the
+# 20 mW row is what is left, over 2^B - 1 = 63 comparators
+OTHER_POWER_W = 6.05e-3
+ADC_POWER_W = 20e-3
+N_COMP = 63
+
+
+def summary(res: dict) -> dict:
+    """Worst case over the corners of each datasheet figure, with the corner it occurs at, and
+    the leaf's figures held against the limits they serve (spec/adc.yaml rows, comparator.yaml
+    limits): {figure: dict(value, corner, limit, ok)}; limit None = reported, no limit."""
+    q = res["lsb"]
+    T = 1 / res["conditions"]["fs"]
+    lim = comp.design_data()["limits"]
+    spec_rows = {r["id"]: r for r in _spec_rows()}
+
+    def worst(get, best=max):
+        vals = [(get(r), k) for k, r in res["corners"].items() if _has(get, r)]
+        return best(vals) if vals else (None, None)
+
+    out = {}
+
+    def put(name, vc, limit=None, unit="", scale=1.0, kind="max", note="", strict=False):
+        v, corner = vc
+        if limit is None or v is None:
+            ok = None
+        elif kind == "max":
+            ok = v < limit if strict else v <= limit
+        else:
+            ok = v >= limit
+        out[name] = dict(value=v, corner=corner, limit=limit, ok=ok, unit=unit, scale=scale, kind=kind, note=note)
+
+    mcs = res["mc"]
+    if mcs:
+        put("sigma_raw", max((m["sigma_raw"], k) for k, m in mcs.items()), lim["sigma_raw"], "mV", 1e3)
+        put("sigma_trim", max((m["sigma_trim"], k) for k, m in mcs.items()), lim["sigma_trim"], "mV", 1e3)
+        put("trim_range_sigma", min((m["code_range_sigma"], k) for k, m in mcs.items()), 4.0, "σ raw", 1, "min")
+        put("lin_yield", min((m["yield_trim"], k) for k, m in mcs.items()), spec_rows["lin_yield"]["limit"] / 100,
+            "%", 100, "min", "63 comparators, comparator's share only")
+        put("shapiro_p", min((min(m["shapiro_p_raw"], m["shapiro_p_trim"]), k) for k, m in mcs.items()), None, "", 1,
+            "min", "smallest, raw or calibrated")
+    put("functional", worst(lambda r: int(not (r["functional"].get("+0.0000") and r["decision"]["correct_qlsb"]))),
+        0, "failing corners", 1, note="±¼ LSB decided, full swing")
+    put("t_out", worst(lambda r: r["decision"]["t_out_qlsb"]), T / 2, "ps", 1e12, note="output valid ≤ T/2 after the edge")
+    put("tau", worst(lambda r: r["decision"]["tau"]), None, "ps", 1e12)
+    put("p_meta", worst(lambda r: r["decision"]["p_meta"]), spec_rows["p_meta"]["limit"], "per sample", 1)
+    put("noise", worst(lambda r: r["noise"]["sigma_n"]), None, "µV", 1e6)
+    budget = (ADC_POWER_W - OTHER_POWER_W) / N_COMP
+    put("power", worst(lambda r: r["power"]["p_total_fs"]), budget, "µW", 1e6,
+        note=f"supply + clock at fs; share of the {ADC_POWER_W * 1e3:g} mW row: "
+             f"({ADC_POWER_W * 1e3:g} − {OTHER_POWER_W * 1e3:g} mW others) / {N_COMP}")
+    put("e_conv", worst(lambda r: r["power"]["e_conv"]), None, "fJ", 1e15)
+    put("kick_peak", worst(lambda r: r["kick"]["vrp"]["peak"]), None, "mV", 1e3)
+    put("kick_at_sample", worst(lambda r: r["kick"]["vrp"]["at_sample"]), None, "µV", 1e6,
+        note="left at the next sampling edge")
+    put("kick_settle", worst(lambda r: r["kick"]["vrp"]["settle_0p1mV"]), T / 2, "ps", 1e12,
+        note="tap back within 0.1 mV after a clock edge, < T/2 (T/2 = not settled before the next edge)", strict=True)
+    put("q_kick", worst(lambda r: r["kick"]["vrp"]["q_edge"]), None, "fC", 1e15)
+    cin_lim = spec_rows["cin"]["limit"] * 1e-12 / N_COMP
+    put("cin", worst(lambda r: max(r["cin"].values())), cin_lim, "fF", 1e15,
+        note=f"per comparator; the 2 pF row over {N_COMP}")
+    return out
+
+
+def _has(get, r) -> bool:
+    try:
+        v = get(r)
+    except (KeyError, TypeError, ValueError):
+        return False
+    return v is not None and np.isfinite(v)
+
+
+def _spec_rows() -> list:
+    import yaml
+    from ixla import ROOT
+    return yaml.safe_load((ROOT / "spec" / "adc.yaml").read_text())["rows"]
+
+
+LABELS = {"sigma_raw": "offset σ, raw", "sigma_trim": "offset σ, calibrated", "trim_range_sigma": "trim range over the raw σ",
+          "lin_yield": "linearity yield (calibrated σ)", "shapiro_p": "normality (Shapiro-Wilk p)",
+          "functional": "±¼ LSB decisions", "t_out": "decision + output time, ¼ LSB",
+          "tau": "regeneration τ", "p_meta": "metastability error rate at 500 MS/s", "noise": "input-referred noise σ",
+          "power": "power at fs", "e_conv": "energy per conversion (supply)", "kick_peak": "kickback peak on the tap",
+          "kick_at_sample": "kickback at the sampling edge", "kick_settle": "kickback settling",
+          "q_kick": "kickback charge per edge", "cin": "input capacitance, differential"}
+
+
+def summary_md(res: dict) -> str:
+    """(worst-case table: figure, worst value, where, limit, met; [lines of what is not met])."""
+    s = summary(res)
+    lines = ["| figure | worst | at | limit | met |", "|---|---|---|---|---|"]
+    fails = []
+    for k, e in s.items():
+        v = "–" if e["value"] is None else f"{e['value'] * e['scale']:.3g} {e['unit']}"
+        lim = "–" if e["limit"] is None else f"{'≤' if e['kind'] == 'max' else '≥'} {e['limit'] * e['scale']:.3g} {e['unit']}"
+        met = {None: "–", True: "yes", False: "**no**"}[e["ok"]]
+        lines.append(f"| {LABELS[k]}{' (' + e['note'] + ')' if e['note'] else ''} | {v} | {e['corner'] or '–'} | {lim} | {met} |")
+        if e["ok"] is False or (e["limit"] is not None and e["value"] is None):
+            fails.append(f"- {LABELS[k]}: {v} at {e['corner']} against {lim}")
+    return "\n".join(lines) + "\n", fails
+
+
+def write_doc(res: dict, md: Path) -> Path:
+    """Replace the generated parts of docs/adc_comparator.md (between the `<!-- results -->` and
+    `<!-- unmet -->` markers and their `<!-- /... -->` ends) from a characterize() result."""
+    md = Path(md)
+    text = md.read_text()
+    table, fails = summary_md(res)
+    run = res.get("run", {})
+    head = (f"Generated by `python -m ixla.blocks.adc.comp_benches doc` from `build/results/adc_comp_{res['form']}.json` "
+            f"({len(res['corners'])} corners, {run.get('decks', '?')} decks, {run.get('failed', '?')} failed, "
+            f"{run.get('wall_s', 0) / 60:.0f} min wall on {run.get('workers', '?')} cores).\n\n"
+            f"Worst case over the corners:\n\n{table}\nEvery corner:\n\n")
+    parts = {"results": head + report_md(res),
+             "unmet": "Figures of the long form outside their limits:\n\n" + ("\n".join(fails) if fails else "none") + "\n"}
+    for name, body in parts.items():
+        a, b = f"<!-- {name} -->", f"<!-- /{name} -->"
+        if a not in text or b not in text:
+            raise ValueError(f"{md}: markers {a} ... {b} missing")
+        i, j = text.index(a) + len(a), text.index(b)
+        text = text[:i] + "\n" + body + text[j:]
+    md.write_text(text)
+    return md
 
 
 def plot_hist(res: dict, png: Path, key: str | None = None) -> Path:
@@ -637,21 +831,31 @@ def plot_hist(res: dict, png: Path, key: str | None = None) -> Path:
 
 
 def main(argv=None) -> int:
-    """python -m ixla.blocks.adc.comp_benches [short|long]: run the benches, write
-    build/results/adc_comp_<form>.json, the histogram docs/img/adc_comp_offset_hist.png (long form)
-    and print the Markdown tables."""
+    """python -m ixla.blocks.adc.comp_benches short|long|doc [JSON]: short/long run the benches and
+    write build/results/adc_comp_<form>.json; long then regenerates the histogram
+    docs/img/adc_comp_offset_hist.png and the tables of docs/adc_comparator.md from it, which `doc`
+    does alone from an existing JSON (default: the long form's)."""
     import sys
     from ixla import ROOT
     a = sys.argv[1:] if argv is None else argv
     form = a[0] if a else "short"
-    if form not in FORMS:
-        print(f"usage: python -m ixla.blocks.adc.comp_benches [short|long]", file=sys.stderr)
+    if form not in (*FORMS, "doc"):
+        print("usage: python -m ixla.blocks.adc.comp_benches short|long|doc [JSON]", file=sys.stderr)
         return 2
-    res = characterize(form, out=BUILD / "results" / f"adc_comp_{form}.json")
-    if form == "long":
+    if form == "doc":
+        src = Path(a[1]) if len(a) > 1 else BUILD / "results" / "adc_comp_long.json"
+        if not src.is_file():
+            print(f"error: {src} missing: run `python -m ixla.blocks.adc.comp_benches long` first", file=sys.stderr)
+            return 2
+        res = json.loads(src.read_text())
+    else:
+        res = characterize(form, out=BUILD / "results" / f"adc_comp_{form}.json")
+    if form != "short":
         plot_hist(res, ROOT / "docs" / "img" / "adc_comp_offset_hist.png")
+        print(write_doc(res, ROOT / "docs" / "adc_comparator.md"))
     print(report_md(res))
-    return 0
+    print(summary_md(res)[0])
+    return 1 if res.get("errors") else 0
 
 
 if __name__ == "__main__":

@@ -393,7 +393,7 @@ def write_views(p: comp.CompParams | None = None, root=None, views=VIEWS, pitch:
         if "sym" in views:
             sides = dict(SIDES, **{f"T{s}{k}": "right" for s in "PN" for k in range(p.trim_bits)})
             texts["sym"] = sym.symbol(name, list(ports(p)), sides=sides,
-                                      title="DD double-tail comparator, 4b/side offset trim")
+                                      title=f"DD double-tail comparator, {p.trim_bits}b/side offset trim")
         if "lef" in views:
             texts["lef"] = lef.library([lef.macro(cell, USES)])
         for ext, t in texts.items():
@@ -407,3 +407,18 @@ def write_views(p: comp.CompParams | None = None, root=None, views=VIEWS, pitch:
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
     return final
+
+
+def main(argv=None) -> int:
+    """python -m ixla.blocks.adc.comparator_layout [OUTDIR]: views of the comparator of
+    comparator.yaml into OUTDIR/<cell>/ (default build/cells)."""
+    import sys
+
+    from ixla import BUILD
+    a = sys.argv[1:] if argv is None else argv
+    print(write_views(root=a[0] if a else BUILD / "cells"))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
