@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
+from ixla import ROOT
 from ixla.blocks.adc import comp_benches as cb
 from ixla.blocks.adc import comparator as comp
 from ixla.blocks.adc import comparator_layout as cl
@@ -146,3 +147,36 @@ def test_linearity_yield_model():
     (sigma 0.167 LSB) gives ~10 % (KIT_NOTES)."""
     assert 0.95 < cb.linearity_yield(0.10, n=40_000) < 0.99
     assert cb.linearity_yield(0.167, n=40_000) < 0.15
+
+
+def _fake_corner(p_meta, p_fs, settle):
+    kick = dict(peak=5e-3, q_edge=2e-14, c_kb=2e-14, at_sample=2e-5, settle_0p1mV=settle)
+    return dict(decision=dict(correct_qlsb=True, t_latch_qlsb=3e-10, t_out_qlsb=4.5e-10, tau=3e-11, tau_in=3e-11,
+                              dv_meta=1e-9, p_meta=p_meta, wrong_small=0, n_small=12, t_latch_small={"1e-05": 6e-10}),
+                functional={"+0.0000": True}, power=dict(e_conv=p_fs / 5e8, p_fs=p_fs, e_clk=5e-15, p_total_fs=p_fs),
+                kick=dict(vrp=kick, vrn=kick), noise=dict(sigma_n=4e-4, gamma=0.8), cin={"+0.0000": 2.5e-14})
+
+
+def test_doc_tables_from_results(tmp_path):
+    """The long form's doc tables are generated from its JSON: the worst case of each figure is
+    found over the corners and held against its limit (the metastability row of spec/adc.yaml,
+    the comparators' share of the power row, kickback settled before the next edge), and the
+    generated parts of docs/adc_comparator.md are replaced between their markers, repeatably."""
+    rng = np.random.default_rng(3)
+    raw, tr = list(rng.normal(0, 0.011, 40)), list(rng.normal(0, 7e-4, 40))
+    mc = dict(raw=raw, trimmed=tr, codes=[int(x / 2.5e-3) for x in raw], n=40, sigma_raw=float(np.std(raw, ddof=1)),
+              mean_raw=0.0, sigma_trim=float(np.std(tr, ddof=1)), mean_trim=0.0, max_code=10, code_range_sigma=6.0,
+              shapiro_p_raw=0.5, shapiro_p_trim=0.4, yield_trim=0.999)
+    res = dict(form="long", cell="adc_comp_x", lsb=cb.lsb(), conditions=cb.conditions(), mc={"mos_tt/27/1.2@+0.0000": mc},
+               corners={"mos_tt/27/1.2": _fake_corner(2e-9, 1.9e-4, 9e-10),
+                        "mos_ss/-40/1.08": _fake_corner(1.7e-4, 2.6e-4, 1e-9)}, errors={}, run={})
+    s = cb.summary(res)
+    assert s["p_meta"]["corner"] == "mos_ss/-40/1.08" and s["p_meta"]["ok"] is False
+    assert s["power"]["value"] == 2.6e-4 and s["power"]["ok"] is False        # > (20 - 6.05) mW / 63
+    assert s["kick_settle"]["ok"] is False                                     # = T/2: not settled
+    assert s["sigma_trim"]["ok"] is True and s["cin"]["ok"] is True
+    md = tmp_path / "adc_comparator.md"
+    md.write_text((ROOT / "docs" / "adc_comparator.md").read_text())
+    once = cb.write_doc(res, md).read_text()
+    assert "| mos_ss/-40/1.08 |" in once and "metastability error rate at 500 MS/s: 0.00017" in once
+    assert cb.write_doc(res, md).read_text() == once
