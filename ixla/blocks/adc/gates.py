@@ -168,8 +168,8 @@ def clkbuf(stages: tuple = (1, 4), wn: float = 0.5, wp: float = 1.0) -> Spec:
     """Clock buffer: a chain of inverters, stage i made of stages[i] unit inverters (wn, wp)
     in parallel; y = a for an even number of stages (else !a)."""
     if (not isinstance(stages, (tuple, list)) or not stages
-            or any(isinstance(m, bool) or not isinstance(m, int) or not 1 <= m <= 16 for m in stages)):
-        raise ValueError(f"stages must be a non-empty list of integers 1..16, got {stages!r}")
+            or any(isinstance(m, bool) or not isinstance(m, int) or not 1 <= m <= 64 for m in stages)):
+        raise ValueError(f"stages must be a non-empty list of integers 1..64, got {stages!r}")
     wn, wp = _chk("wn", wn), _chk("wp", wp)
     f, nin = [], "a"
     for i, m in enumerate(stages):
@@ -183,8 +183,38 @@ def clkbuf(stages: tuple = (1, 4), wn: float = 0.5, wp: float = 1.0) -> Spec:
                 lambda i: {"y": i["a"] ^ inv_out}, "clock buffer")
 
 
+def nandn(n: int = 3, wn: float = 1.0, wp: float = 1.0) -> Spec:
+    """y = !(a0 & a1 & ... ): n series nmos (a0 at the output), n parallel pmos (n = 2..4)."""
+    if isinstance(n, bool) or not isinstance(n, int) or not 2 <= n <= 4:
+        raise ValueError(f"n must be an integer 2..4, got {n!r}")
+    wn, wp = _chk("wn", wn), _chk("wp", wp)
+    ins = [f"a{i}" for i in range(n)]
+    f = []
+    for i, a in enumerate(ins):
+        d = "y" if i == 0 else f"x{i}"
+        s = "vss" if i == n - 1 else f"x{i + 1}"
+        f += [Fet(f"N{i + 1}", "n", d, a, s, wn), Fet(f"P{i + 1}", "p", "y", a, "vdd", wp)]
+    return Spec(f"adc_nand{n}_n{_tag(wn)}_p{_tag(wp)}", ins, ["y"], f,
+                lambda i: {"y": 1 - int(all(i[a] for a in ins))}, f"{n}-input NAND")
+
+
+def bit6t(wn: float = 0.5, wp: float = 0.3, wa: float = 0.5) -> Spec:
+    """Write-only static storage bit (six transistors, drawn by Ixla; no kit bitcell): two
+    cross-coupled inverters q/qb (nmos wn, pmos wp) and two access nmos (wa) on the word line
+    wl from the bit lines bl/blb.  While wl is high the strong bit-line drivers set q = bl;
+    while wl is low the pair holds it.  q is the stored output (the offset-trim level); it is
+    never read back through the bit lines.  The access devices must overpower the pmos:
+    wa / wp >= 1 at the kit's mobility ratio (~3) leaves margin at every corner."""
+    wn, wp, wa = _chk("wn", wn), _chk("wp", wp), _chk("wa", wa)
+    f = [Fet("N1", "n", "q", "qb", "vss", wn), Fet("P1", "p", "q", "qb", "vdd", wp),
+         Fet("N2", "n", "qb", "q", "vss", wn), Fet("P2", "p", "qb", "q", "vdd", wp),
+         Fet("N3", "n", "bl", "wl", "q", wa), Fet("N4", "n", "blb", "wl", "qb", wa)]
+    return Spec(f"adc_bit6t_n{_tag(wn)}_p{_tag(wp)}_a{_tag(wa)}", ["wl", "bl", "blb"], ["q"], f, None,
+                "write-only storage bit")
+
+
 CELLS = {"inv": inv, "nand2": nand2, "nor2": nor2, "maj3n": maj3n, "xor2": xor2, "dff": dff,
-         "clkbuf": clkbuf}
+         "clkbuf": clkbuf, "nandn": nandn, "bit6t": bit6t}
 
 
 # ---------------------------------------------------------------- netlists

@@ -1,0 +1,793 @@
+"""Benches of the flash converter adc_b<B> (benches/*_adc*.cir) and their reducers.
+
+Corners are those of spec/adc.yaml (MOS, resistor corner, temperature, supply factor on 1.2 V).
+Every converter bench drives the cell from ideal sources with stated impedances (tran_adc.cir):
+input through RSRC per side, references through the stated driver resistance, clock with TR
+edges (optionally jittered).  The trim codes found by the foreground calibration are held in
+the slices' storage bits (set as their initial state).
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+import yaml
+
+from ixla import BUILD, SPEC
+from ixla.blocks.adc import comparator as comp
+from ixla.blocks.adc import converter as C
+
+WORK = BUILD / "adc"
+
+
+def spec_corners() -> dict:
+    return yaml.safe_load((SPEC / "adc.yaml").read_text())["corners"]
+
+
+def corner_of(name: str) -> dict:
+    """A spec corner as bench values: mos lib, res lib, temperature, supply (V)."""
+    c = spec_corners()[name]
+    return dict(name=name, mos=c["mos"], res=c["res"], temp=float(c["temp"]),
+                vdd=round(C.design()["vdd"] * float(c["supply"]), 4))
+
+
+def conditions() -> dict:
+    d = C.design()
+    return dict(fs=float(d["fs"]), vdd=float(d["vdd"]), vcm=float(d["vcm"]),
+                vrp=float(d["references"]["vrp"]), vrn=float(d["references"]["vrn"]),
+                rsrc=float(d["bench"]["rsrc"]), rdrv=float(d["bench"]["rdrv"]),
+                tr=float(d["bench"]["tr"]), jitter=float(d["bench"]["jitter"]))
+
+
+def lsb(b: int) -> float:
+    c = conditions()
+    return 2 * (c["vrp"] - c["vrn"]) / 2 ** b
+
+
+def ideal_threshold(b: int, k: int) -> float:
+    """Differential input (V) of transition k (code k-1 -> k), k = 1 .. 2^B - 1."""
+    return (k - 2 ** (b - 1)) * lsb(b)
+
+
+# ---------------------------------------------------------------- netlists
+def write_netlist(b: int, path: Path | None = None, text: str | None = None) -> Path:
+    path = Path(path or WORK / "netlists" / f"{C.cell_name(b)}.spice")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    t = text if text is not None else C.spice(b)
+    if not path.is_file() or path.read_text() != t:
+        path.write_text(t)
+    return path
+
+
+# ---------------------------------------------------------------- trim state
+def code_bits(code: int) -> list[int]:
+    """Signed trim code -> the ten stored bits (TP0..4, TN0..4)."""
+    h = C.trim_bits() // 2
+    if abs(code) > 2 ** h - 1:
+        raise ValueError(f"trim code {code} out of range +-{2 ** h - 1}")
+    m = abs(code)
+    bits = [(m >> i) & 1 for i in range(h)]
+    return (bits if code > 0 else [0] * h) + (bits if code < 0 else [0] * h)
+
+
+def trim_ics(b: int, codes: dict, vdd: float, prefix: str = "xdut") -> str:
+    """.ic lines setting every slice's storage bits to its code (codes: k -> signed code;
+    missing slices get 0)."""
+    out = []
+    for k in range(1, C.n_slices(b) + 1):
+        bits = code_bits(int(codes.get(k, 0)))
+        for i, v in enumerate(bits):
+            out.append(f"v({prefix}.xs{k}.{C.trim_net(i).lower()})={v * vdd:g} "
+                       f"v({prefix}.xs{k}.xb{i}.qb)={(1 - v) * vdd:g}")
+    lines = []
+    for i in range(0, len(out), 8):
+        lines.append(".ic " + " ".join(out[i:i + 8]))
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- the converter transient
+def clock_source(tclk: float, tr: float, vdd: float, ncyc: int, jitter: float = 0.0,
+                 seed: int = 1) -> str:
+    """The bench clock: ideal pulse, or a PWL with each edge moved by a Gaussian jitter (rms)."""
+    if jitter <= 0:
+        return f"Vclk clk 0 pulse(0 {vdd:g} {tclk / 2:.6g} {tr:.6g} {tr:.6g} {tclk / 2 - tr:.6g} {tclk:.6g})"
+    rng = np.random.default_rng(seed)
+    pts = [(0.0, 0.0)]
+    for n in range(ncyc + 1):
+        for edge, lvl in ((tclk / 2 + n * tclk, vdd), (tclk + n * tclk, 0.0)):
+            t = edge + rng.normal(0, jitter)
+            pts += [(t - tr / 2, vdd - lvl), (t + tr / 2, lvl)]
+    return "Vclk clk 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in pts) + ")"
+
+
+def run_conv(b: int, corner: str, vid: str, ncyc: int, codes: dict | None = None, tag: str = "conv",
+             netlist: Path | None = None, cell: str | None = None, extra: list[str] | None = None,
+             jitter: float = 0.0, tmax: float = 50e-12, options: str = "", save: str = "",
+             ic_prefix: str = "xdut", run: bool = True):
+    """One transient of the converter over `ncyc` clock periods with the input source line
+    `vid` (an ngspice element named Vvid between node vid and 0).  Returns the bench call
+    (template, tag, params) when run=False, else the Sim."""
+    from ixla.sim.ngspice import run_bench
+    c = conditions()
+    co = corner_of(corner)
+    T = 1 / c["fs"]
+    net = netlist or write_netlist(b)
+    ex = [f"v(d{j})" for j in range(b)] + list(extra or [])
+    prm = dict(netlist=net, cell=cell or C.cell_name(b), ports=" ".join(p.lower() for p in C.ports(b)),
+               corner=f".lib cornerMOSlv.lib {co['mos']}", reslib=co["res"], temp=co["temp"], vdd=co["vdd"],
+               vcm=c["vcm"], vrp=c["vrp"], vrn=c["vrn"], rdrv=c["rdrv"], rsrc=c["rsrc"], tclk=f"{T:.6g}",
+               tr=f"{c['tr']:.6g}", clock=clock_source(T, c["tr"], co["vdd"], ncyc, jitter),
+               vid=vid, ics=trim_ics(b, codes or {}, co["vdd"], ic_prefix), options=options,
+               tstep=f"{min(20e-12, tmax):.6g}", tstop=f"{(ncyc + 0.5) * T:.6g}", tmax=f"{tmax:.6g}",
+               save=save, extra=" ".join(ex))
+    call = ("tran_adc.cir", f"adc/{tag}", prm)
+    if not run:
+        return call
+    sim = run_bench(call[0], call[1], **call[2])
+    check_log(sim)
+    return sim
+
+
+def check_log(sim) -> None:
+    """ngspice only warns about an initial condition on a node that does not exist: that is an
+    error here (the trim codes would not be loaded)."""
+    import re
+    m = re.search(r"IC on non-existent node - (\S+)", sim.log)
+    if m:
+        raise RuntimeError(f"{sim.deck}: initial condition on a missing node {m.group(1)}")
+
+
+def read_codes(sim, b: int, ncyc: int, vdd: float) -> np.ndarray:
+    """The output code read just before every rising clock edge: entry n is the code present
+    at edge n (n = 0 .. ncyc - 1; edge n at (n + 1/2) T)."""
+    T = 1 / conditions()["fs"]
+    d = sim.data("adc")
+    t = d["time"]
+    ts = (np.arange(ncyc) + 0.5) * T - 0.04 * T
+    code = np.zeros(ncyc, int)
+    for j in range(b):
+        code += (np.interp(ts, t, d[f"v(d{j})"]) > vdd / 2).astype(int) << j
+    return code
+
+
+def pwl_steps(values: list[float], T: float, t_change: float = 0.0, tr: float = 20e-12) -> str:
+    """PWL text for a piecewise-constant input: value i held from the falling edge before edge
+    i to the falling edge after it (edge i at (i + 1/2) T; changes at i T + t_change)."""
+    pts = [(0.0, values[0])]
+    for i in range(1, len(values)):
+        t = i * T + t_change
+        pts += [(t, values[i - 1]), (t + tr, values[i])]
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in pts)
+
+
+# ---------------------------------------------------------------- the slice array (static figures)
+CLOAD = 5e-15          # F on OUTP and OUTN: the synchronising flip-flop's input and the wiring
+
+
+def slice_array_text(b: int, vids: list[float], codes: list[int], vdd: float, comp_cell: str,
+                     ladder_cell: str, vid_lines: list[str] | None = None) -> str:
+    """The {{slices}} block of tran_adc_slices.cir: both ladders, and per slice its input pair,
+    its trim bits (ideal sources) and its comparator on its taps.  The input of slice k is the
+    source Vid<k> (dc vids[k-1]) or the lines vid_lines[k-1] that drive node vid<k>."""
+    n = 2 ** b
+    c = conditions()
+    h = C.trim_bits() // 2
+    L = [f"XLA vrp vrn {' '.join(f'ta{k}' for k in range(1, n))} vss {ladder_cell}",
+         f"XLB vrn vrp {' '.join(f'tb{k}' for k in range(1, n))} vss {ladder_cell}"]
+    for k in range(1, n):
+        bits = code_bits(int(codes[k - 1]))
+        L += ([f"Vid{k} vid{k} 0 dc {vids[k - 1]:.9g}"] if vid_lines is None else [vid_lines[k - 1]])
+        L += [
+              f"Bp{k} ps{k} 0 v=vcm+v(vid{k})/2", f"Bn{k} ns{k} 0 v=vcm-v(vid{k})/2",
+              f"Rp{k} ps{k} ip{k} {c['rsrc']:g}", f"Rn{k} ns{k} in{k} {c['rsrc']:g}"]
+        L += [f"Vt{k}_{i} tr{k}_{i} 0 dc {v * vdd:g}" for i, v in enumerate(bits)]
+        trims = " ".join(f"tr{k}_{i}" for i in range(2 * h))
+        L += [f"X{k} ip{k} in{k} ta{k} tb{k} clk {trims} op{k} on{k} vdd vss {comp_cell}",
+              f"Cop{k} op{k} 0 {CLOAD:g}", f"Con{k} on{k} 0 {CLOAD:g}"]
+    return "\n".join(L)
+
+
+def slice_call(b: int, corner: str, vids, codes, tag: str, netlist: Path, comp_cell: str,
+               ladder_cell: str, mismatch: bool = False, seed: int | None = None, tmax: float = 100e-12,
+               taps: bool = False):
+    c = conditions()
+    co = corner_of(corner)
+    n = 2 ** b
+    ex = " ".join(f"v(op{k}) v(on{k})" for k in range(1, n))
+    if taps:
+        ex += " " + " ".join(f"v(ta{k}) v(tb{k})" for k in range(1, n)) + " v(vrp) v(vrn) i(vdd)"
+    lib = f".lib cornerMOSlv.lib {co['mos']}{'_mismatch' if mismatch else ''}"
+    opts = ""
+    if seed is not None:
+        opts = f".option seed={int(seed)}"
+    prm = dict(netlist=netlist, comp=comp_cell, ladder=ladder_cell, cell=C.cell_name(b), corner=lib,
+               reslib=co["res"], temp=co["temp"], vdd=co["vdd"], vcm=c["vcm"], vrp=c["vrp"], vrn=c["vrn"],
+               rdrv=c["rdrv"], rsrc=c["rsrc"], tr=f"{c['tr']:.6g}", nslices=n - 1,
+               slices=slice_array_text(b, vids, codes, co["vdd"], comp_cell, ladder_cell),
+               tstop=f"{0.3e-9 + 0.5 / c['fs']:.6g}", tmax=f"{tmax:.6g}", options=opts, extra=ex)
+    return ("tran_adc_slices.cir", f"adc/{tag}", prm)
+
+
+def slice_decisions(sim, b: int) -> np.ndarray:
+    d = sim.data("slices")
+    return np.array([1 if d[f"v(op{k})"][-1] > d[f"v(on{k})"][-1] else 0 for k in range(1, 2 ** b)])
+
+
+def slice_netlist(b: int, view: str = "sch", where: Path | None = None) -> tuple[Path, str, str]:
+    """(netlist file, comparator cell, ladder cell) the slice array includes: the schematic
+    comparator and ladder (view 'sch'), or their extracted netlists (view 'pex')."""
+    from ixla.blocks.adc import ladder as LAD
+    lp = C.ladder_params(b)
+    p = comp.design()
+    where = Path(where or WORK / "netlists")
+    where.mkdir(parents=True, exist_ok=True)
+    if view == "sch":
+        text = comp.spice(p) + "\n" + LAD.spice_text(**lp)
+        f = where / f"slices_b{b}_sch.spice"
+        if not f.is_file() or f.read_text() != text:
+            f.write_text(text)
+        return f, comp.cell_name(p), LAD.ladder_name(**lp)
+    raise ValueError(f"view must be 'sch' or 'pex' (given the extracted files), got {view!r}")
+
+
+def static(b: int, corners: list[str], view: str = "sch", nbis: int = 5, span_lsb: float = 0.5,
+           calibrate: bool = True, netlist: tuple | None = None, tag: str = "static",
+           mismatch: bool = False, seeds: list[int] | None = None) -> dict:
+    """Foreground calibration and code-transition search on the slice array, every corner at
+    once (one clocked decision per step, all slices in parallel):
+      calibration   per slice, input at its ideal threshold, binary search of the signed trim
+                    code (-31..31: 6 decisions), keeping the largest code whose decision is 1
+      transitions   per slice, bisection of its threshold over ideal +- span_lsb LSB (nbis
+                    decisions) at that code
+    With mismatch, `seeds` gives one Monte Carlo sample per seed (the corner list then holds
+    one corner).  Returns per corner (or per seed) the codes, thresholds (V), DNL/INL."""
+    from ixla.sim.ngspice import run_many
+    net, cc, lc = netlist or slice_netlist(b, view)
+    n = 2 ** b
+    q = lsb(b)
+    ideal = np.array([ideal_threshold(b, k) for k in range(1, n)])
+    h = 2 ** (C.trim_bits() // 2)
+    keys = [(co, s) for co in corners for s in (seeds or [None])]
+    clo = {key: np.full(n - 1, -h) for key in keys}
+    chi = {key: np.full(n - 1, h) for key in keys}
+    codes = {key: np.zeros(n - 1, int) for key in keys}
+
+    def step(name, vids, cds):
+        calls = [slice_call(b, co, vids[(co, s)], cds[(co, s)],
+                            f"{tag}_b{b}_{view}_{co}{'' if s is None else f'_s{s}'}_{name}", net, cc, lc,
+                            mismatch=mismatch, seed=s) for co, s in keys]
+        return {key: slice_decisions(sim, b) for key, sim in zip(keys, run_many(calls))}
+    if calibrate:
+        for i in range(C.trim_bits() // 2 + 1):
+            cur = {key: (clo[key] + chi[key]) // 2 for key in keys}
+            dec = step(f"cal{i}", {key: ideal for key in keys}, cur)
+            for key in keys:
+                clo[key] = np.where(dec[key] == 1, cur[key], clo[key])
+                chi[key] = np.where(dec[key] == 1, chi[key], cur[key])
+        codes = {key: np.maximum(clo[key], -(h - 1)) for key in keys}
+    lo = {key: ideal - span_lsb * q for key in keys}
+    hi = {key: ideal + span_lsb * q for key in keys}
+    for i in range(nbis):
+        mid = {key: (lo[key] + hi[key]) / 2 for key in keys}
+        dec = step(f"bis{i}", mid, codes)
+        for key in keys:
+            hi[key] = np.where(dec[key] == 1, mid[key], hi[key])
+            lo[key] = np.where(dec[key] == 1, lo[key], mid[key])
+    out = {}
+    for key in keys:
+        th = (lo[key] + hi[key]) / 2
+        edge = (np.isclose(lo[key], ideal - span_lsb * q) | np.isclose(hi[key], ideal + span_lsb * q))
+        r = linearity(th, q)
+        r.update(codes=[int(x) for x in codes[key]], thresholds=[float(x) for x in th],
+                 at_bracket_edge=int(edge.sum()), resolution_lsb=2 * span_lsb / 2 ** nbis,
+                 code_range_hit=int(np.sum(np.abs(codes[key]) >= h - 1)) if calibrate else 0)
+        out[key[0] if seeds is None else key] = r
+    return out
+
+
+def linearity(th, q: float | None = None) -> dict:
+    """DNL and INL (LSB, endpoint fit) of the transition levels th (V, ascending index k =
+    1 .. 2^B - 1); missing codes (code widths <= 0)."""
+    th = np.asarray(th, float)
+    m = len(th)
+    step = (th[-1] - th[0]) / (m - 1)
+    w = np.diff(th) / step
+    dnl = w - 1
+    inl = (th - (th[0] + np.arange(m) * step)) / step
+    return dict(dnl=[float(x) for x in dnl], inl=[float(x) for x in inl],
+                dnl_max_lsb=float(np.abs(dnl).max()), inl_max_lsb=float(np.abs(inl).max()),
+                missing_codes=int(np.sum(w <= 0)), lsb_fit=float(step),
+                gain_error=float(step / q - 1) if q else None,
+                offset_lsb=float((th[m // 2] - 0.0) / step) if q else None)
+
+
+# ---------------------------------------------------------------- static transfer, one session
+def _static_alters(b: int) -> str:
+    """alter lines of tran_adc_static.cir: every slice's input and its ten trim bits from the
+    const vectors vid, code and mag (|code|)."""
+    h = C.trim_bits() // 2
+    L = []
+    for k in range(1, 2 ** b):
+        i0 = k - 1
+        L.append(f"  alter @vid{k}[dc] = const.vid[{i0}]")
+        for side, (j0, rel) in enumerate(((0, "gt"), (h, "lt"))):
+            for i in range(h):
+                bit = f"(floor(const.mag[{i0}]/{2 ** i})-2*floor(const.mag[{i0}]/{2 ** (i + 1)}))"
+                L.append(f"  alter @vt{k}_{j0 + i}[dc] = const.vsup*(const.code[{i0}] {rel} 0)*{bit}")
+    return "\n".join(L)
+
+
+def _static_decide(b: int) -> str:
+    return "\n".join(f"  let const.dec[{k - 1}] = v(op{k})[npt-1] gt v(on{k})[npt-1]" for k in range(1, 2 ** b))
+
+
+def static_call(b: int, corner: str, tag: str, netlist: tuple | None = None, view: str = "sch",
+                calibrate: bool = True, nbis: int = 5, span_lsb: float = 0.5, mismatch: bool = False,
+                seed: int | None = None, ncyc: int = 3, tmax: float = 100e-12, codes=None,
+                nraw: int = 7, rspan_lsb: float = 12.0):
+    """The bench call (template, tag, params) of tran_adc_static.cir for one corner (and one
+    Monte Carlo seed): raw thresholds (nraw bisections over +-rspan_lsb; their least-squares line
+    gives the calibration targets; nraw = 0: the ideal thresholds), calibration (6 decisions),
+    transition bisection (nbis over target +- span_lsb), power."""
+    c = conditions()
+    co = corner_of(corner)
+    net, cc, lc = netlist or slice_netlist(b, view)
+    n = 2 ** b
+    T = 1 / c["fs"]
+    ideal = [ideal_threshold(b, k) for k in range(1, n)]
+    ncal = C.trim_bits() // 2 + 1 if calibrate else 0
+    lib = f".lib cornerMOSlv.lib {co['mos']}{'_mismatch' if mismatch else ''}"
+    opts = f".option seed={int(seed)}" if seed is not None else ""
+    prm = dict(netlist=net, comp=cc, ladder=lc, cell=C.cell_name(b), corner=lib, reslib=co["res"],
+               temp=co["temp"], vdd=co["vdd"], vcm=c["vcm"], vrp=c["vrp"], vrn=c["vrn"], rdrv=c["rdrv"],
+               rsrc=c["rsrc"], tr=f"{c['tr']:.6g}", nslices=n - 1,
+               slices=slice_array_text(b, ideal, list(codes or [0] * (n - 1)), co["vdd"], cc, lc),
+               ideal=f"(vector({n - 1}) + {1 - n // 2})*{lsb(b):.9g}", alters=_static_alters(b),
+               decide=_static_decide(b), nraw=nraw, nraw1=nraw - 1, rspan=f"{rspan_lsb * lsb(b):.9g}",
+               ncal=ncal, nbis=nbis, n2=nraw + ncal, ncal1=nraw + ncal - 1, nsteps=nraw + ncal + nbis,
+               span=f"{span_lsb * lsb(b):.9g}", tdec="1.3n", tclk=f"{T:.6g}", thigh=f"{T / 2 - c['tr']:.6g}",
+               tpow=f"{0.3e-9 + ncyc * T:.6g}", tmax=f"{tmax:.6g}", options=opts)
+    return ("tran_adc_static.cir", f"adc/{tag}", prm)
+
+
+def _print_table(text: str) -> dict:
+    """Columns of an ngspice `print a b c > file` table (Index first)."""
+    head, rows = None, []
+    for line in text.splitlines():
+        w = line.split()
+        if w and w[0] == "Index":
+            head = w[1:]
+        elif head and w and w[0].isdigit() and len(w) == len(head) + 1:
+            rows.append([float(x) for x in w[1:]])
+    if head is None or not rows:
+        raise RuntimeError("static.txt: no table")
+    a = np.array(rows)
+    return {h: a[:, i] for i, h in enumerate(head)}
+
+
+def static_reduce(sim, b: int, vdd: float, span_lsb: float = 0.5, nbis: int = 5) -> dict:
+    """Thresholds, DNL/INL, codes and analog power from one tran_adc_static run."""
+    c = conditions()
+    T = 1 / c["fs"]
+    q = lsb(b)
+    tab = _print_table(sim.text("static.txt"))
+    lo, hi, code, target = tab["lo"], tab["hi"], tab["code"], tab["target"]
+    th = (lo + hi) / 2
+    edge = np.isclose(lo, target - span_lsb * q, rtol=0, atol=1e-7) | np.isclose(hi, target + span_lsb * q, rtol=0, atol=1e-7)
+    r = linearity(th, q)
+    d = sim.data("power")
+    t = d["time"]
+    t1 = t[-1]
+    m = t >= t1 - T
+    q_sup = float(np.trapezoid(d["idd"][m], t[m]))
+    e_ref = float(np.trapezoid(d["irp"][m] * c["vrp"] + d["irn"][m] * c["vrn"], t[m]))
+    r.update(codes=[int(x) for x in code], thresholds=[float(x) for x in th], raw=[float(x) for x in tab["raw"]],
+             targets=[float(x) for x in target],
+             at_bracket_edge=int(edge.sum()), resolution_lsb=2 * span_lsb / 2 ** nbis,
+             code_range_hit=int(np.sum(np.abs(code) >= 31)),
+             p_analog_w=(q_sup * vdd + e_ref) / T, p_ref_w=e_ref / T)
+    if "iclk" in d:      # charge the clock source delivers per period (rising edge): C_eq = Q / VDD
+        r["c_clk_eq"] = float(np.trapezoid(d["iclk"][m].clip(min=0), t[m]) / vdd)
+    return r
+
+
+# ---------------------------------------------------------------- coherent sine, sample by sample
+def sine_plan(b: int, n: int, m: int, th, amp_dbfs: float = -0.5, jitter: float = 0.0,
+              margin_lsb: float = 1.0, seed: int = 3, phase0: float = 0.3) -> dict:
+    """The samples of a coherent sine (m cycles in n samples at fs, jittered edges) and the
+    (sample, slice) pairs within margin_lsb of the slice's threshold th[k-1] (V), packed into
+    steps of one pair per slice."""
+    c = conditions()
+    fs = c["fs"]
+    q = lsb(b)
+    fin = m * fs / n
+    th = np.asarray(th, float)
+    # full scale as measured: 2^B fitted LSBs about the middle of the transitions
+    q_fit = (th[-1] - th[0]) / (len(th) - 1)
+    mid = (th[-1] + th[0]) / 2
+    a = 10 ** (amp_dbfs / 20) * q_fit * 2 ** b / 2
+    rng = np.random.default_rng(seed)
+    tn = np.arange(n) / fs + (rng.normal(0, jitter, n) if jitter > 0 else 0.0)
+    ph = 2 * np.pi * fin * tn + phase0
+    v = mid + a * np.sin(ph)
+    near = [[(i, k) for k in range(1, 2 ** b) if abs(v[i] - th[k - 1]) < margin_lsb * q] for i in range(n)]
+    per_slice: dict[int, list[int]] = {}
+    for i, prs in enumerate(near):
+        for _, k in prs:
+            per_slice.setdefault(k, []).append(i)
+    nsteps = max((len(x) for x in per_slice.values()), default=0)
+    return dict(fin=fin, amp=a, mid=mid, v=v, ph=ph, per_slice=per_slice, nsteps=nsteps, n=n, m=m)
+
+
+def sine_call(b: int, corner: str, plan: dict, codes, tag: str, netlist: tuple | None = None,
+              view: str = "sch", tmax: float = 100e-12):
+    c = conditions()
+    co = corner_of(corner)
+    net, cc, lc = netlist or slice_netlist(b, view)
+    nsl = 2 ** b - 1
+    te = 0.3e-9 + c["tr"] / 2
+    w = 2 * np.pi * plan["fin"]
+    lines = [f"Voff{k} off{k} 0 dc 0\nVamp{k} amp{k} 0 dc 0\nVph{k} ph{k} 0 dc 0\n"
+             f"Bvid{k} vid{k} 0 v=v(off{k})+v(amp{k})*sin({w:.9g}*(time-{te:.6g})+v(ph{k}))"
+             for k in range(1, nsl + 1)]
+    far = (c["vrp"] - c["vrn"]) * 2          # an idle slice: a dc input far above its threshold
+    steps = [f"let d{s} = vector({nsl})*0" for s in range(plan["nsteps"])]
+    for s in range(plan["nsteps"]):
+        for k in range(1, nsl + 1):
+            lst = plan["per_slice"].get(k, [])
+            if s < len(lst):
+                i = lst[s]
+                steps.append(f"alter @voff{k}[dc] = {plan['mid']:.9g}\nalter @vamp{k}[dc] = {plan['amp']:.9g}\n"
+                             f"alter @vph{k}[dc] = {plan['ph'][i] % (2 * np.pi):.9g}")
+            else:
+                steps.append(f"alter @voff{k}[dc] = {far:.6g}\nalter @vamp{k}[dc] = 0\nalter @vph{k}[dc] = 0")
+        steps.append(f"tran 10p 1.3n 0 {tmax:.6g}\nlet npt = length(time)")
+        steps += [f"let const.d{s}[{k - 1}] = v(op{k})[npt-1] gt v(on{k})[npt-1]" for k in range(1, nsl + 1)]
+        steps.append("destroy\nsetplot const")
+    if plan["nsteps"]:
+        steps.append("print " + " ".join(f"d{s}" for s in range(plan["nsteps"])) + " > sine.txt")
+    else:
+        steps.append("let d0 = vector(2)\nprint d0 > sine.txt")
+    lib = f".lib cornerMOSlv.lib {co['mos']}"
+    prm = dict(netlist=net, comp=cc, ladder=lc, cell=C.cell_name(b), corner=lib, reslib=co["res"],
+               temp=co["temp"], vdd=co["vdd"], vcm=c["vcm"], vrp=c["vrp"], vrn=c["vrn"], rdrv=c["rdrv"],
+               rsrc=c["rsrc"], tr=f"{c['tr']:.6g}", nslices=nsl,
+               slices=slice_array_text(b, [0.0] * nsl, list(codes), co["vdd"], cc, lc, vid_lines=lines),
+               fin=f"{plan['fin']:.6g}", margin="(see plan)", nsteps=plan["nsteps"], steps="\n".join(steps),
+               tmax=f"{tmax:.6g}", options="")
+    return ("tran_adc_sine.cir", f"adc/{tag}", prm)
+
+
+def sine_codes(sim, b: int, plan: dict, th) -> np.ndarray:
+    """Output code per sample: the simulated decisions of the pairs near a threshold, the
+    others v_n > th_k; thermometer -> code by the encoder's bubble-correcting logic."""
+    from ixla.blocks.adc import encoder as E
+    th = np.asarray(th, float)
+    dec = (plan["v"][:, None] > th[None, :]).astype(int)          # n x (2^B - 1)
+    if plan["nsteps"]:
+        tab = _print_table(sim.text("sine.txt"))
+        for k, lst in plan["per_slice"].items():
+            for s, i in enumerate(lst):
+                dec[i, k - 1] = int(round(tab[f"d{s}"][k - 1]))
+    return np.array([E.code(b, list(row)) for row in dec])
+
+
+def spectrum_metrics(codes, b: int, m: int) -> dict:
+    """SNDR, ENOB, SFDR (dBc) of a coherent record (m cycles, no window); signal = bin m."""
+    x = np.asarray(codes, float) - (2 ** b - 1) / 2
+    n = len(x)
+    p = np.abs(np.fft.rfft(x)) ** 2
+    p[0] = 0.0
+    ps = p[m]
+    rest = np.delete(p, m)
+    sndr = 10 * np.log10(ps / rest.sum()) if rest.sum() > 0 else float("inf")
+    sfdr = 10 * np.log10(ps / rest.max()) if rest.max() > 0 else float("inf")
+    return dict(sndr_db=float(sndr), enob_bit=float((sndr - 1.76) / 6.02), sfdr_dbc=float(sfdr),
+                spectrum_db=[float(10 * np.log10(max(v, 1e-30) / ps)) for v in p], n=n, m=m)
+
+
+# ---------------------------------------------------------------- input capacitance
+CIN_PER = 4           # periods in the fit; the sine at fs/4 (one cycle per 4 periods)
+
+
+def cin_call(b: int, corner: str, codes, tag: str, netlist: tuple | None = None, view: str = "sch",
+             amp: float = 0.02, tmax: float = 50e-12):
+    c = conditions()
+    co = corner_of(corner)
+    net, cc, lc = netlist or slice_netlist(b, view)
+    n = 2 ** b
+    T = 1 / c["fs"]
+    h = C.trim_bits() // 2
+    L = [f"XLA vrp vrn {' '.join(f'ta{k}' for k in range(1, n))} vss {lc}",
+         f"XLB vrn vrp {' '.join(f'tb{k}' for k in range(1, n))} vss {lc}"]
+    for k in range(1, n):
+        bits = code_bits(int(codes[k - 1]))
+        L += [f"Vt{k}_{i} tr{k}_{i} 0 dc {v * co['vdd']:g}" for i, v in enumerate(bits)]
+        L += [f"X{k} vip vin ta{k} tb{k} clk {' '.join(f'tr{k}_{i}' for i in range(2 * h))} op{k} on{k} vdd vss {cc}",
+              f"Cop{k} op{k} 0 {CLOAD:g}", f"Con{k} on{k} 0 {CLOAD:g}"]
+    prm = dict(netlist=net, comp=cc, ladder=lc, cell=C.cell_name(b), corner=f".lib cornerMOSlv.lib {co['mos']}",
+               reslib=co["res"], temp=co["temp"], vdd=co["vdd"], vcm=c["vcm"], vrp=c["vrp"], vrn=c["vrn"],
+               rdrv=c["rdrv"], rsrc=c["rsrc"], tr=f"{c['tr']:.6g}", tclk=f"{T:.6g}", thigh=f"{T / 2 - c['tr']:.6g}",
+               nslices=n - 1, amp=f"{amp:g}", fin=f"{c['fs'] / CIN_PER:.6g}", nper=CIN_PER, comps="\n".join(L),
+               tstop=f"{(CIN_PER + 1) * T:.6g}", tmax=f"{tmax:.6g}")
+    return ("tran_adc_cin.cir", f"adc/{tag}", prm)
+
+
+def cin_reduce(sim) -> float:
+    """Differential input capacitance (F): fundamental of i_d = (i_VIP - i_VIN)/2 against vid
+    over the last CIN_PER periods."""
+    c = conditions()
+    T = 1 / c["fs"]
+    f = c["fs"] / CIN_PER
+    d = sim.data("cin")
+    t = d["time"]
+    w = t >= T
+    tt = t[w]
+    ph = np.exp(-2j * np.pi * f * tt)
+    V = np.trapezoid(d["v(vid)"][w] * ph, tt)
+    I = np.trapezoid((d["iip"][w] - d["iin"][w]) / 2 * ph, tt)
+    return float((I / V).imag / (2 * np.pi * f))
+
+
+# ---------------------------------------------------------------- linearity yield (Monte Carlo)
+def yield_model(th_nom, b: int, sigma_raw: float, sigma_trim: float, step: float, codes_nom,
+                sigma_ladder: float = 0.0, n: int = 20_000, seed: int = 11) -> dict:
+    """Linearity yield of the calibrated converter: per sample, every slice draws a raw offset
+    N(0, sigma_raw) (V); its calibration needs the code codes_nom[k] + raw/step; a slice whose
+    code leaves +-31 keeps the excess as offset, the others keep a calibration residual
+    N(0, sigma_trim); the ladder adds N(0, sigma_ladder).  Thresholds th_nom + these errors;
+    yield = P(max |DNL| <= 0.5 and max |INL| <= 0.5 LSB, endpoint fit)."""
+    rng = np.random.default_rng(seed)
+    th_nom = np.asarray(th_nom, float)
+    m = len(th_nom)
+    cn = np.asarray(codes_nom, float)
+    raw = rng.normal(0, sigma_raw, (n, m))
+    need = cn[None, :] + raw / step
+    excess = (np.abs(need) - 31).clip(min=0) * np.sign(need) * step
+    th = th_nom[None, :] + excess + rng.normal(0, sigma_trim, (n, m)) + rng.normal(0, sigma_ladder, (n, m))
+    st = (th[:, -1] - th[:, 0]) / (m - 1)
+    dnl = np.abs(np.diff(th, axis=1) / st[:, None] - 1).max(1)
+    inl = np.abs((th - (th[:, :1] + np.arange(m) * st[:, None])) / st[:, None]).max(1)
+    ok = (dnl <= 0.5) & (inl <= 0.5)
+    return dict(yield_pct=float(100 * ok.mean()), n=n, dnl_max=[float(x) for x in dnl[:2000]],
+                inl_max=[float(x) for x in inl[:2000]], range_hit_pct=float(100 * np.mean(np.any(excess != 0, axis=1))))
+
+
+# ---------------------------------------------------------------- digital power
+def digital_call(b: int, corner: str, codes: list[int], cckc: float, tag: str, tmax: float = 50e-12):
+    """tran_adc_digital.cir: clock buffers, synchronising flip-flops and encoder of adc_b<B>,
+    the flip-flop inputs following the thermometer codes `codes` (one per period)."""
+    from ixla.blocks.adc import encoder as E
+    c = conditions()
+    co = corner_of(corner)
+    T = 1 / c["fs"]
+    n = 2 ** b
+    net = write_netlist(b)
+    tchg = 0.6e-9
+    src = []
+    for k in range(1, n):
+        lv = [co["vdd"] if code >= k else 0.0 for code in codes]
+        pts = [f"0 {lv[0]:g}"]
+        for i in range(1, len(lv)):
+            t = (i - 0.5) * T + tchg
+            pts += [f"{t:.6g} {lv[i - 1]:g}", f"{t + c['tr']:.6g} {lv[i]:g}"]
+        src.append(f"Vo{k} o{k} 0 pwl({' '.join(pts)})")
+    ins = [C._gate_line("Xckc", "ckc", {"a": "clk", "y": "ckc"}),
+           C._gate_line("Xcks", "cks", {"a": "clk", "y": "cks"})]
+    ins += [C._gate_line(f"Xs{k}", "sync", {"d": f"o{k}", "clk": "cks", "q": f"th{k}"}) for k in range(1, n)]
+    enc = {**{f"t{k}": f"th{k}" for k in range(1, n)}, "clk": "cks", **{f"d{j}": f"d{j}" for j in range(b)},
+           "vdd": "vdd", "vss": "vss"}
+    ins.append(f"Xenc {' '.join(enc[p] for p in E.ports(b))} {E.cell_name(b)}")
+    prm = dict(netlist=net, cell=C.cell_name(b), corner=f".lib cornerMOSlv.lib {co['mos']}", temp=co["temp"],
+               vdd=co["vdd"], tclk=f"{T:.6g}", tr=f"{c['tr']:.6g}", tchg=f"{tchg:g}", cckc=f"{cckc:.6g}",
+               nslices=n - 1, insts="\n".join(ins).replace(" VDD ", " vdd ").replace(" VSS ", " vss "),
+               sources="\n".join(src), tstop=f"{(len(codes) + 0.5) * T:.6g}", tmax=f"{tmax:.6g}",
+               extra=" ".join(f"v(d{j})" for j in range(b)))
+    return ("tran_adc_digital.cir", f"adc/{tag}", prm)
+
+
+def digital_reduce(sim, vdd: float, ncyc: int, first: int = 2) -> float:
+    """Average supply power (W) over the periods first .. ncyc-1."""
+    T = 1 / conditions()["fs"]
+    d = sim.data("digital")
+    t = d["time"]
+    m = (t >= first * T + T / 2) & (t <= ncyc * T + T / 2 - 1e-13)
+    return float(np.trapezoid(d["idd"][m], t[m]) * vdd / (t[m][-1] - t[m][0]))
+
+
+# ---------------------------------------------------------------- the whole table
+FORMS = {
+    # short (CI): B = 6 schematic at every corner: calibration + 4 bisections, the near-Nyquist
+    # sine of 64 samples (31 cycles) at every corner, the low-frequency sine of 128 samples (3
+    # cycles) and the jittered Nyquist sine at typ; digital power over 8 periods
+    "short": dict(nbis=4, low=(128, 3, 1.0), nyq=(64, 31, 2.0), dig_cyc=8, yield_n=20_000),
+    # long (make): 5 bisections, 1024-sample sines (17 and 509 cycles), 24 digital periods
+    "long": dict(nbis=5, low=(1024, 17, 1.0), nyq=(1024, 509, 2.0), dig_cyc=24, yield_n=100_000),
+}
+LATENCY_MAX = 4
+
+
+def comp_mc() -> dict:
+    """The comparator's Monte Carlo at typ (issue 12, build/results/adc_comp_short.json): raw and
+    calibrated offset sigma (V) and the trim step (V per code, fit of raw offset on code)."""
+    import json
+    p = BUILD / "results" / "adc_comp_short.json"
+    if not p.is_file():
+        raise FileNotFoundError(f"{p}: run the comparator's short form first (python -m ixla.blocks.adc.comp_benches short)")
+    d = json.loads(p.read_text())
+    m = next(iter(d["mc"].values()))
+    raw, codes = np.array(m["raw"]), np.array(m["codes"], float)
+    step = float(np.polyfit(codes, raw, 1)[0]) if np.ptp(codes) > 0 else float("nan")
+    return dict(sigma_raw=float(m["sigma_raw"]), sigma_trim=float(m["sigma_trim"]), step=abs(step), n=int(m["n"]))
+
+
+def latency_of(sim, b: int, codes: list[int], vdd: float) -> tuple[int | None, int]:
+    """Edges from the comparator decision (edge n) to the first edge before which D shows code n,
+    and the number of mismatches at that latency (the functional check of the digital path)."""
+    T = 1 / conditions()["fs"]
+    d = sim.data("digital")
+    t = d["time"]
+    n = len(codes)
+    ts = (np.arange(n) + 0.5) * T - 0.05 * T
+    out = np.zeros(n, int)
+    for j in range(b):
+        out += (np.interp(ts, t, d[f"v(d{j})"]) > vdd / 2).astype(int) << j
+    best = (None, n)
+    for lat in range(1, LATENCY_MAX + 1):
+        # D before edge n + lat + ... : the value read before edge e reflects decisions up to e - lat - 1
+        exp = np.array(codes[: n - lat - 1])
+        got = out[lat + 1:]
+        bad = int(np.sum(got != exp))
+        if bad < best[1]:
+            best = (lat, bad)
+    return best
+
+
+def characterize(form: str = "short", b: int = 6, corners: list[str] | None = None, view: str = "sch",
+                 netlist: tuple | None = None, out: Path | None = None, log=print) -> dict:
+    """Every figure of spec/adc.yaml for adc_b<B> at every corner (view 'sch': the schematic
+    slice array; 'pex': the extracted one, given as netlist = (file, comparator cell, ladder
+    cell)), written to build/results/adc_<view>.json (`out`)."""
+    import json
+    import time
+
+    from ixla.blocks.adc import comp_benches as CB
+    from ixla.sim.ngspice import run_many
+    if form not in FORMS:
+        raise ValueError(f"form must be one of {sorted(FORMS)}, got {form!r}")
+    f = FORMS[form]
+    corners = corners or list(spec_corners())
+    c = conditions()
+    q = lsb(b)
+    T = 1 / c["fs"]
+    tstart = time.time()
+    stage_t = {}
+    net = netlist or slice_netlist(b, view)
+    tag0 = f"{form}_b{b}_{view}"
+
+    # stage 1: static transfer (calibration, transitions, analog power) and comparator decisions
+    t0 = time.time()
+    pnet = CB.write_netlist()
+    calls = [static_call(b, co, f"{tag0}_static_{co}", netlist=net, nbis=f["nbis"]) for co in corners]
+    cdec = []
+    for co in corners:
+        k = corner_of(co)
+        cdec.append(CB.decision_calls(pnet, comp.design(), (k["mos"], int(k["temp"]), k["vdd"]), name=f"adcdec_{co}"))
+    sims = run_many(calls + cdec)
+    st = {co: static_reduce(s, b, corner_of(co)["vdd"], nbis=f["nbis"]) for co, s in zip(corners, sims)}
+    dec = {}
+    for co, s in zip(corners, sims[len(corners):]):
+        k = corner_of(co)
+        dec[co] = CB.decision_reduce(s, (k["mos"], int(k["temp"]), k["vdd"]))
+    stage_t["static"] = time.time() - t0
+    log(f"adc {tag0}: static at {len(corners)} corners in {stage_t['static']:.0f} s")
+
+    # stage 2: sines, input capacitance, digital power
+    t0 = time.time()
+    plans, calls, keys = {}, [], []
+    for co in corners:
+        n, m, mg = f["nyq"]
+        plans[(co, "nyq", 0.0)] = sine_plan(b, n, m, st[co]["thresholds"], margin_lsb=mg)
+    if "typ" in corners:
+        n, m, mg = f["low"]
+        plans[("typ", "low", 0.0)] = sine_plan(b, n, m, st["typ"]["thresholds"], margin_lsb=mg)
+        n, m, mg = f["nyq"]
+        plans[("typ", "nyq", c["jitter"])] = sine_plan(b, n, m, st["typ"]["thresholds"], margin_lsb=mg,
+                                                       jitter=c["jitter"])
+    for key, p in plans.items():
+        co, kind, jit = key
+        keys.append(("sine", key))
+        calls.append(sine_call(b, co, p, st[co]["codes"], f"{tag0}_sine_{co}_{kind}{'_jit' if jit else ''}",
+                               netlist=net))
+    if "typ" in corners:
+        keys.append(("cin", "typ"))
+        calls.append(cin_call(b, "typ", st["typ"]["codes"], f"{tag0}_cin_typ", netlist=net))
+    dcodes = {}
+    for co in corners:
+        p = plans[(co, "nyq", 0.0)]
+        th = st[co]["thresholds"]
+        dcodes[co] = [int(np.sum(v > np.asarray(th))) for v in p["v"][: f["dig_cyc"]]]
+        cck = st[co].get("c_clk_eq")
+        keys.append(("dig", co))
+        calls.append(digital_call(b, co, dcodes[co], cck if cck else 0.0, f"{tag0}_digital_{co}"))
+    res = dict(zip(keys, run_many(calls)))
+    stage_t["dynamic"] = time.time() - t0
+    log(f"adc {tag0}: sines, cin, digital in {stage_t['dynamic']:.0f} s")
+
+    # figures
+    mc = comp_mc()
+    out_c = {}
+    extra = {}
+    for co in corners:
+        s = st[co]
+        k = corner_of(co)
+        ok_all = s["at_bracket_edge"] == 0 and s["missing_codes"] == 0
+        widths = np.diff(s["thresholds"])
+        ncodes = 2 + int(np.sum(widths > 0))
+        p_dig = digital_reduce(res[("dig", co)], k["vdd"], f["dig_cyc"])
+        lat, bad = latency_of(res[("dig", co)], b, dcodes[co], k["vdd"])
+        sn = res[("sine", (co, "nyq", 0.0))]
+        pn = plans[(co, "nyq", 0.0)]
+        mn = spectrum_metrics(sine_codes(sn, b, pn, s["thresholds"]), b, pn["m"])
+        d = dec[co]
+        # the comparator's SR latch holds an unresolved decision through reset; the synchronising
+        # flip-flop samples it T/2 later: the residual input shrinks by exp(-(T/2 - t_su)/tau)
+        tau = max(d["tau"], d["tau_in"]) if np.isfinite(d["tau_in"]) else d["tau"]
+        t_su = 0.1e-9
+        dv = d["dv_meta"] * math.exp(-(T / 2 - t_su) / tau) if tau and np.isfinite(tau) else d["dv_meta"]
+        fig = dict(dnl_max_lsb=s["dnl_max_lsb"], inl_max_lsb=s["inl_max_lsb"], missing_codes=s["missing_codes"],
+                   fs_msps=c["fs"] / 1e6 if ok_all else 0.0, enob_nyq_bit=mn["enob_bit"],
+                   power_w=s["p_analog_w"] + p_dig, p_meta=min(1.0, 2 * dv / q))
+        extra[co] = dict(p_analog_w=s["p_analog_w"], p_ref_w=s["p_ref_w"], p_digital_w=p_dig,
+                         c_clk_eq=s.get("c_clk_eq"), codes=s["codes"], thresholds=s["thresholds"], dnl=s["dnl"],
+                         inl=s["inl"], gain_error=s["gain_error"], code_range_hit=s["code_range_hit"],
+                         nyq=dict(sndr_db=mn["sndr_db"], sfdr_dbc=mn["sfdr_dbc"], steps=pn["nsteps"],
+                                  fin=pn["fin"], spectrum_db=mn["spectrum_db"]),
+                         latency=lat, digital_mismatches=bad, tau=tau, dv_meta_comp=d["dv_meta"],
+                         p_meta_comp=d["p_meta"], t_latch_qlsb=d["t_latch_qlsb"])
+        if co == "typ":
+            pl = plans[("typ", "low", 0.0)]
+            ml = spectrum_metrics(sine_codes(res[("sine", ("typ", "low", 0.0))], b, pl, s["thresholds"]), b, pl["m"])
+            pj = plans[("typ", "nyq", c["jitter"])]
+            mj = spectrum_metrics(sine_codes(res[("sine", ("typ", "nyq", c["jitter"]))], b, pj, s["thresholds"]), b, pj["m"])
+            y = yield_model(s["thresholds"], b, mc["sigma_raw"], mc["sigma_trim"], mc["step"], s["codes"],
+                            n=f["yield_n"])
+            fig.update(resolution_bit=math.log2(ncodes), enob_low_bit=ml["enob_bit"], sfdr_dbc=ml["sfdr_dbc"],
+                       lin_yield_pct=y["yield_pct"], fom_j=fig["power_w"] / (2 ** ml["enob_bit"] * c["fs"]),
+                       cin_f=cin_reduce(res[("cin", "typ")]),
+                       latency_cycles=float(lat) if lat is not None and bad == 0 else float("nan"))
+            extra[co].update(low=dict(sndr_db=ml["sndr_db"], enob_bit=ml["enob_bit"], sfdr_dbc=ml["sfdr_dbc"],
+                                      fin=pl["fin"], spectrum_db=ml["spectrum_db"], n=pl["n"], m=pl["m"]),
+                             nyq_jitter=dict(enob_bit=mj["enob_bit"], sndr_db=mj["sndr_db"], jitter=c["jitter"]),
+                             mc=dict(model=y["yield_pct"], n=y["n"], range_hit_pct=y["range_hit_pct"],
+                                     dnl_max=y["dnl_max"][:500], inl_max=y["inl_max"][:500], comp=mc))
+        out_c[co] = fig
+    doc = dict(block="adc", cell=C.cell_name(b), b=b, form=form, view=view, corners=out_c, detail=extra,
+               stage_seconds=stage_t, seconds=time.time() - tstart)
+    path = Path(out or BUILD / "results" / f"adc_{view}.json")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(doc, indent=1, default=float))
+    tmp.replace(path)
+    log(f"adc {tag0}: {path} in {doc['seconds']:.0f} s")
+    return doc
+
+
+def main(argv=None) -> int:
+    """python -m ixla.blocks.adc.adc_benches [--form short|long] [--b B] [corner ...]: every
+    figure of the table into build/results/adc_sch.json."""
+    import argparse
+    ap = argparse.ArgumentParser(prog="python -m ixla.blocks.adc.adc_benches")
+    ap.add_argument("--form", default="short", choices=sorted(FORMS))
+    ap.add_argument("--b", type=int, default=6)
+    ap.add_argument("corners", nargs="*")
+    a = ap.parse_args(argv)
+    if a.b not in C.BITS:
+        ap.error(f"--b must be one of {C.BITS}")
+    characterize(a.form, a.b, corners=a.corners or None)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
