@@ -463,12 +463,14 @@ FORMS = {
 MC_SEED = 20261216
 
 
-def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int | None = None):
+def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int | None = None,
+            cached_only: bool = False):
     """Run the decks (bench, tag, params) in parallel on the cores this process may use.  Returns
     ({key: Sim} of the decks that finished, {key: error message} of those that failed): one failed
     deck costs its own figures, not the whole corner loop.  resume=True reuses a deck already run
     in build/sim/<tag>/ when its text (which names the netlist by its content hash) is the same
-    and every file it writes is there."""
+    and every file it writes is there; cached_only=True runs nothing new (a deck not already run
+    is reported as an error: collects what an interrupted run finished)."""
     from concurrent.futures import ThreadPoolExecutor
 
     from ixla.sim.ngspice import BUILD as SIMBUILD
@@ -483,6 +485,8 @@ def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int |
             if deck.is_file() and log.is_file() and deck.read_text() == text and \
                     all((d / f).is_file() for f in promised_files(text)):
                 return Sim(deck, log.read_text())
+        if cached_only:
+            raise RuntimeError("not run (cached_only: no finished deck of this text)")
         return run_bench(bench, tg, **prm)
 
     sims, errors = {}, {}
@@ -497,7 +501,8 @@ def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int |
 
 
 def characterize(form: str = "short", p: comp.CompParams | None = None, netlist: Path | None = None,
-                 out: Path | None = None, corners=None, resume: bool | None = None) -> dict:
+                 out: Path | None = None, corners=None, resume: bool | None = None,
+                 cached_only: bool = False) -> dict:
     """Run every comparator bench over the form's corners and reduce them (JSON-able dict).  A
     deck that fails is listed under "errors" and its figures are missing (None); resume (default:
     the long form) reuses identical decks already run (run_all)."""
@@ -544,7 +549,7 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
     # longest decks first (decision, Monte Carlo), so the short ones fill the cores at the end
     order = sorted(range(len(keys)), key=lambda i: {"dec": 0, "mc": 1}.get(keys[i][0], 2))
     keys, calls = [keys[i] for i in order], [calls[i] for i in order]
-    sims, errors = run_all(calls, keys, resume=resume)
+    sims, errors = run_all(calls, keys, resume=resume or cached_only, cached_only=cached_only)
 
     def red(k, fn, *args):
         return fn(sims[k], *args) if k in sims else None
@@ -590,8 +595,10 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
                  shapiro_p_raw=_shapiro(raw), shapiro_p_trim=_shapiro(tr),
                  yield_trim=linearity_yield(float(tr.std(ddof=1)) / q, n=40_000))
     res["mc"] = mc
-    res["errors"] = {"/".join(map(str, k)): v for k, v in errors.items()}
-    res["run"] = dict(decks=len(calls), failed=len(errors), workers=jobs(), wall_s=round(time.time() - t_start, 1))
+    res["errors"] = {" ".join("/".join(map(str, x)) if isinstance(x, tuple) else str(x) for x in k): v
+                     for k, v in errors.items()}
+    res["run"] = dict(decks=len(calls), failed=len(errors), workers=jobs(), wall_s=round(time.time() - t_start, 1),
+                      cached_only=cached_only)
     if out:
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).write_text(json.dumps(res, indent=1))
@@ -803,13 +810,15 @@ def write_doc(res: dict, md: Path) -> Path:
     return md
 
 
-def plot_hist(res: dict, png: Path, key: str | None = None) -> Path:
+def plot_hist(res: dict, png: Path, key: str | None = None) -> Path | None:
     """Histogram of the raw and the calibrated offset (the typical corner's Monte Carlo) with the
     Gaussian of the same mean and sigma, and the Shapiro-Wilk p-value."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    key = key or next(k for k in res["mc"] if k.startswith("mos_tt/27/1.2@+0.0"))
+    key = key or next((k for k in res["mc"] if k.startswith("mos_tt/27/1.2@+0.0")), next(iter(res["mc"]), None))
+    if key is None:
+        return None
     m = res["mc"][key]
     fig, axs = plt.subplots(1, 2, figsize=(10, 3.8))
     for ax, what, col in ((axs[0], "raw", "tab:blue"), (axs[1], "trimmed", "tab:green")):

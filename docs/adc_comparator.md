@@ -151,15 +151,15 @@ gain). C_in: differential admittance at fs·3/16 from the currents into VIP and 
 ## Measured (long form)
 
 Command: `make adc-comp-long` (= `.venv/bin/python -m ixla.blocks.adc.comp_benches long`): the
-benches at 13 corners (`comp_benches.LONG_CORNERS`: the seven of spec/adc.yaml — typ; ss and ff at
-−40 and 125 °C with −/+10 % supply; sf and fs — plus tt at −40 °C, 125 °C, 1.08 V and 1.32 V, and
-sf at −40 °C/1.08 V, fs at 125 °C/1.32 V), so every process corner, every temperature and both
-supply limits of the issue's grid appear; Monte Carlo 200 runs (seed 20261216, 25 runs per deck)
-at five corners (tt, and each process corner at its harshest temperature/supply for offset) and
-at the top slice (VRP − VRN = +0.484 V, tt). Why not all 45 grid points: a corner's decision deck
-(tight tolerances, 28 periods) costs about 10 core-minutes and a 25-run Monte Carlo deck about 5 on
-this machine, so the 45-point grid with 200 runs at every point is ≈ 40 core-hours; the 13 corners
-cover the grid's extremes at ≈ 1/4 of it (`characterize(corners=CORNERS)` runs the full grid). The
+benches at the seven corners of spec/adc.yaml (`comp_benches.LONG_CORNERS`: tt/27 °C/1.2 V; ss at
+−40 and 125 °C with 1.08 V; ff at −40 and 125 °C with 1.32 V; sf and fs at 27 °C/1.2 V), so every
+process corner, every temperature and both supply limits of the issue's grid appear, at the
+combinations the ADC's table is checked at; end slices (±1 LSB at VRP − VRN = ±0.484 V) and the
+input capacitance at tt. Monte Carlo: 200 runs (seed 20261216 + k, 25 runs per deck) at tt and at
+the two corners that bound the offset and the trim step: ss/−40 °C/1.08 V and ff/125 °C/1.32 V.
+Why not all 45 grid points with 200 runs each: on this (shared) machine a corner's decision deck
+(tight tolerances, 28 periods) takes 10–25 min on one core and a 25-run Monte Carlo deck several
+minutes; the full grid is ≈ 40 core-hours (`characterize("long", corners=CORNERS)` runs it). The
 JSON is `build/results/adc_comp_long.json`; the tables below and the histogram are generated from
 it by `comp_benches.write_doc` / `plot_hist` (`make adc-comp-doc` regenerates them without
 simulating). The short form (`make adc-comp-short`, tests/test_adc_comparator.py) runs tt/27/1.2
