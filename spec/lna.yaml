@@ -8,6 +8,21 @@ corners:
   typ:  {hbt: hbt_typ, mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00}
   slow: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90}
   fast: {hbt: hbt_bcs, mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10}
+# The full PVT matrix a designer signs off (ixla.check.spec): every combination of the device
+# corners the cell uses (npn13G2; lv nmos in the bias mirror, which has no pmos, so mos_sf/mos_fs
+# equal mos_ss/mos_ff for it; rppd/rhigh resistors; cmim) x temperature x supply: 729 corners.
+# The long form (make lna-pvt) runs all of them on the schematic and the reduced extracted
+# netlist and records the worst corner per row and view in spec/worst/lna.yaml; those corners
+# join the named ones above, so the short form (CI) runs typ + them and the checker holds
+# every `all` row there.
+pvt:
+  hbt: [hbt_typ, hbt_wcs, hbt_bcs]
+  mos: [mos_tt, mos_ss, mos_ff]
+  res: [res_typ, res_wcs, res_bcs]
+  cap: [cap_typ, cap_wcs, cap_bcs]
+  temp: [-40, 27, 125]
+  supply: [0.9, 1.0, 1.1]
+  worst: worst/lna.yaml
 band_hz: [0.5e+9, 3.0e+9]
 # result files build/results/lna_<suffix>.json per view
 views: {schematic: sch, extracted: pex, layout: layout}

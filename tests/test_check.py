@@ -55,13 +55,13 @@ def test_cli_exit_code_and_json(tmp_path):
     for view, corners in res.items():
         (tmp_path / f"lna_{ {'schematic': 'sch', 'extracted': 'pex'}.get(view, view)}.json").write_text(
             json.dumps({"corners": corners}))
-    p = subprocess.run(IXLA + ["check", "--results", str(tmp_path), "--json"], capture_output=True, text=True)
+    p = subprocess.run(IXLA + ["check", "--block", "lna", "--results", str(tmp_path), "--json"], capture_output=True, text=True)
     assert p.returncode == 0
     rows = json.loads(p.stdout)["checks"]
     assert set(rows[0]) >= {"row", "corner", "value", "unit", "limit", "brief", "margin", "pass", "view"}
     res["schematic"]["typ"]["nf_max_db"] = 1.3
     (tmp_path / "lna_sch.json").write_text(json.dumps({"corners": res["schematic"]}))
-    assert subprocess.run(IXLA + ["check", "--results", str(tmp_path)], capture_output=True).returncode == 1
+    assert subprocess.run(IXLA + ["check", "--block", "lna", "--results", str(tmp_path)], capture_output=True).returncode == 1
 
 
 def test_malformed_spec_is_one_clear_error(tmp_path):

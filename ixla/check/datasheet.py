@@ -64,7 +64,7 @@ def _table(spec, rows) -> list[str]:
         margins = [x["margin"] for x in mine if x["margin"] is not None]
         ok = all(x["pass"] for x in mine)
         L.append(f"| {r['name']} | {r['condition']} | {sign} {r['limit']:g} {r['unit']} | "
-                 f"{sign} {r['brief']:g} {r['unit']} | " + " | ".join(cells) +
+                 + ("none | " if r.get("brief") is None else f"{sign} {r['brief']:g} {r['unit']} | ") + " | ".join(cells) +
                  f" | {(format(min(margins), '+.3g') if margins else 'missing')} | {'PASS' if ok else 'FAIL'} |")
     return L
 
@@ -72,7 +72,8 @@ def _table(spec, rows) -> list[str]:
 def _corners_line(spec) -> str:
     def dev(v):
         return "/".join(v[k] for k in ("hbt", "mos", "res", "cap") if k in v)
-    return "Corners: " + "; ".join(f"**{k}**: {dev(v)}, {v['temp']:g} °C, {v['supply']:g}×VCC"
+    worst = set(spec_mod.worst_corners(spec))
+    return "Corners: " + "; ".join(f"**{k}**{' (PVT worst)' if k in worst else ''}: {dev(v)}, {v['temp']:g} °C, {v['supply']:g}×VCC"
                                    for k, v in spec["corners"].items())
 
 
@@ -86,7 +87,40 @@ def pinout(ctx: Context) -> list[str]:
             + [f"| {p} | {role.get(p, '')} |" for p in m.group(2).split()] + [""])
 
 
-GENERIC = {"pinout": pinout}
+def pvt(ctx: Context) -> list[str]:
+    """The PVT matrix (spec `pvt`) and its recorded worst corner per row and view (the long
+    form's values), and whether this run's short form, which runs them, passes there."""
+    spec = ctx.spec
+    matrix = spec_mod.pvt_matrix(spec)
+    if not matrix:
+        return []
+    p = spec["pvt"]
+    axes = "; ".join(f"{k}: {', '.join(map(str, p[k]))}" for k in ("hbt", "mos", "res", "cap", "temp", "supply") if k in p)
+    L = ["## PVT matrix and worst corners", "",
+         f"{len(matrix)} corners ({axes}; supply as a factor of nominal). Corner names: one letter per "
+         "device corner, hbt mos res cap (t typ/tt, w wcs, b bcs, s ss, f ff), then °C and supply factor.", ""]
+    worst = spec.get("_worst") or {}
+    if not worst:
+        return L + [f"Worst corners not recorded yet (spec/{p.get('worst', '?')}: run the long form).", ""]
+    views = [v for v in spec["views"] if v != "layout"]
+    L += ["Worst corner of each row over the whole matrix (long form, recorded in "
+          f"spec/{p['worst']}); this run's value at that corner:", "",
+          "| row | " + " | ".join(f"worst corner ({v}) | long form | this run" for v in views) + " |",
+          "|---|" + "---|---|---|" * len(views)]
+    for r in spec["rows"]:
+        if r["id"] not in worst:
+            continue
+        cells = []
+        for v in views:
+            w = worst[r["id"]].get(v)
+            x = next((x for x in ctx.rows if x["row"] == r["id"] and x["view"] == v and w and x["corner"] == w["corner"]), None)
+            cells += ["—", "—", "—"] if not w else [w["corner"], f"{w['value']:.4g} {r['unit']}",
+                                                    _fmt(x and x["value"])]
+        L.append(f"| {r['name']} | " + " | ".join(cells) + " |")
+    return L + [""]
+
+
+GENERIC = {"pinout": pinout, "pvt": pvt}
 
 
 def _plots(ctx: Context) -> list[str]:

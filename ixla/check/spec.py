@@ -15,6 +15,15 @@ Top level:
     band_hz     optional [f_lo, f_hi]
     pins        optional pin -> function (datasheet's pinout)
     datasheet   optional: path, sections, plots (ixla.check.datasheet)
+    pvt         optional: a full PVT matrix, the cartesian product of its axes
+                    hbt, mos, res, cap   lists of device corners (an absent axis: not varied)
+                    temp                 list of °C;  supply: list of factors of the nominal supply
+                    worst                the generated record of the matrix's worst corners, a path
+                                         under spec/ (e.g. worst/lna.yaml; written by the block's
+                                         long form, committed)
+                Matrix corners are named by pvt_name(); the recorded worst ones join `corners`
+                (so rows with `corners: all` are checked there, and the short form runs them);
+                pvt_matrix(spec) gives every corner of the matrix for the long form.
 """
 from __future__ import annotations
 
@@ -26,9 +35,9 @@ from ixla.schema import read_yaml  # noqa: F401  (also used by ixla.check.unmet)
 
 UNMET_FILE = "unmet.yaml"     # spec/unmet.yaml: the one list of figures not yet met (not a block)
 TOP_REQUIRED = {"block", "title", "corners", "views", "rows"}
-TOP_OPTIONAL = {"band_hz", "pins", "datasheet"}
-ROW_KEYS = {"id", "name", "unit", "kind", "brief", "limit", "condition", "corners", "bench", "measure"}
-ROW_OPTIONAL = {"scale", "reason", "strict", "views"}
+TOP_OPTIONAL = {"band_hz", "pins", "datasheet", "pvt"}
+ROW_KEYS = {"id", "name", "unit", "kind", "limit", "condition", "corners", "bench", "measure"}
+ROW_OPTIONAL = {"brief", "scale", "reason", "strict", "views"}     # no brief: the brief gives no figure (reason required)
 CORNER_KEYS = {"temp", "supply"}
 CORNER_OPTIONAL = {"hbt", "mos", "res", "cap"}
 DEVICE_CORNERS = {
@@ -47,17 +56,20 @@ def _schema():
     corner = Map({"temp": Num(-60, 175, "°C"), "supply": Num(0.5, 1.5)},
                  {k: Word(*sorted(v)) for k, v in DEVICE_CORNERS.items()})
     row = Map({"id": Str(), "name": Str(), "unit": Word(*sorted(UNITS)), "kind": Word("min", "max"),
-               "brief": Num(), "limit": Num(), "condition": Str(), "corners": Either(Word("all"), ListOf(Str(), 1)),
+               "limit": Num(), "condition": Str(), "corners": Either(Word("all"), ListOf(Str(), 1)),
                "bench": Str(), "measure": Str()},
-              {"scale": Num(), "reason": Str(), "strict": Bool(), "views": ListOf(Word(*sorted(VIEW_NAMES)), 1)})
+              {"brief": Num(), "scale": Num(), "reason": Str(), "strict": Bool(), "views": ListOf(Word(*sorted(VIEW_NAMES)), 1)})
     panel = Map({"curves": Str(), "x": Str(), "y": Str()},
                 {"x_scale": Num(), "xlabel": Str(), "title": Str(), "limit_rows": ListOf(Str()), "legend": Bool()})
     plot = Map({"file": Str(), "panels": ListOf(panel, 1)},
                {"size": ListOf(Num(1, 40), 2), "colours": DictOf(Str())})
+    pvt = Map({"temp": ListOf(Num(-60, 175, "°C"), 1), "supply": ListOf(Num(0.5, 1.5), 1)},
+              {**{k: ListOf(Word(*sorted(v)), 1) for k, v in DEVICE_CORNERS.items()}, "worst": Str()})
     return Map({"block": Str(), "title": Str(), "corners": DictOf(corner, 1),
                 "views": DictOf(Str(), 1), "rows": ListOf(row, 1)},
                {"family": Str(), "band_hz": ListOf(Num(1.0, 1e12, "Hz"), 2), "pins": DictOf(Str()),
-                "datasheet": Map({"path": Str()}, {"sections": ListOf(Str()), "plots": ListOf(plot)})})
+                "datasheet": Map({"path": Str()}, {"sections": ListOf(Str()), "plots": ListOf(plot)}),
+                "pvt": pvt})
 
 
 def validate(spec, path) -> dict:
@@ -82,8 +94,8 @@ def validate(spec, path) -> dict:
         where = f"row {i} ({r['id']})"
         if ids.count(r["id"]) > 1:
             bad(where, "id used twice")
-        if r["limit"] != r["brief"] and not r.get("reason"):
-            bad(where, "limit differs from the brief's figure without a 'reason' (docs/)")
+        if r["limit"] != r.get("brief") and not r.get("reason"):
+            bad(where, "limit differs from the brief's figure (or the brief gives none) without a 'reason' (docs/)")
         rv = r.get("views", [v for v in spec["views"] if v != "layout"])
         if not rv or set(rv) - set(spec["views"]):
             bad(f"{where}.views", f"must be a list of defined views ({', '.join(spec['views'])}), got {rv!r}")
@@ -108,8 +120,74 @@ def load(block: str = "lna", path: Path | None = None) -> dict:
         raise UsageError(f"spec {path}: no such file (blocks with a spec: {', '.join(blocks()) or 'none'})")
     spec = validate(read_yaml(path), path)
     spec["_path"] = str(path)
+    spec["_worst"] = {}
+    if "pvt" in spec:
+        _add_worst(spec, path)
     spec["_corner_names"] = list(spec["corners"])
     return spec
+
+
+# ---- the PVT matrix ----
+
+_SHORT = {"typ": "t", "wcs": "w", "bcs": "b", "tt": "t", "ss": "s", "ff": "f", "sf": "sf", "fs": "fs"}
+
+
+def pvt_name(c: dict) -> str:
+    """Name of a matrix corner: one letter per device corner in the order hbt mos res cap
+    (t typ/tt, w wcs, b bcs, s ss, f ff, sf, fs), then temperature and supply factor, e.g.
+    `wsbb_125C_0.9V` = hbt_wcs mos_ss res_bcs cap_bcs, 125 °C, 0.9 x nominal supply."""
+    dev = "".join(_SHORT[c[k].split("_", 1)[1]] for k in ("hbt", "mos", "res", "cap") if k in c)
+    return f"{dev}_{c['temp']:g}C_{c['supply']:g}V"
+
+
+def pvt_matrix(spec: dict) -> dict:
+    """name -> corner of every point of the spec's PVT matrix ({} without `pvt`)."""
+    import itertools
+    pvt = spec.get("pvt")
+    if not pvt:
+        return {}
+    axes = [k for k in ("hbt", "mos", "res", "cap") if k in pvt]
+    out = {}
+    for combo in itertools.product(*(pvt[k] for k in axes), pvt["temp"], pvt["supply"]):
+        c = dict(zip(axes, combo[:len(axes)]), temp=combo[-2], supply=combo[-1])
+        out[pvt_name(c)] = c
+    return out
+
+
+def worst_path(spec: dict) -> Path | None:
+    w = (spec.get("pvt") or {}).get("worst")
+    return SPEC / w if w else None
+
+
+def _add_worst(spec: dict, path) -> None:
+    """Read the recorded worst corners (spec/<pvt.worst>): {rows: {row: {view: {corner, value}}}};
+    each corner must be a point of the matrix; add them to `corners` (names not yet defined)."""
+    wp = worst_path(spec)
+    if wp is None or not wp.is_file():
+        return
+    data = read_yaml(wp)
+    matrix = pvt_matrix(spec)
+    ids = {r["id"] for r in spec["rows"]}
+    rows = (data or {}).get("rows") if isinstance(data, dict) else None
+    if not isinstance(rows, dict):
+        raise UsageError(f"{wp}: rows: must map row ids to {{view: {{corner, value}}}} (regenerate it: the block's long form)")
+    for rid, per_view in rows.items():
+        if rid not in ids:
+            raise UsageError(f"{wp}: rows.{rid}: no such row in spec {path}")
+        if not isinstance(per_view, dict):
+            raise UsageError(f"{wp}: rows.{rid}: must map views to {{corner, value}}")
+        for view, w in per_view.items():
+            cn = w.get("corner") if isinstance(w, dict) else None
+            if cn not in matrix:
+                raise UsageError(f"{wp}: rows.{rid}.{view}.corner: {cn!r} is not a corner of spec {path}'s pvt matrix")
+            spec["corners"].setdefault(cn, matrix[cn])
+    spec["_worst"] = rows
+
+
+def worst_corners(spec: dict) -> list[str]:
+    """The matrix corners recorded as worst for some row (in `corners` order)."""
+    names = {w["corner"] for per_view in spec.get("_worst", {}).values() for w in per_view.values()}
+    return [c for c in spec["corners"] if c in names]
 
 
 def blocks() -> list[str]:

@@ -53,7 +53,7 @@ def evaluate(spec: dict, results: dict) -> list[dict]:
                     margin, passed = None, False
                 rows.append({"block": spec["block"], "row": r["id"], "name": r["name"], "corner": corner,
                              "view": view, "value": v if ok else None, "unit": r["unit"],
-                             "limit": r["limit"], "kind": r["kind"], "brief": r["brief"],
+                             "limit": r["limit"], "kind": r["kind"], "brief": r.get("brief"),
                              "margin": margin, "pass": passed})
     if len(rows) != expected(spec):     # cannot happen by construction; a guard against edits
         raise AssertionError(f"{len(rows)} checks evaluated, {expected(spec)} expected")
@@ -70,7 +70,7 @@ def format_table(rows: list[dict], unmet: set | None = None) -> str:
         mar = "" if x["margin"] is None else f"{x['margin']:+.3g}"
         res = "PASS" if x["pass"] else ("FAIL (unmet list)" if key(x) in unmet else "FAIL")
         out.append(f"{x['row']:<16} {x['view']:<10} {x['corner']:<7} {val:>10} "
-                   f"{sign + format(x['limit'], 'g'):>11} {sign + format(x['brief'], 'g'):>11} {mar:>9}  "
+                   f"{sign + format(x['limit'], 'g'):>11} {('—' if x['brief'] is None else sign + format(x['brief'], 'g')):>11} {mar:>9}  "
                    f"{res} {x['unit']}")
     n_fail = sum(not x["pass"] for x in rows)
     out.append(f"{len(rows) - n_fail} passed, {n_fail} failed, of {len(rows)} checks")

@@ -27,11 +27,14 @@ K, T0 = 1.380649e-23, 290.0
 
 FORMS = {
     "short": dict(sp_npts=20, band_npts=11, noise_npts=11, amps_dbm=(-45, -33, -30, -27, -24, -21, -18),
-                  mc_runs=20, tstop=6e-9, tstep=4e-12, nper=6),
+                  mc_runs=20, tstop=6e-9, tstep=4e-12, nper=6,
+                  ip3_dbm=(-40, -35), ip3_settle=3e-9, ip3_windows=1),
     "long": dict(sp_npts=40, band_npts=51, noise_npts=51,
                  amps_dbm=tuple(range(-45, -29, 5)) + tuple(range(-30, -13, 1)),
-                 mc_runs=200, tstop=12e-9, tstep=2e-12, nper=12),
+                 mc_runs=200, tstop=12e-9, tstep=2e-12, nper=12,
+                 ip3_dbm=(-45, -40, -35), ip3_settle=6e-9, ip3_windows=2),
 }
+IP3_SPACING_HZ = 100e6      # two tones at fin -/+ spacing/2 (1.95 and 2.05 GHz for the 2 GHz row)
 
 
 def _design_schema():
@@ -140,6 +143,7 @@ def reduce_sp(d: dict, band) -> dict:
     st = _in_band(f, 0.05e9, 20e9)
     mu, k, delta, mu_p = mu_k(d["S_1_1"], d["S_1_2"], d["S_2_1"], d["S_2_2"])
     return {"s21_min_db": float(_db(d["S_2_1"][b]).min()), "s21_max_db": float(_db(d["S_2_1"][b]).max()),
+            "s12_max_db": float(_db(d["S_1_2"][b]).max()),
             "s11_max_db": float(_db(d["S_1_1"][b]).max()), "s22_max_db": float(_db(d["S_2_2"][b]).max()),
             "nf_sp_max_db": float(np.real(d["NF"][b]).max()),
             "mu_min": float(mu[st].min()), "mu_prime_min": float(mu_p[st].min()), "k_min": float(k[st].min()), "delta_max": float(delta[st].max())}
@@ -237,7 +241,52 @@ def _tran_sweep(amps, fin, tstep, tstop) -> str:
     return "\n".join(out)
 
 
-ALL_BENCHES = ("sp_band", "sp_wide", "noise", "op", "p1db", "mc")
+def iip3(sims, amps_dbm, f1, f2, window, tstop) -> dict:
+    """IIP3 (dBm, available power per tone) of a two-tone run per amplitude: the tones and the
+    third-order products from a DFT over the last `window` seconds (whole periods of f2 - f1);
+    IIP3 = Pin + (Pout(tone) - Pout(IM3))/2 with the weaker tone and the stronger product; the
+    row takes the lowest amplitude's value, the others show the 3:1 slope holds."""
+    out = []
+    for k, pin in enumerate(amps_dbm):
+        d = sims.data(f"tran_{k}")
+        t, y = d["time"], d["v(out)"] if "v(out)" in d else list(d.values())[1]
+        sel = t >= tstop - window - 1e-15
+        ts, ys = t[sel], y[sel]
+
+        def amp(f):
+            w = 2 * math.pi * f
+            c = 2 * np.trapezoid(ys * np.cos(w * ts), ts) / (ts[-1] - ts[0])
+            s_ = 2 * np.trapezoid(ys * np.sin(w * ts), ts) / (ts[-1] - ts[0])
+            return 10 * math.log10(max(c * c + s_ * s_, 1e-300) / (2 * 50) / 1e-3)
+        pf = min(amp(f1), amp(f2))
+        pim = max(amp(2 * f1 - f2), amp(2 * f2 - f1))
+        out.append({"pin_dbm": pin, "pout_dbm": pf, "pim3_dbm": pim, "iip3_dbm": pin + (pf - pim) / 2})
+    slope = None
+    if len(out) >= 2:
+        a, b = out[0], out[-1]
+        slope = (b["pim3_dbm"] - a["pim3_dbm"]) / (b["pin_dbm"] - a["pin_dbm"])
+    return {"iip3_dbm": out[0]["iip3_dbm"], "oip3_dbm": out[0]["iip3_dbm"] + out[0]["pout_dbm"] - out[0]["pin_dbm"],
+            "ip3_im3_slope": slope, "ip3_sweep": out}
+
+
+def _two_tone_sweep(amps_dbm, f1, f2, tstep, tstop) -> str:
+    out = []
+    for k, p in enumerate(amps_dbm):
+        a = math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10))
+        out += [f"alter @vin[sin] = [ 0 {a:.6g} {f1:.6g} ]", f"alter @vin2[sin] = [ 0 {a:.6g} {f2:.6g} ]",
+                f"tran {tstep:.4g} {tstop:.4g} 0 {tstep:.4g}", "linearize v(out)",
+                f"wrdata tran_{k}.dat v(out)", "destroy all"]
+    return "\n".join(out)
+
+
+def ip3_setup(fm: dict, fin: float) -> tuple[float, float, float, float]:
+    """(f1, f2, window, tstop) of the two-tone bench around fin."""
+    f1, f2 = fin - IP3_SPACING_HZ / 2, fin + IP3_SPACING_HZ / 2
+    window = fm["ip3_windows"] / IP3_SPACING_HZ
+    return f1, f2, window, fm["ip3_settle"] + window
+
+
+ALL_BENCHES = ("sp_band", "sp_wide", "noise", "op", "p1db", "iip3", "mc")
 
 
 def characterize(netlist: Path | None = None, cell: str | None = None, view: str = "sch",
@@ -289,6 +338,10 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             calls.append(("tran_lna_p1db.cir", f"{t}_p1db",
                           dict(base, fin=fin, sweep=_tran_sweep(amps, fin, fm["tstep"], tstop))))
             index.append((cn, "p1db"))
+            f1, f2, window, t3 = ip3_setup(fm, fin)
+            calls.append(("tran_lna_iip3.cir", f"{t}_iip3",
+                          dict(base, f1=f1, f2=f2, sweep=_two_tone_sweep(fm["ip3_dbm"], f1, f2, fm["tstep"], t3))))
+            index.append((cn, "iip3"))
             calls.append(("mc_lna_bias.cir", f"{t}_mc",
                           dict(base, corner=corner_block(c, mismatch=True), runs=fm["mc_runs"],
                                seed=dsg["mc_seed"], fnf=fnf, fnf2=fnf2)))
@@ -304,7 +357,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             d = sim.data("sp")
             red = reduce_sp(d, band)
             r.update({k: red[k] for k in ("s21_min_db", "s21_max_db", "s11_max_db", "s22_max_db",
-                                          "nf_sp_max_db")})
+                                          "s12_max_db", "nf_sp_max_db")})
             r["curves"] = {"f_hz": d["frequency"].tolist(), "s21_db": _db(d["S_2_1"]).tolist(),
                            "s11_db": _db(d["S_1_1"]).tolist(), "nf_sp_db": np.real(d["NF"]).tolist()}
         elif what == "sp_wide":
@@ -323,6 +376,9 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             r.update(p1db(sim, amps, fin, fm["nper"], tstop))
             if fin != P1DB_HZ:
                 r["p1db_hz"] = fin
+        elif what == "iip3":
+            f1, f2, window, t3 = ip3_setup(fm, fin)
+            r.update(iip3(sim, fm["ip3_dbm"], f1, f2, window, t3))
         elif what == "mc":
             d = _read_print(sim.text("mc.txt"), ("icc", "vin", "nf", "s21"))
             d["icc"] = d["icc"] + params.iref          # supply current including IREF
@@ -365,6 +421,155 @@ def check(results: dict, spec_: dict | None = None) -> list[str]:
     return bad
 
 
+# ---- the full PVT matrix (spec `pvt`): long form, and the record of its worst corners ----
+
+PVT_BENCHES = ("sp_band", "sp_wide", "noise", "op")     # the benches of the rows checked at `all`
+
+
+def pvt_results(chip, view: str) -> Path:
+    return BUILD / "results" / f"{chip.block}_pvt_{view}.json"
+
+
+def _pvt_points(points, dsg, band, fm) -> str:
+    """The control block of pvt_lna.cir: per (temp, supply factor) point k the benches."""
+    out = []
+    for k, (t, sup) in enumerate(points):
+        v = round(dsg["vcc"] * sup, 4)
+        out += [f"option temp={t:g}", f"alter vcc dc={v:g}", f"alter vccw dc={v:g}", f"alter vccn dc={v:g}",
+                "op", f"print all > op_{k}.txt", f"print -i(vcc) > icc_{k}.txt",
+                f"sp lin {fm['band_npts']} {band[0]:.6g} {band[1]:.6g}",
+                f"wrdata spb_{k}.dat S_1_1 S_2_1 S_1_2 S_2_2",
+                f"sp dec {fm['sp_npts']} 0.05e9 20e9",
+                f"wrdata spw_{k}.dat S_3_3 S_4_3 S_3_4 S_4_4",
+                f"noise v(outn) vin lin {fm['noise_npts']} {band[0]:.6g} {band[1]:.6g}",
+                "setplot noise1", f"wrdata noise_{k}.dat inoise_spectrum", "destroy all"]
+    return "\n".join(out)
+
+
+def pvt_figures(sim, k: int, temp: float, params: LnaParams, band) -> dict:
+    """The figures of point k of a pvt_lna.cir run (those of sp_band, sp_wide, noise and op)."""
+    b = sim.data(f"spb_{k}")
+    f = b["frequency"]
+    ib = _in_band(f, *band)
+    r = {"s21_min_db": float(_db(b["S_2_1"][ib]).min()), "s21_max_db": float(_db(b["S_2_1"][ib]).max()),
+         "s11_max_db": float(_db(b["S_1_1"][ib]).max()), "s22_max_db": float(_db(b["S_2_2"][ib]).max()),
+         "s12_max_db": float(_db(b["S_1_2"][ib]).max())}
+    w = sim.data(f"spw_{k}")
+    mu, kk, delta, mu_p = mu_k(w["S_3_3"], w["S_3_4"], w["S_4_3"], w["S_4_4"])
+    r.update(mu_min=float(mu.min()), mu_prime_min=float(mu_p.min()), k_min=float(kk.min()), delta_max=float(delta.max()))
+    nf = nf_from_noise(sim.data(f"noise_{k}"), temp)
+    r.update(nf_max_db=float(nf.max()), nf_min_db=float(nf.min()))
+    r.update(reduce_op(sim.text(f"op_{k}.txt"), params))
+    r["vcc_current_a"] = abs(float(sim.text(f"icc_{k}.txt").split("=")[-1]))
+    r["supply_current_a"] = r["vcc_current_a"] + params.iref
+    return r
+
+
+def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "sch", chip=None,
+            form: str = "short") -> dict:
+    """Every corner of the spec's PVT matrix (ixla.check.spec.pvt_matrix) through the AC/noise/
+    DC benches (those of PVT_BENCHES, one pvt_lna.cir run per process corner covering its
+    temperatures and supplies), in parallel; writes build/results/<block>_pvt_<view>.json
+    ({corners: {name: figures}}) and returns its corners."""
+    import time
+    from ixla.check import spec as spec_mod
+    from ixla.errors import UsageError
+    chip = _chip(chip)
+    dsg, sp_ = chip.design, chip.spec
+    matrix = spec_mod.pvt_matrix(sp_)
+    if not matrix:
+        raise UsageError(f"spec {sp_['_path']}: no 'pvt' matrix to run")
+    fm = FORMS[form]
+    params = LnaParams(**dsg["params"])
+    if netlist is None:
+        netlist = write(params.n, params.ic, block=chip.block,
+                        **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
+    cell = cell or cell_name(params.n, chip.block)
+    band = chip.band
+    groups: dict = {}
+    for name, c in matrix.items():
+        key = tuple((k, c[k]) for k in ("hbt", "mos", "res", "cap") if k in c)
+        groups.setdefault(key, []).append(name)
+    t0 = time.monotonic()
+    calls = []
+    for key, names in groups.items():
+        points = [(matrix[n]["temp"], matrix[n]["supply"]) for n in names]
+        proc = dict(key)
+        pname = "".join(n.split("_")[0] for n in names[:1])
+        calls.append(("pvt_lna.cir", f"{chip.block}_pvt_{view}_{form}_{pname}",
+                      dict(netlist=Path(netlist).resolve(), cell=cell, corner=corner_block(proc),
+                           match=match_netlist(dsg["match"]), vcc=dsg["vcc"], iref=params.iref,
+                           points=_pvt_points(points, dsg, band, fm))))
+    res = {}
+    for (key, names), sim in zip(groups.items(), run_many(calls)):
+        for k, n in enumerate(names):
+            c = matrix[n]
+            res[n] = {"vcc_v": _vcc(dsg, c), "temp_c": c["temp"], "iref_a": params.iref,
+                      **pvt_figures(sim, k, c["temp"], params, band)}
+    out = pvt_results(chip, view)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"form": form, "view": view, "netlist": str(netlist),
+                               "seconds": round(time.monotonic() - t0, 1), "corners": res}, indent=0))
+    return res
+
+
+def worst_of(spec_: dict, results: dict) -> dict:
+    """{row id: {"corner": name, "value": scaled value}} of every row checked at `all` corners
+    whose figure the results hold: the corner of least margin (a missing or non-finite figure
+    counts as worst)."""
+    out = {}
+    for r in spec_["rows"]:
+        if r["corners"] != "all":
+            continue
+        best = None
+        for cn, fig in results.items():
+            v = fig.get(r["measure"])
+            if not isinstance(v, (int, float)) or isinstance(v, bool):
+                continue
+            v = v * r.get("scale", 1.0)
+            m = (v - r["limit"]) if r["kind"] == "min" else (r["limit"] - v)
+            m = m if math.isfinite(m) else -math.inf
+            if best is None or m < best[0]:
+                best = (m, cn, v)
+        if best is not None:
+            out[r["id"]] = {"corner": best[1], "value": round(float(best[2]), 4), "margin": round(float(best[0]), 4)}
+    return out
+
+
+def record_worst(chip=None, views: tuple[str, ...] = ("sch", "pex")) -> Path:
+    """Write the spec's pvt.worst record (e.g. spec/worst/lna.yaml) from the matrix results
+    build/results/<block>_pvt_<view>.json of `views`: per row and view the worst corner."""
+    import yaml
+    from ixla.check import spec as spec_mod
+    from ixla.errors import UsageError
+    chip = _chip(chip)
+    path = spec_mod.worst_path(chip.spec)
+    if path is None:
+        raise UsageError(f"spec {chip.spec['_path']}: pvt.worst names no file to record")
+    view_name = {sfx: v for v, sfx in chip.spec["views"].items()}
+    rows: dict = {}
+    lines = []
+    for v in views:
+        p = pvt_results(chip, v)
+        if not p.is_file():
+            raise UsageError(f"{p}: no matrix results; run the long form first (make lna-pvt)")
+        d = json.loads(p.read_text())
+        n = len(d["corners"])
+        if n != len(spec_mod.pvt_matrix(chip.spec)):
+            raise UsageError(f"{p}: {n} corners, the matrix has {len(spec_mod.pvt_matrix(chip.spec))}; rerun it")
+        lines.append(f"# {view_name.get(v, v)}: {n} corners, {d['form']} form, {d['seconds']:.0f} s, {Path(d['netlist']).name}")
+        for rid, w in worst_of(chip.spec, d["corners"]).items():
+            rows.setdefault(rid, {})[view_name.get(v, v)] = w
+    head = [f"# Worst corners of spec/{chip.block}.yaml's PVT matrix per row and view: generated by",
+            f"# `python -m ixla.blocks.lna.benches --block {chip.block} --record-worst` (make lna-pvt); do not edit.",
+            "# The short form runs typ + these corners; the checker holds every row there."] + lines
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text("\n".join(head) + "\n" + yaml.safe_dump({"rows": rows}, sort_keys=False, default_flow_style=None))
+    tmp.replace(path)
+    return path
+
+
 def write_cell(n: int | None = None, chip=None) -> Path:
     """Write the chosen design's lna_n<N> (or the chip's <chip>_n<N>) SPICE and CDL (other N:
     same values, IC scaled by N)."""
@@ -385,11 +590,28 @@ def main(argv=None) -> int:
     ap.add_argument("--netlist", help="netlist holding the LNA subckt (default: the generated schematic)")
     ap.add_argument("--cell", help="subckt name in --netlist (default <block>_n<N>)")
     ap.add_argument("--write-only", action="store_true", help="only write the schematic netlists")
+    ap.add_argument("--pvt", action="store_true",
+                    help="run the spec's whole PVT matrix (AC, noise, DC benches) -> build/results/<block>_pvt_<view>.json")
+    ap.add_argument("--record-worst", metavar="VIEWS",
+                    help="write the spec's pvt.worst record from the matrix results of VIEWS (e.g. sch,pex)")
     a = ap.parse_args(argv)
     from ixla.blocks.lna import chip as chip_mod
     chip = chip_mod.load(a.block)
     if a.write_only:
         print(write_cell(chip=chip))
+        return 0
+    if a.record_worst:
+        path = record_worst(chip, tuple(a.record_worst.split(",")))
+        print(path.read_text())
+        print(f"-> {path}")
+        return 0
+    if a.pvt:
+        import time
+        t0 = time.monotonic()
+        res = pvt_run(Path(a.netlist) if a.netlist else None, a.cell, a.view, chip, a.form)
+        for rid, w in worst_of(chip.spec, res).items():
+            print(f"{rid:16s} worst {w['corner']:18s} {w['value']:.4g} (margin {w['margin']:+.3g})")
+        print(f"{len(res)} corners in {time.monotonic() - t0:.0f} s -> {pvt_results(chip, a.view)}")
         return 0
     try:
         res = characterize(Path(a.netlist) if a.netlist else None, a.cell, a.view, a.form, chip=chip)
