@@ -78,8 +78,8 @@ def trim_ics(b: int, codes: dict, vdd: float, prefix: str = "xdut") -> str:
     for k in range(1, C.n_slices(b) + 1):
         bits = code_bits(int(codes.get(k, 0)))
         for i, v in enumerate(bits):
-            out.append(f"v({prefix}.xs{k}.{C.trim_net(i).lower()})={v * vdd:g} "
-                       f"v({prefix}.xs{k}.xb{i}.qb)={(1 - v) * vdd:g}")
+            out.append(f"v({prefix}.xcore.xs{k}.{C.trim_net(i).lower()})={v * vdd:g} "
+                       f"v({prefix}.xcore.xs{k}.xb{i}.qb)={(1 - v) * vdd:g}")
     lines = []
     for i in range(0, len(out), 8):
         lines.append(".ic " + " ".join(out[i:i + 8]))

@@ -221,18 +221,41 @@ def slice_nets(b: int, k: int) -> dict:
     return d
 
 
-def top_text(b: int) -> str:
+def core_name(b: int) -> str:
+    return f"adc_core_b{check_b(b)}"
+
+
+def core_ports(b: int) -> list[str]:
+    """The column: ladders and slices.  Its nets to the control block and the encoder are
+    ports (CKC, CKS, bit lines, predecoded lines, the thermometer outputs th<k>)."""
+    lo, hi = addr_split(b)
+    nt = trim_bits()
+    return (["VIP", "VIN", "VRP", "VRN", "CKC", "CKS"] + [f"BL{i}" for i in range(nt)]
+            + [f"BLB{i}" for i in range(nt)] + [f"PN{v}" for v in range(2 ** lo)]
+            + [f"QN{u}" for u in range(2 ** hi)] + [f"th{k}" for k in range(1, n_slices(b) + 1)] + ["VDD", "VSS"])
+
+
+def core_text(b: int) -> str:
     n = 2 ** check_b(b)
     lad = ladder_name(b)
     taps_a = " ".join(f"ta{k}" for k in range(1, n))
     taps_b = " ".join(f"tb{k}" for k in range(1, n))
-    L = [f"* {cell_name(b)}: {b}-bit flash ADC, written by ixla (docs/adc_converter.md)",
-         f".subckt {cell_name(b)} {' '.join(ports(b))}",
+    L = [f"* {core_name(b)}: two reference ladders and {n - 1} slices, written by ixla",
+         f".subckt {core_name(b)} {' '.join(core_ports(b))}",
          f"XLA VRP VRN {taps_a} VSS {lad}",
          f"XLB VRN VRP {taps_b} VSS {lad}"]
     for k in range(1, n):
         nets = slice_nets(b, k)
         L.append(f"Xs{k} {' '.join(nets[p] for p in slice_ports())} {slice_name()}")
+    L.append(f".ends {core_name(b)}")
+    return "\n".join(L) + "\n"
+
+
+def top_text(b: int) -> str:
+    n = 2 ** check_b(b)
+    L = [f"* {cell_name(b)}: {b}-bit flash ADC, written by ixla (docs/adc_converter.md)",
+         f".subckt {cell_name(b)} {' '.join(ports(b))}",
+         f"Xcore {' '.join(core_ports(b))} {core_name(b)}"]
     cp = {p: p for p in ctrl_ports(b)}
     L.append(f"Xctl {' '.join(cp[p] for p in ctrl_ports(b))} {ctrl_name(b)}")
     enc = {**{f"t{k}": f"th{k}" for k in range(1, n)}, "clk": "CKS",
@@ -271,7 +294,7 @@ def netlist(b: int, form: str = "spice") -> str:
              LAD.cdl_text(**lp) if form == "cdl" else LAD.spice_text(**lp),
              _gate_subckts(form),
              E.cdl_text(b) if form == "cdl" else E.spice_text(b)]
-    own = slice_text() + ctrl_text(b) + top_text(b)
+    own = slice_text() + ctrl_text(b) + core_text(b) + top_text(b)
     parts.append(_upper(own) if form == "cdl" else own)
     return "\n".join(parts)
 

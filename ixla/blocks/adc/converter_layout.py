@@ -214,3 +214,159 @@ def slice_geometry(layout=None) -> dict:
     c = slice_cell(layout)
     p = _pins(c)
     return dict(width=snap(c.bbox().right * c.layout().dbu), pins=p)
+
+
+# ---------------------------------------------------------------- the column: adc_core_b<B>
+LAD_GAP = 2.0         # between the two ladders
+X_VRN = 0.55          # VRN tap jog column right of ladder A (Metal3)
+X_VRP = 1.55          # VRP tap jog column
+SLICE_GAP = 2.6       # ladder A's right edge to the slices
+LINE_X = (-3.0, -4.0) # Metal5 reference lines left of ladder B: inner (VRP), outer (VRN)
+PRE_GAP = 1.0         # slice exits to the first predecoded line
+PRE_PITCH = 0.6
+
+
+def _stack(cell, lo, hi, x, y):
+    """Vias from metal lo up to metal hi at (x, y) with a 0.29 x 0.29 pad on every metal."""
+    i0, i1 = route.METALS.index(lo), route.METALS.index(hi)
+    for m in route.METALS[i0:i1 + 1]:
+        route.box(cell, m, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+    for m in route.METALS[i0 + 1:i1 + 1]:
+        _cut(cell, route.CUT_BELOW[m], x, y)
+
+
+def core_cell(b: int, layout=None):
+    """adc_core_b<B>: ladder B (VRP -> VRN upwards... as wired in the netlist), ladder A, and the
+    2^B - 1 slices tiled in one column (generic tiler, alternate rows mirrored) with the
+    tap jogs, the reference lines, the column-wide Metal5 lines (bit lines, CKS, predecoded
+    lines) and the Metal4 exits of T."""
+    from ixla.layout import tiler
+    ly = layout or new_layout()
+    name = C.core_name(b)
+    if ly.has_cell(name):
+        return ly.cell(name)
+    top = ly.create_cell(name)
+    lp = C.ladder_params(b)
+    lad = LAD.ladder(layout=ly, **lp)
+    sl = slice_cell(ly)
+    n = 2 ** b
+    d = ly.dbu
+    lb = lad.bbox()
+    lw = lb.width() * d
+    xa = snap(lw + LAD_GAP)                       # ladder A origin; ladder B at 0
+    for x in (0.0, xa):
+        top.insert(db.CellInstArray(lad.cell_index(), db.Trans(um(x), 0)))
+    lpins = _pins(lad)
+    xr_b = lpins["t1"][3]                        # right end of ladder B's tap pins
+    xr_a = snap(xa + xr_b)
+    x0 = snap(xr_a + SLICE_GAP + X_VRP)          # slice origin
+    sp = _pins(sl)
+    pitch = float(lp["pitch_um"])
+    # slices: row k-1 of the tiler holds slice k, odd rows mirrored about the row centre
+    y_first = snap(LAD.tap_y(b, 1, pitch, lp["n_dummy"]) - H / 2)
+    for k in range(1, n):
+        r = k - 1
+        if r % 2 == 0:
+            tiler.place(top, sl, [(0, 0)], 0, 0, db.Trans(um(x0), um(y_first + r * H)))
+        else:
+            tiler.place(top, sl, [(0, 0)], 0, 0, db.Trans(um(x0), um(y_first + (r + 1) * H)) * db.Trans(db.Trans.M0))
+
+    def yrel(k, y):
+        r = k - 1
+        return snap(y_first + r * H + (y if r % 2 == 0 else H - y))
+
+    # tap jogs: ladder A tap k -> slice k VRP (Metal2 -> Metal3); ladder B tap k -> VRN (Metal4 over A)
+    xv_n, xv_p = snap(xr_a + X_VRN), snap(xr_a + X_VRP)
+    for k in range(1, n):
+        yt = LAD.tap_y(b, k, pitch, lp["n_dummy"])
+        yp = yrel(k, (sp["VRP"][2] + sp["VRP"][4]) / 2)
+        yn = yrel(k, (sp["VRN"][2] + sp["VRN"][4]) / 2)
+        route.box(top, "Metal2", xr_a - 0.3, yt - 0.1, xv_p + 0.145, yt + 0.1)
+        _stack(top, "Metal2", "Metal3", xv_p, yt)
+        route.box(top, "Metal3", xv_p - 0.1, min(yt, yp) - 0.1, xv_p + 0.1, max(yt, yp) + 0.1)
+        route.box(top, "Metal3", xv_p - 0.1, yp - 0.1, x0 + 0.3, yp + 0.1)
+        _stack(top, "Metal2", "Metal4", snap(xr_b - 0.4), yt)
+        route.box(top, "Metal4", snap(xr_b - 0.4), yt - 0.1, xv_n + 0.145, yt + 0.1)
+        _stack(top, "Metal3", "Metal4", xv_n, yt)
+        route.box(top, "Metal3", xv_n - 0.1, min(yt, yn) - 0.1, xv_n + 0.1, max(yt, yn) + 0.1)
+        route.box(top, "Metal3", xv_n - 0.1, yn - 0.1, x0 + 0.3, yn + 0.1)
+    # reference lines (Metal5) left of ladder B.  Ladder ends: bottom B.vrn = VRP, A.vrn = VRN;
+    # top A.vrp = VRP, B.vrp = VRN.  Ladder B's end pin leaves on Metal2, ladder A's on Metal3 over
+    # ladder B.  Inner line VRN, outer VRP; at the top the Metal2 traveller (VRN) lands 1.2 um
+    # lower so that the Metal3 traveller (VRP) passes over the inner line clear of its stack.
+    x_in, x_out = snap(lb.left * d + LINE_X[0]), snap(lb.left * d + LINE_X[1])
+    y_bot = LAD.tap_y(b, 0, pitch, lp["n_dummy"])
+    y_top = LAD.tap_y(b, n, pitch, lp["n_dummy"])
+    xl_b = snap(lpins["vrn"][1])
+    route.box(top, "Metal2", x_out - 0.145, y_bot - 0.1, xl_b + 0.3, y_bot + 0.1)       # VRP
+    _stack(top, "Metal2", "Metal5", x_out, y_bot)
+    _stack(top, "Metal2", "Metal3", snap(xr_a - 0.4), y_bot)                             # VRN
+    route.box(top, "Metal3", x_in - 0.145, y_bot - 0.1, snap(xr_a - 0.4), y_bot + 0.1)
+    _stack(top, "Metal3", "Metal5", x_in, y_bot)
+    y_in_top = snap(y_top - 1.2)
+    route.box(top, "Metal2", x_in - 0.145, y_top - 0.1, xl_b + 0.3, y_top + 0.1)        # VRN
+    route.box(top, "Metal2", x_in - 0.1, y_in_top - 0.1, x_in + 0.1, y_top + 0.1)
+    _stack(top, "Metal2", "Metal5", x_in, y_in_top)
+    _stack(top, "Metal2", "Metal3", snap(xr_a - 0.4), y_top)                             # VRP
+    route.box(top, "Metal3", x_out - 0.145, y_top - 0.1, snap(xr_a - 0.4), y_top + 0.1)
+    _stack(top, "Metal3", "Metal5", x_out, y_top)
+    route.box(top, "Metal5", x_in - 0.1, y_bot - 0.145, x_in + 0.1, y_in_top + 0.145)
+    route.box(top, "Metal5", x_out - 0.1, y_bot - 0.145, x_out + 0.1, y_top + 0.145)
+    route.pin(top, "Metal5", x_out - 0.1, y_top - 0.5, x_out + 0.1, y_top + 0.145, "VRP")
+    route.pin(top, "Metal5", x_in - 0.1, y_in_top - 0.5, x_in + 0.1, y_in_top + 0.145, "VRN")
+    # VSS: both ladders' p-tap strips to the slices' VSS rails on Metal2 at every VSS boundary
+    y_lo, y_hi = y_first, snap(y_first + (n - 1) * H)
+    xv = lpins["vss"]
+    xs_b = snap((xv[1] + xv[3]) / 2)
+    for j in range(0, n // 2 + 1):
+        y = snap(y_first + 2 * j * H)
+        if y > y_hi + 1e-6:
+            break
+        route.box(top, "Metal2", xs_b - 0.2, y - 0.2, x0 - 0.1, y + 0.2)
+        for x in (xs_b, snap(xa + xs_b)):
+            route.via_array(top, "Via1", x - 0.25, y - 0.2, x + 0.25, y + 0.2, enc=(0.05, 0.05))
+        route.box(top, "Metal1", x0 - 0.8, y - 0.4, x0 + 0.2, y + 0.4)
+        route.via_array(top, "Via1", x0 - 0.7, y - 0.2, x0 - 0.1, y + 0.2, enc=(0.05, 0.05))
+    # VDD: the mirrored pairs meet VDD to VDD; a Metal3 spine right of the slices joins the pairs
+    xr_sl = snap(x0 + sp["VDD"][3])
+    xv_dd = snap(xr_sl + 0.35)
+    ys_dd = [snap(y_first + (2 * j + 1) * H) for j in range(n // 2) if y_first + (2 * j + 1) * H <= y_hi + 1e-6]
+    for y in ys_dd:
+        route.box(top, "Metal1", xr_sl - 0.3, y - 0.4, xv_dd + 0.3, y + 0.4)
+        route.via_array(top, "Via1", xv_dd - 0.15, y - 0.3, xv_dd + 0.15, y + 0.3, enc=(0.05, 0.05))
+        route.box(top, "Metal2", xv_dd - 0.15, y - 0.35, xv_dd + 0.15, y + 0.35)
+        route.via_array(top, "Via2", xv_dd - 0.15, y - 0.3, xv_dd + 0.15, y + 0.3, enc=(0.05, 0.05))
+    route.box(top, "Metal3", xv_dd - 0.15, ys_dd[0] - 0.4, xv_dd + 0.15, ys_dd[-1] + 0.4)
+    # column-wide lines: bit lines and CKS (Metal5 over the slices' pads)
+    for p in [f"BL{i}" for i in range(C.trim_bits())] + [f"BLB{i}" for i in range(C.trim_bits())] + ["CKS"]:
+        _, x1, _, x2, _ = sp[p]
+        xc = snap(x0 + (x1 + x2) / 2)
+        route.box(top, "Metal5", xc - 0.1, y_lo + 0.3, xc + 0.1, y_hi - 0.3)
+        route.pin(top, "Metal5", xc - 0.1, y_hi - 1.0, xc + 0.1, y_hi - 0.3, p)
+    # predecoded lines right of the slices; each slice's PA/PB exit runs on to its line
+    lo, hi = C.addr_split(b)
+    xe = snap(x0 + sp["PA"][3])
+    xpre = {f"PN{v}": snap(xe + PRE_GAP + PRE_PITCH * v) for v in range(2 ** lo)}
+    xpre.update({f"QN{u}": snap(xe + PRE_GAP + PRE_PITCH * (2 ** lo + u)) for u in range(2 ** hi)})
+    for p, xc in xpre.items():
+        route.box(top, "Metal5", xc - 0.1, y_lo + 0.3, xc + 0.1, y_hi - 0.3)
+        route.pin(top, "Metal5", xc - 0.1, y_hi - 1.0, xc + 0.1, y_hi - 0.3, p)
+    x_t = snap(max(xpre.values()) + 1.0)
+    for k in range(1, n):
+        nets = C.slice_nets(b, k)
+        for port in ("PA", "PB"):
+            y = yrel(k, (sp[port][2] + sp[port][4]) / 2)
+            xc = xpre[nets[port]]
+            route.box(top, "Metal4", xe - 0.3, y - 0.1, xc + 0.145, y + 0.1)
+            _cut(top, "Via4", xc, y)
+            route.box(top, "Metal5", xc - 0.145, y - 0.145, xc + 0.145, y + 0.145)
+        y = yrel(k, (sp["T"][2] + sp["T"][4]) / 2)
+        route.box(top, "Metal4", xe - 0.3, y - 0.1, x_t, y + 0.1)
+        route.pin(top, "Metal4", snap(x_t - 0.5), y - 0.1, x_t, y + 0.1, f"th{k}")
+    # rails and the rails through the column: labels at the last slice
+    for p, lab in (("VIP", "VIP"), ("VIN", "VIN"), ("CLK", "CKC")):
+        _, x1, _, x2, _ = sp[p]
+        route.pin(top, "Metal4", snap(x0 + x1), y_hi - 1.0, snap(x0 + x2), y_hi, lab)
+    route.pin(top, "Metal1", x0, y_lo, x0 + 10.0, y_lo + RAIL, "VSS")
+    route.pin(top, "Metal1", x0, snap(y_lo + H - RAIL), x0 + 10.0, snap(y_lo + H), "VDD")
+    return top
