@@ -690,10 +690,14 @@ def search(chip, req: Requirement, sized: dict, ic: float, log=say, budget: int 
     # among candidates that meet every other row with NF typ 0.05 dB under its limit, the higher
     # (estimated) P1dB wins; the chosen design's is measured and reported
     reach = sized.get("p1db_reachable", True)
+    # (then no transient runs in the search: the hand estimate, calibrated on lna_n64, ranks the
+    # candidates and the sign-off measures the chosen design's P1dB)
     if req.p1db_dbm is not None:
-        offset = _p1db_leader(ev, cur, req)
-        if not reach:
-            cur.violations.pop("p1db", None)
+        if reach:
+            offset = _p1db_leader(ev, cur, req)
+        else:
+            offset = 0.0
+            _p1db_estimate(cur, req, offset, False)
             _secondary(cur, req)
     tried = [cur]
     moves = [("RF x1.25", "rf", 1.25), ("RF x0.8", "rf", 0.8), ("NC x1.5", "nc", 1.5), ("COUT x0.7", "cout", 0.7),
@@ -842,7 +846,7 @@ def design_search(spec: dict, req: Requirement, log=say, budget: int = SEARCH_MA
         best = ev(dict(base_params(req, q["n"], ic2, q["rf"], q["rc"], q["rb"], shift2), **extra), "re-biased") or best
         rounds += rounds2
         ic, shift = ic2, shift2
-    if req.p1db_dbm is not None and "p1db_dbm" not in best.figures:
+    if req.p1db_dbm is not None and "p1db_dbm" not in best.figures and sz["p1db_reachable"]:
         Evaluator(chip, req, 0, log).p1db(best)
     design["params"] = {k: _short(v) for k, v in best.p.items()}
     design["match"] = best.match
@@ -934,7 +938,9 @@ def post_layout_search(chip, req: Requirement, cand_p: dict, match: list, delta:
                        budget: int = 6) -> Candidate:
     """Step 6b, when the refit on both netlists leaves less than the design margins: a bounded
     coordinate search over what barely moves the layout (RF, RC, COUT), each candidate's match
-    fitted on its schematic and on its estimated extraction (schematic + the measured shift)."""
+    fitted on its schematic and on its estimated extraction (schematic + the measured shift).
+    The first candidate that meets every row with the margins ends it (each costs a re-layout
+    and extraction only once: the winner's)."""
     ev = Evaluator(chip, req, budget, log)
     ev.delta, ev.x0 = delta, match
     cur = ev(dict(cand_p), "as laid out")
@@ -951,6 +957,8 @@ def post_layout_search(chip, req: Requirement, cand_p: dict, match: list, delta:
             if c is None:
                 break
             nbrs.append(c)
+            if c.ok:                      # every row met with its margins: no need to look further
+                return c
         if not nbrs:
             break
         best = min(nbrs, key=Candidate.key)
@@ -1017,6 +1025,9 @@ def generate(spec_path: Path, form: str = "short", force_search: bool = False, d
     if refit:
         write_yaml_atomic(rec_path, chip.design, header)
     res["stages"] = [asdict(s) for s in stages]
+    # what these results answer to: the table, the record as signed off, the generator's rules
+    res.update(spec_digest=digest, record_sha1=hashlib.sha1(rec_path.read_bytes()).hexdigest(),
+               generator_version=VERSION, searched=searched)
     res["seconds"] = round(time.monotonic() - t_all, 1)
     res["cpus"] = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
     out = BUILD / "results" / f"{req.block}_gen.json"

@@ -67,7 +67,9 @@ each round's leader -- when the hand model finds some N, RF, RC meeting P1dB (wi
 spare), NF typ and the hot gain together.  Otherwise P1dB and NF (or gain) pull Rin in opposite
 directions: the input swing at compression is ~0.92 VT (1 + gm rE/N) at Rin, so the input P1dB
 falls as Rin rises, while the feedback's noise share and the gain want Rin high.  Then P1dB does
-not steer the search; it is measured on the chosen design and reported (GNSS, 2.4 GHz).
+not steer the search and no transient runs in it (the hand estimate, calibrated on lna_n64, only
+breaks ties among candidates meeting every other row); the sign-off measures the chosen design's
+P1dB and reports it (GNSS, 2.4 GHz, the user table of the tests).
 
 ## Layout and sign-off (steps 5–6)
 The whole cell (ixla/blocks/lna/layout.py, a function of LnaParams), kit DRC (full deck, no
@@ -75,8 +77,9 @@ density) and LVS, RC extraction (kpex 2.5D) and TICER reduction, then the match 
 schematic and the extracted cell together (every corner of both; relaxations as above, else the
 least worst shortfall).  When only the least-shortfall ladder exists, a post-layout search over
 RF, RC and COUT (each candidate's extraction estimated as its schematic plus the measured
-extracted − schematic shift) may choose new values; the cell is then drawn, checked, extracted
-and refitted once more.  Every bench at every corner on both netlists (Monte Carlo included),
+extracted − schematic shift, at most 6 candidates; the first that meets every row with the
+margins ends it) may choose new values; the cell is then drawn, checked, extracted and refitted
+once more.  Every bench at every corner on both netlists (Monte Carlo included),
 the IREF sweep, the pre/post report, symbol and LEF, the checker over the table, the datasheet.
 
 Not in the chips' flow (lna_n64 has them): the filled-tile density DRC, the Verilog-A model, the
