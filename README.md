@@ -74,6 +74,19 @@ make faults                # planted faults and the check that catches each
 make bench                 # time per stage against N -> docs/bench.md
 ```
 
+## ADC leaf cells
+The flash ADC's leaf cells (issue 12): comparator `adc_comp_*` (docs/adc_comparator.md), resistor
+ladders B = 4, 5, 6 and encoder gates/encoders (docs/adc_ladder_encoder.md); views in
+build/cells/<cell>/ (.gds .spice .cdl .sym .lef).
+```
+make adc-leaves            # every leaf: views, kit DRC and LVS, the comparator's long form
+make adc-comp              # one family's views (adc-ladder, adc-gates, adc-enc; one view: adc-comp-lef …)
+make drc-adc-leaves        # kit DRC of every leaf (drc-adc-comp, -ladder, -gates, -enc); lvs-adc-leaves likewise
+make adc-comp-short        # comparator at tt and ss/-40 C/1.08 V, 20 Monte Carlo runs
+make adc-comp-long         # seven corners, 200-run Monte Carlo -> build/results/adc_comp_long.json + doc tables
+make adc-comp-doc          # docs/adc_comparator.md tables and histogram again from that JSON
+```
+
 ## Benches
 | bench | measures |
 |---|---|
