@@ -546,8 +546,9 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
     if f["extremes"]:                         # Monte Carlo at the top slice too
         for k in range(0, f["mc_runs"], f["mc_chunk"]):
             add(("mc", TYP, vtop, k), offset_calls(n, p, TYP, f["mc_chunk"], MC_SEED + k, vrd=vtop))
-    # longest decks first (decision, Monte Carlo), so the short ones fill the cores at the end
-    order = sorted(range(len(keys)), key=lambda i: {"dec": 0, "mc": 1}.get(keys[i][0], 2))
+    # the decision decks first (the longest), then every other corner figure, then the Monte
+    # Carlo sets in corner order (typical first): an interrupted run keeps whole corners
+    order = sorted(range(len(keys)), key=lambda i: {"dec": 0, "mc": 2}.get(keys[i][0], 1))
     keys, calls = [keys[i] for i in order], [calls[i] for i in order]
     sims, errors = run_all(calls, keys, resume=resume or cached_only, cached_only=cached_only)
 
