@@ -458,24 +458,25 @@ FORMS = {
     # corners that bound the offset and the trim step: ss/-40 C/1.08 V (smallest trim step) and
     # ff/125 C/1.32 V (largest raw sigma); end slices and input capacitance at the typical corner
     "long": dict(corners=LONG_CORNERS, mc_corners=[TYP, ("mos_ss", -40, 1.08), ("mos_ff", 125, 1.32)],
-                 mc_runs=200, mc_chunk=25, extremes=False, cin_all=False),
+                 mc_runs=200, mc_chunk=10, extremes=False, cin_all=False),
 }
 MC_SEED = 20261216
 
 
 def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int | None = None,
-            cached_only: bool = False):
+            cached_only: bool | set = False):
     """Run the decks (bench, tag, params) in parallel on the cores this process may use.  Returns
     ({key: Sim} of the decks that finished, {key: error message} of those that failed): one failed
     deck costs its own figures, not the whole corner loop.  resume=True reuses a deck already run
     in build/sim/<tag>/ when its text (which names the netlist by its content hash) is the same
     and every file it writes is there; cached_only=True runs nothing new (a deck not already run
-    is reported as an error: collects what an interrupted run finished)."""
+    is reported as an error: collects what an interrupted run finished); a set of deck kinds
+    (key[0], e.g. {"dec"}) applies that to those kinds only."""
     from concurrent.futures import ThreadPoolExecutor
 
     from ixla.sim.ngspice import BUILD as SIMBUILD
 
-    def one(call):
+    def one(key, call):
         bench, tg, prm = call
         if resume:
             d = SIMBUILD / "sim" / tg
@@ -485,13 +486,13 @@ def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int |
             if deck.is_file() and log.is_file() and deck.read_text() == text and \
                     all((d / f).is_file() for f in promised_files(text)):
                 return Sim(deck, log.read_text())
-        if cached_only:
+        if cached_only is True or (isinstance(cached_only, set) and key[0] in cached_only):
             raise RuntimeError("not run (cached_only: no finished deck of this text)")
         return run_bench(bench, tg, **prm)
 
     sims, errors = {}, {}
     with ThreadPoolExecutor(max_workers=workers or jobs()) as ex:
-        futs = {k: ex.submit(one, c) for k, c in zip(keys, calls)}
+        futs = {k: ex.submit(one, k, c) for k, c in zip(keys, calls)}
         for k, f in futs.items():
             try:
                 sims[k] = f.result()
@@ -502,7 +503,7 @@ def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int |
 
 def characterize(form: str = "short", p: comp.CompParams | None = None, netlist: Path | None = None,
                  out: Path | None = None, corners=None, resume: bool | None = None,
-                 cached_only: bool = False) -> dict:
+                 cached_only: bool | set = False) -> dict:
     """Run every comparator bench over the form's corners and reduce them (JSON-able dict).  A
     deck that fails is listed under "errors" and its figures are missing (None); resume (default:
     the long form) reuses identical decks already run (run_all)."""
@@ -599,7 +600,7 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
     res["errors"] = {" ".join("/".join(map(str, x)) if isinstance(x, tuple) else str(x) for x in k): v
                      for k, v in errors.items()}
     res["run"] = dict(decks=len(calls), failed=len(errors), workers=jobs(), wall_s=round(time.time() - t_start, 1),
-                      cached_only=cached_only)
+                      cached_only=sorted(cached_only) if isinstance(cached_only, set) else cached_only)
     if out:
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).write_text(json.dumps(res, indent=1))

@@ -155,7 +155,7 @@ benches at the seven corners of spec/adc.yaml (`comp_benches.LONG_CORNERS`: tt/2
 −40 and 125 °C with 1.08 V; ff at −40 and 125 °C with 1.32 V; sf and fs at 27 °C/1.2 V), so every
 process corner, every temperature and both supply limits of the issue's grid appear, at the
 combinations the ADC's table is checked at; end slices (±1 LSB at VRP − VRN = ±0.484 V) and the
-input capacitance at tt. Monte Carlo: 200 runs (seed 20261216 + k, 25 runs per deck) at tt and at
+input capacitance at tt. Monte Carlo: 200 runs (seed 20261216 + k, 10 runs per deck) at tt and at
 the two corners that bound the offset and the trim step: ss/−40 °C/1.08 V and ff/125 °C/1.32 V.
 Why not all 45 grid points with 200 runs each: on this (shared) machine a corner's decision deck
 (tight tolerances, 28 periods) takes 10–25 min on one core and a 25-run Monte Carlo deck several
