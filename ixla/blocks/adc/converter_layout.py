@@ -197,6 +197,15 @@ def slice_cell(layout=None):
     for p in ("VRP", "VRN"):
         m, x1, y1, x2, y2 = cp[p]
         route.pin(top, m, x1, y1, x2, y2, p)
+    # abutment of mirrored neighbours: the comparator's p-tap implant (0.02 from the VSS edge)
+    # and the gate row's n-tap Activ (0.1 from the VDD edge) reach over the edge so that the
+    # neighbours' strips merge instead of leaving a sliver
+    route.box(top, "pSD", 0.12, -0.05, 81.4 if cw > 81.4 else cw, 0.1)
+    x = xg
+    for inst, role in row_order():
+        w = G.layout_plan(specs[role])["width"]
+        route.box(top, "Activ", snap(x + 0.3), snap(ytop + tm.y_vdd + tm.TAP[1] - 0.05), snap(x + w - 0.3), H + 0.05)
+        x = snap(x + w)
     route.pin(top, "Metal1", 0, 0, xend, RAIL, "VSS")
     route.pin(top, "Metal1", 0, H - RAIL, xend, H, "VDD")
     for n in right_exit:
@@ -224,13 +233,15 @@ SLICE_GAP = 2.6       # ladder A's right edge to the slices
 LINE_X = (-3.0, -4.0) # Metal5 reference lines left of ladder B: inner (VRP), outer (VRN)
 PRE_GAP = 1.0         # slice exits to the first predecoded line
 PRE_PITCH = 0.6
+SPINE_BOT = 3.0       # the VDD spine's lower end (VSS: 1.5 um lower), below the column
 
 
 def _stack(cell, lo, hi, x, y):
-    """Vias from metal lo up to metal hi at (x, y) with a 0.29 x 0.29 pad on every metal."""
+    """Vias from metal lo up to metal hi at (x, y) with a 0.29 x 0.55 pad (minimum area) on
+    every metal."""
     i0, i1 = route.METALS.index(lo), route.METALS.index(hi)
     for m in route.METALS[i0:i1 + 1]:
-        route.box(cell, m, x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+        route.box(cell, m, x - 0.145, y - 0.275, x + 0.145, y + 0.275)
     for m in route.METALS[i0 + 1:i1 + 1]:
         _cut(cell, route.CUT_BELOW[m], x, y)
 
@@ -336,7 +347,18 @@ def core_cell(b: int, layout=None):
         route.via_array(top, "Via1", xv_dd - 0.15, y - 0.3, xv_dd + 0.15, y + 0.3, enc=(0.05, 0.05))
         route.box(top, "Metal2", xv_dd - 0.15, y - 0.35, xv_dd + 0.15, y + 0.35)
         route.via_array(top, "Via2", xv_dd - 0.15, y - 0.3, xv_dd + 0.15, y + 0.3, enc=(0.05, 0.05))
-    route.box(top, "Metal3", xv_dd - 0.15, ys_dd[0] - 0.4, xv_dd + 0.15, ys_dd[-1] + 0.4)
+    route.box(top, "Metal3", xv_dd - 0.15, SPINE_BOT, xv_dd + 0.15, ys_dd[-1] + 0.4)
+    # VSS: the same at the VSS boundaries, one spine further right (it reaches below the column)
+    xv_ss = snap(xv_dd + 0.8)
+    ys_ss = [snap(y_first + 2 * j * H) for j in range(n // 2 + 1) if y_first + 2 * j * H <= y_hi + 1e-6]
+    for y in ys_ss:
+        route.box(top, "Metal1", xr_sl - 0.3, y - 0.4, xv_ss + 0.3, y + 0.4)
+        route.via_array(top, "Via1", xv_ss - 0.15, y - 0.3, xv_ss + 0.15, y + 0.3, enc=(0.05, 0.05))
+        route.box(top, "Metal2", xv_ss - 0.15, y - 0.35, xv_ss + 0.15, y + 0.35)
+        route.via_array(top, "Via2", xv_ss - 0.15, y - 0.3, xv_ss + 0.15, y + 0.3, enc=(0.05, 0.05))
+    route.box(top, "Metal3", xv_ss - 0.15, SPINE_BOT - 1.5, xv_ss + 0.15, ys_ss[-1] + 0.4)
+    route.pin(top, "Metal3", xv_dd - 0.15, SPINE_BOT, xv_dd + 0.15, SPINE_BOT + 0.5, "VDD")
+    route.pin(top, "Metal3", xv_ss - 0.15, SPINE_BOT - 1.5, xv_ss + 0.15, SPINE_BOT - 1.0, "VSS")
     # column-wide lines: bit lines and CKS (Metal5 over the slices' pads)
     for p in [f"BL{i}" for i in range(C.trim_bits())] + [f"BLB{i}" for i in range(C.trim_bits())] + ["CKS"]:
         _, x1, _, x2, _ = sp[p]
@@ -367,6 +389,173 @@ def core_cell(b: int, layout=None):
     for p, lab in (("VIP", "VIP"), ("VIN", "VIN"), ("CLK", "CKC")):
         _, x1, _, x2, _ = sp[p]
         route.pin(top, "Metal4", snap(x0 + x1), y_hi - 1.0, snap(x0 + x2), y_hi, lab)
-    route.pin(top, "Metal1", x0, y_lo, x0 + 10.0, y_lo + RAIL, "VSS")
-    route.pin(top, "Metal1", x0, snap(y_lo + H - RAIL), x0 + 10.0, snap(y_lo + H), "VDD")
+    return top
+
+
+# ---------------------------------------------------------------- control block and encoder
+def ctrl_cell(b: int, layout=None):
+    """adc_ctrl_b<B>: the control block's gates in one row with its routing channel below
+    (the encoder's row builder); its I/O (every port but the rails) on Metal3 pins at the
+    channel's bottom edge."""
+    from ixla.blocks.adc import encoder as E
+    insts = [E.Inst(i, r, c) for i, r, c in C.ctrl_insts(b)]
+    io = [p for p in C.ctrl_ports(b) if p not in ("VDD", "VSS")]
+    return E.gate_row(C.ctrl_name(b), insts, C.logic_specs(), C.logic_template(), io, layout=layout,
+                      rails=("VSS", "VDD"))
+
+
+JOG_TOP = -0.8        # first track of the jog channel under the column
+TRK = 0.5             # Metal4 track pitch (jog channel), Metal5 track pitch (th channel)
+TH_GAP = 1.0          # core's th exits to the first th-channel track
+
+
+def _conflict(segs, y, a, b, net):
+    """Does a Metal4 wire of `net` at y over [a, b] come within spacing of another net's in segs?"""
+    return any(n2 != net and abs(y - y2) < 0.2 + 0.21 - 1e-9 and a < b2 + 0.21 and a2 < b + 0.21
+               for y2, a2, b2, n2 in segs)
+
+
+def top_cell(b: int, layout=None):
+    """adc_b<B>: the column (adc_core_b<B>), the control block under it (row mirrored so that
+    its I/O face up into a Metal4 jog channel from which the column-wide Metal5 lines drop),
+    and the encoder turned upright at the right (I/O facing the column) with a th channel
+    between (Metal4 stubs, one Metal5 track per net).  Power: Metal3 VDD and VSS spines right
+    of the slices joined by Metal2 to the control block's and the encoder's rails."""
+    from ixla.blocks.adc import encoder as E
+    ly = layout or new_layout()
+    name = C.cell_name(b)
+    if ly.has_cell(name):
+        return ly.cell(name)
+    top = ly.create_cell(name)
+    d = ly.dbu
+    core = core_cell(b, ly)
+    ctl = ctrl_cell(b, ly)
+    enc = E.encoder(b, ly)
+    top.insert(db.CellInstArray(core.cell_index(), db.Trans()))
+    kp = _pins(core)
+    tp = _pins(ctl)
+    ep = _pins(enc)
+    n = 2 ** b
+    cb = core.bbox()
+    # ---- jog channel and the control block
+    to_core = [p for p in C.core_ports(b) if p in tp and p not in ("VDD", "VSS")]      # BL, BLB, PN, QN, CKC, CKS
+    ys = {p: snap(JOG_TOP - TRK * i) for i, p in enumerate(to_core)}
+    y_io = snap(JOG_TOP - TRK * len(to_core) - 0.6)                  # top of the control block's I/O stubs
+    ctl_bot = snap(ctl.bbox().bottom * d)                             # channel bottom (negative)
+    x_c = snap(cb.left * d)
+    # mirrored (y -> -y): the I/O pins (at ctl_bot) come to y_io
+    y_c = snap(y_io + ctl_bot)
+    top.insert(db.CellInstArray(ctl.cell_index(), db.Trans(um(x_c), um(y_c)) * db.Trans(db.Trans.M0)))
+    xs_line = {}
+    for p in to_core:
+        if p == "CKC":
+            xs_line[p] = snap((kp["CKC"][1] + kp["CKC"][3]) / 2)
+        else:
+            xs_line[p] = snap((kp[p][1] + kp[p][3]) / 2)
+    lp = C.ladder_params(b)
+    y_first = snap(LAD.tap_y(b, 1, float(lp["pitch_um"]), lp["n_dummy"]) - H / 2)
+    for p in to_core:
+        _, x1, y1, x2, y2 = tp[p]
+        xi = snap(x_c + (x1 + x2) / 2)
+        y = ys[p]
+        route.box(top, "Metal3", xi - 0.1, y_io - 0.05, xi + 0.1, y + 0.145)
+        _cut(top, "Via3", xi, y)
+        xl = xs_line[p]
+        route.box(top, "Metal4", min(xi, xl) - 0.145, y - 0.1, max(xi, xl) + 0.145, y + 0.1)
+        _cut(top, "Via4", xl, y)
+        if p == "CKC":          # up to the comparators' clock rail (Metal4) in the first slice
+            ytop = snap(y_first + 1.0)
+            route.box(top, "Metal5", xl - 0.1, y - 0.145, xl + 0.1, ytop + 0.145)
+            _cut(top, "Via4", xl, ytop)
+        else:
+            route.box(top, "Metal5", xl - 0.1, y - 0.145, xl + 0.1, y_first + 1.0)
+    for p in ("CLK", "SDI", "SCK", "SWE", "SDO"):
+        _, x1, y1, x2, y2 = tp[p]
+        xi = snap(x_c + (x1 + x2) / 2)
+        route.pin(top, "Metal3", xi - 0.1, y_io - 0.5, xi + 0.1, y_io, p)
+    # ---- encoder, upright at the right (M45, x <-> y: its I/O edge faces the column, t1 lowest)
+    eb = enc.bbox()
+    e_bot = snap(eb.bottom * d)                   # I/O edge (negative y in the encoder)
+    e_len = snap(eb.right * d)
+    x_t = snap(max(kp[f"th{k}"][3] for k in range(1, n)))
+    enets = [f"th{k}" for k in range(1, n)] + ["CKS"] + [f"D{j}" for j in range(b)]
+    ntr = 2 * len(enets) + 4
+    x_e0 = snap(x_t + TH_GAP + TRK * (ntr + 1))
+    y_e = snap(max(SPINE_BOT + 3.0, y_first + 2.0 if e_len < cb.height() * d - y_first else SPINE_BOT + 3.0))
+    x_e = snap(x_e0 - e_bot)
+    top.insert(db.CellInstArray(enc.cell_index(), db.Trans(um(x_e), um(y_e)) * db.Trans(db.Trans.M45)))
+
+    def epin(p):                                   # (x of the pin's middle, y) in the top cell
+        _, x1, y1, x2, y2 = ep[p]
+        return snap(x_e + (y1 + y2) / 2), snap(y_e + (x1 + x2) / 2)
+    ename = {**{f"th{k}": f"t{k}" for k in range(1, n)}, "CKS": "clk", **{f"D{j}": f"d{j}" for j in range(b)}}
+    segs = []
+    for k in range(1, n):
+        y = snap((kp[f"th{k}"][2] + kp[f"th{k}"][4]) / 2)
+        segs.append((y, x_t - 0.5, x_t, f"th{k}"))
+    y_d = snap(y_io)                                # D outputs end at the I/O level of the control block
+    used_x = set()
+    for net in enets:
+        xp, yp = epin(ename[net])
+        if net.startswith("th"):
+            y0 = snap((kp[net][2] + kp[net][4]) / 2)
+        elif net == "CKS":
+            y0 = ys["CKS"]
+        else:
+            y0 = None
+        for i in range(ntr):
+            xk = snap(x_t + TH_GAP + TRK * i)
+            if xk in used_x:
+                continue
+            w = [(yp, xk - 0.145, xp + 0.145)]
+            if y0 is not None:
+                w.append((y0, (x_t - 0.3) if net.startswith("th") else xs_line["CKS"], xk + 0.145))
+            if not any(_conflict(segs, *s, net) for s in w):
+                break
+        else:
+            raise RuntimeError(f"{name}: no th-channel track for {net}")
+        used_x.add(xk)
+        for s in w:
+            segs.append((*s, net))
+            route.box(top, "Metal4", s[1], s[0] - 0.1, s[2], s[0] + 0.1)
+        route.box(top, "Metal3", xp - 0.3, yp - 0.1, xp + 0.145, yp + 0.1)
+        _cut(top, "Via3", xp, yp)
+        ya = y0 if y0 is not None else y_d
+        route.box(top, "Metal5", xk - 0.1, min(ya, yp) - 0.145, xk + 0.1, max(ya, yp) + 0.145)
+        _cut(top, "Via4", xk, yp)
+        if y0 is not None:
+            _cut(top, "Via4", xk, y0)
+        else:
+            route.pin(top, "Metal5", xk - 0.1, y_d - 0.145, xk + 0.1, y_d + 0.5, net)
+    # ---- power: core spines -> encoder rails (Metal2 below the encoder); control block's rails
+    # (extended past its right end) -> encoder rails
+    _, xdd1, ydd1, xdd2, _ = kp["VDD"]
+    _, xss1, yss1, xss2, _ = kp["VSS"]
+    xdd, xss = snap((xdd1 + xdd2) / 2), snap((xss1 + xss2) / 2)
+    x_ev = snap(x_e + (ep["vdd"][2] + ep["vdd"][4]) / 2)     # encoder rails (vertical after M45)
+    x_es = snap(x_e + (ep["vss"][2] + ep["vss"][4]) / 2)
+    y_dd, y_ss = snap(ydd1 + 0.25), snap(yss1 + 0.25)
+    for xr in (x_ev, x_es):
+        route.box(top, "Metal1", xr - 0.25, snap(y_ss - 3.0), xr + 0.25, y_e + 0.5)
+    for xsp, y, xr in ((xdd, y_dd, x_ev), (xss, y_ss, x_es)):
+        _stack(top, "Metal2", "Metal3", xsp, y)
+        route.box(top, "Metal2", xsp - 0.145, y - 0.2, xr + 0.25, y + 0.2)
+        route.via_array(top, "Via1", xr - 0.25, y - 0.2, xr + 0.25, y + 0.2, enc=(0.05, 0.05))
+    cw_ = snap(ctl.bbox().right * d)
+    xr1, xr2 = snap(x_c + cw_ + 1.0), snap(x_c + cw_ + 2.0)
+    y_cs = snap(y_c - 0.25)                     # the control block's VSS rail (mirrored: top)
+    y_cd = snap(y_c - 7.91)                     # its VDD rail
+    route.box(top, "Metal1", x_c + cw_ - 1.0, y_cs - 0.25, xr1 + 0.3, y_cs + 0.25)
+    route.box(top, "Metal1", x_c + cw_ - 1.0, y_cd - 0.25, xr2 + 0.3, y_cd + 0.25)
+    y_es, y_ed = snap(y_ss - 2.5), snap(y_ss - 1.5)
+    for xv, y0, y1, xr in ((xr1, y_cs, y_es, x_es), (xr2, y_cd, y_ed, x_ev)):
+        route.via_array(top, "Via1", xv - 0.25, y0 - 0.2, xv + 0.25, y0 + 0.2, enc=(0.05, 0.05))
+        route.box(top, "Metal2", xv - 0.25, y0 - 0.25, xv + 0.25, y1 + 0.25)
+        route.box(top, "Metal2", xr - 0.25, y1 - 0.25, xv + 0.25, y1 + 0.25)
+        route.via_array(top, "Via1", xr - 0.25, y1 - 0.2, xr + 0.25, y1 + 0.2, enc=(0.05, 0.05))
+    route.pin(top, "Metal2", xr2 - 0.25, y_ed - 0.25, xr2 + 0.25, y_ed + 0.25, "VDD")
+    route.pin(top, "Metal2", xr1 - 0.25, y_es - 0.25, xr1 + 0.25, y_es + 0.25, "VSS")
+    for p in ("VIP", "VIN", "VRP", "VRN"):
+        m, x1, y1, x2, y2 = kp[p]
+        route.pin(top, m, x1, y1, x2, y2, p)
     return top

@@ -242,16 +242,14 @@ TRK = 0.5            # Metal4 track pitch in the channel
 CH_TOP = 0.6         # first track centre below the row
 
 
-def place(b: int, layout=None):
-    """Cells in a row: list of (Inst, cell, x0)."""
-    specs, tmpl = _library()
-    ly = layout
+def place(insts: list[Inst], specs: dict, tmpl, layout=None):
+    """Cells in a row: list of (Inst, cell, x0), and the row's width."""
     out, x = [], 0.0
-    for it in netlist(b):
-        c = G.compile_cell(specs[it.kind], tmpl, ly)
+    for it in insts:
+        c = G.compile_cell(specs[it.kind], tmpl, layout)
         out.append((it, c, x))
         x = snap(x + G.layout_plan(specs[it.kind])["width"])
-    return out, tmpl, x
+    return out, x
 
 
 def _cell_pin_x(cell) -> dict:
@@ -261,12 +259,21 @@ def _cell_pin_x(cell) -> dict:
 
 def encoder(b: int, layout=None):
     """Build adc_enc_b<B>: the row of gate cells and the routing channel below it."""
+    specs, tmpl = _library()
+    return gate_row(cell_name(b), netlist(b), specs, tmpl, [p for p in ports(b) if p not in ("vdd", "vss")],
+                    layout=layout)
+
+
+def gate_row(name: str, insts: list[Inst], specs: dict, tmpl, io: list[str], layout=None,
+             rails: tuple = ("vss", "vdd")):
+    """A row of gate cells (each Inst's kind names its spec in `specs`, all on template `tmpl`)
+    and the Metal4 routing channel below it; every net in `io` gets a Metal3 pin at the
+    channel's bottom edge.  Used by the encoder and the converter's control block."""
     ly = layout or new_layout()
-    name = cell_name(b)
     if ly.has_cell(name):
         return ly.cell(name)
     top = ly.create_cell(name)
-    row, tmpl, width = place(b, ly)
+    row, width = place(insts, specs, tmpl, ly)
     # terminals per net: x of every cell pin (top side of the channel)
     terms: dict[str, list] = {}
     for it, c, x0 in row:
@@ -275,7 +282,6 @@ def encoder(b: int, layout=None):
             terms.setdefault(it.conn[p], []).append(("cell", snap(x0 + px)))
     # I/O pins at the bottom edge: x right of the driving/receiving cell's left edge, clear of lanes
     taken = sorted(x for ts in terms.values() for _, x in ts)
-    io = [p for p in ports(b) if p not in ("vdd", "vss")]
     for p in io:
         if p not in terms:
             raise RuntimeError(f"{name}: port {p} reaches no cell")
@@ -309,8 +315,8 @@ def encoder(b: int, layout=None):
             else:
                 route.box(top, "Metal3", x - M3W / 2, y_bot, x + M3W / 2, yt + 0.145)
                 route.pin(top, "Metal3", x - M3W / 2, y_bot, x + M3W / 2, y_bot + 0.5, n)
-    route.pin(top, "Metal1", 0, 0, 1.0, tmpl.RAIL, "vss")
-    route.pin(top, "Metal1", 0, tmpl.y_vdd, 1.0, tmpl.height, "vdd")
+    route.pin(top, "Metal1", 0, 0, 1.0, tmpl.RAIL, rails[0])
+    route.pin(top, "Metal1", 0, tmpl.y_vdd, 1.0, tmpl.height, rails[1])
     return top
 
 
