@@ -13,6 +13,7 @@ from ixla.check import spec as spec_mod
 from ixla.check import unmet
 from ixla.check.table import evaluate, expected, key
 from ixla.errors import UsageError
+from test_lna_generator import chip_results, chip_runs  # noqa: F401  (session fixtures: the generated chips)
 
 IXLA = [sys.executable, "-m", "ixla"]
 
@@ -26,10 +27,12 @@ def lna_results(lna_sch, lna_pex, lna_layout):
 
 
 @pytest.fixture(scope="module")
-def block_results(lna_results):
+def block_results(lna_results, chip_results):
     """This run's short-form results of every block with a spec.  adc: the converter is not
-    assembled yet (issue 13), so no view has results and every check is missing."""
-    return {"lna": lna_results, "adc": {}}
+    assembled yet (issue 13), so no view has results and every check is missing.  lna_wb,
+    lna_gnss, lna_2g4 (generated chips): `ixla lna` signs each off from its committed design
+    record in tests/test_lna_generator.py (session fixture chip_results)."""
+    return {"lna": lna_results, "adc": {}, **chip_results}
 
 
 def test_unmet_list_equals_the_failing_checks(block_results):

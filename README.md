@@ -74,6 +74,17 @@ make faults                # planted faults and the check that catches each
 make bench                 # time per stage against N -> docs/bench.md
 ```
 
+## LNAs from a receiver's requirement (issue 14)
+One command from a chip's table (`spec/<chip>.yaml`, `family: lna`) to a signed-off LNA: sizing by the
+noise method, a bounded simulated search, layout, DRC, LVS, extraction, every bench on both netlists,
+datasheet (docs/lna_generator.md).  Chips: `lna_wb` (0.5–3 GHz), `lna_gnss` (1.15–1.61 GHz),
+`lna_2g4` (2.3–2.7 GHz); design records in ixla/blocks/lna/designs/, notes docs/<chip>_design.md.
+```
+make lna SPEC=lna_gnss                      # one chip (the record is reused while it answers the table)
+make lna-chips                              # all three (part of `make`)
+ixla lna --spec my_chip.yaml --out DIR      # a user's table: record and note in DIR; --search redoes the search
+```
+
 ## ADC leaf cells
 The flash ADC's leaf cells (issue 12): comparator `adc_comp_*` (docs/adc_comparator.md), resistor
 ladders B = 4, 5, 6 and encoder gates/encoders (docs/adc_ladder_encoder.md); views in
