@@ -174,7 +174,10 @@ def test_user_table_generated_and_signed_off(user_run):
     r = user_run["run"]
     assert r.returncode == 0, (r.stdout[-3000:], r.stderr[-1500:])
     out = r.stdout
-    steps = [l for l in out.splitlines() if "search [" in l and "re-biased" not in l]
+    lines = out.splitlines()
+    i = next(k for k, l in enumerate(lines) if "step 3, search" in l)
+    j = next(k for k, l in enumerate(lines) if ": chosen " in l)
+    steps = [l for l in lines[i:j] if "search [" in l]                 # step 3's candidates
     assert 1 <= len(steps) <= BUDGET, steps                   # bounded, a line per candidate
     assert all(f"/{BUDGET}]" in l for l in steps)
     assert "sizing by the DC-based noise method" in out and "bias [1/3]" in out
@@ -235,6 +238,10 @@ def test_user_rerun_reuses_the_record(user_run, tmp_path):
     # a changed limit changes the digest: the record no longer answers the table
     spec2 = dict(spec, rows=[dict(r, limit=r["limit"] + 0.5) if r["id"] == "nf_typ" else r for r in spec["rows"]])
     assert g.spec_digest(spec2) != d["spec_digest"]
+
+
+def _files(root: Path) -> set:
+    return set(root.rglob("*")) if root.exists() else set()
 
 
 def _bad(tmp_path, edit):

@@ -944,6 +944,8 @@ def post_layout_search(chip, req: Requirement, cand_p: dict, match: list, delta:
     ev = Evaluator(chip, req, budget, log)
     ev.delta, ev.x0 = delta, match
     cur = ev(dict(cand_p), "as laid out")
+    if cur is not None and cur.ok:        # its own fit (other starts) meets every row: keep the cell
+        return cur
     while cur is not None and ev.count < ev.budget:
         q = cur.p
         nbrs = []
@@ -1070,7 +1072,15 @@ def _signoff(chip, form, refit, log, stage, datasheet) -> dict:
             log(f"{b}: step 6b, the extracted cell leaves less than the margins: post-layout search")
             c = post_layout_search(chip, req, dict(chip.design["params"]), m, delta, log)
             stage("post-layout search", t)
-            if c is not None and c.p != chip.design["params"] and not c.violations:
+            if c is not None and c.p == chip.design["params"] and not c.violations:
+                # the cell as laid out, with the ladder its own fit found (on the schematic and
+                # the extracted two-port itself: the shift is exact at the same values)
+                chip.design["match"] = c.match
+                chip.design["record"]["post_layout_search"] = _short(
+                    {"chosen": "as laid out, match refitted", "nf_typ_db": c.nf_typ_db,
+                     "figures": {k: v for k, v in c.figures.items() if k != "vce"}})
+                log(f"{b}: kept as laid out with the search's ladder: {c.line()}")
+            elif c is not None and c.p != chip.design["params"] and not c.violations:
                 chip.design["params"] = {k: _short(v) for k, v in c.p.items()}
                 chip.design["match"] = c.match
                 chip.design["record"]["post_layout_search"] = _short(

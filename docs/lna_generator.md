@@ -84,3 +84,48 @@ the IREF sweep, the pre/post report, symbol and LEF, the checker over the table,
 
 Not in the chips' flow (lna_n64 has them): the filled-tile density DRC, the Verilog-A model, the
 xschem testbench.
+
+## The three chips (2026-12-16, short form)
+`make lna SPEC=<chip>`; figures from build/results/<chip>_{sch,pex,layout}.json (the datasheets
+docs/<chip>_datasheet.md give every row; the design notes docs/<chip>_design.md the hand figures
+beside the simulated ones).  Worst over the band and the corners unless marked typ.
+
+| chip | N, IC, RF, RC | checks | NF typ sch/pex (dB) | NF worst pex | S21 worst pex | S11 worst sch/pex | I worst (mA) | area (mm²) | iP1dB typ sch/pex (dBm) | not met (spec/unmet.yaml) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lna_wb (0.5–3 GHz, ≤ 10 mA) | 64, 8.61 mA, 1220 Ω, 160 Ω | 43/43 | 0.846 / 0.868 | 1.386 | 16.93 | −10.31 / −10.29 | 9.60 | 0.0280 | −23.1 / −23.3 | — |
+| lna_gnss (1.15–1.61 GHz, ≤ 4 mA) | 56, 3.08 mA, 2620 Ω, 430 Ω | 37/43 | 0.880 / 0.860 | 1.314 | 18.16 | −8.86 / −8.89 | 3.86 | 0.0265 | −25.4 / −25.8 | S11 (sch slow, fast; pex slow), μ 0.926 (pex fast), P1dB |
+| lna_2g4 (2.3–2.7 GHz, ≤ 6 mA) | 48, 4.92 mA, 900 Ω, 280 Ω | 41/43 | 0.970 / 0.992 | 1.578 | 16.06 | −10.50 / −10.50 | 5.82 | 0.0225 | −22.9 / −23.2 | P1dB (≥ −20 dBm) |
+
+Why the rows stand unmet (each with its plan in spec/unmet.yaml):
+* **P1dB against NF** (lna_2g4, lna_gnss): the input swing at compression is ~0.92 VT (1 + gm rE/N)
+  at the input resistance Rin, so the input P1dB falls as Rin rises; the feedback's noise share
+  and the hot-corner gain want Rin high.  At 6 mA and NF ≤ 1.1 dB the hand model finds no N, RF,
+  RC within 1 dB of −20 dBm (best −24 dBm); measured −22.9 dBm.  A series-feedback
+  (emitter-degenerated) input is outside this generator's topology.
+* **GNSS S11**: NF typ 0.9 dB at 4 mA needs RF 2.6 kΩ, so Rin is ~4× the source and the
+  six-element step-up ladder is narrow: one stated ladder does not hold S11 over 1.15–1.61 GHz at
+  the slow and fast corners on both netlists (the refit returns its least worst shortfall,
+  −8.9 dB; the post-layout search over RF, RC, COUT found no candidate meeting every row).
+* **GNSS μ at fast, extracted (0.926)**: the search does not evaluate stability; the schematic
+  has μ 1.047 there.  Planned: μ of each candidate in the search and in the post-layout estimate.
+
+### lna_wb against the hand-set lna_n64 (docs/datasheet.md), row by row
+Schematic / extracted, worst corner unless typ.
+
+| row | limit | lna_n64 | lna_wb | |
+|---|---|---|---|---|
+| gain S21 (slow) | ≥ 15 dB | 16.18 / 15.90 | 17.16 / 16.93 | better |
+| NF typ | ≤ 1.0 dB | 0.912 / 0.946 | 0.846 / 0.868 | better |
+| NF all corners (slow) | ≤ 1.8 dB | 1.405 / 1.477 | 1.321 / 1.386 | better |
+| area | ≤ 0.030 mm² | 0.02898 | 0.02803 | better |
+| stability μ | ≥ 1 | 1.043 / 1.043 | 1.044 / 1.044 | equal |
+| breakdown VCE | ≤ 1.5 V | 0.992 / 0.990 | 0.980 / 0.982 | equal |
+| supply current (fast) | ≤ 10 mA | 9.05 / 9.01 | 9.60 / 9.58 | worse (uses the budget to 4 %) |
+| S11 | ≤ −10 dB | −10.52 / −10.50 | −10.31 / −10.29 | worse by 0.2 dB |
+| input P1dB typ | ≥ −25 dBm | −21.1 / −20.6 | −23.1 / −23.3 | worse by 2–2.7 dB |
+
+Every row passes with both designs.  The generator's design is better on the rows it optimises
+(NF, gain, area) and spends the margins it does not rank on: it trims IC to 96 % of the current
+budget at the worst corner (lna_n64 sits at 90 %), designs S11 to −10.3 dB on the estimate, and
+ranks P1dB only among candidates that meet every other row.  So "at least as good as lna_n64"
+holds for NF, gain, area, μ and VCE, not for the current, S11 and P1dB margins.
