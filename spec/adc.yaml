@@ -28,11 +28,11 @@ rows:
   - {id: sample_rate, name: "sample rate", unit: MS/s, kind: min, brief: 500, limit: 500,
      condition: "every code transition found at this clock rate, every corner", corners: all, bench: dc_adc, measure: fs_msps}
   - {id: enob_low, name: "ENOB, low input frequency", unit: bit, kind: min, brief: 5.3, limit: 5.3,
-     condition: "coherent sine near fs/64, -0.5 dBFS, typical", corners: [typ], bench: tran_adc_sine, measure: enob_low_bit}
+     condition: "coherent sine, 3 cycles in 128 samples (fs/43; long form 17 in 1024, fs/60), -0.5 dB of the measured full scale, typical", corners: [typ], bench: tran_adc_sine, measure: enob_low_bit}
   - {id: enob_nyq, name: "ENOB near Nyquist", unit: bit, kind: min, brief: 5.0, limit: 5.0,
-     condition: "coherent sine near fs/2, -0.5 dBFS, every corner", corners: all, bench: tran_adc_sine, measure: enob_nyq_bit}
+     condition: "coherent sine, 31 cycles in 64 samples (0.484 fs; long form 509 in 1024), -0.5 dB of the measured full scale, every corner", corners: all, bench: tran_adc_sine, measure: enob_nyq_bit}
   - {id: sfdr, name: "SFDR", unit: dBc, kind: min, brief: 40, limit: 40,
-     condition: "coherent sine near fs/64, typical", corners: [typ], bench: tran_adc_sine, measure: sfdr_dbc}
+     condition: "the low-frequency sine of the ENOB row, typical", corners: [typ], bench: tran_adc_sine, measure: sfdr_dbc}
   - {id: dnl, name: "DNL", unit: LSB, kind: max, brief: 0.5, limit: 0.5,
      condition: "code-transition search, endpoint fit, after calibration, every corner", corners: all, bench: dc_adc, measure: dnl_max_lsb}
   - {id: inl, name: "INL", unit: LSB, kind: max, brief: 0.5, limit: 0.5,
@@ -55,4 +55,4 @@ rows:
      condition: "bounding box of adc_b6", corners: [layout], views: [layout], bench: layout, measure: area}
 datasheet:
   path: docs/adc_datasheet.md
-  sections: [pinout]
+  sections: [pinout, converter]

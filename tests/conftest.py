@@ -53,3 +53,19 @@ def lna_pex(lna_layout):
     reduce(out, red)
     figs = lb.characterize(red, lay["top"], view="pex_test", write_json=False)
     return {"netlist": out, "reduced": red, "corners": figs}
+
+
+@pytest.fixture(scope="session")
+def adc_sch(tmp_path_factory):
+    """The flash converter adc_b6's table, short form, every corner of spec/adc.yaml, on the
+    schematic slice array (ixla.blocks.adc.adc_benches.characterize)."""
+    from ixla.blocks.adc import adc_benches as ab
+    out = tmp_path_factory.mktemp("adc_sch") / "adc_sch.json"
+    return ab.characterize("short", 6, out=out, resume=False)
+
+
+@pytest.fixture(scope="session")
+def adc_layout(tmp_path_factory):
+    """adc_b4 (full DRC without density, deep LVS) and adc_b6 (deep LVS) layouts and their areas."""
+    from ixla.blocks.adc import converter_layout as cl
+    return cl.signoff(tmp_path_factory.mktemp("adc_layout"), drc_bits=(4,), lvs_bits=(4, 6))

@@ -387,8 +387,8 @@ def static_reduce(sim, b: int, vdd: float, span_lsb: float = 0.5, nbis: int = 5)
              at_bracket_edge=int(edge.sum()), resolution_lsb=2 * span_lsb / 2 ** nbis,
              code_range_hit=int(np.sum(np.abs(code) >= 31)),
              p_analog_w=(q_sup * vdd + e_ref) / T, p_ref_w=e_ref / T)
-    if "iclk" in d:      # charge the clock source delivers per period (rising edge): C_eq = Q / VDD
-        r["c_clk_eq"] = float(np.trapezoid(d["iclk"][m].clip(min=0), t[m]) / vdd)
+    if "iclk" in d:      # charge through the clock source per period (in at one edge, out at the other)
+        r["c_clk_eq"] = float(np.trapezoid(np.abs(d["iclk"][m]), t[m]) / 2 / vdd)
     return r
 
 
@@ -622,6 +622,32 @@ def comp_mc() -> dict:
     return dict(sigma_raw=float(m["sigma_raw"]), sigma_trim=float(m["sigma_trim"]), step=abs(step), n=int(m["n"]))
 
 
+def p_meta(corner: str, b: int = 6) -> dict | None:
+    """Metastability error rate per sample at a spec corner from the comparator's measured
+    decision figures (issue 12's results: build/results/adc_comp_long.json, else _short.json):
+    the comparator leaves dv_meta unresolved at the end of its evaluation (T/2); its SR latch
+    holds that state through reset and the synchronising flip-flop samples it T/2 later, so the
+    residual shrinks by exp(-(T/2 - t_su)/tau) with the latch's tau (taken for the SR latch too:
+    an estimate, the SR latch's own tau is not measured).  None when the corner was not run."""
+    import json
+    k = corner_of(corner)
+    key = f"{k['mos']}/{int(k['temp'])}/{k['vdd']:g}"
+    for form in ("long", "short"):
+        p = BUILD / "results" / f"adc_comp_{form}.json"
+        if not p.is_file():
+            continue
+        d = json.loads(p.read_text())["corners"].get(key, {}).get("decision")
+        if not d:
+            continue
+        T = 1 / conditions()["fs"]
+        tau = d["tau"] if not np.isfinite(d.get("tau_in", float("nan"))) else max(d["tau"], d["tau_in"])
+        t_su = 0.1e-9
+        dv = d["dv_meta"] * math.exp(-(T / 2 - t_su) / tau)
+        return dict(p_meta=min(1.0, 2 * dv / lsb(b)), tau=tau, dv_meta_comp=d["dv_meta"], source=form,
+                    p_meta_comp=d["p_meta"], t_su=t_su)
+    return None
+
+
 def latency_of(sim, b: int, codes: list[int], vdd: float) -> tuple[int | None, int]:
     """Edges from the comparator decision (edge n) to the first edge before which D shows code n,
     and the number of mismatches at that latency (the functional check of the digital path)."""
@@ -645,7 +671,7 @@ def latency_of(sim, b: int, codes: list[int], vdd: float) -> tuple[int | None, i
 
 
 def characterize(form: str = "short", b: int = 6, corners: list[str] | None = None, view: str = "sch",
-                 netlist: tuple | None = None, out: Path | None = None, log=print) -> dict:
+                 netlist: tuple | None = None, out: Path | None = None, log=print, resume: bool = True) -> dict:
     """Every figure of spec/adc.yaml for adc_b<B> at every corner (view 'sch': the schematic
     slice array; 'pex': the extracted one, given as netlist = (file, comparator cell, ladder
     cell)), written to build/results/adc_<view>.json (`out`)."""
@@ -653,7 +679,6 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
     import time
 
     from ixla.blocks.adc import comp_benches as CB
-    from ixla.sim.ngspice import run_many
     if form not in FORMS:
         raise ValueError(f"form must be one of {sorted(FORMS)}, got {form!r}")
     f = FORMS[form]
@@ -666,20 +691,13 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
     net = netlist or slice_netlist(b, view)
     tag0 = f"{form}_b{b}_{view}"
 
-    # stage 1: static transfer (calibration, transitions, analog power) and comparator decisions
+    # stage 1: static transfer (raw thresholds, calibration, transitions, analog power)
     t0 = time.time()
-    pnet = CB.write_netlist()
     calls = [static_call(b, co, f"{tag0}_static_{co}", netlist=net, nbis=f["nbis"]) for co in corners]
-    cdec = []
-    for co in corners:
-        k = corner_of(co)
-        cdec.append(CB.decision_calls(pnet, comp.design(), (k["mos"], int(k["temp"]), k["vdd"]), name=f"adcdec_{co}"))
-    sims = run_many(calls + cdec)
-    st = {co: static_reduce(s, b, corner_of(co)["vdd"], nbis=f["nbis"]) for co, s in zip(corners, sims)}
-    dec = {}
-    for co, s in zip(corners, sims[len(corners):]):
-        k = corner_of(co)
-        dec[co] = CB.decision_reduce(s, (k["mos"], int(k["temp"]), k["vdd"]))
+    sims, err = CB.run_all(calls, corners, resume=resume)
+    if err:
+        raise RuntimeError(f"adc static: {err}")
+    st = {co: static_reduce(sims[co], b, corner_of(co)["vdd"], nbis=f["nbis"]) for co in corners}
     stage_t["static"] = time.time() - t0
     log(f"adc {tag0}: static at {len(corners)} corners in {stage_t['static']:.0f} s")
 
@@ -711,7 +729,9 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
         cck = st[co].get("c_clk_eq")
         keys.append(("dig", co))
         calls.append(digital_call(b, co, dcodes[co], cck if cck else 0.0, f"{tag0}_digital_{co}"))
-    res = dict(zip(keys, run_many(calls)))
+    res, err = CB.run_all(calls, keys, resume=resume)
+    if err:
+        raise RuntimeError(f"adc dynamic: {err}")
     stage_t["dynamic"] = time.time() - t0
     log(f"adc {tag0}: sines, cin, digital in {stage_t['dynamic']:.0f} s")
 
@@ -730,22 +750,16 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
         sn = res[("sine", (co, "nyq", 0.0))]
         pn = plans[(co, "nyq", 0.0)]
         mn = spectrum_metrics(sine_codes(sn, b, pn, s["thresholds"]), b, pn["m"])
-        d = dec[co]
-        # the comparator's SR latch holds an unresolved decision through reset; the synchronising
-        # flip-flop samples it T/2 later: the residual input shrinks by exp(-(T/2 - t_su)/tau)
-        tau = max(d["tau"], d["tau_in"]) if np.isfinite(d["tau_in"]) else d["tau"]
-        t_su = 0.1e-9
-        dv = d["dv_meta"] * math.exp(-(T / 2 - t_su) / tau) if tau and np.isfinite(tau) else d["dv_meta"]
+        pm = p_meta(co, b)
         fig = dict(dnl_max_lsb=s["dnl_max_lsb"], inl_max_lsb=s["inl_max_lsb"], missing_codes=s["missing_codes"],
                    fs_msps=c["fs"] / 1e6 if ok_all else 0.0, enob_nyq_bit=mn["enob_bit"],
-                   power_w=s["p_analog_w"] + p_dig, p_meta=min(1.0, 2 * dv / q))
+                   power_w=s["p_analog_w"] + p_dig, p_meta=pm["p_meta"] if pm else None)
         extra[co] = dict(p_analog_w=s["p_analog_w"], p_ref_w=s["p_ref_w"], p_digital_w=p_dig,
                          c_clk_eq=s.get("c_clk_eq"), codes=s["codes"], thresholds=s["thresholds"], dnl=s["dnl"],
                          inl=s["inl"], gain_error=s["gain_error"], code_range_hit=s["code_range_hit"],
                          nyq=dict(sndr_db=mn["sndr_db"], sfdr_dbc=mn["sfdr_dbc"], steps=pn["nsteps"],
                                   fin=pn["fin"], spectrum_db=mn["spectrum_db"]),
-                         latency=lat, digital_mismatches=bad, tau=tau, dv_meta_comp=d["dv_meta"],
-                         p_meta_comp=d["p_meta"], t_latch_qlsb=d["t_latch_qlsb"])
+                         latency=lat, digital_mismatches=bad, meta=pm)
         if co == "typ":
             pl = plans[("typ", "low", 0.0)]
             ml = spectrum_metrics(sine_codes(res[("sine", ("typ", "low", 0.0))], b, pl, s["thresholds"]), b, pl["m"])

@@ -206,6 +206,7 @@ def slice_cell(layout=None):
         w = G.layout_plan(specs[role])["width"]
         route.box(top, "Activ", snap(x + 0.3), snap(ytop + tm.y_vdd + tm.TAP[1] - 0.05), snap(x + w - 0.3), H + 0.05)
         x = snap(x + w)
+    route.box(top, "NWell", xg, H - 0.5, xend, H + 0.3)       # NW.e over that Activ at a free edge
     route.pin(top, "Metal1", 0, 0, xend, RAIL, "VSS")
     route.pin(top, "Metal1", 0, H - RAIL, xend, H, "VDD")
     for n in right_exit:
@@ -415,12 +416,13 @@ def _conflict(segs, y, a, b, net):
                for y2, a2, b2, n2 in segs)
 
 
-def top_cell(b: int, layout=None):
+def top_cell(b: int, layout=None, swap_enc: tuple | None = None):
     """adc_b<B>: the column (adc_core_b<B>), the control block under it (row mirrored so that
     its I/O face up into a Metal4 jog channel from which the column-wide Metal5 lines drop),
     and the encoder turned upright at the right (I/O facing the column) with a th channel
     between (Metal4 stubs, one Metal5 track per net).  Power: Metal3 VDD and VSS spines right
-    of the slices joined by Metal2 to the control block's and the encoder's rails."""
+    of the slices joined by Metal2 to the control block's and the encoder's rails.
+    swap_enc=(i, j): a planted fault, th<i> and th<j> wired to each other's encoder input."""
     from ixla.blocks.adc import encoder as E
     ly = layout or new_layout()
     name = C.cell_name(b)
@@ -489,6 +491,9 @@ def top_cell(b: int, layout=None):
         _, x1, y1, x2, y2 = ep[p]
         return snap(x_e + (y1 + y2) / 2), snap(y_e + (x1 + x2) / 2)
     ename = {**{f"th{k}": f"t{k}" for k in range(1, n)}, "CKS": "clk", **{f"D{j}": f"d{j}" for j in range(b)}}
+    if swap_enc:
+        i, j = swap_enc
+        ename[f"th{i}"], ename[f"th{j}"] = f"t{j}", f"t{i}"
     segs = []
     for k in range(1, n):
         y = snap((kp[f"th{k}"][2] + kp[f"th{k}"][4]) / 2)
@@ -559,3 +564,81 @@ def top_cell(b: int, layout=None):
         m, x1, y1, x2, y2 = kp[p]
         route.pin(top, m, x1, y1, x2, y2, p)
     return top
+
+
+# ---------------------------------------------------------------- sign-off
+def write_layout(b: int, root) -> dict:
+    """GDS and CDL of adc_b<B> into root; the bounding-box area (mm2)."""
+    from pathlib import Path
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    ly = new_layout()
+    c = top_cell(b, ly)
+    gds, cdl = root / f"{c.name}.gds", root / f"{c.name}.cdl"
+    ly.write(str(gds))
+    cdl.write_text(C.netlist(b, "cdl"))
+    bb = c.dbbox()
+    return dict(gds=gds, cdl=cdl, top=c.name, area_mm2=bb.width() * bb.height() * 1e-6,
+                w_um=bb.width(), h_um=bb.height())
+
+
+def signoff(root, drc_bits=(4, 5, 6), lvs_bits=(4, 5, 6), jobs: int = 2) -> dict:
+    """Build adc_b<B> for every B asked, run the kit's full DRC (no density) and deep LVS, two
+    at a time; results per B and the layout figures of spec/adc.yaml (area of adc_b6)."""
+    import json
+    import time
+    from concurrent.futures import ThreadPoolExecutor
+    from pathlib import Path
+
+    from ixla.signoff.drc import run_drc
+    from ixla.signoff.lvs import run_lvs
+    root = Path(root)
+    out = {}
+    t0 = time.time()
+    built = {b: write_layout(b, root / f"b{b}") for b in sorted(set(drc_bits) | set(lvs_bits) | {6})}
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        fut = {}
+        for b in lvs_bits:
+            x = built[b]
+            fut[("lvs", b)] = ex.submit(run_lvs, x["gds"], x["cdl"], x["top"], root / f"b{b}" / "lvs", deep=True)
+        for b in drc_bits:
+            x = built[b]
+            fut[("drc", b)] = ex.submit(run_drc, x["gds"], x["top"], root / f"b{b}" / "drc")
+        res = {k: f.result() for k, f in fut.items()}
+    for b, x in built.items():
+        out[b] = dict(x, drc=res.get(("drc", b)), lvs=res.get(("lvs", b)))
+    area = built[6]["area_mm2"]
+    doc = {"corners": {"layout": {"area": area}}, "area_mm2": {b: x["area_mm2"] for b, x in built.items()},
+           "size_um": {b: [x["w_um"], x["h_um"]] for b, x in built.items()},
+           "drc": {b: (r.passed, r.errors) for (k, b), r in res.items() if k == "drc"},
+           "lvs": {b: r.passed for (k, b), r in res.items() if k == "lvs"}, "seconds": time.time() - t0}
+    (root / "adc_layout.json").write_text(json.dumps(doc, indent=1, default=str))
+    out["results"] = doc
+    return out
+
+
+def main(argv=None) -> int:
+    """python -m ixla.blocks.adc.converter_layout [B ...]: build adc_b<B> (default 4 5 6), DRC and
+    deep LVS each, write build/results/adc_layout.json; exit 1 unless all are clean."""
+    import json
+    import sys
+
+    from ixla import BUILD
+    a = sys.argv[1:] if argv is None else argv
+    bits = tuple(int(x) for x in a) or C.BITS
+    for b in bits:
+        C.check_b(b)
+    r = signoff(BUILD / "adc_layout", drc_bits=bits, lvs_bits=bits)
+    (BUILD / "results").mkdir(parents=True, exist_ok=True)
+    (BUILD / "results" / "adc_layout.json").write_text(json.dumps(r["results"], indent=1, default=str))
+    ok = True
+    for b in bits:
+        x = r[b]
+        print(f"{x['top']}: {x['w_um']:.1f} x {x['h_um']:.1f} um = {x['area_mm2']:.4f} mm2, "
+              f"DRC {'clean' if x['drc'].passed else x['drc'].by_rule}, LVS {x['lvs'].outcome}")
+        ok &= x["drc"].passed and x["lvs"].passed
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,54 @@
+# Flash ADC converter adc_b<B> (issue 13): netlists, layout and sign-off, the table's benches,
+# planted faults, check and datasheet.  (Leaf cells: mk/adc_leaf.mk.)
+#   make adc                   everything below for B = 4, 5, 6 (part of `make all`)
+#   make adc-spice adc-cdl     the converter's netlists build/cells/adc_b<B>/adc_b<B>.{spice,cdl}
+#   make adc-gds               layouts build/adc_layout/b<B>/adc_b<B>.gds (with DRC and deep LVS:
+#                              adc-signoff; build/results/adc_layout.json holds size, area, results)
+#   make adc-sch               adc_b6's table at every corner, short form -> build/results/adc_sch.json
+#   make adc-sch-long          the long form (1024-sample sines, 5 bisections)
+#   make adc-faults            the planted faults and the check that catches each
+#   make adc-check             ixla check --block adc (every row, corner, view; unmet list)
+#   make adc-datasheet         docs/adc_datasheet.md and its plots (docs/img/adc_*.png)
+#   make test-adc              the converter's tests (tests/test_adc_converter.py, test_adc_faults.py)
+ADC_CONV_BS := 4 5 6
+
+.PHONY: adc adc-spice adc-cdl adc-gds adc-signoff adc-sch adc-sch-long adc-faults adc-check \
+        adc-datasheet test-adc
+all: adc
+
+adc: adc-spice adc-cdl adc-signoff adc-sch adc-faults adc-datasheet adc-check   ## the flash converter: netlists, layout, sign-off, benches, faults, datasheet, check
+
+ADC_NET_SRC := $(DEPS_ixla.blocks.adc.converter)
+$(BUILD)/cells/adc_b%/adc_b%.spice: $(ADC_NET_SRC) | $(STAMP)
+	@mkdir -p $(@D)
+	$(PY) -c 'from ixla.blocks.adc import converter as c; open("$@", "w").write(c.spice($*))'
+$(BUILD)/cells/adc_b%/adc_b%.cdl: $(ADC_NET_SRC) | $(STAMP)
+	@mkdir -p $(@D)
+	$(PY) -c 'from ixla.blocks.adc import converter as c; open("$@", "w").write(c.cdl($*))'
+
+adc-spice: $(foreach b,$(ADC_CONV_BS),$(BUILD)/cells/adc_b$(b)/adc_b$(b).spice)   ## SPICE netlists of adc_b4/5/6
+adc-cdl: $(foreach b,$(ADC_CONV_BS),$(BUILD)/cells/adc_b$(b)/adc_b$(b).cdl)       ## CDL netlists of adc_b4/5/6
+
+$(BUILD)/results/adc_layout.json: $(DEPS_ixla.blocks.adc.converter_layout) | $(STAMP)
+	$(PY) -m ixla.blocks.adc.converter_layout $(ADC_CONV_BS)
+adc-gds adc-signoff: $(BUILD)/results/adc_layout.json   ## layouts of adc_b4/5/6, full DRC (no density), deep LVS, areas
+
+$(BUILD)/results/adc_sch.json: $(DEPS_ixla.blocks.adc.adc_benches) | $(STAMP)
+	$(PY) -m ixla.blocks.adc.adc_benches --form short --b 6
+adc-sch: $(BUILD)/results/adc_sch.json               ## adc_b6's table at every corner (schematic, short form)
+
+adc-sch-long: | $(STAMP)                             ## adc_b6's table, long form (1024-sample sines)
+	$(PY) -m ixla.blocks.adc.adc_benches --form long --b 6
+
+adc-faults: | $(STAMP)                               ## planted faults of the converter and what catches each
+	$(PY) -m ixla.blocks.adc.faults
+
+adc-check: $(BUILD)/results/adc_sch.json $(BUILD)/results/adc_layout.json   ## hold adc_b6 against spec/adc.yaml
+	$(IXLA) check --block adc
+
+docs/adc_datasheet.md: $(BUILD)/results/adc_sch.json $(BUILD)/results/adc_layout.json $(BUILD)/cells/adc_b6/adc_b6.spice
+	$(IXLA) datasheet --block adc
+adc-datasheet: docs/adc_datasheet.md                 ## docs/adc_datasheet.md with its plots
+
+test-adc: | $(STAMP)                                 ## the converter's tests (short form)
+	$(PY) -m pytest -q tests/test_adc_converter.py tests/test_adc_faults.py --durations=10

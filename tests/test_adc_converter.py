@@ -1,0 +1,73 @@
+"""The flash converter adc_b<B> (issue 13), short form: its netlists, its layout signed off (adc_b4:
+the kit's full DRC without density and deep LVS; adc_b6: deep LVS), and the table's figures of
+adc_b6 on the schematic slice array at every corner (tests/conftest.py: adc_sch, adc_layout).
+Each figure asserted here is a measured one; the rows the design misses stand in
+spec/unmet.yaml (tests/test_unmet.py holds the list to this run)."""
+import math
+
+import numpy as np
+import pytest
+
+from ixla.blocks.adc import adc_benches as ab
+from ixla.blocks.adc import converter as C
+from ixla.blocks.adc import encoder as E
+from ixla.check import spec as spec_mod
+
+
+def test_netlist_ports_and_hierarchy():
+    for b in C.BITS:
+        sp, cdl = C.spice(b), C.cdl(b)
+        assert f".subckt {C.cell_name(b)} " + " ".join(C.ports(b)) in sp
+        assert f".SUBCKT {C.cell_name(b)} " in cdl
+        # every slice on its own taps, one encoder input each
+        core = C.core_text(b)
+        assert core.count(C.slice_name()) == 2 ** b - 1 + 0
+        assert all(f" ta{k} tb{k} " in core for k in range(1, 2 ** b))
+    n4, n6 = C.device_count(4), C.device_count(6)
+    assert n6 > 3 * n4 > 0
+
+
+def test_bad_resolution_is_one_clear_error():
+    for bad in (3, 7, 6.0, True, "6"):
+        with pytest.raises(ValueError, match=r"^b \(resolution\) must be one of"):
+            C.cell_name(bad)
+
+
+def test_layout_signed_off(adc_layout):
+    b4, b6 = adc_layout[4], adc_layout[6]
+    assert b4["drc"].passed and b4["drc"].errors == 0, b4["drc"].by_rule
+    assert b4["lvs"].passed, b4["lvs"].outcome
+    assert b6["lvs"].passed, b6["lvs"].outcome
+    # the extracted top holds the column, the control block and the encoder as own cells
+    for name in (C.core_name(6), C.ctrl_name(6), E.cell_name(6)):
+        assert f".SUBCKT {name}" in b6["lvs"].extracted
+    a = adc_layout["results"]["area_mm2"]
+    assert 0 < a[4] < a[6]
+    assert adc_layout["results"]["corners"]["layout"]["area"] == a[6]
+
+
+def test_static_transfer_every_corner(adc_sch):
+    q = ab.lsb(6)
+    for co in spec_mod.load("adc")["corners"]:
+        f, d = adc_sch["corners"][co], adc_sch["detail"][co]
+        th = np.array(d["thresholds"])
+        assert len(th) == 63 and np.all(np.isfinite(th))
+        # thresholds in order over the (compressed) full scale; DNL/INL recomputed from them
+        assert np.all(np.diff(th) > -q) and 0.4 * 63 * q < th[-1] - th[0] < 1.1 * 63 * q
+        r = ab.linearity(th, q)
+        assert math.isclose(r["dnl_max_lsb"], f["dnl_max_lsb"]) and math.isclose(r["inl_max_lsb"], f["inl_max_lsb"])
+        assert max(abs(c) for c in d["codes"]) <= 31
+        assert 1e-3 < f["power_w"] < 0.05
+
+
+def test_dynamic_and_typ_figures(adc_sch):
+    t = adc_sch["corners"]["typ"]
+    d = adc_sch["detail"]["typ"]
+    assert 4.0 < t["enob_low_bit"] < 6.1 and 4.0 < t["enob_nyq_bit"] < 6.1
+    assert t["sfdr_dbc"] > 25
+    assert d["nyq_jitter"]["enob_bit"] <= t["enob_nyq_bit"] + 0.2
+    assert t["resolution_bit"] == 6.0
+    assert 0.5e-12 < t["cin_f"] < 5e-12
+    assert t["latency_cycles"] == 2.0 and d["digital_mismatches"] == 0
+    assert 0 <= t["lin_yield_pct"] <= 100
+    assert math.isclose(t["fom_j"], t["power_w"] / (2 ** t["enob_low_bit"] * 500e6))

@@ -98,6 +98,20 @@ make adc-comp-long         # seven corners, 200-run Monte Carlo -> build/results
 make adc-comp-doc          # docs/adc_comparator.md tables and histogram again from that JSON
 ```
 
+## Flash ADC converter (issue 13)
+`adc_b<B>` for B = 4, 5, 6: two reference ladders, 2^B − 1 calibrated comparator slices, trim store
+and its load logic, encoder (docs/adc_converter.md); table spec/adc.yaml, datasheet
+docs/adc_datasheet.md.
+```
+make adc                   # netlists, layouts + DRC + deep LVS, adc_b6's table, faults, datasheet, check
+make adc-spice adc-cdl     # build/cells/adc_b<B>/adc_b<B>.{spice,cdl}
+make adc-signoff           # layouts of adc_b4/5/6, kit DRC (no density), deep LVS, areas -> build/results/adc_layout.json
+make adc-sch               # adc_b6 at every corner, short form -> build/results/adc_sch.json (adc-sch-long: long form)
+make adc-faults            # planted faults and the check that catches each
+make adc-check adc-datasheet
+make test-adc              # the converter's tests
+```
+
 ## Benches
 | bench | measures |
 |---|---|
