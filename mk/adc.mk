@@ -19,12 +19,15 @@ all: adc
 adc: adc-spice adc-cdl adc-signoff adc-sch adc-faults adc-datasheet adc-check   ## the flash converter: netlists, layout, sign-off, benches, faults, datasheet, check
 
 ADC_NET_SRC := $(DEPS_ixla.blocks.adc.converter)
-$(BUILD)/cells/adc_b%/adc_b%.spice: $(ADC_NET_SRC) | $(STAMP)
-	@mkdir -p $(@D)
-	$(PY) -c 'from ixla.blocks.adc import converter as c; open("$@", "w").write(c.spice($*))'
-$(BUILD)/cells/adc_b%/adc_b%.cdl: $(ADC_NET_SRC) | $(STAMP)
-	@mkdir -p $(@D)
-	$(PY) -c 'from ixla.blocks.adc import converter as c; open("$@", "w").write(c.cdl($*))'
+define adc_net_rules
+$(BUILD)/cells/adc_b$(1)/adc_b$(1).spice: $(ADC_NET_SRC) | $(STAMP)
+	@mkdir -p $$(@D)
+	$(PY) -c 'from ixla.blocks.adc import converter as c; open("$$@", "w").write(c.spice($(1)))'
+$(BUILD)/cells/adc_b$(1)/adc_b$(1).cdl: $(ADC_NET_SRC) | $(STAMP)
+	@mkdir -p $$(@D)
+	$(PY) -c 'from ixla.blocks.adc import converter as c; open("$$@", "w").write(c.cdl($(1)))'
+endef
+$(foreach b,$(ADC_CONV_BS),$(eval $(call adc_net_rules,$(b))))
 
 adc-spice: $(foreach b,$(ADC_CONV_BS),$(BUILD)/cells/adc_b$(b)/adc_b$(b).spice)   ## SPICE netlists of adc_b4/5/6
 adc-cdl: $(foreach b,$(ADC_CONV_BS),$(BUILD)/cells/adc_b$(b)/adc_b$(b).cdl)       ## CDL netlists of adc_b4/5/6

@@ -167,7 +167,7 @@ CLOAD = 5e-15          # F on OUTP and OUTN: the synchronising flip-flop's input
 
 def slice_array_text(b: int, vids: list[float], codes: list[int], vdd: float, comp_cell: str,
                      ladder_cell: str, vid_lines: list[str] | None = None) -> str:
-    """The {{slices}} block of tran_adc_slices.cir: both ladders, and per slice its input pair,
+    """The {{slices}} block of the slice-array benches (tran_adc_static, tran_adc_sine): both ladders, and per slice its input pair,
     its trim bits (ideal sources) and its comparator on its taps.  The input of slice k is the
     source Vid<k> (dc vids[k-1]) or the lines vid_lines[k-1] that drive node vid<k>."""
     n = 2 ** b
@@ -188,32 +188,6 @@ def slice_array_text(b: int, vids: list[float], codes: list[int], vdd: float, co
     return "\n".join(L)
 
 
-def slice_call(b: int, corner: str, vids, codes, tag: str, netlist: Path, comp_cell: str,
-               ladder_cell: str, mismatch: bool = False, seed: int | None = None, tmax: float = 100e-12,
-               taps: bool = False):
-    c = conditions()
-    co = corner_of(corner)
-    n = 2 ** b
-    ex = " ".join(f"v(op{k}) v(on{k})" for k in range(1, n))
-    if taps:
-        ex += " " + " ".join(f"v(ta{k}) v(tb{k})" for k in range(1, n)) + " v(vrp) v(vrn) i(vdd)"
-    lib = f".lib cornerMOSlv.lib {co['mos']}{'_mismatch' if mismatch else ''}"
-    opts = ""
-    if seed is not None:
-        opts = f".option seed={int(seed)}"
-    prm = dict(netlist=netlist, comp=comp_cell, ladder=ladder_cell, cell=C.cell_name(b), corner=lib,
-               reslib=co["res"], temp=co["temp"], vdd=co["vdd"], vcm=c["vcm"], vrp=c["vrp"], vrn=c["vrn"],
-               rdrv=c["rdrv"], rsrc=c["rsrc"], tr=f"{c['tr']:.6g}", nslices=n - 1,
-               slices=slice_array_text(b, vids, codes, co["vdd"], comp_cell, ladder_cell),
-               tstop=f"{0.3e-9 + 0.5 / c['fs']:.6g}", tmax=f"{tmax:.6g}", options=opts, extra=ex)
-    return ("tran_adc_slices.cir", f"adc/{tag}", prm)
-
-
-def slice_decisions(sim, b: int) -> np.ndarray:
-    d = sim.data("slices")
-    return np.array([1 if d[f"v(op{k})"][-1] > d[f"v(on{k})"][-1] else 0 for k in range(1, 2 ** b)])
-
-
 def slice_netlist(b: int, view: str = "sch", where: Path | None = None) -> tuple[Path, str, str]:
     """(netlist file, comparator cell, ladder cell) the slice array includes: the schematic
     comparator and ladder (view 'sch'), or their extracted netlists (view 'pex')."""
@@ -229,61 +203,6 @@ def slice_netlist(b: int, view: str = "sch", where: Path | None = None) -> tuple
             f.write_text(text)
         return f, comp.cell_name(p), LAD.ladder_name(**lp)
     raise ValueError(f"view must be 'sch' or 'pex' (given the extracted files), got {view!r}")
-
-
-def static(b: int, corners: list[str], view: str = "sch", nbis: int = 5, span_lsb: float = 0.5,
-           calibrate: bool = True, netlist: tuple | None = None, tag: str = "static",
-           mismatch: bool = False, seeds: list[int] | None = None) -> dict:
-    """Foreground calibration and code-transition search on the slice array, every corner at
-    once (one clocked decision per step, all slices in parallel):
-      calibration   per slice, input at its ideal threshold, binary search of the signed trim
-                    code (-31..31: 6 decisions), keeping the largest code whose decision is 1
-      transitions   per slice, bisection of its threshold over ideal +- span_lsb LSB (nbis
-                    decisions) at that code
-    With mismatch, `seeds` gives one Monte Carlo sample per seed (the corner list then holds
-    one corner).  Returns per corner (or per seed) the codes, thresholds (V), DNL/INL."""
-    from ixla.sim.ngspice import run_many
-    net, cc, lc = netlist or slice_netlist(b, view)
-    n = 2 ** b
-    q = lsb(b)
-    ideal = np.array([ideal_threshold(b, k) for k in range(1, n)])
-    h = 2 ** (C.trim_bits() // 2)
-    keys = [(co, s) for co in corners for s in (seeds or [None])]
-    clo = {key: np.full(n - 1, -h) for key in keys}
-    chi = {key: np.full(n - 1, h) for key in keys}
-    codes = {key: np.zeros(n - 1, int) for key in keys}
-
-    def step(name, vids, cds):
-        calls = [slice_call(b, co, vids[(co, s)], cds[(co, s)],
-                            f"{tag}_b{b}_{view}_{co}{'' if s is None else f'_s{s}'}_{name}", net, cc, lc,
-                            mismatch=mismatch, seed=s) for co, s in keys]
-        return {key: slice_decisions(sim, b) for key, sim in zip(keys, run_many(calls))}
-    if calibrate:
-        for i in range(C.trim_bits() // 2 + 1):
-            cur = {key: (clo[key] + chi[key]) // 2 for key in keys}
-            dec = step(f"cal{i}", {key: ideal for key in keys}, cur)
-            for key in keys:
-                clo[key] = np.where(dec[key] == 1, cur[key], clo[key])
-                chi[key] = np.where(dec[key] == 1, chi[key], cur[key])
-        codes = {key: np.maximum(clo[key], -(h - 1)) for key in keys}
-    lo = {key: ideal - span_lsb * q for key in keys}
-    hi = {key: ideal + span_lsb * q for key in keys}
-    for i in range(nbis):
-        mid = {key: (lo[key] + hi[key]) / 2 for key in keys}
-        dec = step(f"bis{i}", mid, codes)
-        for key in keys:
-            hi[key] = np.where(dec[key] == 1, mid[key], hi[key])
-            lo[key] = np.where(dec[key] == 1, lo[key], mid[key])
-    out = {}
-    for key in keys:
-        th = (lo[key] + hi[key]) / 2
-        edge = (np.isclose(lo[key], ideal - span_lsb * q) | np.isclose(hi[key], ideal + span_lsb * q))
-        r = linearity(th, q)
-        r.update(codes=[int(x) for x in codes[key]], thresholds=[float(x) for x in th],
-                 at_bracket_edge=int(edge.sum()), resolution_lsb=2 * span_lsb / 2 ** nbis,
-                 code_range_hit=int(np.sum(np.abs(codes[key]) >= h - 1)) if calibrate else 0)
-        out[key[0] if seeds is None else key] = r
-    return out
 
 
 def linearity(th, q: float | None = None) -> dict:
@@ -608,44 +527,66 @@ FORMS = {
 LATENCY_MAX = 4
 
 
-def comp_mc() -> dict:
-    """The comparator's Monte Carlo at typ (issue 12, build/results/adc_comp_short.json): raw and
-    calibrated offset sigma (V) and the trim step (V per code, fit of raw offset on code)."""
+def _comp_results(live: bool) -> dict:
+    """The comparator's measured figures: {mc: {sigma_raw, sigma_trim, step, n}, decision:
+    {corner key: {tau, tau_in, dv_meta, p_meta}}, source}.  live=False: the record in
+    converter.yaml (the short form's fixed inputs); live=True: build/results/adc_comp_long.json,
+    else _short.json (corners merged, long first), else the record."""
     import json
-    p = BUILD / "results" / "adc_comp_short.json"
-    if not p.is_file():
-        raise FileNotFoundError(f"{p}: run the comparator's short form first (python -m ixla.blocks.adc.comp_benches short)")
-    d = json.loads(p.read_text())
-    m = next(iter(d["mc"].values()))
-    raw, codes = np.array(m["raw"]), np.array(m["codes"], float)
-    step = float(np.polyfit(codes, raw, 1)[0]) if np.ptp(codes) > 0 else float("nan")
-    return dict(sigma_raw=float(m["sigma_raw"]), sigma_trim=float(m["sigma_trim"]), step=abs(step), n=int(m["n"]))
+    if live:
+        out = {"decision": {}, "source": []}
+        for form in ("long", "short"):
+            p = BUILD / "results" / f"adc_comp_{form}.json"
+            if not p.is_file():
+                continue
+            d = json.loads(p.read_text())
+            for k, v in d["corners"].items():
+                if "decision" in v and k not in out["decision"]:
+                    out["decision"][k] = v["decision"]
+            if "mc" not in out and d.get("mc"):
+                m = next(iter(d["mc"].values()))
+                raw, codes = np.array(m["raw"]), np.array(m["codes"], float)
+                out["mc"] = dict(sigma_raw=float(m["sigma_raw"]), sigma_trim=float(m["sigma_trim"]),
+                                 step=abs(float(np.polyfit(codes, raw, 1)[0])), n=int(m["n"]))
+            out["source"].append(str(p))
+        if "mc" in out:
+            out["source"] = ", ".join(out["source"])
+            return out
+    return C.design()["comp_record"]
 
 
-def p_meta(corner: str, b: int = 6) -> dict | None:
+def comp_mc(live: bool = False) -> dict:
+    """The comparator's Monte Carlo at typ: raw and calibrated offset sigma (V), trim step (V per
+    code)."""
+    return dict(_comp_results(live)["mc"])
+
+
+def record_comp() -> dict:
+    """The live comparator figures as the converter.yaml record (printed as YAML to paste)."""
+    r = _comp_results(True)
+    keep = ("tau", "tau_in", "dv_meta", "p_meta")
+    return {"source": r["source"], "mc": r["mc"],
+            "decision": {k: {x: float(f"{v[x]:.6g}") for x in keep} for k, v in r["decision"].items()}}
+
+
+def p_meta(corner: str, b: int = 6, live: bool = False) -> dict | None:
     """Metastability error rate per sample at a spec corner from the comparator's measured
-    decision figures (issue 12's results: build/results/adc_comp_long.json, else _short.json):
-    the comparator leaves dv_meta unresolved at the end of its evaluation (T/2); its SR latch
-    holds that state through reset and the synchronising flip-flop samples it T/2 later, so the
-    residual shrinks by exp(-(T/2 - t_su)/tau) with the latch's tau (taken for the SR latch too:
-    an estimate, the SR latch's own tau is not measured).  None when the corner was not run."""
-    import json
+    decision figures (_comp_results): the comparator leaves dv_meta unresolved at the end of its
+    evaluation (T/2); its SR latch holds that state through reset and the synchronising
+    flip-flop samples it T/2 later, so the residual shrinks by exp(-(T/2 - t_su)/tau) with the
+    latch's tau (taken for the SR latch too: an estimate, the SR latch's own tau is not
+    measured).  None when the comparator was not characterised at that corner."""
     k = corner_of(corner)
     key = f"{k['mos']}/{int(k['temp'])}/{k['vdd']:g}"
-    for form in ("long", "short"):
-        p = BUILD / "results" / f"adc_comp_{form}.json"
-        if not p.is_file():
-            continue
-        d = json.loads(p.read_text())["corners"].get(key, {}).get("decision")
-        if not d:
-            continue
-        T = 1 / conditions()["fs"]
-        tau = d["tau"] if not np.isfinite(d.get("tau_in", float("nan"))) else max(d["tau"], d["tau_in"])
-        t_su = 0.1e-9
-        dv = d["dv_meta"] * math.exp(-(T / 2 - t_su) / tau)
-        return dict(p_meta=min(1.0, 2 * dv / lsb(b)), tau=tau, dv_meta_comp=d["dv_meta"], source=form,
-                    p_meta_comp=d["p_meta"], t_su=t_su)
-    return None
+    d = _comp_results(live)["decision"].get(key)
+    if not d:
+        return None
+    T = 1 / conditions()["fs"]
+    tau = d["tau"] if not np.isfinite(d.get("tau_in", float("nan"))) else max(d["tau"], d["tau_in"])
+    t_su = 0.1e-9
+    dv = d["dv_meta"] * math.exp(-(T / 2 - t_su) / tau)
+    return dict(p_meta=min(1.0, 2 * dv / lsb(b)), tau=tau, dv_meta_comp=d["dv_meta"],
+                p_meta_comp=d["p_meta"], t_su=t_su)
 
 
 def latency_of(sim, b: int, codes: list[int], vdd: float) -> tuple[int | None, int]:
@@ -736,7 +677,8 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
     log(f"adc {tag0}: sines, cin, digital in {stage_t['dynamic']:.0f} s")
 
     # figures
-    mc = comp_mc()
+    live = form == "long"
+    mc = comp_mc(live)
     out_c = {}
     extra = {}
     for co in corners:
@@ -750,7 +692,7 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
         sn = res[("sine", (co, "nyq", 0.0))]
         pn = plans[(co, "nyq", 0.0)]
         mn = spectrum_metrics(sine_codes(sn, b, pn, s["thresholds"]), b, pn["m"])
-        pm = p_meta(co, b)
+        pm = p_meta(co, b, live)
         fig = dict(dnl_max_lsb=s["dnl_max_lsb"], inl_max_lsb=s["inl_max_lsb"], missing_codes=s["missing_codes"],
                    fs_msps=c["fs"] / 1e6 if ok_all else 0.0, enob_nyq_bit=mn["enob_bit"],
                    power_w=s["p_analog_w"] + p_dig, p_meta=pm["p_meta"] if pm else None)
@@ -795,8 +737,13 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m ixla.blocks.adc.adc_benches")
     ap.add_argument("--form", default="short", choices=sorted(FORMS))
     ap.add_argument("--b", type=int, default=6)
+    ap.add_argument("--record-comp", action="store_true",
+                    help="print the comparator's live figures as converter.yaml's comp_record")
     ap.add_argument("corners", nargs="*")
     a = ap.parse_args(argv)
+    if a.record_comp:
+        print(yaml.safe_dump({"comp_record": record_comp()}, sort_keys=False, default_flow_style=None))
+        return 0
     if a.b not in C.BITS:
         ap.error(f"--b must be one of {C.BITS}")
     characterize(a.form, a.b, corners=a.corners or None)

@@ -512,7 +512,7 @@ def top_cell(b: int, layout=None, swap_enc: tuple | None = None):
             xk = snap(x_t + TH_GAP + TRK * i)
             if xk in used_x:
                 continue
-            w = [(yp, xk - 0.145, xp + 0.145)]
+            w = [(yp, xk - 0.145, x_e0 - 0.25 + 0.145)]
             if y0 is not None:
                 w.append((y0, (x_t - 0.3) if net.startswith("th") else xs_line["CKS"], xk + 0.145))
             if not any(_conflict(segs, *s, net) for s in w):
@@ -523,8 +523,9 @@ def top_cell(b: int, layout=None, swap_enc: tuple | None = None):
         for s in w:
             segs.append((*s, net))
             route.box(top, "Metal4", s[1], s[0] - 0.1, s[2], s[0] + 0.1)
-        route.box(top, "Metal3", xp - 0.3, yp - 0.1, xp + 0.145, yp + 0.1)
-        _cut(top, "Via3", xp, yp)
+        xv = snap(x_e0 - 0.25)                     # the via outside the encoder, clear of its last track
+        route.box(top, "Metal3", xv - 0.145, yp - 0.1, x_e0 + 0.3, yp + 0.1)
+        _cut(top, "Via3", xv, yp)
         ya = y0 if y0 is not None else y_d
         route.box(top, "Metal5", xk - 0.1, min(ya, yp) - 0.145, xk + 0.1, max(ya, yp) + 0.145)
         _cut(top, "Via4", xk, yp)
