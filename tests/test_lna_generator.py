@@ -82,25 +82,24 @@ def fresh_results(chip: str) -> Path | None:
 _RUNS: dict = {}     # once per session, also when tests/test_unmet.py imports the fixtures
 
 
+def _chip(tmp_path_factory, chip: str) -> dict:
+    """`ixla lna` on a committed chip from its record, copied so that the run reuses it and
+    writes nothing into the tree; no datasheet (docs/ is the make flow's)."""
+    root = tmp_path_factory.mktemp(chip)
+    out = root / "designs"
+    out.mkdir()
+    shutil.copy(DESIGNS / f"{chip}.yaml", out / f"{chip}.yaml")
+    return {"root": root, "results": root / "build" / "results",
+            "proc": _start(["--spec", str(SPEC / f"{chip}.yaml"), "--no-datasheet"], root, out)}
+
+
 def _launch(tmp_path_factory) -> dict:
-    """Start every run of the module side by side: CHIP (and any committed chip without fresh
-    results) from its committed record, copied so that the run reuses it and writes nothing
-    into the tree; the user's table from scratch.  No datasheet (docs/ is the make flow's)."""
-    if _RUNS:
-        return _RUNS
-    for chip in CHIPS:
-        made = None if chip == CHIP else fresh_results(chip)
-        if made is not None:
-            _RUNS[chip] = {"made": made}
-            continue
-        root = tmp_path_factory.mktemp(chip)
-        out = root / "designs"
-        out.mkdir()
-        shutil.copy(DESIGNS / f"{chip}.yaml", out / f"{chip}.yaml")
-        _RUNS[chip] = {"root": root, "results": root / "build" / "results",
-                       "proc": _start(["--spec", str(SPEC / f"{chip}.yaml"), "--no-datasheet"], root, out)}
-    root = tmp_path_factory.mktemp("lna_user")
-    _RUNS["user"] = {"root": root, "proc": _start(["--spec", str(CASE), "--budget", str(BUDGET)], root, root / "out")}
+    """Start CHIP from its record and the user's table from scratch, side by side (once)."""
+    if not _RUNS:
+        _RUNS[CHIP] = _chip(tmp_path_factory, CHIP)
+        root = tmp_path_factory.mktemp("lna_user")
+        _RUNS["user"] = {"root": root,
+                         "proc": _start(["--spec", str(CASE), "--budget", str(BUDGET)], root, root / "out")}
     return _RUNS
 
 
@@ -116,6 +115,11 @@ def chip_runs(tmp_path_factory):
     """Each committed chip signed off from its record: CHIP here always, the others here unless
     `make lna-chips` left fresh results (fresh_results)."""
     runs = _launch(tmp_path_factory)
+    _wait(runs[CHIP])
+    for chip in CHIPS:                     # the others: fresh make results, else run here
+        if chip not in runs:
+            made = fresh_results(chip)
+            runs[chip] = {"made": made} if made is not None else _chip(tmp_path_factory, chip)
     out = {}
     for chip in CHIPS:
         r = _wait(runs[chip])
