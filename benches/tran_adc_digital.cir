@@ -6,7 +6,8 @@
 * near-Nyquist sine, so the flip-flops and the encoder toggle as in operation.  The trim storage is
 * static after calibration (leakage only) and is not simulated here.
 * Writes digital.dat: time, CLK, the supply current, the outputs.
-* placeholders: netlist cell corner temp vdd tclk tr tchg cckc nslices insts sources tstop tmax extra
+* placeholders: netlist cell corner temp vdd tclk thalf thigh tr tchg cckc nslices insts sources tstop
+*               tmax extra
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
@@ -14,7 +15,7 @@
 .param vdd={{vdd}} tr={{tr}}
 Vdd vdd 0 dc {vdd}
 Vss vss 0 dc 0
-Vclk clk 0 pulse(0 {vdd} {{tclk}}/2 {tr} {tr} {{tclk}}/2-{tr} {{tclk}})
+Vclk clk 0 pulse(0 {vdd} {{thalf}} {tr} {tr} {{thigh}} {{tclk}})
 {{sources}}
 {{insts}}
 Cckc ckc 0 {{cckc}}

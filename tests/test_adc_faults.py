@@ -11,9 +11,12 @@ def res(tmp_path_factory):
 
 
 def test_ladder_short_fails_dnl_inl(res):
+    """The ladder test (trims at 0): the reference meets 0.5 LSB, the shorted segment does not;
+    after calibration both are repaired (a 31 mV step is inside the trim range)."""
     ref, bad = res["static_ref"], res["static_short"]
-    assert ref["dnl_max_lsb"] <= 0.5 and ref["inl_max_lsb"] <= 0.5, ref
-    assert max(bad["dnl_max_lsb"], bad["inl_max_lsb"]) > 0.5, (bad["dnl_max_lsb"], bad["inl_max_lsb"])
+    assert ref["raw_dnl_max_lsb"] <= 0.5 and ref["raw_inl_max_lsb"] <= 0.5, ref
+    assert max(bad["raw_dnl_max_lsb"], bad["raw_inl_max_lsb"]) > 0.5, (bad["raw_dnl_max_lsb"], bad["raw_inl_max_lsb"])
+    assert ref["dnl_max_lsb"] <= 0.5 and ref["inl_max_lsb"] <= 0.5
 
 
 def test_input_pair_fails_lvs(res):

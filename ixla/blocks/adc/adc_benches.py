@@ -301,6 +301,8 @@ def static_reduce(sim, b: int, vdd: float, span_lsb: float = 0.5, nbis: int = 5)
     m = t >= t1 - T
     q_sup = float(np.trapezoid(d["idd"][m], t[m]))
     e_ref = float(np.trapezoid(d["irp"][m] * c["vrp"] + d["irn"][m] * c["vrn"], t[m]))
+    rl = linearity(tab["raw"], q)             # the untrimmed transfer (ladder test: trims at 0)
+    r.update(raw_dnl_max_lsb=rl["dnl_max_lsb"], raw_inl_max_lsb=rl["inl_max_lsb"], raw_missing=rl["missing_codes"])
     r.update(codes=[int(x) for x in code], thresholds=[float(x) for x in th], raw=[float(x) for x in tab["raw"]],
              targets=[float(x) for x in target],
              at_bracket_edge=int(edge.sum()), resolution_lsb=2 * span_lsb / 2 ** nbis,
@@ -499,7 +501,8 @@ def digital_call(b: int, corner: str, codes: list[int], cckc: float, tag: str, t
            "vdd": "vdd", "vss": "vss"}
     ins.append(f"Xenc {' '.join(enc[p] for p in E.ports(b))} {E.cell_name(b)}")
     prm = dict(netlist=net, cell=C.cell_name(b), corner=f".lib cornerMOSlv.lib {co['mos']}", temp=co["temp"],
-               vdd=co["vdd"], tclk=f"{T:.6g}", tr=f"{c['tr']:.6g}", tchg=f"{tchg:g}", cckc=f"{cckc:.6g}",
+               vdd=co["vdd"], tclk=f"{T:.6g}", thalf=f"{T / 2:.6g}", thigh=f"{T / 2 - c['tr']:.6g}",
+               tr=f"{c['tr']:.6g}", tchg=f"{tchg:g}", cckc=f"{cckc:.6g}",
                nslices=n - 1, insts="\n".join(ins).replace(" VDD ", " vdd ").replace(" VSS ", " vss "),
                sources="\n".join(src), tstop=f"{(len(codes) + 0.5) * T:.6g}", tmax=f"{tmax:.6g}",
                extra=" ".join(f"v(d{j})" for j in range(b)))

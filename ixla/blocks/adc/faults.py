@@ -4,8 +4,9 @@ Each fault is a plain function that writes a scratch copy under <root>/<fault>/ 
 option, or a netlist/layout transform of the reference; never an edit of sources) and returns
 what it wrote.  Which check must catch each one:
 
-    ladder_short   one segment of ladder A shorted in the slice array's netlist (B = 4)
-                   -> static transfer: DNL/INL above 0.5 LSB
+    ladder_short   one segment of the ladders shorted in the slice array's netlist (B = 4)
+                   -> static transfer with the trims at 0 (the ladder test): DNL/INL above 0.5 LSB
+                   (the foreground calibration absorbs it: a 31 mV step is inside the trim range)
     input_pair     the comparator's input pair 1 um wider in the slice's CDL
                    -> LVS of the slice (layout keeps the right pair)
     encoder_swap   th<i> and th<j> wired to each other's encoder input in the layout (adc_b4)
@@ -34,11 +35,11 @@ from ixla.layout.leafkit import new_layout
 
 ROOT = BUILD / "faults" / "adc"
 B_FAULT = 4            # the converter the layout and static faults use (seconds, not minutes)
-SWAP = (5, 6)
+SWAP = (3, 12)        # far apart: the encoder's bubble correction would mend a neighbour swap
 
 
 def _dir(root, name) -> Path:
-    d = Path(root or ROOT) / name
+    d = (Path(root or ROOT) / name).resolve()
     d.mkdir(parents=True, exist_ok=True)
     return d
 
@@ -171,7 +172,7 @@ def run_all(root=None, jobs: int = 2) -> dict:
     out = {}
 
     def static(netlist, tag):
-        call = A.static_call(B_FAULT, "typ", f"faults_{tag}", netlist=netlist, nbis=4, ncyc=1)
+        call = A.static_call(B_FAULT, "typ", f"faults_{tag}", netlist=netlist, nbis=4, ncyc=1, nraw=9)
         sim = run_bench(call[0], call[1], **call[2])
         return A.static_reduce(sim, B_FAULT, A.corner_of("typ")["vdd"], nbis=4)
 
@@ -198,7 +199,7 @@ def main(argv=None) -> int:
     a = sys.argv[1:] if argv is None else argv
     r = run_all(Path(a[0]) if a else None)
     caught = {
-        "ladder_short (DNL/INL)": max(r["static_short"]["dnl_max_lsb"], r["static_short"]["inl_max_lsb"]) > 0.5,
+        "ladder_short (DNL/INL)": max(r["static_short"]["raw_dnl_max_lsb"], r["static_short"]["raw_inl_max_lsb"]) > 0.5,
         "input_pair (LVS)": not r["lvs_pair"].passed,
         "encoder_swap (LVS)": not r["lvs_swap"].passed,
         "encoder_swap (functional)": bool(r["func_swap"]),
