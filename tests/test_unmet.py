@@ -27,12 +27,14 @@ def lna_results(lna_sch, lna_pex, lna_layout):
 
 
 @pytest.fixture(scope="module")
-def block_results(lna_results, chip_results):
-    """This run's short-form results of every block with a spec.  adc: the converter is not
-    assembled yet (issue 13), so no view has results and every check is missing.  lna_wb,
+def block_results(lna_results, chip_results, adc_sch, adc_layout):
+    """This run's short-form results of every block with a spec.  adc: adc_b6's schematic table
+    at every corner and its layout area (tests/conftest.py: adc_sch, adc_layout); the extracted
+    view is not run yet (issue 13), so its checks are missing.  lna_wb,
     lna_gnss, lna_2g4 (generated chips): `ixla lna` signs each off from its committed design
     record in tests/test_lna_generator.py (session fixture chip_results)."""
-    return {"lna": lna_results, "adc": {}, **chip_results}
+    adc = {"schematic": adc_sch["corners"], "layout": adc_layout["results"]["corners"]}
+    return {"lna": lna_results, "adc": adc, **chip_results}
 
 
 def test_unmet_list_equals_the_failing_checks(block_results):
@@ -46,7 +48,7 @@ def test_unmet_list_equals_the_failing_checks(block_results):
         new, stale = unmet.compare(rows, entries, [block])
         assert not new, f"{block}: failing checks missing from spec/unmet.yaml: {sorted(new)[:5]}"
         assert not stale, f"{block}: spec/unmet.yaml entries that pass now (remove them): {sorted(stale)[:5]}"
-    assert expected(spec_mod.load("lna")) == 41
+    assert expected(spec_mod.load("lna")) == 215     # 12 corners (5 named, 7 recorded worst), 16 rows
 
 
 def test_every_listed_block_has_a_spec():

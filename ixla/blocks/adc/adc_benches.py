@@ -593,8 +593,12 @@ def p_meta(corner: str, b: int = 6, live: bool = False) -> dict | None:
 
 
 def latency_of(sim, b: int, codes: list[int], vdd: float) -> tuple[int | None, int]:
-    """Edges from the comparator decision (edge n) to the first edge before which D shows code n,
-    and the number of mismatches at that latency (the functional check of the digital path)."""
+    """Clock edges from the sampling edge to valid D, and the number of wrong codes at that
+    latency (the functional check of the digital path).  In tran_adc_digital the decision of
+    the sample taken at edge n reaches the flip-flops' inputs tchg after edge n (code n of the
+    list at edge n - 1 ... as written by digital_call: value i from (i - 1/2) T + tchg on, i.e.
+    the sample of edge i - 1); D read just before edge e; latency L when D before edge
+    n + L + 1 shows the sample of edge n."""
     T = 1 / conditions()["fs"]
     d = sim.data("digital")
     t = d["time"]
@@ -605,9 +609,9 @@ def latency_of(sim, b: int, codes: list[int], vdd: float) -> tuple[int | None, i
         out += (np.interp(ts, t, d[f"v(d{j})"]) > vdd / 2).astype(int) << j
     best = (None, n)
     for lat in range(1, LATENCY_MAX + 1):
-        # D before edge n + lat + ... : the value read before edge e reflects decisions up to e - lat - 1
-        exp = np.array(codes[: n - lat - 1])
-        got = out[lat + 1:]
+        # code i (the sample of edge i - 1) read before edge e = (i - 1) + lat + 1
+        exp = np.array(codes[: n - lat])
+        got = out[lat:]
         bad = int(np.sum(got != exp))
         if bad < best[1]:
             best = (lat, bad)

@@ -138,7 +138,7 @@ def functional_codes(mapping: dict[int, int], b: int = B_FAULT) -> list[tuple[in
 # ---------------------------------------------------------------- netlist fault
 def ladder_short(root=None, seg: int = 6) -> dict:
     """The slice array's netlist (comparator + ladder) with segment `seg` of the ladder shorted
-    (its resistor replaced by 1 mohm); both ladders use the one subckt, so both are faulted at
+    (its resistor replaced by 0.5 ohm; 1 mohm stalls the time step); both ladders use the one subckt, so both are faulted at
     that segment."""
     d = _dir(root, "ladder_short")
     b = B_FAULT
@@ -149,7 +149,7 @@ def ladder_short(root=None, seg: int = 6) -> dict:
     if len(segs) < seg + 1:
         raise RuntimeError(f"ladder_short: {len(segs)} segment lines in {net}")
     w = lines[segs[seg]].split()
-    lines[segs[seg]] = f"Rshort{seg} {w[1]} {w[2]} 1m"
+    lines[segs[seg]] = f"Rshort{seg} {w[1]} {w[2]} 0.5"
     f = d / "slices_ladder_short.spice"
     f.write_text("\n".join(lines) + "\n")
     return dict(netlist=(f, cc, lc), segment=lines[segs[seg]])
