@@ -20,6 +20,16 @@ pins:
   VRP: "top reference, 0.85 V, driven from <= 5 ohm up to 1 GHz (docs/adc_ladder_encoder.md)"
   VRN: "bottom reference, 0.35 V, same driver requirement"
   CLK: "sampling clock, rising edge samples, 50 % duty"
+  SDI: "trim-load serial data in (docs/adc_converter.md: 10 trim bits + B address bits, first bit first)"
+  SCK: "trim-load shift clock, rising edge"
+  SWE: "trim write enable: high writes the shifted trim word into the addressed slice"
+  SDO: "trim-load serial data out (the last register stage)"
+  D0: "output code, LSB (valid 2 clock edges after the sampling edge)"
+  D1: "output code"
+  D2: "output code"
+  D3: "output code"
+  D4: "output code"
+  D5: "output code, MSB"
   VDD: "1.2 V supply"
   VSS: "ground and substrate"
 rows:

@@ -290,12 +290,12 @@ def netlist(b: int, form: str = "spice") -> str:
         raise ValueError(f"form must be 'spice' or 'cdl', got {form!r}")
     p = comp.design()
     lp = ladder_params(b)
-    parts = [comp.cdl(p) if form == "cdl" else comp.spice(p),
+    own = top_text(b) + core_text(b) + ctrl_text(b) + slice_text()      # the top cell first
+    parts = [_upper(own) if form == "cdl" else own,
+             comp.cdl(p) if form == "cdl" else comp.spice(p),
              LAD.cdl_text(**lp) if form == "cdl" else LAD.spice_text(**lp),
              _gate_subckts(form),
              E.cdl_text(b) if form == "cdl" else E.spice_text(b)]
-    own = slice_text() + ctrl_text(b) + core_text(b) + top_text(b)
-    parts.append(_upper(own) if form == "cdl" else own)
     return "\n".join(parts)
 
 

@@ -96,7 +96,7 @@ def converter(ctx) -> list[str]:
         if "nyq_jitter" in t:
             L += ["", f"Near fs/2 with {t['nyq_jitter']['jitter'] * 1e12:g} ps rms clock jitter (typ): ENOB "
                   f"{t['nyq_jitter']['enob_bit']:.2f} bit (without: {raw['corners']['typ']['enob_nyq_bit']:.2f})."]
-        L += ["", f"Results: {raw.get('form')} form, {raw.get('seconds', 0):.0f} s. Gain error: the comparators' "
+        L += ["", f"Results: {raw.get('form')} form. Gain error: the comparators' "
               "threshold is compressed against (VRP − VRN) (docs/adc_converter.md); the full scale is "
               "2^B fitted LSBs, the sine's amplitude −0.5 dB of it.", ""]
     lay = BUILD / "results" / "adc_layout.json"
