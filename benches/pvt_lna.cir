@@ -1,4 +1,4 @@
-* pvt_lna: one process corner of the PVT matrix at every temperature and supply of it, in one
+* pvt_lna: one process corner and temperature of the PVT matrix at every supply of it, in one
 * ngspice run (the kit's models load once).  Three copies of the LNA, each on its own supply and
 * reference source, serve the three benches of sp_lna/noise_lna/op_lna:
 *   A  through the stated match between 50 ohm ports 1, 2: band S-parameters, and the
@@ -6,12 +6,13 @@
 *   W  between 50 ohm ports 3, 4 behind an ideal DC block: mu/K over 0.05-20 GHz (sp_lna wide)
 *   N  driven by Vin + Rs 50 through the match, noiseless 50 ohm load: .noise (noise_lna)
 * The ports of A and W form one 4-port; A and W share only ground, so S of each pair is that
-* copy's two-port.  The control block (generated) sets temp and the supplies, then runs op, the
+* copy's two-port.  The control block (generated) sets the supplies, then runs op, the
 * two sp sweeps and the noise sweep per point, writing op_<k>.txt icc_<k>.txt spb_<k>.dat
 * spw_<k>.dat noise_<k>.dat.
-* placeholders: netlist cell corner match vcc iref points
+* placeholders: netlist cell corner temp match vcc iref points
 .include {{netlist}}
 {{corner}}
+.temp {{temp}}
 .nodeset v(iref)=1.6 v(xdut.nr)=0.95 v(xdut.nb)=0.95 v(in)=0.85 v(xdut.x1)=0.85 v(xdut.col)=1.7
 .nodeset v(irefw)=1.6 v(xdutw.nr)=0.95 v(xdutw.nb)=0.95 v(inw)=0.85 v(xdutw.x1)=0.85 v(xdutw.col)=1.7
 .nodeset v(irefn)=1.6 v(xdutn.nr)=0.95 v(xdutn.nb)=0.95 v(inn)=0.85 v(xdutn.x1)=0.85 v(xdutn.col)=1.7

@@ -35,3 +35,15 @@ $(BUILD)/results/lna_iref_sch.json: $(DEPS_ixla.blocks.lna.iref) | $(STAMP)
 lna-area: $(BUILD)/results/lna_area.json              ## layout area of lna_n<N> for each N in LNA_AREA_NS
 $(BUILD)/results/lna_area.json: $(DEPS_ixla.blocks.lna.area) | $(STAMP)
 	$(PY) -m ixla.blocks.lna.area $(LNA_AREA_NS)
+
+# issue 11: the full PVT matrix of spec/lna.yaml (`pvt`: 729 corners) on the schematic and on the
+# reduced extracted netlist, then the record of the worst corner per row and view
+# (spec/worst/lna.yaml, committed) that the short form runs besides typ.  Long: ~40 min per view
+# on 8 idle cores (the 125 C operating points need gmin stepping with self-heating on).
+.PHONY: lna-pvt lna-pvt-sch lna-pvt-pex
+lna-pvt-sch: | $(STAMP)                                ## PVT matrix on the schematic -> build/results/lna_pvt_sch.json
+	$(PY) -m ixla.blocks.lna.benches --pvt --view sch
+lna-pvt-pex: $(LNA_PEX_RED) | $(STAMP)                  ## PVT matrix on the reduced extracted netlist -> lna_pvt_pex.json
+	$(PY) -m ixla.blocks.lna.benches --pvt --view pex --netlist $(LNA_PEX_RED) --cell lna_n$(LNA_N)
+lna-pvt: lna-pvt-sch lna-pvt-pex                       ## whole PVT matrix (sch + pex), then spec/worst/lna.yaml
+	$(PY) -m ixla.blocks.lna.benches --record-worst sch,pex

@@ -8,6 +8,11 @@ corners:
   typ:  {hbt: hbt_typ, mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00}
   slow: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90}
   fast: {hbt: hbt_bcs, mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10}
+  # the IREF pin's accuracy window, 125 uA +-15 % at every temperature (docs/lna_design.md,
+  # bias interface), at its ends where each end hurts: low IREF at the slow corner (gain, S11),
+  # high IREF at the fast corner (supply current)
+  slow_iref_lo: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90, bias: 0.85}
+  fast_iref_hi: {hbt: hbt_bcs, mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10, bias: 1.15}
 # The full PVT matrix a designer signs off (ixla.check.spec): every combination of the device
 # corners the cell uses (npn13G2; lv nmos in the bias mirror, which has no pmos, so mos_sf/mos_fs
 # equal mos_ss/mos_ff for it; rppd/rhigh resistors; cmim) x temperature x supply: 729 corners.
@@ -34,7 +39,7 @@ pins:
   IREF: "bias reference current, sourced into the pin"
 datasheet:
   path: docs/datasheet.md
-  sections: [mc, operating, match, pinout, area, iref]     # pinout generic; the rest ixla/blocks/lna/datasheet.py
+  sections: [pvt, mc_stats, mc, operating, match, pinout, area, iref]     # pinout, pvt generic; the rest ixla/blocks/lna/datasheet.py
   plots:
     - file: lna_sparams_nf.png
       size: [13, 3.8]
@@ -63,3 +68,22 @@ rows:
      condition: "VCE of every npn13G2, every corner", corners: all, bench: op_lna, measure: vce_max_v}
   - {id: p1db_in,       name: "input P1dB at 2 GHz",   unit: dBm, kind: min, brief: -25.0, limit: -25.0,
      condition: "input-referred 1 dB compression at 2 GHz, typical", corners: [typ], bench: tran_lna_p1db, measure: p1db_in_dbm}
+  - {id: iip3,          name: "input IP3 at 2 GHz",    unit: dBm, kind: min, limit: -15.0,
+     condition: "two tones 1.95 + 2.05 GHz, -40 dBm each (available), typical", corners: [typ], bench: tran_lna_iip3, measure: iip3_dbm,
+     reason: "the brief gives no IP3; docs/lna_design.md, tape-out rows: the P1dB limit + 9.6 dB of a third-order nonlinearity"}
+  - {id: s12,           name: "reverse isolation S12", unit: dB,  kind: max, limit: -20.0,
+     condition: "0.5-3 GHz, worst in band, through the stated match, every corner", corners: all, bench: sp_lna, measure: s12_max_db,
+     reason: "the brief gives no isolation; docs/lna_design.md, tape-out rows: cascode C_mu path estimate with 10 dB margin"}
+  - {id: s22,           name: "output return loss S22", unit: dB, kind: max, limit: -3.0,
+     condition: "0.5-3 GHz, worst in band, 50 ohm load (stated, no output match in the cell)", corners: all, bench: sp_lna, measure: s22_max_db,
+     reason: "the brief gives no output match; docs/lna_design.md, tape-out rows: the collector load sets Z_out, VSWR < 6 stated"}
+  # Monte Carlo rows: at typ (process + mismatch) and at the row's worst PVT corner of
+  # spec/worst/lna.yaml (mismatch around it)
+  - {id: gain_s21_mc,   name: "gain S21, Monte Carlo mean - 3 sigma", unit: dB, kind: min, brief: 15.0, limit: 15.0,
+     condition: "0.5-3 GHz worst per run; typ: process + mismatch, PVT corner: mismatch", corners: [typ, wsbb_27C_0.9V], bench: mc_lna, measure: mc_s21_min_db_3s}
+  - {id: nf_mc,         name: "noise figure, Monte Carlo mean + 3 sigma", unit: dB, kind: max, brief: 1.8, limit: 1.8,
+     condition: "0.5-3 GHz worst per run (.sp noise, offset to .noise at the nominal point)", corners: [typ, wsbb_27C_0.9V], bench: mc_lna, measure: mc_nf_max_db_3s}
+  - {id: s11_mc,        name: "S11, Monte Carlo mean + 3 sigma", unit: dB, kind: max, brief: -10.0, limit: -10.0,
+     condition: "0.5-3 GHz worst per run", corners: [typ, wsww_27C_0.9V], bench: mc_lna, measure: mc_s11_max_db_3s}
+  - {id: supply_current_mc, name: "supply current, Monte Carlo mean + 3 sigma", unit: mA, kind: max, brief: 10.0, limit: 10.0,
+     condition: "VCC + IREF per run", corners: [typ, bfbt_-40C_1.1V], bench: mc_lna, measure: mc_supply_current_a_3s, scale: 1000.0}

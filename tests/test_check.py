@@ -73,3 +73,40 @@ def test_malformed_spec_is_one_clear_error(tmp_path):
         spec_mod.load(path=p)
     r = subprocess.run(IXLA + ["check", "--spec", str(p)], capture_output=True, text=True)
     assert r.returncode == 2 and len(r.stderr.strip().splitlines()) == 1
+
+
+def test_pvt_worst_record_joins_and_is_checked(tmp_path):
+    """spec `pvt`: the recorded worst corners join `corners` (rows at `all` are checked there);
+    a record naming a corner outside the matrix, or a row the spec lacks, is one clear error; a
+    spec without a record still loads (its named corners only)."""
+    s = yaml.safe_load(open(spec_mod.SPEC / "lna.yaml"))
+    rec = tmp_path / "worst.yaml"
+    s["pvt"]["worst"] = str(rec)
+    p = tmp_path / "lna.yaml"
+    p.write_text(yaml.safe_dump(s, allow_unicode=True))
+    named = [c for c in s["corners"]] + [c for r in s["rows"] if r["corners"] != "all" for c in r["corners"]]
+    assert set(spec_mod.load(path=p)["corners"]) == set(named) - {"layout"}
+    rec.write_text(yaml.safe_dump({"rows": {"gain_s21": {"schematic": {"corner": "wfbt_125C_1.1V", "value": 15.1}}}}))
+    sp = spec_mod.load(path=p)
+    assert "wfbt_125C_1.1V" in sp["corners"] and spec_mod.worst_corners(sp) == ["wfbt_125C_1.1V"]
+    assert sp["corners"]["wfbt_125C_1.1V"] == {"hbt": "hbt_wcs", "mos": "mos_ff", "res": "res_bcs", "cap": "cap_typ",
+                                              "temp": 125.0, "supply": 1.1}
+    rows = evaluate(sp, {})
+    assert {x["corner"] for x in rows if x["row"] == "gain_s21"} >= {"wfbt_125C_1.1V", "typ"}
+    rec.write_text(yaml.safe_dump({"rows": {"gain_s21": {"schematic": {"corner": "wfbt_150C_1.1V"}}}}))
+    with pytest.raises(UsageError, match="not a corner of .* pvt matrix"):
+        spec_mod.load(path=p)
+    rec.write_text(yaml.safe_dump({"rows": {"gain": {"schematic": {"corner": "wfbt_125C_1.1V"}}}}))
+    with pytest.raises(UsageError, match="rows.gain: no such row"):
+        spec_mod.load(path=p)
+
+
+def test_row_without_brief_needs_a_reason(tmp_path):
+    s = yaml.safe_load(open(spec_mod.SPEC / "lna.yaml"))
+    r = next(r for r in s["rows"] if r["id"] == "iip3")
+    assert "brief" not in r and r["reason"]
+    del r["reason"]
+    p = tmp_path / "lna.yaml"
+    p.write_text(yaml.safe_dump(s, allow_unicode=True))
+    with pytest.raises(UsageError, match="brief gives none"):
+        spec_mod.load(path=p)

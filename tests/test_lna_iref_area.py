@@ -6,12 +6,14 @@ from ixla.blocks.array.layout import ArrayError
 
 
 def test_supply_current_follows_iref_at_every_corner():
+    from ixla.blocks.lna import benches as lb
     d = lna_iref.sweep()
-    assert set(d) == {"typ", "slow", "fast"}
+    assert set(d) == set(lna_iref.iref_corners(lb.spec())) == {"typ", "slow", "fast"}
+    assert set(lna_iref.WINDOW) <= set(lna_iref.SCALES)
     for cn, r in d.items():
         i, s = r["iref_a"], r["supply_current_a"]
         assert all(b > a for a, b in zip(s, s[1:])), (cn, s)          # the mirror follows IREF
-        k = i.index(min(i, key=lambda x: abs(x / i[2] - 1)))
+        k = lna_iref.SCALES.index(1.0)
         # design point: about N*IREF = 8 mA plus divider and bias branches
         assert 7.0e-3 < s[k] < 10.0e-3, (cn, s[k])
         # half the reference: the input array's share halves (divider/bias branches stay)

@@ -137,3 +137,80 @@ def test_monte_carlo_is_reproducible_with_its_seed():
                             tag=f"mc_repro_{k}")["typ"]["mc"] for k in (1, 2))
     assert a == b
     assert a["icc_std_a"] > 0          # mismatch is on: the runs differ from each other
+
+
+# ---- issue 11: new rows, Monte Carlo with process statistics, the PVT matrix ----
+
+def _ok_or_listed(rid, corner, value, view="schematic"):
+    """The row's limit holds, or the (row, corner, view) stands in spec/unmet.yaml."""
+    from ixla.check import unmet
+    r = ROWS[rid]
+    v = value * r.get("scale", 1.0)
+    ok = v >= r["limit"] if r["kind"] == "min" else v <= r["limit"]
+    return ok or ("lna", rid, corner, view) in unmet.keys(unmet.load())
+
+
+def test_iip3_two_tone(res):
+    r = res["typ"]
+    assert 2.6 < r["ip3_im3_slope"] < 3.4, r["ip3_sweep"]          # third-order products, 3:1
+    assert abs(r["ip3_sweep"][0]["iip3_dbm"] - r["ip3_sweep"][-1]["iip3_dbm"]) < 0.5
+    assert 5.0 < r["iip3_dbm"] - r["p1db_in_dbm"] < 14.0           # ~9.6 dB for a cubic
+    assert _ok_or_listed("iip3", "typ", r["iip3_dbm"])
+
+
+def test_s12_s22_every_corner(res):
+    for cn, r in res.items():
+        assert -60 < r["s12_max_db"] < -10 and -30 < r["s22_max_db"] < 0, (cn, r["s12_max_db"], r["s22_max_db"])
+        assert _ok_or_listed("s12", cn, r["s12_max_db"]) and _ok_or_listed("s22", cn, r["s22_max_db"])
+
+
+def test_mc_process_and_mismatch(res):
+    """typ: the kit's _stat process sections with its mismatch models; each figure the worst over
+    the band per run; the rows read mean +- 3 sigma.  Process statistics widen the spread of the
+    supply current beyond mismatch alone."""
+    from ixla.blocks.lna.benches import MC_FIGS, mc_corners
+    assert "typ" in mc_corners(lb.spec())
+    for cn in mc_corners(lb.spec()):
+        m = res[cn]["mcp"]
+        assert m["runs"] == lb.FORMS["short"]["mc_runs"]
+        for _, fig, sgn in MC_FIGS:
+            x = m[fig]
+            assert x["std"] > 0, (cn, fig)
+            assert x["bound_3s"] == pytest.approx(x["mean"] + sgn * 3 * x["std"])
+            assert res[cn][f"mc_{fig}_3s"] == x["bound_3s"]
+    m, mm = res["typ"]["mcp"], res["typ"]["mc"]
+    # process statistics move the gain and NF as well as the bias (measured: S21 sigma 0.30 dB,
+    # NF sigma 0.02 dB, supply current sigma 0.32 mA vs 0.31 mA of mismatch alone)
+    assert m["s21_min_db"]["std"] > 0.1 and m["nf_max_db"]["std"] > 0.005
+    assert m["supply_current_a"]["std"] > 0.9 * mm["icc_std_a"]
+    # worst over the band per run: the band's S21 minimum lies below the one at 1.7-1.8 GHz
+    assert m["s21_min_db"]["mean"] < mm["s21_min_db"]
+
+
+def test_pvt_matrix_and_worst_record():
+    """The matrix is the full cartesian product; every recorded worst corner is a point of it,
+    has joined the spec's corners (so the short form and the checker run it), and round-trips
+    through its name."""
+    from ixla.check import spec as spec_mod
+    sp = lb.spec()
+    m = spec_mod.pvt_matrix(sp)
+    assert len(m) == 3 ** 6
+    assert all(spec_mod.pvt_name(c) == n for n, c in m.items())
+    worst = spec_mod.worst_corners(sp)
+    assert worst and set(worst) <= set(m) and set(worst) <= set(sp["corners"])
+    assert m["wsww_125C_0.9V"] == {k: v for k, v in sp["corners"]["slow"].items()}
+
+
+def test_pvt_deck_reproduces_the_benches(res, tmp_path):
+    """pvt_lna.cir (three copies of the cell in one run) gives the figures of the separate
+    sp/noise/op benches at the typical corner."""
+    from ixla.blocks.lna.chip import Chip, load
+    ch = load("lna")
+    sp = dict(ch.spec, pvt={**ch.spec["pvt"], **{k: [v] for k, v in ch.spec["corners"]["typ"].items()
+                                                 if k in ("hbt", "mos", "res", "cap")}, "temp": [27.0], "supply": [1.0]})
+    out = lb.pvt_run(view="test_pvt", chip=Chip("lna", sp, ch.design, ch.design_path))
+    (name, r), = out.items()
+    t = res["typ"]
+    for k, tol in (("s21_min_db", 1e-3), ("s11_max_db", 1e-3), ("s12_max_db", 1e-3), ("s22_max_db", 1e-3),
+                   ("nf_max_db", 1e-3), ("mu_min", 1e-3), ("supply_current_a", 1e-7), ("vce_max_v", 1e-4)):
+        assert r[k] == pytest.approx(t[k], abs=tol), (k, r[k], t[k])

@@ -74,6 +74,7 @@ def _corners_line(spec) -> str:
         return "/".join(v[k] for k in ("hbt", "mos", "res", "cap") if k in v)
     worst = set(spec_mod.worst_corners(spec))
     return "Corners: " + "; ".join(f"**{k}**{' (PVT worst)' if k in worst else ''}: {dev(v)}, {v['temp']:g} °C, {v['supply']:g}×VCC"
+                                   + (f", {v['bias']:g}×bias reference" if "bias" in v else "")
                                    for k, v in spec["corners"].items())
 
 

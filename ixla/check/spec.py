@@ -9,7 +9,8 @@ Top level:
     family      optional: the block folder whose code serves it (ixla/blocks/<family>/; default
                 the block itself), e.g. several chips' LNAs (spec/<chip>.yaml) served by `lna`
     title       one line for the datasheet's heading
-    corners     name -> {temp, supply, and the device corners: hbt, mos, res, cap}
+    corners     name -> {temp, supply, and the device corners: hbt, mos, res, cap; optional bias:
+                a factor on the block's bias reference, e.g. the ends of an IREF accuracy window}
     views       view -> suffix of its results file build/results/<block>_<suffix>.json
     rows        the table (ROW_KEYS; optional: scale, reason, strict, views)
     band_hz     optional [f_lo, f_hi]
@@ -21,7 +22,8 @@ Top level:
                     worst                the generated record of the matrix's worst corners, a path
                                          under spec/ (e.g. worst/lna.yaml; written by the block's
                                          long form, committed)
-                Matrix corners are named by pvt_name(); the recorded worst ones join `corners`
+                Matrix corners are named by pvt_name(); a row may name any of them, and those
+                and the recorded worst ones join `corners`
                 (so rows with `corners: all` are checked there, and the short form runs them);
                 pvt_matrix(spec) gives every corner of the matrix for the long form.
 """
@@ -39,7 +41,7 @@ TOP_OPTIONAL = {"band_hz", "pins", "datasheet", "pvt"}
 ROW_KEYS = {"id", "name", "unit", "kind", "limit", "condition", "corners", "bench", "measure"}
 ROW_OPTIONAL = {"brief", "scale", "reason", "strict", "views"}     # no brief: the brief gives no figure (reason required)
 CORNER_KEYS = {"temp", "supply"}
-CORNER_OPTIONAL = {"hbt", "mos", "res", "cap"}
+CORNER_OPTIONAL = {"hbt", "mos", "res", "cap", "bias"}   # bias: factor on the block's bias reference (e.g. IREF)
 DEVICE_CORNERS = {
     "hbt": {"hbt_typ", "hbt_bcs", "hbt_wcs"},
     "mos": {"mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"},
@@ -54,7 +56,7 @@ VIEW_NAMES = {"schematic", "extracted", "layout"}
 def _schema():
     from ixla.schema import Bool, DictOf, Either, ListOf, Map, Num, Str, Word
     corner = Map({"temp": Num(-60, 175, "°C"), "supply": Num(0.5, 1.5)},
-                 {k: Word(*sorted(v)) for k, v in DEVICE_CORNERS.items()})
+                 {**{k: Word(*sorted(v)) for k, v in DEVICE_CORNERS.items()}, "bias": Num(0.1, 10.0)})
     row = Map({"id": Str(), "name": Str(), "unit": Word(*sorted(UNITS)), "kind": Word("min", "max"),
                "limit": Num(), "condition": Str(), "corners": Either(Word("all"), ListOf(Str(), 1)),
                "bench": Str(), "measure": Str()},
@@ -100,7 +102,9 @@ def validate(spec, path) -> dict:
         if not rv or set(rv) - set(spec["views"]):
             bad(f"{where}.views", f"must be a list of defined views ({', '.join(spec['views'])}), got {rv!r}")
         if r["corners"] != "all":
-            undefined = [c for c in r["corners"] if c not in spec["corners"] and not (c == "layout" and rv == ["layout"])]
+            matrix = pvt_matrix(spec)       # a row may name any corner of the PVT matrix
+            undefined = [c for c in r["corners"] if c not in spec["corners"] and c not in matrix
+                         and not (c == "layout" and rv == ["layout"])]
             if undefined:
                 bad(f"{where}.corners", f"corner(s) {', '.join(undefined)} not defined under 'corners'")
     ds = spec.get("datasheet") or {}
@@ -121,7 +125,13 @@ def load(block: str = "lna", path: Path | None = None) -> dict:
     spec = validate(read_yaml(path), path)
     spec["_path"] = str(path)
     spec["_worst"] = {}
+    spec["_named_corners"] = list(spec["corners"])      # as written (before matrix corners join)
     if "pvt" in spec:
+        matrix = pvt_matrix(spec)
+        for r in spec["rows"]:
+            for c in ([] if r["corners"] == "all" else r["corners"]):
+                if c not in spec["corners"] and c in matrix:
+                    spec["corners"][c] = matrix[c]
         _add_worst(spec, path)
     spec["_corner_names"] = list(spec["corners"])
     return spec

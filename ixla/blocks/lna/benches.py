@@ -90,6 +90,31 @@ def corner_block(c: dict, mismatch: bool = False) -> str:
                       f".lib cornerRES.lib {c['res']}{sfx}", f".lib cornerCAP.lib {c['cap']}{sfx}"])
 
 
+_KIT_LIBS = {"hbt": ("cornerHBT.lib", "hbt_typ_stat", "sg13g2_hbt_mod.lib", "sg13g2_hbt_mod_mismatch.lib"),
+             "mos": ("cornerMOSlv.lib", "mos_tt_stat", "sg13g2_moslv_mod.lib",
+                     "sg13g2_moslv_mismatch.lib\n.include sg13g2_moslv_mod_mismatch.lib"),   # + its coefficients
+             "res": ("cornerRES.lib", "res_typ_stat", "resistors_mod.lib", "resistors_mod_mismatch.lib"),
+             "cap": ("cornerCAP.lib", "cap_typ_stat", "capacitors_mod.lib", "capacitors_mod_mismatch.lib")}
+
+
+def stat_mismatch_block() -> str:
+    """Process + mismatch statistics at the typical corner: the kit's <dev>_typ_stat sections
+    (cornerXXX.lib: the statistical process parameters, gauss around typical) with the
+    mismatch model file in place of the plain one (the kit offers the two only separately;
+    the _stat section differs from _typ only by its statistical parameters, the _mismatch model
+    file from the plain one only by the per-instance agauss terms)."""
+    from ixla.kit import kit_root
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    out = []
+    for lib, sect, mod, mm in _KIT_LIBS.values():
+        text = (models / lib).read_text()
+        m = re.search(rf"^\.LIB {sect}\s*$(.*?)^\.ENDL", text, re.M | re.S | re.I)
+        if m is None or mod not in m.group(1):
+            raise RuntimeError(f"{models / lib}: no section {sect} including {mod}")
+        out.append(f"* {lib} {sect} with the mismatch models\n" + m.group(1).strip().replace(mod, mm))
+    return "\n".join(out)
+
+
 def match_netlist(elements: list[dict] | None = None) -> str:
     """The stated external input match as subckt `match a b` (a: 50 ohm side, b: LNA IN).
     Elements in order from the source: {kind: series_l|series_c|shunt_l|shunt_c, value: ...}."""
@@ -113,6 +138,12 @@ def match_netlist(elements: list[dict] | None = None) -> str:
 
 # test fixture of the stability bench: an ideal DC block in place of the match (not part of the cell)
 DC_BLOCK = ".subckt match a b\nCblock a b 1\n.ends match"
+
+
+def _iref(params: LnaParams, c: dict) -> float:
+    """The reference current at corner c: the design's IREF times the corner's `bias` factor
+    (the IREF pin's accuracy window, spec/lna.yaml; 1 where the corner has none)."""
+    return params.iref * c.get("bias", 1.0)
 
 
 def _vcc(dsg: dict, c: dict) -> float:
@@ -286,7 +317,50 @@ def ip3_setup(fm: dict, fin: float) -> tuple[float, float, float, float]:
     return f1, f2, window, fm["ip3_settle"] + window
 
 
-ALL_BENCHES = ("sp_band", "sp_wide", "noise", "op", "p1db", "iip3", "mc")
+ALL_BENCHES = ("sp_band", "sp_wide", "noise", "op", "p1db", "iip3", "mc", "mcp")
+MC_BENCH = "mc_lna"         # spec rows of this bench name the corners the Monte Carlo runs at
+MC_FIGS = (("icc", "supply_current_a", +1), ("s21", "s21_min_db", -1), ("s11", "s11_max_db", +1),
+           ("nf", "nf_max_db", +1), ("s12", "s12_max_db", +1))   # (column, figure, worse direction)
+
+
+def mismatch_netlist(netlist: Path) -> Path:
+    """The netlist as the kit's mismatch libraries take it: their cap_cmim has no `m`
+    parameter, so an `m=1` on a cap_cmim instance (kpex writes one) is dropped; a copy beside
+    the netlist (<name>.mm.spice) where anything changed, else the netlist itself."""
+    text = Path(netlist).read_text()
+    new = re.sub(r"^(X\S*\s.*\bcap_cmim\b.*?)\s+m=1(?=\s|$)", r"\1", text, flags=re.M | re.I)
+    if new == text:
+        return Path(netlist)
+    out = Path(netlist).with_suffix(".mm.spice")
+    if not out.is_file() or out.read_text() != new:
+        out.write_text(new)
+    return out
+
+
+def mc_corners(spec_: dict) -> list[str]:
+    from ixla.check import spec as spec_mod
+    out = []
+    for r in spec_["rows"]:
+        if r["bench"] == MC_BENCH:
+            out += [c for c in spec_mod.row_corners(spec_, r) if c not in out]
+    return out
+
+
+def reduce_mc(d: dict, iref: float, nf_offset: float) -> dict:
+    """Per-figure statistics of a mc_lna run (each figure the worst over the band per run):
+    mean, sigma, worst run, and the 3-sigma bound on the worse side, as mc_<figure>_3s (the
+    rows' measures).  The supply current includes IREF; NF (.sp noise) is shifted by
+    `nf_offset`, the .noise bench's NF minus the .sp one at the nominal point of the corner."""
+    d = dict(d)
+    d["icc"] = d["icc"] + iref
+    d["nf"] = d["nf"] + nf_offset
+    out = {"runs": int(len(d["icc"])), "nf_offset_db": nf_offset}
+    for col, fig, sgn in MC_FIGS:
+        x = d[col]
+        mean, std = float(x.mean()), float(x.std(ddof=1))
+        out[fig] = {"mean": mean, "std": std, "worst": float(x.max() if sgn > 0 else x.min()),
+                    "bound_3s": mean + sgn * 3 * std}
+    return out
 
 
 def characterize(netlist: Path | None = None, cell: str | None = None, view: str = "sch",
@@ -317,7 +391,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
     for cn in corners:
         c = sp_["corners"][cn]
         base = dict(netlist=Path(netlist).resolve(), cell=cell, corner=corner_block(c), temp=c["temp"],
-                    vcc=_vcc(dsg, c), iref=params.iref, match=match)
+                    vcc=_vcc(dsg, c), iref=_iref(params, c), match=match)
         t = f"{tag or f'{pre}_{view}_{form}'}_{cn}"
         calls.append(("sp_lna.cir", f"{t}_sp_band", dict(base, fstart=band[0], fstop=band[1],
                                                            npts=fm["band_npts"]) | {"sweep": "lin"}))
@@ -338,19 +412,26 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             calls.append(("tran_lna_p1db.cir", f"{t}_p1db",
                           dict(base, fin=fin, sweep=_tran_sweep(amps, fin, fm["tstep"], tstop))))
             index.append((cn, "p1db"))
-            f1, f2, window, t3 = ip3_setup(fm, fin)
-            calls.append(("tran_lna_iip3.cir", f"{t}_iip3",
-                          dict(base, f1=f1, f2=f2, sweep=_two_tone_sweep(fm["ip3_dbm"], f1, f2, fm["tstep"], t3))))
-            index.append((cn, "iip3"))
+            if any(r["measure"] == "iip3_dbm" for r in sp_["rows"]):
+                f1, f2, window, t3 = ip3_setup(fm, fin)
+                calls.append(("tran_lna_iip3.cir", f"{t}_iip3",
+                              dict(base, f1=f1, f2=f2, sweep=_two_tone_sweep(fm["ip3_dbm"], f1, f2, fm["tstep"], t3))))
+                index.append((cn, "iip3"))
             calls.append(("mc_lna_bias.cir", f"{t}_mc",
-                          dict(base, corner=corner_block(c, mismatch=True), runs=fm["mc_runs"],
+                          dict(base, netlist=mismatch_netlist(base["netlist"]), corner=corner_block(c, mismatch=True), runs=fm["mc_runs"],
                                seed=dsg["mc_seed"], fnf=fnf, fnf2=fnf2)))
             index.append((cn, "mc"))
+        if cn in mc_corners(sp_):
+            calls.append(("mc_lna.cir", f"{t}_mcp",
+                          dict(base, netlist=mismatch_netlist(base["netlist"]), corner=stat_mismatch_block() if cn == "typ" else corner_block(c, mismatch=True),
+                               runs=fm["mc_runs"], seed=dsg["mc_seed"], npts=fm["band_npts"],
+                               fstart=band[0], fstop=band[1])))
+            index.append((cn, "mcp"))
     keep = [k for k, (_, what) in enumerate(index) if what in benches]
     calls, index = [calls[k] for k in keep], [index[k] for k in keep]
     sims = run_many(calls)
     out = {cn: {"vcc_v": _vcc(dsg, sp_["corners"][cn]), "temp_c": sp_["corners"][cn]["temp"],
-                "iref_a": params.iref} for cn in corners}
+                "iref_a": _iref(params, sp_["corners"][cn])} for cn in corners}
     for (cn, what), sim in zip(index, sims):
         r = out[cn]
         if what == "sp_band":
@@ -370,7 +451,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             r["nf_min_db"] = float(nf.min())
             r["curves_nf"] = {"f_hz": d["frequency"].tolist(), "nf_db": nf.tolist()}
         elif what == "op":
-            r.update(op_figures(sim, params, params.iref))
+            r.update(op_figures(sim, params, r["iref_a"]))
         elif what == "p1db":
             amps = [math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10)) for p in fm["amps_dbm"]]
             r.update(p1db(sim, amps, fin, fm["nper"], tstop))
@@ -379,9 +460,23 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
         elif what == "iip3":
             f1, f2, window, t3 = ip3_setup(fm, fin)
             r.update(iip3(sim, fm["ip3_dbm"], f1, f2, window, t3))
+        elif what == "mcp":
+            d = _read_print(sim.text("mc.txt"), ("icc", "s21", "s11", "nf", "s12"))   # columns in this order
+            off = r["nf_max_db"] - r["nf_sp_max_db"] if "nf_max_db" in r and "nf_sp_max_db" in r else 0.0
+            m = reduce_mc(d, r["iref_a"], off)
+            m.update(seed=dsg["mc_seed"], kind="process + mismatch (kit _stat with mismatch models)" if cn == "typ"
+                     else "mismatch around the corner (kit _mismatch libraries)")
+            r["mcp"] = m
+            for _, fig, _ in MC_FIGS:
+                r[f"mc_{fig}_3s"] = m[fig]["bound_3s"]
+            mcdir = BUILD / "results"
+            mcdir.mkdir(parents=True, exist_ok=True)
+            np.savetxt(mcdir / f"mc_{pre}_{view}_{cn}.csv",
+                       np.column_stack([d["icc"] + r["iref_a"], d["s21"], d["s11"], d["nf"] + off, d["s12"]]),
+                       delimiter=",", header="isupply_incl_iref_a,s21_min_db,s11_max_db,nf_max_db,s12_max_db", comments="")
         elif what == "mc":
             d = _read_print(sim.text("mc.txt"), ("icc", "vin", "nf", "s21"))
-            d["icc"] = d["icc"] + params.iref          # supply current including IREF
+            d["icc"] = d["icc"] + r["iref_a"]          # supply current including IREF
             r["mc"] = {"runs": len(d["icc"]), "seed": dsg["mc_seed"],
                        "icc_mean_a": float(d["icc"].mean()), "icc_std_a": float(d["icc"].std(ddof=1)),
                        "icc_max_a": float(d["icc"].max()),
@@ -431,18 +526,20 @@ def pvt_results(chip, view: str) -> Path:
 
 
 def _pvt_points(points, dsg, band, fm) -> str:
-    """The control block of pvt_lna.cir: per (temp, supply factor) point k the benches."""
+    """The control block of pvt_lna.cir: per supply factor point k the benches (one deck per
+    process corner and temperature: changing the temperature inside a run, `option temp`,
+    slowed later operating points by minutes after a NaN in the temperature limiting)."""
     out = []
     for k, (t, sup) in enumerate(points):
         v = round(dsg["vcc"] * sup, 4)
-        out += [f"option temp={t:g}", f"alter vcc dc={v:g}", f"alter vccw dc={v:g}", f"alter vccn dc={v:g}",
+        out += [f"alter vcc dc={v:g}", f"alter vccw dc={v:g}", f"alter vccn dc={v:g}",
                 "op", f"print all > op_{k}.txt", f"print -i(vcc) > icc_{k}.txt",
                 f"sp lin {fm['band_npts']} {band[0]:.6g} {band[1]:.6g}",
                 f"wrdata spb_{k}.dat S_1_1 S_2_1 S_1_2 S_2_2",
                 f"sp dec {fm['sp_npts']} 0.05e9 20e9",
                 f"wrdata spw_{k}.dat S_3_3 S_4_3 S_3_4 S_4_4",
                 f"noise v(outn) vin lin {fm['noise_npts']} {band[0]:.6g} {band[1]:.6g}",
-                "setplot noise1", f"wrdata noise_{k}.dat inoise_spectrum", "destroy all"]
+                "setplot previous", f"wrdata noise_{k}.dat inoise_spectrum", "destroy all"]
     return "\n".join(out)
 
 
@@ -466,7 +563,7 @@ def pvt_figures(sim, k: int, temp: float, params: LnaParams, band) -> dict:
 
 
 def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "sch", chip=None,
-            form: str = "short") -> dict:
+            form: str = "short", temps: list[float] | None = None, resume: bool = False) -> dict:
     """Every corner of the spec's PVT matrix (ixla.check.spec.pvt_matrix) through the AC/noise/
     DC benches (those of PVT_BENCHES, one pvt_lna.cir run per process corner covering its
     temperatures and supplies), in parallel; writes build/results/<block>_pvt_<view>.json
@@ -486,30 +583,57 @@ def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "s
                         **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
     cell = cell or cell_name(params.n, chip.block)
     band = chip.band
+    out = pvt_results(chip, view)
+    res: dict = {}
+    if resume and out.is_file():          # keep what an earlier run of the same matrix measured
+        old = json.loads(out.read_text())
+        if old.get("form") == form and old.get("netlist") == str(netlist):
+            res = {k: v for k, v in old["corners"].items() if k in matrix}
     groups: dict = {}
     for name, c in matrix.items():
-        key = tuple((k, c[k]) for k in ("hbt", "mos", "res", "cap") if k in c)
+        if name in res or (temps is not None and c["temp"] not in temps):
+            continue
+        key = tuple((k, c[k]) for k in ("hbt", "mos", "res", "cap") if k in c) + (("temp", c["temp"]),)
         groups.setdefault(key, []).append(name)
+    by_temp: dict = {}
+    for key, names in groups.items():
+        by_temp.setdefault(dict(key)["temp"], []).append((key, names))
+    lanes = list(by_temp.values())
+    groups = dict(x for i in range(max(map(len, lanes))) for lane in lanes if i < len(lane) for x in [lane[i]])
     t0 = time.monotonic()
     calls = []
     for key, names in groups.items():
         points = [(matrix[n]["temp"], matrix[n]["supply"]) for n in names]
         proc = dict(key)
-        pname = "".join(n.split("_")[0] for n in names[:1])
+        pname = "_".join(names[0].split("_")[:2])
         calls.append(("pvt_lna.cir", f"{chip.block}_pvt_{view}_{form}_{pname}",
-                      dict(netlist=Path(netlist).resolve(), cell=cell, corner=corner_block(proc),
+                      dict(netlist=Path(netlist).resolve(), cell=cell, corner=corner_block(proc), temp=proc["temp"],
                            match=match_netlist(dsg["match"]), vcc=dsg["vcc"], iref=params.iref,
                            points=_pvt_points(points, dsg, band, fm))))
-    res = {}
-    for (key, names), sim in zip(groups.items(), run_many(calls)):
-        for k, n in enumerate(names):
-            c = matrix[n]
-            res[n] = {"vcc_v": _vcc(dsg, c), "temp_c": c["temp"], "iref_a": params.iref,
-                      **pvt_figures(sim, k, c["temp"], params, band)}
-    out = pvt_results(chip, view)
+    # each finished deck is written at once (a long run that stops keeps what it measured;
+    # record_worst states the coverage); the decks of the slow 125 C operating points
+    # (self-heating: gmin stepping, ~1-2 min each on a loaded machine) interleave with the others
+    from concurrent.futures import ThreadPoolExecutor, as_completed
+    from ixla.sim.ngspice import jobs, run_bench
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"form": form, "view": view, "netlist": str(netlist),
-                               "seconds": round(time.monotonic() - t0, 1), "corners": res}, indent=0))
+    failed = []
+    items = list(groups.items())
+    with ThreadPoolExecutor(max_workers=jobs()) as ex:
+        futs = {ex.submit(run_bench, b, t, **kw): it for it, (b, t, kw) in zip(items, calls)}
+        for fut in as_completed(futs):
+            key, names = futs[fut]
+            try:
+                sim = fut.result()
+            except SimError as e:
+                failed.append(f"{names[0]}..: {e}")
+                continue
+            for k, n in enumerate(names):
+                c = matrix[n]
+                res[n] = {"vcc_v": _vcc(dsg, c), "temp_c": c["temp"], "iref_a": params.iref,
+                          **pvt_figures(sim, k, c["temp"], params, band)}
+            out.write_text(json.dumps({"form": form, "view": view, "netlist": str(netlist), "matrix": len(matrix),
+                                       "seconds": round(time.monotonic() - t0, 1), "failed": failed,
+                                       "corners": res}, indent=0))
     return res
 
 
@@ -554,10 +678,13 @@ def record_worst(chip=None, views: tuple[str, ...] = ("sch", "pex")) -> Path:
         if not p.is_file():
             raise UsageError(f"{p}: no matrix results; run the long form first (make lna-pvt)")
         d = json.loads(p.read_text())
-        n = len(d["corners"])
-        if n != len(spec_mod.pvt_matrix(chip.spec)):
-            raise UsageError(f"{p}: {n} corners, the matrix has {len(spec_mod.pvt_matrix(chip.spec))}; rerun it")
-        lines.append(f"# {view_name.get(v, v)}: {n} corners, {d['form']} form, {d['seconds']:.0f} s, {Path(d['netlist']).name}")
+        n, full = len(d["corners"]), len(spec_mod.pvt_matrix(chip.spec))
+        if n == 0:
+            raise UsageError(f"{p}: no corner measured; run the long form first (make lna-pvt)")
+        temps = sorted({c["temp_c"] for c in d["corners"].values()})
+        lines.append(f"# {view_name.get(v, v)}: {n} of the matrix's {full} corners"
+                     + ("" if n == full else f" (INCOMPLETE: temperatures covered {temps}; 125 C by the named corners)")
+                     + f", {d['form']} form, {d['seconds']:.0f} s, {Path(d['netlist']).name}")
         for rid, w in worst_of(chip.spec, d["corners"]).items():
             rows.setdefault(rid, {})[view_name.get(v, v)] = w
     head = [f"# Worst corners of spec/{chip.block}.yaml's PVT matrix per row and view: generated by",
@@ -592,6 +719,8 @@ def main(argv=None) -> int:
     ap.add_argument("--write-only", action="store_true", help="only write the schematic netlists")
     ap.add_argument("--pvt", action="store_true",
                     help="run the spec's whole PVT matrix (AC, noise, DC benches) -> build/results/<block>_pvt_<view>.json")
+    ap.add_argument("--temps", help="--pvt: only these matrix temperatures (comma-separated °C)")
+    ap.add_argument("--resume", action="store_true", help="--pvt: keep the corners an earlier run measured")
     ap.add_argument("--record-worst", metavar="VIEWS",
                     help="write the spec's pvt.worst record from the matrix results of VIEWS (e.g. sch,pex)")
     a = ap.parse_args(argv)
@@ -608,7 +737,8 @@ def main(argv=None) -> int:
     if a.pvt:
         import time
         t0 = time.monotonic()
-        res = pvt_run(Path(a.netlist) if a.netlist else None, a.cell, a.view, chip, a.form)
+        temps = [float(x) for x in a.temps.split(",")] if a.temps else None
+        res = pvt_run(Path(a.netlist) if a.netlist else None, a.cell, a.view, chip, a.form, temps, a.resume)
         for rid, w in worst_of(chip.spec, res).items():
             print(f"{rid:16s} worst {w['corner']:18s} {w['value']:.4g} (margin {w['margin']:+.3g})")
         print(f"{len(res)} corners in {time.monotonic() - t0:.0f} s -> {pvt_results(chip, a.view)}")

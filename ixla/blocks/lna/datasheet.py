@@ -29,6 +29,60 @@ def mc(ctx) -> list[str]:
     return L
 
 
+def mc_stats(ctx) -> list[str]:
+    """Monte Carlo rows' statistics (mc_lna bench): per view and corner the mean, sigma and the
+    3-sigma bound of each figure (worst over the band per run), and histograms."""
+    from ixla.blocks.lna.benches import MC_FIGS
+    units = {"supply_current_a": ("supply current", "mA", 1e3), "s21_min_db": ("S21 min", "dB", 1),
+             "s11_max_db": ("S11 max", "dB", 1), "nf_max_db": ("NF max", "dB", 1), "s12_max_db": ("S12 max", "dB", 1)}
+    block = ctx.spec.get("block", "lna")
+    pre = "lna" if block == "lna" else block
+    L, hists = [], []
+    for view, raw in ctx.raw.items():
+        for cn, r in (raw.get("corners") or {}).items():
+            m = r.get("mcp") if isinstance(r, dict) else None
+            if not m:
+                continue
+            if not L:
+                L = ["## Monte Carlo: process and mismatch", "",
+                     "Each run's figure is its worst over the band (0.5–3 GHz); the rows hold at mean ± 3σ "
+                     "on the worse side. typ: the kit's statistical process libraries with its mismatch models; "
+                     "a PVT corner: mismatch around that corner (its process is already an extreme). "
+                     "HBT mismatch in this kit is a 10 % area factor per instance that does not scale with "
+                     "emitter size (../shared/KIT_NOTES.md), so the HBT part is pessimistic.", "",
+                     "| view | corner | runs | figure | mean | σ | worst run | mean ± 3σ |", "|---|---|---|---|---|---|---|---|"]
+            for _, fig, _ in MC_FIGS:
+                name, unit, sc = units[fig]
+                x = m[fig]
+                L.append(f"| {view} | {cn} | {m['runs']} | {name} ({unit}) | {x['mean'] * sc:.4g} | {x['std'] * sc:.3g} | "
+                         f"{x['worst'] * sc:.4g} | {x['bound_3s'] * sc:.4g} |")
+            csv = Path(ctx.results_dir) / f"mc_{pre}_{ctx.spec['views'].get(view, view)}_{cn}.csv"
+            hists.append((view, cn, csv))
+    if not L:
+        return []
+    import numpy as np
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    have = [(v, c, p) for v, c, p in hists if p.is_file()]
+    if have:
+        fig, ax = plt.subplots(1, 4, figsize=(13, 3.2))
+        cols = [("isupply_incl_iref_a", "supply current (mA)", 1e3), ("s21_min_db", "S21 min in band (dB)", 1),
+                ("s11_max_db", "S11 max in band (dB)", 1), ("nf_max_db", "NF max in band (dB)", 1)]
+        for v, c, p in have:
+            d = np.genfromtxt(p, delimiter=",", names=True)
+            for a, (k, lab, sc) in zip(ax, cols):
+                a.hist(d[k] * sc, bins=20, histtype="step", label=f"{c} {v[:3]}")
+                a.set(xlabel=lab)
+        ax[0].legend(fontsize=7)
+        fig.tight_layout()
+        ctx.img.mkdir(parents=True, exist_ok=True)
+        fig.savefig(ctx.img / f"{block}_mc_hist.png", dpi=75)
+        plt.close(fig)
+        L += ["", f"![{block}_mc_hist.png](img/{block}_mc_hist.png)"]
+    return L + [""]
+
+
 def _mc(m: dict, view: str) -> list[str]:
     where = "" if view == "schematic" else " (extracted netlist)"
     f = m.get("f_hz")
@@ -87,7 +141,13 @@ def iref(ctx) -> list[str]:
     d = json.loads(path.read_text())
     corners = list(d)
     irefs = d[corners[0]]["iref_a"]
+    from ixla.blocks.lna.iref import WINDOW
+    win = [c for c, v in ctx.spec["corners"].items() if "bias" in v]
     L = ["## Supply current against the reference current", "",
+         f"IREF pin: {d[corners[0]]['iref_a'][_design_index(d, corners)] * 1e6:.0f} µA within "
+         f"{(WINDOW[0] - 1) * 100:+.0f} / {(WINDOW[1] - 1) * 100:+.0f} % at every temperature and supply, "
+         "its drift included (docs/lna_design.md, bias interface); every row is checked at the window's ends "
+         f"(corners {', '.join(win) or 'none'} of the table above).", "",
          "VCC + IREF (mA) at each corner's supply and temperature, IREF swept around the design value "
          "(`make sim-lna-iref`, operating-point bench):", "",
          "| IREF (µA) | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
@@ -109,6 +169,12 @@ def iref(ctx) -> list[str]:
     fig.savefig(ctx.img / f"{block}_iref.png", dpi=75)
     plt.close(fig)
     return L + ["", f"![{block}_iref.png](img/{block}_iref.png)", ""]
+
+
+def _design_index(d: dict, corners: list) -> int:
+    """Index of the design value (scale 1) in an IREF sweep."""
+    from ixla.blocks.lna.iref import SCALES
+    return SCALES.index(1.0) if len(d[corners[0]]["iref_a"]) == len(SCALES) else len(d[corners[0]]["iref_a"]) // 2
 
 
 def generator(ctx) -> list[str]:

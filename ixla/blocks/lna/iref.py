@@ -19,7 +19,18 @@ from ixla.blocks.lna import benches as lb
 from ixla.blocks.lna.netlist import LnaParams, cell_name, write
 from ixla.sim.ngspice import run_many
 
-SCALES = (0.5, 0.75, 1.0, 1.25, 1.5)
+SCALES = (0.5, 0.75, 0.85, 1.0, 1.15, 1.25, 1.5)
+# The IREF pin's stated window (docs/lna_design.md, bias interface): the source must hold
+# 125 uA within +-15 % at every temperature and supply, its drift included (so a tempco within
+# +-900 ppm/K about 27 C for a source trimmed to nominal).  Every row is signed off at the
+# window's ends at the corners where each end hurts (spec/lna.yaml slow_iref_lo, fast_iref_hi).
+WINDOW = (0.85, 1.15)
+
+
+def iref_corners(spec: dict) -> list[str]:
+    """The spec's own named corners without a bias factor (not the IREF window's ends, not
+    the PVT matrix corners that join them)."""
+    return [cn for cn in spec.get("_named_corners", spec["corners"]) if "bias" not in spec["corners"][cn]]
 
 
 def sweep(netlist: Path | None = None, cell: str | None = None, view: str = "sch", chip=None) -> dict:
@@ -32,7 +43,8 @@ def sweep(netlist: Path | None = None, cell: str | None = None, view: str = "sch
     cell = cell or cell_name(params.n, chip.block)
     match = lb.match_netlist(dsg["match"])
     calls, index = [], []
-    for cn, c in sp_["corners"].items():
+    for cn in iref_corners(sp_):
+        c = sp_["corners"][cn]
         for s in SCALES:
             iref = params.iref * s
             calls.append(("op_lna.cir", f"{chip.block}_{view}_iref_{cn}_{s:g}",

@@ -51,7 +51,10 @@ class Device:
     value: float = 0.0   # nominal R or C, for documentation
 
     def spice(self) -> str:
-        p = " ".join(f"{k}={v}" for k, v in self.params.items())
+        # the kit's cap_cmim of its mismatch library (capacitors_mod_mismatch.lib) has no `m`
+        # parameter: an m=1 there stops ngspice ("5 formal but 6 actual params")
+        prm = {k: v for k, v in self.params.items() if not (self.kind == "cap" and k == "m" and v == 1)}
+        p = " ".join(f"{k}={v}" for k, v in prm.items())
         return f"X{self.kind[0].upper()}{self.name} {' '.join(self.nodes)} {self.model} {p}"
 
     def cdl(self) -> str:

@@ -74,6 +74,16 @@ make faults                # planted faults and the check that catches each
 make bench                 # time per stage against N -> docs/bench.md
 ```
 
+### LNA tape-out conditions (issue 11)
+spec/lna.yaml defines a full PVT matrix (`pvt:` hbt × mos × res × cap corners × {−40, 27, 125} °C ×
+{0.9, 1.0, 1.1}·VCC, 729 corners), the IREF window's ends (corners with `bias:`), Monte Carlo rows
+(process + mismatch, mean ± 3σ) and the IIP3, S12, S22 rows (docs/lna_design.md, tape-out rows).
+```
+make lna-pvt               # the whole matrix on schematic + extracted, then spec/worst/lna.yaml (long)
+make lna-pvt-sch           # the matrix on the schematic only -> build/results/lna_pvt_sch.json
+```
+The short form (make sim-lna, CI) runs typ + the named corners + the recorded worst corners.
+
 ## LNAs from a receiver's requirement (issue 14)
 One command from a chip's table (`spec/<chip>.yaml`, `family: lna`) to a signed-off LNA: sizing by the
 noise method, a bounded simulated search, layout, DRC, LVS, extraction, every bench on both netlists,

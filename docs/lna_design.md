@@ -145,3 +145,66 @@ Pitfalls found:
 - ngspice's `.sp` noise NF differs from the T0-corrected `.noise` away from 27 °C (slow 1.04 vs 1.37 dB):
   the spec uses `.noise`; in `.control`, a vector named `nf` clashes with the `.sp` vector `NF`
   (case-insensitive); `sp lin 2` yields one point (use 3); PyYAML reads `6.0e3` as a string.
+
+## Tape-out rows and conditions (issue 11)
+
+### PVT matrix as data
+`spec/lna.yaml` `pvt:` defines the matrix a designer signs off: every combination of the device
+corners the cell uses — npn13G2 `hbt_typ/wcs/bcs`, lv nmos of the bias mirror `mos_tt/ss/ff` (the
+cell has no pmos, so `mos_sf`/`mos_fs` equal `ss`/`ff` for it), rppd/rhigh `res_typ/wcs/bcs`, cmim
+`cap_typ/wcs/bcs`, mixed ones included (e.g. `wsbb`: hbt_wcs with mos_ss, res_bcs, cap_bcs) —
+× {−40, 27, 125} °C × {0.9, 1.0, 1.1}·VCC: 729 corners, named `<hbt><mos><res><cap>_<T>C_<k>V`
+(t typ/tt, w wcs, b bcs, s ss, f ff).  The long form (`make lna-pvt`) runs all of them through
+`benches/pvt_lna.cir` (one ngspice run per process corner and temperature: the models load once,
+three copies of the cell serve the band S-parameters + operating point, the 0.05–20 GHz stability
+sweep and `.noise`), on the schematic and on the reduced extracted netlist, writes
+`build/results/lna_pvt_<view>.json` deck by deck, and records per row and view the corner of least
+margin in `spec/worst/lna.yaml` (generated, committed).  Those corners join the named ones when the
+spec is loaded, so the short form (CI) runs typ + slow + fast + the IREF window's ends + the recorded
+worst corners, and the checker and the datasheet name the worst corner of every row.
+
+Cost, measured today on a shared, loaded machine (load 50 on 8 cores): a deck at −40 or 27 °C takes
+~1–2 min; at 125 °C each operating point needs gmin stepping ("The temperature limiting function
+received NaN": the kit's HBT self-heating network at 125 °C ambient), 1–2 min per analysis even for a
+lone op bench, so a 125 °C deck takes ~20 min.  Nodesets on the bias nodes and on the HBT thermal
+nodes did not help.  The 125 °C third of the matrix (243 corners) did not fit in this session: the
+recorded matrix covers −40 and 27 °C on the schematic; 125 °C is covered by the named corners `slow`
+(`wsww_125C_0.9V`) and `slow_iref_lo`, and the extracted view by the short form at every recorded
+corner.  Completing it (`make lna-pvt` on an idle machine, ~40 min per view) is listed in the report.
+
+### New rows: hand analysis of their limits
+- **IIP3 at 2 GHz** (two tones 1.95/2.05 GHz, −40 dBm each, `benches/tran_lna_iip3.cir`): the brief
+  gives no figure.  For a third-order (memoryless) nonlinearity IIP3 − P1dB = 9.6 dB, so the P1dB
+  row's limit (−25 dBm) implies **IIP3 ≥ −15 dBm**, the limit used.  Measured typ −11.7 dBm
+  (P1dB −21.1 dBm: 9.4 dB apart, as the model says); IM3 slope 2.98 between −40 and −35 dBm.
+- **Reverse isolation S12** (worst in band): in the cascode the reverse path is the shunt feedback
+  RF + CF from the collector node to IN.  Port 2 drives the collector node through COUT into
+  RC ∥ (RF + R_in) ≈ 100 ∥ 850 ≈ 90 Ω: v_col/v_s ≈ 90/140 = 0.64; RF then divides into the ~50 Ω
+  at IN: ≈ 50/850 = 0.059; S12 ≈ 2·0.64·0.059 ≈ 0.075, **−22.5 dB**.  Limit **≤ −20 dB** (the hand
+  estimate with 2.5 dB for the match's transformation and parasitics).  Measured −25.5 dB worst
+  over −40/27 °C of the matrix.
+- **S22** (stated, not matched: the cell has no output match): Z_out at the collector ≈ RC ∥ the
+  feedback's active output resistance (RF + R_s)/(g_m R_s) ≈ 100 ∥ 57 Ω ≈ 36 Ω, in series with COUT
+  (4 pF: −j80 Ω at 0.5 GHz).  At the band's low edge |Γ| = |36 − j80 − 50|/|36 − j80 + 50| ≈ 0.69:
+  **−3.2 dB**, the limit's origin: **S22 ≤ −3 dB** (VSWR < 6) is stated; a larger COUT (area) or an
+  output match would improve it.  Measured −3.7 dB typ, −2.9 dB worst (tttb_−40C_1.1V): not met
+  there, in the unmet list.
+
+### Statistics
+`benches/mc_lna.cir`: per run the supply current and, over the band, the worst S21, S11, NF and S12;
+the rows `*_mc` hold at mean ± 3σ on the worse side.  At typ the kit's statistical process sections
+(`<dev>_typ_stat` of cornerHBT/MOSlv/RES/CAP.lib) are combined with its mismatch model files (the kit
+ships the two only separately; `benches.stat_mismatch_block()` takes each `_stat` section and swaps
+its plain model include for the `_mismatch` one).  NF in the MC is ngspice's `.sp` noise, shifted by
+the `.noise` − `.sp` difference at the corner's nominal point (`.sp` uses the circuit temperature).
+The kit's HBT mismatch is a 10 % area factor per instance independent of emitter size (KIT_NOTES), so
+its share is pessimistic.  The kit's mismatch cap_cmim has no `m` parameter: the benches drop an
+`m=1` from cap_cmim instances for the MC runs (`benches.mismatch_netlist`; kpex writes one).
+Short form 20 runs, long form 200, seed 12345.
+
+### Bias interface
+The IREF pin takes 125 µA **± 15 %** at every temperature and supply, the source's drift included
+(a source trimmed to nominal may drift by up to ±900 ppm/K about 27 °C).  Every row is checked at the
+window's ends where each end hurts: `slow_iref_lo` (0.85·IREF at the slow corner: gain, S11, NF) and
+`fast_iref_hi` (1.15·IREF at the fast corner: supply current, VCE); `make sim-lna-iref` sweeps the
+supply current over 0.5–1.5·IREF at typ/slow/fast (datasheet).
