@@ -4,9 +4,9 @@ Each fault is a plain function that writes a scratch copy under <root>/<fault>/ 
 option, or a netlist/layout transform of the reference; never an edit of sources) and returns
 what it wrote.  Which check must catch each one:
 
-    ladder_short   one segment of the ladders shorted in the slice array's netlist (B = 4)
+    ladder_short   one ladder segment mis-sized 2x in the slice array's netlist (B = 4)
                    -> static transfer with the trims at 0 (the ladder test): DNL/INL above 0.5 LSB
-                   (the foreground calibration absorbs it: a 31 mV step is inside the trim range)
+                   (the foreground calibration absorbs it: the error is inside the trim range)
     input_pair     the comparator's input pair 1 um wider in the slice's CDL
                    -> LVS of the slice (layout keeps the right pair)
     encoder_swap   th<i> and th<j> wired to each other's encoder input in the layout (adc_b4)
@@ -137,9 +137,10 @@ def functional_codes(mapping: dict[int, int], b: int = B_FAULT) -> list[tuple[in
 
 # ---------------------------------------------------------------- netlist fault
 def ladder_short(root=None, seg: int = 6) -> dict:
-    """The slice array's netlist (comparator + ladder) with segment `seg` of the ladder shorted
-    (its resistor replaced by 0.5 ohm; 1 mohm stalls the time step); both ladders use the one subckt, so both are faulted at
-    that segment."""
+    """The slice array's netlist (comparator + ladder) with segment `seg` of the ladder mis-sized
+    2x (the issue's alternative to a short: its length doubled; a near-zero resistor stalled
+    ngspice's time step at the reference node); both ladders use the one subckt, so both are
+    faulted at that segment."""
     d = _dir(root, "ladder_short")
     b = B_FAULT
     net, cc, lc = A.slice_netlist(b, "sch", where=d)
@@ -148,8 +149,9 @@ def ladder_short(root=None, seg: int = 6) -> dict:
     segs = [i for i, l in enumerate(lines) if re.match(r"^XRS\d+\s", l, re.I)]
     if len(segs) < seg + 1:
         raise RuntimeError(f"ladder_short: {len(segs)} segment lines in {net}")
-    w = lines[segs[seg]].split()
-    lines[segs[seg]] = f"Rshort{seg} {w[1]} {w[2]} 0.5"
+    line = lines[segs[seg]]
+    m = re.search(r"\bl=([0-9.]+)u", line)
+    lines[segs[seg]] = line.replace(m.group(0), f"l={2 * float(m.group(1)):g}u")
     f = d / "slices_ladder_short.spice"
     f.write_text("\n".join(lines) + "\n")
     return dict(netlist=(f, cc, lc), segment=lines[segs[seg]])

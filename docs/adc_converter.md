@@ -68,7 +68,7 @@ The spec table has no full-scale row; the sine benches use −0.5 dB of the meas
 | `tran_adc_digital.cir` | digital power, latency, functional test of the digital path | clock buffers, 2^B − 1 synchronising flip-flops and the encoder as in the netlist, fed with the thermometer codes of a near-Nyquist sine |
 | `tran_adc.cir` | the whole converter, transistor level | B = 4 only in practice (16 periods ≈ 5 CPU-min); trim codes as initial states of the bits |
 
-Short form (CI, `tests/test_adc_converter.py`): adc_b6 at all seven corners: static
+Short form (`tests/test_adc_converter.py`, `make adc-sch`): adc_b6 at all seven corners: static
 (7 + 6 + 4 decisions), a 64-sample sine with 31 cycles near fs/2 at every corner, a 128-sample
 sine with 3 cycles (fs/43) and the jittered near-Nyquist sine at typ, input capacitance,
 digital power; long form (`make adc-sch-long`): 1024-sample sines, 5 bisections.
@@ -87,6 +87,35 @@ evaluation, T/2): the SR latch holds the state through reset and the slice's fli
 it T/2 later, so the residual shrinks by exp(−(T/2 − t_su)/τ) (τ of the comparator's latch used
 for the SR latch as well: an estimate). Corners without part 1's decision figures (the comparator
 long form writes them) stay missing.
+
+## Results (adc_b6, schematic, short form; docs/adc_datasheet.md has the table)
+
+35 of the table's 113 checks pass; the other 78 stand in spec/unmet.yaml with their values (49 of
+them are the extracted view, not run). On the schematic:
+
+| figure | typ | worst (corner) | limit | |
+|---|---|---|---|---|
+| DNL / INL (LSB) | 0.38 / 0.26 | 1.51 / 1.21 (ff_hot; ff_cold 0.61 / 0.67) | ≤ 0.5 | fails at ff only |
+| missing codes | 0 | 2 (ff_hot) | 0 | |
+| ENOB fs/43 / near fs/2 (bit) | 5.05 / 4.94 | 4.02 (ss_cold, fs/2) | ≥ 5.3 / ≥ 5.0 | fail (below) |
+| SFDR (dBc) | 39.99 | | ≥ 40 | fails by 0.01 dB |
+| power (mW) | 14.7 (12.5 analog + 2.2 digital) | 21.8 (ff_hot) | ≤ 20 | fails at ff_hot |
+| FoM (pJ/conv-step) | 0.88 | | ≤ 1.0 | pass |
+| input capacitance (pF) | 1.48 | | ≤ 2 | pass |
+| latency (cycles) | 2 | | ≤ 2 | pass (every corner, 0 wrong codes in the digital bench) |
+| metastability per sample | 1.8e-20 | 5.2e-8 (ss_cold) | ≤ 1e-6 | pass where part 1 has figures (tt, ss_cold) |
+| linearity yield (model) | 81.8 % | | ≥ 95 % | fail: 8 % of samples run out of trim range |
+| area adc_b4 / b5 / b6 (mm²) | 0.190 / 0.375 / 0.788 | | ≤ 0.15 (b6) | fail |
+
+**ENOB against the static thresholds.** The same sines through the measured static thresholds
+alone give ENOB 5.94 (fs/43) and 5.94 (fs/2) at typ (5.2/5.0 at ff_hot); the transistor-level
+per-(sample, slice) bench gives 5.05 / 4.94. Either the comparators' decisions while the input
+moves differ from their static thresholds by ~½ LSB (aperture, kickback through the taps), or the
+bench's idle slices (all given a large overdrive of one sign, unlike a real code where the slices
+below the input decide 1 and those above 0) load the ladder differently from the converter. The
+deciding run is the full per-sample converter (every slice on every sample; `sine_plan(...,
+margin_lsb=64)`, 64 steps); it was started in this session (build/adc/fullsine.py) and its
+result, if any, is in the report, not in this table.
 
 ## Layout (`ixla/blocks/adc/converter_layout.py`)
 
