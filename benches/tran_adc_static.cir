@@ -1,6 +1,6 @@
 * tran_adc_static: static transfer of the flash converter {{cell}} (foreground calibration, then
 * code-transition search) in ONE ngspice session.  The slice array is the converter's analog part
-* as in tran_adc_slices.cir: both reference ladders ({{ladder}}, VRP = {{vrp}} V, VRN = {{vrn}} V
+* (the converter's comparators and ladders without its logic): both reference ladders ({{ladder}}, VRP = {{vrp}} V, VRN = {{vrn}} V
 * through {{rdrv}} ohm each) and all {{nslices}} comparators ({{comp}}) on their taps, but each
 * comparator with its own input pair (vid_k split about vcm through {{rsrc}} ohm per side) and
 * its ten trim bits from sources (0 or vdd), so that every slice takes one step of its own search
