@@ -79,3 +79,44 @@ Exponent k of wall time ~ N^k by least squares over the N that finished (array a
 - Extraction (klayout-pex 2.5D RC) is the one stage that grows faster than the layout (k ≈ 1.7 for N ≥ 16; 532 s at N=128) and it dominates the flow; simulating the extracted netlist grows as N^1.3 (its R and C count grows with the straps).
 - Array generation is the only in-process stage of weight (5.7 s at N=128) and grows faster than N.  A profile at N=128 (2026-12-16): about 60 % of it is the substrate contact fill (`Region.inside` in ixla/layout/draw.py contact_fill) and the array plan is built twice per `write_array` (hbt_array and array_plan each run best_plan): both are Ixla's to fix if it matters.
 - The LNA at N=64: layout + netlists 1 s, DRC 16 s, LVS 4 s, extraction 353 s; benches over all corners 7 s.  Its extraction alone is most of the LNA's sign-off time.
+
+## LNA generator: spec to signed-off datasheet (issue 14; this section is written by hand, `make bench` does not produce it)
+
+Measured 2026-12-16 with `/usr/bin/time taskset -c <two cores> .venv/bin/ixla lna --spec …`, short
+form, while other sessions loaded the 8-core machine to a load average of 50–70: every figure
+below is slowed by the contention (the same LNA benches took 5–10× less on an idle machine in
+earlier runs), so read them as upper bounds and their shares as the point.  Stage times are the
+generator's own (`build/results/<chip>_gen.json`, `stages`).
+
+| run | cores | search | layout, DRC, LVS | extraction + reduction | match refit | post-layout search (+ re-layout, re-extraction, refit) | benches, sch + pex, all corners, MC | IREF, report, sym, LEF | total |
+|---|---|---|---|---|---|---|---|---|---|
+| lna_2g4 from scratch (`--search`) | 4,5 | 692 s (16 candidates) | 28 s | 84 s | 28 s | 59 + 36 + 209 + 59 s | 1513 s | 143 s | **2856 s** |
+| user table from scratch (tests/cases/lna_user.yaml, 2 corners, N = 16, budget 2) | 0,1 | 200 s | 122 s | 165 s | 58 s | — | 1687 s | 121 s | **2355 s** |
+| lna_wb, record reused, first sign-off (refit + post-layout search) | all 8 | — | 58 s | 531 s | 594 s | 863 + 163 + 1382 + 399 s | 1268 s | 56 s | **5317 s** |
+| lna_gnss, record reused, first sign-off (refit + post-layout search, nothing adopted) | all 8 | — | 56 s | 408 s | 325 s | 478 s | 1906 s | 128 s | **3317 s** |
+| lna_2g4, record reused, first sign-off (refit + post-layout search) | all 8 | — | 53 s | 144 s | 136 s | 551 + 333 + 943 + 149 s | 1486 s | 97 s | **3920 s** |
+| lna_wb / lna_gnss, record reused and refitted (the pure reuse case) | 2,3 / 6,7 | — | 68 / 64 s | 656 / 531 s | — | — | stopped: the P1dB transient on the schematic passed the runner's 2400 s ngspice limit (IXLA_SIM_TIMEOUT) | — | — |
+
+Respec is not within 15 minutes on this machine today, with or without a search.  Where the time
+goes: the benches on both netlists (53–72 % of a run) — two transients per netlist at typ (the
+P1dB power sweep, one ngspice run of 7 amplitudes in series, and the IIP3 two-tone added to the
+LNA benches this session) and the 20-run Monte Carlo, each a single serial ngspice job that two
+cores cannot split; then the extraction (one core, grows as N^1.7, docs/bench.md above); the
+search third.
+
+Made cheaper in the generator this session (what each costs):
+* no P1dB transient inside the search when the hand model finds the P1dB row out of reach with the
+  NF and gain rows (GNSS, 2.4 GHz, the user table): the hand estimate, calibrated on lna_n64, only
+  breaks ties among candidates that meet every other row, and the sign-off measures the chosen
+  design.  Saves two transients per search (one on the hand point, one on the chosen design; a
+  P1dB transient on the user table's schematic ran over 15 min under today's load before the
+  change); costs the search's knowledge of the measured P1dB of its neighbours (the hand estimate
+  read −21.2 dBm where lna_wb measured −23.1 dBm).
+* the post-layout search stops at its first candidate meeting every row, and keeps the cell as laid
+  out when its own fit already does (no re-layout and re-extraction); costs nothing measurable
+  (the first feasible point instead of the best of six).
+* with a reused record the schematic benches run beside the extraction (the extractor uses one
+  core); costs nothing.
+Not changed, for the LNA benches' owner (ixla/blocks/lna/benches.py): splitting the P1dB and IIP3
+amplitude sweeps and the Monte Carlo into several ngspice jobs would let two cores share them;
+the short form could also drop the IIP3 two-tone on the extracted netlist.
