@@ -83,6 +83,8 @@ rows:
      condition: "0.5-3 GHz worst per run; typ: process + mismatch, PVT corner: mismatch", corners: [typ, wsbb_27C_0.9V], bench: mc_lna, measure: mc_s21_min_db_3s}
   - {id: nf_mc,         name: "noise figure, Monte Carlo mean + 3 sigma", unit: dB, kind: max, brief: 1.8, limit: 1.8,
      condition: "0.5-3 GHz worst per run (.sp noise, offset to .noise at the nominal point)", corners: [typ, wsbb_27C_0.9V], bench: mc_lna, measure: mc_nf_max_db_3s}
+  - {id: nf_typ_mc,     name: "noise figure (typical), Monte Carlo mean + 3 sigma", unit: dB, kind: max, brief: 1.0, limit: 1.0,
+     condition: "0.5-3 GHz worst per run, typical corner, process + mismatch", corners: [typ], bench: mc_lna, measure: mc_nf_max_db_3s}
   - {id: s11_mc,        name: "S11, Monte Carlo mean + 3 sigma", unit: dB, kind: max, brief: -10.0, limit: -10.0,
      condition: "0.5-3 GHz worst per run", corners: [typ, wsww_27C_0.9V], bench: mc_lna, measure: mc_s11_max_db_3s}
   - {id: supply_current_mc, name: "supply current, Monte Carlo mean + 3 sigma", unit: mA, kind: max, brief: 10.0, limit: 10.0,

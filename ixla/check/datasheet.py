@@ -104,6 +104,9 @@ def pvt(ctx: Context) -> list[str]:
     if not worst:
         return L + [f"Worst corners not recorded yet (spec/{p.get('worst', '?')}: run the long form).", ""]
     views = [v for v in spec["views"] if v != "layout"]
+    cover = [l[2:] for l in spec_mod.worst_path(spec).read_text().splitlines()
+             if l.startswith("# ") and ("corners" in l and "of the matrix" in l)]
+    L += ["Coverage of the recorded long form: " + ("; ".join(cover) or "not stated") + ".", ""]
     L += ["Worst corner of each row over the whole matrix (long form, recorded in "
           f"spec/{p['worst']}); this run's value at that corner:", "",
           "| row | " + " | ".join(f"worst corner ({v}) | long form | this run" for v in views) + " |",

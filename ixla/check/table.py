@@ -62,14 +62,15 @@ def evaluate(spec: dict, results: dict) -> list[dict]:
 
 def format_table(rows: list[dict], unmet: set | None = None) -> str:
     unmet = unmet or set()
-    head = f"{'row':<16} {'view':<10} {'corner':<7} {'value':>10} {'limit':>11} {'brief':>11} {'margin':>9}  result"
+    cw = max([7] + [len(x["corner"]) for x in rows])
+    head = f"{'row':<16} {'view':<10} {'corner':<{cw}} {'value':>10} {'limit':>11} {'brief':>11} {'margin':>9}  result"
     out = [head, "-" * len(head)]
     for x in rows:
         sign = ">=" if x["kind"] == "min" else "<="
         val = "missing" if x["value"] is None else f"{x['value']:.4g}"
         mar = "" if x["margin"] is None else f"{x['margin']:+.3g}"
         res = "PASS" if x["pass"] else ("FAIL (unmet list)" if key(x) in unmet else "FAIL")
-        out.append(f"{x['row']:<16} {x['view']:<10} {x['corner']:<7} {val:>10} "
+        out.append(f"{x['row']:<16} {x['view']:<10} {x['corner']:<{cw}} {val:>10} "
                    f"{sign + format(x['limit'], 'g'):>11} {('—' if x['brief'] is None else sign + format(x['brief'], 'g')):>11} {mar:>9}  "
                    f"{res} {x['unit']}")
     n_fail = sum(not x["pass"] for x in rows)

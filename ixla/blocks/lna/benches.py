@@ -324,11 +324,12 @@ MC_FIGS = (("icc", "supply_current_a", +1), ("s21", "s21_min_db", -1), ("s11", "
 
 
 def mismatch_netlist(netlist: Path) -> Path:
-    """The netlist as the kit's mismatch libraries take it: their cap_cmim has no `m`
-    parameter, so an `m=1` on a cap_cmim instance (kpex writes one) is dropped; a copy beside
-    the netlist (<name>.mm.spice) where anything changed, else the netlist itself."""
+    """The netlist as the kit's mismatch libraries take it: their subcircuits (cap_cmim,
+    npn13G2, the resistors) have no `m` parameter, so an `m=1` on an instance (kpex writes one
+    on every device) is dropped; a copy beside the netlist (<name>.mm.spice) where anything
+    changed, else the netlist itself."""
     text = Path(netlist).read_text()
-    new = re.sub(r"^(X\S*\s.*\bcap_cmim\b.*?)\s+m=1(?=\s|$)", r"\1", text, flags=re.M | re.I)
+    new = re.sub(r"^(X\S*\s.*?)\s+m=1(?=\s|$)", r"\1", text, flags=re.M | re.I)
     if new == text:
         return Path(netlist)
     out = Path(netlist).with_suffix(".mm.spice")

@@ -6,19 +6,95 @@ Every figure below is read from the benches' results (build/results/); nothing i
 
 | row | condition | limit | brief | typ (sch) | worst (sch) | typ (pex) | worst (pex) | worst margin | result |
 |---|---|---|---|---|---|---|---|---|---|
-| gain S21 | 0.5-3 GHz, 50 ohm source through the stated match, 50 ohm load | ≥ 15 dB | ≥ 15 dB | 17.31 | 16.18 (slow) | 17.08 | 15.9 (slow) | +0.896 | PASS |
+| gain S21 | 0.5-3 GHz, 50 ohm source through the stated match, 50 ohm load | ≥ 15 dB | ≥ 15 dB | 17.31 | 15.38 (slow_iref_lo) | 17.08 | 15.12 (slow_iref_lo) | +0.119 | PASS |
 | noise figure (typical) | 0.5-3 GHz, typical corner, 27 C | ≤ 1 dB | ≤ 1 dB | 0.912 | 0.912 (typ) | 0.9461 | 0.9461 (typ) | +0.0539 | PASS |
-| noise figure (all corners) | 0.5-3 GHz, every corner | ≤ 1.8 dB | ≤ 1.8 dB | 0.912 | 1.405 (slow) | 0.9461 | 1.477 (slow) | +0.323 | PASS |
-| supply current | nominal supply, every corner | ≤ 10 mA | ≤ 10 mA | 8.189 | 9.048 (fast) | 8.14 | 9.008 (fast) | +0.952 | PASS |
+| noise figure (all corners) | 0.5-3 GHz, every corner | ≤ 1.8 dB | ≤ 1.8 dB | 0.912 | 1.447 (slow_iref_lo) | 0.9461 | 1.519 (slow_iref_lo) | +0.281 | PASS |
+| supply current | nominal supply, every corner | ≤ 10 mA | ≤ 10 mA | 8.189 | 10.18 (fast_iref_hi) | 8.14 | 10.14 (fast_iref_hi) | -0.185 | FAIL |
 | layout area | bounding box of the LNA cell | ≤ 0.03 mm2 | ≤ 0.03 mm2 | 0.02898 | 0.02898 (layout) | 0.02898 | 0.02898 (layout) | +0.00102 | PASS |
-| input return loss S11 | 0.5-3 GHz with the stated match | ≤ -10 dB | ≤ -10 dB | -15.86 | -10.52 (slow) | -16.7 | -10.5 (slow) | +0.499 | PASS |
-| stability mu | 0.05-20 GHz, every corner (mu > 1) | ≥ 1  | ≥ 1  | 1.045 | 1.043 (slow) | 1.045 | 1.043 (slow) | +0.0427 | PASS |
-| breakdown VCE | VCE of every npn13G2, every corner | ≤ 1.5 V | ≤ 1.5 V | 0.8995 | 0.9922 (fast) | 0.8823 | 0.9904 (fast) | +0.508 | PASS |
+| input return loss S11 | 0.5-3 GHz with the stated match | ≤ -10 dB | ≤ -10 dB | -15.86 | -9.17 (slow_iref_lo) | -16.7 | -9.152 (slow_iref_lo) | -0.848 | FAIL |
+| stability mu | 0.05-20 GHz, every corner (mu > 1) | ≥ 1  | ≥ 1  | 1.045 | 1.04 (bfww_-40C_1.1V) | 1.045 | 1.04 (bfww_-40C_1.1V) | +0.0398 | PASS |
+| breakdown VCE | VCE of every npn13G2, every corner | ≤ 1.5 V | ≤ 1.5 V | 0.8995 | 1.099 (wsbt_27C_1.1V) | 0.8823 | 1.014 (wsbt_27C_1.1V) | +0.401 | PASS |
 | input P1dB at 2 GHz | input-referred 1 dB compression at 2 GHz, typical | ≥ -25 dBm | ≥ -25 dBm | -21.11 | -21.11 (typ) | -20.59 | -20.59 (typ) | +3.89 | PASS |
+| input IP3 at 2 GHz | two tones 1.95 + 2.05 GHz, -40 dBm each (available), typical | ≥ -15 dBm | none | -11.66 | -11.66 (typ) | -11.6 | -11.6 (typ) | +3.34 | PASS |
+| reverse isolation S12 | 0.5-3 GHz, worst in band, through the stated match, every corner | ≤ -20 dB | none | -25.9 | -25 (slow_iref_lo) | -26.49 | -25.72 (slow_iref_lo) | +5 | PASS |
+| output return loss S22 | 0.5-3 GHz, worst in band, 50 ohm load (stated, no output match in the cell) | ≤ -3 dB | none | -3.729 | -2.489 (fast_iref_hi) | -4.448 | -3.213 (fast_iref_hi) | -0.511 | FAIL |
+| gain S21, Monte Carlo mean - 3 sigma | 0.5-3 GHz worst per run; typ: process + mismatch, PVT corner: mismatch | ≥ 15 dB | ≥ 15 dB | 16.32 | 15.15 (wsbb_27C_0.9V) | 16.13 | 15.11 (wsbb_27C_0.9V) | +0.111 | PASS |
+| noise figure, Monte Carlo mean + 3 sigma | 0.5-3 GHz worst per run (.sp noise, offset to .noise at the nominal point) | ≤ 1.8 dB | ≤ 1.8 dB | 0.9835 | 1.102 (wsbb_27C_0.9V) | 1.02 | 1.145 (wsbb_27C_0.9V) | +0.655 | PASS |
+| noise figure (typical), Monte Carlo mean + 3 sigma | 0.5-3 GHz worst per run, typical corner, process + mismatch | ≤ 1 dB | ≤ 1 dB | 0.9835 | 0.9835 (typ) | 1.02 | 1.02 (typ) | -0.0199 | FAIL |
+| S11, Monte Carlo mean + 3 sigma | 0.5-3 GHz worst per run | ≤ -10 dB | ≤ -10 dB | -13.5 | -11.84 (wsww_27C_0.9V) | -12.95 | -11.73 (wsww_27C_0.9V) | +1.73 | PASS |
+| supply current, Monte Carlo mean + 3 sigma | VCC + IREF per run | ≤ 10 mA | ≤ 10 mA | 9.13 | 9.888 (bfbt_-40C_1.1V) | 9.171 | 10.05 (bfbt_-40C_1.1V) | -0.0479 | FAIL |
 
-41 of 41 row/corner/view checks pass.
+207 of 217 row/corner/view checks pass. Failing: nf_typ_mc (extracted, typ), s11 (extracted, slow_iref_lo), s11 (schematic, slow_iref_lo), s22 (schematic, bfbb_-40C_1.1V), s22 (schematic, bfbt_-40C_1.1V), s22 (schematic, fast), s22 (schematic, fast_iref_hi), supply_current (extracted, fast_iref_hi), supply_current (schematic, fast_iref_hi), supply_current_mc (extracted, bfbt_-40C_1.1V)
 
-Corners: **typ**: hbt_typ/mos_tt/res_typ/cap_typ, 27 °C, 1×VCC; **slow**: hbt_wcs/mos_ss/res_wcs/cap_wcs, 125 °C, 0.9×VCC; **fast**: hbt_bcs/mos_ff/res_bcs/cap_bcs, -40 °C, 1.1×VCC
+Corners: **typ**: hbt_typ/mos_tt/res_typ/cap_typ, 27 °C, 1×VCC; **slow**: hbt_wcs/mos_ss/res_wcs/cap_wcs, 125 °C, 0.9×VCC; **fast**: hbt_bcs/mos_ff/res_bcs/cap_bcs, -40 °C, 1.1×VCC; **slow_iref_lo**: hbt_wcs/mos_ss/res_wcs/cap_wcs, 125 °C, 0.9×VCC, 0.85×bias reference; **fast_iref_hi**: hbt_bcs/mos_ff/res_bcs/cap_bcs, -40 °C, 1.1×VCC, 1.15×bias reference; **wsbb_27C_0.9V** (PVT worst): hbt_wcs/mos_ss/res_bcs/cap_bcs, 27 °C, 0.9×VCC; **wsww_27C_0.9V** (PVT worst): hbt_wcs/mos_ss/res_wcs/cap_wcs, 27 °C, 0.9×VCC; **bfbt_-40C_1.1V** (PVT worst): hbt_bcs/mos_ff/res_bcs/cap_typ, -40 °C, 1.1×VCC; **bfww_-40C_1.1V** (PVT worst): hbt_bcs/mos_ff/res_wcs/cap_wcs, -40 °C, 1.1×VCC; **wsbt_27C_1.1V** (PVT worst): hbt_wcs/mos_ss/res_bcs/cap_typ, 27 °C, 1.1×VCC; **wsbw_27C_0.9V** (PVT worst): hbt_wcs/mos_ss/res_bcs/cap_wcs, 27 °C, 0.9×VCC; **bfbb_-40C_1.1V** (PVT worst): hbt_bcs/mos_ff/res_bcs/cap_bcs, -40 °C, 1.1×VCC
+
+## PVT matrix and worst corners
+
+729 corners (hbt: hbt_typ, hbt_wcs, hbt_bcs; mos: mos_tt, mos_ss, mos_ff; res: res_typ, res_wcs, res_bcs; cap: cap_typ, cap_wcs, cap_bcs; temp: -40.0, 27.0, 125.0; supply: 0.9, 1.0, 1.1; supply as a factor of nominal). Corner names: one letter per device corner, hbt mos res cap (t typ/tt, w wcs, b bcs, s ss, f ff), then °C and supply factor.
+
+Coverage of the recorded long form: schematic: 486 of the matrix's 729 corners (INCOMPLETE: temperatures covered [-40.0, 27.0]; 125 C by the named corners), short form, 407 s, lna_n64.spice.
+
+Worst corner of each row over the whole matrix (long form, recorded in spec/worst/lna.yaml); this run's value at that corner:
+
+| row | worst corner (schematic) | long form | this run | worst corner (extracted) | long form | this run |
+|---|---|---|---|---|---|---|
+| gain S21 | wsbb_27C_0.9V | 15.7 dB | 15.7 | — | — | — |
+| noise figure (all corners) | wsbb_27C_0.9V | 1.089 dB | 1.089 | — | — | — |
+| supply current | bfbt_-40C_1.1V | 9.048 mA | 9.048 | — | — | — |
+| input return loss S11 | wsww_27C_0.9V | -13.87 dB | -13.87 | — | — | — |
+| stability mu | bfww_-40C_1.1V | 1.04  | 1.04 | — | — | — |
+| breakdown VCE | wsbt_27C_1.1V | 1.099 V | 1.099 | — | — | — |
+| reverse isolation S12 | wsbw_27C_0.9V | -25.41 dB | -25.41 | — | — | — |
+| output return loss S22 | bfbb_-40C_1.1V | -2.613 dB | -2.613 | — | — | — |
+
+## Monte Carlo: process and mismatch
+
+Each run's figure is its worst over the band (0.5–3 GHz); the rows hold at mean ± 3σ on the worse side. typ: the kit's statistical process libraries with its mismatch models; a PVT corner: mismatch around that corner (its process is already an extreme). HBT mismatch in this kit is a 10 % area factor per instance that does not scale with emitter size (../shared/KIT_NOTES.md), so the HBT part is pessimistic.
+
+| view | corner | runs | figure | mean | σ | worst run | mean ± 3σ |
+|---|---|---|---|---|---|---|---|
+| schematic | typ | 20 | supply current (mA) | 8.157 | 0.325 | 8.821 | 9.13 |
+| schematic | typ | 20 | S21 min (dB) | 17.22 | 0.301 | 16.65 | 16.32 |
+| schematic | typ | 20 | S11 max (dB) | -15.84 | 0.78 | -14.6 | -13.5 |
+| schematic | typ | 20 | NF max (dB) | 0.9219 | 0.0205 | 0.9501 | 0.9835 |
+| schematic | typ | 20 | S12 max (dB) | -25.86 | 0.124 | -25.62 | -25.49 |
+| schematic | wsbb_27C_0.9V | 20 | supply current (mA) | 7.578 | 0.296 | 8.117 | 8.466 |
+| schematic | wsbb_27C_0.9V | 20 | S21 min (dB) | 15.66 | 0.167 | 15.36 | 15.15 |
+| schematic | wsbb_27C_0.9V | 20 | S11 max (dB) | -17.44 | 0.65 | -16.31 | -15.49 |
+| schematic | wsbb_27C_0.9V | 20 | NF max (dB) | 1.09 | 0.00403 | 1.098 | 1.102 |
+| schematic | wsbb_27C_0.9V | 20 | S12 max (dB) | -25.43 | 0.124 | -25.22 | -25.05 |
+| schematic | wsww_27C_0.9V | 20 | supply current (mA) | 7.61 | 0.335 | 8.231 | 8.616 |
+| schematic | wsww_27C_0.9V | 20 | S21 min (dB) | 17.75 | 0.202 | 17.39 | 17.14 |
+| schematic | wsww_27C_0.9V | 20 | S11 max (dB) | -13.62 | 0.596 | -12.65 | -11.84 |
+| schematic | wsww_27C_0.9V | 20 | NF max (dB) | 0.9893 | 0.00542 | 1 | 1.006 |
+| schematic | wsww_27C_0.9V | 20 | S12 max (dB) | -25.98 | 0.13 | -25.77 | -25.59 |
+| schematic | bfbt_-40C_1.1V | 20 | supply current (mA) | 8.863 | 0.342 | 9.519 | 9.888 |
+| schematic | bfbt_-40C_1.1V | 20 | S21 min (dB) | 18.12 | 0.143 | 17.87 | 17.69 |
+| schematic | bfbt_-40C_1.1V | 20 | S11 max (dB) | -15.54 | 0.401 | -14.82 | -14.33 |
+| schematic | bfbt_-40C_1.1V | 20 | NF max (dB) | 0.6495 | 0.0051 | 0.6575 | 0.6648 |
+| schematic | bfbt_-40C_1.1V | 20 | S12 max (dB) | -26.75 | 0.139 | -26.51 | -26.33 |
+| extracted | typ | 20 | supply current (mA) | 8.014 | 0.386 | 9.003 | 9.171 |
+| extracted | typ | 20 | S21 min (dB) | 16.96 | 0.278 | 16.53 | 16.13 |
+| extracted | typ | 20 | S11 max (dB) | -16.19 | 1.08 | -14.28 | -12.95 |
+| extracted | typ | 20 | NF max (dB) | 0.9574 | 0.0208 | 0.996 | 1.02 |
+| extracted | typ | 20 | S12 max (dB) | -26.42 | 0.173 | -26.15 | -25.9 |
+| extracted | wsbb_27C_0.9V | 20 | supply current (mA) | 7.492 | 0.24 | 8.055 | 8.211 |
+| extracted | wsbb_27C_0.9V | 20 | S21 min (dB) | 15.54 | 0.143 | 15.3 | 15.11 |
+| extracted | wsbb_27C_0.9V | 20 | S11 max (dB) | -14.88 | 0.315 | -14.43 | -13.93 |
+| extracted | wsbb_27C_0.9V | 20 | NF max (dB) | 1.13 | 0.00502 | 1.139 | 1.145 |
+| extracted | wsbb_27C_0.9V | 20 | S12 max (dB) | -26.05 | 0.0971 | -25.88 | -25.76 |
+| extracted | wsww_27C_0.9V | 20 | supply current (mA) | 7.501 | 0.254 | 8.104 | 8.262 |
+| extracted | wsww_27C_0.9V | 20 | S21 min (dB) | 17.41 | 0.161 | 17.17 | 16.92 |
+| extracted | wsww_27C_0.9V | 20 | S11 max (dB) | -12.54 | 0.27 | -12.17 | -11.73 |
+| extracted | wsww_27C_0.9V | 20 | NF max (dB) | 1.038 | 0.00545 | 1.048 | 1.054 |
+| extracted | wsww_27C_0.9V | 20 | S12 max (dB) | -26.62 | 0.0967 | -26.44 | -26.33 |
+| extracted | bfbt_-40C_1.1V | 20 | supply current (mA) | 8.88 | 0.389 | 9.704 | 10.05 |
+| extracted | bfbt_-40C_1.1V | 20 | S21 min (dB) | 17.94 | 0.151 | 17.64 | 17.48 |
+| extracted | bfbt_-40C_1.1V | 20 | S11 max (dB) | -18.62 | 0.769 | -16.92 | -16.31 |
+| extracted | bfbt_-40C_1.1V | 20 | NF max (dB) | 0.668 | 0.00486 | 0.6768 | 0.6826 |
+| extracted | bfbt_-40C_1.1V | 20 | S12 max (dB) | -27.23 | 0.144 | -27 | -26.8 |
+
+![lna_mc_hist.png](img/lna_mc_hist.png)
 
 ## Monte Carlo (mismatch libraries, typical corner)
 
@@ -55,33 +131,7 @@ From the 50 Ω source towards IN:
 ## Area
 
 * lna_n64: 0.0290 mm² (178.2 × 162.6 µm)
-
-lna_n<N> for each N built (`make lna-area`; the design's values, N replaced):
-
-| N | bbox (µm) | area (mm²) |
-|---|---|---|
-| 1 | 164.29 × 146.56 | 0.0241 |
-| 8 | 164.29 × 146.56 | 0.0241 |
-| 16 | 164.29 × 146.56 | 0.0241 |
-| 32 | 171.40 × 149.75 | 0.0257 |
-| 64 | 178.20 × 162.60 | 0.0290 |
-| 128 | 249.00 × 172.21 | 0.0429 |
-
 * Input arrays hbt_array_n<N> for every N: docs/array_area.md
-
-## Supply current against the reference current
-
-VCC + IREF (mA) at each corner's supply and temperature, IREF swept around the design value (`make sim-lna-iref`, operating-point bench):
-
-| IREF (µA) | typ | slow | fast |
-|---|---|---|---|
-| 62.5 | 4.48 | 3.97 | 5.07 |
-| 93.8 | 6.36 | 5.74 | 7.10 |
-| 125.0 | 8.19 | 7.49 | 9.05 |
-| 156.2 | 9.99 | 9.15 | 10.93 |
-| 187.5 | 11.75 | 10.19 | 12.77 |
-
-![lna_iref.png](img/lna_iref.png)
 
 ## Plots
 
