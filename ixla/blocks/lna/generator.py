@@ -1054,11 +1054,15 @@ def _signoff(chip, form, refit, log, stage, datasheet) -> dict:
     drc, lvs, cell = _layout(chip, log)
     cdir = chip.cell_dir
     stage("layout, DRC, LVS", t)
+    # with the match settled (a reused record) the schematic benches need nothing from the
+    # extraction: they run beside it (the extractor takes one core)
+    pool = ThreadPoolExecutor(max_workers=2)
+    fs = None if refit else pool.submit(lb.characterize, None, None, "sch", form, chip=chip)
     t = time.monotonic()
     so.step(chip, "pex", quiet=True)
     so.step(chip, "reduce", quiet=True)
     red = cdir / f"{chip.cell}.pex_red.spice"
-    stage("extraction + reduction", t)
+    stage("extraction + reduction" + ("" if refit else " (schematic benches beside it)"), t)
     fit = None
     if refit:
         t = time.monotonic()
@@ -1100,9 +1104,10 @@ def _signoff(chip, form, refit, log, stage, datasheet) -> dict:
                 chip.design["record"]["match_refit"] = fit
                 stage("match refit (again)", t)
     t = time.monotonic()
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        fs = ex.submit(lb.characterize, None, None, "sch", form, chip=chip)
-        fp = ex.submit(lb.characterize, red, chip.cell, "pex", form, chip=chip)
+    with pool:
+        if fs is None:
+            fs = pool.submit(lb.characterize, None, None, "sch", form, chip=chip)
+        fp = pool.submit(lb.characterize, red, chip.cell, "pex", form, chip=chip)
         sch, pex = fs.result(), fp.result()
     for line in lb.summary(sch):
         log(f"{b}: sch {line}")

@@ -95,6 +95,7 @@ generator's own (`build/results/<chip>_gen.json`, `stages`).
 | lna_wb, record reused, first sign-off (refit + post-layout search) | all 8 | — | 58 s | 531 s | 594 s | 863 + 163 + 1382 + 399 s | 1268 s | 56 s | **5317 s** |
 | lna_gnss, record reused, first sign-off (refit + post-layout search, nothing adopted) | all 8 | — | 56 s | 408 s | 325 s | 478 s | 1906 s | 128 s | **3317 s** |
 | lna_2g4, record reused, first sign-off (refit + post-layout search) | all 8 | — | 53 s | 144 s | 136 s | 551 + 333 + 943 + 149 s | 1486 s | 97 s | **3920 s** |
+| user table, record reused (the pure reuse case; schematic benches beside the extraction) | 4,5 | — | 309 s | 363 s (sch benches beside) | — | — | 580 s (pex; sch finished beside the extraction) | 117 s | **1378 s** |
 | lna_wb / lna_gnss, record reused and refitted (the pure reuse case) | 2,3 / 6,7 | — | 68 / 64 s | 656 / 531 s | — | — | stopped: the P1dB transient on the schematic passed the runner's 2400 s ngspice limit (IXLA_SIM_TIMEOUT) | — | — |
 
 Respec is not within 15 minutes on this machine today, with or without a search.  Where the time
