@@ -8,7 +8,9 @@
 * with off_k = 0, amp_k = A, ph_k = 2 pi fin t_n: the input moves through the comparator's aperture
 * as the converter's does.  Only the (sample, slice) pairs within {{margin}} V of the slice's
 * threshold are simulated (the others are decided by more than the dynamic error); each step
-* gives every slice one pair, {{nsteps}} steps.  Writes sine.txt (decision per slice per step).
+* gives every slice one pair, {{nsteps}} steps; a slice without a pair in a step takes the sample
+* of the nearest slice that has one (its neighbours decide as in the converter at that sample).
+* Writes sine.txt (decision per slice per step).
 * placeholders: netlist comp ladder cell corner reslib temp vdd vcm vrp vrn rdrv rsrc tr nslices
 *               slices fin margin nsteps steps tmax options
 .include {{netlist}}

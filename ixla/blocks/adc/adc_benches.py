@@ -352,17 +352,17 @@ def sine_call(b: int, corner: str, plan: dict, codes, tag: str, netlist: tuple |
     lines = [f"Voff{k} off{k} 0 dc 0\nVamp{k} amp{k} 0 dc 0\nVph{k} ph{k} 0 dc 0\n"
              f"Bvid{k} vid{k} 0 v=v(off{k})+v(amp{k})*sin({w:.9g}*(time-{te:.6g})+v(ph{k}))"
              for k in range(1, nsl + 1)]
-    far = (c["vrp"] - c["vrn"]) * 2          # an idle slice: a dc input far above its threshold
     steps = [f"let d{s} = vector({nsl})*0" for s in range(plan["nsteps"])]
     for s in range(plan["nsteps"]):
+        # the active (sample, slice) pairs of this step; an idle slice takes the sample of the
+        # nearest active slice, so that each active slice's neighbours decide as in the
+        # converter at that sample (the ladder sees a real code's kickback pattern around it)
+        act = {k: lst[s] for k, lst in plan["per_slice"].items() if s < len(lst)}
+        ks = np.array(sorted(act))
         for k in range(1, nsl + 1):
-            lst = plan["per_slice"].get(k, [])
-            if s < len(lst):
-                i = lst[s]
-                steps.append(f"alter @voff{k}[dc] = {plan['mid']:.9g}\nalter @vamp{k}[dc] = {plan['amp']:.9g}\n"
-                             f"alter @vph{k}[dc] = {plan['ph'][i] % (2 * np.pi):.9g}")
-            else:
-                steps.append(f"alter @voff{k}[dc] = {far:.6g}\nalter @vamp{k}[dc] = 0\nalter @vph{k}[dc] = 0")
+            i = act[k] if k in act else act[int(ks[np.argmin(np.abs(ks - k))])]
+            steps.append(f"alter @voff{k}[dc] = {plan['mid']:.9g}\nalter @vamp{k}[dc] = {plan['amp']:.9g}\n"
+                         f"alter @vph{k}[dc] = {plan['ph'][i] % (2 * np.pi):.9g}")
         steps.append(f"tran 10p 1.3n 0 {tmax:.6g}\nlet npt = length(time)")
         steps += [f"let const.d{s}[{k - 1}] = v(op{k})[npt-1] gt v(on{k})[npt-1]" for k in range(1, nsl + 1)]
         steps.append("destroy\nsetplot const")

@@ -136,7 +136,7 @@ def functional_codes(mapping: dict[int, int], b: int = B_FAULT) -> list[tuple[in
 
 
 # ---------------------------------------------------------------- netlist fault
-def ladder_short(root=None, seg: int = 6) -> dict:
+def ladder_short(root=None, seg: int = 6, mode: str = "short") -> dict:
     """The slice array's netlist (comparator + ladder) with segment `seg` of the ladder mis-sized
     2x (the issue's alternative to a short: its length doubled; a near-zero resistor stalled
     ngspice's time step at the reference node); both ladders use the one subckt, so both are
@@ -150,8 +150,12 @@ def ladder_short(root=None, seg: int = 6) -> dict:
     if len(segs) < seg + 1:
         raise RuntimeError(f"ladder_short: {len(segs)} segment lines in {net}")
     line = lines[segs[seg]]
-    m = re.search(r"\bl=([0-9.]+)u", line)
-    lines[segs[seg]] = line.replace(m.group(0), f"l={2 * float(m.group(1)):g}u")
+    if mode == "short":
+        w = line.split()
+        lines[segs[seg]] = f"Rshort{seg} {w[1]} {w[2]} 0.5"
+    else:
+        m = re.search(r"\bl=([0-9.]+)u", line)
+        lines[segs[seg]] = line.replace(m.group(0), f"l={2 * float(m.group(1)):g}u")
     f = d / "slices_ladder_short.spice"
     f.write_text("\n".join(lines) + "\n")
     return dict(netlist=(f, cc, lc), segment=lines[segs[seg]])
