@@ -1,5 +1,6 @@
 * op_lna: operating point of the LNA with 50 ohm terminations: supply current, IREF node,
-* and VCE/VBE of every npn13G2 (read from the device nodes in Python).
+* and VCE/VBE of every npn13G2 (read from the device nodes in Python), and each kit resistor's
+* current and self-heating rise (res.txt).
 * placeholders: netlist cell corner temp vcc iref match
 .include {{netlist}}
 {{corner}}
@@ -17,5 +18,7 @@ set wr_vecnames
 op
 print all > op.txt
 print -i(vcc) > icc.txt
+* every OSDI device's body current, thermal rise and power (kit resistors: ixla.signoff.res_rating)
+show n : ibody dt_et power > res.txt
 .endc
 .end

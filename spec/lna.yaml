@@ -77,6 +77,14 @@ rows:
   - {id: s22,           name: "output return loss S22", unit: dB, kind: max, limit: -3.0,
      condition: "0.5-3 GHz, worst in band, 50 ohm load (stated, no output match in the cell)", corners: all, bench: sp_lna, measure: s22_max_db,
      reason: "the brief gives no output match; docs/lna_design.md, tape-out rows: the collector load sets Z_out, VSWR < 6 stated"}
+  # kit resistors: current density against the process spec's rating and self-heating (sw_et=1,
+  # docs/lna_design.md, resistor self-heating and current density)
+  - {id: res_current_density, name: "resistor current density (of the kit rating)", unit: "%", kind: max, limit: 100.0,
+     condition: "every kit resistor, DC current per um of drawn width against the process spec's rating (rppd 1.2 mA/um, rhigh 0.6 mA/um), every corner", corners: all, bench: op_lna, measure: res_j_ratio_max, scale: 100.0,
+     reason: "the brief gives no figure; the rating is the kit's (SG13G2_os_process_spec.pdf Rev. 1.2, IMRPPD/IMRHIGH, 11 years at 105 C), docs/lna_design.md"}
+  - {id: res_temp_rise, name: "resistor self-heating rise (K)", unit: "", kind: max, limit: 25.0,
+     condition: "largest thermal rise dt of any kit resistor (r3_cmc sw_et=1), every corner", corners: all, bench: op_lna, measure: res_dt_max_k,
+     reason: "the brief gives no figure; the kit's temperature coefficients are extracted for -40..125 C only and the rating holds at 105 C: a resistor body at most 25 K above the die, docs/lna_design.md"}
   # Monte Carlo rows: at typ (process + mismatch) and at the row's worst PVT corner of
   # spec/worst/lna.yaml (mismatch around it)
   - {id: gain_s21_mc,   name: "gain S21, Monte Carlo mean - 3 sigma", unit: dB, kind: min, brief: 15.0, limit: 15.0,

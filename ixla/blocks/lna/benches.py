@@ -39,12 +39,13 @@ IP3_SPACING_HZ = 100e6      # two tones at fin -/+ spacing/2 (1.95 and 2.05 GHz 
 
 def _design_schema():
     from ixla.blocks.array.layout import MAX_N
-    from ixla.schema import Int, ListOf, Map, Num, Str, Word
+    from ixla.schema import Bool, Int, ListOf, Map, Num, Str, Word
     ohm, farad, metre = Num(1.0, 1e6, "ohm"), Num(1e-15, 1e-9, "F"), Num(0.1e-6, 100e-6, "m")
     params = {"n": Int(1, MAX_N), "ic": Num(10e-6, 40e-3, "A"), "nc": Int(1, MAX_N)}
     optional = {"rc": ohm, "wrc": metre, "rf": ohm, "cf": farad, "cout": farad, "rout": ohm, "rb": ohm,
                 "rd1": ohm, "rd2": ohm, "cd": farad, "cb": farad, "rm2": ohm, "wm": metre, "lm": metre,
-                "ngm": Int(1, 64), "wrh": metre, "rbref": Num(0, 1e7, "ohm"), "iref_a": Num(0, 1e-2, "A")}
+                "ngm": Int(1, 64), "wrh": metre, "rbref": Num(0, 1e7, "ohm"), "iref_a": Num(0, 1e-2, "A"),
+                "res_self_heating": Bool()}
     element = Map({"kind": Word("series_l", "series_c", "shunt_l", "shunt_c"), "value": Num(1e-15, 1e-6)})
     hz = Num(1e6, 1e11, "Hz")
     # a generated chip's design record (ixla.blocks.lna.generator) adds the bench frequencies
@@ -210,12 +211,16 @@ def reduce_op(text: str, params: LnaParams) -> dict:
             "v_iref": node("IREF")}
 
 
-def op_figures(sim, params: LnaParams, iref: float) -> dict:
+def op_figures(sim, params: LnaParams, iref: float, netlist: Path | None = None) -> dict:
     """Figures of an op_lna.cir run: reduce_op's, the VCC current, and the supply current
-    (VCC current + the IREF the bias generator sources)."""
+    (VCC current + the IREF the bias generator sources); with the cell's `netlist`, each kit
+    resistor's current density against its rating and its thermal rise (ixla.signoff.res_rating)."""
     r = reduce_op(sim.text("op.txt"), params)
     r["vcc_current_a"] = abs(float(sim.text("icc.txt").split("=")[-1]))
     r["supply_current_a"] = r["vcc_current_a"] + iref
+    if netlist is not None:
+        from ixla.signoff import res_rating
+        r.update(res_rating.figures(sim.text("res.txt"), Path(netlist).read_text()))
     return r
 
 
@@ -328,11 +333,25 @@ def mismatch_netlist(netlist: Path) -> Path:
     npn13G2, the resistors) have no `m` parameter, so an `m=1` on an instance (kpex writes one
     on every device) is dropped; a copy beside the netlist (<name>.mm.spice) where anything
     changed, else the netlist itself."""
+    return _variant(netlist, lambda text: re.sub(r"^(X\S*\s.*?)\s+m=1(?=\s|$)", r"\1", text, flags=re.M | re.I),
+                    ".mm.spice")
+
+
+def self_heating_netlist(netlist: Path) -> Path:
+    """The netlist with sw_et=1 on every kit resistor (ixla.signoff.res_rating): a copy beside
+    it (<name>.et.spice) where an instance lacked it (an extracted netlist), else itself."""
+    from ixla.signoff.res_rating import with_self_heating
+    return _variant(netlist, with_self_heating, ".et.spice")
+
+
+def _variant(netlist: Path, change, suffix: str) -> Path:
+    """`change` (text -> text) applied to the netlist: a copy beside it named <name><suffix>
+    where anything changed (rewritten only when different), else the netlist itself."""
     text = Path(netlist).read_text()
-    new = re.sub(r"^(X\S*\s.*?)\s+m=1(?=\s|$)", r"\1", text, flags=re.M | re.I)
+    new = change(text)
     if new == text:
         return Path(netlist)
-    out = Path(netlist).with_suffix(".mm.spice")
+    out = Path(netlist).with_suffix(suffix)
     if not out.is_file() or out.read_text() != new:
         out.write_text(new)
     return out
@@ -380,6 +399,8 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
     if netlist is None:
         netlist = write(params.n, params.ic, block=chip.block,
                         **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
+    if params.res_self_heating:             # an extracted netlist carries the resistors as LVS sees them
+        netlist = self_heating_netlist(netlist)
     cell = cell or cell_name(params.n, chip.block)
     band = [float(x) for x in sp_["band_hz"]]
     match = match_netlist(match if match is not None else dsg["match"])
@@ -452,7 +473,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             r["nf_min_db"] = float(nf.min())
             r["curves_nf"] = {"f_hz": d["frequency"].tolist(), "nf_db": nf.tolist()}
         elif what == "op":
-            r.update(op_figures(sim, params, r["iref_a"]))
+            r.update(op_figures(sim, params, r["iref_a"], netlist))
         elif what == "p1db":
             amps = [math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10)) for p in fm["amps_dbm"]]
             r.update(p1db(sim, amps, fin, fm["nper"], tstop))
@@ -582,6 +603,8 @@ def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "s
     if netlist is None:
         netlist = write(params.n, params.ic, block=chip.block,
                         **{k: v for k, v in asdict(params).items() if k not in ("n", "ic")})
+    if params.res_self_heating:
+        netlist = self_heating_netlist(netlist)
     cell = cell or cell_name(params.n, chip.block)
     band = chip.band
     out = pvt_results(chip, view)

@@ -58,6 +58,8 @@ ORIENT = {"Q1": "flip", "Q2": "rot180"}
 # row A: capacitors in this order of the first of their nets found here (else device order):
 # CF by IN, the cascode-base decoupling CD over Q1/Q2, COUT beside it, CB last
 CAP_ORDER = ["IN", "vcas", "col", "nb"]
+# a resistor at least this wide (µm) is placed on its side (turned 270°, terminal a left, b right)
+RES_LIE_W = 6.0
 
 
 def _u(v) -> float:
@@ -93,8 +95,8 @@ class Block:
     """A placed leaf: cell, transformation, and which LNA net each of its pins carries."""
 
     def __init__(self, cell, conns: dict, orient: str | None = None):
-        if orient not in (None, "rot180", "flip"):
-            raise ValueError(f"orientation {orient!r}: None, 'rot180' or 'flip'")
+        if orient not in (None, "rot180", "flip", "rot270"):
+            raise ValueError(f"orientation {orient!r}: None, 'rot180', 'flip' or 'rot270'")
         self.cell, self.conns, self.orient = cell, conns, orient
         self.trans = db.Trans()
         self.pins = cell_pins(cell)
@@ -107,7 +109,8 @@ class Block:
         """Put the block's bbox left edge at x_left and its top (align='top') or bottom edge
         at y_ref."""
         b = self.cell.bbox()
-        rot = {"rot180": db.Trans(2, False, 0, 0), "flip": db.Trans(db.Trans.M0), None: db.Trans()}[self.orient]
+        rot = {"rot180": db.Trans(2, False, 0, 0), "flip": db.Trans(db.Trans.M0), "rot270": db.Trans(3, False, 0, 0),
+               None: db.Trans()}[self.orient]
         bb = b.transformed(rot)
         dy = um(y_ref) - (bb.top if align == "top" else bb.bottom)
         self.trans = db.Trans(um(x_left) - bb.left, dy) * rot
@@ -149,8 +152,11 @@ def _blocks(p, ly):
         row_b[-1].name = key
 
     def res(d):
-        cell = resistor.resistor(d.model, _u(d.params["w"]), _u(d.params["l"]), layout=ly)
-        return Block(cell, {"a": d.nodes[0], "b": d.nodes[1]})
+        w = _u(d.params["w"])
+        cell = resistor.resistor(d.model, w, _u(d.params["l"]), layout=ly)
+        # a wide resistor (the collector load sized for its current density and self-heating)
+        # lies on its side, terminal a left and b right: row B's height has room, its width not
+        return Block(cell, {"a": d.nodes[0], "b": d.nodes[1]}, orient="rot270" if w >= RES_LIE_W else None)
 
     bias_q = [k for k in arrays if k not in ("Q1", "Q2")]
     # each bias HBT's base resistor sits beside it; every other resistor goes in device order
