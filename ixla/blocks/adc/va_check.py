@@ -1,0 +1,432 @@
+"""Proof of the ADC leaf cells' Verilog-A views (ixla.blocks.adc.va): the compiled model against
+the transistor-level cell in ngspice, the same small bench for both, at the typical corner.
+
+  ladder      benches/op_adc_ladder_va.cir: every tap with the references behind the drivers'
+              resistance (limit 0.1 % of the transistor-level tap) and the DC resistance
+              between vrp and vrn (limit 1 %).
+  comparator  benches/tran_adc_comp_va.cir: decisions at +-1, 2, 3 LSB (B = 6) about three
+              thresholds (VRP - VRN = 0, +0.25 V, -0.484 V: the middle, a quarter and the bottom
+              slice) must all agree; the output time t_out (CLK 50 % to OUTP = OUTN) within
+              T_OUT_TOL of the cell's; energy per conversion and differential input capacitance
+              reported (and bounded: E_TOL, CIN_TOL).
+  gates       benches/tran_adc_gates_va.cir: every gate cell's truth table (the flip-flop's
+              registered sequence) read at the end of each step; delays and transition times
+              reported.
+  encoder     benches/tran_adc_enc_va.cir: every code and its single and double bubbles
+              (digital_benches.patterns), registered codes of the model equal the cell's.
+
+    python -m ixla.blocks.adc.va_check ladder|comp|gates|enc [B ...] [--report FILE]
+
+Without --osdi the models are written and compiled afresh into build/sim/adc_va_check/model/
+(build/cells is left alone).
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ixla import BUILD
+from ixla.blocks.adc import comp_benches as CB
+from ixla.blocks.adc import comparator as comp
+from ixla.blocks.adc import digital_benches as DB
+from ixla.blocks.adc import encoder as E
+from ixla.blocks.adc import gates as G
+from ixla.blocks.adc import ladder as L
+from ixla.blocks.adc import va as V
+from ixla.sim.ngspice import run_bench, write_atomic
+from ixla.views.va import compile_va
+
+WORK = BUILD / "sim" / "adc_va_check"
+TAP_TOL = 1e-3          # relative, every ladder tap
+R_TOL = 1e-2            # relative, ladder DC resistance
+T_OUT_TOL = 0.15        # relative, comparator output time
+E_TOL = 0.15            # relative, comparator energy per conversion
+CIN_TOL = 0.15          # relative, comparator differential input capacitance
+COMP_LSB = (1, 2, 3)    # input offsets from the threshold (LSB, B = 6)
+COMP_VRD = (0.0, 0.25, -0.484)
+TYP = dict(corner="mos_tt", temp=27.0, vdd=1.2)
+
+
+def model(family: str, text: str, cell: str, where: Path | None = None) -> Path:
+    """Write a model text as <where>/<cell>.va and compile it; returns the .osdi."""
+    d = Path(where or WORK / "model") / cell
+    d.mkdir(parents=True, exist_ok=True)
+    va = d / f"{cell}.va"
+    va.write_text(text)
+    return compile_va(va)
+
+
+def _dut(view: str, cell: str, nets: str, netlist: Path | None, osdi: Path | None, inst: str = "dut") -> dict:
+    """Bench placeholders for the transistor-level subckt (view 'spice') or the model ('va')."""
+    if view == "spice":
+        return dict(dut_include=f".include {Path(netlist).resolve()}", pre="", dut_line=f"X{inst} {nets} {cell}")
+    return dict(dut_include=f".model {cell}_va {cell}", pre=f"pre_osdi {Path(osdi).resolve()}",
+                dut_line=f"N{inst} {nets} {cell}_va")
+
+
+def _net(text: str, where: Path, name: str) -> Path:
+    where.mkdir(parents=True, exist_ok=True)
+    f = where / f"{name}.spice"
+    f.write_text(text)
+    return f
+
+
+def _tag(*parts) -> str:
+    return "adc_va_check/" + "_".join(str(x).replace(".", "p").replace("-", "m") for x in parts)
+
+
+def _cross(t, y, lvl, t0, t1, rising=None):
+    """First crossing of lvl in [t0, t1] (rising True/False/None: either direction)."""
+    m = (t >= t0) & (t <= t1)
+    tt, yy = t[m], y[m] - lvl
+    for i in np.nonzero(np.sign(yy[:-1]) != np.sign(yy[1:]))[0]:
+        if rising is None or (yy[i + 1] > yy[i]) == rising:
+            return float(tt[i] - yy[i] * (tt[i + 1] - tt[i]) / (yy[i + 1] - yy[i]))
+    return None
+
+
+# ================================================================ ladder
+def ladder_run(b: int, view: str, osdi: Path | None = None, reslib: str = "res_typ", temp: float = 27.0) -> dict:
+    p = L.design_params(b)
+    d = L.design()
+    cell = L.ladder_name(**p)
+    net = _net(L.spice_text(**p), WORK / "net", cell) if view == "spice" else None
+    ports = L.ports(b)
+    taps = [x for x in ports if x.startswith("t")]
+    dut = _dut(view, cell, " ".join(ports), net, osdi)
+    rnets = " ".join("r_p" if x == "vrp" else "0" if x in ("vrn", "vss") else f"r_{x}" for x in ports)
+    dut["dut_line_r"] = _dut(view, cell, rnets, net, osdi, inst="r")["dut_line"]
+    sim = run_bench("op_adc_ladder_va.cir", _tag("ladder", b, view, reslib, temp), reslib=reslib, temp=temp,
+                    vrp=d["references"]["vrp"], vrn=d["references"]["vrn"], rdrv=d["r_drv"],
+                    vec_names=" ".join(f"v({t})" for t in taps), **dut)
+    x = sim.data("lad")
+    return dict(taps=np.array([float(x[f"v({t})"][0]) for t in taps]), iref=float(x["iref"][0]),
+                rdc=float(x["rdc"][0]), vrp=float(x["v(vrp)"][0]), vrn=float(x["v(vrn)"][0]))
+
+
+def ladder_check(b: int, osdi: Path | None = None, reslib: str = "res_typ", temp: float = 27.0,
+                 seg_scale: dict | None = None) -> dict:
+    """Model vs transistor-level ladder: max relative tap deviation and DC resistance."""
+    if osdi is None:
+        cell = L.ladder_name(**L.design_params(b))
+        osdi = model("ladder", V.ladder_va(b, corner=reslib, seg_scale=seg_scale), cell,
+                     WORK / ("model" if not seg_scale else "fault") / reslib)
+    ref = ladder_run(b, "spice", reslib=reslib, temp=temp)
+    va = ladder_run(b, "va", osdi, reslib=reslib, temp=temp)
+    rel = np.abs(va["taps"] - ref["taps"]) / ref["taps"]
+    dr = va["rdc"] / ref["rdc"] - 1
+    return dict(b=b, reslib=reslib, temp=temp, max_tap_rel=float(rel.max()), worst_tap=int(rel.argmax()) + 1,
+                rdc_ref=ref["rdc"], rdc_va=va["rdc"], rdc_rel=float(dr), iref_ref=ref["iref"], iref_va=va["iref"],
+                ok=bool(rel.max() <= TAP_TOL and abs(dr) <= R_TOL))
+
+
+def _md(head: list[str], rows: list[list[str]]) -> str:
+    """A Markdown table."""
+    return "".join("| " + " | ".join(r) + " |\n" for r in [head, ["---"] * len(head)] + rows)
+
+
+def ladder_table(rs: list[dict]) -> str:
+    rows = [[f"B={r['b']} ({r['reslib']}, {r['temp']:g} C)", f"{r['rdc_ref']:.4f}", f"{r['rdc_va']:.4f}",
+             f"{r['rdc_rel'] * 100:+.4f} %", f"{r['max_tap_rel'] * 100:.5f} %", f"t{r['worst_tap']}",
+             "PASS" if r["ok"] else "FAIL"] for r in rs]
+    return (_md(["ladder", "R_DC netlist (ohm)", "R_DC model (ohm)", "dR", "max tap deviation", "at tap", "result"], rows)
+            + f"\nlimits: every tap within {TAP_TOL * 100:g} %, R_DC within {R_TOL * 100:g} %\n")
+
+
+# ================================================================ comparator
+def comp_seq(vrd: float) -> list[float]:
+    """A dummy decision, then +-1, 2, 3 LSB about the threshold vrd, alternating in sign (every
+    decision toggles the outputs)."""
+    q = CB.lsb()
+    out = [vrd - COMP_LSB[-1] * q]
+    for m in COMP_LSB:
+        out += [vrd + m * q, vrd - m * q]
+    return out
+
+
+def comp_run(view: str, vids: list[float], vrd: float, osdi: Path | None = None, name: str = "dec",
+             sin_amp: float = 0.0, sin_freq: float = 1e6) -> dict:
+    """The comparator in tran_adc_comp_va.cir with comp_benches' conditions (functional_calls'
+    parameters).  Returns per period: input, decision, output time; energy per conversion."""
+    p = comp.design()
+    net = CB.write_netlist(p)
+    _, _, prm = CB.functional_calls(net, p, CB.TYP, vids, vrd=vrd, sin_amp=sin_amp, sin_freq=sin_freq)
+    nets = f"vip vin vrp vrn clk {prm['trim_nets']} outp outn vdd vss"
+    keep = ("corner", "temp", "vdd", "vcm", "vrd", "rtap", "cload", "tclk", "tr", "vid_pwl", "sin_amp",
+            "sin_freq", "trim_sources", "tstop", "tstep")
+    sim = run_bench("tran_adc_comp_va.cir", _tag("comp", name, view, vrd), **{k: prm[k] for k in keep},
+                    **_dut(view, comp.cell_name(p), nets, net, osdi))
+    d = sim.data("tran")
+    T, vdd = prm["tclk"], CB.TYP[2]
+    t, op, on = d["time"], d["v(outp)"], d["v(outn)"]
+    rows = []
+    for i, v in enumerate(vids):
+        tc = _cross(t, d["v(clk)"], vdd / 2, i * T + T / 4, (i + 1) * T, rising=True)
+        to = _cross(t, op - on, 0.0, tc, (i + 1) * T + T / 2)
+        k = min(len(t) - 1, int(np.searchsorted(t, (i + 1) * T + T / 2 - 0.02e-9)))
+        rows.append(dict(vid=v, bit=int(op[k] > vdd / 2), swing=float(abs(op[k] - on[k])),
+                         t_out=(to - tc) if to else None))
+    return dict(rows=rows, sim=sim, power=CB.power_reduce(sim, CB.TYP))
+
+
+def comp_check(osdi: Path | None = None, invert: bool = False) -> dict:
+    """Model vs transistor-level comparator (module docstring); invert plants the fault."""
+    p = comp.design()
+    if osdi is None:
+        osdi = model("comp", V.comp_va(p, invert=invert), comp.cell_name(p), WORK / ("fault" if invert else "model"))
+    rows, energies = [], {}
+    for vrd in COMP_VRD:
+        vids = comp_seq(vrd)
+        a, m = comp_run("spice", vids, vrd), comp_run("va", vids, vrd, osdi)
+        energies[vrd] = (a["power"]["e_conv"], m["power"]["e_conv"])
+        for x, y in zip(a["rows"][1:], m["rows"][1:]):
+            rows.append(dict(vrd=vrd, vid=x["vid"], lsb=round((x["vid"] - vrd) / CB.lsb()), bit_ref=x["bit"],
+                             bit_va=y["bit"], t_ref=x["t_out"], t_va=y["t_out"], swing_va=y["swing"]))
+    # input capacitance: comp_benches' cin deck conditions on both
+    c_, cin = CB.conditions(), {}
+    for view in ("spice", "va"):
+        r = comp_run(view, [0.0] * (CB.CIN_CYC + 2), 0.0, osdi, name="cin", sin_amp=0.05,
+                     sin_freq=c_["fs"] * CB.CIN_HARM / CB.CIN_CYC)
+        cin[view] = CB.cin_reduce(r["sim"], CB.TYP, 0.0)["c_diff"]
+    agree = all(r["bit_ref"] == r["bit_va"] == (1 if r["lsb"] > 0 else 0) for r in rows)
+    dt = [abs(r["t_va"] - r["t_ref"]) / r["t_ref"] for r in rows if r["t_ref"] and r["t_va"]]
+    t_ok = len(dt) == len(rows) and max(dt) <= T_OUT_TOL
+    de = max(abs(v[1] / v[0] - 1) for v in energies.values())
+    dc = cin["va"] / cin["spice"] - 1
+    return dict(rows=rows, agree=agree, max_t_rel=max(dt) if dt else float("inf"), t_ok=t_ok,
+                energy=energies, max_e_rel=de, cin=cin, cin_rel=dc,
+                ok=bool(agree and t_ok and de <= E_TOL and abs(dc) <= CIN_TOL))
+
+
+def comp_table(r: dict) -> str:
+    ps = lambda x: f"{(x or float('nan')) * 1e12:.1f}"
+    s = _md(["VRP - VRN (V)", "input - threshold (LSB)", "decision cell / model", "t_out cell (ps)",
+             "t_out model (ps)", "dt"],
+            [[f"{x['vrd']:+.3f}", f"{x['lsb']:+d}", f"{x['bit_ref']} / {x['bit_va']}", ps(x["t_ref"]), ps(x["t_va"]),
+              f"{((x['t_va'] or 0) - (x['t_ref'] or 0)) * 1e12:+.1f} ps"] for x in r["rows"]])
+    e = "; ".join(f"{k:+.3f} V: {v[0] * 1e15:.0f} / {v[1] * 1e15:.0f} fJ" for k, v in r["energy"].items())
+    s += (f"\ndecisions agree: {r['agree']}; max |dt_out| {r['max_t_rel'] * 100:.1f} % (limit {T_OUT_TOL * 100:g} %); "
+          f"energy per conversion cell / model: {e} (max {r['max_e_rel'] * 100:.1f} %, limit {E_TOL * 100:g} %); "
+          f"C_in,diff cell {r['cin']['spice'] * 1e15:.2f} fF, model {r['cin']['va'] * 1e15:.2f} fF "
+          f"({r['cin_rel'] * 100:+.1f} %, limit {CIN_TOL * 100:g} %): {'PASS' if r['ok'] else 'FAIL'}\n")
+    return s
+
+
+# ================================================================ gates
+T_STEP = 1e-9
+N_STEP = 16
+T_EDGE = 0.2e-9
+T_R = 40e-12
+FF_SEQ = (0, 1, 1, 0, 1, 0, 0, 1)
+
+
+def _steps(n_in: int) -> list[int]:
+    up = list(range(2 ** n_in))
+    seq = up + up[-2:0:-1]
+    return [seq[i % len(seq)] for i in range(N_STEP)]
+
+
+def _gate_stimulus(spec: G.Spec, k: int, vdd: float) -> tuple[list[str], dict, list]:
+    """Sources for cell k's inputs (net names c<k>_<pin>) and the expected output per step:
+    (source lines, {pin: levels per step}, [(step, expected) ...])."""
+    if spec.logic is None:                       # flip-flop: d per clock cycle, clk 2 steps
+        d = [FF_SEQ[j // 2] for j in range(N_STEP)]
+        levels = {"d": d}
+        clk = (f"Vc{k}_clk c{k}_clk 0 pulse(0 {vdd} {T_STEP:g} {T_R:g} {T_R:g} {T_STEP - T_R:g} {2 * T_STEP:g})")
+        expect = [(2 * j + 2, FF_SEQ[j]) for j in range(N_STEP // 2 - 1)]
+        src = [clk]
+    else:
+        seq = _steps(len(spec.inputs))
+        levels = {a: [(v >> (len(spec.inputs) - 1 - i)) & 1 for v in seq] for i, a in enumerate(spec.inputs)}
+        expect = [(j, spec.logic({a: levels[a][j] for a in spec.inputs})[spec.outputs[0]]) for j in range(N_STEP)]
+        src = []
+    for a, lv in levels.items():
+        pts = [f"0 {lv[0] * vdd:g}"]
+        for j in range(1, N_STEP):
+            if lv[j] != lv[j - 1]:
+                t0 = j * T_STEP + T_EDGE
+                pts += [f"{t0:.6g} {lv[j - 1] * vdd:g}", f"{t0 + T_R:.6g} {lv[j] * vdd:g}"]
+        src.append(f"Vc{k}_{a} c{k}_{a} 0 pwl({' '.join(pts)})")
+    return src, levels, expect
+
+
+def gate_run(view: str, osdi: dict | None = None, workdir: Path | None = None) -> dict:
+    """Every library gate cell in one tran_adc_gates_va.cir run (view 'spice' or 'va' with
+    osdi = {cell: .osdi}).  Per cell: measured output level per checked step against its truth
+    table, mean delay (50 % to 50 % from the causing input / clock edge) and mean 10-90 % rise and
+    fall times."""
+    specs, tmpl = G.library()
+    vdd, cload = TYP["vdd"], CB.conditions()["cload"]
+    inc, pre, lines, loads, srcs, vecs, meta = [], [], [], [], [], [], {}
+    if view == "spice":
+        text = "".join(G._renamed(G.spice_text(s), s.name, G.cell_name(s, tmpl)) for s in specs)
+        inc.append(f".include {_net(text, Path(workdir or WORK) / 'net', 'adc_gates').resolve()}")
+    for k, s in enumerate(specs):
+        cell = G.cell_name(s, tmpl)
+        nets = " ".join(f"c{k}_{p}" if p not in ("vdd", "vss") else p for p in s.ports)
+        if view == "spice":
+            lines.append(f"Xc{k} {nets} {cell}")
+        else:
+            inc.append(f".model {cell}_va {cell}")
+            pre.append(f"pre_osdi {Path(osdi[cell]).resolve()}")
+            lines.append(f"Nc{k} {nets} {cell}_va")
+        src, levels, expect = _gate_stimulus(s, k, vdd)
+        srcs += src
+        out = f"c{k}_{s.outputs[0]}"
+        loads.append(f"Cl{k} {out} 0 {cload:g}")
+        vecs += [f"v(c{k}_{a})" for a in s.inputs] + [f"v({out})"]
+        meta[cell] = (s, k, levels, expect)
+    sim = run_bench("tran_adc_gates_va.cir", _tag("gates", view), dut_include="\n".join(inc), pre="\n".join(pre),
+                    corner=TYP["corner"], temp=TYP["temp"], vdd=vdd, tr=f"{T_R:g}", cload=f"{cload:g}",
+                    sources="\n".join(srcs), dut_lines="\n".join(lines), loads="\n".join(loads),
+                    tstop=f"{N_STEP * T_STEP:g}", tstep="2p", vec_names=" ".join(vecs))
+    d = sim.data("gates")
+    t = d["time"]
+    cells = {}
+    for cell, (s, k, levels, expect) in meta.items():
+        y = d[f"v(c{k}_{s.outputs[0]})"]
+        got = [(j, int(np.interp((j + 0.95) * T_STEP, t, y) > vdd / 2)) for j, _ in expect]
+        dl, tr_, tf_ = [], [], []
+        for j in range(1, N_STEP):
+            if s.logic is None:
+                if j % 2 == 0:
+                    continue
+                te = j * T_STEP + T_R / 2                     # clock rising edge
+            else:
+                if all(levels[a][j] == levels[a][j - 1] for a in s.inputs):
+                    continue
+                te = j * T_STEP + T_EDGE + T_R / 2
+            t50 = _cross(t, y, vdd / 2, te, te + 0.8 * T_STEP)
+            if t50 is None:
+                continue
+            dl.append(t50 - te)
+            rising = np.interp(t50 + 50e-12, t, y) > vdd / 2
+            a10 = _cross(t, y, 0.1 * vdd, te, te + 0.8 * T_STEP, rising)
+            a90 = _cross(t, y, 0.9 * vdd, te, te + 0.8 * T_STEP, rising)
+            if a10 and a90:
+                (tr_ if rising else tf_).append(abs(a90 - a10))
+        cells[cell] = dict(expected=[e for _, e in expect], measured=[g for _, g in got],
+                           tpd=float(np.mean(dl)) if dl else float("nan"),
+                           t_rise=float(np.mean(tr_)) if tr_ else float("nan"),
+                           t_fall=float(np.mean(tf_)) if tf_ else float("nan"), edges=len(dl))
+    return dict(cells=cells, cload=cload)
+
+
+def gates_check(osdi: dict | None = None, workdir: Path | None = None) -> dict:
+    specs, tmpl = G.library()
+    ref = gate_run("spice", workdir=workdir)
+    if osdi is None:
+        tm = {c: dict(tpd=g["tpd"], t_rise=g["t_rise"], t_fall=g["t_fall"], cload=ref["cload"])
+              for c, g in ref["cells"].items()}
+        osdi = {G.cell_name(s, tmpl): model("gates", V.gate_va(s, tmpl, tm[G.cell_name(s, tmpl)]),
+                                            G.cell_name(s, tmpl), Path(workdir or WORK) / "model") for s in specs}
+    va = gate_run("va", osdi, workdir)
+    rows = []
+    for c, g in ref["cells"].items():
+        m = va["cells"][c]
+        rows.append(dict(cell=c, steps=len(g["expected"]), ref_ok=g["measured"] == g["expected"],
+                         va_ok=m["measured"] == g["expected"], same=m["measured"] == g["measured"],
+                         tpd=(g["tpd"], m["tpd"]), rise=(g["t_rise"], m["t_rise"]), fall=(g["t_fall"], m["t_fall"])))
+    return dict(rows=rows, ok=all(r["same"] and r["ref_ok"] for r in rows))
+
+
+def gates_table(r: dict) -> str:
+    f = lambda x: f"{x[0] * 1e12:.1f} / {x[1] * 1e12:.1f}"
+    ok = lambda b: "ok" if b else "WRONG"
+    s = _md(["cell", "steps", "truth table cell / model", "tpd cell / model (ps)", "rise cell / model (ps)",
+             "fall cell / model (ps)"],
+            [[x["cell"], str(x["steps"]), f"{ok(x['ref_ok'])} / {ok(x['va_ok'])}", f(x["tpd"]), f(x["rise"]), f(x["fall"])]
+             for x in r["rows"]])
+    return s + f"\nevery truth table agrees: {'PASS' if r['ok'] else 'FAIL'}\n"
+
+
+# ================================================================ encoder
+def enc_run(b: int, view: str, osdi: Path | None = None, sample: int | None = None) -> dict:
+    """The encoder in tran_adc_enc_va.cir over digital_benches.patterns: registered code per
+    pattern (read before the edge after the one that registers it) and the mean clock-to-output
+    delay of the output edges."""
+    c, vdd, fs = TYP, TYP["vdd"], 500e6
+    pats = DB.patterns(b, sample)
+    n, period = 2 ** b, 1 / fs
+    seq = [x for x, _ in pats] + [pats[-1][0]]
+    net = _net(E.spice_text(b), WORK / "net", E.cell_name(b)) if view == "spice" else None
+    sources = "\n".join(f"Vt{k} t{k} 0 pwl({DB._pwl([s[k - 1] for s in seq], vdd, period)})" for k in range(1, n))
+    douts = [f"d{j}" for j in range(b)]
+    sim = run_bench("tran_adc_enc_va.cir", _tag("enc", b, view, sample), cell=E.cell_name(b), corner=c["corner"],
+                    temp=c["temp"], vdd=vdd, fs=f"{fs:.6g}", tr=f"{DB.T_R:.6g}", tin=f"{DB.T_IN:.6g}",
+                    tstop=f"{(len(seq) + 1) * period:.6g}", tstep="25p", sources=sources,
+                    vec_names=" ".join(f"v({x})" for x in douts),
+                    **_dut(view, E.cell_name(b), " ".join(E.ports(b)), net, osdi))
+    d = sim.data("enc")
+    t = d["time"]
+    codes = [sum(int(np.interp((i + 2) * period - 0.1 * period, t, d[f"v(d{j})"]) > vdd / 2) << j for j in range(b))
+             for i in range(len(pats))]
+    dl = []
+    for i in range(1, len(pats) + 1):
+        te = i * period + DB.T_R / 2
+        for x in douts:
+            tc = _cross(t, d[f"v({x})"], vdd / 2, te, te + 0.45 * period)
+            if tc is not None:
+                dl.append(tc - te)
+    return dict(codes=codes, expected=[E.code(b, x) for x, _ in pats], labels=[lb for _, lb in pats],
+                t_cq=float(np.mean(dl)) if dl else float("nan"))
+
+
+def enc_check(b: int = 4, osdi: Path | None = None, sample: int | None = None, reference: str = "spice",
+              timing: dict | None = None) -> dict:
+    """Registered codes of the model against the transistor-level encoder (reference 'spice') or
+    against the gate-level model encoder.code (reference 'logic': no transistor-level run)."""
+    if osdi is None:
+        osdi = model("enc", V.enc_va(b, timing or V.gate_timing()["enc"]), E.cell_name(b))
+    va = enc_run(b, "va", osdi, sample)
+    ref = enc_run(b, "spice", sample=sample) if reference == "spice" else dict(codes=va["expected"], t_cq=float("nan"))
+    bad = [(lb, r, m) for lb, r, m in zip(va["labels"], ref["codes"], va["codes"]) if r != m]
+    return dict(b=b, reference=reference, patterns=len(va["codes"]), mismatches=len(bad), bad=bad[:10],
+                ref_vs_logic=sum(r != e for r, e in zip(ref["codes"], va["expected"])),
+                t_cq=(ref["t_cq"], va["t_cq"]), ok=not bad)
+
+
+def enc_table(rs: list[dict]) -> str:
+    return _md(["encoder", "reference", "patterns", "model codes differing", "reference vs gate-level model",
+                "t_clk->d reference / model (ps)", "result"],
+               [[f"B={r['b']}", "transistor level" if r["reference"] == "spice" else "gate-level model",
+                 str(r["patterns"]), str(r["mismatches"]), str(r["ref_vs_logic"]),
+                 f"{r['t_cq'][0] * 1e12:.0f} / {r['t_cq'][1] * 1e12:.0f}", "PASS" if r["ok"] else "FAIL"] for r in rs])
+
+
+# ================================================================ CLI
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m ixla.blocks.adc.va_check", description=__doc__.splitlines()[0])
+    ap.add_argument("family", choices=("ladder", "comp", "gates", "enc"))
+    ap.add_argument("b", nargs="*", type=int, help="resolutions (ladder: 4 5 6; enc: 4 at transistor level)")
+    ap.add_argument("--osdi", default=None, help="a compiled model to check (ladder/enc: one B; comp)")
+    ap.add_argument("--sample", type=int, default=None, help="enc: bubble patterns per kind (default all)")
+    ap.add_argument("--report", default=None)
+    a = ap.parse_args(argv)
+    osdi = Path(a.osdi) if a.osdi else None
+    if a.family == "ladder":
+        rs = [ladder_check(b, osdi) for b in (a.b or [4, 5, 6])]
+        text, ok = ladder_table(rs), all(r["ok"] for r in rs)
+    elif a.family == "comp":
+        r = comp_check(osdi)
+        text, ok = comp_table(r), r["ok"]
+    elif a.family == "gates":
+        r = gates_check()
+        text, ok = gates_table(r), r["ok"]
+    else:
+        rs = [enc_check(b, osdi, a.sample) for b in (a.b or [4])]
+        text, ok = enc_table(rs), all(r["ok"] for r in rs)
+    if a.report:
+        rep = Path(a.report)
+        rep.parent.mkdir(parents=True, exist_ok=True)
+        write_atomic(rep, text)
+    print(text + ("" if ok else "FAIL: the model departs from the cell beyond the limits\n"), end="")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    from ixla.entry import run_main
+    sys.exit(run_main("python -m ixla.blocks.adc.va_check", main))
