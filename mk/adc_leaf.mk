@@ -1,9 +1,11 @@
 # Flash-ADC leaf cells (issue 12): comparator, resistor ladder (B = 4, 5, 6), encoder gates,
-# encoder (B = 4, 5, 6).  Views (gds spice cdl sym lef) under build/cells/<cell>/, the kit's DRC
-# (full deck, density aside) and LVS (against each cell's CDL), the comparator's corner loop.
+# encoder (B = 4, 5, 6).  Views (gds spice cdl sym lef, and the Verilog-A model va + its compiled
+# osdi) under build/cells/<cell>/, the kit's DRC (full deck, density aside) and LVS (against each
+# cell's CDL), the comparator's corner loop.
 #   make adc-leaves            every view, DRC and LVS of every leaf, the comparator's long form
-#   make adc-comp | adc-ladder | adc-gates | adc-enc      all views of one leaf family
-#   make adc-comp-gds (… -spice -cdl -sym -lef; likewise adc-ladder-*, adc-gates-*, adc-enc-*)
+#   make adc-comp | adc-ladder | adc-gates | adc-enc      all six views of one leaf family
+#   make adc-comp-gds (… -spice -cdl -sym -lef -va; likewise adc-ladder-*, adc-gates-*, adc-enc-*)
+#   make adc-va-check          the Verilog-A models against the transistor-level leaves (docs/adc_va.md)
 #   make drc-adc-comp | lvs-adc-comp (… -ladder -gates -enc), drc-adc-leaves, lvs-adc-leaves
 #   make adc-comp-short        the comparator at tt and ss/-40 C/1.08 V, 20 Monte Carlo runs
 #   make adc-comp-long         13 corners, 200 Monte Carlo runs at 6 sets: build/results/adc_comp_long.json,
@@ -42,8 +44,8 @@ ADC_CELLS_ladder  = $(ADC_LADDER_CELLS)
 ADC_CELLS_gates   = $(ADC_GATE_CELLS)
 ADC_CELLS_enc     = $(ADC_ENC_CELLS)
 
-.PHONY: adc-leaves $(foreach f,$(ADC_LEAF_FAMILIES),adc-$(f) $(addprefix adc-$(f)-,$(ADC_VIEWS)) drc-adc-$(f) lvs-adc-$(f)) \
-        drc-adc-leaves lvs-adc-leaves adc-comp-short adc-comp-long adc-comp-doc
+.PHONY: adc-leaves $(foreach f,$(ADC_LEAF_FAMILIES),adc-$(f) $(addprefix adc-$(f)-,$(ADC_VIEWS) va) drc-adc-$(f) lvs-adc-$(f)) \
+        drc-adc-leaves lvs-adc-leaves adc-comp-short adc-comp-long adc-comp-doc adc-va-check
 
 # one grouped rule per generator run: its views appear together (once the names are known)
 ifneq ($(ADC_COMP_CELL),)
@@ -61,11 +63,40 @@ $(foreach c,$(ADC_GATE_CELLS),$(call adc_views,$(c))) &: $(DEPS_ixla.blocks.adc.
 
 endif
 
-adc-comp: $(call adc_views,$(ADC_COMP_CELL))                   ## comparator leaf: gds spice cdl sym lef
+adc-comp: $(call adc_views,$(ADC_COMP_CELL))                   ## comparator leaf: gds spice cdl sym lef va
 adc-ladder: $(foreach c,$(ADC_LADDER_CELLS),$(call adc_views,$(c)))   ## resistor ladders B = 4 5 6: all views
 adc-gates: $(foreach c,$(ADC_GATE_CELLS),$(call adc_views,$(c)))     ## encoder gate cells: all views
 adc-enc: $(foreach c,$(ADC_ENC_CELLS),$(call adc_views,$(c)))         ## encoders B = 4 5 6: all views
 $(foreach f,$(ADC_LEAF_FAMILIES),$(foreach v,$(ADC_VIEWS),$(eval adc-$(f)-$(v): $$(foreach c,$$(ADC_CELLS_$(f)),$$(ADC_CELLS)/$$(c)/$$(c).$(v)))))
+
+# the sixth view, Verilog-A: <cell>.va written by the family's ixla.blocks.adc.va_* module (from the
+# cell's parameters and its measured figures: the comparator's from comp_benches' typical-corner
+# decks, reused when the short or long form ran them, and converter.yaml's comp_record; the gates'
+# and encoders' timing from the transistor-level gate bench), <cell>.osdi compiled by openvaf
+adc_va_of = $(ADC_CELLS)/$(1)/$(1).va
+ifneq ($(ADC_COMP_CELL),)
+$(call adc_va_of,$(ADC_COMP_CELL)): $(DEPS_ixla.blocks.adc.va_comp) | $(STAMP)
+	$(PY) -m ixla.blocks.adc.va_comp --no-compile
+define ADC_VA_B_RULES
+$(call adc_va_of,$(ADC_LADDER_CELL_$(1))): $$(DEPS_ixla.blocks.adc.va_ladder) | $$(STAMP)
+	$$(PY) -m ixla.blocks.adc.va_ladder $(1) --no-compile
+$(call adc_va_of,$(ADC_ENC_CELL_$(1))): $$(DEPS_ixla.blocks.adc.va_logic) | $$(STAMP)
+	$$(PY) -m ixla.blocks.adc.va_logic enc $(1) --no-compile
+endef
+$(foreach b,$(ADC_BS),$(eval $(call ADC_VA_B_RULES,$(b))))
+$(foreach c,$(ADC_GATE_CELLS),$(call adc_va_of,$(c))) &: $(DEPS_ixla.blocks.adc.va_logic) | $(STAMP)
+	$(PY) -m ixla.blocks.adc.va_logic gates --no-compile
+endif
+$(ADC_CELLS)/%.osdi: $(ADC_CELLS)/%.va | $(STAMP)
+	$(PY) -m ixla.views.va $< -o $@
+$(foreach f,$(ADC_LEAF_FAMILIES),$(eval adc-$(f) adc-$(f)-va: $$(foreach c,$$(ADC_CELLS_$(f)),$$(ADC_CELLS)/$$(c)/$$(c).osdi)))
+adc-comp-va adc-ladder-va adc-gates-va adc-enc-va:          ## Verilog-A view (.va, compiled .osdi) of that leaf family
+adc-va-check: $(STAMP) $(DEPS_ixla.blocks.adc.va_check)    ## the leaves' Verilog-A models vs the transistor-level cells
+	@mkdir -p $(BUILD)/reports
+	$(PY) -m ixla.blocks.adc.va_check ladder 4 5 6 --report $(BUILD)/reports/adc_va_ladder.md
+	$(PY) -m ixla.blocks.adc.va_check comp --report $(BUILD)/reports/adc_va_comp.md
+	$(PY) -m ixla.blocks.adc.va_check gates --report $(BUILD)/reports/adc_va_gates.md
+	$(PY) -m ixla.blocks.adc.va_check enc 4 --report $(BUILD)/reports/adc_va_enc.md
 
 # sign-off: one kit DRC / LVS run per cell (the encoders hierarchically: their CDL holds the gates)
 # the LVS CLI has no deep mode yet: the same call through run_lvs(deep=True)

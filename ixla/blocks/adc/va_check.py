@@ -28,18 +28,19 @@ from pathlib import Path
 
 import numpy as np
 
-from ixla import BUILD
 from ixla.blocks.adc import comp_benches as CB
 from ixla.blocks.adc import comparator as comp
 from ixla.blocks.adc import digital_benches as DB
 from ixla.blocks.adc import encoder as E
 from ixla.blocks.adc import gates as G
 from ixla.blocks.adc import ladder as L
-from ixla.blocks.adc import va as V
+from ixla.blocks.adc.va import WORK, bench_tag, cross, dut_params, net_file
+from ixla.blocks.adc.va_comp import comp_va
+from ixla.blocks.adc.va_ladder import ladder_va
+from ixla.blocks.adc.va_logic import TYP, enc_va, gate_run, gate_timing, gate_va
 from ixla.sim.ngspice import run_bench, write_atomic
 from ixla.views.va import compile_va
 
-WORK = BUILD / "sim" / "adc_va_check"
 TAP_TOL = 1e-3          # relative, every ladder tap
 R_TOL = 1e-2            # relative, ladder DC resistance
 T_OUT_TOL = 0.15        # relative, comparator output time
@@ -47,7 +48,6 @@ E_TOL = 0.15            # relative, comparator energy per conversion
 CIN_TOL = 0.15          # relative, comparator differential input capacitance
 COMP_LSB = (1, 2, 3)    # input offsets from the threshold (LSB, B = 6)
 COMP_VRD = (0.0, 0.25, -0.484)
-TYP = dict(corner="mos_tt", temp=27.0, vdd=1.2)
 
 
 def model(family: str, text: str, cell: str, where: Path | None = None) -> Path:
@@ -59,47 +59,18 @@ def model(family: str, text: str, cell: str, where: Path | None = None) -> Path:
     return compile_va(va)
 
 
-def _dut(view: str, cell: str, nets: str, netlist: Path | None, osdi: Path | None, inst: str = "dut") -> dict:
-    """Bench placeholders for the transistor-level subckt (view 'spice') or the model ('va')."""
-    if view == "spice":
-        return dict(dut_include=f".include {Path(netlist).resolve()}", pre="", dut_line=f"X{inst} {nets} {cell}")
-    return dict(dut_include=f".model {cell}_va {cell}", pre=f"pre_osdi {Path(osdi).resolve()}",
-                dut_line=f"N{inst} {nets} {cell}_va")
-
-
-def _net(text: str, where: Path, name: str) -> Path:
-    where.mkdir(parents=True, exist_ok=True)
-    f = where / f"{name}.spice"
-    f.write_text(text)
-    return f
-
-
-def _tag(*parts) -> str:
-    return "adc_va_check/" + "_".join(str(x).replace(".", "p").replace("-", "m") for x in parts)
-
-
-def _cross(t, y, lvl, t0, t1, rising=None):
-    """First crossing of lvl in [t0, t1] (rising True/False/None: either direction)."""
-    m = (t >= t0) & (t <= t1)
-    tt, yy = t[m], y[m] - lvl
-    for i in np.nonzero(np.sign(yy[:-1]) != np.sign(yy[1:]))[0]:
-        if rising is None or (yy[i + 1] > yy[i]) == rising:
-            return float(tt[i] - yy[i] * (tt[i + 1] - tt[i]) / (yy[i + 1] - yy[i]))
-    return None
-
-
 # ================================================================ ladder
 def ladder_run(b: int, view: str, osdi: Path | None = None, reslib: str = "res_typ", temp: float = 27.0) -> dict:
     p = L.design_params(b)
     d = L.design()
     cell = L.ladder_name(**p)
-    net = _net(L.spice_text(**p), WORK / "net", cell) if view == "spice" else None
+    net = net_file(L.spice_text(**p), WORK / "net", cell) if view == "spice" else None
     ports = L.ports(b)
     taps = [x for x in ports if x.startswith("t")]
-    dut = _dut(view, cell, " ".join(ports), net, osdi)
+    dut = dut_params(view, cell, " ".join(ports), net, osdi)
     rnets = " ".join("r_p" if x == "vrp" else "0" if x in ("vrn", "vss") else f"r_{x}" for x in ports)
-    dut["dut_line_r"] = _dut(view, cell, rnets, net, osdi, inst="r")["dut_line"]
-    sim = run_bench("op_adc_ladder_va.cir", _tag("ladder", b, view, reslib, temp), reslib=reslib, temp=temp,
+    dut["dut_line_r"] = dut_params(view, cell, rnets, net, osdi, inst="r")["dut_line"]
+    sim = run_bench("op_adc_ladder_va.cir", bench_tag("ladder", b, view, reslib, temp), reslib=reslib, temp=temp,
                     vrp=d["references"]["vrp"], vrn=d["references"]["vrn"], rdrv=d["r_drv"],
                     vec_names=" ".join(f"v({t})" for t in taps), **dut)
     x = sim.data("lad")
@@ -112,7 +83,7 @@ def ladder_check(b: int, osdi: Path | None = None, reslib: str = "res_typ", temp
     """Model vs transistor-level ladder: max relative tap deviation and DC resistance."""
     if osdi is None:
         cell = L.ladder_name(**L.design_params(b))
-        osdi = model("ladder", V.ladder_va(b, corner=reslib, seg_scale=seg_scale), cell,
+        osdi = model("ladder", ladder_va(b, corner=reslib, seg_scale=seg_scale), cell,
                      WORK / ("model" if not seg_scale else "fault") / reslib)
     ref = ladder_run(b, "spice", reslib=reslib, temp=temp)
     va = ladder_run(b, "va", osdi, reslib=reslib, temp=temp)
@@ -157,15 +128,15 @@ def comp_run(view: str, vids: list[float], vrd: float, osdi: Path | None = None,
     nets = f"vip vin vrp vrn clk {prm['trim_nets']} outp outn vdd vss"
     keep = ("corner", "temp", "vdd", "vcm", "vrd", "rtap", "cload", "tclk", "tr", "vid_pwl", "sin_amp",
             "sin_freq", "trim_sources", "tstop", "tstep")
-    sim = run_bench("tran_adc_comp_va.cir", _tag("comp", name, view, vrd), **{k: prm[k] for k in keep},
-                    **_dut(view, comp.cell_name(p), nets, net, osdi))
+    sim = run_bench("tran_adc_comp_va.cir", bench_tag("comp", name, view, vrd), **{k: prm[k] for k in keep},
+                    **dut_params(view, comp.cell_name(p), nets, net, osdi))
     d = sim.data("tran")
     T, vdd = prm["tclk"], CB.TYP[2]
     t, op, on = d["time"], d["v(outp)"], d["v(outn)"]
     rows = []
     for i, v in enumerate(vids):
-        tc = _cross(t, d["v(clk)"], vdd / 2, i * T + T / 4, (i + 1) * T, rising=True)
-        to = _cross(t, op - on, 0.0, tc, (i + 1) * T + T / 2)
+        tc = cross(t, d["v(clk)"], vdd / 2, i * T + T / 4, (i + 1) * T, rising=True)
+        to = cross(t, op - on, 0.0, tc, (i + 1) * T + T / 2)
         k = min(len(t) - 1, int(np.searchsorted(t, (i + 1) * T + T / 2 - 0.02e-9)))
         rows.append(dict(vid=v, bit=int(op[k] > vdd / 2), swing=float(abs(op[k] - on[k])),
                          t_out=(to - tc) if to else None))
@@ -176,7 +147,7 @@ def comp_check(osdi: Path | None = None, invert: bool = False) -> dict:
     """Model vs transistor-level comparator (module docstring); invert plants the fault."""
     p = comp.design()
     if osdi is None:
-        osdi = model("comp", V.comp_va(p, invert=invert), comp.cell_name(p), WORK / ("fault" if invert else "model"))
+        osdi = model("comp", comp_va(p, invert=invert), comp.cell_name(p), WORK / ("fault" if invert else "model"))
     rows, energies = [], {}
     for vrd in COMP_VRD:
         vids = comp_seq(vrd)
@@ -216,112 +187,13 @@ def comp_table(r: dict) -> str:
 
 
 # ================================================================ gates
-T_STEP = 1e-9
-N_STEP = 16
-T_EDGE = 0.2e-9
-T_R = 40e-12
-FF_SEQ = (0, 1, 1, 0, 1, 0, 0, 1)
-
-
-def _steps(n_in: int) -> list[int]:
-    up = list(range(2 ** n_in))
-    seq = up + up[-2:0:-1]
-    return [seq[i % len(seq)] for i in range(N_STEP)]
-
-
-def _gate_stimulus(spec: G.Spec, k: int, vdd: float) -> tuple[list[str], dict, list]:
-    """Sources for cell k's inputs (net names c<k>_<pin>) and the expected output per step:
-    (source lines, {pin: levels per step}, [(step, expected) ...])."""
-    if spec.logic is None:                       # flip-flop: d per clock cycle, clk 2 steps
-        d = [FF_SEQ[j // 2] for j in range(N_STEP)]
-        levels = {"d": d}
-        clk = (f"Vc{k}_clk c{k}_clk 0 pulse(0 {vdd} {T_STEP:g} {T_R:g} {T_R:g} {T_STEP - T_R:g} {2 * T_STEP:g})")
-        expect = [(2 * j + 2, FF_SEQ[j]) for j in range(N_STEP // 2 - 1)]
-        src = [clk]
-    else:
-        seq = _steps(len(spec.inputs))
-        levels = {a: [(v >> (len(spec.inputs) - 1 - i)) & 1 for v in seq] for i, a in enumerate(spec.inputs)}
-        expect = [(j, spec.logic({a: levels[a][j] for a in spec.inputs})[spec.outputs[0]]) for j in range(N_STEP)]
-        src = []
-    for a, lv in levels.items():
-        pts = [f"0 {lv[0] * vdd:g}"]
-        for j in range(1, N_STEP):
-            if lv[j] != lv[j - 1]:
-                t0 = j * T_STEP + T_EDGE
-                pts += [f"{t0:.6g} {lv[j - 1] * vdd:g}", f"{t0 + T_R:.6g} {lv[j] * vdd:g}"]
-        src.append(f"Vc{k}_{a} c{k}_{a} 0 pwl({' '.join(pts)})")
-    return src, levels, expect
-
-
-def gate_run(view: str, osdi: dict | None = None, workdir: Path | None = None) -> dict:
-    """Every library gate cell in one tran_adc_gates_va.cir run (view 'spice' or 'va' with
-    osdi = {cell: .osdi}).  Per cell: measured output level per checked step against its truth
-    table, mean delay (50 % to 50 % from the causing input / clock edge) and mean 10-90 % rise and
-    fall times."""
-    specs, tmpl = G.library()
-    vdd, cload = TYP["vdd"], CB.conditions()["cload"]
-    inc, pre, lines, loads, srcs, vecs, meta = [], [], [], [], [], [], {}
-    if view == "spice":
-        text = "".join(G._renamed(G.spice_text(s), s.name, G.cell_name(s, tmpl)) for s in specs)
-        inc.append(f".include {_net(text, Path(workdir or WORK) / 'net', 'adc_gates').resolve()}")
-    for k, s in enumerate(specs):
-        cell = G.cell_name(s, tmpl)
-        nets = " ".join(f"c{k}_{p}" if p not in ("vdd", "vss") else p for p in s.ports)
-        if view == "spice":
-            lines.append(f"Xc{k} {nets} {cell}")
-        else:
-            inc.append(f".model {cell}_va {cell}")
-            pre.append(f"pre_osdi {Path(osdi[cell]).resolve()}")
-            lines.append(f"Nc{k} {nets} {cell}_va")
-        src, levels, expect = _gate_stimulus(s, k, vdd)
-        srcs += src
-        out = f"c{k}_{s.outputs[0]}"
-        loads.append(f"Cl{k} {out} 0 {cload:g}")
-        vecs += [f"v(c{k}_{a})" for a in s.inputs] + [f"v({out})"]
-        meta[cell] = (s, k, levels, expect)
-    sim = run_bench("tran_adc_gates_va.cir", _tag("gates", view), dut_include="\n".join(inc), pre="\n".join(pre),
-                    corner=TYP["corner"], temp=TYP["temp"], vdd=vdd, tr=f"{T_R:g}", cload=f"{cload:g}",
-                    sources="\n".join(srcs), dut_lines="\n".join(lines), loads="\n".join(loads),
-                    tstop=f"{N_STEP * T_STEP:g}", tstep="2p", vec_names=" ".join(vecs))
-    d = sim.data("gates")
-    t = d["time"]
-    cells = {}
-    for cell, (s, k, levels, expect) in meta.items():
-        y = d[f"v(c{k}_{s.outputs[0]})"]
-        got = [(j, int(np.interp((j + 0.95) * T_STEP, t, y) > vdd / 2)) for j, _ in expect]
-        dl, tr_, tf_ = [], [], []
-        for j in range(1, N_STEP):
-            if s.logic is None:
-                if j % 2 == 0:
-                    continue
-                te = j * T_STEP + T_R / 2                     # clock rising edge
-            else:
-                if all(levels[a][j] == levels[a][j - 1] for a in s.inputs):
-                    continue
-                te = j * T_STEP + T_EDGE + T_R / 2
-            t50 = _cross(t, y, vdd / 2, te, te + 0.8 * T_STEP)
-            if t50 is None:
-                continue
-            dl.append(t50 - te)
-            rising = np.interp(t50 + 50e-12, t, y) > vdd / 2
-            a10 = _cross(t, y, 0.1 * vdd, te, te + 0.8 * T_STEP, rising)
-            a90 = _cross(t, y, 0.9 * vdd, te, te + 0.8 * T_STEP, rising)
-            if a10 and a90:
-                (tr_ if rising else tf_).append(abs(a90 - a10))
-        cells[cell] = dict(expected=[e for _, e in expect], measured=[g for _, g in got],
-                           tpd=float(np.mean(dl)) if dl else float("nan"),
-                           t_rise=float(np.mean(tr_)) if tr_ else float("nan"),
-                           t_fall=float(np.mean(tf_)) if tf_ else float("nan"), edges=len(dl))
-    return dict(cells=cells, cload=cload)
-
-
 def gates_check(osdi: dict | None = None, workdir: Path | None = None) -> dict:
     specs, tmpl = G.library()
     ref = gate_run("spice", workdir=workdir)
     if osdi is None:
         tm = {c: dict(tpd=g["tpd"], t_rise=g["t_rise"], t_fall=g["t_fall"], cload=ref["cload"])
               for c, g in ref["cells"].items()}
-        osdi = {G.cell_name(s, tmpl): model("gates", V.gate_va(s, tmpl, tm[G.cell_name(s, tmpl)]),
+        osdi = {G.cell_name(s, tmpl): model("gates", gate_va(s, tmpl, tm[G.cell_name(s, tmpl)]),
                                             G.cell_name(s, tmpl), Path(workdir or WORK) / "model") for s in specs}
     va = gate_run("va", osdi, workdir)
     rows = []
@@ -352,14 +224,14 @@ def enc_run(b: int, view: str, osdi: Path | None = None, sample: int | None = No
     pats = DB.patterns(b, sample)
     n, period = 2 ** b, 1 / fs
     seq = [x for x, _ in pats] + [pats[-1][0]]
-    net = _net(E.spice_text(b), WORK / "net", E.cell_name(b)) if view == "spice" else None
+    net = net_file(E.spice_text(b), WORK / "net", E.cell_name(b)) if view == "spice" else None
     sources = "\n".join(f"Vt{k} t{k} 0 pwl({DB._pwl([s[k - 1] for s in seq], vdd, period)})" for k in range(1, n))
     douts = [f"d{j}" for j in range(b)]
-    sim = run_bench("tran_adc_enc_va.cir", _tag("enc", b, view, sample), cell=E.cell_name(b), corner=c["corner"],
+    sim = run_bench("tran_adc_enc_va.cir", bench_tag("enc", b, view, sample), cell=E.cell_name(b), corner=c["corner"],
                     temp=c["temp"], vdd=vdd, fs=f"{fs:.6g}", tr=f"{DB.T_R:.6g}", tin=f"{DB.T_IN:.6g}",
                     tstop=f"{(len(seq) + 1) * period:.6g}", tstep="25p", sources=sources,
                     vec_names=" ".join(f"v({x})" for x in douts),
-                    **_dut(view, E.cell_name(b), " ".join(E.ports(b)), net, osdi))
+                    **dut_params(view, E.cell_name(b), " ".join(E.ports(b)), net, osdi))
     d = sim.data("enc")
     t = d["time"]
     codes = [sum(int(np.interp((i + 2) * period - 0.1 * period, t, d[f"v(d{j})"]) > vdd / 2) << j for j in range(b))
@@ -368,7 +240,7 @@ def enc_run(b: int, view: str, osdi: Path | None = None, sample: int | None = No
     for i in range(1, len(pats) + 1):
         te = i * period + DB.T_R / 2
         for x in douts:
-            tc = _cross(t, d[f"v({x})"], vdd / 2, te, te + 0.45 * period)
+            tc = cross(t, d[f"v({x})"], vdd / 2, te, te + 0.45 * period)
             if tc is not None:
                 dl.append(tc - te)
     return dict(codes=codes, expected=[E.code(b, x) for x, _ in pats], labels=[lb for _, lb in pats],
@@ -380,7 +252,7 @@ def enc_check(b: int = 4, osdi: Path | None = None, sample: int | None = None, r
     """Registered codes of the model against the transistor-level encoder (reference 'spice') or
     against the gate-level model encoder.code (reference 'logic': no transistor-level run)."""
     if osdi is None:
-        osdi = model("enc", V.enc_va(b, timing or V.gate_timing()["enc"]), E.cell_name(b))
+        osdi = model("enc", enc_va(b, timing or gate_timing()["enc"]), E.cell_name(b))
     va = enc_run(b, "va", osdi, sample)
     ref = enc_run(b, "spice", sample=sample) if reference == "spice" else dict(codes=va["expected"], t_cq=float("nan"))
     bad = [(lb, r, m) for lb, r, m in zip(va["labels"], ref["codes"], va["codes"]) if r != m]
