@@ -143,6 +143,16 @@ def comp_run(view: str, vids: list[float], vrd: float, osdi: Path | None = None,
     return dict(rows=rows, sim=sim, power=CB.power_reduce(sim, CB.TYP))
 
 
+_REF: dict = {}         # the transistor-level comparator's runs in this process (a fault check reuses them)
+
+
+def _comp_ref(vids: list[float], vrd: float, **kw) -> dict:
+    key = (tuple(vids), vrd, tuple(sorted(kw.items())))
+    if key not in _REF:
+        _REF[key] = comp_run("spice", vids, vrd, **kw)
+    return _REF[key]
+
+
 def comp_check(osdi: Path | None = None, invert: bool = False) -> dict:
     """Model vs transistor-level comparator (module docstring); invert plants the fault."""
     p = comp.design()
@@ -151,16 +161,17 @@ def comp_check(osdi: Path | None = None, invert: bool = False) -> dict:
     rows, energies = [], {}
     for vrd in COMP_VRD:
         vids = comp_seq(vrd)
-        a, m = comp_run("spice", vids, vrd), comp_run("va", vids, vrd, osdi)
+        a, m = _comp_ref(vids, vrd), comp_run("va", vids, vrd, osdi)
         energies[vrd] = (a["power"]["e_conv"], m["power"]["e_conv"])
         for x, y in zip(a["rows"][1:], m["rows"][1:]):
             rows.append(dict(vrd=vrd, vid=x["vid"], lsb=round((x["vid"] - vrd) / CB.lsb()), bit_ref=x["bit"],
                              bit_va=y["bit"], t_ref=x["t_out"], t_va=y["t_out"], swing_va=y["swing"]))
     # input capacitance: comp_benches' cin deck conditions on both
     c_, cin = CB.conditions(), {}
+    sine = dict(name="cin", sin_amp=0.05, sin_freq=c_["fs"] * CB.CIN_HARM / CB.CIN_CYC)
     for view in ("spice", "va"):
-        r = comp_run(view, [0.0] * (CB.CIN_CYC + 2), 0.0, osdi, name="cin", sin_amp=0.05,
-                     sin_freq=c_["fs"] * CB.CIN_HARM / CB.CIN_CYC)
+        vids = [0.0] * (CB.CIN_CYC + 2)
+        r = _comp_ref(vids, 0.0, **sine) if view == "spice" else comp_run(view, vids, 0.0, osdi, **sine)
         cin[view] = CB.cin_reduce(r["sim"], CB.TYP, 0.0)["c_diff"]
     agree = all(r["bit_ref"] == r["bit_va"] == (1 if r["lsb"] > 0 else 0) for r in rows)
     dt = [abs(r["t_va"] - r["t_ref"]) / r["t_ref"] for r in rows if r["t_ref"] and r["t_va"]]
@@ -190,9 +201,8 @@ def comp_table(r: dict) -> str:
 def gates_check(osdi: dict | None = None, workdir: Path | None = None) -> dict:
     specs, tmpl = G.library()
     ref = gate_run("spice", workdir=workdir)
+    tm = gate_timing(ref)
     if osdi is None:
-        tm = {c: dict(tpd=g["tpd"], t_rise=g["t_rise"], t_fall=g["t_fall"], cload=ref["cload"])
-              for c, g in ref["cells"].items()}
         osdi = {G.cell_name(s, tmpl): model("gates", gate_va(s, tmpl, tm[G.cell_name(s, tmpl)]),
                                             G.cell_name(s, tmpl), Path(workdir or WORK) / "model") for s in specs}
     va = gate_run("va", osdi, workdir)
@@ -202,7 +212,7 @@ def gates_check(osdi: dict | None = None, workdir: Path | None = None) -> dict:
         rows.append(dict(cell=c, steps=len(g["expected"]), ref_ok=g["measured"] == g["expected"],
                          va_ok=m["measured"] == g["expected"], same=m["measured"] == g["measured"],
                          tpd=(g["tpd"], m["tpd"]), rise=(g["t_rise"], m["t_rise"]), fall=(g["t_fall"], m["t_fall"])))
-    return dict(rows=rows, ok=all(r["same"] and r["ref_ok"] for r in rows))
+    return dict(rows=rows, timing=tm, ok=all(r["same"] and r["ref_ok"] for r in rows))
 
 
 def gates_table(r: dict) -> str:

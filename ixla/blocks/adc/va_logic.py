@@ -156,11 +156,11 @@ endmodule
 
 # ---------------------------------------------------------------- gate timing (transistor level)
 
-def gate_timing(workdir: Path | None = None) -> dict:
+def gate_timing(run: dict | None = None, workdir: Path | None = None) -> dict:
     """Per gate cell {tpd, t_rise, t_fall, cload} at the typical corner from the transistor-level
-    run of the gate bench (gate_run); the encoder's clock-to-output is the clock
-    buffer's delay plus the flip-flop's."""
-    r = gate_run("spice", workdir=workdir)
+    run of the gate bench (gate_run("spice"), or the one given); "enc": the encoder's clock to
+    output, the clock buffer's delay plus the flip-flop's."""
+    r = run or gate_run("spice", workdir=workdir)
     out = {}
     for name, g in r["cells"].items():
         out[name] = dict(tpd=g["tpd"], t_rise=g["t_rise"], t_fall=g["t_fall"], cload=r["cload"])
@@ -169,7 +169,6 @@ def gate_timing(workdir: Path | None = None) -> dict:
     ff, ck = out[nm["dff"]], out[nm["clkbuf"]]
     out["enc"] = dict(ff, tpd=ff["tpd"] + ck["tpd"])
     return out
-
 
 
 # ---------------------------------------------------------------- gate bench (transistor level or model)
