@@ -97,11 +97,13 @@ ixla lna --spec my_chip.yaml --out DIR      # a user's table: record and note in
 
 ## ADC leaf cells
 The flash ADC's leaf cells (issue 12): comparator `adc_comp_*` (docs/adc_comparator.md), resistor
-ladders B = 4, 5, 6 and encoder gates/encoders (docs/adc_ladder_encoder.md); views in
-build/cells/<cell>/ (.gds .spice .cdl .sym .lef).
+ladders B = 4, 5, 6 and encoder gates/encoders (docs/adc_ladder_encoder.md); six views in
+build/cells/<cell>/ (.gds .spice .cdl .sym .lef and the Verilog-A model .va with its compiled .osdi,
+docs/adc_va.md); block folder ixla/blocks/adc/README.md.
 ```
 make adc-leaves            # every leaf: views, kit DRC and LVS, the comparator's long form
-make adc-comp              # one family's views (adc-ladder, adc-gates, adc-enc; one view: adc-comp-lef …)
+make adc-comp              # one family's views (adc-ladder, adc-gates, adc-enc; one view: adc-comp-lef, adc-comp-va …)
+make adc-va-check          # the Verilog-A models against the transistor-level leaves
 make drc-adc-leaves        # kit DRC of every leaf (drc-adc-comp, -ladder, -gates, -enc); lvs-adc-leaves likewise
 make adc-comp-short        # comparator at tt and ss/-40 C/1.08 V, 20 Monte Carlo runs
 make adc-comp-long         # seven corners, 200-run Monte Carlo -> build/results/adc_comp_long.json + doc tables

@@ -202,5 +202,10 @@ What the leaf does not meet, and the plan (issue 13 takes each into the converte
   45-point grid (tt at −40/125 °C and at 1.08/1.32 V among the missing); Monte Carlo with 200
   runs at three corners (tt, ss/−40 °C/1.08 V, ff/125 °C/1.32 V), not at every corner. Both for
   run time (see above); `characterize("long", corners=CORNERS)` and more `mc_corners` run the rest.
-* **Verilog-A view**: the leaves have GDS, SPICE, CDL, symbol and LEF; unlike the HBT arrays and
-  the LNA they have no Verilog-A model yet.
+* **Verilog-A view**: the leaves have six views: GDS, SPICE, CDL, symbol, LEF and a Verilog-A model
+  (`make adc-comp-va`, docs/adc_va.md). The comparator's model is behavioural: it decides at the
+  rising edge with the measured regeneration τ (metastability included), holds full-swing outputs,
+  and draws the measured input, clock and CV²f supply charge at typ; against the cell at typ its 18
+  decisions at ±1–3 LSB about three thresholds agree and t_out is within 11.6 % (limit 15 %). It
+  does not carry corners, the systematic threshold shift with the taps' resistance, kickback,
+  offset (a parameter) or noise.
