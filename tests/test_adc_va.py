@@ -3,7 +3,7 @@ cell's pins; compiled by openvaf and run in ngspice on the same bench as the tra
 cell at the typical corner it agrees with it (ixla.blocks.adc.va_check): ladder taps within
 0.1 % and DC resistance within 1 % (B = 4, 5, 6); comparator decisions at +-1, 2, 3 LSB about
 three thresholds, output time within 15 %, energy per conversion and input capacitance within
-15 %; every gate cell's truth table; the B = 4 encoder's registered codes over every code and its
+15 %, and its trim pins at full code; every gate cell's truth table; the B = 4 encoder's registered codes over every code and its
 single and double bubbles (and B = 6 against the gate-level model).  Planted faults (a ladder
 segment 2x, the comparator's outputs swapped) must fail the proof.  A few minutes in all."""
 import subprocess
@@ -70,6 +70,14 @@ def test_comparator_fault_is_caught(comp_result):
     r = VC.comp_check(invert=True)
     assert not r["agree"] and not r["ok"]
     assert all(x["bit_va"] != x["bit_ref"] for x in r["rows"])
+
+
+def test_comparator_trim_pins():
+    """Full trim code +31 (TP high) raises the threshold above +3 LSB on cell and model alike,
+    -31 (TN high) lowers it below -3 LSB."""
+    r = VC.comp_trim_check()
+    assert r["ok"], r["codes"]
+    assert set(r["codes"][31]["model"]) == {0} and set(r["codes"][-31]["model"]) == {1}
 
 
 def test_comparator_model_from_record():

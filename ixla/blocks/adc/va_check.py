@@ -8,7 +8,8 @@ the transistor-level cell in ngspice, the same small bench for both, at the typi
               thresholds (VRP - VRN = 0, +0.25 V, -0.484 V: the middle, a quarter and the bottom
               slice) must all agree; the output time t_out (CLK 50 % to OUTP = OUTN) within
               T_OUT_TOL of the cell's; energy per conversion and differential input capacitance
-              reported (and bounded: E_TOL, CIN_TOL).
+              reported (and bounded: E_TOL, CIN_TOL); the trim pins: at code +31 / -31 every
+              one of those inputs about the middle threshold decides 0 / 1 on both.
   gates       benches/tran_adc_gates_va.cir: every gate cell's truth table (the flip-flop's
               registered sequence) read at the end of each step; delays and transition times
               reported.
@@ -119,16 +120,16 @@ def comp_seq(vrd: float) -> list[float]:
 
 
 def comp_run(view: str, vids: list[float], vrd: float, osdi: Path | None = None, name: str = "dec",
-             sin_amp: float = 0.0, sin_freq: float = 1e6) -> dict:
+             sin_amp: float = 0.0, sin_freq: float = 1e6, code: int = 0) -> dict:
     """The comparator in tran_adc_comp_va.cir with comp_benches' conditions (functional_calls'
     parameters).  Returns per period: input, decision, output time; energy per conversion."""
     p = comp.design()
     net = CB.write_netlist(p)
-    _, _, prm = CB.functional_calls(net, p, CB.TYP, vids, vrd=vrd, sin_amp=sin_amp, sin_freq=sin_freq)
+    _, _, prm = CB.functional_calls(net, p, CB.TYP, vids, vrd=vrd, sin_amp=sin_amp, sin_freq=sin_freq, code=code)
     nets = f"vip vin vrp vrn clk {prm['trim_nets']} outp outn vdd vss"
     keep = ("corner", "temp", "vdd", "vcm", "vrd", "rtap", "cload", "tclk", "tr", "vid_pwl", "sin_amp",
             "sin_freq", "trim_sources", "tstop", "tstep")
-    sim = run_bench("tran_adc_comp_va.cir", bench_tag("comp", name, view, vrd), **{k: prm[k] for k in keep},
+    sim = run_bench("tran_adc_comp_va.cir", bench_tag("comp", name, view, vrd, code), **{k: prm[k] for k in keep},
                     **dut_params(view, comp.cell_name(p), nets, net, osdi))
     d = sim.data("tran")
     T, vdd = prm["tclk"], CB.TYP[2]
@@ -181,6 +182,22 @@ def comp_check(osdi: Path | None = None, invert: bool = False) -> dict:
     return dict(rows=rows, agree=agree, max_t_rel=max(dt) if dt else float("inf"), t_ok=t_ok,
                 energy=energies, max_e_rel=de, cin=cin, cin_rel=dc,
                 ok=bool(agree and t_ok and de <= E_TOL and abs(dc) <= CIN_TOL))
+
+
+def comp_trim_check(osdi: Path | None = None, codes: tuple = (31, -31)) -> dict:
+    """The trim pins: at the full code +31 (TP<4:0> high: threshold up by 31 steps, about 5 LSB)
+    every input of comp_seq(0) decides 0, at -31 (TN<4:0> high) 1, on the cell and on the model."""
+    p = comp.design()
+    if osdi is None:
+        osdi = model("comp", comp_va(p), comp.cell_name(p))
+    vids = comp_seq(0.0)
+    out = {}
+    for c in codes:
+        a, m = (comp_run(v, vids, 0.0, osdi if v == "va" else None, name="trim", code=c)["rows"][1:]
+                for v in ("spice", "va"))
+        out[c] = dict(cell=[x["bit"] for x in a], model=[x["bit"] for x in m])
+    ok = all(v["cell"] == v["model"] == [int(c < 0)] * len(v["cell"]) for c, v in out.items())
+    return dict(codes=out, ok=ok)
 
 
 def comp_table(r: dict) -> str:
@@ -293,8 +310,10 @@ def main(argv=None) -> int:
         rs = [ladder_check(b, osdi) for b in (a.b or [4, 5, 6])]
         text, ok = ladder_table(rs), all(r["ok"] for r in rs)
     elif a.family == "comp":
-        r = comp_check(osdi)
-        text, ok = comp_table(r), r["ok"]
+        r, t = comp_check(osdi), comp_trim_check(osdi)
+        text = comp_table(r) + "".join(f"trim code {c:+d}: decisions at +-1..3 LSB cell {v['cell']}, model {v['model']}\n"
+                                       for c, v in t["codes"].items())
+        ok = r["ok"] and t["ok"]
     elif a.family == "gates":
         r = gates_check()
         text, ok = gates_table(r), r["ok"]

@@ -78,6 +78,9 @@ figure came from, reproduced: a check of the model's capacitors, not an independ
 small inputs (same bench, model against cell, not in the test): 1 mV 506 / 497 ps, 0.1 mV
 587 / 564 ps, 10 µV 668 / 656 ps.
 
+Trim pins (`va_check.comp_trim_check`): at code +31 (TP<4:0> high, ≈ +78 mV) all six inputs
+(±1–3 LSB about the middle threshold) decide 0 on cell and model, at −31 (TN<4:0> high) all 1.
+
 **Not captured**: the systematic threshold shift with the taps' resistance (−1.6 % of VRP − VRN
 with 40 Ω taps, docs/adc_comparator.md: the end slices' ±1 LSB inputs are effectively 0.5 and 1.5
 LSB, which is why they differ most in t_out above) and the dependence of t_out on the common mode
@@ -144,6 +147,7 @@ inputs at the clock edge).
 A ladder model with segment 5 of B = 4 at 2× reads R_DC +6.25 % and taps up to 3.9 % off: the proof
 fails. A comparator model with OUTP and OUTN swapped disagrees on all 18 decisions: the proof fails.
 
-Test run: `.venv/bin/python -m pytest -q tests/test_adc_va.py` — 12 passed in 184 s on this machine
-(comparator ≈ 70 s, encoder B = 4 at transistor level ≈ 70 s, the rest ≈ 40 s; at most two ngspice
+Test run: `.venv/bin/python -m pytest -q tests/test_adc_va.py tests/test_adc_leaf_make.py` — 17
+passed in 160 s on this machine (comparator and its trim ≈ 90 s, encoder B = 4 at transistor level
+≈ 70 s, the rest ≈ 20 s, with the comparator's figure decks already run; at most two ngspice
 processes at a time).
