@@ -35,12 +35,11 @@ from ixla.blocks.adc import digital_benches as DB
 from ixla.blocks.adc import encoder as E
 from ixla.blocks.adc import gates as G
 from ixla.blocks.adc import ladder as L
-from ixla.blocks.adc.va import WORK, bench_tag, cross, dut_params, net_file
+from ixla.blocks.adc.va import WORK, bench_tag, cross, dut_params, net_file, write_va
 from ixla.blocks.adc.va_comp import comp_va
 from ixla.blocks.adc.va_ladder import ladder_va
 from ixla.blocks.adc.va_logic import TYP, enc_va, gate_run, gate_timing, gate_va
 from ixla.sim.ngspice import run_bench, write_atomic
-from ixla.views.va import compile_va
 
 TAP_TOL = 1e-3          # relative, every ladder tap
 R_TOL = 1e-2            # relative, ladder DC resistance
@@ -51,13 +50,10 @@ COMP_LSB = (1, 2, 3)    # input offsets from the threshold (LSB, B = 6)
 COMP_VRD = (0.0, 0.25, -0.484)
 
 
-def model(family: str, text: str, cell: str, where: Path | None = None) -> Path:
-    """Write a model text as <where>/<cell>.va and compile it; returns the .osdi."""
-    d = Path(where or WORK / "model") / cell
-    d.mkdir(parents=True, exist_ok=True)
-    va = d / f"{cell}.va"
-    va.write_text(text)
-    return compile_va(va)
+def model(text: str, cell: str, where: Path | None = None) -> Path:
+    """Write a model text as <where>/<cell>/<cell>.va (atomically) and compile it; returns the .osdi."""
+    va = Path(where or WORK / "model") / cell / f"{cell}.va"
+    return write_va(text, va).with_suffix(".osdi")
 
 
 # ================================================================ ladder
@@ -84,7 +80,7 @@ def ladder_check(b: int, osdi: Path | None = None, reslib: str = "res_typ", temp
     """Model vs transistor-level ladder: max relative tap deviation and DC resistance."""
     if osdi is None:
         cell = L.ladder_name(**L.design_params(b))
-        osdi = model("ladder", ladder_va(b, corner=reslib, seg_scale=seg_scale), cell,
+        osdi = model(ladder_va(b, corner=reslib, seg_scale=seg_scale), cell,
                      WORK / ("model" if not seg_scale else "fault") / reslib)
     ref = ladder_run(b, "spice", reslib=reslib, temp=temp)
     va = ladder_run(b, "va", osdi, reslib=reslib, temp=temp)
@@ -158,7 +154,7 @@ def comp_check(osdi: Path | None = None, invert: bool = False) -> dict:
     """Model vs transistor-level comparator (module docstring); invert plants the fault."""
     p = comp.design()
     if osdi is None:
-        osdi = model("comp", comp_va(p, invert=invert), comp.cell_name(p), WORK / ("fault" if invert else "model"))
+        osdi = model(comp_va(p, invert=invert), comp.cell_name(p), WORK / ("fault" if invert else "model"))
     rows, energies = [], {}
     for vrd in COMP_VRD:
         vids = comp_seq(vrd)
@@ -189,7 +185,7 @@ def comp_trim_check(osdi: Path | None = None, codes: tuple = (31, -31)) -> dict:
     every input of comp_seq(0) decides 0, at -31 (TN<4:0> high) 1, on the cell and on the model."""
     p = comp.design()
     if osdi is None:
-        osdi = model("comp", comp_va(p), comp.cell_name(p))
+        osdi = model(comp_va(p), comp.cell_name(p))
     vids = comp_seq(0.0)
     out = {}
     for c in codes:
@@ -220,7 +216,7 @@ def gates_check(osdi: dict | None = None, workdir: Path | None = None) -> dict:
     ref = gate_run("spice", workdir=workdir)
     tm = gate_timing(ref)
     if osdi is None:
-        osdi = {G.cell_name(s, tmpl): model("gates", gate_va(s, tmpl, tm[G.cell_name(s, tmpl)]),
+        osdi = {G.cell_name(s, tmpl): model(gate_va(s, tmpl, tm[G.cell_name(s, tmpl)]),
                                             G.cell_name(s, tmpl), Path(workdir or WORK) / "model") for s in specs}
     va = gate_run("va", osdi, workdir)
     rows = []
@@ -279,7 +275,7 @@ def enc_check(b: int = 4, osdi: Path | None = None, sample: int | None = None, r
     """Registered codes of the model against the transistor-level encoder (reference 'spice') or
     against the gate-level model encoder.code (reference 'logic': no transistor-level run)."""
     if osdi is None:
-        osdi = model("enc", enc_va(b, timing or gate_timing()["enc"]), E.cell_name(b))
+        osdi = model(enc_va(b, timing or gate_timing()["enc"]), E.cell_name(b))
     va = enc_run(b, "va", osdi, sample)
     ref = enc_run(b, "spice", sample=sample) if reference == "spice" else dict(codes=va["expected"], t_cq=float("nan"))
     bad = [(lb, r, m) for lb, r, m in zip(va["labels"], ref["codes"], va["codes"]) if r != m]
