@@ -55,13 +55,17 @@ def test_cli_exit_code_and_json(tmp_path):
     for view, corners in res.items():
         (tmp_path / f"lna_{ {'schematic': 'sch', 'extracted': 'pex'}.get(view, view)}.json").write_text(
             json.dumps({"corners": corners}))
-    p = subprocess.run(IXLA + ["check", "--block", "lna", "--results", str(tmp_path), "--json"], capture_output=True, text=True)
-    assert p.returncode == 0
+    empty = tmp_path / "unmet_empty.yaml"              # all-pass results: no entry may stand
+    empty.write_text("unmet: []\n")
+    p = subprocess.run(IXLA + ["check", "--block", "lna", "--results", str(tmp_path), "--unmet", str(empty), "--json"],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-2000:]
     rows = json.loads(p.stdout)["checks"]
     assert set(rows[0]) >= {"row", "corner", "value", "unit", "limit", "brief", "margin", "pass", "view"}
     res["schematic"]["typ"]["nf_max_db"] = 1.3
     (tmp_path / "lna_sch.json").write_text(json.dumps({"corners": res["schematic"]}))
-    assert subprocess.run(IXLA + ["check", "--block", "lna", "--results", str(tmp_path)], capture_output=True).returncode == 1
+    assert subprocess.run(IXLA + ["check", "--block", "lna", "--results", str(tmp_path), "--unmet", str(empty)],
+                          capture_output=True).returncode == 1
 
 
 def test_malformed_spec_is_one_clear_error(tmp_path):
