@@ -39,7 +39,7 @@ pins:
   IREF: "bias reference current, sourced into the pin"
 datasheet:
   path: docs/datasheet.md
-  sections: [pvt, mc_stats, mc, operating, match, pinout, area, iref]     # pinout, pvt generic; the rest ixla/blocks/lna/datasheet.py
+  sections: [pvt, mc_stats, mc, operating, match, match_parts, pinout, area, iref]     # pinout, pvt generic; the rest ixla/blocks/lna/datasheet.py
   plots:
     - file: lna_sparams_nf.png
       size: [13, 3.8]

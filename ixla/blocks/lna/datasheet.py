@@ -191,3 +191,39 @@ def generator(ctx) -> list[str]:
             f"{sz.get('freq_hz', 0) / 1e9:.3g} GHz, hand NF {sz.get('hand', {}).get('nf_db', float('nan')):.3f} dB), "
             f"cascode {p['nc']} units, RC {p['rc']:g} Ω, RF {p['rf']:g} Ω, "
             f"{len(rec.get('search', []))} candidates simulated.", ""]
+
+
+def match_parts(ctx) -> list[str]:
+    """The external input match with real parts (ixla.blocks.lna.match_parts, `make lna-match-parts`):
+    the stated Q and tolerance, NF/S11/S21 per network ideal / lossy / ±tolerance, and a band plot."""
+    from ixla.blocks.lna import match_parts as mp
+    if ctx.spec.get("block", "lna") != "lna":
+        return []
+    L = ["## External input network with real parts", ""]
+    path = Path(ctx.results_dir) / mp.RESULTS.name
+    if not path.is_file():
+        return L + [f"Not measured yet (`make lna-match-parts` writes build/results/{path.name}).", ""]
+    r = json.loads(path.read_text())
+    p = r["parts"]
+    L += [f"The rows above hold with the stated ideal network. With real parts — inductors Q_L = {p['q_l']:g} and "
+          f"capacitors Q_C = {p['q_c']:g} at {p['f_ref_hz'] / 1e9:g} GHz, series resistance ∝ f^{p['r_exponent_l']:g} "
+          f"(inductors) and f^{p['r_exponent_c']:g} (capacitors), at the corner's temperature — and every value "
+          f"±{p['tolerance'] * 100:g} % (all 2^n combinations; Monte Carlo {p['mc_draws']} draws, uniform, seed "
+          f"{p['mc_seed']}), worst over {r['npts']} points of the band, views {', '.join(r['views'])}, "
+          f"{len(r['corners'])} corners. NF at T0 as the rows; `typ` is the worst of the views' typical corner, "
+          "`worst` over every corner and view.", ""]
+    L += mp.table(r)
+    st = r["networks"].get("stated", {}).get("summary")
+    if st:
+        L += ["", f"Penalty of real parts on the stated network: NF typ {st['ideal']['nf_typ_db']:.3f} → "
+                  f"{st['lossy']['nf_typ_db']:.3f} dB (+{st['penalty_nf_typ_db']:.3f} dB), ±tolerance worst "
+                  f"{st['tolerance']['nf_typ_db']:.3f} dB; S11 worst {st['ideal']['s11_worst_db']:.2f} → "
+                  f"{st['lossy']['s11_worst_db']:.2f} dB (±tolerance {st['tolerance']['s11_worst_db']:.2f} dB)."]
+    v = r.get("validation")
+    if v:
+        L += ["", f"Model check (typ, schematic, stated network with its real-part resistors in ngspice): NF within "
+                  f"{max(v['nf_sp_db'], v['nf_noise_db']):.4f} dB of `.sp` and `.noise`, S21 within {v['s21_db']:.4f} dB, "
+                  f"worst-in-band S11 within {v['s11_worst_db']:.4f} dB."]
+    png = "lna_match_parts.png"
+    mp.plot(r, ctx.img / png)
+    return L + ["", f"![{png}](img/{png})", ""]

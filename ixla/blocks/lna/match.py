@@ -81,14 +81,17 @@ def cascade(d: dict, kinds, values):
     return 20 * np.log10(abs((zi - Z0) / (zi + Z0))), 10 * np.log10(gt), 10 * np.log10(f), zs
 
 
-def optimise(data: dict, kinds=LADDER6, s11_max=-11.3, s21_min=15.8, seed=0, starts=12, x0=None):
+def optimise(data: dict, kinds=LADDER6, s11_max=-11.3, s21_min=15.8, seed=0, starts=12, x0=None, *,
+             figures=None, extra=None):
     """Ladder values minimising the worst typ NF with S11/S21 limits at every corner in data.
     data is {corner: sp data} or, for several views at once, {(view, corner): sp data}; the typ NF
     is then the worst over the views' typ corners.  Minimax as a smooth program: minimise t with
     NF_typ(f) <= t, S11(f) <= s11_max, S21(f) >= s21_min at every frequency and corner (SLSQP on
     log element values), from x0 (e.g. the stated match) and `starts` random points; the best
     feasible result wins.  Returns (values, worst typ NF) or raises ValueError when no start is
-    feasible."""
+    feasible.  `figures(d, kinds, values)` -> (S11 dB, S21 dB, NF dB, ...) replaces the ideal
+    `cascade` (e.g. ixla.blocks.lna.match_parts.figures: the ladder with lossy parts); `extra(values)`
+    -> array adds constraints, each >= 0 where feasible (e.g. an NF bound on other cases)."""
     from scipy.optimize import minimize
     lo = np.log([BOUNDS[k][0] for k in kinds])
     hi = np.log([BOUNDS[k][1] for k in kinds])
@@ -98,11 +101,11 @@ def optimise(data: dict, kinds=LADDER6, s11_max=-11.3, s21_min=15.8, seed=0, sta
         v = np.exp(x[:-1])
         nf, g = [], []
         for cn, d in data.items():
-            s11, s21, nfc, _ = cascade(d, kinds, v)
+            s11, s21, nfc = (figures or cascade)(d, kinds, v)[:3]
             g += [s11_max - s11, s21 - s21_min]
             if cn in typ:
                 nf.append(x[-1] - nfc)
-        return np.concatenate(nf + g)
+        return np.concatenate(nf + g + ([np.atleast_1d(extra(v))] if extra else []))
 
     rng = np.random.default_rng(seed)
     inits = ([np.log(x0)] if x0 is not None else []) + [rng.uniform(lo, hi) for _ in range(starts)]
