@@ -208,3 +208,37 @@ The IREF pin takes 125 µA **± 15 %** at every temperature and supply, the sour
 window's ends where each end hurts: `slow_iref_lo` (0.85·IREF at the slow corner: gain, S11, NF) and
 `fast_iref_hi` (1.15·IREF at the fast corner: supply current, VCE); `make sim-lna-iref` sweeps the
 supply current over 0.5–1.5·IREF at typ/slow/fast (datasheet).
+
+### Self-heating (measured, not yet resized)
+HBT self-heating is on in every bench: the kit's npn13G2 subcircuit has `selft=1` by default.  The
+kit's rppd/rhigh/rsil (r3_cmc) have an electrothermal switch `sw_et`, 0 by default.  With `sw_et=1`
+on every resistor of lna_n64 (schematic, typ/slow/fast, sp/noise/op benches) the figures move by
+≤ 0.03 dB and < 0.1 mA, but the collector load RC (100 Ω rppd, w = 4 µm, ~6 mW) runs
+**118 K (typ), 107 K (slow, 125 °C ambient), 132 K (fast)** above ambient (its thermal node `dt`);
+every other resistor < 0.6 K.  Resizing RC (body area ×5 for a rise < 25 K, at the cost of its
+parasitic C at the collector) and the benches with `sw_et=1` are not done in this session; nor is
+the current-density check of each resistor against the kit's rating (the rating is in the kit's
+process spec PDF, libs.doc/doc/SG13G2_os_process_spec.pdf, which no tool here could read).
+
+### Margins (issue 11 targets) — measured post-layout, short form
+| target | measured | where |
+|---|---|---|
+| NF typ margin ≥ 0.1 dB | 0.054 dB (0.946 dB); MC mean + 3σ 1.02 dB (fails 1.0) | extracted, typ |
+| gain margin ≥ 0.5 dB at the worst PVT corner | 0.59 dB at wsbb_27C_0.9V; 0.12 dB at slow_iref_lo (IREF −15 %); MC mean − 3σ 0.11 dB | extracted |
+| S11 margin ≥ 1 dB at the worst PVT corner | 2.79 dB at wsww_27C_0.9V; −0.85 dB (fails) at slow_iref_lo; 0.50 dB at slow | extracted |
+| μ | 0.040 at bfww_−40C_1.1V | both views |
+None of the three targets holds everywhere; the fixes (a match fitted over the IREF window's ends,
+0.1 dB more NF margin from the RF/N trade, COUT/output match for S22) change the design and its
+layout and were not started in this session.
+
+### Not done in this session (issue 11 steps 6, 7 and the rest of 1)
+- PVT matrix at 125 °C (243 corners) and on the extracted netlist: machinery in place
+  (`make lna-pvt`, `--resume`), not run to the end here (cost above).
+- Package model, split RF/bias grounds (renaming GND away from ngspice's global node), on-chip VCC
+  decoupling and ESD diodes on IN and the other pins: netlist + layout + sign-off changes; plan:
+  pins GNDRF (Q1 emitters) and GNDB (bias/feedback), a bond-wire L of 1 nH + pad C of 100 fF per pin
+  in every bench (to be justified from a public QFN model), a cmim VCC-GNDB decap of ~20 pF, kit
+  diodes (dantenna/dpantenna generators) from IN to both rails sized for 1 kV HBM (peak ~0.67 A),
+  their ~100 fF at IN absorbed into the match.
+- External match with real parts (Q_L 50, Q_C 200 at 2 GHz, ±2 %): the datasheet does not yet
+  report the NF/S11 penalty; `ixla.blocks.lna.match.cascade` can take lossy elements.
