@@ -12,6 +12,11 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.write_line(unmet.describe(unmet.load()))
     except Exception as e:                       # an unreadable list is itself a failure
         terminalreporter.write_line(f"unmet: list unreadable: {e}")
+    import sys
+    gen = sys.modules.get("test_lna_generator")
+    if gen is not None and gen.DEFERRED:
+        terminalreporter.write_line(f"generated chips checked by the main job (make lna-chips, make check), "
+                                    f"not by this run: {', '.join(gen.DEFERRED)}")
 
 
 @pytest.fixture(scope="session")

@@ -4,9 +4,12 @@
   three): `ixla lna` reuses the record (no search), lays the cell out, runs DRC, LVS, extraction,
   every bench at every corner on both netlists with Monte Carlo, the IREF sweep and the checker;
   the rows it fails are exactly the chip's entries in spec/unmet.yaml (exit 0).  The other two
-  chips the same way, unless `make lna-chips` left results that answer the committed table and
-  record and are newer than the code (fresh_results: the documented rule).  These are the chips'
-  results in tests/test_unmet.py (`chip_results`);
+  chips are checked the same way when `make lna-chips` left results that answer the committed
+  table and record and are newer than the code (fresh_results: the documented rule); on a clean
+  checkout (CI) their sign-off is the main job's (`make` runs `make lna-chips` and `make check`
+  holds their rows against spec/unmet.yaml), not the test suite's: one chip end to end is what
+  the suite can afford within CI's budget (each sign-off is tens of CPU-minutes).  The chips
+  checked here are the chips' results in tests/test_unmet.py (`chip_results`);
 * from scratch on a fourth table written as a user would (tests/cases/lna_user.yaml: two
   corners, a small area, a search budget of 2, short form): the command exits 0, the search is
   bounded and prints a line per candidate, the layout is DRC-clean and LVS-matching, and the
@@ -79,6 +82,10 @@ def fresh_results(chip: str) -> Path | None:
     return BUILD / "results" if ok else None
 
 
+# the chips this run checks: CHIP (signed off here) and those `make lna-chips` left fresh results of
+CHECKED = [c for c in CHIPS if c == CHIP or fresh_results(c) is not None]
+DEFERRED = [c for c in CHIPS if c not in CHECKED]      # signed off by the main job (make lna-chips)
+
 _RUNS: dict = {}     # once per session, also when tests/test_unmet.py imports the fixtures
 
 
@@ -112,17 +119,12 @@ def _wait(r: dict) -> dict:
 
 @pytest.fixture(scope="session")
 def chip_runs(tmp_path_factory):
-    """Each committed chip signed off from its record: CHIP here always, the others here unless
-    `make lna-chips` left fresh results (fresh_results)."""
+    """The chips this run checks (CHECKED): CHIP signed off here from its record, the others from
+    the fresh results `make lna-chips` left (fresh_results)."""
     runs = _launch(tmp_path_factory)
-    _wait(runs[CHIP])
-    for chip in CHIPS:                     # the others: fresh make results, else run here
-        if chip not in runs:
-            made = fresh_results(chip)
-            runs[chip] = {"made": made} if made is not None else _chip(tmp_path_factory, chip)
     out = {}
-    for chip in CHIPS:
-        r = _wait(runs[chip])
+    for chip in CHECKED:
+        r = _wait(runs[chip]) if chip == CHIP else {"made": fresh_results(chip)}
         out[chip] = dict(r, results=r["made"]) if "made" in r else r
     return out
 
@@ -137,7 +139,7 @@ def test_the_module_signs_off_its_chip(chip_runs):
     assert "made" not in chip_runs[CHIP] and chip_runs[CHIP]["rc"] is not None
 
 
-@pytest.mark.parametrize("chip", CHIPS)
+@pytest.mark.parametrize("chip", CHECKED)
 def test_chip_signed_off_from_its_record(chip_runs, chip):
     r = chip_runs[chip]
     if "made" not in r:
@@ -149,7 +151,7 @@ def test_chip_signed_off_from_its_record(chip_runs, chip):
     assert gen["spec_digest"] == g.spec_digest(spec_mod.load(chip)) and gen["form"] == "short"
 
 
-@pytest.mark.parametrize("chip", CHIPS)
+@pytest.mark.parametrize("chip", CHECKED)
 def test_chip_meets_its_table_or_lists_it(chip_results, chip):
     """The checker over every row, corner and view: the failing checks are exactly the chip's
     entries in spec/unmet.yaml, and the figures are real (post-layout NF, gain, Monte Carlo)."""

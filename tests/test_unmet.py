@@ -13,7 +13,7 @@ from ixla.check import spec as spec_mod
 from ixla.check import unmet
 from ixla.check.table import evaluate, expected, key
 from ixla.errors import UsageError
-from test_lna_generator import chip_results, chip_runs  # noqa: F401  (session fixtures: the generated chips)
+from test_lna_generator import DEFERRED, chip_results, chip_runs  # noqa: F401  (session fixtures: the generated chips)
 
 IXLA = [sys.executable, "-m", "ixla"]
 
@@ -31,15 +31,17 @@ def block_results(lna_results, chip_results, adc_sch, adc_layout):
     """This run's short-form results of every block with a spec.  adc: adc_b6's schematic table
     at every corner and its layout area (tests/conftest.py: adc_sch, adc_layout); the extracted
     view is not run yet (issue 13), so its checks are missing.  lna_wb,
-    lna_gnss, lna_2g4 (generated chips): `ixla lna` signs each off from its committed design
-    record in tests/test_lna_generator.py (session fixture chip_results)."""
+    lna_gnss, lna_2g4 (generated chips): `ixla lna` signs lna_2g4 off from its committed design
+    record in tests/test_lna_generator.py (session fixture chip_results), the others count when
+    `make lna-chips` left fresh results (else they are DEFERRED to the main job's `make check`)."""
     adc = {"schematic": adc_sch["corners"], "layout": adc_layout["results"]["corners"]}
     return {"lna": lna_results, "adc": adc, **chip_results}
 
 
 def test_unmet_list_equals_the_failing_checks(block_results):
     """Every FAIL of this run is listed, and every listed entry still fails, block by block."""
-    assert set(block_results) == set(spec_mod.blocks()), "a block with a spec has no results fixture here"
+    assert set(block_results) | set(DEFERRED) == set(spec_mod.blocks()), "a block with a spec has no results fixture here"
+    assert set(DEFERRED) <= {"lna_wb", "lna_gnss"}, DEFERRED          # only generated chips, never lna or adc
     entries = unmet.load()
     for block, res in block_results.items():
         spec = spec_mod.load(block)
