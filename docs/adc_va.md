@@ -133,9 +133,10 @@ the transistor-level cell (16 steps each, the flip-flop's 7 registered values); 
 inv 35.9/36.1, nand2 44.0/43.7, nor2 53.1/53.5, maj3n 54.0/54.1, xor2 77.1/77.2, dff (clk→q)
 160.0/162.8, clkbuf 84.0/84.5 ps. Encoder B = 4 at transistor level: **108 of 108 patterns** (every
 code, its single and double bubbles, 500 MS/s) registered the same code by model and cell, both
-equal to the gate-level model; clock-to-d 235 / 226 ps. B = 6: the model registers the gate-level
-model's code on all 492 patterns (the transistor-level B = 6 run is left to
-`va_check enc 6`, about 10 min).
+equal to the gate-level model; clock-to-d 235 / 226 ps. B = 6 at transistor level
+(`.venv/bin/python -m ixla.blocks.adc.va_check enc 6`, 15.7 min here, not in the test): **492 of 492
+patterns** the same, clock-to-d 242 / 226 ps; the test runs B = 6's model against the gate-level
+model on the same 492 patterns (no difference) instead.
 
 **Not captured**: input capacitance (the inputs draw no current), internal power (only the output
 load's charge is drawn from VDD), timing per input and per corner (one mean delay per cell at typ),
