@@ -13,14 +13,8 @@ unmet:
   - {block: adc, row: sample_rate, corner: ff_hot, view: extracted, value: null, limit: 500.0, why: 'adc_b6 extracted view not run: RC extraction and the post-layout benches (issue 13 step 3) were not reached in this session', plan: 'kpex 2.5D RC of adc_b6 as the LNA (docs/extraction.md), reduction, the same benches on the extracted slice array; report tap error and clock skew'}
   - {block: adc, row: sample_rate, corner: sf, view: extracted, value: null, limit: 500.0, why: 'adc_b6 extracted view not run: RC extraction and the post-layout benches (issue 13 step 3) were not reached in this session', plan: 'kpex 2.5D RC of adc_b6 as the LNA (docs/extraction.md), reduction, the same benches on the extracted slice array; report tap error and clock skew'}
   - {block: adc, row: sample_rate, corner: fs, view: extracted, value: null, limit: 500.0, why: 'adc_b6 extracted view not run: RC extraction and the post-layout benches (issue 13 step 3) were not reached in this session', plan: 'kpex 2.5D RC of adc_b6 as the LNA (docs/extraction.md), reduction, the same benches on the extracted slice array; report tap error and clock skew'}
-  - {block: adc, row: enob_low, corner: typ, view: schematic, value: 5.0537, limit: 5.3, why: 'transistor-level coherent sine decided per (sample, slice) near the thresholds gives ENOB 5.05 (fs/43) and 4.94 (fs/2) at typ against 5.94 from the static thresholds alone: a dynamic error of the comparators (aperture, kickback while the input moves) or the bench''s idle slices (all overdriven one way, unlike a real code), not yet separated', plan: 'run the full per-sample converter (every slice on every sample) to separate the two, then the comparator''s input-pair kickback and decision-time spread'}
   - {block: adc, row: enob_low, corner: typ, view: extracted, value: null, limit: 5.3, why: 'adc_b6 extracted view not run: RC extraction and the post-layout benches (issue 13 step 3) were not reached in this session', plan: 'kpex 2.5D RC of adc_b6 as the LNA (docs/extraction.md), reduction, the same benches on the extracted slice array; report tap error and clock skew'}
-  - {block: adc, row: enob_nyq, corner: typ, view: schematic, value: 4.9412, limit: 5.0, why: 'transistor-level coherent sine decided per (sample, slice) near the thresholds gives ENOB 5.05 (fs/43) and 4.94 (fs/2) at typ against 5.94 from the static thresholds alone: a dynamic error of the comparators (aperture, kickback while the input moves) or the bench''s idle slices (all overdriven one way, unlike a real code), not yet separated', plan: 'run the full per-sample converter (every slice on every sample) to separate the two, then the comparator''s input-pair kickback and decision-time spread'}
-  - {block: adc, row: enob_nyq, corner: ss_cold, view: schematic, value: 4.0225, limit: 5.0, why: 'transistor-level coherent sine decided per (sample, slice) near the thresholds gives ENOB 5.05 (fs/43) and 4.94 (fs/2) at typ against 5.94 from the static thresholds alone: a dynamic error of the comparators (aperture, kickback while the input moves) or the bench''s idle slices (all overdriven one way, unlike a real code), not yet separated', plan: 'run the full per-sample converter (every slice on every sample) to separate the two, then the comparator''s input-pair kickback and decision-time spread'}
-  - {block: adc, row: enob_nyq, corner: ss_hot, view: schematic, value: 4.8838, limit: 5.0, why: 'transistor-level coherent sine decided per (sample, slice) near the thresholds gives ENOB 5.05 (fs/43) and 4.94 (fs/2) at typ against 5.94 from the static thresholds alone: a dynamic error of the comparators (aperture, kickback while the input moves) or the bench''s idle slices (all overdriven one way, unlike a real code), not yet separated', plan: 'run the full per-sample converter (every slice on every sample) to separate the two, then the comparator''s input-pair kickback and decision-time spread'}
-  - {block: adc, row: enob_nyq, corner: ff_cold, view: schematic, value: 4.7559, limit: 5.0, why: 'transistor-level coherent sine decided per (sample, slice) near the thresholds gives ENOB 5.05 (fs/43) and 4.94 (fs/2) at typ against 5.94 from the static thresholds alone: a dynamic error of the comparators (aperture, kickback while the input moves) or the bench''s idle slices (all overdriven one way, unlike a real code), not yet separated', plan: 'run the full per-sample converter (every slice on every sample) to separate the two, then the comparator''s input-pair kickback and decision-time spread'}
-  - {block: adc, row: enob_nyq, corner: ff_hot, view: schematic, value: 4.7077, limit: 5.0, why: 'transistor-level coherent sine decided per (sample, slice) near the thresholds gives ENOB 5.05 (fs/43) and 4.94 (fs/2) at typ against 5.94 from the static thresholds alone: a dynamic error of the comparators (aperture, kickback while the input moves) or the bench''s idle slices (all overdriven one way, unlike a real code), not yet separated', plan: 'run the full per-sample converter (every slice on every sample) to separate the two, then the comparator''s input-pair kickback and decision-time spread'}
-  - {block: adc, row: enob_nyq, corner: sf, view: schematic, value: 4.8075, limit: 5.0, why: 'transistor-level coherent sine decided per (sample, slice) near the thresholds gives ENOB 5.05 (fs/43) and 4.94 (fs/2) at typ against 5.94 from the static thresholds alone: a dynamic error of the comparators (aperture, kickback while the input moves) or the bench''s idle slices (all overdriven one way, unlike a real code), not yet separated', plan: 'run the full per-sample converter (every slice on every sample) to separate the two, then the comparator''s input-pair kickback and decision-time spread'}
+  - {block: adc, row: enob_nyq, corner: ff_hot, view: schematic, value: 4.925, limit: 5.0, why: 'ff, 125 C, 1.32 V: the per-(sample, slice) transistor-level sine near fs/2 (idle slices take the nearest active slice''s sample) gives 4.93 bit; the static thresholds at ff_hot alone give 5.0 (DNL 1.5 LSB, 2 missing codes): the ff_hot static error is most of it', plan: 'the ff corners'' threshold compression (ladder tap R and reference-pair charge injection, docs/adc_converter.md), then the sine again'}
   - {block: adc, row: enob_nyq, corner: typ, view: extracted, value: null, limit: 5.0, why: 'adc_b6 extracted view not run: RC extraction and the post-layout benches (issue 13 step 3) were not reached in this session', plan: 'kpex 2.5D RC of adc_b6 as the LNA (docs/extraction.md), reduction, the same benches on the extracted slice array; report tap error and clock skew'}
   - {block: adc, row: enob_nyq, corner: ss_cold, view: extracted, value: null, limit: 5.0, why: 'adc_b6 extracted view not run: RC extraction and the post-layout benches (issue 13 step 3) were not reached in this session', plan: 'kpex 2.5D RC of adc_b6 as the LNA (docs/extraction.md), reduction, the same benches on the extracted slice array; report tap error and clock skew'}
   - {block: adc, row: enob_nyq, corner: ss_hot, view: extracted, value: null, limit: 5.0, why: 'adc_b6 extracted view not run: RC extraction and the post-layout benches (issue 13 step 3) were not reached in this session', plan: 'kpex 2.5D RC of adc_b6 as the LNA (docs/extraction.md), reduction, the same benches on the extracted slice array; report tap error and clock skew'}
@@ -28,7 +22,6 @@ unmet:
   - {block: adc, row: enob_nyq, corner: ff_hot, view: extracted, value: null, limit: 5.0, why: 'adc_b6 extracted view not run: RC extraction and the post-layout benches (issue 13 step 3) were not reached in this session', plan: 'kpex 2.5D RC of adc_b6 as the LNA (docs/extraction.md), reduction, the same benches on the extracted slice array; report tap error and clock skew'}
   - {block: adc, row: enob_nyq, corner: sf, view: extracted, value: null, limit: 5.0, why: 'adc_b6 extracted view not run: RC extraction and the post-layout benches (issue 13 step 3) were not reached in this session', plan: 'kpex 2.5D RC of adc_b6 as the LNA (docs/extraction.md), reduction, the same benches on the extracted slice array; report tap error and clock skew'}
   - {block: adc, row: enob_nyq, corner: fs, view: extracted, value: null, limit: 5.0, why: 'adc_b6 extracted view not run: RC extraction and the post-layout benches (issue 13 step 3) were not reached in this session', plan: 'kpex 2.5D RC of adc_b6 as the LNA (docs/extraction.md), reduction, the same benches on the extracted slice array; report tap error and clock skew'}
-  - {block: adc, row: sfdr, corner: typ, view: schematic, value: 39.992, limit: 40.0, why: 'transistor-level coherent sine decided per (sample, slice) near the thresholds gives ENOB 5.05 (fs/43) and 4.94 (fs/2) at typ against 5.94 from the static thresholds alone: a dynamic error of the comparators (aperture, kickback while the input moves) or the bench''s idle slices (all overdriven one way, unlike a real code), not yet separated', plan: 'run the full per-sample converter (every slice on every sample) to separate the two, then the comparator''s input-pair kickback and decision-time spread'}
   - {block: adc, row: sfdr, corner: typ, view: extracted, value: null, limit: 40.0, why: 'adc_b6 extracted view not run: RC extraction and the post-layout benches (issue 13 step 3) were not reached in this session', plan: 'kpex 2.5D RC of adc_b6 as the LNA (docs/extraction.md), reduction, the same benches on the extracted slice array; report tap error and clock skew'}
   - {block: adc, row: dnl, corner: ff_cold, view: schematic, value: 0.60726, limit: 0.5, why: 'ff corners: the comparators'' threshold compression and kickback at ff leave a non-linear residue beyond the trim''s reach / resolution of the short search', plan: ladder tap resistance and reference-pair charge injection at ff (docs/adc_converter.md); retune VRP-VRN and the ladder R}
   - {block: adc, row: dnl, corner: ff_hot, view: schematic, value: 1.508, limit: 0.5, why: 'ff corners: the comparators'' threshold compression and kickback at ff leave a non-linear residue beyond the trim''s reach / resolution of the short search', plan: ladder tap resistance and reference-pair charge injection at ff (docs/adc_converter.md); retune VRP-VRN and the ladder R}
@@ -90,14 +83,15 @@ unmet:
   - {block: lna_gnss, row: p1db_in, corner: typ, view: extracted, value: -25.78, limit: -25.0, why: 'the input swing at compression (~0.92 VT (1 + gm rE/N)) at Rin about 4x the source: the hand model finds no N, RF, RC meeting P1dB with NF typ and the hot gain at 4 mA', plan: 'issue 14: trade NF margin for a lower Rin when the search has it; else the table needs more current'}
   - {block: lna_2g4, row: p1db_in, corner: typ, view: schematic, value: -22.92, limit: -20.0, why: '-20 dBm needs Rin near the source (input swing ~0.92 VT (1 + gm rE/N) at Rin); the hand model finds no N, RF, RC meeting it with NF typ 1.1 dB and the hot gain at 6 mA', plan: 'issue 14: an emitter-degenerated input (series feedback) in the topology of the generator, or more current'}
   - {block: lna_2g4, row: p1db_in, corner: typ, view: extracted, value: -23.22, limit: -20.0, why: '-20 dBm needs Rin near the source (input swing ~0.92 VT (1 + gm rE/N) at Rin); the hand model finds no N, RF, RC meeting it with NF typ 1.1 dB and the hot gain at 6 mA', plan: 'issue 14: an emitter-degenerated input (series feedback) in the topology of the generator, or more current'}
-  # lna_n64 (issue 11): the IREF window's ends, S22 (stated, no output match) and Monte Carlo at the worst PVT corner
-  - {block: lna, row: supply_current, corner: 'fast_iref_hi', view: schematic, value: 10.18, limit: 10.0, why: "1.15 x IREF at the fast corner (the window's high end): the input array follows IREF, 1.15 x 8.8 mA", plan: "IC 7.5 mA (NF re-checked) or a +-10 % window; or an on-chip reference with its own spread"}
+  # lna_n64 (issue 11): the IREF window's ends, S22 (stated, no output match) and Monte Carlo at the worst PVT corner;
+  # values measured with resistor self-heating on (sw_et=1) and RC at w = 13 um (docs/lna_design.md)
+  - {block: lna, row: supply_current, corner: 'fast_iref_hi', view: schematic, value: 10.19, limit: 10.0, why: "1.15 x IREF at the fast corner (the window's high end): the input array follows IREF, 1.15 x 8.8 mA", plan: "IC 7.5 mA (NF re-checked) or a +-10 % window; or an on-chip reference with its own spread"}
   - {block: lna, row: supply_current, corner: 'fast_iref_hi', view: extracted, value: 10.14, limit: 10.0, why: "1.15 x IREF at the fast corner (the window's high end): the input array follows IREF, 1.15 x 8.8 mA", plan: "IC 7.5 mA (NF re-checked) or a +-10 % window; or an on-chip reference with its own spread"}
-  - {block: lna, row: s11, corner: 'slow_iref_lo', view: schematic, value: -9.17, limit: -10.0, why: "0.85 x IREF at the slow corner (the IREF window's low end): gm falls and Rin of the shunt-feedback stage leaves the match's range", plan: "fit the match over the window's ends too (match.py cases incl. slow_iref_lo), or state a +-10 % window"}
-  - {block: lna, row: s11, corner: 'slow_iref_lo', view: extracted, value: -9.152, limit: -10.0, why: "0.85 x IREF at the slow corner (the IREF window's low end): gm falls and Rin of the shunt-feedback stage leaves the match's range", plan: "fit the match over the window's ends too (match.py cases incl. slow_iref_lo), or state a +-10 % window"}
-  - {block: lna, row: s22, corner: 'fast', view: schematic, value: -2.613, limit: -3.0, why: "the cell has no output match: COUT 4 pF in series with ~36 ohm at the collector gives |S22| ~ -3.2 dB at 0.5 GHz by hand (docs/lna_design.md); at -40 C / fast process the collector impedance drops further", plan: "COUT 6-8 pF (area) or an output L-match stated like the input match; then make lna-pvt"}
-  - {block: lna, row: s22, corner: 'fast_iref_hi', view: schematic, value: -2.489, limit: -3.0, why: "the cell has no output match: COUT 4 pF in series with ~36 ohm at the collector gives |S22| ~ -3.2 dB at 0.5 GHz by hand (docs/lna_design.md); at -40 C / fast process the collector impedance drops further", plan: "COUT 6-8 pF (area) or an output L-match stated like the input match; then make lna-pvt"}
-  - {block: lna, row: s22, corner: 'bfbt_-40C_1.1V', view: schematic, value: -2.968, limit: -3.0, why: "the cell has no output match: COUT 4 pF in series with ~36 ohm at the collector gives |S22| ~ -3.2 dB at 0.5 GHz by hand (docs/lna_design.md); at -40 C / fast process the collector impedance drops further", plan: "COUT 6-8 pF (area) or an output L-match stated like the input match; then make lna-pvt"}
-  - {block: lna, row: s22, corner: 'bfbb_-40C_1.1V', view: schematic, value: -2.613, limit: -3.0, why: "the cell has no output match: COUT 4 pF in series with ~36 ohm at the collector gives |S22| ~ -3.2 dB at 0.5 GHz by hand (docs/lna_design.md); at -40 C / fast process the collector impedance drops further", plan: "COUT 6-8 pF (area) or an output L-match stated like the input match; then make lna-pvt"}
+  - {block: lna, row: s11, corner: 'slow_iref_lo', view: schematic, value: -9.221, limit: -10.0, why: "0.85 x IREF at the slow corner (the IREF window's low end): gm falls and Rin of the shunt-feedback stage leaves the match's range", plan: "fit the match over the window's ends too (match.py cases incl. slow_iref_lo), or state a +-10 % window"}
+  - {block: lna, row: s11, corner: 'slow_iref_lo', view: extracted, value: -9.183, limit: -10.0, why: "0.85 x IREF at the slow corner (the IREF window's low end): gm falls and Rin of the shunt-feedback stage leaves the match's range", plan: "fit the match over the window's ends too (match.py cases incl. slow_iref_lo), or state a +-10 % window"}
+  - {block: lna, row: s22, corner: 'fast', view: schematic, value: -2.600, limit: -3.0, why: "the cell has no output match: COUT 4 pF in series with ~36 ohm at the collector gives |S22| ~ -3.2 dB at 0.5 GHz by hand (docs/lna_design.md); at -40 C / fast process the collector impedance drops further", plan: "COUT 6-8 pF (area) or an output L-match stated like the input match; then make lna-pvt"}
+  - {block: lna, row: s22, corner: 'fast_iref_hi', view: schematic, value: -2.478, limit: -3.0, why: "the cell has no output match: COUT 4 pF in series with ~36 ohm at the collector gives |S22| ~ -3.2 dB at 0.5 GHz by hand (docs/lna_design.md); at -40 C / fast process the collector impedance drops further", plan: "COUT 6-8 pF (area) or an output L-match stated like the input match; then make lna-pvt"}
+  - {block: lna, row: s22, corner: 'bfbt_-40C_1.1V', view: schematic, value: -2.952, limit: -3.0, why: "the cell has no output match: COUT 4 pF in series with ~36 ohm at the collector gives |S22| ~ -3.2 dB at 0.5 GHz by hand (docs/lna_design.md); at -40 C / fast process the collector impedance drops further", plan: "COUT 6-8 pF (area) or an output L-match stated like the input match; then make lna-pvt"}
+  - {block: lna, row: s22, corner: 'bfbb_-40C_1.1V', view: schematic, value: -2.600, limit: -3.0, why: "the cell has no output match: COUT 4 pF in series with ~36 ohm at the collector gives |S22| ~ -3.2 dB at 0.5 GHz by hand (docs/lna_design.md); at -40 C / fast process the collector impedance drops further", plan: "COUT 6-8 pF (area) or an output L-match stated like the input match; then make lna-pvt"}
   - {block: lna, row: supply_current_mc, corner: 'bfbt_-40C_1.1V', view: extracted, value: 10.05, limit: 10.0, why: "mismatch around the fast cold corner (9.0 mA nominal): sigma ~0.33 mA, mostly RB against RBREF and the nmos mirror pair (docs/lna_design.md); mean + 3 sigma just above 10 mA post-layout", plan: "larger RB/RBREF and mirror devices (area) or IC 7.5 mA (NF re-checked)"}
   - {block: lna, row: nf_typ_mc, corner: 'typ', view: extracted, value: 1.02, limit: 1.0, why: "NF typ has 0.054 dB of margin post-layout at nominal; process + mismatch spread (sigma 0.021 dB, the process part on gm and rbb) puts mean + 3 sigma at 1.02 dB", plan: "the issue's 0.1 dB margin target: RF/N trade or a lower-loss match (docs/lna_design.md), re-run the MC"}
