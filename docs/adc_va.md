@@ -149,6 +149,6 @@ A ladder model with segment 5 of B = 4 at 2× reads R_DC +6.25 % and taps up to 
 fails. A comparator model with OUTP and OUTN swapped disagrees on all 18 decisions: the proof fails.
 
 Test run: `.venv/bin/python -m pytest -q tests/test_adc_va.py tests/test_adc_leaf_make.py` — 17
-passed in 160 s on this machine (comparator and its trim ≈ 90 s, encoder B = 4 at transistor level
+passed in 160–207 s on this machine, depending on its load (comparator and its trim ≈ 90 s, encoder B = 4 at transistor level
 ≈ 70 s, the rest ≈ 20 s, with the comparator's figure decks already run; at most two ngspice
 processes at a time).
