@@ -107,7 +107,11 @@ def figures(show_text: str, netlist_text: str, prefix: str = "xdut.") -> dict:
     dev = parse_show(show_text)
     per = {}
     for inst, r in res.items():
-        d = dev.get(f"n.{prefix}{inst}.nr1")
+        full = f"n.{prefix}{inst}.nr1"
+        d = dev.get(full)
+        if d is None:       # ngspice's listing cuts a long device name to its column (21 characters)
+            cut = [k for k in dev if len(k) >= 20 and full.startswith(k)]
+            d = dev[cut[0]] if len(cut) == 1 else None
         if d is None or "ibody" not in d:
             raise ValueError(f"no operating point of resistor {inst} (n.{prefix}{inst}.nr1) in the bench's listing")
         i = abs(d["ibody"])
