@@ -14,7 +14,7 @@ rhigh, cap_cmim); no inductor (the kit has no ngspice model for inductor2).
 |---|---|---|
 | Q1 | 64 × npn13G2, C=x1 B=IN E=GND, IC = 8 mA (125 µA per unit) | input array |
 | Q2 | 8 × npn13G2, C=col B=vcas E=x1 | cascode |
-| RC | 100 Ω rppd w=4u | collector load VCC–col |
+| RC | 100 Ω rppd w=13u (on its side; self-heating, below) | collector load VCC–col |
 | RF + CF | 800 Ω rppd w=2u + 2 pF cmim | shunt feedback col–IN (broadband real input) |
 | COUT | 4 pF cmim | output coupling col–OUT |
 | ROUT | 2 kΩ rppd | OUT–GND: DC path, damps the output below the band (μ > 1 at 50 MHz) |
@@ -209,16 +209,137 @@ window's ends where each end hurts: `slow_iref_lo` (0.85·IREF at the slow corne
 `fast_iref_hi` (1.15·IREF at the fast corner: supply current, VCE); `make sim-lna-iref` sweeps the
 supply current over 0.5–1.5·IREF at typ/slow/fast (datasheet).
 
-### Self-heating (measured, not yet resized)
-HBT self-heating is on in every bench: the kit's npn13G2 subcircuit has `selft=1` by default.  The
-kit's rppd/rhigh/rsil (r3_cmc) have an electrothermal switch `sw_et`, 0 by default.  With `sw_et=1`
-on every resistor of lna_n64 (schematic, typ/slow/fast, sp/noise/op benches) the figures move by
-≤ 0.03 dB and < 0.1 mA, but the collector load RC (100 Ω rppd, w = 4 µm, ~6 mW) runs
-**118 K (typ), 107 K (slow, 125 °C ambient), 132 K (fast)** above ambient (its thermal node `dt`);
-every other resistor < 0.6 K.  Resizing RC (body area ×5 for a rise < 25 K, at the cost of its
-parasitic C at the collector) and the benches with `sw_et=1` are not done in this session; nor is
-the current-density check of each resistor against the kit's rating (the rating is in the kit's
-process spec PDF, libs.doc/doc/SG13G2_os_process_spec.pdf, which no tool here could read).
+### Resistor self-heating and current density (issue 11)
+**Switch.**  The HBTs' self-heating is the kit's default (npn13G2 `selft=1`).  The kit's poly
+resistors (rppd/rhigh/rsil, model r3_cmc) carry an electrothermal switch `sw_et`, 0 by default.
+The design record's `params.res_self_heating: true` (ixla/blocks/lna/design.yaml; default false,
+so the generated chips' records are as signed off) puts `sw_et=1` on every kit resistor of the
+SPICE netlist (`Device.sim`, never the CDL: LVS compares w, l, m only, and the kit's LVS netlist
+has no such parameter); the benches add it to an extracted netlist's resistor instances
+(`<name>.et.spice` beside it), so both views run with it.  The op bench (benches/op_lna.cir)
+lists every OSDI device's `ibody`, `dt_et` (the r3_cmc thermal node `dt`) and `power`
+(`show n : ibody dt_et power > res.txt`); `ixla.signoff.res_rating` turns them into per-resistor
+figures in build/results/lna_<view>.json (`resistors`) and the rows' worst figures.
+
+**Rating and its source.**  The kit's process specification,
+`$PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf`, Rev. 1.2 (2023-12-20), read with
+`pdftotext -layout` (Debian poppler-utils):
+
+| device | rating | where |
+|---|---|---|
+| rppd | **IMRPPD 1.2 mA/µm** of width, 11 years at 105 °C | §2.8 Rppd, p. 11 |
+| rhigh | **IMRHIGH 0.6 mA/µm** of width, 11 years at 105 °C | §2.9 Rhigh, p. 12 |
+| rsil | "limited by contacts": JMAXCNT 0.3 mA per contact (§2.15, p. 16); Ixla reads it as 0.3 mA per 0.34 µm contact pitch of the head (0.88 mA/µm) | §2.7 Rsil, p. 10 |
+
+The width is the drawn `w` (the netlist's and the layout's).  The kit's PCells draw each head as one
+contact bar (ContBar) across the width; the spec rates square contacts only, so no separate head
+check is made for rppd/rhigh: their device rating includes their heads.  The same spec has the
+metal and via ratings (§2.15: Metal2–5 2 mA/µm, Metal1 1 mA/µm, Via1–4 0.4 mA per via); the LNA's
+own routing is not checked against them here (below).
+
+**Rows** (spec/lna.yaml, every corner, schematic and extracted):
+`res_current_density` = max over the resistors of I/(w·rating) ≤ 100 %;
+`res_temp_rise` = the largest `dt` of any resistor ≤ **25 K**.  The brief gives no figure for
+either.  The 25 K: the kit's temperature coefficients are extracted for −40…125 °C (process spec
+§1.2, p. 6) and the resistor ratings hold at 105 °C: at the 125 °C corners every K of rise is outside
+both, so the body stays within 25 K of the die (150 °C at the hot corner; rppd's TC1 of
+170 ppm/K makes 25 K a 0.4 % change of RC).  The r3_cmc thermal model is a lumped conductance to
+ambient (below) that does not couple into the HBT arrays beside RC: a resistor tens of kelvin
+hotter than its neighbours is not something the benches would see.
+
+**Hand analysis of the thermal resistance.**  r3_cmc's conductance to ambient is
+g_th = gthp·p + gtha·a with a = l·w_eff (µm²), p = 2(l + w_eff) (µm) and, for rppd/rhigh/rsil alike,
+gtha = 6 µW/(K·µm²), gthp = 2 µW/(K·µm) (resistors_mod.lib).  RC at w = 4 µm, l = 1.27 µm:
+a = 5.1 µm², p = 10.6 µm, g_th = 51.6 µW/K, R_th = 19.4 kK/W; 6.07 mW at typ → 117.6 K, as measured
+(the op point's `rth` 19 369 K/W).  Per area, R_th·a ≈ 1.7·10⁵ K·µm²/W once the area term leads.
+At fixed R = 100 Ω, l = (R − 2·35 Ω·µm/w)·w/260 Ω grows with w, so the body area grows as ≈ w²/2.6:
+
+| w (µm) | l (µm) | a (µm²) | g_th (µW/K) | rise at 8.52 mW (fast_iref_hi) | J at 9.72 mA | cell area (RC on its side for w ≥ 6) |
+|---|---|---|---|---|---|---|
+| 4 | 1.27 | 5.1 | 51.6 | 165 K | 2.43 mA/µm (203 %) | 0.02898 mm² (upright) |
+| 8 | 2.81 | 22.5 | 178 | 48 K | 1.22 mA/µm (101 %) | 0.02896 mm² |
+| 10 | 3.575 | 35.8 | 269 | 32 K | 0.97 mA/µm (81 %) | 0.02908 mm² |
+| 12 | 4.345 | 52.2 | 378 | 22.5 K | 0.81 mA/µm (68 %) | 0.02920 mm² |
+| **13** | **4.73** | **61.5** | **440** | **19.4 K** | **0.75 mA/µm (62 %)** | **0.02927 mm²** |
+| 14 | 5.115 | 71.6 | 506 | 16.8 K | 0.69 mA/µm (58 %) | 0.02933 mm² |
+
+The current density alone needs w ≥ 8.1 µm (9.72 mA at fast_iref_hi, the IREF window's high end);
+the 25 K limit at the worst corner needs w ≥ 11.5 µm.  **RC = 100 Ω rppd, w = 13 µm, l = 4.73 µm**
+(`params.wrc`), 5.6 K below the limit at the worst corner.  Upright, RC's width would widen row B
+one for one (w = 13: 0.0304 mm², over the 0.030 row); the layout generator lays a resistor at
+least 6 µm wide on its side (`RES_LIE_W`, terminal a left, b right), so row B grows by its length
+only: 179.99 × 162.60 µm = 0.0293 mm² (was 178.20 × 162.60, 0.0290), DRC clean (full deck, no
+density), LVS match.  RC's model capacitance (r3_cmc ca = 90 aF/µm², cp = 25 aF/µm per terminal)
+grows from ≈ 0.5 fF to ≈ 3.7 fF at the collector, beside COUT (4 pF into 50 Ω) and the cascode
+array's own collector capacitance: no visible change expected on S21/S11/NF.
+
+**Measured: RC at every corner** (schematic, `python -m ixla.signoff.res_rating
+build/results/lna_sch.json`; before: the same op bench with w = 4 µm and sw_et=1)
+
+| corner | ambient °C | I(RC) mA | P before / after mW | J before (of rating) | rise before | J after (of rating) | rise after | next hottest resistor |
+|---|---|---|---|---|---|---|---|---|
+| typ | 27 | 7.79 | 6.07 / 6.08 | 1.95 (162 %) | 117.6 K | 0.60 (50 %) | 13.8 K | 0.46 K (RD1) |
+| slow | 125 | 7.10 | 5.51 / 5.61 | 1.78 (148 %) | 106.7 K | 0.55 (46 %) | 12.7 K | 0.57 K |
+| fast | −40 | 8.62 | 6.80 / 6.70 | 2.16 (180 %) | 131.7 K | 0.66 (55 %) | 15.2 K | 0.57 K |
+| slow_iref_lo | 125 | 6.10 | 4.05 / 4.14 | 1.52 (127 %) | 78.5 K | 0.47 (39 %) | 9.4 K | 0.42 K |
+| fast_iref_hi | −40 | 9.72 | 8.65 / 8.52 | 2.43 (203 %) | 167.5 K | 0.75 (62 %) | **19.4 K** | 0.58 K |
+| wsbb_27C_0.9V | 27 | 7.30 | 4.88 / 4.83 | 1.83 (152 %) | 94.4 K | 0.56 (47 %) | 11.0 K | 0.45 K |
+| wsww_27C_0.9V | 27 | 7.35 | 5.85 / 5.91 | 1.84 (153 %) | 113.3 K | 0.57 (47 %) | 13.4 K | 0.51 K |
+| bfbt_-40C_1.1V | −40 | 8.62 | 6.80 / 6.70 | 2.16 (180 %) | 131.7 K | 0.66 (55 %) | 15.2 K | 0.57 K |
+| bfww_-40C_1.1V | −40 | 8.49 | 7.80 / 7.84 | 2.12 (177 %) | 151.0 K | 0.65 (54 %) | 17.8 K | 0.53 K |
+| wsbt_27C_1.1V | 27 | 7.59 | 5.27 / 5.22 | 1.90 (158 %) | 102.2 K | 0.58 (49 %) | 11.9 K | 0.66 K |
+| wsbw_27C_0.9V | 27 | 7.30 | 4.88 / 4.83 | 1.83 (152 %) | 94.4 K | 0.56 (47 %) | 11.0 K | 0.45 K |
+| bfbb_-40C_1.1V | −40 | 8.62 | 6.80 / 6.70 | 2.16 (180 %) | 131.7 K | 0.66 (55 %) | 15.2 K | 0.57 K |
+
+Every other resistor carries ≤ 0.16 mA (RD1, RD2, RM2 at 1 µm: ≤ 13 % of the rating; RB, rhigh
+0.5 µm: ≤ 3.3 %) and runs < 0.7 K warm.  RF and ROUT carry no DC current (CF and COUT block it).
+**Extracted view** (`make sim-lna-pex`: the reduced extraction with sw_et=1 added to its 13 kit
+resistors, `lna_n64.pex_red.et.spice`): RC's rise 13.65 K at typ, worst **19.18 K** at fast_iref_hi
+(62.1 % of the rating); per corner within 0.2 K of the schematic's (9.26–19.18 K).  Every other
+resistor as in the schematic.
+
+**Rows before → after** (`ixla check --block lna`; before: docs/datasheet.md of commit debc00a,
+RC w = 4 µm without sw_et; after: RC w = 13 µm on its side, sw_et=1 on every resistor, both views,
+short form, typ + the 11 named/recorded corners).  No row moves by more than 0.07 dB, 0.01 mA or 0.012 V
+outside the area (+0.0003 mm²), as expected: the self-heating shifts RC by its TC1 × rise (0.2 %),
+the larger body adds ≈ 3 fF at the collector.  The same ten checks fail as before (spec/unmet.yaml, values
+updated); the two new rows pass at every corner of both views: 255 of 265 checks.
+
+| row | sch typ before → after | sch worst before → after | pex typ before → after | pex worst before → after |
+|---|---|---|---|---|
+| gain_s21 | 17.31 → 17.31 | 15.38 (slow_iref_lo) → 15.45 (slow_iref_lo) | 17.08 → 17.08 | 15.12 (slow_iref_lo) → 15.18 (slow_iref_lo) |
+| nf_typ | 0.912 → 0.9125 | 0.912 (typ) → 0.9125 (typ) | 0.9461 → 0.9463 | 0.9461 (typ) → 0.9463 (typ) |
+| nf_all | 0.912 → 0.9125 | 1.447 (slow_iref_lo) → 1.447 (slow_iref_lo) | 0.9461 → 0.9463 | 1.519 (slow_iref_lo) → 1.519 (slow_iref_lo) |
+| supply_current | 8.189 → 8.19 | 10.18 (fast_iref_hi) → 10.19 (fast_iref_hi) | 8.14 → 8.142 | 10.14 (fast_iref_hi) → 10.14 (fast_iref_hi) |
+| area | 0.02898 → 0.02927 | 0.02898 (layout) → 0.02927 (layout) | 0.02898 → 0.02927 | 0.02898 (layout) → 0.02927 (layout) |
+| s11 | -15.86 → -15.84 | -9.17 (slow_iref_lo) → -9.221 (slow_iref_lo) | -16.7 → -16.66 | -9.152 (slow_iref_lo) → -9.183 (slow_iref_lo) |
+| stability | 1.045 → 1.045 | 1.04 (bfww_-40C_1.1V) → 1.04 (bfww_-40C_1.1V) | 1.045 → 1.045 | 1.04 (bfww_-40C_1.1V) → 1.04 (bfww_-40C_1.1V) |
+| vce_max | 0.8995 → 0.8976 | 1.099 (wsbt_27C_1.1V) → 1.107 (wsbt_27C_1.1V) | 0.8823 → 0.8824 | 1.014 (wsbt_27C_1.1V) → 1.026 (wsbt_27C_1.1V) |
+| p1db_in | -21.11 → -21.11 | -21.11 (typ) → -21.11 (typ) | -20.59 → -20.6 | -20.59 (typ) → -20.6 (typ) |
+| iip3 | -11.66 → -11.66 | -11.66 (typ) → -11.66 (typ) | -11.6 → -11.56 | -11.6 (typ) → -11.56 (typ) |
+| s12 | -25.9 → -25.9 | -25 (slow_iref_lo) → -24.95 (slow_iref_lo) | -26.49 → -26.49 | -25.72 (slow_iref_lo) → -25.68 (slow_iref_lo) |
+| s22 | -3.729 → -3.73 | -2.489 (fast_iref_hi) → -2.478 (fast_iref_hi) | -4.448 → -4.438 | -3.213 (fast_iref_hi) → -3.194 (fast_iref_hi) |
+| res_current_density | new → 49.96 | new → 62.33 (fast_iref_hi) | new → 49.66 | new → 62.05 (fast_iref_hi) |
+| res_temp_rise | new → 13.81 | new → 19.35 (fast_iref_hi) | new → 13.65 | new → 19.18 (fast_iref_hi) |
+| gain_s21_mc | 16.32 → 16.29 | 15.15 (wsbb_27C_0.9V) → 15.11 (wsbb_27C_0.9V) | 16.13 → 16.09 | 15.11 (wsbb_27C_0.9V) → 15.08 (wsbb_27C_0.9V) |
+| nf_mc | 0.9835 → 0.984 | 1.102 (wsbb_27C_0.9V) → 1.103 (wsbb_27C_0.9V) | 1.02 → 1.02 | 1.145 (wsbb_27C_0.9V) → 1.146 (wsbb_27C_0.9V) |
+| nf_typ_mc | 0.9835 → 0.984 | 0.9835 (typ) → 0.984 (typ) | 1.02 → 1.02 | 1.02 (typ) → 1.02 (typ) |
+| s11_mc | -13.5 → -13.48 | -11.84 (wsww_27C_0.9V) → -11.86 (wsww_27C_0.9V) | -12.95 → -12.96 | -11.73 (wsww_27C_0.9V) → -11.75 (wsww_27C_0.9V) |
+| supply_current_mc | 9.13 → 9.131 | 9.888 (bfbt_-40C_1.1V) → 9.888 (bfbt_-40C_1.1V) | 9.171 → 9.173 | 10.05 (bfbt_-40C_1.1V) → 10.05 (bfbt_-40C_1.1V) |
+
+Commands: `make sim-lna` (schematic, 12 min on 2 cores of a loaded machine), `make sim-lna-pex`
+(layout, LVS, kpex extraction, reduction, post-layout benches, pre/post report: 23 min),
+`make lna-layout` (DRC 0, LVS match), `python -m ixla.signoff.res_rating build/results/lna_sch.json
+build/results/lna_pex.json` (per resistor and corner; exit 1 on a resistor over its rating),
+tests/test_lna_selfheat.py.
+
+**Not done here.**  The routing that carries RC's current is not checked against the metal ratings
+the same spec gives (§2.15: Metal2–5 2 mA/µm for w > 0.3 µm, Via1–4 0.4 mA per via): RC's Metal3
+drops (≈ 0.6–1 µm wide) and the 2 µm VCC/col Metal4 tracks carry 8–10 mA; ixla/layout/em_rules.yaml
+(used by the HBT arrays) says the kit ships no such table, which it does (this PDF).  The generated
+chips keep `wrc: 4.0e-06` from the generator: by hand at the input array's IC, lna_wb (160 Ω, 8.6 mA: 2.15 mA/µm, 179 %) and
+lna_2g4 (280 Ω, 4.9 mA: 1.23 mA/µm, 103 %) exceed the rppd rating at typ, lna_gnss (3.1 mA) does not; their records are
+re-signed by their owner (the generator's fixed 4 µm is the place to fix).
 
 ### Margins (issue 11 targets) — measured post-layout, short form
 | target | measured | where |
