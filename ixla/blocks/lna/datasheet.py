@@ -219,6 +219,15 @@ def match_parts(ctx) -> list[str]:
                   f"{st['lossy']['nf_typ_db']:.3f} dB (+{st['penalty_nf_typ_db']:.3f} dB), ±tolerance worst "
                   f"{st['tolerance']['nf_typ_db']:.3f} dB; S11 worst {st['ideal']['s11_worst_db']:.2f} → "
                   f"{st['lossy']['s11_worst_db']:.2f} dB (±tolerance {st['tolerance']['s11_worst_db']:.2f} dB)."]
+    rec = r.get("recommended", "stated")
+    if rec != "stated" and rec in r["networks"]:
+        s = r["networks"][rec]["summary"]
+        L += ["", f"Recommended: **{rec}** ({r['networks'][rec].get('note', '')}): NF typ with real parts "
+                  f"{s['lossy']['nf_typ_db']:.3f} dB, {st['lossy']['nf_typ_db'] - s['lossy']['nf_typ_db']:.3f} dB "
+                  f"below the stated network's (ideal {s['ideal']['nf_typ_db']:.3f} dB). The rows stay signed off "
+                  "with the stated network; the recommended one would need the LNA re-signed with it."]
+    for name in dict.fromkeys(["stated", rec]):
+        L += ["", f"Per corner, network {name} (worst of the views):", ""] + mp.corner_table(r, name)
     v = r.get("validation")
     if v:
         L += ["", f"Model check (typ, schematic, stated network with its real-part resistors in ngspice): NF within "

@@ -52,11 +52,13 @@ def _schema():
     parts = Map({"f_ref_hz": Num(1e6, 1e11, "Hz"), "q_l": q, "q_c": q, "r_exponent_l": Num(-2, 2),
                  "r_exponent_c": Num(-2, 2), "tolerance": Num(0, 0.5), "mc_draws": Int(1, 100000),
                  "mc_seed": Int(0, 2 ** 31 - 1)})
-    fit = Map({"s11_max_db": Num(-40, 0, "dB"), "s21_min_db": Num(-10, 60, "dB"), "nf_typ_max_db": Num(0, 10, "dB"),
-               "starts": Int(0, 1000),
-               "seed": Int(0, 2 ** 31 - 1)})
-    net = Map({"kinds": ListOf(Word(*KINDS), 1), "values": ListOf(Num(1e-15, 1e-6), 1)}, {"note": Str()})
-    return Map({"parts": parts, "fit": fit, "networks": DictOf(net)})
+    lim = {"s11_max_db": Num(-40, 0, "dB"), "s21_min_db": Num(-10, 60, "dB"), "nf_typ_max_db": Num(0, 10, "dB"),
+           "starts": Int(0, 1000), "seed": Int(0, 2 ** 31 - 1)}
+    fit = Map(lim)
+    # a network's `fit`: what it was fitted with where that differs from the file's `fit`
+    net = Map({"kinds": ListOf(Word(*KINDS), 1), "values": ListOf(Num(1e-15, 1e-6), 1)},
+              {"note": Str(), "fit": Map({}, lim)})
+    return Map({"parts": parts, "fit": fit, "networks": DictOf(net)}, {"recommended": Str()})
 
 
 def load(path: Path | None = None) -> dict:
@@ -68,6 +70,8 @@ def load(path: Path | None = None) -> dict:
     for name, n in d["networks"].items():
         if len(n["kinds"]) != len(n["values"]):
             raise UsageError(f"{path}: networks.{name}: {len(n['kinds'])} kinds but {len(n['values'])} values")
+    if d.get("recommended", "stated") not in ("stated", *d["networks"]):
+        raise UsageError(f"{path}: recommended: {d['recommended']!r} is not a network of the file")
     return d
 
 
@@ -359,7 +363,8 @@ def run(views: dict | None = None, cfg: dict | None = None, validate: bool = Fal
     t = time.time()
     cfg = cfg or load()
     data = cell_data(views)
-    out = {"parts": cfg["parts"], "fit": cfg["fit"], "views": sorted({k[0] for k in data}),
+    out = {"parts": cfg["parts"], "fit": cfg["fit"], "recommended": cfg.get("recommended", "stated"),
+           "views": sorted({k[0] for k in data}),
            "corners": list(dict.fromkeys(k[1] for k in data)), "npts": len(next(iter(data.values()))["frequency"]),
            "networks": {}}
     for name, n in networks(cfg).items():
@@ -389,12 +394,31 @@ def table(res: dict) -> list[str]:
     return L
 
 
+def corner_table(res: dict, name: str) -> list[str]:
+    """Markdown table of one network per corner (worst of the views): NF, S11 and S21 with ideal
+    parts, lossy parts, the tolerance's worst and the Monte Carlo's mean ± 3σ (worse side)."""
+    cases = res["networks"][name]["cases"]
+    L = ["| corner | NF ideal | NF lossy | NF ±tol worst | NF MC mean + 3σ | S11 ideal | S11 lossy | S11 ±tol worst | "
+         "S21 ideal | S21 lossy | S21 ±tol worst |", "|---|" + "---|" * 10]
+    for cn in res["corners"]:
+        e = [v for k, v in cases.items() if k.split("/", 1)[1] == cn]
+
+        def w(m, fig):
+            return (min if fig == "s21_db" else max)(x[m][fig] for x in e)
+        mc = max(x["mc"]["nf_db"]["bound_3s"] for x in e)
+        L.append(f"| {cn} | {w('ideal', 'nf_db'):.3f} | {w('lossy', 'nf_db'):.3f} | {w('tolerance', 'nf_db'):.3f} | {mc:.3f} | "
+                 f"{w('ideal', 's11_db'):.2f} | {w('lossy', 's11_db'):.2f} | {w('tolerance', 's11_db'):.2f} | "
+                 f"{w('ideal', 's21_db'):.2f} | {w('lossy', 's21_db'):.2f} | {w('tolerance', 's21_db'):.2f} |")
+    return L
+
+
 def plot(res: dict, png: Path, names=None) -> Path:
-    """NF and S11 over the band at typ: ideal vs real parts vs the tolerance envelope, per network."""
+    """NF and S11 over the band at typ: ideal vs real parts vs the tolerance envelope, per network
+    (default: the stated one and the recommended one)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    names = names or list(res["networks"])
+    names = names or list(dict.fromkeys(["stated", res.get("recommended", "stated")]))
     fig, ax = plt.subplots(1, 2, figsize=(10, 3.6))
     cols = ("tab:blue", "tab:red", "tab:green", "tab:orange", "tab:purple")
     view = res["views"][-1] if "pex" in res["views"] else res["views"][0]
@@ -426,7 +450,8 @@ def main(argv=None) -> int:
     ap.add_argument("--json", help=f"write the results here (e.g. {RESULTS})")
     ap.add_argument("--png", help="write the band plot here (e.g. docs/img/lna_match_parts.png)")
     ap.add_argument("--validate", action="store_true", help="also the lossy cascade vs ngspice at typ")
-    ap.add_argument("--fit", help="comma-separated ladder kinds from the source: fit its values and print them")
+    ap.add_argument("--fit", help="a network of match_parts.yaml (its kinds, its `fit` settings, its values as a "
+                                  "start) or comma-separated ladder kinds from the source: fit the values and print them")
     ap.add_argument("--x0", help="--fit: comma-separated start values (F, H) besides the random starts")
     for k in ("s11_max_db", "s21_min_db", "nf_typ_max_db"):
         ap.add_argument(f"--{k.replace('_', '-')}", type=float, help=f"--fit: override match_parts.yaml fit.{k}")
@@ -434,7 +459,10 @@ def main(argv=None) -> int:
     views = {"sch": None, **({"pex": Path(a.pex)} if a.pex else {})}
     cfg = load()
     if a.fit:
-        kinds = a.fit.split(",")
+        known = cfg["networks"].get(a.fit)
+        kinds = known["kinds"] if known else a.fit.split(",")
+        if known:
+            cfg["fit"].update(known.get("fit", {}))
         bad = [k for k in kinds if k not in KINDS]
         if bad:
             from ixla.errors import UsageError
@@ -442,7 +470,8 @@ def main(argv=None) -> int:
         cfg["fit"].update({k: getattr(a, k) for k in ("s11_max_db", "s21_min_db", "nf_typ_max_db")
                            if getattr(a, k) is not None})
         data = cell_data(views)
-        v, cost = fit(data, kinds, cfg, x0=[float(x) for x in a.x0.split(",")] if a.x0 else None)
+        x0 = [float(x) for x in a.x0.split(",")] if a.x0 else (known["values"] if known else None)
+        v, cost = fit(data, kinds, cfg, x0=x0)
         print(f"# {'/'.join(kinds)}: lossy NF typ <= {cost:.3f} dB; fit {cfg['fit']}")
         print(f"  {{kinds: [{', '.join(kinds)}], values: [{', '.join(f'{x:.4g}' for x in v)}]}}")
         ev = evaluate(data, kinds, v, cfg["parts"])
@@ -450,6 +479,9 @@ def main(argv=None) -> int:
         return 0
     res = run(views, cfg, validate=a.validate)
     print("\n".join(table(res)))
+    for name in dict.fromkeys(["stated", res["recommended"]]):
+        print(f"\n{name} per corner (worst of the views {', '.join(res['views'])}):")
+        print("\n".join(corner_table(res, name)))
     if "validation" in res:
         v = res["validation"]
         print(f"validation (typ, sch): |dS11| {v['s11_db']:.4f} dB (worst in band {v['s11_worst_db']:.4f} dB, "
