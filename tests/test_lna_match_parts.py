@@ -101,3 +101,24 @@ def test_recommended_network_saves_nf(typ, cfg):
     for name, n in nets.items():
         assert mp.series_l_nh(n["kinds"], n["values"]) < mp.series_l_nh(st["kinds"], st["values"]), name
         assert mp.lossy_cascade(d, n["kinds"], n["values"], cfg["parts"])["nf_db"].max() < lossy_st - 0.05, name
+
+
+def test_datasheet_section(tmp_path, cfg):
+    """`make lna-match-parts`'s results (schematic only here, every corner) feed the datasheet
+    section: a row per network with the measured figures, the per-corner tables and the plot; with
+    no results the section says so in one line."""
+    import json
+    from types import SimpleNamespace
+    from ixla.blocks.lna import datasheet as ds
+    res = mp.run({"sch": None}, cfg)
+    assert res["corners"] == list(lb.spec()["corners"])
+    (tmp_path / mp.RESULTS.name).write_text(json.dumps(res))
+    ctx = SimpleNamespace(spec={"block": "lna"}, results_dir=tmp_path, img=tmp_path / "img")
+    text = "\n".join(ds.match_parts(ctx))
+    st = res["networks"]["stated"]["summary"]
+    assert f"| {st['lossy']['nf_typ_db']:.3f} |" in text
+    assert all(f"| {name}: " in text for name in mp.networks(cfg))
+    assert text.count("| slow_iref_lo |") == (1 if res["recommended"] == "stated" else 2)
+    assert (tmp_path / "img" / "lna_match_parts.png").stat().st_size > 10_000
+    empty = SimpleNamespace(spec={"block": "lna"}, results_dir=tmp_path / "none", img=tmp_path / "img")
+    assert sum("Not measured yet" in line for line in ds.match_parts(empty)) == 1

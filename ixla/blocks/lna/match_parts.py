@@ -421,7 +421,7 @@ def plot(res: dict, png: Path, names=None) -> Path:
     names = names or list(dict.fromkeys(["stated", res.get("recommended", "stated")]))
     fig, ax = plt.subplots(1, 2, figsize=(10, 3.6))
     cols = ("tab:blue", "tab:red", "tab:green", "tab:orange", "tab:purple")
-    view = res["views"][-1] if "pex" in res["views"] else res["views"][0]
+    view = "pex" if "pex" in res["views"] else res["views"][0]
     for name, col in zip(names, cols):
         c = res["networks"][name]["curves"][view]
         f = np.array(c["f_hz"]) / 1e9
@@ -432,7 +432,9 @@ def plot(res: dict, png: Path, names=None) -> Path:
     p = res["parts"]
     ax[0].set(xlabel="GHz", title=f"NF (dB, T0), typ, {view}")
     ax[1].set(xlabel="GHz", title=f"S11 (dB), typ; band ±{p['tolerance'] * 100:g} % parts")
-    ax[1].axhline(-10, color="k", lw=.8)
+    rows = {r["id"]: r["limit"] for r in lb.spec()["rows"]}
+    ax[0].axhline(rows["nf_typ"], color="k", lw=.8)
+    ax[1].axhline(rows["s11"], color="k", lw=.8)
     for a in ax:
         a.grid(alpha=.3)
     ax[0].legend(fontsize=7, title=f"Q_L {p['q_l']:g}, Q_C {p['q_c']:g} at {p['f_ref_hz'] / 1e9:g} GHz", title_fontsize=7)

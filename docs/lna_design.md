@@ -363,3 +363,56 @@ layout and were not started in this session.
   their ~100 fF at IN absorbed into the match.
 - External match with real parts (Q_L 50, Q_C 200 at 2 GHz, ±2 %): the datasheet does not yet
   report the NF/S11 penalty; `ixla.blocks.lna.match.cascade` can take lossy elements.
+
+### External match with real parts
+The rows stay signed off with the stated ideal network (design.yaml `match`).  `make lna-match-parts`
+(`python -m ixla.blocks.lna.match_parts --pex build/cells/lna_n64/lna_n64.pex_red.spice --validate`, 30 s,
+at most 2 ngspice runs at a time) evaluates it and the alternatives of
+`ixla/blocks/lna/parts/match_parts.yaml` with real parts, writes build/results/lna_match_parts.json
+(datasheet section `match_parts`) and `docs/img/lna_match_parts.png`.
+
+- **Parts (data, match_parts.yaml):** Q_L = 50 and Q_C = 200 at 2 GHz as a series resistance per part,
+  R(2 GHz) = ωL/Q_L or 1/(ωC·Q_C), scaled as **R ∝ √f** (conductor loss with skin effect: a chip
+  inductor's Q rises across 0.5–3 GHz below its self-resonance; constant Q would understate the loss
+  below 2 GHz — it gives 1.602 against 1.603 dB for the stated network, 1.184 against 1.170 dB for
+  hp6, because the worst NF sits at 3 GHz).  Parts at the corner's temperature.  Tolerance ±2 % on
+  every value: all 2^n combinations (worst) and 200 uniform draws, seed 11 (mean + 3σ).
+- **Model:** the cell's S-parameters and noise parameters from ngspice `.sp` at each of the 12 corners
+  of spec/lna.yaml (at the corner's IREF) on the schematic and the reduced extracted cell; the ladder
+  and the cell cascaded as ABCD, noise in the chain correlation form (a series branch adds 4kT·Re Z, a
+  shunt branch 4kT·Re Y, the cell its (NFmin, Rn, Γopt) matrix); NF at T0 as the rows.  With Q → ∞ it
+  is `match.cascade` to 1e-14 dB.  Against ngspice at typ (stated ladder with its real resistors,
+  `.sp` and `.noise`): NF within 0.0013 dB at every point, S21 within 0.0014 dB, the band's worst
+  S11 within 0.004 dB (pointwise 0.2 dB in the −24 dB notch, a 1.5e-3 difference of |S11| that ideal
+  parts show as well: ngspice and the cascade differ by ~1e-4 per reactive part; a resistor alone
+  agrees to 1e-9).
+
+| network (source → IN) | series L | ideal NF typ / S11 worst / S21 worst | real parts NF typ / S11 worst / S21 worst | ±2 % worst NF typ / S11 | NF worst corner, real parts |
+|---|---|---|---|---|---|
+| stated: L 2.19 nH, C‖ 1.38 pF, L 4.79 nH, C‖ 1.38 pF, L 4.79 nH, C 17.4 pF | 11.8 nH | 0.946 / −9.16 / 15.17 | **1.603** / −9.13 / 15.08 | 1.658 / −8.64 | 2.31 dB |
+| **hp6**: C 13.3 pF, L‖ 19.7 nH, L 1.46 nH, C‖ 0.962 pF, L 3.72 nH, C 13.6 pF | 5.2 nH | 0.958 / −9.21 / 15.24 | **1.170** / −9.35 / 15.00 | 1.184 / −9.13 | 1.78 dB |
+| lp6: the stated ladder fitted for real parts | 10.6 nH | 1.000 / −9.27 / 15.17 | 1.419 / −9.19 / 15.09 | 1.457 / −9.07 | 2.07 dB |
+| lp4: L 3.53 nH, C‖ 1.08 pF, L 5.93 nH, C 11.1 pF (S11 held at −9.0 dB only) | 9.5 nH | 1.019 / −9.00 / 15.15 | 1.425 / −9.00 / 15.08 | 1.482 / −8.79 | 2.08 dB |
+| hp4: C 10.5 pF, L‖ 26.1 nH, L 2.29 nH, C 100 pF (S11 held at −8.5 dB only) | 2.3 nH | 1.004 / −8.50 / 15.35 | 1.077 / −8.50 / 15.17 | 1.086 / −8.33 | 1.66 dB |
+
+(typ: the worse of schematic and extracted, i.e. extracted; worst: every corner and view, where the
+IREF window's slow end sets S11 and S21 — the stated network's −9.16 dB there is in spec/unmet.yaml.)
+
+- **Penalty of the stated network:** NF typ +0.657 dB (0.946 → 1.603 dB), +0.79 dB at slow; the
+  inductors alone +0.44 dB, the capacitors alone +0.22 dB (its shunt C sit at high node voltage near
+  the ladder's cutoff, where the loss peaks at 3 GHz); Q_L 80 would still leave 1.44 dB.  With real
+  parts it breaks NF typ ≤ 1.0 dB and NF ≤ 1.8 dB at every corner (2.31 dB at slow_iref_lo).
+- **Fits** (`--fit NAME`, match.optimise with a lossy-figure hook): minimise the real-parts NF typ
+  with S11 ≤ −10.5 dB and S21 ≥ 15.5 dB at every corner and view, ideal and lossy, or the stated
+  network's own figure where that is worse, and ideal NF typ ≤ 1.0 dB.  No 4-element ladder holds S11
+  at every corner (S11 minimax alone: −9.2 dB for L–C–L–C, so lp4/hp4 are fitted with S11 relaxed).
+- **Recommendation: hp6** — a high-pass L section (series C, shunt L to ground on the source side of
+  the DC block) in place of the first low-pass section, then two low-pass sections: less than half
+  the series inductance, real-parts NF typ **1.170 dB, 0.433 dB below the stated network** (0.52 dB
+  at slow and at slow_iref_lo), NF ≤ 1.78 dB at every corner (meets the 1.8 dB row with real parts,
+  the stated network does not), ±2 % costs 0.014 dB (stated 0.055 dB); ideal NF typ +0.012 dB and
+  ideal S21 worst +0.07 dB against the stated network.  Its costs: S11 margin at the fast/cold
+  corners drops from 3.5–5.7 dB to 0.55–2.2 dB (still ≤ −10.5 dB ideal), S21 with real parts 15.00 dB at
+  slow_iref_lo (14.96 dB at the ±2 % worst; the stated network 15.08 / 15.07 dB), and the shunt L
+  grounds the RF input for DC.  No network found meets NF typ ≤ 1.0 dB with Q_L 50 parts; hp4 comes
+  closest (1.077 dB) at S11 −8.5 dB.  Adopting hp6 means re-signing the LNA with it (not done here).
