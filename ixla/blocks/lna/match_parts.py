@@ -16,8 +16,9 @@ ixla.blocks.lna.match.cascade.
 
     python -m ixla.blocks.lna.match_parts [--pex NETLIST] [--json OUT] [--png PNG] [--validate]
         -> every network of match_parts.yaml (and the stated one): ideal, lossy, tolerance table
-    python -m ixla.blocks.lna.match_parts --fit series_l,shunt_c,series_l,series_c [--pex NETLIST]
-        -> values of that ladder minimising the lossy typical NF (for match_parts.yaml)
+    python -m ixla.blocks.lna.match_parts --fit hp6|series_l,shunt_c,series_l,series_c [--pex NETLIST]
+        -> values of that network (of match_parts.yaml, with its fit settings) or ladder minimising
+           the lossy typical NF (for match_parts.yaml)
 """
 from __future__ import annotations
 
@@ -33,7 +34,7 @@ import numpy as np
 from ixla import BUILD
 from ixla.blocks.lna import benches as lb
 from ixla.blocks.lna import match as lm
-from ixla.blocks.lna.benches import K, T0
+from ixla.blocks.lna.benches import T0
 from ixla.blocks.lna.netlist import LnaParams, cell_name, write
 
 HERE = Path(__file__).resolve().parent
