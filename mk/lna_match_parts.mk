@@ -13,3 +13,7 @@ LNA_MP_PEX  := $(LNA_DIR)/lna_n$(LNA_N).pex_red.spice
 lna-match-parts: $(LNA_MP_JSON)                       ## LNA input match with real parts (Q, tolerance): NF/S11 penalty
 $(LNA_MP_JSON) $(LNA_MP_PNG) &: $(DEPS_ixla.blocks.lna.match_parts) ixla/blocks/lna/parts/match_parts.yaml $(LNA_MP_PEX) | $(STAMP)
 	$(PY) -m ixla.blocks.lna.match_parts --pex $(LNA_MP_PEX) --validate --json $(LNA_MP_JSON) --png $(LNA_MP_PNG)
+
+# part of the main job; the datasheet's match_parts section reads the JSON
+all: lna-match-parts
+datasheet: lna-match-parts

@@ -361,8 +361,8 @@ layout and were not started in this session.
   in every bench (to be justified from a public QFN model), a cmim VCC-GNDB decap of ~20 pF, kit
   diodes (dantenna/dpantenna generators) from IN to both rails sized for 1 kV HBM (peak ~0.67 A),
   their ~100 fF at IN absorbed into the match.
-- External match with real parts (Q_L 50, Q_C 200 at 2 GHz, ±2 %): the datasheet does not yet
-  report the NF/S11 penalty; `ixla.blocks.lna.match.cascade` can take lossy elements.
+- Adopting a lower-loss input network (the section below recommends hp6: real-parts NF typ
+  1.17 dB against the stated network's 1.60 dB) means re-signing the LNA post-layout: not done.
 
 ### External match with real parts
 The rows stay signed off with the stated ideal network (design.yaml `match`).  `make lna-match-parts`
