@@ -6,6 +6,11 @@
 #                              adc-signoff; build/results/adc_layout.json holds size, area, results)
 #   make adc-sch               adc_b6's table at every corner, short form -> build/results/adc_sch.json
 #   make adc-sch-long          the long form (1024-sample sines, 5 bisections)
+#   make adc-pex               extracted view: kpex 2.5D RC of the comparator and the converter's
+#                              ladder, TICER reduction, column wiring -> build/adc/pex/slices_b6_pex.spice
+#   make adc-pex-sim           adc_b6's table on the extracted slice array, typ first, then the
+#                              other corners -> build/results/adc_pex.json
+#   make adc-pex-check         the comparator leaf: full vs reduced vs schematic (threshold, decision)
 #   make adc-faults            the planted faults and the check that catches each
 #   make adc-check             ixla check --block adc (every row, corner, view; unmet list)
 #   make adc-datasheet         docs/adc_datasheet.md and its plots (docs/img/adc_*.png)
@@ -13,10 +18,10 @@
 ADC_CONV_BS := 4 5 6
 
 .PHONY: adc adc-spice adc-cdl adc-gds adc-signoff adc-sch adc-sch-long adc-faults adc-check \
-        adc-datasheet test-adc
+        adc-datasheet test-adc adc-pex adc-pex-sim adc-pex-check
 all: adc
 
-adc: adc-spice adc-cdl adc-signoff adc-sch adc-faults adc-datasheet adc-check   ## the flash converter: netlists, layout, sign-off, benches, faults, datasheet, check
+adc: adc-spice adc-cdl adc-signoff adc-sch adc-pex-sim adc-faults adc-datasheet adc-check   ## the flash converter: netlists, layout, sign-off, benches, faults, datasheet, check
 
 ADC_NET_SRC := $(DEPS_ixla.blocks.adc.converter)
 define adc_net_rules
@@ -40,6 +45,25 @@ $(BUILD)/results/adc_sch.json: $(DEPS_ixla.blocks.adc.adc_benches) | $(STAMP)
 	$(PY) -m ixla.blocks.adc.adc_benches --form short --b 6
 adc-sch: $(BUILD)/results/adc_sch.json               ## adc_b6's table at every corner (schematic, short form)
 
+# extracted view (ixla/blocks/adc/pex.py).  The comparator's GDS is the leaf's (mk/adc_leaf.mk names
+# it; its names file is read here too, since this file is included before adc_leaf.mk)
+-include $(BUILD)/adc_leaf_names.mk
+ADC_PEX_NET := $(BUILD)/adc/pex/slices_b6_pex.spice
+ADC_PEX_CORNERS := ss_cold ss_hot ff_cold ff_hot sf fs
+$(ADC_PEX_NET): $(BUILD)/cells/$(ADC_COMP_CELL)/$(ADC_COMP_CELL).gds $(DEPS_ixla.blocks.adc.pex) \
+                ixla/signoff/kpex_hbt.py | $(STAMP) pex-venv
+	$(PY) -m ixla.blocks.adc.pex extract --b 6
+adc-pex: $(ADC_PEX_NET)                              ## extracted slice array of adc_b6 (kpex 2.5D RC leaves, reduced, column wiring)
+
+$(BUILD)/results/adc_pex.json: $(ADC_PEX_NET) $(DEPS_ixla.blocks.adc.adc_benches) $(DEPS_ixla.blocks.adc.pex)
+	$(PY) -m ixla.blocks.adc.pex sim typ
+	$(PY) -m ixla.blocks.adc.pex sim $(ADC_PEX_CORNERS)
+adc-pex-sim: $(BUILD)/results/adc_pex.json           ## adc_b6's table on the extracted view (typ, then the other corners)
+
+adc-pex-check: $(ADC_PEX_NET)                        ## comparator leaf: full vs reduced vs schematic; tap error; column timing
+	$(PY) -m ixla.blocks.adc.pex validate
+	$(PY) -m ixla.blocks.adc.pex taps
+
 adc-sch-long: | $(STAMP)                             ## adc_b6's table, long form (1024-sample sines)
 	$(PY) -m ixla.blocks.adc.adc_benches --form long --b 6
 
@@ -53,5 +77,5 @@ docs/adc_datasheet.md: $(BUILD)/results/adc_sch.json $(BUILD)/results/adc_layout
 	$(IXLA) datasheet --block adc
 adc-datasheet: docs/adc_datasheet.md                 ## docs/adc_datasheet.md with its plots
 
-test-adc: | $(STAMP)                                 ## the converter's tests (short form)
-	$(PY) -m pytest -q tests/test_adc_converter.py tests/test_adc_faults.py --durations=10
+test-adc: | $(STAMP) pex-venv                        ## the converter's tests (short form)
+	$(PY) -m pytest -q tests/test_adc_converter.py tests/test_adc_faults.py tests/test_adc_pex.py --durations=10

@@ -202,6 +202,17 @@ def slice_netlist(b: int, view: str = "sch", where: Path | None = None) -> tuple
         if not f.is_file() or f.read_text() != text:
             f.write_text(text)
         return f, comp.cell_name(p), LAD.ladder_name(**lp)
+    if view == "pex":
+        # written by ixla.blocks.adc.pex (`make adc-pex`): the reduced kpex extractions of the
+        # comparator and the converter's ladder, wrapped with the column's tap jogs and reference
+        # lines; the record names the wrapper cells
+        import json
+        f = BUILD / "adc" / "pex" / f"slices_b{b}_pex.spice"
+        meta = f.with_suffix(".json")
+        if not f.is_file() or not meta.is_file():
+            raise FileNotFoundError(f"{f}: run `make adc-pex` (python -m ixla.blocks.adc.pex extract)")
+        m = json.loads(meta.read_text())
+        return f, m["comp_cell"], m["ladder_cell"]
     raise ValueError(f"view must be 'sch' or 'pex' (given the extracted files), got {view!r}")
 
 
