@@ -273,11 +273,13 @@ def extract(b: int = 6, log=print) -> dict:
 
 # ---------------------------------------------------------------- validation of the leaf
 def leaf_checks(corner=("mos_tt", 27, 1.2), views=("sch", "full", "red"), tag: str = "pexval",
-                workers: int = 1, func_views=("sch", "full", "red"), files: dict | None = None) -> dict:
+                workers: int = 1, func_views=("sch", "full", "red"), files: dict | None = None,
+                dv_lsb: float = 0.25) -> dict:
     """The comparator alone (comp_benches' benches) on the schematic, the full and the reduced
     extraction at one corner: its threshold (14 bisections over +-100 mV, nominal devices, trim
-    code 0: the systematic offset), then decisions at threshold +- 1/4 LSB (4 periods: the bits,
-    the slower latch and output decision times).  {view: {offset, bits, t_latch, t_out}}."""
+    code 0, one decision per transient from the operating point: the systematic offset), then
+    four consecutive decisions at threshold +- dv_lsb LSB (the bits, the slower latch and output
+    decision times).  {view: {offset, bits, t_latch, t_out}}."""
     from ixla.blocks.adc import comp_benches as CB
     p = comp.design()
     q = CB.lsb()
@@ -292,8 +294,10 @@ def leaf_checks(corner=("mos_tt", 27, 1.2), views=("sch", "full", "red"), tag: s
         raise RuntimeError(f"comparator thresholds: {err}")
     out = {v: dict(offset=CB.offset_reduce(sims[v])["raw"][0], netlist=str(files[v])) for v in views}
     fv = [v for v in views if v in func_views]
-    vids = {v: [out[v]["offset"] + x for x in (q / 4, -q / 4, q / 4, -q / 4)] for v in fv}
-    calls = [CB.functional_calls(Path(files[v]).resolve(), p, corner, vids[v], name=f"{tag}_{v}_func") for v in fv]
+    dv = dv_lsb * q
+    vids = {v: [out[v]["offset"] + x for x in (dv, -dv, dv, -dv)] for v in fv}
+    calls = [CB.functional_calls(Path(files[v]).resolve(), p, corner, vids[v], name=f"{tag}_{v}_func{dv_lsb:g}")
+             for v in fv]
     sims, err = CB.run_all(calls, fv, resume=True, workers=workers)
     if err:
         raise RuntimeError(f"comparator decisions: {err}")
@@ -399,15 +403,35 @@ def elmore_chain(r_seg: float, c_node, feed: int, r_src: float = 0.0) -> np.ndar
     return out
 
 
+def chain_response(r_seg: float, c_node, feed: int, r_src: float, f: float) -> np.ndarray:
+    """Transfer (complex) from the source to every node of the same chain at frequency f (exact
+    phasor solution of the lumped chain)."""
+    c = np.asarray(c_node, float)
+    n = len(c)
+    g = 1.0 / r_seg
+    Y = np.diag(2j * np.pi * f * c + 0j)
+    for i in range(n - 1):
+        Y[i, i] += g
+        Y[i + 1, i + 1] += g
+        Y[i, i + 1] -= g
+        Y[i + 1, i] -= g
+    Y[feed, feed] += 1.0 / r_src
+    rhs = np.zeros(n, complex)
+    rhs[feed] = 1.0 / r_src
+    return np.linalg.solve(Y, rhs)
+
+
 def column_timing(b: int = 6, c_clk_slice: float | None = None, c_in_side: float | None = None,
-                  pex_json: Path | None = None) -> dict:
+                  pex_json: Path | None = None, fin: float | None = None) -> dict:
     """Clock skew and input-line delay along the column's Metal4 rails (0.4 um, 3.96 ohm per
-    18 um slice; converter_layout: CKC enters at slice 1 from the control row below the column, VIP
-    and VIN at slice 2^B - 1 at the top), Elmore delays with the per-slice loads measured on the
-    extracted slice array: clock, c_clk_eq / (2^B - 1) (the clock source's charge per period over
-    VDD); input, per side 2 Cin / (2^B - 1) (Cin differential).  The rails' own C is inside the
-    leaf extraction and so inside these loads.  Returns per-slice delays and the sampling-time
-    error Delta_k = t_clk(k) - t_in(k) about its mean."""
+    18 um slice; converter_layout: CKC enters at slice 1 from the control row below the column,
+    VIP and VIN at slice 2^B - 1 at the top) with the per-slice loads measured on the extracted
+    slice array: clock, c_clk_eq / (2^B - 1) (the clock source's charge per period over VDD);
+    input, per side 2 Cin / (2^B - 1) (Cin differential).  The rails' own C is inside the leaf
+    extraction and so inside these loads.  Clock: Elmore delay (an upper bound of the 50 % delay
+    of an RC tree).  Input: the exact phasor of the lumped chain at the near-Nyquist tone (source
+    resistance RSRC of the benches): its phase delay and gain per slice.  Delta_k = t_clk(k) -
+    t_in(k) about its mean is when slice k samples the source's signal."""
     from ixla.blocks.adc import adc_benches as AB
     w = column_wiring(b)
     n = 2 ** b - 1
@@ -415,28 +439,36 @@ def column_timing(b: int = 6, c_clk_slice: float | None = None, c_in_side: float
         d = json.loads(Path(pex_json or BUILD / "results" / "adc_pex.json").read_text())
         c_clk_slice = c_clk_slice or d["detail"]["typ"]["c_clk_eq"] / n
         c_in_side = c_in_side or 2 * d["corners"]["typ"]["cin_f"] / n
+    cnd = AB.conditions()
+    fin = fin or AB.FORMS["short"]["nyq"][1] * cnd["fs"] / AB.FORMS["short"]["nyq"][0]
     r_clk = w["rails"]["CLK"]["r_per_slice"]
     r_in = w["rails"]["VIP"]["r_per_slice"]
     t_clk = elmore_chain(r_clk, [c_clk_slice] * n, 0)
-    t_in = elmore_chain(r_in, [c_in_side] * n, n - 1, AB.conditions()["rsrc"])
+    t_in_elmore = elmore_chain(r_in, [c_in_side] * n, n - 1, cnd["rsrc"])
+    h = chain_response(r_in, [c_in_side] * n, n - 1, cnd["rsrc"], fin)
+    t_in = -np.angle(h) / (2 * np.pi * fin)
     dl = t_clk - t_in
-    return dict(r_clk_slice=r_clk, r_in_slice=r_in, c_clk_slice=c_clk_slice, c_in_side=c_in_side,
+    return dict(r_clk_slice=r_clk, r_in_slice=r_in, c_clk_slice=c_clk_slice, c_in_side=c_in_side, fin=fin,
                 clock_skew=float(t_clk.max() - t_clk.min()), input_skew=float(t_in.max() - t_in.min()),
-                t_clk=t_clk.tolist(), t_in=t_in.tolist(), delta=(dl - dl.mean()).tolist(),
+                input_skew_elmore=float(t_in_elmore.max() - t_in_elmore.min()),
+                input_gain_min=float(np.abs(h).min()), input_gain_max=float(np.abs(h).max()),
+                t_clk=t_clk.tolist(), t_in=t_in.tolist(), gain=np.abs(h).tolist(), delta=(dl - dl.mean()).tolist(),
                 delta_pp=float(dl.max() - dl.min()))
 
 
-def skew_enob(th, delta, b: int = 6, n: int = 64, m: int = 31) -> dict:
+def skew_enob(th, delta, gain=None, b: int = 6, n: int = 64, m: int = 31) -> dict:
     """ENOB of the near-Nyquist coherent sine (adc_benches.sine_plan's amplitude and phase) decided
-    by ideal comparators at the thresholds th (V), slice k sampling Delta_k late (behavioural: the
-    column's timing alone, on the measured thresholds); with Delta = 0 for reference."""
+    by ideal comparators at the thresholds th (V), slice k seeing the tone Delta_k late and scaled by
+    gain_k / mean(gain) (behavioural: the column's timing alone, on the measured thresholds); and
+    with neither, for reference."""
     from ixla.blocks.adc import adc_benches as AB
     from ixla.blocks.adc import encoder as E
     p = AB.sine_plan(b, n, m, th)
     w = 2 * np.pi * p["fin"]
+    g = np.ones(len(th)) if gain is None else np.asarray(gain) / np.mean(gain)
     out = {}
-    for key, dd in (("no_skew", np.zeros(len(th))), ("skew", np.asarray(delta))):
-        v = p["mid"] + p["amp"] * np.sin(p["ph"][:, None] + w * dd[None, :])
+    for key, dd, gg in (("no_skew", np.zeros(len(th)), np.ones(len(th))), ("skew", np.asarray(delta), g)):
+        v = p["mid"] + p["amp"] * gg[None, :] * np.sin(p["ph"][:, None] + w * dd[None, :])
         dec = (v > np.asarray(th)[None, :]).astype(int)
         codes = np.array([E.code(b, list(r)) for r in dec])
         out[key] = AB.spectrum_metrics(codes, b, m)["enob_bit"]
@@ -524,6 +556,8 @@ def main(argv=None) -> int:
     elif a.step == "validate":
         r = leaf_checks()
         r["sources"] = offset_sources()
+        r["alternating"] = {f"{k:g}": leaf_checks(views=("sch", "red"), func_views=("sch", "red"), dv_lsb=k)
+                            for k in (0.5, 1.0)}
         (WORK / "leaf_checks.json").write_text(json.dumps(r, indent=1, default=float))
         print(json.dumps(r, indent=1, default=float))
     elif a.step == "sim":
