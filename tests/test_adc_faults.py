@@ -11,7 +11,7 @@ def res(tmp_path_factory):
 
 
 def test_ladder_short_fails_dnl_inl(res):
-    """The ladder test (trims at 0): the reference meets 0.5 LSB, the 2x segment does not;
+    """The ladder test (trims at 0): the reference meets 0.5 LSB, the shorted segment does not;
     after calibration both are repaired (the error is inside the trim range)."""
     ref, bad = res["static_ref"], res["static_short"]
     assert ref["raw_dnl_max_lsb"] <= 0.5 and ref["raw_inl_max_lsb"] <= 0.5, ref

@@ -4,7 +4,7 @@ Each fault is a plain function that writes a scratch copy under <root>/<fault>/ 
 option, or a netlist/layout transform of the reference; never an edit of sources) and returns
 what it wrote.  Which check must catch each one:
 
-    ladder_short   one ladder segment mis-sized 2x in the slice array's netlist (B = 4)
+    ladder_short   one ladder segment shorted (a 0 V source across it) in the slice array's netlist (B = 4)
                    -> static transfer with the trims at 0 (the ladder test): DNL/INL above 0.5 LSB
                    (the foreground calibration absorbs it: the error is inside the trim range)
     input_pair     the comparator's input pair 1 um wider in the slice's CDL
@@ -136,11 +136,15 @@ def functional_codes(mapping: dict[int, int], b: int = B_FAULT) -> list[tuple[in
 
 
 # ---------------------------------------------------------------- netlist fault
-def ladder_short(root=None, seg: int = 6, mode: str = "short") -> dict:
-    """The slice array's netlist (comparator + ladder) with segment `seg` of the ladder mis-sized
-    2x (the issue's alternative to a short: its length doubled; a near-zero resistor stalled
-    ngspice's time step at the reference node); both ladders use the one subckt, so both are
-    faulted at that segment."""
+def ladder_short(root=None, seg: int = 3, mode: str = "short") -> dict:
+    """The slice array's netlist (comparator + ladder) with segment `seg` of the ladder shorted
+    (mode 'short': a 0 V source in its place, an exact short) or mis-sized 2x (mode 'double':
+    its length doubled); both ladders use the one subckt, so both are faulted at that segment.
+    Measured (typ, trims at 0, raw DNL/INL): reference 0.29/0.40 LSB; segment 3 shorted
+    0.98/0.60; segment 3 doubled 0.70/0.99; segment 6 doubled about 0.56 (the two ladders'
+    shares of the error split over two codes).  The short at segments 6 and 9 (and a 0.5 ohm
+    resistor at 6) stalled ngspice's time step at a comparator's internal clock node, so the
+    fault takes segment 3."""
     d = _dir(root, "ladder_short")
     b = B_FAULT
     net, cc, lc = A.slice_netlist(b, "sch", where=d)
@@ -152,7 +156,7 @@ def ladder_short(root=None, seg: int = 6, mode: str = "short") -> dict:
     line = lines[segs[seg]]
     if mode == "short":
         w = line.split()
-        lines[segs[seg]] = f"Rshort{seg} {w[1]} {w[2]} 0.5"
+        lines[segs[seg]] = f"Vshort{seg} {w[1]} {w[2]} 0"     # an exact short (no tiny R to stall the step)
     else:
         m = re.search(r"\bl=([0-9.]+)u", line)
         lines[segs[seg]] = line.replace(m.group(0), f"l={2 * float(m.group(1)):g}u")
