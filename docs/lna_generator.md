@@ -133,19 +133,19 @@ holds for NF, gain, area, μ and VCE, not for the current, S11 and P1dB margins.
 ## Tests (tests/test_lna_generator.py)
 * `lna_2g4` end to end from its committed record (copied into a temporary folder, its own build
   folder, no datasheet): reused, not searched; DRC 0, LVS match; the checker's failing checks are
-  exactly its spec/unmet.yaml entries.  `lna_wb` and `lna_gnss` the same, unless `make lna-chips`
-  left results in build/results that answer the committed table and record (digests in
-  `<chip>_gen.json`), come from this generator version in the short form and are newer than the
-  LNA code and benches (`fresh_results`, the documented rule); these are the three chips' results
-  in tests/test_unmet.py.
+  exactly its spec/unmet.yaml entries.  `lna_wb` and `lna_gnss` are checked the same way only when
+  `make lna-chips` left results in build/results that answer the committed table and record
+  (digests in `<chip>_gen.json`), come from this generator version in the short form and are newer
+  than the LNA code and benches (`fresh_results`, the documented rule).  On a clean checkout (CI)
+  they are not signed off by the test suite: their sign-off and the strict check of their unmet
+  entries are the main job's (`make` runs `make lna-chips`, then `make check`), and the test run's
+  summary names them.  Four chip sign-offs (tens of CPU-minutes each) do not fit CI's budget.
 * The user table tests/cases/lna_user.yaml (two corners, area ≤ 0.016 mm², so N = 16) from
   scratch with a search budget of 2, started beside lna_2g4: bounded search with a line per
   candidate, DRC/LVS clean, all 31 checks pass, the record and note written to `--out`.
 * Refusals (one line, exit 2, nothing written): an empty band, 0.2 mA against NF 0.9 dB, 12 V
   against VCE 1.5 V, a missing row.
 
-CI cost: two sign-offs (lna_2g4 reused, the user table from scratch) side by side on two cores,
-plus the two other chips' sign-offs when no fresh `make lna-chips` results exist (a clean CI
-checkout).  Measured under today's load (docs/bench.md, generator section) each sign-off took
-23–48 min, far over the module's 12-minute share; the LNA benches' transients (P1dB, IIP3) and the
+CI cost: two sign-offs (lna_2g4 reused, the user table from scratch) side by side on two cores.
+Measured under today's load (docs/bench.md, generator section) each sign-off took 23–48 min, far over the module's 12-minute share; the LNA benches' transients (P1dB, IIP3) and the
 Monte Carlo are most of it.
