@@ -512,7 +512,18 @@ def sim(corners: list[str], b: int = 6, form: str = "short", log=print) -> dict:
     return merge(parts, BUILD / "results" / "adc_pex.json")
 
 
-def static_only(corners: list[str], b: int = 6, form: str = "short", log=print) -> Path:
+def leaves_only(b: int = 6) -> tuple[Path, str, str]:
+    """Diagnostic slice netlist: the extracted leaves and the tap jogs, the ladders' ends on the
+    reference pins directly (no reference-line R and C): what the leaves' own parasitics do."""
+    rec = json.loads((WORK / f"slices_b{b}_pex.json").read_text())
+    f = WORK / f"slices_b{b}_pexleaf.spice"
+    text = (WORK / f"slices_b{b}_pex.spice").read_text()
+    head, _, _ = text.partition(f".subckt {rec['ladder_cell']} ")
+    f.write_text(head)
+    return f, rec["comp_cell"], rec["ladder"]["cell"]
+
+
+def static_only(corners: list[str], b: int = 6, form: str = "short", log=print, variant: str = "pex") -> Path:
     """The static stage of characterize (same decks, reused when already run) at `corners`, reduced
     to the static figures (DNL, INL, missing codes, sample-rate check, analog power, clock charge);
     written as a part file build/adc/pex/static_pex_<corners>.json (the digital and dynamic
@@ -520,8 +531,8 @@ def static_only(corners: list[str], b: int = 6, form: str = "short", log=print) 
     from ixla.blocks.adc import adc_benches as AB
     from ixla.blocks.adc import comp_benches as CB
     f = AB.FORMS[form]
-    net = AB.slice_netlist(b, "pex")
-    tag0 = f"{form}_b{b}_pex"
+    net = AB.slice_netlist(b, "pex") if variant == "pex" else leaves_only(b)
+    tag0 = f"{form}_b{b}_{variant}"
     calls = [AB.static_call(b, co, f"{tag0}_static_{co}", netlist=net, nbis=f["nbis"]) for co in corners]
     t0 = time.time()
     sims, err = CB.run_all(calls, corners, resume=True)
@@ -537,8 +548,8 @@ def static_only(corners: list[str], b: int = 6, form: str = "short", log=print) 
                        p_ref_w=s["p_ref_w"], c_clk_eq=s.get("c_clk_eq"), at_bracket_edge=s["at_bracket_edge"],
                        code_range_hit=s["code_range_hit"], gain_error=s["gain_error"], codes=s["codes"],
                        thresholds=s["thresholds"], raw=s["raw"])
-    path = WORK / f"static_pex_{'_'.join(corners)}.json"
-    path.write_text(json.dumps(dict(form=form, b=b, view="pex", corners=out, seconds=time.time() - t0,
+    path = WORK / f"static_{variant}_{'_'.join(corners)}.json"
+    path.write_text(json.dumps(dict(form=form, b=b, view="pex", variant=variant, corners=out, seconds=time.time() - t0,
                                     errors=err), indent=1, default=float))
     log(f"adc pex static {corners}: {path} in {time.time() - t0:.0f} s")
     return path
@@ -547,7 +558,7 @@ def static_only(corners: list[str], b: int = 6, form: str = "short", log=print) 
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m ixla.blocks.adc.pex")
-    ap.add_argument("step", choices=["extract", "validate", "sim", "static", "taps", "timing"])
+    ap.add_argument("step", choices=["extract", "validate", "sim", "static", "static-leaves", "taps", "timing"])
     ap.add_argument("--b", type=int, default=6)
     ap.add_argument("corners", nargs="*")
     a = ap.parse_args(argv)
@@ -565,6 +576,9 @@ def main(argv=None) -> int:
     elif a.step == "static":
         for co in a.corners or ["typ"]:
             static_only([co], a.b)
+    elif a.step == "static-leaves":
+        for co in a.corners or ["typ"]:
+            static_only([co], a.b, variant="pexleaf")
     elif a.step == "taps":
         r = taps(a.b)
         (WORK / "taps.json").write_text(json.dumps(r, indent=1, default=float))

@@ -150,3 +150,76 @@ the slice → DRC.
 RC extraction and the post-layout benches (issue step 3; the extracted view's checks stay in
 spec/unmet.yaml as missing), the transistor-level Monte Carlo, the B = 6 full-converter transient,
 the xschem testbench, the symbol/LEF views of adc_b<B>.
+
+## Extracted view (issue 13 step 3; `ixla/blocks/adc/pex.py`, `make adc-pex`, `make adc-pex-sim`)
+
+**What the extracted slice array is.** The benches' slice array (both ladders, 63 comparators) with
+post-layout leaves and the column's wiring added by hand:
+
+| part | how | size |
+|---|---|---|
+| comparator `adc_comp_w6_l1` | kpex 2.5D `--mode RC` (MOS only: works without the HBT wrapper's rules), ports in the CDL's order, internal nets named from kpex's LVS cross reference (all but the latch tail `ls`); TICER reduction (`ixla.signoff.reduce` defaults) | 20 s; 65 devices (one per finger = Σ ng of the 38 schematic devices, W per connection equal), 1477 → 333 nodes, R 1836 → 384, C 5878 → 3284 |
+| ladder `adc_ladder_b6_rsil_w5p99_l3_p18` | the converter's ladder (slice pitch 18 µm; `make adc-ladder` draws ladder.yaml's 10 µm leaf, another cell), drawn into build/adc/pex/cells, same extraction | 7 s; 66 rsil, 460 → 263 nodes |
+| tap jogs (per slice) | by hand, converter_layout.core_cell's geometry: ITF sheet R (Metal2–5 0.088 Ω/sq, 9 Ω per via cut) and kpex's ihp-sg13g2 area/perimeter C to substrate; a wrapper subckt puts them in series with the comparator's VRP/VRN | A → VRP: Metal2 + Via2 + Metal3, 13.1 Ω, 0.66 fF; B → VRN: Via2/Via3 stack, 13.6 µm Metal4 over ladder A, Via3, Metal3: 36.2 Ω, 1.34 fF |
+| reference lines | by hand, same sources; the ladder wrapper puts a line (8 π sections) at each ladder's bottom end | Metal5 0.2 µm × 1152 µm: **507 Ω**, 65 fF each; end stacks (3 single cuts) and travellers 32–37 Ω |
+| VIP, VIN, CLK rails | Metal4 0.4 µm through every slice, 3.96 Ω per 18 µm slice; their C is inside the comparator's extraction | not in the transistor benches (each slice has its own input source and the ideal clock node): timing below |
+
+The whole column (`adc_core_b6`, ~10 000 devices with the slices' gate rows) was not extracted:
+from the comparator (65 devices, 20 s) and the N^1.7 growth that the LNA's extractions showed,
+it would take of the order of a day (and kpex's netlist expansion was already the limit at
+27 000 lines, docs/extraction.md).
+
+**Leaf check (the comparator alone, tt / 27 °C / 1.2 V, comp_benches' benches;
+`python -m ixla.blocks.adc.pex validate`).** Threshold: 14 bisections over ±100 mV, one decision per
+transient from the operating point, trim code 0. Decisions: four consecutive periods at
+threshold ± dv.
+
+| | schematic | extracted, full | extracted, reduced | reduced − full |
+|---|---|---|---|---|
+| threshold (systematic offset) | −0.006 mV | −25.69 mV | −23.10 mV | +2.59 mV (0.17 LSB) |
+| latch decision time at ±¼ LSB | 343 ps | 599 ps | 560 ps | −6.7 % |
+| bits at ±¼ LSB about the threshold | 1 0 1 0 | 1 0 0 0 | 1 0 0 0 | same |
+| bits at ±½ / ±1 LSB (reduced) | 1 0 1 0 / 1 0 1 0 | | 1 0 0 0 / 1 0 1 0 | |
+| latch / output decision time at ±1 LSB | 298 / 419 ps | | 560 / 909 ps | |
+
+The reduction is validated at this corner within 3 mV (0.2 LSB) on the threshold and 10 % on
+the decision time; it changes neither the ports (the same `.SUBCKT` line) nor a device line.
+Three findings on the extracted comparator, none of them in the schematic:
+
+1. **Systematic offset −23 mV (1.5 LSB of B = 6).** It is the capacitance: the reduced netlist
+   without its C has −0.16 mV, with its R shorted −20 mV. The routing channel (one Metal3 track
+   per net) puts mirror-image nets next to different neighbours: lp–lpb 5.7 fF but ln–lnb 0.7 fF,
+   OUTN–lnb 5.8 fF but OUTP–lpb 1.0 fF, fp–lpb 4.3 fF but fn–lnb 0.002 fF, CLK–OUTP 4.2 fF but
+   CLK–OUTN 0 (`offset_sources()` lists them). The trim (±31 codes of ~2.5 mV) can take it, at the
+   cost of ~9 of its codes in every slice. Fix in comparator_layout: a mirror-symmetric track order
+   for the pairs (fn/fp, lp/ln, lpb/lnb, OUTP/OUTN) or grounded tracks between them.
+2. **A history-dependent threshold:** after a 0 decision the next decision at threshold + ½ LSB is
+   still 0 (the schematic alternates right at ±¼ LSB); at ±1 LSB it is right. The static and sine
+   benches start each decision from the operating point and do not see this memory.
+3. **Slower:** the latch resolves in 1.6–1.9× the schematic's time, the SR output in 2.2×
+   (909 ps of the 1 ns evaluation half period at ±1 LSB): the latch and output nets carry
+   14–18 fF of wiring each.
+
+**Ladder tap error (DC, both ladders as the benches drive them, `python -m ixla.blocks.adc.pex
+taps`).** The slice's reference is ta_k − tb_k. Each ladder's bottom end hangs on a 507 Ω Metal5
+line (the VRP and VRN pins sit at the column's top; ladder A's VRN end and ladder B's VRP end
+are 1152 µm away) while the ladder itself is 320 Ω:
+
+| corner | schematic ta_1 − tb_1 … ta_63 − tb_63 | extracted | step (LSB of 15.6 mV) sch / pex | tap error max / at mid-scale |
+|---|---|---|---|---|
+| typ | −0.456 … +0.456 V | +0.064 … +0.440 V | 0.94 / 0.39 | 33.3 / 16.1 LSB |
+| ss_cold / ff_cold | | | 0.93 / 0.36, 0.92 / 0.33 | 34.5, 36.1 LSB |
+| ss_hot / ff_hot | | | 0.96 / 0.46, 0.95 / 0.42 | 29.5, 31.7 LSB |
+
+The error is linear in k (a gain of 0.41 and an offset of +16 LSB; no non-linearity), but it
+leaves the converter a differential range of +0.06 … +0.44 V: the lower half of the codes lies
+outside the input range and beyond the static search's ±12 LSB bracket. Fix (converter_layout,
+not done here): the lines must hold their drop to a fraction of an LSB at the ladder current
+(~1.5 mA): ≤ 2.5 Ω for ¼ LSB, i.e. TopMetal1 (0.018 Ω/sq) ≥ 8 µm wide or Metal5 ≥ 40 µm; or
+the pins at both ends of the column.
+
+**Clock skew and input-line delay along the column** (`column_timing()`, Elmore for the clock,
+the exact phasor of the lumped line at the near-Nyquist tone for the input; loads per slice from
+the extracted run where it exists, else the schematic's). CKC enters at slice 1 (from the control
+row below the column), VIP and VIN at slice 63 (pins at the column's top): the two delays grow in
+opposite directions.
