@@ -263,8 +263,10 @@ def extract(b: int = 6, log=print) -> dict:
     text, cw, lw = column_text(b, cc, lc, w)
     body = "\n".join(Path(rec[k]["reduced"]).read_text() for k in ("comp", "ladder"))
     f = WORK / f"slices_b{b}_pex.spice"
+    # KLU: the 63 extracted comparators make a ~21 000-node matrix; Sparse 1.3 took > 40 min per
+    # static deck (the 2400 s limit), KLU factorises it several times faster (docs/reduction.md)
     f.write_text(f"* slice array of adc_b{b}, extracted view (ixla.blocks.adc.pex): reduced kpex "
-                 f"leaves + column wiring\n" + body + "\n" + text)
+                 f"leaves + column wiring\n.options klu\n" + body + "\n" + text)
     rec.update(comp_cell=cw, ladder_cell=lw, wiring=w, netlist=str(f), seconds=time.monotonic() - t0)
     (WORK / f"slices_b{b}_pex.json").write_text(json.dumps(rec, indent=1, default=float))
     log(f"adc pex: {f} in {rec['seconds']:.0f} s")
@@ -495,6 +497,11 @@ def merge(parts: list[Path], out: Path) -> dict:
     from ixla.blocks.adc import adc_benches as AB
     order = list(AB.spec_corners())
     doc["corners"] = {k: doc["corners"][k] for k in order if k in doc["corners"]}
+    # characterize's p_meta comes from the schematic comparator's decision figures (comp_record):
+    # not a figure of the extracted view (its latch is 1.6-1.9x slower at typ, leaf_checks)
+    for k in doc["corners"]:
+        doc["corners"][k]["p_meta"] = None
+    doc["p_meta_note"] = "not measured on the extracted comparator (characterize's p_meta is the schematic's)"
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")
     tmp.write_text(json.dumps(doc, indent=1, default=float))
