@@ -223,3 +223,18 @@ the exact phasor of the lumped line at the near-Nyquist tone for the input; load
 the extracted run where it exists, else the schematic's). CKC enters at slice 1 (from the control
 row below the column), VIP and VIN at slice 63 (pins at the column's top): the two delays grow in
 opposite directions.
+
+| per-slice load | clock skew slice 1 → 63 (Elmore) | input delay spread (phasor at 242 MHz; Elmore) | input gain across the column | sampling-time spread Δ_k p-p | ENOB near fs/2, behavioural (no skew → skew) |
+|---|---|---|---|---|---|
+| schematic loads (c_clk_eq/63 = 12.96 fF; 2 Cin/63 = 46.9 fF per side) | 100 ps | 345 ps (363 ps) | 0.877 … 0.963 | 445 ps | 5.94 → 2.18 bit (clock alone: 4.45) |
+| + the extracted comparator's wiring on CLK (20.1 fF) and VIP/VIN (6.8/9.1 fF) | 255 ps | 397 ps (424 ps) | 0.842 … 0.953 | 652 ps | 5.94 → 1.64 bit (clock alone: 3.02) |
+
+(Rail R 3.96 Ω per slice, 250 Ω over the column; input source 25 Ω per side as in the benches.
+The behavioural ENOB (`skew_enob()`) decides the short form's 64-sample near-Nyquist sine with ideal
+comparators at the typical schematic thresholds, slice k seeing the tone Δ_k late and scaled by its
+line gain: the column's timing alone.) At fs/2 one LSB of the −0.5 dBFS sine's slope is ~30 ps;
+the column spreads its sampling instants over ~15–20 LSB's worth. This is the largest error of the
+extracted converter after the reference lines, and the slice-array benches cannot show it (each
+slice has its own source and the one ideal clock node). Fix (converter_layout, not done here): feed
+CKC and VIP/VIN from the same end or the column's middle, on wide top metal (TopMetal1
+0.018 Ω/sq; 8 µm wide → 2.6 Ω over the column instead of 250 Ω), or an H-tree for the clock.
