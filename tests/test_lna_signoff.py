@@ -102,7 +102,9 @@ def test_pex_simulates_near_schematic(layout, lna_sch, lna_pex):
         s21, _, d21 = row["s21_min_db"]
         assert abs(d21) < 2.0, (cn, row["s21_min_db"])
         assert abs(row["supply_current_a"][2]) < 0.05 * row["supply_current_a"][0]
-        assert abs(row["vce_max_v"][2]) < 0.05
+        # the collector track (6.3 ohm) and the emitter return at up to 10 mA: 0.081 V at
+        # wsbt_27C_1.1V (the highest current of the recorded worst corners), ~0.02 V at typ
+        assert abs(row["vce_max_v"][2]) < 0.1
         assert -0.05 < row["nf_max_db"][2] < 1.5      # interconnect adds noise, never removes it
 
 

@@ -23,6 +23,15 @@ def lim(rid):
     return float(ROWS[rid]["limit"])
 
 
+def holds(rid, corner, ok: bool) -> bool:
+    """A schematic check meets its row, or it stands in spec/unmet.yaml and does not (the list is
+    strict both ways: tests/test_unmet.py); the IREF window's ends and the recorded worst PVT
+    corners hold rows that are listed there."""
+    from ixla.check import unmet
+    listed = ("lna", rid, corner, "schematic") in unmet.keys(unmet.load(), ["lna"])
+    return ok != listed
+
+
 def test_netlist_only_kit_devices():
     n = lb.design()["params"]["n"]
     text = nl.lna_netlist(n, 8e-3)
@@ -60,17 +69,17 @@ def test_area_of_chosen_design():
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_gain(res, corner):
-    assert res[corner]["s21_min_db"] >= lim("gain_s21")
+    assert holds("gain_s21", corner, res[corner]["s21_min_db"] >= lim("gain_s21"))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_s11(res, corner):
-    assert res[corner]["s11_max_db"] <= lim("s11")
+    assert holds("s11", corner, res[corner]["s11_max_db"] <= lim("s11"))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_nf_all_corners(res, corner):
-    assert res[corner]["nf_max_db"] <= lim("nf_all")
+    assert holds("nf_all", corner, res[corner]["nf_max_db"] <= lim("nf_all"))
 
 
 def test_nf_typ(res):
@@ -85,7 +94,7 @@ def test_nf_benches_agree(res):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_stability(res, corner):
     """Cell between 50 ohm ports, 0.05-20 GHz: mu (load plane) and mu' (source plane) > 1."""
-    assert res[corner]["mu_min"] > lim("stability")
+    assert holds("stability", corner, res[corner]["mu_min"] > lim("stability"))
     assert res[corner]["mu_prime_min"] > 1.0
 
 
@@ -94,12 +103,13 @@ def test_supply_current(res, corner):
     """Supply current counts the VCC current and the IREF reference current."""
     r = res[corner]
     assert r["supply_current_a"] > r["vcc_current_a"] > 1e-3
-    assert r["supply_current_a"] * 1e3 <= lim("supply_current")
+    assert holds("supply_current", corner, r["supply_current_a"] * 1e3 <= lim("supply_current"))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_vce(res, corner):
-    assert 0.3 < res[corner]["vce_max_v"] <= lim("vce_max")
+    assert 0.3 < res[corner]["vce_max_v"]
+    assert holds("vce_max", corner, res[corner]["vce_max_v"] <= lim("vce_max"))
 
 
 def test_p1db(res):

@@ -50,7 +50,7 @@ def test_unmet_list_equals_the_failing_checks(block_results):
         new, stale = unmet.compare(rows, entries, [block])
         assert not new, f"{block}: failing checks missing from spec/unmet.yaml: {sorted(new)[:5]}"
         assert not stale, f"{block}: spec/unmet.yaml entries that pass now (remove them): {sorted(stale)[:5]}"
-    assert expected(spec_mod.load("lna")) == 217     # 12 corners (5 named, 7 recorded worst), 17 rows
+    assert expected(spec_mod.load("lna")) == 265     # 12 corners (5 named, 7 recorded worst), 19 rows (res rows: 2 x 12 x 2 views)
 
 
 def test_every_listed_block_has_a_spec():
