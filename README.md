@@ -26,6 +26,11 @@ make          # set up .venv, then the main job: characterise, size, generate, s
 make test     # the test suite (short form of every bench and check)
 ```
 `make -n <target>` shows what a target does. Generated output goes to `build/` (git-ignored).
+The test suite signs off lna_n64, adc_b6 (schematic and layout; adc_b4 in the planted faults) and
+one generated chip (lna_2g4) end to end and holds spec/unmet.yaml against them; two things are the
+main job's only, for CI's time: the chips lna_wb and lna_gnss (`make lna-chips`, unless fresh
+results of it are in build/) and the ADC's extracted view (`make adc-pex-sim`); `make check` holds
+the whole list, and the test run's summary names what it left to the main job.
 
 ## Device characterisation and sizing
 ```
