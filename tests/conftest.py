@@ -13,10 +13,11 @@ def pytest_terminal_summary(terminalreporter):
     except Exception as e:                       # an unreadable list is itself a failure
         terminalreporter.write_line(f"unmet: list unreadable: {e}")
     import sys
-    gen = sys.modules.get("test_lna_generator")
-    if gen is not None and gen.DEFERRED:
-        terminalreporter.write_line(f"generated chips checked by the main job (make lna-chips, make check), "
-                                    f"not by this run: {', '.join(gen.DEFERRED)}")
+    gen, um = sys.modules.get("test_lna_generator"), sys.modules.get("test_unmet")
+    left = [f"chip {c} (make lna-chips)" for c in (gen.DEFERRED if gen else [])]
+    left += [f"{b} {v} view (make adc-pex-sim)" for b, v in sorted(um.ADC_VIEWS_DEFERRED if um else [])]
+    if left:
+        terminalreporter.write_line("held by the main job's make check, not by this run: " + "; ".join(left))
 
 
 @pytest.fixture(scope="session")
