@@ -228,13 +228,39 @@ opposite directions.
 |---|---|---|---|---|---|
 | schematic loads (c_clk_eq/63 = 12.96 fF; 2 Cin/63 = 46.9 fF per side) | 100 ps | 345 ps (363 ps) | 0.877 … 0.963 | 445 ps | 5.94 → 2.18 bit (clock alone: 4.45) |
 | + the extracted comparator's wiring on CLK (20.1 fF) and VIP/VIN (6.8/9.1 fF) | 255 ps | 397 ps (424 ps) | 0.842 … 0.953 | 652 ps | 5.94 → 1.64 bit (clock alone: 3.02) |
+| **extracted**: c_clk_eq of the extracted slice array at typ (2.252 pF / 63 = 35.7 fF); input: schematic Cin + the extracted VIP/VIN wiring (54.8 fF per side) | **276 ps** | 397 ps (424 ps) | 0.842 … 0.953 | **673 ps** | 5.94 → **1.59 bit** (clock alone: 2.89) |
 
 (Rail R 3.96 Ω per slice, 250 Ω over the column; input source 25 Ω per side as in the benches.
 The behavioural ENOB (`skew_enob()`) decides the short form's 64-sample near-Nyquist sine with ideal
 comparators at the typical schematic thresholds, slice k seeing the tone Δ_k late and scaled by its
-line gain: the column's timing alone.) At fs/2 one LSB of the −0.5 dBFS sine's slope is ~30 ps;
-the column spreads its sampling instants over ~15–20 LSB's worth. This is the largest error of the
+line gain: the column's timing alone.) At fs/2 the −0.5 dBFS sine crosses one (measured) LSB in ~22 ps;
+the column spreads its sampling instants over ~30 of those. This is the largest error of the
 extracted converter after the reference lines, and the slice-array benches cannot show it (each
 slice has its own source and the one ideal clock node). Fix (converter_layout, not done here): feed
 CKC and VIP/VIN from the same end or the column's middle, on wide top metal (TopMetal1
 0.018 Ω/sq; 8 µm wide → 2.6 Ω over the column instead of 250 Ω), or an H-tree for the clock.
+
+**The table's benches on the extracted slice array** (`make adc-pex-sim`: `adc_benches.characterize(
+view='pex')`, the same short form; schematic figures from the schematic short form of the same
+code). The extracted slice array runs under KLU (`.options klu` in its netlist): with Sparse 1.3
+one static deck did not finish within the 2400 s limit; with KLU typ took 1252 s and ff_hot 1208 s
+of wall time on one core each (schematic: ~400 s).
+
+| figure | typ: schematic | typ: extracted | ff_hot: schematic | ff_hot: extracted |
+|---|---|---|---|---|
+| DNL / INL (LSB, endpoint fit) | 0.38 / 0.26 | **0.77 / 0.75** | 1.51 / 1.21 | **1.43 / 1.02** |
+| missing codes | 0 | 0 (but 9 transitions at the search's bracket edge) | 2 | 1 |
+| transitions at the bracket edge → sample-rate row | 0 → 500 MS/s | **9 → 0** | → 0 | **4 → 0** |
+| slices at the trim range's end (±31) | 0 | **26** | 0 | **21** |
+| gain (fitted LSB against the ideal) | −35 % | −53 % | −37 % | −52 % |
+| analog power (comparators, ladders, references) | 12.5 mW | 15.3 mW | 18.9 mW | 23.1 mW |
+| clock charge per period / VDD (c_clk_eq) | 0.816 pF | 2.252 pF (×2.76) | 0.859 pF | 2.296 pF |
+
+What these mean: the raw-threshold search brackets ±12 LSB about the ideal transitions, and the
+reference lines put the lower ~20 slices' references above their bracket (raw thresholds of
+slices 1–20 all at the bracket's lower end at ff_hot); the calibration then fits its target line
+through clipped values and a third of the slices run out of trim. The DNL/INL above are of
+these clipped transitions, not a linearity of the design; the deciding figure is the tap error
+(DC, above). The diagnostic run with the leaves and tap jogs but ideal reference lines
+(`static-leaves`) stopped in ngspice ("timestep too small ... node vrp" under KLU) and is not in
+these figures.
