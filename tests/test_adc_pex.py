@@ -82,7 +82,7 @@ def test_typical_decision_on_the_extracted_comparator(comp_pex):
     (+-31 codes of ~2.5 mV); consecutive decisions alternate right at +-1 LSB about it (at
     +-1/2 LSB the extraction sticks at 0 after a 0: a history-dependent threshold the schematic
     does not have) and the latch resolves in ~1.7x the schematic's time."""
-    r = P.leaf_checks(views=("sch", "red"), func_views=("sch", "red"), tag="test_adc_pex", workers=2, dv_lsb=1.0)
+    r = P.leaf_checks(views=("sch", "red"), func_views=("sch", "red"), tag="pexval", workers=2, dv_lsb=1.0)
     sch, red = r["sch"], r["red"]
     assert abs(sch["offset"]) < 0.5e-3
     assert -30e-3 < red["offset"] < -15e-3
