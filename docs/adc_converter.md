@@ -264,3 +264,12 @@ these clipped transitions, not a linearity of the design; the deciding figure is
 (DC, above). The diagnostic run with the leaves and tap jogs but ideal reference lines
 (`static-leaves`) stopped in ngspice ("timestep too small ... node vrp" under KLU) and is not in
 these figures.
+
+**Left open (extracted view).** The static stage at ss_cold, ss_hot, ff_cold, sf, fs and the
+dynamic stage (sines, Cin, digital power) at typ were started and had not finished when this
+section was written (build/results/adc_pex.json holds whatever `make adc-pex-sim` completes;
+spec/unmet.yaml's extracted entries without a value say so). The extracted comparator's
+regeneration tau (p_meta) was not measured (characterize's p_meta is the schematic
+comparator's; pex.merge leaves it missing). The fixes named above (reference lines, clock and
+input distribution, the comparator's channel symmetry) are layout work in converter_layout.py
+and comparator_layout.py, outside this step; re-run `make adc-pex adc-pex-sim` after them.
