@@ -246,15 +246,18 @@ code). The extracted slice array runs under KLU (`.options klu` in its netlist):
 one static deck did not finish within the 2400 s limit; with KLU typ took 1252 s and ff_hot 1208 s
 of wall time on one core each (schematic: ~400 s).
 
-| figure | typ: schematic | typ: extracted | ff_hot: schematic | ff_hot: extracted |
-|---|---|---|---|---|
-| DNL / INL (LSB, endpoint fit) | 0.38 / 0.26 | **0.77 / 0.75** | 1.51 / 1.21 | **1.43 / 1.02** |
-| missing codes | 0 | 0 (but 9 transitions at the search's bracket edge) | 2 | 1 |
-| transitions at the bracket edge → sample-rate row | 0 → 500 MS/s | **9 → 0** | → 0 | **4 → 0** |
-| slices at the trim range's end (±31) | 0 | **26** | 0 | **21** |
-| gain (fitted LSB against the ideal) | −35 % | −53 % | −37 % | −52 % |
-| analog power (comparators, ladders, references) | 12.5 mW | 15.3 mW | 18.9 mW | 23.1 mW |
-| clock charge per period / VDD (c_clk_eq) | 0.816 pF | 2.252 pF (×2.76) | 0.859 pF | 2.296 pF |
+| figure | typ: sch | typ: pex | ff_hot: sch | ff_hot: pex | ss_cold: sch | ss_cold: pex |
+|---|---|---|---|---|---|---|
+| DNL / INL (LSB, endpoint fit) | 0.38 / 0.26 | **0.77 / 0.75** | 1.51 / 1.21 | **1.43 / 1.02** | 0.10 / 0.26 | **0.92 / 1.18** |
+| missing codes | 0 | 0 | 2 | 1 | 0 | 0 |
+| transitions at the bracket edge → sample-rate row | 0 → 500 MS/s | **9 → 0** | → 0 | **4 → 0** | 0 → 500 | **35 → 0** |
+| slices at the trim range's end (±31) | 0 | **26** | 0 | **21** | 0 | 0 |
+| gain (fitted LSB against the ideal) | −35 % | −53 % | −37 % | −52 % | −33 % | −47 % |
+| analog power (comparators, ladders, references) | 12.5 mW | 15.3 mW | 18.9 mW | 23.1 mW | 8.7 mW | 9.4 mW |
+| clock charge per period / VDD (c_clk_eq) | 0.816 pF | 2.252 pF (×2.76) | 0.859 pF | 2.296 pF | 0.773 pF | 2.172 pF |
+
+(ss_cold took 911 s. A missing-code count of 0 with transitions at the bracket edge is a count of
+clipped transitions: the sample-rate row is the one that flags them.)
 
 What these mean: the raw-threshold search brackets ±12 LSB about the ideal transitions, and the
 reference lines put the lower ~20 slices' references above their bracket (raw thresholds of
@@ -265,7 +268,7 @@ these clipped transitions, not a linearity of the design; the deciding figure is
 (`static-leaves`) stopped in ngspice ("timestep too small ... node vrp" under KLU) and is not in
 these figures.
 
-**Left open (extracted view).** The static stage at ss_cold, ss_hot, ff_cold, sf, fs and the
+**Left open (extracted view).** The static stage at ss_hot, ff_cold, sf, fs and the
 dynamic stage (sines, Cin, digital power) at typ were started and had not finished when this
 section was written (build/results/adc_pex.json holds whatever `make adc-pex-sim` completes;
 spec/unmet.yaml's extracted entries without a value say so). The extracted comparator's
