@@ -228,7 +228,7 @@ opposite directions.
 |---|---|---|---|---|---|
 | schematic loads (c_clk_eq/63 = 12.96 fF; 2 Cin/63 = 46.9 fF per side) | 100 ps | 345 ps (363 ps) | 0.877 … 0.963 | 445 ps | 5.94 → 2.18 bit (clock alone: 4.45) |
 | + the extracted comparator's wiring on CLK (20.1 fF) and VIP/VIN (6.8/9.1 fF) | 255 ps | 397 ps (424 ps) | 0.842 … 0.953 | 652 ps | 5.94 → 1.64 bit (clock alone: 3.02) |
-| **extracted**: c_clk_eq of the extracted slice array at typ (2.252 pF / 63 = 35.7 fF); input: schematic Cin + the extracted VIP/VIN wiring (54.8 fF per side) | **276 ps** | 397 ps (424 ps) | 0.842 … 0.953 | **673 ps** | 5.94 → **1.59 bit** (clock alone: 2.89) |
+| **extracted**: c_clk_eq of the extracted slice array at typ (2.252 pF / 63 = 35.7 fF); input: the extracted slice array's Cin, 1.725 pF → 54.8 fF per side | **276 ps** | 397 ps (424 ps) | 0.842 … 0.953 | **673 ps** | 5.94 → **1.59 bit** (clock alone: 2.89) |
 
 (Rail R 3.96 Ω per slice, 250 Ω over the column; input source 25 Ω per side as in the benches.
 The behavioural ENOB (`skew_enob()`) decides the short form's 64-sample near-Nyquist sine with ideal
@@ -256,6 +256,23 @@ of wall time on one core each (schematic: ~400 s).
 | analog power (comparators, ladders, references) | 12.5 mW | 15.3 mW | 18.9 mW | 23.1 mW | 8.7 mW | 9.4 mW |
 | clock charge per period / VDD (c_clk_eq) | 0.816 pF | 2.252 pF (×2.76) | 0.859 pF | 2.296 pF | 0.773 pF | 2.172 pF |
 
+The whole short form at typ (static 1252 s, sines + Cin + digital 1405 s; schematic → extracted):
+
+| figure | schematic | extracted | limit |
+|---|---|---|---|
+| ENOB near fs/2 (64 samples, 31 cycles) | 5.60 bit | **3.24 bit** | ≥ 5.0 |
+| ENOB fs/43 / SFDR | 5.86 bit / 46.7 dBc | **4.45 bit / 34.0 dBc** | ≥ 5.3 / ≥ 40 |
+| ENOB near fs/2 with 1 ps jitter | 5.60 bit | 3.23 bit | |
+| power (analog + digital) | 14.7 mW (12.5 + 2.1) | 18.5 mW (15.2 + 3.2) | ≤ 20 |
+| FoM | 0.51 pJ | **1.69 pJ** | ≤ 1.0 |
+| input capacitance | 1.48 pF | 1.73 pF | ≤ 2 |
+| latency, digital mismatches | 2, 0 | 2, 0 | ≤ 2 |
+| linearity yield (model, extracted codes) | 81.8 % | **0 %** | ≥ 95 % |
+
+The ENOB figures carry the clipped transitions of the static stage (the reference lines); the
+column's skew is not in them (the behavioural estimate above: 1.6 bit). The measured Cin
+(1.73 pF, 54.8 fF per side and slice) is the input load used in the timing table's last row.
+
 (ss_cold took 911 s. A missing-code count of 0 with transitions at the bracket edge is a count of
 clipped transitions: the sample-rate row is the one that flags them.)
 
@@ -269,8 +286,8 @@ these clipped transitions, not a linearity of the design; the deciding figure is
 these figures.
 
 **Left open (extracted view).** The static stage at ss_hot, ff_cold, sf, fs and the
-dynamic stage (sines, Cin, digital power) at typ were started and had not finished when this
-section was written (build/results/adc_pex.json holds whatever `make adc-pex-sim` completes;
+dynamic stage (sines, digital power) at ss_cold and ff_hot were not run or had not finished when
+this section was written (build/results/adc_pex.json holds whatever `make adc-pex-sim` completes;
 spec/unmet.yaml's extracted entries without a value say so). The extracted comparator's
 regeneration tau (p_meta) was not measured (characterize's p_meta is the schematic
 comparator's; pex.merge leaves it missing). The fixes named above (reference lines, clock and
