@@ -495,6 +495,13 @@ def merge(parts: list[Path], out: Path) -> dict:
     if doc is None:
         raise FileNotFoundError(f"none of {parts}")
     from ixla.blocks.adc import adc_benches as AB
+    # corners where only the static stage ran (static_only): their static figures
+    for f in sorted(WORK.glob(f"static_pex_*.json"), key=lambda p: p.stat().st_mtime):
+        for co, v in json.loads(f.read_text())["corners"].items():
+            if co not in doc["corners"]:
+                doc["corners"][co] = {k: v[k] for k in ("dnl_max_lsb", "inl_max_lsb", "missing_codes", "fs_msps")}
+                doc["detail"][co] = dict(v, stage="static only")
+                doc["parts"].append(str(f))
     order = list(AB.spec_corners())
     doc["corners"] = {k: doc["corners"][k] for k in order if k in doc["corners"]}
     # characterize's p_meta comes from the schematic comparator's decision figures (comp_record):
