@@ -496,7 +496,7 @@ def merge(parts: list[Path], out: Path) -> dict:
         raise FileNotFoundError(f"none of {parts}")
     from ixla.blocks.adc import adc_benches as AB
     # corners where only the static stage ran (static_only): their static figures
-    for f in sorted(WORK.glob(f"static_pex_*.json"), key=lambda p: p.stat().st_mtime):
+    for f in sorted(WORK.glob("static_pex_*.json"), key=lambda p: p.stat().st_mtime):
         for co, v in json.loads(f.read_text())["corners"].items():
             if co not in doc["corners"]:
                 doc["corners"][co] = {k: v[k] for k in ("dnl_max_lsb", "inl_max_lsb", "missing_codes", "fs_msps")}
