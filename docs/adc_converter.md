@@ -273,6 +273,10 @@ The ENOB figures carry the clipped transitions of the static stage (the referenc
 column's skew is not in them (the behavioural estimate above: 1.6 bit). The measured Cin
 (1.73 pF, 54.8 fF per side and slice) is the input load used in the timing table's last row.
 
+ff_cold (static only, 703 s), schematic → extracted: DNL 0.61 → **1.22**, INL 0.67 → **1.12** LSB,
+missing codes 0 → **3**, bracket-edge transitions 0 → 9 (sample-rate row 500 → 0), slices at the
+trim range's end 0 → 36, analog power 16.9 → 20.7 mW, c_clk_eq 0.860 → 2.312 pF.
+
 (ss_cold took 911 s. A missing-code count of 0 with transitions at the bracket edge is a count of
 clipped transitions: the sample-rate row is the one that flags them.)
 
@@ -285,8 +289,8 @@ these clipped transitions, not a linearity of the design; the deciding figure is
 (`static-leaves`) stopped in ngspice ("timestep too small ... node vrp" under KLU) and is not in
 these figures.
 
-**Left open (extracted view).** The static stage at ss_hot, ff_cold, sf, fs and the
-dynamic stage (sines, digital power) at ss_cold and ff_hot were not run or had not finished when
+**Left open (extracted view).** The static stage at ss_hot, sf, fs and the
+dynamic stage (sines, digital power) at ss_cold, ff_cold and ff_hot were not run or had not finished when
 this section was written (build/results/adc_pex.json holds whatever `make adc-pex-sim` completes;
 spec/unmet.yaml's extracted entries without a value say so). The extracted comparator's
 regeneration tau (p_meta) was not measured (characterize's p_meta is the schematic
