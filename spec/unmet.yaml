@@ -7,11 +7,11 @@ unmet:
   - {block: adc, row: sample_rate, corner: ff_hot, view: schematic, value: 0.0, limit: 500.0, why: 'a transition not found within target +- 1/2 LSB at this corner (the static search''s bracket): the code is missing or out of place at 500 MS/s', plan: ladder tap resistance and reference-pair charge injection at ff (docs/adc_converter.md); retune VRP-VRN and the ladder R}
   - {block: adc, row: sample_rate, corner: typ, view: extracted, value: 0.0, limit: 500.0, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: sample_rate, corner: ss_cold, view: extracted, value: 0.0, limit: 500.0, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
-  - {block: adc, row: sample_rate, corner: ss_hot, view: extracted, value: null, limit: 500.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: sample_rate, corner: ss_hot, view: extracted, value: 0.0, limit: 500.0, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: sample_rate, corner: ff_cold, view: extracted, value: 0.0, limit: 500.0, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: sample_rate, corner: ff_hot, view: extracted, value: 0.0, limit: 500.0, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
-  - {block: adc, row: sample_rate, corner: sf, view: extracted, value: null, limit: 500.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
-  - {block: adc, row: sample_rate, corner: fs, view: extracted, value: null, limit: 500.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: sample_rate, corner: sf, view: extracted, value: null, limit: 500.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: sample_rate, corner: fs, view: extracted, value: null, limit: 500.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
   - {block: adc, row: enob_low, corner: typ, view: extracted, value: 4.4475, limit: 5.3, why: 'extracted slice array, low-frequency sine: the 507 ohm Metal5 reference lines put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at typ), so the static search clips 9 transitions and the calibration fits a wrong line', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: enob_nyq, corner: ff_hot, view: schematic, value: 4.925, limit: 5.0, why: 'ff, 125 C, 1.32 V: the per-(sample, slice) transistor-level sine near fs/2 (idle slices take the nearest active slice''s sample) gives 4.93 bit; the static thresholds at ff_hot alone give 5.0 (DNL 1.5 LSB, 2 missing codes): the ff_hot static error is most of it', plan: 'the ff corners'' threshold compression (ladder tap R and reference-pair charge injection, docs/adc_converter.md), then the sine again'}
   - {block: adc, row: enob_nyq, corner: typ, view: extracted, value: 3.2363, limit: 5.0, why: 'extracted slice array, short-form sine (64 samples, 31 cycles): the 507 ohm Metal5 reference lines put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at typ), so the static search clips 9 transitions and the calibration fits a wrong line; the column''s clock skew (276 ps) and input-line delay (397 ps) are not in this bench and would lower it further (behavioural ENOB near fs/2 1.6 bit, docs/adc_converter.md)', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view); clock and input rails on wide top metal fed from the same end'}
@@ -26,35 +26,35 @@ unmet:
   - {block: adc, row: dnl, corner: ff_hot, view: schematic, value: 1.508, limit: 0.5, why: 'ff corners: the comparators'' threshold compression and kickback at ff leave a non-linear residue beyond the trim''s reach / resolution of the short search', plan: ladder tap resistance and reference-pair charge injection at ff (docs/adc_converter.md); retune VRP-VRN and the ladder R}
   - {block: adc, row: dnl, corner: typ, view: extracted, value: 0.77489, limit: 0.5, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: dnl, corner: ss_cold, view: extracted, value: 0.92015, limit: 0.5, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
-  - {block: adc, row: dnl, corner: ss_hot, view: extracted, value: null, limit: 0.5, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: dnl, corner: ss_hot, view: extracted, value: 1.0616, limit: 0.5, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: dnl, corner: ff_cold, view: extracted, value: 1.2241, limit: 0.5, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: dnl, corner: ff_hot, view: extracted, value: 1.425, limit: 0.5, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
-  - {block: adc, row: dnl, corner: sf, view: extracted, value: null, limit: 0.5, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
-  - {block: adc, row: dnl, corner: fs, view: extracted, value: null, limit: 0.5, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: dnl, corner: sf, view: extracted, value: null, limit: 0.5, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: dnl, corner: fs, view: extracted, value: null, limit: 0.5, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
   - {block: adc, row: inl, corner: ff_cold, view: schematic, value: 0.67065, limit: 0.5, why: 'ff corners: the comparators'' threshold compression and kickback at ff leave a non-linear residue beyond the trim''s reach / resolution of the short search', plan: ladder tap resistance and reference-pair charge injection at ff (docs/adc_converter.md); retune VRP-VRN and the ladder R}
   - {block: adc, row: inl, corner: ff_hot, view: schematic, value: 1.2128, limit: 0.5, why: 'ff corners: the comparators'' threshold compression and kickback at ff leave a non-linear residue beyond the trim''s reach / resolution of the short search', plan: ladder tap resistance and reference-pair charge injection at ff (docs/adc_converter.md); retune VRP-VRN and the ladder R}
   - {block: adc, row: inl, corner: typ, view: extracted, value: 0.74508, limit: 0.5, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: inl, corner: ss_cold, view: extracted, value: 1.1765, limit: 0.5, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
-  - {block: adc, row: inl, corner: ss_hot, view: extracted, value: null, limit: 0.5, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: inl, corner: ss_hot, view: extracted, value: 0.8702, limit: 0.5, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: inl, corner: ff_cold, view: extracted, value: 1.1164, limit: 0.5, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: inl, corner: ff_hot, view: extracted, value: 1.0221, limit: 0.5, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
-  - {block: adc, row: inl, corner: sf, view: extracted, value: null, limit: 0.5, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
-  - {block: adc, row: inl, corner: fs, view: extracted, value: null, limit: 0.5, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: inl, corner: sf, view: extracted, value: null, limit: 0.5, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: inl, corner: fs, view: extracted, value: null, limit: 0.5, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
   - {block: adc, row: missing_codes, corner: ff_hot, view: schematic, value: 2.0, limit: 0.0, why: 'ff corners: the comparators'' threshold compression and kickback at ff leave a non-linear residue beyond the trim''s reach / resolution of the short search', plan: ladder tap resistance and reference-pair charge injection at ff (docs/adc_converter.md); retune VRP-VRN and the ladder R}
-  - {block: adc, row: missing_codes, corner: ss_hot, view: extracted, value: null, limit: 0.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: missing_codes, corner: ss_hot, view: extracted, value: 1.0, limit: 0.0, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: missing_codes, corner: ff_cold, view: extracted, value: 3.0, limit: 0.0, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: missing_codes, corner: ff_hot, view: extracted, value: 1.0, limit: 0.0, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
-  - {block: adc, row: missing_codes, corner: sf, view: extracted, value: null, limit: 0.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
-  - {block: adc, row: missing_codes, corner: fs, view: extracted, value: null, limit: 0.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: missing_codes, corner: sf, view: extracted, value: null, limit: 0.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: missing_codes, corner: fs, view: extracted, value: null, limit: 0.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
   - {block: adc, row: lin_yield, corner: typ, view: schematic, value: 82.62, limit: 95.0, why: 'linearity model (the comparator long form''s 160 runs at tt: raw sigma 11.5 mV, calibrated 0.72 mV, trim step 2.52 mV; this run''s nominal thresholds and codes): 8 % of the samples run out of the +-31 trim range (nominal codes already reach +-23 at typ)', plan: more trim range (6 bits per side) or less systematic trim (the reference pair's compression); the transistor-level Monte Carlo (long form)}
   - {block: adc, row: lin_yield, corner: typ, view: extracted, value: 0.0, limit: 95.0, why: 'linearity model fed with the extracted nominal thresholds and codes: 26 of 63 slices already at the trim range''s end (the reference offset and the comparator''s -23 mV systematic offset), so no sample calibrates', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view); symmetric channel in comparator_layout (the -23 mV)'}
   - {block: adc, row: power, corner: ff_hot, view: schematic, value: 21.78, limit: 20.0, why: 'ff, 125 C, 1.32 V: analog 18.9 mW (63 comparators and the two 320 ohm ladders) + digital 2.9 mW', plan: 'ladder current (R per ladder up to the settling limit), clock the slice flip-flops only where needed'}
-  - {block: adc, row: power, corner: ss_cold, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
-  - {block: adc, row: power, corner: ss_hot, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
-  - {block: adc, row: power, corner: ff_cold, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
-  - {block: adc, row: power, corner: ff_hot, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
-  - {block: adc, row: power, corner: sf, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
-  - {block: adc, row: power, corner: fs, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold and ff_cold, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: power, corner: ss_cold, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: power, corner: ss_hot, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: power, corner: ff_cold, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: power, corner: ff_hot, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: power, corner: sf, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
+  - {block: adc, row: power, corner: fs, view: extracted, value: null, limit: 20.0, why: 'not measured on the extracted view in this session: one static deck of the extracted slice array takes ~20 min under KLU (> 40 min with Sparse 1.3, the 2400 s limit); the static stage ran at typ, ff_hot, ss_cold, ff_cold and ss_hot, the full table at typ; the other corners did not finish within the timebox. The DC tap error measured at every corner (pex.taps: 30-36 LSB at the ends, references +0.0x...+0.44 V from the 507 ohm Metal5 reference lines) predicts a failure', plan: 'widen the reference lines (TopMetal1 >= 8 um) or pin both column ends (converter_layout), then make adc-pex adc-pex-sim; docs/adc_converter.md Extracted view'}
   - {block: adc, row: fom, corner: typ, view: extracted, value: 1.6924, limit: 1.0, why: 'Walden FoM from the extracted ENOB at low frequency (4.45 bit) and 18.5 mW (analog 15.2 mW: the comparators'' 2.8x clock load and wiring)', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
   - {block: adc, row: p_meta, corner: typ, view: extracted, value: null, limit: 1.0e-06, why: 'not measured on the extracted comparator: its regeneration tau needs comp_benches'' decision deck on the extracted leaf (10-25 min per corner, not run); at typ its latch resolves 1.6-1.9x slower than the schematic''s (pex.leaf_checks), so the schematic''s p_meta does not carry over', plan: 'decision deck on build/adc/pex/adc_comp_w6_l1.pex_red.spice at every corner (comp_benches.decision_calls), then p_meta from it'}
   - {block: adc, row: p_meta, corner: ss_cold, view: extracted, value: null, limit: 1.0e-06, why: 'not measured on the extracted comparator: its regeneration tau needs comp_benches'' decision deck on the extracted leaf (10-25 min per corner, not run); at typ its latch resolves 1.6-1.9x slower than the schematic''s (pex.leaf_checks), so the schematic''s p_meta does not carry over', plan: 'decision deck on build/adc/pex/adc_comp_w6_l1.pex_red.spice at every corner (comp_benches.decision_calls), then p_meta from it'}
