@@ -277,6 +277,10 @@ ff_cold (static only, 703 s), schematic → extracted: DNL 0.61 → **1.22**, IN
 missing codes 0 → **3**, bracket-edge transitions 0 → 9 (sample-rate row 500 → 0), slices at the
 trim range's end 0 → 36, analog power 16.9 → 20.7 mW, c_clk_eq 0.860 → 2.312 pF.
 
+ss_hot (static only, 520 s): DNL 0.28 → **1.06**, INL 0.27 → **0.87** LSB, missing codes 0 → **1**,
+bracket-edge transitions 0 → 49, slices at the trim range's end 0 → 62, analog power 9.2 → 10.7 mW,
+c_clk_eq 0.777 → 2.214 pF. sf and fs were not run (the run was stopped at the session's end).
+
 (ss_cold took 911 s. A missing-code count of 0 with transitions at the bracket edge is a count of
 clipped transitions: the sample-rate row is the one that flags them.)
 
@@ -289,8 +293,8 @@ these clipped transitions, not a linearity of the design; the deciding figure is
 (`static-leaves`) stopped in ngspice ("timestep too small ... node vrp" under KLU) and is not in
 these figures.
 
-**Left open (extracted view).** The static stage at ss_hot, sf, fs and the
-dynamic stage (sines, digital power) at ss_cold, ff_cold and ff_hot were not run or had not finished when
+**Left open (extracted view).** The static stage at sf and fs and the
+dynamic stage (sines, digital power) at ss_cold, ss_hot, ff_cold and ff_hot were not run or had not finished when
 this section was written (build/results/adc_pex.json holds whatever `make adc-pex-sim` completes;
 spec/unmet.yaml's extracted entries without a value say so). The extracted comparator's
 regeneration tau (p_meta) was not measured (characterize's p_meta is the schematic
