@@ -23,6 +23,10 @@ all: adc
 
 adc: adc-spice adc-cdl adc-signoff adc-sch adc-pex-sim adc-faults adc-datasheet adc-check   ## the flash converter: netlists, layout, sign-off, benches, faults, datasheet, check
 
+# the generic checker and datasheets read the converter's results: make them first (make -j, and the
+# main job, whose `all` lists check before adc)
+check datasheet: adc-signoff adc-sch adc-pex-sim
+
 ADC_NET_SRC := $(DEPS_ixla.blocks.adc.converter)
 define adc_net_rules
 $(BUILD)/cells/adc_b$(1)/adc_b$(1).spice: $(ADC_NET_SRC) | $(STAMP)

@@ -2,7 +2,8 @@
 # FAIL that `ixla check` finds is listed here, and every entry here still fails; CI prints the
 # list on every run and `make release` refuses while it holds an entry.  Entry keys:
 #   {block, row, corner, view, value, limit, why, plan}
-# The ADC (spec/adc.yaml, adc_b6): schematic short form measured at every corner; extraction not run yet.
+# The ADC (spec/adc.yaml, adc_b6): schematic short form at every corner; extracted slice array (make adc-pex-sim): full
+# short form at typ, static only at ss_cold, ss_hot, ff_cold, ff_hot, not at sf, fs (entries without a value say so).
 unmet:
   - {block: adc, row: sample_rate, corner: ff_hot, view: schematic, value: 0.0, limit: 500.0, why: 'a transition not found within target +- 1/2 LSB at this corner (the static search''s bracket): the code is missing or out of place at 500 MS/s', plan: ladder tap resistance and reference-pair charge injection at ff (docs/adc_converter.md); retune VRP-VRN and the ladder R}
   - {block: adc, row: sample_rate, corner: typ, view: extracted, value: 0.0, limit: 500.0, why: 'extracted slice array (kpex leaves, column wiring by hand): the two 507 ohm Metal5 reference lines (0.2 x 1152 um) in series with the 320 ohm ladders put the slices'' references at +0.06...+0.44 V (gain 0.41, +16 LSB at mid-scale, typ): the lower slices'' transitions lie beyond the static search''s bracket, the calibration fits clipped values and up to 35 transitions end at the bracket edge; the comparator''s -23 mV systematic offset (asymmetric channel coupling) adds', plan: 'widen the reference lines (TopMetal1 >= 8 um, <= 2.5 ohm) or pin both column ends; symmetric track order in comparator_layout; then make adc-pex adc-pex-sim (docs/adc_converter.md Extracted view)'}
