@@ -47,12 +47,15 @@ TECH = "klayout_pex_protobuf/ihp-sg13g2_tech.pb.json"
 
 # ---------------------------------------------------------------- leaf layouts
 def comp_files() -> tuple[Path, Path, str]:
-    """(gds, cdl, cell) of the comparator leaf as `make adc-comp` writes them."""
+    """(gds, cdl, cell) of the comparator leaf as `make adc-comp` writes them; without them (a
+    clean checkout's tests) drawn by its generator into build/adc/pex/cells."""
     cell = comp.cell_name(comp.design())
-    d = CELLS / cell
-    gds, cdl = d / f"{cell}.gds", d / f"{cell}.cdl"
-    if not gds.is_file():
-        raise FileNotFoundError(f"{gds} missing: run `make adc-comp`")
+    for d in (CELLS / cell, WORK / "cells" / cell):
+        gds, cdl = d / f"{cell}.gds", d / f"{cell}.cdl"
+        if gds.is_file() and cdl.is_file():
+            return gds, cdl, cell
+    from ixla.blocks.adc import comparator_layout as CL
+    CL.write_views(root=WORK / "cells", views=("gds", "spice", "cdl"))
     return gds, cdl, cell
 
 
