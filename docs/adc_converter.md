@@ -90,32 +90,32 @@ long form writes them) stay missing.
 
 ## Results (adc_b6, schematic, short form; docs/adc_datasheet.md has the table)
 
-35 of the table's 113 checks pass; the other 78 stand in spec/unmet.yaml with their values (49 of
-them are the extracted view, not run). On the schematic:
+`make adc-sch` at 19:40 on 2026-12-16 (the sine bench with idle slices on the nearest active
+slice's sample, a4804d0; comp_record from the comparator long form at every spec corner): with the
+extracted run of build/results/adc_pex.json, 53 of the table's 113 checks pass; the other 60 stand
+in spec/unmet.yaml (50 of them the extracted view: section "Extracted view" below).  On the
+schematic:
 
 | figure | typ | worst (corner) | limit | |
 |---|---|---|---|---|
 | DNL / INL (LSB) | 0.38 / 0.26 | 1.51 / 1.21 (ff_hot; ff_cold 0.61 / 0.67) | ≤ 0.5 | fails at ff only |
 | missing codes | 0 | 2 (ff_hot) | 0 | |
-| ENOB fs/43 / near fs/2 (bit) | 5.05 / 4.94 | 4.02 (ss_cold, fs/2) | ≥ 5.3 / ≥ 5.0 | fail (below) |
-| SFDR (dBc) | 39.99 | | ≥ 40 | fails by 0.01 dB |
-| power (mW) | 14.7 (12.5 analog + 2.2 digital) | 21.8 (ff_hot) | ≤ 20 | fails at ff_hot |
-| FoM (pJ/conv-step) | 0.88 | | ≤ 1.0 | pass |
+| ENOB fs/43 / near fs/2 (bit) | 5.86 / 5.60 | 4.92 (ff_hot, fs/2); ss_hot 5.12, ff_cold 5.37, ss_cold 5.43 | ≥ 5.3 / ≥ 5.0 | fails at ff_hot only |
+| SFDR (dBc) | 46.7 | | ≥ 40 | pass |
+| power (mW) | 14.7 | 21.8 (ff_hot); ff_cold 19.6 | ≤ 20 | fails at ff_hot |
+| FoM (pJ/conv-step) | 0.51 | | ≤ 1.0 | pass |
 | input capacitance (pF) | 1.48 | | ≤ 2 | pass |
 | latency (cycles) | 2 | | ≤ 2 | pass (every corner, 0 wrong codes in the digital bench) |
-| metastability per sample | 1.8e-20 | 5.2e-8 (ss_cold) | ≤ 1e-6 | pass where part 1 has figures (tt, ss_cold) |
-| linearity yield (model) | 81.8 % | | ≥ 95 % | fail: 8 % of samples run out of trim range |
+| metastability per sample | 1.8e-20 | 5.2e-8 (ss_cold; 8.9e-7 extrapolated from the ±1 mV decisions, docs/adc_comparator.md) | ≤ 1e-6 | pass at every corner |
+| linearity yield (model) | 82.6 % | | ≥ 95 % | fail: samples run out of trim range |
 | area adc_b4 / b5 / b6 (mm²) | 0.190 / 0.375 / 0.788 | | ≤ 0.15 (b6) | fail |
 
 **ENOB against the static thresholds.** The same sines through the measured static thresholds
-alone give ENOB 5.94 (fs/43) and 5.94 (fs/2) at typ (5.2/5.0 at ff_hot); the transistor-level
-per-(sample, slice) bench gives 5.05 / 4.94. Either the comparators' decisions while the input
-moves differ from their static thresholds by ~½ LSB (aperture, kickback through the taps), or the
-bench's idle slices (all given a large overdrive of one sign, unlike a real code where the slices
-below the input decide 1 and those above 0) load the ladder differently from the converter. The
-deciding run is the full per-sample converter (every slice on every sample; `sine_plan(...,
-margin_lsb=64)`, 64 steps); it was started in this session (build/adc/fullsine.py) and its
-result, if any, is in the report, not in this table.
+alone give ENOB 5.94 (fs/43) and 5.94 (fs/2) at typ (5.2/5.0 at ff_hot).  The per-(sample, slice)
+bench gave 5.05 / 4.94 while the idle slices were all overdriven one way; with each idle slice on
+the nearest active slice's sample it gives 5.86 / 5.60, against 5.38 near fs/2 from the full
+per-sample converter (every slice on every sample, 64 steps, a4804d0's message): the remaining
+gap to the static thresholds is the comparators' dynamic error while the input moves.
 
 ## Layout (`ixla/blocks/adc/converter_layout.py`)
 
