@@ -12,7 +12,8 @@
 #                              docs/adc_comparator.md's tables and docs/img/adc_comp_offset_hist.png
 #   make adc-comp-doc          the tables and the histogram again from the JSON (no simulation)
 # Cell names derive from the leaves' parameters: build/adc_leaf_names.mk holds them (regenerated
-# when a generator or its design data changes).
+# when a generator or its design data changes; written through a per-process temporary file, so
+# two makes in one tree at once never move each other's file away).
 ADC_BS        := 4 5 6
 ADC_CELLS     := $(BUILD)/cells
 adc_comma     := ,
@@ -29,7 +30,7 @@ s, t = g.library(); \
 print("ADC_COMP_CELL :=", c.cell_name(c.design())); \
 [print(f"ADC_LADDER_CELL_{b} :=", l.ladder_name(**l.design_params(b))) for b in ($(subst $() ,$(adc_comma),$(ADC_BS)),)]; \
 [print(f"ADC_ENC_CELL_{b} :=", e.cell_name(b)) for b in ($(subst $() ,$(adc_comma),$(ADC_BS)),)]; \
-print("ADC_GATE_CELLS :=", " ".join(g.cell_name(x, t) for x in s))' > $@.tmp && mv $@.tmp $@
+print("ADC_GATE_CELLS :=", " ".join(g.cell_name(x, t) for x in s))' > $@.$$$$.tmp && mv -f $@.$$$$.tmp $@
 ifeq ($(filter clean help,$(MAKECMDGOALS)),)
 include $(ADC_NAMES_MK)
 endif
