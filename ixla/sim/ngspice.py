@@ -178,7 +178,11 @@ def run(deck_text: str, workdir: Path, name: str = "deck", timeout: float | None
     if shutil.which("ngspice") is None:
         raise SimError("ngspice not found on PATH")
     init = spiceinit()
-    env = dict(os.environ, PDK=KIT_NAME, PDK_ROOT=str(kit_root().parent))
+    # ngspice is built with OpenMP: each run would start one thread per core while Ixla runs one
+    # deck per core (jobs()); on 2 cores two decks x two spinning threads took a 3 s P1dB deck to
+    # over 10 min.  One thread per deck unless IXLA_NGSPICE_THREADS says otherwise.
+    env = dict(os.environ, PDK=KIT_NAME, PDK_ROOT=str(kit_root().parent),
+               OMP_NUM_THREADS=os.environ.get("IXLA_NGSPICE_THREADS", "1"))
     wd = scratch_dir(workdir, name)
     keep = True
     try:
