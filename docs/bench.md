@@ -82,6 +82,13 @@ Exponent k of wall time ~ N^k by least squares over the N that finished (array a
 
 ## LNA generator: spec to signed-off datasheet (issue 14; this section is written by hand, `make bench` does not produce it)
 
+**Read with care (2026-12-16, later the same day):** ngspice here is built with OpenMP and each run
+started one thread per core while Ixla runs one deck per core; oversubscribed cores made a 3 s
+P1dB deck take over 10 min.  ixla/sim/ngspice.py now runs one thread per deck
+(`IXLA_NGSPICE_THREADS`).  Measured since, in the clean-clone test run on 8 cores: the user table
+from scratch 68 s, lna_2g4 from its record 131 s; lna_2g4 from its record pinned to 2 cores (before
+the fix, beside two other 2-core runs) 478 s.  The table below is from before; re-measure it.
+
 Measured 2026-12-16 with `/usr/bin/time taskset -c <two cores> .venv/bin/ixla lna --spec …`, short
 form, while other sessions loaded the 8-core machine to a load average of 50–70: every figure
 below is slowed by the contention (the same LNA benches took 5–10× less on an idle machine in
