@@ -9,6 +9,7 @@ import yaml
 from ixla import SPEC
 from ixla.blocks.lna import benches as lb
 from ixla.blocks.lna import netlist as nl
+from ixla.check import unmet
 
 ROWS = {r["id"]: r for r in yaml.safe_load((SPEC / "lna.yaml").read_text())["rows"]}
 CORNERS = list(yaml.safe_load((SPEC / "lna.yaml").read_text())["corners"])
@@ -23,13 +24,14 @@ def lim(rid):
     return float(ROWS[rid]["limit"])
 
 
+LISTED = unmet.keys(unmet.load(), ["lna"])       # spec/unmet.yaml's lna checks, read once
+
+
 def holds(rid, corner, ok: bool) -> bool:
     """A schematic check meets its row, or it stands in spec/unmet.yaml and does not (the list is
     strict both ways: tests/test_unmet.py); the IREF window's ends and the recorded worst PVT
     corners hold rows that are listed there."""
-    from ixla.check import unmet
-    listed = ("lna", rid, corner, "schematic") in unmet.keys(unmet.load(), ["lna"])
-    return ok != listed
+    return ok != (("lna", rid, corner, "schematic") in LISTED)
 
 
 def test_netlist_only_kit_devices():

@@ -50,13 +50,13 @@ def comp_files() -> tuple[Path, Path, str]:
     """(gds, cdl, cell) of the comparator leaf as `make adc-comp` writes them; without them (a
     clean checkout's tests) drawn by its generator into build/adc/pex/cells."""
     cell = comp.cell_name(comp.design())
-    for d in (CELLS / cell, WORK / "cells" / cell):
-        gds, cdl = d / f"{cell}.gds", d / f"{cell}.cdl"
-        if gds.is_file() and cdl.is_file():
-            return gds, cdl, cell
+    made, own = CELLS / cell, WORK / "cells" / cell
+    for d in (made, own):
+        if (d / f"{cell}.gds").is_file() and (d / f"{cell}.cdl").is_file():
+            return d / f"{cell}.gds", d / f"{cell}.cdl", cell
     from ixla.blocks.adc import comparator_layout as CL
     CL.write_views(root=WORK / "cells", views=("gds", "spice", "cdl"))
-    return gds, cdl, cell
+    return own / f"{cell}.gds", own / f"{cell}.cdl", cell
 
 
 def ladder_files(b: int) -> tuple[Path, Path, str]:
