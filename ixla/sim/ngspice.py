@@ -119,6 +119,17 @@ def _quote_error(log: str) -> str:
     return lines[-1] if lines else "no output"
 
 
+def threads() -> int:
+    """OpenMP threads one ngspice run may use: 1 (IXLA_NGSPICE_THREADS to change).  Ixla runs one
+    deck per core (jobs()); ngspice 45 takes its thread count from its own variable num_threads
+    (default 2, both spinning), not from OMP_NUM_THREADS, so the run folder's .spiceinit sets it:
+    with two threads per deck a 2-core machine carried four busy threads (KIT_NOTES.md, Threads)."""
+    v = os.environ.get("IXLA_NGSPICE_THREADS", "1")
+    if not v.isdigit() or int(v) < 1:
+        raise SimError(f"IXLA_NGSPICE_THREADS={v!r}: give a whole number of threads, 1 or more")
+    return int(v)
+
+
 # seconds one deck may run: the extracted LNA's P1dB transient takes ~10 min on one core
 TIMEOUT = float(os.environ.get("IXLA_SIM_TIMEOUT", 2400))
 
@@ -178,17 +189,13 @@ def run(deck_text: str, workdir: Path, name: str = "deck", timeout: float | None
     if shutil.which("ngspice") is None:
         raise SimError("ngspice not found on PATH")
     init = spiceinit()
-    # ngspice is built with OpenMP: each run would start one thread per core while Ixla runs one
-    # deck per core (jobs()); on 2 cores two decks x two spinning threads took a 3 s P1dB deck to
-    # over 10 min.  One thread per deck unless IXLA_NGSPICE_THREADS says otherwise.
-    env = dict(os.environ, PDK=KIT_NAME, PDK_ROOT=str(kit_root().parent),
-               OMP_NUM_THREADS=os.environ.get("IXLA_NGSPICE_THREADS", "1"))
+    env = dict(os.environ, PDK=KIT_NAME, PDK_ROOT=str(kit_root().parent), OMP_NUM_THREADS=str(threads()))
     wd = scratch_dir(workdir, name)
     keep = True
     try:
         deck = wd / f"{name}.cir"
         deck.write_text(deck_text)
-        shutil.copy(init, wd / ".spiceinit")
+        (wd / ".spiceinit").write_text(init.read_text() + f"\n* Ixla: one thread per run\nset num_threads={threads()}\n")
         try:
             p = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, env=env, capture_output=True,
                                text=True, timeout=timeout)
