@@ -8,6 +8,7 @@
 #   make adc-sch-long          the long form (1024-sample sines, 5 bisections)
 #   make adc-pex               extracted view: kpex 2.5D RC of the comparator and the converter's
 #                              ladder, TICER reduction, column wiring -> build/adc/pex/slices_b6_pex.spice
+#   make adc-pex-meta          p_meta of the extracted comparator (its decision decks, every corner)
 #   make adc-pex-sim           adc_b6's table on the extracted slice array, typ first, then the
 #                              other corners -> build/results/adc_pex.json
 #   make adc-pex-check         the comparator leaf: full vs reduced vs schematic (threshold, decision)
@@ -18,7 +19,7 @@
 ADC_CONV_BS := 4 5 6
 
 .PHONY: adc adc-spice adc-cdl adc-gds adc-signoff adc-sch adc-sch-long adc-faults adc-check \
-        adc-datasheet test-adc adc-pex adc-pex-sim adc-pex-check
+        adc-datasheet test-adc adc-pex adc-pex-meta adc-pex-sim adc-pex-check
 all: adc
 
 adc: adc-spice adc-cdl adc-signoff adc-sch adc-pex-sim adc-faults adc-datasheet adc-check   ## the flash converter: netlists, layout, sign-off, benches, faults, datasheet, check
@@ -59,7 +60,12 @@ $(ADC_PEX_NET): $(BUILD)/cells/$(ADC_COMP_CELL)/$(ADC_COMP_CELL).gds $(DEPS_ixla
 	$(PY) -m ixla.blocks.adc.pex extract --b 6
 adc-pex: $(ADC_PEX_NET)                              ## extracted slice array of adc_b6 (kpex 2.5D RC leaves, reduced, column wiring)
 
-$(BUILD)/results/adc_pex.json: $(ADC_PEX_NET) $(DEPS_ixla.blocks.adc.adc_benches) $(DEPS_ixla.blocks.adc.pex)
+ADC_PEX_META := $(BUILD)/adc/pex/meta_pex.json
+$(ADC_PEX_META): $(ADC_PEX_NET) $(DEPS_ixla.blocks.adc.pex)
+	$(PY) -m ixla.blocks.adc.pex meta
+adc-pex-meta: $(ADC_PEX_META)                        ## p_meta of the extracted comparator: its decision decks at every corner
+
+$(BUILD)/results/adc_pex.json: $(ADC_PEX_NET) $(ADC_PEX_META) $(DEPS_ixla.blocks.adc.adc_benches) $(DEPS_ixla.blocks.adc.pex)
 	$(PY) -m ixla.blocks.adc.pex sim typ
 	$(PY) -m ixla.blocks.adc.pex sim $(ADC_PEX_CORNERS)
 adc-pex-sim: $(BUILD)/results/adc_pex.json           ## adc_b6's table on the extracted view (typ, then the other corners)

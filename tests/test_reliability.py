@@ -202,12 +202,13 @@ def test_ctrl_c_is_one_line_and_exit_130():
     p = subprocess.Popen(IXLA + ["noise", "--n", "4", "--ic", "1e-3", "--freq", "2e9",
                                  "--temp", str(temp)], stdout=subprocess.PIPE,
                          stderr=subprocess.PIPE, text=True)
-    t0 = time.time()
-    while time.time() - t0 < 30 and not (tag.is_dir() and any(tag.glob(".dc_hbt_unit.*"))):
+    # wait for the event, not for a number of seconds: the run's scratch folder appears (ngspice
+    # is starting in it), or the process ends without one (then the test fails)
+    while p.poll() is None and not (tag.is_dir() and any(tag.glob(".dc_hbt_unit.*"))):
         time.sleep(0.002)
-    assert tag.is_dir(), "the run never started"
+    assert p.poll() is None, f"the run ended before ngspice started: {p.communicate()[1][-500:]}"
     p.send_signal(signal.SIGINT)
-    _, err = p.communicate(timeout=60)
+    _, err = p.communicate()
     assert p.returncode == 130, err
     assert err.strip().splitlines() == ["ixla noise: interrupted"]
     assert not list(tag.glob(".dc_hbt_unit.*"))

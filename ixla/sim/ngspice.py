@@ -130,8 +130,11 @@ def threads() -> int:
     return int(v)
 
 
-# seconds one deck may run: the extracted LNA's P1dB transient takes ~10 min on one core
-TIMEOUT = float(os.environ.get("IXLA_SIM_TIMEOUT", 2400))
+# A safety stop for a hung run, not a limit on the work: every bench bounds its work by counts
+# (time points, runs, bisections), so no figure depends on how fast the machine is.  A deck still
+# running after this many seconds (IXLA_SIM_TIMEOUT; the longest, an extracted ADC static deck,
+# takes ~20 min on one core) stops its run with one line naming the deck, never a partial result.
+TIMEOUT = float(os.environ.get("IXLA_SIM_TIMEOUT", 6 * 3600))
 
 
 # files a deck promises: `wrdata <file> ...` and `print|echo ... > <file>` (literal names only)
@@ -200,7 +203,8 @@ def run(deck_text: str, workdir: Path, name: str = "deck", timeout: float | None
             p = subprocess.run(["ngspice", "-b", deck.name], cwd=wd, env=env, capture_output=True,
                                text=True, timeout=timeout)
         except subprocess.TimeoutExpired:
-            raise SimError(f"{deck}: ngspice did not finish within {timeout:.0f} s") from None
+            raise SimError(f"{workdir / deck.name}: safety stop, ngspice still running after {timeout:.0f} s "
+                           f"(IXLA_SIM_TIMEOUT); no result was kept") from None
         log = p.stdout + p.stderr
         logf = wd / f"{name}.log"
         logf.write_text(log)

@@ -590,11 +590,19 @@ def p_meta(corner: str, b: int = 6, live: bool = False) -> dict | None:
     flip-flop samples it T/2 later, so the residual shrinks by exp(-(T/2 - t_su)/tau) with the
     latch's tau (taken for the SR latch too: an estimate, the SR latch's own tau is not
     measured).  None when the comparator was not characterised at that corner."""
+    d = _comp_results(live)["decision"].get(comp_key(corner))
+    return p_meta_of(d, b) if d else None
+
+
+def comp_key(corner: str) -> str:
+    """The comparator benches' name of a spec corner: mos/temp/vdd (e.g. mos_tt/27/1.2)."""
     k = corner_of(corner)
-    key = f"{k['mos']}/{int(k['temp'])}/{k['vdd']:g}"
-    d = _comp_results(live)["decision"].get(key)
-    if not d:
-        return None
+    return f"{k['mos']}/{int(k['temp'])}/{k['vdd']:g}"
+
+
+def p_meta_of(d: dict, b: int = 6) -> dict:
+    """p_meta (per sample) from a comparator's decision figures d (comp_benches.decision_reduce:
+    tau, tau_in, dv_meta, p_meta), as p_meta() explains."""
     T = 1 / conditions()["fs"]
     tau = d["tau"] if not np.isfinite(d.get("tau_in", float("nan"))) else max(d["tau"], d["tau_in"])
     t_su = 0.1e-9

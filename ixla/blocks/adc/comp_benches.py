@@ -463,15 +463,13 @@ FORMS = {
 MC_SEED = 20261216
 
 
-def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int | None = None,
-            cached_only: bool | set = False):
+def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int | None = None):
     """Run the decks (bench, tag, params) in parallel on the cores this process may use.  Returns
-    ({key: Sim} of the decks that finished, {key: error message} of those that failed): one failed
-    deck costs its own figures, not the whole corner loop.  resume=True reuses a deck already run
-    in build/sim/<tag>/ when its text (which names the netlist by its content hash) is the same
-    and every file it writes is there; cached_only=True runs nothing new (a deck not already run
-    is reported as an error: collects what an interrupted run finished); a set of deck kinds
-    (key[0], e.g. {"dec"}) applies that to those kinds only."""
+    ({key: Sim} of the decks that finished, {key: error message} of those that failed); the
+    callers stop on any failure (no figure is reported from a run that lost decks).  resume=True
+    reuses a deck already run in build/sim/<tag>/ when its text (which names the netlist by its
+    content hash) is the same and every file it writes is there: an interrupted run goes on where
+    it stopped."""
     from concurrent.futures import ThreadPoolExecutor
 
     from ixla.sim.ngspice import BUILD as SIMBUILD
@@ -486,8 +484,6 @@ def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int |
             if deck.is_file() and log.is_file() and deck.read_text() == text and \
                     all((d / f).is_file() for f in promised_files(text)):
                 return Sim(deck, log.read_text())
-        if cached_only is True or (isinstance(cached_only, set) and key[0] in cached_only):
-            raise RuntimeError("not run (cached_only: no finished deck of this text)")
         return run_bench(bench, tg, **prm)
 
     sims, errors = {}, {}
@@ -502,11 +498,11 @@ def run_all(calls: list[tuple], keys: list, resume: bool = False, workers: int |
 
 
 def characterize(form: str = "short", p: comp.CompParams | None = None, netlist: Path | None = None,
-                 out: Path | None = None, corners=None, resume: bool | None = None,
-                 cached_only: bool | set = False) -> dict:
+                 out: Path | None = None, corners=None, resume: bool | None = None) -> dict:
     """Run every comparator bench over the form's corners and reduce them (JSON-able dict).  A
-    deck that fails is listed under "errors" and its figures are missing (None); resume (default:
-    the long form) reuses identical decks already run (run_all)."""
+    deck that fails stops the run with one error naming it (nothing is written: no figure goes
+    missing); resume (default: the long form) reuses identical decks already run (run_all), so a
+    run started again goes on where the last one stopped."""
     import time
     t_start = time.time()
     resume = form == "long" if resume is None else resume
@@ -551,7 +547,11 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
     # Carlo sets in corner order (typical first): an interrupted run keeps whole corners
     order = sorted(range(len(keys)), key=lambda i: {"dec": 0, "mc": 2}.get(keys[i][0], 1))
     keys, calls = [keys[i] for i in order], [calls[i] for i in order]
-    sims, errors = run_all(calls, keys, resume=resume or cached_only, cached_only=cached_only)
+    sims, errors = run_all(calls, keys, resume=resume)
+    if errors:
+        k, e = next(iter(errors.items()))
+        raise RuntimeError(f"comparator {form} form: {len(errors)} of {len(calls)} decks failed, "
+                           f"first {'/'.join(map(str, k))}: {e}")
 
     def red(k, fn, *args):
         return fn(sims[k], *args) if k in sims else None
@@ -597,10 +597,7 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
                  shapiro_p_raw=_shapiro(raw), shapiro_p_trim=_shapiro(tr),
                  yield_trim=linearity_yield(float(tr.std(ddof=1)) / q, n=40_000))
     res["mc"] = mc
-    res["errors"] = {" ".join("/".join(map(str, x)) if isinstance(x, tuple) else str(x) for x in k): v
-                     for k, v in errors.items()}
-    res["run"] = dict(decks=len(calls), failed=len(errors), workers=jobs(), wall_s=round(time.time() - t_start, 1),
-                      cached_only=sorted(cached_only) if isinstance(cached_only, set) else cached_only)
+    res["run"] = dict(decks=len(calls), workers=jobs(), wall_s=round(time.time() - t_start, 1))
     if out:
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(out).write_text(json.dumps(res, indent=1))
@@ -804,10 +801,7 @@ def write_doc(res: dict, md: Path) -> Path:
     text = md.read_text()
     table, fails = summary_md(res)
     run = res.get("run", {})
-    how = (f"collected from the finished decks of interrupted runs (`cached_only`): {run.get('failed', '?')} of "
-           f"{run.get('decks', '?')} decks not run, listed under the tables" if run.get("cached_only") else
-           f"{run.get('decks', '?')} decks, {run.get('failed', '?')} failed, {run.get('wall_s', 0) / 60:.0f} min wall "
-           f"on {run.get('workers', '?')} cores")
+    how = f"{run.get('decks', '?')} decks, every one finished"
     head = (f"Generated by `python -m ixla.blocks.adc.comp_benches doc` from `build/results/adc_comp_{res['form']}.json` "
             f"({len(res['corners'])} corners; {how}).\n\n"
             f"Worst case over the corners:\n\n{table}\nEvery corner:\n\n")
@@ -877,7 +871,7 @@ def main(argv=None) -> int:
         print(write_doc(res, ROOT / "docs" / "adc_comparator.md"))
     print(report_md(res))
     print(summary_md(res)[0])
-    return 1 if res.get("errors") else 0
+    return 0
 
 
 if __name__ == "__main__":

@@ -508,15 +508,55 @@ def merge(parts: list[Path], out: Path) -> dict:
     order = list(AB.spec_corners())
     doc["corners"] = {k: doc["corners"][k] for k in order if k in doc["corners"]}
     # characterize's p_meta comes from the schematic comparator's decision figures (comp_record):
-    # not a figure of the extracted view (its latch is 1.6-1.9x slower at typ, leaf_checks)
+    # not a figure of the extracted view (its latch is 1.6-1.9x slower at typ, leaf_checks); the
+    # extracted comparator's own decision decks (meta(), `make adc-pex-meta`) give it
+    m = json.loads(META.read_text())["corners"] if META.is_file() else {}
     for k in doc["corners"]:
-        doc["corners"][k]["p_meta"] = None
-    doc["p_meta_note"] = "not measured on the extracted comparator (characterize's p_meta is the schematic's)"
+        doc["corners"][k]["p_meta"] = m[k]["p_meta"] if k in m else None
+        if k in m:
+            doc["detail"].setdefault(k, {})["meta"] = m[k]
+    doc["p_meta_note"] = (f"from the extracted comparator's decision decks ({META.name})" if m else
+                          f"no {META.name}: run `python -m ixla.blocks.adc.pex meta` (make adc-pex-meta)")
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")
     tmp.write_text(json.dumps(doc, indent=1, default=float))
     tmp.replace(out)
     return doc
+
+
+META = WORK / "meta_pex.json"
+
+
+def meta(corners: list[str] | None = None, b: int = 6, log=print) -> Path:
+    """p_meta of the extracted comparator (the reduced kpex leaf) at the spec's corners: the
+    schematic's decision deck (comp_benches.decision_calls: +-1/4 LSB, then inputs from 1 mV down
+    to 10 uV) on the extracted leaf, its regeneration tau, tau_in and dv_meta, and p_meta as
+    adc_benches.p_meta_of derives it.  Every corner is run; a deck that fails stops the step
+    (no partial record) -> build/adc/pex/meta_pex.json."""
+    from ixla.blocks.adc import adc_benches as AB
+    from ixla.blocks.adc import comp_benches as CB
+    p = comp.design()
+    red = (WORK / f"{comp.cell_name(p)}.pex_red.spice").resolve()
+    if not red.is_file():
+        raise FileNotFoundError(f"{red}: run `make adc-pex` (python -m ixla.blocks.adc.pex extract)")
+    corners = corners or list(AB.spec_corners())
+    spec_c = {co: AB.corner_of(co) for co in corners}
+    calls = [CB.decision_calls(red, p, (k["mos"], int(k["temp"]), k["vdd"]), name="pexdec")
+             for k in spec_c.values()]
+    log(f"adc pex meta: decision decks of the extracted comparator at {len(calls)} corners")
+    sims, err = CB.run_all(calls, corners, resume=True)
+    if err:
+        raise RuntimeError("adc pex meta: " + "; ".join(f"{k}: {v}" for k, v in err.items()))
+    out = {}
+    for co, k in spec_c.items():
+        d = CB.decision_reduce(sims[co], (k["mos"], int(k["temp"]), k["vdd"]))
+        out[co] = dict(AB.p_meta_of(d, b), decision={x: d[x] for x in ("tau", "tau_in", "dv_meta", "p_meta")})
+        log(f"adc pex meta {co}: tau {d['tau'] * 1e12:.1f} ps, p_meta {out[co]['p_meta']:.3g}")
+    META.parent.mkdir(parents=True, exist_ok=True)
+    tmp = META.with_suffix(".tmp")
+    tmp.write_text(json.dumps(dict(netlist=str(red), corners=out), indent=1, default=float))
+    tmp.replace(META)
+    return META
 
 
 def sim(corners: list[str], b: int = 6, form: str = "short", log=print) -> dict:
@@ -553,11 +593,10 @@ def static_only(corners: list[str], b: int = 6, form: str = "short", log=print, 
     calls = [AB.static_call(b, co, f"{tag0}_static_{co}", netlist=net, nbis=f["nbis"]) for co in corners]
     t0 = time.time()
     sims, err = CB.run_all(calls, corners, resume=True)
+    if err:
+        raise RuntimeError("adc pex static: " + "; ".join(f"{k}: {v}" for k, v in err.items()))
     out = {}
     for co in corners:
-        if co not in sims:
-            log(f"adc pex static {co}: {err.get(co)}")
-            continue
         s = AB.static_reduce(sims[co], b, AB.corner_of(co)["vdd"], nbis=f["nbis"])
         ok = s["at_bracket_edge"] == 0 and s["missing_codes"] == 0
         out[co] = dict(dnl_max_lsb=s["dnl_max_lsb"], inl_max_lsb=s["inl_max_lsb"], missing_codes=s["missing_codes"],
@@ -566,8 +605,8 @@ def static_only(corners: list[str], b: int = 6, form: str = "short", log=print, 
                        code_range_hit=s["code_range_hit"], gain_error=s["gain_error"], codes=s["codes"],
                        thresholds=s["thresholds"], raw=s["raw"])
     path = WORK / f"static_{variant}_{'_'.join(corners)}.json"
-    path.write_text(json.dumps(dict(form=form, b=b, view="pex", variant=variant, corners=out, seconds=time.time() - t0,
-                                    errors=err), indent=1, default=float))
+    path.write_text(json.dumps(dict(form=form, b=b, view="pex", variant=variant, corners=out, seconds=time.time() - t0),
+                               indent=1, default=float))
     log(f"adc pex static {corners}: {path} in {time.time() - t0:.0f} s")
     return path
 
@@ -575,7 +614,8 @@ def static_only(corners: list[str], b: int = 6, form: str = "short", log=print, 
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m ixla.blocks.adc.pex")
-    ap.add_argument("step", choices=["extract", "validate", "sim", "static", "static-leaves", "taps", "timing"])
+    ap.add_argument("step", choices=["extract", "validate", "meta", "sim", "static", "static-leaves", "taps",
+                                     "timing"])
     ap.add_argument("--b", type=int, default=6)
     ap.add_argument("corners", nargs="*")
     a = ap.parse_args(argv)
@@ -588,6 +628,8 @@ def main(argv=None) -> int:
                             for k in (0.5, 1.0)}
         (WORK / "leaf_checks.json").write_text(json.dumps(r, indent=1, default=float))
         print(json.dumps(r, indent=1, default=float))
+    elif a.step == "meta":
+        print(meta(a.corners or None, a.b))
     elif a.step == "sim":
         sim(a.corners or ["typ"], a.b)
     elif a.step == "static":

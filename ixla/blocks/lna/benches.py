@@ -21,7 +21,7 @@ import numpy as np
 from ixla import BUILD, SPEC
 from ixla.blocks.lna.chip import DESIGN, MC_HZ, P1DB_HZ
 from ixla.blocks.lna.netlist import LnaParams, cell_name, devices, write
-from ixla.sim.ngspice import SimError, run_many
+from ixla.sim.ngspice import SimError, run_many, write_atomic
 
 K, T0 = 1.380649e-23, 290.0
 
@@ -589,7 +589,10 @@ def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "s
     """Every corner of the spec's PVT matrix (ixla.check.spec.pvt_matrix) through the AC/noise/
     DC benches (those of PVT_BENCHES, one pvt_lna.cir run per process corner covering its
     temperatures and supplies), in parallel; writes build/results/<block>_pvt_<view>.json
-    ({corners: {name: figures}}) and returns its corners."""
+    ({corners: {name: figures}}) and returns its corners.  Every finished deck goes at once into
+    the progress file beside it (<...>.partial.json, read back by resume); the results file is
+    written only when every corner asked for ran, and a deck that fails stops the run with one
+    error naming it (no corner is dropped from a record)."""
     import time
     from ixla.check import spec as spec_mod
     from ixla.errors import UsageError
@@ -608,11 +611,13 @@ def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "s
     cell = cell or cell_name(params.n, chip.block)
     band = chip.band
     out = pvt_results(chip, view)
+    progress = out.with_suffix(".partial.json")
     res: dict = {}
-    if resume and out.is_file():          # keep what an earlier run of the same matrix measured
-        old = json.loads(out.read_text())
-        if old.get("form") == form and old.get("netlist") == str(netlist):
-            res = {k: v for k, v in old["corners"].items() if k in matrix}
+    for prev in (out, progress) if resume else ():   # keep what an earlier run of the same matrix measured
+        if prev.is_file():
+            old = json.loads(prev.read_text())
+            if old.get("form") == form and old.get("netlist") == str(netlist):
+                res.update({k: v for k, v in old["corners"].items() if k in matrix})
     groups: dict = {}
     for name, c in matrix.items():
         if name in res or (temps is not None and c["temp"] not in temps):
@@ -634,9 +639,9 @@ def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "s
                       dict(netlist=Path(netlist).resolve(), cell=cell, corner=corner_block(proc), temp=proc["temp"],
                            match=match_netlist(dsg["match"]), vcc=dsg["vcc"], iref=params.iref,
                            points=_pvt_points(points, dsg, band, fm))))
-    # each finished deck is written at once (a long run that stops keeps what it measured;
-    # record_worst states the coverage); the decks of the slow 125 C operating points
-    # (self-heating: gmin stepping, ~1-2 min each on a loaded machine) interleave with the others
+    # each finished deck is written at once into the progress file (a run that stops keeps what
+    # it measured, resume goes on from there); the decks of the slow 125 C operating points
+    # (self-heating: gmin stepping) interleave with the others
     from concurrent.futures import ThreadPoolExecutor, as_completed
     from ixla.sim.ngspice import jobs, run_bench
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -655,9 +660,15 @@ def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "s
                 c = matrix[n]
                 res[n] = {"vcc_v": _vcc(dsg, c), "temp_c": c["temp"], "iref_a": params.iref,
                           **pvt_figures(sim, k, c["temp"], params, band)}
-            out.write_text(json.dumps({"form": form, "view": view, "netlist": str(netlist), "matrix": len(matrix),
-                                       "seconds": round(time.monotonic() - t0, 1), "failed": failed,
-                                       "corners": res}, indent=0))
+            write_atomic(progress, json.dumps({"form": form, "view": view, "netlist": str(netlist),
+                                               "matrix": len(matrix), "corners": res}, indent=0))
+    if failed:
+        raise SimError(f"PVT matrix of {chip.block} ({view}): {len(failed)} deck(s) failed, the results file "
+                       f"is not written (`--resume` goes on from {progress.name}); first: {failed[0]}")
+    write_atomic(out, json.dumps({"form": form, "view": view, "netlist": str(netlist), "matrix": len(matrix),
+                                  "temps": temps, "seconds": round(time.monotonic() - t0, 1), "corners": res},
+                                 indent=0))
+    progress.unlink(missing_ok=True)
     return res
 
 
@@ -703,12 +714,11 @@ def record_worst(chip=None, views: tuple[str, ...] = ("sch", "pex")) -> Path:
             raise UsageError(f"{p}: no matrix results; run the long form first (make lna-pvt)")
         d = json.loads(p.read_text())
         n, full = len(d["corners"]), len(spec_mod.pvt_matrix(chip.spec))
-        if n == 0:
-            raise UsageError(f"{p}: no corner measured; run the long form first (make lna-pvt)")
-        temps = sorted({c["temp_c"] for c in d["corners"].values()})
-        lines.append(f"# {view_name.get(v, v)}: {n} of the matrix's {full} corners"
-                     + ("" if n == full else f" (INCOMPLETE: temperatures covered {temps}; 125 C by the named corners)")
-                     + f", {d['form']} form, {d['seconds']:.0f} s, {Path(d['netlist']).name}")
+        if n != full:
+            raise UsageError(f"{p}: {n} of the matrix's {full} corners; the worst corners are recorded from the "
+                             f"whole matrix only (make lna-pvt, without --temps)")
+        lines.append(f"# {view_name.get(v, v)}: all {full} corners of the matrix, {d['form']} form, "
+                     f"{Path(d['netlist']).name}")
         for rid, w in worst_of(chip.spec, d["corners"]).items():
             rows.setdefault(rid, {})[view_name.get(v, v)] = w
     head = [f"# Worst corners of spec/{chip.block}.yaml's PVT matrix per row and view: generated by",
