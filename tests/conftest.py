@@ -1,8 +1,34 @@
-"""Shared, session-wide results of the short-form flow, and the unmet list printed at the end
-of every run (also when it is empty: "unmet: none")."""
+"""Shared, session-wide results of the short-form flow; at the end of every run the table of
+stage times (one stage per test file: its tests' set-up, call and tear-down, so a session
+fixture counts in the file that first uses it) with the total, and the unmet list (also when it
+is empty: "unmet: none")."""
+import os
+import time
+from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
+
+_STAGES: dict = defaultdict(lambda: [0.0, 0])     # test file -> [seconds, tests]
+_T0 = time.monotonic()
+
+
+def pytest_runtest_logreport(report):
+    st = _STAGES[report.nodeid.split("::")[0]]
+    st[0] += report.duration
+    st[1] += report.when == "call"
+
+
+def stage_table() -> list[str]:
+    """The stage-time table: seconds per test file, longest first, and the session's wall time."""
+    cpus = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+    wall = time.monotonic() - _T0
+    rows = sorted(_STAGES.items(), key=lambda kv: -kv[1][0])
+    out = [f"{'stage (test file)':44s} {'tests':>5s} {'seconds':>8s} {'share':>6s}"]
+    out += [f"{f:44s} {n:5d} {s:8.0f} {100 * s / max(wall, 1e-9):5.1f}%" for f, (s, n) in rows]
+    out.append(f"{'total (wall, collection included)':44s} {sum(n for _, n in _STAGES.values()):5d} "
+               f"{wall:8.0f}   on {cpus} CPU(s), load average {os.getloadavg()[0]:.1f}")
+    return out
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -18,6 +44,9 @@ def pytest_terminal_summary(terminalreporter):
     left += [f"{b} {v} view (make adc-pex-sim)" for b, v in sorted(um.ADC_VIEWS_DEFERRED if um else [])]
     if left:
         terminalreporter.write_line("held by the main job's make check, not by this run: " + "; ".join(left))
+    terminalreporter.section("stage times")
+    for line in stage_table():
+        terminalreporter.write_line(line)
 
 
 @pytest.fixture(scope="session")
