@@ -329,6 +329,20 @@ def markdown(recs: list[dict], meta: dict) -> str:
     return "\n".join(L) + "\n"
 
 
+def hand_sections(md: Path) -> str:
+    """The sections of an existing bench.md whose heading says it is written by hand (the CI and
+    generator measurements): kept, in order, after the generated part."""
+    if not md.is_file():
+        return ""
+    out, keep = [], False
+    for line in md.read_text().splitlines(keepends=True):
+        if line.startswith("## "):
+            keep = "written by hand" in line
+        if keep:
+            out.append(line)
+    return ("\n" + "".join(out)) if out else ""
+
+
 def main(argv=None) -> int:
     import argparse
     ap = argparse.ArgumentParser(prog="python -m ixla.bench", description=__doc__.split("\n")[0])
@@ -355,7 +369,7 @@ def main(argv=None) -> int:
     meta = dict(cpus=len(os.sched_getaffinity(0)), machine=platform.machine(), python=platform.python_version(),
                 date=time.strftime("%Y-%m-%d"), wall_s=time.monotonic() - t0, ns=ns)
     (OUT / "bench.json").write_text(json.dumps(dict(meta=meta, stages=rec), indent=1))
-    a.out.write_text(markdown(rec, meta))
+    a.out.write_text(markdown(rec, meta) + hand_sections(a.out))
     print(f"-> {a.out} ({OUT / 'bench.json'})")
     return 0
 

@@ -39,9 +39,10 @@ def pytest_terminal_summary(terminalreporter):
     except Exception as e:                       # an unreadable list is itself a failure
         terminalreporter.write_line(f"unmet: list unreadable: {e}")
     import sys
-    gen, um = sys.modules.get("test_lna_generator"), sys.modules.get("test_unmet")
+    gen = sys.modules.get("test_lna_generator")
     left = [f"chip {c} (make lna-chips)" for c in (gen.DEFERRED if gen else [])]
-    left += [f"{b} {v} view (make adc-pex-sim)" for b, v in sorted(um.ADC_VIEWS_DEFERRED if um else [])]
+    import ci_scope
+    left += ci_scope.describe()
     if left:
         terminalreporter.write_line("held by the main job's make check, not by this run: " + "; ".join(left))
     terminalreporter.section("stage times")
@@ -92,11 +93,13 @@ def lna_pex(lna_layout):
 
 @pytest.fixture(scope="session")
 def adc_sch(tmp_path_factory):
-    """The flash converter adc_b6's table, short form, every corner of spec/adc.yaml, on the
-    schematic slice array (ixla.blocks.adc.adc_benches.characterize)."""
+    """The flash converter adc_b6's table, short form, on the schematic slice array
+    (ixla.blocks.adc.adc_benches.characterize) at the corners CI holds (tests/ci_scope.py:
+    typical and the two extremes; `make adc-sch` runs every corner)."""
     from ixla.blocks.adc import adc_benches as ab
+    import ci_scope
     out = tmp_path_factory.mktemp("adc_sch") / "adc_sch.json"
-    return ab.characterize("short", 6, out=out, resume=False)
+    return ab.characterize("short", 6, corners=list(ci_scope.ADC_CORNERS), out=out, resume=False)
 
 
 @pytest.fixture(scope="session")

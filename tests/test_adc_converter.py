@@ -1,6 +1,7 @@
 """The flash converter adc_b<B> (issue 13), short form: its netlists, its layout signed off (adc_b4:
 the kit's full DRC without density and deep LVS; adc_b6: deep LVS), and the table's figures of
-adc_b6 on the schematic slice array at every corner (tests/conftest.py: adc_sch, adc_layout).
+adc_b6 on the schematic slice array at the corners CI holds, typical and the two extremes
+(tests/ci_scope.py; tests/conftest.py: adc_sch, adc_layout; `make adc-sch` runs every corner).
 Each figure asserted here is a measured one; the rows the design misses stand in
 spec/unmet.yaml (tests/test_unmet.py holds the list to this run)."""
 import math
@@ -11,7 +12,7 @@ import pytest
 from ixla.blocks.adc import adc_benches as ab
 from ixla.blocks.adc import converter as C
 from ixla.blocks.adc import encoder as E
-from ixla.check import spec as spec_mod
+import ci_scope
 
 
 def test_netlist_ports_and_hierarchy():
@@ -46,9 +47,10 @@ def test_layout_signed_off(adc_layout):
     assert adc_layout["results"]["corners"]["layout"]["area"] == a[6]
 
 
-def test_static_transfer_every_corner(adc_sch):
+def test_static_transfer_at_the_ci_corners(adc_sch):
     q = ab.lsb(6)
-    for co in spec_mod.load("adc")["corners"]:
+    assert sorted(adc_sch["corners"]) == sorted(ci_scope.ADC_CORNERS)
+    for co in ci_scope.ADC_CORNERS:
         f, d = adc_sch["corners"][co], adc_sch["detail"][co]
         th = np.array(d["thresholds"])
         assert len(th) == 63 and np.all(np.isfinite(th))

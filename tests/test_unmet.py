@@ -13,6 +13,7 @@ from ixla.check import spec as spec_mod
 from ixla.check import unmet
 from ixla.check.table import evaluate, expected, key
 from ixla.errors import UsageError
+import ci_scope
 from test_lna_generator import DEFERRED, chip_results, chip_runs  # noqa: F401  (session fixtures: the generated chips)
 
 IXLA = [sys.executable, "-m", "ixla"]
@@ -31,7 +32,7 @@ def block_results(lna_results, chip_results, adc_sch, adc_layout):
     """This run's short-form results of every block with a spec.  adc: adc_b6's schematic table
     at every corner and its layout area (tests/conftest.py: adc_sch, adc_layout); its extracted
     view (kpex of the leaves + the column's wiring, `make adc-pex-sim`: hours of ngspice on the
-    extracted slice array) is the main job's, and `make check` holds its entries (ADC_VIEWS_DEFERRED).  lna_wb,
+    extracted slice array) is the main job's, and `make check` holds its entries (tests/ci_scope.py).  lna_wb,
     lna_gnss, lna_2g4 (generated chips): `ixla lna` signs lna_2g4 off from its committed design
     record in tests/test_lna_generator.py (session fixture chip_results), the others count when
     `make lna-chips` left fresh results (else they are DEFERRED to the main job's `make check`)."""
@@ -39,12 +40,10 @@ def block_results(lna_results, chip_results, adc_sch, adc_layout):
     return {"lna": lna_results, "adc": adc, **chip_results}
 
 
-ADC_VIEWS_DEFERRED = {("adc", "extracted")}     # (block, view) this run does not simulate: make check holds them
-
-
 def test_unmet_list_equals_the_failing_checks(block_results):
     """Every FAIL of this run is listed, and every listed entry still fails, block by block, over
-    the views this run simulated (every view of every block but ADC_VIEWS_DEFERRED)."""
+    the (view, corner) checks this run simulated: every one but those tests/ci_scope.py defers to
+    the main job's make check (which holds them against complete results)."""
     assert set(block_results) | set(DEFERRED) == set(spec_mod.blocks()), "a block with a spec has no results fixture here"
     assert set(DEFERRED) <= {"lna_wb", "lna_gnss"}, DEFERRED          # only generated chips, never lna or adc
     entries = unmet.load()
@@ -52,10 +51,13 @@ def test_unmet_list_equals_the_failing_checks(block_results):
         spec = spec_mod.load(block)
         rows = evaluate(spec, res)
         assert len(rows) == expected(spec)
-        deferred_views = {v for b, v in ADC_VIEWS_DEFERRED if b == block}
-        assert not deferred_views & set(res), f"{block}: {deferred_views} ran here: hold it here"
-        rows = [x for x in rows if x["view"] not in deferred_views]
-        new, stale = unmet.compare(rows, [e for e in entries if e["view"] not in deferred_views], [block])
+        ran = {(v, c) for v, cs in res.items() for c in cs}
+        held = [x for x in rows if not ci_scope.is_deferred(block, x["view"], x["corner"])]
+        assert {(x["view"], x["corner"]) for x in held} <= ran, f"{block}: a check this run must hold did not run"
+        assert not {(v, c) for v, c in ran if ci_scope.is_deferred(block, v, c)}, \
+            f"{block}: a deferred check ran here: hold it here (tests/ci_scope.py)"
+        new, stale = unmet.compare(held, [e for e in entries if not ci_scope.is_deferred(block, e["view"], e["corner"])],
+                                   [block])
         assert not new, f"{block}: failing checks missing from spec/unmet.yaml: {sorted(new)[:5]}"
         assert not stale, f"{block}: spec/unmet.yaml entries that pass now (remove them): {sorted(stale)[:5]}"
     assert expected(spec_mod.load("lna")) == 265     # 12 corners (5 named, 7 recorded worst), 19 rows (res rows: 2 x 12 x 2 views)

@@ -49,15 +49,17 @@ def subckt_ports(cdl: str | Path, top: str) -> list[str]:
     raise PexError(f"{cdl}: no .SUBCKT {top}")
 
 
-def run_kpex(gds: Path, top: str, cdl: Path | None, run_dir: Path, timeout: float = 1800) -> Path:
-    """Run kpex 2.5D RC (kit devices black-boxed) on gds/top; return its SPICE netlist."""
+def run_kpex(gds: Path, top: str, cdl: Path | None, run_dir: Path, timeout: float = 6 * 3600) -> Path:
+    """Run kpex 2.5D RC (kit devices black-boxed) on gds/top; return its SPICE netlist.  Its threads:
+    the CPUs this process may use (at most 4); the timeout is a safety stop for a hung run only."""
+    from ixla.sim.ngspice import jobs
     run_dir.mkdir(parents=True, exist_ok=True)
     raw = run_dir / f"{top}.kpex.spice"
     if raw.exists():
         raw.unlink()
     cmd = [str(kpex_python()), str(WRAPPER), "extract", "--pdk", "ihp_sg13g2",
            "--gds", str(gds), "--cell", top, "--2.5D", "--mode", "RC", "--blackbox", "true",
-           "--threads", str(max(1, min(4, os.cpu_count() or 1))),
+           "--threads", str(min(4, jobs())),
            "--log-level", "warning",      # kpex otherwise prints every R and C (minutes on big cells)
            "--out-dir", str(run_dir), "--out-netlist", str(raw)]
     if cdl is not None:
@@ -66,7 +68,7 @@ def run_kpex(gds: Path, top: str, cdl: Path | None, run_dir: Path, timeout: floa
     try:
         p = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise PexError(f"kpex on {gds}:{top} did not finish within {timeout:.0f} s") from None
+        raise PexError(f"kpex on {gds}:{top}: safety stop, still running after {timeout:.0f} s; no netlist kept") from None
     log = run_dir / "kpex_run.log"
     log.write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not raw.is_file():
