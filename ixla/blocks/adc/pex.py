@@ -512,7 +512,7 @@ def merge(parts: list[Path], out: Path) -> dict:
     # extracted comparator's own decision decks (meta(), `make adc-pex-meta`) give it
     m = json.loads(META.read_text())["corners"] if META.is_file() else {}
     for k in doc["corners"]:
-        doc["corners"][k]["p_meta"] = m[k]["p_meta"] if k in m else None
+        doc["corners"][k]["p_meta"] = m[k].get("p_meta") if k in m else None
         if k in m:
             doc["detail"].setdefault(k, {})["meta"] = m[k]
     doc["p_meta_note"] = (f"from the extracted comparator's decision decks ({META.name})" if m else
@@ -531,8 +531,9 @@ def meta(corners: list[str] | None = None, b: int = 6, log=print) -> Path:
     """p_meta of the extracted comparator (the reduced kpex leaf) at the spec's corners: the
     schematic's decision deck (comp_benches.decision_calls: +-1/4 LSB, then inputs from 1 mV down
     to 10 uV) on the extracted leaf, its regeneration tau, tau_in and dv_meta, and p_meta as
-    adc_benches.p_meta_of derives it.  Every corner is run; a deck that fails stops the step
-    (no partial record) -> build/adc/pex/meta_pex.json."""
+    adc_benches.p_meta_of derives it; where the decision time does not grow with 1/|vid|
+    (tau_in <= 0: the inputs missed the threshold) p_meta is None with the reason.  Every corner
+    is run; a deck that fails stops the step (no partial record) -> build/adc/pex/meta_pex.json."""
     from ixla.blocks.adc import adc_benches as AB
     from ixla.blocks.adc import comp_benches as CB
     p = comp.design()
@@ -550,7 +551,18 @@ def meta(corners: list[str] | None = None, b: int = 6, log=print) -> Path:
     out = {}
     for co, k in spec_c.items():
         d = CB.decision_reduce(sims[co], (k["mos"], int(k["temp"]), k["vdd"]))
-        out[co] = dict(AB.p_meta_of(d, b), decision={x: d[x] for x in ("tau", "tau_in", "dv_meta", "p_meta")})
+        dec = {x: d[x] for x in ("tau", "tau_in", "dv_meta", "p_meta")}
+        if not d["tau_in"] > 0:
+            # the decision time does not grow as the input shrinks: the small inputs (1 mV .. 10 uV
+            # about 0 V) do not straddle this comparator's threshold, so the deck saw no
+            # metastable decision and dv_meta is no measurement
+            out[co] = dict(p_meta=None, decision=dec, note=(
+                f"tau_in {d['tau_in'] * 1e12:.2f} ps: the decision time does not grow with 1/|vid|; the deck's small "
+                "inputs about 0 V miss the extracted comparator's threshold (its systematic offset and history "
+                "effect), so no metastable decision was seen"))
+            log(f"adc pex meta {co}: no metastable decision seen (tau_in {d['tau_in'] * 1e12:.2f} ps): p_meta not derived")
+            continue
+        out[co] = dict(AB.p_meta_of(d, b), decision=dec)
         log(f"adc pex meta {co}: tau {d['tau'] * 1e12:.1f} ps, p_meta {out[co]['p_meta']:.3g}")
     META.parent.mkdir(parents=True, exist_ok=True)
     tmp = META.with_suffix(".tmp")
