@@ -143,3 +143,14 @@ def test_unmet_entry_needs_every_key(tmp_path):
     with pytest.raises(UsageError, match="needs exactly the keys"):
         unmet.load(p)
     assert key({"block": "b", "row": "r", "corner": "c", "view": "v"}) == ("b", "r", "c", "v")
+
+
+def test_no_entry_stands_for_a_run_cut_by_time():
+    """Issue 18: every figure is bounded by counts, never by seconds, so no entry of the list may
+    stand for a run that was stopped by a clock (a timebox, a time limit, a run that did not
+    finish): each entry is a measured failure or a stated reason that is not the machine's speed."""
+    words = ("timebox", "did not finish", "within the time", "time limit", "ran out of time", "not run in this session",
+             "cut at ", "in this session")
+    bad = [(e["block"], e["row"], e["corner"], e["view"]) for e in unmet.load()
+           if any(w in (e["why"] + " " + e["plan"]).lower() for w in words)]
+    assert not bad, f"entries that stand for a run cut by time: {bad[:5]}"
