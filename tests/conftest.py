@@ -50,20 +50,50 @@ def pytest_terminal_summary(terminalreporter):
         terminalreporter.write_line(line)
 
 
-@pytest.fixture(scope="session")
-def lna_sch():
-    """Every LNA bench, short form, every corner of spec/lna.yaml, on the generated schematic."""
+# ---------------------------------------------------------------- the long sign-off runs
+# The session's long runs (the converter's table, the LNA's extraction and post-layout benches,
+# the layouts' DRC and LVS, the generator's run on the user table) start together when the first
+# test starts, in background threads (the generator in its own process), so that a serial step of
+# one (an extraction, a DRC deck, Python) overlaps the simulations of another and both cores
+# stay busy; each fixture below then waits for its own run.  Results do not depend on the order
+# (every run has its own folders and fixed inputs).  Tests that change this process's shared
+# state (environment variables, module globals, the kit lookup's cache) carry the marker
+# `process_state`: they run last, once every background run has finished.
+_POOL = ThreadPoolExecutor(max_workers=4, thread_name_prefix="signoff")
+_RUNS: dict = {}
+
+
+def _run(name: str, fn, *args):
+    if name not in _RUNS:
+        _RUNS[name] = _POOL.submit(fn, *args)
+    return _RUNS[name]
+
+
+@pytest.hookimpl(trylast=True)             # after -k / -m deselection
+def pytest_collection_modifyitems(config, items):
+    late = [it for it in items if it.get_closest_marker("process_state")]
+    items[:] = [it for it in items if not it.get_closest_marker("process_state")] + late
+    config.stash[_USED] = set().union(*(set(it.fixturenames) for it in items)) if items else set()
+
+
+_USED = pytest.StashKey[set]()
+
+
+def pytest_runtest_setup(item):
+    if item.get_closest_marker("process_state"):
+        for f in list(_RUNS.values()):
+            f.exception()                    # wait; a failed run is reported by its own fixture
+
+
+def _lna_sch():
     from ixla.blocks.lna import benches as lb
     return lb.characterize(form="short", view="sch_test", write_json=False)
 
 
-@pytest.fixture(scope="session")
-def lna_layout(tmp_path_factory):
-    """The design's LNA layout with its layout CDL, the kit's full DRC (no density) and LVS."""
+def _lna_layout(root):
     from ixla.blocks.lna import layout as lna
     from ixla.signoff.drc import run_drc
     from ixla.signoff.lvs import run_lvs
-    root = tmp_path_factory.mktemp("lna_signoff")
     n, ic, kw = lna.design_kw()
     cell = lna.lna_layout(n, ic, **kw)
     gds, cdl = root / f"{cell.name}.gds", root / f"{cell.name}_layout.cdl"
@@ -76,14 +106,11 @@ def lna_layout(tmp_path_factory):
     return {"root": root, "n": n, "gds": gds, "cdl": cdl, "top": cell.name, "drc": drc, "lvs": lvs}
 
 
-@pytest.fixture(scope="session")
-def lna_pex(lna_layout):
-    """The extracted LNA (kpex 2.5D RC), its reduced RC network (ixla.signoff.reduce, as the
-    flow does) and every bench on the reduced one, short form, every corner."""
+def _lna_pex(layout_run):
     from ixla.blocks.lna import benches as lb
     from ixla.blocks.lna import signoff as so
     from ixla.signoff.reduce import reduce
-    lay = lna_layout
+    lay = layout_run.result()
     out = so.extract(lay["gds"], lay["top"], lay["cdl"], lay["root"] / "pex.spice")
     red = lay["root"] / "pex_red.spice"
     reduce(out, red)
@@ -91,19 +118,72 @@ def lna_pex(lna_layout):
     return {"netlist": out, "reduced": red, "corners": figs}
 
 
+def _adc_sch(root):
+    import ci_scope
+    from ixla.blocks.adc import adc_benches as ab
+    return ab.characterize("short", 6, corners=list(ci_scope.ADC_CORNERS), out=root / "adc_sch.json",
+                           resume=False, log=lambda *_: None)
+
+
+def _adc_layout(root):
+    from ixla.blocks.adc import converter_layout as cl
+    return cl.signoff(root, drc_bits=(4,), lvs_bits=(4, 6))
+
+
+@pytest.fixture(scope="session", autouse=True)
+def _long_runs(request, tmp_path_factory):
+    """Start, at the first test, the long runs that the collected tests use (longest first)."""
+    used = request.config.stash.get(_USED, set())
+    if "adc_sch" in used:
+        _run("adc_sch", _adc_sch, tmp_path_factory.mktemp("adc_sch"))
+    if used & {"lna_layout", "lna_pex"}:
+        lay = _run("lna_layout", _lna_layout, tmp_path_factory.mktemp("lna_signoff"))
+        if "lna_pex" in used:
+            _run("lna_pex", _lna_pex, lay)
+    if "user_run" in used:
+        import test_lna_generator
+        test_lna_generator._launch(tmp_path_factory)
+    if "adc_layout" in used:
+        _run("adc_layout", _adc_layout, tmp_path_factory.mktemp("adc_layout"))
+    if "lna_sch" in used:
+        _run("lna_sch", _lna_sch)
+    yield
+
+
+@pytest.fixture(scope="session")
+def lna_sch():
+    """Every LNA bench, short form, every corner of spec/lna.yaml, on the generated schematic."""
+    return _run("lna_sch", _lna_sch).result()
+
+
+@pytest.fixture(scope="session")
+def lna_layout(tmp_path_factory):
+    """The design's LNA layout with its layout CDL, the kit's full DRC (no density) and LVS."""
+    if "lna_layout" not in _RUNS:
+        _run("lna_layout", _lna_layout, tmp_path_factory.mktemp("lna_signoff"))
+    return _RUNS["lna_layout"].result()
+
+
+@pytest.fixture(scope="session")
+def lna_pex(lna_layout):
+    """The extracted LNA (kpex 2.5D RC), its reduced RC network (ixla.signoff.reduce, as the
+    flow does) and every bench on the reduced one, short form, every corner."""
+    return _run("lna_pex", _lna_pex, _RUNS["lna_layout"]).result()
+
+
 @pytest.fixture(scope="session")
 def adc_sch(tmp_path_factory):
     """The flash converter adc_b6's table, short form, on the schematic slice array
     (ixla.blocks.adc.adc_benches.characterize) at the corners CI holds (tests/ci_scope.py:
     typical and the two extremes; `make adc-sch` runs every corner)."""
-    from ixla.blocks.adc import adc_benches as ab
-    import ci_scope
-    out = tmp_path_factory.mktemp("adc_sch") / "adc_sch.json"
-    return ab.characterize("short", 6, corners=list(ci_scope.ADC_CORNERS), out=out, resume=False)
+    if "adc_sch" not in _RUNS:
+        _run("adc_sch", _adc_sch, tmp_path_factory.mktemp("adc_sch"))
+    return _RUNS["adc_sch"].result()
 
 
 @pytest.fixture(scope="session")
 def adc_layout(tmp_path_factory):
     """adc_b4 (full DRC without density, deep LVS) and adc_b6 (deep LVS) layouts and their areas."""
-    from ixla.blocks.adc import converter_layout as cl
-    return cl.signoff(tmp_path_factory.mktemp("adc_layout"), drc_bits=(4,), lvs_bits=(4, 6))
+    if "adc_layout" not in _RUNS:
+        _run("adc_layout", _adc_layout, tmp_path_factory.mktemp("adc_layout"))
+    return _RUNS["adc_layout"].result()

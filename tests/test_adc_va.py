@@ -113,9 +113,18 @@ def test_gate_truth_tables(gates_result):
 
 
 def test_encoder_b4_transistor_level(gates_result):
+    """Short form: every B = 4 code and 8 single and 8 double bubbles (fixed seed) against the
+    transistor-level encoder at typ; every bubble is the long form's (below), and every one at the
+    worst corner is tests/test_adc_gates.py's transistor-level check."""
+    r = VC.enc_check(4, timing=gates_result["timing"]["enc"], sample=8)
+    assert r["patterns"] == 16 + 8 + 8 and r["mismatches"] == 0 and r["ref_vs_logic"] == 0, VC.enc_table([r])
+    assert abs(r["t_cq"][1] / r["t_cq"][0] - 1) < 0.2, VC.enc_table([r])
+
+
+@pytest.mark.slow
+def test_encoder_b4_transistor_level_every_bubble(gates_result):
     r = VC.enc_check(4, timing=gates_result["timing"]["enc"])
     assert r["patterns"] == 108 and r["mismatches"] == 0 and r["ref_vs_logic"] == 0, VC.enc_table([r])
-    assert abs(r["t_cq"][1] / r["t_cq"][0] - 1) < 0.2, VC.enc_table([r])
 
 
 def test_encoder_b6_logic(gates_result):

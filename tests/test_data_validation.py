@@ -92,6 +92,7 @@ def test_signoff_without_its_kit_or_python_is_one_line(tmp_path, env, words):
         assert words in _one_line_exit2(r)
 
 
+@pytest.mark.process_state
 def test_python_without_pandas_is_named(tmp_path):
     """A PYTHON_EXE without the runners' modules (the system Python here lacks pandas) is named
     before the kit's deck runs, not reported as 'wrote no result database'."""
@@ -110,6 +111,7 @@ def test_python_without_pandas_is_named(tmp_path):
         kit._python_ok.cache_clear()
 
 
+@pytest.mark.process_state
 def test_missing_kit_deck_is_named(tmp_path, monkeypatch):
     from ixla import kit
     fake = tmp_path / "ihp-sg13g2" / "libs.tech"

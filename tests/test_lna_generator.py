@@ -1,15 +1,13 @@
 """The LNA generator (issue 14): `ixla lna --spec` from a requirement to a signed-off cell.
 
-* a committed chip end to end from its design record (spec/lna_2g4.yaml, the smallest array of the
-  three): `ixla lna` reuses the record (no search), lays the cell out, runs DRC, LVS, extraction,
-  every bench at every corner on both netlists with Monte Carlo, the IREF sweep and the checker;
-  the rows it fails are exactly the chip's entries in spec/unmet.yaml (exit 0).  The other two
-  chips are checked the same way when `make lna-chips` left results that answer the committed
-  table and record and are newer than the code (fresh_results: the documented rule); on a clean
-  checkout (CI) their sign-off is the main job's (`make` runs `make lna-chips` and `make check`
-  holds their rows against spec/unmet.yaml), not the test suite's: one chip end to end is what
-  the suite can afford within CI's budget (each sign-off is tens of CPU-minutes).  The chips
-  checked here are the chips' results in tests/test_unmet.py (`chip_results`);
+* the committed chips (spec/lna_wb.yaml, lna_gnss.yaml, lna_2g4.yaml) are signed off by the main
+  job: `make` runs `make lna-chips` (each chip from its design record: layout, DRC, LVS,
+  extraction, every bench at every corner on both netlists with Monte Carlo, the IREF sweep) and
+  `make check` holds their rows against spec/unmet.yaml.  When `make lna-chips` left results that
+  answer the committed table and record and are newer than the code (fresh_results: the
+  documented rule), this module checks them too (CHECKED) and tests/test_unmet.py holds them; on
+  a clean checkout (CI) none is fresh and each is DEFERRED: a chip's sign-off is tens of
+  CPU-minutes, and CI on two cores holds the generator through the user's table below;
 * from scratch on a fourth table written as a user would (tests/cases/lna_user.yaml: two
   corners, a small area, a search budget of 2, short form): the command exits 0, the search is
   bounded and prints a line per candidate, the layout is DRC-clean and LVS-matching, and the
@@ -21,7 +19,6 @@
 """
 import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -39,7 +36,6 @@ IXLA = [sys.executable, "-m", "ixla"]
 CASE = ROOT / "tests" / "cases" / "lna_user.yaml"
 BUDGET = 2
 CHIPS = ["lna_wb", "lna_gnss", "lna_2g4"]
-CHIP = "lna_2g4"             # signed off end to end by this module
 
 
 def _start(args: list, root: Path, out: Path) -> subprocess.Popen:
@@ -82,28 +78,18 @@ def fresh_results(chip: str) -> Path | None:
     return BUILD / "results" if ok else None
 
 
-# the chips this run checks: CHIP (signed off here) and those `make lna-chips` left fresh results of
-CHECKED = [c for c in CHIPS if c == CHIP or fresh_results(c) is not None]
-DEFERRED = [c for c in CHIPS if c not in CHECKED]      # signed off by the main job (make lna-chips)
+# the chips this run checks: those `make lna-chips` left fresh results of; the others are the
+# main job's (make lna-chips, then make check)
+CHECKED = [c for c in CHIPS if fresh_results(c) is not None]
+DEFERRED = [c for c in CHIPS if c not in CHECKED]
 
-_RUNS: dict = {}     # once per session, also when tests/test_unmet.py imports the fixtures
-
-
-def _chip(tmp_path_factory, chip: str) -> dict:
-    """`ixla lna` on a committed chip from its record, copied so that the run reuses it and
-    writes nothing into the tree; no datasheet (docs/ is the make flow's)."""
-    root = tmp_path_factory.mktemp(chip)
-    out = root / "designs"
-    out.mkdir()
-    shutil.copy(DESIGNS / f"{chip}.yaml", out / f"{chip}.yaml")
-    return {"root": root, "results": root / "build" / "results",
-            "proc": _start(["--spec", str(SPEC / f"{chip}.yaml"), "--no-datasheet"], root, out)}
+_RUNS: dict = {}     # once per session, also when tests/conftest.py starts it early
 
 
 def _launch(tmp_path_factory) -> dict:
-    """Start CHIP from its record and the user's table from scratch, side by side (once)."""
+    """Start the user's table from scratch (once; tests/conftest.py starts it with the session's
+    other long runs, so that it shares the cores with them)."""
     if not _RUNS:
-        _RUNS[CHIP] = _chip(tmp_path_factory, CHIP)
         root = tmp_path_factory.mktemp("lna_user")
         _RUNS["user"] = {"root": root,
                          "proc": _start(["--spec", str(CASE), "--budget", str(BUDGET)], root, root / "out")}
@@ -118,15 +104,9 @@ def _wait(r: dict) -> dict:
 
 
 @pytest.fixture(scope="session")
-def chip_runs(tmp_path_factory):
-    """The chips this run checks (CHECKED): CHIP signed off here from its record, the others from
-    the fresh results `make lna-chips` left (fresh_results)."""
-    runs = _launch(tmp_path_factory)
-    out = {}
-    for chip in CHECKED:
-        r = _wait(runs[chip]) if chip == CHIP else {"made": fresh_results(chip)}
-        out[chip] = dict(r, results=r["made"]) if "made" in r else r
-    return out
+def chip_runs():
+    """The chips this run checks (CHECKED): the fresh results `make lna-chips` left (fresh_results)."""
+    return {chip: {"made": fresh_results(chip), "results": fresh_results(chip)} for chip in CHECKED}
 
 
 @pytest.fixture(scope="session")
@@ -135,28 +115,33 @@ def chip_results(chip_runs):
     return {c: table.load_results(spec_mod.load(c), r["results"]) for c, r in chip_runs.items()}
 
 
-def test_the_module_signs_off_its_chip(chip_runs):
-    assert "made" not in chip_runs[CHIP] and chip_runs[CHIP]["rc"] is not None
+def test_checked_and_deferred_chips():
+    """Every committed chip is either checked here from fresh `make lna-chips` results or left to
+    the main job, and the run's summary names the ones it left (tests/conftest.py)."""
+    assert sorted(CHECKED + DEFERRED) == sorted(CHIPS) and not set(CHECKED) & set(DEFERRED)
+    assert all((SPEC / f"{c}.yaml").is_file() and (DESIGNS / f"{c}.yaml").is_file() for c in CHIPS)
 
 
-@pytest.mark.parametrize("chip", CHECKED)
-def test_chip_signed_off_from_its_record(chip_runs, chip):
-    r = chip_runs[chip]
-    if "made" not in r:
-        assert r["rc"] == 0, r["log"][-3000:]
-        assert "answers this table" in r["log"] and "search [" not in r["log"]     # the record reused
-    lay = json.loads((r["results"] / f"{chip}_layout.json").read_text())
-    assert lay["drc"]["errors"] == 0 and lay["lvs"]["match"], lay
-    gen = json.loads((r["results"] / f"{chip}_gen.json").read_text())
-    assert gen["spec_digest"] == g.spec_digest(spec_mod.load(chip)) and gen["form"] == "short"
+def test_fresh_chip_results_signed_off(chip_runs):
+    """Each chip with fresh `make lna-chips` results (none on a clean checkout): layout DRC-clean
+    and LVS-matching, and the run answered the committed table in the short form."""
+    for chip, r in chip_runs.items():
+        lay = json.loads((r["results"] / f"{chip}_layout.json").read_text())
+        assert lay["drc"]["errors"] == 0 and lay["lvs"]["match"], (chip, lay)
+        gen = json.loads((r["results"] / f"{chip}_gen.json").read_text())
+        assert gen["spec_digest"] == g.spec_digest(spec_mod.load(chip)) and gen["form"] == "short", chip
 
 
-@pytest.mark.parametrize("chip", CHECKED)
-def test_chip_meets_its_table_or_lists_it(chip_results, chip):
-    """The checker over every row, corner and view: the failing checks are exactly the chip's
-    entries in spec/unmet.yaml, and the figures are real (post-layout NF, gain, Monte Carlo)."""
+def test_fresh_chips_meet_their_tables_or_list_them(chip_results):
+    """The checker over every row, corner and view of each chip with fresh results: the failing
+    checks are exactly the chip's entries in spec/unmet.yaml, and the figures are real
+    (post-layout NF, gain, Monte Carlo)."""
+    for chip, res in chip_results.items():
+        _chip_meets(chip, res)
+
+
+def _chip_meets(chip: str, res: dict) -> None:
     spec = spec_mod.load(chip)
-    res = chip_results[chip]
     rows = table.evaluate(spec, res)
     assert len(rows) == table.expected(spec)
     new, stale = unmet.compare(rows, unmet.load(), [chip])

@@ -31,12 +31,14 @@ def busy_threads(tmp_path) -> tuple[int, list[int]]:
     return sum(t >= 0.1 * max(ticks) for t in ticks), ticks
 
 
+@pytest.mark.process_state
 def test_one_busy_thread_per_run(tmp_path, monkeypatch):
     monkeypatch.delenv("IXLA_NGSPICE_THREADS", raising=False)
     n, ticks = busy_threads(tmp_path)
     assert n == 1, f"ngspice ran {n} busy threads (CPU ticks per thread: {ticks})"
 
 
+@pytest.mark.process_state
 def test_the_probe_sees_a_second_thread(tmp_path, monkeypatch):
     """The probe can count more than one: asked for two, the run shows two busy threads."""
     monkeypatch.setenv("IXLA_NGSPICE_THREADS", "2")
@@ -44,6 +46,7 @@ def test_the_probe_sees_a_second_thread(tmp_path, monkeypatch):
     assert n == 2, ticks
 
 
+@pytest.mark.process_state
 def test_a_bad_thread_count_is_one_line(tmp_path, monkeypatch):
     monkeypatch.setenv("IXLA_NGSPICE_THREADS", "two")
     with pytest.raises(ng.SimError, match="IXLA_NGSPICE_THREADS"):

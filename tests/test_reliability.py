@@ -84,6 +84,7 @@ module rtest(a, b); inout a, b; electrical a, b; analog I(a, b) <+ V(a, b) / 1k;
 """
 
 
+@pytest.mark.process_state
 def test_fake_openvaf_that_writes_nothing_is_one_clear_error(tmp_path):
     """An openvaf that exits 0 and writes nothing (a failed link): compile_va and the make
     rule's command both fail with one line naming openvaf and the .osdi, even over a stale one."""
@@ -214,6 +215,7 @@ def test_ctrl_c_is_one_line_and_exit_130():
     assert not list(tag.glob(".dc_hbt_unit.*"))
 
 
+@pytest.mark.process_state
 def test_unwritable_build_is_one_line(tmp_path, monkeypatch, capsys):
     """build/ that cannot hold build/sim (here a file stands where the folder should be)."""
     from ixla import cli

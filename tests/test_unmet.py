@@ -33,9 +33,8 @@ def block_results(lna_results, chip_results, adc_sch, adc_layout):
     at every corner and its layout area (tests/conftest.py: adc_sch, adc_layout); its extracted
     view (kpex of the leaves + the column's wiring, `make adc-pex-sim`: hours of ngspice on the
     extracted slice array) is the main job's, and `make check` holds its entries (tests/ci_scope.py).  lna_wb,
-    lna_gnss, lna_2g4 (generated chips): `ixla lna` signs lna_2g4 off from its committed design
-    record in tests/test_lna_generator.py (session fixture chip_results), the others count when
-    `make lna-chips` left fresh results (else they are DEFERRED to the main job's `make check`)."""
+    lna_gnss, lna_2g4 (generated chips): they count when `make lna-chips` left fresh results
+    (tests/test_lna_generator.py, chip_results), else they are DEFERRED to the main job's `make check`."""
     adc = {"schematic": adc_sch["corners"], "layout": adc_layout["results"]["corners"]}
     return {"lna": lna_results, "adc": adc, **chip_results}
 
@@ -45,7 +44,7 @@ def test_unmet_list_equals_the_failing_checks(block_results):
     the (view, corner) checks this run simulated: every one but those tests/ci_scope.py defers to
     the main job's make check (which holds them against complete results)."""
     assert set(block_results) | set(DEFERRED) == set(spec_mod.blocks()), "a block with a spec has no results fixture here"
-    assert set(DEFERRED) <= {"lna_wb", "lna_gnss"}, DEFERRED          # only generated chips, never lna or adc
+    assert set(DEFERRED) <= {"lna_wb", "lna_gnss", "lna_2g4"}, DEFERRED   # only generated chips, never lna or adc
     entries = unmet.load()
     for block, res in block_results.items():
         spec = spec_mod.load(block)
