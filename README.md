@@ -26,11 +26,17 @@ make          # set up .venv, then the main job: characterise, size, generate, s
 make test     # the test suite (short form of every bench and check)
 ```
 `make -n <target>` shows what a target does. Generated output goes to `build/` (git-ignored).
-The test suite signs off lna_n64, adc_b6 (schematic and layout; adc_b4 in the planted faults) and
-one generated chip (lna_2g4) end to end and holds spec/unmet.yaml against them; two things are the
-main job's only, for CI's time: the chips lna_wb and lna_gnss (`make lna-chips`, unless fresh
-results of it are in build/) and the ADC's extracted view (`make adc-pex-sim`); `make check` holds
-the whole list, and the test run's summary names what it left to the main job.
+The test suite (CI; at most 45 minutes on two cores, docs/bench.md "CI on two cores") signs off
+lna_n64 (schematic, layout, extraction), adc_b6 (layout; its table at typ and at the two extreme
+corners ss_cold and ff_hot; adc_b4 in the planted faults), every leaf cell and view, and the
+generator end to end on a user's table, and holds spec/unmet.yaml against what it ran.  The rest
+is the main job's, and `make check` holds the whole list against it: the committed chips lna_wb,
+lna_gnss and lna_2g4 (`make lna-chips`, unless fresh results of it are in build/), adc_b6 at its
+other four corners (`make adc-sch`) and the ADC's extracted view (`make adc-pex-sim`).
+tests/ci_scope.py is that split; the run's summary names what it left, and ends with the time
+of each stage (test file) and the total.  `make test-long` adds the long forms (`slow` tests).
+ngspice runs one thread per deck and one deck per core; every bench is bounded by counts (time
+points, runs, bisections), so no figure depends on the machine's speed.
 
 ## Device characterisation and sizing
 ```
