@@ -134,6 +134,9 @@ def _adc_layout(root):
 def _long_runs(request, tmp_path_factory):
     """Start, at the first test, the long runs that the collected tests use (longest first)."""
     used = request.config.stash.get(_USED, set())
+    if used & {"lna_layout", "lna_pex", "adc_layout"}:
+        from ixla.layout import pcells
+        pcells.load_library()                 # once, here: its first load redirects stdout for a moment
     if "adc_sch" in used:
         _run("adc_sch", _adc_sch, tmp_path_factory.mktemp("adc_sch"))
     if used & {"lna_layout", "lna_pex"}:

@@ -10,6 +10,7 @@ import os
 import shutil
 import sys
 import tempfile
+import threading
 from functools import lru_cache
 
 import klayout.db as db
@@ -39,9 +40,19 @@ def _quiet_fds():
                 os.close(old)
 
 
-@lru_cache(maxsize=1)
+_LOAD = threading.Lock()
+
+
 def load_library() -> db.Library:
-    """Register the kit's SG13_dev PCell library (once per process) and return it."""
+    """Register the kit's SG13_dev PCell library (once per process) and return it.  Thread-safe:
+    the first load redirects the process's stdout/stderr for a moment and sets the temp folder,
+    so two threads must not run it at once."""
+    with _LOAD:
+        return _load_library()
+
+
+@lru_cache(maxsize=1)
+def _load_library() -> db.Library:
     pydir = klayout_dir() / "python"
     for p in (pydir, pydir / "pycell4klayout-api" / "source" / "python"):
         if not p.is_dir():
