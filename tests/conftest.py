@@ -69,10 +69,17 @@ def _run(name: str, fn, *args):
     return _RUNS[name]
 
 
+# the fixtures the background runs feed; the tests that wait for them run after the others
+LONG = {"adc_sch", "adc_layout", "lna_layout", "lna_pex", "lna_sch", "user_run", "chip_runs"}
+
+
 @pytest.hookimpl(trylast=True)             # after -k / -m deselection
 def pytest_collection_modifyitems(config, items):
-    late = [it for it in items if it.get_closest_marker("process_state")]
-    items[:] = [it for it in items if not it.get_closest_marker("process_state")] + late
+    """Order: the tests that need none of the long runs (they run while the long runs fill the
+    cores), then those that wait for them, then the `process_state` tests."""
+    def rank(it):
+        return 2 if it.get_closest_marker("process_state") else 1 if LONG & set(it.fixturenames) else 0
+    items[:] = sorted(items, key=rank)           # stable: file order kept within each group
     config.stash[_USED] = set().union(*(set(it.fixturenames) for it in items)) if items else set()
 
 
