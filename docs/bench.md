@@ -128,3 +128,53 @@ Made cheaper in the generator this session (what each costs):
 Not changed, for the LNA benches' owner (ixla/blocks/lna/benches.py): splitting the P1dB and IIP3
 amplitude sweeps and the Monte Carlo into several ngspice jobs would let two cores share them;
 the short form could also drop the IIP3 two-tone on the extracted netlist.
+
+## CI on two cores (issue 18; this section is written by hand, `make bench` keeps it)
+
+Measured on a clean clone pinned to two cores of this 8-core machine, as a new user's CI runs:
+
+```
+git clone <main> ci && cd ci && HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run
+```
+
+The other six cores carried this session's own long runs (the extracted ADC's corners, the
+comparator's long form) at the time: load average 4–9 on the machine, none of it on cores 0 and 1.
+The stage table is the one `make test` prints at its end (one stage per test file; a session
+fixture counts in the file that first waits for it).
+
+| run | commit | tests | pytest wall | whole `.ci/run` | CPU (user + sys) | CPU use |
+|---|---|---|---|---|---|---|
+| before (the issue's measurement) | 9c26c26 | 377 | 8232 s | 138 min | – | – |
+| one ngspice thread per deck only | 320c4e7 + stage table | 380 | 5510 s | 93.3 min | 8581 + 169 s | 156 % |
+| this issue's CI (below) | see the note | | | | | |
+
+Where the time went with one thread per deck (320c4e7, seconds of the 5510):
+
+| stage | s | what |
+|---|---|---|
+| tests/test_adc_converter.py | 2675 | adc_b6's table at all 7 corners: per corner a static deck (290 CPU-s: 17 clocked decisions of the 63-slice array + a power transient), the near-Nyquist sine (158) and the digital-power deck (159); at typ also the low-frequency sine (217), the jittered sine (158) and Cin (63) |
+| tests/test_lna_signoff.py | 662 | kpex of lna_n64 (292 s on one core), then the benches on the reduced extraction at 12 corners: IIP3 205 CPU-s and P1dB 105 CPU-s at typ, four 20-run Monte Carlo decks ~15 each, sp/noise/op ~1 s each |
+| tests/test_adc_va.py | 396 | the B = 4 encoder's model against the transistor level over 108 patterns (171 s), the comparator's model against the cell (129 s) |
+| tests/test_lna_generator.py | 353 | lna_2g4 from its record (348 s, 223 of them its extraction) beside the user's table from scratch (204 s) |
+| tests/test_adc_gates.py | 252 | every B = 4 code and bubble at the worst corner, transistor level (160 s) |
+| the other 28 files | 1172 | DRC/LVS of every leaf and block, the planted faults, make's dependency checks, fuzzing |
+
+The causes, measured: (1) ngspice 45 took its thread count from `num_threads` (default 2, both
+busy), so every deck of a run that starts one deck per core loaded each core twice; the runner
+now writes `set num_threads=1` into every run folder's .spiceinit (tests/test_ngspice_threads.py
+counts the busy threads from inside a deck).  (2) The converter's table at seven corners is 78
+CPU-minutes on its own.  (3) Serial steps (an extraction, a DRC deck, a chip's extraction) left
+one core idle: CPU use was 156 % of two cores.
+
+What changed for CI (tests/ci_scope.py, tests/conftest.py):
+* the converter's table at typ and the two extreme corners ss_cold and ff_hot (the other four
+  corners: `make adc-sch`; its extracted view: `make adc-pex-sim`; `make check` holds them);
+* the committed chips lna_wb, lna_gnss and lna_2g4 are the main job's (`make lna-chips`); CI holds
+  the generator end to end on the user's table from scratch;
+* the session's long runs (the converter's table, the LNA's layout, extraction and post-layout
+  benches, the ADC layouts' DRC/LVS, the generator on the user table) start together at the first
+  test in the background and the tests that need none of them run meanwhile, so that serial steps
+  overlap simulations; tests that change the process's environment or module state run last;
+* the encoder's Verilog-A check against the transistor level takes 8 single and 8 double bubbles
+  besides every code (all 108 patterns in `make test-long`; all 108 at the worst corner stay in
+  tests/test_adc_gates.py).
