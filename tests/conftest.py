@@ -129,7 +129,7 @@ def _adc_sch(root):
     import ci_scope
     from ixla.blocks.adc import adc_benches as ab
     return ab.characterize("short", 6, corners=list(ci_scope.ADC_CORNERS), out=root / "adc_sch.json",
-                           resume=False, log=lambda *_: None)
+                           resume=False, log=lambda *_: None, jitter=False)
 
 
 def _adc_layout(root):

@@ -67,9 +67,28 @@ def test_dynamic_and_typ_figures(adc_sch):
     d = adc_sch["detail"]["typ"]
     assert 4.0 < t["enob_low_bit"] < 6.1 and 4.0 < t["enob_nyq_bit"] < 6.1
     assert t["sfdr_dbc"] > 25
-    assert d["nyq_jitter"]["enob_bit"] <= t["enob_nyq_bit"] + 0.2
+    assert "nyq_jitter" not in d          # CI leaves the jittered sine to make adc-sch (below)
     assert t["resolution_bit"] == 6.0
     assert 0.5e-12 < t["cin_f"] < 5e-12
     assert t["latency_cycles"] == 2.0 and d["digital_mismatches"] == 0
     assert 0 <= t["lin_yield_pct"] <= 100
     assert math.isclose(t["fom_j"], t["power_w"] / (2 ** t["enob_low_bit"] * 500e6))
+
+
+def test_jittered_clock_and_samples():
+    """The jittered near-Nyquist sine (a datasheet figure of `make adc-sch`, not run in CI): the
+    bench clock's edges and the sine's sample instants move by a Gaussian of the stated rms, with
+    a fixed seed (the same record every run), and without jitter the clock is an ideal pulse."""
+    T, tr, ncyc, jit = 2e-9, 20e-12, 400, 1e-12
+    assert ab.clock_source(T, tr, 1.2, ncyc).startswith("Vclk clk 0 pulse(")
+    pwl = ab.clock_source(T, tr, 1.2, ncyc, jitter=jit)
+    assert pwl == ab.clock_source(T, tr, 1.2, ncyc, jitter=jit)
+    t = np.array([float(x) for x in pwl.split("pwl(")[1].rstrip(")").split()[0::2]][1:])
+    mid = (t[0::2] + t[1::2]) / 2                               # each edge's centre
+    ideal = np.array([T / 2 + n * T + k * T / 2 for n in range(ncyc + 1) for k in (0, 1)])
+    err = mid - ideal
+    assert 0.8 * jit < err.std() < 1.2 * jit and abs(err.mean()) < 0.2 * jit
+    th = [ab.ideal_threshold(6, k) for k in range(1, 64)]
+    a, b_ = ab.sine_plan(6, 64, 31, th, jitter=jit), ab.sine_plan(6, 64, 31, th)
+    dt = (a["ph"] - b_["ph"]) / (2 * np.pi * a["fin"])
+    assert 0 < dt.std() < 3 * jit

@@ -108,11 +108,22 @@ def test_gate_level_model():
 
 
 def test_encoder_at_worst_corner():
-    """Every B = 4 code, its single and double bubbles: 108 patterns at mos_ss, 125 C, 1.08 V,
-    500 MS/s; every registered code equals the gate-level model; the combinational path
-    leaves setup slack in the period."""
+    """Short form: every B = 4 code and 8 single and 8 double bubbles (fixed seed) at mos_ss,
+    125 C, 1.08 V, 500 MS/s; every registered code equals the gate-level model; the
+    combinational path leaves setup slack in the period.  All 108 patterns: the long form below."""
+    r = DB.encoder_functional(4, **DB.WORST, fs=500e6, sample=8)
+    assert r["patterns"] == 16 + 8 + 8
+    _encoder_ok(r)
+
+
+@pytest.mark.slow
+def test_encoder_at_worst_corner_every_bubble():
     r = DB.encoder_functional(4, **DB.WORST, fs=500e6)
     assert r["patterns"] == 108
+    _encoder_ok(r)
+
+
+def _encoder_ok(r):
     assert r["fails"] == 0, r["failed"]
     assert 0.1e-9 < r["delay"] and r["setup_slack"] > 0.1e-9, (r["delay"], r["setup_slack"])
     assert 10e-6 < r["power"] < 1e-3

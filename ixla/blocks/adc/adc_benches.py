@@ -638,10 +638,12 @@ def latency_of(sim, b: int, codes: list[int], vdd: float) -> tuple[int | None, i
 
 
 def characterize(form: str = "short", b: int = 6, corners: list[str] | None = None, view: str = "sch",
-                 netlist: tuple | None = None, out: Path | None = None, log=print, resume: bool = True) -> dict:
+                 netlist: tuple | None = None, out: Path | None = None, log=print, resume: bool = True,
+                 jitter: bool = True) -> dict:
     """Every figure of spec/adc.yaml for adc_b<B> at every corner (view 'sch': the schematic
     slice array; 'pex': the extracted one, given as netlist = (file, comparator cell, ladder
-    cell)), written to build/results/adc_<view>.json (`out`)."""
+    cell)), written to build/results/adc_<view>.json (`out`).  jitter=False leaves out the
+    jittered near-Nyquist sine at typ (a datasheet figure, no row of the table)."""
     import json
     import time
 
@@ -677,9 +679,10 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
     if "typ" in corners:
         n, m, mg = f["low"]
         plans[("typ", "low", 0.0)] = sine_plan(b, n, m, st["typ"]["thresholds"], margin_lsb=mg)
-        n, m, mg = f["nyq"]
-        plans[("typ", "nyq", c["jitter"])] = sine_plan(b, n, m, st["typ"]["thresholds"], margin_lsb=mg,
-                                                       jitter=c["jitter"])
+        if jitter:
+            n, m, mg = f["nyq"]
+            plans[("typ", "nyq", c["jitter"])] = sine_plan(b, n, m, st["typ"]["thresholds"], margin_lsb=mg,
+                                                           jitter=c["jitter"])
     for key, p in plans.items():
         co, kind, jit = key
         keys.append(("sine", key))
@@ -731,8 +734,11 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
         if co == "typ":
             pl = plans[("typ", "low", 0.0)]
             ml = spectrum_metrics(sine_codes(res[("sine", ("typ", "low", 0.0))], b, pl, s["thresholds"]), b, pl["m"])
-            pj = plans[("typ", "nyq", c["jitter"])]
-            mj = spectrum_metrics(sine_codes(res[("sine", ("typ", "nyq", c["jitter"]))], b, pj, s["thresholds"]), b, pj["m"])
+            mj = None
+            if jitter:
+                pj = plans[("typ", "nyq", c["jitter"])]
+                mj = spectrum_metrics(sine_codes(res[("sine", ("typ", "nyq", c["jitter"]))], b, pj, s["thresholds"]),
+                                      b, pj["m"])
             y = yield_model(s["thresholds"], b, mc["sigma_raw"], mc["sigma_trim"], mc["step"], s["codes"],
                             n=f["yield_n"])
             fig.update(resolution_bit=math.log2(ncodes), enob_low_bit=ml["enob_bit"], sfdr_dbc=ml["sfdr_dbc"],
@@ -741,7 +747,8 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
                        latency_cycles=float(lat) if lat is not None and bad == 0 else float("nan"))
             extra[co].update(low=dict(sndr_db=ml["sndr_db"], enob_bit=ml["enob_bit"], sfdr_dbc=ml["sfdr_dbc"],
                                       fin=pl["fin"], spectrum_db=ml["spectrum_db"], n=pl["n"], m=pl["m"]),
-                             nyq_jitter=dict(enob_bit=mj["enob_bit"], sndr_db=mj["sndr_db"], jitter=c["jitter"]),
+                             **({"nyq_jitter": dict(enob_bit=mj["enob_bit"], sndr_db=mj["sndr_db"], jitter=c["jitter"])}
+                                if mj else {}),
                              mc=dict(model=y["yield_pct"], n=y["n"], range_hit_pct=y["range_hit_pct"],
                                      dnl_max=y["dnl_max"][:500], inl_max=y["inl_max"][:500], comp=mc))
         out_c[co] = fig
