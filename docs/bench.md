@@ -146,7 +146,39 @@ fixture counts in the file that first waits for it).
 |---|---|---|---|---|---|---|
 | before (the issue's measurement) | 9c26c26 | 377 | 8232 s | 138 min | – | – |
 | one ngspice thread per deck only | 320c4e7 + stage table | 380 | 5510 s | 93.3 min | 8581 + 169 s | 156 % |
-| this issue's CI (below) | see the note | | | | | |
+| + CI scope and background runs | 308ffe5 | 381 | 3218 s | 55.2 min | 5988 + 151 s | 185 % |
+| + no jittered sine in CI, encoder bubbles sampled (this issue's CI) | f0b24af | 382 | 2880 s | **49.5 min** | 5367 + 141 s | 185 % |
+
+The last row is the measurement for the issue: 49.5 min on two cores (pytest 48.0 min, the rest
+the venv set-up), under the brief's 60 minutes but above the issue's 45.  What is left is CPU,
+not idle cores (185 % of two): about 5500 CPU-s, of which the converter's table at three corners
+is ~2100 (per corner a 290 s static deck, a 158 s sine and a 159 s digital deck; at typ a 217 s
+low-frequency sine and a 63 s Cin deck), the LNA's extraction and post-layout benches ~720
+(kpex 292, IIP3 205, P1dB 105 on the reduced extraction), the generator on the user's table
+~400, and the ADC leaves' DRC/LVS/Verilog-A/fault checks most of the rest.  Reaching 45 minutes
+with margin needs about 1000 CPU-s less; the candidates, each measured here: the IIP3 two-tone
+on the extracted LNA (205 CPU-s, 12x its schematic deck), the converter's digital-power deck
+over fewer periods (159 CPU-s per corner for 8 periods), KLU for the schematic slice array
+(13 % faster on the static deck, but it moves bisected thresholds by ~1 mV, so the table's
+figures would change), and sharing the deep LVS of adc_b4 between the planted faults and the
+layout sign-off.
+
+Stage table of that run (stages overlap: a file's seconds include the cores it shared with the
+background runs):
+
+| stage (test file) | tests | s |
+|---|---|---|
+| tests/test_adc_va.py | 13 | 462 |
+| tests/test_adc_faults.py | 4 | 440 |
+| tests/test_adc_gates.py | 15 | 277 |
+| tests/test_adc_comparator.py | 10 | 269 |
+| tests/test_adc_pex.py | 3 | 255 |
+| tests/test_array.py | 32 | 218 |
+| tests/test_adc_ladder.py | 12 | 156 |
+| tests/test_faults.py | 8 | 145 |
+| tests/test_leaf_cells.py | 18 | 99 |
+| the other 25 files | 267 | 559 |
+| total (wall, collection included) | 382 | 2880 |
 
 Where the time went with one thread per deck (320c4e7, seconds of the 5510):
 
