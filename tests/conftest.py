@@ -63,14 +63,19 @@ _POOL = ThreadPoolExecutor(max_workers=4, thread_name_prefix="signoff")
 _RUNS: dict = {}
 
 
-def _run(name: str, fn, *args):
+def _start(name: str, tmp_path_factory):
+    """The background run `name` of _LONG_RUNS, started on the first call: its function gets a
+    fresh folder named in the table (if any) and the run it follows (if any)."""
     if name not in _RUNS:
+        fn, folder, after = _LONG_RUNS[name]
+        args = ([tmp_path_factory.mktemp(folder)] if folder else []) + \
+               ([_start(after, tmp_path_factory)] if after else [])
         _RUNS[name] = _POOL.submit(fn, *args)
     return _RUNS[name]
 
 
 # the fixtures the background runs feed; the tests that wait for them run after the others
-LONG = {"adc_sch", "adc_layout", "lna_layout", "lna_pex", "lna_sch", "user_run", "chip_runs"}
+LONG = {"adc_sch", "adc_layout", "lna_layout", "lna_pex", "lna_sch", "user_run"}
 
 
 @pytest.hookimpl(trylast=True)             # after -k / -m deselection
@@ -137,48 +142,48 @@ def _adc_layout(root):
     return cl.signoff(root, drc_bits=(4,), lvs_bits=(4, 6))
 
 
+# name -> (function, its folder under pytest's tmp, the run it follows); started in this order
+_LONG_RUNS = {"adc_sch": (_adc_sch, "adc_sch", None),
+              "lna_layout": (_lna_layout, "lna_signoff", None),
+              "lna_pex": (_lna_pex, None, "lna_layout"),
+              "adc_layout": (_adc_layout, "adc_layout", None),
+              "lna_sch": (_lna_sch, None, None)}
+
+
 @pytest.fixture(scope="session", autouse=True)
 def _long_runs(request, tmp_path_factory):
-    """Start, at the first test, the long runs that the collected tests use (longest first)."""
+    """Start, at the first test, the long runs that the collected tests use (longest first), and
+    the generator's run on the user table (its own process)."""
     used = request.config.stash.get(_USED, set())
     if used & {"lna_layout", "lna_pex", "adc_layout"}:
         from ixla.layout import pcells
         pcells.load_library()                 # once, here: its first load redirects stdout for a moment
-    if "adc_sch" in used:
-        _run("adc_sch", _adc_sch, tmp_path_factory.mktemp("adc_sch"))
-    if used & {"lna_layout", "lna_pex"}:
-        lay = _run("lna_layout", _lna_layout, tmp_path_factory.mktemp("lna_signoff"))
-        if "lna_pex" in used:
-            _run("lna_pex", _lna_pex, lay)
+    for name in _LONG_RUNS:
+        if name in used:
+            _start(name, tmp_path_factory)
     if "user_run" in used:
         import test_lna_generator
         test_lna_generator._launch(tmp_path_factory)
-    if "adc_layout" in used:
-        _run("adc_layout", _adc_layout, tmp_path_factory.mktemp("adc_layout"))
-    if "lna_sch" in used:
-        _run("lna_sch", _lna_sch)
     yield
 
 
 @pytest.fixture(scope="session")
-def lna_sch():
+def lna_sch(tmp_path_factory):
     """Every LNA bench, short form, every corner of spec/lna.yaml, on the generated schematic."""
-    return _run("lna_sch", _lna_sch).result()
+    return _start("lna_sch", tmp_path_factory).result()
 
 
 @pytest.fixture(scope="session")
 def lna_layout(tmp_path_factory):
     """The design's LNA layout with its layout CDL, the kit's full DRC (no density) and LVS."""
-    if "lna_layout" not in _RUNS:
-        _run("lna_layout", _lna_layout, tmp_path_factory.mktemp("lna_signoff"))
-    return _RUNS["lna_layout"].result()
+    return _start("lna_layout", tmp_path_factory).result()
 
 
 @pytest.fixture(scope="session")
-def lna_pex(lna_layout):
+def lna_pex(tmp_path_factory):
     """The extracted LNA (kpex 2.5D RC), its reduced RC network (ixla.signoff.reduce, as the
     flow does) and every bench on the reduced one, short form, every corner."""
-    return _run("lna_pex", _lna_pex, _RUNS["lna_layout"]).result()
+    return _start("lna_pex", tmp_path_factory).result()
 
 
 @pytest.fixture(scope="session")
@@ -186,14 +191,10 @@ def adc_sch(tmp_path_factory):
     """The flash converter adc_b6's table, short form, on the schematic slice array
     (ixla.blocks.adc.adc_benches.characterize) at the corners CI holds (tests/ci_scope.py:
     typical and the two extremes; `make adc-sch` runs every corner)."""
-    if "adc_sch" not in _RUNS:
-        _run("adc_sch", _adc_sch, tmp_path_factory.mktemp("adc_sch"))
-    return _RUNS["adc_sch"].result()
+    return _start("adc_sch", tmp_path_factory).result()
 
 
 @pytest.fixture(scope="session")
 def adc_layout(tmp_path_factory):
     """adc_b4 (full DRC without density, deep LVS) and adc_b6 (deep LVS) layouts and their areas."""
-    if "adc_layout" not in _RUNS:
-        _run("adc_layout", _adc_layout, tmp_path_factory.mktemp("adc_layout"))
-    return _RUNS["adc_layout"].result()
+    return _start("adc_layout", tmp_path_factory).result()

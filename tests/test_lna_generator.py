@@ -106,7 +106,7 @@ def _wait(r: dict) -> dict:
 @pytest.fixture(scope="session")
 def chip_runs():
     """The chips this run checks (CHECKED): the fresh results `make lna-chips` left (fresh_results)."""
-    return {chip: {"made": fresh_results(chip), "results": fresh_results(chip)} for chip in CHECKED}
+    return {chip: {"results": fresh_results(chip)} for chip in CHECKED}
 
 
 @pytest.fixture(scope="session")
