@@ -1,15 +1,19 @@
 """Shared, session-wide results of the short-form flow; at the end of every run the table of
 stage times (one stage per test file: its tests' set-up, call and tear-down, so a session
-fixture counts in the file that first uses it) with the total, and the unmet list (also when it
+fixture counts in the file that first uses it; wall and CPU seconds), the background runs' and the total, and the unmet list (also when it
 is empty: "unmet: none")."""
+import multiprocessing
 import os
 import time
 from collections import defaultdict
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 
 import pytest
 
-_STAGES: dict = defaultdict(lambda: [0.0, 0])     # test file -> [seconds, tests]
+import long_runs
+
+_STAGES: dict = defaultdict(lambda: [0.0, 0, 0.0])     # test file -> [seconds, tests, CPU seconds]
+_BACKGROUND: dict = {}                                    # long run -> (CPU seconds, wall seconds)
 _T0 = time.monotonic()
 
 
@@ -19,15 +23,28 @@ def pytest_runtest_logreport(report):
     st[1] += report.when == "call"
 
 
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    c0 = long_runs._cpu()
+    yield
+    _STAGES[item.nodeid.split("::")[0]][2] += long_runs._cpu() - c0
+
+
 def stage_table() -> list[str]:
-    """The stage-time table: seconds per test file, longest first, and the session's wall time."""
+    """The stage-time table: wall and CPU seconds per test file (this process and the programs
+    its tests ran), longest first; the background runs (tests/long_runs.py) with theirs; the
+    session's wall time and how much of its CPUs it used."""
     cpus = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
     wall = time.monotonic() - _T0
     rows = sorted(_STAGES.items(), key=lambda kv: -kv[1][0])
-    out = [f"{'stage (test file)':44s} {'tests':>5s} {'seconds':>8s} {'share':>6s}"]
-    out += [f"{f:44s} {n:5d} {s:8.0f} {100 * s / max(wall, 1e-9):5.1f}%" for f, (s, n) in rows]
-    out.append(f"{'total (wall, collection included)':44s} {sum(n for _, n in _STAGES.values()):5d} "
-               f"{wall:8.0f}   on {cpus} CPU(s), load average {os.getloadavg()[0]:.1f}")
+    out = [f"{'stage (test file)':44s} {'tests':>5s} {'seconds':>8s} {'share':>6s} {'CPU s':>7s}"]
+    out += [f"{f:44s} {n:5d} {s:8.0f} {100 * s / max(wall, 1e-9):5.1f}% {c:7.0f}" for f, (s, n, c) in rows]
+    for name, (c, w) in sorted(_BACKGROUND.items(), key=lambda kv: -kv[1][0]):
+        out.append(f"{'background run ' + name:44s} {'':5s} {w:8.0f} {'':6s} {c:7.0f}")
+    cpu = long_runs._cpu() + sum(c for c, _ in _BACKGROUND.values())
+    out.append(f"{'total (wall, collection included)':44s} {sum(v[1] for v in _STAGES.values()):5d} "
+               f"{wall:8.0f} {'':6s} {cpu:7.0f}   on {cpus} CPU(s): {100 * cpu / max(wall * cpus, 1e-9):.0f} % "
+               f"of them used, load average {os.getloadavg()[0]:.1f}")
     return out
 
 
@@ -53,24 +70,31 @@ def pytest_terminal_summary(terminalreporter):
 # ---------------------------------------------------------------- the long sign-off runs
 # The session's long runs (the converter's table, the LNA's extraction and post-layout benches,
 # the layouts' DRC and LVS, the generator's run on the user table) start together when the first
-# test starts, in background threads (the generator in its own process), so that a serial step of
-# one (an extraction, a DRC deck, Python) overlaps the simulations of another and both cores
-# stay busy; each fixture below then waits for its own run.  Results do not depend on the order
+# test starts, each in a process of its own (tests/long_runs.py says why; the generator is a command),
+# so that a serial step of one (an extraction, a DRC deck, Python) overlaps the simulations of
+# another and both cores stay busy; each fixture below then waits for its own run.  Results do not depend on the order
 # (every run has its own folders and fixed inputs).  Tests that change this process's shared
 # state (environment variables, module globals, the kit lookup's cache) carry the marker
 # `process_state`: they run last, once every background run has finished.
-_POOL = ThreadPoolExecutor(max_workers=4, thread_name_prefix="signoff")
+_PROCS = ProcessPoolExecutor(max_workers=len(long_runs.TABLE), mp_context=multiprocessing.get_context("spawn"))
+_POOL = ThreadPoolExecutor(max_workers=len(long_runs.TABLE), thread_name_prefix="signoff")   # their waiters
 _RUNS: dict = {}
 
 
 def _start(name: str, tmp_path_factory):
-    """The background run `name` of _LONG_RUNS, started on the first call: its function gets a
-    fresh folder named in the table (if any) and the run it follows (if any)."""
+    """The background run `name` of tests/long_runs.py's TABLE, started on the first call in a
+    process of its own: its function gets a fresh folder named in the table (if any) and the
+    result of the run it follows (if any)."""
     if name not in _RUNS:
-        fn, folder, after = _LONG_RUNS[name]
-        args = ([tmp_path_factory.mktemp(folder)] if folder else []) + \
-               ([_start(after, tmp_path_factory)] if after else [])
-        _RUNS[name] = _POOL.submit(fn, *args)
+        _, folder, after = long_runs.TABLE[name]
+        args = [tmp_path_factory.mktemp(folder)] if folder else []
+        before = _start(after, tmp_path_factory) if after else None
+
+        def run():
+            out, cpu, w = _PROCS.submit(long_runs.run, name, *args, *([before.result()] if before else [])).result()
+            _BACKGROUND[name] = (cpu, w)
+            return out
+        _RUNS[name] = _POOL.submit(run)
     return _RUNS[name]
 
 
@@ -97,68 +121,12 @@ def pytest_runtest_setup(item):
             f.exception()                    # wait; a failed run is reported by its own fixture
 
 
-def _lna_sch():
-    from ixla.blocks.lna import benches as lb
-    return lb.characterize(form="short", view="sch_test", write_json=False)
-
-
-def _lna_layout(root):
-    from ixla.blocks.lna import layout as lna
-    from ixla.signoff.drc import run_drc
-    from ixla.signoff.lvs import run_lvs
-    n, ic, kw = lna.design_kw()
-    cell = lna.lna_layout(n, ic, **kw)
-    gds, cdl = root / f"{cell.name}.gds", root / f"{cell.name}_layout.cdl"
-    cell.write(str(gds))
-    cdl.write_text(lna.layout_cdl(n, ic, **kw))
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        d = ex.submit(run_drc, gds, cell.name, root / "drc")
-        v = ex.submit(run_lvs, gds, cdl, cell.name, root / "lvs")
-        drc, lvs = d.result(), v.result()
-    return {"root": root, "n": n, "gds": gds, "cdl": cdl, "top": cell.name, "drc": drc, "lvs": lvs}
-
-
-def _lna_pex(layout_run):
-    from ixla.blocks.lna import benches as lb
-    from ixla.blocks.lna import signoff as so
-    from ixla.signoff.reduce import reduce
-    lay = layout_run.result()
-    out = so.extract(lay["gds"], lay["top"], lay["cdl"], lay["root"] / "pex.spice")
-    red = lay["root"] / "pex_red.spice"
-    reduce(out, red)
-    figs = lb.characterize(red, lay["top"], view="pex_test", write_json=False)
-    return {"netlist": out, "reduced": red, "corners": figs}
-
-
-def _adc_sch(root):
-    import ci_scope
-    from ixla.blocks.adc import adc_benches as ab
-    return ab.characterize("short", 6, corners=list(ci_scope.ADC_CORNERS), out=root / "adc_sch.json",
-                           resume=False, log=lambda *_: None, jitter=False)
-
-
-def _adc_layout(root):
-    from ixla.blocks.adc import converter_layout as cl
-    return cl.signoff(root, drc_bits=(4,), lvs_bits=(4, 6))
-
-
-# name -> (function, its folder under pytest's tmp, the run it follows); started in this order
-_LONG_RUNS = {"adc_sch": (_adc_sch, "adc_sch", None),
-              "lna_layout": (_lna_layout, "lna_signoff", None),
-              "lna_pex": (_lna_pex, None, "lna_layout"),
-              "adc_layout": (_adc_layout, "adc_layout", None),
-              "lna_sch": (_lna_sch, None, None)}
-
-
 @pytest.fixture(scope="session", autouse=True)
 def _long_runs(request, tmp_path_factory):
     """Start, at the first test, the long runs that the collected tests use (longest first), and
     the generator's run on the user table (its own process)."""
     used = request.config.stash.get(_USED, set())
-    if used & {"lna_layout", "lna_pex", "adc_layout"}:
-        from ixla.layout import pcells
-        pcells.load_library()                 # once, here: its first load redirects stdout for a moment
-    for name in _LONG_RUNS:
+    for name in long_runs.TABLE:
         if name in used:
             _start(name, tmp_path_factory)
     if "user_run" in used:

@@ -250,3 +250,42 @@ def test_two_makes_of_one_target_at_once(tmp_path):
     assert any(rc == 0 for rc, _ in outs)
     missing = [v.name for v in views if not v.is_file() or v.stat().st_size == 0]
     assert not missing, (missing, outs[0][1][-500:], outs[1][1][-500:])
+
+
+FAKE_DRC = '''import pathlib, sys
+a = dict(x[2:].split("=", 1) for x in sys.argv[1:] if "=" in x)
+run = pathlib.Path(a["run_dir"])
+log = run.parent / "calls.txt"
+with open(log, "a") as f:
+    f.write(" ".join(sys.argv[1:]) + "\\n")
+if len(log.read_text().splitlines()) < {crashes} + 1:
+    print("ERROR: Signal number: 11")
+    print("subprocess.CalledProcessError: Command 'klayout -b -r deck' returned non-zero exit status 139.")
+    sys.exit(1)
+(run / "t.lyrdb").write_text("<report-database><items></items></report-database>")
+'''
+
+
+@pytest.mark.process_state
+@pytest.mark.parametrize("crashes, ok", [(1, True), (2, True), (3, False)])
+def test_drc_repeats_a_crashed_deck_on_one_thread(tmp_path, monkeypatch, crashes, ok):
+    """KLayout dying on a signal before it writes its result database (CI at 6360627) is a crash:
+    the deck runs again on one thread, up to three runs in all; a third crash is one KitError."""
+    from ixla import kit
+    from ixla.signoff import drc
+    fake = tmp_path / "run_drc.py"
+    fake.write_text(FAKE_DRC.format(crashes=crashes))
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"")
+    monkeypatch.setattr(drc, "drc_script", lambda: fake)
+    monkeypatch.setattr(drc, "kit_python", lambda: sys.executable)
+    if ok:
+        r = drc.run_drc(gds, "x", tmp_path / "drc")
+        assert r.passed and r.errors == 0
+    else:
+        with pytest.raises(kit.KitError, match="crashed three times"):
+            drc.run_drc(gds, "x", tmp_path / "drc")
+    calls = (tmp_path / "calls.txt").read_text().splitlines()
+    assert len(calls) == min(crashes + 1, 3)
+    assert calls[0].endswith(f"--density_thr={len(os.sched_getaffinity(0))}")
+    assert all(c.endswith("--density_thr=1") for c in calls[1:])

@@ -40,13 +40,13 @@ def _quiet_fds():
                 os.close(old)
 
 
-_LOAD = threading.Lock()
+_LOAD = threading.RLock()
 
 
 def load_library() -> db.Library:
     """Register the kit's SG13_dev PCell library (once per process) and return it.  Thread-safe:
     the first load redirects the process's stdout/stderr for a moment and sets the temp folder,
-    so two threads must not run it at once."""
+    so two threads must not run it at once (device() holds the same lock)."""
     with _LOAD:
         return _load_library()
 
@@ -93,10 +93,13 @@ def new_layout() -> db.Layout:
 
 def device(layout: db.Layout, name: str, **params) -> db.Cell:
     """Instantiate the kit's PCell `name` (e.g. 'npn13G2', Nx=1, le='0.9u') in `layout`.
-    Parameters are passed as the kit expects them (strings with units such as '0.9u')."""
-    load_library()
-    with contextlib.redirect_stdout(io.StringIO()):
-        cell = layout.create_cell(name, LIB, params)
+    Parameters are passed as the kit expects them (strings with units such as '0.9u').
+    One thread at a time: every variant lands in the one shared library, through the kit's
+    Python code (module state) and a redirect of sys.stdout."""
+    with _LOAD:
+        load_library()
+        with contextlib.redirect_stdout(io.StringIO()):
+            cell = layout.create_cell(name, LIB, params)
     if cell is None:
         raise KitError(f"kit PCell {LIB}.{name} could not be created with {params}")
     return cell

@@ -6,6 +6,7 @@ waived: every rule the deck reports counts.
 """
 from __future__ import annotations
 
+import re
 import shutil
 import subprocess
 import xml.etree.ElementTree as ET
@@ -48,15 +49,21 @@ def run_drc(gds: str | Path, topcell: str, run_dir: str | Path, *, density: bool
     gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()
     if not gds.is_file():
         raise KitError(f"DRC input missing: {gds}")
-    # a crashed run is repeated on one thread (the deck's `threads`, --density_thr): the crashes
-    # seen were SIGSEGV in the multi-threaded deep-mode deck under load
-    for attempt, more in enumerate(([], ["--density_thr=1"], ["--density_thr=1"]), 1):
+    # the deck's `threads` (--density_thr, the runner's default os.cpu_count()) is the cores this
+    # process may use; a crashed run is repeated on one thread: the crashes seen were SIGSEGV in
+    # the multi-threaded deep-mode deck under load
+    from ixla.sim.ngspice import jobs
+    for attempt, more in enumerate(([f"--density_thr={jobs()}"], ["--density_thr=1"], ["--density_thr=1"]), 1):
         try:
             return _run_once(gds, topcell, run_dir, density, (extra or []) + more, timeout)
         except _Crash:
             if attempt == 3:
                 raise KitError(f"klayout crashed three times running the DRC deck (the last two on one "
                                f"thread); see {run_dir}/run_drc.stdout") from None
+
+
+# klayout's own report of a fatal signal, or the runner's shell reporting one (exit 128 + signal)
+_CRASHED = re.compile(r"Signal number|died with <Signals|non-zero exit status 1(3[0-9]|4[0-3])\b")
 
 
 class _Crash(Exception):
@@ -71,6 +78,8 @@ def _run_once(gds, topcell, run_dir, density, extra, timeout) -> DrcResult:
            f"--run_dir={run_dir}"] + ([] if density else ["--no_density"]) + (extra or [])
     p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
     (run_dir / "run_drc.stdout").write_text(p.stdout + p.stderr)
+    if p.returncode != 0 and _CRASHED.search(p.stdout + p.stderr):
+        raise _Crash()
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         last = next((l for l in reversed((p.stdout + p.stderr).splitlines()) if l.strip()), "")
@@ -81,8 +90,6 @@ def _run_once(gds, topcell, run_dir, density, extra, timeout) -> DrcResult:
         counts.update(parse_lyrdb(f))
     n = sum(counts.values())
     # the runner exits non-zero on violations; a clean database with a failing exit is a tool error
-    if p.returncode != 0 and "Signal number" in p.stdout + p.stderr:
-        raise _Crash()
     if n == 0 and p.returncode != 0:
         raise KitError(f"run_drc.py failed (exit {p.returncode}) with no violations; see {run_dir}/run_drc.stdout")
     return DrcResult(passed=(n == 0), errors=n, by_rule=dict(counts), run_dir=run_dir,
