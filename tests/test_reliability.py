@@ -200,9 +200,12 @@ def test_ctrl_c_is_one_line_and_exit_130():
     """SIGINT while ngspice runs: one line, exit 130, no scratch folder left."""
     temp = 26.0 + (os.getpid() % 997) / 1000          # a sweep no other run shares
     tag = BUILD / "sim" / f"dc_typ_{temp}_1.0"
+    # as from a terminal: Ctrl-C's default action (a job that a shell started in the background
+    # inherits SIGINT ignored, and Python then never sees it)
     p = subprocess.Popen(IXLA + ["noise", "--n", "4", "--ic", "1e-3", "--freq", "2e9",
                                  "--temp", str(temp)], stdout=subprocess.PIPE,
-                         stderr=subprocess.PIPE, text=True)
+                         stderr=subprocess.PIPE, text=True,
+                         preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     # wait for the event, not for a number of seconds: the run's scratch folder appears (ngspice
     # is starting in it), or the process ends without one (then the test fails)
     while p.poll() is None and not (tag.is_dir() and any(tag.glob(".dc_hbt_unit.*"))):
