@@ -34,7 +34,7 @@ is the main job's, and `make check` holds the whole list against it: the committ
 lna_gnss and lna_2g4 (`make lna-chips`, unless fresh results of it are in build/), adc_b6 at its
 other four corners (`make adc-sch`) and the ADC's extracted view (`make adc-pex-sim`).
 tests/ci_scope.py is that split; the run's summary names what it left, and ends with the time
-of each stage (test file) and the total.  `make test-long` adds the long forms (`slow` tests).
+of each stage (test file, wall and CPU seconds), of each background run and the total.  `make test-long` adds the long forms (`slow` tests).
 ngspice runs one thread per deck and one deck per core; every bench is bounded by counts (time
 points, runs, bisections), so no figure depends on the machine's speed.
 

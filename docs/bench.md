@@ -131,82 +131,99 @@ the short form could also drop the IIP3 two-tone on the extracted netlist.
 
 ## CI on two cores (issue 18; this section is written by hand, `make bench` keeps it)
 
-Measured on a clean clone pinned to two cores of this 8-core machine, as a new user's CI runs:
+Measured on a clean clone pinned to two cores of this 8-core machine (a KVM guest, AMD EPYC), as
+a new user's CI runs:
 
 ```
 git clone <main> ci && cd ci && HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run
 ```
 
-The other six cores carried this session's own long runs (the extracted ADC's corners, the
-comparator's long form) at the time: load average 4–9 on the machine, none of it on cores 0 and 1.
-The stage table is the one `make test` prints at its end (one stage per test file; a session
-fixture counts in the file that first waits for it).
+The stage table is the one `make test` prints at its end: one stage per test file (a session
+fixture counts in the file that first waits for it), its wall and CPU seconds (the test process
+and the programs its tests ran), then each background run (tests/long_runs.py) with its own.
 
-| run | commit | tests | pytest wall | whole `.ci/run` | CPU (user + sys) | CPU use |
-|---|---|---|---|---|---|---|
-| before (the issue's measurement) | 9c26c26 | 377 | 8232 s | 138 min | – | – |
-| one ngspice thread per deck only | 320c4e7 + stage table | 380 | 5510 s | 93.3 min | 8581 + 169 s | 156 % |
-| + CI scope and background runs | 308ffe5 | 381 | 3218 s | 55.2 min | 5988 + 151 s | 185 % |
-| + no jittered sine in CI, encoder bubbles sampled (this issue's CI) | f0b24af | 382 | 2880 s | **49.5 min** | 5367 + 141 s | 185 % |
+| run | commit | tests | pytest wall | whole `.ci/run` | CPU (user + sys) | CPU use | the other six cores |
+|---|---|---|---|---|---|---|---|
+| before (the issue's measurement) | 9c26c26 | 377 | 8232 s | 138 min | – | – | – |
+| one ngspice thread per deck only | 320c4e7 + stage table | 380 | 5510 s | 93.3 min | 8581 + 169 s | 156 % | loaded (load 4–9) |
+| + CI scope and background runs | 308ffe5 | 381 | 3218 s | 55.2 min | 5988 + 151 s | 185 % | loaded (load 4–9) |
+| + no jittered sine in CI, encoder bubbles sampled | f0b24af | 382 | 2880 s | 49.5 min | 5367 + 141 s | 185 % | loaded (load 4–9) |
+| + background runs in processes, DRC threads = the cores given | 4a12d08 | 385 | 1798 s | **30.7 min** | 3363 + 79 s | 186 % | light (a few decks) |
+| the same code (+ the Ctrl-C test's fix), neighbours saturated | 0c7369f | 385 | 2571 s | **44.0 min** | 4798 + 112 s | 186 % | six ngspice decks of the converter, one per core, the whole time |
 
-The last row is the measurement for the issue: 49.5 min on two cores (pytest 48.0 min, the rest
-the venv set-up), under the brief's 60 minutes but above the issue's 45.  What is left is CPU,
-not idle cores (185 % of two): about 5500 CPU-s, of which the converter's table at three corners
-is ~2100 (per corner a 290 s static deck, a 158 s sine and a 159 s digital deck; at typ a 217 s
-low-frequency sine and a 63 s Cin deck), the LNA's extraction and post-layout benches ~720
-(kpex 292, IIP3 205, P1dB 105 on the reduced extraction), the generator on the user's table
-~400, and the ADC leaves' DRC/LVS/Verilog-A/fault checks most of the rest.  Reaching 45 minutes
-with margin needs about 1000 CPU-s less; the candidates, each measured here: the IIP3 two-tone
-on the extracted LNA (205 CPU-s, 12x its schematic deck), the converter's digital-power deck
-over fewer periods (159 CPU-s per corner for 8 periods), KLU for the schematic slice array
-(13 % faster on the static deck, but it moves bisected thresholds by ~1 mV, so the table's
-figures would change), and sharing the deep LVS of adc_b4 between the planted faults and the
-layout sign-off.
+The issue's measurement is the last two rows: 30.7 minutes with the rest of the machine nearly
+idle and 44.0 minutes with each of the other six cores running the converter's static deck (the
+heaviest ngspice deck of the project, ~200 MB, memory-bound) for the whole run; both at most 45.
+4a12d08 failed one test (the Ctrl-C test, which a job started in the background with `&` runs
+with SIGINT ignored; 0c7369f starts its run with SIGINT's default action, as a terminal does);
+0c7369f passed all 385.
 
-Stage table of that run (stages overlap: a file's seconds include the cores it shared with the
-background runs):
+The same work costs very different CPU time on this machine depending on what the other cores
+do: 3442 CPU-s with quiet neighbours, 4910 with saturated ones, 5508 in the f0b24af run (its
+neighbours were this session's extracted-ADC corners).  Measured deck by deck (one ngspice, one
+core, `/usr/bin/time`): the converter's static deck at typ takes 146–149 CPU-s with the other
+cores idle, 171 when four copies share one core, 197 with the other cores busy; the same 22 s
+deck took 22, 25 and 30 s on three different cores at one moment.  The per-deck figures in the
+f0b24af analysis (290 s for the static deck) were taken under that load and are about 1.5–2x the
+quiet ones:
 
-| stage (test file) | tests | s |
-|---|---|---|
-| tests/test_adc_va.py | 13 | 462 |
-| tests/test_adc_faults.py | 4 | 440 |
-| tests/test_adc_gates.py | 15 | 277 |
-| tests/test_adc_comparator.py | 10 | 269 |
-| tests/test_adc_pex.py | 3 | 255 |
-| tests/test_array.py | 32 | 218 |
-| tests/test_adc_ladder.py | 12 | 156 |
-| tests/test_faults.py | 8 | 145 |
-| tests/test_leaf_cells.py | 18 | 99 |
-| the other 25 files | 267 | 559 |
-| total (wall, collection included) | 382 | 2880 |
+| deck (adc_b6, schematic slice array, short form) | CPU-s, quiet neighbours |
+|---|---|
+| static transfer (17 clocked decisions + power), typ / ss_cold / ff_hot | 149 / 179* / 248* |
+| near-Nyquist sine (64 samples), typ / ss_cold / ff_hot | 106 / 102 / 132 |
+| low-frequency sine (128 samples), typ | 144 |
+| digital power and latency (8 periods), typ / ss_cold / ff_hot | 114 / 109 / 109 |
+| Cin, typ | 39 |
+| the kit's DRC deck on an empty cell (its fixed cost: two KLayout runs, main and maximal rule sets) | 17–18 |
+| the kit's LVS deck on the comparator leaf | 6 |
 
-Where the time went with one thread per deck (320c4e7, seconds of the 5510):
+(* run while the other cores were loaded.)  The converter's table at the three CI corners is
+~1330 CPU-s of the 3442 (background run adc_sch below), the critical path of the session.
 
-| stage | s | what |
-|---|---|---|
-| tests/test_adc_converter.py | 2675 | adc_b6's table at all 7 corners: per corner a static deck (290 CPU-s: 17 clocked decisions of the 63-slice array + a power transient), the near-Nyquist sine (158) and the digital-power deck (159); at typ also the low-frequency sine (217), the jittered sine (158) and Cin (63) |
-| tests/test_lna_signoff.py | 662 | kpex of lna_n64 (292 s on one core), then the benches on the reduced extraction at 12 corners: IIP3 205 CPU-s and P1dB 105 CPU-s at typ, four 20-run Monte Carlo decks ~15 each, sp/noise/op ~1 s each |
-| tests/test_adc_va.py | 396 | the B = 4 encoder's model against the transistor level over 108 patterns (171 s), the comparator's model against the cell (129 s) |
-| tests/test_lna_generator.py | 353 | lna_2g4 from its record (348 s, 223 of them its extraction) beside the user's table from scratch (204 s) |
-| tests/test_adc_gates.py | 252 | every B = 4 code and bubble at the worst corner, transistor level (160 s) |
-| the other 28 files | 1172 | DRC/LVS of every leaf and block, the planted faults, make's dependency checks, fuzzing |
+Stage table of the saturated-neighbour run (0c7369f; stages overlap, and a file's wall seconds
+include the cores it shared with the background runs):
 
-The causes, measured: (1) ngspice 45 took its thread count from `num_threads` (default 2, both
-busy), so every deck of a run that starts one deck per core loaded each core twice; the runner
-now writes `set num_threads=1` into every run folder's .spiceinit (tests/test_ngspice_threads.py
-counts the busy threads from inside a deck).  (2) The converter's table at seven corners is 78
-CPU-minutes on its own.  (3) Serial steps (an extraction, a DRC deck, a chip's extraction) left
-one core idle: CPU use was 156 % of two cores.
+| stage | tests | wall s | CPU s |
+|---|---|---|---|
+| tests/test_adc_va.py | 13 | 330 | 187 |
+| tests/test_adc_faults.py | 4 | 315 | 173 |
+| tests/test_adc_gates.py | 15 | 254 | 165 |
+| tests/test_array.py | 32 | 251 | 226 |
+| tests/test_adc_pex.py | 3 | 244 | 117 |
+| tests/test_adc_comparator.py | 10 | 212 | 127 |
+| tests/test_leaf_cells.py | 18 | 189 | 197 |
+| tests/test_faults.py | 8 | 151 | 133 |
+| tests/test_lna_generator.py (the user's table from scratch, its own process) | 15 | 3 | 152 |
+| the other 25 files | 267 | 615 | 577 |
+| background run adc_sch (the converter's table at typ, ss_cold, ff_hot) | | 2209 | 1877 |
+| background run lna_pex (kpex of lna_n64, reduction, benches at 12 corners) | | 1104 | 692 |
+| background run adc_layout (adc_b4 DRC + deep LVS, adc_b6 deep LVS) | | 451 | 124 |
+| background run lna_layout (lna_n64 DRC + LVS) | | 190 | 48 |
+| background run lna_sch (lna_n64 schematic, 12 corners) | | 133 | 47 |
+| total (wall, collection included) | 385 | 2571 | 4844 |
 
-What changed for CI (tests/ci_scope.py, tests/conftest.py):
+What changed for CI, in order (tests/ci_scope.py, tests/conftest.py, tests/long_runs.py):
+* ngspice 45 took its thread count from `num_threads` (default 2, both busy), so every deck of a
+  run that starts one deck per core loaded each core twice; the runner writes `set
+  num_threads=1` into every run folder's .spiceinit (tests/test_ngspice_threads.py counts the
+  busy threads from inside a deck);
 * the converter's table at typ and the two extreme corners ss_cold and ff_hot (the other four
-  corners: `make adc-sch`; its extracted view: `make adc-pex-sim`; `make check` holds them);
-* the committed chips lna_wb, lna_gnss and lna_2g4 are the main job's (`make lna-chips`); CI holds
-  the generator end to end on the user's table from scratch;
+  corners: `make adc-sch`; its extracted view: `make adc-pex-sim`; `make check` holds them); the
+  committed chips lna_wb, lna_gnss and lna_2g4 are the main job's (`make lna-chips`), CI holds
+  the generator end to end on the user's table from scratch; the jittered near-Nyquist sine (a
+  datasheet figure, no row) is `make adc-sch`'s; the encoder's Verilog-A check samples 8 single
+  and 8 double bubbles besides every code (all 108 in `make test-long`);
 * the session's long runs (the converter's table, the LNA's layout, extraction and post-layout
-  benches, the ADC layouts' DRC/LVS, the generator on the user table) start together at the first
-  test in the background and the tests that need none of them run meanwhile, so that serial steps
-  overlap simulations; tests that change the process's environment or module state run last;
-* the encoder's Verilog-A check against the transistor level takes 8 single and 8 double bubbles
-  besides every code (all 108 patterns in `make test-long`; all 108 at the worst corner stay in
-  tests/test_adc_gates.py).
+  benches, the ADC layouts' DRC/LVS, the generator on the user's table) start together at the
+  first test, each in a process of its own, and the tests that need none of them run meanwhile,
+  so that serial steps overlap simulations (CPU use 185 % of two cores);
+* the kit's DRC deck runs with as many threads as the cores the process may use
+  (`--density_thr`; its default is os.cpu_count(), 8 here, also under `taskset -c 0,1`): the
+  comparator leaf's DRC took 25.0 CPU-s with 8 threads on two busy cores, 21.6 with 2.
+
+Left, measured: the kit's DRC deck costs 17–18 CPU-s per run whatever the cell (23 runs in CI,
+~420 CPU-s: one sheet of all leaf cells, as tests/test_adc_gates.py does for the gates, would
+save ~100); the converter's table needs its static search before its sines, so its decks at
+three corners (~1330 CPU-s) set the session's length; the CI machine of stop 33 ran the 8-core
+suite in 28 min where this machine takes 14, so a two-core CI machine of that speed would need
+about twice the times above.
