@@ -7,8 +7,8 @@ check: | $(STAMP)                         ## every spec table vs measured result
 datasheet: | $(STAMP)                     ## each block's datasheet (docs/) + plots from build/results/
 	$(IXLA) datasheet
 
-unmet: | $(STAMP)                         ## print the one list of figures not yet met
-	@$(PY) -c "from ixla.check import unmet; print(unmet.describe(unmet.load()))"
+unmet: | $(STAMP)                         ## print the one list of figures not yet met and items not built yet
+	@$(PY) -c "from ixla.check import unmet; print(unmet.describe(unmet.load(), unmet.load_unbuilt()))"
 
 release: | $(STAMP)                       ## tag VERSION and write docs/releases/v$(VERSION).md (refused on an unmet figure)
 	@test -n "$(VERSION)" || { echo "usage: make release VERSION=x.y.z"; exit 2; }

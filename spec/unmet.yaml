@@ -2,6 +2,11 @@
 # FAIL that `ixla check` finds is listed here, and every entry here still fails; CI prints the
 # list on every run and `make release` refuses while it holds an entry.  Entry keys:
 #   {block, row, corner, view, value, limit, why, plan}
+# Below it, `unbuilt:`: what the briefs ask for and is not built yet, one entry per row, cell,
+# size, view, corner, bench or planted fault, {item, kind, missing, brief, done_when}; done_when
+# is the sign that it exists ({path: GLOB} of a tracked file, {spec_row: BLOCK/ROW},
+# {text_gone: 'FILE: TEXT'}, {text_in: 'FILE: TEXT'}), and tests/test_unmet.py fails when a sign
+# shows while its entry stands.  `make release` refuses while it holds an entry too.
 # The ADC (spec/adc.yaml, adc_b6): schematic short form at every corner; extracted slice array (make adc-pex-sim,
 # adc-pex-meta): full short form at every corner, run to its end (entries without a value say why).
 unmet:
@@ -78,3 +83,20 @@ unmet:
   - {block: lna, row: s22, corner: 'bfbb_-40C_1.1V', view: schematic, value: -2.600, limit: -3.0, why: "the cell has no output match: COUT 4 pF in series with ~36 ohm at the collector gives |S22| ~ -3.2 dB at 0.5 GHz by hand (docs/lna_design.md); at -40 C / fast process the collector impedance drops further", plan: "COUT 6-8 pF (area) or an output L-match stated like the input match; then make lna-pvt"}
   - {block: lna, row: supply_current_mc, corner: 'bfbt_-40C_1.1V', view: extracted, value: 10.05, limit: 10.0, why: "mismatch around the fast cold corner (9.0 mA nominal): sigma ~0.33 mA, mostly RB against RBREF and the nmos mirror pair (docs/lna_design.md); mean + 3 sigma just above 10 mA post-layout", plan: "larger RB/RBREF and mirror devices (area) or IC 7.5 mA (NF re-checked)"}
   - {block: lna, row: nf_typ_mc, corner: 'typ', view: extracted, value: 1.02, limit: 1.0, why: "NF typ has 0.054 dB of margin post-layout at nominal; process + mismatch spread (sigma 0.021 dB, the process part on gm and rbb) puts mean + 3 sigma at 1.02 dB", plan: "the issue's 0.1 dB margin target: RF/N trade or a lower-loss match (docs/lna_design.md), re-run the MC"}
+unbuilt:
+  - {item: lna_n64 split grounds, kind: cell, missing: 'one GND pin carries the emitter, feedback and bias returns and every bench ties it to node 0; no separate RF and bias/feedback grounds in the netlist, layout, LVS and benches (issue 22)', brief: 'release 1: lna_n64 signed off for tape-out', done_when: {text_gone: 'spec/lna.yaml: GND: "ground and substrate"'}}
+  - {item: lna_n64 package model in every bench, kind: bench, missing: 'no bond-wire inductance or pad capacitance per pin in any bench; 0.3 nH in the single ground takes S11 to -8 dB and the planned package makes mu negative near 12 GHz (issue 22)', brief: 'release 1: lna_n64 signed off for tape-out', done_when: {spec_key: lna/package}}
+  - {item: lna_n64 ESD and supply decoupling, kind: cell, missing: 'no ESD device on IN or the other pins and no on-chip VCC decoupling, in netlist, layout or benches (issue 22)', brief: 'release 1: lna_n64 signed off for tape-out', done_when: {spec_key: lna/esd}}
+  - {item: lna_n64 PVT matrix at 125 C (schematic), kind: corner, missing: 'the recorded worst corners come from 486 of the 729 corners of spec/lna.yaml (temperatures -40 and 27 C only) (issue 23)', brief: 'a block counts when it meets its table at typical and extreme corners', done_when: {text_gone: 'spec/worst/lna.yaml: INCOMPLETE'}}
+  - {item: lna_n64 PVT matrix on the extracted view, kind: corner, missing: 'no corner of the PVT matrix has run on the extracted netlist; spec/worst/lna.yaml records the schematic only (issue 23)', brief: 'a block counts when it still meets its table after RC extraction of the whole cell', done_when: {text_in: 'spec/worst/lna.yaml: extracted: {corner:'}}
+  - {item: interconnect RC corners of the extraction, kind: corner, missing: 'kpex extracts with the typical interconnect only; no minimum/maximum RC (the kit''s ITF corners) in any extracted bench', brief: 'a test compares what the benches run (extraction corner and its RC) with spec/*.yaml', done_when: {text_in: 'spec/lna.yaml: rc_corners:'}}
+  - {item: adc full-scale row, kind: row, missing: 'spec/adc.yaml has no row showing the differential input range the codes span (brief 1.0 Vpp differential) (issue 24)', brief: 'release 2: a 4-6 bit flash ADC that digitises the LNA''s downconverted output', done_when: {spec_row: adc/full_scale}}
+  - {item: adc_b<B> measured through its own pins, kind: bench, missing: 'every figure comes from the slice array or per-sample runs, not from the laid-out adc_b<B> cell through CLK, VIP/VIN, VRP/VRN, the trim port and D (benches/tran_adc.cir has no caller) (issue 24)', brief: 'release 2: the ADC measured as built, not on a reduced array', done_when: {text_in: 'spec/adc.yaml: bench: tran_adc_pins'}}
+  - {item: adc_b4 table, kind: size, missing: 'no table and no figures for the 4-bit converter; only adc_b6 has spec/adc.yaml (issue 27)', brief: 'release 2: a 4-6 bit flash ADC', done_when: {path: spec/adc_b4.yaml}}
+  - {item: adc_b5 table, kind: size, missing: 'no table and no figures for the 5-bit converter (issue 27)', brief: 'release 2: a 4-6 bit flash ADC', done_when: {path: spec/adc_b5.yaml}}
+  - {item: adc_b6 whole-cell extraction, kind: view, missing: 'the extracted view is the slice array with kpex leaves and the column''s wiring added by hand, not an extraction of the whole adc_b6 (issue 28)', brief: 'a block counts when it still meets its table after RC extraction of the whole cell', done_when: {text_gone: 'docs/adc_converter.md: wiring added by hand'}}
+  - {item: lna_wb with the tape-out conditions, kind: cell, missing: 'the generated chip has one GND, no ESD, no decap and no package model, as lna_n64 before issue 22 (issue 29)', brief: 'an LNA generated per receiver chip from its requirement table', done_when: {text_gone: 'spec/lna_wb.yaml: GND: "ground and substrate"'}}
+  - {item: lna_gnss with the tape-out conditions, kind: cell, missing: 'as lna_wb (issue 29)', brief: 'an LNA generated per receiver chip from its requirement table', done_when: {text_gone: 'spec/lna_gnss.yaml: GND: "ground and substrate"'}}
+  - {item: lna_2g4 with the tape-out conditions, kind: cell, missing: 'as lna_wb (issue 29)', brief: 'an LNA generated per receiver chip from its requirement table', done_when: {text_gone: 'spec/lna_2g4.yaml: GND: "ground and substrate"'}}
+  - {item: xschem schematic of lna_n64, kind: view, missing: 'only the symbol and a test bench (xschem/lna_tb.sch); no schematic a designer can open, proven equal to the netlist (issue 32)', brief: 'write as the field does: xschem or SPICE', done_when: {path: xschem/lna_n64.sch}}
+  - {item: xschem schematic of adc_b6, kind: view, missing: 'no schematic of the converter or its leaf cells (issue 32)', brief: 'write as the field does: xschem or SPICE', done_when: {path: xschem/adc_b6.sch}}

@@ -52,7 +52,7 @@ def pytest_terminal_summary(terminalreporter):
     from ixla.check import unmet
     terminalreporter.section("figures not yet met (spec/unmet.yaml)")
     try:
-        terminalreporter.write_line(unmet.describe(unmet.load()))
+        terminalreporter.write_line(unmet.describe(unmet.load(), unmet.load_unbuilt()))
     except Exception as e:                       # an unreadable list is itself a failure
         terminalreporter.write_line(f"unmet: list unreadable: {e}")
     import sys

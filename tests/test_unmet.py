@@ -153,3 +153,67 @@ def test_no_entry_stands_for_a_run_cut_by_time():
     bad = [(e["block"], e["row"], e["corner"], e["view"]) for e in unmet.load()
            if any(w in (e["why"] + " " + e["plan"]).lower() for w in words)]
     assert not bad, f"entries that stand for a run cut by time: {bad[:5]}"
+
+
+# ---------------------------------------------------------------- what the briefs ask, not built yet
+def test_unbuilt_items_are_not_built():
+    """Strict as the figures are: every `unbuilt:` entry's sign (done_when) says the thing does
+    not exist yet; one that exists now must go from the list."""
+    items = unmet.load_unbuilt()
+    assert items, "the briefs ask for items not built yet (issue 19): the list cannot be empty today"
+    gone = [e["item"] for e in items if unmet.built(e)]
+    assert not gone, f"spec/unmet.yaml lists as unbuilt what exists now (remove them): {gone}"
+
+
+def _unbuilt(tmp_path, **over):
+    e = {"item": "a thing", "kind": "cell", "missing": "all of it", "brief": "the brief",
+         "done_when": {"path": "nokit/none.yaml"}} | over
+    p = tmp_path / "u.yaml"
+    p.write_text(yaml.safe_dump({"unmet": [], "unbuilt": [e]}))
+    return p, e
+
+
+@pytest.mark.parametrize("sign, exists", [
+    ({"path": "spec/lna.yaml"}, True), ({"path": "spec/nokit.yaml"}, False), ({"path": "build"}, False),
+    ({"spec_row": "lna/gain_s21"}, True), ({"spec_row": "lna/gain_s22"}, False), ({"spec_row": "nokit/gain_s21"}, False),
+    ({"spec_key": "lna/pvt"}, True), ({"spec_key": "lna/package_model"}, False),
+    ({"text_in": "spec/lna.yaml: band_hz:"}, True), ({"text_in": "spec/lna.yaml: band_hzz:"}, False),
+    ({"text_gone": "spec/lna.yaml: band_hzz:"}, True), ({"text_gone": "spec/lna.yaml: band_hz:"}, False),
+    ({"text_gone": "spec/nokit.yaml: x"}, False),
+])
+def test_unbuilt_sign_on_each_side(tmp_path, sign, exists):
+    """Each kind of sign, true and false; build/ and a missing file never count as built."""
+    p, _ = _unbuilt(tmp_path, done_when=sign)
+    (e,) = unmet.load_unbuilt(p)
+    assert unmet.built(e) is exists
+
+
+@pytest.mark.parametrize("over, words", [
+    ({"kind": "blocky"}, "kind must be one of"),
+    ({"missing": " "}, "'missing' must say something"),
+    ({"done_when": {"path": "a", "spec_row": "b/c"}}, "done_when must be one of"),
+    ({"done_when": {"exists": "a"}}, "done_when must be one of"),
+    ({"done_when": {"text_in": "spec/lna.yaml"}}, "text_in must read 'FILE: TEXT'"),
+    ({"done_when": {"spec_row": "lna"}}, "spec_row must read 'BLOCK/NAME'"),
+    ({"issue": 22}, "needs exactly the keys"),
+])
+def test_unbuilt_entry_it_does_not_understand_is_refused(tmp_path, over, words):
+    p, _ = _unbuilt(tmp_path, **over)
+    with pytest.raises(UsageError, match=words):
+        unmet.load_unbuilt(p)
+
+
+def test_release_refuses_on_an_unbuilt_item(tmp_path):
+    p, _ = _unbuilt(tmp_path)
+    r = subprocess.run(IXLA + ["release", "--version", "99.0.0", "--unmet", str(p)], capture_output=True, text=True)
+    assert r.returncode == 2 and "release refused: the unmet list holds 1 item(s) not built yet (first: a thing)" in r.stderr
+    assert len(r.stderr.strip().splitlines()) == 1
+
+
+def test_unbuilt_items_printed_with_the_figures(tmp_path):
+    p, _ = _unbuilt(tmp_path)
+    text = unmet.describe([], unmet.load_unbuilt(p))
+    assert text.splitlines() == ["unmet: 0 check(s) not yet met (spec/unmet.yaml)",
+                                 "unbuilt: 1 item(s) the briefs ask for, not built yet (spec/unmet.yaml)",
+                                 "  [cell] a thing: all of it (brief: the brief)"]
+    assert unmet.describe([], []) == "unmet: none"

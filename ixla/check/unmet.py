@@ -1,9 +1,14 @@
 """The project's one list of figures not yet met: spec/unmet.yaml.
 
-Each entry names block, row, corner, view, the measured value, the limit, why it fails and what
-is planned.  The list is strict both ways: every FAIL the checker finds must be listed, and every
-listed entry must still fail (`compare`).  CI prints it at the end of every run ("unmet: none"
-when empty) and `make release` refuses while it holds an entry."""
+Two kinds of entry.  Under `unmet:`, a figure: block, row, corner, view, the measured value, the
+limit, why it fails and what is planned.  That list is strict both ways: every FAIL the checker
+finds must be listed, and every listed entry must still fail (`compare`).  Under `unbuilt:`,
+what the briefs ask for and is not built yet (a row, cell, size, view, corner, bench or planted
+fault): the item, its kind, what is missing, which brief asks for it, and `done_when`, the
+observable sign that it exists (a tracked path, a row or a key of a spec table, a text gone from
+or come into a tracked file); an entry whose sign shows must go (`built`).  CI prints both at the end
+of every run ("unmet: none" when both are empty) and `make release` refuses while either holds
+an entry."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -16,13 +21,78 @@ from ixla.errors import UsageError
 
 PATH = SPEC / UNMET_FILE
 ENTRY_KEYS = {"block", "row", "corner", "view", "value", "limit", "why", "plan"}
+UNBUILT_KEYS = {"item", "kind", "missing", "brief", "done_when"}
+UNBUILT_KINDS = {"row", "cell", "size", "view", "corner", "bench", "fault"}
+DONE_WHEN = {"path", "spec_row", "spec_key", "text_gone", "text_in"}
+
+
+def _read(path: Path) -> dict:
+    d = read_yaml(path)
+    if not isinstance(d, dict) or set(d) - {"unbuilt"} != {"unmet"} or \
+            not all(isinstance(v, list) for v in d.values()):
+        raise UsageError(f"{path}: must hold the key 'unmet' with a list (empty: unmet: []) and may hold "
+                         f"'unbuilt' with a list, nothing else")
+    return d
+
+
+def load_unbuilt(path: Path | None = None) -> list[dict]:
+    """The `unbuilt:` entries, checked: exactly UNBUILT_KEYS, a known kind, text that says
+    something, and one done_when sign ({path: GLOB} | {spec_row: BLOCK/ROW} | {spec_key:
+    BLOCK/KEY} | {text_gone: 'FILE: TEXT'} | {text_in: 'FILE: TEXT'})."""
+    path = Path(path or PATH)
+    out = _read(path).get("unbuilt", [])
+    for i, e in enumerate(out):
+        where = f"{path}: unbuilt entry {i}"
+        if not isinstance(e, dict) or set(e) != UNBUILT_KEYS:
+            got = sorted(e) if isinstance(e, dict) else type(e).__name__
+            raise UsageError(f"{where}: needs exactly the keys {', '.join(sorted(UNBUILT_KEYS))}, got {got}")
+        if e["kind"] not in UNBUILT_KINDS:
+            raise UsageError(f"{where}: kind must be one of {', '.join(sorted(UNBUILT_KINDS))}, got {e['kind']!r}")
+        for k in ("item", "missing", "brief"):
+            if not isinstance(e[k], str) or not e[k].strip():
+                raise UsageError(f"{where}: '{k}' must say something")
+        dw = e["done_when"]
+        if not isinstance(dw, dict) or len(dw) != 1 or set(dw) - DONE_WHEN or not isinstance(next(iter(dw.values())), str):
+            raise UsageError(f"{where}: done_when must be one of {{path: GLOB}}, {{spec_row: BLOCK/ROW}}, "
+                             f"{{spec_key: BLOCK/KEY}}, {{text_gone: 'FILE: TEXT'}}, {{text_in: 'FILE: TEXT'}}, "
+                             f"got {dw!r}")
+        (kind, arg), = dw.items()
+        if kind.startswith("text") and ": " not in arg or kind.startswith("spec") and "/" not in arg:
+            form = "'FILE: TEXT'" if kind.startswith("text") else "'BLOCK/NAME'"
+            raise UsageError(f"{where}: {kind} must read {form}, got {arg!r}")
+    items = [e["item"] for e in out]
+    dup = {x for x in items if items.count(x) > 1}
+    if dup:
+        raise UsageError(f"{path}: unbuilt item listed twice: {sorted(dup)[0]}")
+    return out
+
+
+def built(entry: dict, root: Path | None = None) -> bool:
+    """True when the sign of an `unbuilt:` entry shows: the thing exists and the entry must go.
+    Only what the repository tracks counts (never build/ or a venv: a fresh clone must answer
+    as this one does)."""
+    from ixla import ROOT
+    from ixla.check import spec as spec_mod
+    root = Path(root or ROOT)
+    (kind, arg), = entry["done_when"].items()
+    if kind == "path":
+        return any(p.relative_to(root).parts[0] not in ("build", ".venv", ".venv-pex", ".git")
+                   for p in root.glob(arg))
+    if kind.startswith("spec"):
+        block, name = arg.split("/", 1)
+        if not (root / "spec" / f"{block}.yaml").is_file():
+            return False
+        spec = spec_mod.load(block, root / "spec" / f"{block}.yaml")
+        return any(r["id"] == name for r in spec["rows"]) if kind == "spec_row" else name in spec
+    f, text = arg.split(": ", 1)
+    p = root / f
+    present = p.is_file() and text in p.read_text()
+    return present if kind == "text_in" else p.is_file() and not present
 
 
 def load(path: Path | None = None) -> list[dict]:
     path = Path(path or PATH)
-    d = read_yaml(path)
-    if not isinstance(d, dict) or set(d) != {"unmet"} or not isinstance(d["unmet"], list):
-        raise UsageError(f"{path}: must hold exactly one key 'unmet' with a list (empty: unmet: [])")
+    d = _read(path)
     for i, e in enumerate(d["unmet"]):
         if not isinstance(e, dict) or set(e) != ENTRY_KEYS:
             got = sorted(e) if isinstance(e, dict) else type(e).__name__
@@ -48,9 +118,11 @@ def compare(rows: list[dict], entries: list[dict], blocks: list[str]) -> tuple[s
     return failing - listed, listed - failing
 
 
-def describe(entries: list[dict]) -> str:
-    """The list as CI prints it: one line per (block, row) with its checks, why and plan."""
-    if not entries:
+def describe(entries: list[dict], unbuilt: list[dict] | None = None) -> str:
+    """The list as CI prints it: one line per (block, row) with its checks, why and plan; then
+    the unbuilt items, one line each."""
+    unbuilt = unbuilt or []
+    if not entries and not unbuilt:
         return "unmet: none"
     out = [f"unmet: {len(entries)} check(s) not yet met (spec/{UNMET_FILE})"]
     groups: dict = {}
@@ -61,4 +133,8 @@ def describe(entries: list[dict]) -> str:
                            for e in es)
         out.append(f"  {block}/{row} (limit {limit:g}): {checks}")
         out.append(f"      why: {why} | plan: {plan}")
+    if unbuilt:
+        out.append(f"unbuilt: {len(unbuilt)} item(s) the briefs ask for, not built yet (spec/{UNMET_FILE})")
+        for e in unbuilt:
+            out.append(f"  [{e['kind']}] {e['item']}: {e['missing'].strip()} (brief: {e['brief'].strip()})")
     return "\n".join(out)

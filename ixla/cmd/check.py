@@ -40,5 +40,5 @@ def run(args):
             print("FAIL not in the unmet list: " + " ".join(k))
         for k in sorted(stale):
             print("unmet entry that no longer fails (remove it): " + " ".join(k))
-        print(unmet.describe([e for e in entries if e["block"] in blocks]))
+        print(unmet.describe([e for e in entries if e["block"] in blocks], unmet.load_unbuilt(args.unmet)))
     return 1 if new or stale else 0

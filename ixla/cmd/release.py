@@ -37,6 +37,10 @@ def run(args):
     if entries:
         raise UsageError(f"release refused: the unmet list holds {len(entries)} figure(s) "
                          f"(first: {' '.join(map(str, key(entries[0])))})")
+    unbuilt = unmet.load_unbuilt(args.unmet)
+    if unbuilt:
+        raise UsageError(f"release refused: the unmet list holds {len(unbuilt)} item(s) not built yet "
+                         f"(first: {unbuilt[0]['item']})")
     rows = [r for b in spec_mod.blocks() for r in run_check(b, args.results)]
     bad = [r for r in rows if not r["pass"]]
     if bad:

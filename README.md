@@ -79,8 +79,8 @@ make lna-fill-drc          # filled tile of the LNA through the density rules
 make lna-views             # .sym .lef .va (compiled) and the xschem testbench netlist
 make check                 # ixla check: every block's spec rows × corners × views; exit 1 on a FAIL not in spec/unmet.yaml
 make datasheet             # each block's datasheet (docs/datasheet.md for the LNA) from the results
-make unmet                 # the one list of figures not yet met (spec/unmet.yaml; CI prints it too)
-make release VERSION=x.y.z # tag + docs/releases/; refused while spec/unmet.yaml holds an entry
+make unmet                 # the one list of figures not yet met and of items not built yet (spec/unmet.yaml; CI prints it too)
+make release VERSION=x.y.z # tag + docs/releases/; refused while spec/unmet.yaml holds an entry of either kind
 make faults                # planted faults and the check that catches each
 make bench                 # time per stage against N -> docs/bench.md
 ```
