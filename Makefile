@@ -9,6 +9,15 @@ BUILD   := build
 export IXLA_BUILD = $(abspath $(BUILD))
 # the shell may say sky130A: the kit here is ihp-sg13g2
 export PDK := ihp-sg13g2
+# every recipe line runs through mk/timed.sh, which logs its target's wall and CPU seconds; the
+# main job prints the table of its stages at its end (python -m ixla.make_times)
+SHELL := $(CURDIR)/mk/timed.sh
+.SHELLFLAGS = $@ -c
+export IXLA_MAKE_TIMES := $(IXLA_BUILD)/make_times.log
+MAKE_PID := $(shell echo $$PPID)
+ifeq ($(MAKE_RESTARTS),)
+$(shell mkdir -p $(BUILD) && echo "$(MAKE_PID) START $$(date +%s.%N)" >> $(IXLA_MAKE_TIMES))
+endif
 
 .PHONY: all venv test test-long clean
 # the main job: characterise and size, generate the arrays and the LNA with every view, simulate
@@ -16,6 +25,7 @@ export PDK := ihp-sg13g2
 # write the datasheet, then hold everything against the specification table (exit 1 on a FAIL)
 all: venv char   ## the main job: generate, simulate, sign off every block, datasheets, check
 all: arrays sim-lna sim-lna-iref lna-signoff lna-area lna-views datasheet check
+	@$(PY) -m ixla.make_times $(IXLA_MAKE_TIMES) $(MAKE_PID)
 
 venv: $(STAMP)                            ## Python venv (.venv) with Ixla and what it imports
 $(STAMP): pyproject.toml
