@@ -14,7 +14,7 @@
 #   make adc-pex-check         the comparator leaf: full vs reduced vs schematic (threshold, decision)
 #   make adc-faults            the planted faults and the check that catches each
 #   make adc-check             ixla check --block adc (every row, corner, view; unmet list)
-#   make adc-datasheet         docs/adc_datasheet.md and its plots (docs/img/adc_*.png)
+#   make adc-datasheet         build/docs/adc_datasheet.md and its plots (make publish puts them in docs/)
 #   make test-adc              the converter's tests (tests/test_adc_converter.py, test_adc_faults.py)
 ADC_CONV_BS := 4 5 6
 
@@ -83,9 +83,9 @@ adc-faults: | $(STAMP)                               ## planted faults of the co
 adc-check: $(BUILD)/results/adc_sch.json $(BUILD)/results/adc_layout.json   ## hold adc_b6 against spec/adc.yaml
 	$(IXLA) check --block adc
 
-docs/adc_datasheet.md: $(BUILD)/results/adc_sch.json $(BUILD)/results/adc_layout.json $(BUILD)/cells/adc_b6/adc_b6.spice
+$(BUILD)/docs/adc_datasheet.md: $(BUILD)/results/adc_sch.json $(BUILD)/results/adc_layout.json $(BUILD)/cells/adc_b6/adc_b6.spice
 	$(IXLA) datasheet --block adc
-adc-datasheet: docs/adc_datasheet.md                 ## docs/adc_datasheet.md with its plots
+adc-datasheet: $(BUILD)/docs/adc_datasheet.md        ## build/docs/adc_datasheet.md with its plots (make publish: docs/)
 
 test-adc: | $(STAMP) pex-venv                        ## the converter's tests (short form)
 	$(PY) -m pytest -q tests/test_adc_converter.py tests/test_adc_faults.py tests/test_adc_pex.py --durations=10

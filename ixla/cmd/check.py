@@ -15,10 +15,14 @@ def add_arguments(p):
     p.add_argument("--spec", type=Path, default=None, help="a spec YAML file instead of spec/<block>.yaml")
     p.add_argument("--unmet", type=Path, default=None, help="the unmet list (default spec/unmet.yaml)")
     p.add_argument("--json", action="store_true")
+    p.add_argument("--datasheets", type=Path, default=None,
+                   help="also fail when a committed datasheet differs from the fresh one in this folder "
+                        "(make datasheet writes build/docs/)")
 
 
 def run(args):
-    """Exit 0 when every FAIL stands in the unmet list and every listed entry still fails."""
+    """Exit 0 when every FAIL stands in the unmet list and every listed entry still fails (and,
+    with --datasheets, every committed datasheet is the one the fresh results give)."""
     if args.spec:                          # a spec file names its own block
         spec = spec_mod.load(path=args.spec)
         blocks = [spec["block"]]
@@ -29,8 +33,13 @@ def run(args):
     for b in blocks:
         rows += run_check(b, args.results, args.spec)
     new, stale = unmet.compare(rows, entries, blocks)
+    old = []
+    if args.datasheets is not None:
+        from ixla.check import datasheet
+        old = [w for w in (datasheet.stale(b, args.datasheets) for b in blocks) if w]
     if args.json:
-        print(json.dumps({"checks": rows, "not_listed": sorted(new), "listed_but_pass": sorted(stale)}, indent=1))
+        print(json.dumps({"checks": rows, "not_listed": sorted(new), "listed_but_pass": sorted(stale),
+                          "stale_datasheets": old}, indent=1))
     else:
         listed = unmet.keys(entries)
         for b in blocks:
@@ -40,5 +49,7 @@ def run(args):
             print("FAIL not in the unmet list: " + " ".join(k))
         for k in sorted(stale):
             print("unmet entry that no longer fails (remove it): " + " ".join(k))
+        for w in old:
+            print("stale datasheet: " + w)
         print(unmet.describe([e for e in entries if e["block"] in blocks], unmet.load_unbuilt(args.unmet)))
-    return 1 if new or stale else 0
+    return 1 if new or stale or old else 0

@@ -193,7 +193,7 @@ def tb_text(n: int) -> str:
     corner = re.sub(r"^\.lib (\S+)", r".lib $::MODELS_NGSPICE/\1", lb.corner_block(c), flags=re.M)
     code = (f"** {name}: transistor-level cell (swap for the Verilog-A view: .include "
             f"$::IXLA_ROOT/build/cells/{name}/{name}_va.spice)\n"
-            f".include $::IXLA_ROOT/build/cells/{name}/{name}.spice\n{corner}\n.temp {c['temp']}\n"
+            f".include $::IXLA_ROOT/build/cells/{name}/{name}.spice\n{corner}\n.temp {c['temp']:g}\n"
             ".nodeset v(iref)=1.6 v(in)=0.85\n"
             ".control\nop\nprint -i(vcc)\nsp dec 20 0.05e9 20e9 1\n"
             "let s21db = db(S_2_1)\nlet s11db = db(S_1_1)\n"

@@ -78,7 +78,9 @@ make sim-lna-pex           # the same benches on the extracted netlist; build/re
 make lna-fill-drc          # filled tile of the LNA through the density rules
 make lna-views             # .sym .lef .va (compiled) and the xschem testbench netlist
 make check                 # ixla check: every block's spec rows × corners × views; exit 1 on a FAIL not in spec/unmet.yaml
-make datasheet             # each block's datasheet (docs/datasheet.md for the LNA) from the results
+                           #   or while a committed datasheet is not the one the fresh results give
+make datasheet             # each block's datasheet and plots from the results -> build/docs/ (first line: results digest, commit)
+make publish               # copy the datasheets whose figures changed (and their plots) into docs/, to commit
 make unmet                 # the one list of figures not yet met and of items not built yet (spec/unmet.yaml; CI prints it too)
 make release VERSION=x.y.z # tag + docs/releases/; refused while spec/unmet.yaml holds an entry of either kind
 make faults                # planted faults and the check that catches each
