@@ -2,10 +2,11 @@
 # with real parts"): every network of ixla/blocks/lna/parts/match_parts.yaml and the stated one, ideal,
 # with the stated Q and with the +-tolerance, at every corner of spec/lna.yaml on the schematic
 # and the reduced extracted cell; the lossy cascade checked against ngspice at typ.  The
-# datasheet's match_parts section reads the JSON; the band plot goes to docs/img/.
-#   make lna-match-parts      -> build/results/lna_match_parts.json, docs/img/lna_match_parts.png
+# datasheet's match_parts section reads the JSON (and draws the band plot beside the datasheet;
+# make publish puts both in docs/).
+#   make lna-match-parts      -> build/results/lna_match_parts.json, build/docs/img/lna_match_parts.png
 LNA_MP_JSON := $(BUILD)/results/lna_match_parts.json
-LNA_MP_PNG  := docs/img/lna_match_parts.png
+LNA_MP_PNG  := $(BUILD)/docs/img/lna_match_parts.png
 # the reduced extracted netlist (mk/lna_signoff.mk's LNA_PEX_RED, which is read after this file)
 LNA_MP_PEX  := $(LNA_DIR)/lna_n$(LNA_N).pex_red.spice
 

@@ -152,21 +152,24 @@ def nf_vs_n(ics=(4e-3, 8e-3), ns=(4, 8, 16, 32, 64, 128, 256)) -> dict:
     return out
 
 
-def write_report(short: bool = False, out_md: Path | None = None) -> dict:
+def write_report(short: bool = False, out_md: Path | None = None, out_dir: Path | None = None) -> dict:
+    """The characterisation: plots into <out_dir>/img and the report <out_dir>/characterization.md
+    (out_dir default docs/; --short: plots only, under build/char/img)."""
     t0 = time.time()
     dcs = dc_curves(short)
     noises = noise_curves(short)
     agree = agreement(SHORT_AGREE if short else AGREE_POINTS)
     rbre = [] if short else rb_re_table()
     nmap = nf_vs_n()
-    img = (BUILD / "char" / "img") if short else (ROOT / "docs" / "img")
+    out_dir = Path(out_dir or ROOT / "docs")
+    img = (BUILD / "char" / "img") if short else (out_dir / "img")
     plots = plot_all(dcs, noises, nmap, img)
     res = {"agreement": agree, "rb_re": rbre, "seconds": time.time() - t0}
     (BUILD / "char").mkdir(parents=True, exist_ok=True)
     write_atomic(BUILD / "char" / "agreement.json", jsonout.dumps(res, indent=1))
     if not short:
         md = _markdown(dcs, agree, rbre, plots)
-        write_atomic(out_md or ROOT / "docs" / "characterization.md", md)
+        write_atomic(out_md or out_dir / "characterization.md", md)
     _say(f"done in {res['seconds']:.0f} s")
     return res
 
