@@ -129,6 +129,8 @@ def area(ctx) -> list[str]:
         for n, r in sorted(d.items(), key=lambda x: int(x[0])):
             L.append(f"| {n} | {r['w_um']:.2f} × {r['h_um']:.2f} | {r['area_mm2']:.4f} |")
         L += [""]
+    elif ctx.spec.get("block", "lna") == "lna":
+        L += ["", "lna_n<N> for each N: Not measured yet (`make lna-area` writes build/results/lna_area.json).", ""]
     return L + ["* Input arrays hbt_array_n<N> for every N: docs/array_area.md", ""]
 
 
