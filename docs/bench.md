@@ -150,10 +150,17 @@ and the programs its tests ran), then each background run (tests/long_runs.py) w
 | + no jittered sine in CI, encoder bubbles sampled | f0b24af | 382 | 2880 s | 49.5 min | 5367 + 141 s | 185 % | loaded (load 4–9) |
 | + background runs in processes, DRC threads = the cores given | 4a12d08 | 385 | 1798 s | **30.7 min** | 3363 + 79 s | 186 % | light (a few decks) |
 | the same code (+ the Ctrl-C test's fix), neighbours saturated | 0c7369f | 385 | 2571 s | **44.0 min** | 4798 + 112 s | 186 % | six ngspice decks of the converter, one per core, the whole time |
+| + issue 19's tests (unbuilt list, make's stage table, datasheets, regeneration) | 976d836 | 421 | 3089 s | 53.1 min | 4578 + 106 s | 147 % | the main job and two more makes on the six cores, and the host slower (below) |
+| + the LNA datasheet's sections against CI's results | c6ecf68 | 423 | 2429 s | **41.5 min** | 4552 + 116 s | 187 % | quiet (the main job stopped for the run), but the host slower (below) |
 
-The issue's measurement is the last two rows: 30.7 minutes with the rest of the machine nearly
-idle and 44.0 minutes with each of the other six cores running the converter's static deck (the
-heaviest ngspice deck of the project, ~200 MB, memory-bound) for the whole run; both at most 45.
+The issue's measurement: 30.7 minutes with the rest of the machine nearly idle and 44.0 minutes
+with each of the other six cores running the converter's static deck (the heaviest ngspice deck
+of the project, ~200 MB, memory-bound) for the whole run; and at the last commit of the session
+41.5 minutes with quiet neighbours on a host that had become slower: a reference deck (the static
+deck's set-up and power transient, one ngspice on one idle core) took 22.1 CPU-s at 06:50 and
+31.9 / 30.1 CPU-s just before / after that run (+40 %).  All at most 45.  The 976d836 row ran
+beside the main job (six cores) on the slowed host; it used only 147 % of its two cores, the time
+the host did not give them.
 4a12d08 failed one test (the Ctrl-C test, which a job started in the background with `&` runs
 with SIGINT ignored; 0c7369f starts its run with SIGINT's default action, as a terminal does);
 0c7369f passed all 385.
