@@ -50,17 +50,18 @@ def test_stale_on_each_side(dirs):
     assert "differs from the datasheet of the fresh results" in ds.stale("lna", fresh, committed)
 
 
-def test_publish_copies_only_a_changed_body(dirs):
+def test_publish_copies_a_changed_body_and_changed_plots(dirs):
     fresh, docs = dirs
     committed = docs / "datasheet.md"
     committed.write_text(_sheet(c="bbbbbbbbbbbb"))
     (fresh / "datasheet.md").write_text(_sheet(c="aaaaaaaaaaaa"))
     before = committed.read_bytes()
-    assert ds.publish("lna", fresh, committed) == []                # nothing changed: bytes kept
-    assert committed.read_bytes() == before and (docs / "img" / "p.png").read_bytes() == b"old plot"
+    assert ds.publish("lna", fresh, committed) == [docs / "img" / "p.png"]   # the same figures: the text's bytes kept
+    assert committed.read_bytes() == before and (docs / "img" / "p.png").read_bytes() == b"new plot"
+    assert ds.publish("lna", fresh, committed) == []                # nothing left to copy
     (fresh / "datasheet.md").write_text(_sheet(d="ba9876543210", c="aaaaaaaaaaaa"))
     wrote = ds.publish("lna", fresh, committed)
-    assert wrote == [docs / "img" / "p.png", committed]
+    assert wrote == [committed]
     assert committed.read_text() == (fresh / "datasheet.md").read_text()
     assert (docs / "img" / "p.png").read_bytes() == b"new plot"
     assert ds.stale("lna", fresh, committed) is None
@@ -111,3 +112,19 @@ def test_check_fails_on_a_stale_datasheet(tmp_path):
     assert subprocess.run(args, capture_output=True, text=True).returncode == 0
     r = subprocess.run(args + ["--datasheets", str(fresh)], capture_output=True, text=True)
     assert r.returncode == 1 and re.search(r"stale datasheet: .*docs/datasheet.md differs", r.stdout), r.stdout[-800:]
+
+
+def test_layout_picture_does_not_depend_on_the_process(tmp_path):
+    """The same GDS gives the same PNG whether or not the process loaded the kit's PCell code
+    first (it changes KLayout's defaults: texts appeared in one picture and not the other)."""
+    code = ("import sys; from pathlib import Path; from ixla.check.datasheet import layout_png\n"
+            "if sys.argv[3] == 'kit':\n    from ixla.layout import pcells; pcells.load_library()\n"
+            "assert layout_png(Path(sys.argv[1]), Path(sys.argv[2]))\n")
+    from ixla.layout import resistor
+    gds = tmp_path / "r.gds"
+    resistor.resistor("rppd", 1.0, 5.0).layout().write(str(gds))      # the PCell writes text labels
+    for tag in ("plain", "kit"):
+        r = subprocess.run([sys.executable, "-c", code, str(gds), str(tmp_path / f"{tag}.png"), tag],
+                           capture_output=True, text=True)
+        assert r.returncode == 0, r.stderr[-800:]
+    assert (tmp_path / "plain.png").read_bytes() == (tmp_path / "kit.png").read_bytes()

@@ -14,9 +14,9 @@ margin; the count of passing checks; the corners; the plots and a picture of the
 
 Where it goes: `make datasheet` writes every datasheet and its plots under build/docs/ (the main
 job writes no tracked file); its first line states the commit and a digest of the results it was
-made from.  `make publish` copies a fresh datasheet and its plots into docs/ where its body (all
-but the commit) differs from the committed one, and `make check` fails while a committed
-datasheet differs from the fresh one (`stale`)."""
+made from.  `make publish` copies a fresh datasheet into docs/ where its body (all but the commit)
+differs from the committed one, and each of its plots whose bytes differ; `make check` fails
+while a committed datasheet differs from the fresh one (`stale`)."""
 from __future__ import annotations
 
 import importlib
@@ -171,12 +171,17 @@ def _plots(ctx: Context) -> list[str]:
 
 
 def layout_png(gds: Path, png: Path) -> bool:
-    """A picture of the whole layout (all levels), or False where there is no GDS."""
+    """A picture of the whole layout (all levels) in the kit's layer colours (its .lyp) without
+    texts, both set here: otherwise the picture depends on whether this process loaded the kit's
+    PCell code first (which changes KLayout's defaults); or False where there is no GDS."""
     import klayout.lay as lay
+    from ixla.kit import klayout_dir
     if not gds.is_file():
         return False
     view = lay.LayoutView()
     view.load_layout(str(gds))
+    view.load_layer_props(str(klayout_dir() / "tech" / "sg13g2.lyp"))
+    view.set_config("text-visible", "false")          # the kit's PCell annotations would cover it
     view.max_hier()
     view.zoom_fit()
     png.parent.mkdir(parents=True, exist_ok=True)
@@ -314,9 +319,9 @@ def stale(block: str, fresh_dir: Path | None = None, committed: Path | None = No
 
 
 def publish(block: str, fresh_dir: Path | None = None, committed: Path | None = None) -> list[Path]:
-    """Copy the fresh datasheet of `block` and the plots it shows into docs/ (beside `committed`,
-    default its spec's path) where its body differs from the committed one (an unchanged
-    datasheet keeps its file, commit line and plots byte for byte); returns what was written."""
+    """Copy the fresh datasheet of `block` into docs/ (beside `committed`, default its spec's
+    path) where its body differs from the committed one (an unchanged datasheet keeps its bytes
+    and its commit line), and each plot it shows whose bytes differ; returns what was written."""
     import shutil
     committed = Path(committed or path_of(block))
     fresh_dir = Path(fresh_dir or OUT)
@@ -324,8 +329,6 @@ def publish(block: str, fresh_dir: Path | None = None, committed: Path | None = 
     if not fresh.is_file():
         raise UsageError(f"{fresh}: no fresh datasheet to publish (make datasheet)")
     text = fresh.read_text()
-    if committed.is_file() and body(committed.read_text()) == body(text):
-        return []
     wrote = []
     for png in re.findall(r"!\[[^\]]*\]\(img/([^)]+)\)", text):
         src, dst = fresh_dir / "img" / png, committed.parent / "img" / png
@@ -335,5 +338,7 @@ def publish(block: str, fresh_dir: Path | None = None, committed: Path | None = 
             dst.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(src, dst)
             wrote.append(dst)
-    committed.write_text(text)
-    return wrote + [committed]
+    if not committed.is_file() or body(committed.read_text()) != body(text):
+        committed.write_text(text)
+        wrote.append(committed)
+    return wrote
