@@ -234,3 +234,29 @@ save ~100); the converter's table needs its static search before its sines, so i
 three corners (~1330 CPU-s) set the session's length; the CI machine of stop 33 ran the 8-core
 suite in 28 min where this machine takes 14, so a two-core CI machine of that speed would need
 about twice the times above.
+
+## Main job (issue 19; written by hand, `make bench` keeps it)
+
+`make` now ends with its own stage table (every recipe line runs through mk/timed.sh; `python -m
+ixla.make_times` prints wall and CPU seconds per make target and the total).  No clean
+measurement of the whole main job yet: the one run of this session (a fresh clone of d1a0c2b,
+`taskset -c 2-5 make`, 4 cores) shared the machine with other runs and was stopped for the CI
+measurement.  Where its stages ended (minutes from the start, 4 cores):
+
+| stage | ended at | took |
+|---|---|---|
+| venv, char (9 DC sweeps, unit noise, eq. vs ngspice) | 1 | ~1 |
+| lna_n64 schematic benches, 12 corners; IREF sweep | 1.7 | 0.7 |
+| lna_n64 layout, DRC, LVS | 2.5 | 0.8 |
+| extraction, reduction, benches on the extracted netlist | 10.2 | 7.6 |
+| filled tile, lna area for every N | 11.1 | 0.9 |
+| adc_b4/5/6 layouts, DRC, deep LVS | 14.0 | 2.9 |
+| adc_b6 schematic table at 7 corners | 31.8 | 17.7 |
+| adc extraction (leaves, column wiring) | 32.7 | 0.9 |
+| extracted comparator decision decks, 7 corners | 42.6 | 9.9 |
+| adc_b6 extracted table at typ | — | static deck 12.6 min alone, sines + Cin + digital another ~40 min |
+| the other six corners of the extracted table, the comparator long form (200 runs) | — | not finished in the session |
+
+The extracted converter table (~45 CPU-min per corner on one core, 7 corners) and the comparator's
+long form dominate; the LNA family (lna_n64 and the three chips, ~6 min per chip on 2 cores)
+takes minutes.
