@@ -152,6 +152,7 @@ and the programs its tests ran), then each background run (tests/long_runs.py) w
 | the same code (+ the Ctrl-C test's fix), neighbours saturated | 0c7369f | 385 | 2571 s | **44.0 min** | 4798 + 112 s | 186 % | six ngspice decks of the converter, one per core, the whole time |
 | + issue 19's tests (unbuilt list, make's stage table, datasheets, regeneration) | 976d836 | 421 | 3089 s | 53.1 min | 4578 + 106 s | 147 % | the main job and two more makes on the six cores, and the host slower (below) |
 | + the LNA datasheet's sections against CI's results | c6ecf68 | 423 | 2429 s | **41.5 min** | 4552 + 116 s | 187 % | quiet (the main job stopped for the run), but the host slower (below) |
+| the session's last code (+ chips' datasheets, layout picture) | ecadccc | 424 | 2209 s | **37.7 min** | 4111 + 106 s | 186 % | quiet (the main job stopped), host still slower: reference deck 27.6 CPU-s after the run |
 
 The issue's measurement: 30.7 minutes with the rest of the machine nearly idle and 44.0 minutes
 with each of the other six cores running the converter's static deck (the heaviest ngspice deck
