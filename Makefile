@@ -24,7 +24,7 @@ endif
 # it at every corner, sign it off (DRC, LVS, RC extraction, post-layout benches, filled tile),
 # write the datasheet, then hold everything against the specification table (exit 1 on a FAIL)
 all: venv char   ## the main job: generate, simulate, sign off every block, datasheets, check
-all: arrays sim-lna sim-lna-iref lna-signoff lna-area lna-views datasheet check
+all: arrays sim-lna sim-lna-iref lna-signoff lna-area lna-views
 	@$(PY) -m ixla.make_times $(IXLA_MAKE_TIMES) $(MAKE_PID)
 
 venv: $(STAMP)                            ## Python venv (.venv) with Ixla and what it imports
@@ -59,3 +59,7 @@ help:                                     ## this list: every target with a one-
 	  sort -u | awk -F'|' '{printf "  %-22s %s\n", $$1, $$2}'
 
 include $(sort $(wildcard mk/*.mk))
+
+# last: the datasheets and the check over everything the included files added to the main job (make
+# builds prerequisites in the order listed; a FAIL must not stop the stages after it from running)
+all: datasheet check
