@@ -80,8 +80,19 @@ def test_net_open_fails_lvs(res):
 def test_spacing_cut_fails_drc(res):
     ref, r = res["drc_reference"], res["drc_spacing_cut"]
     assert ref.passed and ref.errors == 0, ref.summary()
-    assert not r.passed and r.by_rule.get("M4.b", 0) >= 1, r.summary()
-    assert res["faults"]["spacing_cut"]["gap_um"] < res["faults"]["spacing_cut"]["min_space_um"]
+    assert not r.passed and set(r.by_rule) == {res["faults"]["spacing_cut"]["rule"]} == {"M4.b"}, r.summary()   # that rule, by name, alone
+    f = res["faults"]["spacing_cut"]
+    assert f["gap_um"] == pytest.approx(f["min_space_um"] - 0.005, abs=1e-9)   # one grid step below the rule
+
+
+def test_size_step_fails_lvs_naming_the_device(res):
+    """N2 one grid step (5 nm) wider in the CDL only: LVS fails with a property error on N2's W."""
+    r, f = res["lvs_size_step"], res["faults"]["size_step"]
+    assert res["lvs_reference"].passed and not r.passed, r.summary()
+    assert f["step_um"] == 0.005 and f"w={f['w_um'] + 0.005:g}u" in f["cdl_line"]
+    assert [(d["device"], d["status"]) for d in r.devices] == [("N2", "MatchWithWarning")], r.devices
+    assert r.devices[0]["differ"] == [f"W {f['w_um']:g} vs {f['w_um'] + 0.005:g}"]
+    assert "N2" in r.summary()
 
 
 def test_report_says_every_fault_caught(res):

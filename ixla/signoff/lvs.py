@@ -9,7 +9,7 @@ from __future__ import annotations
 import re
 import shutil
 import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ixla.kit import KitError, kit_python, lvs_script
@@ -24,9 +24,42 @@ class LvsResult:
     warnings: int
     extracted: str         # the layout netlist the deck extracted
     run_dir: Path | None = None
+    devices: list = field(default_factory=list)   # device pairs not matched cleanly (device_mismatches)
 
     def summary(self) -> str:
-        return f"LVS {'PASS' if self.passed else 'FAIL'}: {self.outcome} ({self.errors} error(s))"
+        dev = "; ".join(f"{d['device']} {d['status']}" + (f" ({', '.join(d['differ'])})" if d["differ"] else "")
+                        for d in self.devices[:4])
+        return (f"LVS {'PASS' if self.passed else 'FAIL'}: {self.outcome} ({self.errors} error(s))"
+                + (f"; devices: {dev}" if dev else ""))
+
+
+def device_mismatches(lvsdb: str | Path) -> list[dict]:
+    """Every device pair of the kit's cross-reference (the .lvsdb) whose status is not a clean
+    match: a property mismatch (KLayout: MatchWithWarning, e.g. a width one grid step off), a
+    mismatch or a device found on one side only.  Each: device (the schematic's name, else the
+    layout's), class, status, and `differ`: the primary parameters that differ, 'W 10 vs 10.005'
+    (layout vs schematic)."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    x = lvs.xref()
+    out = []
+    for cp in x.each_circuit_pair():
+        for dp in x.each_device_pair(cp):
+            status = str(dp.status())
+            if status == "Match":
+                continue
+            a, b = dp.first(), dp.second()
+            dev = b or a
+            differ = []
+            if a and b:
+                for pd in a.device_class().parameter_definitions():
+                    va, vb = a.parameter(pd.id()), b.parameter(pd.id())
+                    if pd.is_primary and va != vb:
+                        differ.append(f"{pd.name} {va:g} vs {vb:g}")
+            out.append(dict(device=dev.expanded_name(), cls=dev.device_class().name, status=status, differ=differ,
+                            layout=a.expanded_name() if a else None, schematic=b.expanded_name() if b else None))
+    return out
 
 
 def _field(log: str, name: str) -> str | None:
@@ -65,8 +98,10 @@ def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path,
         raise KitError(f"run_lvs.py gave no outcome (exit {p.returncode}); see {run_dir}/run_lvs.stdout")
     passed, status, outcome, errors, warnings = parse_log(log)
     ext = sorted(run_dir.glob("*_extracted.cir"))
+    db_ = sorted(run_dir.glob("*.lvsdb"))
     return LvsResult(passed=passed, status=status, outcome=outcome, errors=errors,
-                     warnings=warnings, extracted=ext[0].read_text() if ext else "", run_dir=run_dir)
+                     warnings=warnings, extracted=ext[0].read_text() if ext else "", run_dir=run_dir,
+                     devices=device_mismatches(db_[0]) if db_ and not passed else [])
 
 
 def main(argv=None) -> int:

@@ -7,10 +7,13 @@ and returns the paths of what it wrote.  Which check must catch each one:
     unit_count      Q1 with N/4 units (generator option n)           spec: noise-figure row
     mirror_ratio    bias mirror N2 twice N1's width (netlist edit)   spec row (benches) + LVS
                     (layout keeps the right mirror, CDL has the wrong one)
+    size_step       N2 one manufacturing grid step (5 nm) wider in   LVS: a property error
+                    the CDL only                                      naming N2's W
     emitter_cut     one Q1 unit's emitter vias removed (GDS edit)    LVS
     net_short       Metal4 bridge between the GND and IN tracks      LVS
     net_open        the VCC track cut between two of its drops       LVS
-    spacing_cut     a Metal4 stub brought below Mn.b of the next track  DRC
+    spacing_cut     a Metal4 stub one grid step (5 nm) closer to the  DRC: rule M4.b
+                    next track than M4.b allows
 
 The reference is the chosen design (ixla/blocks/lna/design.yaml, read through
 ixla.blocks.lna.benches.design()), so the faults follow the design when it changes.
@@ -106,6 +109,26 @@ def mirror_ratio(ref: dict, root: Path | None = None, factor: float = 2.0) -> di
         out[kind] = dst
         out[kind + "_line"] = lines[hits[0]]
     return dict(dir=root, cell=ref["cell"], params=ref["params"], factor=factor, **out)
+
+
+def size_step(ref: dict, root: Path | None = None, device: str = "MN2") -> dict:
+    """The CDL's `device` one manufacturing grid step wider (w + 5 nm; the layout unchanged): the
+    smallest size error a drawing can have, which LVS must still report as a property error
+    naming the device."""
+    from ixla.layout import tech
+    root = Path(root or ROOT) / "size_step"
+    root.mkdir(parents=True, exist_ok=True)
+    lines = Path(ref["cdl"]).read_text().splitlines()
+    hits = [i for i, l in enumerate(lines) if l.split()[:1] == [device]]
+    if len(hits) != 1:
+        raise ValueError(f"{ref['cdl']}: expected one {device} line, found {len(hits)}")
+    step = tech.grid()
+    m = re.search(r"\bw=([0-9.]+)u\b", lines[hits[0]])
+    w = float(m.group(1))
+    lines[hits[0]] = lines[hits[0]].replace(m.group(0), f"w={nl._um((w + step) * 1e-6)}")
+    dst = root / Path(ref["cdl"]).name
+    dst.write_text("\n".join(lines) + "\n")
+    return dict(dir=root, cdl=dst, cdl_line=lines[hits[0]], device=device[1:], w_um=w, step_um=step)
 
 
 # -- layout faults (klayout.db transforms of a copy of the reference GDS) -----------------
@@ -232,7 +255,9 @@ def net_open(ref: dict, root: Path | None = None, net: str = "VCC") -> dict:
 
 def spacing_cut(ref: dict, root: Path | None = None, a: str = "GND", b: str = "IN") -> dict:
     """A 1 µm wide Metal4 stub grown out of track a towards track b until the gap between them
-    is half the kit's minimum Metal4 spacing (rule M4.b)."""
+    is one manufacturing grid step (5 nm) below the kit's minimum Metal4 space (rule M4.b, 0.21 µm).
+    The stub's facing edge is 1 µm long, so the wide-line rule M4.e (0.24 µm beyond a 1 µm
+    parallel run) does not apply: M4.b alone must catch it."""
     from ixla.layout import tech
     ly = _load(ref["gds"])
     top = ly.cell(ref["cell"])
@@ -240,14 +265,14 @@ def spacing_cut(ref: dict, root: Path | None = None, a: str = "GND", b: str = "I
     ta, tb = t[a], t[b]
     x0, x1 = max(ta.left, tb.left), min(ta.right, tb.right)
     xc = (x0 + x1) // 2 // 10 * 10 + 3000
-    gap = tech.to_dbu(tech.min_space("Metal4")) // 2 // 5 * 5
+    gap = tech.to_dbu(tech.rule("Mn_b")) - tech.to_dbu(tech.grid())
     if ta.top <= tb.bottom:
         stub = db.Box(xc - 500, ta.top - 100, xc + 500, tb.bottom - gap)
     else:
         stub = db.Box(xc - 500, tb.top + gap, xc + 500, ta.bottom + 100)
     top.shapes(_li(ly, "Metal4")).insert(stub)
     out = _save(ly, ref, root, "spacing_cut")
-    out.update(gap_um=gap / 1000, min_space_um=tech.min_space("Metal4"), nets=(a, b))
+    out.update(gap_um=gap / 1000, min_space_um=tech.rule("Mn_b"), rule="M4.b", nets=(a, b))
     return out
 
 
@@ -293,7 +318,7 @@ def build_all(root: Path | None = None) -> dict:
     root = Path(root or ROOT)
     ref = reference(root)
     return dict(reference=ref, unit_count=unit_count(root), mirror_ratio=mirror_ratio(ref, root),
-                emitter_cut=emitter_cut(ref, root), net_short=net_short(ref, root),
+                size_step=size_step(ref, root), emitter_cut=emitter_cut(ref, root), net_short=net_short(ref, root),
                 net_open=net_open(ref, root), spacing_cut=spacing_cut(ref, root))
 
 
@@ -313,6 +338,7 @@ def run_all(root: Path | None = None, corners: tuple = ("typ",), jobs: int = 2) 
         "lvs_reference": lambda: run_lvs(ref["gds"], ref["cdl"], ref["cell"], runs / "lvs_reference"),
         "lvs_mirror_ratio": lambda: run_lvs(ref["gds"], f["mirror_ratio"]["cdl"], ref["cell"],
                                             runs / "lvs_mirror_ratio"),
+        "lvs_size_step": lambda: run_lvs(ref["gds"], f["size_step"]["cdl"], ref["cell"], runs / "lvs_size_step"),
     }
     for k in ("emitter_cut", "net_short", "net_open"):
         kit[f"lvs_{k}"] = (lambda k=k: run_lvs(f[k]["gds"], f[k]["cdl"], ref["cell"], runs / f"lvs_{k}"))
@@ -354,6 +380,9 @@ def report(res: dict) -> tuple[str, bool]:
         "spec: " + "; ".join(failed(res["spec_mirror_ratio"])))
     say("mirror_ratio", not res["lvs_mirror_ratio"].passed, res["lvs_reference"].passed,
         res["lvs_mirror_ratio"].summary())
+    st = res["lvs_size_step"]
+    say("size_step", not st.passed and any(d["device"] == res["faults"]["size_step"]["device"] and d["differ"]
+                                           for d in st.devices), res["lvs_reference"].passed, st.summary())
     for k in ("emitter_cut", "net_short", "net_open"):
         say(k, not res[f"lvs_{k}"].passed, res["lvs_reference"].passed, res[f"lvs_{k}"].summary())
     say("spacing_cut", not res["drc_spacing_cut"].passed, res["drc_reference"].passed,
