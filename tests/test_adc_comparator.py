@@ -37,7 +37,7 @@ def results(built):
     name = comp.cell_name(p)
     gds, cdl = folder / f"{name}.gds", folder / f"{name}.cdl"
     bad = root / f"{name}_bad.cdl"
-    bad.write_text(cdl.read_text().replace(f"w={p.w_in:g}u l={p.l_in:g}u", f"w={p.w_in + 1:g}u l={p.l_in:g}u", 1))
+    bad.write_text(cdl.read_text().replace(f"w={p.w_in:g}u l={p.l_in:g}u", f"w={p.w_in + 0.005:g}u l={p.l_in:g}u", 1))   # one grid step
     net = cb.write_netlist(p, path=root / "comp.spice")
     q = cb.lsb()
     vids = [q / 4, -q / 4, q / 4, -q / 4]
@@ -100,7 +100,11 @@ def test_lvs_match(results):
 
 
 def test_lvs_catches_wrong_input_size(results):
-    assert not results["lvs_bad"].passed
+    """One input device 5 nm wider in the CDL: LVS fails and names it (with its wider W)."""
+    r = results["lvs_bad"]
+    assert not r.passed
+    w = comp.design().w_in
+    assert any(d["schematic"] and d["params"].get("W") == pytest.approx(w + 0.005) for d in r.devices), r.devices
 
 
 def test_resolves_quarter_lsb_at_tt(results):

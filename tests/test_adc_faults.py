@@ -20,8 +20,20 @@ def test_ladder_short_fails_dnl_inl(res):
 
 
 def test_input_pair_fails_lvs(res):
+    """The input pair one grid step (5 nm) wider in the CDL: a property error on those devices'
+    W (and nothing else), the reference slice matching."""
     assert res["lvs_slice"].passed, res["lvs_slice"].outcome
-    assert not res["lvs_pair"].passed, res["lvs_pair"].outcome
+    r = res["lvs_pair"]
+    assert not r.passed, r.outcome
+    f = res["input_pair"]
+    assert f["step_um"] == 0.005
+    # the schematic side: exactly the two widened devices, named, with the wider W; the layout
+    # side: its own pair, unpaired (KLayout cannot pair them once a width differs)
+    sch = [d for d in r.devices if d["schematic"]]
+    assert sorted(d["device"] for d in sch) == sorted(n[1:] for n in f["devices"]), r.devices
+    assert all(d["params"]["W"] == pytest.approx(f["w_um"] + 0.005) for d in sch), r.devices
+    assert all(d["params"]["W"] == pytest.approx(f["w_um"]) for d in r.devices if not d["schematic"]), r.devices
+    assert "devices: " in r.summary()
 
 
 def test_encoder_swap_fails_lvs_and_function(res):
@@ -31,5 +43,6 @@ def test_encoder_swap_fails_lvs_and_function(res):
 
 
 def test_spacing_cut_fails_drc(res):
-    assert not res["drc_cut"].passed
-    assert any(r.startswith("M4.") for r in res["drc_cut"].by_rule), res["drc_cut"].by_rule
+    """The stub 5 nm inside M4.b: that rule alone fails; the slice without it passes the same DRC."""
+    assert res["drc_slice"].passed, res["drc_slice"].summary()
+    assert not res["drc_cut"].passed and set(res["drc_cut"].by_rule) == {"M4.b"}, res["drc_cut"].summary()

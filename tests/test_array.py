@@ -13,8 +13,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
+from ixla.layout import tech
 from ixla.sim import ngspice
 from ixla.blocks.array import layout as arr
 from ixla.signoff.drc import run_drc
@@ -82,9 +84,23 @@ def test_planted_emitter_cut_fails_lvs(built):
 
 
 def test_planted_spacing_fault_fails_drc(built):
+    """N=4 with a Metal2 stub one grid step (5 nm) inside M2.b of the collector bus: that rule
+    alone, by name; the same N without the stub is DRC clean in the same test run (test_drc_clean)."""
+    assert 4 in SHORT_NS and built["res"][("drc", 4)].passed
     r = built["res"]["spacing"]
-    assert not r.passed and r.errors >= 1
-    assert any(k.startswith("M2.b") for k in r.by_rule), r.by_rule
+    assert not r.passed and set(r.by_rule) == {"M2.b"}, r.summary()
+    gds = built["root"] / "faults" / "hbt_array_n4_spacing_cut" / "hbt_array_n4_spacing_cut.gds"
+    ly = db.Layout()
+    ly.read(str(gds))
+    m2 = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*tech.layer("Metal2"))))
+    gap = _min_space(m2, ly.dbu)
+    assert gap == pytest.approx(tech.rule("Mn_b") - tech.grid(), abs=1e-9)
+
+
+def _min_space(region, dbu: float) -> float:
+    """The smallest space between shapes of `region` (µm), from KLayout's space check."""
+    pairs = region.space_check(round(1.0 / dbu))
+    return min(p.distance() for p in pairs.each()) * dbu
 
 
 def _subckt_ports(text: str, name: str) -> list[str]:

@@ -36,9 +36,10 @@ class LvsResult:
 def device_mismatches(lvsdb: str | Path) -> list[dict]:
     """Every device pair of the kit's cross-reference (the .lvsdb) whose status is not a clean
     match: a property mismatch (KLayout: MatchWithWarning, e.g. a width one grid step off), a
-    mismatch or a device found on one side only.  Each: device (the schematic's name, else the
-    layout's), class, status, and `differ`: the primary parameters that differ, 'W 10 vs 10.005'
-    (layout vs schematic)."""
+    mismatch or a device found on one side only.  Each: device (the schematic's name without its
+    element letter, else the layout's), class, status, `params` (its primary parameters, from
+    the schematic side when it has one), and `differ`: for a paired device, the primary
+    parameters that differ, 'W 10 vs 10.005' (layout vs schematic)."""
     import klayout.db as kdb
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(lvsdb))
@@ -51,6 +52,8 @@ def device_mismatches(lvsdb: str | Path) -> list[dict]:
                 continue
             a, b = dp.first(), dp.second()
             dev = b or a
+            params = {pd.name: dev.parameter(pd.id()) for pd in dev.device_class().parameter_definitions()
+                      if pd.is_primary}
             differ = []
             if a and b:
                 for pd in a.device_class().parameter_definitions():
@@ -58,6 +61,7 @@ def device_mismatches(lvsdb: str | Path) -> list[dict]:
                     if pd.is_primary and va != vb:
                         differ.append(f"{pd.name} {va:g} vs {vb:g}")
             out.append(dict(device=dev.expanded_name(), cls=dev.device_class().name, status=status, differ=differ,
+                            params=params,
                             layout=a.expanded_name() if a else None, schematic=b.expanded_name() if b else None))
     return out
 

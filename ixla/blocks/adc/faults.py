@@ -7,12 +7,13 @@ what it wrote.  Which check must catch each one:
     ladder_short   one ladder segment shorted (a 0 V source across it) in the slice array's netlist (B = 4)
                    -> static transfer with the trims at 0 (the ladder test): DNL/INL above 0.5 LSB
                    (the foreground calibration absorbs it: the error is inside the trim range)
-    input_pair     the comparator's input pair 1 um wider in the slice's CDL
-                   -> LVS of the slice (layout keeps the right pair)
+    input_pair     the comparator's input pair one grid step (5 nm) wider in the slice's CDL
+                   -> LVS of the slice (layout keeps the right pair): a property error naming them
     encoder_swap   th<i> and th<j> wired to each other's encoder input in the layout (adc_b4)
                    -> LVS of adc_b4, and the functional code test on the extracted connectivity
-    spacing_cut    a Metal4 stub 0.1 um from a channel track of the slice
-                   -> DRC of the slice
+    spacing_cut    a Metal4 stub one grid step (5 nm) closer to a channel track of the slice
+                   than M4.b allows -> DRC of the slice, rule M4.b alone (the slice without it
+                   passes the same DRC)
 
     python -m ixla.blocks.adc.faults [ROOT]   -> builds every fault, runs the checks, prints what
                                                  caught what; exit 1 if a fault went uncaught.
@@ -51,10 +52,13 @@ def slice_layout(root=None, spacing_cut: bool = False) -> dict:
     ly = new_layout()
     c = CL.slice_cell(ly)
     if spacing_cut:
-        # a stub on a free Metal4 row 0.1 um above the OUTP track (Mn.b = 0.21 um)
+        # a 1 x 0.2 um stub in the free Metal4 row above the OUTP channel track (0.2 um wide, at
+        # the OUTP pin's height), its lower edge Mn.b - 5 nm above the track's upper edge; 1 um
+        # of facing edge and two narrow lines: the wide-line rule M4.e does not apply
+        from ixla.layout import tech
         _, x1, y1, x2, y2 = CL._pins(CL.comp_cell(ly))["OUTP"]
-        y = (y1 + y2) / 2 + 0.2 + 0.1
-        route.box(c, "Metal4", 84.0, y, 86.0, y + 0.2)
+        y = y2 + tech.rule("Mn_b") - tech.grid()
+        route.box(c, "Metal4", 84.0, y, 85.0, y + tech.rule("Mn_a"))
     gds = d / f"{c.name}.gds"
     ly.write(str(gds))
     cdl = d / f"{c.name}.cdl"
@@ -63,19 +67,21 @@ def slice_layout(root=None, spacing_cut: bool = False) -> dict:
 
 
 def input_pair(root=None) -> dict:
-    """The slice's CDL with the comparator's input pair (VIP/VIN devices) 1 um wider; the
-    layout is the reference's."""
+    """The slice's CDL with the comparator's input pair (VIP/VIN devices) one manufacturing grid
+    step (5 nm) wider; the layout is the reference's."""
     ref = slice_layout(root)
     d = _dir(root, "input_pair")
     p = comp.design()
     text = ref["cdl"].read_text()
     pat = re.compile(rf"^(M\S* \S+ (?:VIP|VIN) \S+ \S+ sg13_lv_nmos w=){p.w_in:g}u", re.M)
-    bad, k = pat.subn(rf"\g<1>{p.w_in + 1:g}u", text)
+    from ixla.layout import tech
+    bad, k = pat.subn(rf"\g<1>{round(p.w_in + tech.grid(), 3):g}u", text)
     if k != 2:
         raise RuntimeError(f"input_pair: expected the 2 input devices in the CDL, found {k}")
     cdl = d / ref["cdl"].name
     cdl.write_text(bad)
-    return dict(ref, cdl=cdl)
+    names = [m.group(0).split()[0] for m in pat.finditer(text)]
+    return dict(ref, cdl=cdl, devices=names, w_um=p.w_in, step_um=tech.grid())
 
 
 def top_layout(root=None, swap: tuple | None = None) -> dict:
@@ -189,6 +195,7 @@ def run_all(root=None, jobs: int = 2) -> dict:
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         fut = dict(
             drc_cut=ex.submit(run_drc, cut["gds"], cut["top"], root / "spacing_cut" / "drc"),
+            drc_slice=ex.submit(run_drc, sl["gds"], sl["top"], root / "slice" / "drc"),
             lvs_pair=ex.submit(run_lvs, ip["gds"], ip["cdl"], ip["top"], root / "input_pair" / "lvs", deep=True),
             lvs_slice=ex.submit(run_lvs, sl["gds"], sl["cdl"], sl["top"], root / "slice" / "lvs", deep=True),
             lvs_top=ex.submit(run_lvs, top["gds"], top["cdl"], top["top"], root / "top" / "lvs", deep=True),
@@ -201,6 +208,7 @@ def run_all(root=None, jobs: int = 2) -> dict:
     out["func_top"] = functional_codes(encoder_map(out["lvs_top"].extracted))
     out["func_swap"] = functional_codes(encoder_map(out["lvs_swap"].extracted))
     out["ladder_segment"] = ls["segment"]
+    out["input_pair"] = ip
     return out
 
 
@@ -213,7 +221,7 @@ def main(argv=None) -> int:
         "input_pair (LVS)": not r["lvs_pair"].passed,
         "encoder_swap (LVS)": not r["lvs_swap"].passed,
         "encoder_swap (functional)": bool(r["func_swap"]),
-        "spacing_cut (DRC)": not r["drc_cut"].passed,
+        "spacing_cut (DRC)": not r["drc_cut"].passed and r["drc_slice"].passed,
     }
     for k, v in caught.items():
         print(f"{k}: {'caught' if v else 'NOT CAUGHT'}")

@@ -229,9 +229,10 @@ def plan(n: int, cols: int, u: Unit, *, cut_emitter_strap: bool = False,
     if not quick:
         R["Cont"] += draw.contact_fill(rings, rings.bbox())
 
-    # planted DRC fault: a Metal2 stub closer than Mn.b to the collector bus
+    # planted DRC fault: a Metal2 stub one grid step (5 nm) closer to the collector bus than Mn.b
+    # allows (its facing edge is 1 µm: the wide-line rule M2.e, beyond a 1 µm run, does not apply)
     if spacing_cut:
-        s = tech.to_dbu(tech.rule("Mn_b")) // 2
+        s = tech.to_dbu(tech.rule("Mn_b")) - tech.to_dbu(tech.grid())
         R["Metal2"].append(db.Box(cbus.right + s, cbus.bottom, cbus.right + s + 500, cbus.bottom + 1000))
 
     # pins: C, B on their buses (Metal2), E on its bus (Metal3), SUB on the first ring's bottom bar

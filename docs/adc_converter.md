@@ -141,10 +141,11 @@ against the converter's CDL. The area row (≤ 0.15 mm², adc_b6) is far off: th
 (640 µm long) and the encoder row (1132 µm) are single rows; folding them is the first lever.
 
 ## Planted faults (`ixla/blocks/adc/faults.py`, tests/test_adc_faults.py)
-ladder segment shorted → DNL/INL (static bench, B = 4); comparator input pair 1 µm wider in the
-CDL → LVS of the slice; two encoder inputs swapped in the layout (adc_b4) → LVS and the
-functional code test on the extracted connectivity; a Metal4 stub 0.1 µm from a channel track in
-the slice → DRC.
+ladder segment shorted → DNL/INL (static bench, B = 4); comparator input pair one grid step
+(5 nm) wider in the CDL → LVS of the slice, naming the two devices; two encoder inputs swapped in
+the layout (adc_b4) → LVS and the functional code test on the extracted connectivity; a Metal4
+stub 5 nm inside M4.b (0.205 µm) from a channel track in the slice → DRC, rule M4.b alone, the
+slice without it clean in the same run.
 
 ## Not done in this session
 RC extraction and the post-layout benches (issue step 3; the extracted view's checks stay in

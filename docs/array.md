@@ -64,4 +64,5 @@ metal); `.va` comes from the Verilog-A helper. All five are written together or 
 ## Planted faults (generator options, never hand edits)
 - `cut_emitter_strap=True` (`ixla array --n 4 --cut-emitter-strap`): unit N/2 gets no Via2 to
   the emitter column. LVS fails (the deck extracts m=N−1 plus a unit with a floating emitter).
-- `spacing_cut=True`: a Metal2 stub 0.1 µm from the C bus. DRC fails on M2.b.
+- `spacing_cut=True`: a Metal2 stub one grid step (5 nm) inside M2.b (0.205 µm) from the C bus. DRC
+  fails on M2.b alone; the same N without it is clean.
