@@ -6,13 +6,13 @@
 block: adc
 title: "6-bit flash ADC, 500 MS/s, 1.0 Vpp differential, IHP SG13G2 1.2 V CMOS"
 corners:
-  typ:     {mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00}
-  ss_cold: {mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: -40, supply: 0.90}
-  ss_hot:  {mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90}
-  ff_cold: {mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10}
-  ff_hot:  {mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: 125, supply: 1.10}
-  sf:      {mos: mos_sf, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00}
-  fs:      {mos: mos_fs, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00}
+  typ:     {mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00, rc: typ}
+  ss_cold: {mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: -40, supply: 0.90, rc: typ}
+  ss_hot:  {mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90, rc: typ}
+  ff_cold: {mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10, rc: typ}
+  ff_hot:  {mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: 125, supply: 1.10, rc: typ}
+  sf:      {mos: mos_sf, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00, rc: typ}
+  fs:      {mos: mos_fs, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00, rc: typ}
 views: {schematic: sch, extracted: pex, layout: layout}
 pins:
   VIP: "differential input +, 1.0 Vpp differential full scale around 0.6 V"

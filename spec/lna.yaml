@@ -5,14 +5,14 @@
 block: lna
 title: "single-stage cascode LNA, 0.5–3 GHz, IHP SG13G2"
 corners:
-  typ:  {hbt: hbt_typ, mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00}
-  slow: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90}
-  fast: {hbt: hbt_bcs, mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10}
+  typ:  {hbt: hbt_typ, mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00, rc: typ}
+  slow: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90, rc: typ}
+  fast: {hbt: hbt_bcs, mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10, rc: typ}
   # the IREF pin's accuracy window, 125 uA +-15 % at every temperature (docs/lna_design.md,
   # bias interface), at its ends where each end hurts: low IREF at the slow corner (gain, S11),
   # high IREF at the fast corner (supply current)
-  slow_iref_lo: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90, bias: 0.85}
-  fast_iref_hi: {hbt: hbt_bcs, mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10, bias: 1.15}
+  slow_iref_lo: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90, bias: 0.85, rc: typ}
+  fast_iref_hi: {hbt: hbt_bcs, mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10, bias: 1.15, rc: typ}
 # The full PVT matrix a designer signs off (ixla.check.spec): every combination of the device
 # corners the cell uses (npn13G2; lv nmos in the bias mirror, which has no pmos, so mos_sf/mos_fs
 # equal mos_ss/mos_ff for it; rppd/rhigh resistors; cmim) x temperature x supply: 729 corners.
@@ -27,6 +27,7 @@ pvt:
   cap: [cap_typ, cap_wcs, cap_bcs]
   temp: [-40, 27, 125]
   supply: [0.9, 1.0, 1.1]
+  rc: [typ]          # the kit ships one interconnect tech file (ITF): typical RC at every corner
   worst: worst/lna.yaml
 band_hz: [0.5e+9, 3.0e+9]
 # result files build/results/lna_<suffix>.json per view

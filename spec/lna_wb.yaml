@@ -9,9 +9,9 @@ block: lna_wb
 family: lna
 title: "cascode LNA, 0.5–3 GHz, generated from its requirement, IHP SG13G2"
 corners:
-  typ:  {hbt: hbt_typ, mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00}
-  slow: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90}
-  fast: {hbt: hbt_bcs, mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10}
+  typ:  {hbt: hbt_typ, mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00, rc: typ}
+  slow: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90, rc: typ}
+  fast: {hbt: hbt_bcs, mos: mos_ff, res: res_bcs, cap: cap_bcs, temp: -40, supply: 1.10, rc: typ}
 band_hz: [0.5e+9, 3.0e+9]
 # result files build/results/lna_wb_<suffix>.json per view
 views: {schematic: sch, extracted: pex, layout: layout}

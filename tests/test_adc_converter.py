@@ -4,6 +4,7 @@ adc_b6 on the schematic slice array at the corners CI holds, typical and the two
 (tests/ci_scope.py; tests/conftest.py: adc_sch, adc_layout; `make adc-sch` runs every corner).
 Each figure asserted here is a measured one; the rows the design misses stand in
 spec/unmet.yaml (tests/test_unmet.py holds the list to this run)."""
+import dataclasses
 import math
 
 import numpy as np
@@ -32,6 +33,24 @@ def test_bad_resolution_is_one_clear_error():
     for bad in (3, 7, 6.0, True, "6"):
         with pytest.raises(ValueError, match=r"^b \(resolution\) must be one of"):
             C.cell_name(bad)
+
+
+def test_comparator_record_is_of_this_comparator(monkeypatch):
+    """The short form's p_meta and linearity yield come from converter.yaml's comp_record (the
+    comparator's long form, too long for CI).  The record carries the digest of the netlist, the
+    bench templates and the conditions it was measured on: it must be this comparator's, and any
+    change of them must show in the digest."""
+    from ixla.blocks.adc import comp_benches as CB
+    from ixla.blocks.adc import comparator as comp
+    rec = C.design()["comp_record"]
+    assert rec["digest"] == CB.record_digest(), (
+        "the comparator, its decision/MC benches or conditions changed since comp_record was measured: "
+        "run make adc-comp-long, then python -m ixla.blocks.adc.adc_benches --record-comp")
+    p = comp.design()
+    assert CB.record_digest(dataclasses.replace(p, w_in=p.w_in + p.ng_in * 0.005)) != rec["digest"]   # a grid step a finger
+    cond = CB.conditions()
+    monkeypatch.setattr(CB, "conditions", lambda: dict(cond, cload=cond["cload"] * 2))
+    assert CB.record_digest() != rec["digest"]
 
 
 def test_layout_signed_off(adc_layout):

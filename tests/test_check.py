@@ -94,7 +94,7 @@ def test_pvt_worst_record_joins_and_is_checked(tmp_path):
     sp = spec_mod.load(path=p)
     assert "wfbt_125C_1.1V" in sp["corners"] and spec_mod.worst_corners(sp) == ["wfbt_125C_1.1V"]
     assert sp["corners"]["wfbt_125C_1.1V"] == {"hbt": "hbt_wcs", "mos": "mos_ff", "res": "res_bcs", "cap": "cap_typ",
-                                              "temp": 125.0, "supply": 1.1}
+                                              "temp": 125.0, "supply": 1.1, "rc": "typ"}
     rows = evaluate(sp, {})
     assert {x["corner"] for x in rows if x["row"] == "gain_s21"} >= {"wfbt_125C_1.1V", "typ"}
     rec.write_text(yaml.safe_dump({"rows": {"gain_s21": {"schematic": {"corner": "wfbt_150C_1.1V"}}}}))

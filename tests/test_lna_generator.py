@@ -274,7 +274,7 @@ def test_supply_breaking_vce_refused(tmp_path):
     def edit(s):                           # +-10 % of 12 V: 2.4 V of spread over the cascode
         _row(s, "supply_v", limit=12.0, brief=12.0)
         s["corners"]["fast"] = {"hbt": "hbt_bcs", "mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs",
-                                "temp": -40, "supply": 1.1}
+                                "temp": -40, "supply": 1.1, "rc": "typ"}
     err = _bad(tmp_path, edit)
     assert "supply_v 12 V breaks vce_max 1.5 V" in err
 

@@ -10,7 +10,11 @@ Top level:
                 the block itself), e.g. several chips' LNAs (spec/<chip>.yaml) served by `lna`
     title       one line for the datasheet's heading
     corners     name -> {temp, supply, and the device corners: hbt, mos, res, cap; optional bias:
-                a factor on the block's bias reference, e.g. the ends of an IREF accuracy window}
+                a factor on the block's bias reference, e.g. the ends of an IREF accuracy window;
+                rc: the interconnect RC corner the extracted view uses there (the kit's ITF
+                libs.tech/parasitics/itf/sg13g2_<rc>.itf; required on every corner of a spec
+                with an `extracted` view; ixla.signoff.pex.check_rc refuses a corner whose rc
+                is not the extraction's)}
     views       view -> suffix of its results file build/results/<block>_<suffix>.json
     rows        the table (ROW_KEYS; optional: scale, reason, strict, views)
     band_hz     optional [f_lo, f_hi]
@@ -19,6 +23,7 @@ Top level:
     pvt         optional: a full PVT matrix, the cartesian product of its axes
                     hbt, mos, res, cap   lists of device corners (an absent axis: not varied)
                     temp                 list of °C;  supply: list of factors of the nominal supply
+                    rc                   [one interconnect RC corner] every matrix corner takes
                     worst                the generated record of the matrix's worst corners, a path
                                          under spec/ (e.g. worst/lna.yaml; written by the block's
                                          long form, committed)
@@ -41,7 +46,8 @@ TOP_OPTIONAL = {"band_hz", "pins", "datasheet", "pvt"}
 ROW_KEYS = {"id", "name", "unit", "kind", "limit", "condition", "corners", "bench", "measure"}
 ROW_OPTIONAL = {"brief", "scale", "reason", "strict", "views"}     # no brief: the brief gives no figure (reason required)
 CORNER_KEYS = {"temp", "supply"}
-CORNER_OPTIONAL = {"hbt", "mos", "res", "cap", "bias"}   # bias: factor on the block's bias reference (e.g. IREF)
+CORNER_OPTIONAL = {"hbt", "mos", "res", "cap", "bias", "rc"}   # bias: factor on the block's bias reference (e.g. IREF)
+RC_CORNERS = ("typ", "bcs", "wcs")     # interconnect RC corners a spec may name (the kit's ITF files say which exist)
 DEVICE_CORNERS = {
     "hbt": {"hbt_typ", "hbt_bcs", "hbt_wcs"},
     "mos": {"mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"},
@@ -56,7 +62,8 @@ VIEW_NAMES = {"schematic", "extracted", "layout"}
 def _schema():
     from ixla.schema import Bool, DictOf, Either, ListOf, Map, Num, Str, Word
     corner = Map({"temp": Num(-60, 175, "°C"), "supply": Num(0.5, 1.5)},
-                 {**{k: Word(*sorted(v)) for k, v in DEVICE_CORNERS.items()}, "bias": Num(0.1, 10.0)})
+                 {**{k: Word(*sorted(v)) for k, v in DEVICE_CORNERS.items()}, "bias": Num(0.1, 10.0),
+                  "rc": Word(*RC_CORNERS)})
     row = Map({"id": Str(), "name": Str(), "unit": Word(*sorted(UNITS)), "kind": Word("min", "max"),
                "limit": Num(), "condition": Str(), "corners": Either(Word("all"), ListOf(Str(), 1)),
                "bench": Str(), "measure": Str()},
@@ -66,7 +73,8 @@ def _schema():
     plot = Map({"file": Str(), "panels": ListOf(panel, 1)},
                {"size": ListOf(Num(1, 40), 2), "colours": DictOf(Str())})
     pvt = Map({"temp": ListOf(Num(-60, 175, "°C"), 1), "supply": ListOf(Num(0.5, 1.5), 1)},
-              {**{k: ListOf(Word(*sorted(v)), 1) for k, v in DEVICE_CORNERS.items()}, "worst": Str()})
+              {**{k: ListOf(Word(*sorted(v)), 1) for k, v in DEVICE_CORNERS.items()}, "worst": Str(),
+               "rc": ListOf(Word(*RC_CORNERS), 1)})
     return Map({"block": Str(), "title": Str(), "corners": DictOf(corner, 1),
                 "views": DictOf(Str(), 1), "rows": ListOf(row, 1)},
                {"family": Str(), "band_hz": ListOf(Num(1.0, 1e12, "Hz"), 2), "pins": DictOf(Str()),
@@ -91,6 +99,15 @@ def validate(spec, path) -> dict:
     fam = spec.get("family", spec["block"])
     if not (ROOT / "ixla" / "blocks" / fam / "__init__.py").is_file():
         bad("family" if "family" in spec else "block", f"no block folder ixla/blocks/{fam}/ serves {spec['block']!r}")
+    if "extracted" in spec["views"]:
+        for cn, c in spec["corners"].items():
+            if "rc" not in c:
+                bad(f"corners.{cn}", "no 'rc': the interconnect RC corner of the extracted view at this corner "
+                                     "is not stated (e.g. rc: typ)")
+        if "pvt" in spec and "rc" not in spec["pvt"]:
+            bad("pvt", "no 'rc': the interconnect RC corner of the matrix's extracted view is not stated (e.g. rc: [typ])")
+    if len((spec.get("pvt") or {}).get("rc", [])) > 1:
+        bad("pvt.rc", "one interconnect RC corner per matrix (the corner names carry no RC letter)")
     ids = [r["id"] for r in spec["rows"]]
     for i, r in enumerate(spec["rows"]):
         where = f"row {i} ({r['id']})"
@@ -160,6 +177,8 @@ def pvt_matrix(spec: dict) -> dict:
     out = {}
     for combo in itertools.product(*(pvt[k] for k in axes), pvt["temp"], pvt["supply"]):
         c = dict(zip(axes, combo[:len(axes)]), temp=combo[-2], supply=combo[-1])
+        if "rc" in pvt:
+            c["rc"] = pvt["rc"][0]
         out[pvt_name(c)] = c
     return out
 

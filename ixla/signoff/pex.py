@@ -168,6 +168,24 @@ def extract(gds: str | Path, top: str, cdl: str | Path | None = None, ports: lis
     return dest
 
 
+# The interconnect RC corner of every extraction: kpex's ihp_sg13g2 process data (its tech
+# file's layer and via resistances and capacitances) is the kit's typical ITF,
+# libs.tech/parasitics/itf/sg13g2_typ.itf, the only one the kit ships; kpex takes no corner.
+# Each spec states the RC its extracted view uses per corner (`rc`); check_rc holds the two
+# together, tests/test_decks_vs_spec.py holds kpex's data against the ITF.
+RC_CORNER = "typ"
+
+
+def check_rc(spec: dict, corners: dict) -> None:
+    """Refuse (one line) to run the extracted view at a corner (name -> the spec's corner) whose
+    interconnect RC is not the extraction's (RC_CORNER)."""
+    from ixla.errors import UsageError
+    bad = [f"{n} (rc: {c.get('rc', 'not stated')})" for n, c in corners.items() if c.get("rc") != RC_CORNER]
+    if bad:
+        raise UsageError(f"spec {spec.get('_path', spec['block'])}: extracted view at {', '.join(bad)}: the extraction "
+                         f"gives {RC_CORNER} RC only (kpex on the kit's sg13g2_{RC_CORNER}.itf)")
+
+
 def itf_resistances(corner: str = "typ") -> dict[str, float]:
     """Sheet resistance (Ω/sq, CONDUCTOR RPSQ) and resistance per via (Ω, VIA RPV) by layer
     name, from the kit's interconnect tech file parasitics/itf/sg13g2_<corner>.itf."""

@@ -6,8 +6,8 @@ block: lna_user
 family: lna
 title: "cascode LNA for a 2.0–2.4 GHz sensor, IHP SG13G2"
 corners:
-  typ:  {hbt: hbt_typ, mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00}
-  slow: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90}
+  typ:  {hbt: hbt_typ, mos: mos_tt, res: res_typ, cap: cap_typ, temp: 27,  supply: 1.00, rc: typ}
+  slow: {hbt: hbt_wcs, mos: mos_ss, res: res_wcs, cap: cap_wcs, temp: 125, supply: 0.90, rc: typ}
 band_hz: [2.0e+9, 2.4e+9]
 views: {schematic: sch, extracted: pex, layout: layout}
 pins:

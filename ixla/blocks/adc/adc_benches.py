@@ -563,6 +563,7 @@ def _comp_results(live: bool) -> dict:
                 out["mc"] = dict(sigma_raw=float(m["sigma_raw"]), sigma_trim=float(m["sigma_trim"]),
                                  step=abs(float(np.polyfit(codes, raw, 1)[0])), n=int(m["n"]))
             out["source"].append(str(p))
+            out.setdefault("digest", d.get("digest"))
         if "mc" in out:
             out["source"] = ", ".join(out["source"])
             return out
@@ -579,7 +580,9 @@ def record_comp() -> dict:
     """The live comparator figures as the converter.yaml record (printed as YAML to paste)."""
     r = _comp_results(True)
     keep = ("tau", "tau_in", "dv_meta", "p_meta")
-    return {"source": r["source"], "mc": r["mc"],
+    if not r.get("digest"):
+        raise RuntimeError(f"{r['source']}: no digest of the netlist and benches it ran (re-run make adc-comp-long)")
+    return {"source": r["source"], "digest": r["digest"], "mc": r["mc"],
             "decision": {k: {x: float(f"{v[x]:.6g}") for x in keep} for k, v in r["decision"].items()}}
 
 

@@ -44,6 +44,24 @@ def lsb(bits: int = 6) -> float:
     return 2 * (c["vrp"] - c["vrn"]) / 2 ** bits
 
 
+RECORD_BENCHES = ("tran_adc_comp.cir", "tran_adc_comp_trim.cir", "mc_adc_comp_offset.cir")
+
+
+def record_digest(p: comp.CompParams | None = None) -> str:
+    """What the comparator's recorded figures were measured on, as a 12-hex digest: its netlist
+    (comp.spice of the design), the bench templates of the decision and Monte Carlo decks
+    (RECORD_BENCHES) and the bench conditions (comparator.yaml `bench`).  The long form writes it
+    into its results; converter.yaml's comp_record carries the one its figures came from
+    (tests/test_adc_converter.py fails while they differ: re-run make adc-comp-long and re-record)."""
+    import hashlib
+    from ixla import ROOT
+    h = hashlib.sha256(comp.spice(p or comp.design()).encode())
+    for b in RECORD_BENCHES:
+        h.update((ROOT / "benches" / b).read_bytes())
+    h.update(json.dumps(conditions(), sort_keys=True).encode())
+    return h.hexdigest()[:12]
+
+
 def write_netlist(p: comp.CompParams | None = None, path: Path | None = None, **kw) -> Path:
     """The comparator's SPICE netlist; by default in build/adc_comp/netlists/<cell>_<hash>.spice,
     named after its content so that a deck's text identifies the netlist it ran (run_all's resume)."""
@@ -597,6 +615,7 @@ def characterize(form: str = "short", p: comp.CompParams | None = None, netlist:
                  shapiro_p_raw=_shapiro(raw), shapiro_p_trim=_shapiro(tr),
                  yield_trim=linearity_yield(float(tr.std(ddof=1)) / q, n=40_000))
     res["mc"] = mc
+    res["digest"] = record_digest(p)
     res["run"] = dict(decks=len(calls), workers=jobs(), wall_s=round(time.time() - t_start, 1))
     if out:
         Path(out).parent.mkdir(parents=True, exist_ok=True)

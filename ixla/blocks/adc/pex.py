@@ -575,6 +575,10 @@ def sim(corners: list[str], b: int = 6, form: str = "short", log=print) -> dict:
     """adc_benches.characterize on the extracted slice array for `corners` (one part file per
     call in build/adc/pex/), merged into build/results/adc_pex.json."""
     from ixla.blocks.adc import adc_benches as AB
+    from ixla.check import spec as spec_mod
+    from ixla.signoff.pex import check_rc
+    sp = spec_mod.load("adc")
+    check_rc(sp, {c: sp["corners"][c] for c in corners})
     part = WORK / f"adc_pex_{form}_{'_'.join(corners)}.json"
     AB.characterize(form, b, corners=corners, view="pex", netlist=AB.slice_netlist(b, "pex"), out=part, log=log)
     parts = sorted(WORK.glob(f"adc_pex_{form}_*.json"), key=lambda p: p.stat().st_mtime)
@@ -599,6 +603,10 @@ def static_only(corners: list[str], b: int = 6, form: str = "short", log=print, 
     figures need characterize's second stage)."""
     from ixla.blocks.adc import adc_benches as AB
     from ixla.blocks.adc import comp_benches as CB
+    from ixla.check import spec as spec_mod
+    from ixla.signoff.pex import check_rc
+    sp = spec_mod.load("adc")
+    check_rc(sp, {c: sp["corners"][c] for c in corners})
     f = AB.FORMS[form]
     net = AB.slice_netlist(b, "pex") if variant == "pex" else leaves_only(b)
     tag0 = f"{form}_b{b}_{variant}"

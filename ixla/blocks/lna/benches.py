@@ -208,7 +208,8 @@ def reduce_op(text: str, params: LnaParams) -> dict:
     wm = max(vds, key=vds.get)
     return {"vce_max_v": vce[worst], "vce_max_device": worst, "vds_max_v": vds[wm], "vds_max_device": wm,
             "v_in": node("IN"),
-            "v_iref": node("IREF")}
+            "v_iref": node("IREF"),
+            "vcc_v": node("VCC")}            # the supply the bench applied, as ngspice solved it (row supply_v)
 
 
 def op_figures(sim, params: LnaParams, iref: float, netlist: Path | None = None) -> dict:
@@ -405,6 +406,9 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
     band = [float(x) for x in sp_["band_hz"]]
     match = match_netlist(match if match is not None else dsg["match"])
     corners = corners or list(sp_["corners"])
+    if view == "pex":
+        from ixla.signoff.pex import check_rc
+        check_rc(sp_, {cn: sp_["corners"][cn] for cn in corners})
     fin = chip.p1db_hz
     tstop = tran_stop(fm, fin)
     fnf, fnf2 = chip.mc_hz
@@ -452,8 +456,8 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
     keep = [k for k, (_, what) in enumerate(index) if what in benches]
     calls, index = [calls[k] for k in keep], [index[k] for k in keep]
     sims = run_many(calls)
-    out = {cn: {"vcc_v": _vcc(dsg, sp_["corners"][cn]), "temp_c": sp_["corners"][cn]["temp"],
-                "iref_a": _iref(params, sp_["corners"][cn])} for cn in corners}
+    out = {cn: {"temp_c": sp_["corners"][cn]["temp"], "iref_a": _iref(params, sp_["corners"][cn])}
+           for cn in corners}                 # vcc_v: measured by the op bench (reduce_op)
     for (cn, what), sim in zip(index, sims):
         r = out[cn]
         if what == "sp_band":
@@ -601,6 +605,9 @@ def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "s
     matrix = spec_mod.pvt_matrix(sp_)
     if not matrix:
         raise UsageError(f"spec {sp_['_path']}: no 'pvt' matrix to run")
+    if view == "pex":
+        from ixla.signoff.pex import check_rc
+        check_rc(sp_, matrix)
     fm = FORMS[form]
     params = LnaParams(**dsg["params"])
     if netlist is None:
@@ -658,7 +665,7 @@ def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "s
                 continue
             for k, n in enumerate(names):
                 c = matrix[n]
-                res[n] = {"vcc_v": _vcc(dsg, c), "temp_c": c["temp"], "iref_a": params.iref,
+                res[n] = {"temp_c": c["temp"], "iref_a": params.iref,
                           **pvt_figures(sim, k, c["temp"], params, band)}
             write_atomic(progress, json.dumps({"form": form, "view": view, "netlist": str(netlist),
                                                "matrix": len(matrix), "corners": res}, indent=0))
