@@ -9,6 +9,10 @@ BUILD   := build
 export IXLA_BUILD = $(abspath $(BUILD))
 # the shell may say sky130A: the kit here is ihp-sg13g2
 export PDK := ihp-sg13g2
+# the Python of the kit's run_drc.py / run_lvs.py: $PYTHON_EXE, else the one mk/needs.sh made
+ifeq ($(PYTHON_EXE),)
+export PYTHON_EXE := $(wildcard $(CURDIR)/.venv-kit/bin/python)
+endif
 # every recipe line runs through mk/timed.sh, which logs its target's wall and CPU seconds; the
 # main job prints the table of its stages at its end (python -m ixla.make_times)
 SHELL := $(CURDIR)/mk/timed.sh
@@ -19,7 +23,7 @@ ifeq ($(MAKE_RESTARTS),)
 $(shell mkdir -p $(BUILD) && echo "$(MAKE_PID) START $$(date +%s.%N)" >> $(IXLA_MAKE_TIMES))
 endif
 
-.PHONY: all venv test test-long clean
+.PHONY: all venv test test-long clean needs
 # the main job: characterise and size, generate the arrays and the LNA with every view, simulate
 # it at every corner, sign it off (DRC, LVS, RC extraction, post-layout benches, filled tile),
 # write the datasheet, then hold everything against the specification table (exit 1 on a FAIL)
@@ -33,6 +37,9 @@ $(STAMP): pyproject.toml
 	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -e .
 	touch $@
+
+needs:                                    ## what make and make test use, one line each; installs what apt-get / pip can give
+	bash mk/needs.sh
 
 test: venv                                ## the test suite, short forms (CI)
 	$(PY) -m pytest -q -m "not slow" --durations=25 tests

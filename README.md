@@ -14,11 +14,21 @@ one folder per block in `ixla/blocks/<block>/` with its own README; one spec tab
 `spec/<block>.yaml`.  The whole picture and how a new block plugs in: docs/architecture.md.
 
 ## What it needs
+`make needs` (and `.ci/run`, before the tests) checks each of these with one line, and installs
+what a package manager can give (apt-get for a Debian package, pip for a Python one); a missing
+one stops it with exit 2 and says what to do (mk/needs.sh).
 * The kit: `PDK_ROOT` pointing at a folder holding `ihp-sg13g2` (models, KLayout tech, PCells).
-* On PATH: ngspice (45), klayout, openvaf; `PYTHON_EXE` naming a Python with klayout, pandas,
-  PyYAML and docopt for the kit's `run_drc.py` / `run_lvs.py`.
-* Python 3.11 (`python3.11` or `python3`). Everything Python that Ixla imports (gdstk, klayout,
-  numpy, scipy, matplotlib, pytest, pyyaml) is installed by make into `.venv/`.
+* On PATH: ngspice 45 or newer (OSDI; apt-get: ngspice), openvaf, xschem (apt-get: xschem),
+  klayout (apt-get: klayout), openroad (the LEF view's placement proof).  openvaf and openroad
+  have no Debian package: install them from their projects.
+* Python 3.11 (`python3.11`, else `python3`) for `.venv/`: make installs into it everything Python
+  that Ixla imports (gdstk, klayout, numpy, scipy, matplotlib, pytest, pyyaml; pinned in
+  pyproject.toml).
+* Python 3.13 or 3.12 (`python3.13`, else `python3.12`, by name on PATH; apt-get: python3.13-venv)
+  for klayout-pex, which make installs into `.venv-pex/` (RC extraction).
+* `PYTHON_EXE` naming a Python with klayout, pandas, PyYAML and docopt for the kit's
+  `run_drc.py` / `run_lvs.py`; without one, `make needs` makes `.venv-kit/` with them (pip) and
+  make uses it.
 
 ## The two commands
 ```

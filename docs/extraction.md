@@ -8,12 +8,18 @@ Include it after the kit's `.lib` corners like the schematic netlist; the same b
 
 ## Method: klayout-pex 2.5D RC, with the npn13G2 emitter window left to the device model
 
-klayout-pex (kpex, PyPI, needs Python 3.12) runs the kit's LVS, then its analytical 2.5D engine:
+klayout-pex (kpex, PyPI, needs Python 3.12 or newer) runs the kit's LVS, then its analytical 2.5D engine:
 R by KLayout's own resistor network extractor (square counting on each wire polygon, vias and
 contacts from the kit's per-cut resistances), C from the kit's area, fringe and side-wall
 tables (kpex's `ihp-sg13g2` tech, from the kit's stack), distributed onto the R network's
-nodes. `make pex-venv` builds `.venv-pex` (Python 3.12 from pyenv, `klayout-pex==0.6.12`);
-`make test` depends on it.
+nodes. `make pex-venv` builds `.venv-pex` (`klayout-pex==0.6.12` on `python3.13`, else
+`python3.12`, found by name on PATH); `make test` depends on it.  The extraction is the same from
+either: lna_n64's netlist from kpex on Python 3.13.5 and on 3.12.1 was byte-identical but for
+its run-time line (`python -m ixla.signoff.pex` on the same GDS, 2026-12-17).  Its RC is the
+kit's typical interconnect (kpex's process data carries the resistances of
+`libs.tech/parasitics/itf/sg13g2_typ.itf`, the kit's only ITF, held by
+tests/test_decks_vs_spec.py); every spec corner states it (`rc: typ`) and
+`ixla.signoff.pex.check_rc` refuses an extracted run at a corner that names another.
 
 Plain `kpex --mode RC` stops on npn13G2 layouts: "can't model emwind_drw (33/0)". The wrapper
 `ixla/signoff/kpex_hbt.py` (run by `.venv-pex/bin/python`) changes two things and nothing else:
