@@ -7,9 +7,10 @@ The log holds lines "PID target start end cpu-s exit" and "PID START time" (writ
 first reads the Makefile); a run's lines are those of its PID after its last START."""
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
+
+from ixla.sim.ngspice import jobs
 
 
 def read(log: Path, pid: str) -> tuple[float | None, list[tuple[str, float, float, float, int]]]:
@@ -40,7 +41,7 @@ def table(t0: float | None, rows: list, end: float | None = None) -> list[str]:
     for target, (w, c, rc) in sorted(stages.items(), key=lambda kv: -kv[1][0]):
         name = target if len(target) <= 52 else "..." + target[-49:]
         out.append(f"{name:52s} {w:8.0f} {100 * w / wall:5.1f}% {c:8.0f}" + (f"  (exit {rc})" if rc else ""))
-    cpus = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+    cpus = jobs()
     cpu = sum(s[1] for s in stages.values())
     out.append(f"{'total (wall, from the start of make)':52s} {wall:8.0f} {'':6s} {cpu:8.0f}   on {cpus} CPU(s)")
     return out

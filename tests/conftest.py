@@ -11,6 +11,7 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 import pytest
 
 import long_runs
+from ixla.sim import ngspice
 
 _STAGES: dict = defaultdict(lambda: [0.0, 0, 0.0])     # test file -> [seconds, tests, CPU seconds]
 _BACKGROUND: dict = {}                                    # long run -> (CPU seconds, wall seconds)
@@ -34,7 +35,7 @@ def stage_table() -> list[str]:
     """The stage-time table: wall and CPU seconds per test file (this process and the programs
     its tests ran), longest first; the background runs (tests/long_runs.py) with theirs; the
     session's wall time and how much of its CPUs it used."""
-    cpus = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+    cpus = ngspice.jobs()
     wall = time.monotonic() - _T0
     rows = sorted(_STAGES.items(), key=lambda kv: -kv[1][0])
     out = [f"{'stage (test file)':44s} {'tests':>5s} {'seconds':>8s} {'share':>6s} {'CPU s':>7s}"]

@@ -33,13 +33,13 @@ def run(args):
     for b in blocks:
         rows += run_check(b, args.results, args.spec)
     new, stale = unmet.compare(rows, entries, blocks)
-    old = []
+    stale_ds = []
     if args.datasheets is not None:
         from ixla.check import datasheet
-        old = [w for w in (datasheet.stale(b, args.datasheets) for b in blocks) if w]
+        stale_ds = [w for w in (datasheet.stale(b, args.datasheets) for b in blocks) if w]
     if args.json:
         print(json.dumps({"checks": rows, "not_listed": sorted(new), "listed_but_pass": sorted(stale),
-                          "stale_datasheets": old}, indent=1))
+                          "stale_datasheets": stale_ds}, indent=1))
     else:
         listed = unmet.keys(entries)
         for b in blocks:
@@ -49,7 +49,7 @@ def run(args):
             print("FAIL not in the unmet list: " + " ".join(k))
         for k in sorted(stale):
             print("unmet entry that no longer fails (remove it): " + " ".join(k))
-        for w in old:
+        for w in stale_ds:
             print("stale datasheet: " + w)
         print(unmet.describe([e for e in entries if e["block"] in blocks], unmet.load_unbuilt(args.unmet)))
-    return 1 if new or stale or old else 0
+    return 1 if new or stale or stale_ds else 0
