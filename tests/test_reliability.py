@@ -292,3 +292,44 @@ def test_drc_repeats_a_crashed_deck_on_one_thread(tmp_path, monkeypatch, crashes
     assert len(calls) == min(crashes + 1, 3)
     assert calls[0].endswith(f"--density_thr={len(os.sched_getaffinity(0))}")
     assert all(c.endswith("--density_thr=1") for c in calls[1:])
+
+
+FAKE_HUNG_DRC = '''import pathlib, subprocess, sys, time
+a = dict(x[2:].split("=", 1) for x in sys.argv[1:] if "=" in x)
+run = pathlib.Path(a["run_dir"])
+with open(run.parent / "calls.txt", "a") as f:
+    f.write(" ".join(sys.argv[1:]) + "\\n")
+if a["density_thr"] != "1":                    # the threaded run hangs, its "klayout" with it
+    child = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(120)"])
+    (run.parent / "child.pid").write_text(str(child.pid))
+    time.sleep(120)
+(run / "t.lyrdb").write_text("<report-database><items></items></report-database>")
+'''
+
+
+@pytest.mark.process_state
+def test_drc_repeats_a_hung_threaded_deck_on_one_thread(tmp_path, monkeypatch):
+    """A multi-threaded DRC run that does not end (seen: four klayout threads spinning for 16 min
+    on a deck that takes 15 s) is killed with its whole process group after HANG_S and repeated
+    on one thread, which gives the result."""
+    from ixla.signoff import drc
+    from ixla.sim import ngspice
+    fake = tmp_path / "run_drc.py"
+    fake.write_text(FAKE_HUNG_DRC)
+    gds = tmp_path / "x.gds"
+    gds.write_bytes(b"")
+    monkeypatch.setattr(drc, "drc_script", lambda: fake)
+    monkeypatch.setattr(drc, "kit_python", lambda: sys.executable)
+    monkeypatch.setattr(drc, "HANG_S", 2.0)
+    monkeypatch.setattr(ngspice, "jobs", lambda: 2)
+    r = drc.run_drc(gds, "x", tmp_path / "drc")
+    assert r.passed and r.errors == 0
+    calls = (tmp_path / "calls.txt").read_text().splitlines()
+    assert [c.split()[-1] for c in calls] == ["--density_thr=2", "--density_thr=1"]
+    pid = int((tmp_path / "child.pid").read_text())
+    for _ in range(50):                        # the hung run's child went with its group
+        if not os.path.exists(f"/proc/{pid}") or open(f"/proc/{pid}/stat").read().split()[2] == "Z":
+            break
+        time.sleep(0.1)
+    else:
+        pytest.fail(f"the hung run's child {pid} is still running")

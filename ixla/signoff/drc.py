@@ -6,8 +6,10 @@ waived: every rule the deck reports counts.
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
+import signal
 import subprocess
 import xml.etree.ElementTree as ET
 from collections import Counter
@@ -50,12 +52,21 @@ def run_drc(gds: str | Path, topcell: str, run_dir: str | Path, *, density: bool
     if not gds.is_file():
         raise KitError(f"DRC input missing: {gds}")
     # the deck's `threads` (--density_thr, the runner's default os.cpu_count()) is the cores this
-    # process may use; a crashed run is repeated on one thread: the crashes seen were SIGSEGV in
-    # the multi-threaded deep-mode deck under load
+    # process may use; a crashed or hung run is repeated on one thread: the crashes seen were
+    # SIGSEGV in the multi-threaded deep-mode deck under load, the hang its four threads spinning
+    # for 16 min in the maximal runset of the filled LNA tile (15 s on another run of the same GDS).
+    # The result does not depend on which run gives it (the same deck on the same GDS)
     from ixla.sim.ngspice import jobs
-    for attempt, more in enumerate(([f"--density_thr={jobs()}"], ["--density_thr=1"], ["--density_thr=1"]), 1):
+    n = jobs()
+    for attempt, more in enumerate(([f"--density_thr={n}"], ["--density_thr=1"], ["--density_thr=1"]), 1):
+        threaded = attempt == 1 and n > 1
         try:
-            return _run_once(gds, topcell, run_dir, density, (extra or []) + more, timeout)
+            return _run_once(gds, topcell, run_dir, density, (extra or []) + more,
+                             min(timeout, HANG_S) if threaded else timeout)
+        except _Hung:
+            if not threaded:
+                raise KitError(f"run_drc.py still running after {timeout:.0f} s on one thread (safety stop); "
+                               f"see {run_dir}") from None
         except _Crash:
             if attempt == 3:
                 raise KitError(f"klayout crashed three times running the DRC deck (the last two on one "
@@ -71,12 +82,39 @@ class _Crash(Exception):
     repeated on one thread."""
 
 
+class _Hung(Exception):
+    """The run did not end within its time (a multi-threaded run: HANG_S); its process group was
+    killed."""
+
+
+# A multi-threaded run still going after this long is taken as hung and repeated on one thread.
+# The project's longest single DRC runs about 2 min on 4 threads; a hang seen spun for 16 min.
+HANG_S = 1200.0
+
+
 def _run_once(gds, topcell, run_dir, density, extra, timeout) -> DrcResult:
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     cmd = [kit_python(), str(drc_script()), f"--path={gds}", f"--topcell={topcell}",
            f"--run_dir={run_dir}"] + ([] if density else ["--no_density"]) + (extra or [])
-    p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
+    # its own session, so that a hung run's klayout (a grandchild, started by the runner's shell)
+    # dies with it
+    proc = subprocess.Popen(cmd, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                            start_new_session=True)
+    try:
+        out, err = proc.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(proc.pid, signal.SIGKILL)
+        out, err = proc.communicate()
+        (run_dir / "run_drc.stdout").write_text(out + err + f"\n[ixla] killed after {timeout:.0f} s\n")
+        raise _Hung() from None
+    except BaseException:                     # interrupted: the runner and its klayout go too
+        try:
+            os.killpg(proc.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+        raise
+    p = subprocess.CompletedProcess(cmd, proc.returncode, out, err)
     (run_dir / "run_drc.stdout").write_text(p.stdout + p.stderr)
     if p.returncode != 0 and _CRASHED.search(p.stdout + p.stderr):
         raise _Crash()
