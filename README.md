@@ -33,6 +33,7 @@ one stops it with exit 2 and says what to do (mk/needs.sh).
 ## The two commands
 ```
 make          # set up .venv, then the main job: characterise, size, generate, simulate and sign off
+              #   (on a fresh clone: 170 min on 2 cores, 115 min on 4; docs/bench.md "Main job")
 make test     # the test suite (short form of every bench and check)
 ```
 `make -n <target>` shows what a target does. Generated output goes to `build/` (git-ignored).

@@ -153,6 +153,8 @@ and the programs its tests ran), then each background run (tests/long_runs.py) w
 | + issue 19's tests (unbuilt list, make's stage table, datasheets, regeneration) | 976d836 | 421 | 3089 s | 53.1 min | 4578 + 106 s | 147 % | the main job and two more makes on the six cores, and the host slower (below) |
 | + the LNA datasheet's sections against CI's results | c6ecf68 | 423 | 2429 s | **41.5 min** | 4552 + 116 s | 187 % | quiet (the main job stopped for the run), but the host slower (below) |
 | the session's last code (+ chips' datasheets, layout picture) | ecadccc | 424 | 2209 s | **37.7 min** | 4111 + 106 s | 186 % | quiet (the main job stopped), host still slower: reference deck 27.6 CPU-s after the run |
+| issue 20 (gate edges, faults one grid step, decks against the spec, mk/needs.sh), cores 6,7 | 585c355 | 637 | 1743 s | **29.7 min** | 3301 + 87 s | 190 % | two main jobs on the other six cores |
+| the same after rebasing on the published ADC datasheet, cores 6,7 | d34a4be | 637 | 1561 s | **26.7 min** | 2957 + 80 s | 190 % | two main jobs on the other six cores |
 
 The issue's measurement: 30.7 minutes with the rest of the machine nearly idle and 44.0 minutes
 with each of the other six cores running the converter's static deck (the heaviest ngspice deck
@@ -238,26 +240,46 @@ about twice the times above.
 
 ## Main job (issue 19; written by hand, `make bench` keeps it)
 
-`make` now ends with its own stage table (every recipe line runs through mk/timed.sh; `python -m
-ixla.make_times` prints wall and CPU seconds per make target and the total).  No clean
-measurement of the whole main job yet: the one run of this session (a fresh clone of d1a0c2b,
-`taskset -c 2-5 make`, 4 cores) shared the machine with other runs and was stopped for the CI
-measurement.  Where its stages ended (minutes from the start, 4 cores):
+`make` ends with its own stage table (every recipe line runs through mk/timed.sh; `python -m
+ixla.make_times` prints wall and CPU seconds per make target and the total; a failed make leaves
+the log, build/make_times.log, and the same command prints it).  Measured 2026-12-17 on this
+8-core KVM guest, each run on a fresh clone with an empty HOME, pinned with taskset; the other
+cores ran the other measurement and CI:
 
-| stage | ended at | took |
+| run | commit | cores | wall | CPU (user+sys) | use of its cores | exit |
+|---|---|---|---|---|---|---|
+| `taskset -c 0,1 make` | 717edde | 2 | **169.1 min** (10144 s) | 17260 s | 85 % | 1 at `make check`: docs/adc_datasheet.md stale (published from this very run, e1b86ef), nothing else |
+| the same clone pulled to e1b86ef, `make` again | e1b86ef | 2 | 5.4 min | 365 s | | **0**, `git status` clean |
+| `taskset -c 2-5 make` | 717edde | 4 | **113.2 min** (6793 s) | 17257 s | 64 % | 1 at `make check`, the same stale datasheet only |
+| the same clone pulled to e1b86ef, `make` again | e1b86ef | 4 | 5.7 min | 411 s | | **0**, `git status` clean |
+
+Both first runs gave the same datasheets (results digest 25efac1bfc9f for the ADC; the LNA's and
+the chips' equal to the committed ones), so the figures do not depend on the core count.  The
+second `make` re-runs only the phony leaf DRC/LVS checks, the converter's planted faults, the
+datasheets and the check.
+
+Stages, seconds of wall (CPU seconds), first run:
+
+| stage (make target) | 2 cores | 4 cores |
 |---|---|---|
-| venv, char (9 DC sweeps, unit noise, eq. vs ngspice) | 1 | ~1 |
-| lna_n64 schematic benches, 12 corners; IREF sweep | 1.7 | 0.7 |
-| lna_n64 layout, DRC, LVS | 2.5 | 0.8 |
-| extraction, reduction, benches on the extracted netlist | 10.2 | 7.6 |
-| filled tile, lna area for every N | 11.1 | 0.9 |
-| adc_b4/5/6 layouts, DRC, deep LVS | 14.0 | 2.9 |
-| adc_b6 schematic table at 7 corners | 31.8 | 17.7 |
-| adc extraction (leaves, column wiring) | 32.7 | 0.9 |
-| extracted comparator decision decks, 7 corners | 42.6 | 9.9 |
-| adc_b6 extracted table at typ | — | static deck 12.6 min alone, sines + Cin + digital another ~40 min |
-| the other six corners of the extracted table, the comparator long form (200 runs) | — | not finished in the session |
+| build/results/adc_pex.json: adc_b6's table on the extracted slice array, 7 corners | 4861 (8618) | 3198 (8534) |
+| build/results/adc_sch.json: adc_b6's table on the schematic, 7 corners | 1551 (2858) | 848 (2976) |
+| build/results/adc_comp_long.json: the comparator's long form (7 corners, 3 x 200 Monte Carlo runs) | 948 (1868) | 466 (1795) |
+| build/adc/pex/meta_pex.json: the extracted comparator's decision decks, 7 corners | 862 (1527) | 433 (1497) |
+| the three chips lna_wb, lna_gnss, lna_2g4 (record reused; layout, DRC, LVS, extraction, benches) | 643 (783) | 606 (770) |
+| lna_n64: kpex extraction (one thread), then its benches on the extracted netlist | 419 (583) | 384 (586) |
+| adc_b4/5/6 layouts, DRC, deep LVS | 149 (211) | 139 (216) |
+| every ADC leaf's DRC and LVS (phony), the converter's faults | 322 (361) | 329 (388) |
+| everything else (venvs, char, arrays, lna_n64 benches, layout, fill, area, views, datasheets) | 386 (451) | 381 (495) |
+| **total** | **10144 (17260)** | **6793 (17257)** |
 
-The extracted converter table (~45 CPU-min per corner on one core, 7 corners) and the comparator's
-long form dominate; the LNA family (lna_n64 and the three chips, ~6 min per chip on 2 cores)
-takes minutes.
+Above 90 minutes on two cores.  What dominates: the converter's extracted table is half of all
+CPU (8.6 of 17.3 kCPU-s); with its schematic table, the comparator's long form and the extracted
+decision decks the converter is 86 %; the LNA family (lna_n64 and three chips) is under 10 %.
+What would halve the two-core time (to about 85 min, i.e. about 8.6 kCPU-s less): the extracted
+table at a tenth of its cost.  Each extracted comparator carries 3284 parasitic capacitors and 384
+resistors after reduction (ixla/blocks/adc/pex.py; 63 of them in the column, about 230,000
+elements), against 30 transistors: lumping the coupling capacitors below a stated size to ground
+and a second reduction pass bounded by the decision time it moves, then the same table, is the
+lever; the static deck (one transistor-level transient per corner, about 10 CPU-min) would follow
+it.  Running the stages side by side would not: the two cores are already 85 % busy.
