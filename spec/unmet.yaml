@@ -89,7 +89,6 @@ unbuilt:
   - {item: lna_n64 ESD and supply decoupling, kind: cell, missing: 'no ESD device on IN or the other pins and no on-chip VCC decoupling, in netlist, layout or benches (issue 22)', brief: 'release 1: lna_n64 signed off for tape-out', done_when: {spec_key: lna/esd}}
   - {item: lna_n64 PVT matrix at 125 C (schematic), kind: corner, missing: 'the recorded worst corners come from 486 of the 729 corners of spec/lna.yaml (temperatures -40 and 27 C only) (issue 23)', brief: 'a block counts when it meets its table at typical and extreme corners', done_when: {text_gone: 'spec/worst/lna.yaml: INCOMPLETE'}}
   - {item: lna_n64 PVT matrix on the extracted view, kind: corner, missing: 'no corner of the PVT matrix has run on the extracted netlist; spec/worst/lna.yaml records the schematic only (issue 23)', brief: 'a block counts when it still meets its table after RC extraction of the whole cell', done_when: {text_in: 'spec/worst/lna.yaml: extracted: {corner:'}}
-  - {item: interconnect RC corners of the extraction, kind: corner, missing: 'kpex extracts with the typical interconnect only; no minimum/maximum RC (the kit''s ITF corners) in any extracted bench', brief: 'a test compares what the benches run (extraction corner and its RC) with spec/*.yaml', done_when: {text_in: 'spec/lna.yaml: rc_corners:'}}
   - {item: adc full-scale row, kind: row, missing: 'spec/adc.yaml has no row showing the differential input range the codes span (brief 1.0 Vpp differential) (issue 24)', brief: 'release 2: a 4-6 bit flash ADC that digitises the LNA''s downconverted output', done_when: {spec_row: adc/full_scale}}
   - {item: adc_b<B> measured through its own pins, kind: bench, missing: 'every figure comes from the slice array or per-sample runs, not from the laid-out adc_b<B> cell through CLK, VIP/VIN, VRP/VRN, the trim port and D (benches/tran_adc.cir has no caller) (issue 24)', brief: 'release 2: the ADC measured as built, not on a reduced array', done_when: {text_in: 'spec/adc.yaml: bench: tran_adc_pins'}}
   - {item: adc_b4 table, kind: size, missing: 'no table and no figures for the 4-bit converter; only adc_b6 has spec/adc.yaml (issue 27)', brief: 'release 2: a 4-6 bit flash ADC', done_when: {path: spec/adc_b4.yaml}}
