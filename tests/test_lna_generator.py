@@ -285,6 +285,21 @@ def test_missing_row_refused(tmp_path):
 
 
 @pytest.mark.parametrize("chip", ["lna_wb", "lna_gnss", "lna_2g4"])
+def test_committed_records_answer_their_tables(chip):
+    """Each committed chip record answers its table as it stands (so `make` reuses it, as the
+    main job's runs did): stating the extraction's own interconnect RC (rc: typ) changed no
+    digest; another RC at one corner, or another limit, would."""
+    from ixla.check import spec as spec_mod
+    sp = spec_mod.load(chip)
+    rec = yaml.safe_load((DESIGNS / f"{chip}.yaml").read_text())
+    assert g.spec_digest(sp) == rec["spec_digest"]
+    other = dict(sp, corners={**sp["corners"], "slow": dict(sp["corners"]["slow"], rc="wcs")})
+    assert g.spec_digest(other) != rec["spec_digest"]
+    rows = [dict(r, limit=r["limit"] + 0.001) if i == 0 else r for i, r in enumerate(sp["rows"])]
+    assert g.spec_digest(dict(sp, rows=rows)) != rec["spec_digest"]
+
+
+@pytest.mark.parametrize("chip", ["lna_wb", "lna_gnss", "lna_2g4"])
 def test_chip_tables_read_by_the_generator(chip):
     """Each chip's table names every row the generator designs to, with the brief's figures."""
     spec = spec_mod.load(chip)

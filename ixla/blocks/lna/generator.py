@@ -781,8 +781,17 @@ def _secondary(c: Candidate, req: Requirement) -> None:
 
 # ---------------------------------------------------------------- the design record
 def spec_digest(spec: dict) -> str:
-    """Digest of the table's content (what the design answers to), not of its formatting."""
+    """Digest of the table's content (what the design answers to), not of its formatting.  A
+    corner's interconnect RC (`rc`, pvt `rc`) counts only where it is not the extraction's own
+    (ixla.signoff.pex.RC_CORNER): every design was made and checked at that RC before the tables
+    stated it, so stating it changes no record's digest, and another RC would."""
+    from ixla.signoff.pex import RC_CORNER
     body = {k: v for k, v in spec.items() if not k.startswith("_")}
+    if "corners" in body:
+        body["corners"] = {n: {k: v for k, v in c.items() if not (k == "rc" and v == RC_CORNER)}
+                           for n, c in body["corners"].items()}
+    if "pvt" in body and body["pvt"].get("rc") == [RC_CORNER]:
+        body["pvt"] = {k: v for k, v in body["pvt"].items() if k != "rc"}
     return hashlib.sha1(json.dumps(body, sort_keys=True, default=str).encode()).hexdigest()[:16]
 
 
