@@ -254,6 +254,17 @@ cores ran the other measurement and CI:
 | `taskset -c 2-5 make` | 717edde | 4 | **113.2 min** (6793 s) | 17257 s | 64 % | 1 at `make check`, the same stale datasheet only |
 | the same clone pulled to e1b86ef, `make` again | e1b86ef | 4 | 5.7 min | 411 s | | **0**, `git status` clean |
 
+A third fresh clone, of d34a4be (issue 20 on top), `taskset -c 2-5 make`: 128.9 min, exit 1 at
+`make check` with lna_wb's and lna_2g4's datasheets stale, and four tracked files rewritten:
+issue 20's `rc: typ` in every spec corner had changed the chips' table digests, so their
+committed design records no longer answered the tables and the generator searched again
+(lna_2g4 came out N = 40 instead of the committed N = 48).  Fixed in 1a5497a (the digest leaves
+out an rc that is the extraction's own; tests/test_lna_generator.py holds each committed record
+against its table).  The same run's lna_n64 and adc_b6 datasheets equalled the committed ones, so
+issue 20's other changes (measured supply_v, klayout-pex on Python 3.13, the faults) moved no
+figure.  It also met a hung DRC (the filled tile's maximal runset, four threads spinning for 16
+min; killed by hand, then repeated on one thread), made automatic in a56f126.
+
 Both first runs gave the same datasheets (results digest 25efac1bfc9f for the ADC; the LNA's and
 the chips' equal to the committed ones), so the figures do not depend on the core count.  The
 second `make` re-runs only the phony leaf DRC/LVS checks, the converter's planted faults, the
