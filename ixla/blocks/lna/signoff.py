@@ -39,18 +39,23 @@ def cell_dir(n: int | None = None, chip=None) -> Path:
 
 # ---- layout: DRC / LVS results -> lna_layout.json ----
 
+def bbox_um(gds: Path, top: str) -> tuple[float, float]:
+    """Width and height (µm) of cell `top`'s bounding box in the GDS file (KLayout's reading)."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(gds))
+    b = ly.cell(top).bbox()
+    return b.width() * ly.dbu, b.height() * ly.dbu
+
+
 def layout_summary(gds: Path, top: str, drc_dir: Path, lvs_dir: Path, n: int | None = None) -> dict:
     """Area and bounding box of `top`, the DRC violation count (result database of a run of the
     kit's full deck without density) and the LVS outcome (the runner's log), as the checker
     reads them."""
-    import klayout.db as db
     from ixla.signoff.drc import parse_lyrdb
     from ixla.signoff.lvs import parse_log
 
-    ly = db.Layout()
-    ly.read(str(gds))
-    b = ly.cell(top).bbox()
-    w, h = b.width() * ly.dbu, b.height() * ly.dbu
+    w, h = bbox_um(gds, top)
     dbs = sorted(Path(drc_dir).glob("*.lyrdb"))
     if not dbs:
         raise FileNotFoundError(f"no DRC result database in {drc_dir}")

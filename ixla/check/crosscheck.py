@@ -1,0 +1,177 @@
+"""Cross-checks: a reported figure against the same figure measured a second, independent way.
+
+A `Pair` holds one figure at one corner as the primary bench and reducer give it and as a second
+method (another analysis, bench or reducer on the same netlist) gives it, with the tolerance the
+two must agree within and why.  Tolerances come in three kinds:
+
+  abs    |primary - second| <= tol              (dB, dBm, bit, LSB, V: figures on a log scale or
+                                                 with a natural unit of error)
+  rel    |primary - second| <= tol * |second|   (currents, powers, capacitances)
+  ratio  max(p/s, s/p) <= tol, both > 0         (rates spanning decades: p_meta)
+
+Each block's cross-checks return lists of Pairs; `assert_agree` fails with one line per pair that
+disagrees.  The table of every cross-check (figure, primary method, second method, tolerance,
+test) is data: spec/crosschecks.yaml, rendered to docs/crosschecks.md by `make crosschecks-doc`.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+KINDS = ("abs", "rel", "ratio")
+
+
+@dataclass(frozen=True)
+class Pair:
+    figure: str                  # the spec row's measure (or a datasheet figure's key)
+    corner: str
+    primary: float
+    second: float
+    tol: float
+    kind: str = "abs"            # abs | rel | ratio (module docstring)
+    unit: str = ""
+    why: str = ""                # what the tolerance covers (model differences, sampling error)
+    view: str = "sch"
+    extra: dict = field(default_factory=dict, compare=False)
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise ValueError(f"cross-check {self.figure}: kind must be one of {KINDS}, got {self.kind!r}")
+        if not self.tol > 0:
+            raise ValueError(f"cross-check {self.figure}: tolerance must be > 0, got {self.tol!r}")
+
+    @property
+    def error(self) -> float:
+        """The disagreement in the tolerance's own terms (compare with tol)."""
+        p, s = float(self.primary), float(self.second)
+        if not (math.isfinite(p) and math.isfinite(s)):
+            return math.inf
+        if self.kind == "abs":
+            return abs(p - s)
+        if self.kind == "rel":
+            return abs(p - s) / abs(s) if s != 0 else (0.0 if p == 0 else math.inf)
+        if p <= 0 or s <= 0:
+            return math.inf
+        return max(p / s, s / p)
+
+    @property
+    def ok(self) -> bool:
+        return self.error <= self.tol
+
+    def line(self) -> str:
+        tol = {"abs": f"+-{self.tol:g} {self.unit}".rstrip(), "rel": f"+-{100 * self.tol:g} %",
+               "ratio": f"within a factor {self.tol:g}"}[self.kind]
+        err = {"abs": f"{self.error:.4g} {self.unit}".rstrip(), "rel": f"{100 * self.error:.3g} %",
+               "ratio": f"factor {self.error:.3g}"}[self.kind]
+        verdict = "agree" if self.ok else "DISAGREE"
+        return (f"{self.figure} ({self.view}, {self.corner}): primary {self.primary:.6g} vs second "
+                f"{self.second:.6g} {self.unit}: off by {err}, tolerance {tol}: {verdict}")
+
+
+def failures(pairs) -> list[str]:
+    return [p.line() for p in pairs if not p.ok]
+
+
+def assert_agree(pairs) -> None:
+    """Raise AssertionError naming every pair outside its tolerance (none given is an error too:
+    a cross-check that compared nothing has checked nothing)."""
+    pairs = list(pairs)
+    if not pairs:
+        raise AssertionError("cross-check compared no figures")
+    bad = failures(pairs)
+    if bad:
+        raise AssertionError("cross-check failed:\n  " + "\n  ".join(bad))
+
+
+def worst_corner(results: dict, measure: str, kind: str, corners=None) -> str:
+    """The corner whose figure `measure` is worst for a spec row of `kind` (min: lowest, max:
+    highest) among `results` ({corner: {figure: value}}), limited to `corners` if given."""
+    cs = [c for c in (corners or results) if c in results and isinstance(results[c].get(measure), (int, float))
+          and math.isfinite(results[c][measure])]
+    if not cs:
+        raise KeyError(f"no corner has figure {measure}")
+    pick = min if kind == "min" else max
+    return pick(cs, key=lambda c: results[c][measure])
+
+
+# ---------------------------------------------------------------- the table (spec/crosschecks.yaml)
+def load_table(path=None) -> dict:
+    import yaml
+
+    from ixla import SPEC
+    from ixla.errors import UsageError
+    p = path or SPEC / "crosschecks.yaml"
+    try:
+        d = yaml.safe_load(open(p))
+    except (OSError, yaml.YAMLError) as e:
+        raise UsageError(f"{p}: unreadable ({e})") from None
+    if not isinstance(d, dict) or not isinstance(d.get("checks"), dict) or not isinstance(d.get("sections"), dict):
+        raise UsageError(f"{p}: needs the maps `checks` and `sections`")
+    need = ("blocks", "figures", "views", "primary", "second", "tolerance", "test")
+    for cid, c in d["checks"].items():
+        miss = [k for k in need if k not in (c or {})]
+        if miss:
+            raise UsageError(f"{p}: check {cid} lacks {', '.join(miss)}")
+    return d
+
+
+def render(table: dict) -> str:
+    """docs/crosschecks.md: one row per figure and block group, then each datasheet section and
+    what checks its figures."""
+    L = ["*Generated by `make crosschecks-doc` from spec/crosschecks.yaml.*",
+         "# Cross-checks: every reported figure measured a second way",
+         "",
+         "Each figure a datasheet reports is measured by its primary bench and reducer and again by an "
+         "independent second method on the same netlist, at the typical corner and at the row's worst "
+         "corner (short form in `make test`); the two must agree within the tolerance stated.  A planted "
+         "reducer error (a factor of 2, a sign flip, min for max) makes the cross-check fail: each test "
+         "file plants its own (the `planted` column).  Tolerance kinds: abs |p − s| ≤ tol; rel "
+         "|p − s| ≤ tol·|s|; ratio max(p/s, s/p) ≤ tol (ixla/check/crosscheck.py).",
+         "",
+         "| figure | blocks | views | primary method | second method | tolerance | corners | test | planted |",
+         "|---|---|---|---|---|---|---|---|---|"]
+    for cid, c in table["checks"].items():
+        figs = ", ".join(f"`{f}`" for f in c["figures"])
+        L.append(f"| {figs} | {', '.join(c['blocks'])} | {', '.join(c['views'])} | {c['primary']} | {c['second']} | "
+                 f"{c['tolerance']} | {c.get('corners', 'typ + worst')} | `{c['test']}` | "
+                 f"{', '.join(f'`{t}`' for t in c.get('planted', [])) or '—'} |")
+    L += ["", "## Datasheet sections", "",
+          "Every section of every datasheet, and what checks its figures (`rows`: the specification "
+          "table's rows, each in the table above).", "",
+          "| datasheet | section | checked by |", "|---|---|---|"]
+    for doc, secs in table["sections"].items():
+        for sec, v in secs.items():
+            if v == "rows":
+                what = "the specification rows above"
+            elif isinstance(v, dict) and "none" in v:
+                what = f"no measured figure: {v['none']}"
+            else:
+                what = ", ".join(f"{x}" for x in (v if isinstance(v, list) else [v]))
+            L.append(f"| {doc} | {sec} | {what} |")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    """python -m ixla.check.crosscheck doc [OUT]: render spec/crosschecks.yaml to docs/crosschecks.md."""
+    import sys
+
+    from ixla import ROOT
+    from ixla.errors import UsageError
+    a = sys.argv[1:] if argv is None else argv
+    if not a or a[0] != "doc" or len(a) > 2:
+        print("usage: python -m ixla.check.crosscheck doc [OUT]", file=sys.stderr)
+        return 2
+    out = a[1] if len(a) > 1 else ROOT / "docs" / "crosschecks.md"
+    try:
+        text = render(load_table())
+    except UsageError as e:
+        print(f"crosscheck: {e}", file=sys.stderr)
+        return 2
+    from ixla.sim.ngspice import write_atomic
+    write_atomic(out, text)
+    print(f"wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
