@@ -229,7 +229,8 @@ def document(block: str, results_dir: Path | None = None, img: Path = IMG) -> tu
     png = f"{block}_layout.png"
     if layout_png(BUILD / "cells" / cell / f"{cell}.gds", img / png):
         pics.append(png)
-    L += ["## Plots", ""] + [f"![{x}](img/{x})" for x in pics] + [""]
+    if pics:                  # a block whose own sections draw its plots has none left here
+        L += ["## Plots", ""] + [f"![{x}](img/{x})" for x in pics] + [""]
     return "\n".join(L), rows
 
 

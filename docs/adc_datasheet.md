@@ -81,6 +81,3 @@ Results: short form. Gain error: the comparators' threshold is compressed agains
 ![adc_fft.png](img/adc_fft.png)
 ![adc_mc_yield.png](img/adc_mc_yield.png)
 ![adc_layout_b6.png](img/adc_layout_b6.png)
-
-## Plots
-
