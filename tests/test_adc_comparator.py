@@ -153,6 +153,28 @@ def test_linearity_yield_model():
     assert cb.linearity_yield(0.167, n=40_000) < 0.15
 
 
+def test_threshold_fit_recovers_memory():
+    """decision_reduce measures every small-input decision against the threshold the previous
+    decision left: from the decision deck's inputs (1 mV .. 10 uV after +-20 mV), decided by a
+    comparator whose threshold sits at -156 uV after a positive and +157 uV after a negative large
+    input (as measured at ss/-40 C) with decision times t = c - tau ln|vid - th|, fit_thresholds
+    recovers both thresholds and tau; with every input decided one way after a sign (the
+    threshold beyond the inputs) it finds none (bracketed False, tau_in nan)."""
+    vids = cb.decision_vids(cb.lsb())
+    v = np.array([x for i, x in enumerate(vids) if i >= 4 and abs(x) < cb.BIG])
+    prev = np.array([np.sign(vids[i - 1]) for i, x in enumerate(vids) if i >= 4 and abs(x) < cb.BIG])
+    th = np.where(prev > 0, -156e-6, 157e-6)
+    t = 0.3e-9 - 111e-12 * np.log(np.abs(v - th))
+    bit = (v > th).astype(int)
+    assert bit.tolist() != (v > 0).astype(int).tolist()          # the memory flips some decisions
+    f = cb.fit_thresholds(v, prev, bit, t)
+    assert f["bracketed"] and f["rms"] < 1e-15
+    assert f["th_pos"] == pytest.approx(-156e-6, abs=0.01e-6) and f["th_neg"] == pytest.approx(157e-6, abs=0.01e-6)
+    assert f["tau_in"] == pytest.approx(111e-12, rel=1e-4)
+    none = cb.fit_thresholds(v, prev, np.ones_like(bit), t)
+    assert not none["bracketed"] and np.isnan(none["tau_in"])
+
+
 def _fake_corner(p_meta, p_fs, settle):
     kick = dict(peak=5e-3, q_edge=2e-14, c_kb=2e-14, at_sample=2e-5, settle_0p1mV=settle)
     return dict(decision=dict(correct_qlsb=True, t_latch_qlsb=3e-10, t_out_qlsb=4.5e-10, tau=3e-11, tau_in=3e-11,

@@ -24,6 +24,7 @@ from ixla.check.crosscheck import assert_agree, worst_corner
 
 CORNERS = tuple(X.GRIDS)                      # typ and the row's worst corner in CI (ss_cold)
 
+
 @pytest.fixture(scope="module")
 def count():
     """The count at typ and ss_cold (one deck of 44 comparisons per corner, in parallel)."""
@@ -125,7 +126,7 @@ def test_reconciled_baseline_agrees(monkeypatch, count):
 
 def test_planted_p_meta_x2_fails(monkeypatch, count):
     """(a) p_meta x2 in p_meta_of: the window pairs (1) move by exactly 2 and fail, on the
-    reconciled baseline as on the record (where they fail already)."""
+    record (which agrees: window within 2-12 %) as on the reconciled baseline."""
     orig = ab.p_meta_of
 
     def planted(d, b=6):

@@ -221,12 +221,18 @@ def offset_reduce(sim) -> dict:
 REGEN_VIDS = [1e-3, 1e-4, 1e-5]
 BIG = 0.02
 TIGHT = ".options reltol=1e-5 abstol=1e-15 vntol=1e-9"
+# the threshold fit (fit_thresholds), limited by counts: grid points per threshold, then zoom
+# rounds of a finer grid about the best point
+FIT_GRID, FIT_ZOOM, FIT_ROUNDS = 200, 21, 12
+# tau is taken from the decisions within this factor of the smallest distance from the threshold
+TAU_NEAR = 2.0
 
 
 def decision_vids(q: float) -> list[float]:
     """+-1/4 LSB alternating, then each small input twice after a large input of the opposite
-    sign and twice after one of the same sign (the previous decision may help or hurt: the
-    slower of the two counts)."""
+    sign and twice after one of the same sign: the previous decision moves the threshold (the
+    comparator's memory), so the four decisions per amplitude face two different distances from
+    it, and decision_reduce fits the threshold after each sign from them."""
     v = [q / 4, -q / 4, q / 4, -q / 4]
     for a in REGEN_VIDS:
         v += [BIG, -a, -BIG, a, -BIG, -a, BIG, a]
@@ -249,15 +255,90 @@ def _regen_tau(t, dl, t0, t1):
     return float(1 / np.polyfit(tt[k], np.log(y[k]), 1)[0])
 
 
+def _bracket(v, bit) -> tuple[float, float]:
+    """The interval a threshold must lie in for decisions (input v, bit) to be right about it:
+    above every input decided 0, below every input decided 1 (-inf / inf where there is none)."""
+    v, bit = np.asarray(v, float), np.asarray(bit)
+    lo = float(np.max(v[bit == 0])) if np.any(bit == 0) else -math.inf
+    hi = float(np.min(v[bit == 1])) if np.any(bit == 1) else math.inf
+    return lo, hi
+
+
+def _line_fit(lnd, t):
+    """Least squares t = c - tau ln d along the last axis, for every leading index of lnd at
+    once: (c, tau, rms residual)."""
+    xm = lnd.mean(-1, keepdims=True)
+    x = lnd - xm
+    y = t - t.mean()
+    sxx = (x * x).sum(-1)
+    slope = (x * y).sum(-1) / np.where(sxx > 0, sxx, np.nan)
+    c = t.mean() - slope * xm[..., 0]
+    res = t - (c[..., None] + slope[..., None] * lnd)
+    return c, -slope, np.sqrt((res * res).mean(-1))
+
+
+def fit_thresholds(v, prev, bit, t) -> dict:
+    """The comparator's effective thresholds from its small-input decisions (input v after a
+    large input of sign prev, decided bit, decision time t; decided ones only).
+
+    The previous decision moves the threshold (memory): to th_pos after a positive large input,
+    to th_neg after a negative one.  Each decision then follows the regenerative latch's law
+    t = c - tau_in ln|v - th_prev|: its time grows with the log of 1 / (distance from the
+    threshold it actually faced).  Each threshold is searched inside the interval its own
+    decisions leave (every bit right about it: _bracket), on a grid of FIT_GRID points each,
+    refined FIT_ROUNDS times by a FIT_ZOOM-point grid about the best pair; at every pair c and
+    tau_in follow by linear least squares and the pair with the smallest rms residual wins.
+    Returns th_pos, th_neg, c, tau_in, rms (s) and the brackets; bracketed=False (thresholds
+    nan) when a threshold is not enclosed by its decisions (every input decided the same way
+    after that sign, or bits that no single threshold explains)."""
+    v, prev, bit, t = (np.asarray(x, float) for x in (v, prev, bit, t))
+    br = {s: _bracket(v[prev == s], bit[prev == s]) for s in (1.0, -1.0)}
+    out = dict(bracket_pos=list(br[1.0]), bracket_neg=list(br[-1.0]))
+    if not all(math.isfinite(lo) and math.isfinite(hi) and lo < hi for lo, hi in br.values()) or len(t) < 3:
+        return dict(out, bracketed=False, th_pos=math.nan, th_neg=math.nan, c=math.nan, tau_in=math.nan,
+                    rms=math.nan)
+    pos = prev == 1.0
+    (lp_, hp_), (ln_, hn_) = br[1.0], br[-1.0]
+    # the first grid spans each bracket; every zoom keeps the pair strictly inside it
+    gp = lp_ + (hp_ - lp_) * (np.arange(FIT_GRID) + 0.5) / FIT_GRID
+    gn = ln_ + (hn_ - ln_) * (np.arange(FIT_GRID) + 0.5) / FIT_GRID
+    sp, sn = (hp_ - lp_) / FIT_GRID, (hn_ - ln_) / FIT_GRID
+    best = None
+    for _ in range(FIT_ROUNDS + 1):
+        P, N = np.meshgrid(gp, gn, indexing="ij")
+        th = np.where(pos, P[..., None], N[..., None])
+        c, tau, rms = _line_fit(np.log(np.abs(v - th)), t)
+        k = np.unravel_index(np.nanargmin(rms), rms.shape)
+        best = (float(P[k]), float(N[k]), float(c[k]), float(tau[k]), float(rms[k]))
+        # zoom: FIT_ZOOM points over +-2 steps of the last grid about the best pair
+        sp, sn = 4 * sp / (FIT_ZOOM - 1), 4 * sn / (FIT_ZOOM - 1)
+        off = np.arange(FIT_ZOOM) - (FIT_ZOOM - 1) / 2
+        gp = np.clip(best[0] + off * sp, lp_ + 1e-3 * sp, hp_ - 1e-3 * sp)
+        gn = np.clip(best[1] + off * sn, ln_ + 1e-3 * sn, hn_ - 1e-3 * sn)
+    return dict(out, bracketed=True, th_pos=best[0], th_neg=best[1], c=best[2], tau_in=best[3], rms=best[4])
+
+
 def decision_reduce(sim, corner) -> dict:
-    """Decision times at +-1/4 LSB (latch: CLK 50 % to |lp - ln| = VDD/2; output: to OUTP =
-    OUTN); the regeneration time constant tau of the latch (growth of |lp - ln|, smallest inputs);
-    for each small |vid| the slower of its four decisions; tau_in, the slope of that decision time
-    against ln(1/|vid|) from 1 mV down to 10 uV; dv_meta, the input still unresolved at the end of
-    the evaluation phase (T/2 after the rising edge) by t_latch = a - tau_in ln|vid|, extrapolated
-    with the larger of tau and tau_in; the metastability error rate per sample 2 dv_meta / LSB
-    (input uniform over the full scale, one threshold per LSB).  `wrong` counts decisions of the
-    wrong sign among the small inputs (memory of the previous decision, ngspice has no noise)."""
+    """Decision time, regeneration and metastability of the comparator (the decision deck).
+
+    Decision times at +-1/4 LSB (latch: CLK 50 % to |lp - ln| = VDD/2; output: to OUTP = OUTN).
+    Metastability: each small input (REGEN_VIDS, four decisions each, after +-BIG) is decided
+    against the threshold the previous decision left -- the comparator's memory moves it to
+    th_pos after a positive large input and to th_neg after a negative one (fit_thresholds: bits
+    right about it, decision times on one law t = c - tau_in ln|vid - th|).  tau_in is that
+    slope against the distance from the effective threshold; tau, the latch's regeneration time
+    constant, is the exponential growth of |lp - ln| between 2 and 60 mV, the largest over the
+    decisions within a factor TAU_NEAR of the smallest distance (the trajectories that start at
+    the metastable point; farther ones begin to regenerate while the first stage still
+    integrates).  dv_meta, the input distance still unresolved at the end of the evaluation phase
+    (T/2 after the rising edge), is extrapolated from the slowest decision (nearest the
+    threshold) along the larger of tau and tau_in; the metastability error rate per sample is
+    2 dv_meta / LSB (input uniform over the full scale, one threshold per LSB).  `wrong_small`
+    counts decisions of the wrong sign about 0 V among the small inputs (the memory at work;
+    ngspice has no noise), `wrong_eff` those of the wrong sign about the fitted thresholds (0
+    when the fit explains every bit).  When the small inputs do not enclose a threshold
+    (bracketed False: e.g. a systematic offset beyond 1 mV) tau_in and dv_meta are nan: the deck
+    saw no metastable decision."""
     c = conditions()
     T, vdd = 1 / c["fs"], corner[2]
     q = lsb()
@@ -270,7 +351,7 @@ def decision_reduce(sim, corner) -> dict:
     ok_q = all(r["bit"] == (1 if r["vid"] > 0 else 0) and r["full_swing"] for r in head)
     per = {}
     wrong = 0
-    taus = []
+    small = []                           # (period, vid, sign of the previous input, bit, t_latch)
     for i, r in enumerate(rows[4:], 4):
         if abs(r["vid"]) >= BIG:
             continue
@@ -278,27 +359,42 @@ def decision_reduce(sim, corner) -> dict:
         tl = r["t_latch"] if r["t_latch"] is not None else float("inf")
         per[a] = max(per.get(a, 0.0), tl)
         wrong += int(r["bit"] != (1 if r["vid"] > 0 else 0))
-        if a <= 1e-4:
-            t0 = i * T + T / 2
-            taus.append(_regen_tau(t, dl, t0, t0 + T / 2))
-    amps = np.array(sorted(per))
-    tls = np.array([per[a] for a in amps])
-    fin = np.isfinite(tls)
-    slope = np.polyfit(np.log(amps[fin]), tls[fin], 1)[0] if fin.sum() >= 2 else float("nan")
-    tau_in = -float(slope)
+        small.append((i, r["vid"], float(np.sign(vids[i - 1])), r["bit"], tl))
+    si, sv, sp, sb, st = (np.array(x, float) for x in zip(*small))
+    fin = np.isfinite(st)
+    fit = fit_thresholds(sv[fin], sp[fin], sb[fin], st[fin])
+    th = np.where(sp > 0, fit["th_pos"], fit["th_neg"])
+    dist = np.abs(sv - th)
+    tau_in = fit["tau_in"]
+    # tau from the trajectories that start nearest the metastable point (docstring); without a
+    # fitted threshold, from the nominal inputs <= 100 uV
+    near = dist <= TAU_NEAR * np.nanmin(dist) if fit["bracketed"] else np.abs(sv) <= 1e-4
+    taus = [_regen_tau(t, dl, k * T + T / 2, k * T + T) for k in si[near]]
     tau = float(np.nanmax(taus)) if taus else float("nan")
-    ttau = max(tau, tau_in)
-    # extrapolate from the slowest measured point along the steeper slope
-    j = int(np.argmin(amps))
-    if np.isfinite(tls[j]) and ttau > 0:
-        dv_meta = float(amps[j] * np.exp((tls[j] - T / 2) / ttau))
+    ttau = max(tau, tau_in) if np.isfinite(tau_in) else tau
+    anchor = None
+    if fit["bracketed"] and fin.any():
+        # extrapolate from the slowest decided decision (nearest the threshold) along the steeper
+        # slope; a decision still undecided a period after its edge was within dv_meta at T/2
+        j = int(np.argmax(np.where(fin, st, -np.inf)))
+        anchor = dict(vid=float(sv[j]), prev=float(sp[j]), dist=float(dist[j]), t_latch=float(st[j]))
+        dv_meta = float(dist[j] * np.exp((st[j] - T / 2) / ttau)) if ttau > 0 else float(dist[j])
+        if (~fin).any():
+            dv_meta = max(dv_meta, float(np.max(dist[~fin])))
+        wrong_eff = int(np.sum(fin & ((sv > th).astype(int) != sb)))
     else:
-        dv_meta = float(amps[j])                     # unresolved already at the smallest input
+        dv_meta, wrong_eff = float("nan"), None
+    decisions = [dict(vid=float(a), prev=float(b), bit=int(e), t_latch=float(f), dist=float(g))
+                 for a, b, e, f, g in zip(sv, sp, sb, st, dist)]
     return dict(corner=list(corner), correct_qlsb=ok_q,
                 t_latch_qlsb=float(max(r["t_latch"] or np.inf for r in head)),
                 t_out_qlsb=float(max(r["t_out"] or np.inf for r in head[1:])),
-                tau=tau, tau_in=tau_in, dv_meta=dv_meta, p_meta=min(1.0, 2 * dv_meta / q),
-                wrong_small=wrong, n_small=4 * len(REGEN_VIDS), t_latch_small={f"{a:.0e}": float(per[a]) for a in amps})
+                tau=tau, tau_in=float(tau_in), dv_meta=dv_meta,
+                p_meta=min(1.0, 2 * dv_meta / q) if np.isfinite(dv_meta) else float("nan"),
+                th_pos=fit["th_pos"], th_neg=fit["th_neg"], shift=(fit["th_pos"] - fit["th_neg"]) / 2,
+                fit_rms=fit["rms"], bracketed=fit["bracketed"], anchor=anchor, decisions=decisions,
+                wrong_small=wrong, wrong_eff=wrong_eff, n_small=4 * len(REGEN_VIDS),
+                t_latch_small={f"{a:.0e}": float(per[a]) for a in sorted(per)})
 
 
 # ---------------------------------------------------------------- kickback and power
@@ -645,12 +741,18 @@ def _e(x, scale, fmt):
 
 def t_eval_needed(d: dict, q: float, p_target: float = 1e-6) -> float:
     """Evaluation time (after the rising edge) that brings the metastability error rate down to
-    p_target, from the slowest decision at the smallest input and the steeper of tau / tau_in."""
-    small = {float(k): v for k, v in d["t_latch_small"].items()}
-    a = min(small)
+    p_target, from the slowest decision (its distance from the effective threshold: the anchor
+    of decision_reduce; results without one: the slowest decision at the smallest nominal input)
+    along the steeper of tau / tau_in."""
+    if d.get("anchor"):
+        a, t0 = d["anchor"]["dist"], d["anchor"]["t_latch"]
+    else:
+        small = {float(k): v for k, v in d["t_latch_small"].items()}
+        a = min(small)
+        t0 = small[a]
     ttau = max(x for x in (d["tau"], d["tau_in"]) if np.isfinite(x))
     dv = p_target * q / 2
-    return float(small[a] + ttau * np.log(a / dv))
+    return float(t0 + ttau * np.log(a / dv))
 
 
 def _row(key: str, r: dict, q: float) -> str:

@@ -2,10 +2,11 @@
 
 Primary (what the datasheet reports): the comparator's decision deck (comp_benches.decision_calls /
 decision_reduce, long form, recorded in converter.yaml's comp_record) gives the regeneration time
-constant tau (growth of |lp - ln|), tau_in (slope of the slowest decision time against ln 1/|vid|
-at the nominal inputs 1 mV .. 10 uV) and dv_meta, the input still unresolved at the end of the
-evaluation phase (T/2 after the rising edge), extrapolated from the slowest 10 uV decision along
-the larger of the two; adc_benches.p_meta_of carries dv_meta on to the converter's sampling instant
+constant tau (growth of |lp - ln| on the decisions nearest the threshold), tau_in (slope of the
+decision time against ln 1/|vid - th|, th the threshold after each previous sign, fitted from the
+twelve small-input decisions) and dv_meta, the input still unresolved at the end of the
+evaluation phase (T/2 after the rising edge), extrapolated from the slowest decision along the
+larger of the two; adc_benches.p_meta_of carries dv_meta on to the converter's sampling instant
 T - t_su at that tau (the SR latch taken to regenerate like the latch) and reports
 p_meta = 2 dv / LSB per sample (input uniform over the full scale).
 
@@ -247,8 +248,9 @@ def pairs(pm: dict, cnt: dict, corner: str, b: int = 6) -> list[Pair]:
     out.append(Pair("p_meta.tau", corner, pm["tau"], cnt["tau"], TOL_TAU, "ratio", "s",
                     f"ratio {TOL_TAU}: the count's tau to {100 * tau_uncertainty(cnt):.0f} % (window edges "
                     f"and decision times), and the primary's tau is the larger of the latch's growth "
-                    f"rate (2..60 mV of |lp - ln|) and the nominal-input slope, the count the slope at "
-                    f"the true threshold (up to ~20 % apart, typ); below sqrt(2): tau x2 or /2 fails",
+                    f"rate (2..60 mV of |lp - ln|) and the slope against the fitted threshold, the "
+                    f"count the slope of the counted window (a few % apart); below sqrt(2): tau x2 or "
+                    f"/2 fails",
                     extra=dict(tau_fit=cnt["tau_fit"], t1=cnt["t1"], t2=cnt["t2"])))
     pc = p_meta_count(cnt, b)
     out.append(Pair("p_meta", corner, pm["p_meta"], pc["p_meta"], max(pc["tol"], 1.05), "ratio", "per sample",
