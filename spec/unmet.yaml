@@ -99,3 +99,5 @@ unbuilt:
   - {item: lna_2g4 with the tape-out conditions, kind: cell, missing: 'as lna_wb (issue 29)', brief: 'an LNA generated per receiver chip from its requirement table', done_when: {text_gone: 'spec/lna_2g4.yaml: GND: "ground and substrate"'}}
   - {item: xschem schematic of lna_n64, kind: view, missing: 'only the symbol and a test bench (xschem/lna_tb.sch); no schematic a designer can open, proven equal to the netlist (issue 32)', brief: 'write as the field does: xschem or SPICE', done_when: {path: xschem/lna_n64.sch}}
   - {item: xschem schematic of adc_b6, kind: view, missing: 'no schematic of the converter or its leaf cells (issue 32)', brief: 'write as the field does: xschem or SPICE', done_when: {path: xschem/adc_b6.sch}}
+  - {item: cross-checks of the chips' extracted views, kind: bench, missing: 'the datasheets of lna_wb, lna_gnss and lna_2g4 report extracted-view figures (their rows'' pex columns, the extracted Monte Carlo section) that no second method checks: CI extracts no chip, and the cross-check tests run the chips'' schematics only (issue 21)', brief: 'every figure a datasheet reports checked against an independent simulation', done_when: {text_gone: 'spec/crosschecks.yaml: item: cross-checks of the chips'' extracted views'}}
+  - {item: cross-checks of adc_b6's extracted view, kind: bench, missing: 'docs/adc_datasheet.md reports the extracted slice array''s figures (pex columns) that no second method checks: CI runs the converter on its schematic only (issue 21)', brief: 'every figure a datasheet reports checked against an independent simulation', done_when: {text_gone: 'spec/crosschecks.yaml: item: cross-checks of adc_b6''s extracted view'}}

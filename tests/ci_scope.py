@@ -10,6 +10,9 @@ from ixla.check import spec as spec_mod
 # the flash converter's table in CI: typical and the two extremes (slowest: ss, -40 C, 0.9 VDD;
 # fastest and hungriest: ff, 125 C, 1.1 VDD); the other four corners run in `make adc-sch`
 ADC_CORNERS = ("typ", "ss_cold", "ff_hot")
+# the jittered near-Nyquist sine at typ (a datasheet figure, no row): run so that its ENOB is
+# cross-checked by the sine fit (tests/test_crosscheck_adc_dynamic.py); ~230 CPU-s
+ADC_JITTER = True
 
 
 def deferred() -> list[tuple[str, str, tuple[str, ...], str]]:

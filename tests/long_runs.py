@@ -46,7 +46,7 @@ def adc_sch(root):
     import ci_scope
     from ixla.blocks.adc import adc_benches as ab
     return ab.characterize("short", 6, corners=list(ci_scope.ADC_CORNERS), out=root / "adc_sch.json",
-                           resume=False, log=_quiet, jitter=False)
+                           resume=False, log=_quiet, jitter=ci_scope.ADC_JITTER)
 
 
 def _quiet(*_):

@@ -86,7 +86,9 @@ def test_dynamic_and_typ_figures(adc_sch):
     d = adc_sch["detail"]["typ"]
     assert 4.0 < t["enob_low_bit"] < 6.1 and 4.0 < t["enob_nyq_bit"] < 6.1
     assert t["sfdr_dbc"] > 25
-    assert "nyq_jitter" not in d          # CI leaves the jittered sine to make adc-sch (below)
+    assert ("nyq_jitter" in d) == ci_scope.ADC_JITTER      # the jittered sine, when CI runs it (tests/ci_scope.py)
+    if "nyq_jitter" in d:
+        assert 4.0 < d["nyq_jitter"]["enob_bit"] <= t["enob_nyq_bit"] + 0.1
     assert t["resolution_bit"] == 6.0
     assert 0.5e-12 < t["cin_f"] < 5e-12
     assert t["latency_cycles"] == 2.0 and d["digital_mismatches"] == 0
@@ -95,7 +97,7 @@ def test_dynamic_and_typ_figures(adc_sch):
 
 
 def test_jittered_clock_and_samples():
-    """The jittered near-Nyquist sine (a datasheet figure of `make adc-sch`, not run in CI): the
+    """The jittered near-Nyquist sine (a datasheet figure; CI runs it at typ, tests/ci_scope.py): the
     bench clock's edges and the sine's sample instants move by a Gaussian of the stated rms, with
     a fixed seed (the same record every run), and without jitter the clock is an ideal pulse."""
     T, tr, ncyc, jit = 2e-9, 20e-12, 400, 1e-12

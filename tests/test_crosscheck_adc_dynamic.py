@@ -26,7 +26,7 @@ CORNERS = ci_scope.ADC_CORNERS
 @pytest.fixture(scope="module")
 def prim(adc_sch):
     """The session's primary, re-reduced by its reducers from its stored decks."""
-    return X.primary(corners=CORNERS)
+    return X.primary(corners=CORNERS, jitter=ci_scope.ADC_JITTER)
 
 
 @pytest.fixture(scope="module")
@@ -44,7 +44,7 @@ def _of(pairs, *figures):
 
 
 def _rereduced(corners=CORNERS):
-    return X.primary(corners=corners)
+    return X.primary(corners=corners, jitter=ci_scope.ADC_JITTER)
 
 
 # ---------------------------------------------------------------- the second methods, on known data

@@ -94,6 +94,31 @@ def worst_corner(results: dict, measure: str, kind: str, corners=None) -> str:
     return pick(cs, key=lambda c: results[c][measure])
 
 
+# ---------------------------------------------------------------- layout area, a second reader
+AREA_TOL = 1e-6           # mm2 abs: a 5 nm grid step per edge is ~1e-9 mm2; x2 of 0.02 mm2 is 2e-2
+AREA_WHY = ("the same GDS read by gdstk: both bounding boxes are the drawn extent on the database grid; "
+            "a factor 2 (or width for height squared) is far outside")
+
+
+def gds_bbox_um(gds, top: str) -> tuple[float, float]:
+    """Width and height (µm) of cell `top` in the GDS file as gdstk reads it (a reader independent
+    of KLayout's): the bounding box of its polygons, paths, labels and references."""
+    import gdstk
+    lib = gdstk.read_gds(str(gds))
+    cell = next((c for c in lib.cells if c.name == top), None)
+    if cell is None:
+        raise KeyError(f"{gds}: no cell {top}")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    scale = lib.unit / 1e-6
+    return (x1 - x0) * scale, (y1 - y0) * scale
+
+
+def area_pairs(area_mm2: float, gds, top: str, corner: str = "layout", tol: float = AREA_TOL) -> list[Pair]:
+    """A reported area (mm², KLayout's bounding box of the cell) against gdstk's reading of the GDS."""
+    w, h = gds_bbox_um(gds, top)
+    return [Pair("area", corner, area_mm2, w * h * 1e-6, tol, "abs", "mm2", AREA_WHY, "layout", {"bbox_um": [w, h]})]
+
+
 # ---------------------------------------------------------------- the table (spec/crosschecks.yaml)
 def load_table(path=None) -> dict:
     import yaml
@@ -135,6 +160,11 @@ def render(table: dict) -> str:
         L.append(f"| {figs} | {', '.join(c['blocks'])} | {', '.join(c['views'])} | {c['primary']} | {c['second']} | "
                  f"{c['tolerance']} | {c.get('corners', 'typ + worst')} | `{c['test']}` | "
                  f"{', '.join(f'`{t}`' for t in c.get('planted', [])) or '—'} |")
+    if table.get("unbuilt"):
+        L += ["", "## Not cross-checked yet", "",
+              "Views whose figures no second method checks yet; each stands in spec/unmet.yaml (`unbuilt`).", "",
+              "| block | views | unmet entry |", "|---|---|---|"]
+        L += [f"| {b} | {', '.join(u['views'])} | {u['item']} |" for b, u in table["unbuilt"].items()]
     L += ["", "## Datasheet sections", "",
           "Every section of every datasheet, and what checks its figures (`rows`: the specification "
           "table's rows, each in the table above).", "",
@@ -145,6 +175,8 @@ def render(table: dict) -> str:
                 what = "the specification rows above"
             elif isinstance(v, dict) and "none" in v:
                 what = f"no measured figure: {v['none']}"
+            elif isinstance(v, dict) and "unbuilt" in v:
+                what = f"**not cross-checked yet**: {v['unbuilt']} (spec/unmet.yaml)"
             else:
                 what = ", ".join(f"{x}" for x in (v if isinstance(v, list) else [v]))
             L.append(f"| {doc} | {sec} | {what} |")

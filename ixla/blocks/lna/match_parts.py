@@ -290,8 +290,9 @@ def lossy_match_netlist(kinds, values, r) -> str:
     return "\n".join(lines + [".ends match"])
 
 
-def validate_spice(kinds, values, parts: dict, npts: int = 11, tag: str = "match_parts_check") -> dict:
-    """The lossy cascade against ngspice at typ on the schematic: the same ladder with real
+def validate_spice(kinds, values, parts: dict, npts: int = 11, tag: str = "match_parts_check",
+                   corner: str = "typ") -> dict:
+    """The lossy cascade against ngspice at `corner` (its IREF factor included) on the schematic: the same ladder with real
     resistors (each part's R at f_ref, held constant over the band) in front of the cell, by `.sp`
     (S11, S21, NF at circuit T) and `.noise` (NF at T0, as the rows).  Largest differences over
     the band, dB; S11 also as |S11| (linear) and as the band's worst (the row's figure): pointwise
@@ -302,15 +303,15 @@ def validate_spice(kinds, values, parts: dict, npts: int = 11, tag: str = "match
     chip = lb._chip(None)
     dsg = lb.design()
     params = LnaParams(**dsg["params"])
-    c = chip.spec["corners"]["typ"]
+    c = chip.spec["corners"][corner]
     fr = np.array([parts["f_ref_hz"]])
     r = [float(resistance(k, v, fr, parts)[0]) for k, v in zip(kinds, values)]
-    d = cell_data(corners=["typ"], npts=npts, tag=tag)[("sch", "typ")]
+    d = cell_data(corners=[corner], npts=npts, tag=tag)[("sch", corner)]
     net = write(params.n, params.ic, outdir=BUILD / "cells" / f"{cell_name(params.n)}_{tag}",
                    **{k: v for k, v in params.__dict__.items() if k not in ("n", "ic")})
     band = [float(x) for x in chip.spec["band_hz"]]
     common = dict(netlist=net.resolve(), cell=cell_name(params.n), corner=lb.corner_block(c), temp=c["temp"],
-                  vcc=round(dsg["vcc"] * c["supply"], 4), iref=params.iref, match=lossy_match_netlist(kinds, values, r),
+                  vcc=round(dsg["vcc"] * c["supply"], 4), iref=lb._iref(params, c), match=lossy_match_netlist(kinds, values, r),
                   fstart=band[0], fstop=band[1], npts=npts)
     sp, nz = run_many([("sp_lna.cir", f"{tag}_sp", dict(common, sweep="lin")),
                        ("noise_lna.cir", f"{tag}_noise", common)], workers=2)
