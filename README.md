@@ -95,6 +95,8 @@ make publish               # copy the datasheets whose figures changed (and thei
 make unmet                 # the one list of figures not yet met and of items not built yet (spec/unmet.yaml; CI prints it too)
 make release VERSION=x.y.z # tag + docs/releases/; refused while spec/unmet.yaml holds an entry of either kind
 make faults                # planted faults and the check that catches each
+make test-crosschecks      # every datasheet figure measured a second way (short form; part of make test)
+make crosschecks-doc       # docs/crosschecks.md (figure, primary and second method, tolerance, test) from spec/crosschecks.yaml
 make bench                 # time per stage against N -> docs/bench.md
 ```
 
