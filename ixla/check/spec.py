@@ -41,6 +41,8 @@ from ixla.errors import UsageError
 from ixla.schema import read_yaml  # noqa: F401  (also used by ixla.check.unmet)
 
 UNMET_FILE = "unmet.yaml"     # spec/unmet.yaml: the one list of figures not yet met (not a block)
+CROSSCHECKS_FILE = "crosschecks.yaml"   # spec/crosschecks.yaml: the table of cross-checks (not a block)
+NOT_BLOCKS = (UNMET_FILE, CROSSCHECKS_FILE)
 TOP_REQUIRED = {"block", "title", "corners", "views", "rows"}
 TOP_OPTIONAL = {"band_hz", "pins", "datasheet", "pvt"}
 ROW_KEYS = {"id", "name", "unit", "kind", "limit", "condition", "corners", "bench", "measure"}
@@ -221,7 +223,7 @@ def worst_corners(spec: dict) -> list[str]:
 
 def blocks() -> list[str]:
     """Every block that has a spec table under spec/."""
-    return sorted(p.stem for p in SPEC.glob("*.yaml") if p.name != UNMET_FILE)
+    return sorted(p.stem for p in SPEC.glob("*.yaml") if p.name not in NOT_BLOCKS)
 
 
 def row_corners(spec: dict, row: dict) -> list[str]:
