@@ -156,6 +156,16 @@ checks:
     corners: typ + the table's worst corner (slow_iref_lo), the stated network
     test: tests/test_crosscheck_lna_match.py::test_real_parts_table_by_ngspice
     planted: [tests/test_crosscheck_lna_match.py::test_real_parts_planted_errors_are_caught, tests/test_lna_match_parts.py::test_planted_fault_low_q_is_caught]
+  adc_static:
+    blocks: [adc]
+    figures: [dnl_max_lsb, inl_max_lsb, missing_codes, resolution_bit, fs_msps, DNL and INL per corner (datasheet table)]
+    views: [schematic]
+    primary: code-transition search on the slice array (tran_adc_static - raw thresholds, calibration, bisection of every threshold; adc_benches.static_reduce / linearity, endpoint fit)
+    second: ramp - a slow-ramp code histogram at transistor level on the same slice array and trim codes (benches/tran_adc_ramp.cir, 16 hits per LSB, two passes near each threshold, the sign rule elsewhere checked at each window's outer samples, the converter's encoder logic, its own code-density reducer); reducer - the same histogram reducer on an ideal-comparator ramp through the primary's levels (64 hits per LSB)
+    tolerance: ramp - DNL 0.25 LSB, INL 0.12 LSB abs (histogram 1/16 LSB per width, bisection 0.1 LSB, kickback moving single levels by up to 0.18 LSB); reducer - DNL and INL 0.05 LSB; missing codes, resolution and fs must be equal
+    corners: typ + the rows' worst corner of CI's (ff_hot); at ff_hot INL and the reducer's DNL / missing codes / fs disagree and stand in spec/unmet.yaml (unbuilt)
+    test: tests/test_crosscheck_adc_static.py::test_ramp_histogram_agrees_at_typ
+    planted: [tests/test_crosscheck_adc_static.py::test_planted_min_for_max_dnl_is_caught, tests/test_crosscheck_adc_static.py::test_planted_inl_factor_two_is_caught, tests/test_crosscheck_adc_static.py::test_planted_sign_flip_in_missing_codes_is_caught]
 # views whose figures no check holds yet: each an `unbuilt` entry of spec/unmet.yaml (its item)
 unbuilt:
   lna_wb: {views: [extracted], item: cross-checks of the chips' extracted views}
@@ -177,6 +187,7 @@ sections:
     Plots: {none: 'plots of the figures above'}
   docs/adc_datasheet.md:
     Specification: rows
+    Converter figures per corner (schematic, short form): [adc_static, adc_enob_sfdr, adc_power, adc_pmeta]
     Pinout: {none: pin list, no measured figure}
     Area per resolution: [area]
     Plots: {none: 'plots of the figures above'}

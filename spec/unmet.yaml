@@ -101,3 +101,4 @@ unbuilt:
   - {item: xschem schematic of adc_b6, kind: view, missing: 'no schematic of the converter or its leaf cells (issue 32)', brief: 'write as the field does: xschem or SPICE', done_when: {path: xschem/adc_b6.sch}}
   - {item: cross-checks of the chips' extracted views, kind: bench, missing: 'the datasheets of lna_wb, lna_gnss and lna_2g4 report extracted-view figures (their rows'' pex columns, the extracted Monte Carlo section) that no second method checks: CI extracts no chip, and the cross-check tests run the chips'' schematics only (issue 21)', brief: 'every figure a datasheet reports checked against an independent simulation', done_when: {text_gone: 'spec/crosschecks.yaml: item: cross-checks of the chips'' extracted views'}}
   - {item: cross-checks of adc_b6's extracted view, kind: bench, missing: 'docs/adc_datasheet.md reports the extracted slice array''s figures (pex columns) that no second method checks: CI runs the converter on its schematic only (issue 21)', brief: 'every figure a datasheet reports checked against an independent simulation', done_when: {text_gone: 'spec/crosschecks.yaml: item: cross-checks of adc_b6''s extracted view'}}
+  - {item: "adc_b6 static figures at ff_hot by the converter's decision pattern", kind: bench, missing: 'at ff_hot the code-transition search (every comparator decided near its own threshold at once, a pattern the converter never has) gives INL 1.21 LSB where the ramp histogram decided with the converter''s kickback pattern gives 1.79 (end slices'' levels move +0.63 / -1.06 LSB); and linearity() counts two out-of-order level pairs as missing codes where the encoder''s bubble correction leaves every code (DNL 1.33): the ff_hot figures of docs/adc_datasheet.md are the search''s (issue 21; tests/test_crosscheck_adc_static.py)', brief: 'every figure a datasheet reports checked against an independent simulation', done_when: {text_gone: 'tests/test_crosscheck_adc_static.py: KNOWN = '}}
