@@ -29,6 +29,7 @@ docs/adc_converter.md.
 | `va_check.py` | the models against the transistor-level cells |
 | `converter.py`, `converter.yaml`, `converter_layout.py` | the converter's netlists, design data (incl. `comp_record`, the comparator's figures), layout and sign-off |
 | `adc_benches.py`, `faults.py`, `datasheet.py` | the converter's table runner, planted faults, datasheet |
+| `crosscheck_static.py`, `crosscheck_dynamic.py`, `crosscheck_meta.py` | every reported figure measured a second way (docs/crosschecks.md): a ramp histogram (`tran_adc_ramp`), sine fits, a second power run (`tran_adc_cin_power`), Cin by `.ac` (`ac_adc_cin`), a code step, a direct count of undecided comparisons (`tran_adc_comp_meta`) |
 
 **Regenerate and check**
 ```

@@ -29,6 +29,7 @@ substrate, IREF bias reference current sourced into the pin (IC/N).
 | `match.py`, `iref.py`, `area.py` | match fit (schematic + extracted), supply current vs IREF, area for each N |
 | `views.py`, `va.py` | symbol, LEF, xschem testbench; Verilog-A model fitted to the cell |
 | `faults.py` | planted faults and the check that must catch each |
+| `crosscheck_linear.py`, `crosscheck_large.py` | every reported figure measured a second way (docs/crosschecks.md): S-parameters and mu by two .ac runs (`ac_lna_2port`), NF by .sp noise, DC figures by a power-up transient (`tran_lna_bias`), P1dB/IIP3 by a power series (`tran_lna_ps`), Monte Carlo by a second seed |
 | `datasheet.py` | the LNA's own datasheet sections (MC, operating conditions, match, area, IREF) |
 
 **Regenerate and check**
