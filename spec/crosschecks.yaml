@@ -148,7 +148,7 @@ checks:
     test: tests/test_crosscheck_lna_large.py::test_mc_bias_second_seed_schematic
   lna_match_parts:
     blocks: [lna]
-    figures: [real-parts network NF, S11, S21 (datasheet table)]
+    figures: ['real-parts network table: NF, S11, S21']
     views: [schematic]
     primary: the lossy cascade (ixla.blocks.lna.match_parts) - the ladder's real parts in front of the cell's measured two-port and noise parameters
     second: the same ladder with real resistors in front of the cell in ngspice, .sp (S11, S21) and .noise (NF at T0) (match_parts.validate_spice)

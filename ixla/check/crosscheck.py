@@ -155,11 +155,13 @@ def render(table: dict) -> str:
          "",
          "| figure | blocks | views | primary method | second method | tolerance | corners | test | planted |",
          "|---|---|---|---|---|---|---|---|---|"]
+    def cell(x) -> str:                                   # a table cell: no pipe of its own
+        return str(x).replace("|", "\\|")
     for cid, c in table["checks"].items():
-        figs = ", ".join(f"`{f}`" for f in c["figures"])
-        L.append(f"| {figs} | {', '.join(c['blocks'])} | {', '.join(c['views'])} | {c['primary']} | {c['second']} | "
-                 f"{c['tolerance']} | {c.get('corners', 'typ + worst')} | `{c['test']}` | "
-                 f"{', '.join(f'`{t}`' for t in c.get('planted', [])) or '—'} |")
+        figs = ", ".join(f"`{cell(f)}`" for f in c["figures"])
+        L.append(f"| {figs} | {', '.join(c['blocks'])} | {', '.join(c['views'])} | {cell(c['primary'])} | "
+                 f"{cell(c['second'])} | {cell(c['tolerance'])} | {cell(c.get('corners', 'typ + worst'))} | "
+                 f"`{c['test']}` | {', '.join(f'`{t}`' for t in c.get('planted', [])) or '—'} |")
     if table.get("unbuilt"):
         L += ["", "## Not cross-checked yet", "",
               "Views whose figures no second method checks yet; each stands in spec/unmet.yaml (`unbuilt`).", "",
