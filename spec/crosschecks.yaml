@@ -84,7 +84,7 @@ checks:
     primary: FFT of the coherent record's codes (adc_benches.spectrum_metrics), SINAD and largest spur
     second: four-parameter sine fit (IEEE 1241, Gauss-Newton), SINAD = signal / residual power; SFDR from a multi-harmonic least-squares fit (harmonics folded into 0..fs/2)
     tolerance: ENOB 0.1 bit abs (the fit's free frequency takes part of a spur two bins away on 64 samples, measured <= 0.047 bit); SFDR 1 dB abs (measured < 0.3 dB)
-    corners: typ + the worst corner of CI's (ff_hot)
+    corners: typ + the worst corner of CI's (ff_hot); the jittered near-Nyquist ENOB only where the suite runs its sine (not CI; spec/unmet.yaml)
     test: tests/test_crosscheck_adc_dynamic.py::test_enob_and_sfdr_by_sine_fit
     planted: [tests/test_crosscheck_adc_dynamic.py::test_planted_sfdr_sign_flip_is_caught, tests/test_crosscheck_adc_dynamic.py::test_planted_sfdr_min_for_max_is_caught]
   adc_power:
@@ -114,7 +114,7 @@ checks:
     primary: the comparator's decision deck (comp_benches.decision_reduce, recorded in converter.yaml comp_record) - tau, the decision time against ln of the distance from the threshold the previous decision leaves, dv_meta unresolved at T/2 - carried to the sampling instant (adc_benches.p_meta_of)
     second: direct count - one transient of 44 copies of the same comparator, each deciding a grid input about the threshold after a +-20 mV input; the comparisons still undecided (|lp - ln| < VDD/2) at a time t give the unresolved window W(t); tau from W at two times; p_meta recomputed from the count
     tolerance: window at t1, t2 (and T/2) within a factor 1.4 (window edge +-1/2 grid step at >= 10 points; a x2 in p_meta shows as x2 there); tau within a factor 1.35; p_meta within exp(n_tau dtau)(1 + 1/k) (typ 33.6 over 45 tau, ss_cold 1.74)
-    corners: typ + the worst corner of CI's (ss_cold)
+    corners: typ + the row's worst corner (ss_cold, from the comparator's record)
     test: tests/test_crosscheck_adc_meta.py::test_window_and_p_meta_agree
     planted: [tests/test_crosscheck_adc_meta.py::test_planted_p_meta_x2_fails, tests/test_crosscheck_adc_meta.py::test_planted_tau_error_fails]
   lna_p1db_iip3:

@@ -3,16 +3,21 @@
 fixtures (tests/conftest.py), the strict unmet test (tests/test_unmet.py) and the run's summary.
 
 The suite must fit CI's budget on two cores, so it holds every figure at the typical corner and
-at two extreme corners of each table; the other corners of a block, and the views whose benches
-take hours, are the main job's (their make targets are named here and in the summary)."""
+at the extreme corners where the table's rows are worst; the other corners of a block, and the
+views whose benches take hours, are the main job's (their make targets are named here and in
+the summary)."""
 from ixla.check import spec as spec_mod
 
-# the flash converter's table in CI: typical and the two extremes (slowest: ss, -40 C, 0.9 VDD;
-# fastest and hungriest: ff, 125 C, 1.1 VDD); the other four corners run in `make adc-sch`
-ADC_CORNERS = ("typ", "ss_cold", "ff_hot")
-# the jittered near-Nyquist sine at typ (a datasheet figure, no row): run so that its ENOB is
-# cross-checked by the sine fit (tests/test_crosscheck_adc_dynamic.py); ~230 CPU-s
-ADC_JITTER = True
+# the flash converter's table in CI: typical and ff, 125 C, 1.1 VDD (fastest and hungriest: where
+# DNL, INL, missing codes, the sample rate, ENOB near Nyquist and power are worst, and the
+# cross-checks' worst corner); the other five corners run in `make adc-sch`.  ss_cold left CI with
+# the cross-checks (issue 21: the suite took 62 min on two cores with it); its p_meta, the row's
+# worst, is still cross-checked here by the count from the comparator's record
+# (tests/test_crosscheck_adc_meta.py)
+ADC_CORNERS = ("typ", "ff_hot")
+# the jittered near-Nyquist sine at typ (a datasheet figure, no row) is `make adc-sch`'s, not CI's
+# (~230 CPU-s); its ENOB's cross-check is listed unbuilt in spec/unmet.yaml
+ADC_JITTER = False
 
 
 def deferred() -> list[tuple[str, str, tuple[str, ...], str]]:

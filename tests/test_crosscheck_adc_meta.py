@@ -1,6 +1,6 @@
 """Cross-check of the converter's metastability error rate (spec row p_meta, adc_b6 schematic) by a
 direct count of undecided comparisons (ixla/blocks/adc/crosscheck_meta.py), at typ and at the
-row's worst corner among those CI holds (ss_cold).
+row's worst corner (ss_cold).
 
 Primary: adc_benches.p_meta_of on the comparator's recorded decision figures (comp_record: tau,
 tau_in, dv_meta of comp_benches.decision_reduce), as the adc_sch table reports it.  Second: one
@@ -16,13 +16,12 @@ import math
 
 import pytest
 
-import ci_scope
 from ixla.blocks.adc import adc_benches as ab
 from ixla.blocks.adc import comp_benches as CB
 from ixla.blocks.adc import crosscheck_meta as X
 from ixla.check.crosscheck import assert_agree, worst_corner
 
-CORNERS = tuple(X.GRIDS)                      # typ and the row's worst corner in CI (ss_cold)
+CORNERS = tuple(X.GRIDS)                      # typ and the row's worst corner (ss_cold)
 
 
 @pytest.fixture(scope="module")
@@ -32,7 +31,11 @@ def count():
 
 
 def _primary(adc_sch, co):
-    """The primary's figures at corner co as the table reports them (p_meta and the tau it used)."""
+    """The primary's figures at corner co as the table reports them (p_meta and the tau it used):
+    the session's table where CI runs that corner, else the same reduction of the comparator's
+    record (adc_benches.p_meta, what `make adc-sch` reports there)."""
+    if co not in adc_sch["detail"]:
+        return ab.p_meta(co)
     pm = adc_sch["detail"][co]["meta"]
     assert pm["p_meta"] == adc_sch["corners"][co]["p_meta"]
     return pm
@@ -69,8 +72,12 @@ def test_count_window_inside_grid(count):
 
 
 def test_worst_corner_is_counted(adc_sch):
-    """The row's worst corner among CI's (highest p_meta) is one the count runs at."""
-    w = worst_corner(adc_sch["corners"], "p_meta", "max", ci_scope.ADC_CORNERS)
+    """The row's worst corner over the whole table (highest p_meta, from the comparator's record
+    as the table reduces it; CI's corners among them) is one the count runs at."""
+    allc = {co: {"p_meta": ab.p_meta(co)["p_meta"]} for co in ab.spec_corners()}
+    for co in adc_sch["corners"]:
+        assert allc[co]["p_meta"] == adc_sch["corners"][co]["p_meta"]
+    w = worst_corner(allc, "p_meta", "max")
     assert w in CORNERS, f"worst p_meta corner {w} has no grid in crosscheck_meta.GRIDS"
 
 

@@ -44,7 +44,7 @@ Primary (ixla.blocks.adc.adc_benches.characterize) and second method, figure by 
                difference sets the tolerance
 
 Corners: typ and, for a row held at every corner (ENOB and SFDR near Nyquist, the powers), its
-worst corner among those given (CI: typ, ss_cold, ff_hot), chosen from the primary's figures by
+worst corner among those given (CI: typ, ff_hot), chosen from the primary's figures by
 crosscheck.worst_corner.  The primary figures are taken at check time from the primary reducers: `primary()` re-runs
 characterize() on the decks the primary stored (comp_benches.run_all's resume rule; a deck that
 is not stored stops the check instead of simulating), so a reducer error shows in the pairs.
@@ -61,7 +61,7 @@ from ixla import BUILD
 from ixla.blocks.adc import adc_benches as ab
 from ixla.check.crosscheck import Pair, worst_corner
 
-CI_CORNERS = ("typ", "ss_cold", "ff_hot")
+CI_CORNERS = ("typ", "ff_hot")          # the corners tests/ci_scope.py holds (the tests pass theirs)
 STEP_CODES = [21, 21, 42, 42, 42, 21, 21, 21]   # 010101 -> 101010 -> 010101: every bit toggles both ways
 POWER_PER = 2                                   # whole periods averaged by the second power bench
 POWER_SETTLE = 1                                # period left out before them (start-up: the supply

@@ -12,10 +12,10 @@ Each figure a datasheet reports is measured by its primary bench and reducer and
 | `supply_current_a`, `vce_max_v`, `vcc_v` | lna, lna_wb, lna_gnss, lna_2g4 | schematic, extracted | .op (op_lna) VCC current + IREF, VCE of every npn13G2 between its nets, the supply node (benches.op_figures) | power-up transient from the all-zero state (benches/tran_lna_bias.cir), means over the settled tail (drift < 5e-4), IREF measured at the pin, devices read from the netlist | current 0.5 % rel (measured < 1.1e-4), VCE 5 mV abs (measured < 4e-5 V), VCC 1 mV abs | typ + worst | `tests/test_crosscheck_lna_linear.py::test_lna_sch_linear_and_dc_cross_checks` | `tests/test_crosscheck_lna_linear.py::test_planted_vce_min_over_devices` |
 | `res_j_ratio_max`, `res_dt_max_k` | lna | schematic, extracted | r3_cmc operating-point ibody and dt_et of every kit resistor (ixla.signoff.res_rating) | the transient's voltage across each kit resistor; R(T) and the thermal resistance evaluated by hand from resistors_mod.lib and cornerRES.lib | 0.5 % rel each (measured < 3e-4) | typ + worst | `tests/test_crosscheck_lna_linear.py::test_lna_sch_linear_and_dc_cross_checks` | `tests/test_crosscheck_lna_linear.py::test_planted_resistor_min_over_devices` |
 | `supply current against IREF (datasheet table)` | lna, lna_wb, lna_gnss, lna_2g4 | schematic | .op at IREF x 0.5 .. 1.5 (ixla.blocks.lna.iref.sweep, op_lna) | settled power-up transient (tran_lna_bias) at the table's ends, supply current as the tail's mean (crosscheck_linear.iref_second) | 0.5 % rel (measured < 1e-4) | typ + the hungriest corner (fast), IREF x 0.5 and x 1.5 | `tests/test_crosscheck_lna_iref.py::test_iref_table_by_transient` | `tests/test_crosscheck_lna_iref.py::test_iref_table_planted_swapped_ends_is_caught` |
-| `enob_low_bit`, `enob_nyq_bit`, `sfdr_dbc`, `ENOB and SFDR near fs/2 per corner (datasheet table)` | adc | schematic | FFT of the coherent record's codes (adc_benches.spectrum_metrics), SINAD and largest spur | four-parameter sine fit (IEEE 1241, Gauss-Newton), SINAD = signal / residual power; SFDR from a multi-harmonic least-squares fit (harmonics folded into 0..fs/2) | ENOB 0.1 bit abs (the fit's free frequency takes part of a spur two bins away on 64 samples, measured <= 0.047 bit); SFDR 1 dB abs (measured < 0.3 dB) | typ + the worst corner of CI's (ff_hot) | `tests/test_crosscheck_adc_dynamic.py::test_enob_and_sfdr_by_sine_fit` | `tests/test_crosscheck_adc_dynamic.py::test_planted_sfdr_sign_flip_is_caught`, `tests/test_crosscheck_adc_dynamic.py::test_planted_sfdr_min_for_max_is_caught` |
+| `enob_low_bit`, `enob_nyq_bit`, `sfdr_dbc`, `ENOB and SFDR near fs/2 per corner (datasheet table)` | adc | schematic | FFT of the coherent record's codes (adc_benches.spectrum_metrics), SINAD and largest spur | four-parameter sine fit (IEEE 1241, Gauss-Newton), SINAD = signal / residual power; SFDR from a multi-harmonic least-squares fit (harmonics folded into 0..fs/2) | ENOB 0.1 bit abs (the fit's free frequency takes part of a spur two bins away on 64 samples, measured <= 0.047 bit); SFDR 1 dB abs (measured < 0.3 dB) | typ + the worst corner of CI's (ff_hot); the jittered near-Nyquist ENOB only where the suite runs its sine (not CI; spec/unmet.yaml) | `tests/test_crosscheck_adc_dynamic.py::test_enob_and_sfdr_by_sine_fit` | `tests/test_crosscheck_adc_dynamic.py::test_planted_sfdr_sign_flip_is_caught`, `tests/test_crosscheck_adc_dynamic.py::test_planted_sfdr_min_for_max_is_caught` |
 | `power_w`, `fom_j`, `P analog and P digital per corner (datasheet table)` | adc | schematic | analog - supply and reference charge over the static bench's last clock period at the calibration targets; digital - tran_adc_digital's average over a window of periods; FoM = P / (2^ENOB fs) | analog - a second clocked run of the slice array with every input at mid scale (benches/tran_adc_cin_power.cir), mean over two whole periods; digital - the same run's current integrated between measured clock edges (energy per conversion); FoM from these and the sine-fit ENOB | analog and total 10 % rel (comparators at their thresholds against at mid scale, measured 4.7-4.8 %); digital 5 % rel (measured 1.7 %); FoM 15 % rel | typ + the worst corner of CI's (ff_hot) | `tests/test_crosscheck_adc_dynamic.py::test_power_by_second_bench_and_edge_energy` | `tests/test_crosscheck_adc_dynamic.py::test_planted_power_factor_two_is_caught` |
 | `cin_f`, `latency_cycles`, `lin_yield_pct` | adc | schematic | Cin - fundamental of the input current of the clocked array (tran_adc_cin); latency - best match of 1..4 edges on a random code list (tran_adc_digital); yield - the calibrated-offset model, 20000 draws, seed 11 | Cin - .ac admittance (benches/ac_adc_cin.cir) with the clock held low and held high, averaged at the 50 % duty; latency - a 21 -> 42 -> 21 code step, the first edge that shows the new code; yield - the model re-drawn with seed 12 | Cin 25 % rel (two static clock states for the switching array, measured 13 %); latency 0.5 cycle abs; yield 1.93 points abs (5 sigma of the difference of two 20000-draw binomials) | typ (the rows' only corner) | `tests/test_crosscheck_adc_dynamic.py::test_fom_cin_latency_yield` | `tests/test_crosscheck_adc_dynamic.py::test_planted_cin_factor_two_is_caught`, `tests/test_crosscheck_adc_dynamic.py::test_planted_latency_one_edge_late_is_caught` |
-| `p_meta` | adc | schematic | the comparator's decision deck (comp_benches.decision_reduce, recorded in converter.yaml comp_record) - tau, the decision time against ln of the distance from the threshold the previous decision leaves, dv_meta unresolved at T/2 - carried to the sampling instant (adc_benches.p_meta_of) | direct count - one transient of 44 copies of the same comparator, each deciding a grid input about the threshold after a +-20 mV input; the comparisons still undecided (\|lp - ln\| < VDD/2) at a time t give the unresolved window W(t); tau from W at two times; p_meta recomputed from the count | window at t1, t2 (and T/2) within a factor 1.4 (window edge +-1/2 grid step at >= 10 points; a x2 in p_meta shows as x2 there); tau within a factor 1.35; p_meta within exp(n_tau dtau)(1 + 1/k) (typ 33.6 over 45 tau, ss_cold 1.74) | typ + the worst corner of CI's (ss_cold) | `tests/test_crosscheck_adc_meta.py::test_window_and_p_meta_agree` | `tests/test_crosscheck_adc_meta.py::test_planted_p_meta_x2_fails`, `tests/test_crosscheck_adc_meta.py::test_planted_tau_error_fails` |
+| `p_meta` | adc | schematic | the comparator's decision deck (comp_benches.decision_reduce, recorded in converter.yaml comp_record) - tau, the decision time against ln of the distance from the threshold the previous decision leaves, dv_meta unresolved at T/2 - carried to the sampling instant (adc_benches.p_meta_of) | direct count - one transient of 44 copies of the same comparator, each deciding a grid input about the threshold after a +-20 mV input; the comparisons still undecided (\|lp - ln\| < VDD/2) at a time t give the unresolved window W(t); tau from W at two times; p_meta recomputed from the count | window at t1, t2 (and T/2) within a factor 1.4 (window edge +-1/2 grid step at >= 10 points; a x2 in p_meta shows as x2 there); tau within a factor 1.35; p_meta within exp(n_tau dtau)(1 + 1/k) (typ 33.6 over 45 tau, ss_cold 1.74) | typ + the row's worst corner (ss_cold, from the comparator's record) | `tests/test_crosscheck_adc_meta.py::test_window_and_p_meta_agree` | `tests/test_crosscheck_adc_meta.py::test_planted_p_meta_x2_fails`, `tests/test_crosscheck_adc_meta.py::test_planted_tau_error_fails` |
 | `p1db_in_dbm`, `iip3_dbm` | lna, lna_wb, lna_gnss, lna_2g4 | schematic, extracted | P1dB - single-tone transient sweep, fundamental by DFT, 1 dB compression interpolated (benches.p1db); IIP3 - two-tone transient, IM3 by DFT (benches.iip3) | power series from single-tone gain at three small powers (benches/tran_lna_ps.cir at -42/-36/-30 dBm; on the extracted view and the chips the sweep's own -45/-33/-30 dBm runs), G = a1 + (3/4) a3 A^2; P1dB from \|1 + c A^2\| = 0.891, IIP3 from A^2 = (4/3)\|a1/a3\| (no two-tone run) | 1 dB abs each (fifth and higher orders and the second-order terms that reach IM3 through f2 - f1; measured 0.08-0.46 dB); a factor 2 in power is 3 dB | typ (the rows' only corner) | `tests/test_crosscheck_lna_large.py::test_p1db_iip3_power_series_schematic` | `tests/test_crosscheck_lna_large.py::test_planted_p1db_input_power_caught`, `tests/test_crosscheck_lna_large.py::test_planted_iip3_error_caught` |
 | `mc_s21_min_db_3s`, `mc_nf_max_db_3s`, `mc_s11_max_db_3s`, `mc_supply_current_a_3s`, `Monte Carlo table mean / sigma / worst run of the five figures` | lna | schematic, extracted | mc_lna, 20 runs, seed 12345, each run's worst in band; mean + or - 3 sigma on the worse side (benches.reduce_mc) | the same bench with seed 12346, 20 runs, this module's own reader and statistics; and a second reducer on the primary's own mc.txt (mean, sigma, worst, bound to 1e-9) | bound and mean - 4 standard errors of the difference of two 20-run samples (bound SE = sigma sqrt(1/n1 + 9/(2(n1-1)) + 1/n2 + 9/(2(n2-1))), about 3 sigma); worst run - the pooled runs' median-to-extreme span; sigma within a factor 2.5 (the re-reduction catches x2) | typ + the three PVT corners of the rows (each row's worst among them) | `tests/test_crosscheck_lna_large.py::test_mc_rows_second_seed_schematic` | `tests/test_crosscheck_lna_large.py::test_planted_mc_min_for_max_caught` |
 | `Monte Carlo (mismatch libraries) supply current and NF mean / sigma / worst (datasheet section)` | lna, lna_wb, lna_gnss, lna_2g4 | schematic | mc_lna_bias, 20 runs, seed 12345 (benches.characterize 'mc') | the same bench with seed 12346, this module's statistics; tolerances as lna_mc | as lna_mc | typ (the section's only corner) | `tests/test_crosscheck_lna_large.py::test_mc_bias_second_seed_schematic` | — |
