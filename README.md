@@ -37,10 +37,11 @@ make          # set up .venv, then the main job: characterise, size, generate, s
 make test     # the test suite (short form of every bench and check)
 ```
 `make -n <target>` shows what a target does. Generated output goes to `build/` (git-ignored).
-The test suite (CI; at most 45 minutes on two cores, docs/bench.md "CI on two cores") signs off
-lna_n64 (schematic, layout, extraction), adc_b6 (layout; its table at typ and at the two extreme
-corners ss_cold and ff_hot; adc_b4 in the planted faults), every leaf cell and view, and the
-generator end to end on a user's table, and holds spec/unmet.yaml against what it ran.  The rest
+The test suite (CI; within 60 minutes on two cores, docs/bench.md "CI on two cores") signs off
+lna_n64 (schematic, layout, extraction), adc_b6 (layout; its table at typ and at ff_hot, where
+its rows are worst; adc_b4 in the planted faults), every leaf cell and view, and the
+generator end to end on a user's table, cross-checks every datasheet figure by a second method
+(docs/crosschecks.md), and holds spec/unmet.yaml against what it ran.  The rest
 is the main job's, and `make check` holds the whole list against it: the committed chips lna_wb,
 lna_gnss and lna_2g4 (`make lna-chips`, unless fresh results of it are in build/), adc_b6 at its
 other four corners (`make adc-sch`) and the ADC's extracted view (`make adc-pex-sim`).
