@@ -158,7 +158,7 @@ and the programs its tests ran), then each background run (tests/long_runs.py) w
 | + DRC hang retry, docs (the session's last code), cores 0,1 | f4ef184 | 638 | 1507 s | **25.7 min** | 2911 + 73 s | 190 % | the main job on cores 2-5 |
 | + chip records keep their digest (the session's last code), cores 0,1 | 1a5497a | 641 | 2196 s | **37.4 min** | 4199 + 115 s | 192 % | the main job on cores 2-5 for its first 20 min, then quiet; more CPU for the same work (the host's speed varies) |
 | + issue 21's cross-checks (typ, ss_cold, ff_hot; the jittered sine), cores 0,1 | 3b28551 | 758 | 3659 s | **62.0 min** | 6504 + 166 s | 182 % | quiet; over the 60-minute limit: the cross-checks added ~1900 CPU-s and the ramp histogram (661 CPU-s) ran last, one ngspice on one core for its last 6 min |
-| + the converter at typ and ff_hot only, no jittered sine, cores 0,1 | 39528d3 | 758 | > 66 min | > 66 min | – | – | quiet, host slower (a reference deck, tran_adc_cin at typ on one idle core: 47 CPU-s against 39); still running at 66 min, 91 % of the tests done |
+| + the converter at typ and ff_hot only, no jittered sine, cores 0,1 | 39528d3 | 758 | 4008 s | **68.3 min** | 6890 + 194 s | 175 % | quiet, host slower (a reference deck, tran_adc_cin at typ on one idle core: 47 CPU-s against 39): adc_sch 1607 CPU-s (was 2004) but every other stage slower; all passed, over the limit |
 
 The issue's measurement: 30.7 minutes with the rest of the machine nearly idle and 44.0 minutes
 with each of the other six cores running the converter's static deck (the heaviest ngspice deck
