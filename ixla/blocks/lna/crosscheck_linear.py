@@ -59,6 +59,7 @@ import numpy as np
 
 from ixla import BUILD
 from ixla.check.crosscheck import Pair, worst_corner
+from ixla.signoff.res_rating import _value            # a SPICE number with its scale suffix
 
 T0 = 290.0
 BENCH_PINS = ("in", "out", "vcc", "0", "iref")     # the benches' nets on the cell's pins IN OUT VCC GND IREF
@@ -152,16 +153,6 @@ def _vec(node: str, pins: list[str]) -> str | None:
         net = BENCH_PINS[up.index(node.upper())]
         return None if net == "0" else f"v({net})"
     return f"v(xdut.{node.lower()})"
-
-
-_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "k": 1e3, "meg": 1e6}
-
-
-def _num(s: str) -> float:
-    m = re.fullmatch(r"([-+0-9.eE]+)(meg|[munpfk])?[a-z]*", str(s).strip().lower())
-    if m is None:
-        raise ValueError(f"not a SPICE number: {s!r}")
-    return float(m.group(1)) * _SCALE[m.group(2) or ""]
 
 
 # ------------------------------------------------------------------------- S-parameters, mu
@@ -301,11 +292,11 @@ def resistor_op(v: float, dev: dict, res_corner: str, temp_c: float) -> dict:
     by the kit's equations evaluated here (module docstring): R at the body temperature, the
     rise = V^2/R / gth (sw_et=1; 0 otherwise), iterated to a fixed point."""
     p = res_model(dev["model"])
-    w = _num(dev["params"]["w"])
-    l = _num(dev["params"]["l"])
-    m = _num(dev["params"].get("m", "1"))
-    et = int(_num(dev["params"].get("sw_et", "0")))
-    if _num(dev["params"].get("b", "0")) != 0:          # the subckt's leff adds the bends' squares
+    w = _value(dev["params"]["w"])
+    l = _value(dev["params"]["l"])
+    m = _value(dev["params"].get("m", "1"))
+    et = int(_value(dev["params"].get("sw_et", "0")))
+    if _value(dev["params"].get("b", "0")) != 0:          # the subckt's leff adds the bends' squares
         raise ValueError(f"{dev.get('name', dev['model'])}: a bent resistor (b > 0) is not in this hand model")
     wi, li = (w + p["dw"]) * 1e6, l * 1e6             # the instance's W, L as the subckt passes them (um)
     rsh = sheet_resistance(res_corner, p["rsh_param"])
