@@ -7,11 +7,13 @@
 *   reverse run: Vs1 = 0, Vs2 = 1 V (AC):  S22 = 2 V(out)/Vs2 - 1, S12 = 2 V(p1)/Vs2
 * Both runs solve the same operating point (the DC of both terminations is 0 V through 50 ohm,
 * as in sp_lna and op_lna) and sweep the same frequency points as sp_lna.
-* placeholders: netlist cell corner temp vcc iref match sweep npts fstart fstop
+* placeholders: netlist dut corner temp vcc iref match sweep npts fstart fstop
+* dut, nodeset: instance Xdut of the cell on its pins (and the bias nodes' start values), behind the design's stated package model
+* where it has one (bond wires and pads, ixla.blocks.lna.package)
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
-.nodeset v(iref)=1.6 v(xdut.nr)=0.95 v(xdut.nb)=0.95 v(in)=0.85 v(xdut.x1)=0.85 v(xdut.col)=1.7
+{{nodeset}}
 {{match}}
 Vs1 s1 0 dc 0 ac 1
 Rs1 s1 p1 50
@@ -20,7 +22,7 @@ Vs2 s2 0 dc 0 ac 0
 Rs2 s2 out 50
 Vcc vcc 0 dc {{vcc}}
 Iref 0 iref dc {{iref}}
-Xdut in out vcc 0 iref {{cell}}
+{{dut}}
 .control
 set wr_vecnames
 set wr_singlescale

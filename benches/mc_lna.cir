@@ -5,18 +5,20 @@
 * models (typical corner: process + mismatch) or a corner's _mismatch libraries (a PVT corner:
 * mismatch around that corner).  `reset` after setseed redraws the values drawn at parse time,
 * so run 1 is reproducible too.
-* placeholders: netlist cell corner temp vcc iref match runs seed npts fstart fstop
+* placeholders: netlist dut corner temp vcc iref match runs seed npts fstart fstop
+* dut, nodeset: instance Xdut of the cell on its pins (and the bias nodes' start values), behind the design's stated package model
+* where it has one (bond wires and pads, ixla.blocks.lna.package)
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
-.nodeset v(iref)=1.6 v(xdut.nr)=0.95 v(xdut.nb)=0.95 v(in)=0.85 v(xdut.x1)=0.85 v(xdut.col)=1.7
+{{nodeset}}
 {{match}}
 Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Xmatch p1 in match
 Vp2 out 0 dc 0 ac 0 portnum 2 z0 50
 Vcc vcc 0 dc {{vcc}}
 Iref 0 iref dc {{iref}}
-Xdut in out vcc 0 iref {{cell}}
+{{dut}}
 .control
 setseed {{seed}}
 reset

@@ -1,19 +1,21 @@
 * mc_lna_bias: Monte Carlo on the kit's mismatch libraries (fixed seed {{seed}}, {{runs}} runs):
 * supply current, the input-device bias and NF at the middle of {{fnf}}..{{fnf2}} Hz per run (.sp noise through the match).
-* placeholders: netlist cell corner temp vcc iref match runs seed fnf fnf2
+* placeholders: netlist dut corner temp vcc iref match runs seed fnf fnf2
+* dut, nodeset: instance Xdut of the cell on its pins (and the bias nodes' start values), behind the design's stated package model
+* where it has one (bond wires and pads, ixla.blocks.lna.package)
 * The mismatch values drawn while the deck is parsed are unseeded: `reset` after setseed redraws
 * them, so run 1 is reproducible too.
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
-.nodeset v(iref)=1.6 v(xdut.nr)=0.95 v(xdut.nb)=0.95 v(in)=0.85 v(xdut.x1)=0.85 v(xdut.col)=1.7
+{{nodeset}}
 {{match}}
 Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Xmatch p1 in match
 Vp2 out 0 dc 0 ac 0 portnum 2 z0 50
 Vcc vcc 0 dc {{vcc}}
 Iref 0 iref dc {{iref}}
-Xdut in out vcc 0 iref {{cell}}
+{{dut}}
 .control
 setseed {{seed}}
 reset

@@ -1,18 +1,20 @@
 * op_lna: operating point of the LNA with 50 ohm terminations: supply current, IREF node,
 * and VCE/VBE of every npn13G2 (read from the device nodes in Python), and each kit resistor's
 * current and self-heating rise (res.txt).
-* placeholders: netlist cell corner temp vcc iref match
+* placeholders: netlist dut corner temp vcc iref match
+* dut, nodeset: instance Xdut of the cell on its pins (and the bias nodes' start values), behind the design's stated package model
+* where it has one (bond wires and pads, ixla.blocks.lna.package)
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
-.nodeset v(iref)=1.6 v(xdut.nr)=0.95 v(xdut.nb)=0.95 v(in)=0.85 v(xdut.x1)=0.85 v(xdut.col)=1.7
+{{nodeset}}
 {{match}}
 Rs p1 0 50
 Xmatch p1 in match
 Rl out 0 50
 Vcc vcc 0 dc {{vcc}}
 Iref 0 iref dc {{iref}}
-Xdut in out vcc 0 iref {{cell}}
+{{dut}}
 .control
 set wr_vecnames
 op

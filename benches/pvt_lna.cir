@@ -9,13 +9,15 @@
 * copy's two-port.  The control block (generated) sets the supplies, then runs op, the
 * two sp sweeps and the noise sweep per point, writing op_<k>.txt icc_<k>.txt spb_<k>.dat
 * spw_<k>.dat noise_<k>.dat.
-* placeholders: netlist cell corner temp match vcc iref points
+* placeholders: netlist dut dutw dutn corner temp match vcc iref points
+* dut, nodeset: instance Xdut of the cell on its pins (and the bias nodes' start values), behind the design's stated package model
+* where it has one (bond wires and pads, ixla.blocks.lna.package)
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
-.nodeset v(iref)=1.6 v(xdut.nr)=0.95 v(xdut.nb)=0.95 v(in)=0.85 v(xdut.x1)=0.85 v(xdut.col)=1.7
-.nodeset v(irefw)=1.6 v(xdutw.nr)=0.95 v(xdutw.nb)=0.95 v(inw)=0.85 v(xdutw.x1)=0.85 v(xdutw.col)=1.7
-.nodeset v(irefn)=1.6 v(xdutn.nr)=0.95 v(xdutn.nb)=0.95 v(inn)=0.85 v(xdutn.x1)=0.85 v(xdutn.col)=1.7
+{{nodeset}}
+{{nodesetw}}
+{{nodesetn}}
 {{match}}
 .subckt dcblock a b
 Cblock a b 1
@@ -25,20 +27,20 @@ Xmatch p1 in match
 Vp2 out 0 dc 0 ac 0 portnum 2 z0 50
 Vcc vcc 0 dc {{vcc}}
 Iref 0 iref dc {{iref}}
-Xdut in out vcc 0 iref {{cell}}
+{{dut}}
 Vp3 p3 0 dc 0 ac 0 portnum 3 z0 50
 Xblk p3 inw dcblock
 Vp4 outw 0 dc 0 ac 0 portnum 4 z0 50
 Vccw vccw 0 dc {{vcc}}
 Irefw 0 irefw dc {{iref}}
-Xdutw inw outw vccw 0 irefw {{cell}}
+{{dutw}}
 Vin src 0 dc 0 ac 1
 Rs src p1n 50
 Xmatchn p1n inn match
 Rl outn 0 50 noisy=0
 Vccn vccn 0 dc {{vcc}}
 Irefn 0 irefn dc {{iref}}
-Xdutn inn outn vccn 0 irefn {{cell}}
+{{dutn}}
 .control
 set wr_vecnames
 set wr_singlescale

@@ -1,18 +1,20 @@
 * sp_lna: S-parameters and noise (ngspice .sp with noise) of the LNA between 50 ohm ports,
 * port 1 through the stated external input match (ideal, fixed values), port 2 at OUT.
 * The Python side takes S21, S11, S22, NF (ngspice's sp noise) and mu/K from S.
-* placeholders: netlist cell corner temp vcc iref match sweep fstart fstop npts
+* placeholders: netlist dut corner temp vcc iref match sweep fstart fstop npts
+* dut, nodeset: instance Xdut of the cell on its pins (and the bias nodes' start values), behind the design's stated package model
+* where it has one (bond wires and pads, ixla.blocks.lna.package)
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
-.nodeset v(iref)=1.6 v(xdut.nr)=0.95 v(xdut.nb)=0.95 v(in)=0.85 v(xdut.x1)=0.85 v(xdut.col)=1.7
+{{nodeset}}
 {{match}}
 Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Xmatch p1 in match
 Vp2 out 0 dc 0 ac 0 portnum 2 z0 50
 Vcc vcc 0 dc {{vcc}}
 Iref 0 iref dc {{iref}}
-Xdut in out vcc 0 iref {{cell}}
+{{dut}}
 .control
 set wr_vecnames
 set wr_singlescale

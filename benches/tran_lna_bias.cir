@@ -10,7 +10,9 @@
 * netlist's own device lines).  Gear integration: the trapezoidal rule lost its step in the
 * ramp at lna_wb's fast corner with 1.5 x IREF (timestep too small at 7 ns); the tail averaged
 * is DC, where the method does not matter.
-* placeholders: netlist cell corner temp vcc iref match tramp tstep tstop tstart vectors
+* placeholders: netlist dut corner temp vcc iref match tramp tstep tstop tstart vectors
+* dut, nodeset: instance Xdut of the cell on its pins (and the bias nodes' start values), behind the design's stated package model
+* where it has one (bond wires and pads, ixla.blocks.lna.package)
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
@@ -22,7 +24,7 @@ Rl out 0 50
 Vcc vcc 0 dc 0 pwl(0 0 {{tramp}} {{vcc}})
 Iref 0 irefs dc 0 pwl(0 0 {{tramp}} {{iref}})
 Vmi irefs iref dc 0
-Xdut in out vcc 0 iref {{cell}}
+{{dut}}
 .control
 set wr_vecnames
 set wr_singlescale

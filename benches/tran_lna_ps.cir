@@ -5,12 +5,14 @@
 * the 1 dB compression point (|G| = 0.891 |a1|) and the third-order intercept (A^2 = (4/3)|a1/a3|)
 * (ixla.blocks.lna.crosscheck_large): the cross-check of tran_lna_p1db and tran_lna_iip3.
 * Tighter tolerances than the compression sweep: the gain changes by 0.01-0.1 dB here.
-* placeholders: netlist cell corner temp vcc iref match fin sweep (one block per amplitude:
+* placeholders: netlist dut corner temp vcc iref match fin sweep (one block per amplitude:
 * alter the source, tran, linearize, wrdata ps_<k>.dat v(out), destroy all)
+* dut, nodeset: instance Xdut of the cell on its pins (and the bias nodes' start values), behind the design's stated package model
+* where it has one (bond wires and pads, ixla.blocks.lna.package)
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
-.nodeset v(iref)=1.6 v(xdut.nr)=0.95 v(xdut.nb)=0.95 v(in)=0.85 v(xdut.x1)=0.85 v(xdut.col)=1.7
+{{nodeset}}
 {{match}}
 Vin src 0 dc 0 sin(0 1m {{fin}})
 Rs src p1 50
@@ -18,7 +20,7 @@ Xmatch p1 in match
 Rl out 0 50
 Vcc vcc 0 dc {{vcc}}
 Iref 0 iref dc {{iref}}
-Xdut in out vcc 0 iref {{cell}}
+{{dut}}
 .options method=gear klu reltol=1e-4 abstol=1e-14 vntol=1e-9
 .control
 set wr_vecnames

@@ -35,9 +35,10 @@ views: {schematic: sch, extracted: pex, layout: layout}
 pins:
   IN: "RF input (AC-coupled by the external network's series C)"
   OUT: "RF output, 50 Ω load, AC-coupled on chip"
-  VCC: "supply"
-  GND: "ground and substrate"
-  IREF: "bias reference current, sourced into the pin"
+  VCC: "supply (on-chip 8 pF decoupling to GNDB, damped by 9 ohm)"
+  GNDRF: "RF ground: the input array's emitters only (down-bonded, 4 wires)"
+  GNDB: "ground of the bias, feedback, output and ESD returns, and the substrate (down-bonded, 4 wires)"
+  IREF: "bias reference current, sourced into the pin by the bias generator on the same die (not bonded)"
 datasheet:
   path: docs/datasheet.md
   sections: [pvt, mc_stats, mc, operating, match, match_parts, pinout, area, iref]     # pinout, pvt generic; the rest ixla/blocks/lna/datasheet.py

@@ -83,3 +83,23 @@ def capacitor(w: float = 10.0, l: float = 10.0, layout=None):
     route.via_stack(cell, "Metal3", "Metal5", x1 - TAB, ya, x1, yb)
     route.pin(cell, "Metal3", x1 - TAB, ya, x1, yb, "top")
     return cell
+
+
+def plates_name(w: float = 10.0, l: float = 10.0) -> str:
+    return f"cmim_plates_w{snap(w):g}_l{snap(l):g}".replace(".", "p")
+
+
+def plates(w: float = 10.0, l: float = 10.0, layout=None):
+    """The kit cmim PCell of `w` x `l` (µm) alone in a cell, MIM's lower left corner at (0, 0):
+    no tabs and no pins.  For a capacitor whose plates the block reaches itself: Via4 from a
+    Metal4 line under the lower plate's Metal5 (which runs MIM.c past the MIM on every side),
+    and a TopMetal1 line drawn out of the upper plate's TopMetal1."""
+    _check(w, l)
+    ly = layout or new_layout()
+    name = plates_name(w, l)
+    if ly.has_cell(name):
+        return ly.cell(name)
+    cell = ly.create_cell(name)
+    dev = pcell(ly, "cmim", w=fmt_len(w), l=fmt_len(l))
+    cell.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
+    return cell

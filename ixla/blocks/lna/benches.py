@@ -21,6 +21,7 @@ import numpy as np
 from ixla import BUILD, SPEC
 from ixla.blocks.lna.chip import DESIGN, MC_HZ, P1DB_HZ
 from ixla.blocks.lna.netlist import LnaParams, cell_name, devices, write
+from ixla.blocks.lna.netlist import pins as nl_pins
 from ixla.sim.ngspice import SimError, run_many, write_atomic
 
 K, T0 = 1.380649e-23, 290.0
@@ -45,14 +46,26 @@ def _design_schema():
     optional = {"rc": ohm, "wrc": metre, "rf": ohm, "cf": farad, "cout": farad, "rout": ohm, "rb": ohm,
                 "rd1": ohm, "rd2": ohm, "cd": farad, "cb": farad, "rm2": ohm, "wm": metre, "lm": metre,
                 "ngm": Int(1, 64), "wrh": metre, "rbref": Num(0, 1e7, "ohm"), "iref_a": Num(0, 1e-2, "A"),
-                "res_self_heating": Bool()}
+                "res_self_heating": Bool(), "split_gnd": Bool(), "esd": Bool(), "cdec": Num(0, 1e-9, "F"),
+                "rdec": Num(0, 1e4, "ohm"), "rcasb": Num(0, 1e4, "ohm")}
     element = Map({"kind": Word("series_l", "series_c", "shunt_l", "shunt_c"), "value": Num(1e-15, 1e-6)})
     hz = Num(1e6, 1e11, "Hz")
     # a generated chip's design record (ixla.blocks.lna.generator) adds the bench frequencies
     # and the generator's record of each choice
-    extra = {"block": Str(), "p1db_hz": hz, "mc_hz": ListOf(hz, 2), "spec_digest": Str(), "record": _Record()}
+    extra = {"block": Str(), "p1db_hz": hz, "mc_hz": ListOf(hz, 2), "spec_digest": Str(), "record": _Record(),
+             "package": _package_schema()}
     return Map({"vcc": Num(1.0, 3.3, "V"), "mc_seed": Int(0, 2 ** 31 - 1),
                 "params": Map(params, optional), "match": ListOf(element, 1)}, extra)
+
+
+def _package_schema():
+    """The stated package model of a design (ixla.blocks.lna.package): gold wire diameter, pitch
+    of a pin's wires, bond-pad side, and per pin its number of wires and their length."""
+    from ixla.schema import Int, Map, Num
+    pin = Map({"wires": Int(1, 16), "length_mm": Num(0.1, 5.0, "mm")})
+    pins = Map({}, {p: pin for p in ("IN", "OUT", "VCC", "GND", "GNDRF", "GNDB", "IREF")})
+    return Map({"wire_diameter_um": Num(10, 100, "um"), "pitch_um": Num(20, 500, "um"),
+                "pad_side_um": Num(30, 150, "um"), "pins": pins})
 
 
 class _Record:
@@ -85,10 +98,15 @@ def _chip(chip):
     return chip
 
 
+# the kit's antenna diodes (dantenna, dpantenna: the ESD diodes) have no corners and no
+# statistics (diodes.lib: "NO statistics"): the same models at every corner
+DIODE_MODELS = ".include diodes.lib"
+
+
 def corner_block(c: dict, mismatch: bool = False) -> str:
     sfx = "_mismatch" if mismatch else ""
     return "\n".join([f".lib cornerHBT.lib {c['hbt']}{sfx}", f".lib cornerMOSlv.lib {c['mos']}{sfx}",
-                      f".lib cornerRES.lib {c['res']}{sfx}", f".lib cornerCAP.lib {c['cap']}{sfx}"])
+                      f".lib cornerRES.lib {c['res']}{sfx}", f".lib cornerCAP.lib {c['cap']}{sfx}", DIODE_MODELS])
 
 
 _KIT_LIBS = {"hbt": ("cornerHBT.lib", "hbt_typ_stat", "sg13g2_hbt_mod.lib", "sg13g2_hbt_mod_mismatch.lib"),
@@ -113,7 +131,7 @@ def stat_mismatch_block() -> str:
         if m is None or mod not in m.group(1):
             raise RuntimeError(f"{models / lib}: no section {sect} including {mod}")
         out.append(f"* {lib} {sect} with the mismatch models\n" + m.group(1).strip().replace(mod, mm))
-    return "\n".join(out)
+    return "\n".join(out + [DIODE_MODELS])
 
 
 def match_netlist(elements: list[dict] | None = None) -> str:
@@ -139,6 +157,31 @@ def match_netlist(elements: list[dict] | None = None) -> str:
 
 # test fixture of the stability bench: an ideal DC block in place of the match (not part of the cell)
 DC_BLOCK = ".subckt match a b\nCblock a b 1\n.ends match"
+
+
+def dut(params: LnaParams, cell: str, dsg: dict | None = None) -> dict:
+    """The placeholders dut, dutw, dutn of the LNA benches: instance Xdut (Xdutw, Xdutn) of
+    `cell` on the pins of `params`, behind the design's stated package model (`package:` of
+    the design, ixla.blocks.lna.package) where it has one; and nodeset, nodesetw, nodesetn."""
+    from ixla.blocks.lna import package
+    pkg = (dsg or {}).get("package")
+    pins = nl_pins(params)
+    out = {}
+    for sfx in ("", "w", "n"):
+        out[f"dut{sfx}"] = package.dut(cell, pins, pkg, sfx)
+        # start values of the stacked bias (its operating point needs them), on the die's nodes:
+        # a .nodeset on a node that only a current source and a bond wire touch stops ngspice's
+        # transient ("doAnalyses: out of memory" after KLU's "needed element doesn't exist")
+        x, die = f"xdut{sfx}", {p: package.die_net(p, pkg, sfx) for p in pins}
+        out[f"nodeset{sfx}"] = (f".nodeset v({die['IREF']})=1.6 v({x}.nr)=0.95 v({x}.nb)=0.95 v({die['IN']})=0.85 "
+                                f"v({x}.x1)=0.85 v({x}.col)=1.7")
+    return out
+
+
+def bench_nets(params: LnaParams, dsg: dict | None = None, suffix: str = "") -> dict:
+    """{pin: the bench node the cell's pin sits on} (node 0 for a ground pin without a package)."""
+    from ixla.blocks.lna import package
+    return {p: package.die_net(p, (dsg or {}).get("package"), suffix) for p in nl_pins(params)}
 
 
 def _iref(params: LnaParams, c: dict) -> float:
@@ -189,12 +232,18 @@ def nf_from_noise(d: dict, temp_c: float, rs: float = 50.0) -> np.ndarray:
     return 10 * np.log10(f)
 
 
-def reduce_op(text: str, params: LnaParams) -> dict:
+def reduce_op(text: str, params: LnaParams, nets: dict | None = None) -> dict:
+    """Figures of an op listing: VCE of every npn13G2, VDS of every nmos, and the pins' voltages;
+    `nets` ({pin: bench node}, bench_nets) places the pins (default: the bench nets without a
+    package)."""
     v = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\S+) = (\S+)", text, re.M)}
+    nets = nets or bench_nets(params)
 
     def node(n):
-        if n == "GND":
-            return 0.0
+        if n in nets:
+            if nets[n] == "0":
+                return 0.0
+            n = nets[n]
         for key in (n.lower(), f"xdut.{n.lower()}"):
             if key in v:
                 return v[key]
@@ -212,11 +261,11 @@ def reduce_op(text: str, params: LnaParams) -> dict:
             "vcc_v": node("VCC")}            # the supply the bench applied, as ngspice solved it (row supply_v)
 
 
-def op_figures(sim, params: LnaParams, iref: float, netlist: Path | None = None) -> dict:
+def op_figures(sim, params: LnaParams, iref: float, netlist: Path | None = None, dsg: dict | None = None) -> dict:
     """Figures of an op_lna.cir run: reduce_op's, the VCC current, and the supply current
     (VCC current + the IREF the bias generator sources); with the cell's `netlist`, each kit
     resistor's current density against its rating and its thermal rise (ixla.signoff.res_rating)."""
-    r = reduce_op(sim.text("op.txt"), params)
+    r = reduce_op(sim.text("op.txt"), params, bench_nets(params, dsg))
     r["vcc_current_a"] = abs(float(sim.text("icc.txt").split("=")[-1]))
     r["supply_current_a"] = r["vcc_current_a"] + iref
     if netlist is not None:
@@ -417,7 +466,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
     for cn in corners:
         c = sp_["corners"][cn]
         base = dict(netlist=Path(netlist).resolve(), cell=cell, corner=corner_block(c), temp=c["temp"],
-                    vcc=_vcc(dsg, c), iref=_iref(params, c), match=match)
+                    vcc=_vcc(dsg, c), iref=_iref(params, c), match=match, **dut(params, cell, dsg))
         t = f"{tag or f'{pre}_{view}_{form}'}_{cn}"
         calls.append(("sp_lna.cir", f"{t}_sp_band", dict(base, fstart=band[0], fstop=band[1],
                                                            npts=fm["band_npts"]) | {"sweep": "lin"}))
@@ -477,7 +526,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             r["nf_min_db"] = float(nf.min())
             r["curves_nf"] = {"f_hz": d["frequency"].tolist(), "nf_db": nf.tolist()}
         elif what == "op":
-            r.update(op_figures(sim, params, r["iref_a"], netlist))
+            r.update(op_figures(sim, params, r["iref_a"], netlist, dsg))
         elif what == "p1db":
             amps = [math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10)) for p in fm["amps_dbm"]]
             r.update(p1db(sim, amps, fin, fm["nper"], tstop))
@@ -569,7 +618,7 @@ def _pvt_points(points, dsg, band, fm) -> str:
     return "\n".join(out)
 
 
-def pvt_figures(sim, k: int, temp: float, params: LnaParams, band) -> dict:
+def pvt_figures(sim, k: int, temp: float, params: LnaParams, band, dsg: dict | None = None) -> dict:
     """The figures of point k of a pvt_lna.cir run (those of sp_band, sp_wide, noise and op)."""
     b = sim.data(f"spb_{k}")
     f = b["frequency"]
@@ -582,7 +631,7 @@ def pvt_figures(sim, k: int, temp: float, params: LnaParams, band) -> dict:
     r.update(mu_min=float(mu.min()), mu_prime_min=float(mu_p.min()), k_min=float(kk.min()), delta_max=float(delta.max()))
     nf = nf_from_noise(sim.data(f"noise_{k}"), temp)
     r.update(nf_max_db=float(nf.max()), nf_min_db=float(nf.min()))
-    r.update(reduce_op(sim.text(f"op_{k}.txt"), params))
+    r.update(reduce_op(sim.text(f"op_{k}.txt"), params, bench_nets(params, dsg)))
     r["vcc_current_a"] = abs(float(sim.text(f"icc_{k}.txt").split("=")[-1]))
     r["supply_current_a"] = r["vcc_current_a"] + params.iref
     return r
@@ -644,7 +693,7 @@ def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "s
         pname = "_".join(names[0].split("_")[:2])
         calls.append(("pvt_lna.cir", f"{chip.block}_pvt_{view}_{form}_{pname}",
                       dict(netlist=Path(netlist).resolve(), cell=cell, corner=corner_block(proc), temp=proc["temp"],
-                           match=match_netlist(dsg["match"]), vcc=dsg["vcc"], iref=params.iref,
+                           match=match_netlist(dsg["match"]), vcc=dsg["vcc"], iref=params.iref, **dut(params, cell, dsg),
                            points=_pvt_points(points, dsg, band, fm))))
     # each finished deck is written at once into the progress file (a run that stops keeps what
     # it measured, resume goes on from there); the decks of the slow 125 C operating points
@@ -666,7 +715,7 @@ def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "s
             for k, n in enumerate(names):
                 c = matrix[n]
                 res[n] = {"temp_c": c["temp"], "iref_a": params.iref,
-                          **pvt_figures(sim, k, c["temp"], params, band)}
+                          **pvt_figures(sim, k, c["temp"], params, band, dsg)}
             write_atomic(progress, json.dumps({"form": form, "view": view, "netlist": str(netlist),
                                                "matrix": len(matrix), "corners": res}, indent=0))
     if failed:

@@ -92,7 +92,8 @@ def bench_base(chip, netlist: Path, cell: str, corner: str) -> dict:
     c = chip.spec["corners"][corner]
     p = LnaParams(**chip.design["params"])
     return dict(netlist=Path(netlist).resolve(), cell=cell, corner=lb.corner_block(c), temp=c["temp"],
-                vcc=lb._vcc(chip.design, c), iref=lb._iref(p, c), match=lb.match_netlist(chip.design["match"]))
+                vcc=lb._vcc(chip.design, c), iref=lb._iref(p, c), match=lb.match_netlist(chip.design["match"]),
+                **lb.dut(p, cell, chip.design))
 
 
 def _netlist(chip, netlist):

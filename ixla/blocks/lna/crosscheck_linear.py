@@ -62,7 +62,6 @@ from ixla.check.crosscheck import Pair, worst_corner
 from ixla.signoff.res_rating import _value            # a SPICE number with its scale suffix
 
 T0 = 290.0
-BENCH_PINS = ("in", "out", "vcc", "0", "iref")     # the benches' nets on the cell's pins IN OUT VCC GND IREF
 RES_MODELS = ("rppd", "rhigh", "rsil")
 HBT_MODELS = ("npn13g2",)
 WIDE = (0.05e9, 20e9)                               # stability sweep (sp_lna wide)
@@ -145,12 +144,18 @@ def net_of(node: str) -> str:
     return re.sub(r"\.P\d+\.\w+$", "", node)
 
 
-def _vec(node: str, pins: list[str]) -> str | None:
-    """The ngspice vector of a cell node in the benches (instance Xdut): a pin's bench net, an
-    internal node xdut.<node>; None for ground."""
-    up = [p.upper() for p in pins]
-    if node.upper() in up:
-        net = BENCH_PINS[up.index(node.upper())]
+def pin_nets(pins: list[str], dsg: dict) -> dict:
+    """{PIN: the bench node the cell's pin sits on} for the pins of a netlist's .subckt line:
+    its die node behind the design's package model, else its bench net (0 for a ground pin)."""
+    from ixla.blocks.lna import package
+    return {p.upper(): package.die_net(p.upper(), dsg.get("package")) for p in pins}
+
+
+def _vec(node: str, pins: dict) -> str | None:
+    """The ngspice vector of a cell node in the benches (instance Xdut): a pin's bench node
+    (`pins`, pin_nets), an internal node xdut.<node>; None for ground."""
+    net = pins.get(node.upper())
+    if net is not None:
         return None if net == "0" else f"v({net})"
     return f"v(xdut.{node.lower()})"
 
@@ -319,7 +324,7 @@ def resistor_op(v: float, dev: dict, res_corner: str, temp_c: float) -> dict:
 
 # ------------------------------------------------------------------------- the transient
 
-def tran_vectors(pins: list[str], devs: list[dict]) -> list[str]:
+def tran_vectors(pins: dict, devs: list[dict]) -> list[str]:
     """The vectors tran_lna_bias.cir writes: the two supply currents, the supply node, the nets
     and the pins of every npn13G2's collector and emitter, and every kit resistor's terminals
     (ground left out)."""
@@ -331,12 +336,13 @@ def tran_vectors(pins: list[str], devs: list[dict]) -> list[str]:
         elif d["model"] in RES_MODELS:
             nodes += d["nodes"][:2]
     vecs = [v for v in dict.fromkeys(_vec(n, pins) for n in nodes) if v is not None]
-    return ["i(vcc)", "i(vmi)"] + ["v(vcc)"] + [v for v in vecs if v != "v(vcc)"]
+    vcc = _vec("VCC", pins)
+    return ["i(vcc)", "i(vmi)"] + [vcc] + [v for v in vecs if v != vcc]
 
 
-def bias_figures(d: dict, pins: list[str], devs: list[dict], res_corner: str, temp_c: float) -> dict:
+def bias_figures(d: dict, pins: dict, devs: list[dict], res_corner: str, temp_c: float) -> dict:
     """Figures of a settled tran_lna_bias.cir run: the means over its written tail of the supply
-    current (-I(VCC) + the current into IREF), of VCC, of each npn13G2's VCE and each kit
+    current (-I(VCC) + the current into IREF), of the cell's VCC pin, of each npn13G2's VCE and each kit
     resistor's voltage (the resistors through `resistor_op`); the drift (second half's mean
     minus the first half's, relative) shows the tail is settled.  VCE as the row takes it:
     between the nets of the device's collector and emitter (in an extracted netlist the nets'
@@ -354,7 +360,7 @@ def bias_figures(d: dict, pins: list[str], devs: list[dict], res_corner: str, te
         return np.zeros(n) if v is None else d[v]
     icc = -d["i(vcc)"] + d["i(vmi)"]
     h = n // 2
-    out = {"supply_current_a": mean(icc), "vcc_v": mean(d["v(vcc)"]),
+    out = {"supply_current_a": mean(icc), "vcc_v": mean(d[_vec("VCC", pins)]),
            "drift_supply_current": abs(mean(icc[h:]) - mean(icc[:h])) / abs(mean(icc))}
     vce, pin = {}, {}
     for dv in devs:
@@ -428,13 +434,14 @@ def run_second(netlist: Path, cell: str, primary: dict, chip=None, form: str = "
     primary_tag = primary_tag or f"{pre}_{view}_{form}"
     tag = tag or f"{pre}_{view}_{form}_xlin"
     pins, devs = cell_devices(netlist.read_text(), cell)
+    pins = pin_nets(pins, dsg)
     need = corners_needed(sp_, primary)
     calls, index = [], []
     for what, cns in need.items():
         for cn in cns:
             c = sp_["corners"][cn]
             base = dict(netlist=netlist.resolve(), cell=cell, corner=lb.corner_block(c), temp=c["temp"],
-                        vcc=lb._vcc(dsg, c), iref=lb._iref(params, c))
+                        vcc=lb._vcc(dsg, c), iref=lb._iref(params, c), **lb.dut(params, cell, dsg))
             if what == "ac_band":
                 calls.append(("ac_lna_2port.cir", f"{tag}_{cn}_ac_band",
                               dict(base, match=lb.match_netlist(dsg["match"]), sweep="lin",
@@ -492,7 +499,7 @@ def primary_from_runs(primary_tag: str, corner: str, chip=None, netlist: Path | 
     if netlist is not None and params.res_self_heating:
         netlist = lb.self_heating_netlist(netlist)
     op = Sim(Path(f"{d}_op") / "op_lna.cir", "")
-    out.update(lb.op_figures(op, params, lb._iref(params, c), netlist))
+    out.update(lb.op_figures(op, params, lb._iref(params, c), netlist, dsg))
     return out
 
 
@@ -542,12 +549,13 @@ def iref_second(points, netlist: Path | None = None, cell: str | None = None, ch
     if params.res_self_heating:
         netlist = lb.self_heating_netlist(netlist)
     pins, devs = cell_devices(netlist.read_text(), cell)
+    pins = pin_nets(pins, dsg)
     calls = []
     for cn, iref in points:
         c = sp_["corners"][cn]
         calls.append(("tran_lna_bias.cir", f"{tag}_{cn}_{iref * 1e6:.4g}u",
                       dict(netlist=netlist.resolve(), cell=cell, corner=lb.corner_block(c), temp=c["temp"],
-                           vcc=lb._vcc(dsg, c), iref=iref, match=lb.match_netlist(dsg["match"]),
+                           vcc=lb._vcc(dsg, c), iref=iref, match=lb.match_netlist(dsg["match"]), **lb.dut(params, cell, dsg),
                            vectors=" ".join(tran_vectors(pins, devs)), **{k: f"{v:.6g}" for k, v in TRAN.items()})))
     out = {}
     for (cn, iref), sim in zip(points, run_many(calls)):

@@ -101,7 +101,33 @@ def operating(ctx) -> list[str]:
             f"* Supply VCC = {dsg['vcc']:g} V nominal; IREF = IC/N = {p['ic'] / p['n'] * 1e6:.1f} µA sourced "
             "into the IREF pin by the chip's bias generator (the input array runs at "
             f"{p['ic'] * 1e3:g} mA through an HBT/nmos mirror).",
-            f"* Input array N = {p['n']} npn13G2 units (Nx=1, 0.07 × 0.9 µm); cascode {p['nc']} units.", ""]
+            f"* Input array N = {p['n']} npn13G2 units (Nx=1, 0.07 × 0.9 µm); cascode {p['nc']} units."
+            ] + _tapeout(dsg) + [""]
+
+
+def _tapeout(dsg) -> list[str]:
+    """Grounds, decoupling, ESD and the package model every bench runs (a design's tape-out form)."""
+    from ixla.blocks.lna import netlist as nl, package
+    p = nl.LnaParams(**dsg["params"])
+    L = []
+    if p.split_gnd:
+        L.append("* Grounds: GNDRF carries the input array's emitter current only; GNDB every other return "
+                 "and the substrate. Keep them apart up to the package's ground (the benches join them only "
+                 "there, through each pin's own bond wires).")
+    if p.cdec:
+        L.append(f"* On-chip VCC decoupling: {p.cdec * 1e12:g} pF MIM to GNDB"
+                 + (f" in series with {p.rdec:g} Ω (damping of the supply bond wires' resonance)" if p.rdec else "") + ".")
+    if p.esd:
+        L.append(f"* ESD: antenna diodes {nl.ESD_W * 1e6:g} × {nl.ESD_L * 1e6:g} µm on IN, OUT and IREF to GNDB "
+                 f"(n+) and to VCC (p+), back to back between GNDRF and GNDB, and a string of {nl.CLAMP_STAGES} "
+                 "p+ diodes VCC → GNDB; target 1 kV HBM (docs/lna_design.md, ESD).")
+    pkg = dsg.get("package")
+    if pkg:
+        L += ["", "Package model in every bench (stated; each pin's bond wires in series, its pads to the substrate):", "",
+              "| pin | wires | length (mm) | L (nH) | R (Ω) | pad C (fF) |", "|---|---|---|---|---|---|"]
+        L += [f"| {r['pin']} | {r['wires']} | {r['length_mm']:g} | {r['l_nh']:.3f} | {r['r_ohm']:.3f} | {r['c_ff']:.1f} |"
+              for r in package.table(pkg, nl.pins(p))]
+    return L
 
 
 def match(ctx) -> list[str]:

@@ -450,14 +450,17 @@ def _vce_all(sim, params) -> dict:
     text = sim.text("op.txt")
     v = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\S+) = (\S+)", text, re.M)}
 
+    pr = LnaParams(**params)
+    nets = lb.bench_nets(pr)
+
     def node(nm):
-        if nm == "GND":
+        if nets.get(nm) == "0":
             return 0.0
+        nm = nets.get(nm, nm)
         for key in (nm.lower(), f"xdut.{nm.lower()}"):
             if key in v:
                 return v[key]
         raise KeyError(nm)
-    pr = LnaParams(**params)
     vce = {d.name.rsplit("_", 1)[0]: node(d.nodes[0]) - node(d.nodes[2]) for d in devices(pr) if d.kind == "npn"}
     op = lb.op_figures(sim, pr, pr.iref)
     return {"vce": vce, "supply_current_a": op["supply_current_a"], "vce_max_v": op["vce_max_v"]}
@@ -514,7 +517,7 @@ class Evaluator:
         for cn in corners:
             c = sp_["corners"][cn]
             base = dict(netlist=net.resolve(), cell=cell, corner=lb.corner_block(c), temp=c["temp"],
-                        vcc=round(req.vcc * c["supply"], 4), iref=pr.iref)
+                        vcc=round(req.vcc * c["supply"], 4), iref=pr.iref, **lb.dut(pr, cell))
             calls.append(("sp_lna.cir", f"{chip.block}_gen_{cn}_twoport",
                           dict(base, match=lb.DC_BLOCK, fstart=req.f_lo, fstop=req.f_hi, npts=11, sweep="lin")))
             calls.append(("op_lna.cir", f"{chip.block}_gen_{cn}_op", dict(base, match=lb.DC_BLOCK)))
@@ -644,7 +647,7 @@ def trim_bias(chip, req: Requirement, n: int, ic: float, rf: float, rc: float, r
                     **{a: v for a, v in asdict(pr).items() if a not in ("n", "ic")})
         corners = list(chip.spec["corners"])
         calls = [("op_lna.cir", f"{chip.block}_gen_bias_{cn}",
-                  dict(netlist=net.resolve(), cell=cell_name(n, chip.block),
+                  dict(netlist=net.resolve(), cell=cell_name(n, chip.block), **lb.dut(pr, cell_name(n, chip.block)),
                        corner=lb.corner_block(chip.spec["corners"][cn]), temp=chip.spec["corners"][cn]["temp"],
                        vcc=round(req.vcc * chip.spec["corners"][cn]["supply"], 4), iref=pr.iref, match=lb.DC_BLOCK))
                  for cn in corners]

@@ -49,12 +49,12 @@ def sweep(netlist: Path | None = None, cell: str | None = None, view: str = "sch
             iref = params.iref * s
             calls.append(("op_lna.cir", f"{chip.block}_{view}_iref_{cn}_{s:g}",
                           dict(netlist=Path(netlist).resolve(), cell=cell, corner=lb.corner_block(c),
-                               temp=c["temp"], vcc=lb._vcc(dsg, c), iref=iref, match=match)))
+                               temp=c["temp"], vcc=lb._vcc(dsg, c), iref=iref, match=match, **lb.dut(params, cell, dsg))))
             index.append((cn, iref))
     out: dict = {}
     for (cn, iref), sim in zip(index, run_many(calls)):
         r = out.setdefault(cn, {"iref_a": [], "supply_current_a": [], "vcc_current_a": [], "vce_max_v": []})
-        op = lb.op_figures(sim, params, iref)
+        op = lb.op_figures(sim, params, iref, dsg=dsg)
         r["iref_a"].append(iref)
         for k in ("supply_current_a", "vcc_current_a", "vce_max_v"):
             r[k].append(op[k])

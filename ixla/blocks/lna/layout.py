@@ -3,18 +3,30 @@
 The device list is ixla.blocks.lna.netlist's (the same source as the LNA's SPICE and CDL), so the
 layout follows the circuit's parameters.  Floorplan (y up):
 
-    row A   MIM capacitors (cmim leaves), pins hanging below them on Metal3
-    channel one horizontal Metal4 track per net (wide for GND, the emitter/input nets)
-    row B   HBT arrays (rotated so E faces the channel), poly resistors, nmos mirror,
-            tops aligned under the channel
+    row A   MIM capacitors (cmim leaves), pins hanging below them on Metal3; in the same
+            band the antenna diodes (one column, over Q1's emitter drop, under a capacitor
+            whose lower plate is the substrate's net) and the decoupling's series resistor
+            (right of the capacitors)
+    channel one horizontal Metal4 track per net (wide for the grounds, the emitter/input nets)
+    row B   HBT arrays (rotated so E faces the channel), poly resistors, nmos mirror, tops
+            aligned under the channel; the supply decoupling capacitor (CAP_OVER_B) lies over
+            its right end (the bias blocks) and the channel's lowest tracks, on Metal5 and up
 
 Every row-B pin drops to its net's track on a vertical Metal3 line (Via3 where it lands), every
 capacitor pin on a Metal5 line (Via4), so the two rows never cross each other; Metal3 is
 free over the resistors and the mirror, and the arrays' C/B/E leave at their top edge, so
 the lines never cross a device's own Metal3.  Q1's emitter line is as wide as its emitter
-bus and lands on the GND track next to the array; the input (IN) track is the second.
-The substrate is tied through the mirror's p-tap (GND) and the arrays' own ring meshes.
-Pins IN, OUT, VCC, GND, IREF are Metal4 labels on their tracks.
+bus and lands on the first track next to the array (GND, or GNDRF with split grounds); the
+input (IN) track is the second.  The substrate is tied through the mirror's p-tap and the
+arrays' own ring meshes to the substrate's net (GND, or GNDB with split grounds: then GNDRF
+touches no p-tap).  The antenna diodes (ixla.layout.diode leaves: dantenna with its p-tap,
+dpantenna with its n-tap, a series chain of dpantennas as one string leaf) lie along x, one
+under the other in a column; each net of the column has its own x slot across it, where every
+stripe of that net is stacked up to Metal3 and its drop comes down over the stripes below,
+past row A's tabs, to its track.  The column uses Activ to Metal3 only and row A's capacitors
+Metal5 and up, so it takes no width or height of its own.
+Pins (netlist.pins: IN, OUT, VCC, GND, IREF, or GNDRF and GNDB for GND) are Metal4 labels on
+their tracks.
 
     python -m ixla.blocks.lna.layout [N] OUTDIR   ->  OUTDIR/lna_n<N>.gds, lna_n<N>_layout.cdl
     (the chosen design's values from ixla/blocks/lna/design.yaml; N defaults to the design's)
@@ -28,18 +40,20 @@ import klayout.db as db
 from ixla.blocks.lna import netlist as nl
 from ixla.blocks.array import layout as array
 from ixla.layout import capacitor, nmos_mirror, resistor, route, tech
-from ixla.layout.leafkit import new_layout, snap, um
+from ixla.layout.leafkit import new_layout, rules, snap, um
 
 GAP = 2.5            # between row-B blocks: room for an escape line
 CAP_GAP = 3.0        # between capacitors
 TRACK_SPACE = 0.6
-TRACK_W = {"GND": 3.0, "IN": 2.0, "x1": 2.0, "col": 2.0, "VCC": 2.0, "vcas": 2.0}
-TRACK_ORDER = ["GND", "IN", "x1", "col", "VCC", "vcas", "fb", "OUT", "IREF", "nr", "br1",
-               "dm2", "nb", "bref"]
+TRACK_W = {"GND": 3.0, "GNDRF": 3.0, "GNDB": 3.0, "IN": 2.0, "x1": 2.0, "col": 2.0, "VCC": 2.0,
+           "vcas": 2.0}
+# GND, or with split grounds GNDRF (Q1's emitters) first; GNDB (every other return) after IN
+TRACK_ORDER = ["GND", "GNDRF", "IN", "GNDB", "x1", "col", "VCC", "cdx", "vcas", "fb", "OUT", "IREF",
+               "nr", "br1", "dm2", "nb", "bref"]
 V_MIN = 0.3          # narrowest Metal3 drop (one Via3 with its enclosures fits in 0.29)
 V_SPACE = 0.3        # least clearance between drops of different nets
 # a pin sits on its track right above this block's drop (else at the track's left end)
-PIN_AT = {"GND": ("Q1", "E")}
+PIN_AT = {"GND": ("Q1", "E"), "GNDRF": ("Q1", "E")}
 # a pin landed on an array's base bus instead of a track: the bus is widened outside the array
 # by BUS_EXT µm and stacked Metal2+Metal3+Metal4 over its whole length (via arrays), its Metal3
 # drop to the track is as wide, and the pin is the Metal4 plate at the bus's middle.  Then no
@@ -60,6 +74,18 @@ ORIENT = {"Q1": "flip", "Q2": "rot180"}
 CAP_ORDER = ["IN", "vcas", "col", "nb"]
 # a resistor at least this wide (µm) is placed on its side (turned 270°, terminal a left, b right)
 RES_LIE_W = 6.0
+# the diode column: space between two leaves (µm; NW.b1 when both hold an n-well), and how far
+# the net slots keep from the stripes' ends (the string's Metal1 straps are there)
+DIO_GAP = 0.6
+DIO_SLOT_END = 1.4
+# capacitors laid over row B instead of in row A (device names): the supply decoupling, whose
+# lower plate is the substrate's net.  Its Metal5 plate covers the right end of row B (the bias
+# blocks) and the channel up to the top of that net's track, where Via4s tie it down; its
+# upper plate leaves on a TopMetal1 line up to the resistor in series with it (beside row A),
+# or down onto a Metal5 island over its net's track when there is none
+CAP_OVER_B = ("CDEC",)
+OVER_TM1_W = 2.5     # TopMetal1 line out of the upper plate (TM1.a 1.64)
+OVER_ISLAND = 2.0    # Metal5 island (TopVia1 landing) above the series resistor's pin
 
 
 def _u(v) -> float:
@@ -92,7 +118,9 @@ def cell_pins(cell) -> dict:
 
 
 class Block:
-    """A placed leaf: cell, transformation, and which LNA net each of its pins carries."""
+    """A placed leaf: cell, transformation, and which LNA net each of its pins carries.
+    `column` (the diodes): blocks of one column are stacked at one x; `slots` {net: (x1, x2)}
+    is where each net of the column rises."""
 
     def __init__(self, cell, conns: dict, orient: str | None = None):
         if orient not in (None, "rot180", "flip", "rot270"):
@@ -100,6 +128,7 @@ class Block:
         self.cell, self.conns, self.orient = cell, conns, orient
         self.trans = db.Trans()
         self.pins = cell_pins(cell)
+        self.column, self.slots = None, {}
 
     def size(self):
         b = self.cell.bbox()
@@ -125,6 +154,15 @@ class Block:
         b = db.Box(um(x1), um(y1), um(x2), um(y2)).transformed(self.trans)
         d = tech.DBU
         return m, (b.left * d, b.bottom * d, b.right * d, b.top * d)
+
+
+class OverCap:
+    """A capacitor laid over row B: its device, its plates cell (capacitor.plates) and the
+    block of the resistor in series with its upper plate (None when there is none)."""
+
+    def __init__(self, dev, cell, feed):
+        self.dev, self.cell, self.feed = dev, cell, feed
+        self.trans = db.Trans()
 
 
 def _group(devs):
@@ -167,8 +205,21 @@ def _blocks(p, ly):
         if len(r) == 1:
             base_res[k] = r[0]
     paired = {d.name for d in base_res.values()}
+    # capacitors laid over row B (CAP_OVER_B), and the resistor in series with each one's upper
+    # plate (its node touching nothing else and no pin): that resistor goes beside row A
+    over = [d for d in others if d.kind == "cap" and d.name in CAP_OVER_B
+            and int(d.params.get("m", 1)) == 1]
+    feeds = {}
+    for d in over:
+        top_n = d.nodes[0]
+        users = [x for x in devs if top_n in x.nodes]
+        r = [x for x in users if x is not d]
+        if len(r) == 1 and r[0].kind == "res" and top_n in r[0].nodes[:2] \
+                and top_n not in nl.pins(p):
+            feeds[d.name] = r[0]
+    fed = {r.name for r in feeds.values()}
     for d in others:
-        if d.kind == "res" and d.name not in paired:
+        if d.kind == "res" and d.name not in paired and d.name not in fed:
             row_b.append(res(d))
     mos = [d for d in others if d.kind == "nmos"]
     if len(mos) != 2:
@@ -189,17 +240,128 @@ def _blocks(p, ly):
         c, b, e, _ = units[0].nodes
         row_b.append(Block(array.hbt_array(len(units), layout=ly), {"C": c, "B": b, "E": e},
                            orient="rot180"))
-    kinds = {d.kind for d in others} - {"res", "nmos", "cap"}
+    # the antenna diodes: one column in row A's band, over Q1's emitter drop (placed by
+    # _place_column_in_band once the drops are known)
+    column = _diode_column([d for d in others if d.kind == "dio"], devs, nl.pins(p), ly)
+    kinds = {d.kind for d in others} - {"res", "nmos", "cap", "dio"}
     if kinds:
         raise ValueError(f"no placement for device kinds {sorted(kinds)}")
     def cap_rank(d):
         hit = [CAP_ORDER.index(x) for x in d.nodes[:2] if x in CAP_ORDER]
         return min(hit) if hit else len(CAP_ORDER)
-    for d in sorted((d for d in others if d.kind == "cap"), key=cap_rank):
+    for d in sorted((d for d in others if d.kind == "cap" and d not in over), key=cap_rank):
         cell = capacitor.capacitor(_u(d.params["w"]), _u(d.params["l"]), layout=ly)
         for _ in range(int(d.params.get("m", 1))):      # m equal squares side by side
             row_a.append(Block(cell, {"top": d.nodes[0], "bot": d.nodes[1]}))
-    return row_b, row_a
+    if over:
+        # the input's resistors right after the arrays: the input's track then ends before the
+        # plate over row B, and no input line runs under it
+        q_in = arrays["Q1"][0].nodes[1]
+        arr = [b for b in row_b if getattr(b, "name", None) in ("Q1", "Q2")]
+        rest = [b for b in row_b if b not in arr]
+        row_b[:] = arr + [b for b in rest if q_in in b.conns.values()] + \
+            [b for b in rest if q_in not in b.conns.values()]
+    overs = []
+    for d in over:
+        cell = capacitor.plates(_u(d.params["w"]), _u(d.params["l"]), layout=ly)
+        feed = feeds.get(d.name)
+        fblk = None
+        if feed is not None:
+            fblk = res(feed)
+            side = "a" if feed.nodes[0] == d.nodes[0] else "b"
+            if fblk.orient is not None:
+                raise ValueError(f"R{feed.name}: a series resistor of an over-row-B capacitor "
+                                 "must stand upright")
+            # the capacitor's terminal at the resistor's top (pin b is the upright leaf's top)
+            fblk.orient = "rot180" if side == "a" else None
+            fblk.cap_pin, fblk.track_pin = side, ("b" if side == "a" else "a")
+        overs.append(OverCap(d, cell, fblk))
+    return row_b, row_a, column, overs
+
+
+def _diode_column(dios, devs, pins, ly) -> list:
+    """The antenna diodes as row-B blocks of one column, in device order: a dantenna leaf
+    (pins c, a) or a dpantenna leaf (a, c) each, except a series chain of dpantennas whose
+    inner nodes touch no other device and no pin: one string leaf (a: the first anode, c: the
+    last cathode)."""
+    if not dios:
+        return []
+    from collections import Counter
+    from ixla.layout import diode
+    for d in dios:
+        if d.model not in ("dantenna", "dpantenna"):
+            raise ValueError(f"D{d.name}: no leaf for diode model {d.model}")
+    use = Counter(n for d in devs for n in d.nodes)
+    dp = [d for d in dios if d.model == "dpantenna"]
+    nxt = {}
+    for x in dp:
+        for y in dp:
+            k = x.nodes[1]
+            if x is not y and y.nodes[0] == k and use[k] == 2 and k not in pins:
+                nxt[x.name] = y
+    inner = {y.name for y in nxt.values()}
+    blocks, col = [], object()
+    for d in dios:
+        if d.name in inner:
+            continue
+        w, l = _u(d.params["w"]), _u(d.params["l"])
+        chain = [d]
+        while chain[-1].name in nxt:
+            chain.append(nxt[chain[-1].name])
+        if any(_u(c.params["w"]) != w or _u(c.params["l"]) != l for c in chain):
+            raise ValueError(f"diode string D{d.name}: its diodes differ in size")
+        if d.model == "dantenna":
+            cell = diode.dantenna(w, l, layout=ly)
+        elif len(chain) == 1:
+            cell = diode.dpantenna(w, l, layout=ly)
+        else:
+            cell = diode.dpantenna_string(len(chain), w, l, layout=ly)
+        blk = Block(cell, {"a": d.nodes[0], "c": chain[-1].nodes[1]})
+        blk.column, blk.width = col, w
+        blocks.append(blk)
+    return blocks
+
+
+def _place_column(col: list, x: float, y_top: float = 0.0, slot_span=None,
+                  measure: bool = False) -> float:
+    """Stack the column's leaves from y_top down (junctions' left ends aligned) with its left
+    edge at x; give every leaf the column's net slots, spread over the junctions less
+    DIO_SLOT_END at each end, or over `slot_span` (x1, x2) within that.  Returns its right
+    edge (measure=True: its height, nothing placed)."""
+    d = tech.DBU
+    left = max(-b.cell.bbox().left * d for b in col)
+    x0 = snap(x + left)
+    y, prev = y_top, None
+    for blk in col:
+        b = blk.cell.bbox()
+        wells = prev is not None and all(_has_nwell(c) for c in (prev, blk.cell))
+        y = snap(y - (0.0 if prev is None else tech.rule("NW_b1") if wells else DIO_GAP))
+        if not measure:
+            blk.trans = db.Trans(um(x0), um(y) - b.top)
+        y, prev = snap(y - b.height() * d), blk.cell
+    if measure:
+        return snap(y_top - y)
+    nets = []
+    for blk in col:
+        nets += [n for n in blk.conns.values() if n not in nets]
+    w = min(blk.width for blk in col)
+    s1, s2 = x0 + DIO_SLOT_END, x0 + w - DIO_SLOT_END
+    if slot_span is not None:
+        s1, s2 = max(s1, slot_span[0]), min(s2, slot_span[1])
+    pitch = (s2 - s1) / len(nets)
+    sw = snap(min(1.5, pitch - V_SPACE - 0.2))
+    if sw < V_MIN:
+        raise RuntimeError(f"diode column: {len(nets)} nets do not fit across {s2 - s1:g} µm")
+    slots = {n: (snap(s1 + (i + 0.5) * pitch - sw / 2),
+                 snap(s1 + (i + 0.5) * pitch + sw / 2)) for i, n in enumerate(nets)}
+    for blk in col:
+        blk.slots = slots
+    return max(blk.bbox()[2] for blk in col)
+
+
+def _has_nwell(cell) -> bool:
+    li = cell.layout().find_layer(*tech.layer("NWell"))
+    return li is not None and not cell.bbox_per_layer(li).empty()
 
 
 def _on_right(blk: Block, x1: float, x2: float) -> bool:
@@ -289,6 +451,12 @@ def _access(top, blk: Block, name: str, drops: list):
     if blk.cell.name.startswith("cmim"):
         drops.append(Drop(net, x1, x2, y1, "Metal5"))   # down from the Metal5 of the tab
         return
+    if blk.cell.name.startswith("esd_"):
+        # a diode stripe (Metal1 along the junction): up to Metal3 at its net's slot
+        sx1, sx2 = blk.slots[net]
+        route.via_stack(top, metal, "Metal3", sx1, y1, sx2, y2)
+        drops.append(Drop(net, sx1, sx2, y1))
+        return
     raise RuntimeError(f"no access rule for {blk.cell.name}.{name}")
 
 
@@ -310,22 +478,38 @@ def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, block: str = "lna", **
     ly = layout or new_layout()
     name = nl.cell_name(n, block)
     top = ly.create_cell(name)
-    row_b, row_a = _blocks(p, ly)
+    row_b, row_a, column, overs = _blocks(p, ly)
+    feeds = [o.feed for o in overs if o.feed is not None]
 
     x = 2.0
+    placed = set()
     for blk in row_b:
+        if blk.column is not None:
+            if id(blk.column) not in placed:
+                placed.add(id(blk.column))
+                x = _place_column([b for b in row_b if b.column is blk.column], x) + GAP
+            continue
         blk.place(x, 0.0, "top")
         left, right = _bus_ext(blk)
         if left:
             blk.place(x + left, 0.0, "top")
         x = blk.bbox()[2] + right + GAP
 
+    def track_nets(blk):
+        if blk in feeds:                        # only its far end lands on a track
+            return [blk.conns[blk.track_pin]]
+        return list(blk.conns.values())
+
     nets = [t for t in TRACK_ORDER]
-    for blk in row_b + row_a:
-        for net in blk.conns.values():
+    for blk in row_b + row_a + column + feeds:
+        for net in track_nets(blk):
             if net not in nets:
                 nets.append(net)
-    used = {net for blk in row_b + row_a for net in blk.conns.values()}
+    used = {net for blk in row_b + row_a + column + feeds for net in track_nets(blk)}
+    for o in overs:
+        used.add(o.dev.nodes[1])
+        if o.feed is None:
+            used.add(o.dev.nodes[0])
     tracks, y = {}, 2.0
     for net in nets:
         if net in used:
@@ -342,15 +526,32 @@ def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, block: str = "lna", **
         top.insert(db.CellInstArray(blk.cell.cell_index(), blk.trans))
 
     drops = []
-    for blk in row_b + row_a:
-        for pname in blk.pins:
-            k = len(drops)
-            _access(top, blk, pname, drops)
-            for dr in drops[k:]:
-                dr.src = (getattr(blk, "name", blk.cell.name), pname)
-    for dr in drops:
-        t0, t1 = tracks[dr.net]
-        dr.y_t = t1 if dr.y < t0 else t0
+
+    def access(blks):
+        for blk in blks:
+            for pname in blk.pins:
+                k = len(drops)
+                _access(top, blk, pname, drops)
+                for dr in drops[k:]:
+                    dr.src = (getattr(blk, "name", blk.cell.name), pname)
+        for dr in drops:
+            t0, t1 = tracks[dr.net]
+            dr.y_t = t1 if dr.y < t0 else t0
+
+    access(row_b + row_a)
+    x_hi = max(blk.bbox()[2] for blk in row_b + row_a)
+    if column:
+        _place_column_in_band(column, drops, tracks, row_a, y_a, 2.0, x_hi,
+                              quiet={substrate_net(p), "VCC"})
+        for blk in column:
+            top.insert(db.CellInstArray(blk.cell.cell_index(), blk.trans))
+        access(column)
+    q_in = next(blk.conns["B"] for blk in row_b if getattr(blk, "name", None) == "Q1")
+    for o in overs:
+        _place_over(top, o, row_b, row_a, tracks, drops, y_a, q_in)
+        for dr in drops:
+            t0, t1 = tracks[dr.net]
+            dr.y_t = t1 if dr.y < t0 else t0
     _check_drops(drops)
 
     span = {}
@@ -364,7 +565,7 @@ def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, block: str = "lna", **
     for net, (t0, t1) in tracks.items():
         lo, hi = span[net]
         route.box(top, "Metal4", lo, t0, hi, t1)
-        if net in nl.PINS and net not in PIN_ON_BUS:
+        if net in nl.pins(p) and net not in PIN_ON_BUS:
             at = [dr for dr in drops if dr.net == net and dr.src == PIN_AT.get(net)]
             if at:                              # the pin right above that drop
                 cx = (at[0].x1 + at[0].x2) / 2
@@ -379,9 +580,126 @@ def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, block: str = "lna", **
     return top
 
 
+def _place_column_in_band(col, drops, tracks, row_a, y_a, x_lo, x_hi, quiet):
+    """Put the diode column in row A's band (its bottom at y_a), where the drops of its nets
+    can come down to their tracks: over no row-B drop that rises past the lowest of those
+    tracks (Q1's emitter drop, on the first track, is below them all) and clear of row A's
+    Metal3 tabs.  Of the x spans that hold the net slots, the first one under capacitors whose
+    lower plate (Metal5, the nearer one) is a net of `quiet` (the substrate's, the supply) is
+    taken, else the first: no signal plate over the diodes' lines."""
+    nets = []
+    for blk in col:
+        nets += [n for n in blk.conns.values() if n not in nets]
+    w = min(blk.width for blk in col)
+    obst = []
+    for dr in drops:
+        if dr.metal != "Metal3":
+            continue
+        y_hi = max(dr.y, dr.y_t)
+        if any(dr.net != n and y_hi > tracks[n][0] - V_SPACE for n in nets):
+            obst.append((dr.x1 - V_SPACE, dr.x2 + V_SPACE))
+    for blk in row_a:
+        for pname in blk.pins:
+            m, (x1, _, x2, _) = blk.pin(pname)
+            if m == "Metal3":
+                obst.append((x1 - V_SPACE, x2 + V_SPACE))
+    obst.sort()
+    gaps, x = [], x_lo
+    for a, b in obst:
+        if a > x:
+            gaps.append((x, a))
+        x = max(x, b)
+    if x < x_hi:
+        gaps.append((x, x_hi))
+    need = len(nets) * (V_MIN + V_SPACE + 0.2)
+    d = tech.DBU
+    left = max(-b.cell.bbox().left * d for b in col)
+    right = max(b.cell.bbox().right * d for b in col)
+    cands = []
+    for a, b in gaps:
+        if b - a < need - 1e-9:
+            continue
+        x0 = snap(a - DIO_SLOT_END)             # the junctions' left ends
+        if x0 - left < x_lo - 1e-9 or x0 + right > x_hi + 1e-9:
+            continue
+        s_hi = min(b, x0 + w - DIO_SLOT_END)
+        cx1, cx2 = x0 - left, x0 + right
+        plates = [blk.conns["bot"] for blk in row_a if "bot" in blk.conns
+                  and blk.bbox()[0] < cx2 and cx1 < blk.bbox()[2]]
+        cands.append((all(n in quiet for n in plates), x0 - left, (snap(a), snap(s_hi))))
+    if not cands:
+        raise RuntimeError("diode column: no span in row A's band where its nets reach their tracks")
+    best = next((c for c in cands if c[0]), cands[0])
+    height = _place_column(col, best[1], 0.0, best[2], measure=True)
+    _place_column(col, best[1], snap(y_a + height), best[2])
+
+
+def _place_over(top, o, row_b, row_a, tracks, drops, y_a, q_in):
+    """Lay capacitor `o` (an OverCap) over the right end of row B: its Metal5 lower plate's top
+    edge on the top of its net's track (Via4s there), clear of the input net's lines (its
+    drops end left of the plate); its upper plate on a TopMetal1 line up to the series
+    resistor placed right of row A (TopVia1 onto a Metal5 island on that resistor's pin,
+    its other pin on a Metal5 drop to its track), or onto a Metal5 island over the upper
+    plate's own track."""
+    ly, d = top.layout(), tech.DBU
+    m5 = o.cell.bbox_per_layer(ly.layer(*tech.layer("Metal5")))
+    bot_n, top_n = o.dev.nodes[1], o.dev.nodes[0]
+    t0, t1 = tracks[bot_n]
+    x_r = max(blk.bbox()[2] for blk in row_b)
+    x_in = max((dr.x2 for dr in drops if dr.net == q_in), default=0.0) + 3 * V_SPACE
+    pw = m5.width() * d
+    px1 = snap(max(x_r - pw, x_in))
+    o.trans = db.Trans(um(px1) - m5.left, um(t1) - m5.top)
+    top.insert(db.CellInstArray(o.cell.cell_index(), o.trans))
+    pb = m5.transformed(o.trans)
+    px1, py1, px2, py2 = pb.left * d, pb.bottom * d, pb.right * d, pb.top * d
+    mim = o.cell.bbox_per_layer(ly.layer(*tech.layer("MIM"))).transformed(o.trans)
+    mx1, my1, mx2, my2 = mim.left * d, mim.bottom * d, mim.right * d, mim.top * d
+    e = rules()["Mim_c"]
+    # the lower plate onto its track: Via4s along the plate's top edge, in pieces between the
+    # Metal5 drops of row A's capacitors that land on the same track (their own Via4s)
+    cuts = sorted((dr.x1 - 2 * V_SPACE, dr.x2 + 2 * V_SPACE) for dr in drops
+                  if dr.net == bot_n and dr.metal == "Metal5" and dr.x1 < px2 and px1 < dr.x2)
+    x, pieces = px1 + e, []
+    for a, b in cuts + [(px2 - e, px2 - e)]:
+        if a - x >= 1.0:
+            pieces.append((x, a))
+        x = max(x, b)
+    for a, b in pieces:
+        drops.append(Drop(bot_n, a, b, t0 - 1.0, "Metal5"))
+        drops[-1].src = (o.dev.name, "bot")
+    enc = rules()["TV1_d"]
+    if o.feed is not None:
+        f = o.feed
+        f.place(max(blk.bbox()[2] for blk in row_a) + CAP_GAP, y_a, "bottom")
+        top.insert(db.CellInstArray(f.cell.cell_index(), f.trans))
+        m, (x1, y1, x2, y2) = f.pin(f.track_pin)
+        st = route.via_stack(top, m, "Metal5", x1, y1, x2, y2)
+        drops.append(Drop(f.conns[f.track_pin], st[0], st[2], st[1], "Metal5"))
+        drops[-1].src = (f.cell.name, f.track_pin)
+        m, (x1, y1, x2, y2) = f.pin(f.cap_pin)
+        st = route.via_stack(top, m, "Metal5", x1, y1, x2, y2)
+        isl = route.box(top, "Metal5", st[0], st[1], st[2], st[3] + OVER_ISLAND)
+        if not (mx1 + 1.0 <= isl[0] and isl[2] <= mx2 - 1.0):
+            raise RuntimeError(f"{o.dev.name}: the series resistor R{f.cell.name} is not over the "
+                               "capacitor's span")
+        route.via_array(top, "TopVia1", *isl, enc=enc)
+        route.box(top, "TopMetal1", isl[0], my2 - 2.0, isl[2], isl[3])
+        return
+    # no series resistor: the upper plate straight onto its own track
+    u0, u1 = tracks[top_n]
+    rx2 = snap(mx2 - 1.0)
+    rx1 = snap(rx2 - max(OVER_TM1_W, route.min_width("TopMetal1")))
+    drops.append(Drop(top_n, rx1, rx2, u1 + 1.0, "Metal5"))
+    drops[-1].src = (o.dev.name, "top")
+    route.via_array(top, "TopVia1", rx1, u0, rx2, u1 + 1.0, enc=enc)
+    route.box(top, "TopMetal1", rx1, my2 - 2.0, rx2, u1 + 1.0)
+
+
 def _substrate_tie(top, row_b):
-    """A p-tap strip under the whole of row B, tied on Metal1 to the mirror's tap (GND) and
-    to each HBT array's ring mesh, so the substrate is held at GND by metal everywhere."""
+    """A p-tap strip under the whole of row B, tied on Metal1 to the mirror's tap (the
+    substrate's net: GND, or GNDB with split grounds) and to each HBT array's ring mesh, so the
+    substrate is held at that net by metal everywhere."""
     y_low = min(blk.bbox()[1] for blk in row_b)
     x_lo = min(blk.bbox()[0] for blk in row_b)
     x_hi = max(blk.bbox()[2] for blk in row_b)
@@ -403,7 +721,7 @@ def _substrate_tie(top, row_b):
 
 def _strip_child_labels(top):
     """Remove the leaves' own pin labels and pin shapes inside the LNA: the LVS deck would
-    promote them to extra top-level ports.  Only the LNA's five pins stay.  The kit's own
+    promote them to extra top-level ports.  Only the LNA's pins stay.  The kit's own
     device cells keep theirs: the DRC deck recognises an npn13G2 by its Metal2 pin "E"."""
     ly = top.layout()
     purposes = [(tech.layer(m, "text"), tech.layer(m, "pin")) for m in route.METALS]
@@ -418,10 +736,18 @@ def _strip_child_labels(top):
                     c.shapes(li).clear()
 
 
+def substrate_net(p) -> str:
+    """The pin the layout ties the substrate to through its p-taps: GNDB with split grounds,
+    else GND."""
+    return "GNDB" if p.split_gnd else "GND"
+
+
 def layout_cdl(n: int = 8, ic: float = 6e-3, **kw) -> str:
-    """The LNA's CDL as LVS compares it with this layout: ixla.blocks.lna.netlist's CDL, with the
-    HBT substrate terminal on GND (the layout ties the substrate to GND through p-taps)."""
-    return nl.lna_cdl(n, ic, **kw).replace(" sub! ", " GND ")
+    """The LNA's CDL as LVS compares it with this layout: ixla.blocks.lna.netlist's CDL, with any
+    global substrate terminal (sub!) on the cell's substrate pin (GND, or GNDB with split
+    grounds: the layout ties the substrate to it through p-taps)."""
+    p = nl.LnaParams(n=n, ic=ic, **{k: v for k, v in kw.items() if k != "block"})
+    return nl.lna_cdl(n, ic, **kw).replace(" sub! ", f" {substrate_net(p)} ")
 
 
 def area_um2(cell) -> float:

@@ -51,8 +51,8 @@ def cell_twoport(params: LnaParams, vcc: float, corners=None, npts: int = 21, ta
     for cn in corners:
         c = sp_["corners"][cn]
         calls.append(("sp_lna.cir", f"{chip.block}_{tag}_{cn}_twoport",
-                      dict(netlist=net.resolve(), cell=name, corner=lb.corner_block(c),
-                           temp=c["temp"], vcc=round(vcc * c["supply"], 4), iref=params.iref,
+                      dict(netlist=net.resolve(), cell=name, corner=lb.corner_block(c), **lb.dut(params, name, chip.design),
+                           temp=c["temp"], vcc=round(vcc * c["supply"], 4), iref=lb._iref(params, c),
                            match=lb.DC_BLOCK, fstart=band[0], fstop=band[1], npts=npts, sweep="lin")))
     return {cn: s.data("sp") for cn, s in zip(corners, run_many(calls))}
 

@@ -311,6 +311,7 @@ def validate_spice(kinds, values, parts: dict, npts: int = 11, tag: str = "match
                    **{k: v for k, v in params.__dict__.items() if k not in ("n", "ic")})
     band = [float(x) for x in chip.spec["band_hz"]]
     common = dict(netlist=net.resolve(), cell=cell_name(params.n), corner=lb.corner_block(c), temp=c["temp"],
+                  **lb.dut(params, cell_name(params.n), dsg),
                   vcc=round(dsg["vcc"] * c["supply"], 4), iref=lb._iref(params, c), match=lossy_match_netlist(kinds, values, r),
                   fstart=band[0], fstop=band[1], npts=npts)
     sp, nz = run_many([("sp_lna.cir", f"{tag}_sp", dict(common, sweep="lin")),

@@ -61,7 +61,7 @@ class Device:
 
     def cdl(self) -> str:
         p = " ".join(f"{k}={v}" for k, v in self.params.items())
-        letter = {"npn": "Q", "nmos": "M", "res": "R", "cap": "C"}[self.kind]
+        letter = {"npn": "Q", "nmos": "M", "res": "R", "cap": "C", "dio": "D"}[self.kind]
         nodes = list(self.nodes)      # HBT substrate on GND: the layout's substrate is the GND net
         return f"{letter}{self.name} {' '.join(nodes)} {self.model} {p}"
 
@@ -76,15 +76,15 @@ def resistor(name: str, a: str, b: str, r: float, model: str = "rppd", w: float 
 
 
 def resistor_chain(name: str, a: str, b: str, r: float, model: str = "rhigh", w: float = 1e-6,
-                   lmax: float = 60e-6) -> list[Device]:
+                   lmax: float = 60e-6, sub: str = "GND") -> list[Device]:
     """Resistor r from a to b as k equal series pieces, each at most lmax long (the layout stands
     resistors upright in the device row: a long bias resistor would set the cell's height)."""
     l = (r - 2 * RZ[model] / w) * w / RSH[model]
     k = max(1, math.ceil(l / lmax))
     if k == 1:
-        return [resistor(name, a, b, r, model, w)]
+        return [resistor(name, a, b, r, model, w, sub)]
     nodes = [a] + [f"{b}_{i}" for i in range(1, k)] + [b]
-    return [resistor(f"{name}{chr(ord('a') + i)}", nodes[i], nodes[i + 1], r / k, model, w) for i in range(k)]
+    return [resistor(f"{name}{chr(ord('a') + i)}", nodes[i], nodes[i + 1], r / k, model, w, sub) for i in range(k)]
 
 
 def capacitor(name: str, a: str, b: str, c: float) -> Device:
@@ -100,8 +100,24 @@ def hbt_array(name: str, n: int, c: str, b: str, e: str, sub: str = "GND") -> li
                    {"le": "0.9u", "we": "0.07u", "Nx": 1}) for i in range(n)]
 
 
+def diode(name: str, anode: str, cathode: str, model: str, w: float, l: float) -> Device:
+    """Kit antenna diode: dantenna (n+ in the substrate: the anode is the substrate's net) or
+    dpantenna (p+ in an n-well: the cathode is the well's net), w x l of junction."""
+    if model not in ("dantenna", "dpantenna"):
+        raise ValueError(f"{name}: diode model {model!r} is not dantenna or dpantenna")
+    return Device(name, "dio", (anode, cathode), model, {"w": _um(w), "l": _um(l)})
+
+
 def nmos(name: str, d: str, g: str, s: str, b: str, w: float, l: float, ng: int = 1) -> Device:
     return Device(name, "nmos", (d, g, s, b), "sg13_lv_nmos", {"w": _um(w), "l": _um(l), "ng": ng})
+
+
+FLAGS = ("res_self_heating", "split_gnd", "esd")
+OPTIONAL_ZERO = ("rbref", "iref_a", "cdec", "rdec", "rcasb")      # 0: the element is left out
+# ESD diodes (docs/lna_design.md, ESD): a junction of ESD_W x ESD_L um, perimeter 30 um for the
+# 1 kV HBM target (0.67 A) at the kit's 2 kV reference of 1.33 A per 58 um of junction perimeter
+ESD_W, ESD_L = 14.0e-6, 1.0e-6
+CLAMP_STAGES = 6           # forward p+/n-well diodes VCC -> GNDB: 0.46 V each at 1.1 x VCC
 
 
 @dataclass
@@ -131,6 +147,13 @@ class LnaParams:
     # the kit's electrothermal resistor model (sw_et=1 on every rppd/rhigh/rsil, SPICE only:
     # LVS compares w, l, m); the HBTs' self-heating is on by the kit's default (selft=1)
     res_self_heating: bool = False
+    # tape-out form (docs/lna_design.md, package, grounds, decoupling and ESD): the input array's
+    # emitters on their own ground pin GNDRF, every other return and the substrate on GNDB
+    split_gnd: bool = False
+    esd: bool = False          # kit antenna diodes on IN, OUT, IREF, between the grounds, VCC clamp string
+    cdec: float = 0.0          # F, VCC-GNDB decoupling (cmim; 0: none)
+    rdec: float = 0.0          # ohm, in series with cdec (damping; 0: none)
+    rcasb: float = 0.0         # ohm, in series with the cascode base (stability; 0: none)
 
     def __post_init__(self):
         from ixla.blocks.array.layout import MAX_N
@@ -138,13 +161,18 @@ class LnaParams:
             v = getattr(self, k)
             if isinstance(v, bool) or not isinstance(v, int) or not 1 <= v <= MAX_N:
                 raise ValueError(f"LNA parameter {k} must be an integer 1..{MAX_N}, got {v!r}")
-        if not isinstance(self.res_self_heating, bool):
-            raise ValueError(f"LNA parameter res_self_heating must be true or false, got {self.res_self_heating!r}")
+        for k in FLAGS:
+            if not isinstance(getattr(self, k), bool):
+                raise ValueError(f"LNA parameter {k} must be true or false, got {getattr(self, k)!r}")
+        if self.esd and not self.split_gnd:
+            raise ValueError("LNA parameter esd needs split_gnd (the diodes' returns are GNDRF and GNDB)")
+        if self.rdec and not self.cdec:
+            raise ValueError("LNA parameter rdec needs cdec (it damps the decoupling capacitor)")
         for k, v in vars(self).items():
-            if k in ("res_self_heating",):
+            if k in FLAGS:
                 continue
             if k not in ("n", "nc", "ngm") and (not isinstance(v, (int, float)) or not v >= 0
-                                                 or (v == 0 and k not in ("rbref", "iref_a"))):
+                                                 or (v == 0 and k not in OPTIONAL_ZERO)):
                 raise ValueError(f"LNA parameter {k} must be a positive number, got {v!r}")
 
     @property
@@ -157,27 +185,52 @@ class LnaParams:
 
 
 def devices(p: LnaParams) -> list[Device]:
+    g = "GNDB" if p.split_gnd else "GND"            # bias, feedback and substrate returns
+    grf = "GNDRF" if p.split_gnd else "GND"         # the input array's emitters
+    vb = "vcasb" if p.rcasb else "vcas"             # the cascode's base behind rcasb
     d = []
-    d += hbt_array("Q1", p.n, "x1", "IN", "GND")
-    d += hbt_array("Q2", p.nc, "col", "vcas", "x1")
-    d.append(resistor("RC", "VCC", "col", p.rc, w=p.wrc))
-    d.append(resistor("RF", "col", "fb", p.rf, w=2e-6))
+    d += hbt_array("Q1", p.n, "x1", "IN", grf, sub=g)
+    d += hbt_array("Q2", p.nc, "col", vb, "x1", sub=g)
+    if p.rcasb:
+        d.append(resistor("RCB", "vcas", vb, p.rcasb, model="rsil", w=1e-6, sub=g))
+    d.append(resistor("RC", "VCC", "col", p.rc, w=p.wrc, sub=g))
+    d.append(resistor("RF", "col", "fb", p.rf, w=2e-6, sub=g))
     d.append(capacitor("CF", "fb", "IN", p.cf))
     d.append(capacitor("COUT", "col", "OUT", p.cout))
-    d.append(resistor("ROUT", "OUT", "GND", p.rout))
-    d.append(resistor("RD1", "VCC", "vcas", p.rd1))
-    d.append(resistor("RD2", "vcas", "GND", p.rd2))
-    d.append(capacitor("CD", "vcas", "GND", p.cd))
+    d.append(resistor("ROUT", "OUT", g, p.rout, sub=g))
+    d.append(resistor("RD1", "VCC", "vcas", p.rd1, sub=g))
+    d.append(resistor("RD2", "vcas", g, p.rd2, sub=g))
+    d.append(capacitor("CD", "vcas", g, p.cd))
     # bias: stacked nmos mirror + HBT diodes
-    d.append(nmos("N1", "IREF", "IREF", "nr", "GND", p.wm, p.lm, p.ngm))
-    d += resistor_chain("RBR1", "nr", "br1", p.rbr, w=p.wrh)
-    d += hbt_array("QR1", 1, "nr", "br1", "GND")
-    d.append(resistor("RM2", "VCC", "dm2", p.rm2))
-    d.append(nmos("N2", "dm2", "IREF", "nb", "GND", p.wm, p.lm, p.ngm))
-    d += resistor_chain("RBREF", "nb", "bref", p.rbr, w=p.wrh)
-    d += hbt_array("QREF", 1, "nb", "bref", "GND")
-    d.append(capacitor("CB", "nb", "GND", p.cb))
-    d.append(resistor("RB", "nb", "IN", p.rb, model="rhigh", w=p.wrh))
+    d.append(nmos("N1", "IREF", "IREF", "nr", g, p.wm, p.lm, p.ngm))
+    d += resistor_chain("RBR1", "nr", "br1", p.rbr, w=p.wrh, sub=g)
+    d += hbt_array("QR1", 1, "nr", "br1", g, sub=g)
+    d.append(resistor("RM2", "VCC", "dm2", p.rm2, sub=g))
+    d.append(nmos("N2", "dm2", "IREF", "nb", g, p.wm, p.lm, p.ngm))
+    d += resistor_chain("RBREF", "nb", "bref", p.rbr, w=p.wrh, sub=g)
+    d += hbt_array("QREF", 1, "nb", "bref", g, sub=g)
+    d.append(capacitor("CB", "nb", g, p.cb))
+    d.append(resistor("RB", "nb", "IN", p.rb, model="rhigh", w=p.wrh, sub=g))
+    if p.cdec:
+        top = "cdx" if p.rdec else "VCC"
+        if p.rdec:
+            d.append(resistor("RDEC", "VCC", top, p.rdec, model="rsil", w=4e-6, sub=g))
+        d.append(capacitor("CDEC", top, g, p.cdec))
+    if p.esd:
+        # each signal pin: n+ diode from the substrate (negative strike), p+ diode to VCC
+        # (positive strike, on through the clamp string); the two grounds back to back
+        # OUT sits at 0 V DC (ROUT and the 50 ohm load): its down diode is a p+/n-well one, p+ on
+        # GNDB and the well on OUT (the well's junction to the substrate is a second down path);
+        # an n+ diode there is forward-biased by the output swing's negative peaks, where the
+        # kit's dantenna model (700 ns transit time, fitted in reverse only) stops the transient
+        for pin in ("IN", "OUT", "IREF"):
+            d.append(diode(f"{pin}N", g, pin, "dpantenna" if pin == "OUT" else "dantenna", ESD_W, ESD_L))
+            d.append(diode(f"{pin}P", pin, "VCC", "dpantenna", ESD_W, ESD_L))
+        d.append(diode("GN", g, grf, "dantenna", ESD_W, ESD_L))
+        d.append(diode("GP", grf, g, "dpantenna", ESD_W, ESD_L))
+        nodes = ["VCC"] + [f"cl{i}" for i in range(1, CLAMP_STAGES)] + [g]
+        for i in range(CLAMP_STAGES):
+            d.append(diode(f"CL{i + 1}", nodes[i], nodes[i + 1], "dpantenna", ESD_W, ESD_L))
     if p.res_self_heating:
         for x in d:
             if x.kind == "res":
@@ -186,6 +239,13 @@ def devices(p: LnaParams) -> list[Device]:
 
 
 PINS = ("IN", "OUT", "VCC", "GND", "IREF")
+PINS_SPLIT = ("IN", "OUT", "VCC", "GNDRF", "GNDB", "IREF")
+
+
+def pins(p: LnaParams) -> tuple[str, ...]:
+    """The cell's pins in .subckt order: GND, or GNDRF (the input array's emitters) and GNDB
+    (every other return and the substrate) with split grounds."""
+    return PINS_SPLIT if p.split_gnd else PINS
 
 
 def cell_name(n: int, block: str = "lna") -> str:
@@ -197,14 +257,14 @@ def _header(p: LnaParams, kind: str, name: str) -> list[str]:
     return [f"* {name} ({kind}): single-stage cascode LNA, generated by ixla.blocks.lna.netlist",
             f"* N={p.n} IC={p.ic*1e3:g} mA NC={p.nc} RC={p.rc:g} RF={p.rf:g} IREF={p.iref*1e6:g} uA"
             + (" resistor self-heating (sw_et=1)" if p.res_self_heating and kind == "spice" else ""),
-            f"* pins: {' '.join(PINS)}; IREF is sourced by the chip's bias generator"]
+            f"* pins: {' '.join(pins(p))}; IREF is sourced by the chip's bias generator"]
 
 
 def lna_netlist(n: int = 8, ic: float = 6e-3, block: str = "lna", **kw) -> str:
     """SPICE subckt text of <block>_n<n> biased for collector current ic (A) in the input array."""
     p = LnaParams(n=n, ic=ic, **kw)
     name = cell_name(n, block)
-    lines = _header(p, "spice", name) + [f".subckt {name} {' '.join(PINS)}"]
+    lines = _header(p, "spice", name) + [f".subckt {name} {' '.join(pins(p))}"]
     lines += [d.spice() for d in devices(p)]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
@@ -214,7 +274,7 @@ def lna_cdl(n: int = 8, ic: float = 6e-3, block: str = "lna", **kw) -> str:
     """CDL (LVS) form of the same circuit: Q/M/R/C element letters."""
     p = LnaParams(n=n, ic=ic, **kw)
     name = cell_name(n, block)
-    lines = _header(p, "cdl", name) + [f".SUBCKT {name} {' '.join(PINS)}"]
+    lines = _header(p, "cdl", name) + [f".SUBCKT {name} {' '.join(pins(p))}"]
     lines += [d.cdl() for d in devices(p)]
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"

@@ -32,6 +32,7 @@ from ixla import BUILD
 from ixla.blocks.lna import benches as lb
 from ixla.kit import KitError
 from ixla.blocks.lna.netlist import LnaParams, cell_name
+from ixla.blocks.lna.netlist import pins as nl_pins
 from ixla.sim.ngspice import SimError, render, run
 from ixla.views.va import compile_va
 
@@ -44,17 +45,18 @@ BAND = (0.5e9, 3e9)            # check band
 LIMITS = {"S21": 0.5, "NF": 0.5, "S11": 2.0}   # dB, max |model - transistor level| over BAND
 
 REF_BENCH = """* sp_lna_dut: the LNA alone between 50 ohm ports (IN through a DC block, OUT direct), for
-* the fit of its Verilog-A view: operating point, then S/Y and noise parameters.
+* the fit of its Verilog-A view: operating point, then S/Y and noise parameters.  The die alone:
+* every ground pin on node 0, no package model (the view models the cell, not its package).
 .include {{netlist}}
 {{corner}}
 .temp {{temp}}
-.nodeset v(iref)=1.6 v(xdut.nr)=0.95 v(xdut.nb)=0.95 v(in)=0.85 v(xdut.x1)=0.85 v(xdut.col)=1.7
+{{nodeset}}
 Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Cblk p1 in 1
 Vp2 out 0 dc 0 ac 0 portnum 2 z0 50
 Vcc vcc 0 dc {{vcc}}
 Iref 0 iref dc {{iref}}
-Xdut in out vcc 0 iref {{cell}}
+{{dut}}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -80,6 +82,12 @@ def conditions(n: int | None = None) -> dict:
                 vcc=round(dsg["vcc"] * c["supply"], 4), iref=p.iref, match=lb.match_netlist(dsg["match"]))
 
 
+def die(params: LnaParams, cell: str) -> dict:
+    """The benches' device under test as the die alone (every ground pin on node 0, no package):
+    the Verilog-A view models the cell, and is fitted and proven at that level."""
+    return lb.dut(params, cell, None)
+
+
 def reference(n: int | None = None, netlist: Path | None = None, workdir: Path | None = None,
               ppd: int = 20) -> dict:
     """Simulate the transistor-level LNA alone: op (supply current, V(IREF)), S and noise
@@ -88,7 +96,7 @@ def reference(n: int | None = None, netlist: Path | None = None, workdir: Path |
     c = conditions(n)
     netlist = Path(netlist or lb.write_cell(c["n"]))
     wd = Path(workdir or BUILD / "sim" / f"va_{cell_name(c['n'])}")
-    deck = render(REF_BENCH, netlist=netlist.resolve(), cell=cell_name(c["n"]), corner=c["corner"],
+    deck = render(REF_BENCH, netlist=netlist.resolve(), **die(c["params"], cell_name(c["n"])), corner=c["corner"],
                   temp=c["temp"], vcc=c["vcc"], iref=c["iref"], ppd=ppd, fstart=FIT_Y[0], fstop=FIT_Y[1])
     sim = run(deck, wd, "sp_lna_dut")
     op = {}
@@ -412,18 +420,23 @@ def write(n: int | None = None, outdir: Path | None = None, do_compile: bool = T
     return va, m
 
 
-def wrapper(n: int, osdi: Path, path: Path) -> Path:
+def wrapper(n: int, osdi: Path, path: Path, params: LnaParams | None = None) -> Path:
     """A netlist defining subckt lna_n<N> (same pins as the transistor-level cell) around the
-    compiled model, loadable by any bench that includes the cell's netlist."""
+    compiled model, loadable by any bench that includes the cell's netlist.  The model has one
+    ground terminal: with split grounds it sits on GNDB and GNDRF joins it through 1 mohm (the
+    view is fitted with both grounds on one node; it does not separate them)."""
     name = cell_name(n)
+    pins = nl_pins(params) if params is not None else nl_pins(conditions(n)["params"])
+    gnd = "GNDB" if "GNDB" in pins else "GND"
+    tie = "".join(f"Rtie_{p} {p} {gnd} 1e-3\n" for p in pins if p.startswith("GND") and p != gnd)
     path.write_text(
         f"* {name} as its Verilog-A model ({osdi.name}), same pins as the transistor-level cell\n"
         f".control\npre_osdi {Path(osdi).resolve()}\n.endc\n"
         f".model {name}_va {name}\n"
-        f".subckt {name} IN OUT VCC GND IREF\nN1 IN OUT VCC GND IREF {name}_va\n"
+        f".subckt {name} {' '.join(pins)}\nN1 IN OUT VCC {gnd} IREF {name}_va\n" + tie
         # the benches' .nodeset names internal nodes of the transistor-level cell: give them a
-        # harmless home (1 Mohm to GND), so the same bench text runs on either netlist
-        + "".join(f"Rdummy_{x} {x} GND 1e6\n" for x in ("nr", "nb", "x1", "col"))
+        # harmless home (1 Mohm to ground), so the same bench text runs on either netlist
+        + "".join(f"Rdummy_{x} {x} {gnd} 1e6\n" for x in ("nr", "nb", "x1", "col"))
         + f".ends {name}\n")
     return path
 
@@ -466,7 +479,7 @@ class Check:
 
 
 def _bench_pair(netlist: Path, cell: str, c: dict, wd: Path, npts: int) -> dict:
-    base = dict(netlist=Path(netlist).resolve(), cell=cell, corner=c["corner"], temp=c["temp"],
+    base = dict(netlist=Path(netlist).resolve(), cell=cell, corner=c["corner"], temp=c["temp"], **die(c["params"], cell),
                 vcc=c["vcc"], iref=c["iref"], match=c["match"], fstart=BAND[0], fstop=BAND[1], npts=npts)
     sp = run(render("sp_lna.cir", sweep="lin", **base), wd / "sp", "sp_lna")
     d = sp.data("sp")
@@ -490,7 +503,7 @@ def check(n: int | None = None, osdi: Path | None = None, netlist: Path | None =
         va, _ = write(c["n"], outdir=wd, netlist=netlist)
         osdi = va.with_suffix(".osdi")
     r = _bench_pair(netlist, name, c, wd / "tr", npts)
-    v = _bench_pair(wrapper(c["n"], Path(osdi), wd / f"{name}_va.spice"), name, c, wd / "va", npts)
+    v = _bench_pair(wrapper(c["n"], Path(osdi), wd / f"{name}_va.spice", c["params"]), name, c, wd / "va", npts)
     return Check(r["f"], r, v, r["f_nf"])
 
 

@@ -24,8 +24,9 @@ from ixla.kit import KitError, kit_root
 from ixla.blocks.lna.netlist import LnaParams, cell_name
 from ixla.views import lef, pins, sym
 
-SIDES = {"IN": "left", "IREF": "left", "OUT": "right", "VCC": "top", "GND": "bottom"}
-USES = {"VCC": "POWER", "GND": "GROUND"}
+SIDES = {"IN": "left", "IREF": "left", "OUT": "right", "VCC": "top", "GND": "bottom", "GNDRF": "bottom",
+         "GNDB": "bottom"}
+USES = {"VCC": "POWER", "GND": "GROUND", "GNDRF": "GROUND", "GNDB": "GROUND"}
 XSCHEM_DIR = ROOT / "xschem"
 
 
@@ -144,8 +145,12 @@ def _lab(x, y, net, i, rot=0) -> str:
 def tb_text(n: int) -> str:
     """xschem testbench of lna_n<N>: every connection made by net labels on the pins (no wires),
     so the file is generated exactly.  Two-terminal devices (devices/vsource, isource, ind, capa)
-    have their pins at (0, -30) and (0, +30) unrotated."""
+    have their pins at (0, -30) and (0, +30) unrotated.  With the design's stated package model
+    the cell's pins sit on die nets d_<pin>, joined to the board nets by the package's lines in
+    the code block (ixla.blocks.lna.package)."""
+    from ixla.blocks.lna import package
     dsg = lb.design()
+    pkg = dsg.get("package")
     name = cell_name(n)
     c = lb.spec()["corners"]["typ"]
     p = dsg["params"]
@@ -182,8 +187,10 @@ def tb_text(n: int) -> str:
     stext = (cell_dir(n) / f"{name}.sym").read_text() if (cell_dir(n) / f"{name}.sym").is_file() else sym_text(n)
     sx, sy = x + 200, 0
     out.append(f"C {{{name}.sym}} {sx} {sy} 0 0 {{name=lna}}")
-    for pin, (px, py) in _sym_pins(stext).items():
-        labs.append((sx + px, sy + py, pin if pin != "GND" else "GND"))
+    sym_pins = _sym_pins(stext)
+    for pin, (px, py) in sym_pins.items():
+        net = package.die_net(pin, pkg) if pkg else pin
+        labs.append((sx + px, sy + py, "GND" if net == "0" else net))
     # port 2, supply, reference current
     two("vsource.sym", sx + 250, 0, 'name=Vp2 value="dc 0 ac 0 portnum 2 z0 50"', "OUT", "GND")
     two("vsource.sym", sx, -250, f"name=Vcc value={vcc}", "VCC", "GND")
@@ -191,9 +198,11 @@ def tb_text(n: int) -> str:
     for i, (lx, ly, net) in enumerate(labs):
         out.append(_lab(lx, ly, net, i))
     corner = re.sub(r"^\.lib (\S+)", r".lib $::MODELS_NGSPICE/\1", lb.corner_block(c), flags=re.M)
+    pkg_lines = "".join(f"{x}\n" for x in package.lines(list(sym_pins), pkg)) if pkg else ""
     code = (f"** {name}: transistor-level cell (swap for the Verilog-A view: .include "
             f"$::IXLA_ROOT/build/cells/{name}/{name}_va.spice)\n"
             f".include $::IXLA_ROOT/build/cells/{name}/{name}.spice\n{corner}\n.temp {c['temp']:g}\n"
+            f"{pkg_lines}"
             ".nodeset v(iref)=1.6 v(in)=0.85\n"
             ".control\nop\nprint -i(vcc)\nsp dec 20 0.05e9 20e9 1\n"
             "let s21db = db(S_2_1)\nlet s11db = db(S_1_1)\n"
