@@ -84,9 +84,7 @@ unmet:
   - {block: lna, row: supply_current_mc, corner: 'bfbt_-40C_1.1V', view: extracted, value: 10.05, limit: 10.0, why: "mismatch around the fast cold corner (9.0 mA nominal): sigma ~0.33 mA, mostly RB against RBREF and the nmos mirror pair (docs/lna_design.md); mean + 3 sigma just above 10 mA post-layout", plan: "larger RB/RBREF and mirror devices (area) or IC 7.5 mA (NF re-checked)"}
   - {block: lna, row: nf_typ_mc, corner: 'typ', view: extracted, value: 1.02, limit: 1.0, why: "NF typ has 0.054 dB of margin post-layout at nominal; process + mismatch spread (sigma 0.021 dB, the process part on gm and rbb) puts mean + 3 sigma at 1.02 dB", plan: "the issue's 0.1 dB margin target: RF/N trade or a lower-loss match (docs/lna_design.md), re-run the MC"}
 unbuilt:
-  - {item: lna_n64 split grounds, kind: cell, missing: 'one GND pin carries the emitter, feedback and bias returns and every bench ties it to node 0; no separate RF and bias/feedback grounds in the netlist, layout, LVS and benches (issue 22)', brief: 'release 1: lna_n64 signed off for tape-out', done_when: {text_gone: 'spec/lna.yaml: GND: "ground and substrate"'}}
-  - {item: lna_n64 package model in every bench, kind: bench, missing: 'no bond-wire inductance or pad capacitance per pin in any bench; 0.3 nH in the single ground takes S11 to -8 dB and the planned package makes mu negative near 12 GHz (issue 22)', brief: 'release 1: lna_n64 signed off for tape-out', done_when: {spec_key: lna/package}}
-  - {item: lna_n64 ESD and supply decoupling, kind: cell, missing: 'no ESD device on IN or the other pins and no on-chip VCC decoupling, in netlist, layout or benches (issue 22)', brief: 'release 1: lna_n64 signed off for tape-out', done_when: {spec_key: lna/esd}}
+  - {item: lna_n64 ESD strike bench and active rail clamp, kind: bench, missing: 'the ESD diodes are sized from the kit''s 2 kV reference (docs/lna_design.md, ESD) and the VCC-GNDB path is a string of six p+/n-well diodes; no bench discharges an HBM pulse into a pin (the kit''s antenna-diode models are fitted in reverse only and model no high current), and no RC-triggered clamp holds VCC during a positive strike, so the 1 kV target is stated, not shown (issue 22)', brief: 'release 1: lna_n64 signed off for tape-out', done_when: {path: benches/tran_lna_esd.cir}}
   - {item: lna_n64 PVT matrix at 125 C (schematic), kind: corner, missing: 'the recorded worst corners come from 486 of the 729 corners of spec/lna.yaml (temperatures -40 and 27 C only) (issue 23)', brief: 'a block counts when it meets its table at typical and extreme corners', done_when: {text_gone: 'spec/worst/lna.yaml: INCOMPLETE'}}
   - {item: lna_n64 PVT matrix on the extracted view, kind: corner, missing: 'no corner of the PVT matrix has run on the extracted netlist; spec/worst/lna.yaml records the schematic only (issue 23)', brief: 'a block counts when it still meets its table after RC extraction of the whole cell', done_when: {text_in: 'spec/worst/lna.yaml: extracted: {corner:'}}
   - {item: adc full-scale row, kind: row, missing: 'spec/adc.yaml has no row showing the differential input range the codes span (brief 1.0 Vpp differential) (issue 24)', brief: 'release 2: a 4-6 bit flash ADC that digitises the LNA''s downconverted output', done_when: {spec_row: adc/full_scale}}

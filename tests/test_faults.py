@@ -58,14 +58,15 @@ def test_emitter_cut_fails_lvs(res):
     assert res["faults"]["emitter_cut"]["removed_vias"] > 0
     q = [d for d in _devices(r.extracted) if "npn13G2" in d]
     assert any(d.endswith(f"m={n - 1}") for d in q)                  # N-1 units still joined
-    assert any(d.split()[3] not in ("GND",) and d.split()[2] == "IN" for d in q)   # one floats
+    assert any(d.split()[3] not in ("GND", "GNDRF") and d.split()[2] == "IN" for d in q)   # one floats
 
 
 def test_net_short_fails_lvs(res):
     r = res["lvs_net_short"]
     assert res["lvs_reference"].passed and not r.passed, r.summary()
     ports = next(l for l in r.extracted.splitlines() if l.startswith(".SUBCKT")).split()[2:]
-    assert "GND|IN" in ports or "IN|GND" in ports, ports
+    a, b = res["faults"]["net_short"]["nets"]
+    assert f"{a}|{b}" in ports or f"{b}|{a}" in ports, ports
 
 
 def test_net_open_fails_lvs(res):

@@ -13,7 +13,9 @@ import pytest
 from ixla.blocks.lna import benches as lb
 from ixla.blocks.lna import signoff as so
 from ixla.layout import fill
-from ixla.blocks.lna.netlist import PINS, cell_name
+from ixla.blocks.lna.netlist import LnaParams, cell_name, pins
+
+PINS = list(pins(LnaParams(**lb.design()["params"])))      # the design's pins, in .subckt order
 from ixla.signoff.drc import run_drc
 from ixla.signoff.path_r import group_resistance, signal_paths
 
@@ -80,7 +82,7 @@ def test_pex_simulates_near_schematic(layout, lna_sch, lna_pex):
     out = lna_pex["netlist"]
     from ixla.signoff import pex
     nl = pex.read(out)
-    assert nl.ports == list(PINS)
+    assert nl.ports == PINS
     assert nl.device_count("npn13G2") == layout["n"] + lb.design()["params"]["nc"] + 2
     for net in ("IN", "OUT"):
         nr, nc, ct = so.parasitics_on(out, net)
@@ -96,7 +98,8 @@ def test_pex_simulates_near_schematic(layout, lna_sch, lna_pex):
     paths = signal_paths(out)
     assert paths["x1: Q1 collectors -> Q2 emitters"] < 3.0, paths
     assert paths["vcas: Q2 bases -> decoupling cap"] < 6.0, paths
-    assert paths["Q1 emitters -> GND pin"] < 0.3, paths
+    gnd = "GNDRF" if lb.design()["params"].get("split_gnd") else "GND"
+    assert paths[f"Q1 emitters -> {gnd} pin"] < 0.3, paths
     pre, post = lna_sch, lna_pex["corners"]
     for cn, row in so.deltas(pre, post).items():
         s21, _, d21 = row["s21_min_db"]

@@ -6,19 +6,21 @@ import numpy as np
 import pytest
 
 from ixla.blocks.lna import benches as lb
-from ixla.blocks.lna.netlist import cell_name
+from ixla.blocks.lna import package
+from ixla.blocks.lna.netlist import LnaParams, cell_name, pins
 from ixla.sim.ngspice import run
 from ixla.views import lef, sym
 from ixla.blocks.lna import va as lna_va, views as lna_views
 
 DESIGN_N = lb.design()["params"]["n"]
+PINS = list(pins(LnaParams(**lb.design()["params"])))      # the design's pins, in .subckt order
 
 
 @pytest.mark.parametrize("n", sorted({8, DESIGN_N}))
 def test_symbol_pins_are_the_subckt_ports(n):
     text = lna_views.sym_text(n)
     ports = lna_views.spice_ports(lna_views.netlist(n), cell_name(n))
-    assert sym.symbol_pins(text) == ports == ["IN", "OUT", "VCC", "GND", "IREF"]
+    assert sym.symbol_pins(text) == ports == PINS
     assert "spice_primitive=true" in text
 
 
@@ -43,8 +45,8 @@ def test_lef_from_gds(n, tmp_path):
     text = lna_views.lef_text(gds, n)
     w, h = lef.lef_size(text)
     assert (w, h) == pytest.approx((bb.width() / 1000, bb.height() / 1000), abs=1e-3)
-    assert set(lef.lef_pins(text)) == {"IN", "OUT", "VCC", "GND", "IREF"}
-    for pin in ("IN", "OUT", "VCC", "GND", "IREF"):
+    assert set(lef.lef_pins(text)) == set(PINS)
+    for pin in PINS:
         body = re.search(rf"PIN {pin}\n(.*?)END {pin}", text, re.S).group(1)
         rects = [list(map(float, r)) for r in re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", body)]
         assert rects and all(0 <= x1 < x2 <= w and 0 <= y1 < y2 <= h for x1, y1, x2, y2 in rects)
@@ -93,14 +95,17 @@ def test_xschem_testbench_netlists_and_runs(tmp_path):
     assert f"C {{{cell_name(DESIGN_N)}.sym}}" in text and "devices/ind.sym" in text
     net = lna_views.netlist_tb(tb, tmp_path / "net")
     deck = net.read_text()
-    assert re.search(rf"^Xlna IN OUT VCC GND IREF {cell_name(DESIGN_N)}$", deck, re.M)
+    die = {p: package.die_net(p, lb.design().get("package")) for p in PINS}
+    nets = " ".join("GND" if die[p] == "0" else die[p] for p in PINS)
+    assert re.search(rf"^Xlna {nets} {cell_name(DESIGN_N)}$", deck, re.M | re.I)
     assert f".subckt {cell_name(DESIGN_N)}" not in deck            # no empty subckt over the cell
     for i, e in enumerate(lb.design()["match"]):
         assert re.search(rf"^[LC]m{i} \S+ \S+ {e['value']:.6g} ", deck, re.M)
     sim = run(deck, tmp_path / "run", "lna_tb")
     s21 = _meas(sim.log, "s21_2g")
-    # the same figure from the project's bench (sp_lna.cir, stated match) on the same cell
-    c = lna_va.conditions(DESIGN_N)
-    d = lna_va._bench_pair(lna_views.netlist(DESIGN_N), cell_name(DESIGN_N), c, tmp_path / "b", 11)
-    ref = float(np.interp(2e9, d["f"], d["s21_db"]))
+    # the same figure from the project's bench (sp_lna.cir, stated match, the design's package
+    # model as in the testbench) on the same cell
+    r = lb.characterize(netlist=lna_views.netlist(DESIGN_N), corners=["typ"], benches=("sp_band",),
+                        write_json=False, tag="views_tb_ref")["typ"]["curves"]
+    ref = float(np.interp(2e9, r["f_hz"], r["s21_db"]))
     assert s21 == pytest.approx(ref, abs=0.05)

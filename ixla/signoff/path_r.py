@@ -65,8 +65,9 @@ def group_resistance(nl: "pex.Netlist", src: list[str], dst: list[str]) -> float
     return float(np.mean([v[pos[idx[x]]] for x in src]) - np.mean([v[pos[idx[x]]] for x in dst]))
 
 
-def signal_paths(netlist: str | Path, pins=("IN", "GND")) -> dict[str, float]:
-    """{path: Ω} of the LNA's extracted netlist: IN pin → Q1 bases, Q1 emitters → GND pin,
+def signal_paths(netlist: str | Path, pins=("IN", None)) -> dict[str, float]:
+    """{path: Ω} of the LNA's extracted netlist: IN pin → Q1 bases, Q1 emitters → their ground
+    pin (pins[1]; by default GNDRF where the cell splits its grounds, else GND),
     x1 (Q1 collectors → Q2 emitters), vcas (Q2 bases → the cascode-base decoupling cap),
     col (Q2 collectors → the output coupling cap).  Q1: the npn13G2 with base on IN; Q2: those
     with collector on col; caps: cap_cmim with a plate on vcas / col."""
@@ -74,6 +75,7 @@ def signal_paths(netlist: str | Path, pins=("IN", "GND")) -> dict[str, float]:
     npn = [nodes for _, nodes, mdl, _ in nl.devices if mdl == "npn13G2"]
     caps = [nodes for _, nodes, mdl, _ in nl.devices if mdl == "cap_cmim"]
     q1 = [d for d in npn if _net(d[1]) == pins[0]]
+    gnd = pins[1] or ("GNDRF" if any(_net(d[2]) == "GNDRF" for d in q1) else "GND")
     q2 = [d for d in npn if _net(d[0]) == "col"]
     if not q1 or not q2:
         raise ValueError(f"{netlist}: input (base on {pins[0]}) or cascode (collector on col) array not found")
@@ -84,7 +86,7 @@ def signal_paths(netlist: str | Path, pins=("IN", "GND")) -> dict[str, float]:
             raise ValueError(f"{netlist}: no cap_cmim on {net}")
         return hit[:1]
     return {"IN pin -> Q1 bases": group_resistance(nl, [pins[0]], [d[1] for d in q1]),
-            "Q1 emitters -> GND pin": group_resistance(nl, [d[2] for d in q1], [pins[1]]),
+            f"Q1 emitters -> {gnd} pin": group_resistance(nl, [d[2] for d in q1], [gnd]),
             "x1: Q1 collectors -> Q2 emitters": group_resistance(nl, [d[0] for d in q1], [d[2] for d in q2]),
             "vcas: Q2 bases -> decoupling cap": group_resistance(nl, [d[1] for d in q2], plate("vcas")),
             "col: Q2 collectors -> output cap": group_resistance(nl, [d[0] for d in q2], plate("col"))}

@@ -10,7 +10,8 @@ and returns the paths of what it wrote.  Which check must catch each one:
     size_step       N2 one manufacturing grid step (5 nm) wider in   LVS: a property error
                     the CDL only                                      naming N2's W
     emitter_cut     one Q1 unit's emitter vias removed (GDS edit)    LVS
-    net_short       Metal4 bridge between the GND and IN tracks      LVS
+    net_short       Metal4 bridge between the emitter ground's       LVS
+                    (GNDRF, else GND) and the IN tracks
     net_open        the VCC track cut between two of its drops       LVS
     spacing_cut     a Metal4 stub one grid step (5 nm) closer to the  DRC: rule M4.b
                     next track than M4.b allows
@@ -209,11 +210,19 @@ def emitter_cut(ref: dict, root: Path | None = None) -> dict:
     return out
 
 
-def net_short(ref: dict, root: Path | None = None, a: str = "GND", b: str = "IN") -> dict:
-    """A 1 µm Metal4 bridge between the tracks of nets a and b where both run."""
+def _ground(t: dict, a: str | None) -> str:
+    """Net a, or by default the ground whose track runs beside IN's: the input array's emitter
+    ground (GNDRF where the cell splits its grounds, else GND)."""
+    return a or ("GNDRF" if "GNDRF" in t else "GND")
+
+
+def net_short(ref: dict, root: Path | None = None, a: str | None = None, b: str = "IN") -> dict:
+    """A 1 µm Metal4 bridge between the tracks of nets a (default: the emitter ground) and b
+    where both run."""
     ly = _load(ref["gds"])
     top = ly.cell(ref["cell"])
     t = tracks(ly, top)
+    a = _ground(t, a)
     ta, tb = t[a], t[b]
     x0, x1 = max(ta.left, tb.left), min(ta.right, tb.right)
     if x1 - x0 < 1000:
@@ -253,7 +262,7 @@ def net_open(ref: dict, root: Path | None = None, net: str = "VCC") -> dict:
     return out
 
 
-def spacing_cut(ref: dict, root: Path | None = None, a: str = "GND", b: str = "IN") -> dict:
+def spacing_cut(ref: dict, root: Path | None = None, a: str | None = None, b: str = "IN") -> dict:
     """A 1 µm wide Metal4 stub grown out of track a towards track b until the gap between them
     is one manufacturing grid step (5 nm) below the kit's minimum Metal4 space (rule M4.b, 0.21 µm).
     The stub's facing edge is 1 µm long, so the wide-line rule M4.e (0.24 µm beyond a 1 µm
@@ -262,6 +271,7 @@ def spacing_cut(ref: dict, root: Path | None = None, a: str = "GND", b: str = "I
     ly = _load(ref["gds"])
     top = ly.cell(ref["cell"])
     t = tracks(ly, top)
+    a = _ground(t, a)
     ta, tb = t[a], t[b]
     x0, x1 = max(ta.left, tb.left), min(ta.right, tb.right)
     xc = (x0 + x1) // 2 // 10 * 10 + 3000

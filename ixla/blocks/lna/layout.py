@@ -177,7 +177,7 @@ def _group(devs):
     return arrays, others
 
 
-def _blocks(p, ly):
+def _blocks(p, ly, over_b=CAP_OVER_B):
     devs = nl.devices(p)
     arrays, others = _group(devs)
     byname = {d.name: d for d in others}
@@ -207,7 +207,7 @@ def _blocks(p, ly):
     paired = {d.name for d in base_res.values()}
     # capacitors laid over row B (CAP_OVER_B), and the resistor in series with each one's upper
     # plate (its node touching nothing else and no pin): that resistor goes beside row A
-    over = [d for d in others if d.kind == "cap" and d.name in CAP_OVER_B
+    over = [d for d in others if d.kind == "cap" and d.name in over_b
             and int(d.params.get("m", 1)) == 1]
     feeds = {}
     for d in over:
@@ -471,14 +471,29 @@ def _check_drops(drops):
                 raise RuntimeError(f"drops {a.net} [{a.x1}, {a.x2}] and {b.net} [{b.x1}, {b.x2}] collide")
 
 
+class NoRoomOverRowB(RuntimeError):
+    """Row B is too narrow right of the input's drops for a CAP_OVER_B capacitor's plate."""
+
+
 def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, block: str = "lna", **kw):
     """Build <block>_n<n> (circuit parameters as ixla.blocks.lna.netlist.LnaParams; `block` names
-    the chip, lna_n<n> by default) and return the cell.  Its bounding box starts at (0, 0)."""
+    the chip, lna_n<n> by default) and return the cell.  Its bounding box starts at (0, 0).
+    A CAP_OVER_B capacitor lies over row B where row B has room for it (the design's N), else
+    in row A with the other capacitors (a smaller N of the same design): the build is repeated
+    in a fresh layout then, so a layout passed in gets no second try."""
+    if layout is not None:
+        return _lna_layout(n, ic, layout, block, CAP_OVER_B, **kw)
+    try:
+        return _lna_layout(n, ic, new_layout(), block, CAP_OVER_B, **kw)
+    except NoRoomOverRowB:
+        return _lna_layout(n, ic, new_layout(), block, (), **kw)
+
+
+def _lna_layout(n, ic, ly, block, over_b, **kw):
     p = nl.LnaParams(n=n, ic=ic, **kw)
-    ly = layout or new_layout()
     name = nl.cell_name(n, block)
     top = ly.create_cell(name)
-    row_b, row_a, column, overs = _blocks(p, ly)
+    row_b, row_a, column, overs = _blocks(p, ly, over_b)
     feeds = [o.feed for o in overs if o.feed is not None]
 
     x = 2.0
@@ -681,7 +696,7 @@ def _place_over(top, o, row_b, row_a, tracks, drops, y_a, q_in):
         st = route.via_stack(top, m, "Metal5", x1, y1, x2, y2)
         isl = route.box(top, "Metal5", st[0], st[1], st[2], st[3] + OVER_ISLAND)
         if not (mx1 + 1.0 <= isl[0] and isl[2] <= mx2 - 1.0):
-            raise RuntimeError(f"{o.dev.name}: the series resistor R{f.cell.name} is not over the "
+            raise NoRoomOverRowB(f"{o.dev.name}: the series resistor R{f.cell.name} is not over the "
                                "capacitor's span")
         route.via_array(top, "TopVia1", *isl, enc=enc)
         route.box(top, "TopMetal1", isl[0], my2 - 2.0, isl[2], isl[3])

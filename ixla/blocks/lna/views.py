@@ -197,7 +197,7 @@ def tb_text(n: int) -> str:
     two("isource.sym", sx - 150, -250, f"name=Iref value={iref:.6g}", "GND", "IREF")
     for i, (lx, ly, net) in enumerate(labs):
         out.append(_lab(lx, ly, net, i))
-    corner = re.sub(r"^\.lib (\S+)", r".lib $::MODELS_NGSPICE/\1", lb.corner_block(c), flags=re.M)
+    corner = re.sub(r"^\.(lib|include) (\S+)", r".\1 $::MODELS_NGSPICE/\2", lb.corner_block(c), flags=re.M)
     pkg_lines = "".join(f"{x}\n" for x in package.lines(list(sym_pins), pkg)) if pkg else ""
     code = (f"** {name}: transistor-level cell (swap for the Verilog-A view: .include "
             f"$::IXLA_ROOT/build/cells/{name}/{name}_va.spice)\n"
