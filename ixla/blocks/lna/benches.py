@@ -47,7 +47,8 @@ def _design_schema():
                 "rd1": ohm, "rd2": ohm, "cd": farad, "cb": farad, "rm2": ohm, "wm": metre, "lm": metre,
                 "ngm": Int(1, 64), "wrh": metre, "rbref": Num(0, 1e7, "ohm"), "iref_a": Num(0, 1e-2, "A"),
                 "res_self_heating": Bool(), "split_gnd": Bool(), "esd": Bool(), "cdec": Num(0, 1e-9, "F"),
-                "rdec": Num(0, 1e4, "ohm"), "rcasb": Num(0, 1e4, "ohm")}
+                "rdec": Num(0, 1e4, "ohm"), "rcasb": Num(0, 1e4, "ohm"), "rsn": Num(0, 1e4, "ohm"),
+                "csn": Num(0, 1e-9, "F")}
     element = Map({"kind": Word("series_l", "series_c", "shunt_l", "shunt_c"), "value": Num(1e-15, 1e-6)})
     hz = Num(1e6, 1e11, "Hz")
     # a generated chip's design record (ixla.blocks.lna.generator) adds the bench frequencies

@@ -6,7 +6,8 @@ layout follows the circuit's parameters.  Floorplan (y up):
     row A   MIM capacitors (cmim leaves), pins hanging below them on Metal3; in the same
             band the antenna diodes (one column, over Q1's emitter drop, under a capacitor
             whose lower plate is the substrate's net) and the decoupling's series resistor
-            (right of the capacitors)
+            (right of the capacitors); the output snubber (CAP_ABOVE) in the pocket above a
+            lower capacitor of its ground net, its resistor lying along the pocket's top
     channel one horizontal Metal4 track per net (wide for the grounds, the emitter/input nets)
     row B   HBT arrays (rotated so E faces the channel), poly resistors, nmos mirror, tops
             aligned under the channel; the supply decoupling capacitor (CAP_OVER_B) lies over
@@ -86,6 +87,18 @@ DIO_SLOT_END = 1.4
 CAP_OVER_B = ("CDEC",)
 OVER_TM1_W = 2.5     # TopMetal1 line out of the upper plate (TM1.a 1.64)
 OVER_ISLAND = 2.0    # Metal5 island (TopVia1 landing) above the series resistor's pin
+# capacitors laid in row A's band above a lower row-A capacitor (the host) whose lower plate is
+# on the same net (device names): the output snubber's capacitor.  The pocket is the free band
+# above the host, right of the row-A capacitor beside it, up to the row's top.  The capacitor's
+# Metal5 lower plate is joined to the host's on Metal5 across ABOVE_GAP; the resistor in series
+# with its upper plate lies along the pocket's top, its far end next to the neighbouring
+# capacitor on the left, whose lower plate must be that far end's net (a Metal5 strap joins
+# them); the upper plate reaches the resistor's near end on a TopMetal1 line (TopVia1 onto a
+# Metal5 island there).  The node between them needs no track, and the pair adds no area.
+CAP_ABOVE = ("CSN",)
+ABOVE_GAP = 1.0      # host's lower plate to the capacitor's (Metal5 joined): MIM and TM1 clear
+ABOVE_SPACE = 1.0    # between the resistor and the neighbouring plate, and the resistor and the capacitor
+ABOVE_SIDE = 2.0     # the capacitor's plate to the neighbouring capacitor's (TM1.b with the plates' margins)
 
 
 def _u(v) -> float:
@@ -123,8 +136,8 @@ class Block:
     is where each net of the column rises."""
 
     def __init__(self, cell, conns: dict, orient: str | None = None):
-        if orient not in (None, "rot180", "flip", "rot270"):
-            raise ValueError(f"orientation {orient!r}: None, 'rot180', 'flip' or 'rot270'")
+        if orient not in (None, "rot180", "flip", "rot270", "rot90"):
+            raise ValueError(f"orientation {orient!r}: None, 'rot180', 'flip', 'rot270' or 'rot90'")
         self.cell, self.conns, self.orient = cell, conns, orient
         self.trans = db.Trans()
         self.pins = cell_pins(cell)
@@ -139,7 +152,7 @@ class Block:
         at y_ref."""
         b = self.cell.bbox()
         rot = {"rot180": db.Trans(2, False, 0, 0), "flip": db.Trans(db.Trans.M0), "rot270": db.Trans(3, False, 0, 0),
-               None: db.Trans()}[self.orient]
+               "rot90": db.Trans(1, False, 0, 0), None: db.Trans()}[self.orient]
         bb = b.transformed(rot)
         dy = um(y_ref) - (bb.top if align == "top" else bb.bottom)
         self.trans = db.Trans(um(x_left) - bb.left, dy) * rot
@@ -165,6 +178,19 @@ class OverCap:
         self.trans = db.Trans()
 
 
+class AboveCap:
+    """A capacitor laid in row A's band above a host capacitor (CAP_ABOVE): its device, its
+    plates cell (capacitor.plates), the block of the resistor in series with its upper plate
+    (lying, the far end `far_pin` on the left, the capacitor's end `cap_pin` on the right) and
+    the net of that far end."""
+
+    def __init__(self, dev, cell, res, far_pin, cap_pin):
+        self.dev, self.cell, self.res = dev, cell, res
+        self.far_pin, self.cap_pin = far_pin, cap_pin
+        self.far = res.conns[far_pin]
+        self.trans = db.Trans()
+
+
 def _group(devs):
     """HBT units grouped into arrays by name prefix ('Q1_3' -> 'Q1'), other devices by name."""
     arrays, others = {}, []
@@ -177,7 +203,17 @@ def _group(devs):
     return arrays, others
 
 
-def _blocks(p, ly, over_b=CAP_OVER_B):
+def _series_res(d, devs, pins):
+    """The resistor in series with capacitor d's upper plate: the one other device on that
+    node, which is no pin (None if there is none)."""
+    top_n = d.nodes[0]
+    r = [x for x in devs if top_n in x.nodes and x is not d]
+    if len(r) == 1 and r[0].kind == "res" and top_n in r[0].nodes[:2] and top_n not in pins:
+        return r[0]
+    return None
+
+
+def _blocks(p, ly, over_b=CAP_OVER_B, above=CAP_ABOVE):
     devs = nl.devices(p)
     arrays, others = _group(devs)
     byname = {d.name: d for d in others}
@@ -218,6 +254,15 @@ def _blocks(p, ly, over_b=CAP_OVER_B):
                 and top_n not in nl.pins(p):
             feeds[d.name] = r[0]
     fed = {r.name for r in feeds.values()}
+    # capacitors laid above a host in row A's band (CAP_ABOVE) with their series resistors
+    abv = {}
+    for d in others:
+        if d.kind == "cap" and d.name in above and int(d.params.get("m", 1)) == 1 \
+                and d not in over:
+            r = _series_res(d, devs, nl.pins(p))
+            if r is not None and r.name not in fed and r.name not in paired:
+                abv[d.name] = (d, r)
+    fed |= {r.name for _, r in abv.values()}
     for d in others:
         if d.kind == "res" and d.name not in paired and d.name not in fed:
             row_b.append(res(d))
@@ -249,7 +294,8 @@ def _blocks(p, ly, over_b=CAP_OVER_B):
     def cap_rank(d):
         hit = [CAP_ORDER.index(x) for x in d.nodes[:2] if x in CAP_ORDER]
         return min(hit) if hit else len(CAP_ORDER)
-    for d in sorted((d for d in others if d.kind == "cap" and d not in over), key=cap_rank):
+    for d in sorted((d for d in others if d.kind == "cap" and d not in over
+                     and d.name not in abv), key=cap_rank):
         cell = capacitor.capacitor(_u(d.params["w"]), _u(d.params["l"]), layout=ly)
         for _ in range(int(d.params.get("m", 1))):      # m equal squares side by side
             row_a.append(Block(cell, {"top": d.nodes[0], "bot": d.nodes[1]}))
@@ -276,7 +322,16 @@ def _blocks(p, ly, over_b=CAP_OVER_B):
             fblk.orient = "rot180" if side == "a" else None
             fblk.cap_pin, fblk.track_pin = side, ("b" if side == "a" else "a")
         overs.append(OverCap(d, cell, fblk))
-    return row_b, row_a, column, overs
+    aboves = []
+    for d, r in abv.values():
+        cap_pin = "a" if r.nodes[0] == d.nodes[0] else "b"
+        far_pin = "b" if cap_pin == "a" else "a"
+        # lying: rot270 puts terminal a left, rot90 terminal b left; the far end goes left
+        rblk = Block(resistor.resistor(r.model, _u(r.params["w"]), _u(r.params["l"]), layout=ly),
+                     {"a": r.nodes[0], "b": r.nodes[1]}, orient="rot270" if far_pin == "a" else "rot90")
+        aboves.append(AboveCap(d, capacitor.plates(_u(d.params["w"]), _u(d.params["l"]), layout=ly),
+                               rblk, far_pin, cap_pin))
+    return row_b, row_a, column, overs, aboves
 
 
 def _diode_column(dios, devs, pins, ly) -> list:
@@ -475,25 +530,40 @@ class NoRoomOverRowB(RuntimeError):
     """Row B is too narrow right of the input's drops for a CAP_OVER_B capacitor's plate."""
 
 
+class NoRoomAbove(RuntimeError):
+    """Row A's band has no free pocket above a host capacitor for a CAP_ABOVE capacitor and
+    its series resistor."""
+
+
 def lna_layout(n: int = 8, ic: float = 6e-3, layout=None, block: str = "lna", **kw):
     """Build <block>_n<n> (circuit parameters as ixla.blocks.lna.netlist.LnaParams; `block` names
     the chip, lna_n<n> by default) and return the cell.  Its bounding box starts at (0, 0).
     A CAP_OVER_B capacitor lies over row B where row B has room for it (the design's N), else
-    in row A with the other capacitors (a smaller N of the same design): the build is repeated
-    in a fresh layout then, so a layout passed in gets no second try."""
+    in row A with the other capacitors (a smaller N of the same design); a CAP_ABOVE capacitor
+    lies above its host in row A's band where the pocket there has room, else in row A with its
+    resistor in row B.  The build is repeated in a fresh layout without the placement that
+    found no room, so a layout passed in gets no second try."""
     if layout is not None:
-        return _lna_layout(n, ic, layout, block, CAP_OVER_B, **kw)
-    try:
-        return _lna_layout(n, ic, new_layout(), block, CAP_OVER_B, **kw)
-    except NoRoomOverRowB:
-        return _lna_layout(n, ic, new_layout(), block, (), **kw)
+        return _lna_layout(n, ic, layout, block, CAP_OVER_B, CAP_ABOVE, **kw)
+    over_b, above = CAP_OVER_B, CAP_ABOVE
+    while True:
+        try:
+            return _lna_layout(n, ic, new_layout(), block, over_b, above, **kw)
+        except NoRoomOverRowB:
+            if not over_b:
+                raise
+            over_b = ()
+        except NoRoomAbove:
+            if not above:
+                raise
+            above = ()
 
 
-def _lna_layout(n, ic, ly, block, over_b, **kw):
+def _lna_layout(n, ic, ly, block, over_b, above=CAP_ABOVE, **kw):
     p = nl.LnaParams(n=n, ic=ic, **kw)
     name = nl.cell_name(n, block)
     top = ly.create_cell(name)
-    row_b, row_a, column, overs = _blocks(p, ly, over_b)
+    row_b, row_a, column, overs, aboves = _blocks(p, ly, over_b, above)
     feeds = [o.feed for o in overs if o.feed is not None]
 
     x = 2.0
@@ -567,6 +637,8 @@ def _lna_layout(n, ic, ly, block, over_b, **kw):
         for dr in drops:
             t0, t1 = tracks[dr.net]
             dr.y_t = t1 if dr.y < t0 else t0
+    for a in aboves:
+        _place_above(top, a, row_a, feeds)
     _check_drops(drops)
 
     span = {}
@@ -709,6 +781,83 @@ def _place_over(top, o, row_b, row_a, tracks, drops, y_a, q_in):
     drops[-1].src = (o.dev.name, "top")
     route.via_array(top, "TopVia1", rx1, u0, rx2, u1 + 1.0, enc=enc)
     route.box(top, "TopMetal1", rx1, my2 - 2.0, rx2, u1 + 1.0)
+
+
+def _place_above(top, a, row_a, others):
+    """Lay capacitor `a` (an AboveCap) and its series resistor in row A's band above a host:
+    a row-A capacitor whose lower plate is the capacitor's lower-plate net and whose left
+    neighbour's lower plate is the resistor's far net.  The pocket runs from the neighbour's
+    plate to the next block on the right (or the cell's right edge) and from the host's plate
+    up to row A's top or the neighbour's, the lower; it must hold no shape yet.  The resistor lies along the pocket's top
+    (far end left, on a Metal5 strap into the neighbour's plate); the capacitor sits under
+    the resistor's near end, ABOVE_GAP over the host, its lower plate joined to the host's on
+    Metal5; its upper plate rises on TopMetal1 to a Metal5 island (TopVia1) on that end."""
+    ly, d = top.layout(), tech.DBU
+    bot_n = a.dev.nodes[1]
+    caps = sorted((b for b in row_a if b.cell.name.startswith("cmim")), key=lambda b: b.bbox()[0])
+    m5 = a.cell.bbox_per_layer(ly.layer(*tech.layer("Metal5")))
+    mim = a.cell.bbox_per_layer(ly.layer(*tech.layer("MIM")))
+    e_l, e_r = (mim.left - m5.left) * d, (m5.right - mim.right) * d        # Metal5 past the MIM
+    e_b, e_t = (mim.bottom - m5.bottom) * d, (m5.top - mim.top) * d
+    mw, mh = mim.width() * d, mim.height() * d
+    y_top = max(b.bbox()[3] for b in row_a)
+    x_hi = top.bbox().right * d
+    tm1_w = max(OVER_TM1_W, route.min_width("TopMetal1"))
+    why = "no host capacitor"
+    for i, h in enumerate(caps):
+        if h.conns.get("bot") != bot_n or i == 0 or caps[i - 1].conns.get("bot") != a.far:
+            continue
+        nb = caps[i - 1]
+        hx1, _, hx2, y1 = h.bbox()
+        x1, ny2 = nb.bbox()[2], nb.bbox()[3]
+        y2 = min(y_top, ny2)                    # the strap must reach the neighbour's plate
+        x2 = min([b.bbox()[0] - CAP_GAP for b in row_a + others
+                  if b is not h and b.bbox()[0] >= hx2 - 1e-9 and b.bbox()[3] > y1], default=x_hi)
+        pocket = db.Box(um(x1) + 10, um(y1) + 10, um(x2) - 10, um(y2) - 10)
+        if pocket.empty() or any(not top.begin_shapes_rec_overlapping(li, pocket).at_end()
+                                 for li in ly.layer_indexes()):
+            why = f"the pocket above {h.cell.name} is not free"
+            continue
+        r = a.res
+        r.place(snap(x1 + ABOVE_SPACE), y2, "top")
+        rx1, ry1, rx2, ry2 = r.bbox()
+        if rx2 > x2 + 1e-9:
+            why = f"R{r.cell.name} is longer than the pocket above {h.cell.name}"
+            continue
+        m, (fx1, fy1, fx2, fy2) = r.pin(a.far_pin)
+        m, (cx1, cy1, cx2, cy2) = r.pin(a.cap_pin)
+        if fy2 > ny2 - 1e-9:
+            why = f"the pocket above {h.cell.name} is higher than its neighbour's plate"
+            continue
+        # the capacitor: its MIM's right edge 1 µm right of the near end (the TopMetal1 line then
+        # lies inside it), within the pocket; its lower plate ABOVE_GAP over the host's
+        mx2 = snap(min(cx2 + 1.0, x2 - e_r))
+        mx1 = snap(mx2 - mw)
+        my1 = snap(y1 + ABOVE_GAP + e_b)
+        my2 = snap(my1 + mh)
+        jx1, jx2 = max(mx1 - e_l, hx1), min(mx2 + e_r, hx2)
+        if mx1 - e_l < x1 + ABOVE_SIDE - 1e-9 or jx2 - jx1 < 2.0                 or my2 + e_t > ry1 - ABOVE_SPACE + 1e-9:
+            why = f"{a.dev.name} does not fit in the pocket above {h.cell.name}"
+            continue
+        top.insert(db.CellInstArray(r.cell.cell_index(), r.trans))
+        a.trans = db.Trans(um(mx1) - mim.left, um(my1) - mim.bottom)
+        top.insert(db.CellInstArray(a.cell.cell_index(), a.trans))
+        # the lower plates joined across ABOVE_GAP
+        route.box(top, "Metal5", jx1, y1 - 0.5, jx2, my1 - e_b + 0.5)
+        # the far end on a Metal5 strap into the neighbour's plate
+        st = route.via_stack(top, m, "Metal5", fx1, fy1, fx2, fy2)
+        route.box(top, "Metal5", x1 - 0.5, st[1], st[2], st[3])
+        # the near end: a Metal5 island under the TopMetal1 line down into the upper plate
+        st = route.via_stack(top, m, "Metal5", cx1, cy1, cx2, cy2)
+        tx2 = snap(min(st[2], mx2 - 1.0))
+        tx1 = snap(tx2 - tm1_w)
+        if tx1 < mx1 + 1.0:
+            raise NoRoomAbove(f"{a.dev.name}: narrower than its TopMetal1 line")
+        isl = route.box(top, "Metal5", min(tx1, st[0]), st[1], max(tx2, st[2]), st[3])
+        route.via_array(top, "TopVia1", tx1, isl[1], tx2, isl[3], enc=rules()["TV1_d"])
+        route.box(top, "TopMetal1", tx1, my2 - 2.0, tx2, isl[3])
+        return
+    raise NoRoomAbove(f"{a.dev.name}: {why}")
 
 
 def _substrate_tie(top, row_b):

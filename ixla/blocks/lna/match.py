@@ -132,14 +132,17 @@ def main(argv=None) -> int:
     ap.add_argument("--pex", help="also fit the extracted netlist (e.g. build/cells/lna_n64/lna_n64.pex.spice): "
                                   "worst case over the schematic and extracted cells")
     ap.add_argument("--cell", help="subckt name in --pex (default lna_n<N>)")
+    ap.add_argument("--corners", help="comma-separated corners of the fit (default: every corner of spec/lna.yaml)")
     a = ap.parse_args(argv)
     dsg = lb.design()
     pr = LnaParams(**dsg["params"])
-    data = cell_twoport(pr, dsg["vcc"])
+    corners = a.corners.split(",") if a.corners else None
+    data = cell_twoport(pr, dsg["vcc"], corners=corners)
     if a.pex:
         data = {("sch", cn): d for cn, d in data.items()}
         data.update({("pex", cn): d for cn, d in
-                     cell_twoport(pr, dsg["vcc"], tag="match_pex", netlist=Path(a.pex), cell=a.cell).items()})
+                     cell_twoport(pr, dsg["vcc"], corners=corners, tag="match_pex", netlist=Path(a.pex),
+                                  cell=a.cell).items()})
     kinds = LADDERS[a.ladder]
     x0 = [e["value"] for e in dsg["match"]] if [e["kind"] for e in dsg["match"]] == list(kinds) else None
     v, cost = optimise(data, kinds, a.s11, a.s21, a.seed, x0=x0)

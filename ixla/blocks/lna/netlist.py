@@ -113,7 +113,7 @@ def nmos(name: str, d: str, g: str, s: str, b: str, w: float, l: float, ng: int 
 
 
 FLAGS = ("res_self_heating", "split_gnd", "esd")
-OPTIONAL_ZERO = ("rbref", "iref_a", "cdec", "rdec", "rcasb")      # 0: the element is left out
+OPTIONAL_ZERO = ("rbref", "iref_a", "cdec", "rdec", "rcasb", "rsn", "csn")      # 0: the element is left out
 # ESD diodes (docs/lna_design.md, ESD): a junction of ESD_W x ESD_L um, perimeter 30 um for the
 # 1 kV HBM target (0.67 A) at the kit's 2 kV reference of 1.33 A per 58 um of junction perimeter
 ESD_W, ESD_L = 14.0e-6, 1.0e-6
@@ -154,6 +154,8 @@ class LnaParams:
     cdec: float = 0.0          # F, VCC-GNDB decoupling (cmim; 0: none)
     rdec: float = 0.0          # ohm, in series with cdec (damping; 0: none)
     rcasb: float = 0.0         # ohm, in series with the cascode base (stability; 0: none)
+    rsn: float = 0.0           # ohm, output snubber OUT - csn - GNDB (stability; 0: none)
+    csn: float = 0.0           # F, its capacitor
 
     def __post_init__(self):
         from ixla.blocks.array.layout import MAX_N
@@ -168,6 +170,8 @@ class LnaParams:
             raise ValueError("LNA parameter esd needs split_gnd (the diodes' returns are GNDRF and GNDB)")
         if self.rdec and not self.cdec:
             raise ValueError("LNA parameter rdec needs cdec (it damps the decoupling capacitor)")
+        if bool(self.rsn) != bool(self.csn):
+            raise ValueError("LNA parameters rsn and csn go together (the output snubber)")
         for k, v in vars(self).items():
             if k in FLAGS:
                 continue
@@ -211,6 +215,9 @@ def devices(p: LnaParams) -> list[Device]:
     d += hbt_array("QREF", 1, "nb", "bref", g, sub=g)
     d.append(capacitor("CB", "nb", g, p.cb))
     d.append(resistor("RB", "nb", "IN", p.rb, model="rhigh", w=p.wrh, sub=g))
+    if p.rsn:
+        d.append(resistor("RSN", "OUT", "snx", p.rsn, model="rsil", w=2e-6, sub=g))
+        d.append(capacitor("CSN", "snx", g, p.csn))
     if p.cdec:
         top = "cdx" if p.rdec else "VCC"
         if p.rdec:
