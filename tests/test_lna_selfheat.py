@@ -38,7 +38,7 @@ def test_sw_et_on_every_kit_resistor_in_spice_never_in_cdl():
     assert all(l.endswith(" sw_et=1") for l in lines), [l for l in lines if "sw_et" not in l]
     for cdl in (nl.lna_cdl(p.n, p.ic, **_kw(p)), layout_cdl(p.n, p.ic, **_kw(p))):
         assert "sw_et" not in cdl
-        assert len(re.findall(r"^R\S+ .* (rppd|rhigh) w=", cdl, re.M)) == len(lines)
+        assert len(re.findall(r"^R\S+ .* (rppd|rhigh|rsil) w=", cdl, re.M)) == len(lines)
     # the generated chips' records do not set the switch: their netlists stay as signed off
     wb = chip_mod.load("lna_wb")
     assert wb.params.res_self_heating is False

@@ -26,7 +26,6 @@ import itertools
 import json
 import math
 import time
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -189,15 +188,11 @@ def cell_data(views: dict | None = None, npts: int = 26, corners=None, tag: str 
     corners = list(corners or spc)
     out = {}
     for view, net in (views or {"sch": None}).items():
-        bias = sorted({spc[c].get("bias", 1.0) for c in corners})
-        for b in bias:
-            cs = [c for c in corners if spc[c].get("bias", 1.0) == b]
-            p = params if b == 1.0 else replace(params, iref_a=params.iref * b)
-            for i in range(0, len(cs), workers):
-                got = lm.cell_twoport(p, dsg["vcc"], corners=cs[i:i + workers], npts=npts,
-                                      tag=f"{tag}_{view}_b{b:g}", netlist=net,
-                                      cell=None if net is None else cell_name(params.n))
-                out.update({(view, c): {**d, "temp_c": float(spc[c]["temp"])} for c, d in got.items()})
+        for i in range(0, len(corners), workers):      # cell_twoport applies each corner's bias factor
+            got = lm.cell_twoport(params, dsg["vcc"], corners=corners[i:i + workers], npts=npts,
+                                  tag=f"{tag}_{view}", netlist=net,
+                                  cell=None if net is None else cell_name(params.n))
+            out.update({(view, c): {**d, "temp_c": float(spc[c]["temp"])} for c, d in got.items()})
     return {k: out[k] for k in sorted(out, key=lambda k: (k[0] != "sch", corners.index(k[1])))}
 
 

@@ -138,8 +138,8 @@ def _sym_pins(text: str) -> dict[str, tuple[float, float]]:
 
 def _lab(x, y, net, i, rot=0) -> str:
     if net == "GND":
-        return f"C {{devices/gnd.sym}} {x:g} {y:g} 0 0 {{name=l{i} lab=GND}}"
-    return f"C {{devices/lab_pin.sym}} {x:g} {y:g} {rot} 0 {{name=l{i} sig_type=std_logic lab={net}}}"
+        return f"C {{devices/gnd.sym}} {x:.10g} {y:.10g} 0 0 {{name=l{i} lab=GND}}"
+    return f"C {{devices/lab_pin.sym}} {x:.10g} {y:.10g} {rot} 0 {{name=l{i} sig_type=std_logic lab={net}}}"
 
 
 def tb_text(n: int) -> str:

@@ -7,12 +7,13 @@ chosen values in `ixla/blocks/lna/design.yaml`; benches in `benches/` run by `ix
 netlist); tests `tests/test_lna_sim.py` (short form, ~20 s on 2 cores, including the layout's bounding box).
 
 ## Topology
-Pins `IN OUT VCC GND IREF`.  Kit devices only (npn13G2 Nx=1 le=0.9u we=0.07u, sg13_lv_nmos, rppd,
-rhigh, cap_cmim); no inductor (the kit has no ngspice model for inductor2).
+Pins `IN OUT VCC GNDRF GNDB IREF` (the tape-out form, below; a generated chip keeps `IN OUT VCC GND
+IREF`).  Kit devices only (npn13G2 Nx=1 le=0.9u we=0.07u, sg13_lv_nmos, rppd, rhigh, rsil, cap_cmim,
+the antenna diodes dantenna and dpantenna); no inductor (the kit has no ngspice model for inductor2).
 
 | element | value (design) | role |
 |---|---|---|
-| Q1 | 64 × npn13G2, C=x1 B=IN E=GND, IC = 8 mA (125 µA per unit) | input array |
+| Q1 | 64 × npn13G2, C=x1 B=IN E=GNDRF, IC = 8 mA (125 µA per unit) | input array |
 | Q2 | 8 × npn13G2, C=col B=vcas E=x1 | cascode |
 | RC | 100 Ω rppd w=13u (on its side; self-heating, below) | collector load VCC–col |
 | RF + CF | 800 Ω rppd w=2u + 2 pF cmim | shunt feedback col–IN (broadband real input) |
@@ -25,6 +26,15 @@ rhigh, cap_cmim); no inductor (the kit has no ngspice model for inductor2).
 | RB | 7 kΩ rhigh w=0.5u | base feed of Q1 from the bias node nb |
 | CB | 1 pF cmim | bias-node decoupling |
 | RM2 | 4.5 kΩ rppd | drops MN2's drain: VDS(MN2) 1.02 V typ, 1.31 V fast, 0.61 V slow (MN1: VDS = VGS ≈ 0.6 V) |
+| CDEC + RDEC | 8 pF cmim (73.03 µm square, over row B) + 9 Ω rsil w=4u | VCC–GNDB decoupling, damped (below) |
+| DINN, DINP; DOUTN, DOUTP; DIREFN, DIREFP | antenna diodes 14 × 1 µm: dantenna GNDB→pin, dpantenna pin→VCC (OUT's down diode a dpantenna, below) | ESD of IN, OUT, IREF |
+| DGN, DGP | dantenna GNDB→GNDRF, dpantenna GNDRF→GNDB | the two grounds back to back |
+| DCL1–DCL6 | dpantenna 14 × 1 µm in series VCC→GNDB | VCC clamp string |
+| RSN + CSN | 100 Ω rsil w=2u + 0.4 pF cmim, OUT → GNDB | output snubber: μ > 1 of the packaged extracted cell (below) |
+
+Every return that went to the one GND before goes to GNDB (ROUT, RD2, CD, CB, the mirror's sources
+and bulk, QR1/QREF's emitters, the substrate and every device's substrate terminal); GNDRF carries
+the input array's emitter current only.
 
 Bias: the chip's bias generator **sources IREF = IC/N = 125 µA** into the IREF pin (compliance:
 V(IREF) = 1.48 V typ, 1.63 V slow, 1.42 V fast).  IREF flows through the diode MN1 and the HBT
@@ -36,19 +46,161 @@ Q1 mirrors QREF 64:1 through RB; QREF's base resistor N·RB makes the two base-c
 **Supply current** is reported as `supply_current_a` = VCC current + IREF (the reference current
 is counted), with the VCC current alone in `vcc_current_a`.
 
+## Package, grounds, decoupling and ESD (issue 22)
+The cell meets its pads: every LNA bench runs it behind a stated package model, with its grounds
+split, its supply decoupled on chip and kit diodes on its pins.  Design data: `params` `split_gnd`,
+`esd`, `cdec`, `rdec` and the `package` section of ixla/blocks/lna/design.yaml; code:
+ixla/blocks/lna/package.py (the model and the benches' `dut` / `nodeset` placeholders),
+ixla/blocks/lna/netlist.py (devices), ixla/layout/diode.py and ixla/blocks/lna/layout.py (layout).
+
+### Package model (every bench)
+Each bonded pin reaches the board (the benches' node 0 and their 50 Ω ports) through its bond wires,
+one L in series with one R, and each of its pads adds its capacitance from the die node to the
+substrate (the die node of GNDB).  25 µm gold wires, one 80 µm pad per wire at a 100 µm pitch;
+signal and supply wires 1.1 mm to the package leads, the grounds down-bonded (0.5 mm) to the exposed
+die paddle that is the board's ground.  IREF is not bonded: the receiver's bias generator drives it on
+the same die (a bench current source behind a bond wire is also a cut set of an ideal current source
+and an inductor, on which ngspice's transient stops).
+
+| pin | wires | length | L | R at 2 GHz | pad C |
+|---|---|---|---|---|---|
+| IN | 1 | 1.1 mm | 0.973 nH | 0.194 Ω | 42.5 fF |
+| OUT | 1 | 1.1 mm | 0.973 nH | 0.194 Ω | 42.5 fF |
+| VCC | 2 | 1.1 mm | 0.726 nH | 0.097 Ω | 85.1 fF |
+| GNDRF | 4 | 0.5 mm | 0.182 nH | 0.022 Ω | 170.2 fF (to GNDB) |
+| GNDB | 4 | 0.5 mm | 0.182 nH | 0.022 Ω | – (the substrate) |
+
+How the values follow (ixla.blocks.lna.package; the table is the datasheet's, computed by the code):
+- **Wire inductance**: a straight round wire, L = (µ0 l / 2π)(ln(2l/r) − 3/4) (F. W. Grover,
+  *Inductance Calculations*, ch. 4): 0.973 nH for 1.1 mm; k wires of one pin side by side at pitch d
+  with mutual inductance M = (µ0 l / 2π)(ln(2l/d) − 1 + d/l) (ibid.): L_pin = (kL + Σ 2M)/k².  Four
+  0.5 mm wires give 0.182 nH (0.363 nH alone: the mutual coupling keeps the four from quartering it).
+- **Wire resistance**: gold (2.44 µΩ·cm) at its 2 GHz skin depth (1.76 µm).
+- **Pad capacitance**: an 80 µm square of stacked TopMetal2 and TopMetal1 (no lower metal under the
+  pad); TopMetal1's bottom lies 8.97 µm above the field oxide's bottom (the sum of the layers below it
+  in the kit's interconnect tech file sg13g2_typ.itf, ε_r 4.11 averaged over its oxides), the stack
+  is 9.8 µm thick; area term ε A / h = 26.0 fF plus the fringe of a thick plate along both sides of
+  both directions, T. Sakurai and K. Tamaru, "Simple formulas for two- and three-dimensional
+  capacitances", IEEE Trans. Electron Devices 30(2), 1983, eq. (2): 42.5 fF.  The kit's own bondpad
+  model is an empty placeholder (no capacitance).
+- Not modelled: mutual coupling between wires of different pins, the package lead frame beyond the
+  wire (its inductance would add to each pin's), the board.
+
+Found on the way: with the split grounds and the package but no decoupling, μ of the packaged cell
+is −0.67 … −0.74 at 14.1 GHz at every corner tried (first row of the table below: the supply wires'
+inductance in the collector load's return).  `ixla.blocks.lna.decap.sweep` on variants of the design
+at 657821b (the package's pins changed in a copy of the design): two GNDB wires instead of four leave
+μ 0.97 at 14 GHz at bfww_−40C_1.1V (bcs HBT, wcs resistors and caps, −40 °C, 1.1 × VCC) with the
+decoupling below, four give 1.04; six GNDRF wires instead of four make μ 0.59 at 20 GHz there (less
+emitter degeneration).  A series resistor in the
+cascode's base (RCB, 50–500 Ω, the classic remedy) made it worse: μ 0.88–0.96 at 13–14 GHz with
+50–200 Ω, and at 500 Ω NF typ 1.66 dB and S11 −7.1 dB at slow (its noise and the cascode's raised
+input impedance): not used (`rcasb: 0`).
+
+### Stability after layout: the output snubber
+With the package, the extracted cell (before the snubber, at 657821b: `make lna-signoff`, then the
+wide stability bench on lna_n64.pex_red.et.spice) had μ 0.22 (bfww_−40C_1.1V) … 0.97 at 10 GHz at
+every named corner, where the schematic had μ ≥ 1.015; the die alone (no package) was stable
+(μ ≥ 1.04).  The extraction adds capacitance from IN (92.5 fF: Q1's Metal2 base bus over its
+substrate-tap mesh, CF's Metal5 lower plate, the tracks), x1, col, OUT and vcas to GNDB, and GNDB has
+its own wires: copied into the schematic (as lumped capacitors), 92.5 fF from IN to GNDB alone takes
+μ to 0.75 at 13.6 GHz (typ), all of them to 0.09 at 11.6 GHz (bfww); moving IN's share to GNDRF (a
+shield) leaves 0.94, joining the grounds on the die (0.01–5 Ω) makes μ < 0 at 20 GHz.  More wires
+help little (eight GNDB wires: 0.44 at bfww).  The remedy is loss where the mode lives: a series
+R–C from OUT to GNDB.  On the extracted cell: 100 Ω with 0.2 pF leaves μ 0.86 at bfww; 200 Ω with
+0.3 or 0.5 pF 0.91 / 0.97; **100 Ω with 0.3, 0.4 or 0.5 pF and 50 Ω with 0.5 or 1 pF bring every
+named corner back to μ ≥ 1.041**, the minimum then at 0.05–0.1 GHz as without the package.  Chosen
+100 Ω + 0.4 pF (RSN rsil, CSN cmim 16.3 µm square, in row A's pocket above CB: no area); its cost in
+band, at 3 GHz, about 0.3–0.4 dB of S21 (the match was refitted with it).
+
+### Grounds
+GNDRF carries only the input array's emitter current: the emitter inductance is then the four
+GNDRF wires' 0.18 nH alone, which the match absorbs (it adds ω_T·L_e to the input's real part).
+Every other return (output, feedback's DC path, bias mirror, cascode base decoupling, ESD) and the
+substrate are GNDB.  The two meet only at the package's ground; on the die they are joined by two
+antenna diodes back to back (ESD, below), which conduct only beyond ±0.5 V.  In the layout GNDRF is
+its own Metal4 track under Q1's emitter drop with its pin above it; the substrate taps are on GNDB;
+LVS sees them as two nets.
+
+### Supply decoupling
+The supply's two bond wires (L_VCC = 0.726 nH) and an on-chip capacitor C form a parallel tank at
+f0 = 1/(2π√(L_VCC C)) seen from the die's VCC; undamped, its impedance peaks at about Z0²/R with
+Z0 = √(L_VCC/C) and R the loop's few hundred mΩ.  A series resistor near Z0 flattens it.  Measured
+stability of the packaged cell (μ minimum over 0.05–20 GHz and where it falls), at 657821b:
+`python -m ixla.blocks.lna.decap --corners typ,slow,fast,fast_iref_hi,bfww_-40C_1.1V`:
+
+| CDEC (pF) | RDEC (ohm) | f0 (GHz) | sqrt(L/C) (ohm) | mu min at typ (GHz) | mu min at slow (GHz) | mu min at fast (GHz) | mu min at fast_iref_hi (GHz) | mu min at bfww_-40C_1.1V (GHz) |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 0 | - | - | -0.716 (14.09) | -0.665 (14.09) | -0.733 (14.09) | -0.740 (14.09) | -0.743 (14.09) |
+| 10 | 0 | 1.87 | 8.5 | 0.798 (1.67) | 0.985 (1.58) | 0.593 (1.77) | 0.536 (1.77) | 0.615 (1.58) |
+| 2 | 20 | 4.18 | 19.1 | 1.046 (0.07) | 1.043 (0.05) | 0.949 (3.97) | 0.900 (3.97) | 0.908 (14.93) |
+| 3 | 15 | 3.41 | 15.6 | 1.046 (0.07) | 1.043 (0.05) | 0.974 (3.15) | 0.920 (3.15) | 0.982 (15.81) |
+| 4 | 12 | 2.95 | 13.5 | 1.046 (0.07) | 1.043 (0.05) | 0.994 (2.81) | 0.935 (2.81) | 1.019 (2.81) |
+| 6 | 10 | 2.41 | 11.0 | 1.046 (0.07) | 1.043 (0.05) | 1.043 (2.37) | 0.980 (2.37) | 1.041 (0.07) |
+| 8 | 9 | 2.09 | 9.5 | 1.046 (0.07) | 1.043 (0.05) | 1.050 (0.09) | 1.015 (2.23) | 1.041 (0.07) |
+| 10 | 8 | 1.87 | 8.5 | 1.046 (0.07) | 1.043 (0.05) | 1.050 (0.09) | 1.040 (2.11) | 1.041 (0.07) |
+
+**Chosen: 8 pF + 9 Ω** (f0 2.09 GHz, Z0 9.5 Ω): the smallest capacitor that holds μ > 1 at the
+IREF window's high end and the cold fast corners.  10 pF would add margin at fast_iref_hi but no
+longer fits one MIM device (5625 µm² at most, rule MIM.g) over row B.  The capacitor lies over row B
+(Metal5/MIM/TopMetal1 above the bias resistors, the mirror and the bias HBTs; its GNDB plate is tied to
+the GNDB track along its edge); RDEC sits beside row A.  Cost: no area (it shares row B's), the
+TopMetal1 line to RDEC (≈ 0.2 Ω more in series).
+
+### ESD
+Target **1 kV HBM** on every bonded pin (peak 1 kV / 1.5 kΩ ≈ 0.67 A).  Sizing from the kit's own
+ESD diodes (their SPICE models in sg13g2_esd.lib, which Ixla does not instantiate): the 2 kV HBM diode
+(1.33 A) has 35 µm² of junction and 58.1 µm of perimeter, about 23 mA per µm of perimeter; 0.67 A
+needs 29 µm.  Each diode here is a kit antenna diode of 14 × 1 µm (30 µm perimeter, 14 µm²), drawn
+by the kit's dantenna / dpantenna generators:
+- IN, IREF: an n+ diode from the substrate (GNDB) to the pin for a negative strike, a p+ diode from
+  the pin to VCC for a positive one.
+- OUT: the same, but its down diode is a p+/n-well one (p+ on GNDB, the well on OUT): OUT sits at
+  0 V DC (ROUT and the 50 Ω load), so the output swing's negative peaks approach the down diode's
+  forward bias, where the kit's dantenna model (700 ns transit time, fitted in reverse only) stops
+  the transient; the dpantenna model (1 ps) does not.  Its well's junction to the substrate is a
+  second down path.
+- GNDRF–GNDB: one diode each way.
+- VCC–GNDB: six p+/n-well diodes in series, forward from VCC: 0.46 V each at 1.1 × VCC, a
+  leakage of about 0.1 µA per diode at 125 °C by the model's temperature scaling; a positive strike
+  on a pin reaches GNDB through its p+ diode and this string.
+- Capacitance added at IN: the two diodes' junctions, about 26 fF at zero bias (less at IN's
+  0.85 V), beside the 42.5 fF of its pad; the match absorbs both.
+- **Not shown**: no bench discharges an HBM pulse into a pin (the kit's antenna-diode models are
+  fitted in reverse and model no high current), and the diode string is no active clamp: during a
+  positive strike VCC rises to several volts.  The target is stated and sized, not verified; an
+  RC-triggered clamp and a strike bench are listed as unbuilt in spec/unmet.yaml.
+- Layout (ixla/layout/diode.py): each diode a leaf of the kit PCell with its own tap (p-tap beside
+  the n+ diode; the p+ diode's n-well enlarged to hold its n-tap); the clamp string one leaf; all in
+  row A's band under CD, adding no width or height.
+
+### Area
+179.99 × 166.21 µm = **0.0299 mm²** (0.0293 before): the split grounds add a 3 µm track (+3.6 µm of
+height); the diodes and the decoupling capacitor add none (they sit under and over other rows).
+Laid out first in their own column and row, the diodes cost 17.3 µm of width (0.0328 mm²) and the
+capacitor in row A 74 µm more (0.0457 mm²).
+
 ## Stated external input match (ideal, fixed values over the whole band)
-From the 50 Ω source towards IN (6 elements; three L–C low-pass sections and the DC block):
+From the 50 Ω source towards IN (6 elements; three L–C low-pass sections and the DC block), fitted
+to the packaged cell with its ESD diodes (below):
 
 | # | element | value |
 |---|---|---|
-| 1 | series L | 2.194 nH |
-| 2 | shunt C | 1.384 pF |
-| 3 | series L | 4.791 nH |
-| 4 | shunt C | 1.383 pF |
-| 5 | series L | 4.786 nH |
-| 6 | series C (DC block at IN) | 17.44 pF |
+| 1 | series L | 1.833 nH |
+| 2 | shunt C | 1.004 pF |
+| 3 | series L | 4.074 nH |
+| 4 | shunt C | 0.890 pF |
+| 5 | series L | 1.542 nH |
+| 6 | series C (DC block at IN) | 9.48 pF |
 
-How the values were found (`python -m ixla.blocks.lna.match --pex build/cells/lna_n64/lna_n64.pex.spice --s11 -10.5`,
+At 7014a6d: `python -m ixla.blocks.lna.match --s11 -10.3 --s21 15.1 --corners typ,slow,fast,fast_iref_hi,wsbb_27C_0.9V,wsww_27C_0.9V,bfbt_-40C_1.1V,bfww_-40C_1.1V,wsbt_27C_1.1V,wsbw_27C_0.9V,bfbb_-40C_1.1V`
+(the schematic's two-port behind the package model, with the output snubber, at every corner of
+spec/lna.yaml but the IREF window's low end, each at its own IREF); its model gives S11 ≤ −10.30 dB
+and S21 ≥ 15.30 dB at slow, NF (.sp) 0.915 dB typ.  With slow_iref_lo inside the fit no ladder holds
+S11 ≤ −10.0 dB with S21 ≥ 15.0 dB (nor −10.3 / 14.8); with the extracted cell inside it (`--pex`)
+none holds −10.1 / 14.8 at the other corners either: the gain the package and the snubber cost is
+not there at the slow corners (spec/unmet.yaml).  
+The method (as first used on the schematic and the extracted cell together: `python -m ixla.blocks.lna.match --pex build/cells/lna_n64/lna_n64.pex.spice --s11 -10.5`,
 module `ixla/blocks/lna/match.py`): the cell's two-port S-parameters and noise parameters (NFmin, Rn,
 Γopt from ngspice `.sp` with noise, port 1 at IN through a DC block only, 21 points over
 0.5–3 GHz) were taken at the three corners **of both the schematic and the extracted cell**; the
@@ -355,12 +507,8 @@ layout and were not started in this session.
 ### Not done in this session (issue 11 steps 6, 7 and the rest of 1)
 - PVT matrix at 125 °C (243 corners) and on the extracted netlist: machinery in place
   (`make lna-pvt`, `--resume`), not run to the end here (cost above).
-- Package model, split RF/bias grounds (renaming GND away from ngspice's global node), on-chip VCC
-  decoupling and ESD diodes on IN and the other pins: netlist + layout + sign-off changes; plan:
-  pins GNDRF (Q1 emitters) and GNDB (bias/feedback), a bond-wire L of 1 nH + pad C of 100 fF per pin
-  in every bench (to be justified from a public QFN model), a cmim VCC-GNDB decap of ~20 pF, kit
-  diodes (dantenna/dpantenna generators) from IN to both rails sized for 1 kV HBM (peak ~0.67 A),
-  their ~100 fF at IN absorbed into the match.
+- Package model, split grounds, decoupling and ESD: built (section "Package, grounds, decoupling
+  and ESD" above); an ESD strike bench and an active rail clamp are not.
 - Adopting a lower-loss input network (the section below recommends hp6: real-parts NF typ
   1.17 dB against the stated network's 1.60 dB) means re-signing the LNA post-layout: not done.
 

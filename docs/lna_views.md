@@ -18,10 +18,10 @@ Code: `ixla/blocks/lna/views.py` (sym, lef, xschem), `ixla/blocks/lna/va.py` (Ve
 
 | view | file | made from |
 |---|---|---|
-| symbol | `lna_n<N>.sym` | ports and order of `.subckt lna_n<N>` in `lna_n<N>.spice` (IN, OUT, VCC, GND, IREF); IN/IREF left, OUT right, VCC top, GND bottom |
-| LEF | `lna_n<N>.lef` | the GDS: SIZE = bounding box, each PIN on its drawn metal (the `.pin` shape under the label, Metal4 today), OBS = all other metal; VCC `USE POWER`, GND `USE GROUND`.  Refuses a GDS whose labels are not exactly the subckt's ports |
+| symbol | `lna_n<N>.sym` | ports and order of `.subckt lna_n<N>` in `lna_n<N>.spice` (lna_n64: IN, OUT, VCC, GNDRF, GNDB, IREF; a chip: IN, OUT, VCC, GND, IREF); IN/IREF left, OUT right, VCC top, the grounds bottom |
+| LEF | `lna_n<N>.lef` | the GDS: SIZE = bounding box, each PIN on its drawn metal (the `.pin` shape under the label, Metal4 today), OBS = all other metal; VCC `USE POWER`, GND, GNDRF and GNDB `USE GROUND`.  Refuses a GDS whose labels are not exactly the subckt's ports |
 | Verilog-A | `lna_n<N>.va`, `.osdi`, `lna_n<N>_va.spice` | fitted to the transistor-level LNA in ngspice (below) |
-| testbench | `xschem/lna_tb.sch`, `xschem/xschemrc` | the symbol, the stated match as ideal L/C, 50 Ω ports, VCC and IREF sources |
+| testbench | `xschem/lna_tb.sch`, `xschem/xschemrc` | the symbol on its die nets, the design's package model as SPICE lines, the stated match as ideal L/C, 50 Ω ports, VCC and IREF sources |
 
 ## Symbol
 `ixla.views.sym.symbol` (the arrays' writer) with `spice_primitive=true` added: the cell's netlist
@@ -45,7 +45,10 @@ IN --[en]-- a --+-- Y(s) (a, OUT) -- OUT        module lna_n<N>(IN, OUT, VCC, GN
 VCC: draws the measured supply current (constant)   IREF: V(IREF)/IREF to GND (sits at its bias)
 ```
 1. **Reference**: the transistor-level cell alone between 50 Ω ports (IN through a 1 F DC block,
-   de-embedded; OUT direct), op + `.sp` with noise, 0.05–20 GHz, 20 points/decade.
+   de-embedded; OUT direct), op + `.sp` with noise, 0.05–20 GHz, 20 points/decade: the die without
+   the package model, every ground pin on node 0.  The module has one ground terminal; the wrapper
+   `lna_n<N>_va.spice` puts it on GNDB and joins GNDRF to it through 1 mΩ, so the view does not
+   separate the two grounds (a packaged bench of the view sees both grounds' wires in parallel).
 2. **Y(s)**: vector fitting (Gustavsen–Semlyen, common poles, 6 starting pairs, 12 relocations,
    relative weighting, ×2 in 0.3–5 GHz) of Y11, Y12, Y21, Y22 over the whole 0.05–20 GHz; written as
    a real state-space realisation (one internal node per state and input port, time normalised to

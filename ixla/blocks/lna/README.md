@@ -11,9 +11,13 @@ resistive shunt feedback, rppd/rhigh load and bias resistors, MIM capacitors and
 sg13_lv_nmos/HBT current mirror fed by IREF.  The external input match (ideal, stated values)
 is design data too.  Specification: `spec/lna.yaml`; datasheet: `docs/datasheet.md`.
 
-**Pins** (`.subckt lna_n<N> IN OUT VCC GND IREF`): IN RF input (AC-coupled by the external
-network), OUT RF output (50 Ω, AC-coupled on chip), VCC supply (2.5 V), GND ground and
-substrate, IREF bias reference current sourced into the pin (IC/N).
+**Pins** (`.subckt lna_n64 IN OUT VCC GNDRF GNDB IREF`; a generated chip keeps `IN OUT VCC GND
+IREF`): IN RF input (AC-coupled by the external network), OUT RF output (50 Ω, AC-coupled on chip),
+VCC supply (2.5 V), GNDRF the input array's emitter return, GNDB every other return and the
+substrate, IREF bias reference current sourced into the pin (IC/N) by the bias generator on the
+same die.  ESD diodes on IN, OUT, IREF and between the grounds, a VCC-GNDB diode string, damped VCC
+decoupling and an output snubber are part of the cell; every bench runs it behind the stated package
+model (`package.py`, design.yaml `package`; docs/lna_design.md, package, grounds, decoupling and ESD).
 
 | file | what |
 |---|---|
@@ -26,6 +30,8 @@ substrate, IREF bias reference current sourced into the pin (IC/N).
 | `benches.py` | runs sp/noise/op/P1dB/MC benches at the spec's corners; reducers → `build/results/<block>_<view>.json` |
 | `layout.py` | the whole cell drawn from the same device list (arrays, mirror, resistors, caps, routing) |
 | `signoff.py` | layout JSON (DRC/LVS/area), extraction with schematic net names, pre/post report, filled tile |
+| `package.py` | the stated package model (bond wires, pads) and the benches' device-under-test lines (`dut`, `nodeset`) |
+| `decap.py` | stability of the packaged cell against the VCC decoupling (`python -m ixla.blocks.lna.decap`) |
 | `match.py`, `iref.py`, `area.py` | match fit (schematic + extracted), supply current vs IREF, area for each N |
 | `views.py`, `va.py` | symbol, LEF, xschem testbench; Verilog-A model fitted to the cell |
 | `faults.py` | planted faults and the check that must catch each |
