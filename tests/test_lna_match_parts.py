@@ -90,17 +90,28 @@ def test_planted_fault_low_q_is_caught(typ, cfg):
     assert bad > _lim("nf_all") > _lim("nf_typ")
 
 
+STALE = "real-parts alternatives fitted to the packaged lna_n64"     # spec/unmet.yaml unbuilt item
+
+
 def test_recommended_network_saves_nf(typ, cfg):
     """The alternatives of match_parts.yaml have less series inductance than the stated ladder and
-    a lower lossy NF at typ on the schematic."""
+    a lower lossy NF at typ on the schematic.  Their values were fitted to the cell before its
+    package model and ESD diodes; while spec/unmet.yaml lists STALE, the test holds that the
+    recommended one (hp6) does not save NF on today's cell, and the rest once the entry is gone."""
+    from ixla.check import unmet
     nets = mp.networks(cfg)
     st = nets.pop("stated")
     assert nets, "no alternative network in match_parts.yaml"
     d = typ[("sch", "typ")]
     lossy_st = mp.lossy_cascade(d, st["kinds"], st["values"], cfg["parts"])["nf_db"].max()
+    stale = STALE in {e["item"] for e in unmet.load_unbuilt()}
     for name, n in nets.items():
         assert mp.series_l_nh(n["kinds"], n["values"]) < mp.series_l_nh(st["kinds"], st["values"]), name
-        assert mp.lossy_cascade(d, n["kinds"], n["values"], cfg["parts"])["nf_db"].max() < lossy_st - 0.05, name
+        saves = mp.lossy_cascade(d, n["kinds"], n["values"], cfg["parts"])["nf_db"].max() < lossy_st - 0.05
+        if stale and name == cfg["recommended"]:
+            assert not saves, f"{name} saves NF again: refit the alternatives and remove '{STALE}'"
+        elif not stale:
+            assert saves, name
 
 
 def test_datasheet_section(tmp_path, cfg):

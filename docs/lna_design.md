@@ -513,6 +513,12 @@ layout and were not started in this session.
   1.17 dB against the stated network's 1.60 dB) means re-signing the LNA post-layout: not done.
 
 ### External match with real parts
+**The figures of this section and the alternative networks were measured and fitted on the cell
+before its package model, ESD diodes and output snubber (issue 22)**; on today's cell the datasheet's
+`match_parts` section recomputes them (`make lna-match-parts`), and there the recommended hp6 no longer
+saves NF (lossy NF typ 1.40 dB against the stated network's 1.26 dB).  Refitting the alternatives is
+listed unbuilt in spec/unmet.yaml: the fit holds S11 ≤ −10 dB with ideal parts at every corner and
+view, which the stated network itself misses post-layout at the slow corner.
 The rows stay signed off with the stated ideal network (design.yaml `match`).  `make lna-match-parts`
 (`python -m ixla.blocks.lna.match_parts --pex build/cells/lna_n64/lna_n64.pex_red.spice --validate`, 30 s,
 at most 2 ngspice runs at a time) evaluates it and the alternatives of
