@@ -126,22 +126,26 @@ LVS sees them as two nets.
 The supply's two bond wires (L_VCC = 0.726 nH) and an on-chip capacitor C form a parallel tank at
 f0 = 1/(2π√(L_VCC C)) seen from the die's VCC; undamped, its impedance peaks at about Z0²/R with
 Z0 = √(L_VCC/C) and R the loop's few hundred mΩ.  A series resistor near Z0 flattens it.  Measured
-stability of the packaged cell (μ minimum over 0.05–20 GHz and where it falls), at 657821b:
+stability of the packaged cell (μ minimum over 0.05–20 GHz and where it falls), at a9b6370, with
+the output snubber of the next section in place:
 `python -m ixla.blocks.lna.decap --corners typ,slow,fast,fast_iref_hi,bfww_-40C_1.1V`:
 
 | CDEC (pF) | RDEC (ohm) | f0 (GHz) | sqrt(L/C) (ohm) | mu min at typ (GHz) | mu min at slow (GHz) | mu min at fast (GHz) | mu min at fast_iref_hi (GHz) | mu min at bfww_-40C_1.1V (GHz) |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 0 | - | - | -0.716 (14.09) | -0.665 (14.09) | -0.733 (14.09) | -0.740 (14.09) | -0.743 (14.09) |
-| 10 | 0 | 1.87 | 8.5 | 0.798 (1.67) | 0.985 (1.58) | 0.593 (1.77) | 0.536 (1.77) | 0.615 (1.58) |
-| 2 | 20 | 4.18 | 19.1 | 1.046 (0.07) | 1.043 (0.05) | 0.949 (3.97) | 0.900 (3.97) | 0.908 (14.93) |
-| 3 | 15 | 3.41 | 15.6 | 1.046 (0.07) | 1.043 (0.05) | 0.974 (3.15) | 0.920 (3.15) | 0.982 (15.81) |
-| 4 | 12 | 2.95 | 13.5 | 1.046 (0.07) | 1.043 (0.05) | 0.994 (2.81) | 0.935 (2.81) | 1.019 (2.81) |
-| 6 | 10 | 2.41 | 11.0 | 1.046 (0.07) | 1.043 (0.05) | 1.043 (2.37) | 0.980 (2.37) | 1.041 (0.07) |
-| 8 | 9 | 2.09 | 9.5 | 1.046 (0.07) | 1.043 (0.05) | 1.050 (0.09) | 1.015 (2.23) | 1.041 (0.07) |
-| 10 | 8 | 1.87 | 8.5 | 1.046 (0.07) | 1.043 (0.05) | 1.050 (0.09) | 1.040 (2.11) | 1.041 (0.07) |
+| 0 | 0 | - | - | 1.046 (0.07) | 0.865 (13.30) | 1.051 (0.09) | 1.051 (0.09) | 1.041 (0.07) |
+| 10 | 0 | 1.87 | 8.5 | 0.862 (1.67) | 1.043 (0.05) | 0.562 (1.77) | 0.490 (1.77) | 0.567 (1.58) |
+| 2 | 20 | 4.18 | 19.1 | 1.046 (0.07) | 1.043 (0.05) | 1.051 (0.09) | 0.978 (3.34) | 1.041 (0.07) |
+| 3 | 15 | 3.41 | 15.6 | 1.046 (0.07) | 1.043 (0.05) | 1.036 (2.98) | 0.961 (2.98) | 1.041 (0.07) |
+| 4 | 12 | 2.95 | 13.5 | 1.046 (0.07) | 1.043 (0.05) | 1.037 (2.65) | 0.963 (2.65) | 1.041 (0.07) |
+| 6 | 10 | 2.41 | 11.0 | 1.046 (0.07) | 1.043 (0.05) | 1.051 (0.09) | 0.997 (2.37) | 1.041 (0.07) |
+| 8 | 9 | 2.09 | 9.5 | 1.046 (0.07) | 1.043 (0.05) | 1.051 (0.09) | 1.028 (2.11) | 1.041 (0.07) |
+| 10 | 8 | 1.87 | 8.5 | 1.046 (0.07) | 1.043 (0.05) | 1.051 (0.09) | 1.051 (0.09) | 1.041 (0.07) |
 
 **Chosen: 8 pF + 9 Ω** (f0 2.09 GHz, Z0 9.5 Ω): the smallest capacitor that holds μ > 1 at the
-IREF window's high end and the cold fast corners.  10 pF would add margin at fast_iref_hi but no
+IREF window's high end and the cold fast corners (6 pF + 10 Ω: 0.997 at fast_iref_hi; without any,
+0.865 at 13.3 GHz at slow).  The same sweep before the snubber (at 657821b) chose the same value:
+no decoupling gave μ −0.67 … −0.74 at 14.1 GHz at every corner, 10 pF undamped 0.54 … 0.80 at
+1.6–1.8 GHz (the tank), 6 pF + 10 Ω 0.980 at fast_iref_hi, 8 pF + 9 Ω ≥ 1.015.  10 pF would add margin at fast_iref_hi but no
 longer fits one MIM device (5625 µm² at most, rule MIM.g) over row B.  The capacitor lies over row B
 (Metal5/MIM/TopMetal1 above the bias resistors, the mirror and the bias HBTs; its GNDB plate is tied to
 the GNDB track along its edge); RDEC sits beside row A.  Cost: no area (it shares row B's), the
