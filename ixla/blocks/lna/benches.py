@@ -233,10 +233,10 @@ def nf_from_noise(d: dict, temp_c: float, rs: float = 50.0) -> np.ndarray:
     return 10 * np.log10(f)
 
 
-def reduce_op(text: str, params: LnaParams, nets: dict | None = None) -> dict:
-    """Figures of an op listing: VCE of every npn13G2, VDS of every nmos, and the pins' voltages;
-    `nets` ({pin: bench node}, bench_nets) places the pins (default: the bench nets without a
-    package)."""
+def op_node(text: str, params: LnaParams, nets: dict | None = None):
+    """node(name) -> volts of an op listing (`print all`): a pin of the cell where `nets`
+    ({pin: bench node}, bench_nets; default: the bench nets without a package) places it, 0 for
+    a pin on node 0, else the cell's internal node xdut.<name>."""
     v = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\S+) = (\S+)", text, re.M)}
     nets = nets or bench_nets(params)
 
@@ -249,6 +249,13 @@ def reduce_op(text: str, params: LnaParams, nets: dict | None = None) -> dict:
             if key in v:
                 return v[key]
         raise KeyError(n)
+    return node
+
+
+def reduce_op(text: str, params: LnaParams, nets: dict | None = None) -> dict:
+    """Figures of an op listing: VCE of every npn13G2, VDS of every nmos, and the pins' voltages
+    (the nodes placed by op_node)."""
+    node = op_node(text, params, nets)
     vce = {}
     for d in devices(params):
         if d.kind == "npn":

@@ -446,21 +446,8 @@ def _vce_all(sim, params) -> dict:
     """VCE of every npn13G2 and the supply current, from an op_lna.cir run."""
     from ixla.blocks.lna import benches as lb
     from ixla.blocks.lna.netlist import LnaParams, devices
-    import re
-    text = sim.text("op.txt")
-    v = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\S+) = (\S+)", text, re.M)}
-
     pr = LnaParams(**params)
-    nets = lb.bench_nets(pr)
-
-    def node(nm):
-        if nets.get(nm) == "0":
-            return 0.0
-        nm = nets.get(nm, nm)
-        for key in (nm.lower(), f"xdut.{nm.lower()}"):
-            if key in v:
-                return v[key]
-        raise KeyError(nm)
+    node = lb.op_node(sim.text("op.txt"), pr)
     vce = {d.name.rsplit("_", 1)[0]: node(d.nodes[0]) - node(d.nodes[2]) for d in devices(pr) if d.kind == "npn"}
     op = lb.op_figures(sim, pr, pr.iref)
     return {"vce": vce, "supply_current_a": op["supply_current_a"], "vce_max_v": op["vce_max_v"]}
