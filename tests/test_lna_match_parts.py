@@ -96,8 +96,9 @@ STALE = "real-parts alternatives fitted to the packaged lna_n64"     # spec/unme
 def test_recommended_network_saves_nf(typ, cfg):
     """The alternatives of match_parts.yaml have less series inductance than the stated ladder and
     a lower lossy NF at typ on the schematic.  Their values were fitted to the cell before its
-    package model and ESD diodes; while spec/unmet.yaml lists STALE, the test holds that the
-    recommended one (hp6) does not save NF on today's cell, and the rest once the entry is gone."""
+    package model, ESD diodes and output snubber; while spec/unmet.yaml lists STALE, the test holds
+    the listed miss (the recommended one, hp6, does not save NF on today's cell), and both
+    properties of every alternative once the entry is gone."""
     from ixla.check import unmet
     nets = mp.networks(cfg)
     st = nets.pop("stated")
@@ -106,12 +107,12 @@ def test_recommended_network_saves_nf(typ, cfg):
     lossy_st = mp.lossy_cascade(d, st["kinds"], st["values"], cfg["parts"])["nf_db"].max()
     stale = STALE in {e["item"] for e in unmet.load_unbuilt()}
     for name, n in nets.items():
-        assert mp.series_l_nh(n["kinds"], n["values"]) < mp.series_l_nh(st["kinds"], st["values"]), name
+        shorter = mp.series_l_nh(n["kinds"], n["values"]) < mp.series_l_nh(st["kinds"], st["values"])
         saves = mp.lossy_cascade(d, n["kinds"], n["values"], cfg["parts"])["nf_db"].max() < lossy_st - 0.05
-        if stale and name == cfg["recommended"]:
+        if not stale:
+            assert shorter and saves, name
+        elif name == cfg["recommended"]:      # the listed miss: the alternatives are of the old cell
             assert not saves, f"{name} saves NF again: refit the alternatives and remove '{STALE}'"
-        elif not stale:
-            assert saves, name
 
 
 def test_datasheet_section(tmp_path, cfg):
