@@ -26,6 +26,31 @@ by 3 µm).  The caps are ordered CF, CD (cascode-base decoupling, over Q1/Q2), C
 (`CAP_ORDER`).  A p-tap strip under row B is tied by Metal1 to every array's ring mesh and to
 the mirror's GND tap.  Pins IN OUT VCC GND IREF on Metal4.
 
+### Tape-out form (lna_n64, issue 22)
+With split grounds, ESD diodes, the VCC decoupling and the output snubber (docs/lna_design.md,
+package, grounds, decoupling and ESD):
+- **Grounds**: GNDRF is the first (lowest) track, 3 µm, under Q1's emitter drop, with its pin right
+  above it; IN is the next track; GNDB (3 µm) follows.  The substrate taps are GNDB, which
+  `layout_cdl` puts on every device's substrate terminal (`substrate_net`); LVS sees GNDRF and GNDB
+  as two nets.
+- **ESD diodes** (`ixla/layout/diode.py`): `dantenna` (the kit PCell with a p-tap stripe beside
+  it), `dpantenna` (the kit PCell with its n-well enlarged to hold an n-tap stripe, the cathode)
+  and `dpantenna_string` (the clamp string, each diode in its own well, joined on Metal1); the kit
+  PCells' end contacts sit at their Metal1 corners (M1.c1), so the leaves lengthen the Metal1.  The
+  diodes stand in one column in row A's band under CD (whose lower plate is GNDB), each net's
+  stripes rising on Metal3 to their tracks: no added width or height.
+- **CDEC** (8 pF, one 73.03 µm cmim square) lies over row B (`CAP_OVER_B`, the plates leaf
+  `capacitor.plates`), right of the input's drops, its Metal5 lower plate on the GNDB track
+  through rows of Via4 along its edge; its upper plate leaves on a TopMetal1 line to RDEC, placed
+  right of row A.  It covers the bias resistors, RF, ROUT, the mirror and the bias HBTs, not Q1,
+  Q2, RB or RC.  Where row B is too narrow for it (a smaller N of the design) it goes to row A
+  (`NoRoomOverRowB`: the build is repeated).
+- **RSN + CSN** (output snubber) sit in the pocket above CB right of COUT (`CAP_ABOVE`): RSN's OUT
+  end on COUT's lower plate by a 1.5 µm Metal5 strap, snx joined locally (no track); else row A/B
+  (`NoRoomAbove`).
+- Result (at a9b6370, `make lna-layout`): 179.99 × 166.21 µm = **0.02992 mm²**, DRC 0 (full deck,
+  no density), LVS match with every device's size.
+
 `make lna-layout LNA_N=8` builds `build/cells/lna_n8/lna_n8.gds` and runs DRC and LVS.
 
 | N | bbox (µm) | area (mm²) | DRC (full deck, no density) | LVS |
@@ -34,7 +59,7 @@ the mirror's GND tap.  Pins IN OUT VCC GND IREF on Metal4.
 | 8 | 164.29 × 146.56 | 0.0241 | 0 | match |
 | 16 | 164.29 × 146.56 | 0.0241 | 0 | match |
 | 64 (the design) | 178.20 × 162.60 | 0.0290 | 0 | match |
-(the chosen design's values with N replaced, as `python -m ixla.blocks.lna.layout N OUTDIR` builds them;
+(before the tape-out form; the chosen design's values with N replaced, as `python -m ixla.blocks.lna.layout N OUTDIR` builds them;
 the row of caps and the channel set the size up to N = 16.)
 
 ## Pitfalls met
