@@ -159,6 +159,7 @@ and the programs its tests ran), then each background run (tests/long_runs.py) w
 | + chip records keep their digest (the session's last code), cores 0,1 | 1a5497a | 641 | 2196 s | **37.4 min** | 4199 + 115 s | 192 % | the main job on cores 2-5 for its first 20 min, then quiet; more CPU for the same work (the host's speed varies) |
 | + issue 21's cross-checks (typ, ss_cold, ff_hot; the jittered sine), cores 0,1 | 3b28551 | 758 | 3659 s | **62.0 min** | 6504 + 166 s | 182 % | quiet; over the 60-minute limit: the cross-checks added ~1900 CPU-s and the ramp histogram (661 CPU-s) ran last, one ngspice on one core for its last 6 min |
 | + the converter at typ and ff_hot only, no jittered sine, cores 0,1 | 39528d3 | 758 | 4008 s | **68.3 min** | 6890 + 194 s | 175 % | quiet, host slower (a reference deck, tran_adc_cin at typ on one idle core: 47 CPU-s against 39): adc_sch 1607 CPU-s (was 2004) but every other stage slower; all passed, over the limit |
+| issue 22 (lna_n64's package model, split grounds, decoupling, ESD, snubber in every LNA bench), cores 0,1 | 93d2855 | 758 | 1899 s | **32.2 min** | 3221 + 121 s | 172 % | the main job on cores 3-7 the whole time; the same work as 39528d3 for about half the CPU seconds (3342 against 7084): the host was faster, the LNA's benches grew by a few elements |
 
 The issue's measurement: 30.7 minutes with the rest of the machine nearly idle and 44.0 minutes
 with each of the other six cores running the converter's static deck (the heaviest ngspice deck
@@ -256,6 +257,13 @@ cores ran the other measurement and CI:
 | the same clone pulled to e1b86ef, `make` again | e1b86ef | 2 | 5.4 min | 365 s | | **0**, `git status` clean |
 | `taskset -c 2-5 make` | 717edde | 4 | **113.2 min** (6793 s) | 17257 s | 64 % | 1 at `make check`, the same stale datasheet only |
 | the same clone pulled to e1b86ef, `make` again | e1b86ef | 4 | 5.7 min | 411 s | | **0**, `git status` clean |
+| `taskset -c 3-7 make` (issue 22) | 45a7518 | 5 | **84.6 min** (5077 s) | 13909 s | 55 % | 1 at `make check`: docs/adc_datasheet.md stale (its p_meta column, stale since c32669e: issue 40), and docs/adc_comparator.md's results header rewritten by its generator; lna_n64's and the chips' datasheets equal to the committed ones |
+| the same clone pulled to 0383650 (both published), `make` again | 0383650 | 5 | 21.7 min (1301 s) | 1848 s | | **0**, `git status` clean |
+
+(The issue-22 rows ran on 2026-12-18 beside CI on cores 0,1.  The second run took 21.7 min, not
+about 5, because the pull brought ff8187d, a change of ixla/blocks/lna/benches.py: make's derived
+dependencies of the converter's extraction name every LNA bench module too, so the LNA's benches
+and the converter's extracted view ran again; their results equal the first run's.)
 
 A third fresh clone, of d34a4be (issue 20 on top), `taskset -c 2-5 make`: 128.9 min, exit 1 at
 `make check` with lna_wb's and lna_2g4's datasheets stale, and four tracked files rewritten:
