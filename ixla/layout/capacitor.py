@@ -5,10 +5,9 @@ the lower metals: bot through a Metal5 tab of the lower plate (bottom left), top
 TopMetal1 tab of the upper plate (bottom right) that drops by TopVia1 onto a Metal5 island.
 Pins: top, bot (Metal3).
 """
-import klayout.db as db
 
 from ixla.layout import pcells, route
-from ixla.layout.leafkit import fmt_len, new_layout, pcell, rules, snap
+from ixla.layout.leafkit import fmt_len, leaf_cell, place_pcell, rules, snap
 
 PORTS = ("top", "bot")
 
@@ -60,13 +59,10 @@ def capacitor(w: float = 10.0, l: float = 10.0, layout=None):
     """Build the capacitor cell: the kit cmim PCell of `w` x `l` (µm) with its plates brought
     out to Metal3 pins `bot` (bottom left) and `top` (bottom right) below the capacitor."""
     _check(w, l)
-    ly = layout or new_layout()
-    name = cap_name(w, l)
-    if ly.has_cell(name):
-        return ly.cell(name)
-    cell = ly.create_cell(name)
-    dev = pcell(ly, "cmim", w=fmt_len(w), l=fmt_len(l))
-    cell.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
+    ly, cell, new = leaf_cell(layout, cap_name(w, l))
+    if not new:
+        return cell
+    dev = place_pcell(cell, "cmim", w=fmt_len(w), l=fmt_len(l))
     d = ly.dbu
     tm = dev.bbox_per_layer(ly.layer(*route.L("TopMetal1")))
     m5 = dev.bbox_per_layer(ly.layer(*route.L("Metal5")))
@@ -95,11 +91,7 @@ def plates(w: float = 10.0, l: float = 10.0, layout=None):
     Metal4 line under the lower plate's Metal5 (which runs MIM.c past the MIM on every side),
     and a TopMetal1 line drawn out of the upper plate's TopMetal1."""
     _check(w, l)
-    ly = layout or new_layout()
-    name = plates_name(w, l)
-    if ly.has_cell(name):
-        return ly.cell(name)
-    cell = ly.create_cell(name)
-    dev = pcell(ly, "cmim", w=fmt_len(w), l=fmt_len(l))
-    cell.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
+    ly, cell, new = leaf_cell(layout, plates_name(w, l))
+    if new:
+        place_pcell(cell, "cmim", w=fmt_len(w), l=fmt_len(l))
     return cell

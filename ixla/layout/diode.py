@@ -20,7 +20,7 @@ its length.  All shapes are on the 5 nm grid; rule values come from the kit (ixl
 import klayout.db as db
 
 from ixla.layout import route
-from ixla.layout.leafkit import fmt_len, new_layout, pcell, rules, snap, um
+from ixla.layout.leafkit import fmt_len, leaf_cell, pcell, place_pcell, rules, snap, um
 
 TAP_H = 0.40          # height of the tap stripes (a contact row with its Activ enclosure, 0.30)
 STRAP_W = 1.0         # Metal1 strap between the diodes of a string, at each end of the stripes
@@ -73,13 +73,10 @@ def dantenna(w: float = 14.0, l: float = 1.0, layout=None):
     """Build the dantenna leaf: the kit PCell (w x l µm of n+ junction) with a p-tap stripe below
     it; pins c (junction) and a (p-tap), both Metal1."""
     _check(w, l)
-    ly = layout or new_layout()
-    name = dantenna_name(w, l)
-    if ly.has_cell(name):
-        return ly.cell(name)
-    top = ly.create_cell(name)
-    dev = pcell(ly, "dantenna", w=fmt_len(w), l=fmt_len(l))
-    top.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
+    ly, top, new = leaf_cell(layout, dantenna_name(w, l))
+    if not new:
+        return top
+    dev = place_pcell(top, "dantenna", w=fmt_len(w), l=fmt_len(l))
     m1 = _m1(top, dev)
     t1 = -_gap_ptap()
     t0 = snap(t1 - TAP_H)
@@ -131,11 +128,9 @@ def dpantenna(w: float = 14.0, l: float = 1.0, layout=None):
     """Build the dpantenna leaf: the kit PCell (w x l µm of p+ junction) in an n-well enlarged to
     hold an n-tap stripe below it; pins a (p+) and c (n-tap), both Metal1."""
     _check(w, l)
-    ly = layout or new_layout()
-    name = dpantenna_name(w, l)
-    if ly.has_cell(name):
-        return ly.cell(name)
-    top = ly.create_cell(name)
+    ly, top, new = leaf_cell(layout, dpantenna_name(w, l))
+    if not new:
+        return top
     dev = pcell(ly, "dpantenna", w=fmt_len(w), l=fmt_len(l))
     p, n = _dp_into(top, dev, w, 0.0)
     route.pin(top, "Metal1", *p, "a")
@@ -149,11 +144,9 @@ def dpantenna_string(k: int = 2, w: float = 14.0, l: float = 1.0, layout=None):
     _check(w, l)
     if int(k) != k or k < 1:
         raise ValueError(f"string length must be a positive integer, got {k!r}")
-    ly = layout or new_layout()
-    name = string_name(k, w, l)
-    if ly.has_cell(name):
-        return ly.cell(name)
-    top = ly.create_cell(name)
+    ly, top, new = leaf_cell(layout, string_name(k, w, l))
+    if not new:
+        return top
     dev = pcell(ly, "dpantenna", w=fmt_len(w), l=fmt_len(l))
     lo, hi = _dp_height(w, l, ly)
     pitch = snap(hi - lo + rules()["NW_b1"])

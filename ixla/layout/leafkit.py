@@ -22,6 +22,25 @@ def pcell(layout, name: str, **params):
     return pcells.device(layout, name, **params)
 
 
+def leaf_cell(layout, name: str):
+    """(layout, cell, new) of the leaf `name`: `layout` (a new one when None) and its cell of
+    that name, the one it already holds (new False: a leaf is built once per layout and
+    reused) or a new empty one to build (new True)."""
+    ly = layout or new_layout()
+    if ly.has_cell(name):
+        return ly, ly.cell(name), False
+    return ly, ly.create_cell(name), True
+
+
+def place_pcell(cell, name: str, **params):
+    """The kit device `name` (SG13_dev PCell, its parameters as pcell()'s) placed at the origin
+    of `cell`; returns the device cell."""
+    import klayout.db as db
+    dev = pcell(cell.layout(), name, **params)
+    cell.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
+    return dev
+
+
 def L(name: str, purpose: str = "drawing"):
     """(layer, datatype) of a kit layer: L('Metal1'), L('Metal2', 'pin')."""
     return tech.layer(name, purpose)

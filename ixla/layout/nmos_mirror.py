@@ -9,7 +9,7 @@ come out on their own Metal1 pins sref and sout (stacked bias circuits), bulk st
 import klayout.db as db
 
 from ixla.layout import route
-from ixla.layout.leafkit import fmt_len, new_layout, pcell, rules, snap, um
+from ixla.layout.leafkit import fmt_len, leaf_cell, pcell, rules, snap, um
 
 
 
@@ -63,11 +63,9 @@ def nmos_mirror(ratio: int = 4, w: float = 2.0, l: float = 0.5, nf: int = 2,
     device of `ratio`*`w` in `ratio`*`nf` fingers of the same size, length `l`.  Returns the
     cell (in `layout` if given, else in a new layout)."""
     _check(ratio, w, l, nf)
-    ly = layout or new_layout()
-    name = mirror_name(ratio, w, l, nf, split_sources)
-    if ly.has_cell(name):
-        return ly.cell(name)
-    top = ly.create_cell(name)
+    ly, top, new = leaf_cell(layout, mirror_name(ratio, w, l, nf, split_sources))
+    if not new:
+        return top
     r = rules()
     wf = snap(w / nf)
     ref = pcell(ly, "nmos", w=fmt_len(w), l=fmt_len(l), ng=nf)

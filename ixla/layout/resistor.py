@@ -3,10 +3,9 @@
 Pins: a (bottom terminal), b (top terminal), both Metal2.  The body's substrate terminal is
 the chip substrate (sub! in the leaf's CDL; the block's ground net when placed in a block).
 """
-import klayout.db as db
 
 from ixla.layout import pcells, route
-from ixla.layout.leafkit import fmt_len, new_layout, pcell, rules, snap
+from ixla.layout.leafkit import fmt_len, leaf_cell, place_pcell, rules, snap
 
 KINDS = ("rppd", "rhigh", "rsil")
 _MINW = {"rppd": "Rppd_a", "rhigh": "Rhi_a", "rsil": "Rsil_a"}
@@ -61,13 +60,10 @@ def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, layout=None):
     segment, body vertical; Via1 arrays on both Metal1 terminal bars and Metal2 pins a
     (bottom) and b (top) reaching 0.3 µm beyond the bars."""
     _check(kind, w, l)
-    ly = layout or new_layout()
-    name = resistor_name(kind, w, l)
-    if ly.has_cell(name):
-        return ly.cell(name)
-    top = ly.create_cell(name)
-    dev = pcell(ly, kind, w=fmt_len(w), l=fmt_len(l))
-    top.insert(db.CellInstArray(dev.cell_index(), db.Trans()))
+    ly, top, new = leaf_cell(layout, resistor_name(kind, w, l))
+    if not new:
+        return top
+    dev = place_pcell(top, kind, w=fmt_len(w), l=fmt_len(l))
     bars = sorted((s.bbox() for s in dev.shapes(ly.layer(*route.L("Metal1"))).each()),
                   key=lambda bb: bb.bottom)
     if len(bars) != 2:
