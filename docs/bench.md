@@ -161,6 +161,7 @@ and the programs its tests ran), then each background run (tests/long_runs.py) w
 | + the converter at typ and ff_hot only, no jittered sine, cores 0,1 | 39528d3 | 758 | 4008 s | **68.3 min** | 6890 + 194 s | 175 % | quiet, host slower (a reference deck, tran_adc_cin at typ on one idle core: 47 CPU-s against 39): adc_sch 1607 CPU-s (was 2004) but every other stage slower; all passed, over the limit |
 | issue 22 (lna_n64's package model, split grounds, decoupling, ESD, snubber in every LNA bench), cores 0,1 | 93d2855 | 758 | 1899 s | **32.2 min** | 3221 + 121 s | 172 % | the main job on cores 3-7 the whole time; the same work as 39528d3 for about half the CPU seconds (3342 against 7084): the host was faster, the LNA's benches grew by a few elements |
 | + the published ADC datasheet and the op-listing refactor, cores 0,1 | 0383650 | 758 | 2225 s | **37.8 min** | 3872 + 137 s | 177 % | the main job's second run on cores 3-7 for its first 22 min |
+| + the leaf builders' shared cached-cell helper (layouts XOR-empty), cores 0,1 | 319610d | 758 | 1952 s | **33.4 min** | 3444 + 124 s | 178 % | quiet |
 
 The issue's measurement: 30.7 minutes with the rest of the machine nearly idle and 44.0 minutes
 with each of the other six cores running the converter's static deck (the heaviest ngspice deck
