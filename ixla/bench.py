@@ -147,7 +147,7 @@ def stage_arrays(rec, ns, pex_timeout: float, skip: set):
                 r["result"] = x.summary()
         if "lvs" not in skip:
             with Stage(rec, "LVS", n) as r:
-                x = run_lvs(gds, cdl, name, OUT / "runs" / f"lvs_{name}")
+                x = run_lvs(gds, cdl, name, OUT / "runs" / f"lvs_{name}", ports=arr.PORTS)
                 r["result"] = x.summary()
         ext = None
         if "pex" not in skip:
@@ -175,7 +175,7 @@ def stage_lna(rec, pex_timeout: float, skip: set):
     from ixla.signoff.drc import run_drc
     from ixla.signoff.lvs import run_lvs
     import klayout.db as db
-    from ixla.blocks.lna import layout as lna
+    from ixla.blocks.lna import layout as lna, netlist as nl
     p = faults.design_params()
     with Stage(rec, "LNA layout + netlists", p.n) as r:
         ref = faults.reference(OUT / "lna")
@@ -189,7 +189,8 @@ def stage_lna(rec, pex_timeout: float, skip: set):
             r["result"] = run_drc(ref["gds"], cell, OUT / "runs" / f"drc_{cell}").summary()
     if "lvs" not in skip:
         with Stage(rec, "LNA LVS", p.n) as r:
-            r["result"] = run_lvs(ref["gds"], ref["cdl"], cell, OUT / "runs" / f"lvs_{cell}").summary()
+            r["result"] = run_lvs(ref["gds"], ref["cdl"], cell, OUT / "runs" / f"lvs_{cell}",
+                                   ports=nl.pins(p)).summary()
     if "pex" not in skip:
         with Stage(rec, "LNA extraction", p.n) as r:
             run_dir = OUT / "runs" / f"pex_{cell}"

@@ -100,15 +100,13 @@ adc-va-check: $(STAMP) $(DEPS_ixla.blocks.adc.va_check)    ## the leaves' Verilo
 	$(PY) -m ixla.blocks.adc.va_check enc 4 --report $(BUILD)/reports/adc_va_enc.md
 
 # sign-off: one kit DRC / LVS run per cell (the encoders hierarchically: their CDL holds the gates)
-# the LVS CLI has no deep mode yet: the same call through run_lvs(deep=True)
-ADC_LVS_DEEP = $(PY) -c 'import sys; from ixla.signoff.lvs import run_lvs; r = run_lvs(*sys.argv[1:], deep=True); \
-  print(sys.argv[3] + ": " + r.summary()); sys.exit(0 if r.passed else 1)'
+# (the declared pinout each LVS run checks the CDL's .SUBCKT line against: the cell's symbol)
 define ADC_SIGNOFF_RULES
 drc-adc-$(1): adc-$(1) | $$(STAMP)
 	@set -e; $$(foreach c,$$(ADC_CELLS_$(1)),$$(PY) -m ixla.signoff.drc $$(ADC_CELLS)/$$(c)/$$(c).gds $$(c) $$(BUILD)/drc/$$(c);)
 lvs-adc-$(1): adc-$(1) | $$(STAMP)
-	@set -e; $$(foreach c,$$(ADC_CELLS_$(1)),$(if $(filter enc,$(1)),$$(ADC_LVS_DEEP),$$(PY) -m ixla.signoff.lvs) \
-	  $$(ADC_CELLS)/$$(c)/$$(c).gds $$(ADC_CELLS)/$$(c)/$$(c).cdl $$(c) $$(BUILD)/lvs/$$(c);)
+	@set -e; $$(foreach c,$$(ADC_CELLS_$(1)),$$(PY) -m ixla.signoff.lvs \
+	  $$(ADC_CELLS)/$$(c)/$$(c).gds $$(ADC_CELLS)/$$(c)/$$(c).cdl $$(c) $$(BUILD)/lvs/$$(c)$(if $(filter enc,$(1)), --deep);)
 endef
 $(foreach f,$(ADC_LEAF_FAMILIES),$(eval $(call ADC_SIGNOFF_RULES,$(f))))
 drc-adc-comp drc-adc-ladder drc-adc-gates drc-adc-enc:        ## kit DRC (full deck, no density) of that leaf family

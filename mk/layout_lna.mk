@@ -23,6 +23,6 @@ $(LNA_DIR)/drc.ok: $(LNA_GDS) $(DEPS_ixla.signoff.drc)
 
 lna-lvs: $(LNA_DIR)/lvs.ok                                   ## kit LVS of the LNA against its layout CDL
 $(LNA_DIR)/lvs.ok: $(LNA_GDS) $(DEPS_ixla.signoff.lvs)
-	$(PY) -m ixla.signoff.lvs $(LNA_GDS) $(LNA_LCDL) lna_n$(LNA_N) $(LNA_DIR)/lvs && touch $@
+	$(PY) -m ixla.signoff.lvs $(LNA_GDS) $(LNA_LCDL) lna_n$(LNA_N) $(LNA_DIR)/lvs --ports '$(LNA_DESIGN_PINS)' && touch $@
 
 lna-layout: lna-drc lna-lvs

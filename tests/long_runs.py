@@ -16,7 +16,7 @@ def lna_sch():
 
 
 def lna_layout(root):
-    from ixla.blocks.lna import layout as lna
+    from ixla.blocks.lna import layout as lna, netlist as nl
     from ixla.signoff.drc import run_drc
     from ixla.signoff.lvs import run_lvs
     n, ic, kw = lna.design_kw()
@@ -26,7 +26,7 @@ def lna_layout(root):
     cdl.write_text(lna.layout_cdl(n, ic, **kw))
     with ThreadPoolExecutor(max_workers=2) as ex:
         d = ex.submit(run_drc, gds, cell.name, root / "drc")
-        v = ex.submit(run_lvs, gds, cdl, cell.name, root / "lvs")
+        v = ex.submit(run_lvs, gds, cdl, cell.name, root / "lvs", ports=nl.pins(nl.LnaParams(n=n, ic=ic, **kw)))
         drc, lvs = d.result(), v.result()
     return {"root": root, "n": n, "gds": gds, "cdl": cdl, "top": cell.name, "drc": drc, "lvs": lvs}
 

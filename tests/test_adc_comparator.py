@@ -46,8 +46,8 @@ def results(built):
     calls += [cb.offset_calls(net, p, cb.TYP, 10, cb.MC_SEED + k, name="t_mc") for k in (0, 10)]
     with ThreadPoolExecutor(max_workers=2) as ex:
         drc = ex.submit(run_drc, gds, name, root / "drc")
-        lvs = ex.submit(run_lvs, gds, cdl, name, root / "lvs")
-        lvs_bad = ex.submit(run_lvs, gds, bad, name, root / "lvs_bad")
+        lvs = ex.submit(run_lvs, gds, cdl, name, root / "lvs", ports=cl.ports(p))
+        lvs_bad = ex.submit(run_lvs, gds, bad, name, root / "lvs_bad", ports=cl.ports(p))
         sims = run_many(calls, workers=2)
         out = dict(drc=drc.result(), lvs=lvs.result(), lvs_bad=lvs_bad.result())
     out["func"] = cb.functional_reduce(sims[0], cb.TYP, vids)

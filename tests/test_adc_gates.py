@@ -18,6 +18,7 @@ from ixla.views import lef, sym
 
 SPECS, TMPL = G.library()
 NAMES = [G.cell_name(s, TMPL) for s in SPECS]
+PORTS = {G.cell_name(s, TMPL): s.ports for s in SPECS}
 
 
 @pytest.fixture(scope="module")
@@ -36,10 +37,12 @@ def signoff(tmp_path_factory):
         jobs["drc_sheet"] = ex.submit(run_drc, sheet_gds, sheet.name, root / "drc" / "sheet")
         jobs["drc_enc"] = ex.submit(run_drc, enc / f"{enc.name}.gds", enc.name, root / "drc" / "enc")
         for n, d in dirs.items():
-            jobs[("lvs", n)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n)
-        jobs["lvs_bad"] = ex.submit(run_lvs, inv / f"{inv.name}.gds", bad, inv.name, root / "lvs" / "bad")
+            jobs[("lvs", n)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n,
+                                         ports=PORTS[n])
+        jobs["lvs_bad"] = ex.submit(run_lvs, inv / f"{inv.name}.gds", bad, inv.name, root / "lvs" / "bad",
+                                    ports=PORTS[inv.name])
         jobs["lvs_enc"] = ex.submit(run_lvs, enc / f"{enc.name}.gds", enc / f"{enc.name}.cdl", enc.name,
-                                    root / "lvs" / "enc", deep=True)
+                                    root / "lvs" / "enc", ports=E.ports(4), deep=True)
         out = {k: f.result() for k, f in jobs.items()}
     out["dirs"], out["enc"] = dirs, enc
     return out

@@ -25,8 +25,10 @@ def built(tmp_path_factory):
         for b, d in out.items():
             n = d.name
             jobs[("drc", b)] = ex.submit(run_drc, d / f"{n}.gds", n, root / "drc" / n)
-            jobs[("lvs", b)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n)
-        jobs[("lvs", "bad")] = ex.submit(run_lvs, d4 / f"{d4.name}.gds", bad, d4.name, root / "lvs" / "bad")
+            jobs[("lvs", b)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n,
+                                         ports=L.ports(b))
+        jobs[("lvs", "bad")] = ex.submit(run_lvs, d4 / f"{d4.name}.gds", bad, d4.name, root / "lvs" / "bad",
+                                         ports=L.ports(4))
         return out, {k: f.result() for k, f in jobs.items()}
 
 

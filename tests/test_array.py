@@ -48,10 +48,10 @@ def built(tmp_path_factory):
     for n, d in dirs.items():
         tasks[("drc", n)] = (lambda d=d: run_drc(d / f"{d.name}.gds", d.name, runs / "drc" / d.name))
         tasks[("lvs", n)] = (lambda d=d: run_lvs(d / f"{d.name}.gds", d / f"{d.name}.cdl", d.name,
-                                                 runs / "lvs" / d.name))
+                                                 runs / "lvs" / d.name, ports=arr.PORTS))
     tasks["merged"] = lambda: run_drc(merged, "hbt_arrays_top", runs / "drc" / "merged")
     tasks["cut"] = lambda: run_lvs(cut / f"{cut.name}.gds", cut / f"{cut.name}.cdl", cut.name,
-                                   runs / "lvs" / cut.name)
+                                   runs / "lvs" / cut.name, ports=arr.PORTS)
     tasks["spacing"] = lambda: run_drc(spc / f"{spc.name}.gds", spc.name, runs / "drc" / spc.name)
     return dict(root=root, cells=cells, dirs=dirs, res=_jobs(tasks))
 
@@ -224,7 +224,7 @@ def test_long_sweep(tmp_path):
     for n, d in dirs.items():
         tasks[("drc", n)] = (lambda d=d: run_drc(d / f"{d.name}.gds", d.name, tmp_path / "drc" / d.name))
         tasks[("lvs", n)] = (lambda d=d: run_lvs(d / f"{d.name}.gds", d / f"{d.name}.cdl", d.name,
-                                                 tmp_path / "lvs" / d.name))
+                                                 tmp_path / "lvs" / d.name, ports=arr.PORTS))
     res = _jobs(tasks)
     bad = {k: r.summary() for k, r in res.items() if not r.passed}
     assert not bad, bad

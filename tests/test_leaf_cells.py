@@ -19,10 +19,11 @@ IDS = [leaves.GENERATORS[c["leaf"]][2](**c["params"]) for c in CASES]
 def signoff(tmp_path_factory):
     """Build every case, then run all DRC and LVS jobs two at a time."""
     root = tmp_path_factory.mktemp("leaf")
-    built = {}
+    built, pins = {}, {}
     for c in CASES:
         gds, cdl, name = leaves.write_leaf(c["leaf"], root / "cells", **c["params"])
         built[name] = (gds, cdl)
+        pins[name] = leaves.ports(c["leaf"], **c["params"])
     # a deliberately wrong schematic: the rppd 1 µm wide declared 1.5 µm wide
     gds, cdl = built["rppd_w1_l5"]
     bad = root / "cells" / "rppd_w1_l5_bad.cdl"
@@ -31,8 +32,9 @@ def signoff(tmp_path_factory):
     with ThreadPoolExecutor(max_workers=2) as ex:
         for name, (gds, cdl) in built.items():
             jobs[("drc", name)] = ex.submit(run_drc, gds, name, root / "drc" / name)
-            jobs[("lvs", name)] = ex.submit(run_lvs, gds, cdl, name, root / "lvs" / name)
-        jobs[("lvs", "bad")] = ex.submit(run_lvs, gds, bad, "rppd_w1_l5", root / "lvs" / "bad")
+            jobs[("lvs", name)] = ex.submit(run_lvs, gds, cdl, name, root / "lvs" / name, ports=pins[name])
+        jobs[("lvs", "bad")] = ex.submit(run_lvs, gds, bad, "rppd_w1_l5", root / "lvs" / "bad",
+                                         ports=pins["rppd_w1_l5"])
         return {k: f.result() for k, f in jobs.items()}
 
 

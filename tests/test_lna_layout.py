@@ -24,7 +24,7 @@ def _signoff(n, root):
     cdl.write_text(lna.layout_cdl(n))
     with ThreadPoolExecutor(max_workers=2) as ex:
         d = ex.submit(run_drc, gds, cell.name, root / "drc")
-        v = ex.submit(run_lvs, gds, cdl, cell.name, root / "lvs")
+        v = ex.submit(run_lvs, gds, cdl, cell.name, root / "lvs", ports=nl.PINS)
         return cell, d.result(), v.result()
 
 

@@ -52,7 +52,7 @@ def cap_cdl(w: float = 10.0, l: float = 10.0, name=None, top="top", bot="bot") -
 
 def cap_subckt(w: float = 10.0, l: float = 10.0) -> str:
     n = cap_name(w, l)
-    return f".SUBCKT {n} top bot\n{cap_cdl(w, l)}.ENDS {n}\n"
+    return f".SUBCKT {n} {' '.join(PORTS)}\n{cap_cdl(w, l)}.ENDS {n}\n"
 
 
 def capacitor(w: float = 10.0, l: float = 10.0, layout=None):

@@ -17,6 +17,13 @@ GENERATORS = {
 }
 
 
+def ports(leaf: str, **params) -> tuple:
+    """The declared pinout of leaf cell `leaf` with `params` (its .SUBCKT order)."""
+    if leaf == "nmos_mirror":
+        return nmos_mirror.ports(params.get("split_sources", False))
+    return {"resistor": resistor.PORTS, "capacitor": capacitor.PORTS}[leaf]
+
+
 def write_leaf(leaf: str, outdir, **params) -> tuple[Path, Path, str]:
     """Build leaf cell `leaf` (a GENERATORS key) with `params`; write <name>.gds and <name>.cdl into outdir."""
     gen, cdl, name_of = GENERATORS[leaf]

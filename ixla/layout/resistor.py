@@ -52,7 +52,7 @@ def resistor_cdl(kind: str = "rppd", w: float = 1.0, l: float = 5.0, name=None,
 
 def resistor_subckt(kind: str = "rppd", w: float = 1.0, l: float = 5.0) -> str:
     n = resistor_name(kind, w, l)
-    return f".SUBCKT {n} a b\n{resistor_cdl(kind, w, l)}.ENDS {n}\n"
+    return f".SUBCKT {n} {' '.join(PORTS)}\n{resistor_cdl(kind, w, l)}.ENDS {n}\n"
 
 
 def resistor(kind: str = "rppd", w: float = 1.0, l: float = 5.0, layout=None):

@@ -1,11 +1,18 @@
-"""The kit's KLayout LVS (run_lvs.py) on any GDS / top cell against a CDL netlist.
+"""The kit's KLayout LVS (run_lvs.py) on any GDS / top cell against a CDL netlist, and the
+cell's interface: one verdict of both.
 
 run_lvs.py exits 0 even when the netlists differ, so the outcome is read from its log
 (the summary's Status / Outcome / Errors lines) and from the cross-reference database,
-never from the exit code.
+never from the exit code.  The kit's deck pairs top-level pins by name, so a CDL whose
+`.SUBCKT` line lists the right names in the wrong order matches; the interface check compares
+that line, name by name and in order, with the cell's declared pinout (the port list its
+symbol, LEF, Verilog-A and layout pin labels are written from), and the layout's top-level
+pin labels with the same names.  LVS passes only when the kit's comparison and the interface
+both pass; the run folder keeps the interface verdict in interface.json beside the deck's log.
 """
 from __future__ import annotations
 
+import json
 import re
 import shutil
 import subprocess
@@ -25,12 +32,75 @@ class LvsResult:
     extracted: str         # the layout netlist the deck extracted
     run_dir: Path | None = None
     devices: list = field(default_factory=list)   # device pairs not matched cleanly (device_mismatches)
+    kit_match: bool = False    # the kit deck's own verdict (netlists match, no error)
+    ports: dict = field(default_factory=dict)     # interface(): declared, subckt, layout, ok, problems
 
     def summary(self) -> str:
         dev = "; ".join(f"{d['device']} {d['status']}" + (f" ({', '.join(d['differ'])})" if d["differ"] else "")
                         for d in self.devices[:4])
-        return (f"LVS {'PASS' if self.passed else 'FAIL'}: {self.outcome} ({self.errors} error(s))"
-                + (f"; devices: {dev}" if dev else ""))
+        return (f"LVS {'PASS' if self.passed else 'FAIL'}: {self.outcome} ({self.errors} error(s)); "
+                + ports_line(self.ports) + (f"; devices: {dev}" if dev else ""))
+
+
+def ports_line(ports: dict) -> str:
+    """The interface verdict with the two port lists, as the LVS summary prints it."""
+    if not ports:
+        return "ports NOT CHECKED"
+    sub = " ".join(ports["subckt"]) if ports.get("subckt") is not None else "(no .SUBCKT line)"
+    head = "ports match" if ports["ok"] else "ports DIFFER (" + "; ".join(ports["problems"]) + ")"
+    return f"{head}: .SUBCKT {sub} | declared {' '.join(ports['declared'])}"
+
+
+def cdl_ports(cdl_text: str, topcell: str) -> list[str] | None:
+    """Port names of `.SUBCKT topcell ...` in a CDL/SPICE text, in order (continuation lines
+    joined, parameters dropped); None when the text has no such line.  The cell name is
+    compared without regard to case, as the kit's deck reads it."""
+    text = re.sub(r"\n\+", " ", cdl_text)
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1].lower() == topcell.lower():
+            return [p for p in w[2:] if "=" not in p]
+    return None
+
+
+def interface(declared, subckt: list[str] | None, layout: set[str] | None) -> dict:
+    """The interface verdict: the CDL's .SUBCKT ports must be the declared ports, same names in
+    the same order; the layout's top-level pin labels the same set of names."""
+    declared = list(declared)
+    problems = []
+    if not declared:
+        problems.append("no declared pinout")
+    elif len(set(declared)) != len(declared):
+        problems.append("declared pinout names a port twice")
+    if subckt is None:
+        problems.append("the CDL has no .SUBCKT line for the cell")
+    elif subckt != declared:
+        if sorted(subckt) == sorted(declared):
+            moved = [f"position {i + 1} {s} (declared {d})" for i, (d, s) in enumerate(zip(declared, subckt)) if d != s]
+            problems.append("order differs: " + ", ".join(moved))
+        else:
+            extra, missing = sorted(set(subckt) - set(declared)), sorted(set(declared) - set(subckt))
+            problems.append("names differ" + (f", .SUBCKT only: {' '.join(extra)}" if extra else "")
+                            + (f", declared only: {' '.join(missing)}" if missing else "")
+                            + ("" if extra or missing else ", a port repeated"))
+    if layout is None:
+        problems.append("the layout's pin labels could not be read")
+    elif set(layout) != set(declared):
+        extra, missing = sorted(set(layout) - set(declared)), sorted(set(declared) - set(layout))
+        problems.append("layout pin labels differ" + (f", layout only: {' '.join(extra)}" if extra else "")
+                        + (f", no label: {' '.join(missing)}" if missing else ""))
+    return dict(declared=declared, subckt=subckt, layout=sorted(layout) if layout is not None else None,
+                ok=not problems, problems=problems)
+
+
+def layout_pins(gds: Path, topcell: str) -> set[str] | None:
+    """Names of the top cell's pin labels (ixla.views.pins), None if the cell is not in the GDS."""
+    import klayout.db as kdb
+    from ixla.views.pins import cell_pins
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(topcell)
+    return set(cell_pins(c)) if c is not None else None
 
 
 def device_mismatches(lvsdb: str | Path) -> list[dict]:
@@ -81,9 +151,25 @@ def parse_log(log: str) -> tuple[bool, str, str, int, int]:
     return passed, status, outcome, errors, warnings
 
 
-def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path, *,
+def read_run(run_dir: str | Path) -> tuple[bool, str, int, dict]:
+    """(passed, outcome, errors, interface) of a finished run folder: the deck's log and the
+    interface verdict; a folder without either is a failure."""
+    run_dir = Path(run_dir)
+    log, itf = run_dir / "run_lvs.stdout", run_dir / "interface.json"
+    if not log.is_file():
+        return False, f"no LVS log in {run_dir}", -1, {}
+    passed, _, outcome, errors, _ = parse_log(log.read_text())
+    if not itf.is_file():
+        return False, outcome + "; no interface verdict in the run folder", errors, {}
+    ports = json.loads(itf.read_text())
+    return passed and bool(ports.get("ok")), outcome, errors, ports
+
+
+def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path, *, ports,
             extra: list[str] | None = None, timeout: float = 3600, deep: bool = False) -> LvsResult:
-    """Compare `topcell` of `gds` against the CDL `cdl` with the kit's LVS deck in `run_dir`.
+    """Compare `topcell` of `gds` against the CDL `cdl` with the kit's LVS deck in `run_dir`, and
+    the CDL's .SUBCKT line and the layout's pin labels against `ports`, the cell's declared
+    pinout in order (interface()); passed only when both agree.
     deep=True: hierarchical comparison (--run_mode=deep), for cells built from own sub-cells
     whose CDL holds their subckts (the flat mode names nets after the sub-cells' pin labels)."""
     extra = list(extra or []) + (["--run_mode=deep"] if deep and "--run_mode=deep" not in (extra or []) else [])
@@ -93,6 +179,7 @@ def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path,
             raise KitError(f"LVS input missing: {f}")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
+    itf = interface(ports, cdl_ports(cdl.read_text(), topcell), layout_pins(gds, topcell))
     cmd = [kit_python(), str(lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={topcell}", f"--run_dir={run_dir}"] + (extra or [])
     p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
@@ -100,23 +187,56 @@ def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path,
     (run_dir / "run_lvs.stdout").write_text(log)
     if "Outcome" not in log:
         raise KitError(f"run_lvs.py gave no outcome (exit {p.returncode}); see {run_dir}/run_lvs.stdout")
-    passed, status, outcome, errors, warnings = parse_log(log)
+    kit_ok, status, outcome, errors, warnings = parse_log(log)
+    (run_dir / "interface.json").write_text(json.dumps(itf, indent=1))
     ext = sorted(run_dir.glob("*_extracted.cir"))
     db_ = sorted(run_dir.glob("*.lvsdb"))
-    return LvsResult(passed=passed, status=status, outcome=outcome, errors=errors,
+    return LvsResult(passed=kit_ok and itf["ok"], status=status, outcome=outcome, errors=errors,
                      warnings=warnings, extracted=ext[0].read_text() if ext else "", run_dir=run_dir,
-                     devices=device_mismatches(db_[0]) if db_ and not passed else [])
+                     devices=device_mismatches(db_[0]) if db_ and not kit_ok else [],
+                     kit_match=kit_ok, ports=itf)
+
+
+USAGE = "usage: python -m ixla.signoff.lvs GDS CDL TOPCELL RUN_DIR [--ports 'P1 P2 ...'] [--deep]"
+
+
+def declared_from_symbol(gds: Path, topcell: str) -> list[str]:
+    """The declared pinout as the cell's xschem symbol beside the GDS carries it (the symbol is
+    written from the declared port list, in its order)."""
+    from ixla.views.sym import symbol_pins
+    sym = Path(gds).with_name(f"{topcell}.sym")
+    if not sym.is_file():
+        raise FileNotFoundError(f"no declared pinout for {topcell}: give --ports or put {sym.name} beside the GDS")
+    pins = symbol_pins(sym.read_text())
+    if not pins:
+        raise ValueError(f"{sym}: no pins in the symbol")
+    return pins
 
 
 def main(argv=None) -> int:
-    """python -m ixla.signoff.lvs GDS CDL TOPCELL RUN_DIR : exit 0 match, 1 mismatch."""
+    """python -m ixla.signoff.lvs GDS CDL TOPCELL RUN_DIR [--ports 'P1 P2 ...'] [--deep]: exit 0
+    match (netlists and interface), 1 mismatch, 2 bad input.  Without --ports the declared
+    pinout is read from TOPCELL.sym beside the GDS."""
+    import argparse
     import sys
-    a = sys.argv[1:] if argv is None else argv
-    if len(a) != 4:
-        print("usage: python -m ixla.signoff.lvs GDS CDL TOPCELL RUN_DIR", file=sys.stderr)
-        return 2
-    r = run_lvs(*a)
-    print(f"{a[2]}: {r.summary()}")
+    from ixla.errors import UsageError
+
+    class _P(argparse.ArgumentParser):
+        def error(self, message):
+            raise UsageError(f"{message}; {USAGE}")
+    ap = _P(prog="python -m ixla.signoff.lvs", add_help=True)
+    ap.add_argument("gds")
+    ap.add_argument("cdl")
+    ap.add_argument("topcell")
+    ap.add_argument("run_dir")
+    ap.add_argument("--ports", help="the cell's declared pinout, in order (spaces or commas)")
+    ap.add_argument("--deep", action="store_true", help="hierarchical comparison (cells of own sub-cells)")
+    a = ap.parse_args(sys.argv[1:] if argv is None else argv)
+    kit_python(), lvs_script()                       # a missing kit or runner is named first
+    ports = (a.ports.replace(",", " ").split() if a.ports is not None
+             else declared_from_symbol(Path(a.gds), a.topcell))
+    r = run_lvs(a.gds, a.cdl, a.topcell, a.run_dir, ports=ports, deep=a.deep)
+    print(f"{a.topcell}: {r.summary()}")
     return 0 if r.passed else 1
 
 

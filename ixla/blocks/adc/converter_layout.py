@@ -601,7 +601,8 @@ def signoff(root, drc_bits=(4, 5, 6), lvs_bits=(4, 5, 6), jobs: int = 2) -> dict
         fut = {}
         for b in lvs_bits:
             x = built[b]
-            fut[("lvs", b)] = ex.submit(run_lvs, x["gds"], x["cdl"], x["top"], root / f"b{b}" / "lvs", deep=True)
+            fut[("lvs", b)] = ex.submit(run_lvs, x["gds"], x["cdl"], x["top"], root / f"b{b}" / "lvs",
+                                        ports=C.ports(b), deep=True)
         for b in drc_bits:
             x = built[b]
             fut[("drc", b)] = ex.submit(run_drc, x["gds"], x["top"], root / f"b{b}" / "drc")

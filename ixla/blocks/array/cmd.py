@@ -92,8 +92,10 @@ def run(args):
         from ixla.signoff.drc import run_drc
         jobs.append(lambda: run_drc(folder / f"{name}.gds", name, BUILD / "drc" / name))
     if args.lvs:
+        from ixla.blocks.array.layout import PORTS
         from ixla.signoff.lvs import run_lvs
-        jobs.append(lambda: run_lvs(folder / f"{name}.gds", folder / f"{name}.cdl", name, BUILD / "lvs" / name))
+        jobs.append(lambda: run_lvs(folder / f"{name}.gds", folder / f"{name}.cdl", name, BUILD / "lvs" / name,
+                                    ports=PORTS))
     with ThreadPoolExecutor(max_workers=2) as ex:
         for r in ex.map(lambda f: f(), jobs):
             print(r.summary())

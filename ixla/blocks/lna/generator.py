@@ -1138,7 +1138,7 @@ def _layout(chip, log=say):
     """The whole cell drawn from the chip's design, its netlists, the kit's DRC and LVS (in
     parallel), build/results/<block>_layout.json."""
     from concurrent.futures import ThreadPoolExecutor
-    from ixla.blocks.lna import benches as lb, layout as lay, signoff as so
+    from ixla.blocks.lna import benches as lb, layout as lay, netlist as nl, signoff as so
     from ixla.signoff.drc import run_drc
     from ixla.signoff.lvs import run_lvs
     n, ic, kw = lay.design_kw(chip=chip)
@@ -1151,7 +1151,7 @@ def _layout(chip, log=say):
     lb.write_cell(chip=chip)
     with ThreadPoolExecutor(max_workers=2) as ex:
         fd = ex.submit(run_drc, gds, chip.cell, cdir / "drc")
-        fv = ex.submit(run_lvs, gds, lcdl, chip.cell, cdir / "lvs")
+        fv = ex.submit(run_lvs, gds, lcdl, chip.cell, cdir / "lvs", ports=nl.pins(chip.params))
         drc, lvs = fd.result(), fv.result()
     so.step(chip, "layout-json", quiet=True)
     log(f"{chip.block}: layout {chip.cell} {lay.area_um2(cell) * 1e-6:.4f} mm2; {drc.summary()}; {lvs.summary()}")

@@ -50,10 +50,10 @@ def bbox_um(gds: Path, top: str) -> tuple[float, float]:
 
 def layout_summary(gds: Path, top: str, drc_dir: Path, lvs_dir: Path, n: int | None = None) -> dict:
     """Area and bounding box of `top`, the DRC violation count (result database of a run of the
-    kit's full deck without density) and the LVS outcome (the runner's log), as the checker
-    reads them."""
+    kit's full deck without density) and the LVS outcome (the runner's log and the interface
+    verdict, ixla.signoff.lvs.read_run), as the checker reads them."""
     from ixla.signoff.drc import parse_lyrdb
-    from ixla.signoff.lvs import parse_log
+    from ixla.signoff.lvs import ports_line, read_run
 
     w, h = bbox_um(gds, top)
     dbs = sorted(Path(drc_dir).glob("*.lyrdb"))
@@ -62,12 +62,11 @@ def layout_summary(gds: Path, top: str, drc_dir: Path, lvs_dir: Path, n: int | N
     by_rule = {}
     for f in dbs:
         by_rule.update(parse_lyrdb(f))
-    log = (Path(lvs_dir) / "run_lvs.stdout").read_text()
-    passed, status, outcome, errors, _ = parse_log(log)
+    passed, outcome, errors, ports = read_run(lvs_dir)
     return {"corners": {"layout": {"area": w * h * 1e-6}}, "bbox_um": [round(w, 3), round(h, 3)],
             "n": n or params().n, "cell": top,
             "drc": {"errors": sum(by_rule.values()), "by_rule": by_rule, "deck": "full, no density"},
-            "lvs": {"match": passed, "outcome": outcome, "errors": errors}}
+            "lvs": {"match": passed, "outcome": outcome, "errors": errors, "ports": ports_line(ports)}}
 
 
 # ---- extraction with schematic net names ----
