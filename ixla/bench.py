@@ -170,15 +170,15 @@ def stage_arrays(rec, ns, pex_timeout: float, skip: set):
 
 
 def stage_lna(rec, pex_timeout: float, skip: set):
-    from ixla.blocks.lna import faults, benches as lna_benches
+    from ixla.blocks.lna import benches as lna_benches, signoff as lna_signoff
     from ixla.signoff import pex
     from ixla.signoff.drc import run_drc
     from ixla.signoff.lvs import run_lvs
     import klayout.db as db
     from ixla.blocks.lna import layout as lna, netlist as nl
-    p = faults.design_params()
+    p = lna_signoff.params()
     with Stage(rec, "LNA layout + netlists", p.n) as r:
-        ref = faults.reference(OUT / "lna")
+        ref = lna_signoff.write_design_views(OUT / "lna")
         ly = db.Layout()
         ly.read(str(ref["gds"]))
         r["area_um2"] = lna.area_um2(ly.cell(ref["cell"]))
@@ -206,7 +206,7 @@ def stage_lna(rec, pex_timeout: float, skip: set):
                 r["result"] = f"S21>={res['s21_min_db']:.2f} dB NF<={res['nf_max_db']:.3f} dB"
             if not r["ok"]:       # the full set failed (e.g. Monte Carlo): time the spec benches alone
                 with Stage(rec, "LNA benches (sp, noise, op)", p.n, cn) as r2:
-                    res = faults.run_benches(ref["spice"], cell, p, [cn], "bench")[cn]
+                    res = lna_signoff.run_spec_benches(ref["spice"], cell, p, [cn], "bench")[cn]
                     r2["result"] = f"S21>={res['s21_min_db']:.2f} dB NF<={res['nf_max_db']:.3f} dB"
 
 

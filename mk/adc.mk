@@ -1,5 +1,5 @@
 # Flash ADC converter adc_b<B> (issue 13): netlists, layout and sign-off, the table's benches,
-# planted faults, check and datasheet.  (Leaf cells: mk/adc_leaf.mk.)
+# check and datasheet.  (Leaf cells: mk/adc_leaf.mk; planted faults: mk/faults.mk.)
 #   make adc                   everything below for B = 4, 5, 6 (part of `make all`)
 #   make adc-spice adc-cdl     the converter's netlists build/cells/adc_b<B>/adc_b<B>.{spice,cdl}
 #   make adc-gds               layouts build/adc_layout/b<B>/adc_b<B>.gds (with DRC and deep LVS:
@@ -12,17 +12,16 @@
 #   make adc-pex-sim           adc_b6's table on the extracted slice array, typ first, then the
 #                              other corners -> build/results/adc_pex.json
 #   make adc-pex-check         the comparator leaf: full vs reduced vs schematic (threshold, decision)
-#   make adc-faults            the planted faults and the check that catches each
 #   make adc-check             ixla check --block adc (every row, corner, view; unmet list)
 #   make adc-datasheet         build/docs/adc_datasheet.md and its plots (make publish puts them in docs/)
-#   make test-adc              the converter's tests (tests/test_adc_converter.py, test_adc_faults.py)
+#   make test-adc              the converter's tests (tests/test_adc_converter.py, test_adc_pex.py)
 ADC_CONV_BS := 4 5 6
 
-.PHONY: adc adc-spice adc-cdl adc-gds adc-signoff adc-sch adc-sch-long adc-faults adc-check \
+.PHONY: adc adc-spice adc-cdl adc-gds adc-signoff adc-sch adc-sch-long adc-check \
         adc-datasheet test-adc adc-pex adc-pex-meta adc-pex-sim adc-pex-check
 all: adc
 
-adc: adc-spice adc-cdl adc-signoff adc-sch adc-pex-sim adc-faults adc-datasheet adc-check   ## the flash converter: netlists, layout, sign-off, benches, faults, datasheet, check
+adc: adc-spice adc-cdl adc-signoff adc-sch adc-pex-sim adc-datasheet adc-check   ## the flash converter: netlists, layout, sign-off, benches, datasheet, check
 
 # the generic checker and datasheets read the converter's results: make them first (make -j, and the
 # main job, whose `all` lists check before adc)
@@ -77,9 +76,6 @@ adc-pex-check: $(ADC_PEX_NET)                        ## comparator leaf: full vs
 adc-sch-long: | $(STAMP)                             ## adc_b6's table, long form (1024-sample sines)
 	$(PY) -m ixla.blocks.adc.adc_benches --form long --b 6
 
-adc-faults: | $(STAMP)                               ## planted faults of the converter and what catches each
-	$(PY) -m ixla.blocks.adc.faults
-
 adc-check: $(BUILD)/results/adc_sch.json $(BUILD)/results/adc_layout.json   ## hold adc_b6 against spec/adc.yaml
 	$(IXLA) check --block adc
 
@@ -88,4 +84,4 @@ $(BUILD)/docs/adc_datasheet.md: $(BUILD)/results/adc_sch.json $(BUILD)/results/a
 adc-datasheet: $(BUILD)/docs/adc_datasheet.md        ## build/docs/adc_datasheet.md with its plots (make publish: docs/)
 
 test-adc: | $(STAMP) pex-venv                        ## the converter's tests (short form)
-	$(PY) -m pytest -q tests/test_adc_converter.py tests/test_adc_faults.py tests/test_adc_pex.py --durations=10
+	$(PY) -m pytest -q tests/test_adc_converter.py tests/test_adc_pex.py --durations=10

@@ -1,13 +1,12 @@
-# Planted faults (issue 5): ixla/blocks/lna/faults.py writes each fault as a scratch copy under
-# build/faults/<fault>/ and runs the check that must catch it (spec rows via the LNA benches,
-# the kit's LVS, the kit's DRC) beside the un-faulted reference.  `make faults` prints what
-# caught what and writes build/faults/report.json; exit 1 if a fault went uncaught.
-# `make test-faults` runs the same as tests (part of `make test`, about 1 min on 2 cores).
-FAULT_CORNERS ?= typ
+# Planted faults (the document "Planted faults" lists them).  Each fault is a deliberate test
+# bug that a test applies to a copy of a clean cell (its GDS, CDL, netlist or Verilog-A text, or
+# a copy of a generator's source) in that test's own scratch folder (tests/faults/), then shows
+# that the check named for it fails the copy and passes the clean cell.  The product plants no
+# fault, and neither the main job nor `make bench` runs one; the tests are part of `make test`.
+FAULT_TESTS = $(sort $(wildcard tests/test_faults_*.py)) tests/test_lvs_interface.py
 
 .PHONY: faults test-faults
-faults: | $(STAMP)                                           ## planted faults and the check that must catch each
-	$(PY) -m ixla.blocks.lna.faults --corners $(FAULT_CORNERS)
+faults: | $(STAMP)                                           ## the planted faults: each one's test, the check that must catch it
+	$(PY) -m pytest -q $(FAULT_TESTS)
 
-test-faults: | $(STAMP)                                      ## the planted-fault tests
-	$(PY) -m pytest -q tests/test_faults.py
+test-faults: faults                                          ## the same

@@ -1,8 +1,10 @@
 """Flash-ADC comparator leaf cell (issue 12), short form: the cell builds on its slice pitch with
-its pins, passes the kit's DRC (full deck, density aside) and LVS against its CDL (a CDL with a
-wrong input-device size fails), resolves +-1/4 LSB at the typical corner, its Monte Carlo offset
-(20 runs, kit mismatch libraries, fixed seed) stays inside the trim range and below the stated
-limit after calibration, and it decides within half a clock period at the slow corner.
+its pins, passes the kit's DRC (full deck, density aside) and LVS against its CDL (the planted
+faults of tests/faults/adc.py, on copies of the CDL: the VRP input device one grid step shorter,
+VIP and VIN swapped in the .SUBCKT line; LVS fails on exactly each), resolves +-1/4 LSB at the
+typical corner, its Monte Carlo offset (20 runs, kit mismatch libraries, fixed seed) stays inside
+the trim range and below the stated limit after calibration, and it decides within half a clock
+period at the slow corner.
 Long form: `python -m ixla.blocks.adc.comp_benches long` (docs/adc_comparator.md)."""
 from concurrent.futures import ThreadPoolExecutor
 
@@ -19,6 +21,8 @@ from ixla.sim.ngspice import run_many
 from ixla.views import cdl as cdlv
 from ixla.views import lef, pins, sym
 
+from faults import adc as fa
+
 SLOW = ("mos_ss", -40, 1.08)
 LIMITS = comp.design_data()["limits"]
 
@@ -31,13 +35,12 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def results(built):
-    """DRC, LVS (right and wrong CDL) and the benches, two jobs at a time."""
+    """DRC, LVS (the clean CDL and the two damaged copies) and the benches, two jobs at a time."""
     root, folder = built
     p = comp.design()
     name = comp.cell_name(p)
     gds, cdl = folder / f"{name}.gds", folder / f"{name}.cdl"
-    bad = root / f"{name}_bad.cdl"
-    bad.write_text(cdl.read_text().replace(f"w={p.w_in:g}u l={p.l_in:g}u", f"w={p.w_in + 0.005:g}u l={p.l_in:g}u", 1))   # one grid step
+    made = fa.lvs_damages(gds, cdl, name, root / "damaged")
     net = cb.write_netlist(p, path=root / "comp.spice")
     q = cb.lsb()
     vids = [q / 4, -q / 4, q / 4, -q / 4]
@@ -47,9 +50,11 @@ def results(built):
     with ThreadPoolExecutor(max_workers=2) as ex:
         drc = ex.submit(run_drc, gds, name, root / "drc")
         lvs = ex.submit(run_lvs, gds, cdl, name, root / "lvs", ports=cl.ports(p))
-        lvs_bad = ex.submit(run_lvs, gds, bad, name, root / "lvs_bad", ports=cl.ports(p))
+        damaged = {k: ex.submit(run_lvs, d["gds"], d["cdl"], name, root / f"lvs_{k}", ports=cl.ports(p))
+                   for k, d in made.items()}
         sims = run_many(calls, workers=2)
-        out = dict(drc=drc.result(), lvs=lvs.result(), lvs_bad=lvs_bad.result())
+        out = dict(drc=drc.result(), lvs=lvs.result(), damaged={k: (made[k], f.result()) for k, f in damaged.items()},
+                   gds=gds)
     out["func"] = cb.functional_reduce(sims[0], cb.TYP, vids)
     out["slow"] = cb.functional_reduce(sims[1], SLOW, vids)
     mc = [cb.offset_reduce(s) for s in sims[2:]]
@@ -99,12 +104,19 @@ def test_lvs_match(results):
     assert f"W={p.w_in:g}u" in r.extracted and f"L={p.l_in:g}u" in r.extracted, r.extracted[:400]
 
 
-def test_lvs_catches_wrong_input_size(results):
-    """One input device 5 nm wider in the CDL: LVS fails and names it (with its wider W)."""
-    r = results["lvs_bad"]
-    assert not r.passed
-    w = comp.design().w_in
-    assert any(d["schematic"] and d["params"].get("W") == pytest.approx(w + 0.005) for d in r.devices), r.devices
+def test_size_step_fails_lvs_on_that_alone(results):
+    """The VRP input device (M3) one grid step shorter in a copy of the CDL: LVS fails on that
+    device's L alone, the clean CDL passes, the layout is the clean one."""
+    made, r = results["damaged"]["size_step"]
+    assert fa.item3_problems(results["lvs"], r, made, "size_step", cl.ports(comp.design()), results["gds"]) == [], \
+        r.summary()
+    assert made["record"]["device"] == "M3" and made["record"]["new"] == pytest.approx(comp.design().l_in - 0.005)
+
+
+def test_port_swap_fails_lvs_on_those_alone(results):
+    made, r = results["damaged"]["port_swap"]
+    assert fa.item3_problems(results["lvs"], r, made, "port_swap", cl.ports(comp.design()), results["gds"]) == [], \
+        r.summary()
 
 
 def test_resolves_quarter_lsb_at_tt(results):

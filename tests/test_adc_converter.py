@@ -4,7 +4,6 @@ adc_b6 on the schematic slice array at the corners CI holds, typical and the two
 (tests/ci_scope.py; tests/conftest.py: adc_sch, adc_layout; `make adc-sch` runs every corner).
 Each figure asserted here is a measured one; the rows the design misses stand in
 spec/unmet.yaml (tests/test_unmet.py holds the list to this run)."""
-import dataclasses
 import math
 
 import numpy as np
@@ -14,6 +13,7 @@ from ixla.blocks.adc import adc_benches as ab
 from ixla.blocks.adc import converter as C
 from ixla.blocks.adc import encoder as E
 import ci_scope
+from faults import copies, reducers
 
 
 def test_netlist_ports_and_hierarchy():
@@ -39,7 +39,7 @@ def test_comparator_record_is_of_this_comparator(monkeypatch):
     """The short form's p_meta and linearity yield come from converter.yaml's comp_record (the
     comparator's long form, too long for CI).  The record carries the digest of the netlist, the
     bench templates and the conditions it was measured on: it must be this comparator's, and any
-    change of them must show in the digest."""
+    change of them must show in the digest (the changes: tests/faults/copies.py and reducers.py)."""
     from ixla.blocks.adc import comp_benches as CB
     from ixla.blocks.adc import comparator as comp
     rec = C.design()["comp_record"]
@@ -47,9 +47,8 @@ def test_comparator_record_is_of_this_comparator(monkeypatch):
         "the comparator, its decision/MC benches or conditions changed since comp_record was measured: "
         "run make adc-comp-long, then python -m ixla.blocks.adc.adc_benches --record-comp")
     p = comp.design()
-    assert CB.record_digest(dataclasses.replace(p, w_in=p.w_in + p.ng_in * 0.005)) != rec["digest"]   # a grid step a finger
-    cond = CB.conditions()
-    monkeypatch.setattr(CB, "conditions", lambda: dict(cond, cload=cond["cload"] * 2))
+    assert CB.record_digest(copies.comparator_input_wider(p)) != rec["digest"]   # a grid step a finger
+    monkeypatch.setattr(CB, "conditions", reducers.cload_doubled(CB.conditions))
     assert CB.record_digest() != rec["digest"]
 
 

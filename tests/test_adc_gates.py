@@ -1,9 +1,12 @@
 """Flash-ADC digital leaf cells (ixla.blocks.adc.gates) and the encoder built from them
 (ixla.blocks.adc.encoder): every gate passes the kit's DRC (full deck, no density; one run
-over a sheet of all cells) and LVS with device sizes; a wrong-size CDL fails LVS; the B=4
-encoder passes DRC and hierarchical LVS; the gate-level model encodes every code and bounds
-bubble errors; the B=4 encoder at transistor level registers every code, single and double
-bubble correctly at the worst corner (mos_ss, 125 C, 1.08 V) and 500 MS/s."""
+over a sheet of all cells) and LVS with device sizes; the B=4 encoder passes DRC and
+hierarchical LVS, the B=5 and B=6 encoders hierarchical LVS; on copies of the CDL of every gate
+cell and every encoder, the planted faults of tests/faults/adc.py (one device's W or L one grid
+step off, two ports swapped in the .SUBCKT line) fail LVS on exactly that damage; the gate-level
+model encodes every code and bounds bubble errors; the B=4 encoder at transistor level registers
+every code, single and double bubble correctly at the worst corner (mos_ss, 125 C, 1.08 V) and
+500 MS/s."""
 import re
 from concurrent.futures import ThreadPoolExecutor
 
@@ -16,9 +19,14 @@ from ixla.signoff.drc import run_drc
 from ixla.signoff.lvs import run_lvs
 from ixla.views import lef, sym
 
+from faults import adc as fa
+
 SPECS, TMPL = G.library()
 NAMES = [G.cell_name(s, TMPL) for s in SPECS]
 PORTS = {G.cell_name(s, TMPL): s.ports for s in SPECS}
+ENC_BS = (4, 5, 6)
+PORTS.update({E.cell_name(b): E.ports(b) for b in ENC_BS})
+DAMAGED = NAMES + [E.cell_name(b) for b in ENC_BS]        # the cells carrying the planted faults
 
 
 @pytest.fixture(scope="module")
@@ -28,23 +36,24 @@ def signoff(tmp_path_factory):
     sheet = G.sheet(SPECS, TMPL)
     sheet_gds = root / "sheet.gds"
     sheet.layout().write(str(sheet_gds))
-    enc = E.write_views(4, root / "cells")
-    inv = dirs[NAMES[0]]
-    bad = root / "inv_bad.cdl"
-    bad.write_text((inv / f"{inv.name}.cdl").read_text().replace("w=0.5u", "w=0.6u"))
+    encs = {b: E.write_views(b, root / "cells") for b in ENC_BS}
+    enc = encs[4]
+    dirs.update({d.name: d for d in encs.values()})
+    made = {n: fa.lvs_damages(d / f"{n}.gds", d / f"{n}.cdl", n, root / "damaged") for n, d in dirs.items()}
     jobs = {}
     with ThreadPoolExecutor(max_workers=2) as ex:
         jobs["drc_sheet"] = ex.submit(run_drc, sheet_gds, sheet.name, root / "drc" / "sheet")
         jobs["drc_enc"] = ex.submit(run_drc, enc / f"{enc.name}.gds", enc.name, root / "drc" / "enc")
         for n, d in dirs.items():
+            deep = n.startswith("adc_enc_")
             jobs[("lvs", n)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n,
-                                         ports=PORTS[n])
-        jobs["lvs_bad"] = ex.submit(run_lvs, inv / f"{inv.name}.gds", bad, inv.name, root / "lvs" / "bad",
-                                    ports=PORTS[inv.name])
-        jobs["lvs_enc"] = ex.submit(run_lvs, enc / f"{enc.name}.gds", enc / f"{enc.name}.cdl", enc.name,
-                                    root / "lvs" / "enc", ports=E.ports(4), deep=True)
+                                         ports=PORTS[n], deep=deep)
+            for kind, x in made[n].items():
+                jobs[(kind, n)] = ex.submit(run_lvs, x["gds"], x["cdl"], n, root / "lvs" / f"{n}_{kind}",
+                                            ports=PORTS[n], deep=deep)
         out = {k: f.result() for k, f in jobs.items()}
-    out["dirs"], out["enc"] = dirs, enc
+    out["lvs_enc"] = out[("lvs", enc.name)]
+    out["dirs"], out["enc"], out["damaged"] = dirs, enc, made
     return out
 
 
@@ -70,13 +79,31 @@ def test_lvs_every_gate(signoff, name):
     assert got == want, r.extracted
 
 
-def test_lvs_catches_wrong_size(signoff):
-    assert not signoff["lvs_bad"].passed
+def _item3(signoff, name, kind):
+    d, r = signoff["dirs"][name], signoff[(kind, name)]
+    assert fa.item3_problems(signoff[("lvs", name)], r, signoff["damaged"][name][kind], kind, PORTS[name],
+                             d / f"{name}.gds") == [], r.summary()
+
+
+@pytest.mark.parametrize("name", DAMAGED)
+def test_size_step_fails_lvs_on_that_alone(signoff, name):
+    """One device's W or L one grid step off in a copy of the CDL (tests/faults/adc.py SIZE_STEPS;
+    in the encoders, inside one gate cell's subckt): LVS fails on that device and parameter alone,
+    the clean cell passes, the layout is the clean one."""
+    _item3(signoff, name, "size_step")
+
+
+@pytest.mark.parametrize("name", DAMAGED)
+def test_port_swap_fails_lvs_on_those_alone(signoff, name):
+    _item3(signoff, name, "port_swap")
 
 
 def test_encoder_drc_lvs(signoff):
     assert signoff["drc_enc"].passed, signoff["drc_enc"].summary()
     assert signoff["lvs_enc"].passed, signoff["lvs_enc"].summary()
+    for b in ENC_BS[1:]:
+        r = signoff[("lvs", E.cell_name(b))]
+        assert r.passed, r.summary()
 
 
 def test_views_agree(signoff):

@@ -1,5 +1,7 @@
 """Flash-ADC reference ladder (ixla.blocks.adc.ladder): build, views, kit DRC (full deck, no
-density) and LVS for B = 4 and 6; a wrong-size CDL must fail LVS; tap voltages at res_typ;
+density) for B = 4 and 6 and LVS for B = 4, 5, 6; the planted faults of tests/faults/adc.py on
+copies of each CDL (one segment's w or l one grid step off, two ports swapped in the .SUBCKT line)
+fail LVS on exactly that damage; tap voltages at res_typ;
 Monte Carlo INL on res_typ_mismatch (fixed seed, 24 runs, reproducible); kickback settling of
 the worst tap within half a period at the worst corner."""
 from concurrent.futures import ThreadPoolExecutor
@@ -12,24 +14,30 @@ from ixla.signoff.drc import run_drc
 from ixla.signoff.lvs import run_lvs
 from ixla.views import lef, sym
 
+from faults import adc as fa
+
+LVS_BS = (4, 5, 6)
+
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     root = tmp_path_factory.mktemp("ladder")
-    out = {b: L.write_views(root / "cells", b=b) for b in (4, 6)}
-    d4 = out[4]
-    bad = root / "bad.cdl"
-    bad.write_text((d4 / f"{d4.name}.cdl").read_text().replace("w=0.84u", "w=1u"))
+    out = {b: L.write_views(root / "cells", b=b) for b in LVS_BS}
+    made = {b: fa.lvs_damages(d / f"{d.name}.gds", d / f"{d.name}.cdl", d.name, root / "damaged") for b, d in out.items()}
     jobs = {}
     with ThreadPoolExecutor(max_workers=2) as ex:
         for b, d in out.items():
             n = d.name
-            jobs[("drc", b)] = ex.submit(run_drc, d / f"{n}.gds", n, root / "drc" / n)
+            if b != 5:
+                jobs[("drc", b)] = ex.submit(run_drc, d / f"{n}.gds", n, root / "drc" / n)
             jobs[("lvs", b)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n,
                                          ports=L.ports(b))
-        jobs[("lvs", "bad")] = ex.submit(run_lvs, d4 / f"{d4.name}.gds", bad, d4.name, root / "lvs" / "bad",
-                                         ports=L.ports(4))
-        return out, {k: f.result() for k, f in jobs.items()}
+            for kind, x in made[b].items():
+                jobs[(kind, b)] = ex.submit(run_lvs, x["gds"], x["cdl"], n, root / "lvs" / f"{n}_{kind}",
+                                            ports=L.ports(b))
+        res = {k: f.result() for k, f in jobs.items()}
+    res["damaged"] = made
+    return out, res
 
 
 @pytest.mark.parametrize("b", [4, 6])
@@ -38,7 +46,7 @@ def test_drc_clean(built, b):
     assert r.passed and r.errors == 0, r.summary()
 
 
-@pytest.mark.parametrize("b", [4, 6])
+@pytest.mark.parametrize("b", LVS_BS)
 def test_lvs_match_with_sizes(built, b):
     r = built[1][("lvs", b)]
     assert r.passed, r.summary()
@@ -48,8 +56,23 @@ def test_lvs_match_with_sizes(built, b):
     assert r.extracted.count(f"rsil w={w:g}u l={l:g}u") == n_res, r.extracted[:2000]
 
 
-def test_lvs_catches_wrong_size(built):
-    assert not built[1][("lvs", "bad")].passed
+def _item3(built, b, kind):
+    d, res = built[0][b], built[1]
+    r = res[(kind, b)]
+    assert fa.item3_problems(res[("lvs", b)], r, res["damaged"][b][kind], kind, L.ports(b), d / f"{d.name}.gds") == [], \
+        r.summary()
+
+
+@pytest.mark.parametrize("b", LVS_BS)
+def test_size_step_fails_lvs_on_that_alone(built, b):
+    """B = 4: segment S5's w one grid step wider; B = 5: S9's l one step shorter; B = 6: S33's l
+    one step longer (copies of the CDL): LVS fails on that segment and parameter alone."""
+    _item3(built, b, "size_step")
+
+
+@pytest.mark.parametrize("b", LVS_BS)
+def test_port_swap_fails_lvs_on_those_alone(built, b):
+    _item3(built, b, "port_swap")
 
 
 def test_views_agree(built):

@@ -4,8 +4,9 @@ cell at the typical corner it agrees with it (ixla.blocks.adc.va_check): ladder 
 0.1 % and DC resistance within 1 % (B = 4, 5, 6); comparator decisions at +-1, 2, 3 LSB about
 three thresholds, output time within 15 %, energy per conversion and input capacitance within
 15 %, and its trim pins at full code; every gate cell's truth table; the B = 4 encoder's registered codes over every code and its
-single and double bubbles (and B = 6 against the gate-level model).  Planted faults (a ladder
-segment 2x, the comparator's outputs swapped) must fail the proof.  A few minutes in all."""
+single and double bubbles (and B = 6 against the gate-level model).  The planted faults of
+tests/faults/adc.py, each on a copy of the generated model text (a ladder segment at 2x, the
+comparator's outputs swapped), must fail the proof.  A few minutes in all."""
 import subprocess
 
 import pytest
@@ -21,6 +22,8 @@ from ixla.blocks.adc.va import subckt_pins
 from ixla.blocks.adc.va_comp import comp_figures, comp_va
 from ixla.blocks.adc.va_ladder import ladder_segment, ladder_va
 from ixla.blocks.adc.va_logic import enc_va, gate_va
+
+from faults import adc as fa
 
 
 def _module_pins(text: str) -> list[str]:
@@ -39,9 +42,13 @@ def test_ladder_model_matches_netlist(b):
     assert ladder_segment(b)["r"] * 2 ** b == pytest.approx(r["rdc_va"], rel=1e-6)
 
 
-def test_ladder_fault_is_caught():
-    """One segment 2x: the taps move by far more than 0.1 % and the check fails."""
-    r = VC.ladder_check(4, seg_scale={5: 2})
+def test_ladder_fault_is_caught(tmp_path):
+    """Segment S5 (t4-t5) of the B = 4 model at 2x, in a copy of the generated text: the taps move
+    by far more than 0.1 % and the check fails; the generated model passes the same check."""
+    assert VC.ladder_check(4)["ok"]
+    text = fa.ladder_va_segment_2x(ladder_va(4), "t4", "t5")
+    assert text.startswith("// DELIBERATE TEST BUG:")
+    r = VC.ladder_check(4, VC.model(text, L.ladder_name(**L.design_params(4)), tmp_path))
     assert not r["ok"] and r["max_tap_rel"] > 10 * VC.TAP_TOL, VC.ladder_table([r])
     assert r["rdc_rel"] == pytest.approx(1 / 16, rel=0.01)
 
@@ -65,9 +72,13 @@ def test_comparator_model_matches_cell(comp_result):
     assert 10e-15 < r["cin"]["spice"] < 60e-15
 
 
-def test_comparator_fault_is_caught(comp_result):
-    """Outputs swapped: every decision disagrees."""
-    r = VC.comp_check(invert=True)
+def test_comparator_fault_is_caught(comp_result, tmp_path):
+    """Outputs swapped in a copy of the generated text: every decision disagrees and the check
+    fails, where the generated model passes it."""
+    assert comp_result["ok"], VC.comp_table(comp_result)
+    text = fa.comp_va_outputs_swapped(comp_va())
+    assert text.startswith("// DELIBERATE TEST BUG:")
+    r = VC.comp_check(VC.model(text, comp.cell_name(comp.design()), tmp_path))
     assert not r["agree"] and not r["ok"]
     assert all(x["bit_va"] != x["bit_ref"] for x in r["rows"])
 

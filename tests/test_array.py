@@ -1,9 +1,9 @@
-"""npn13G2 array tiler (issue 3): views, the kit's DRC and LVS, planted faults, bad N.
+"""npn13G2 array tiler (issue 3): views, the kit's DRC and LVS, bad N.
 
 Short form (make test): N = 1, 4, 16, 64 through DRC (full deck minus density) and LVS, the
-merged GDS of those N through DRC, one planted emitter-strap cut through LVS, one planted
-spacing fault through DRC.  The kit jobs run in parallel.  Long form (-m slow): every N of
-the area table plus odd N through DRC and LVS.
+merged GDS of those N through DRC.  The kit jobs run in parallel.  Long form (-m slow): every N
+of the area table plus odd N through DRC and LVS.  The planted faults (an emitter-strap cut,
+a spacing fault and the others) are planted on copies in tests/test_faults_array.py.
 """
 from __future__ import annotations
 
@@ -11,12 +11,9 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-import klayout.db as db
 import pytest
 
-from ixla.layout import tech
 from ixla.sim import ngspice
 from ixla.blocks.array import layout as arr
 from ixla.signoff.drc import run_drc
@@ -37,12 +34,10 @@ def _jobs(tasks):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """Views of the short-form N plus the two planted faults, and every kit run on them."""
+    """Views of the short-form N, and every kit run on them."""
     root = tmp_path_factory.mktemp("arrays")
     cells, runs = root / "cells", root / "runs"
     dirs = {n: array_views.write_array(n, cells) for n in SHORT_NS}
-    cut = array_views.write_array(4, root / "faults", cut_emitter_strap=True)
-    spc = array_views.write_array(4, root / "faults", spacing_cut=True)
     merged = merge_gds(cell_dirs(SHORT_NS, cells), root / "merged.gds", top="hbt_arrays_top")
     tasks = {}
     for n, d in dirs.items():
@@ -50,9 +45,6 @@ def built(tmp_path_factory):
         tasks[("lvs", n)] = (lambda d=d: run_lvs(d / f"{d.name}.gds", d / f"{d.name}.cdl", d.name,
                                                  runs / "lvs" / d.name, ports=arr.PORTS))
     tasks["merged"] = lambda: run_drc(merged, "hbt_arrays_top", runs / "drc" / "merged")
-    tasks["cut"] = lambda: run_lvs(cut / f"{cut.name}.gds", cut / f"{cut.name}.cdl", cut.name,
-                                   runs / "lvs" / cut.name, ports=arr.PORTS)
-    tasks["spacing"] = lambda: run_drc(spc / f"{spc.name}.gds", spc.name, runs / "drc" / spc.name)
     return dict(root=root, cells=cells, dirs=dirs, res=_jobs(tasks))
 
 
@@ -76,31 +68,6 @@ def test_lvs_match(built, n):
 def test_merged_gds_drc_clean(built):
     r = built["res"]["merged"]
     assert r.passed, r.summary()
-
-
-def test_planted_emitter_cut_fails_lvs(built):
-    r = built["res"]["cut"]
-    assert not r.passed and r.status == "FAIL", r.summary()
-
-
-def test_planted_spacing_fault_fails_drc(built):
-    """N=4 with a Metal2 stub one grid step (5 nm) inside M2.b of the collector bus: that rule
-    alone, by name; the same N without the stub is DRC clean in the same test run (test_drc_clean)."""
-    assert 4 in SHORT_NS and built["res"][("drc", 4)].passed
-    r = built["res"]["spacing"]
-    assert not r.passed and set(r.by_rule) == {"M2.b"}, r.summary()
-    gds = built["root"] / "faults" / "hbt_array_n4_spacing_cut" / "hbt_array_n4_spacing_cut.gds"
-    ly = db.Layout()
-    ly.read(str(gds))
-    m2 = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*tech.layer("Metal2"))))
-    gap = _min_space(m2, ly.dbu)
-    assert gap == pytest.approx(tech.rule("Mn_b") - tech.grid(), abs=1e-9)
-
-
-def _min_space(region, dbu: float) -> float:
-    """The smallest space between shapes of `region` (µm), from KLayout's space check."""
-    pairs = region.space_check(round(1.0 / dbu))
-    return min(p.distance() for p in pairs.each()) * dbu
 
 
 def _subckt_ports(text: str, name: str) -> list[str]:

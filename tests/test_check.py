@@ -9,6 +9,7 @@ import yaml
 from ixla.check import spec as spec_mod
 from ixla.check.table import evaluate, format_table
 from ixla.errors import UsageError
+from faults import common as fc
 
 IXLA = [sys.executable, "-m", "ixla"]
 
@@ -71,8 +72,9 @@ def test_cli_exit_code_and_json(tmp_path):
 def test_malformed_spec_is_one_clear_error(tmp_path):
     bad = yaml.safe_load(open(spec_mod.SPEC / "lna.yaml"))
     bad["rows"][0]["limit"] = 12.0           # changed limit without a written reason
-    p = tmp_path / "bad.yaml"
-    p.write_text(yaml.safe_dump(bad))
+    p = fc.write_damaged(tmp_path / "bad.yaml", yaml.safe_dump(bad),
+                         "spec/lna.yaml's first row with its limit changed and no reason written",
+                         "the spec loader", "#")
     with pytest.raises(UsageError, match="reason"):
         spec_mod.load(path=p)
     r = subprocess.run(IXLA + ["check", "--spec", str(p)], capture_output=True, text=True)
@@ -110,7 +112,7 @@ def test_row_without_brief_needs_a_reason(tmp_path):
     r = next(r for r in s["rows"] if r["id"] == "iip3")
     assert "brief" not in r and r["reason"]
     del r["reason"]
-    p = tmp_path / "lna.yaml"
-    p.write_text(yaml.safe_dump(s, allow_unicode=True))
+    p = fc.write_damaged(tmp_path / "lna.yaml", yaml.safe_dump(s, allow_unicode=True),
+                         "spec/lna.yaml's row iip3 (no brief figure) without its reason", "the spec loader", "#")
     with pytest.raises(UsageError, match="brief gives none"):
         spec_mod.load(path=p)

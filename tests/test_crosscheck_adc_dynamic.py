@@ -7,8 +7,9 @@ at typ and at the rows' worst corner among those CI holds.
 The primary figures come from the primary's own reducers at test time: the session's primary
 (fixture adc_sch) is re-reduced from its stored decks (no deck is simulated twice).  Planted
 errors in those reducers (SFDR with its sign flipped, the smallest spur taken for the largest,
-the analog power doubled, the input capacitance doubled, the latency one edge late) must make
-the pairs fail.
+the analog power doubled, the input capacitance doubled, the latency one edge late: the damaged
+reducers of tests/faults/reducers.py, put in place by monkeypatch in this process only) must
+make the pairs fail.
 """
 import math
 
@@ -19,6 +20,7 @@ import ci_scope
 from ixla.blocks.adc import adc_benches as ab
 from ixla.blocks.adc import crosscheck_dynamic as X
 from ixla.check.crosscheck import assert_agree
+from faults import reducers as F
 
 CORNERS = ci_scope.ADC_CORNERS
 
@@ -145,13 +147,7 @@ def test_fom_cin_latency_yield(prim, second):
 # ---------------------------------------------------------------- planted errors in the primary's reducers
 def test_planted_sfdr_sign_flip_is_caught(prim, monkeypatch):
     """SFDR in dBc with its sign flipped (spur over signal) in the FFT reducer."""
-    real = ab.spectrum_metrics
-
-    def planted(*a, **k):
-        r = dict(real(*a, **k))
-        r["sfdr_dbc"] = -r["sfdr_dbc"]
-        return r
-    monkeypatch.setattr(ab, "spectrum_metrics", planted)
+    monkeypatch.setattr(ab, "spectrum_metrics", F.sfdr_sign_flipped(ab.spectrum_metrics))
     bad = _rereduced()
     with pytest.raises(AssertionError):
         assert_agree(_of(X.pairs(bad, None, CORNERS), "sfdr_dbc"))
@@ -161,30 +157,14 @@ def test_planted_sfdr_sign_flip_is_caught(prim, monkeypatch):
 
 def test_planted_sfdr_min_for_max_is_caught(prim, monkeypatch):
     """SFDR against the smallest spur instead of the largest (min for max) in the FFT reducer."""
-    real = ab.spectrum_metrics
-
-    def planted(codes, b, m):
-        r = dict(real(codes, b, m))
-        x = np.asarray(codes, float) - (2 ** b - 1) / 2
-        p = np.abs(np.fft.rfft(x)) ** 2
-        p[0] = 0.0
-        rest = np.delete(p, m)
-        r["sfdr_dbc"] = float(10 * np.log10(p[m] / rest[rest > 0].min()))
-        return r
-    monkeypatch.setattr(ab, "spectrum_metrics", planted)
+    monkeypatch.setattr(ab, "spectrum_metrics", F.sfdr_smallest_spur(ab.spectrum_metrics))
     with pytest.raises(AssertionError):
         assert_agree(_of(X.pairs(_rereduced(), None, CORNERS), "sfdr_dbc"))
 
 
 def test_planted_power_factor_two_is_caught(prim, second, monkeypatch):
     """The analog power doubled in the static bench's reducer (power_w = analog + digital)."""
-    real = ab.static_reduce
-
-    def planted(*a, **k):
-        r = dict(real(*a, **k))
-        r["p_analog_w"] = 2 * r["p_analog_w"]
-        return r
-    monkeypatch.setattr(ab, "static_reduce", planted)
+    monkeypatch.setattr(ab, "static_reduce", F.analog_power_doubled(ab.static_reduce))
     bad = X.pairs(_rereduced(), second, CORNERS)
     with pytest.raises(AssertionError):
         assert_agree(_of(bad, "power_w"))
@@ -194,19 +174,13 @@ def test_planted_power_factor_two_is_caught(prim, second, monkeypatch):
 
 def test_planted_cin_factor_two_is_caught(prim, second, monkeypatch):
     """The input capacitance doubled in tran_adc_cin's reducer."""
-    real = ab.cin_reduce
-    monkeypatch.setattr(ab, "cin_reduce", lambda sim: 2 * real(sim))
+    monkeypatch.setattr(ab, "cin_reduce", F.cin_doubled(ab.cin_reduce))
     with pytest.raises(AssertionError):
         assert_agree(_of(X.pairs(_rereduced(("typ",)), second, ("typ",)), "cin_f"))
 
 
 def test_planted_latency_one_edge_late_is_caught(prim, second, monkeypatch):
-    """The latency one edge off (the sampling edge taken one edge early) in latency_of."""
-    real = ab.latency_of
-
-    def planted(*a, **k):
-        lat, bad = real(*a, **k)
-        return (None if lat is None else lat + 1), bad
-    monkeypatch.setattr(ab, "latency_of", planted)
+    """The latency one edge late (the sampling edge taken one edge early) in latency_of."""
+    monkeypatch.setattr(ab, "latency_of", F.latency_one_edge_late(ab.latency_of))
     with pytest.raises(AssertionError):
         assert_agree(_of(X.pairs(_rereduced(("typ",)), second, ("typ",)), "latency_cycles"))

@@ -10,8 +10,9 @@ transient of 44 copies of the same comparator netlist per corner, each deciding 
 times (and at T/2 where countable) against the primary's p_meta law evaluated there, (2) the
 counted tau against the primary's, (3) p_meta recomputed from the count.
 
-Planted errors in the primary reducer p_meta_of -- p_meta x2, tau x2, tau of the wrong sign --
-must make the pairs fail."""
+Planted errors in the primary reducer p_meta_of -- p_meta x2, tau x2, tau / 2, tau of the wrong
+sign: the damaged reducers of tests/faults/reducers.py, put in place by monkeypatch in this
+process only -- must make the pairs fail."""
 import math
 
 import pytest
@@ -20,6 +21,7 @@ from ixla.blocks.adc import adc_benches as ab
 from ixla.blocks.adc import comp_benches as CB
 from ixla.blocks.adc import crosscheck_meta as X
 from ixla.check.crosscheck import assert_agree, worst_corner
+from faults import reducers as F
 
 CORNERS = tuple(X.GRIDS)                      # typ and the row's worst corner (ss_cold)
 
@@ -134,13 +136,8 @@ def test_reconciled_baseline_agrees(monkeypatch, count):
 def test_planted_p_meta_x2_fails(monkeypatch, count):
     """(a) p_meta x2 in p_meta_of: the window pairs (1) move by exactly 2 and fail, on the
     record (which agrees: window within 2-12 %) as on the reconciled baseline."""
-    orig = ab.p_meta_of
-
-    def planted(d, b=6):
-        r = orig(d, b)
-        return dict(r, p_meta=2 * r["p_meta"])
     base = _pairs(_re_reduce(), count, {"p_meta.window"})
-    monkeypatch.setattr(ab, "p_meta_of", planted)
+    monkeypatch.setattr(ab, "p_meta_of", F.p_meta_doubled(ab.p_meta_of))
     bad = _pairs(_re_reduce(), count, {"p_meta.window"})
     assert all(math.isclose(b.primary, 2 * a.primary, rel_tol=1e-12) for a, b in zip(base, bad))
     with pytest.raises(AssertionError):
@@ -156,12 +153,7 @@ def test_planted_p_meta_x2_fails(monkeypatch, count):
 def test_planted_tau_error_fails(monkeypatch, count, plant):
     """(b) p_meta_of working with tau x2, tau / 2 or -tau: the tau pair, which agrees on the
     record, fails at both corners (and so do the window pairs on the reconciled baseline)."""
-    orig = ab.p_meta_of
-    k = {"tau_x2": 2.0, "tau_half": 0.5, "tau_sign": -1.0}[plant]
-
-    def planted(d, b=6):
-        return orig(dict(d, tau=k * d["tau"], tau_in=k * d["tau_in"]), b)
-    monkeypatch.setattr(ab, "p_meta_of", planted)
+    monkeypatch.setattr(ab, "p_meta_of", F.tau_scaled(ab.p_meta_of, F.TAU_FACTORS[plant]))
     pairs = _pairs(_re_reduce(), count, {"p_meta.tau"})
     assert len(pairs) == len(CORNERS) and not any(p.ok for p in pairs), [p.line() for p in pairs]
     with pytest.raises(AssertionError):

@@ -17,7 +17,8 @@ correction absorbs), the disagreement stands in spec/unmet.yaml (unbuilt: KNOWN 
 asserts the pairs disagree while the entry stands and agree once it is gone, so a fix of either
 side shows and the list is printed by every CI run.
 Planted errors in the primary's reducer (min |DNL| for max, INL x2, the missing-code test's sign
-flipped) must make the pairs fail."""
+flipped: the damaged reducers of tests/faults/reducers.py, put in place by monkeypatch in this
+process only) must make the pairs fail."""
 import math
 
 import numpy as np
@@ -27,6 +28,7 @@ import ci_scope
 from ixla.blocks.adc import adc_benches as ab
 from ixla.blocks.adc import crosscheck_static as X
 from ixla.check.crosscheck import assert_agree, worst_corner
+from faults import reducers as F
 
 ROWS = {"dnl_max_lsb": "max", "inl_max_lsb": "max", "missing_codes": "max", "fs_msps": "min"}
 KNOWN = "adc_b6 static figures at ff_hot by the converter's decision pattern"     # spec/unmet.yaml unbuilt item
@@ -215,20 +217,10 @@ def test_second_reducer_dnl_codes_rate_at_the_worst_corner(adc_sch):
 
 
 # ---------------------------------------------------------------- planted errors
-def _planted(monkeypatch, change):
-    real = ab.linearity
-
-    def planted(th, q=None):
-        r = real(th, q)
-        change(r, np.asarray(th, float))
-        return r
-    monkeypatch.setattr(ab, "linearity", planted)
-
-
 def test_planted_min_for_max_dnl_is_caught(adc_sch, ramp, monkeypatch):
     """The primary's reducer reports min |DNL| for max |DNL|: re-reduced from the stored runs, the
     ramp histogram's DNL pair fails at the worst corner, the second reducer's at typ and there."""
-    _planted(monkeypatch, lambda r, th: r.update(dnl_max_lsb=float(np.abs(r["dnl"]).min())))
+    monkeypatch.setattr(ab, "linearity", F.dnl_min_for_max(ab.linearity))
     p = X.primary_static(_corners(adc_sch))
     co = _worst(adc_sch)["dnl_max_lsb"]
     with pytest.raises(AssertionError, match=rf"dnl_max_lsb \(sch, {co}\)"):
@@ -242,7 +234,7 @@ def test_planted_min_for_max_dnl_is_caught(adc_sch, ramp, monkeypatch):
 def test_planted_inl_factor_two_is_caught(adc_sch, ramp, monkeypatch):
     """The primary's reducer doubles INL: the ramp histogram's INL pair fails at typ, the second
     reducer's at typ and at the worst corner."""
-    _planted(monkeypatch, lambda r, th: r.update(inl_max_lsb=2 * r["inl_max_lsb"]))
+    monkeypatch.setattr(ab, "linearity", F.inl_doubled(ab.linearity))
     p = X.primary_static(_corners(adc_sch))
     with pytest.raises(AssertionError, match=r"inl_max_lsb \(sch, typ\)"):
         assert_agree(X.pairs(adc_sch, ramp["typ"], "typ", figures=["inl_max_lsb"], primary=p["typ"]))
@@ -255,10 +247,7 @@ def test_planted_inl_factor_two_is_caught(adc_sch, ramp, monkeypatch):
 def test_planted_sign_flip_in_missing_codes_is_caught(adc_sch, ramp, monkeypatch):
     """The missing-code test's sign flipped (widths >= 0 counted instead of <= 0): the missing-code
     and sample-rate pairs of the ramp histogram fail at typ."""
-    def flip(r, th):
-        w = np.diff(th) / ((th[-1] - th[0]) / (len(th) - 1))
-        r.update(missing_codes=int(np.sum(-w <= 0)))
-    _planted(monkeypatch, flip)
+    monkeypatch.setattr(ab, "linearity", F.missing_codes_sign_flipped(ab.linearity))
     p = X.primary_static(_corners(adc_sch))
     with pytest.raises(AssertionError, match=r"missing_codes \(sch, typ\).*\n.*fs_msps \(sch, typ\)"):
         assert_agree(X.pairs(adc_sch, ramp["typ"], "typ", figures=["missing_codes", "fs_msps"], primary=p["typ"]))

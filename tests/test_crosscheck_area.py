@@ -9,6 +9,7 @@ absolute: the database grid is 5 nm, so the two extents agree to a grid step; a 
 import pytest
 
 from ixla.check.crosscheck import area_pairs, assert_agree
+from faults import copies
 
 
 def _adc_pairs(adc_layout):
@@ -25,8 +26,9 @@ def test_adc_area_by_second_reader(adc_layout):
 
 
 def test_adc_area_planted_factor_two_is_caught(adc_layout):
-    """The converter's reported area doubled (a reducer taking the bbox in the wrong unit or twice)."""
-    bad = {b: dict(adc_layout[b], area_mm2=2 * adc_layout[b]["area_mm2"]) for b in (4, 6)}
+    """The converter's reported area doubled (a reducer taking the bbox in the wrong unit or twice;
+    tests/faults/copies.py)."""
+    bad = copies.adc_area_doubled(adc_layout, (4, 6))
     with pytest.raises(AssertionError, match="area"):
         assert_agree(_adc_pairs(bad))
 

@@ -11,6 +11,7 @@ import pytest
 from ixla.blocks.lna import crosscheck_linear as X
 from ixla.blocks.lna import iref
 from ixla.check.crosscheck import Pair, assert_agree
+from faults import copies
 
 TOL = 0.005
 WHY = "same circuit, .op against a settled transient's mean (measured < 1e-4)"
@@ -52,7 +53,8 @@ def test_iref_table_by_transient(sweep, second):
 
 
 def test_iref_table_planted_swapped_ends_is_caught(sweep, second):
-    """The table's ends swapped (the sweep's list reversed: 187.5 µA reported for 62.5 µA)."""
-    bad = {cn: dict(r, supply_current_a=r["supply_current_a"][::-1]) for cn, r in sweep.items()}
+    """The table's ends swapped (the sweep's list reversed: 187.5 µA reported for 62.5 µA;
+    tests/faults/copies.py)."""
+    bad = copies.iref_ends_swapped(sweep)
     with pytest.raises(AssertionError, match="DISAGREE"):
         assert_agree(_pairs(bad, second))

@@ -11,9 +11,9 @@ same netlist (ixla.blocks.lna.crosscheck_large says how; ixla.check.crosscheck c
   area         KLayout bbox of the signed-off GDS  vs  gdstk's bbox of the same file
 
 and planted reducer errors (input power off by 3 dB, IIP3 sign and slope, mean - 3 sigma for a
-max row) that the cross-checks must catch.  Short form only (the session's runs)."""
-import math
-
+max row, twice the width: the damaged reducers of tests/faults/reducers.py, put in place by
+monkeypatch in this process only) that the cross-checks must catch.  Short form only (the
+session's runs)."""
 import pytest
 
 from ixla.blocks.lna import benches as lb
@@ -21,6 +21,7 @@ from ixla.blocks.lna import chip as chip_mod
 from ixla.blocks.lna import crosscheck_large as xl
 from ixla.check import crosscheck as xc
 from ixla.check.crosscheck import assert_agree, worst_corner
+from faults import reducers as F
 
 LNA = chip_mod.load("lna")
 CHIPS = ("lna_wb", "lna_gnss", "lna_2g4")
@@ -162,8 +163,7 @@ def test_chip_area_second_gds_reader(block):
 def test_planted_area_factor_caught(lna_layout, monkeypatch):
     """A reducer reporting twice the width: the second reader disagrees."""
     from ixla.blocks.lna import signoff as so
-    orig = so.bbox_um
-    monkeypatch.setattr(so, "bbox_um", lambda gds, top: (2 * orig(gds, top)[0], orig(gds, top)[1]))
+    monkeypatch.setattr(so, "bbox_um", F.bbox_width_doubled(so.bbox_um))
     s = so.layout_summary(lna_layout["gds"], lna_layout["top"], lna_layout["drc"].run_dir, lna_layout["lvs"].run_dir)
     with pytest.raises(AssertionError, match="area"):
         assert_agree(xc.area_pairs(s["corners"]["layout"]["area"], lna_layout["gds"], lna_layout["top"]))
@@ -180,23 +180,11 @@ def test_planted_p1db_input_power_caught(lna_sch, ps_sch, monkeypatch, power_fac
     clean = xl.rereduce_p1db(LNA, d)
     assert clean["p1db_in_dbm"] == pytest.approx(lna_sch["typ"]["p1db_in_dbm"], abs=1e-9)
     assert_agree(xl.large_signal_pairs({"p1db_in_dbm": clean["p1db_in_dbm"]}, ps_sch, SCH))
-    orig = lb.p1db
-    monkeypatch.setattr(lb, "p1db", lambda sims, amps_v, *a: orig(sims, [x * math.sqrt(power_factor) for x in amps_v], *a))
+    monkeypatch.setattr(lb, "p1db", F.p1db_input_power_scaled(lb.p1db, power_factor))
     bad = xl.rereduce_p1db(LNA, d)
     assert abs(bad["p1db_in_dbm"] - clean["p1db_in_dbm"]) == pytest.approx(3.01, abs=0.01)
     with pytest.raises(AssertionError, match="p1db_in_dbm"):
         assert_agree(xl.large_signal_pairs({"p1db_in_dbm": bad["p1db_in_dbm"]}, ps_sch, SCH))
-
-
-def _bad_iip3(orig, how):
-    def bad(sims, amps_dbm, f1, f2, window, tstop):
-        r = orig(sims, amps_dbm, f1, f2, window, tstop)
-        s = r["ip3_sweep"][0]
-        dp = s["pout_dbm"] - s["pim3_dbm"]
-        r["iip3_dbm"] = {"sign": s["pin_dbm"] - dp / 2,          # the intercept on the wrong side
-                         "slope": s["pin_dbm"] + dp / 3}[how]     # IM3 taken at 4:1, not 3:1
-        return r
-    return bad
 
 
 @pytest.mark.parametrize("how", ["sign", "slope"])
@@ -206,7 +194,7 @@ def test_planted_iip3_error_caught(lna_sch, ps_sch, monkeypatch, how):
     d = xl.primary_sim_dir(LNA, SCH, "typ", "iip3")
     clean = xl.rereduce_iip3(LNA, d)
     assert clean["iip3_dbm"] == pytest.approx(lna_sch["typ"]["iip3_dbm"], abs=1e-9)
-    monkeypatch.setattr(lb, "iip3", _bad_iip3(lb.iip3, how))
+    monkeypatch.setattr(lb, "iip3", F.iip3_wrong(lb.iip3, how))
     bad = xl.rereduce_iip3(LNA, d)
     pairs = [p for p in xl.large_signal_pairs(dict(bad, p1db_in_dbm=lna_sch["typ"]["p1db_in_dbm"]), ps_sch, SCH)
              if p.figure == "iip3_dbm"]
@@ -228,7 +216,7 @@ def test_planted_mc_min_for_max_caught(lna_sch, mc2_sch, monkeypatch, fig):
         clean = xl.rereduce_mcp(d, lna_sch[cn])
         assert clean["mcp"][fig]["bound_3s"] == pytest.approx(lna_sch[cn][row["measure"]], abs=1e-12)
         with monkeypatch.context() as m:
-            m.setattr(lb, "MC_FIGS", tuple((c, f, -s if f == fig else s) for c, f, s in lb.MC_FIGS))
+            m.setattr(lb, "MC_FIGS", F.mc_bound_wrong_side(lb.MC_FIGS, fig))
             bad = xl.rereduce_mcp(d, lna_sch[cn])
 
         def bound_pair(figs):

@@ -11,7 +11,9 @@ on lna_n64's schematic (session fixture lna_sch) and extracted netlist (lna_pex)
 three generated chips' schematics (their primary benches run here, short form, typ/slow/fast).
 The planted-error tests patch a primary reducer (S21 doubled, the sign of S12 flipped, NF's
 minimum over the band taken for its maximum, the lowest VCE and resistor load over the devices
-taken for the highest), re-reduce the primary's stored runs and show the cross-check fails."""
+taken for the highest: the damaged reducers of tests/faults/reducers.py, put in place by
+monkeypatch in this process only), re-reduce the primary's stored runs and show the cross-check
+fails."""
 import math
 
 import numpy as np
@@ -23,6 +25,7 @@ from ixla.blocks.lna import crosscheck_linear as xl
 from ixla.check import spec as spec_mod
 from ixla.check.crosscheck import assert_agree
 from ixla.signoff import res_rating
+from faults import reducers as F
 
 SCH_TAG = "lna_sch_test_short"      # tests/long_runs.py: characterize(view="sch_test"), short form
 PEX_TAG = "lna_pex_test_short"      # tests/long_runs.py: characterize(..., view="pex_test")
@@ -171,32 +174,29 @@ def test_rereduced_primary_is_the_datasheets(sch):
 
 def test_planted_s21_doubled(sch, monkeypatch):
     """(a) S21 reducer x2 in dB: 17.3 dB reported as 34.6 dB."""
-    orig = lb.reduce_sp
-    monkeypatch.setattr(lb, "reduce_sp", lambda d, band: dict(orig(d, band), s21_min_db=2 * orig(d, band)["s21_min_db"]))
+    monkeypatch.setattr(lb, "reduce_sp", F.s21_doubled(lb.reduce_sp))
     with pytest.raises(AssertionError, match=r"s21_min_db \(sch, typ\)"):
         assert_agree(_cross(sch, _rereduced(sch)))
 
 
 def test_planted_s12_sign_flipped(sch, monkeypatch):
     """(b) S12 reducer with its sign flipped: -25.9 dB reported as +25.9 dB."""
-    orig = lb.reduce_sp
-    monkeypatch.setattr(lb, "reduce_sp", lambda d, band: dict(orig(d, band), s12_max_db=-orig(d, band)["s12_max_db"]))
+    monkeypatch.setattr(lb, "reduce_sp", F.s12_sign_flipped(lb.reduce_sp))
     with pytest.raises(AssertionError, match=r"s12_max_db \(sch, typ\)"):
         assert_agree(_cross(sch, _rereduced(sch)))
 
 
 def test_planted_nf_min_over_band(sch, monkeypatch):
     """(c) NF reducer taking the band's minimum for its maximum (0.1 dB lower at typ)."""
-    orig = lb.nf_from_noise
-    monkeypatch.setattr(lb, "nf_from_noise", lambda d, t, rs=50.0: np.full_like(orig(d, t, rs), orig(d, t, rs).min()))
+    monkeypatch.setattr(lb, "nf_from_noise", F.nf_band_minimum(lb.nf_from_noise))
     with pytest.raises(AssertionError, match=r"nf_max_db \(sch, typ\)"):
         assert_agree(_cross(sch, _rereduced(sch)))
 
 
 def test_planted_vce_min_over_devices(sch, monkeypatch):
-    """(d) VCE reducer taking the lowest device's VCE for the highest (benches.reduce_op's max
-    over the npn13G2s made a min)."""
-    monkeypatch.setattr(lb, "max", min, raising=False)
+    """(d) VCE reducer taking the lowest device's VCE for the highest (every max() of
+    ixla.blocks.lna.benches made a min, benches.reduce_op's over the npn13G2s among them)."""
+    monkeypatch.setattr(lb, "max", F.benches_max_made_min(), raising=False)
     with pytest.raises(AssertionError, match=r"vce_max_v \(sch, typ\)"):
         assert_agree(_cross(sch, _rereduced(sch)))
 
@@ -204,6 +204,6 @@ def test_planted_vce_min_over_devices(sch, monkeypatch):
 def test_planted_resistor_min_over_devices(sch, monkeypatch):
     """(e) resistor reducer taking the least loaded resistor for the most (res_rating's max over
     the kit resistors made a min): both the density and the rise rows fail."""
-    monkeypatch.setattr(res_rating, "max", min, raising=False)
+    monkeypatch.setattr(res_rating, "max", F.res_rating_max_made_min(), raising=False)
     with pytest.raises(AssertionError, match=r"res_j_ratio_max \(sch, typ\)(.|\n)*res_dt_max_k \(sch, typ\)"):
         assert_agree(_cross(sch, _rereduced(sch)))

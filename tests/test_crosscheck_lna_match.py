@@ -12,6 +12,7 @@ import pytest
 
 from ixla.blocks.lna import match_parts as mp
 from ixla.check.crosscheck import Pair, assert_agree
+from faults import copies
 
 CORNERS = ("typ", "slow_iref_lo")
 
@@ -48,8 +49,9 @@ def test_real_parts_table_by_ngspice(runs):
 
 
 def test_real_parts_planted_errors_are_caught(runs):
-    """The cascade's S11 with its sign flipped (dB), and its NF 0.3 dB low (about half the real parts' penalty)."""
+    """The cascade's S11 with its sign flipped (dB), and its NF 0.3 dB low (about half the real parts'
+    penalty; tests/faults/copies.py)."""
     with pytest.raises(AssertionError, match="S11"):
-        assert_agree(_pairs(runs, {"s11": lambda x: -x}))
+        assert_agree(_pairs(runs, {"s11": copies.cascade_s11_sign_flipped}))
     with pytest.raises(AssertionError, match="NF"):
-        assert_agree(_pairs(runs, {"nf": lambda x: x - 0.3}))
+        assert_agree(_pairs(runs, {"nf": copies.cascade_nf_low}))

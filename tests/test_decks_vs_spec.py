@@ -25,6 +25,7 @@ import pytest
 from ixla.check import spec as spec_mod
 from ixla.errors import UsageError
 from ixla.sim.ngspice import render
+from faults import copies
 
 KIT_LIB = {"hbt": "cornerHBT.lib", "mos": "cornerMOSlv.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib"}
 DEVICE_OF = {"hbt": "npn13G2", "mos": "sg13_lv_", "res": ("rppd", "rsil", "rhigh"), "cap": "cap_cmim"}
@@ -146,14 +147,12 @@ def test_adc_decks_run_the_spec_corners(adc_decks):
 
 def test_read_deck_sees_a_wrong_corner():
     """The reader and the comparison catch a deck that loads another corner, temperature, supply
-    or bias than the spec's (the test above is not vacuous)."""
+    or bias than the spec's (the test above is not vacuous; the damaged decks: tests/faults/copies.py)."""
     c = {"hbt": "hbt_wcs", "mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs", "temp": 125, "supply": 0.9, "bias": 0.85}
     good = ("\n".join(f".lib {KIT_LIB[k]} {c[k]}" for k in KIT_LIB) + "\n.temp 125\nVcc vcc 0 dc 0.9\n"
             "Iref 0 iref dc 1.0625e-04\n")
     assert check_deck(read_deck(good), c, 1.0, 125e-6, "good") == set(KIT_LIB)
-    for old, new in ((".lib cornerMOSlv.lib mos_ss", ".lib cornerMOSlv.lib mos_tt"), (".temp 125", ".temp 27"),
-                     ("dc 0.9", "dc 1.0"), ("dc 1.0625e-04", "dc 1.25e-04"), (".lib cornerCAP.lib cap_wcs\n", "")):
-        bad = good.replace(old, new)
+    for bad in copies.wrong_decks(good).values():
         with pytest.raises(AssertionError):
             got = check_deck(read_deck(bad), c, 1.0, 125e-6, "bad")
             assert got == set(KIT_LIB)

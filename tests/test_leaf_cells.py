@@ -1,6 +1,6 @@
 """Leaf cells (nmos mirror, poly resistors, MIM cap): every registered case passes the kit's
 full DRC deck (density aside) and LVS against the CDL generated from the same parameters;
-a CDL with a wrong device size must fail LVS (the check can fail)."""
+a CDL with the resistor one grid step wider (tests/faults/lna.py) fails LVS on exactly that."""
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,8 +11,12 @@ from ixla.layout import capacitor, leaves, nmos_mirror, resistor
 from ixla.signoff.drc import run_drc
 from ixla.signoff.lvs import run_lvs
 
+from faults import common as fc
+from faults import lna as fl
+
 CASES = yaml.safe_load((Path(__file__).parent / "cases" / "leaf_cells.yaml").read_text())
 IDS = [leaves.GENERATORS[c["leaf"]][2](**c["params"]) for c in CASES]
+STEP = next(s for s in fl.SIZE_STEPS if s["cell"] == fl.RPPD)
 
 
 @pytest.fixture(scope="module")
@@ -24,18 +28,17 @@ def signoff(tmp_path_factory):
         gds, cdl, name = leaves.write_leaf(c["leaf"], root / "cells", **c["params"])
         built[name] = (gds, cdl)
         pins[name] = leaves.ports(c["leaf"], **c["params"])
-    # a deliberately wrong schematic: the rppd 1 µm wide declared 1.5 µm wide
-    gds, cdl = built["rppd_w1_l5"]
-    bad = root / "cells" / "rppd_w1_l5_bad.cdl"
-    bad.write_text(cdl.read_text().replace("w=1u", "w=1.5u"))
+    rppd_gds, rppd_cdl = built[fl.RPPD]
+    bad, rec = fl.size_step(rppd_cdl, root / "size_step", fl.RPPD, STEP["device"], STEP["param"], STEP["sign"])
     jobs = {}
     with ThreadPoolExecutor(max_workers=2) as ex:
         for name, (gds, cdl) in built.items():
             jobs[("drc", name)] = ex.submit(run_drc, gds, name, root / "drc" / name)
             jobs[("lvs", name)] = ex.submit(run_lvs, gds, cdl, name, root / "lvs" / name, ports=pins[name])
-        jobs[("lvs", "bad")] = ex.submit(run_lvs, gds, bad, "rppd_w1_l5", root / "lvs" / "bad",
-                                         ports=pins["rppd_w1_l5"])
-        return {k: f.result() for k, f in jobs.items()}
+        jobs[("lvs", "bad")] = ex.submit(run_lvs, rppd_gds, bad, fl.RPPD, root / "lvs" / "bad", ports=pins[fl.RPPD])
+        out = {k: f.result() for k, f in jobs.items()}
+    out["step"] = dict(cdl=bad, rec=rec)
+    return out
 
 
 @pytest.mark.parametrize("name", IDS)
@@ -50,8 +53,14 @@ def test_lvs_match(signoff, name):
     assert r.passed, r.summary()
 
 
-def test_lvs_catches_wrong_size(signoff):
-    assert not signoff[("lvs", "bad")].passed
+def test_lvs_catches_one_grid_step(signoff):
+    """rppd_w1_l5's CDL with the resistor 5 nm wider (1.005 um) against its layout: LVS fails on
+    R1's w alone; the clean CDL passes (test_lvs_match) and the layout passes DRC."""
+    f, r = signoff["step"], signoff[("lvs", "bad")]
+    assert f["cdl"].read_text().startswith(f"* {fc.BANNER}")
+    assert (f["rec"]["old"], f["rec"]["new"]) == (1.0, 1.005)
+    assert fc.size_mismatch_problems(r, f["rec"]) == [], r.summary()
+    assert signoff[("lvs", fl.RPPD)].passed and signoff[("drc", fl.RPPD)].passed
 
 
 def test_extracted_sizes(signoff):

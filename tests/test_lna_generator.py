@@ -31,6 +31,7 @@ from ixla.blocks.lna import generator as g
 from ixla.blocks.lna.chip import DESIGNS
 from ixla.check import spec as spec_mod
 from ixla.check import table, unmet
+from faults import common as fc
 
 IXLA = [sys.executable, "-m", "ixla"]
 CASE = ROOT / "tests" / "cases" / "lna_user.yaml"
@@ -235,11 +236,11 @@ def _files(root: Path) -> set:
     return set(root.rglob("*")) if root.exists() else set()
 
 
-def _bad(tmp_path, edit):
+def _bad(tmp_path, edit, what):
     s = yaml.safe_load(CASE.read_text())
     edit(s)
-    p = tmp_path / "bad.yaml"
-    p.write_text(yaml.safe_dump(s, allow_unicode=True))
+    p = fc.write_damaged(tmp_path / "bad.yaml", yaml.safe_dump(s, allow_unicode=True),
+                         f"the user's table (tests/cases/lna_user.yaml) with {what}", "ixla lna's refusal", "#")
     build, out = tmp_path / "build", tmp_path / "out"
     before = _files(tmp_path)
     r = subprocess.run(IXLA + ["lna", "--spec", str(p), "--out", str(out)], capture_output=True, text=True,
@@ -258,7 +259,7 @@ def _row(s, rid, **kw):
 
 
 def test_empty_band_refused(tmp_path):
-    err = _bad(tmp_path, lambda s: s.update(band_hz=[2.2e9, 2.2e9]))
+    err = _bad(tmp_path, lambda s: s.update(band_hz=[2.2e9, 2.2e9]), "an empty band")
     assert "band_hz" in err
 
 
@@ -266,7 +267,7 @@ def test_current_below_the_noise_floor_refused(tmp_path):
     def edit(s):                           # GNSS's noise figure at a twentieth of its current
         _row(s, "supply_current", limit=0.2, brief=0.2)
         _row(s, "nf_typ", limit=0.9, brief=0.9)
-    err = _bad(tmp_path, edit)
+    err = _bad(tmp_path, edit, "a supply current no N can make quiet enough")
     assert "supply_current 0.2 mA cannot meet nf_typ 0.9 dB" in err and "needs >=" in err
 
 
@@ -275,12 +276,12 @@ def test_supply_breaking_vce_refused(tmp_path):
         _row(s, "supply_v", limit=12.0, brief=12.0)
         s["corners"]["fast"] = {"hbt": "hbt_bcs", "mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs",
                                 "temp": -40, "supply": 1.1, "rc": "typ"}
-    err = _bad(tmp_path, edit)
+    err = _bad(tmp_path, edit, "a supply whose corners break VCE")
     assert "supply_v 12 V breaks vce_max 1.5 V" in err
 
 
 def test_missing_row_refused(tmp_path):
-    err = _bad(tmp_path, lambda s: s.update(rows=[r for r in s["rows"] if r["id"] != "supply_v"]))
+    err = _bad(tmp_path, lambda s: s.update(rows=[r for r in s["rows"] if r["id"] != "supply_v"]), "row supply_v missing")
     assert "supply_v" in err
 
 

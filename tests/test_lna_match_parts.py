@@ -1,7 +1,7 @@
 """The LNA's external input match with real parts (ixla.blocks.lna.match_parts): the lossy
 cascade against ngspice with real resistors, Q -> infinity gives the ideal cascade, the penalty
-of real parts is positive and finite, and a planted fault (Q_L = 5) is caught.  Schematic, typ
-(the extracted view runs in `make lna-match-parts`)."""
+of real parts is positive and finite, and a planted fault (Q_L = 5, tests/faults/copies.py) is
+caught.  Schematic, typ (the extracted view runs in `make lna-match-parts`)."""
 import math
 
 import numpy as np
@@ -10,6 +10,7 @@ import pytest
 from ixla.blocks.lna import benches as lb
 from ixla.blocks.lna import match as lm
 from ixla.blocks.lna import match_parts as mp
+from faults import copies
 
 
 @pytest.fixture(scope="module")
@@ -85,7 +86,7 @@ def test_planted_fault_low_q_is_caught(typ, cfg):
     d = typ[("sch", "typ")]
     ideal = mp.lossy_cascade(d, st["kinds"], st["values"], None)["nf_db"].max()
     good = mp.lossy_cascade(d, st["kinds"], st["values"], cfg["parts"])["nf_db"].max()
-    bad = mp.lossy_cascade(d, st["kinds"], st["values"], {**cfg["parts"], "q_l": 5.0})["nf_db"].max()
+    bad = mp.lossy_cascade(d, st["kinds"], st["values"], copies.low_q_inductors(cfg["parts"]))["nf_db"].max()
     assert bad - ideal > 5 * (good - ideal)
     assert bad > _lim("nf_all") > _lim("nf_typ")
 

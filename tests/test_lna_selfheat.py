@@ -2,9 +2,10 @@
 resistor's current density against the process spec's rating (ixla.signoff.res_rating).
 
 The operating-point bench (benches/op_lna.cir) runs at typ on the design and on a planted
-variant whose collector load RC is 3 µm wide (7.8 mA: 2.6 mA/µm against rppd's 1.2 mA/µm)."""
+variant whose collector load RC is 3 µm wide (7.8 mA: 2.6 mA/µm against rppd's 1.2 mA/µm;
+tests/faults/copies.py writes its netlist under the banner line)."""
 import re
-from dataclasses import asdict, replace
+from dataclasses import asdict
 
 import pytest
 
@@ -13,6 +14,7 @@ from ixla.blocks.lna import chip as chip_mod
 from ixla.blocks.lna import netlist as nl
 from ixla.blocks.lna.layout import layout_cdl
 from ixla.signoff import res_rating
+from faults import copies
 
 KIT_RES = re.compile(r"^X\S+\s.*\s(rppd|rhigh|rsil)\s", re.M)
 
@@ -72,10 +74,10 @@ def test_listing_with_a_cut_device_name():
 def op_typ(tmp_path_factory):
     """Op bench at typ on the design and on the planted RC at w = 3 µm."""
     p = _design_params()
-    planted = replace(p, wrc=3e-6)
+    nets = {"design": (p, nl.write(p.n, p.ic, outdir=tmp_path_factory.mktemp("design"), **_kw(p))),
+            "planted": copies.narrow_collector_load(p, tmp_path_factory.mktemp("planted"))}
     out = {}
-    for name, q in (("design", p), ("planted", planted)):
-        netlist = nl.write(q.n, q.ic, outdir=tmp_path_factory.mktemp(name), **_kw(q))
+    for name, (q, netlist) in nets.items():
         out[name] = lb.characterize(netlist, view="sch", corners=["typ"], params=q, write_json=False,
                                     benches=("op",), tag=f"test_selfheat_{name}")["typ"]
     return out

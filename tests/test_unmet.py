@@ -13,6 +13,7 @@ from ixla.check import spec as spec_mod
 from ixla.check import unmet
 from ixla.check.table import evaluate, expected, key
 from ixla.errors import UsageError
+from faults import common as fc
 import ci_scope
 from test_lna_generator import DEFERRED, chip_results, chip_runs  # noqa: F401  (session fixtures: the generated chips)
 
@@ -121,8 +122,9 @@ def test_check_marks_listed_and_unlisted_fails(tmp_path):
 def test_spec_it_does_not_understand_is_refused(tmp_path, edit, words):
     s = yaml.safe_load((spec_mod.SPEC / "lna.yaml").read_text())
     edit(s)
-    p = tmp_path / "lna.yaml"
-    p.write_text(yaml.safe_dump(s, allow_unicode=True))
+    p = fc.write_damaged(tmp_path / "lna.yaml", yaml.safe_dump(s, allow_unicode=True),
+                         f"spec/lna.yaml with an entry the checker does not understand ({words})",
+                         "the spec loader and ixla check", "#")
     with pytest.raises(UsageError, match=words.replace("(", r"\(").replace(")", r"\)")):
         spec_mod.load(path=p)
     r = subprocess.run(IXLA + ["check", "--block", "lna", "--spec", str(p)], capture_output=True, text=True)
@@ -130,8 +132,8 @@ def test_spec_it_does_not_understand_is_refused(tmp_path, edit, words):
 
 
 def test_yaml_syntax_error_names_its_line(tmp_path):
-    p = tmp_path / "lna.yaml"
-    p.write_text((spec_mod.SPEC / "lna.yaml").read_text().replace("rows:", "rows: [", 1))
+    p = fc.write_damaged(tmp_path / "lna.yaml", (spec_mod.SPEC / "lna.yaml").read_text().replace("rows:", "rows: [", 1),
+                         "spec/lna.yaml with an unclosed '[' after rows:", "the spec loader's YAML error", "#")
     with pytest.raises(UsageError, match=r"line \d+"):
         spec_mod.load(path=p)
 

@@ -1,6 +1,5 @@
 """Verilog-A view of hbt_array_n<N>: extraction, writer, openvaf compile, agreement with the
 transistor-level array in ngspice (issue 3).  Short form, well under a minute."""
-import dataclasses
 import re
 import subprocess
 import sys
@@ -12,6 +11,7 @@ import pytest
 from ixla import ROOT
 from ixla.blocks.array.va_check import LIMIT_DB, check
 from ixla.blocks.array import va
+from faults import copies
 
 CASES = ROOT / "tests" / "cases"
 
@@ -30,11 +30,10 @@ def test_model_reproduces_array(n, ic):
 
 
 def test_check_fails_on_wrong_model(tmp_path):
-    """A model with gm 20 % low, or without the kit's rbp noise term, must be caught."""
+    """A model with gm 20 % low (tests/faults/copies.py), or without the kit's rbp noise term, must
+    be caught."""
     x = va.extract(4, 2e-3, straps="none")
-    bad = dataclasses.replace(x, unit=dict(x.unit, gm=0.8 * x.unit["gm"]))
-    p = tmp_path / "hbt_array_n4.va"
-    p.write_text(va.va_text(bad))
+    p = copies.gm_low_model(x, tmp_path / "hbt_array_n4.va")
     r = check(4, 2e-3, osdi=va.compile_va(p), netlist="kit")
     assert r.dev()["S21"] > LIMIT_DB and not r.ok
     # physical noise (no rbp artefact) reads lower NF than ngspice's VBIC by a visible margin

@@ -5,17 +5,15 @@ import klayout.db as db
 from ixla.blocks.array.views import write_array
 from ixla.signoff.xor import xor
 
+from faults import array as fa
+
 
 def test_xor_empty_and_catches_changes(tmp_path):
     a = write_array(4, tmp_path / "a", views=("gds",)) / "hbt_array_n4.gds"
     b = write_array(4, tmp_path / "b", views=("gds",)) / "hbt_array_n4.gds"
     assert xor(a, b, "hbt_array_n4")["diff"] == {}
-    f = write_array(4, tmp_path / "f", views=("gds",), spacing_cut=True) / "hbt_array_n4_spacing_cut.gds"
-    ly = db.Layout()
-    ly.read(str(f))
-    ly.rename_cell(ly.cell("hbt_array_n4_spacing_cut").cell_index(), "hbt_array_n4")
-    ly.write(str(f))
-    assert (8 + 2, 0) in xor(a, f, "hbt_array_n4")["diff"]          # Metal2 drawing (10/0)
+    f = fa.spacing_cut(a, "hbt_array_n4", tmp_path / "f" / "hbt_array_n4.gds")["gds"]
+    assert xor(a, f, "hbt_array_n4")["diff"] == {(8 + 2, 0): 1}      # Metal2 drawing (10/0): the stub
     ly = db.Layout()
     ly.read(str(b))
     top = ly.cell("hbt_array_n4")

@@ -1,4 +1,4 @@
-"""DELIBERATE TEST BUGS: the planted faults, and nothing else.
+"""DELIBERATE TEST BUG: this package holds the planted faults, and nothing else.
 
 Every module here damages a copy of a cell (its GDS, CDL or netlist, or a generator's source
 patched in a scratch folder) in the calling test's own folder, so that a test can show that the

@@ -1,5 +1,5 @@
-"""DELIBERATE TEST BUG helpers: the netlist damages every design shares, and the readings of an
-LVS result that say it failed on that damage and on nothing else.
+"""DELIBERATE TEST BUG: the netlist damages every design shares (size step, port swap), and the
+readings of an LVS result that say it failed on that damage and on nothing else.
 
     size_step    one device's W or L (HBT le or we; resistor or MIM w or l) one manufacturing
                  grid step (5 nm) wider or narrower in a copy of a CDL: the kit's LVS deck

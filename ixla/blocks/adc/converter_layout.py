@@ -416,13 +416,12 @@ def _conflict(segs, y, a, b, net):
                for y2, a2, b2, n2 in segs)
 
 
-def top_cell(b: int, layout=None, swap_enc: tuple | None = None):
+def top_cell(b: int, layout=None):
     """adc_b<B>: the column (adc_core_b<B>), the control block under it (row mirrored so that
     its I/O face up into a Metal4 jog channel from which the column-wide Metal5 lines drop),
     and the encoder turned upright at the right (I/O facing the column) with a th channel
     between (Metal4 stubs, one Metal5 track per net).  Power: Metal3 VDD and VSS spines right
-    of the slices joined by Metal2 to the control block's and the encoder's rails.
-    swap_enc=(i, j): a planted fault, th<i> and th<j> wired to each other's encoder input."""
+    of the slices joined by Metal2 to the control block's and the encoder's rails."""
     from ixla.blocks.adc import encoder as E
     ly = layout or new_layout()
     name = C.cell_name(b)
@@ -491,9 +490,6 @@ def top_cell(b: int, layout=None, swap_enc: tuple | None = None):
         _, x1, y1, x2, y2 = ep[p]
         return snap(x_e + (y1 + y2) / 2), snap(y_e + (x1 + x2) / 2)
     ename = {**{f"th{k}": f"t{k}" for k in range(1, n)}, "CKS": "clk", **{f"D{j}": f"d{j}" for j in range(b)}}
-    if swap_enc:
-        i, j = swap_enc
-        ename[f"th{i}"], ename[f"th{j}"] = f"t{j}", f"t{i}"
     segs = []
     for k in range(1, n):
         y = snap((kp[f"th{k}"][2] + kp[f"th{k}"][4]) / 2)

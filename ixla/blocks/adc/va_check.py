@@ -75,13 +75,12 @@ def ladder_run(b: int, view: str, osdi: Path | None = None, reslib: str = "res_t
                 rdc=float(x["rdc"][0]), vrp=float(x["v(vrp)"][0]), vrn=float(x["v(vrn)"][0]))
 
 
-def ladder_check(b: int, osdi: Path | None = None, reslib: str = "res_typ", temp: float = 27.0,
-                 seg_scale: dict | None = None) -> dict:
-    """Model vs transistor-level ladder: max relative tap deviation and DC resistance."""
+def ladder_check(b: int, osdi: Path | None = None, reslib: str = "res_typ", temp: float = 27.0) -> dict:
+    """Model vs transistor-level ladder: max relative tap deviation and DC resistance.  osdi: a
+    compiled model to check (--osdi); without it the model is written and compiled afresh."""
     if osdi is None:
         cell = L.ladder_name(**L.design_params(b))
-        osdi = model(ladder_va(b, corner=reslib, seg_scale=seg_scale), cell,
-                     WORK / ("model" if not seg_scale else "fault") / reslib)
+        osdi = model(ladder_va(b, corner=reslib), cell, WORK / "model" / reslib)
     ref = ladder_run(b, "spice", reslib=reslib, temp=temp)
     va = ladder_run(b, "va", osdi, reslib=reslib, temp=temp)
     rel = np.abs(va["taps"] - ref["taps"]) / ref["taps"]
@@ -140,7 +139,7 @@ def comp_run(view: str, vids: list[float], vrd: float, osdi: Path | None = None,
     return dict(rows=rows, sim=sim, power=CB.power_reduce(sim, CB.TYP))
 
 
-_REF: dict = {}         # the transistor-level comparator's runs in this process (a fault check reuses them)
+_REF: dict = {}         # the transistor-level comparator's runs in this process (a second model's check reuses them)
 
 
 def _comp_ref(vids: list[float], vrd: float, **kw) -> dict:
@@ -150,11 +149,12 @@ def _comp_ref(vids: list[float], vrd: float, **kw) -> dict:
     return _REF[key]
 
 
-def comp_check(osdi: Path | None = None, invert: bool = False) -> dict:
-    """Model vs transistor-level comparator (module docstring); invert plants the fault."""
+def comp_check(osdi: Path | None = None) -> dict:
+    """Model vs transistor-level comparator (module docstring).  osdi: a compiled model to check
+    (--osdi); without it the model is written and compiled afresh."""
     p = comp.design()
     if osdi is None:
-        osdi = model(comp_va(p, invert=invert), comp.cell_name(p), WORK / ("fault" if invert else "model"))
+        osdi = model(comp_va(p), comp.cell_name(p), WORK / "model")
     rows, energies = [], {}
     for vrd in COMP_VRD:
         vids = comp_seq(vrd)

@@ -100,9 +100,8 @@ def comp_timing(fig: dict) -> dict:
                 trim_step=fig["trim_step"])
 
 
-def comp_va(p: comp.CompParams | None = None, fig: dict | None = None, invert: bool = False) -> str:
-    """Verilog-A text of the comparator (module = the cell's name, pins of its SPICE subckt).
-    invert=True swaps the outputs (a planted fault for the proof)."""
+def comp_va(p: comp.CompParams | None = None, fig: dict | None = None) -> str:
+    """Verilog-A text of the comparator (module = the cell's name, pins of its SPICE subckt)."""
     p = p or comp.design()
     fig = fig or comp_figures(p)
     k = comp_timing(fig)
@@ -110,7 +109,6 @@ def comp_va(p: comp.CompParams | None = None, fig: dict | None = None, invert: b
     pins = subckt_pins(comp.spice(p), name)
     nb = p.trim_bits
     code = " + ".join(f"{2 ** i} * ({thr(f'TP{i}')} - {thr(f'TN{i}')})" for i in range(nb))
-    sgn = "-" if invert else "+"
     return module_head(name, pins, ["x", "o", "z", "pc"]) + f"""
     // {name}: behavioural model of the transistor-level cell (ixla.blocks.adc.comparator),
     // written by ixla.blocks.adc.va_comp; figures at {fig['corner']} (comp_benches decks, typical corner;
@@ -152,7 +150,7 @@ def comp_va(p: comp.CompParams | None = None, fig: dict | None = None, invert: b
         u = 0.5 * (1 + tanh({GAMMA:g} * V(o)));
         I(z) <+ ddt({CN:g} * V(z));
         I(z) <+ {CN:g} / t_d * (V(z) - u);
-        w = 0.5 * (1 {sgn} tanh((V(z) - 0.5) / 0.02));
+        w = 0.5 * (1 + tanh((V(z) - 0.5) / 0.02));
         // full-swing outputs from the rails
         I(VDD, OUTP) <+ w / r_out * V(VDD, OUTP);
         I(OUTP, VSS) <+ (1 - w) / r_out * V(OUTP, VSS);

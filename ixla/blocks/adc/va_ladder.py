@@ -61,9 +61,8 @@ def ladder_segment(b: int, corner: str = "res_typ") -> dict:
     return dict(r=r, w=w, l=l, **c)
 
 
-def ladder_va(b: int, corner: str = "res_typ", seg_scale: dict | None = None) -> str:
-    """Verilog-A text of adc_ladder_b<B>_*: 2^B resistors vrn - t1 - ... - vrp.  seg_scale
-    {segment number (1-based): factor} mis-sizes segments (a planted fault for the proof)."""
+def ladder_va(b: int, corner: str = "res_typ") -> str:
+    """Verilog-A text of adc_ladder_b<B>_*: 2^B resistors vrn - t1 - ... - vrp."""
     p = L.design_params(b)
     name = L.ladder_name(**p)
     pins = subckt_pins(L.spice_text(**p), name)
@@ -72,9 +71,7 @@ def ladder_va(b: int, corner: str = "res_typ", seg_scale: dict | None = None) ->
     lines = []
     for s, lo, hi, _ in L.segments(b, p["n_dummy"]):
         if s.startswith("S"):
-            f = (seg_scale or {}).get(int(s[1:]), 1)
-            rr = "r" if f == 1 else f"({f:g} * r)"
-            lines.append(f"        I({lo}, {hi}) <+ V({lo}, {hi}) / {rr};")
+            lines.append(f"        I({lo}, {hi}) <+ V({lo}, {hi}) / r;")
     return module_head(name, pins, []) + f"""
     // {name}: the reference ladder (ixla.blocks.adc.ladder) as {n} resistors between its taps,
     // written by ixla.blocks.adc.va_ladder.  Segment: kit {p['kind']} w={seg['w']:g}u l={seg['l']:g}u at {corner}:

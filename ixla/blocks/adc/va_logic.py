@@ -75,10 +75,9 @@ def _timing_params(tm: dict, note: str) -> str:
             f"    parameter real t_keep = 1e-10 from (0:inf);      // s, register keeper\n")
 
 
-def gate_va(spec: G.Spec, tmpl, timing: dict, invert: bool = False) -> str:
+def gate_va(spec: G.Spec, tmpl, timing: dict) -> str:
     """Verilog-A text of one gate cell: the spec's truth table at VDD/2 (the flip-flop as a
-    master-slave register on the clock's rising edge), inertial delay, output driver.
-    invert=True complements the output (a planted fault)."""
+    master-slave register on the clock's rising edge), inertial delay, output driver."""
     name = G.cell_name(spec, tmpl)
     spice = G._renamed(G.spice_text(spec), spec.name, name)
     pins = subckt_pins(spice, name)
@@ -94,8 +93,6 @@ def gate_va(spec: G.Spec, tmpl, timing: dict, invert: bool = False) -> str:
         body += _register(out, "l_d", "l_clk")
         internal += [f"m_{out}", f"s_{out}"]
         f = f"V(s_{out})"
-    if invert:
-        f = f"1 - ({f})"
     body += _delay(f"z_{out}", f, "w")
     body += _driver(out, "w", vdd, vss)
     reals = ", ".join(["vh", "w"] + [f"l_{a}" for a in spec.inputs])

@@ -15,8 +15,6 @@ def add_arguments(p):
     p.add_argument("--n", help="number of parallel units (1..128)")
     p.add_argument("--views", default="gds,spice,cdl,sym,lef", help="comma list of views to write")
     p.add_argument("--out", default=str(BUILD / "cells"), help="folder that receives <cell>/")
-    p.add_argument("--cut-emitter-strap", action="store_true", help="planted LVS fault")
-    p.add_argument("--spacing-cut", action="store_true", help="planted DRC fault")
     p.add_argument("--drc", action="store_true", help="run the kit's DRC (no density) on the cell")
     p.add_argument("--lvs", action="store_true", help="run the kit's LVS against the .cdl")
     p.add_argument("--merge", metavar="N1,N2,..", help="merge built arrays into build/lib/")
@@ -79,9 +77,8 @@ def run(args):
     bad = [v for v in views if v not in array_views.VIEWS]
     if bad:
         raise UsageError(f"unknown view(s) {', '.join(bad)} (use {', '.join(array_views.VIEWS)})")
-    faults = dict(cut_emitter_strap=args.cut_emitter_strap, spacing_cut=args.spacing_cut)
     try:
-        folder = array_views.write_array(args.n, Path(args.out), views, **faults)
+        folder = array_views.write_array(args.n, Path(args.out), views)
     except ArrayError as e:
         raise UsageError(str(e)) from None
     print(folder)

@@ -54,13 +54,8 @@ def check_n(n) -> int:
     return n
 
 
-def array_name(n: int, cut_emitter_strap: bool = False, spacing_cut: bool = False) -> str:
-    name = f"hbt_array_n{n}"
-    if cut_emitter_strap:
-        name += "_cut_e"
-    if spacing_cut:
-        name += "_spacing_cut"
-    return name
+def array_name(n: int) -> str:
+    return f"hbt_array_n{n}"
 
 
 # ---------------------------------------------------------------- the unit, measured
@@ -127,8 +122,7 @@ def unit_current_max(u: Unit) -> float:
     return min(icmax, ncut * tech.em_rules()["via_cut_mA"] * 1e-3)
 
 
-def plan(n: int, cols: int, u: Unit, *, cut_emitter_strap: bool = False,
-         spacing_cut: bool = False, quick: bool = False) -> Plan:
+def plan(n: int, cols: int, u: Unit, *, quick: bool = False) -> Plan:
     """Geometry of an n-unit array in `cols` columns (rows fill bottom-up, the last row's
     units centred).  Everything drawn by Ixla is in `rects`; the units sit at `slots`."""
     em = tech.em_rules()
@@ -207,8 +201,7 @@ def plan(n: int, cols: int, u: Unit, *, cut_emitter_strap: bool = False,
     R["Metal3"].append(ebus)
 
     # cuts per unit
-    cut = n // 2 if cut_emitter_strap else -1
-    for i, (r, c) in enumerate([] if quick else slots):
+    for r, c in [] if quick else slots:
         v = org(r, c)
         vc = draw.via_cuts("Via1", u.c_bar.moved(v), c_straps[r])
         vb = draw.via_cuts("Via1", u.b_bar.moved(v), b_straps[r])
@@ -216,8 +209,7 @@ def plan(n: int, cols: int, u: Unit, *, cut_emitter_strap: bool = False,
         ve = draw.via_cuts("Via2", u.e_pad.moved(v), col)
         p.cuts = dict(via1_c=len(vc), via1_b=len(vb), via2_e=len(ve))
         R["Via1"] += vc + vb
-        if i != cut:
-            R["Via2"] += ve
+        R["Via2"] += ve
     p.c_straps, p.b_straps, p.e_cols = c_straps, b_straps, col_x
 
     # substrate tie: Metal1 on the merged rings, contacts on a grid inside them
@@ -228,12 +220,6 @@ def plan(n: int, cols: int, u: Unit, *, cut_emitter_strap: bool = False,
     R["Metal1"] += [p for p in rings.each()]
     if not quick:
         R["Cont"] += draw.contact_fill(rings, rings.bbox())
-
-    # planted DRC fault: a Metal2 stub one grid step (5 nm) closer to the collector bus than Mn.b
-    # allows (its facing edge is 1 µm: the wide-line rule M2.e, beyond a 1 µm run, does not apply)
-    if spacing_cut:
-        s = tech.to_dbu(tech.rule("Mn_b")) - tech.to_dbu(tech.grid())
-        R["Metal2"].append(db.Box(cbus.right + s, cbus.bottom, cbus.right + s + 500, cbus.bottom + 1000))
 
     # pins: C, B on their buses (Metal2), E on its bus (Metal3), SUB on the first ring's bottom bar
     r0, c0 = slots[0]
@@ -286,27 +272,24 @@ def strap_resistance(p: Plan) -> dict[str, float]:
     return out
 
 
-def best_plan(n: int, u: Unit, **faults) -> Plan:
+def best_plan(n: int, u: Unit) -> Plan:
     """The arrangement with the least bounding-box area (the tiler's choice)."""
     cols = tiler.best_cols(n, lambda n, cols: plan(n, cols, u, quick=True))
-    return plan(n, cols, u, **faults)
+    return plan(n, cols, u)
 
 
-def hbt_array(n: int = 16, *, cut_emitter_strap: bool = False, spacing_cut: bool = False,
-              layout: db.Layout | None = None) -> db.Cell:
+def hbt_array(n: int = 16, *, layout: db.Layout | None = None) -> db.Cell:
     """Build the array of `n` npn13G2 units (1..MAX_N) as cell `hbt_array_n<n>` with pins
-    C, B, E, SUB.  `cut_emitter_strap` leaves one unit's emitter unconnected (planted LVS
-    fault); `spacing_cut` adds a Metal2 stub below minimum spacing (planted DRC fault).
-    The cell's bounding box starts at (0, 0).  The plan is kept as `cell._plan`-free data:
-    call `array_plan(n)` for the numbers."""
+    C, B, E, SUB.  The cell's bounding box starts at (0, 0).  The plan is kept as
+    `cell._plan`-free data: call `array_plan(n)` for the numbers."""
     n = check_n(n)
     ly = layout or pcells.new_layout()
-    name = array_name(n, cut_emitter_strap, spacing_cut)
+    name = array_name(n)
     if ly.has_cell(name):
         return ly.cell(name)
     unit = pcells.device(ly, "npn13G2", **UNIT)
     u = measure_unit(unit)
-    p = best_plan(n, u, cut_emitter_strap=cut_emitter_strap, spacing_cut=spacing_cut)
+    p = best_plan(n, u)
     top = ly.create_cell(name)
     tiler.place(top, unit, p.slots, p.px, p.py)
     for lname, shapes in p.rects.items():

@@ -31,12 +31,12 @@ def spice_text(name: str, p: arr.Plan) -> str:
     return spice.subckt(name, list(arr.PORTS), devs, res, header=hdr)
 
 
-def write_array(n, root: Path = CELLS, views=VIEWS, **faults) -> Path:
-    """Build hbt_array_n<N> (faults: cut_emitter_strap / spacing_cut) and write its views into
-    root/<cell>/ (together or not at all).  Raises ArrayError on a bad N before writing anything."""
+def write_array(n, root: Path = CELLS, views=VIEWS) -> Path:
+    """Build hbt_array_n<N> and write its views into root/<cell>/ (together or not at all).
+    Raises ArrayError on a bad N before writing anything."""
     n = arr.check_n(n)
-    name = arr.array_name(n, **faults)
-    cell = arr.hbt_array(n, **faults)
+    name = arr.array_name(n)
+    cell = arr.hbt_array(n)
     p = arr.array_plan(n)
     return publish(cell, list(arr.PORTS), root, views=views, spice=lambda: spice_text(name, p),
                    cdl=lambda: cdl_text(name, n), title=f"{n} x npn13G2 le=0.9u we=0.07u", uses=USES)

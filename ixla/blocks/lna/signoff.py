@@ -12,6 +12,10 @@ typed here.  Steps (one make target each, mk/lna_signoff.mk; <b> is the block, l
     fill         filled tile + the kit's full DRC with density -> build/results/<b>_fill.json
 
     python -m ixla.blocks.lna.signoff [--block B] layout-json|pex|reduce|compare|fill
+
+write_design_views (the design's schematic and layout views in one folder) and run_spec_benches
+(the benches of the table's electrical rows, without P1dB and Monte Carlo) serve `make bench`
+and the tests.
 """
 from __future__ import annotations
 
@@ -35,6 +39,37 @@ def params(chip=None) -> LnaParams:
 
 def cell_dir(n: int | None = None, chip=None) -> Path:
     return BUILD / "cells" / cell_name(n or params(chip).n, chip.block if chip is not None else "lna")
+
+
+# ---- the design's views in one folder, and the benches of its electrical rows ----
+
+def write_design_views(root: Path, chip=None) -> dict:
+    """The chosen design's (or `chip`'s) views written into `root`: the schematic SPICE and CDL
+    (ixla.blocks.lna.netlist), the layout GDS and the layout CDL that LVS compares with it.
+    Returns {dir, spice, cdl, gds, cell, params, pins}."""
+    from ixla.blocks.lna import layout as lna
+    from ixla.blocks.lna.netlist import pins, write
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    n, ic, kw = lna.design_kw(chip=chip)
+    sp = write(n, ic, outdir=root, **kw)
+    cell = lna.lna_layout(n, ic, **kw)
+    gds = root / f"{cell.name}.gds"
+    cell.write(str(gds))
+    cdl = root / f"{cell.name}_layout.cdl"
+    cdl.write_text(lna.layout_cdl(n, ic, **kw))
+    p = params(chip)
+    return dict(dir=root, spice=sp, cdl=cdl, gds=gds, cell=cell.name, params=p, pins=list(pins(p)))
+
+
+def run_spec_benches(netlist: Path, cell: str, p: LnaParams, corners: list[str], tag: str, chip=None,
+                     form: str = "short") -> dict:
+    """The benches that hold the table's electrical rows (S-parameters in band and wide, noise,
+    operating point; no P1dB sweep, no Monte Carlo) on `netlist` at `corners` of the design's
+    (or `chip`'s) table, run folders named after `tag`: {corner: {figure: value}}."""
+    from ixla.blocks.lna.benches import PVT_BENCHES, characterize
+    return characterize(Path(netlist), cell, view=tag, form=form, corners=corners, params=p,
+                        write_json=False, benches=PVT_BENCHES, tag=tag, chip=chip)
 
 
 # ---- layout: DRC / LVS results -> lna_layout.json ----

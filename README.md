@@ -39,9 +39,9 @@ make test     # the test suite (short form of every bench and check)
 `make -n <target>` shows what a target does. Generated output goes to `build/` (git-ignored).
 The test suite (CI; within 60 minutes on two cores, docs/bench.md "CI on two cores") signs off
 lna_n64 (schematic, layout, extraction), adc_b6 (layout; its table at typ and at ff_hot, where
-its rows are worst; adc_b4 in the planted faults), every leaf cell and view, and the
-generator end to end on a user's table, cross-checks every datasheet figure by a second method
-(docs/crosschecks.md), and holds spec/unmet.yaml against what it ran.  The rest
+its rows are worst), every leaf cell and view, and the generator end to end on a user's table,
+cross-checks every datasheet figure by a second method (docs/crosschecks.md), shows every check
+failing on its planted faults (the document "Planted faults"), and holds spec/unmet.yaml against what it ran.  The rest
 is the main job's, and `make check` holds the whole list against it: the committed chips lna_wb,
 lna_gnss and lna_2g4 (`make lna-chips`, unless fresh results of it are in build/), adc_b6 at its
 other four corners (`make adc-sch`) and the ADC's extracted view (`make adc-pex-sim`).
@@ -69,12 +69,12 @@ make array N=16            # all views in build/cells/hbt_array_n16/ (.gds .spic
 make array-lef N=16        # one view (array-gds, -spice, -cdl, -sym, -lef)
 make drc-array N=16        # kit DRC, full deck minus density rules; exit 1 on any violation
 make lvs-array N=16        # kit LVS against the .cdl (outcome read from the log, not the exit code)
+                           #   and the interface: the .cdl's .SUBCKT ports in the symbol's order, the GDS's pin labels
 make arrays                # N in 1 2 4 … 128, merged into build/lib/ (GDS, SPICE, CDL, LEF, symbols)
 make drc-arrays            # DRC of all N placed in one top cell
 make array-area            # docs/array_area.md
 make test-arrays           # short checks; make test-arrays-long: the long N sweep
 ixla array --n 16 --drc --lvs                 # same from the command line
-ixla array --n 4 --cut-emitter-strap --lvs --out build/faults   # planted fault: LVS must fail
 ```
 
 ## The LNA
@@ -95,7 +95,7 @@ make datasheet             # each block's datasheet and plots from the results -
 make publish               # copy the datasheets whose figures changed (and their plots) into docs/, to commit
 make unmet                 # the one list of figures not yet met and of items not built yet (spec/unmet.yaml; CI prints it too)
 make release VERSION=x.y.z # tag + docs/releases/; refused while spec/unmet.yaml holds an entry of either kind
-make faults                # planted faults and the check that catches each
+make faults                # the planted-fault tests: each fault on a copy, the check that must catch it ("Planted faults")
 make test-crosschecks      # every datasheet figure measured a second way (short form; part of make test)
 make crosschecks-doc       # docs/crosschecks.md (figure, primary and second method, tolerance, test) from spec/crosschecks.yaml
 make bench                 # time per stage against N -> docs/bench.md
@@ -142,11 +142,10 @@ make adc-comp-doc          # docs/adc_comparator.md tables and histogram again f
 and its load logic, encoder (docs/adc_converter.md); table spec/adc.yaml, datasheet
 docs/adc_datasheet.md.
 ```
-make adc                   # netlists, layouts + DRC + deep LVS, adc_b6's table, faults, datasheet, check
+make adc                   # netlists, layouts + DRC + deep LVS, adc_b6's table, datasheet, check
 make adc-spice adc-cdl     # build/cells/adc_b<B>/adc_b<B>.{spice,cdl}
 make adc-signoff           # layouts of adc_b4/5/6, kit DRC (no density), deep LVS, areas -> build/results/adc_layout.json
 make adc-sch               # adc_b6 at every corner, short form -> build/results/adc_sch.json (adc-sch-long: long form)
-make adc-faults            # planted faults and the check that catches each
 make adc-check adc-datasheet
 make test-adc              # the converter's tests
 ```

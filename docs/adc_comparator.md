@@ -119,7 +119,9 @@ track where their spans leave 0.6 µm: left-edge channel routing), nmos terminal
 Metal2 stubs, pmos terminals on Metal4 stubs (they cannot collide), p-tap / n-tap strips under
 the rails. The input devices M4 M1 M0 M2 M3 sit side by side around the shared tail. DRC: 0 on
 the kit's full deck (`run_drc`, density off); LVS: match with device sizes (`run_lvs` against the
-CDL); a CDL with an input device one grid step (5 nm) wider fails, naming it. Views (`comparator_layout.write_views`):
+CDL); planted faults on copies of the CDL (tests/test_adc_comparator.py): the VRP input device
+M3 one grid step (5 nm) shorter fails on that device's L alone, VIP and VIN swapped in the
+`.SUBCKT` line fails on the interface alone. Views (`comparator_layout.write_views`):
 `build/cells/adc_comp_w6_l1/adc_comp_w6_l1.{gds,spice,cdl,sym,lef}`.
 
 ## Benches

@@ -140,12 +140,30 @@ Sign-off: DRC on the kit's full deck (density aside: no fill in a cell), deep (h
 against the converter's CDL. The area row (≤ 0.15 mm², adc_b6) is far off: the control row
 (640 µm long) and the encoder row (1132 µm) are single rows; folding them is the first lever.
 
-## Planted faults (`ixla/blocks/adc/faults.py`, tests/test_adc_faults.py)
-ladder segment shorted → DNL/INL (static bench, B = 4); comparator input pair one grid step
-(5 nm) wider in the CDL → LVS of the slice, naming the two devices; two encoder inputs swapped in
-the layout (adc_b4) → LVS and the functional code test on the extracted connectivity; a Metal4
-stub 5 nm inside M4.b (0.205 µm) from a channel track in the slice → DRC, rule M4.b alone, the
-slice without it clean in the same run.
+## Planted faults (tests/faults/adc.py, tests/test_faults_adc.py)
+The converter carries no fault switch: each fault is a transform that a test applies to a copy of
+the clean adc_b4 or adc_b6 (their GDS and CDL from the session's sign-off run) or of the slice
+array's netlist, or a patch applied to a copy of `converter_layout.py`; the clean cell passes the
+same check. The full list, with the other blocks' faults, is the document "Planted faults".
+
+| fault (cell) | what is damaged | the check that catches it |
+|---|---|---|
+| size step (adc_b4) | the comparator's VIP input device (M1) 5 nm wider, in a copy of the CDL | LVS: that device's W alone |
+| size step (adc_b6) | ladder segment S20 5 nm narrower (w 5.99 → 5.985 µm), in a copy of the CDL | LVS: that segment's w alone |
+| port swap (adc_b4, adc_b6) | VIP/VIN, D0/D5 exchanged in the `.SUBCKT` line of a copy of the CDL | LVS: the interface alone (the kit's comparison passes) |
+| unit count (adc_b4) | slice 8's instance removed: 14 slices drawn, the CDL says 15 | LVS (the code test too: th8 reaches no encoder input) |
+| net short (adc_b4) | a Metal4 bar beside the column joining th5 and th6 | LVS |
+| net open (adc_b4) | the Via4 from th9's exit to its encoder track removed | LVS, and the code test on the extracted wiring (codes 9 and 10 wrong) |
+| encoder swap (adc_b4) | th3 and th12 wired to each other's encoder input (the generator patched in a copy) | LVS, and the code test (codes 3, 4, 10, 11 wrong) |
+| spacing cut (adc_b4) | a 1 × 0.2 µm Metal4 stub 0.205 µm (5 nm inside M4.b) above slice 1's OUTP track | DRC: M4.b alone |
+| ladder short (slice array, B = 4) | segment S4 (t3–t4) shorted by a 0 V source | static transfer with the trims at 0: raw DNL 0.98, INL 0.60 LSB (clean 0.29 / 0.40) |
+| ladder segment 2× (slice array, B = 4) | segment S4 twice as long | the same: raw DNL 0.70, INL 0.99 LSB |
+
+The two ladder faults do not reach a row of spec/adc.yaml: the DNL and INL rows are taken after
+the foreground calibration, which trims the error out (the error lies inside the trim range):
+measured at typ with the calibration, DNL / INL 6.5e-6 / 6.1e-6 LSB (short) and 7.1e-6 / 9.5e-6 LSB
+(2×), no missing code; the test runs the raw transfer only. The requirement's cut emitter strap
+does not apply: adc_b<B> holds no HBT (MOS devices and rsil resistors only).
 
 ## Not done in this session
 RC extraction and the post-layout benches (issue step 3; the extracted view's checks stay in

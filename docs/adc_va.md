@@ -145,8 +145,11 @@ inputs at the clock edge).
 
 ## Planted faults (tests/test_adc_va.py)
 
-A ladder model with segment 5 of B = 4 at 2× reads R_DC +6.25 % and taps up to 3.9 % off: the proof
-fails. A comparator model with OUTP and OUTN swapped disagrees on all 18 decisions: the proof fails.
+The writers carry no fault switch: the test damages a copy of the generated model text (its
+first line `// DELIBERATE TEST BUG: ...`; the transforms are in tests/faults/adc.py), compiles it
+and runs the same proof on it. A ladder model with segment 5 of B = 4 at 2× reads R_DC +6.25 %
+and taps up to 3.9 % off: the proof fails. A comparator model with OUTP and OUTN swapped
+disagrees on all 18 decisions: the proof fails. The generated models pass the same proofs.
 
 Test run: `.venv/bin/python -m pytest -q tests/test_adc_va.py tests/test_adc_leaf_make.py` — 17
 passed in 160–207 s on this machine, depending on its load (comparator and its trim ≈ 90 s, encoder B = 4 at transistor level

@@ -17,7 +17,7 @@ le=0.9 µm, we=0.07 µm, from library SG13_dev at build time) into one cell with
   so no strap crosses another on the same metal; each unit sees the same strap geometry.
 - Rows × columns: of every arrangement whose straps carry the design current within the
   row pitch, the one with the least bounding-box area (ties: the squarer). Table:
-  [array_area.md](array_area.md) (`make array-area`).
+  the document "npn13G2 array area" (`make array-area`).
 
 ## Current-density rule applied
 Ixla's EM design rule (data: `ixla/layout/em_rules.yaml`; the kit ships no machine-readable
@@ -61,8 +61,25 @@ we=0.07e-6` plus the strap resistors; include after `.lib cornerHBT.lib hbt_typ`
 `.lef` (SIZE = GDS bbox, pins on their drawn metal from the GDS pin shapes, OBS = all other
 metal); `.va` comes from the Verilog-A helper. All five are written together or not at all.
 
-## Planted faults (generator options, never hand edits)
-- `cut_emitter_strap=True` (`ixla array --n 4 --cut-emitter-strap`): unit N/2 gets no Via2 to
-  the emitter column. LVS fails (the deck extracts m=N−1 plus a unit with a floating emitter).
-- `spacing_cut=True`: a Metal2 stub one grid step (5 nm) inside M2.b (0.205 µm) from the C bus. DRC
-  fails on M2.b alone; the same N without it is clean.
+## Planted faults
+The generator has no fault option: `hbt_array(n)`, `write_array(n)` and `ixla array` build the
+clean cell only. The arrays' planted faults are deliberate test bugs that the tests apply to a
+copy of a clean cell (its GDS, read and rewritten with klayout.db, or its CDL) in their own
+scratch folder; each copy says so in its first line (a CDL) or its GDS library name
+(DELIBERATE_TEST_BUG; GDS has no comments). Each fault is caught by the check named for it,
+and the clean cell passes that same check in the same run. The table of every planted fault
+(cell, damage, check, test) is the document "Planted faults"; on the arrays they are:
+
+- on hbt_array_n4 (2 × 2), caught by LVS, the extracted netlist showing the damage: one unit's
+  12 emitter Via2 cuts removed (m=3 plus one unit with a floating emitter); one unit's PCell
+  instance removed (3 units drawn, 4 in the CDL); one unit's emitter window one grid step longer
+  (0.905 µm: the kit's npn13G2 is a fixed 0.07 × 0.9 µm device, so the deck extracts no npn13G2
+  there, m=3); a Metal2 bridge from the B bus to a C strap (C and B one net); the top row's
+  C strap cut off the C bus (two units with their collectors on a net of their own);
+- on hbt_array_n4, caught by DRC on rule M2.b alone (one violation): a Metal2 stub one grid step
+  (5 nm) inside M2.b (0.21 µm) from the C bus, its facing edge 1 µm long so that no wide-line
+  rule applies;
+- on hbt_array_n2 and hbt_array_n16, in a copy of the CDL with the layout unchanged, LVS failing
+  on exactly that mismatch: one unit's le 5 nm longer (N=2) or we 5 nm narrower (N=16); two
+  ports swapped in the `.SUBCKT` line (N=2: C and B, and E and SUB; N=16: B and E), which the
+  kit's deck matches by name and the interface check fails.

@@ -28,7 +28,7 @@ docs/adc_converter.md.
 | `va.py`, `va_comp.py`, `va_ladder.py`, `va_logic.py` | the leaves' Verilog-A models (shared helpers; comparator; ladders; gates and encoders) |
 | `va_check.py` | the models against the transistor-level cells |
 | `converter.py`, `converter.yaml`, `converter_layout.py` | the converter's netlists, design data (incl. `comp_record`, the comparator's figures), layout and sign-off |
-| `adc_benches.py`, `faults.py`, `datasheet.py` | the converter's table runner, planted faults, datasheet |
+| `adc_benches.py`, `datasheet.py` | the converter's table runner, datasheet |
 | `crosscheck_static.py`, `crosscheck_dynamic.py`, `crosscheck_meta.py` | every reported figure measured a second way (docs/crosschecks.md): a ramp histogram (`tran_adc_ramp`), sine fits, a second power run (`tran_adc_cin_power`), Cin by `.ac` (`ac_adc_cin`), a code step, a direct count of undecided comparisons (`tran_adc_comp_meta`) |
 
 **Regenerate and check**
@@ -36,7 +36,9 @@ docs/adc_converter.md.
 make adc-leaves                                  # every leaf: six views, kit DRC and LVS, comparator long form
 make adc-comp adc-ladder adc-gates adc-enc       # one family's views (one view: adc-comp-lef, adc-comp-va, …)
 make drc-adc-leaves lvs-adc-leaves adc-va-check  # sign-off of the leaves; models vs cells
-make adc                                         # the converter: netlists, layouts, DRC/LVS, table, faults, datasheet
+make adc                                         # the converter: netlists, layouts, DRC/LVS, table, datasheet
 .venv/bin/python -m pytest -q tests/test_adc_comparator.py tests/test_adc_ladder.py tests/test_adc_gates.py \
-    tests/test_adc_va.py tests/test_adc_leaf_make.py tests/test_adc_converter.py tests/test_adc_faults.py
+    tests/test_adc_va.py tests/test_adc_leaf_make.py tests/test_adc_converter.py
+make faults                                      # the converter's planted faults, with the other blocks' (the leaf
+                                                 # cells' are in their own tests above)
 ```

@@ -4,7 +4,8 @@ N kit npn13G2 units (Nx=1, 0.07 × 0.9 µm) tiled by `ixla/layout/tiler.py` on t
 p-tap rings (the rings abut into one substrate mesh), joined by Metal2 collector/base straps and
 Metal3 emitter columns sized for the design current (EM rule `ixla/layout/em_rules.yaml`).
 
-**Pins**: C, B, E, SUB.
+**Pins**: C, B, E, SUB.  The generator has no fault option: the planted faults are transforms
+the tests apply to copies (`tests/faults/array.py`).
 
 | file | what |
 |---|---|
@@ -18,6 +19,6 @@ Metal3 emitter columns sized for the design current (EM rule `ixla/layout/em_rul
 ```
 make array N=16 && make drc-array lvs-array N=16
 make arrays drc-arrays array-area
-pytest tests/test_array.py tests/test_va.py
+pytest tests/test_array.py tests/test_va.py tests/test_faults_array.py
 ```
 Notes: docs/array.md, docs/array_area.md, docs/va_model.md.

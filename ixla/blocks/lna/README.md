@@ -29,12 +29,11 @@ model (`package.py`, design.yaml `package`; docs/lna_design.md, package, grounds
 | `netlist.py` | SPICE (X-instances of kit devices) and CDL of `lna_n<N>` from `LnaParams` |
 | `benches.py` | runs sp/noise/op/P1dB/MC benches at the spec's corners; reducers → `build/results/<block>_<view>.json` |
 | `layout.py` | the whole cell drawn from the same device list (arrays, mirror, resistors, caps, routing) |
-| `signoff.py` | layout JSON (DRC/LVS/area), extraction with schematic net names, pre/post report, filled tile |
+| `signoff.py` | layout JSON (DRC/LVS/area), extraction with schematic net names, pre/post report, filled tile; the design's views in one folder (`write_design_views`: schematic SPICE and CDL, layout GDS and layout CDL) and the benches of its electrical rows (`run_spec_benches`: S-parameters, noise, operating point) |
 | `package.py` | the stated package model (bond wires, pads) and the benches' device-under-test lines (`dut`, `nodeset`) |
 | `decap.py` | stability of the packaged cell against the VCC decoupling (`python -m ixla.blocks.lna.decap`) |
 | `match.py`, `iref.py`, `area.py` | match fit (schematic + extracted), supply current vs IREF, area for each N |
 | `views.py`, `va.py` | symbol, LEF, xschem testbench; Verilog-A model fitted to the cell |
-| `faults.py` | planted faults and the check that must catch each |
 | `crosscheck_linear.py`, `crosscheck_large.py` | every reported figure measured a second way (docs/crosschecks.md): S-parameters and mu by two .ac runs (`ac_lna_2port`), NF by .sp noise, DC figures by a power-up transient (`tran_lna_bias`), P1dB/IIP3 by a power series (`tran_lna_ps`), Monte Carlo by a second seed |
 | `datasheet.py` | the LNA's own datasheet sections (MC, operating conditions, match, area, IREF) |
 
@@ -46,4 +45,6 @@ make sim-lna lna-signoff lna-views   # schematic benches, layout+DRC+LVS+pex+pos
 make check datasheet                 # the table at every row/corner/view; docs/datasheet.md
 pytest tests/test_lna_sim.py tests/test_lna_signoff.py tests/test_lna_layout.py tests/test_lna_views.py
 ```
+The folder plants no fault: the planted faults of lna_n64 and of the generated chip lna_2g4 are
+damaged copies that the tests make (tests/faults/lna.py; the document "Planted faults").
 Design notes: docs/lna_design.md, docs/layout_lna.md, docs/lna_signoff.md, docs/lna_views.md.
