@@ -43,7 +43,9 @@ def test_adc_leaves_explains_the_flow(build):
         assert cmd in out
     for b in (4, 5, 6):
         assert f"ixla.blocks.adc.ladder views {b}" in out and f"ixla.blocks.adc.encoder {b}" in out
-    assert "deep=True" in out                     # the encoders are compared hierarchically
+    for c in _cells()["enc"]:                    # the encoders are compared hierarchically
+        assert f"{build}/lvs/{c} --deep" in out, c
+    assert out.count(" --deep") == len(_cells()["enc"])
     db = _make(build, "-n", "-p", "help").stdout.splitlines()
     assert "adc-leaves" in next(l for l in db if l.startswith("all:")).split()   # part of the main job
 
