@@ -15,6 +15,8 @@ import shutil
 from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
+from pathlib import Path
+
 import pytest
 
 from ixla.blocks.array.layout import PORTS
@@ -194,11 +196,15 @@ def test_damaged_copies_say_so(res):
 
 
 def test_fault_lists_match_the_tests():
-    """FAULTS names a test of this file for each entry; SIZE_STEPS are the le/we steps planted here."""
+    """FAULTS names a test of this file for each entry (or, for the C/B swap of hbt_array_n2, the
+    LVS interface's own test); SIZE_STEPS are the le/we steps planted here."""
     import sys
     mod = sys.modules[__name__]
     for f in fa.FAULTS:
         path, func = f["test"].split("::")
+        if path == "tests/test_lvs_interface.py":
+            assert f"def {func}(" in (Path(__file__).parent / "test_lvs_interface.py").read_text(), f
+            continue
         assert path == "tests/test_faults_array.py" and hasattr(mod, func.split("[")[0]), f
     assert {(s["cell"], s["kind"], s["param"], s["sign"]) for s in fa.SIZE_STEPS} == {
         ("hbt_array_n2", "hbt", "le", 1), ("hbt_array_n16", "hbt", "we", -1)}
