@@ -633,7 +633,7 @@ def main(argv=None) -> int:
     for b in bits:
         x = r[b]
         print(f"{x['top']}: {x['w_um']:.1f} x {x['h_um']:.1f} um = {x['area_mm2']:.4f} mm2, "
-              f"DRC {'clean' if x['drc'].passed else x['drc'].by_rule}, LVS {x['lvs'].outcome}")
+              f"DRC {'clean' if x['drc'].passed else x['drc'].by_rule}, {x['lvs'].summary()}")
         ok &= x["drc"].passed and x["lvs"].passed
     return 0 if ok else 1
 
