@@ -39,7 +39,7 @@ def test_product_plants_no_fault():
 
 
 def test_every_fault_module_and_patch_opens_with_the_banner():
-    files = sorted(FAULTS_DIR.glob("*.py")) + sorted(FAULTS_DIR.glob("*.patch"))
+    files = sorted(FAULTS_DIR.glob("*.py")) + sorted((FAULTS_DIR.parent / "cases").glob("*.patch"))
     assert len(files) >= 3, files
     for f in files:
         first = f.read_text().lstrip().splitlines()[0]

@@ -19,7 +19,7 @@ The converter's fixed list, on adc_b4 (B_FAULT):
     open_th         the Via4 from th9's exit up to its encoder    LVS, and the code test on the
                     track removed (a net open)                    extracted wiring
     encoder_swap    th3 and th12 wired to each other's encoder    LVS, and the code test
-                    input: adc_encoder_swap.patch applied to a
+                    input: tests/cases/adc_encoder_swap.patch applied to a
                     copy of converter_layout.py
     spacing_cut     a Metal4 stub one grid step (5 nm) inside     DRC: M4.b alone
                     M4.b from slice 1's OUTP channel track
@@ -67,7 +67,7 @@ OPEN = 9               # open_th
 DROP = 8               # drop_slice
 SEGMENT = 4            # ladder_short / ladder_double: segment S4, t3-t4 (a short at S7 or S10 stalled
                        # ngspice's time step at a comparator's internal clock node)
-PATCH = Path(__file__).with_name("adc_encoder_swap.patch")
+PATCH = Path(__file__).parents[1] / "cases" / "adc_encoder_swap.patch"   # a project-written test input
 LIBNAME = fc.BANNER.rstrip(":").replace(" ", "_")          # DELIBERATE_TEST_BUG
 READERS = ("encoder_map", "functional_codes", "item3_problems", "step_what")
 

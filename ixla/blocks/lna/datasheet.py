@@ -49,7 +49,7 @@ def mc_stats(ctx) -> list[str]:
                      "on the worse side. typ: the kit's statistical process libraries with its mismatch models; "
                      "a PVT corner: mismatch around that corner (its process is already an extreme). "
                      "HBT mismatch in this kit is a 10 % area factor per instance that does not scale with "
-                     "emitter size (../shared/KIT_NOTES.md), so the HBT part is pessimistic.", "",
+                     "emitter size (the kit notes, \"Mismatch\"), so the HBT part is pessimistic.", "",
                      "| view | corner | runs | figure | mean | σ | worst run | mean ± 3σ |", "|---|---|---|---|---|---|---|---|"]
             for _, fig, _ in MC_FIGS:
                 name, unit, sc = units[fig]

@@ -52,7 +52,7 @@ Worst corner of each row over the whole matrix (long form, recorded in spec/wors
 
 ## Monte Carlo: process and mismatch
 
-Each run's figure is its worst over the band (0.5–3 GHz); the rows hold at mean ± 3σ on the worse side. typ: the kit's statistical process libraries with its mismatch models; a PVT corner: mismatch around that corner (its process is already an extreme). HBT mismatch in this kit is a 10 % area factor per instance that does not scale with emitter size (../shared/KIT_NOTES.md), so the HBT part is pessimistic.
+Each run's figure is its worst over the band (0.5–3 GHz); the rows hold at mean ± 3σ on the worse side. typ: the kit's statistical process libraries with its mismatch models; a PVT corner: mismatch around that corner (its process is already an extreme). HBT mismatch in this kit is a 10 % area factor per instance that does not scale with emitter size (the kit notes, "Mismatch"), so the HBT part is pessimistic.
 
 | view | corner | runs | figure | mean | σ | worst run | mean ± 3σ |
 |---|---|---|---|---|---|---|---|

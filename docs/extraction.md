@@ -67,7 +67,7 @@ device terminal (kpex makes top-level pins only of nets with devices).
 
 Sheet and via resistances from the kit's `libs.tech/parasitics/itf/sg13g2_typ.itf`
 (`pex.itf_resistances()`): Metal1 0.110 Ω/sq, Metal2 0.088 Ω/sq, Via1 9 Ω. Area capacitances
-from the kit's process spec (SG13G2_os_process_spec.pdf, 2.17): CAMET1/2 54–68–82 aF/µm²,
+from the kit's process spec (the SG13G2 process specification, section 2.17): CAMET1/2 54–68–82 aF/µm²,
 CAMET1SUB 31–37–43 aF/µm². Measured (kpex 0.6.12, KLayout 0.30.12):
 
 | case | hand | extracted | test tolerance |

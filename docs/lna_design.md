@@ -378,7 +378,7 @@ lists every OSDI device's `ibody`, `dt_et` (the r3_cmc thermal node `dt`) and `p
 figures in build/results/lna_<view>.json (`resistors`) and the rows' worst figures.
 
 **Rating and its source.**  The kit's process specification,
-`$PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf`, Rev. 1.2 (2023-12-20), read with
+the kit's SG13G2 process specification, Rev. 1.2 (2023-12-20), read with
 `pdftotext -layout` (Debian poppler-utils):
 
 | device | rating | where |
