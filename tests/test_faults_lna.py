@@ -215,7 +215,7 @@ def test_size_step_fails_lvs_alone(res, step):
     assert abs(f["rec"]["new"] - f["rec"]["old"]) == pytest.approx(0.005, abs=1e-9)
     if step["kind"] == "mim":
         clean_line = next(l for l in r["ref"]["cdl"].read_text().splitlines() if l.split()[:1] == [step["device"]])
-        assert fl.mim_step_problems(x, f["rec"], clean_line) == [], x.summary()
+        assert fc.mim_step_problems(x, f["rec"], clean_line) == [], x.summary()
     else:
         assert fc.size_mismatch_problems(x, f["rec"]) == [], x.summary()
     _not_drc_or_spec(r, f["gds"])

@@ -68,7 +68,7 @@ DROP = 8               # drop_slice
 SEGMENT = 4            # ladder_short / ladder_double: segment S4, t3-t4 (a short at S7 or S10 stalled
                        # ngspice's time step at a comparator's internal clock node)
 PATCH = Path(__file__).parents[1] / "cases" / "adc_encoder_swap.patch"   # a project-written test input
-LIBNAME = fc.BANNER.rstrip(":").replace(" ", "_")          # DELIBERATE_TEST_BUG
+LIBNAME = fc.LIBNAME
 READERS = ("encoder_map", "functional_codes", "item3_problems", "step_what")
 
 _SPECS, _TMPL = G.library()
@@ -245,22 +245,12 @@ def item3_problems(clean, r, made: dict, kind: str, declared, clean_gds: Path) -
 
 # ---------------------------------------------------------------- the converter's layout (GDS copies)
 
-def _write(ly, dst: Path) -> Path:
-    """A damaged layout as GDS (SaveLayoutOptions' default format) at dst, the banner's words as
-    its library name."""
-    Path(dst).parent.mkdir(parents=True, exist_ok=True)
-    opt = db.SaveLayoutOptions()
-    opt.gds2_libname = LIBNAME
-    ly.write(str(dst), opt)
-    return Path(dst)
-
-
 def _gds_edit(gds: Path, dst: Path, edit) -> dict:
     """Read the clean GDS, apply edit(layout, top cell) -> dict, write the copy at dst."""
     ly = db.Layout()
     ly.read(str(gds))
     info = edit(ly, ly.top_cell()) or {}
-    return dict(info, gds=_write(ly, dst))
+    return dict(info, gds=fc.save_gds(ly, dst))
 
 
 def _layer(ly, name: str) -> int:
@@ -364,7 +354,7 @@ def encoder_swap(src: Path, root: Path) -> dict:
     from ixla.layout.leafkit import new_layout
     ly = new_layout()
     c = mod.top_cell(B_FAULT, ly)
-    return dict(gds=_write(ly, root / f"{c.name}.gds"), source=root / rel, swap=SWAP)
+    return dict(gds=fc.save_gds(ly, root / f"{c.name}.gds"), source=root / rel, swap=SWAP)
 
 
 # ---------------------------------------------------------------- the code test of the extracted wiring

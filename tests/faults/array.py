@@ -29,7 +29,7 @@ from ixla.layout import tech
 
 from faults import common as fc
 
-LIBNAME = fc.BANNER.rstrip(":").replace(" ", "_")          # DELIBERATE_TEST_BUG
+LIBNAME = fc.LIBNAME
 FAULT_N = 4            # the array the GDS faults are planted on (2 rows x 2 columns)
 T = "tests/test_faults_array.py::"
 READERS = ("units",)                 # the public function that reads, not damages
@@ -85,16 +85,6 @@ def _open(gds: Path, cell: str) -> tuple[db.Layout, db.Cell]:
     return ly, top
 
 
-def _save(ly: db.Layout, dst: Path) -> Path:
-    dst = Path(dst)
-    dst.parent.mkdir(parents=True, exist_ok=True)
-    opt = db.SaveLayoutOptions()
-    opt.format = "GDS2"
-    opt.gds2_libname = LIBNAME
-    ly.write(str(dst), opt)
-    return dst
-
-
 def _li(ly: db.Layout, name: str, purpose: str = "drawing") -> int:
     return ly.layer(*tech.layer(name, purpose))
 
@@ -141,7 +131,7 @@ def cut_emitter_strap(gds: Path, cell: str, dst: Path, unit: int | None = None) 
         raise ValueError(f"{cell}: unit {k} has no Via2 on its emitter pad")
     for s in gone:
         via2.erase(s)
-    return dict(gds=_save(ly, dst), unit=k, cuts=len(gone))
+    return dict(gds=fc.save_gds(ly, dst), unit=k, cuts=len(gone))
 
 
 def spacing_cut(gds: Path, cell: str, dst: Path) -> dict:
@@ -153,7 +143,7 @@ def spacing_cut(gds: Path, cell: str, dst: Path) -> dict:
     s = tech.to_dbu(tech.rule("Mn_b")) - tech.to_dbu(tech.grid())
     stub = db.Box(cbus.right + s, cbus.bottom, cbus.right + s + 500, cbus.bottom + 1000)
     top.shapes(_li(ly, "Metal2")).insert(stub)
-    return dict(gds=_save(ly, dst), space_um=s * ly.dbu, stub=stub)
+    return dict(gds=fc.save_gds(ly, dst), space_um=s * ly.dbu, stub=stub)
 
 
 def drop_unit(gds: Path, cell: str, dst: Path, unit: int = -1) -> dict:
@@ -164,7 +154,7 @@ def drop_unit(gds: Path, cell: str, dst: Path, unit: int = -1) -> dict:
     us = units(top)
     k = unit % len(us)
     us[k].delete()
-    return dict(gds=_save(ly, dst), unit=k, left=len(us) - 1)
+    return dict(gds=fc.save_gds(ly, dst), unit=k, left=len(us) - 1)
 
 
 def long_emitter(gds: Path, cell: str, dst: Path, unit: int = 1) -> dict:
@@ -186,7 +176,7 @@ def long_emitter(gds: Path, cell: str, dst: Path, unit: int = 1) -> dict:
     em.erase(shapes[0])
     em.insert(new)
     us[unit].cell_index = bad.cell_index()
-    return dict(gds=_save(ly, dst), unit=unit, le_um=(new.height()) * ly.dbu, we_um=new.width() * ly.dbu)
+    return dict(gds=fc.save_gds(ly, dst), unit=unit, le_um=(new.height()) * ly.dbu, we_um=new.width() * ly.dbu)
 
 
 def short_buses(gds: Path, cell: str, dst: Path) -> dict:
@@ -201,7 +191,7 @@ def short_buses(gds: Path, cell: str, dst: Path) -> dict:
     if sorted(touched, key=lambda b: b.left) != [bbus, cs]:
         raise ValueError(f"{cell}: the bridge {bridge} would touch {touched}")
     m2.insert(bridge)
-    return dict(gds=_save(ly, dst), bridge=bridge)
+    return dict(gds=fc.save_gds(ly, dst), bridge=bridge)
 
 
 def open_bus(gds: Path, cell: str, dst: Path) -> dict:
@@ -219,7 +209,7 @@ def open_bus(gds: Path, cell: str, dst: Path) -> dict:
     hit = [s for s in m2.each() if s.bbox() == strap]
     m2.erase(hit[0])
     m2.insert(db.Box(strap.left, strap.bottom, ring_right, strap.top))
-    return dict(gds=_save(ly, dst), gap_um=(strap.right - ring_right) * ly.dbu)
+    return dict(gds=fc.save_gds(ly, dst), gap_um=(strap.right - ring_right) * ly.dbu)
 
 
 # ---------------------------------------------------------------- the CDL damages of item 3

@@ -17,6 +17,7 @@ import re
 from pathlib import Path
 
 BANNER = "DELIBERATE TEST BUG:"
+LIBNAME = BANNER.rstrip(":").replace(" ", "_")          # DELIBERATE_TEST_BUG, a damaged GDS's library name
 GRID_UM = 0.005            # the kit's manufacturing grid (ixla.layout.tech.grid())
 
 
@@ -29,6 +30,19 @@ def write_damaged(dst: Path, text: str, what: str, check: str, comment: str = "*
     dst = Path(dst)
     dst.parent.mkdir(parents=True, exist_ok=True)
     dst.write_text(banner(what, check, comment) + text)
+    return dst
+
+
+def save_gds(ly, dst: Path) -> Path:
+    """A damaged layout (a klayout.db.Layout) written as GDS at dst: GDS has no comments, so the
+    banner's words stand as its library name (the LIBNAME record, which no check reads)."""
+    import klayout.db as db
+    dst = Path(dst)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    opt = db.SaveLayoutOptions()
+    opt.format = "GDS2"
+    opt.gds2_libname = LIBNAME
+    ly.write(str(dst), opt)
     return dst
 
 
@@ -172,3 +186,34 @@ def same_file(a: Path, b: Path) -> bool:
     """The damaged copy's layout is the clean cell's, byte for byte: DRC (and every check that
     reads the layout or the schematic) sees the clean cell, so it cannot be what caught it."""
     return Path(a).read_bytes() == Path(b).read_bytes()
+
+
+def mim_step_problems(r, rec: dict, cdl_line: str) -> list[str]:
+    """What keeps LVS result `r` from being exactly the MIM size step `rec` (size_step's record;
+    cdl_line the device's clean CDL line).  The kit's deck does not compare a cap_cmim's w and l:
+    it compares its area A (w*l, um2) and perimeter P (2(w+l), um), so one step of w or of l shows
+    as exactly A and P differing on that device, layout at the drawn w, l and schematic at the
+    damaged ones.  Empty: exactly that."""
+    w = float(re.search(r"\bw=([0-9.]+)u", cdl_line).group(1))
+    l = float(re.search(r"\bl=([0-9.]+)u", cdl_line).group(1))
+    nw, nl_ = (rec["new"], l) if rec["param"] == "w" else (w, rec["new"])
+    out = []
+    if r.passed or r.kit_match:
+        out.append(f"the kit's comparison passed: {r.summary()}")
+    if not r.ports.get("ok"):
+        out.append(f"the interface failed too: {r.summary()}")
+    name = rec["device"][1:].upper()
+    if [d["device"].upper() for d in r.devices] != [name]:
+        return out + [f"devices reported {[d['device'] for d in r.devices]}, expected [{name}]"]
+    d = r.devices[0]
+    want = {"A": (w * l, nw * nl_), "P": (2 * (w + l), 2 * (nw + nl_))}
+    got = {}
+    for x in d["differ"]:
+        k, a, _, b = x.split()
+        got[k] = (float(a), float(b))
+    if set(got) != set(want):
+        out.append(f"{name}: {sorted(got)} differ, expected A and P: {d['differ']}")
+    for k, (a, b) in want.items():
+        if k in got and not (abs(got[k][0] - a) <= 1e-3 * abs(a) and abs(d["params"][k] - b) <= 1e-6 * abs(b)):
+            out.append(f"{name} {k}: layout {got[k][0]:g} vs drawn {a:g}, schematic {d['params'][k]:g} vs damaged {b:g}")
+    return out

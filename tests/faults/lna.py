@@ -20,8 +20,8 @@ calling test's own folder, with the check that must catch it.
                    of the layout CDL
 
 The damaged CDL and SPICE copies start with the banner line (`* DELIBERATE TEST BUG: ...`); a
-damaged GDS cannot carry one (GDS has no comments): it lies in a folder named after its fault,
-and the LVS runs on it compare it with the clean layout CDL, never a copy.  FAULTS and
+damaged GDS cannot carry one (GDS has no comments): the banner's words are its library name
+(DELIBERATE_TEST_BUG), it lies in a folder named after its fault, and the LVS runs on it compare it with the clean layout CDL, never a copy.  FAULTS and
 SIZE_STEPS list every fault planted here (docs/faults.md reads them).
 """
 from __future__ import annotations
@@ -54,7 +54,7 @@ SIZE_STEPS = [
 ]
 PORT_SWAPS = {N64: ("GNDRF", "GNDB"), G4: ("IN", "OUT")}
 # the public functions here that damage nothing (names, copies of the clean layout, readings)
-READERS = ("step_id", "tracks", "copy_layout", "mim_step_problems", "spec_rows", "failed", "row")
+READERS = ("step_id", "tracks", "copy_layout", "spec_rows", "failed", "row")
 
 
 def step_id(s: dict) -> str:
@@ -174,9 +174,7 @@ def _load(gds: Path) -> db.Layout:
 def _save(ly: db.Layout, ref: dict, root: Path, fault: str) -> dict:
     d = Path(root) / fault
     d.mkdir(parents=True, exist_ok=True)
-    gds = d / Path(ref["gds"]).name
-    ly.write(str(gds))
-    return dict(dir=d, gds=gds)
+    return dict(dir=d, gds=fc.save_gds(ly, d / Path(ref["gds"]).name))
 
 
 def tracks(ly: db.Layout, top: db.Cell) -> dict:
@@ -316,36 +314,6 @@ def copy_layout(ref: dict, dst_dir: Path) -> Path:
 
 # -- readings ------------------------------------------------------------------------------
 
-
-def mim_step_problems(r, rec: dict, cdl_line: str) -> list[str]:
-    """What keeps LVS result `r` from being exactly the MIM size step `rec` (size_step's record;
-    cdl_line the device's clean CDL line).  The kit's deck does not compare a cap_cmim's w and l:
-    it compares its area A (w*l, um2) and perimeter P (2(w+l), um), so one step of w or of l shows
-    as exactly A and P differing on that device, layout at the drawn w, l and schematic at the
-    damaged ones.  Empty: exactly that."""
-    w = float(re.search(r"\bw=([0-9.]+)u", cdl_line).group(1))
-    l = float(re.search(r"\bl=([0-9.]+)u", cdl_line).group(1))
-    nw, nl_ = (rec["new"], l) if rec["param"] == "w" else (w, rec["new"])
-    out = []
-    if r.passed or r.kit_match:
-        out.append(f"the kit's comparison passed: {r.summary()}")
-    if not r.ports.get("ok"):
-        out.append(f"the interface failed too: {r.summary()}")
-    name = rec["device"][1:].upper()
-    if [d["device"].upper() for d in r.devices] != [name]:
-        return out + [f"devices reported {[d['device'] for d in r.devices]}, expected [{name}]"]
-    d = r.devices[0]
-    want = {"A": (w * l, nw * nl_), "P": (2 * (w + l), 2 * (nw + nl_))}
-    got = {}
-    for x in d["differ"]:
-        k, a, _, b = x.split()
-        got[k] = (float(a), float(b))
-    if set(got) != set(want):
-        out.append(f"{name}: {sorted(got)} differ, expected A and P: {d['differ']}")
-    for k, (a, b) in want.items():
-        if k in got and not (abs(got[k][0] - a) <= 1e-3 * abs(a) and abs(d["params"][k] - b) <= 1e-6 * abs(b)):
-            out.append(f"{name} {k}: layout {got[k][0]:g} vs drawn {a:g}, schematic {d['params'][k]:g} vs damaged {b:g}")
-    return out
 
 
 def spec_rows(figures: dict, block: str) -> list[dict]:
