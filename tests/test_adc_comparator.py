@@ -22,6 +22,7 @@ from ixla.views import cdl as cdlv
 from ixla.views import lef, pins, sym
 
 from faults import adc as fa
+from faults import common as fc
 
 SLOW = ("mos_ss", -40, 1.08)
 LIMITS = comp.design_data()["limits"]
@@ -50,8 +51,8 @@ def results(built):
     with ThreadPoolExecutor(max_workers=2) as ex:
         drc = ex.submit(run_drc, gds, name, root / "drc")
         lvs = ex.submit(run_lvs, gds, cdl, name, root / "lvs", ports=cl.ports(p))
-        damaged = {k: ex.submit(run_lvs, d["gds"], d["cdl"], name, root / f"lvs_{k}", ports=cl.ports(p))
-                   for k, d in made.items()}
+        damaged = {k: ex.submit(fc.lvs_on_clean_layout, lvs, d["gds"], d["cdl"], name, root / f"lvs_{k}",
+                                ports=cl.ports(p)) for k, d in made.items()}
         sims = run_many(calls, workers=2)
         out = dict(drc=drc.result(), lvs=lvs.result(), damaged={k: (made[k], f.result()) for k, f in damaged.items()},
                    gds=gds)

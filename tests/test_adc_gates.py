@@ -20,6 +20,7 @@ from ixla.signoff.lvs import run_lvs
 from ixla.views import lef, sym
 
 from faults import adc as fa
+from faults import common as fc
 
 SPECS, TMPL = G.library()
 NAMES = [G.cell_name(s, TMPL) for s in SPECS]
@@ -48,9 +49,9 @@ def signoff(tmp_path_factory):
             deep = n.startswith("adc_enc_")
             jobs[("lvs", n)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n,
                                          ports=PORTS[n], deep=deep)
-            for kind, x in made[n].items():
-                jobs[(kind, n)] = ex.submit(run_lvs, x["gds"], x["cdl"], n, root / "lvs" / f"{n}_{kind}",
-                                            ports=PORTS[n], deep=deep)
+            for kind, x in made[n].items():           # the clean run's extraction, submitted first
+                jobs[(kind, n)] = ex.submit(fc.lvs_on_clean_layout, jobs[("lvs", n)], x["gds"], x["cdl"], n,
+                                            root / "lvs" / f"{n}_{kind}", ports=PORTS[n], deep=deep)
         out = {k: f.result() for k, f in jobs.items()}
     out["lvs_enc"] = out[("lvs", enc.name)]
     out["dirs"], out["enc"], out["damaged"] = dirs, enc, made

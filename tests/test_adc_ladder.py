@@ -15,6 +15,7 @@ from ixla.signoff.lvs import run_lvs
 from ixla.views import lef, sym
 
 from faults import adc as fa
+from faults import common as fc
 
 LVS_BS = (4, 5, 6)
 
@@ -32,9 +33,9 @@ def built(tmp_path_factory):
                 jobs[("drc", b)] = ex.submit(run_drc, d / f"{n}.gds", n, root / "drc" / n)
             jobs[("lvs", b)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n,
                                          ports=L.ports(b))
-            for kind, x in made[b].items():
-                jobs[(kind, b)] = ex.submit(run_lvs, x["gds"], x["cdl"], n, root / "lvs" / f"{n}_{kind}",
-                                            ports=L.ports(b))
+            for kind, x in made[b].items():           # the clean run's extraction, submitted first
+                jobs[(kind, b)] = ex.submit(fc.lvs_on_clean_layout, jobs[("lvs", b)], x["gds"], x["cdl"], n,
+                                            root / "lvs" / f"{n}_{kind}", ports=L.ports(b))
         res = {k: f.result() for k, f in jobs.items()}
     res["damaged"] = made
     return out, res

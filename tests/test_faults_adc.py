@@ -3,7 +3,8 @@ this module's folder, each caught by the check named for it, the clean cell pass
 
 The clean adc_b4 (the kit's full DRC without density, deep LVS) and adc_b6 (deep LVS) are the
 session's background run (tests/conftest.py: adc_layout); the damaged copies are made from them.
-CDL damages on adc_b4 and adc_b6 (the layout the clean one, byte for byte): one device one grid
+CDL damages on adc_b4 and adc_b6 (the layout the clean one, byte for byte, compared as the clean
+run extracted it: the kit deck's netlist-vs-netlist flow): one device one grid
 step off (adc_b4: the comparator's VIP input device 5 nm wider; adc_b6: a ladder segment 5 nm
 narrower) and two ports swapped in the .SUBCKT line; LVS fails on exactly that and nothing else.
 The fixed list on adc_b4: a slice left out of the column (LVS), th5 and th6 shorted beside the
@@ -65,9 +66,11 @@ def res(adc_layout, tmp_path_factory):
     jobs["drc"] = lambda: run_drc(lay["spacing_cut"]["gds"], CELL, runs / "drc_spacing_cut")
     for k in GDS_FAULTS:
         jobs[k] = lvs(lay[k]["gds"], clean[B]["cdl"], B, k)
-    for b, m in item3.items():
+    for b, m in item3.items():                 # the CDL copies: against the clean run's extraction
         for kind, d in m.items():
-            jobs[(kind, b)] = lvs(d["gds"], d["cdl"], b, f"{kind}_b{b}")
+            jobs[(kind, b)] = (lambda d=d, b=b, kind=kind: fc.lvs_on_clean_layout(
+                clean[b]["lvs"], d["gds"], d["cdl"], fa.CONVERTERS[b], runs / f"{kind}_b{b}", ports=C.ports(b),
+                deep=True))
     with ThreadPoolExecutor(max_workers=2) as ex:
         fut = {k: ex.submit(f) for k, f in jobs.items()}
         out = {k: f.result() for k, f in fut.items()}

@@ -4,7 +4,8 @@ this module's folder, each caught by the check named for it, the clean cell pass
 GDS faults on hbt_array_n4 (2 rows x 2 columns): an emitter strap cut, a unit left out, a unit
 with a mis-sized emitter, C shorted to B, a row's collectors cut off the C bus (LVS each, and
 the extracted netlist shows that damage), a Metal2 spacing one grid step short (DRC, M2.b
-alone).  CDL faults (the layout is the clean one, byte for byte): one unit's le one grid step
+alone).  CDL faults (the layout is the clean one, byte for byte, compared as the clean run
+extracted it: the kit deck's netlist-vs-netlist flow): one unit's le one grid step
 longer on hbt_array_n2, one unit's we one grid step narrower on hbt_array_n16, and two ports
 swapped in the .SUBCKT line of each; LVS fails on exactly that mismatch and nothing else.
 The kit jobs run two at a time.
@@ -62,12 +63,18 @@ def res(tmp_path_factory):
         jobs[("lvs", "clean", n)] = lvs(gds[n], cdls[n], n, f"lvs_clean_n{n}")
     for k in GDS_FAULTS:
         jobs[("lvs", k)] = lvs(made[k]["gds"], cdls[N], N, f"lvs_{k}")
+    futs = {}
+
+    def on_clean(x, n, tag):                   # a CDL copy: against the clean run's extraction
+        return lambda: fc.lvs_on_clean_layout(futs[("lvs", "clean", n)], x["gds"], x["cdl"], f"hbt_array_n{n}",
+                                              runs / tag, ports=PORTS)
     for n, s in steps.items():
-        jobs[("lvs", "step", n)] = lvs(s["gds"], s["cdl"], n, f"lvs_step_n{n}")
+        jobs[("lvs", "step", n)] = on_clean(s, n, f"lvs_step_n{n}")
     for n, s in swaps.items():
-        jobs[("lvs", "swap", n)] = lvs(s["gds"], s["cdl"], n, f"lvs_swap_n{n}")
+        jobs[("lvs", "swap", n)] = on_clean(s, n, f"lvs_swap_n{n}")
     with ThreadPoolExecutor(max_workers=2) as ex:
-        futs = {k: ex.submit(f) for k, f in jobs.items()}
+        for k, f in jobs.items():              # in order: each clean run before its copies
+            futs[k] = ex.submit(f)
         out = {k: f.result() for k, f in futs.items()}
     return dict(root=root, gds=gds, cdl=cdls, made=made, steps=steps, swaps=swaps, r=out)
 

@@ -3,7 +3,8 @@ chip lna_2g4_n48, built from its design record (ixla/blocks/lna/designs/lna_2g4.
 against its own table (spec/lna_2g4.yaml).  Each fault, a damaged copy in this module's folder, is
 caught by the check named for it, and the clean cell passes that same check, so the catch is due
 to the fault.  The size steps and port swaps fail LVS alone, with exactly that mismatch, on the
-clean layout (byte for byte), which the kit's DRC passes.
+clean layout (byte for byte), which the kit's DRC passes; the deck compares each damaged CDL with
+the layout netlist the clean run extracted (its netlist-vs-netlist flow).
 
 lna_n64's clean layout, DRC and LVS are the session's (tests/long_runs.py, lna_layout); the chip is
 built once here.  The kit's DRC/LVS jobs run two at a time beside the benches (spec rows at typ)."""
@@ -33,30 +34,33 @@ def _n64(lay: dict, root) -> dict:
                 spice=nl.write(n, ic, outdir=root, **kw))
 
 
-def _design(cell: str, ref: dict, root, chip, drc=None, lvs=None) -> dict:
-    """Every damaged copy of `ref` (the clean views) under root, and the jobs that check them."""
+def _design(cell: str, ref: dict, root, chip, clean_run, drc=None, lvs=None) -> dict:
+    """Every damaged copy of `ref` (the clean views) under root, and the jobs that check them.
+    The CDL copies are compared with the clean run's extraction (clean_run(): the clean cell's
+    LVS result, waited for); the GDS copies are extracted anew."""
     f = dict(ref=ref, chip=chip, steps={})
     kit = {}
     if drc is None:
         kit["drc_clean"] = lambda: run_drc(ref["gds"], ref["cell"], root / "runs" / "drc_clean")
         kit["lvs_clean"] = lambda: run_lvs(ref["gds"], ref["cdl"], ref["cell"], root / "runs" / "lvs_clean",
                                            ports=ref["pins"])
+
+    def on_clean(gds, cdl, tag):
+        return lambda: fc.lvs_on_clean_layout(clean_run(), gds, cdl, ref["cell"], root / "runs" / tag,
+                                              ports=ref["pins"])
     for s in (s for s in STEPS if s["cell"] == cell):
         k = fl.step_id(s)
         d = root / "size_step" / k
         bad, rec = fl.size_step(ref["cdl"], d, ref["cell"], s["device"], s["param"], s["sign"])
         gds = fl.copy_layout(ref, d)
         f["steps"][k] = dict(cdl=bad, gds=gds, rec=rec, kind=s["kind"])
-        kit[f"lvs_{k}"] = (lambda gds=gds, bad=bad, k=k: run_lvs(gds, bad, ref["cell"], root / "runs" / k,
-                                                                  ports=ref["pins"]))
+        kit[f"lvs_{k}"] = on_clean(gds, bad, k)
     a, b = fl.PORT_SWAPS[cell]
     d = root / "port_swap"
     f["port_swap"] = dict(cdl=fl.port_swap(ref["cdl"], d, ref["cell"], a, b), gds=fl.copy_layout(ref, d), ports=(a, b))
-    kit["lvs_port_swap"] = lambda: run_lvs(f["port_swap"]["gds"], f["port_swap"]["cdl"], ref["cell"],
-                                           root / "runs" / "port_swap", ports=ref["pins"])
+    kit["lvs_port_swap"] = on_clean(f["port_swap"]["gds"], f["port_swap"]["cdl"], "port_swap")
     f["mirror_ratio"] = fl.mirror_ratio(ref, root)
-    kit["lvs_mirror_ratio"] = lambda: run_lvs(ref["gds"], f["mirror_ratio"]["cdl"], ref["cell"],
-                                              root / "runs" / "mirror_ratio", ports=ref["pins"])
+    kit["lvs_mirror_ratio"] = on_clean(ref["gds"], f["mirror_ratio"]["cdl"], "mirror_ratio")
     for k in LAYOUT_FAULTS:
         f[k] = getattr(fl, k)(ref, root)
         run = run_drc if k == "spacing_cut" else (lambda g, c, d: run_lvs(g, ref["cdl"], c, d, ports=ref["pins"]))
@@ -82,15 +86,17 @@ def res(lna_layout, tmp_path_factory):
     g4_chip = chip_mod.load("lna_2g4")
     n64 = _n64(lna_layout, root / fl.N64 / "views")
     g4 = so.write_design_views(root / fl.G4 / "views", chip=g4_chip)
-    out, kit, sims = {}, {}, {}
+    out, kit, sims, futs = {}, {}, {}, {}
+    clean_runs = {fl.N64: lambda: lna_layout["lvs"], fl.G4: lambda: futs[(fl.G4, "lvs_clean")].result()}
     for cell, ref, chip, drc, lvs in ((fl.N64, n64, None, lna_layout["drc"], lna_layout["lvs"]),
                                       (fl.G4, g4, g4_chip, None, None)):
         assert ref["cell"] == cell, f"the design's cell is {ref['cell']}, the fault list names {cell}"
-        out[cell], k, s = _design(cell, ref, root / cell, chip, drc, lvs)
+        out[cell], k, s = _design(cell, ref, root / cell, chip, clean_runs[cell], drc, lvs)
         kit.update({(cell, n): fn for n, fn in k.items()})
         sims.update({(cell, n): fn for n, fn in s.items()})
     with ThreadPoolExecutor(max_workers=2) as kx, ThreadPoolExecutor(max_workers=1) as sx:
-        futs = {k: kx.submit(fn) for k, fn in kit.items()}
+        for k, fn in kit.items():                  # in order: the chip's clean run before its copies
+            futs[k] = kx.submit(fn)
         futs.update({k: sx.submit(fn) for k, fn in sims.items()})
         for (cell, name), fu in futs.items():
             out[cell][name] = fu.result()

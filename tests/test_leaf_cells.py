@@ -35,7 +35,8 @@ def signoff(tmp_path_factory):
         for name, (gds, cdl) in built.items():
             jobs[("drc", name)] = ex.submit(run_drc, gds, name, root / "drc" / name)
             jobs[("lvs", name)] = ex.submit(run_lvs, gds, cdl, name, root / "lvs" / name, ports=pins[name])
-        jobs[("lvs", "bad")] = ex.submit(run_lvs, rppd_gds, bad, fl.RPPD, root / "lvs" / "bad", ports=pins[fl.RPPD])
+        jobs[("lvs", "bad")] = ex.submit(fc.lvs_on_clean_layout, jobs[("lvs", fl.RPPD)], rppd_gds, bad, fl.RPPD,
+                                         root / "lvs" / "bad", ports=pins[fl.RPPD])
         out = {k: f.result() for k, f in jobs.items()}
     out["step"] = dict(cdl=bad, rec=rec)
     return out

@@ -103,18 +103,63 @@ def n2(tmp_path_factory):
     return root, d / "hbt_array_n2.gds", d / "hbt_array_n2.cdl"
 
 
-def test_hbt_array_n2_port_swap_fails_lvs(n2):
+@pytest.fixture(scope="module")
+def n2_runs(n2):
+    """The clean CDL, a copy with C and B swapped in its .SUBCKT line and a copy with Q1's le one
+    grid step longer, each against the clean layout with the kit's full flow (extraction and
+    comparison)."""
+    root, gds, cdl = n2
+    swap = fc.write_damaged(root / "swap" / cdl.name, fc.swap_ports(cdl.read_text(), "hbt_array_n2", "C", "B"),
+                            "ports C and B swapped in the .SUBCKT line of hbt_array_n2", "LVS (interface)")
+    text, rec = fc.size_step(cdl.read_text(), "Q1", "le", +1)
+    step = fc.write_damaged(root / "step" / cdl.name, text, "Q1 le one grid step longer", "LVS")
+    out = dict(cdls=dict(clean=cdl, swapped=swap, step=step), step_rec=rec)
+    for k, c in out["cdls"].items():
+        out[k] = lvs.run_lvs(gds, c, "hbt_array_n2", root / "runs" / k, ports=PORTS)
+    return out
+
+
+def test_hbt_array_n2_port_swap_fails_lvs(n2, n2_runs):
     """The issue's case: C and B swapped in the .SUBCKT line.  The kit's deck alone says
     'netlists match'; the LVS verdict fails, naming the two ports, and the clean CDL passes."""
-    root, gds, cdl = n2
-    bad = fc.write_damaged(root / "swap" / cdl.name, fc.swap_ports(cdl.read_text(), "hbt_array_n2", "C", "B"),
-                           "ports C and B swapped in the .SUBCKT line of hbt_array_n2", "LVS (interface)")
-    clean = lvs.run_lvs(gds, cdl, "hbt_array_n2", root / "clean", ports=PORTS)
-    r = lvs.run_lvs(gds, bad, "hbt_array_n2", root / "swapped", ports=PORTS)
+    root = n2[0]
+    clean, r = n2_runs["clean"], n2_runs["swapped"]
     assert clean.passed and clean.kit_match and clean.ports["ok"], clean.summary()
     assert fc.port_swap_problems(r, PORTS, "C", "B") == [], r.summary()
     assert "position 1 B (declared C)" in r.summary() and "position 2 C (declared B)" in r.summary()
-    assert json.loads((root / "swapped" / "interface.json").read_text())["ok"] is False
+    assert json.loads((root / "runs" / "swapped" / "interface.json").read_text())["ok"] is False
+
+
+def _verdict(r) -> tuple:
+    """An LVS result without the layout's device ids (the deck numbers extracted devices anew:
+    a layout device's id, and the name of one without a schematic partner, is $<n>) and with
+    device classes in one case (a netlist read back names its models in capitals; the deck
+    compares classes without regard to case)."""
+    def norm(k, v):
+        return "$" if k == "device" and str(v).startswith("$") else v.lower() if k == "cls" else v
+    devs = [{k: norm(k, v) for k, v in d.items() if k != "layout"} for d in r.devices]
+    return r.passed, r.kit_match, r.errors, r.ports, devs
+
+
+def test_the_netlist_flow_gives_the_full_flows_verdict(n2, n2_runs):
+    """The damaged copies of the planted-fault tests change the CDL only: their LVS compares the
+    clean run's extracted layout netlist with the copy (the kit deck's netlist-vs-netlist flow,
+    run_lvs(layout_netlist=)).  Here each CDL gets the same verdict both ways, the size step's
+    mismatch (Q1 le) and the port swap included."""
+    root, gds, _ = n2
+    ext = lvs.extracted_netlist(root / "runs" / "clean")
+    rec = n2_runs["step_rec"]
+    assert rec["new"] - rec["old"] == pytest.approx(0.005)
+    assert fc.size_mismatch_problems(n2_runs["step"], rec) == [], n2_runs["step"].summary()
+    for k, c in n2_runs["cdls"].items():
+        r = lvs.run_lvs(gds, c, "hbt_array_n2", root / "runs" / f"netlist_flow_{k}", ports=PORTS, layout_netlist=ext)
+        assert "empty layout for netlist flow" in (root / "runs" / f"netlist_flow_{k}" / "run_lvs.stdout").read_text(), k
+        assert _verdict(r) == _verdict(n2_runs[k]), (k, r.summary(), n2_runs[k].summary())
+
+
+def test_the_netlist_flow_needs_a_finished_run(n2, tmp_path):
+    with pytest.raises(KitError, match="expected one \\*_extracted.cir"):
+        lvs.extracted_netlist(tmp_path)
 
 
 def test_a_cdl_without_the_cells_subckt_fails(n2):
@@ -125,13 +170,14 @@ def test_a_cdl_without_the_cells_subckt_fails(n2):
     assert not r.passed and any("no .SUBCKT line" in p for p in r.ports["problems"]), r.summary()
 
 
-@pytest.mark.parametrize("which", ["gds", "cdl"])
+@pytest.mark.parametrize("which", ["gds", "cdl", "layout_netlist"])
 def test_a_missing_input_is_an_error(n2, which):
     root, gds, cdl = n2
-    args = dict(gds=gds, cdl=cdl)
+    args = dict(gds=gds, cdl=cdl, layout_netlist=None)
     args[which] = root / "absent" / f"x.{which}"
     with pytest.raises(KitError, match="LVS input missing"):
-        lvs.run_lvs(args["gds"], args["cdl"], "hbt_array_n2", root / f"miss_{which}", ports=PORTS)
+        lvs.run_lvs(args["gds"], args["cdl"], "hbt_array_n2", root / f"miss_{which}", ports=PORTS,
+                    layout_netlist=args["layout_netlist"])
 
 
 def test_cli_reads_the_symbol_or_says_what_is_missing(n2, tmp_path):

@@ -165,22 +165,39 @@ def read_run(run_dir: str | Path) -> tuple[bool, str, int, dict]:
     return passed and bool(ports.get("ok")), outcome, errors, ports
 
 
+def extracted_netlist(run_dir: str | Path) -> Path:
+    """The layout netlist the kit's deck extracted in the finished run folder `run_dir`."""
+    ext = sorted(Path(run_dir).glob("*_extracted.cir"))
+    if len(ext) != 1:
+        raise KitError(f"{run_dir}: expected one *_extracted.cir of a finished LVS run, found {len(ext)}")
+    return ext[0]
+
+
 def run_lvs(gds: str | Path, cdl: str | Path, topcell: str, run_dir: str | Path, *, ports,
-            extra: list[str] | None = None, timeout: float = 3600, deep: bool = False) -> LvsResult:
+            extra: list[str] | None = None, timeout: float = 3600, deep: bool = False,
+            layout_netlist: str | Path | None = None) -> LvsResult:
     """Compare `topcell` of `gds` against the CDL `cdl` with the kit's LVS deck in `run_dir`, and
     the CDL's .SUBCKT line and the layout's pin labels against `ports`, the cell's declared
     pinout in order (interface()); passed only when both agree.
     deep=True: hierarchical comparison (--run_mode=deep), for cells built from own sub-cells
-    whose CDL holds their subckts (the flat mode names nets after the sub-cells' pin labels)."""
+    whose CDL holds their subckts (the flat mode names nets after the sub-cells' pin labels).
+    layout_netlist: the layout netlist the deck extracted from this same GDS in an earlier run
+    (extracted_netlist(that run's folder)); the deck's netlist-vs-netlist flow (run_lvs.py
+    --layout_netlist) compares it with `cdl` instead of extracting the layout again, for a
+    changed CDL against an unchanged layout.  The pin labels are read from `gds` either way."""
     extra = list(extra or []) + (["--run_mode=deep"] if deep and "--run_mode=deep" not in (extra or []) else [])
     gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
-    for f in (gds, cdl):
+    lay = [f"--layout={gds}"]
+    if layout_netlist is not None:
+        layout_netlist = Path(layout_netlist).resolve()
+        lay = [f"--layout_netlist={layout_netlist}"]
+    for f in (gds, cdl) + ((layout_netlist,) if layout_netlist is not None else ()):
         if not f.is_file():
             raise KitError(f"LVS input missing: {f}")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     itf = interface(ports, cdl_ports(cdl.read_text(), topcell), layout_pins(gds, topcell))
-    cmd = [kit_python(), str(lvs_script()), f"--layout={gds}", f"--netlist={cdl}",
+    cmd = [kit_python(), str(lvs_script()), *lay, f"--netlist={cdl}",
            f"--topcell={topcell}", f"--run_dir={run_dir}"] + (extra or [])
     p = subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
     log = p.stdout + p.stderr

@@ -182,6 +182,18 @@ def port_swap_problems(r, declared, a: str, b: str) -> list[str]:
     return out
 
 
+def lvs_on_clean_layout(clean, gds: Path, cdl: Path, top: str, run_dir: Path, *, ports, deep: bool = False):
+    """LVS of a damaged CDL copy against the clean cell's layout (`gds`, the clean one byte for
+    byte): the kit deck compares the layout netlist the clean cell's run extracted (`clean`: its
+    LvsResult, or a future of one) with the copy, its netlist-vs-netlist flow
+    (ixla.signoff.lvs.run_lvs(layout_netlist=)), so an unchanged layout is not extracted again
+    for every copy; tests/test_lvs_interface.py shows the same verdict as the full flow."""
+    from ixla.signoff.lvs import extracted_netlist, run_lvs
+    if hasattr(clean, "result"):
+        clean = clean.result()
+    return run_lvs(gds, cdl, top, run_dir, ports=ports, deep=deep, layout_netlist=extracted_netlist(clean.run_dir))
+
+
 def same_file(a: Path, b: Path) -> bool:
     """The damaged copy's layout is the clean cell's, byte for byte: DRC (and every check that
     reads the layout or the schematic) sees the clean cell, so it cannot be what caught it."""

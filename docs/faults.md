@@ -65,6 +65,14 @@ schematic, can be what caught it:
   absolute 0), so one step is past it;
 - two ports swapped in the `.SUBCKT` line: the deck passes it, the interface term fails it.
 
+As the layout of such a copy is the clean one, its LVS does not extract it again: the kit's deck
+compares the layout netlist that the clean cell's run extracted with the damaged CDL (its
+netlist-vs-netlist flow, `run_lvs.py --layout_netlist`; `run_lvs(..., layout_netlist=)`), and
+the interface term reads the layout's pin labels from the GDS as always.  A test runs the clean
+CDL, the port swap and a size step of hbt_array_n2 both ways and gets the same verdict, the same
+mismatched devices and parameters (tests/test_lvs_interface.py); the GDS faults, whose layout
+differs, are extracted anew.
+
 Across the cells every device kind is stepped wider and narrower in both dimensions: MOS W ±
 and L ±, HBT le ± and we ±, resistor (rppd, rsil) w ± and l ±, MIM w ± and l ±.  Two readings
 of the deck's report are stated where it does not name the parameter:
