@@ -17,6 +17,7 @@ from ixla.blocks.adc import encoder as E
 from ixla.blocks.adc import gates as G
 from ixla.signoff.drc import run_drc
 from ixla.signoff.lvs import run_lvs
+from ixla.layout import sheet
 from ixla.views import lef, sym
 
 from faults import adc as fa
@@ -28,23 +29,25 @@ PORTS = {G.cell_name(s, TMPL): s.ports for s in SPECS}
 ENC_BS = (4, 5, 6)
 PORTS.update({E.cell_name(b): E.ports(b) for b in ENC_BS})
 DAMAGED = NAMES + [E.cell_name(b) for b in ENC_BS]        # the cells carrying the planted faults
+SHEET = "adc_gates_enc_sheet"   # the gates' sheet and the B=4 encoder: one DRC run
 
 
 @pytest.fixture(scope="module")
 def signoff(tmp_path_factory):
     root = tmp_path_factory.mktemp("gates")
     dirs = {G.cell_name(s, TMPL): G.write_views(s, TMPL, root / "cells") for s in SPECS}
-    sheet = G.sheet(SPECS, TMPL)
-    sheet_gds = root / "sheet.gds"
-    sheet.layout().write(str(sheet_gds))
+    gates = G.sheet(SPECS, TMPL)                              # cell adc_gates_sheet
+    gates_gds = root / "gates.gds"
+    gates.layout().write(str(gates_gds))
     encs = {b: E.write_views(b, root / "cells") for b in ENC_BS}
     enc = encs[4]
+    sheet_gds = sheet.merge([(gates_gds, gates.name), (enc / f"{enc.name}.gds", enc.name)], root / "sheet.gds",
+                            top=SHEET)
     dirs.update({d.name: d for d in encs.values()})
     made = {n: fa.lvs_damages(d / f"{n}.gds", d / f"{n}.cdl", n, root / "damaged") for n, d in dirs.items()}
     jobs = {}
     with ThreadPoolExecutor(max_workers=2) as ex:
-        jobs["drc_sheet"] = ex.submit(run_drc, sheet_gds, sheet.name, root / "drc" / "sheet")
-        jobs["drc_enc"] = ex.submit(run_drc, enc / f"{enc.name}.gds", enc.name, root / "drc" / "enc")
+        jobs["drc"] = ex.submit(run_drc, sheet_gds, SHEET, root / "drc")      # every gate and adc_enc_b4
         for n, d in dirs.items():
             deep = n.startswith("adc_enc_")
             jobs[("lvs", n)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n,
@@ -54,12 +57,13 @@ def signoff(tmp_path_factory):
                                             root / "lvs" / f"{n}_{kind}", ports=PORTS[n], deep=deep)
         out = {k: f.result() for k, f in jobs.items()}
     out["lvs_enc"] = out[("lvs", enc.name)]
-    out["dirs"], out["enc"], out["damaged"] = dirs, enc, made
+    out["dirs"], out["enc"], out["damaged"], out["sheet"] = dirs, enc, made, sheet_gds
     return out
 
 
 def test_drc_every_gate(signoff):
-    r = signoff["drc_sheet"]
+    assert sheet.placed(signoff["sheet"], SHEET) == ["adc_gates_sheet", signoff["enc"].name]
+    r = signoff["drc"]
     assert r.passed and r.errors == 0, r.summary()
 
 
@@ -100,7 +104,8 @@ def test_port_swap_fails_lvs_on_those_alone(signoff, name):
 
 
 def test_encoder_drc_lvs(signoff):
-    assert signoff["drc_enc"].passed, signoff["drc_enc"].summary()
+    assert signoff["enc"].name in sheet.placed(signoff["sheet"], SHEET)
+    assert signoff["drc"].passed, signoff["drc"].summary()
     assert signoff["lvs_enc"].passed, signoff["lvs_enc"].summary()
     for b in ENC_BS[1:]:
         r = signoff[("lvs", E.cell_name(b))]

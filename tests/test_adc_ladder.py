@@ -1,5 +1,5 @@
 """Flash-ADC reference ladder (ixla.blocks.adc.ladder): build, views, kit DRC (full deck, no
-density) for B = 4 and 6 and LVS for B = 4, 5, 6; the planted faults of tests/faults/adc.py on
+density; one run over a sheet of B = 4, 5, 6) and LVS for B = 4, 5, 6; the planted faults of tests/faults/adc.py on
 copies of each CDL (one segment's w or l one grid step off, two ports swapped in the .SUBCKT line)
 fail LVS on exactly that damage; tap voltages at res_typ;
 Monte Carlo INL on res_typ_mismatch (fixed seed, 24 runs, reproducible); kickback settling of
@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from ixla.blocks.adc import ladder as L
+from ixla.layout import sheet
 from ixla.signoff.drc import run_drc
 from ixla.signoff.lvs import run_lvs
 from ixla.views import lef, sym
@@ -18,6 +19,7 @@ from faults import adc as fa
 from faults import common as fc
 
 LVS_BS = (4, 5, 6)
+SHEET = "adc_ladders_sheet"
 
 
 @pytest.fixture(scope="module")
@@ -25,25 +27,28 @@ def built(tmp_path_factory):
     root = tmp_path_factory.mktemp("ladder")
     out = {b: L.write_views(root / "cells", b=b) for b in LVS_BS}
     made = {b: fa.lvs_damages(d / f"{d.name}.gds", d / f"{d.name}.cdl", d.name, root / "damaged") for b, d in out.items()}
+    lad_sheet = sheet.merge([(d / f"{d.name}.gds", d.name) for d in out.values()], root / "sheet.gds", top=SHEET)
     jobs = {}
     with ThreadPoolExecutor(max_workers=2) as ex:
+        jobs["drc"] = ex.submit(run_drc, lad_sheet, SHEET, root / "drc")     # one run over B = 4, 5, 6
         for b, d in out.items():
             n = d.name
-            if b != 5:
-                jobs[("drc", b)] = ex.submit(run_drc, d / f"{n}.gds", n, root / "drc" / n)
             jobs[("lvs", b)] = ex.submit(run_lvs, d / f"{n}.gds", d / f"{n}.cdl", n, root / "lvs" / n,
                                          ports=L.ports(b))
             for kind, x in made[b].items():           # the clean run's extraction, submitted first
                 jobs[(kind, b)] = ex.submit(fc.lvs_on_clean_layout, jobs[("lvs", b)], x["gds"], x["cdl"], n,
                                             root / "lvs" / f"{n}_{kind}", ports=L.ports(b))
         res = {k: f.result() for k, f in jobs.items()}
-    res["damaged"] = made
+    res["damaged"], res["sheet"] = made, lad_sheet
     return out, res
 
 
-@pytest.mark.parametrize("b", [4, 6])
+@pytest.mark.parametrize("b", LVS_BS)
 def test_drc_clean(built, b):
-    r = built[1][("drc", b)]
+    """The ladder of B bits is one of the cells the sheet's DRC run covered, and that run is clean."""
+    out, res = built
+    assert out[b].name in sheet.placed(res["sheet"], SHEET)
+    r = res["drc"]
     assert r.passed and r.errors == 0, r.summary()
 
 

@@ -21,6 +21,7 @@ from ixla.signoff.lvs import run_lvs
 from ixla.blocks.array import views as array_views
 from ixla.views import cdl, lef, pins, sym
 from ixla.blocks.array.lib import merge_all, merge_gds, cell_dirs
+from ixla.layout import sheet
 
 SHORT_NS = (1, 4, 16, 64)
 LONG_NS = (2, 3, 5, 7, 8, 12, 32, 100, 128)
@@ -34,23 +35,24 @@ def _jobs(tasks):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """Views of the short-form N, and every kit run on them."""
+    """Views of the short-form N, and every kit run on them: LVS of each cell, one DRC run over
+    the merged GDS that places them all (the library's own GDS, ixla.layout.sheet)."""
     root = tmp_path_factory.mktemp("arrays")
     cells, runs = root / "cells", root / "runs"
     dirs = {n: array_views.write_array(n, cells) for n in SHORT_NS}
     merged = merge_gds(cell_dirs(SHORT_NS, cells), root / "merged.gds", top="hbt_arrays_top")
-    tasks = {}
+    tasks = {"merged": lambda: run_drc(merged, "hbt_arrays_top", runs / "drc" / "merged")}
     for n, d in dirs.items():
-        tasks[("drc", n)] = (lambda d=d: run_drc(d / f"{d.name}.gds", d.name, runs / "drc" / d.name))
         tasks[("lvs", n)] = (lambda d=d: run_lvs(d / f"{d.name}.gds", d / f"{d.name}.cdl", d.name,
                                                  runs / "lvs" / d.name, ports=arr.PORTS))
-    tasks["merged"] = lambda: run_drc(merged, "hbt_arrays_top", runs / "drc" / "merged")
-    return dict(root=root, cells=cells, dirs=dirs, res=_jobs(tasks))
+    return dict(root=root, cells=cells, dirs=dirs, merged=merged, res=_jobs(tasks))
 
 
 @pytest.mark.parametrize("n", SHORT_NS)
 def test_drc_clean(built, n):
-    r = built["res"][("drc", n)]
+    """hbt_array_n<n> is one of the cells the merged DRC run covered, and that run is clean."""
+    assert f"hbt_array_n{n}" in sheet.placed(built["merged"], "hbt_arrays_top")
+    r = built["res"]["merged"]
     assert r.passed and r.errors == 0, r.summary()
 
 

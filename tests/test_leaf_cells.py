@@ -1,13 +1,14 @@
 """Leaf cells (nmos mirror, poly resistors, MIM cap): every registered case passes the kit's
-full DRC deck (density aside) and LVS against the CDL generated from the same parameters;
-a CDL with the resistor one grid step wider (tests/faults/lna.py) fails LVS on exactly that."""
+full DRC deck (density aside; one run over a sheet of all cases) and LVS against the CDL
+generated from the same parameters; a CDL with the resistor one grid step wider
+(tests/faults/lna.py) fails LVS on exactly that."""
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 import yaml
 
-from ixla.layout import capacitor, leaves, nmos_mirror, resistor
+from ixla.layout import capacitor, leaves, nmos_mirror, resistor, sheet
 from ixla.signoff.drc import run_drc
 from ixla.signoff.lvs import run_lvs
 
@@ -17,11 +18,13 @@ from faults import lna as fl
 CASES = yaml.safe_load((Path(__file__).parent / "cases" / "leaf_cells.yaml").read_text())
 IDS = [leaves.GENERATORS[c["leaf"]][2](**c["params"]) for c in CASES]
 STEP = next(s for s in fl.SIZE_STEPS if s["cell"] == fl.RPPD)
+SHEET = "leaf_cells_sheet"
 
 
 @pytest.fixture(scope="module")
 def signoff(tmp_path_factory):
-    """Build every case, then run all DRC and LVS jobs two at a time."""
+    """Build every case, then one DRC run over a sheet of them all (ixla.layout.sheet) and each
+    case's LVS, two jobs at a time."""
     root = tmp_path_factory.mktemp("leaf")
     built, pins = {}, {}
     for c in CASES:
@@ -30,21 +33,25 @@ def signoff(tmp_path_factory):
         pins[name] = leaves.ports(c["leaf"], **c["params"])
     rppd_gds, rppd_cdl = built[fl.RPPD]
     bad, rec = fl.size_step(rppd_cdl, root / "size_step", fl.RPPD, STEP["device"], STEP["param"], STEP["sign"])
+    leaf_sheet = sheet.merge([(gds, name) for name, (gds, _) in built.items()], root / "sheet.gds", top=SHEET)
     jobs = {}
     with ThreadPoolExecutor(max_workers=2) as ex:
+        jobs["drc"] = ex.submit(run_drc, leaf_sheet, SHEET, root / "drc")
         for name, (gds, cdl) in built.items():
-            jobs[("drc", name)] = ex.submit(run_drc, gds, name, root / "drc" / name)
             jobs[("lvs", name)] = ex.submit(run_lvs, gds, cdl, name, root / "lvs" / name, ports=pins[name])
         jobs[("lvs", "bad")] = ex.submit(fc.lvs_on_clean_layout, jobs[("lvs", fl.RPPD)], rppd_gds, bad, fl.RPPD,
                                          root / "lvs" / "bad", ports=pins[fl.RPPD])
         out = {k: f.result() for k, f in jobs.items()}
     out["step"] = dict(cdl=bad, rec=rec)
+    out["sheet"] = leaf_sheet
     return out
 
 
 @pytest.mark.parametrize("name", IDS)
 def test_drc_clean(signoff, name):
-    r = signoff[("drc", name)]
+    """The case is one of the cells the sheet's DRC run covered, and that run is clean."""
+    assert name in sheet.placed(signoff["sheet"], SHEET)
+    r = signoff["drc"]
     assert r.passed and r.errors == 0, r.summary()
 
 
@@ -61,7 +68,7 @@ def test_lvs_catches_one_grid_step(signoff):
     assert f["cdl"].read_text().startswith(f"* {fc.BANNER}")
     assert (f["rec"]["old"], f["rec"]["new"]) == (1.0, 1.005)
     assert fc.size_mismatch_problems(r, f["rec"]) == [], r.summary()
-    assert signoff[("lvs", fl.RPPD)].passed and signoff[("drc", fl.RPPD)].passed
+    assert signoff[("lvs", fl.RPPD)].passed and signoff["drc"].passed
 
 
 def test_extracted_sizes(signoff):

@@ -6,9 +6,8 @@ from __future__ import annotations
 import shutil
 from pathlib import Path
 
-import gdstk
-
 from ixla import BUILD
+from ixla.layout.sheet import merge
 from ixla.views.lef import library
 
 LIB = BUILD / "lib"
@@ -26,31 +25,10 @@ def cell_dirs(ns, cells: Path) -> list[Path]:
 
 
 def merge_gds(dirs: list[Path], out: Path, top: str | None = None, gap_um: float = 10.0) -> Path:
-    """One GDS holding every array.  Child cells (the kit's npn13G2 unit, KLayout's PCell
-    variants) get the array's name as prefix so that equal names never clash.  With `top`,
-    also a cell of that name placing every array in a row (for the merged DRC run)."""
-    lib = gdstk.Library("ixla_hbt_arrays", unit=1e-6, precision=1e-9)
-    tops = []
-    for d in dirs:
-        src = gdstk.read_gds(str(d / f"{d.name}.gds"))
-        keep = [c for c in src.cells if c.name != "$$$CONTEXT_INFO$$$"]
-        for c in keep:
-            if c.name != d.name:
-                c.name = f"{d.name}__{c.name}"
-        for c in keep:
-            lib.add(c)
-        tops.append(next(c for c in keep if c.name == d.name))
-    if top:
-        t = gdstk.Cell(top)
-        x = 0.0
-        for c in tops:
-            (x0, y0), (x1, _) = c.bounding_box()
-            t.add(gdstk.Reference(c, (x - x0, -y0)))
-            x += (x1 - x0) + gap_um
-        lib.add(t)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    return out
+    """One GDS holding every array (ixla.layout.sheet.merge: child cells prefixed with the
+    array's name).  With `top`, also a cell of that name placing every array in a row (for the
+    merged DRC run)."""
+    return merge([(d / f"{d.name}.gds", d.name) for d in dirs], out, top, gap_um, lib_name="ixla_hbt_arrays")
 
 
 def merge_text(dirs: list[Path], ext: str, out: Path, header: str) -> Path:

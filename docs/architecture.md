@@ -9,7 +9,7 @@ Ixla is generic machinery plus one folder per block.  A newcomer finds a block u
 |---|---|
 | `ixla/device/` | the DC-based noise method and the npn13G2 characterisation: `characterize` (unit sweeps), `noise_params` (two-port algebra), `model_params` (the kit card), `hbt_noise` (eqs. (1)–(2)), `sizing` (N, IC), `report` (docs/characterization.md) |
 | `ixla/sim/` | `ngspice`: bench templates with `{{placeholders}}`, one run folder per deck beside the kit's `.spiceinit`, `wrdata` parsing, parallel runs, one-line errors quoting ngspice |
-| `ixla/layout/` | drawing on the kit: `tech` (layers and rule values read from the kit's files), `pcells` (the kit's device generators), `draw`, `route`, `fill`, the leaf cells every block reuses (`resistor`, `capacitor`, `nmos_mirror`, registry `leaves`), and `tiler` (a leaf cell × N on a pitch, least-area arrangement) |
+| `ixla/layout/` | drawing on the kit: `tech` (layers and rule values read from the kit's files), `pcells` (the kit's device generators), `draw`, `route`, `fill`, the leaf cells every block reuses (`resistor`, `capacitor`, `nmos_mirror`, registry `leaves`), `tiler` (a leaf cell × N on a pitch, least-area arrangement), and `sheet` (several cells' GDS side by side under one top cell: one DRC run for all of them; the arrays' merged library) |
 | `ixla/signoff/` | the kit's KLayout DRC and LVS (`drc`, `lvs`: outcome read from the result database and the log; LVS also holds the CDL's `.SUBCKT` ports, in order, and the layout's pin labels against the cell's declared pinout), RC extraction (`pex`, `kpex_hbt`), RC reduction (`reduce`), signal-path resistance (`path_r`), resistor current density and self-heating against the kit's rating (`res_rating`) |
 | `ixla/views/` | generic writers: `spice`, `cdl`, `sym` (xschem), `lef`, `pins`, `va` (openvaf), and `prove` (each view read back by the tool that consumes it: OpenROAD, KLayout, xschem) |
 | `ixla/check/` | `spec` (loads and validates spec/<block>.yaml), `table` (rows × corners × views against the results), `unmet` (the one list of figures not yet met, spec/unmet.yaml), `datasheet` (any block's datasheet from its spec and results) |
