@@ -162,6 +162,48 @@ and the programs its tests ran), then each background run (tests/long_runs.py) w
 | issue 22 (lna_n64's package model, split grounds, decoupling, ESD, snubber in every LNA bench), cores 0,1 | 93d2855 | 758 | 1899 s | **32.2 min** | 3221 + 121 s | 172 % | the main job on cores 3-7 the whole time; the same work as 39528d3 for about half the CPU seconds (3342 against 7084): the host was faster, the LNA's benches grew by a few elements |
 | + the published ADC datasheet and the op-listing refactor, cores 0,1 | 0383650 | 758 | 2225 s | **37.8 min** | 3872 + 137 s | 177 % | the main job's second run on cores 3-7 for its first 22 min |
 | + the leaf builders' shared cached-cell helper (layouts XOR-empty), cores 0,1 | 319610d | 758 | 1952 s | **33.4 min** | 3444 + 124 s | 178 % | quiet |
+| issue 37 (planted faults in the tests: the fixed list on four designs, a size step and a port swap on every cell to be signed off, LVS's interface term), cores 0,1 | 0397982 | 886 | 4590 s | **78.1 min** | 7937 + 230 s | 174 % | quiet, host slower: the pre-37 work took about 2.3× the CPU seconds of 319610d; the project's CI ran the same commit's successor d190f9d in 60.7 min |
+| + the CDL copies compared with the clean run's extraction (the kit's netlist-vs-netlist flow), one DRC run per sheet of small cells, cores 0,1 | a6c7f6b | 890 | 4219 s | **71.9 min** | 7375 + 202 s | 175 % | quiet but for one 12-second LVS timing on core 5; the host as slow as for 0397982 (the LNA's LVS 10.1–11.1 CPU-s): 591 CPU-s less for the same tests plus four |
+
+Issue 37's runs (0397982, a6c7f6b) are over the 60-minute limit on this host as it was that
+day: the work CI did before the issue (everything but the fault tests) took about 6,800 CPU-s
+there, against 3,444 at 319610d on the same host, so the host ran at about half its earlier speed.
+The project's own CI ran d190f9d (0397982 plus docs) in 3641 s, 0.78 of this host's 78.1 min; at
+that ratio a6c7f6b takes about 56 min there.  What the fault tests cost at a6c7f6b (stage table
+of that run, CPU-s): test_faults_lna 238, test_faults_adc 203, test_faults_array 112,
+test_lvs_interface 58, and the size steps and port swaps inside test_adc_gates (about 100),
+test_adc_comparator, test_adc_ladder and test_leaf_cells (about 30): about 740 of 7,577.  The
+two savings of a6c7f6b: a CDL copy of an unchanged layout is compared with the layout netlist the
+clean cell's run extracted (the kit deck's `--layout_netlist` flow: 4.7–4.9 CPU-s against
+9.7–11.1 for lna_n64 on one core, the same verdict; 53 such runs in CI), and the small cells that
+a test signed off one DRC run each share one run over a sheet (ixla.layout.sheet: the arrays'
+short sweep, the six leaf cells, the three ladders, the gates with adc_enc_b4: 11 runs fewer, the
+kit deck's fixed cost 17–18 CPU-s each plus the array cells' geometry).
+
+Stage table of the a6c7f6b run (files over 100 CPU-s; `make test` prints the whole table):
+
+| stage | tests | wall s | CPU s |
+|---|---|---|---|
+| tests/test_crosscheck_adc_static.py | 11 | 382 | 669 |
+| tests/test_adc_gates.py | 34 | 547 | 332 |
+| tests/test_crosscheck_adc_meta.py | 12 | 173 | 299 |
+| tests/test_crosscheck_adc_dynamic.py | 12 | 219 | 284 |
+| tests/test_adc_va.py | 13 | 573 | 242 |
+| tests/test_faults_lna.py | 28 | 139 | 238 |
+| tests/test_lna_generator.py (the user's table from scratch, its own process) | 18 | 4 | 219 |
+| tests/test_crosscheck_lna_large.py | 24 | 142 | 218 |
+| tests/test_faults_adc.py | 12 | 114 | 203 |
+| tests/test_adc_comparator.py | 12 | 422 | 197 |
+| tests/test_adc_pex.py | 3 | 331 | 142 |
+| tests/test_faults_array.py | 12 | 57 | 112 |
+| tests/test_crosscheck_lna_linear.py | 15 | 57 | 109 |
+| the other 39 files | 684 | 1052 | 1081 |
+| background run adc_sch (the converter's table at typ and ff_hot) | | 2107 | 1606 |
+| background run lna_pex (kpex of lna_n64, reduction, benches at 12 corners) | | 2129 | 1174 |
+| background run adc_layout (adc_b4 DRC + deep LVS, adc_b6 deep LVS) | | 521 | 168 |
+| background run lna_sch (lna_n64 schematic, 12 corners) | | 318 | 91 |
+| background run lna_layout (lna_n64 DRC + LVS) | | 135 | 89 |
+| total (wall, collection included) | 890 | 4219 | 7484 |
 
 The issue's measurement: 30.7 minutes with the rest of the machine nearly idle and 44.0 minutes
 with each of the other six cores running the converter's static deck (the heaviest ngspice deck
