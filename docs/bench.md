@@ -164,12 +164,13 @@ and the programs its tests ran), then each background run (tests/long_runs.py) w
 | + the leaf builders' shared cached-cell helper (layouts XOR-empty), cores 0,1 | 319610d | 758 | 1952 s | **33.4 min** | 3444 + 124 s | 178 % | quiet |
 | issue 37 (planted faults in the tests: the fixed list on four designs, a size step and a port swap on every cell to be signed off, LVS's interface term), cores 0,1 | 0397982 | 886 | 4590 s | **78.1 min** | 7937 + 230 s | 174 % | quiet, host slower: the pre-37 work took about 2.3× the CPU seconds of 319610d; the project's CI ran the same commit's successor d190f9d in 60.7 min |
 | + the CDL copies compared with the clean run's extraction (the kit's netlist-vs-netlist flow), one DRC run per sheet of small cells, cores 0,1 | a6c7f6b | 890 | 4219 s | **71.9 min** | 7375 + 202 s | 175 % | quiet but for one 12-second LVS timing on core 5; the host as slow as for 0397982 (the LNA's LVS 10.1–11.1 CPU-s): 591 CPU-s less for the same tests plus four |
+| the same code (+ this table), cores 0,1 | 81a6cee | 890 | 4035 s | **68.6 min** | 6938 + 196 s | 173 % | quiet; the LNA's LVS 9.9 CPU-s on an idle core just before |
 
 Issue 37's runs (0397982, a6c7f6b) are over the 60-minute limit on this host as it was that
 day: the work CI did before the issue (everything but the fault tests) took about 6,800 CPU-s
 there, against 3,444 at 319610d on the same host, so the host ran at about half its earlier speed.
 The project's own CI ran d190f9d (0397982 plus docs) in 3641 s, 0.78 of this host's 78.1 min; at
-that ratio a6c7f6b takes about 56 min there.  What the fault tests cost at a6c7f6b (stage table
+that ratio a6c7f6b takes about 56 min there, and 81a6cee's 68.6 min here about 53.  What the fault tests cost at a6c7f6b (stage table
 of that run, CPU-s): test_faults_lna 238, test_faults_adc 203, test_faults_array 112,
 test_lvs_interface 58, and the size steps and port swaps inside test_adc_gates (about 100),
 test_adc_comparator, test_adc_ladder and test_leaf_cells (about 30): about 740 of 7,577.  The
