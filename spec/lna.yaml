@@ -83,7 +83,7 @@ rows:
   # docs/lna_design.md, resistor self-heating and current density)
   - {id: res_current_density, name: "resistor current density (of the kit rating)", unit: "%", kind: max, limit: 100.0,
      condition: "every kit resistor, DC current per um of drawn width against the process spec's rating (rppd 1.2 mA/um, rhigh 0.6 mA/um), every corner", corners: all, bench: op_lna, measure: res_j_ratio_max, scale: 100.0,
-     reason: "the brief gives no figure; the rating is the kit's (SG13G2_os_process_spec.pdf Rev. 1.2, IMRPPD/IMRHIGH, 11 years at 105 C), docs/lna_design.md"}
+     reason: "the brief gives no figure; the rating is the kit's (SG13G2 Process Specification Rev. 1.2, IMRPPD/IMRHIGH, 11 years at 105 C); LNA design, \"Resistor self-heating and current density\""}
   - {id: res_temp_rise, name: "resistor self-heating rise (K)", unit: "", kind: max, limit: 25.0,
      condition: "largest thermal rise dt of any kit resistor (r3_cmc sw_et=1), every corner", corners: all, bench: op_lna, measure: res_dt_max_k,
      reason: "the brief gives no figure; the kit's temperature coefficients are extracted for -40..125 C only and the rating holds at 105 C: a resistor body at most 25 K above the die, docs/lna_design.md"}

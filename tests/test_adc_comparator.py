@@ -161,7 +161,7 @@ def test_bad_parameters_rejected():
 
 def test_linearity_yield_model():
     """The yield model behind the offset target: sigma = 0.1 LSB gives ~97 %, 3 sigma = 0.5 LSB
-    (sigma 0.167 LSB) gives ~10 % (KIT_NOTES)."""
+    (sigma 0.167 LSB) gives ~10 % (the kit notes, "Mismatch")."""
     assert 0.95 < cb.linearity_yield(0.10, n=40_000) < 0.99
     assert cb.linearity_yield(0.167, n=40_000) < 0.15
 

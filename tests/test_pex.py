@@ -16,7 +16,7 @@ from ixla.signoff import pex
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import pex_cases  # noqa: E402
 
-# Kit process spec (libs.doc/doc/SG13G2_os_process_spec.pdf, 2.17 Parasitic Capacitances),
+# The kit's SG13G2 Process Specification, section 2.17 "Parasitic Capacitances",
 # min / max in aF/µm²:
 CAMET1_2 = (54.0, 82.0)     # Metal1 - Metal2 area capacitance
 CAMET1SUB = (31.0, 43.0)    # Metal1 - substrate area capacitance

@@ -1,6 +1,6 @@
-"""Noise parameters of an HBT from DC and Y-parameters: eqs. (1) and (2) of Bonen et al. 2022
-(../shared/reference/bonen2022_sige_hbt_2k_noise.txt), and the optimum source admittance from
-the same noise model.
+"""Noise parameters of an HBT from DC and Y-parameters: eqs. (1) and (2) of Bonen et al. 2022,
+"Cryogenic Characterization of the High Frequency and Noise Performance of SiGe HBTs From DC to
+70 GHz and Down to 2 K", and the optimum source admittance from the same noise model.
 
 The model behind eqs. (1)-(2): collector shot noise 2qIC, base shot noise 2qIB and thermal noise
 4kT(rE + rB), referred to the input of the measured two-port Y.  As an input noise pair:

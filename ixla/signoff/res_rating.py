@@ -2,7 +2,7 @@
 operating point.
 
 The rating (docs/lna_design.md, "Resistor self-heating and current density"): the kit's
-process specification, libs.doc/doc/SG13G2_os_process_spec.pdf, Rev. 1.2 (2023-12-20):
+process specification (the kit's "SG13G2 Process Specification", Rev. 1.2, 2023-12-20):
 
     rppd   IMRPPD  1.2 mA per µm of width   (§2.8, p. 11; 11 years at 105 °C)
     rhigh  IMRHIGH 0.6 mA per µm of width   (§2.9, p. 12; 11 years at 105 °C)
@@ -28,7 +28,7 @@ import sys
 from pathlib import Path
 
 KINDS = ("rppd", "rhigh", "rsil")
-SOURCE = "SG13G2_os_process_spec.pdf Rev. 1.2"
+SOURCE = "SG13G2 Process Specification Rev. 1.2"
 # mA per µm of drawn width
 RATING_MA_PER_UM = {"rppd": 1.2, "rhigh": 0.6, "rsil": 0.3 / (0.16 + 0.18)}
 RATING_NAME = {"rppd": f"IMRPPD 1.2 mA/µm ({SOURCE}, §2.8)", "rhigh": f"IMRHIGH 0.6 mA/µm ({SOURCE}, §2.9)",

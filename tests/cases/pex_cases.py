@@ -24,7 +24,7 @@ UM = 1000  # database units per micrometre (dbu = 1 nm)
 
 
 def _kit_library():
-    """Register the kit's SG13_dev PCell library in this process (see KIT_NOTES)."""
+    """Register the kit's SG13_dev PCell library in this process (the kit notes, "Layout generation")."""
     py = klayout_dir() / "python"
     for p in (str(py / "pycell4klayout-api" / "source" / "python"), str(py)):
         if p not in sys.path:

@@ -353,7 +353,7 @@ the rows `*_mc` hold at mean ± 3σ on the worse side.  At typ the kit's statist
 ships the two only separately; `benches.stat_mismatch_block()` takes each `_stat` section and swaps
 its plain model include for the `_mismatch` one).  NF in the MC is ngspice's `.sp` noise, shifted by
 the `.noise` − `.sp` difference at the corner's nominal point (`.sp` uses the circuit temperature).
-The kit's HBT mismatch is a 10 % area factor per instance independent of emitter size (KIT_NOTES), so
+The kit's HBT mismatch is a 10 % area factor per instance independent of emitter size (the kit notes, "Mismatch"), so
 its share is pessimistic.  The kit's mismatch cap_cmim has no `m` parameter: the benches drop an
 `m=1` from cap_cmim instances for the MC runs (`benches.mismatch_netlist`; kpex writes one).
 Short form 20 runs, long form 200, seed 12345.

@@ -1,6 +1,6 @@
 # The DC-based noise method on npn13G2 (issue 2)
 
-Reference: Bonen et al. 2022 (`../shared/reference/bonen2022_sige_hbt_2k_noise.txt`), eqs. (1) and (2)
+Reference: Bonen et al. 2022, "Cryogenic Characterization of the High Frequency and Noise Performance of SiGe HBTs From DC to 70 GHz and Down to 2 K", eqs. (1) and (2)
 and Fig. 4; parallel-transistor scaling from Weinreb et al. 2007, Sec. II.
 
 ## Unit cell
