@@ -57,12 +57,12 @@ def signoff(tmp_path_factory):
                                             root / "lvs" / f"{n}_{kind}", ports=PORTS[n], deep=deep)
         out = {k: f.result() for k, f in jobs.items()}
     out["lvs_enc"] = out[("lvs", enc.name)]
-    out["dirs"], out["enc"], out["damaged"], out["sheet"] = dirs, enc, made, sheet_gds
+    out["dirs"], out["enc"], out["damaged"], out["placed"] = dirs, enc, made, sheet.placed(sheet_gds, SHEET)
     return out
 
 
 def test_drc_every_gate(signoff):
-    assert sheet.placed(signoff["sheet"], SHEET) == ["adc_gates_sheet", signoff["enc"].name]
+    assert signoff["placed"] == ["adc_gates_sheet", signoff["enc"].name]
     r = signoff["drc"]
     assert r.passed and r.errors == 0, r.summary()
 
@@ -104,7 +104,7 @@ def test_port_swap_fails_lvs_on_those_alone(signoff, name):
 
 
 def test_encoder_drc_lvs(signoff):
-    assert signoff["enc"].name in sheet.placed(signoff["sheet"], SHEET)
+    assert signoff["enc"].name in signoff["placed"]
     assert signoff["drc"].passed, signoff["drc"].summary()
     assert signoff["lvs_enc"].passed, signoff["lvs_enc"].summary()
     for b in ENC_BS[1:]:

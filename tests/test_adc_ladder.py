@@ -1,6 +1,6 @@
 """Flash-ADC reference ladder (ixla.blocks.adc.ladder): build, views, kit DRC (full deck, no
-density; one run over a sheet of B = 4, 5, 6) and LVS for B = 4, 5, 6; the planted faults of tests/faults/adc.py on
-copies of each CDL (one segment's w or l one grid step off, two ports swapped in the .SUBCKT line)
+density; one run over a sheet of B = 4, 5, 6) and LVS for B = 4, 5, 6; the planted faults of
+tests/faults/adc.py on copies of each CDL (one segment's w or l one grid step off, two ports swapped in the .SUBCKT line)
 fail LVS on exactly that damage; tap voltages at res_typ;
 Monte Carlo INL on res_typ_mismatch (fixed seed, 24 runs, reproducible); kickback settling of
 the worst tap within half a period at the worst corner."""
@@ -39,7 +39,7 @@ def built(tmp_path_factory):
                 jobs[(kind, b)] = ex.submit(fc.lvs_on_clean_layout, jobs[("lvs", b)], x["gds"], x["cdl"], n,
                                             root / "lvs" / f"{n}_{kind}", ports=L.ports(b))
         res = {k: f.result() for k, f in jobs.items()}
-    res["damaged"], res["sheet"] = made, lad_sheet
+    res["damaged"], res["placed"] = made, sheet.placed(lad_sheet, SHEET)
     return out, res
 
 
@@ -47,7 +47,7 @@ def built(tmp_path_factory):
 def test_drc_clean(built, b):
     """The ladder of B bits is one of the cells the sheet's DRC run covered, and that run is clean."""
     out, res = built
-    assert out[b].name in sheet.placed(res["sheet"], SHEET)
+    assert out[b].name in res["placed"]
     r = res["drc"]
     assert r.passed and r.errors == 0, r.summary()
 

@@ -45,13 +45,14 @@ def built(tmp_path_factory):
     for n, d in dirs.items():
         tasks[("lvs", n)] = (lambda d=d: run_lvs(d / f"{d.name}.gds", d / f"{d.name}.cdl", d.name,
                                                  runs / "lvs" / d.name, ports=arr.PORTS))
-    return dict(root=root, cells=cells, dirs=dirs, merged=merged, res=_jobs(tasks))
+    return dict(root=root, cells=cells, dirs=dirs, merged=merged, res=_jobs(tasks),
+                placed=sheet.placed(merged, "hbt_arrays_top"))
 
 
 @pytest.mark.parametrize("n", SHORT_NS)
 def test_drc_clean(built, n):
     """hbt_array_n<n> is one of the cells the merged DRC run covered, and that run is clean."""
-    assert f"hbt_array_n{n}" in sheet.placed(built["merged"], "hbt_arrays_top")
+    assert f"hbt_array_n{n}" in built["placed"]
     r = built["res"]["merged"]
     assert r.passed and r.errors == 0, r.summary()
 

@@ -43,14 +43,14 @@ def signoff(tmp_path_factory):
                                          root / "lvs" / "bad", ports=pins[fl.RPPD])
         out = {k: f.result() for k, f in jobs.items()}
     out["step"] = dict(cdl=bad, rec=rec)
-    out["sheet"] = leaf_sheet
+    out["placed"] = sheet.placed(leaf_sheet, SHEET)
     return out
 
 
 @pytest.mark.parametrize("name", IDS)
 def test_drc_clean(signoff, name):
     """The case is one of the cells the sheet's DRC run covered, and that run is clean."""
-    assert name in sheet.placed(signoff["sheet"], SHEET)
+    assert name in signoff["placed"]
     r = signoff["drc"]
     assert r.passed and r.errors == 0, r.summary()
 

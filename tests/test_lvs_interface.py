@@ -153,7 +153,8 @@ def test_the_netlist_flow_gives_the_full_flows_verdict(n2, n2_runs):
     assert fc.size_mismatch_problems(n2_runs["step"], rec) == [], n2_runs["step"].summary()
     for k, c in n2_runs["cdls"].items():
         r = lvs.run_lvs(gds, c, "hbt_array_n2", root / "runs" / f"netlist_flow_{k}", ports=PORTS, layout_netlist=ext)
-        assert "empty layout for netlist flow" in (root / "runs" / f"netlist_flow_{k}" / "run_lvs.stdout").read_text(), k
+        log = (root / "runs" / f"netlist_flow_{k}" / "run_lvs.stdout").read_text()
+        assert "empty layout for netlist flow" in log, k
         assert _verdict(r) == _verdict(n2_runs[k]), (k, r.summary(), n2_runs[k].summary())
 
 

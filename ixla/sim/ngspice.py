@@ -123,7 +123,8 @@ def threads() -> int:
     """OpenMP threads one ngspice run may use: 1 (IXLA_NGSPICE_THREADS to change).  Ixla runs one
     deck per core (jobs()); ngspice 45 takes its thread count from its own variable num_threads
     (default 2, both spinning), not from OMP_NUM_THREADS, so the run folder's .spiceinit sets it:
-    with two threads per deck a 2-core machine carried four busy threads (the kit notes, "ngspice", Threads)."""
+    with two threads per deck a 2-core machine carried four busy threads (the kit notes, "ngspice",
+    Threads)."""
     v = os.environ.get("IXLA_NGSPICE_THREADS", "1")
     if not v.isdigit() or int(v) < 1:
         raise SimError(f"IXLA_NGSPICE_THREADS={v!r}: give a whole number of threads, 1 or more")

@@ -1,8 +1,8 @@
 """Transistor-level netlist of the single-stage cascode LNA `lna_n<N>` (SPICE and CDL).
 
 One function of its parameters, `lna_netlist(n, ic, ...)`, returns the SPICE subckt text; the
-CDL form (LVS element letters, per the kit notes, "DRC and LVS") comes from the same device list.  Every element
-is a kit device: npn13G2 (Nx=1 units, le=0.9u we=0.07u), sg13_lv_nmos, rppd/rhigh/rsil, cap_cmim.
+CDL form (LVS element letters, per the kit notes, "DRC and LVS") comes from the same device list.
+Every element is a kit device: npn13G2 (Nx=1 units, le=0.9u we=0.07u), sg13_lv_nmos, rppd/rhigh/rsil, cap_cmim.
 The input match is external (benches, `match_netlist`); nothing ideal is inside the cell.
 
 Topology (docs/lna_design.md):

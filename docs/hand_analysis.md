@@ -54,8 +54,8 @@ step-up, 0.8–0.9 dB with a 2:1 step-up). The all-corner 1.8 dB: wcs/125 °C gi
 + IREF ≈ 0.5 mA; cascode base divider ≈ 0.2 mA → ≈ 6.7 mA typ. Over corners the mirror holds
 IC to ±10 % (fast corner: beta 2700 removes the base-current error) → ≤ 7.4 mA. **Confirmed.**
 
-**Area ≤ 0.030 mm².** Unit footprint ≈ 6.3 µm × 7.1 µm ≈ 45 µm² (the kit notes, "Layout generation": unit pitch); Q1 64 units
-≈ 2 900 µm² with straps, Q2 (16–32 units) ≈ 1 500 µm², output coupling cap: Xc ≤ 10 Ω at 0.5 GHz
+**Area ≤ 0.030 mm².** Unit footprint ≈ 6.3 µm × 7.1 µm ≈ 45 µm² (the kit notes, "Layout generation":
+unit pitch); Q1 64 units ≈ 2 900 µm² with straps, Q2 (16–32 units) ≈ 1 500 µm², output coupling cap: Xc ≤ 10 Ω at 0.5 GHz
 needs ~30 pF — at 1.5 fF/µm² (cmim) that is 20 000 µm² alone; 15 pF (Xc = 21 Ω, 0.3 dB of gain at
 0.5 GHz) is 10 000 µm². Feedback DC block ~5 pF ≈ 3 300 µm², decoupling ≈ 3 000 µm², resistors
 and mirror ≈ 1 000 µm², routing +30 %. Total ≈ (2 900 + 1 500 + 10 000 + 3 300 + 3 000 + 1 000)·1.3

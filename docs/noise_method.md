@@ -1,7 +1,7 @@
 # The DC-based noise method on npn13G2 (issue 2)
 
-Reference: Bonen et al. 2022, "Cryogenic Characterization of the High Frequency and Noise Performance of SiGe HBTs From DC to 70 GHz and Down to 2 K", eqs. (1) and (2)
-and Fig. 4; parallel-transistor scaling from Weinreb et al. 2007, Sec. II.
+Reference: Bonen et al. 2022, "Cryogenic Characterization of the High Frequency and Noise
+Performance of SiGe HBTs From DC to 70 GHz and Down to 2 K", eqs. (1) and (2) and Fig. 4; parallel-transistor scaling from Weinreb et al. 2007, Sec. II.
 
 ## Unit cell
 npn13G2 with **Nx = 1, le = 0.9 µm, we = 0.07 µm** (the PCell's fixed emitter). Nx = 1 is the
