@@ -84,14 +84,23 @@ def test_malformed_spec_is_one_clear_error(tmp_path):
 def test_pvt_worst_record_joins_and_is_checked(tmp_path):
     """spec `pvt`: the recorded worst corners join `corners` (rows at `all` are checked there);
     a record naming a corner outside the matrix, or a row the spec lacks, is one clear error; a
-    spec without a record still loads (its named corners only)."""
+    spec that names a record that is missing does not load (one line naming the record); a spec
+    that names none loads with its named corners only."""
     s = yaml.safe_load(open(spec_mod.SPEC / "lna.yaml"))
     rec = tmp_path / "worst.yaml"
     s["pvt"]["worst"] = str(rec)
     p = tmp_path / "lna.yaml"
     p.write_text(yaml.safe_dump(s, allow_unicode=True))
+    with pytest.raises(UsageError, match=f"{rec}: no such file: spec {p} names it"):
+        spec_mod.load(path=p)
+    r = subprocess.run(IXLA + ["check", "--spec", str(p)], capture_output=True, text=True)
+    assert r.returncode == 2 and len(r.stderr.strip().splitlines()) == 1 and str(rec) in r.stderr
     named = [c for c in s["corners"]] + [c for r in s["rows"] if r["corners"] != "all" for c in r["corners"]]
-    assert set(spec_mod.load(path=p)["corners"]) == set(named) - {"layout"}
+    none = tmp_path / "none" / "lna.yaml"
+    none.parent.mkdir()
+    none.write_text(yaml.safe_dump(dict(s, pvt={k: v for k, v in s["pvt"].items() if k != "worst"}), allow_unicode=True))
+    assert set(spec_mod.load(path=none)["corners"]) == set(named) - {"layout"}
+    assert set(spec_mod.load(path=p, record=False)["corners"]) == set(named) - {"layout"}   # the record's writer
     rec.write_text(yaml.safe_dump({"rows": {"gain_s21": {"schematic": {"corner": "wfbt_125C_1.1V", "value": 15.1}}}}))
     sp = spec_mod.load(path=p)
     assert "wfbt_125C_1.1V" in sp["corners"] and spec_mod.worst_corners(sp) == ["wfbt_125C_1.1V"]

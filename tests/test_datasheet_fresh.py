@@ -45,6 +45,8 @@ def test_stale_on_each_side(dirs):
     (fresh / "datasheet.md").write_text(_sheet(c="aaaaaaaaaaaa"))
     assert "is missing" in ds.stale("lna", fresh, committed)
     committed.write_text(_sheet(c="bbbbbbbbbbbb"))                   # same body, older commit
+    assert "docs/img/p.png differs from the fresh plot" in ds.stale("lna", fresh, committed)   # its plot is not
+    (docs / "img" / "p.png").write_bytes(b"new plot")
     assert ds.stale("lna", fresh, committed) is None
     committed.write_text(_sheet(c="bbbbbbbbbbbb", text="# x\n\n| a | 1.01 |\n\n![p.png](img/p.png)\n"))
     assert "differs from the datasheet of the fresh results" in ds.stale("lna", fresh, committed)

@@ -265,7 +265,8 @@ if len(log.read_text().splitlines()) < {crashes} + 1:
     print("ERROR: Signal number: 11")
     print("subprocess.CalledProcessError: Command 'klayout -b -r deck' returned non-zero exit status 139.")
     sys.exit(1)
-(run / "t.lyrdb").write_text("<report-database><items></items></report-database>")
+(run / "t.lyrdb").write_text("<report-database><categories><category><name>M1.a</name></category></categories>"
+                            "<items></items></report-database>")
 '''
 
 
@@ -303,7 +304,8 @@ if a["density_thr"] != "1":                    # the threaded run hangs, its "kl
     child = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(120)"])
     (run.parent / "child.pid").write_text(str(child.pid))
     time.sleep(120)
-(run / "t.lyrdb").write_text("<report-database><items></items></report-database>")
+(run / "t.lyrdb").write_text("<report-database><categories><category><name>M1.a</name></category></categories>"
+                            "<items></items></report-database>")
 '''
 
 

@@ -41,9 +41,10 @@ def block_results(lna_results, chip_results, adc_sch, adc_layout):
 
 
 def test_unmet_list_equals_the_failing_checks(block_results):
-    """Every FAIL of this run is listed, and every listed entry still fails, block by block, over
-    the (view, corner) checks this run simulated: every one but those tests/ci_scope.py defers to
-    the main job's make check (which holds them against complete results)."""
+    """Every FAIL of this run is listed, and every listed entry still fails with the value listed
+    (unmet.VALUE_REL), block by block, over the (view, corner) checks this run simulated: every
+    one but those tests/ci_scope.py defers to the main job's make check (which holds them, and
+    their values, against complete results)."""
     assert set(block_results) | set(DEFERRED) == set(spec_mod.blocks()), "a block with a spec has no results fixture here"
     assert set(DEFERRED) <= {"lna_wb", "lna_gnss", "lna_2g4"}, DEFERRED   # only generated chips, never lna or adc
     entries = unmet.load()
@@ -56,10 +57,13 @@ def test_unmet_list_equals_the_failing_checks(block_results):
         assert {(x["view"], x["corner"]) for x in held} <= ran, f"{block}: a check this run must hold did not run"
         assert not {(v, c) for v, c in ran if ci_scope.is_deferred(block, v, c)}, \
             f"{block}: a deferred check ran here: hold it here (tests/ci_scope.py)"
-        new, stale = unmet.compare(held, [e for e in entries if not ci_scope.is_deferred(block, e["view"], e["corner"])],
-                                   [block])
+        here = [e for e in entries if not ci_scope.is_deferred(block, e["view"], e["corner"])]
+        new, stale = unmet.compare(held, here, [block])
         assert not new, f"{block}: failing checks missing from spec/unmet.yaml: {sorted(new)[:5]}"
         assert not stale, f"{block}: spec/unmet.yaml entries that pass now (remove them): {sorted(stale)[:5]}"
+        wrong, not_run = unmet.differ(held, here, [block])
+        assert not not_run, f"{block}: spec/unmet.yaml entries this run held but did not compute: {not_run[:5]}"
+        assert not wrong, f"{block}: spec/unmet.yaml values that are not this run's figures: {wrong[:5]}"
     assert expected(spec_mod.load("lna")) == 265     # 12 corners (5 named, 7 recorded worst), 19 rows (res rows: 2 x 12 x 2 views)
 
 

@@ -9,16 +9,28 @@ two must agree within and why.  Tolerances come in three kinds:
   rel    |primary - second| <= tol * |second|   (currents, powers, capacitances)
   ratio  max(p/s, s/p) <= tol, both > 0         (rates spanning decades: p_meta)
 
-Each block's cross-checks return lists of Pairs; `assert_agree` fails with one line per pair that
-disagrees.  The table of every cross-check (figure, primary method, second method, tolerance,
-test) is data: spec/crosschecks.yaml, rendered to docs/crosschecks.md by `make crosschecks-doc`.
+A figure that is missing (None), not a number or not finite on either side never agrees (the
+line says "missing"); a tolerance that is not a finite number above 0 (a ratio's: at least 1) is
+refused when the Pair is made.  Each block's cross-checks return lists of Pairs; `assert_agree`
+fails with one line per pair that disagrees, when it is given none, and when a figure it is told
+to expect has no pair.  The table of every cross-check (figure, primary method, second method,
+tolerance, test) is data: spec/crosschecks.yaml, rendered to docs/crosschecks.md by `make
+crosschecks-doc`; `load_table` refuses a table it cannot read whole (one line naming it).
 """
 from __future__ import annotations
 
 import math
+import numbers
 from dataclasses import dataclass, field
 
 KINDS = ("abs", "rel", "ratio")
+
+
+def _real(v) -> float | None:
+    """v as a float when it is a real number (not a bool), else None: a missing figure."""
+    if isinstance(v, bool) or not isinstance(v, numbers.Real):
+        return None
+    return float(v)
 
 
 @dataclass(frozen=True)
@@ -37,14 +49,18 @@ class Pair:
     def __post_init__(self):
         if self.kind not in KINDS:
             raise ValueError(f"cross-check {self.figure}: kind must be one of {KINDS}, got {self.kind!r}")
-        if not self.tol > 0:
-            raise ValueError(f"cross-check {self.figure}: tolerance must be > 0, got {self.tol!r}")
+        t = _real(self.tol)
+        if t is None or not math.isfinite(t) or not t > 0:
+            raise ValueError(f"cross-check {self.figure}: tolerance must be a finite number > 0, got {self.tol!r}")
+        if self.kind == "ratio" and t < 1:
+            raise ValueError(f"cross-check {self.figure}: a ratio tolerance is a factor >= 1, got {self.tol!r}")
 
     @property
     def error(self) -> float:
-        """The disagreement in the tolerance's own terms (compare with tol)."""
-        p, s = float(self.primary), float(self.second)
-        if not (math.isfinite(p) and math.isfinite(s)):
+        """The disagreement in the tolerance's own terms (compare with tol); inf where either
+        figure is missing, not a number or not finite."""
+        p, s = _real(self.primary), _real(self.second)
+        if p is None or s is None or not (math.isfinite(p) and math.isfinite(s)):
             return math.inf
         if self.kind == "abs":
             return abs(p - s)
@@ -64,21 +80,29 @@ class Pair:
         err = {"abs": f"{self.error:.4g} {self.unit}".rstrip(), "rel": f"{100 * self.error:.3g} %",
                "ratio": f"factor {self.error:.3g}"}[self.kind]
         verdict = "agree" if self.ok else "DISAGREE"
-        return (f"{self.figure} ({self.view}, {self.corner}): primary {self.primary:.6g} vs second "
-                f"{self.second:.6g} {self.unit}: off by {err}, tolerance {tol}: {verdict}")
+
+        def fig(v):
+            x = _real(v)
+            return f"missing ({v!r})" if x is None else f"{x:.6g}"
+        return (f"{self.figure} ({self.view}, {self.corner}): primary {fig(self.primary)} vs second "
+                f"{fig(self.second)} {self.unit}: off by {err}, tolerance {tol}: {verdict}")
 
 
 def failures(pairs) -> list[str]:
     return [p.line() for p in pairs if not p.ok]
 
 
-def assert_agree(pairs) -> None:
+def assert_agree(pairs, expect=()) -> None:
     """Raise AssertionError naming every pair outside its tolerance (none given is an error too:
-    a cross-check that compared nothing has checked nothing)."""
+    a cross-check that compared nothing has checked nothing), and every figure of `expect`
+    (a figure, or (figure, corner)) that no pair holds."""
     pairs = list(pairs)
     if not pairs:
         raise AssertionError("cross-check compared no figures")
-    bad = failures(pairs)
+    have = {p.figure for p in pairs} | {(p.figure, p.corner) for p in pairs}
+    missing = [e for e in expect if (tuple(e) if isinstance(e, (list, tuple)) else e) not in have]
+    bad = [f"{e if isinstance(e, str) else ' at '.join(e)}: no pair (the figure was not compared)"
+           for e in missing] + failures(pairs)
     if bad:
         raise AssertionError("cross-check failed:\n  " + "\n  ".join(bad))
 
@@ -121,22 +145,41 @@ def area_pairs(area_mm2: float, gds, top: str, corner: str = "layout", tol: floa
 
 # ---------------------------------------------------------------- the table (spec/crosschecks.yaml)
 def load_table(path=None) -> dict:
-    import yaml
+    """spec/crosschecks.yaml (or `path`), checked: every check a mapping with its lists (blocks,
+    figures, views), its texts (primary, second, tolerance, test) and tests named
+    tests/FILE.py::NAME; every section list a mapping.  Else one line naming the file."""
+    import re
 
     from ixla import SPEC
+    from ixla.check.spec import read_yaml_file
     from ixla.errors import UsageError
     p = path or SPEC / "crosschecks.yaml"
-    try:
-        d = yaml.safe_load(open(p))
-    except (OSError, yaml.YAMLError) as e:
-        raise UsageError(f"{p}: unreadable ({e})") from None
-    if not isinstance(d, dict) or not isinstance(d.get("checks"), dict) or not isinstance(d.get("sections"), dict):
-        raise UsageError(f"{p}: needs the maps `checks` and `sections`")
-    need = ("blocks", "figures", "views", "primary", "second", "tolerance", "test")
+    d = read_yaml_file(p)          # a missing or unreadable file, a YAML error: one line naming it
+    if not isinstance(d, dict) or not isinstance(d.get("checks"), dict) or not isinstance(d.get("sections"), dict) \
+            or not d["checks"]:
+        raise UsageError(f"{p}: needs the maps `checks` (not empty) and `sections`")
+    lists = ("blocks", "figures", "views")
+    texts = ("primary", "second", "tolerance", "test")
     for cid, c in d["checks"].items():
-        miss = [k for k in need if k not in (c or {})]
+        if not isinstance(c, dict):
+            raise UsageError(f"{p}: check {cid}: must map {', '.join(lists + texts)} to their values, "
+                             f"got {repr(c)[:60]}")
+        miss = [k for k in lists + texts if k not in c]
         if miss:
             raise UsageError(f"{p}: check {cid} lacks {', '.join(miss)}")
+        for k in lists:
+            if not isinstance(c[k], list) or not c[k] or not all(isinstance(x, str) and x.strip() for x in c[k]):
+                raise UsageError(f"{p}: check {cid}: {k} must be a list of names, got {repr(c[k])[:60]}")
+        for k in texts:
+            if not isinstance(c[k], str) or not c[k].strip():
+                raise UsageError(f"{p}: check {cid}: {k} must say something, got {repr(c[k])[:60]}")
+        for t in [c["test"], *(c.get("planted") or [])]:
+            if not isinstance(t, str) or not re.fullmatch(r"tests/\S+\.py::\w+", t):
+                raise UsageError(f"{p}: check {cid}: a test must read tests/FILE.py::NAME, got {t!r}")
+    for doc, secs in d["sections"].items():
+        if not isinstance(secs, dict):
+            raise UsageError(f"{p}: sections.{doc}: must map the datasheet's sections to what checks them, "
+                             f"got {repr(secs)[:60]}")
     return d
 
 

@@ -16,7 +16,7 @@ Where it goes: `make datasheet` writes every datasheet and its plots under build
 job writes no tracked file); its first line states the commit and a digest of the results it was
 made from.  `make publish` copies a fresh datasheet into docs/ where its body (all but the commit)
 differs from the committed one, and each of its plots whose bytes differ; `make check` fails
-while a committed datasheet differs from the fresh one (`stale`)."""
+while a committed datasheet or one of its plots differs from the fresh one (`stale`)."""
 from __future__ import annotations
 
 import importlib
@@ -304,18 +304,48 @@ def write(block: str = "lna", results_dir: Path | None = None, unmet_path: Path 
     return path
 
 
+PLOT = re.compile(r"!\[[^\]]*\]\(img/([^)]+)\)")     # a plot a datasheet shows: img/<file>
+
+
+def _text(p: Path) -> tuple[str | None, str | None]:
+    """(a datasheet's text, None) or (None, why it has none: no file, not UTF-8 text)."""
+    if not p.is_file():
+        return None, "missing"
+    try:
+        return p.read_text(), None
+    except (OSError, UnicodeDecodeError) as e:
+        return None, f"unreadable ({e})"
+
+
 def stale(block: str, fresh_dir: Path | None = None, committed: Path | None = None) -> str | None:
-    """Why the committed datasheet of `block` (its spec's path, or `committed`) is not the one its
-    fresh results give (the fresh one from `make datasheet` under fresh_dir, default
-    build/docs/), or None when it is."""
+    """Why the committed datasheet of `block` (its spec's path, or `committed`) or one of its plots
+    (img/ beside it) is not the one its fresh results give (the fresh one from `make datasheet`
+    under fresh_dir, default build/docs/, and its img/), or None when both are: the body (all but
+    the commit) equal, each file starting with the line `make datasheet` writes, every plot the
+    datasheet shows present on both sides with the same bytes."""
     committed = Path(committed or path_of(block))
-    fresh = Path(fresh_dir or OUT) / committed.name
-    if not fresh.is_file():
-        return f"{fresh} not generated (make datasheet)"
-    if not committed.is_file():
-        return f"{committed} is missing: make publish, then commit it"
-    if body(committed.read_text()) != body(fresh.read_text()):
+    fresh_dir = Path(fresh_dir or OUT)
+    fresh = fresh_dir / committed.name
+    (new, why_new), (old, why_old) = _text(fresh), _text(committed)
+    if new is None:
+        return f"{fresh} not generated (make datasheet)" if why_new == "missing" else \
+            f"{fresh} {why_new}: regenerate it (make datasheet)"
+    if not FIRST.match(new.partition("\n")[0]):
+        return f"{fresh} does not start with the line `make datasheet` writes: regenerate it (make datasheet)"
+    if old is None:
+        return f"{committed} is {why_old}: make publish, then commit it"
+    if not FIRST.match(old.partition("\n")[0]):
+        return f"{committed} does not start with the line `make datasheet` writes: make publish, then commit it"
+    if body(old) != body(new):
         return f"{committed} differs from the datasheet of the fresh results ({fresh}): make publish, then commit it"
+    for png in PLOT.findall(new):
+        src, dst = fresh_dir / "img" / png, committed.parent / "img" / png
+        if not src.is_file():
+            return f"{fresh} shows img/{png}, which {fresh_dir / 'img'} does not hold (make datasheet)"
+        if not dst.is_file():
+            return f"{dst} is missing (shown by {committed}): make publish, then commit it"
+        if dst.read_bytes() != src.read_bytes():
+            return f"{dst} differs from the fresh plot ({src}): make publish, then commit it"
     return None
 
 
@@ -331,7 +361,7 @@ def publish(block: str, fresh_dir: Path | None = None, committed: Path | None = 
         raise UsageError(f"{fresh}: no fresh datasheet to publish (make datasheet)")
     text = fresh.read_text()
     wrote = []
-    for png in re.findall(r"!\[[^\]]*\]\(img/([^)]+)\)", text):
+    for png in PLOT.findall(text):
         src, dst = fresh_dir / "img" / png, committed.parent / "img" / png
         if not src.is_file():
             raise UsageError(f"{fresh} shows img/{png}, which {fresh_dir / 'img'} does not hold")

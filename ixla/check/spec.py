@@ -26,7 +26,8 @@ Top level:
                     rc                   [one interconnect RC corner] every matrix corner takes
                     worst                the generated record of the matrix's worst corners, a path
                                          under spec/ (e.g. worst/lna.yaml; written by the block's
-                                         long form, committed)
+                                         long form, committed); a spec that names one loads only
+                                         with it: a missing or garbled record is one clear error
                 Matrix corners are named by pvt_name(); a row may name any of them, and those
                 and the recorded worst ones join `corners`
                 (so rows with `corners: all` are checked there, and the short form runs them);
@@ -34,6 +35,7 @@ Top level:
 """
 from __future__ import annotations
 
+import math
 from pathlib import Path
 
 from ixla import ROOT, SPEC
@@ -135,13 +137,24 @@ def validate(spec, path) -> dict:
     return spec
 
 
-def load(block: str = "lna", path: Path | None = None) -> dict:
+def read_yaml_file(path: Path):
+    """read_yaml, and a file that is not UTF-8 text one line naming it too."""
+    try:
+        return read_yaml(path)
+    except UnicodeDecodeError as e:
+        raise UsageError(f"{path}: not UTF-8 text ({e.reason} at byte {e.start})") from None
+
+
+def load(block: str = "lna", path: Path | None = None, record: bool = True) -> dict:
+    """The spec table of `block` (or the file `path`), checked.  With `pvt: worst:` the recorded
+    worst corners join `corners`; record=False leaves them out: only for the long form that runs
+    the whole matrix and writes that record (it must run where the record is missing)."""
     if path is None and block not in blocks():
         raise UsageError(f"no block {block!r} (blocks with a spec under spec/: {', '.join(blocks()) or 'none'})")
     path = Path(path or SPEC / f"{block}.yaml")
     if not path.is_file():
         raise UsageError(f"spec {path}: no such file (blocks with a spec: {', '.join(blocks()) or 'none'})")
-    spec = validate(read_yaml(path), path)
+    spec = validate(read_yaml_file(path), path)
     spec["_path"] = str(path)
     spec["_worst"] = {}
     spec["_named_corners"] = list(spec["corners"])      # as written (before matrix corners join)
@@ -151,7 +164,8 @@ def load(block: str = "lna", path: Path | None = None) -> dict:
             for c in ([] if r["corners"] == "all" else r["corners"]):
                 if c not in spec["corners"] and c in matrix:
                     spec["corners"][c] = matrix[c]
-        _add_worst(spec, path)
+        if record:
+            _add_worst(spec, path)
     spec["_corner_names"] = list(spec["corners"])
     return spec
 
@@ -190,27 +204,57 @@ def worst_path(spec: dict) -> Path | None:
     return SPEC / w if w else None
 
 
+def _brief(v) -> str:
+    """A value as an error line shows it: its repr, cut to 60 characters."""
+    r = repr(v)
+    return r if len(r) <= 60 else r[:57] + "..."
+
+
+WORST_KEYS = {"corner", "value"}            # each recorded worst: its matrix corner and the figure there
+WORST_OPTIONAL = {"margin"}
+
+
 def _add_worst(spec: dict, path) -> None:
-    """Read the recorded worst corners (spec/<pvt.worst>): {rows: {row: {view: {corner, value}}}};
-    each corner must be a point of the matrix; add them to `corners` (names not yet defined)."""
+    """Read the recorded worst corners (spec/<pvt.worst>): {rows: {row: {view: {corner, value[,
+    margin]}}}}; each corner must be a point of the matrix, each value a finite number; add the
+    corners to `corners` (names not yet defined).  A record the spec names and that is missing,
+    unreadable or not of this form is one clear error (never a spec without its worst corners)."""
     wp = worst_path(spec)
-    if wp is None or not wp.is_file():
+    if wp is None:
         return
-    data = read_yaml(wp)
+    fix = "regenerate it: the block's long form"
+    if not wp.is_file():
+        raise UsageError(f"{wp}: no such file: spec {path} names it as its PVT matrix's recorded worst corners "
+                         f"(pvt.worst; {fix})")
+    data = read_yaml_file(wp)
     matrix = pvt_matrix(spec)
     ids = {r["id"] for r in spec["rows"]}
-    rows = (data or {}).get("rows") if isinstance(data, dict) else None
-    if not isinstance(rows, dict):
-        raise UsageError(f"{wp}: rows: must map row ids to {{view: {{corner, value}}}} (regenerate it: the block's long form)")
+    if not isinstance(data, dict) or set(data) != {"rows"}:
+        got = sorted(data) if isinstance(data, dict) else type(data).__name__
+        raise UsageError(f"{wp}: must hold the one key rows, got {got} ({fix})")
+    rows = data["rows"]
+    if not isinstance(rows, dict) or not rows:
+        raise UsageError(f"{wp}: rows: must map row ids to {{view: {{corner, value}}}}, got {_brief(rows)} ({fix})")
     for rid, per_view in rows.items():
         if rid not in ids:
             raise UsageError(f"{wp}: rows.{rid}: no such row in spec {path}")
-        if not isinstance(per_view, dict):
-            raise UsageError(f"{wp}: rows.{rid}: must map views to {{corner, value}}")
+        if not isinstance(per_view, dict) or not per_view:
+            raise UsageError(f"{wp}: rows.{rid}: must map views to {{corner, value}}, got {_brief(per_view)}")
         for view, w in per_view.items():
-            cn = w.get("corner") if isinstance(w, dict) else None
-            if cn not in matrix:
-                raise UsageError(f"{wp}: rows.{rid}.{view}.corner: {cn!r} is not a corner of spec {path}'s pvt matrix")
+            where = f"{wp}: rows.{rid}.{view}"
+            if view not in spec["views"]:
+                raise UsageError(f"{where}: no such view in spec {path} ({', '.join(spec['views'])})")
+            if not isinstance(w, dict):
+                raise UsageError(f"{where}: must be {{corner, value}}, got {_brief(w)}")
+            cn = w.get("corner")
+            if not isinstance(cn, str) or cn not in matrix:
+                raise UsageError(f"{where}.corner: {cn!r} is not a corner of spec {path}'s pvt matrix")
+            if not WORST_KEYS <= set(w) or set(w) - WORST_KEYS - WORST_OPTIONAL:
+                raise UsageError(f"{where}: needs the keys corner, value (and may hold margin), got {sorted(w)}")
+            for k in ("value", "margin"):
+                v = w.get(k, 0.0)
+                if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                    raise UsageError(f"{where}.{k}: must be a finite number, got {v!r}")
             spec["corners"].setdefault(cn, matrix[cn])
     spec["_worst"] = rows
 

@@ -25,12 +25,24 @@ def load_results(spec: dict, results_dir: Path) -> dict:
         if p.is_file():
             try:
                 d = json.loads(p.read_text())
-            except (OSError, json.JSONDecodeError) as e:
+            except (OSError, ValueError) as e:          # ValueError: bad JSON or not UTF-8 text
                 raise UsageError(f"results {p}: unreadable ({e}); rerun the bench that writes it") from None
             if not isinstance(d, dict) or not isinstance(d.get("corners"), dict):
                 raise UsageError(f"results {p}: no 'corners' mapping")
+            bad = next((c for c, f in d["corners"].items() if not isinstance(f, dict)), None)
+            if bad is not None:
+                raise UsageError(f"results {p}: corners.{bad}: must map figures to values, got "
+                                 f"{type(d['corners'][bad]).__name__}; rerun the bench that writes it")
             out[view] = d["corners"]
     return out
+
+
+def figure(results: dict, view: str, corner: str, measure: str):
+    """The figure `measure` of results[view][corner], or None where any level is absent or not
+    a mapping (evaluate judges None a FAIL)."""
+    per_view = results.get(view) if isinstance(results, dict) else None
+    per_corner = per_view.get(corner) if isinstance(per_view, dict) else None
+    return per_corner.get(measure) if isinstance(per_corner, dict) else None
 
 
 def expected(spec: dict) -> int:
@@ -39,11 +51,13 @@ def expected(spec: dict) -> int:
 
 
 def evaluate(spec: dict, results: dict) -> list[dict]:
+    """One check per (row, view, corner) the spec names; a figure that is missing, not a number
+    or not finite is a FAIL with value None (never a pass, never skipped)."""
     rows = []
     for r in spec["rows"]:
         for view in spec_mod.row_views(spec, r):
             for corner in spec_mod.row_corners(spec, r):
-                v = results.get(view, {}).get(corner, {}).get(r["measure"])
+                v = figure(results, view, corner, r["measure"])
                 ok = isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
                 if ok:
                     v = v * r.get("scale", 1.0)

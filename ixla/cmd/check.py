@@ -16,13 +16,14 @@ def add_arguments(p):
     p.add_argument("--unmet", type=Path, default=None, help="the unmet list (default spec/unmet.yaml)")
     p.add_argument("--json", action="store_true")
     p.add_argument("--datasheets", type=Path, default=None,
-                   help="also fail when a committed datasheet differs from the fresh one in this folder "
-                        "(make datasheet writes build/docs/)")
+                   help="also fail when a committed datasheet or one of its plots differs from the fresh "
+                        "one in this folder (make datasheet writes build/docs/)")
 
 
 def run(args):
-    """Exit 0 when every FAIL stands in the unmet list and every listed entry still fails (and,
-    with --datasheets, every committed datasheet is the one the fresh results give)."""
+    """Exit 0 when every FAIL stands in the unmet list, every listed entry still fails and its
+    listed value is the measured figure (ixla.check.unmet.VALUE_REL) (and, with --datasheets,
+    every committed datasheet and plot is the one the fresh results give)."""
     if args.spec:                          # a spec file names its own block
         spec = spec_mod.load(path=args.spec)
         blocks = [spec["block"]]
@@ -33,13 +34,14 @@ def run(args):
     for b in blocks:
         rows += run_check(b, args.results, args.spec)
     new, stale = unmet.compare(rows, entries, blocks)
+    wrong, _ = unmet.differ(rows, entries, blocks)     # the checks are the spec's: an entry outside them is in `stale`
     stale_ds = []
     if args.datasheets is not None:
         from ixla.check import datasheet
         stale_ds = [w for w in (datasheet.stale(b, args.datasheets) for b in blocks) if w]
     if args.json:
         print(json.dumps({"checks": rows, "not_listed": sorted(new), "listed_but_pass": sorted(stale),
-                          "stale_datasheets": stale_ds}, indent=1))
+                          "listed_value_differs": wrong, "stale_datasheets": stale_ds}, indent=1))
     else:
         listed = unmet.keys(entries)
         for b in blocks:
@@ -49,7 +51,9 @@ def run(args):
             print("FAIL not in the unmet list: " + " ".join(k))
         for k in sorted(stale):
             print("unmet entry that no longer fails (remove it): " + " ".join(k))
+        for w in wrong:
+            print("unmet entry with a stale value: " + w)
         for w in stale_ds:
             print("stale datasheet: " + w)
         print(unmet.describe([e for e in entries if e["block"] in blocks], unmet.load_unbuilt(args.unmet)))
-    return 1 if new or stale or stale_ds else 0
+    return 1 if new or stale or wrong or stale_ds else 0

@@ -33,14 +33,105 @@ class DrcResult:
             f" ({rules})" if rules else "")
 
 
+_WORD = re.compile(r"[A-Za-z0-9_$]+")     # a category name KLayout writes without quotes
+
+
+def _category_path(text: str) -> tuple[str, ...] | None:
+    """The names of a category path as KLayout writes it in an item (`M1.a` quoted: `'M1.a'`;
+    nested: `Metal1.'M1.a'`): words or quoted names (backslash escapes) joined by dots; None when
+    the text is no such path."""
+    names, i, n = [], 0, len(text)
+    while True:
+        if i < n and text[i] == "'":
+            name, i = [], i + 1
+            while i < n and text[i] != "'":
+                if text[i] == "\\" and i + 1 < n:
+                    i += 1
+                    name.append({"t": "\t", "n": "\n", "r": "\r"}.get(text[i], text[i]))
+                else:
+                    name.append(text[i])
+                i += 1
+            if i >= n:
+                return None
+            names.append("".join(name))
+            i += 1
+        else:
+            m = _WORD.match(text, i)
+            if m is None:
+                return None
+            names.append(m.group(0))
+            i = m.end()
+        if i == n:
+            return tuple(names)
+        if text[i] != ".":
+            return None
+        i += 1
+
+
+def _declared(categories: ET.Element, parent: tuple = ()) -> set[tuple[str, ...]]:
+    """The category paths a report database declares (nested <category> in <categories>)."""
+    out = set()
+    for c in categories.findall("category"):
+        path = parent + ((c.findtext("name") or "").strip(),)
+        out.add(path)
+        sub = c.find("categories")
+        if sub is not None:
+            out |= _declared(sub, path)
+    return out
+
+
 def parse_lyrdb(path: Path) -> Counter:
-    """Violations per rule name in a KLayout report database."""
-    root = ET.parse(path).getroot()
+    """Violations per rule in a KLayout report database: one per item, keyed by its category
+    ('M1.a'; a nested category by its path, 'Metal1/M1.a', each item counted once, under its own
+    category).  An empty <items> section is no violation (the kit's deck writes that for a
+    clean run); a missing or unreadable file, a database without its <categories> or <items>
+    section, an item without a category or of a category the database does not declare is a
+    KitError (one line)."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"DRC result database missing: {path}")
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        raise KitError(f"DRC result database {path} is not readable XML ({e}): truncated or damaged") from None
+    if root.tag != "report-database":
+        raise KitError(f"DRC result database {path}: root element <{root.tag}>, not <report-database>")
+    cats, items = root.find("categories"), root.find("items")
+    if cats is None or items is None:
+        raise KitError(f"DRC result database {path} has no <{'categories' if cats is None else 'items'}> section")
+    declared = _declared(cats)
+    if not declared:
+        raise KitError(f"DRC result database {path} declares no rule (no category)")
     counts: Counter = Counter()
-    items = root.find("items")
-    for it in (items if items is not None else []):
-        cat = (it.findtext("category") or "?").strip().strip("'")
-        counts[cat] += 1
+    for k, it in enumerate(items, 1):
+        text = (it.findtext("category") or "").strip() if it.tag == "item" else None
+        if not text:
+            raise KitError(f"DRC result database {path}: item {k} " +
+                           ("has no category" if it.tag == "item" else f"is <{it.tag}>, not <item>"))
+        cat = _category_path(text)
+        if cat is None or cat not in declared:
+            raise KitError(f"DRC result database {path}: item {k} is of category {text}, "
+                           f"{'not a category path' if cat is None else 'which the database does not declare'}")
+        counts["/".join(cat)] += 1
+    return counts
+
+
+def read_results(dbs) -> Counter:
+    """Violations per rule over several result databases (the files of one run, or a run
+    folder's *.lyrdb): the counts of a rule in every file summed.  No file is a KitError."""
+    if isinstance(dbs, (str, Path)):
+        where = Path(dbs)
+        if not where.is_dir():
+            raise KitError(f"DRC run folder missing: {where}")
+        dbs = sorted(where.glob("*.lyrdb"))
+        if not dbs:
+            raise KitError(f"no DRC result database (*.lyrdb) in {where}")
+    dbs = [Path(f) for f in dbs]
+    if not dbs:
+        raise KitError("no DRC result database given")
+    counts: Counter = Counter()
+    for f in dbs:
+        counts.update(parse_lyrdb(f))
     return counts
 
 
@@ -116,16 +207,20 @@ def _run_once(gds, topcell, run_dir, density, extra, timeout) -> DrcResult:
         raise
     p = subprocess.CompletedProcess(cmd, proc.returncode, out, err)
     (run_dir / "run_drc.stdout").write_text(p.stdout + p.stderr)
-    if p.returncode != 0 and _CRASHED.search(p.stdout + p.stderr):
+    # the runner (parallel mode) logs a deck run that failed, or a result database it could not
+    # merge, and goes on with the others: their rules would be missing from the count
+    lost = next((l.strip() for l in (p.stdout + p.stderr).splitlines()
+                 if "generated an exception" in l or "Error parsing '" in l), None)
+    if (p.returncode != 0 or lost) and _CRASHED.search(p.stdout + p.stderr):
         raise _Crash()
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         last = next((l for l in reversed((p.stdout + p.stderr).splitlines()) if l.strip()), "")
         raise KitError(f"run_drc.py wrote no result database (exit {p.returncode}: {last.strip()[:160]}); "
                        f"see {run_dir}/run_drc.stdout")
-    counts: Counter = Counter()
-    for f in dbs:
-        counts.update(parse_lyrdb(f))
+    if lost:
+        raise KitError(f"run_drc.py lost a part of the deck's results ({lost[-160:]}); see {run_dir}/run_drc.stdout")
+    counts = read_results(dbs)
     n = sum(counts.values())
     # the runner exits non-zero on violations; a clean database with a failing exit is a tool error
     if n == 0 and p.returncode != 0:

@@ -141,28 +141,87 @@ def _field(log: str, name: str) -> str | None:
     return m.group(1) if m else None
 
 
+# the runner's Outcome line of a comparison (run_lvs.py, evaluate_run_outcome), and the deck's own
+# verdict in its log, from which the runner derives it
+OUTCOME_PASS = "Comparison mode: PASS (netlists match)."
+OUTCOME_FAIL = "Comparison mode: FAIL (netlists do not match)."
+DECK_MATCH = "Congratulations! Netlists match."
+DECK_MISMATCH = "Netlists don't match"
+
+
 def parse_log(log: str) -> tuple[bool, str, str, int, int]:
-    status = _field(log, "Status") or "?"
-    outcome = _field(log, "Outcome") or "no outcome line"
-    errors = int(_field(log, "Errors") or -1)
-    warnings = int(_field(log, "Warnings") or -1)
-    mismatch = "Netlists don't match" in log or "do not match" in outcome
-    passed = (status == "PASS" and "netlists match" in outcome and errors == 0 and not mismatch)
-    return passed, status, outcome, errors, warnings
+    """(passed, status, outcome, errors, warnings) of the runner's log.  Passed only when the
+    summary's Status is PASS, its Outcome the comparison's pass line (an Outcome line that is
+    neither that nor the mismatch line fails), Errors 0, and no line of the deck's own says
+    otherwise (its mismatch line, or both).  A missing or garbled summary line fails; the
+    outcome then carries the reason (errors, warnings -1 when not read)."""
+    why = []
+    status = _field(log, "Status")
+    if status not in ("PASS", "FAIL"):
+        why.append("no Status line" if status is None else f"Status line not understood ({status!r})")
+    outcome = _field(log, "Outcome")
+    if outcome is None:
+        why.append("no Outcome line (log cut short?)")
+    elif outcome not in (OUTCOME_PASS, OUTCOME_FAIL):
+        why.append("Outcome line not understood")
+    nums = {}
+    for k in ("Errors", "Warnings"):
+        v = _field(log, k)
+        nums[k] = int(v) if v is not None and v.isdigit() else -1
+        if nums[k] < 0:
+            why.append(f"no {k} line" if v is None else f"{k} line not a count ({v!r})")
+    match, mismatch = DECK_MATCH in log, DECK_MISMATCH in log
+    if match and mismatch:
+        why.append("the deck's log says both that the netlists match and that they do not")
+    elif outcome in (OUTCOME_PASS, OUTCOME_FAIL) and (match or mismatch) and match != (outcome == OUTCOME_PASS):
+        why.append(f"the deck's log says the netlists {'match' if match else 'do not match'}, "
+                   f"the Outcome line the opposite")
+    if status in ("PASS", "FAIL") and outcome in (OUTCOME_PASS, OUTCOME_FAIL) and \
+            (status == "PASS") != (outcome == OUTCOME_PASS):
+        why.append("Status and Outcome lines disagree")
+    passed = not why and status == "PASS" and outcome == OUTCOME_PASS and nums["Errors"] == 0
+    text = (outcome or "no outcome line") + ("".join(f"; {w}" for w in why))
+    return passed, status or "?", text, nums["Errors"], nums["Warnings"]
+
+
+def read_interface(path: Path) -> dict:
+    """The interface verdict a run folder keeps (interface.json), checked to follow from the
+    port lists it records (interface() gives the same verdict); KitError (one line) when it is
+    unreadable, incomplete or does not."""
+    try:
+        v = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
+        raise KitError(f"interface verdict {path} is not readable JSON ({str(e).splitlines()[0]})") from None
+    keys = ("declared", "subckt", "layout", "ok", "problems")
+    if not isinstance(v, dict) or any(k not in v for k in keys):
+        raise KitError(f"interface verdict {path} lacks {', '.join(k for k in keys if not isinstance(v, dict) or k not in v)}")
+    lists = [v["declared"]] + [v[k] for k in ("subckt", "layout") if v[k] is not None]
+    if not all(isinstance(x, list) and all(isinstance(n, str) for n in x) for x in lists) \
+            or not isinstance(v["ok"], bool) or not isinstance(v["problems"], list):
+        raise KitError(f"interface verdict {path}: a port list, ok or problems of the wrong type")
+    again = interface(v["declared"], v["subckt"], set(v["layout"]) if v["layout"] is not None else None)
+    if (again["ok"], again["problems"]) != (v["ok"], v["problems"]):
+        raise KitError(f"interface verdict {path} does not follow from its port lists "
+                       f"(recorded ok={v['ok']}, the lists give ok={again['ok']})")
+    return v
 
 
 def read_run(run_dir: str | Path) -> tuple[bool, str, int, dict]:
     """(passed, outcome, errors, interface) of a finished run folder: the deck's log and the
-    interface verdict; a folder without either is a failure."""
+    interface verdict; a folder without either, or with either unreadable, is a failure whose
+    outcome says why (one line)."""
     run_dir = Path(run_dir)
     log, itf = run_dir / "run_lvs.stdout", run_dir / "interface.json"
     if not log.is_file():
-        return False, f"no LVS log in {run_dir}", -1, {}
-    passed, _, outcome, errors, _ = parse_log(log.read_text())
+        return False, f"no LVS log in {run_dir} ({log.name})", -1, {}
+    passed, _, outcome, errors, _ = parse_log(log.read_text(errors="replace"))
     if not itf.is_file():
         return False, outcome + "; no interface verdict in the run folder", errors, {}
-    ports = json.loads(itf.read_text())
-    return passed and bool(ports.get("ok")), outcome, errors, ports
+    try:
+        ports = read_interface(itf)
+    except KitError as e:
+        return False, f"{outcome}; {e}", errors, {}
+    return passed and ports["ok"], outcome, errors, ports
 
 
 def extracted_netlist(run_dir: str | Path) -> Path:

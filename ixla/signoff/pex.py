@@ -90,7 +90,7 @@ def stitch(raw_text: str, top: str, ports: list[str], substrate: str = "0") -> s
     """Rewrite kpex's subckt as `.subckt top <ports>`: schematic port order, kpex's substrate
     node tied to `substrate` (a schematic port, or '0'), every other node made ngspice-safe."""
     text = re.sub(r"\n\+", " ", raw_text)
-    header, body = None, []
+    header, body, ended = None, [], False
     for line in text.splitlines():
         w = line.split()
         if not w or line.startswith("*"):
@@ -98,11 +98,16 @@ def stitch(raw_text: str, top: str, ports: list[str], substrate: str = "0") -> s
         if w[0].lower() == ".subckt":
             header = w
         elif w[0].lower() == ".ends":
+            ended = True
             break
         elif header is not None:
             body.append(w)
-    if header is None or header[1] != top:
-        raise PexError(f"kpex netlist has no .SUBCKT {top}")
+    if header is None or len(header) < 2 or header[1] != top:
+        raise PexError(f"kpex netlist has no .SUBCKT {top}" + ("" if raw_text.strip() else " (empty netlist)"))
+    if not ended:
+        raise PexError(f"kpex netlist: .SUBCKT {top} without .ENDS (netlist cut short?)")
+    if not body:
+        raise PexError(f"kpex netlist: .SUBCKT {top} has no element")
     kports = header[2:]
     missing = [p for p in ports if p not in kports]
     if missing:
@@ -128,12 +133,13 @@ def stitch(raw_text: str, top: str, ports: list[str], substrate: str = "0") -> s
     counts = {"X": 0, "R": 0, "C": 0}
     for w in body:
         kind = w[0][0].upper()
-        if kind == "X":
+        if kind == "X" and len([t for t in w[1:] if "=" not in t]) >= 2:
             nodes = [t for t in w[1:] if "=" not in t]
             model, nodes = nodes[-1], nodes[:-1]
             params = [t for t in w[1:] if "=" in t]
             out.append(" ".join([_node(w[0])] + [node(n) for n in nodes] + [model] + params))
-        elif kind in "RC":
+        elif kind in "RC" and len(w) >= 4:
+            spice_value(w[3])                  # a value that does not parse: PexError
             out.append(" ".join([_node(w[0]), node(w[1]), node(w[2])] + w[3:]))
         else:
             raise PexError(f"kpex netlist line not understood: {' '.join(w)}")
@@ -250,33 +256,69 @@ _SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg":
 
 def spice_value(s: str) -> float:
     m = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkgta])?[a-zA-Z]*", s.strip().lower())
-    if not m:
-        raise PexError(f"not a SPICE value: {s}")
-    return float(m.group(1)) * _SI.get(m.group(2) or "", 1.0)
+    try:
+        return float(m.group(1)) * _SI.get(m.group(2) or "", 1.0)
+    except (AttributeError, ValueError):
+        raise PexError(f"not a SPICE value: {s}") from None
+
+
+_COUNTS = re.compile(r"^\*\s*(\d+) devices, (\d+) resistors, (\d+) capacitors")
 
 
 def read(path: str | Path) -> Netlist:
-    """Parse a netlist written by extract()."""
-    text = re.sub(r"\n\+", " ", Path(path).read_text())
-    nl = None
-    for line in text.splitlines():
+    """Parse a netlist written by extract() (or reduced by ixla.signoff.reduce): its one
+    `.subckt` up to `.ends`, X, R and C lines.  PexError (one line) on a missing or empty file,
+    no `.subckt` or no `.ends` (a netlist cut short), a line that is no such element or whose
+    value does not parse, an empty subckt, or counts that differ from the netlist's own
+    `* N devices, N resistors, N capacitors` line."""
+    path = Path(path)
+    if not path.is_file():
+        raise PexError(f"post-layout netlist missing: {path}")
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    nl, ended, stated = None, False, None
+    for k, line in enumerate(text.splitlines(), 1):
         w = line.split()
         if not w or w[0].startswith("*"):
+            m = _COUNTS.match(line.strip())
+            if m and stated is None:
+                stated = tuple(int(x) for x in m.groups())
             continue
-        if w[0].lower() == ".subckt":
+        head = w[0].lower()
+        if head == ".subckt":
+            if nl is not None:
+                raise PexError(f"{path}:{k}: a second .subckt (one post-layout subckt per file)")
+            if len(w) < 2:
+                raise PexError(f"{path}:{k}: .subckt without a name")
             nl = Netlist(ports=w[2:])
-        elif w[0].lower() == ".ends" or nl is None:
             continue
-        elif w[0][0] in "Xx":
-            nodes = [t for t in w[1:] if "=" not in t]
-            params = dict(t.split("=", 1) for t in w[1:] if "=" in t)
-            nl.devices.append((w[0], nodes[:-1], nodes[-1], params))
-        elif w[0][0] in "Rr":
-            nl.resistors.append((w[1], w[2], spice_value(w[3])))
-        elif w[0][0] in "Cc":
-            nl.capacitors.append((w[1], w[2], spice_value(w[3])))
+        if nl is None or ended:
+            raise PexError(f"{path}:{k}: line {'after .ends' if ended else 'before .subckt'}: {line.strip()[:80]}")
+        if head == ".ends":
+            ended = True
+            continue
+        try:
+            if head[0] == "x":
+                nodes = [t for t in w[1:] if "=" not in t]
+                if len(nodes) < 2:
+                    raise ValueError("a device needs nodes and a model")
+                params = dict(t.split("=", 1) for t in w[1:] if "=" in t)
+                nl.devices.append((w[0], nodes[:-1], nodes[-1], params))
+            elif head[0] in "rc" and len(w) >= 4 and "=" not in w[3]:
+                (nl.resistors if head[0] == "r" else nl.capacitors).append((w[1], w[2], spice_value(w[3])))
+            else:
+                raise ValueError("not an X, R or C element")
+        except (ValueError, PexError) as e:
+            raise PexError(f"{path}:{k}: {e}: {line.strip()[:80]}") from None
     if nl is None:
-        raise PexError(f"{path}: no .subckt")
+        raise PexError(f"{path}: no .subckt" + (" (empty file)" if not text.strip() else ""))
+    if not ended:
+        raise PexError(f"{path}: .subckt without .ends (netlist cut short?)")
+    got = (len(nl.devices), len(nl.resistors), len(nl.capacitors))
+    if not any(got):
+        raise PexError(f"{path}: the subckt has no element")
+    if stated is not None and stated != got:
+        raise PexError(f"{path}: {got[0]} devices, {got[1]} R, {got[2]} C read; its own line states "
+                       f"{stated[0]}, {stated[1]}, {stated[2]} (lines lost?)")
     return nl
 
 

@@ -64,8 +64,12 @@ class RCNet:
 
 def parse(path: str | Path, cell: str | None = None) -> RCNet:
     """Read a SPICE file; split subckt `cell` (default: the only/first one) into R, C and the rest.
-    An R or C line with anything beyond two nodes and a plain value is kept verbatim."""
-    raw = Path(path).read_text().splitlines()
+    An R or C line with anything beyond two nodes and a plain value is kept verbatim.  A missing
+    file, no .SUBCKT or no .ends (a netlist cut short), an R or C line without two nodes and a
+    value or whose value does not parse, and a line that is no element is a ValueError (one line)."""
+    if not Path(path).is_file():
+        raise ValueError(f"netlist_in: {path} missing")
+    raw = Path(path).read_text(errors="replace").splitlines()
     lines: list[str] = []
     for line in raw:                                   # join '+' continuation lines
         if line.startswith("+") and lines:
@@ -79,7 +83,8 @@ def parse(path: str | Path, cell: str | None = None) -> RCNet:
             start = i
             break
     if start is None:
-        raise ValueError(f"netlist_in: {path} has no .SUBCKT{' ' + cell if cell else ''}")
+        raise ValueError(f"netlist_in: {path} has no .SUBCKT{' ' + cell if cell else ''}"
+                         + (" (empty file)" if not any(l.strip() for l in lines) else ""))
     hw = lines[start].split()
     net = RCNet(before=lines[:start], header=lines[start], ports=[p for p in hw[2:] if "=" not in p],
                 other=[], pinned=set())
@@ -94,6 +99,10 @@ def parse(path: str | Path, cell: str | None = None) -> RCNet:
             net.after = lines[j:]
             break
         kind = w[0][0].upper()
+        if not (kind.isalpha() or kind == "."):
+            raise ValueError(f"netlist_in: {path}: line not understood: {line.strip()[:80]}")
+        if kind in "RC" and (len(w) < 4 or len(w) == 4 and spice_value(w[3]) is None):
+            raise ValueError(f"netlist_in: {path}: {w[0]} is not <name> <node> <node> <value>: {line.strip()[:80]}")
         if kind in "RC" and len(w) == 4:
             v = spice_value(w[3])
             if v is not None:

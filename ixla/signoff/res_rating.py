@@ -23,6 +23,7 @@ gives each kit resistor instance's model and drawn w, l.
 from __future__ import annotations
 
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -57,6 +58,9 @@ def resistors(netlist_text: str) -> dict[str, dict]:
         if not names or names[-1].lower() not in KINDS:
             continue
         prm = {k.lower(): v for k, v in (t.split("=", 1) for t in w[1:] if "=" in t)}
+        lost = [k for k in ("w", "l") if k not in prm]
+        if lost:
+            raise ValueError(f"kit resistor {w[0]} has no {' or '.join(lost)}= in the netlist")
         out[w[0].lower()] = {"model": names[-1].lower(), "w_um": _value(prm["w"]) * 1e6,
                              "l_um": _value(prm["l"]) * 1e6, "sw_et": int(float(prm.get("sw_et", "0")))}
     return out
@@ -77,7 +81,8 @@ def with_self_heating(netlist_text: str) -> str:
 def parse_show(text: str) -> dict[str, dict]:
     """{device name: {parameter: value}} of an ngspice `show ... > file` listing (blocks of
     columns: a `device` line, a `model` line, one line per parameter; '?' where a device has
-    no such value)."""
+    no such value).  A value that is no number is kept as its text (figures() refuses it
+    for a resistor)."""
     out: dict[str, dict] = {}
     cols: list[str] = []
     for line in text.splitlines():
@@ -96,8 +101,12 @@ def parse_show(text: str) -> dict[str, dict]:
                     try:
                         out[c][w[0]] = float(v)
                     except ValueError:
-                        pass
+                        out[c][w[0]] = v
     return out
+
+
+# the operating-point values of each resistor the bench's `show` lists, every one needed
+OP_VALUES = ("ibody", "dt_et", "power")
 
 
 def figures(show_text: str, netlist_text: str, prefix: str = "xdut.") -> dict:
@@ -113,14 +122,20 @@ def figures(show_text: str, netlist_text: str, prefix: str = "xdut.") -> dict:
             cut = [k for k in dev if len(k) >= 20 and full.startswith(k)]
             d = dev[cut[0]] if len(cut) == 1 else None
         if d is None or "ibody" not in d:
-            raise ValueError(f"no operating point of resistor {inst} (n.{prefix}{inst}.nr1) in the bench's listing")
+            raise ValueError(f"no operating point of resistor {inst} (n.{prefix}{inst}.nr1) in the bench's listing"
+                             + ("" if dev else " (the listing holds no device)"))
+        for k in OP_VALUES:
+            v = d.get(k)
+            if not isinstance(v, float) or not math.isfinite(v):
+                raise ValueError(f"resistor {inst} (n.{prefix}{inst}.nr1): " +
+                                 (f"no {k} in the bench's listing" if v is None else f"{k} {v!r} is not a finite number"))
         i = abs(d["ibody"])
         j = i * 1e3 / r["w_um"]
         rating = RATING_MA_PER_UM[r["model"]]
         per[inst.upper()] = {
             "model": r["model"], "w_um": round(r["w_um"], 4), "l_um": round(r["l_um"], 4), "sw_et": r["sw_et"],
             "i_ma": i * 1e3, "j_ma_per_um": j, "rating_ma_per_um": rating, "j_ratio": j / rating,
-            "dt_k": float(d.get("dt_et", 0.0)), "power_mw": float(d.get("power", 0.0)) * 1e3}
+            "dt_k": d["dt_et"], "power_mw": d["power"] * 1e3}
     if not per:
         raise ValueError("the netlist has no kit poly resistor")
     jw = max(per, key=lambda k: per[k]["j_ratio"])

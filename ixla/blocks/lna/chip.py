@@ -72,12 +72,16 @@ def design_path(block: str) -> Path:
     return DESIGN if block == "lna" else DESIGNS / f"{block}.yaml"
 
 
-def load(block: str = "lna", spec_path: Path | None = None, design: Path | dict | None = None) -> Chip:
+def load(block: str = "lna", spec_path: Path | None = None, design: Path | dict | None = None,
+         record: bool = True) -> Chip:
     """The chip named `block` (its spec under spec/ unless `spec_path`); its design from
-    `design` (a path or an already validated dict) or its design file."""
+    `design` (a path or an already validated dict) or its design file.  record=False: the spec
+    without its PVT matrix's recorded worst corners (ixla.check.spec.load), only for the long
+    form that runs the matrix and writes that record."""
     from ixla.check import spec as spec_mod
     from ixla.blocks.lna.benches import design as load_design
-    sp = spec_mod.load(block, spec_path) if spec_path is None else spec_mod.load(path=spec_path)
+    sp = spec_mod.load(block, spec_path, record=record) if spec_path is None else \
+        spec_mod.load(path=spec_path, record=record)
     block = sp["block"]
     if isinstance(design, dict):
         return Chip(block, sp, design, design_path(block))

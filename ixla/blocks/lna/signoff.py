@@ -87,16 +87,11 @@ def layout_summary(gds: Path, top: str, drc_dir: Path, lvs_dir: Path, n: int | N
     """Area and bounding box of `top`, the DRC violation count (result database of a run of the
     kit's full deck without density) and the LVS outcome (the runner's log and the interface
     verdict, ixla.signoff.lvs.read_run), as the checker reads them."""
-    from ixla.signoff.drc import parse_lyrdb
+    from ixla.signoff.drc import read_results
     from ixla.signoff.lvs import ports_line, read_run
 
     w, h = bbox_um(gds, top)
-    dbs = sorted(Path(drc_dir).glob("*.lyrdb"))
-    if not dbs:
-        raise FileNotFoundError(f"no DRC result database in {drc_dir}")
-    by_rule = {}
-    for f in dbs:
-        by_rule.update(parse_lyrdb(f))
+    by_rule = dict(read_results(Path(drc_dir)))      # every *.lyrdb of the run, a rule's counts summed
     passed, outcome, errors, ports = read_run(lvs_dir)
     return {"corners": {"layout": {"area": w * h * 1e-6}}, "bbox_um": [round(w, 3), round(h, 3)],
             "n": n or params().n, "cell": top,
