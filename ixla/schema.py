@@ -32,6 +32,8 @@ def read_yaml(path: Path):
         text = Path(path).read_text()
     except OSError as e:
         raise UsageError(f"{path}: cannot read: {e.strerror}") from None
+    except UnicodeDecodeError as e:
+        raise UsageError(f"{path}: not UTF-8 text ({e.reason} at byte {e.start})") from None
     try:
         return yaml.safe_load(text)
     except yaml.YAMLError as e:

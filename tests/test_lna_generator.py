@@ -147,6 +147,8 @@ def _chip_meets(chip: str, res: dict) -> None:
     assert len(rows) == table.expected(spec)
     new, stale = unmet.compare(rows, unmet.load(), [chip])
     assert not new and not stale, (sorted(new)[:5], sorted(stale)[:5])
+    wrong, _ = unmet.differ(rows, unmet.load(), [chip])
+    assert not wrong, wrong[:5]
     pex, sch = res["extracted"], res["schematic"]
     lim = {r["id"]: r["limit"] for r in spec["rows"]}
     assert 0.3 < pex["typ"]["nf_max_db"] < lim["nf_all"] and sch["typ"]["mc"]["runs"] >= 20

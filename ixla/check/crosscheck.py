@@ -151,10 +151,10 @@ def load_table(path=None) -> dict:
     import re
 
     from ixla import SPEC
-    from ixla.check.spec import read_yaml_file
+    from ixla.schema import read_yaml
     from ixla.errors import UsageError
     p = path or SPEC / "crosschecks.yaml"
-    d = read_yaml_file(p)          # a missing or unreadable file, a YAML error: one line naming it
+    d = read_yaml(p)          # a missing or unreadable file, a YAML error: one line naming it
     if not isinstance(d, dict) or not isinstance(d.get("checks"), dict) or not isinstance(d.get("sections"), dict) \
             or not d["checks"]:
         raise UsageError(f"{p}: needs the maps `checks` (not empty) and `sections`")

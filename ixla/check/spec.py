@@ -137,14 +137,6 @@ def validate(spec, path) -> dict:
     return spec
 
 
-def read_yaml_file(path: Path):
-    """read_yaml, and a file that is not UTF-8 text one line naming it too."""
-    try:
-        return read_yaml(path)
-    except UnicodeDecodeError as e:
-        raise UsageError(f"{path}: not UTF-8 text ({e.reason} at byte {e.start})") from None
-
-
 def load(block: str = "lna", path: Path | None = None, record: bool = True) -> dict:
     """The spec table of `block` (or the file `path`), checked.  With `pvt: worst:` the recorded
     worst corners join `corners`; record=False leaves them out: only for the long form that runs
@@ -154,7 +146,7 @@ def load(block: str = "lna", path: Path | None = None, record: bool = True) -> d
     path = Path(path or SPEC / f"{block}.yaml")
     if not path.is_file():
         raise UsageError(f"spec {path}: no such file (blocks with a spec: {', '.join(blocks()) or 'none'})")
-    spec = validate(read_yaml_file(path), path)
+    spec = validate(read_yaml(path), path)
     spec["_path"] = str(path)
     spec["_worst"] = {}
     spec["_named_corners"] = list(spec["corners"])      # as written (before matrix corners join)
@@ -226,7 +218,7 @@ def _add_worst(spec: dict, path) -> None:
     if not wp.is_file():
         raise UsageError(f"{wp}: no such file: spec {path} names it as its PVT matrix's recorded worst corners "
                          f"(pvt.worst; {fix})")
-    data = read_yaml_file(wp)
+    data = read_yaml(wp)
     matrix = pvt_matrix(spec)
     ids = {r["id"] for r in spec["rows"]}
     if not isinstance(data, dict) or set(data) != {"rows"}:

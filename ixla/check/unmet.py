@@ -17,7 +17,8 @@ import math
 from pathlib import Path
 
 from ixla import SPEC
-from ixla.check.spec import UNMET_FILE, read_yaml_file
+from ixla.check.spec import UNMET_FILE
+from ixla.schema import read_yaml
 from ixla.check.table import key
 from ixla.errors import UsageError
 
@@ -41,7 +42,7 @@ the tables (the smallest limit is 1e-6)."""
 def _read(path: Path) -> dict:
     if not Path(path).is_file():
         raise UsageError(f"{path}: no such file (the unmet list; an empty one reads: unmet: [])")
-    d = read_yaml_file(path)
+    d = read_yaml(path)
     if not isinstance(d, dict) or set(d) - {"unbuilt"} != {"unmet"} or \
             not all(isinstance(v, list) for v in d.values()):
         raise UsageError(f"{path}: must hold the key 'unmet' with a list (empty: unmet: []) and may hold "

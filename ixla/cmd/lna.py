@@ -18,8 +18,8 @@ def add_arguments(p):
 
 
 def run(args):
-    """Exit 0 when every row is met or stands in spec/unmet.yaml (and every listed entry of the
-    chip still fails), 1 otherwise (each row not met printed with its best figure), 2 on a
+    """Exit 0 when every row is met or stands in spec/unmet.yaml with its measured value (and every
+    listed entry of the chip still fails), 1 otherwise (each row not met printed with its best figure), 2 on a
     requirement that cannot be met at all (one line, nothing written)."""
     from ixla.errors import UsageError
     from ixla.blocks.lna import generator as g
@@ -40,4 +40,7 @@ def run(args):
               f"{r['unit']} vs limit {r['limit']} [{tag}]")
     for k in sorted(listed - failing):
         print(f"{res['block']}: spec/unmet.yaml lists {' '.join(k)}, which passes now (remove it)")
-    return 1 if (failing - listed) or (listed - failing) else 0
+    wrong, _ = unmet.differ(res["failing"], unmet.load(), [res["block"]])
+    for line in wrong:
+        print(f"{res['block']}: spec/unmet.yaml: {line}")
+    return 1 if (failing - listed) or (listed - failing) or wrong else 0

@@ -1,9 +1,9 @@
 """The kit's KLayout LVS (run_lvs.py) on any GDS / top cell against a CDL netlist, and the
 cell's interface: one verdict of both.
 
-run_lvs.py exits 0 even when the netlists differ, so the outcome is read from its log
-(the summary's Status / Outcome / Errors lines) and from the cross-reference database,
-never from the exit code.  The kit's deck pairs top-level pins by name, so a CDL whose
+run_lvs.py exits 0 even when the netlists differ, so the outcome is read from its log (the
+summary's Status / Outcome / Errors lines, which must agree), never from the exit code; the
+cross-reference database (.lvsdb) is read only after a mismatch, for the devices it names.  The kit's deck pairs top-level pins by name, so a CDL whose
 `.SUBCKT` line lists the right names in the wrong order matches; the interface check compares
 that line, name by name and in order, with the cell's declared pinout (the port list its
 symbol, LEF, Verilog-A and layout pin labels are written from), and the layout's top-level
