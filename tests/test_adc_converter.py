@@ -66,16 +66,26 @@ def test_layout_signed_off(adc_layout):
 
 
 def test_static_transfer_at_the_ci_corners(adc_sch):
+    """Every transition decided: DNL and INL are linearity()'s of the thresholds.  A transition
+    whose search ended at its bracket's edge (ff_hot: 7 at present) is undecided: its threshold
+    and the static figures are not measured (None, each with its reason), never the clipped
+    levels' numbers."""
     q = ab.lsb(6)
     assert sorted(adc_sch["corners"]) == sorted(ci_scope.ADC_CORNERS)
     for co in ci_scope.ADC_CORNERS:
         f, d = adc_sch["corners"][co], adc_sch["detail"][co]
-        th = np.array(d["thresholds"])
-        assert len(th) == 63 and np.all(np.isfinite(th))
-        # thresholds in order over the (compressed) full scale; DNL/INL recomputed from them
-        assert np.all(np.diff(th) > -q) and 0.4 * 63 * q < th[-1] - th[0] < 1.1 * 63 * q
-        r = ab.linearity(th, q)
-        assert math.isclose(r["dnl_max_lsb"], f["dnl_max_lsb"]) and math.isclose(r["inl_max_lsb"], f["inl_max_lsb"])
+        lv = np.array(d["search_levels"])
+        und = sorted(d["undecided"]["low"] + d["undecided"]["high"])
+        assert len(lv) == 63 and np.all(np.isfinite(lv)) and len(und) == d["at_bracket_edge"]
+        assert [k + 1 for k, x in enumerate(d["thresholds"]) if x is None] == und
+        # levels in order over the (compressed) full scale
+        assert np.all(np.diff(lv) > -q) and 0.4 * 63 * q < lv[-1] - lv[0] < 1.1 * 63 * q
+        if und:
+            for k in ("dnl_max_lsb", "inl_max_lsb", "missing_codes", "fs_msps"):
+                assert f[k] is None and "undecided" in d["not_measured"][k], (co, k)
+        else:
+            r = ab.linearity(np.array(d["thresholds"]), q)
+            assert math.isclose(r["dnl_max_lsb"], f["dnl_max_lsb"]) and math.isclose(r["inl_max_lsb"], f["inl_max_lsb"])
         assert max(abs(c) for c in d["codes"]) <= 31
         assert 1e-3 < f["power_w"] < 0.05
 

@@ -281,47 +281,198 @@ def static_call(b: int, corner: str, tag: str, netlist: tuple | None = None, vie
     return ("tran_adc_static.cir", f"adc/{tag}", prm)
 
 
-def _print_table(text: str) -> dict:
-    """Columns of an ngspice `print a b c > file` table (Index first)."""
-    head, rows = None, []
-    for line in text.splitlines():
+def out_name(sim, fn: str) -> str:
+    """The path of the file fn a run wrote (its deck's folder), for errors; fn where the run has
+    no deck."""
+    deck = getattr(sim, "deck", None)
+    return str(Path(deck).parent / fn) if deck else fn
+
+
+def _print_table(text: str, name: str = "table") -> dict:
+    """Columns of an ngspice `print a b c > file` table (Index first; name: the file, for errors).
+    ngspice splits a print wider than its `width` into tables of a few columns each, every one
+    with its own Index column: their columns are joined (each must hold the same rows).  A row
+    whose field count is not its header's, a value that is not a number or an Index out of
+    sequence is an error, never a row left out."""
+    blocks: list[tuple[list[str], list[list[float]]]] = []
+    for i, line in enumerate(text.splitlines(), 1):
         w = line.split()
         if w and w[0] == "Index":
-            head = w[1:]
-        elif head and w and w[0].isdigit() and len(w) == len(head) + 1:
-            rows.append([float(x) for x in w[1:]])
-    if head is None or not rows:
-        raise RuntimeError("static.txt: no table")
-    a = np.array(rows)
-    return {h: a[:, i] for i, h in enumerate(head)}
+            blocks.append((w[1:], []))
+        elif blocks and w and w[0].isdigit():
+            head, rows = blocks[-1]
+            if len(w) != len(head) + 1:
+                raise RuntimeError(f"{name}: line {i}: {len(w) - 1} values under {len(head)} columns")
+            try:
+                vals = [float(x) for x in w[1:]]
+            except ValueError:
+                raise RuntimeError(f"{name}: line {i}: not a number in {line.strip()[:80]!r}") from None
+            if int(w[0]) != len(rows):
+                raise RuntimeError(f"{name}: line {i}: index {w[0]} where {len(rows)} comes next")
+            rows.append(vals)
+    if not blocks or not blocks[0][1]:
+        raise RuntimeError(f"{name}: no table")
+    out = {}
+    for head, rows in blocks:
+        if len(rows) != len(blocks[0][1]):
+            raise RuntimeError(f"{name}: a table of {len(rows)} rows beside one of {len(blocks[0][1])}")
+        a = np.array(rows, float).reshape(len(rows), len(head))
+        for j, h in enumerate(head):
+            if h in out:
+                raise RuntimeError(f"{name}: column {h} twice")
+            out[h] = a[:, j]
+    return out
 
 
-def static_reduce(sim, b: int, vdd: float, span_lsb: float = 0.5, nbis: int = 5) -> dict:
-    """Thresholds, DNL/INL, codes and analog power from one tran_adc_static run."""
+def _undecided_text(low: list[int], high: list[int], span: str) -> str:
+    """One line: which transitions ended at which edge of their search's bracket (+-span)."""
+    where = [f"{', '.join(map(str, ks))} at {sign}{span}" for ks, sign in ((low, "-"), (high, "+")) if ks]
+    return (f"transition(s) {'; '.join(where)} undecided: the search ended at its bracket's edge "
+            "(the level may lie beyond it)")
+
+
+def _masked(r: dict, und: np.ndarray, why: str) -> dict:
+    """linearity()'s result r with every figure that depends on an undecided level (und: per
+    transition) as None: the DNL of the codes it bounds, the INL at it (all of them, and the gain
+    error, when it is an end point of the fit; the offset when it is the middle one), the maxima
+    and the missing-code count; not_measured names each figure and why."""
+    m = len(und)
+    ends = bool(und[0] or und[-1])
+    r = dict(r)
+    r["dnl"] = [None if ends or und[i] or und[i + 1] else x for i, x in enumerate(r["dnl"])]
+    r["inl"] = [None if ends or und[i] else x for i, x in enumerate(r["inl"])]
+    gone = ["dnl_max_lsb", "inl_max_lsb", "missing_codes"] + (["lsb_fit", "gain_error"] if ends else []) \
+        + (["offset_lsb"] if ends or und[m // 2] else [])
+    for k in gone:
+        r[k] = None
+    r["not_measured"] = {k: why for k in gone}
+    return r
+
+
+def _grid(x, start, width: float, n: int) -> tuple[np.ndarray, np.ndarray]:
+    """(index, on): where each x lies among the middles of the 2^n brackets that n halvings of
+    start + [0, width] leave (index 0 .. 2^n - 1), and whether it lies on one (to 2 uV: the
+    print's 6 digits).  The grids of different n share no point (odd multiples of width/2^(n+1))."""
+    step = width / 2 ** n
+    i = (np.asarray(x) - np.asarray(start)) / step - 0.5
+    j = np.rint(i)
+    return j.astype(int), (np.abs(i - j) * step < 2e-6) & (j >= 0) & (j <= 2 ** n - 1)
+
+
+def static_reduce(sim, b: int, vdd: float, span_lsb: float = 0.5, nbis: int = 5, nraw: int | None = None,
+                  rspan_lsb: float = 12.0) -> dict:
+    """Thresholds, DNL/INL, codes and analog power from one tran_adc_static run (span_lsb, nbis,
+    rspan_lsb, nraw: the searches static_call set up; nraw None: the count the raw levels show,
+    the middles of n halvings of one bracket lying on a grid of its own for every n).
+
+    A bisection never decides at its bracket's ends: a transition whose low end never moved (every
+    decision 1) or whose high end never moved (every decision 0) ended at the bracket's edge, and
+    its level may lie anywhere beyond it.  Such a transition is undecided: its threshold is None
+    (`undecided`: k = 1 .. 2^B - 1 per edge; `search_levels` keeps the middle of every final
+    bracket, where the sines' pairs are placed, never a figure), and so is every figure that
+    depends on it (_masked); `not_measured` says why.  The untrimmed search likewise (raw_*).
+    A table that is not the search's (rows, columns, a level off its bisection grid) is an
+    error naming the file."""
     c = conditions()
     T = 1 / c["fs"]
     q = lsb(b)
-    tab = _print_table(sim.text("static.txt"))
-    lo, hi, code, target = tab["lo"], tab["hi"], tab["code"], tab["target"]
+    n = 2 ** b - 1
+    src = out_name(sim, "static.txt")
+    tab = _print_table(sim.text("static.txt"), src)
+    miss = [k for k in ("code", "lo", "hi", "target", "raw") if k not in tab]
+    if miss:
+        raise RuntimeError(f"{src}: no column {', '.join(miss)}")
+    if len(tab["lo"]) != n:
+        raise RuntimeError(f"{src}: {len(tab['lo'])} transitions, adc_b{b} has {n}")
+    lo, hi, code, target, raw = (tab[k] for k in ("lo", "hi", "code", "target", "raw"))
+    if not all(np.all(np.isfinite(x)) for x in (lo, hi, code, target, raw)):
+        raise RuntimeError(f"{src}: a value is not finite")
+    if np.any(code != np.rint(code)) or np.any(np.abs(code) > 31):
+        raise RuntimeError(f"{src}: a trim code is not a whole number in -31..31")
+    # the transition search: nbis halvings of target +- span leave [lo, hi], one step wide
+    span = span_lsb * q
+    step = 2 * span / 2 ** nbis
+    j, on = _grid((lo + hi) / 2, target - span, 2 * span, nbis)
+    off = np.flatnonzero(~on | (np.abs(hi - lo - step) > 2e-6))
+    if off.size:
+        k = int(off[0])
+        raise RuntimeError(f"{src}: transition {k + 1}: {lo[k]:.6g} .. {hi[k]:.6g} V is not a bracket of {nbis} "
+                           f"bisection(s) over target {target[k]:.6g} +- {span:.6g} V")
+    low, high = j == 0, j == 2 ** nbis - 1
+    und = low | high
     th = (lo + hi) / 2
-    edge = np.isclose(lo, target - span_lsb * q, rtol=0, atol=1e-7) | np.isclose(hi, target + span_lsb * q, rtol=0, atol=1e-7)
     r = linearity(th, q)
+    if und.any():
+        r = _masked(r, und, _undecided_text([k + 1 for k in np.flatnonzero(low)],
+                                            [k + 1 for k in np.flatnonzero(high)], f"{span_lsb:g} LSB"))
+    else:
+        r["not_measured"] = {}
+    # the untrimmed search: nraw halvings of ideal +- rspan
+    ideal = np.array([ideal_threshold(b, k) for k in range(1, n + 1)])
+    rs = rspan_lsb * q
+    counts = [nraw] if nraw is not None else range(13)
+    fit = next(((m, g[0]) for m in counts if (g := _grid(raw, ideal - rs, 2 * rs, m))[1].all()), None)
+    if fit is None:
+        how = nraw if nraw is not None else "any count 0..12 of"
+        raise RuntimeError(f"{src}: the raw levels are not those of {how} bisection(s) over ideal +- {rs:.6g} V")
+    nraw, ri = fit
+    rl = linearity(raw, q)                     # the untrimmed transfer (ladder test: trims at 0)
+    rund = np.ones(n, bool) if nraw == 0 else (ri == 0) | (ri == 2 ** nraw - 1)
+    if rund.any():
+        rl = _masked(rl, rund, "no untrimmed search (nraw = 0): raw holds the ideal levels" if nraw == 0 else
+                     _undecided_text([k + 1 for k in np.flatnonzero(ri == 0)],
+                                     [k + 1 for k in np.flatnonzero(ri == 2 ** nraw - 1)],
+                                     f"{rspan_lsb:g} LSB, untrimmed"))
+    r.update(raw_dnl_max_lsb=rl["dnl_max_lsb"], raw_inl_max_lsb=rl["inl_max_lsb"], raw_missing=rl["missing_codes"])
+    for k, kr in (("dnl_max_lsb", "raw_dnl_max_lsb"), ("inl_max_lsb", "raw_inl_max_lsb"),
+                  ("missing_codes", "raw_missing")):
+        if k in rl.get("not_measured", {}):
+            r["not_measured"][kr] = rl["not_measured"][k]
+    # analog power over the power phase's last clock period
+    fn = out_name(sim, "power.dat")
     d = sim.data("power")
+    miss = [k for k in ("time", "idd", "irp", "irn") if k not in d]
+    if miss:
+        raise RuntimeError(f"{fn}: no vector {', '.join(miss)}")
     t = d["time"]
+    if len(t) < 2 or not t[-1] - t[0] >= T:
+        raise RuntimeError(f"{fn}: {t[-1] - t[0] if len(t) else 0:.3g} s of power phase, one clock period "
+                           f"({T:.3g} s) needed")
     t1 = t[-1]
     m = t >= t1 - T
+    if not all(np.all(np.isfinite(d[k][m])) for k in ("time", "idd", "irp", "irn")):
+        raise RuntimeError(f"{fn}: a value is not finite over the last clock period")
     q_sup = float(np.trapezoid(d["idd"][m], t[m]))
     e_ref = float(np.trapezoid(d["irp"][m] * c["vrp"] + d["irn"][m] * c["vrn"], t[m]))
-    rl = linearity(tab["raw"], q)             # the untrimmed transfer (ladder test: trims at 0)
-    r.update(raw_dnl_max_lsb=rl["dnl_max_lsb"], raw_inl_max_lsb=rl["inl_max_lsb"], raw_missing=rl["missing_codes"])
-    r.update(codes=[int(x) for x in code], thresholds=[float(x) for x in th], raw=[float(x) for x in tab["raw"]],
-             targets=[float(x) for x in target],
-             at_bracket_edge=int(edge.sum()), resolution_lsb=2 * span_lsb / 2 ** nbis,
+    r.update(codes=[int(x) for x in code], thresholds=[None if u else float(x) for x, u in zip(th, und)],
+             search_levels=[float(x) for x in th], raw=[float(x) for x in raw], targets=[float(x) for x in target],
+             undecided={"low": [int(k) + 1 for k in np.flatnonzero(low)],
+                        "high": [int(k) + 1 for k in np.flatnonzero(high)]},
+             raw_undecided=[int(k) + 1 for k in np.flatnonzero(rund)], nraw=nraw,
+             at_bracket_edge=int(und.sum()), resolution_lsb=2 * span_lsb / 2 ** nbis,
              code_range_hit=int(np.sum(np.abs(code) >= 31)),
              p_analog_w=(q_sup * vdd + e_ref) / T, p_ref_w=e_ref / T)
     if "iclk" in d:      # charge through the clock source per period (in at one edge, out at the other)
         r["c_clk_eq"] = float(np.trapezoid(np.abs(d["iclk"][m]), t[m]) / 2 / vdd)
     return r
+
+
+def static_figures(s: dict, fs: float) -> dict:
+    """The table's static figures from static_reduce()'s result s: DNL, INL, missing codes, the
+    sample rate (fs in MS/s when every transition is decided and no code is missing, 0 when a
+    decided code is missing) and the resolution (log2 of the distinct codes of the decided
+    levels); with an undecided transition every one of them is None (not measured), and
+    `not_measured` says why."""
+    why = dict(s.get("not_measured") or {})
+    if s["at_bracket_edge"]:
+        reason = why.get("dnl_max_lsb") or "a transition undecided"
+        why.update(fs_msps=reason, resolution_bit=reason)
+        return dict(dnl_max_lsb=None, inl_max_lsb=None, missing_codes=None, fs_msps=None, resolution_bit=None,
+                    not_measured={k: v for k, v in why.items() if not k.startswith("raw_")})
+    widths = np.diff(np.asarray(s["thresholds"], float))
+    return dict(dnl_max_lsb=s["dnl_max_lsb"], inl_max_lsb=s["inl_max_lsb"], missing_codes=s["missing_codes"],
+                fs_msps=fs / 1e6 if s["missing_codes"] == 0 else 0.0,
+                resolution_bit=math.log2(2 + int(np.sum(widths > 0))), not_measured={})
 
 
 # ---------------------------------------------------------------- coherent sine, sample by sample
@@ -398,7 +549,12 @@ def sine_codes(sim, b: int, plan: dict, th) -> np.ndarray:
     th = np.asarray(th, float)
     dec = (plan["v"][:, None] > th[None, :]).astype(int)          # n x (2^B - 1)
     if plan["nsteps"]:
-        tab = _print_table(sim.text("sine.txt"))
+        src = out_name(sim, "sine.txt")
+        tab = _print_table(sim.text("sine.txt"), src)
+        miss = [f"d{s}" for s in range(plan["nsteps"]) if f"d{s}" not in tab]
+        if miss or len(tab[next(iter(tab))]) != len(th):
+            raise RuntimeError(f"{src}: {len(tab[next(iter(tab))])} slices x {len(tab)} steps, the plan has "
+                               f"{len(th)} x {plan['nsteps']}" + (f" (no {', '.join(miss[:3])})" if miss else ""))
         for k, lst in plan["per_slice"].items():
             for s, i in enumerate(lst):
                 dec[i, k - 1] = int(round(tab[f"d{s}"][k - 1]))
@@ -607,6 +763,7 @@ def p_meta_of(d: dict, b: int = 6) -> dict:
     """p_meta (per sample) from a comparator's decision figures d (comp_benches.decision_reduce:
     tau, tau_in, dv_meta, p_meta), as p_meta() explains."""
     T = 1 / conditions()["fs"]
+    # the slower of the two regeneration estimates (tau_in: from the decision times' input law)
     tau = d["tau"] if not np.isfinite(d.get("tau_in", float("nan"))) else max(d["tau"], d["tau_in"])
     t_su = 0.1e-9
     dv = d["dv_meta"] * math.exp(-(T / 2 - t_su) / tau)
@@ -646,7 +803,11 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
     """Every figure of spec/adc.yaml for adc_b<B> at every corner (view 'sch': the schematic
     slice array; 'pex': the extracted one, given as netlist = (file, comparator cell, ladder
     cell)), written to build/results/adc_<view>.json (`out`).  jitter=False leaves out the
-    jittered near-Nyquist sine at typ (a datasheet figure, no row of the table)."""
+    jittered near-Nyquist sine at typ (a datasheet figure, no row of the table).  A figure that
+    was not measured is None (the table judges it FAIL) and the corner's detail `not_measured`
+    says why: the static figures at a corner with an undecided transition (static_reduce,
+    static_figures; the linearity yield at typ too), p_meta where the comparator's record has
+    no such corner.  The sines are placed on the static search's levels (search_levels)."""
     import json
     import time
 
@@ -672,19 +833,23 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
     st = {co: static_reduce(sims[co], b, corner_of(co)["vdd"], nbis=f["nbis"]) for co in corners}
     stage_t["static"] = time.time() - t0
     log(f"adc {tag0}: static at {len(corners)} corners in {stage_t['static']:.0f} s")
+    for co in corners:
+        if st[co]["at_bracket_edge"]:
+            log(f"adc {tag0}: {co}: {st[co]['not_measured']['dnl_max_lsb']}: DNL, INL, missing codes, sample rate "
+                f"and resolution not measured")
 
     # stage 2: sines, input capacitance, digital power
     t0 = time.time()
     plans, calls, keys = {}, [], []
     for co in corners:
         n, m, mg = f["nyq"]
-        plans[(co, "nyq", 0.0)] = sine_plan(b, n, m, st[co]["thresholds"], margin_lsb=mg)
+        plans[(co, "nyq", 0.0)] = sine_plan(b, n, m, st[co]["search_levels"], margin_lsb=mg)
     if "typ" in corners:
         n, m, mg = f["low"]
-        plans[("typ", "low", 0.0)] = sine_plan(b, n, m, st["typ"]["thresholds"], margin_lsb=mg)
+        plans[("typ", "low", 0.0)] = sine_plan(b, n, m, st["typ"]["search_levels"], margin_lsb=mg)
         if jitter:
             n, m, mg = f["nyq"]
-            plans[("typ", "nyq", c["jitter"])] = sine_plan(b, n, m, st["typ"]["thresholds"], margin_lsb=mg,
+            plans[("typ", "nyq", c["jitter"])] = sine_plan(b, n, m, st["typ"]["search_levels"], margin_lsb=mg,
                                                            jitter=c["jitter"])
     for key, p in plans.items():
         co, kind, jit = key
@@ -697,7 +862,7 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
     dcodes = {}
     for co in corners:
         p = plans[(co, "nyq", 0.0)]
-        th = st[co]["thresholds"]
+        th = st[co]["search_levels"]
         dcodes[co] = [int(np.sum(v > np.asarray(th))) for v in p["v"][: f["dig_cyc"]]]
         cck = st[co].get("c_clk_eq")
         keys.append(("dig", co))
@@ -716,44 +881,54 @@ def characterize(form: str = "short", b: int = 6, corners: list[str] | None = No
     for co in corners:
         s = st[co]
         k = corner_of(co)
-        ok_all = s["at_bracket_edge"] == 0 and s["missing_codes"] == 0
-        widths = np.diff(s["thresholds"])
-        ncodes = 2 + int(np.sum(widths > 0))
+        sf = static_figures(s, c["fs"])
+        why = dict(sf["not_measured"])
+        lv = s["search_levels"]                 # the levels the sines were planned on
         p_dig = digital_reduce(res[("dig", co)], k["vdd"], f["dig_cyc"])
         lat, bad = latency_of(res[("dig", co)], b, dcodes[co], k["vdd"])
         sn = res[("sine", (co, "nyq", 0.0))]
         pn = plans[(co, "nyq", 0.0)]
-        mn = spectrum_metrics(sine_codes(sn, b, pn, s["thresholds"]), b, pn["m"])
+        mn = spectrum_metrics(sine_codes(sn, b, pn, lv), b, pn["m"])
         pm = p_meta(co, b, live)
-        fig = dict(dnl_max_lsb=s["dnl_max_lsb"], inl_max_lsb=s["inl_max_lsb"], missing_codes=s["missing_codes"],
-                   fs_msps=c["fs"] / 1e6 if ok_all else 0.0, enob_nyq_bit=mn["enob_bit"],
+        if not pm:
+            why["p_meta"] = f"the comparator's decision figures hold no corner {comp_key(co)}"
+        fig = dict(dnl_max_lsb=sf["dnl_max_lsb"], inl_max_lsb=sf["inl_max_lsb"], missing_codes=sf["missing_codes"],
+                   fs_msps=sf["fs_msps"], enob_nyq_bit=mn["enob_bit"],
                    power_w=s["p_analog_w"] + p_dig, p_meta=pm["p_meta"] if pm else None)
         extra[co] = dict(p_analog_w=s["p_analog_w"], p_ref_w=s["p_ref_w"], p_digital_w=p_dig,
-                         c_clk_eq=s.get("c_clk_eq"), codes=s["codes"], thresholds=s["thresholds"], dnl=s["dnl"],
-                         inl=s["inl"], gain_error=s["gain_error"], code_range_hit=s["code_range_hit"],
+                         c_clk_eq=s.get("c_clk_eq"), codes=s["codes"], thresholds=s["thresholds"],
+                         search_levels=lv, undecided=s["undecided"], at_bracket_edge=s["at_bracket_edge"],
+                         dnl=s["dnl"], inl=s["inl"], gain_error=s["gain_error"], code_range_hit=s["code_range_hit"],
                          nyq=dict(sndr_db=mn["sndr_db"], sfdr_dbc=mn["sfdr_dbc"], steps=pn["nsteps"],
                                   fin=pn["fin"], spectrum_db=mn["spectrum_db"]),
                          latency=lat, digital_mismatches=bad, meta=pm)
         if co == "typ":
             pl = plans[("typ", "low", 0.0)]
-            ml = spectrum_metrics(sine_codes(res[("sine", ("typ", "low", 0.0))], b, pl, s["thresholds"]), b, pl["m"])
+            ml = spectrum_metrics(sine_codes(res[("sine", ("typ", "low", 0.0))], b, pl, lv), b, pl["m"])
             mj = None
             if jitter:
                 pj = plans[("typ", "nyq", c["jitter"])]
-                mj = spectrum_metrics(sine_codes(res[("sine", ("typ", "nyq", c["jitter"]))], b, pj, s["thresholds"]),
-                                      b, pj["m"])
-            y = yield_model(s["thresholds"], b, mc["sigma_raw"], mc["sigma_trim"], mc["step"], s["codes"],
-                            n=f["yield_n"])
-            fig.update(resolution_bit=math.log2(ncodes), enob_low_bit=ml["enob_bit"], sfdr_dbc=ml["sfdr_dbc"],
-                       lin_yield_pct=y["yield_pct"], fom_j=fig["power_w"] / (2 ** ml["enob_bit"] * c["fs"]),
+                mj = spectrum_metrics(sine_codes(res[("sine", ("typ", "nyq", c["jitter"]))], b, pj, lv), b, pj["m"])
+            # the yield model starts from the nominal levels: not with an undecided one
+            y = None if s["at_bracket_edge"] else yield_model(s["thresholds"], b, mc["sigma_raw"], mc["sigma_trim"],
+                                                              mc["step"], s["codes"], n=f["yield_n"])
+            if y is None:
+                why["lin_yield_pct"] = why["dnl_max_lsb"]
+            fig.update(resolution_bit=sf["resolution_bit"], enob_low_bit=ml["enob_bit"], sfdr_dbc=ml["sfdr_dbc"],
+                       lin_yield_pct=y["yield_pct"] if y else None,
+                       fom_j=fig["power_w"] / (2 ** ml["enob_bit"] * c["fs"]),
                        cin_f=cin_reduce(res[("cin", "typ")]),
                        latency_cycles=float(lat) if lat is not None and bad == 0 else float("nan"))
             extra[co].update(low=dict(sndr_db=ml["sndr_db"], enob_bit=ml["enob_bit"], sfdr_dbc=ml["sfdr_dbc"],
                                       fin=pl["fin"], spectrum_db=ml["spectrum_db"], n=pl["n"], m=pl["m"]),
                              **({"nyq_jitter": dict(enob_bit=mj["enob_bit"], sndr_db=mj["sndr_db"], jitter=c["jitter"])}
                                 if mj else {}),
-                             mc=dict(model=y["yield_pct"], n=y["n"], range_hit_pct=y["range_hit_pct"],
-                                     dnl_max=y["dnl_max"][:500], inl_max=y["inl_max"][:500], comp=mc))
+                             **({"mc": dict(model=y["yield_pct"], n=y["n"], range_hit_pct=y["range_hit_pct"],
+                                            dnl_max=y["dnl_max"][:500], inl_max=y["inl_max"][:500], comp=mc)}
+                                if y else {}))
+        else:
+            why.pop("resolution_bit", None)     # a row of typ only
+        extra[co]["not_measured"] = why
         out_c[co] = fig
     doc = dict(block="adc", cell=C.cell_name(b), b=b, form=form, view=view, corners=out_c, detail=extra,
                stage_seconds=stage_t, seconds=time.time() - tstart)

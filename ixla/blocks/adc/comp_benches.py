@@ -25,7 +25,7 @@ import numpy as np
 
 from ixla import BUILD
 from ixla.blocks.adc import comparator as comp
-from ixla.sim.ngspice import Sim, jobs, promised_files, render, run_bench
+from ixla.sim.ngspice import Sim, SimError, jobs, promised_files, render, run_bench
 
 CORNERS = [(m, t, v) for m in ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
            for t in (-40, 27, 125) for v in (1.08, 1.2, 1.32)]
@@ -112,6 +112,28 @@ def tag(*parts) -> str:
     return "adc_comp/" + "_".join(str(x).replace(".", "p").replace("-", "m") for x in parts)
 
 
+# ---------------------------------------------------------------- reading the decks' data
+def vectors(sim, plot: str, names, until: float | None = None) -> dict:
+    """The vectors `names` of `plot`.dat of a finished deck, each as long as the others, every
+    value finite and (until) the time reaching `until`; else SimError, one line naming the file
+    and what is wrong with it (a missing vector, a truncated or garbled run)."""
+    d = sim.data(plot)
+    f = Path(sim.deck).parent / f"{plot}.dat"
+    missing = [n for n in names if n not in d]
+    if missing:
+        raise SimError(f"{f}: no vector {', '.join(missing)}")
+    out = {n: np.asarray(d[n]) for n in names}
+    lens = {len(v) for v in out.values()}
+    if len(lens) != 1 or 0 in lens:
+        raise SimError(f"{f}: vectors of unequal or zero length ({', '.join(f'{n} {len(v)}' for n, v in out.items())})")
+    bad = [n for n, v in out.items() if not np.all(np.isfinite(v))]
+    if bad:
+        raise SimError(f"{f}: non-finite values in {', '.join(bad)}")
+    if until is not None and out["time"][-1] < until * (1 - 1e-9):
+        raise SimError(f"{f}: ends at {out['time'][-1]:.6g} s, before {until:.6g} s (a truncated run)")
+    return out
+
+
 # ---------------------------------------------------------------- functional / decision time
 def _cross(t, y, lvl, t0, t1):
     m = (t >= t0) & (t <= t1)
@@ -143,16 +165,21 @@ def functional_calls(netlist, p, corner, vids, vrd=0.0, code=0, name="func", sin
 
 def functional_reduce(sim, corner, vids) -> list[dict]:
     """Per clock cycle: the input, the held decision read just before the next rising edge, the
-    latch decision time (CLK 50 % to |lp - ln| = VDD/2) and the output time (CLK 50 % to
-    OUTP = OUTN, when the output changes)."""
+    latch decision time (CLK 50 % to |lp - ln| = VDD/2; None, not measured, when the latch does
+    not get there before the next rising edge) and the output time (CLK 50 % to OUTP = OUTN, when
+    the output changes; else None).  A missing vector, a run ending before the last decision is
+    read or a period without a rising CLK edge: SimError (vectors)."""
     c = conditions()
     T, vdd = 1 / c["fs"], corner[2]
-    d = sim.data("tran")
+    d = vectors(sim, "tran", ("time", "v(clk)", "v(outp)", "v(outn)", "v(xdut.lp)", "v(xdut.ln)"),
+                until=len(vids) * T + T / 2 - 0.02e-9)
     t, op, on = d["time"], d["v(outp)"], d["v(outn)"]
     lp, ln = d["v(xdut.lp)"], d["v(xdut.ln)"]
     out = []
     for i, v in enumerate(vids):
         tc = _cross(t, d["v(clk)"], vdd / 2, i * T + T / 4, (i + 1) * T)
+        if tc is None:
+            raise SimError(f"{Path(sim.deck).parent / 'tran.dat'}: no rising CLK edge in clock period {i}")
         tl = _cross(t, np.abs(lp - ln), vdd / 2, tc, (i + 1) * T + T / 2)
         to = _cross(t, op - on, 0.0, tc, (i + 1) * T + T / 2)
         k = min(len(t) - 1, int(np.searchsorted(t, (i + 1) * T + T / 2 - 0.02e-9)))
@@ -187,9 +214,13 @@ def trim_calls(netlist, p, corner, vrd=0.0, span=0.06, nbis=12, name="trim"):
 
 
 def trim_reduce(sim) -> dict:
-    d = sim.data("trim")
+    """Threshold (minus vrd) of every trim code and its shift from code 0's; SimError when a
+    vector is missing or garbled or code 0 is not there."""
+    d = vectors(sim, "trim", ("code_index", "thr"))
     codes = [int(round(c)) for c in d["code_index"]]
     thr = [float(x) for x in d["thr"]]
+    if 0 not in codes:
+        raise SimError(f"{Path(sim.deck).parent / 'trim.dat'}: no threshold at trim code 0")
     return dict(codes=codes, thr=thr, shift=[t - thr[codes.index(0)] for t in thr])
 
 
@@ -212,7 +243,9 @@ def offset_calls(netlist, p, corner, runs, seed, *, vrd=0.0, trim=True, span=0.0
 
 
 def offset_reduce(sim) -> dict:
-    d = sim.data("mc")
+    """Raw and calibrated offset and the trim code of every Monte Carlo run; SimError when a
+    vector is missing or garbled (vectors)."""
+    d = vectors(sim, "mc", ("offs", "offt", "codes"))
     return dict(raw=[float(x) for x in d["offs"]], trimmed=[float(x) for x in d["offt"]],
                 codes=[int(round(x)) for x in d["codes"]])
 
@@ -244,15 +277,19 @@ def decision_calls(netlist, p, corner, name="dec"):
 
 
 def _regen_tau(t, dl, t0, t1):
-    """Regeneration time constant from the exponential growth of |lp - ln| between 2 and 60 mV."""
+    """Regeneration time constant from the exponential growth of |lp - ln| between 2 and 60 mV;
+    nan (not measured) without four points of growth through that range between t0 and t1."""
     m = (t >= t0) & (t <= t1)
     tt, y = t[m], np.abs(dl[m])
+    if not np.any(y > 60e-3):
+        return float("nan")
     i0 = np.argmax(y > 2e-3)
     i1 = np.argmax(y > 60e-3)
     if i1 <= i0 + 3:
         return float("nan")
     k = slice(i0, i1)
-    return float(1 / np.polyfit(tt[k], np.log(y[k]), 1)[0])
+    rate = np.polyfit(tt[k], np.log(y[k]), 1)[0]
+    return float(1 / rate) if rate > 0 else float("nan")
 
 
 def _bracket(v, bit) -> tuple[float, float]:
@@ -338,13 +375,14 @@ def decision_reduce(sim, corner) -> dict:
     ngspice has no noise), `wrong_eff` those of the wrong sign about the fitted thresholds (0
     when the fit explains every bit).  When the small inputs do not enclose a threshold
     (bracketed False: e.g. a systematic offset beyond 1 mV) tau_in and dv_meta are nan: the deck
-    saw no metastable decision."""
+    saw no metastable decision; so are dv_meta and p_meta (not measured) when tau is (no
+    trajectory near the threshold grew through 2..60 mV)."""
     c = conditions()
     T, vdd = 1 / c["fs"], corner[2]
     q = lsb()
     vids = decision_vids(q)
     rows = functional_reduce(sim, corner, vids)
-    d = sim.data("tran")
+    d = vectors(sim, "tran", ("time", "v(xdut.lp)", "v(xdut.ln)"))
     t = d["time"]
     dl = d["v(xdut.lp)"] - d["v(xdut.ln)"]
     head = rows[:4]
@@ -370,7 +408,7 @@ def decision_reduce(sim, corner) -> dict:
     # fitted threshold, from the nominal inputs <= 100 uV
     near = dist <= TAU_NEAR * np.nanmin(dist) if fit["bracketed"] else np.abs(sv) <= 1e-4
     taus = [_regen_tau(t, dl, k * T + T / 2, k * T + T) for k in si[near]]
-    tau = float(np.nanmax(taus)) if taus else float("nan")
+    tau = float(np.nanmax(taus)) if np.isfinite(taus).any() else float("nan")
     ttau = max(tau, tau_in) if np.isfinite(tau_in) else tau
     anchor = None
     if fit["bracketed"] and fin.any():
@@ -378,9 +416,12 @@ def decision_reduce(sim, corner) -> dict:
         # slope; a decision still undecided a period after its edge was within dv_meta at T/2
         j = int(np.argmax(np.where(fin, st, -np.inf)))
         anchor = dict(vid=float(sv[j]), prev=float(sp[j]), dist=float(dist[j]), t_latch=float(st[j]))
-        dv_meta = float(dist[j] * np.exp((st[j] - T / 2) / ttau)) if ttau > 0 else float(dist[j])
-        if (~fin).any():
-            dv_meta = max(dv_meta, float(np.max(dist[~fin])))
+        if np.isfinite(ttau) and ttau > 0:
+            dv_meta = float(dist[j] * np.exp((st[j] - T / 2) / ttau))
+            if (~fin).any():
+                dv_meta = max(dv_meta, float(np.max(dist[~fin])))
+        else:
+            dv_meta = float("nan")
         wrong_eff = int(np.sum(fin & ((sv > th).astype(int) != sb)))
     else:
         dv_meta, wrong_eff = float("nan"), None
@@ -409,10 +450,11 @@ def kick_reduce(sim, corner, rtap) -> dict:
     periods: peak (V), charge per clock edge into the tap (C, the integral of the tap current
     over the half period after the edge), its equivalent coupling capacitance Q / VDD, the
     residual error at the next rising edge (when the comparator samples), and the time after
-    each edge until the tap stays within 0.1 mV."""
+    each edge until the tap stays within 0.1 mV.  The deck's eight periods must be there
+    (vectors: else SimError)."""
     c = conditions()
     T, vdd = 1 / c["fs"], corner[2]
-    d = sim.data("tran")
+    d = vectors(sim, "tran", ("time", "v(vrp)", "v(vrn)"), until=8 * T + T / 2)
     t = d["time"]
     out = {}
     for pin, v0 in (("vrp", c["vcm"]), ("vrn", c["vcm"])):
@@ -434,12 +476,20 @@ def kick_reduce(sim, corner, rtap) -> dict:
 
 def power_reduce(sim, corner, first=2) -> dict:
     """Energy per conversion from the supply (and, separately, from the clock source driving
-    CLK) averaged over whole periods after the first `first`; power at fs."""
+    CLK) averaged over whole periods after the first `first`; power at fs.  A run ending
+    inside a period (the decks end at the end of one) or without a whole period after the first
+    `first`: SimError."""
     c = conditions()
     T, vdd = 1 / c["fs"], corner[2]
-    d = sim.data("tran")
+    d = vectors(sim, "tran", ("time", "idd", "iclk", "v(clk)"))
     t = d["time"]
-    n = int(round((t[-1] - T / 2) / T)) - first
+    m = int(round((t[-1] - T / 2) / T))
+    f = Path(sim.deck).parent / "tran.dat"
+    if abs(t[-1] - (m * T + T / 2)) > 1e-6 * T:
+        raise SimError(f"{f}: ends at {t[-1]:.6g} s, inside a clock period of {T:.6g} s (a truncated run)")
+    n = m - first
+    if n < 1:
+        raise SimError(f"{f}: ends at {t[-1]:.6g} s: no whole clock period after the first {first}")
     w = (t >= first * T + T / 2) & (t <= (first + n) * T + T / 2)
     e_vdd = float(np.trapezoid(d["idd"][w], t[w]) * vdd / n)
     e_clk = float(np.trapezoid(d["iclk"][w] * d["v(clk)"][w], t[w]) / n)
@@ -462,11 +512,12 @@ def cin_calls(netlist, p, corner, vrd, amp=0.05, name="cin"):
 def cin_reduce(sim, corner, vrd) -> dict:
     """Differential input admittance at the sine's frequency from the currents into VIP and VIN
     over the last 16 periods: i_d = (i_VIP - i_VIN) / 2 against v_d = VIP - VIN; C_diff =
-    Im(I_d / V_d) / w (per comparator; a node-to-ground C at each input gives C/2)."""
+    Im(I_d / V_d) / w (per comparator; a node-to-ground C at each input gives C/2).  A run
+    ending before those periods, or without the sine in v(vid): SimError."""
     c = conditions()
     T = 1 / c["fs"]
     f = c["fs"] * CIN_HARM / CIN_CYC
-    d = sim.data("tran")
+    d = vectors(sim, "tran", ("time", "v(vid)", "iip", "iin"), until=(2 + CIN_CYC) * T + T / 2)
     t = d["time"]
     w = (t >= 2 * T + T / 2) & (t <= (2 + CIN_CYC) * T + T / 2)
     tt = t[w]
@@ -475,6 +526,8 @@ def cin_reduce(sim, corner, vrd) -> dict:
     idf = (d["iip"][w] - d["iin"][w]) / 2
     V = np.trapezoid(vd * ph, tt)
     I = np.trapezoid(idf * ph, tt)
+    if not abs(V) > 1e-3 * np.max(np.abs(vd)) * (tt[-1] - tt[0]) / 2:
+        raise SimError(f"{Path(sim.deck).parent / 'tran.dat'}: no input sine at {f:.6g} Hz in v(vid)")
     y = I / V
     return dict(corner=list(corner), vrd=vrd, c_diff=float(y.imag / (2 * np.pi * f)), g_diff=float(y.real))
 
@@ -492,8 +545,12 @@ def gamma_calls(p, corner, vgs=0.5, vds=0.6):
 
 
 def gamma_reduce(sim, corner) -> float:
-    sid = float(sim.data("noise")["sid"][0])
-    gm = float(sim.data("op")["gm"][0])
+    """The input device's noise factor gamma = Sid / (4 k T gm) at the bench's first frequency;
+    SimError when Sid or gm is missing, not finite or not positive."""
+    sid = float(vectors(sim, "noise", ("sid",))["sid"][0])
+    gm = float(vectors(sim, "op", ("gm",))["gm"][0])
+    if not (sid > 0 and gm > 0):
+        raise SimError(f"{Path(sim.deck).parent}: Sid = {sid:.6g} A^2/Hz, gm = {gm:.6g} S: both must be > 0")
     return sid / (4 * K * (corner[1] + 273.15) * gm)
 
 
@@ -512,21 +569,27 @@ def noise_reduce(sim, corner, gamma) -> dict:
     noise (one-sided 4kT gamma gm(t), gamma of the kit model from noise_adc_comp_dev.cir) on the
     fn/fp nodes, while the input integrates gm(t) vid:
         sigma^2 = sum_k int 2 k T gamma gm_k dt / (int (gm_VIP + gm_VIN)/2 dt)^2
-    The latch's own noise is not included (it is divided by the first stage's gain)."""
+    The latch's own noise is not included (it is divided by the first stage's gain).  sigma_n is
+    nan (not measured) when an evaluation does not reach 50 mV or gamma is not a positive
+    number; a missing vector or a run ending before the sixth period ends: SimError."""
     c = conditions()
     T = 1 / c["fs"]
-    d = sim.data("tran")
+    gvec = {m: f"@n.xdut.x{m.lower()}.nsg13_lv_nmos[gm]" for m in NOISE_DEVS}
+    d = vectors(sim, "tran", ("time", "v(xdut.lp)", "v(xdut.ln)", *gvec.values()), until=6 * T)
     t = d["time"]
     kt = K * (corner[1] + 273.15)
-    gms = {m: d[f"@n.xdut.x{m.lower()}.nsg13_lv_nmos[gm]"] for m in NOISE_DEVS}
+    gms = {m: d[v] for m, v in gvec.items()}
     sig = []
     for i in range(2, 6):
         t0 = i * T + T / 2
         te = _cross(t, np.abs(d["v(xdut.lp)"] - d["v(xdut.ln)"]), 0.05, t0, t0 + T / 2)
+        if te is None or not (gamma is not None and gamma > 0):
+            sig.append(float("nan"))
+            continue
         w = (t >= t0) & (t <= te)
         gsig = np.trapezoid((gms["M1"][w] + gms["M2"][w]) / 2, t[w])
         var = sum(np.trapezoid(2 * kt * gamma * np.abs(g[w]), t[w]) for g in gms.values())
-        sig.append(float(np.sqrt(var) / gsig))
+        sig.append(float(np.sqrt(var) / gsig) if gsig > 0 else float("nan"))
     return dict(corner=list(corner), gamma=gamma, sigma_n=float(np.mean(sig)))
 
 
@@ -743,14 +806,17 @@ def t_eval_needed(d: dict, q: float, p_target: float = 1e-6) -> float:
     """Evaluation time (after the rising edge) that brings the metastability error rate down to
     p_target, from the slowest decision (its distance from the effective threshold: the anchor
     of decision_reduce; results without one: the slowest decision at the smallest nominal input)
-    along the steeper of tau / tau_in."""
+    along the steeper of tau / tau_in; nan when neither is measured."""
     if d.get("anchor"):
         a, t0 = d["anchor"]["dist"], d["anchor"]["t_latch"]
     else:
         small = {float(k): v for k, v in d["t_latch_small"].items()}
         a = min(small)
         t0 = small[a]
-    ttau = max(x for x in (d["tau"], d["tau_in"]) if np.isfinite(x))
+    taus = [x for x in (d["tau"], d["tau_in"]) if np.isfinite(x) and x > 0]
+    if not taus:
+        return float("nan")
+    ttau = max(taus)
     dv = p_target * q / 2
     return float(t0 + ttau * np.log(a / dv))
 
@@ -762,7 +828,8 @@ def _row(key: str, r: dict, q: float) -> str:
     cin = r.get("cin", {})
     na = "–"
     dec = (f"| {_e(d['t_latch_qlsb'], 1e12, '.0f')} | {_e(d['t_out_qlsb'], 1e12, '.0f')} | {_e(d['tau'], 1e12, '.1f')} "
-           f"| {d['p_meta']:.1e} | {t_eval_needed(d, q) * 1e12:.0f} | {d['wrong_small']}/{d.get('n_small', 40)} ") \
+           f"| {_e(d['p_meta'], 1, '.1e')} | {_e(t_eval_needed(d, q), 1e12, '.0f')} "
+           f"| {d['wrong_small']}/{d.get('n_small', 40)} ") \
         if d else "| – " * 6
     pws = (f"| {pw['e_conv'] * 1e15:.0f} | {pw['p_fs'] * 1e6:.0f} | {pw['e_clk'] * 1e15:.1f} ") if pw else "| – " * 3
     kk_ = (f"| {k['vrp']['peak'] * 1e3:.2f} | {k['vrp']['at_sample'] * 1e6:.0f} | {k['vrp']['settle_0p1mV'] * 1e12:.0f} "
@@ -818,43 +885,51 @@ N_COMP = 63
 def summary(res: dict) -> dict:
     """Worst case over the corners of each datasheet figure, with the corner it occurs at, and
     the leaf's figures held against the limits they serve (spec/adc.yaml rows, comparator.yaml
-    limits): {figure: dict(value, corner, limit, ok)}; limit None = reported, no limit."""
+    limits): {figure: dict(value, corner, limit, ok, missing)}; limit None = reported, no limit.
+    A figure missing or not finite at a corner that measures it (every corner; the input
+    capacitance at the typical one unless the form measures it everywhere; every Monte Carlo
+    set) is not measured: value None, missing = those corners, ok False, whatever its limit."""
     q = res["lsb"]
     T = 1 / res["conditions"]["fs"]
     lim = comp.design_data()["limits"]
     spec_rows = {r["id"]: r for r in _spec_rows()}
 
-    ncorners = len(res["corners"])
-
-    def worst(get, best=max):
-        vals = [(get(r), k) for k, r in res["corners"].items() if _has(get, r)]
-        if not vals:
-            return None, None
+    def worst(get, best=max, over=None, need=None):
+        over = res["corners"] if over is None else over
+        need = list(over) if need is None else list(need)
+        vals = [(float(get(r)), k) for k, r in over.items() if _has(get, r)]
+        have = {k for _, k in vals}
+        missing = [k for k in need if k not in have] or ([] if vals else ["any corner"])
+        if missing:
+            return None, "not measured at " + ", ".join(missing), missing
         v, k = best(vals)
-        return v, k if len(vals) == ncorners else f"{k} (of {len(vals)} corners measured)"
+        return v, (k if len(vals) == len(over) else f"{k} (of {len(vals)} corners measured)"), []
 
     out = {}
 
     def put(name, vc, limit=None, unit="", scale=1.0, kind="max", note="", strict=False):
-        v, corner = vc
-        if limit is None or v is None:
+        v, corner, missing = vc
+        if missing:
+            ok = False
+        elif limit is None:
             ok = None
         elif kind == "max":
             ok = v < limit if strict else v <= limit
         else:
             ok = v >= limit
-        out[name] = dict(value=v, corner=corner, limit=limit, ok=ok, unit=unit, scale=scale, kind=kind, note=note)
+        out[name] = dict(value=v, corner=corner, limit=limit, ok=ok, unit=unit, scale=scale, kind=kind, note=note,
+                         missing=missing)
 
-    mcs = res["mc"]
-    if mcs:
-        put("sigma_raw", max((m["sigma_raw"], k) for k, m in mcs.items()), lim["sigma_raw"], "mV", 1e3)
-        put("sigma_trim", max((m["sigma_trim"], k) for k, m in mcs.items()), lim["sigma_trim"], "mV", 1e3)
-        put("trim_range_sigma", min((m["code_range_sigma"], k) for k, m in mcs.items()), 4.0, "σ raw", 1, "min")
-        put("lin_yield", min((m["yield_trim"], k) for k, m in mcs.items()), spec_rows["lin_yield"]["limit"] / 100,
-            "%", 100, "min", "63 comparators, comparator's share only")
-        put("shapiro_p", min((min(m["shapiro_p_raw"], m["shapiro_p_trim"]), k) for k, m in mcs.items()), None, "", 1,
-            "min", "smallest, raw or calibrated")
-    put("functional", worst(lambda r: int(not (r["functional"]["+0.0000"] and r["decision"]["correct_qlsb"]))),
+    mcs = res.get("mc") or {}
+    put("sigma_raw", worst(lambda m: m["sigma_raw"], max, mcs), lim["sigma_raw"], "mV", 1e3)
+    put("sigma_trim", worst(lambda m: m["sigma_trim"], max, mcs), lim["sigma_trim"], "mV", 1e3)
+    put("trim_range_sigma", worst(lambda m: m["code_range_sigma"], min, mcs), 4.0, "σ raw", 1, "min")
+    put("lin_yield", worst(lambda m: m["yield_trim"], min, mcs), spec_rows["lin_yield"]["limit"] / 100,
+        "%", 100, "min", "63 comparators, comparator's share only")
+    put("shapiro_p", worst(lambda m: np.min([m["shapiro_p_raw"], m["shapiro_p_trim"]]), min, mcs), None, "", 1,
+        "min", "smallest, raw or calibrated")
+    put("functional",
+        worst(lambda r: int(not (_bool(r["functional"]["+0.0000"]) and _bool(r["decision"]["correct_qlsb"])))),
         0, "", 1, note="1 = a corner fails to decide ±¼ LSB at full swing")
     put("t_out", worst(lambda r: r["decision"]["t_out_qlsb"]), T / 2, "ps", 1e12, note="output valid ≤ T/2 after the edge")
     put("tau", worst(lambda r: r["decision"]["tau"]), None, "ps", 1e12)
@@ -872,17 +947,26 @@ def summary(res: dict) -> dict:
         note="tap back within 0.1 mV after a clock edge, < T/2 (T/2 = not settled before the next edge)", strict=True)
     put("q_kick", worst(lambda r: r["kick"]["vrp"]["q_edge"]), None, "fC", 1e15)
     cin_lim = spec_rows["cin"]["limit"] * 1e-12 / N_COMP
-    put("cin", worst(lambda r: max(r["cin"].values())), cin_lim, "fF", 1e15,
+    cin_at = None if FORMS.get(res.get("form"), {}).get("cin_all") else [f"{TYP[0]}/{TYP[1]}/{TYP[2]}"]
+    put("cin", worst(lambda r: np.max(list(r["cin"].values())), need=cin_at), cin_lim, "fF", 1e15,
         note=f"per comparator; the 2 pF row over {N_COMP}")
     return out
 
 
 def _has(get, r) -> bool:
+    """Whether get(r) is there and a finite number (not None, nan, inf, a string or a container)."""
     try:
         v = get(r)
-    except (KeyError, TypeError, ValueError):
+        return v is not None and not isinstance(v, (str, bytes)) and bool(np.isfinite(float(v)))
+    except (KeyError, IndexError, TypeError, ValueError, AttributeError):
         return False
-    return v is not None and np.isfinite(v)
+
+
+def _bool(x) -> bool:
+    """x when it is a verdict (True/False); anything else (None, nan, a number) is not one."""
+    if isinstance(x, (bool, np.bool_)):
+        return bool(x)
+    raise TypeError(f"not a verdict: {x!r}")
 
 
 def _spec_rows() -> list:
@@ -906,11 +990,13 @@ def summary_md(res: dict) -> str:
     lines = ["| figure | worst | at | limit | met |", "|---|---|---|---|---|"]
     fails = []
     for k, e in s.items():
-        v = "–" if e["value"] is None else f"{e['value'] * e['scale']:.3g} {e['unit']}"
+        v = "not measured" if e["value"] is None else f"{e['value'] * e['scale']:.3g} {e['unit']}"
         lim = "–" if e["limit"] is None else f"{'≤' if e['kind'] == 'max' else '≥'} {e['limit'] * e['scale']:.3g} {e['unit']}"
         met = {None: "–", True: "yes", False: "**no**"}[e["ok"]]
         lines.append(f"| {LABELS[k]}{' (' + e['note'] + ')' if e['note'] else ''} | {v} | {e['corner'] or '–'} | {lim} | {met} |")
-        if e["ok"] is False or (e["limit"] is not None and e["value"] is None):
+        if e.get("missing"):
+            fails.append(f"- {LABELS[k]}: not measured at {', '.join(e['missing'])}")
+        elif e["ok"] is False or e["value"] is None:
             fails.append(f"- {LABELS[k]}: {v} at {e['corner']} against {lim}")
     return "\n".join(lines) + "\n", fails
 

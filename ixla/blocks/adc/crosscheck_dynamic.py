@@ -129,20 +129,22 @@ def primary(corners=CI_CORNERS, form: str = "short", b: int = 6, jitter: bool = 
 
 
 def sine_plans(doc: dict) -> dict:
-    """The sine plans characterize() made (sine_plan is deterministic in the thresholds)."""
+    """The sine plans characterize() made (sine_plan is deterministic in the levels it is given:
+    the static search's levels, search_levels)."""
     f = ab.FORMS[doc["form"]]
     b = doc["b"]
     jit = ab.conditions()["jitter"]
     plans = {}
     for co, det in doc["detail"].items():
         n, m, mg = f["nyq"]
-        plans[(co, "nyq", 0.0)] = ab.sine_plan(b, n, m, det["thresholds"], margin_lsb=mg)
+        lv = det["search_levels"]
+        plans[(co, "nyq", 0.0)] = ab.sine_plan(b, n, m, lv, margin_lsb=mg)
         if co == "typ":
             n, m, mg = f["low"]
-            plans[("typ", "low", 0.0)] = ab.sine_plan(b, n, m, det["thresholds"], margin_lsb=mg)
+            plans[("typ", "low", 0.0)] = ab.sine_plan(b, n, m, lv, margin_lsb=mg)
             if "nyq_jitter" in det:
                 n, m, mg = f["nyq"]
-                plans[("typ", "nyq", jit)] = ab.sine_plan(b, n, m, det["thresholds"], margin_lsb=mg, jitter=jit)
+                plans[("typ", "nyq", jit)] = ab.sine_plan(b, n, m, lv, margin_lsb=mg, jitter=jit)
     return plans
 
 
@@ -444,8 +446,9 @@ TOL = {
 
 
 def _pair(fig, corner, p, s, key, **extra):
+    """A Pair of TOL[key]; a primary figure that was not measured (None) is nan: the pair fails."""
     tol, kind, unit, why = TOL[key]
-    return Pair(fig, corner, float(p), float(s), tol, kind, unit, why, extra=extra)
+    return Pair(fig, corner, math.nan if p is None else float(p), float(s), tol, kind, unit, why, extra=extra)
 
 
 def pairs(prim: dict, sec: dict | None = None, corners=CI_CORNERS) -> list[Pair]:
@@ -464,7 +467,7 @@ def pairs(prim: dict, sec: dict | None = None, corners=CI_CORNERS) -> list[Pair]
     def fit_of(key):
         co = key[0]
         pl = plans[key]
-        codes = ab.sine_codes(sims[("sine", key)], b, pl, det[co]["thresholds"])
+        codes = ab.sine_codes(sims[("sine", key)], b, pl, det[co]["search_levels"])
         return sine_second(codes, b, pl["n"], pl["m"])
 
     # ENOB and SFDR near Nyquist (row enob_nyq, every corner; datasheet SFDR near fs/2)
@@ -522,6 +525,10 @@ def pairs(prim: dict, sec: dict | None = None, corners=CI_CORNERS) -> list[Pair]
 
     # linearity yield (typ)
     if "typ" in cs and "lin_yield_pct" in figs["typ"]:
+        if figs["typ"]["lin_yield_pct"] is None:    # not measured (an undecided level): fails, names why
+            why = det["typ"].get("not_measured", {}).get("lin_yield_pct", "not measured")
+            out.append(Pair("lin_yield_pct", "typ", math.nan, math.nan, 1.0, "abs", "%", f"primary: {why}"))
+            return out
         mc = det["typ"]["mc"]
         comp = mc["comp"]
         y = yield_second(det["typ"]["thresholds"], comp["sigma_raw"], comp["sigma_trim"], comp["step"],

@@ -48,6 +48,7 @@ from ixla.blocks.adc import adc_benches as ab
 from ixla.blocks.adc import comp_benches as CB
 from ixla.blocks.adc import comparator as comp
 from ixla.check.crosscheck import Pair
+from ixla.sim.ngspice import SimError
 
 BENCH = "tran_adc_comp_meta.cir"
 # The grid of each corner in the frame of a +20 mV previous input: centre (V, where the threshold
@@ -121,15 +122,21 @@ def count_reduce(sim, corner: str) -> dict:
     when still undecided at the end of the evaluation phase T/2) and the window counts: W at the
     K_HI-th and K_LO-th latest decisions (t1, t2), the count N_end and window at T/2, the counted
     tau, and whether the slow points lie inside the grid (one run per previous sign, not at its
-    ends)."""
+    ends).  A missing or garbled vector, no rising CLK edge in the second period or a run ending
+    before its evaluation phase does: SimError, one line naming the file."""
     c = CB.conditions()
     T = 1 / c["fs"]
     vdd = corner_tuple(corner)[2]
     g = grid(corner)
-    d = sim.data("meta")
+    d = CB.vectors(sim, "meta", ["time", "v(clk)"] + [f"v(x{k}.{n})" for k in range(g["n"]) for n in ("lp", "ln")])
     t = d["time"]
     tc = CB._cross(t, d["v(clk)"], vdd / 2, 1.25 * T, 2 * T)
+    f = Path(sim.deck).parent / "meta.dat"
+    if tc is None:
+        raise SimError(f"{f}: no rising CLK edge in the second clock period")
     te = tc + T / 2
+    if t[-1] < te:
+        raise SimError(f"{f}: ends at {t[-1]:.6g} s, before the evaluation phase does at {te:.6g} s (a truncated run)")
     m = (t >= tc) & (t <= te)
     tt = t[m]
     td = np.full(g["n"], np.inf)
@@ -150,9 +157,11 @@ def count_reduce(sim, corner: str) -> dict:
 
     n_end = int(np.sum(td > T / 2))
     k_lo = max(K_LO, n_end + 1)                       # t2 inside the evaluation phase
-    t1, t2 = t_k(K_HI), t_k(k_lo)
+    t1 = t_k(K_HI)
+    # K_HI or more points still undecided at T/2: no second observation time (not measured)
+    t2 = t_k(k_lo) if k_lo < K_HI else float("nan")
     w1, w2 = (K_HI - 0.5) * h / 2, (k_lo - 0.5) * h / 2
-    tau = (t2 - t1) / math.log(w1 / w2) if np.isfinite(t1) and np.isfinite(t2) else float("nan")
+    tau = (t2 - t1) / math.log(w1 / w2) if np.isfinite(t1) and np.isfinite(t2) and t2 > t1 else float("nan")
     # method checks: per previous sign the K_HI slowest points are contiguous on the grid and
     # leave at least one decided point at each end (the window lies inside the grid)
     slow = set(order[:K_HI].tolist())
@@ -185,6 +194,8 @@ def _threshold(u, dec_plus_frame) -> float:
 def _tau_fit(ts, h, k_lo) -> float:
     """Least-squares tau over every order statistic between k_lo and K_HI (for information)."""
     k = np.arange(k_lo, K_HI + 1)
+    if len(k) < 2:
+        return float("nan")
     tk = ts[k - 1]
     if not np.all(np.isfinite(tk)):
         return float("nan")
@@ -194,7 +205,9 @@ def _tau_fit(ts, h, k_lo) -> float:
 def tau_uncertainty(cnt: dict) -> float:
     """Relative uncertainty of the counted tau: the window edge within half a grid step at each
     count (+-0.5/(k - 1/2) in ln W) and each decision time within DT_DECISION, over ln(W1/W2)
-    and t2 - t1."""
+    and t2 - t1; nan without two distinct observation times."""
+    if not (cnt["t2"] > cnt["t1"] and cnt["w1"] > cnt["w2"]):
+        return float("nan")
     lr = math.log(cnt["w1"] / cnt["w2"])
     dq = (0.5 / (cnt["k_hi"] - 0.5) + 0.5 / (cnt["k_lo"] - 0.5)) / lr
     dt = 2 * DT_DECISION / (cnt["t2"] - cnt["t1"])
@@ -206,7 +219,8 @@ def p_meta_count(cnt: dict, b: int = 6) -> dict:
     time t_a (T/2 when N_end >= K_LO points are still undecided there, else t2), carried to the
     converter's sampling instant t_s = T - T_SU at the counted tau, 2 W(t_s) / LSB; and its
     tolerance, a ratio: exp(n_tau * dtau) for n_tau = (t_s - t_a)/tau time constants at the
-    counted tau's relative uncertainty dtau, times (1 + 1/k_a) for the count at t_a."""
+    counted tau's relative uncertainty dtau, times (1 + 1/k_a) for the count at t_a.  Without a
+    counted tau (nan: the count did not decide K_HI points) p_meta and tol are nan: not measured."""
     T = cnt["T"]
     ts = T - T_SU
     if cnt["n_end"] >= K_LO:
@@ -214,6 +228,9 @@ def p_meta_count(cnt: dict, b: int = 6) -> dict:
     else:
         ta, wa, ka = cnt["t2"], cnt["w2"], cnt["k_lo"] - 0.5
     tau = cnt["tau"]
+    if not (np.isfinite(tau) and tau > 0):
+        nan = float("nan")
+        return dict(p_meta=nan, t_a=ta, w_a=wa, n_tau=nan, dtau=nan, tol=nan, t_s=ts)
     n_tau = (ts - ta) / tau
     p = min(1.0, 2 * wa * math.exp(-n_tau) / ab.lsb(b))
     dtau = tau_uncertainty(cnt)
@@ -253,7 +270,8 @@ def pairs(pm: dict, cnt: dict, corner: str, b: int = 6) -> list[Pair]:
                     f"/2 fails",
                     extra=dict(tau_fit=cnt["tau_fit"], t1=cnt["t1"], t2=cnt["t2"])))
     pc = p_meta_count(cnt, b)
-    out.append(Pair("p_meta", corner, pm["p_meta"], pc["p_meta"], max(pc["tol"], 1.05), "ratio", "per sample",
+    tol = max(pc["tol"], 1.05) if np.isfinite(pc["tol"]) else 1.05      # nan p_meta: missing, never agrees
+    out.append(Pair("p_meta", corner, pm["p_meta"], pc["p_meta"], tol, "ratio", "per sample",
                     f"ratio {pc['tol']:.3g}: the counted window at t = {pc['t_a'] * 1e12:.0f} ps carried "
                     f"{pc['n_tau']:.1f} counted tau to the sampling instant, tau known to "
                     f"{100 * pc['dtau']:.1f} % -> exp({pc['n_tau']:.1f} x {pc['dtau']:.3f}); the SR latch "

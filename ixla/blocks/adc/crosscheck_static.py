@@ -210,7 +210,7 @@ def ramp_call(b: int, corner: str, plan: dict, codes, tag: str, netlist: tuple |
 def _recorded(sim, plan: dict) -> list[dict]:
     """{sample: decision} per slice of the recorded (active) pairs of one pass."""
     m = len(plan["th"])
-    cols = ab._print_table(sim.text("ramp.txt"))            # the decision table: slices x steps
+    cols = ab._print_table(sim.text("ramp.txt"), ab.out_name(sim, "ramp.txt"))   # slices x steps
     tab = np.rint(np.column_stack([cols[f"d{s}"] for s in range(plan["nsteps"])])).astype(int)
     if tab.shape != (m, plan["nsteps"]):
         raise RuntimeError(f"ramp.txt: {tab.shape} decisions, expected {(m, plan['nsteps'])}")
@@ -296,13 +296,19 @@ def measure(doc: dict, corners, form: str = "short", netlist: tuple | None = Non
             raise RuntimeError(f"adc ramp histogram at {co}: {msg}")
         out[co] = {"error": msg}
 
-    plans = {co: ramp_plan(b, doc["detail"][co]["thresholds"], f["hits"], f["spacing"], f["ncoarse"], f["groups"])
-             for co in corners}
-    calls = [ramp_call(b, co, plans[co], doc["detail"][co]["codes"], f"{tag0}_{co}_coarse", netlist=net, view=view)
-             for co in corners]
-    sims, err = CB.run_all(calls, list(corners), resume=resume)
-    cdec = {}
+    plans = {}
     for co in corners:
+        th = doc["detail"][co]["thresholds"]
+        if any(x is None for x in th):       # an undecided level places no window
+            fail(co, f"the primary's level(s) {[k + 1 for k, x in enumerate(th) if x is None]} are undecided "
+                     f"(its search ended at the bracket's edge): no window to place")
+            continue
+        plans[co] = ramp_plan(b, th, f["hits"], f["spacing"], f["ncoarse"], f["groups"])
+    calls = [ramp_call(b, co, plans[co], doc["detail"][co]["codes"], f"{tag0}_{co}_coarse", netlist=net, view=view)
+             for co in plans]
+    sims, err = CB.run_all(calls, list(plans), resume=resume) if plans else ({}, {})
+    cdec = {}
+    for co in plans:
         if co in err:
             fail(co, f"coarse pass: {err[co]}")
             continue
@@ -378,13 +384,16 @@ def pairs(doc: dict, second: dict, corner: str, figures=None, view: str = "sch",
     reducer_figures(...), method 'reducer')."""
     prim = primary if primary is not None else doc["corners"][corner]
     tol = TOL[method]
-    names = figures or [k for k in tol if isinstance(prim.get(k), (int, float))]
+    # every figure the primary reports at this corner; one it did not measure (None) is a pair
+    # that fails (primary nan), never one left out
+    names = figures or [k for k in tol if k in prim]
     if "error" in second:
         raise RuntimeError(f"{corner}: the second method stopped: {second['error']}")
     out = []
     for k in names:
         t, unit, why = tol[k]
-        out.append(Pair(figure=k, corner=corner, primary=float(prim[k]), second=float(second[k]), tol=t,
+        out.append(Pair(figure=k, corner=corner, primary=math.nan if prim[k] is None else float(prim[k]),
+                        second=float(second[k]), tol=t,
                         unit=unit, why=why, view=view,
                         extra=dict(method={"ramp": "slow-ramp code histogram, transistor level",
                                            "reducer": "code histogram of an ideal-comparator ramp through the "
@@ -415,11 +424,10 @@ def primary_static(corners, form: str = "short", b: int = 6, view: str = "sch", 
     out = {}
     for co in corners:
         s = ab.static_reduce(sims[co], b, ab.corner_of(co)["vdd"], nbis=f["nbis"])
-        ok = s["at_bracket_edge"] == 0 and s["missing_codes"] == 0
-        ncodes = 2 + int(np.sum(np.diff(s["thresholds"]) > 0))
-        out[co] = dict(dnl_max_lsb=s["dnl_max_lsb"], inl_max_lsb=s["inl_max_lsb"], missing_codes=s["missing_codes"],
-                       fs_msps=fs / 1e6 if ok else 0.0, resolution_bit=math.log2(ncodes),
-                       thresholds=s["thresholds"], codes=s["codes"], at_bracket_edge=s["at_bracket_edge"])
+        sf = ab.static_figures(s, fs)
+        out[co] = dict({k: sf[k] for k in ("dnl_max_lsb", "inl_max_lsb", "missing_codes", "fs_msps", "resolution_bit")},
+                       thresholds=s["thresholds"], codes=s["codes"], at_bracket_edge=s["at_bracket_edge"],
+                       not_measured=sf["not_measured"])
     return out
 
 
