@@ -183,7 +183,7 @@ def test_threshold_fit_recovers_memory():
     f = cb.fit_thresholds(v, prev, bit, t)
     assert f["bracketed"] and f["rms"] < 1e-15
     assert f["th_pos"] == pytest.approx(-156e-6, abs=0.01e-6) and f["th_neg"] == pytest.approx(157e-6, abs=0.01e-6)
-    assert f["tau_in"] == pytest.approx(111e-12, rel=1e-4)
+    assert f["tau_in"] == pytest.approx(111e-12, rel=1e-4, abs=0)
     none = cb.fit_thresholds(v, prev, np.ones_like(bit), t)
     assert not none["bracketed"] and np.isnan(none["tau_in"])
 

@@ -11,6 +11,11 @@ share a .spiceinit, a deck or a data file.  What the run wrote is read into the 
 published into <workdir>/ atomically (temp name + os.replace); the scratch folder is removed
 on success and kept on failure (the error names its log).  Every file the deck promises with
 `wrdata <file>` or `print ... > <file>` must exist afterwards, else the run failed.
+
+Every reader here fails with one line naming the file on what it cannot take whole: no file, an
+empty one, a header without rows, a row cut short or with a word that is not a number, a column
+count other than the header's (or a vector count other than the deck's `wrdata` names), a value
+that is not finite, an operating point or a printed value missing or garbled.
 """
 from __future__ import annotations
 
@@ -69,16 +74,50 @@ class Sim:
         return path.read_text()
 
     def data(self, name: str) -> dict[str, np.ndarray]:
+        """The vectors of <name>.dat as this run wrote it (read_wrdata), their number held
+        against the deck's `wrdata <name>.dat ...` line where the deck names it literally."""
         if name not in self.files:
             fn = f"{name}.dat"
-            self.files[name] = read_wrdata(self.deck.parent / fn, self.deck,
-                                           text=self.outputs.get(fn))
+            self.files[name] = read_wrdata(self.deck.parent / fn, self.deck, text=self.outputs.get(fn),
+                                           vectors=self._deck_vectors(fn))
         return self.files[name]
 
+    def _deck_vectors(self, fn: str) -> int | None:
+        """How many vectors the deck's `wrdata <fn> ...` line names (None: the deck is not at
+        hand, names no such line, or names it with several counts)."""
+        deck = self.outputs.get(self.deck.name)
+        if deck is None and self.deck.is_file():
+            deck = self.deck.read_text()
+        if deck is None:
+            return None
+        counts = {len(m.split()) for m in re.findall(rf"^[ \t]*wrdata[ \t]+{re.escape(fn)}[ \t]+(.*)$",
+                                                     deck, re.M | re.I)}
+        return counts.pop() if len(counts) == 1 else None
 
-def read_wrdata(path: Path, deck: Path | None = None, text: str | None = None) -> dict[str, np.ndarray]:
+
+class Vectors(dict):
+    """The vectors of one wrdata file by name: a name it lacks is one line naming the file."""
+
+    def __init__(self, *a, where: str = "wrdata file", **k):
+        super().__init__(*a, **k)
+        self.where = where
+
+    def __missing__(self, key):
+        raise SimError(f"{self.where}: no vector {key} (it holds {', '.join(self)})")
+
+
+def _cut(text: str, where) -> None:
+    """A listing ngspice finished ends with a line end: else its last line was cut short."""
+    if text and not text.endswith("\n"):
+        raise SimError(f"{where}: last line cut short (no line end): {text.splitlines()[-1][:60]!r}")
+
+
+def read_wrdata(path: Path, deck: Path | None = None, text: str | None = None,
+                vectors: int | None = None) -> Vectors:
     """Parse a `wrdata` file written with wr_vecnames (complex vectors come as re/im pairs);
-    text: its content when already read."""
+    text: its content when already read; vectors: how many vectors the deck's wrdata line
+    names (the scale not counted), when known.  Every row must hold one finite number per
+    header column."""
     if text is None:
         if not path.is_file():
             raise SimError(f"{deck or path}: ngspice wrote no {path.name}")
@@ -86,20 +125,83 @@ def read_wrdata(path: Path, deck: Path | None = None, text: str | None = None) -
     lines = text.splitlines()
     if not lines or not lines[0].split():
         raise SimError(f"{path}: empty data file (ngspice wrote no vectors)")
-    names = list(dict.fromkeys(lines[0].split()))   # complex vectors repeat their name
-    rows = [l.split() for l in lines[1:] if l.strip()]
-    arr = np.array(rows, dtype=float) if rows else np.zeros((0, len(names)))
-    out = {}
-    if arr.shape[1] == len(names):
+    _cut(text, path)
+    head = lines[0].split()
+    names = list(dict.fromkeys(head))               # complex vectors repeat their name
+    cplx = len(names) != len(head)
+    if cplx and head != names[:1] + [n for n in names[1:] for _ in (0, 1)]:
+        raise SimError(f"{path}: header is neither one column per vector nor the scale and re/im pairs: "
+                       f"{' '.join(head)[:80]}")
+    if vectors is not None and len(names) - 1 != vectors:
+        raise SimError(f"{path}: {len(names) - 1} vector(s) in its header, the deck's wrdata line names {vectors}")
+    rows, at = [], []
+    for i, line in enumerate(lines[1:], 2):
+        w = line.split()
+        if not w:
+            continue
+        if len(w) != len(head):
+            raise SimError(f"{path} line {i}: {len(w)} values, the header names {len(head)} columns")
+        rows.append(w)
+        at.append(i)
+    if not rows:
+        raise SimError(f"{path}: a header and no rows (ngspice wrote no points)")
+    try:
+        arr = np.array(rows, dtype=float)
+    except ValueError:
+        for i, w in zip(at, rows):
+            for x in w:
+                try:
+                    float(x)
+                except ValueError:
+                    raise SimError(f"{path} line {i}: {x[:30]!r} is not a number") from None
+        raise
+    bad = np.argwhere(~np.isfinite(arr))
+    if len(bad):
+        r, c = bad[0]
+        raise SimError(f"{path} line {at[r]}: {head[c]} = {rows[r][c]} (not a finite number)")
+    out = Vectors(where=str(path))
+    if not cplx:
         for i, n in enumerate(names):
             out[n] = arr[:, i]
-    elif arr.shape[1] == 2 * len(names) - 1:      # complex: scale, then re/im per vector
+    else:                                           # scale, then re/im per vector
         out[names[0]] = arr[:, 0]
         for i, n in enumerate(names[1:]):
             out[n] = arr[:, 1 + 2 * i] + 1j * arr[:, 2 + 2 * i]
-    else:
-        raise SimError(f"{path}: {len(names)} names but {arr.shape[1]} columns")
     return out
+
+
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
+_OP_LINE = re.compile(rf"^(\S+) = ({_NUMBER})$", re.I)
+
+
+def read_op(text: str, where) -> dict[str, float]:
+    """{name: value} of an operating-point listing (`print all > file` after `op`: one line
+    `name = value` each); an empty listing, a line of another form or a cut last line is one
+    line naming `where` (a value that is not finite is kept: its reader judges it)."""
+    if not text.strip():
+        raise SimError(f"{where}: empty operating-point listing")
+    _cut(text, where)
+    out = {}
+    for i, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        m = _OP_LINE.match(line.strip())
+        if m is None:
+            raise SimError(f"{where} line {i}: not `name = number`: {line.strip()[:60]!r}")
+        out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def read_scalar(text: str, name: str, where) -> float:
+    """The value of `print <name> > file` at an operating point (the one line `<name> = value`):
+    anything else, or a value that is not finite, is one line naming `where`."""
+    v = read_op(text, where)
+    if list(v) != [name.lower()] and list(v) != [name]:
+        raise SimError(f"{where}: expected the one line `{name} = <value>`, found {', '.join(v)[:60] or 'none'}")
+    x = next(iter(v.values()))
+    if not np.isfinite(x):
+        raise SimError(f"{where}: {name} = {x} (not a finite number)")
+    return x
 
 
 # a failed dynamic gmin stepping that ngspice then recovers from (its next homotopy, true gmin

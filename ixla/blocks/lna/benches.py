@@ -22,7 +22,7 @@ from ixla import BUILD, SPEC
 from ixla.blocks.lna.chip import DESIGN, MC_HZ, P1DB_HZ
 from ixla.blocks.lna.netlist import LnaParams, cell_name, devices, write
 from ixla.blocks.lna.netlist import pins as nl_pins
-from ixla.sim.ngspice import SimError, run_many, write_atomic
+from ixla.sim.ngspice import SimError, read_op, read_scalar, run_many, write_atomic
 
 K, T0 = 1.380649e-23, 290.0
 
@@ -213,10 +213,19 @@ def _in_band(f, lo, hi):
     return (f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9))
 
 
+def _points(d: dict, f, lo, hi):
+    """The points of f in [lo, hi]; none is one line naming the data."""
+    sel = _in_band(f, lo, hi)
+    if not sel.any():
+        raise SimError(f"{getattr(d, 'where', 'data')}: no frequency point in {float(lo):.4g}..{float(hi):.4g} Hz "
+                       f"({len(f)} points, {f.min():.4g}..{f.max():.4g} Hz)")
+    return sel
+
+
 def reduce_sp(d: dict, band) -> dict:
     f = d["frequency"]
-    b = _in_band(f, *band)
-    st = _in_band(f, 0.05e9, 20e9)
+    b = _points(d, f, *band)
+    st = _points(d, f, 0.05e9, 20e9)
     mu, k, delta, mu_p = mu_k(d["S_1_1"], d["S_1_2"], d["S_2_1"], d["S_2_2"])
     return {"s21_min_db": float(_db(d["S_2_1"][b]).min()), "s21_max_db": float(_db(d["S_2_1"][b]).max()),
             "s12_max_db": float(_db(d["S_1_2"][b]).max()),
@@ -233,11 +242,12 @@ def nf_from_noise(d: dict, temp_c: float, rs: float = 50.0) -> np.ndarray:
     return 10 * np.log10(f)
 
 
-def op_node(text: str, params: LnaParams, nets: dict | None = None):
-    """node(name) -> volts of an op listing (`print all`): a pin of the cell where `nets`
-    ({pin: bench node}, bench_nets; default: the bench nets without a package) places it, 0 for
-    a pin on node 0, else the cell's internal node xdut.<name>."""
-    v = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\S+) = (\S+)", text, re.M)}
+def op_node(text: str, params: LnaParams, nets: dict | None = None, where="op listing"):
+    """node(name) -> volts of an op listing (`print all`; `where` names it in errors): a pin of
+    the cell where `nets` ({pin: bench node}, bench_nets; default: the bench nets without a
+    package) places it, 0 for a pin on node 0, else the cell's internal node xdut.<name>.  A
+    node the listing lacks, or whose value is not finite, is one line naming the listing."""
+    v = read_op(text, where)
     nets = nets or bench_nets(params)
 
     def node(n):
@@ -247,15 +257,17 @@ def op_node(text: str, params: LnaParams, nets: dict | None = None):
             n = nets[n]
         for key in (n.lower(), f"xdut.{n.lower()}"):
             if key in v:
+                if not math.isfinite(v[key]):
+                    raise SimError(f"{where}: node {key} = {v[key]} (not a finite number)")
                 return v[key]
-        raise KeyError(n)
+        raise SimError(f"{where}: no node {n.lower()} or xdut.{n.lower()} in the operating-point listing")
     return node
 
 
-def reduce_op(text: str, params: LnaParams, nets: dict | None = None) -> dict:
+def reduce_op(text: str, params: LnaParams, nets: dict | None = None, where="op listing") -> dict:
     """Figures of an op listing: VCE of every npn13G2, VDS of every nmos, and the pins' voltages
     (the nodes placed by op_node)."""
-    node = op_node(text, params, nets)
+    node = op_node(text, params, nets, where)
     vce = {}
     for d in devices(params):
         if d.kind == "npn":
@@ -273,8 +285,8 @@ def op_figures(sim, params: LnaParams, iref: float, netlist: Path | None = None,
     """Figures of an op_lna.cir run: reduce_op's, the VCC current, and the supply current
     (VCC current + the IREF the bias generator sources); with the cell's `netlist`, each kit
     resistor's current density against its rating and its thermal rise (ixla.signoff.res_rating)."""
-    r = reduce_op(sim.text("op.txt"), params, bench_nets(params, dsg))
-    r["vcc_current_a"] = abs(float(sim.text("icc.txt").split("=")[-1]))
+    r = reduce_op(sim.text("op.txt"), params, bench_nets(params, dsg), sim.deck.parent / "op.txt")
+    r["vcc_current_a"] = abs(read_scalar(sim.text("icc.txt"), "-i(vcc)", sim.deck.parent / "icc.txt"))
     r["supply_current_a"] = r["vcc_current_a"] + iref
     if netlist is not None:
         from ixla.signoff import res_rating
@@ -282,14 +294,25 @@ def op_figures(sim, params: LnaParams, iref: float, netlist: Path | None = None,
     return r
 
 
+def _window(sims, k: int, t0: float, tstop: float):
+    """(time, v(out)) of tran_<k>.dat from t0 on: a run that stops before tstop, a window of
+    fewer than 8 points or a time that does not rise is one line naming the file."""
+    d = sims.data(f"tran_{k}")
+    t, y = d["time"], d["v(out)"]
+    where = getattr(d, "where", f"tran_{k}.dat")
+    if t[-1] < tstop * (1 - 1e-9):
+        raise SimError(f"{where}: the transient ends at {t[-1]:.6g} s, before its stop time {tstop:.6g} s")
+    sel = t >= t0 - 1e-15
+    ts, ys = t[sel], y[sel]
+    if len(ts) < 8 or not (np.diff(ts) > 0).all():
+        raise SimError(f"{where}: {len(ts)} points from {t0:.6g} s on, not a rising time axis of 8 or more")
+    return ts, ys
+
+
 def p1db(sims, amps_v, fin, nper, tstop) -> dict:
     pin_dbm, pout_dbm = [], []
     for k, a in enumerate(amps_v):
-        d = sims.data(f"tran_{k}")
-        t, y = d["time"], d["v(out)"] if "v(out)" in d else list(d.values())[1]
-        t0 = tstop - nper / fin
-        sel = t >= t0 - 1e-15
-        ts, ys = t[sel], y[sel]
+        ts, ys = _window(sims, k, tstop - nper / fin, tstop)
         w = 2 * math.pi * fin
         c = 2 * np.trapezoid(ys * np.cos(w * ts), ts) / (ts[-1] - ts[0])
         s = 2 * np.trapezoid(ys * np.sin(w * ts), ts) / (ts[-1] - ts[0])
@@ -312,10 +335,44 @@ def p1db(sims, amps_v, fin, nper, tstop) -> dict:
             "sweep_pin_dbm": pin.tolist(), "sweep_gain_db": g.tolist()}
 
 
-def _read_print(text: str, names) -> dict:
-    """Columns of an ngspice `print v1 v2 ... > file` listing (index first)."""
-    rows = [l.split() for l in text.splitlines() if re.match(r"^\s*\d+\s", l)]
-    arr = np.array([[float(x) for x in r[1:1 + len(names)]] for r in rows])
+def _read_print(text: str, names, where="print listing", rows: int | None = None) -> dict:
+    """Columns of an ngspice `print v1 v2 ... > file` listing (index first), as `names` in the
+    header's order (a header column may carry the deck's prefix mc: mcs21 for s21).  No header,
+    a header of other columns, a row cut short, a word that is not a number, a value that is not
+    finite, an index out of sequence or other than `rows` rows is one line naming `where`."""
+    if text and not text.endswith("\n"):
+        raise SimError(f"{where}: last line cut short (no line end)")
+    head, data = None, []
+    for i, line in enumerate(text.splitlines(), 1):
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "Index":
+            cols = w[1:]
+            if head is None:
+                head = cols
+                if len(cols) != len(names) or any(c not in (n, f"mc{n}") for c, n in zip(cols, names)):
+                    raise SimError(f"{where}: columns {' '.join(cols)}, the reader takes {' '.join(names)}")
+            elif cols != head:
+                raise SimError(f"{where} line {i}: a page's header {' '.join(cols)} differs from the first")
+        elif w[0].isdigit():
+            if head is None:
+                raise SimError(f"{where} line {i}: a row before the `Index` header")
+            if len(w) != len(names) + 1 or int(w[0]) != len(data):
+                raise SimError(f"{where} line {i}: {line.strip()[:60]!r} is not row {len(data)} of "
+                               f"{len(names)} values")
+            try:
+                vals = [float(x) for x in w[1:]]
+            except ValueError:
+                raise SimError(f"{where} line {i}: not a number in {line.strip()[:60]!r}") from None
+            if not all(math.isfinite(x) for x in vals):
+                raise SimError(f"{where} line {i}: a value that is not finite in {line.strip()[:60]!r}")
+            data.append(vals)
+    if head is None or not data:
+        raise SimError(f"{where}: no ngspice print listing (no `Index` header or no rows)")
+    if rows is not None and len(data) != rows:
+        raise SimError(f"{where}: {len(data)} rows, the run made {rows}")
+    arr = np.array(data)
     return {n: arr[:, i] for i, n in enumerate(names)}
 
 
@@ -342,10 +399,7 @@ def iip3(sims, amps_dbm, f1, f2, window, tstop) -> dict:
     row takes the lowest amplitude's value, the others show the 3:1 slope holds."""
     out = []
     for k, pin in enumerate(amps_dbm):
-        d = sims.data(f"tran_{k}")
-        t, y = d["time"], d["v(out)"] if "v(out)" in d else list(d.values())[1]
-        sel = t >= tstop - window - 1e-15
-        ts, ys = t[sel], y[sel]
+        ts, ys = _window(sims, k, tstop - window, tstop)
 
         def amp(f):
             w = 2 * math.pi * f
@@ -544,8 +598,12 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
             f1, f2, window, t3 = ip3_setup(fm, fin)
             r.update(iip3(sim, fm["ip3_dbm"], f1, f2, window, t3))
         elif what == "mcp":
-            d = _read_print(sim.text("mc.txt"), ("icc", "s21", "s11", "nf", "s12"))   # columns in this order
-            off = r["nf_max_db"] - r["nf_sp_max_db"] if "nf_max_db" in r and "nf_sp_max_db" in r else 0.0
+            d = _read_print(sim.text("mc.txt"), ("icc", "s21", "s11", "nf", "s12"),   # columns in this order
+                            sim.deck.parent / "mc.txt", fm["mc_runs"])
+            if "nf_max_db" not in r or "nf_sp_max_db" not in r:
+                raise SimError(f"{sim.deck}: the mc_lna NF at {cn} is shifted by the noise bench's NF minus the "
+                               f".sp NF, and the run has no noise or sp_band figures there (run them with mcp)")
+            off = r["nf_max_db"] - r["nf_sp_max_db"]
             m = reduce_mc(d, r["iref_a"], off)
             m.update(seed=dsg["mc_seed"], kind="process + mismatch (kit _stat with mismatch models)" if cn == "typ"
                      else "mismatch around the corner (kit _mismatch libraries)")
@@ -558,7 +616,7 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
                        np.column_stack([d["icc"] + r["iref_a"], d["s21"], d["s11"], d["nf"] + off, d["s12"]]),
                        delimiter=",", header="isupply_incl_iref_a,s21_min_db,s11_max_db,nf_max_db,s12_max_db", comments="")
         elif what == "mc":
-            d = _read_print(sim.text("mc.txt"), ("icc", "vin", "nf", "s21"))
+            d = _read_print(sim.text("mc.txt"), ("icc", "vin", "nf", "s21"), sim.deck.parent / "mc.txt", fm["mc_runs"])
             d["icc"] = d["icc"] + r["iref_a"]          # supply current including IREF
             r["mc"] = {"runs": len(d["icc"]), "seed": dsg["mc_seed"],
                        "icc_mean_a": float(d["icc"].mean()), "icc_std_a": float(d["icc"].std(ddof=1)),
@@ -639,8 +697,8 @@ def pvt_figures(sim, k: int, temp: float, params: LnaParams, band, dsg: dict | N
     r.update(mu_min=float(mu.min()), mu_prime_min=float(mu_p.min()), k_min=float(kk.min()), delta_max=float(delta.max()))
     nf = nf_from_noise(sim.data(f"noise_{k}"), temp)
     r.update(nf_max_db=float(nf.max()), nf_min_db=float(nf.min()))
-    r.update(reduce_op(sim.text(f"op_{k}.txt"), params, bench_nets(params, dsg)))
-    r["vcc_current_a"] = abs(float(sim.text(f"icc_{k}.txt").split("=")[-1]))
+    r.update(reduce_op(sim.text(f"op_{k}.txt"), params, bench_nets(params, dsg), sim.deck.parent / f"op_{k}.txt"))
+    r["vcc_current_a"] = abs(read_scalar(sim.text(f"icc_{k}.txt"), "-i(vcc)", sim.deck.parent / f"icc_{k}.txt"))
     r["supply_current_a"] = r["vcc_current_a"] + params.iref
     return r
 
@@ -737,31 +795,36 @@ def pvt_run(netlist: Path | None = None, cell: str | None = None, view: str = "s
 
 
 def worst_of(spec_: dict, results: dict) -> dict:
-    """{row id: {"corner": name, "value": scaled value}} of every row checked at `all` corners
-    whose figure the results hold: the corner of least margin (a missing or non-finite figure
-    counts as worst)."""
+    """{row id: {"corner": name, "value": scaled value, "margin": margin}} of every row checked
+    at `all` corners: the corner of least margin.  A figure that is missing there, not a number
+    or not finite counts as worst: the first such corner is the row's, recorded as
+    {"corner": name, "value": None, "margin": None, "missing": True}."""
     out = {}
     for r in spec_["rows"]:
-        if r["corners"] != "all":
+        if r["corners"] != "all" or not results:
             continue
         best = None
         for cn, fig in results.items():
             v = fig.get(r["measure"])
-            if not isinstance(v, (int, float)) or isinstance(v, bool):
-                continue
+            if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+                best = (None, cn, None)
+                break
             v = v * r.get("scale", 1.0)
             m = (v - r["limit"]) if r["kind"] == "min" else (r["limit"] - v)
-            m = m if math.isfinite(m) else -math.inf
             if best is None or m < best[0]:
                 best = (m, cn, v)
-        if best is not None:
+        if best[0] is None:
+            out[r["id"]] = {"corner": best[1], "value": None, "margin": None, "missing": True}
+        else:
             out[r["id"]] = {"corner": best[1], "value": round(float(best[2]), 4), "margin": round(float(best[0]), 4)}
     return out
 
 
 def record_worst(chip=None, views: tuple[str, ...] = ("sch", "pex")) -> Path:
     """Write the spec's pvt.worst record (e.g. spec/worst/lna.yaml) from the matrix results
-    build/results/<block>_pvt_<view>.json of `views`: per row and view the worst corner."""
+    build/results/<block>_pvt_<view>.json of `views`: per row and view the worst corner.  A row
+    whose figure a corner lacks (worst_of: missing) stops it with one line naming the row, the
+    view and the corner; no record is written."""
     import yaml
     from ixla.check import spec as spec_mod
     from ixla.errors import UsageError
@@ -784,6 +847,9 @@ def record_worst(chip=None, views: tuple[str, ...] = ("sch", "pex")) -> Path:
         lines.append(f"# {view_name.get(v, v)}: all {full} corners of the matrix, {d['form']} form, "
                      f"{Path(d['netlist']).name}")
         for rid, w in worst_of(chip.spec, d["corners"]).items():
+            if w.get("missing"):
+                raise UsageError(f"{p}: row {rid} has no finite figure at corner {w['corner']} (view {v}); "
+                                 f"the worst corners are not recorded")
             rows.setdefault(rid, {})[view_name.get(v, v)] = w
     head = [f"# Worst corners of spec/{chip.block}.yaml's PVT matrix per row and view: generated by",
             f"# `python -m ixla.blocks.lna.benches --block {chip.block} --record-worst` (make lna-pvt); do not edit.",
@@ -823,7 +889,8 @@ def main(argv=None) -> int:
                     help="write the spec's pvt.worst record from the matrix results of VIEWS (e.g. sch,pex)")
     a = ap.parse_args(argv)
     from ixla.blocks.lna import chip as chip_mod
-    chip = chip_mod.load(a.block)
+    # the matrix's long form runs where the record it writes is missing: the spec without it
+    chip = chip_mod.load(a.block, record=not (a.pvt or a.record_worst))
     if a.write_only:
         print(write_cell(chip=chip))
         return 0
@@ -838,7 +905,8 @@ def main(argv=None) -> int:
         temps = [float(x) for x in a.temps.split(",")] if a.temps else None
         res = pvt_run(Path(a.netlist) if a.netlist else None, a.cell, a.view, chip, a.form, temps, a.resume)
         for rid, w in worst_of(chip.spec, res).items():
-            print(f"{rid:16s} worst {w['corner']:18s} {w['value']:.4g} (margin {w['margin']:+.3g})")
+            print(f"{rid:16s} worst {w['corner']:18s} " + ("MISSING (no finite figure)" if w.get("missing") else
+                                                          f"{w['value']:.4g} (margin {w['margin']:+.3g})"))
         print(f"{len(res)} corners in {time.monotonic() - t0:.0f} s -> {pvt_results(chip, a.view)}")
         return 0
     try:

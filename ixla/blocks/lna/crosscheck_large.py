@@ -122,6 +122,8 @@ def fundamental(t, y, f: float, t0: float) -> complex:
     integral, as the primary reducer takes)."""
     sel = t >= t0 - 1e-15
     ts, ys = t[sel], y[sel]
+    if len(ts) < 8 or ts[-1] - ts[0] < 1 / f * (1 - 1e-9):
+        raise ValueError(f"{len(ts)} time points from {t0:.6g} s on: less than a period of {f:.6g} Hz to fit")
     w = 2 * math.pi * f
     cols = [np.ones_like(ts)] + [fn(h * w * ts) for h in (1, 2, 3) for fn in (np.cos, np.sin)]
     co, *_ = np.linalg.lstsq(np.column_stack(cols), ys, rcond=None)
@@ -175,8 +177,7 @@ def run_power_series(chip=None, netlist: Path | None = None, cell: str | None = 
     gains = []
     for k, p in enumerate(amps_dbm):
         d = sim.data(f"ps_{k}")
-        y = d["v(out)"] if "v(out)" in d else list(d.values())[1]
-        gains.append(fundamental(d["time"], y, fin, t0) / (dbm_to_amp(p) / 2))   # vs the incident wave
+        gains.append(fundamental(d["time"], d["v(out)"], fin, t0) / (dbm_to_amp(p) / 2))   # vs the incident wave
     out = fit_power_series(amps_dbm, gains)
     out.update(f_hz=fin, corner=corner, view=view)
     return out
@@ -197,9 +198,8 @@ def sweep_power_series(chip, sim_dir: Path, form: str = "short", max_dbm: float 
         if p > max_dbm:
             continue
         d = sim.data(f"tran_{k}")
-        y = d["v(out)"] if "v(out)" in d else list(d.values())[1]
         pins.append(float(p))
-        gains.append(fundamental(d["time"], y, fin, t0) / (dbm_to_amp(p) / 2))
+        gains.append(fundamental(d["time"], d["v(out)"], fin, t0) / (dbm_to_amp(p) / 2))
     out = fit_power_series(pins, gains)
     out.update(f_hz=fin, source=str(sim_dir))
     return out
@@ -227,20 +227,35 @@ def large_signal_pairs(figs: dict, ps: dict, view: str = "sch", corner: str = "t
 
 # ------------------------------------------------------------------ Monte Carlo
 
-def read_print(text: str) -> dict:
+def read_print(text: str, where="print listing") -> dict:
     """Columns of an ngspice `print a b ... > file` listing, named by its header line
-    (`Index a b ...`); every page's header is skipped."""
+    (`Index a b ...`); every page's header is skipped.  A row of another length, out of index
+    order or with a word that is not a finite number, a page header unlike the first, a cut
+    last line, no header or no rows is one line naming `where`."""
+    if text and not text.endswith("\n"):
+        raise ValueError(f"{where}: last line cut short (no line end)")
     names, rows = None, []
-    for line in text.splitlines():
+    for i, line in enumerate(text.splitlines(), 1):
         w = line.split()
         if not w:
             continue
         if w[0] == "Index":
-            names = names or w[1:]
-        elif names and w[0].isdigit() and len(w) == len(names) + 1:
-            rows.append([float(x) for x in w[1:]])
+            if names is not None and w[1:] != names:
+                raise ValueError(f"{where} line {i}: header {' '.join(w[1:])} unlike the first, {' '.join(names)}")
+            names = w[1:]
+        elif w[0].isdigit():
+            if names is None or len(w) != len(names) + 1 or int(w[0]) != len(rows):
+                raise ValueError(f"{where} line {i}: {line.strip()[:60]!r} is not row {len(rows)} of the "
+                                 f"{len(names or ())} columns of its header")
+            try:
+                vals = [float(x) for x in w[1:]]
+            except ValueError:
+                raise ValueError(f"{where} line {i}: not a number in {line.strip()[:60]!r}") from None
+            if not np.isfinite(vals).all():
+                raise ValueError(f"{where} line {i}: a value that is not finite in {line.strip()[:60]!r}")
+            rows.append(vals)
     if names is None or not rows:
-        raise ValueError("no ngspice print listing (no `Index` header or no rows)")
+        raise ValueError(f"{where}: no ngspice print listing (no `Index` header or no rows)")
     arr = np.array(rows)
     return {n: arr[:, i] for i, n in enumerate(names)}
 
@@ -363,15 +378,18 @@ def run_mc_seed(chip=None, netlist: Path | None = None, cell: str | None = None,
         calls.append((f"{bench}.cir", f"{pre}_{view}_{form}_{cn}_{bench}_seed{seed}",
                       dict(base, runs=fm["mc_runs"], seed=seed)))
     sims = run_many(calls)
-    return {cn: dict(read_print(sim.text("mc.txt")), seed=seed) for cn, sim in zip(corners, sims)}
+    return {cn: dict(read_print(sim.text("mc.txt"), sim.deck.parent / "mc.txt"), seed=seed)
+            for cn, sim in zip(corners, sims)}
 
 
 def nf_offset(figs: dict) -> float:
     """The .noise NF minus the .sp NF at the corner's nominal point (the rows' NF is .noise's):
-    from the primary's figures, as the mc_lna rows apply it; 0 where either is missing."""
-    if "nf_max_db" in figs and "nf_sp_max_db" in figs:
-        return float(figs["nf_max_db"]) - float(figs["nf_sp_max_db"])
-    return 0.0
+    from the primary's figures, as the mc_lna rows apply it; either missing is one line."""
+    miss = [k for k in ("nf_max_db", "nf_sp_max_db") if not isinstance(figs.get(k), (int, float))]
+    if miss:
+        raise ValueError(f"the mc_lna NF offset needs the primary's {' and '.join(miss)} (the noise and sp_band "
+                         f"benches at the corner)")
+    return float(figs["nf_max_db"]) - float(figs["nf_sp_max_db"])
 
 
 def mc_columns(cols: dict, figs: dict) -> dict:
@@ -463,11 +481,12 @@ def rereduce_mcp(sim_dir: Path, figs: dict) -> dict:
     """The primary reducer (benches.reduce_mc and its MC_FIGS, looked up at call time) on a
     stored mc_lna run at a corner whose primary figures are `figs`."""
     from ixla.blocks.lna import benches as lb
-    d = lb._read_print(_stored(sim_dir, "mc_lna").text("mc.txt"), ("icc", "s21", "s11", "nf", "s12"))
+    d = lb._read_print(_stored(sim_dir, "mc_lna").text("mc.txt"), ("icc", "s21", "s11", "nf", "s12"),
+                       Path(sim_dir) / "mc.txt")
     m = lb.reduce_mc(d, figs["iref_a"], nf_offset(figs))
     return {"mcp": m, "iref_a": figs["iref_a"], **{k: figs[k] for k in ("nf_max_db", "nf_sp_max_db") if k in figs}}
 
 
 def stored_columns(sim_dir: Path, bench: str = "mc_lna") -> dict:
     """The per-run columns of a stored Monte Carlo run (this module's reader)."""
-    return read_print(_stored(sim_dir, bench).text("mc.txt"))
+    return read_print(_stored(sim_dir, bench).text("mc.txt"), Path(sim_dir) / "mc.txt")
