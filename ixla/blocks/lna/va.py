@@ -33,7 +33,7 @@ from ixla.blocks.lna import benches as lb
 from ixla.kit import KitError
 from ixla.blocks.lna.netlist import LnaParams, cell_name
 from ixla.blocks.lna.netlist import pins as nl_pins
-from ixla.sim.ngspice import SimError, render, run
+from ixla.sim.ngspice import SimError, read_op, render, run
 from ixla.views.va import compile_va
 
 KB = 1.380649e-23
@@ -99,11 +99,13 @@ def reference(n: int | None = None, netlist: Path | None = None, workdir: Path |
     deck = render(REF_BENCH, netlist=netlist.resolve(), **die(c["params"], cell_name(c["n"])), corner=c["corner"],
                   temp=c["temp"], vcc=c["vcc"], iref=c["iref"], ppd=ppd, fstart=FIT_Y[0], fstop=FIT_Y[1])
     sim = run(deck, wd, "sp_lna_dut")
-    op = {}
-    for line in sim.text("op.txt").splitlines():
-        if "=" in line:
-            k, v = line.split("=")
-            op[k.strip()] = float(v)
+    where = sim.deck.parent / "op.txt"
+    listing = read_op(sim.text("op.txt"), where)
+
+    def op(name):                       # a figure the listing lacks or that is not finite: one line
+        if name not in listing or not np.isfinite(listing[name]):
+            raise SimError(f"{where}: {name} {'missing' if name not in listing else '= ' + str(listing[name])}")
+        return listing[name]
     d = sim.data("sp")
     f = d["frequency"].real
     s = np.stack([[d["S_1_1"], d["S_1_2"]], [d["S_2_1"], d["S_2_2"]]]).transpose(2, 0, 1)
@@ -112,7 +114,7 @@ def reference(n: int | None = None, netlist: Path | None = None, workdir: Path |
     y = np.linalg.inv(np.linalg.inv(y) - eye * np.array([[1, 0], [0, 0]])[None] /
                       (2j * np.pi * f[:, None, None] * 1.0))   # de-embed Cblk (1 F) at port 1
     return dict(f=f, S=s, Y=y, nfmin_db=d["NFmin"].real, rn=d["Rn"].real, sopt=d["SOpt"],
-                nf_db=d["NF"].real, icc=op["-i(vcc)"], v_iref=op["v(iref)"], v_in=op["v(in)"],
+                nf_db=d["NF"].real, icc=op("-i(vcc)"), v_iref=op("v(iref)"), v_in=op("v(in)"),
                 cond=c, netlist=str(netlist))
 
 

@@ -45,6 +45,10 @@ test exists, and each row names at least one test of the first kind.  All of the
 
 ## ngspice output and the LNA's figures
 
+No bench prints `.meas` results: every figure is reduced in Python from wrdata files, `print`
+listings and operating-point listings, each read by one of the readers below (the LNA's
+Verilog-A reference bench reads its operating point through `read_op` too).
+
 | gate | removes or garbles its input | plants a just-past case |
 |---|---|---|
 | wrdata files (`ixla.sim.ngspice.read_wrdata`, `Sim.data`) | `test_gates_sim.py::test_wrdata_garbled` (empty, header only, last line cut, a row one value short, not a number, NaN, inf, a garbled complex header, a vector fewer than the deck names), `test_gates_sim.py::test_wrdata_missing_file_and_vector`, `test_reliability.py::test_ngspice_exit_0_without_promised_file_fails` | `test_gates_sim.py::test_wrdata_deck_names_more_vectors` (one vector more than the file), the last row one value short and the last line's end alone missing in `test_gates_sim.py::test_wrdata_garbled` |
