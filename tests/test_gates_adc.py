@@ -37,6 +37,7 @@ from ixla.check import spec as spec_mod
 from ixla.check.table import evaluate, format_table
 from ixla.errors import UsageError
 from ixla.sim.ngspice import Sim, SimError
+from gate_helpers import one_line
 
 CASES = Path(__file__).parent / "cases" / "gates_adc"
 B = 6
@@ -47,15 +48,6 @@ STEP = Q / 2 ** NBIS                         # the final bracket's width (target
 NRAW, RSPAN = 7, 12 * Q                      # static_call's untrimmed search
 STATIC = ("dnl_max_lsb", "inl_max_lsb", "missing_codes", "fs_msps", "resolution_bit")
 ROWS = {"dnl": "dnl_max_lsb", "inl": "inl_max_lsb", "missing_codes": "missing_codes", "sample_rate": "fs_msps"}
-
-
-def one_line(exc, *words) -> str:
-    """The error is one line holding each of `words`."""
-    msg = str(exc.value)
-    assert "\n" not in msg, msg
-    for w in words:
-        assert w in msg, msg
-    return msg
 
 
 # ---------------------------------------------------------------- the static search's output

@@ -21,6 +21,7 @@ from ixla.blocks.adc import adc_benches as ab
 from ixla.blocks.adc import comp_benches as cb
 from ixla.blocks.adc import crosscheck_meta as X
 from ixla.sim.ngspice import Sim, SimError
+from gate_helpers import one_line
 
 CASES = ROOT / "tests" / "cases" / "gates_comp"
 COND = cb.conditions()
@@ -46,12 +47,6 @@ def _copy_case(tmp_path, folder: str, fn: str, edit) -> Sim:
     d.mkdir(parents=True, exist_ok=True)
     (d / fn).write_text(edit((CASES / folder / fn).read_text()))
     return Sim(d / "deck.cir", "")
-
-
-def _one_line(e) -> str:
-    msg = str(e.value)
-    assert "\n" not in msg, msg
-    return msg
 
 
 def _clock(t, nper):
@@ -188,12 +183,12 @@ def test_functional_reduce_garbled_inputs_fail_in_one_line(tmp_path):
             s = _copy_case(tmp_path / f"g{k}", "decision_typ", "tran.dat", edit)
             with pytest.raises(SimError) as e:
                 reducer(s)
-            assert "tran.dat" in _one_line(e) and re.search(what, str(e.value)), str(e.value)
+            assert "tran.dat" in one_line(e) and re.search(what, str(e.value)), str(e.value)
     v = _comparator_tran([dict(t_dec=300e-12, bit=1, tau=25e-12)] * 2)
     v["v(clk)"] = np.zeros_like(v["time"])
     with pytest.raises(SimError, match="no rising CLK edge in clock period 0") as e:
         cb.functional_reduce(_sim("tran", v), cb.TYP, [Q / 4, -Q / 4])
-    _one_line(e)
+    one_line(e)
 
 
 # ---------------------------------------------------------------- _regen_tau
@@ -419,14 +414,14 @@ def test_kick_reduce_garbled_inputs():
     short = {k: x[: len(x) * 3 // 4] for k, x in v.items()}
     with pytest.raises(SimError, match="truncated") as e:
         cb.kick_reduce(_sim("tran", short), cb.TYP, 40.0)
-    _one_line(e)
+    one_line(e)
     with pytest.raises(SimError, match=r"no vector v\(vrn\)") as e:
         cb.kick_reduce(_sim("tran", {k: x for k, x in v.items() if k != "v(vrn)"}), cb.TYP, 40.0)
-    _one_line(e)
+    one_line(e)
     bad = dict(v, **{"v(vrp)": np.where(np.arange(len(v["time"])) == 500, np.nan, v["v(vrp)"])})
     with pytest.raises(SimError, match="non-finite") as e:
         cb.kick_reduce(_sim("tran", bad), cb.TYP, 40.0)
-    _one_line(e)
+    one_line(e)
 
 
 # ---------------------------------------------------------------- power_reduce
@@ -460,7 +455,7 @@ def test_power_reduce_garbled_inputs():
         cut = {k: x[v["time"] <= end + 1e-15] for k, x in v.items()}
         with pytest.raises(SimError, match=what) as e:
             cb.power_reduce(_sim("tran", cut), cb.TYP)
-        _one_line(e)
+        one_line(e)
     with pytest.raises(SimError, match="no vector iclk"):
         cb.power_reduce(_sim("tran", {k: x for k, x in v.items() if k != "iclk"}), cb.TYP)
 
@@ -488,10 +483,10 @@ def test_cin_reduce_garbled_inputs():
     v = _cin_tran(25e-15, 0.0)
     with pytest.raises(SimError, match="truncated") as e:
         cb.cin_reduce(_sim("tran", {k: x[: len(x) // 2] for k, x in v.items()}), cb.TYP, 0.0)
-    _one_line(e)
+    one_line(e)
     with pytest.raises(SimError, match="no input sine") as e:
         cb.cin_reduce(_sim("tran", dict(v, **{"v(vid)": np.full_like(v["time"], 1e-3)})), cb.TYP, 0.0)
-    _one_line(e)
+    one_line(e)
 
 
 # ---------------------------------------------------------------- noise_reduce, gamma_reduce
@@ -535,7 +530,7 @@ def test_noise_reduce_not_measured_or_garbled():
     gm3 = "@n.xdut.xm3.nsg13_lv_nmos[gm]"
     with pytest.raises(SimError, match=re.escape(gm3)) as e:
         cb.noise_reduce(_sim("tran", {k: x for k, x in v.items() if k != gm3}), cb.TYP, 0.8)
-    _one_line(e)
+    one_line(e)
     with pytest.raises(SimError, match="truncated"):
         cb.noise_reduce(_sim("tran", {k: x[: len(x) * 4 // 5] for k, x in v.items()}), cb.TYP, 0.8)
 
@@ -557,7 +552,7 @@ def test_gamma_reduce_garbled():
                 files={"noise": {"sid": np.array([sid])}, "op": {"gm": np.array([gm])}})
         with pytest.raises(SimError, match="must be > 0") as e:
             cb.gamma_reduce(s, cb.TYP)
-        _one_line(e)
+        one_line(e)
     s = Sim(Path("/nonexistent/deck.cir"), "",
             files={"noise": {"onoise": np.array([1.0])}, "op": {"gm": np.array([1e-3])}})
     with pytest.raises(SimError, match="no vector sid"):
@@ -585,7 +580,7 @@ def test_trim_reduce_garbled(tmp_path):
 
     with pytest.raises(SimError, match="no threshold at trim code 0") as e:
         cb.trim_reduce(_copy_case(tmp_path, "trim_typ", "trim.dat", no_zero))
-    _one_line(e)
+    one_line(e)
     s = Sim(Path("/nonexistent/deck.cir"), "", files={"trim": {"code_index": np.array([-1.0, 0.0, 1.0]),
                                                               "thr": np.array([-2e-3, np.nan, 2e-3])}})
     with pytest.raises(SimError, match="non-finite values in thr"):
@@ -608,7 +603,7 @@ def test_offset_reduce_garbled():
                       ({k: v for k, v in base.items() if k != "codes"}, "no vector codes")):
         with pytest.raises(SimError, match=what) as e:
             cb.offset_reduce(Sim(Path("/nonexistent/deck.cir"), "", files={"mc": bad}))
-        _one_line(e)
+        one_line(e)
 
 
 # ---------------------------------------------------------------- summary
@@ -856,7 +851,7 @@ def test_count_garbled_inputs():
                      (dict(tstop=1.8 * T), "truncated")):
         with pytest.raises(SimError, match=what) as e:
             X.count_reduce(_count_sim(slow, **kw)[0], "typ")
-        assert "meta.dat" in _one_line(e)
+        assert "meta.dat" in one_line(e)
 
 
 def test_count_undecided_is_not_measured():

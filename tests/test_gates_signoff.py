@@ -22,14 +22,9 @@ import pytest
 from ixla.kit import KitError
 from ixla.signoff import drc, lvs, pex, res_rating
 from ixla.signoff import reduce as rd
+from gate_helpers import one_line
 
 CASES = Path(__file__).parent / "cases" / "gates_signoff"
-
-
-def _one_line(e) -> str:
-    text = str(e.value if hasattr(e, "value") else e)
-    assert text and "\n" not in text, text
-    return text
 
 
 # ================================================================ DRC result database
@@ -117,7 +112,7 @@ def test_drc_garbled_database_fails_in_one_line(tmp_path, case):
     f.write_text(make())
     with pytest.raises(KitError) as e:
         drc.parse_lyrdb(f)
-    assert words in _one_line(e) and str(f) in str(e.value)
+    assert words in one_line(e) and str(f) in str(e.value)
     with pytest.raises(KitError):                       # the run's reader, the same
         drc.read_results(tmp_path)
 
@@ -125,10 +120,10 @@ def test_drc_garbled_database_fails_in_one_line(tmp_path, case):
 def test_drc_missing_database_or_run_folder_fails(tmp_path):
     with pytest.raises(KitError, match="DRC result database missing") as e:
         drc.parse_lyrdb(tmp_path / "absent.lyrdb")
-    _one_line(e)
+    one_line(e)
     with pytest.raises(KitError, match="no DRC result database") as e:
         drc.read_results(tmp_path)                       # a folder without *.lyrdb
-    _one_line(e)
+    one_line(e)
     with pytest.raises(KitError, match="DRC run folder missing"):
         drc.read_results(tmp_path / "nowhere")
     with pytest.raises(KitError, match="no DRC result database"):
@@ -194,7 +189,7 @@ def test_run_drc_without_a_whole_result_fails(tmp_path, monkeypatch, body, words
     results (parallel mode logs it and goes on), or exits 1 on a clean database: one KitError."""
     with pytest.raises(KitError) as e:
         _run_fake(tmp_path, monkeypatch, body, CASES / "drc_clean.lyrdb")
-    assert words in _one_line(e)
+    assert words in one_line(e)
 
 
 # ---------------------------------------------------------------- the LNA's layout summary
@@ -246,7 +241,7 @@ def test_layout_summary_without_a_drc_result_fails(tmp_path, case):
         (d / "b.lyrdb").write_text(_dirty()[:300])
     with pytest.raises(KitError) as e:
         so.layout_summary(_gds(tmp_path), "t", d, _lvs_folder(tmp_path / "lvs"), n=1)
-    _one_line(e)
+    one_line(e)
 
 
 # ================================================================ LVS log and interface verdict
@@ -295,11 +290,11 @@ def test_lvs_cut_or_garbled_log_fails_in_one_line(tmp_path, case):
     text = make()
     assert text != _clean_log()
     passed, _, outcome, _, _ = lvs.parse_log(text)
-    assert not passed and words in _one_line(outcome), outcome
+    assert not passed and words in one_line(outcome), outcome
     d = _lvs_folder(tmp_path / "run")
     (d / "run_lvs.stdout").write_text(text)
     passed, outcome, _, _ = lvs.read_run(d)
-    assert not passed and words in _one_line(outcome)
+    assert not passed and words in one_line(outcome)
 
 
 def test_lvs_errors_just_past_zero_fails():
@@ -344,17 +339,17 @@ def test_lvs_garbled_interface_verdict_fails_in_one_line(tmp_path, case):
     d = _lvs_folder(tmp_path / "run", itf=False)
     (d / "interface.json").write_text(make())
     passed, outcome, _, ports = lvs.read_run(d)
-    assert not passed and ports == {} and words in _one_line(outcome) and "interface.json" in outcome
+    assert not passed and ports == {} and words in one_line(outcome) and "interface.json" in outcome
 
 
 def test_lvs_missing_log_or_verdict_fails(tmp_path):
     d = _lvs_folder(tmp_path / "run", itf=False)
     passed, outcome, _, _ = lvs.read_run(d)
-    assert not passed and "no interface verdict" in _one_line(outcome)
+    assert not passed and "no interface verdict" in one_line(outcome)
     (d / "run_lvs.stdout").unlink()
     (d / "interface.json").write_text((CASES / "lvs_interface.json").read_text())
     passed, outcome, errors, _ = lvs.read_run(d)
-    assert not passed and "no LVS log" in _one_line(outcome) and errors == -1
+    assert not passed and "no LVS log" in one_line(outcome) and errors == -1
     passed, outcome, _, _ = lvs.read_run(tmp_path / "nowhere")
     assert not passed and "no LVS log" in outcome
 
@@ -419,13 +414,13 @@ def test_pex_cut_or_garbled_netlist_fails_in_one_line(tmp_path, case):
     f = _pex_file(tmp_path, text, name=f"{case}.spice")
     with pytest.raises(pex.PexError) as e:
         pex.read(f)
-    assert words in _one_line(e) and str(f) in str(e.value)
+    assert words in one_line(e) and str(f) in str(e.value)
 
 
 def test_pex_missing_netlist_fails(tmp_path):
     with pytest.raises(pex.PexError, match="post-layout netlist missing") as e:
         pex.read(tmp_path / "absent.spice")
-    _one_line(e)
+    one_line(e)
 
 
 @pytest.mark.parametrize("raw, words", [
@@ -441,7 +436,7 @@ def test_pex_missing_netlist_fails(tmp_path):
 def test_pex_stitch_refuses_a_cut_or_garbled_kpex_netlist(raw, words):
     with pytest.raises(pex.PexError) as e:
         pex.stitch(raw, "t", ["C", "B", "E"])
-    assert words in _one_line(e)
+    assert words in one_line(e)
 
 
 @pytest.mark.parametrize("case, words", [
@@ -455,14 +450,14 @@ def test_reduce_cut_or_garbled_netlist_fails_in_one_line(tmp_path, case, words):
     f = _pex_file(tmp_path, text, name=f"{case}.spice")
     with pytest.raises(ValueError) as e:
         rd.reduce(f, tmp_path / "out.spice")
-    assert words in _one_line(e) and "netlist_in" in str(e.value)
+    assert words in one_line(e) and "netlist_in" in str(e.value)
     assert not (tmp_path / "out.spice").exists()
 
 
 def test_reduce_missing_netlist_fails(tmp_path):
     with pytest.raises(ValueError, match="netlist_in: .* missing") as e:
         rd.reduce(tmp_path / "absent.spice", tmp_path / "out.spice")
-    _one_line(e)
+    one_line(e)
 
 
 def test_reduced_netlist_reads_back(tmp_path):
@@ -510,7 +505,7 @@ def test_res_rating_garbled_or_missing_figure_fails_in_one_line(case):
     assert text != _show()
     with pytest.raises(ValueError) as e:
         res_rating.figures(text, RES_NET)
-    assert words in _one_line(e)
+    assert words in one_line(e)
 
 
 def test_res_rating_every_netlist_resistor_needs_its_figures():

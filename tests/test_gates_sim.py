@@ -15,7 +15,8 @@ from ixla.blocks.lna import benches as lb
 from ixla.blocks.lna import crosscheck_large as xl
 from ixla.blocks.lna.netlist import LnaParams
 from ixla.errors import UsageError
-from ixla.sim.ngspice import Sim, SimError, read_op, read_scalar, read_wrdata
+from ixla.sim.ngspice import Sim, SimError, read_op, read_print, read_scalar, read_wrdata
+from gate_helpers import one_line
 
 CASES = Path(__file__).parent / "cases" / "gates_sim"
 SP = (CASES / "sp.dat").read_text()
@@ -28,15 +29,6 @@ MC_NAMES = ("icc", "s21", "s11", "nf", "s12")
 P = LnaParams(n=2, nc=2)
 FM = lb.FORMS["short"]
 K, T0 = 1.380649e-23, 290.0
-
-
-def one_line(exc, *words) -> str:
-    """The error is one line holding each of `words`."""
-    msg = str(exc.value)
-    assert "\n" not in msg, msg
-    for w in words:
-        assert w in msg, msg
-    return msg
 
 
 def sim_with(tmp_path: Path, deck: str, files: dict) -> Sim:
@@ -270,6 +262,75 @@ def test_mc_listing_garbled(case):
     with pytest.raises(ValueError) as e:
         xl.read_print(text, "run/mc.txt")
     one_line(e, "run/mc.txt")
+
+
+def ngspice_print(tables, page: int) -> str:
+    """What ngspice's `print` writes for a print it splits into `tables` ({name: values} each),
+    `page` rows a page: each table opens with the plot's title, date and dashes, its `Index`
+    header and dashes, its rows counted from 0; each further page (after a form feed) repeats
+    the header and dashes, its rows counting on."""
+    dash = "-" * 80 + "\n"
+    out = []
+    for t, cols in enumerate(tables):
+        names = list(cols)
+        head = "Index   " + "".join(f"{n:<16s}" for n in names) + "\n" + dash
+        out.append(("\f\n" if t else "") + " " * 30 + "Constant values\n" + " " * 30
+                   + "constants  Thu Jan  1 00:00:01 UTC 1970\n" + dash + head)
+        for k in range(len(cols[names[0]])):
+            if k and k % page == 0:
+                out.append("\f\n" + head)
+            out.append(f"{k}\t" + "".join(f"{cols[c][k]:.6e}\t" for c in names) + "\n")
+    return "".join(out)
+
+
+def _nth(t: str, old: str, n: int, new: str) -> str:
+    """t with the n-th (from 0) occurrence of old replaced by new."""
+    i = -1
+    for _ in range(n + 1):
+        i = t.index(old, i + 1)
+    return t[:i] + new + t[i + len(old):]
+
+
+X7 = np.arange(7.0)
+PAGED = ngspice_print([{"time": X7, "a": 2 * X7, "b": -X7}, {"time": X7, "c": X7 + 0.5}], page=3)
+PRINT_GARBLES = {
+    "a page counting from 0 again": (PAGED.replace("\n3\t", "\n0\t", 1), "index 0 where 3 comes next"),
+    "a page's header unlike its table's": (_nth(PAGED, "b  ", 1, "x  "), "index 3 where 0 comes next"),
+    "a table shorter than the first": (ngspice_print([{"a": X7}, {"c": X7[:6]}], 3),
+                                       "a table of 6 rows beside one of 7"),
+    "the scale of another table unlike the first's": (
+        ngspice_print([{"time": X7, "a": X7}, {"time": X7 + 1, "c": X7}], 3), "column time twice, with other values"),
+    "a header naming a column twice": (PAGED.replace("b   ", "a   ", 1), "a header naming no column or one twice"),
+    "a header naming no column": ("Index\n0\t\n", "a header naming no column or one twice"),
+    "a row before the header": ("0\t1.0\t\n" + PAGED, "line 1: a row before the `Index` header"),
+    "a row of the second table one value short": (_nth(PAGED, "\n5\t5.000000e+00\t", 1, "\n5\t"),
+                                                  "is not row 5 of 2 values (1 values under 2 columns)"),
+    "not a number": (PAGED.replace("1.000000e+01", "1.0000O0e+01", 1), "not a number in"),
+    "inf": (PAGED.replace("1.000000e+01", "inf", 1), "a value that is not finite"),
+    "last line end missing": (PAGED[:-1], "last line cut short"),
+    "a title only": (PAGED[:PAGED.index("Index")], "no ngspice print listing"),
+    "a header only": (PAGED[:PAGED.index("0\t")], "no ngspice print listing"),
+}
+
+
+def test_read_print_joins_pages_and_split_tables():
+    """ngspice's print (ixla.sim.ngspice.read_print): its pages (the header again, the rows
+    counting on) and the tables of a print wider than its width (each with its own header and
+    rows from 0, the plot's scale repeated) read as one table; the committed listings read whole."""
+    d = read_print(PAGED, "p.txt")
+    assert list(d) == ["time", "a", "b", "c"] and PAGED.count("Index") == 6
+    assert np.array_equal(d["time"], X7) and np.array_equal(d["b"], -X7) and np.array_equal(d["c"], X7 + 0.5)
+    assert list(read_print(MC, "mc.txt")) == ["icc", "mcs21", "mcs11", "mcnf", "mcs12"]
+    split = read_print((CASES.parent / "gates_adc" / "split_print.txt").read_text(), "split_print.txt")
+    assert list(split) == [f"d{i}" for i in range(9)] and np.array_equal(split["d8"], np.arange(5.0))
+
+
+@pytest.mark.parametrize("case", sorted(PRINT_GARBLES))
+def test_read_print_garbled(case):
+    text, words = PRINT_GARBLES[case]
+    with pytest.raises(SimError) as e:
+        read_print(text, "run/p.txt")
+    one_line(e, "run/p.txt", words)
 
 
 def test_characterize_mc_needs_the_noise_figures(tmp_path, monkeypatch):

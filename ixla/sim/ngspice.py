@@ -3,7 +3,8 @@ parse what the deck wrote with `wrdata`, run independent decks in parallel.
 
 Benches are files under benches/ with placeholders written {{name}}.  A deck writes its
 results with `set wr_vecnames` / `set wr_singlescale` and `wrdata <file>.dat v1 v2 ...`;
-`Sim.data(<file>)` returns those columns as a dict of numpy arrays.
+`Sim.data(<file>)` returns those columns as a dict of numpy arrays; a listing a deck writes with
+`print a b ... > <file>` is read by read_print.
 
 Concurrency: every run happens in its own scratch folder (<workdir>/.<name>.<pid>.<random>/,
 made by tempfile.mkdtemp), so runs of the same deck by several processes or threads never
@@ -15,7 +16,8 @@ on success and kept on failure (the error names its log).  Every file the deck p
 Every reader here fails with one line naming the file on what it cannot take whole: no file, an
 empty one, a header without rows, a row cut short or with a word that is not a number, a column
 count other than the header's (or a vector count other than the deck's `wrdata` names), a value
-that is not finite, an operating point or a printed value missing or garbled.
+that is not finite, a row out of index order, an operating point or a printed value missing or
+garbled.
 """
 from __future__ import annotations
 
@@ -202,6 +204,56 @@ def read_scalar(text: str, name: str, where) -> float:
     if not np.isfinite(x):
         raise SimError(f"{where}: {name} = {x} (not a finite number)")
     return x
+
+
+def read_print(text: str, where) -> dict[str, np.ndarray]:
+    """Columns of an ngspice `print a b ... > file` listing, named by its `Index a b ...` header.
+    A page's repeated header is skipped (its rows count on); a print wider than ngspice's `width`
+    comes as several tables, each with its own header and rows counted from 0: their columns are
+    joined (a column a later table repeats, the plot's scale, must hold the same values).  A row
+    of another length, out of index order, with a word that is not a finite number or before any
+    header, a header naming no column or one twice, tables of different lengths, a cut last line,
+    no header or no rows is one line naming `where`."""
+    tables: list[tuple[list[str], list[list[float]]]] = []
+    for i, line in enumerate(text.splitlines(), 1):
+        w = line.split()
+        if not w:
+            continue
+        if w[0] == "Index":
+            if tables and w[1:] == tables[-1][0]:
+                continue                                    # the next page of the same table
+            if not w[1:] or len(set(w[1:])) != len(w) - 1:
+                raise SimError(f"{where} line {i}: a header naming no column or one twice: {line.strip()[:60]!r}")
+            tables.append((w[1:], []))
+        elif w[0].isdigit():
+            if not tables:
+                raise SimError(f"{where} line {i}: a row before the `Index` header")
+            names, rows = tables[-1]
+            if len(w) != len(names) + 1 or int(w[0]) != len(rows):
+                why = (f"{len(w) - 1} values under {len(names)} columns" if len(w) != len(names) + 1
+                       else f"index {w[0]} where {len(rows)} comes next")
+                raise SimError(f"{where} line {i}: {line.strip()[:60]!r} is not row {len(rows)} of "
+                               f"{len(names)} values ({why})")
+            try:
+                vals = [float(x) for x in w[1:]]
+            except ValueError:
+                raise SimError(f"{where} line {i}: not a number in {line.strip()[:60]!r}") from None
+            if not np.isfinite(vals).all():
+                raise SimError(f"{where} line {i}: a value that is not finite in {line.strip()[:60]!r}")
+            rows.append(vals)
+    _cut(text, where)
+    if not tables or not tables[0][1]:
+        raise SimError(f"{where}: no ngspice print listing (no table: no `Index` header or no rows)")
+    out: dict[str, np.ndarray] = {}
+    for names, rows in tables:
+        if len(rows) != len(tables[0][1]):
+            raise SimError(f"{where}: a table of {len(rows)} rows beside one of {len(tables[0][1])}")
+        arr = np.array(rows, float).reshape(len(rows), len(names))
+        for j, n in enumerate(names):
+            if n in out and not np.array_equal(out[n], arr[:, j]):
+                raise SimError(f"{where}: column {n} twice, with other values")
+            out.setdefault(n, arr[:, j])
+    return out
 
 
 # a failed dynamic gmin stepping that ngspice then recovers from (its next homotopy, true gmin

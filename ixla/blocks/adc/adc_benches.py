@@ -289,39 +289,12 @@ def out_name(sim, fn: str) -> str:
 
 
 def _print_table(text: str, name: str = "table") -> dict:
-    """Columns of an ngspice `print a b c > file` table (Index first; name: the file, for errors).
-    ngspice splits a print wider than its `width` into tables of a few columns each, every one
-    with its own Index column: their columns are joined (each must hold the same rows).  A row
-    whose field count is not its header's, a value that is not a number or an Index out of
-    sequence is an error, never a row left out."""
-    blocks: list[tuple[list[str], list[list[float]]]] = []
-    for i, line in enumerate(text.splitlines(), 1):
-        w = line.split()
-        if w and w[0] == "Index":
-            blocks.append((w[1:], []))
-        elif blocks and w and w[0].isdigit():
-            head, rows = blocks[-1]
-            if len(w) != len(head) + 1:
-                raise RuntimeError(f"{name}: line {i}: {len(w) - 1} values under {len(head)} columns")
-            try:
-                vals = [float(x) for x in w[1:]]
-            except ValueError:
-                raise RuntimeError(f"{name}: line {i}: not a number in {line.strip()[:80]!r}") from None
-            if int(w[0]) != len(rows):
-                raise RuntimeError(f"{name}: line {i}: index {w[0]} where {len(rows)} comes next")
-            rows.append(vals)
-    if not blocks or not blocks[0][1]:
-        raise RuntimeError(f"{name}: no table")
-    out = {}
-    for head, rows in blocks:
-        if len(rows) != len(blocks[0][1]):
-            raise RuntimeError(f"{name}: a table of {len(rows)} rows beside one of {len(blocks[0][1])}")
-        a = np.array(rows, float).reshape(len(rows), len(head))
-        for j, h in enumerate(head):
-            if h in out:
-                raise RuntimeError(f"{name}: column {h} twice")
-            out[h] = a[:, j]
-    return out
+    """Columns of an ngspice `print a b c > file` table (name: the file, for errors):
+    ixla.sim.ngspice.read_print, which joins the tables ngspice splits a print wider than its
+    `width` into and refuses a row whose field count is not its header's, a value that is not a
+    finite number or an Index out of sequence (SimError, a RuntimeError), never a row left out."""
+    from ixla.sim.ngspice import read_print
+    return read_print(text, name)
 
 
 def _undecided_text(low: list[int], high: list[int], span: str) -> str:
@@ -385,8 +358,6 @@ def static_reduce(sim, b: int, vdd: float, span_lsb: float = 0.5, nbis: int = 5,
     if len(tab["lo"]) != n:
         raise RuntimeError(f"{src}: {len(tab['lo'])} transitions, adc_b{b} has {n}")
     lo, hi, code, target, raw = (tab[k] for k in ("lo", "hi", "code", "target", "raw"))
-    if not all(np.all(np.isfinite(x)) for x in (lo, hi, code, target, raw)):
-        raise RuntimeError(f"{src}: a value is not finite")
     if np.any(code != np.rint(code)) or np.any(np.abs(code) > 31):
         raise RuntimeError(f"{src}: a trim code is not a whole number in -31..31")
     # the transition search: nbis halvings of target +- span leave [lo, hi], one step wide

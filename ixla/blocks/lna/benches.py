@@ -22,7 +22,7 @@ from ixla import BUILD, SPEC
 from ixla.blocks.lna.chip import DESIGN, MC_HZ, P1DB_HZ
 from ixla.blocks.lna.netlist import LnaParams, cell_name, devices, write
 from ixla.blocks.lna.netlist import pins as nl_pins
-from ixla.sim.ngspice import SimError, read_op, read_scalar, run_many, write_atomic
+from ixla.sim.ngspice import SimError, read_op, read_print, read_scalar, run_many, write_atomic
 
 K, T0 = 1.380649e-23, 290.0
 
@@ -336,44 +336,17 @@ def p1db(sims, amps_v, fin, nper, tstop) -> dict:
 
 
 def _read_print(text: str, names, where="print listing", rows: int | None = None) -> dict:
-    """Columns of an ngspice `print v1 v2 ... > file` listing (index first), as `names` in the
-    header's order (a header column may carry the deck's prefix mc: mcs21 for s21).  No header,
-    a header of other columns, a row cut short, a word that is not a number, a value that is not
-    finite, an index out of sequence or other than `rows` rows is one line naming `where`."""
-    if text and not text.endswith("\n"):
-        raise SimError(f"{where}: last line cut short (no line end)")
-    head, data = None, []
-    for i, line in enumerate(text.splitlines(), 1):
-        w = line.split()
-        if not w:
-            continue
-        if w[0] == "Index":
-            cols = w[1:]
-            if head is None:
-                head = cols
-                if len(cols) != len(names) or any(c not in (n, f"mc{n}") for c, n in zip(cols, names)):
-                    raise SimError(f"{where}: columns {' '.join(cols)}, the reader takes {' '.join(names)}")
-            elif cols != head:
-                raise SimError(f"{where} line {i}: a page's header {' '.join(cols)} differs from the first")
-        elif w[0].isdigit():
-            if head is None:
-                raise SimError(f"{where} line {i}: a row before the `Index` header")
-            if len(w) != len(names) + 1 or int(w[0]) != len(data):
-                raise SimError(f"{where} line {i}: {line.strip()[:60]!r} is not row {len(data)} of "
-                               f"{len(names)} values")
-            try:
-                vals = [float(x) for x in w[1:]]
-            except ValueError:
-                raise SimError(f"{where} line {i}: not a number in {line.strip()[:60]!r}") from None
-            if not all(math.isfinite(x) for x in vals):
-                raise SimError(f"{where} line {i}: a value that is not finite in {line.strip()[:60]!r}")
-            data.append(vals)
-    if head is None or not data:
-        raise SimError(f"{where}: no ngspice print listing (no `Index` header or no rows)")
-    if rows is not None and len(data) != rows:
-        raise SimError(f"{where}: {len(data)} rows, the run made {rows}")
-    arr = np.array(data)
-    return {n: arr[:, i] for i, n in enumerate(names)}
+    """Columns of an ngspice `print v1 v2 ... > file` listing (read_print: every row whole, finite
+    and in index order), as `names` in the header's order (a header column may carry the deck's
+    prefix mc: mcs21 for s21).  A header of other columns or other than `rows` rows is one line
+    naming `where`."""
+    d = read_print(text, where)
+    cols = list(d)
+    if len(cols) != len(names) or any(c not in (n, f"mc{n}") for c, n in zip(cols, names)):
+        raise SimError(f"{where}: columns {' '.join(cols)}, the reader takes {' '.join(names)}")
+    if rows is not None and len(d[cols[0]]) != rows:
+        raise SimError(f"{where}: {len(d[cols[0]])} rows, the run made {rows}")
+    return {n: d[c] for c, n in zip(cols, names)}
 
 
 def tran_stop(fm: dict, fin: float) -> float:

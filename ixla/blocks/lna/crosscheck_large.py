@@ -21,10 +21,11 @@ Large signal (typical corner; lna_n64 schematic and extracted, the chips' schema
 
 Monte Carlo (the mc_lna rows' mean + or - 3 sigma at typ and their PVT corners, and the mc_lna
 _bias section): the same bench with a second fixed seed (the design's seed + SEED_STEP) and the
-same run count, reduced by this module's own reader and statistics.  Mean, sigma and the
-3-sigma bound must agree within MC_K standard errors of the difference of two samples
-(mc_tolerances, sigma the larger sample's), the worst run within the pooled runs' median-to-
-extreme span (worst_tolerance, distribution-free: the NF at one PVT corner has a 6-sigma run).
+same run count, reduced by this module's own statistics (the listing read by ixla.sim.ngspice's
+read_print, which the primary shares).  Mean, sigma and the 3-sigma bound must agree within MC_K
+standard errors of the difference of two samples (mc_tolerances, sigma the larger sample's), the
+worst run within the pooled runs' median-to-extreme span (worst_tolerance, distribution-free:
+the NF at one PVT corner has a 6-sigma run).
 A second reducer on the primary's own per-run output (mc.txt) must reproduce its mean, sigma,
 worst and bound exactly: that catches a reducer error in sigma or the worst run that the
 sampling error of 20 runs hides.
@@ -229,35 +230,16 @@ def large_signal_pairs(figs: dict, ps: dict, view: str = "sch", corner: str = "t
 
 def read_print(text: str, where="print listing") -> dict:
     """Columns of an ngspice `print a b ... > file` listing, named by its header line
-    (`Index a b ...`); every page's header is skipped.  A row of another length, out of index
-    order or with a word that is not a finite number, a page header unlike the first, a cut
-    last line, no header or no rows is one line naming `where`."""
-    if text and not text.endswith("\n"):
-        raise ValueError(f"{where}: last line cut short (no line end)")
-    names, rows = None, []
-    for i, line in enumerate(text.splitlines(), 1):
-        w = line.split()
-        if not w:
-            continue
-        if w[0] == "Index":
-            if names is not None and w[1:] != names:
-                raise ValueError(f"{where} line {i}: header {' '.join(w[1:])} unlike the first, {' '.join(names)}")
-            names = w[1:]
-        elif w[0].isdigit():
-            if names is None or len(w) != len(names) + 1 or int(w[0]) != len(rows):
-                raise ValueError(f"{where} line {i}: {line.strip()[:60]!r} is not row {len(rows)} of the "
-                                 f"{len(names or ())} columns of its header")
-            try:
-                vals = [float(x) for x in w[1:]]
-            except ValueError:
-                raise ValueError(f"{where} line {i}: not a number in {line.strip()[:60]!r}") from None
-            if not np.isfinite(vals).all():
-                raise ValueError(f"{where} line {i}: a value that is not finite in {line.strip()[:60]!r}")
-            rows.append(vals)
-    if names is None or not rows:
-        raise ValueError(f"{where}: no ngspice print listing (no `Index` header or no rows)")
-    arr = np.array(rows)
-    return {n: arr[:, i] for i, n in enumerate(names)}
+    (ixla.sim.ngspice.read_print, the reader the primary's benches share: the cross-check's
+    second way lies in its benches and statistics).  What that reader refuses (a row of another
+    length, out of index order or with a word that is not a finite number, a cut last line, no
+    header or no rows) is one line naming `where`, a ValueError as this module's other errors."""
+    from ixla.sim.ngspice import SimError
+    from ixla.sim.ngspice import read_print as read
+    try:
+        return read(text, where)
+    except SimError as e:
+        raise ValueError(str(e)) from None
 
 
 def stats(x, worse: int) -> dict:
@@ -355,7 +337,7 @@ def run_mc_seed(chip=None, netlist: Path | None = None, cell: str | None = None,
     """Run the Monte Carlo bench `bench` (mc_lna: the rows' statistics, at each of `corners`;
     mc_lna_bias: the datasheet's mismatch section, typical corner) with a second fixed seed
     (the design's mc_seed + SEED_STEP) and the form's run count, on the same netlist, corner
-    libraries and placeholders as benches.characterize; {corner: per-run columns (own reader)}."""
+    libraries and placeholders as benches.characterize; {corner: per-run columns (read_print)}."""
     from ixla.blocks.lna import benches as lb
     from ixla.sim.ngspice import run_many
     chip = _chip(chip)
@@ -488,5 +470,5 @@ def rereduce_mcp(sim_dir: Path, figs: dict) -> dict:
 
 
 def stored_columns(sim_dir: Path, bench: str = "mc_lna") -> dict:
-    """The per-run columns of a stored Monte Carlo run (this module's reader)."""
+    """The per-run columns of a stored Monte Carlo run (read_print, by its header's names)."""
     return read_print(_stored(sim_dir, bench).text("mc.txt"), Path(sim_dir) / "mc.txt")
