@@ -132,7 +132,7 @@ checks:
     figures: [mc_s21_min_db_3s, mc_nf_max_db_3s, mc_s11_max_db_3s, mc_supply_current_a_3s, Monte Carlo table mean / sigma / worst run of the five figures]
     views: [schematic, extracted]
     primary: mc_lna, 20 runs, seed 12345, each run's worst in band; mean + or - 3 sigma on the worse side (benches.reduce_mc)
-    second: the same bench with seed 12346, 20 runs, this module's own reader and statistics; and a second reducer on the primary's own mc.txt (mean, sigma, worst, bound to 1e-9)
+    second: the same bench with seed 12346, 20 runs, this module's own statistics (the listing read by the project's one print reader); and a second reducer on the primary's own mc.txt (mean, sigma, worst, bound to 1e-9)
     tolerance: bound and mean - 4 standard errors of the difference of two 20-run samples (bound SE = sigma sqrt(1/n1 + 9/(2(n1-1)) + 1/n2 + 9/(2(n2-1))), about 3 sigma); worst run - the pooled runs' median-to-extreme span; sigma within a factor 2.5 (the re-reduction catches x2)
     corners: typ + the three PVT corners of the rows (each row's worst among them)
     test: tests/test_crosscheck_lna_large.py::test_mc_rows_second_seed_schematic

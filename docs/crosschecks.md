@@ -17,7 +17,7 @@ Each figure a datasheet reports is measured by its primary bench and reducer and
 | `cin_f`, `latency_cycles`, `lin_yield_pct` | adc | schematic | Cin - fundamental of the input current of the clocked array (tran_adc_cin); latency - best match of 1..4 edges on a random code list (tran_adc_digital); yield - the calibrated-offset model, 20000 draws, seed 11 | Cin - .ac admittance (benches/ac_adc_cin.cir) with the clock held low and held high, averaged at the 50 % duty; latency - a 21 -> 42 -> 21 code step, the first edge that shows the new code; yield - the model re-drawn with seed 12 | Cin 25 % rel (two static clock states for the switching array, measured 13 %); latency 0.5 cycle abs; yield 1.93 points abs (5 sigma of the difference of two 20000-draw binomials) | typ (the rows' only corner) | `tests/test_crosscheck_adc_dynamic.py::test_fom_cin_latency_yield` | `tests/test_crosscheck_adc_dynamic.py::test_planted_cin_factor_two_is_caught`, `tests/test_crosscheck_adc_dynamic.py::test_planted_latency_one_edge_late_is_caught` |
 | `p_meta` | adc | schematic | the comparator's decision deck (comp_benches.decision_reduce, recorded in converter.yaml comp_record) - tau, the decision time against ln of the distance from the threshold the previous decision leaves, dv_meta unresolved at T/2 - carried to the sampling instant (adc_benches.p_meta_of) | direct count - one transient of 44 copies of the same comparator, each deciding a grid input about the threshold after a +-20 mV input; the comparisons still undecided (\|lp - ln\| < VDD/2) at a time t give the unresolved window W(t); tau from W at two times; p_meta recomputed from the count | window at t1, t2 (and T/2) within a factor 1.4 (window edge +-1/2 grid step at >= 10 points; a x2 in p_meta shows as x2 there); tau within a factor 1.35; p_meta within exp(n_tau dtau)(1 + 1/k) (typ 33.6 over 45 tau, ss_cold 1.74) | typ + the row's worst corner (ss_cold, from the comparator's record) | `tests/test_crosscheck_adc_meta.py::test_window_and_p_meta_agree` | `tests/test_crosscheck_adc_meta.py::test_planted_p_meta_x2_fails`, `tests/test_crosscheck_adc_meta.py::test_planted_tau_error_fails` |
 | `p1db_in_dbm`, `iip3_dbm` | lna, lna_wb, lna_gnss, lna_2g4 | schematic, extracted | P1dB - single-tone transient sweep, fundamental by DFT, 1 dB compression interpolated (benches.p1db); IIP3 - two-tone transient, IM3 by DFT (benches.iip3) | power series from single-tone gain at three small powers (benches/tran_lna_ps.cir at -42/-36/-30 dBm; on the extracted view and the chips the sweep's own -45/-33/-30 dBm runs), G = a1 + (3/4) a3 A^2; P1dB from \|1 + c A^2\| = 0.891, IIP3 from A^2 = (4/3)\|a1/a3\| (no two-tone run) | 1 dB abs each (fifth and higher orders and the second-order terms that reach IM3 through f2 - f1; measured 0.08-0.46 dB); a factor 2 in power is 3 dB | typ (the rows' only corner) | `tests/test_crosscheck_lna_large.py::test_p1db_iip3_power_series_schematic` | `tests/test_crosscheck_lna_large.py::test_planted_p1db_input_power_caught`, `tests/test_crosscheck_lna_large.py::test_planted_iip3_error_caught` |
-| `mc_s21_min_db_3s`, `mc_nf_max_db_3s`, `mc_s11_max_db_3s`, `mc_supply_current_a_3s`, `Monte Carlo table mean / sigma / worst run of the five figures` | lna | schematic, extracted | mc_lna, 20 runs, seed 12345, each run's worst in band; mean + or - 3 sigma on the worse side (benches.reduce_mc) | the same bench with seed 12346, 20 runs, this module's own reader and statistics; and a second reducer on the primary's own mc.txt (mean, sigma, worst, bound to 1e-9) | bound and mean - 4 standard errors of the difference of two 20-run samples (bound SE = sigma sqrt(1/n1 + 9/(2(n1-1)) + 1/n2 + 9/(2(n2-1))), about 3 sigma); worst run - the pooled runs' median-to-extreme span; sigma within a factor 2.5 (the re-reduction catches x2) | typ + the three PVT corners of the rows (each row's worst among them) | `tests/test_crosscheck_lna_large.py::test_mc_rows_second_seed_schematic` | `tests/test_crosscheck_lna_large.py::test_planted_mc_min_for_max_caught` |
+| `mc_s21_min_db_3s`, `mc_nf_max_db_3s`, `mc_s11_max_db_3s`, `mc_supply_current_a_3s`, `Monte Carlo table mean / sigma / worst run of the five figures` | lna | schematic, extracted | mc_lna, 20 runs, seed 12345, each run's worst in band; mean + or - 3 sigma on the worse side (benches.reduce_mc) | the same bench with seed 12346, 20 runs, this module's own statistics (the listing read by the project's one print reader); and a second reducer on the primary's own mc.txt (mean, sigma, worst, bound to 1e-9) | bound and mean - 4 standard errors of the difference of two 20-run samples (bound SE = sigma sqrt(1/n1 + 9/(2(n1-1)) + 1/n2 + 9/(2(n2-1))), about 3 sigma); worst run - the pooled runs' median-to-extreme span; sigma within a factor 2.5 (the re-reduction catches x2) | typ + the three PVT corners of the rows (each row's worst among them) | `tests/test_crosscheck_lna_large.py::test_mc_rows_second_seed_schematic` | `tests/test_crosscheck_lna_large.py::test_planted_mc_min_for_max_caught` |
 | `Monte Carlo (mismatch libraries) supply current and NF mean / sigma / worst (datasheet section)` | lna, lna_wb, lna_gnss, lna_2g4 | schematic | mc_lna_bias, 20 runs, seed 12345 (benches.characterize 'mc') | the same bench with seed 12346, this module's statistics; tolerances as lna_mc | as lna_mc | typ (the section's only corner) | `tests/test_crosscheck_lna_large.py::test_mc_bias_second_seed_schematic` | — |
 | `real-parts network table: NF, S11, S21` | lna | schematic | the lossy cascade (ixla.blocks.lna.match_parts) - the ladder's real parts in front of the cell's measured two-port and noise parameters | the same ladder with real resistors in front of the cell in ngspice, .sp (S11, S21) and .noise (NF at T0) (match_parts.validate_spice) | NF 0.02 dB, S21 0.02 dB, worst-in-band S11 0.1 dB abs (ngspice and the cascade differ by ~1e-4 per reactive part; 0.1 dB in a notch) | typ + the table's worst corner (slow_iref_lo), the stated network | `tests/test_crosscheck_lna_match.py::test_real_parts_table_by_ngspice` | `tests/test_crosscheck_lna_match.py::test_real_parts_planted_errors_are_caught`, `tests/test_lna_match_parts.py::test_planted_fault_low_q_is_caught` |
 | `dnl_max_lsb`, `inl_max_lsb`, `missing_codes`, `resolution_bit`, `fs_msps`, `DNL and INL per corner (datasheet table)` | adc | schematic | code-transition search on the slice array (tran_adc_static - raw thresholds, calibration, bisection of every threshold; adc_benches.static_reduce / linearity, endpoint fit) | ramp - a slow-ramp code histogram at transistor level on the same slice array and trim codes (benches/tran_adc_ramp.cir, 16 hits per LSB, two passes near each threshold, the sign rule elsewhere checked at each window's outer samples, the converter's encoder logic, its own code-density reducer); reducer - the same histogram reducer on an ideal-comparator ramp through the primary's levels (64 hits per LSB) | ramp - DNL 0.25 LSB, INL 0.12 LSB abs (histogram 1/16 LSB per width, bisection 0.1 LSB, kickback moving single levels by up to 0.18 LSB); reducer - DNL and INL 0.05 LSB; missing codes, resolution and fs must be equal | typ + the rows' worst corner of CI's (ff_hot); at ff_hot INL and the reducer's DNL / missing codes / fs disagree and stand in spec/unmet.yaml (unbuilt) | `tests/test_crosscheck_adc_static.py::test_ramp_histogram_agrees_at_typ` | `tests/test_crosscheck_adc_static.py::test_planted_min_for_max_dnl_is_caught`, `tests/test_crosscheck_adc_static.py::test_planted_inl_factor_two_is_caught`, `tests/test_crosscheck_adc_static.py::test_planted_sign_flip_in_missing_codes_is_caught` |

@@ -55,7 +55,7 @@ Verilog-A reference bench reads its operating point through `read_op` too).
 | ngspice's log (`_fatal`) | `test_ngspice_log.py::test_failed_operating_point_is_fatal_and_quoted`, `test_ngspice_log.py::test_dynamic_gmin_failure_alone_is_fatal` | `test_ngspice_log.py::test_recovered_gmin_stepping_is_not_fatal` |
 | .op listings (`read_op`, `benches.op_node`, `reduce_op`) | `test_gates_sim.py::test_op_listing_garbled` (a looked-up node gone, not a number, no equals sign, NaN, the last line's end missing), `test_gates_sim.py::test_op_outputs_missing` | one line of 38 deleted in `test_gates_sim.py::test_op_listing_garbled`; `test_gates_sim.py::test_reduce_op_highest_vce_and_vds` (either device highest) |
 | printed values (`read_scalar`: the supply current) | `test_gates_sim.py::test_printed_supply_current_garbled`, `test_gates_sim.py::test_op_outputs_missing` | the last three characters cut, in the same test |
-| Monte Carlo listings (`benches._read_print`, `crosscheck_large.read_print`) | `test_gates_sim.py::test_mc_listing_garbled` (no header, columns swapped in the deck, a row short or gone, not a number, NaN) | the last of 20 runs gone, in the same test |
+| print listings (`ixla.sim.ngspice.read_print`; the LNA's Monte Carlo listing through `benches._read_print` and `crosscheck_large.read_print`) | `test_gates_sim.py::test_read_print_garbled` (a page restarting at 0, a shorter second table, a repeated scale with other values, a cut last line, a header only), `test_gates_sim.py::test_read_print_joins_pages_and_split_tables`, `test_gates_sim.py::test_mc_listing_garbled` (no header, columns swapped in the deck, a row short or gone, not a number, NaN) | the last of 20 runs gone, in the same test |
 | transients of P1dB and IIP3 (`benches._window`) | `test_gates_sim.py::test_transient_cut_short_or_garbled` (stop time not reached, no v(out), time not rising, file missing) | a run ending one time step before its stop, a window of 7 points where 8 are needed, in the same test |
 | S-parameter band and stability (`reduce_sp`) | `test_gates_sim.py::test_reduce_sp_band_without_points` | `test_gates_sim.py::test_reduce_sp_worst_over_the_band` (each figure's worst point in both orders) |
 | NF referred to T0, the Monte Carlo NF offset | `test_gates_sim.py::test_characterize_mc_needs_the_noise_figures` | `test_gates_sim.py::test_nf_from_noise_referred_to_t0`, `test_gates_sim.py::test_characterize_worst_of_noise_and_monte_carlo` |
@@ -68,7 +68,7 @@ Verilog-A reference bench reads its operating point through `read_op` too).
 |---|---|---|
 | the static search's undecided transitions (`adc_benches.static_reduce`, `static_figures`, `characterize`) | `test_gates_adc.py::test_committed_ff_hot_run_has_undecided_transitions`, `test_gates_adc.py::test_one_transition_at_each_edge`, `test_gates_adc.py::test_an_end_point_undecided_leaves_no_code_measured`, `test_gates_adc.py::test_raw_search_edge` | `test_gates_adc.py::test_one_transition_at_each_edge` (the grid's second and second-last points are decided), `test_gates_adc.py::test_committed_typ_run_is_decided`, `test_gates_adc.py::test_all_decided_gives_numbers` |
 | static.txt and power.dat | `test_gates_adc.py::test_garbled_static_txt_is_one_line`, `test_gates_adc.py::test_missing_or_garbled_power_dat_is_one_line`, `test_gates_adc.py::test_search_of_other_bisection_count_is_refused` | one digit off the bisection grid in `test_gates_adc.py::test_garbled_static_txt_is_one_line` |
-| ngspice prints of the converter (`_print_table`, sine.txt) | `test_gates_adc.py::test_print_table_joins_a_split_print`, `test_gates_adc.py::test_sine_decisions_cut_or_garbled_are_one_line` | no limit of its own |
+| ngspice prints of the converter (`_print_table` over `read_print`, sine.txt) | `test_gates_adc.py::test_print_table_joins_a_split_print`, `test_gates_adc.py::test_sine_decisions_cut_or_garbled_are_one_line` | no limit of its own |
 | the converter's worst over codes, samples and corners | `test_gates_adc.py::test_converter_row_not_measured_and_missing` | `test_gates_adc.py::test_linearity_worst_code_in_both_orders`, `test_gates_adc.py::test_yield_model_per_sample_maxima_in_both_orders`, `test_gates_adc.py::test_sfdr_is_against_the_largest_spur_in_both_orders`, `test_gates_adc.py::test_largest_trim_code_in_both_orders`, `test_gates_adc.py::test_p_meta_takes_the_slower_tau_in_both_orders`, `test_gates_adc.py::test_latency_with_the_fewest_wrong_codes` |
 | the static cross-checks' inputs | `test_gates_adc.py::test_static_pairs_fail_a_figure_not_measured`, `test_gates_adc.py::test_ramp_histogram_stops_on_an_undecided_level` | see "Cross-checks" (docs/crosschecks.md) |
 | comparator: functional run (`comp_benches.functional_reduce`) | `test_gates_comp.py::test_functional_reduce_garbled_inputs_fail_in_one_line`, `test_gates_comp.py::test_functional_reduce_undecided_is_not_measured` | `test_gates_comp.py::test_functional_reduce_latch_and_output_times_are_positive_and_known` |
