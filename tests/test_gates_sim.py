@@ -780,3 +780,26 @@ def test_record_worst_refuses_a_missing_figure(tmp_path, monkeypatch, missing):
     rec = yaml.safe_load(lb.record_worst(chip, ("sch",)).read_text())["rows"]
     view = next(v for v, sfx in chip.spec["views"].items() if sfx == "sch")
     assert {rid: w[view]["corner"] for rid, w in rec.items()} == {"gain": nom, "nf": low, "icc": nom}
+
+
+@pytest.mark.parametrize("bad", ["absent", "nan", "text", "corner"])
+def test_check_printout_names_a_figure_not_measured(bad):
+    """benches.check (the short form's printout and the pre/post-layout report): a figure missing,
+    not finite or not a number at one corner, or a corner the results lack, is a `not measured`
+    line for that row and corner, never a pass; the layout's rows are not a bench's."""
+    sp = lb.spec()
+    rows = [r for r in sp["rows"] if r["id"] in ("gain_s21", "area")]
+    row = next(r for r in rows if r["id"] == "gain_s21")
+    good = row["limit"] / row.get("scale", 1.0) + 1.0
+    corners = {c: {row["measure"]: good} for c in ("typ", "slow", "fast")}
+    spec_ = dict(sp, rows=rows, _corner_names=list(corners))
+    spec_["rows"] = [dict(r, corners=list(corners)) if r["id"] == "gain_s21" else r for r in rows]
+    assert lb.check(corners, spec_) == []
+    if bad == "corner":
+        del corners["slow"]
+    else:
+        corners["slow"][row["measure"]] = {"absent": None, "nan": float("nan"), "text": "12.0"}[bad]
+        if bad == "absent":
+            del corners["slow"][row["measure"]]
+    got = lb.check(corners, spec_)
+    assert len(got) == 1 and got[0].startswith("gain_s21 slow: not measured"), got

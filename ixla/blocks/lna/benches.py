@@ -611,21 +611,25 @@ def characterize(netlist: Path | None = None, cell: str | None = None, view: str
 
 def check(results: dict, spec_: dict | None = None) -> list[str]:
     """Spec rows violated by results (spec/lna.yaml unless `spec_`, a chip's table): one line
-    each with the numbers.  Every row the table has, at the corners it names, of the figures in
-    `results` ({corner: figures}; the layout's area is not among them)."""
+    each with the numbers.  Every row the table has that a bench measures (not the layout's
+    rows, e.g. area), at the corners it names, of the figures in `results` ({corner: figures});
+    a corner the results lack, or a figure that is missing or not a finite number, is a line
+    `not measured` (never a pass)."""
     from ixla.check import spec as spec_mod
     sp_ = spec_ or spec()
     bad = []
     for r in sp_["rows"]:
+        if spec_mod.row_views(sp_, r) == ["layout"]:
+            continue
         for cn in spec_mod.row_corners(sp_, r):
-            if cn not in results or r["measure"] not in results[cn]:
-                continue
-            v = results[cn][r["measure"]]
-            if not isinstance(v, (int, float)) or isinstance(v, bool):
+            v = results.get(cn, {}).get(r["measure"]) if isinstance(results.get(cn), dict) else None
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                bad.append(f"{r['id']} {cn}: not measured ({r['measure']} "
+                           f"{'missing' if v is None else repr(v)[:20]}) vs limit {r['limit']}")
                 continue
             v = v * r.get("scale", 1.0)
             m = (v - r["limit"]) if r["kind"] == "min" else (r["limit"] - v)
-            if not (m > 0 if r.get("strict") else m >= 0) or not math.isfinite(v):
+            if not (m > 0 if r.get("strict") else m >= 0):
                 bad.append(f"{r['id']} {cn}: {v:.3g} {r['unit']} vs limit {r['limit']}")
     return bad
 

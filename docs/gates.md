@@ -60,6 +60,7 @@ Verilog-A reference bench reads its operating point through `read_op` too).
 | S-parameter band and stability (`reduce_sp`) | `test_gates_sim.py::test_reduce_sp_band_without_points` | `test_gates_sim.py::test_reduce_sp_worst_over_the_band` (each figure's worst point in both orders) |
 | NF referred to T0, the Monte Carlo NF offset | `test_gates_sim.py::test_characterize_mc_needs_the_noise_figures` | `test_gates_sim.py::test_nf_from_noise_referred_to_t0`, `test_gates_sim.py::test_characterize_worst_of_noise_and_monte_carlo` |
 | IIP3 and P1dB (`iip3`, `p1db`) | `test_gates_sim.py::test_transient_cut_short_or_garbled` | `test_gates_sim.py::test_iip3_takes_the_weaker_tone_and_the_stronger_product` (four orders of tones and products, 0.01 dB), `test_gates_sim.py::test_p1db_interpolates_the_first_1db_crossing` |
+| the LNA's spec printout and pre/post-layout report (`benches.check`) | `test_gates_sim.py::test_check_printout_names_a_figure_not_measured` | `test_gates_signoff.py::test_res_spec_rows_just_inside_and_just_past` |
 | the PVT matrix's figures and worst record (`pvt_figures`, `worst_of`, `record_worst`) | `test_gates_sim.py::test_worst_of_missing_figure_is_worst` (absent, NaN, inf, None, text: that corner is the worst and is named), `test_gates_sim.py::test_record_worst_refuses_a_missing_figure` | `test_gates_sim.py::test_worst_of_least_margin`, `test_gates_sim.py::test_pvt_figures_worst_over_the_band` (both orders) |
 
 ## The flash ADC and its comparator
