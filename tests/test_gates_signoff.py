@@ -581,5 +581,5 @@ def test_res_spec_rows_just_inside_and_just_past(j_ratio, dt, bad_rows):
     assert {r["id"]: r["limit"] for r in rows} == {"res_current_density": 100.0, "res_temp_rise": 25.0}
     f = res_rating.figures(_listing({"xra": (12e-3 * j_ratio, 3.0, 1e-3), "xrb": (1e-3, dt, 1e-4)}),
                            "".join(l + "\n" for l in LIMIT_NET.splitlines()[:2]))
-    got = lb.check({"typ": f}, dict(sp, rows=rows))
+    got = lb.check({"typ": f}, dict(sp, rows=[dict(r, corners=["typ"]) for r in rows]))   # the figures at typ
     assert {line.split()[0] for line in got} == bad_rows, got
