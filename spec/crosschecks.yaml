@@ -163,7 +163,7 @@ checks:
     primary: code-transition search on the slice array (tran_adc_static - raw thresholds, calibration, bisection of every threshold; adc_benches.static_reduce / linearity, endpoint fit)
     second: ramp - a slow-ramp code histogram at transistor level on the same slice array and trim codes (benches/tran_adc_ramp.cir, 16 hits per LSB, two passes near each threshold, the sign rule elsewhere checked at each window's outer samples, the converter's encoder logic, its own code-density reducer); reducer - the same histogram reducer on an ideal-comparator ramp through the primary's levels (64 hits per LSB)
     tolerance: ramp - DNL 0.25 LSB, INL 0.12 LSB abs (histogram 1/16 LSB per width, bisection 0.1 LSB, kickback moving single levels by up to 0.18 LSB); reducer - DNL and INL 0.05 LSB; missing codes, resolution and fs must be equal
-    corners: typ + the rows' worst corner of CI's (ff_hot); at ff_hot INL and the reducer's DNL / missing codes / fs disagree and stand in spec/unmet.yaml (unbuilt)
+    corners: typ + the rows' worst corner of CI's (ff_hot); at ff_hot the static search leaves transitions undecided, so DNL, INL, missing codes and fs are not measured there and every pair at ff_hot fails; it stands in spec/unmet.yaml (unbuilt)
     test: tests/test_crosscheck_adc_static.py::test_ramp_histogram_agrees_at_typ
     planted: [tests/test_crosscheck_adc_static.py::test_planted_min_for_max_dnl_is_caught, tests/test_crosscheck_adc_static.py::test_planted_inl_factor_two_is_caught, tests/test_crosscheck_adc_static.py::test_planted_sign_flip_in_missing_codes_is_caught]
 # views whose figures no check holds yet: each an `unbuilt` entry of spec/unmet.yaml (its item)

@@ -11,14 +11,18 @@ Two second methods (ixla/blocks/adc/crosscheck_static.py):
            the converter's encoder logic and reduced from the code counts;
   reducer  the same histogram reducer on an ideal-comparator ramp through the primary's stored
            levels (no simulation): the reducers compared alone, to 1/64 LSB.
-Where the methods disagree for a reason the module docstring states (ff_hot: INL, the end slices'
-levels under the converter's kickback pattern; swapped levels that the encoder's bubble
-correction absorbs), the disagreement stands in spec/unmet.yaml (unbuilt: KNOWN below): the test
-asserts the pairs disagree while the entry stands and agree once it is gone, so a fix of either
-side shows and the list is printed by every CI run.
+A corner whose primary static figures are not measured (a transition undecided: the search
+ended at its bracket's edge; ff_hot at present, 7 transitions) is the rows' worst corner
+(crosscheck.worst_corner) and every pair there fails (primary missing).  That failure, and where
+the methods disagree for a reason the module docstring states (the end slices' levels under the
+converter's kickback pattern; swapped levels that the encoder's bubble correction absorbs), stands
+in spec/unmet.yaml (unbuilt: KNOWN below): the test asserts the pairs disagree while the entry
+stands and agree once it is gone, so a fix of either side shows and the list is printed by every
+CI run.
 Planted errors in the primary's reducer (min |DNL| for max, INL x2, the missing-code test's sign
 flipped: the damaged reducers of tests/faults/reducers.py, put in place by monkeypatch in this
-process only) must make the pairs fail."""
+process only) must make the pairs fail where the primary's figure is measured (at a corner where
+it is not, the pair fails with or without them)."""
 import math
 
 import numpy as np
@@ -35,8 +39,10 @@ KNOWN = "adc_b6 static figures at ff_hot by the converter's decision pattern"   
 
 
 def _hold(pairs):
-    """The pairs disagree while spec/unmet.yaml lists KNOWN, and agree once it is gone."""
+    """The pairs disagree while spec/unmet.yaml lists KNOWN, and agree once it is gone; a pair
+    whose primary was not measured (nan) disagrees either way."""
     from ixla.check import unmet
+    assert all(not p.ok for p in pairs if not math.isfinite(p.primary))
     if KNOWN in {e["item"] for e in unmet.load_unbuilt()}:
         with pytest.raises(AssertionError, match="DISAGREE"):
             assert_agree(pairs)
@@ -45,7 +51,8 @@ def _hold(pairs):
 
 
 def _worst(doc) -> dict:
-    """Figure -> its row's worst corner among CI's (resolution: reported at typ only)."""
+    """Figure -> its row's worst corner among CI's (resolution: reported at typ only; a corner
+    where the figure is not measured is the worst)."""
     return {k: worst_corner(doc["corners"], k, kind, ci_scope.ADC_CORNERS) for k, kind in ROWS.items()}
 
 
@@ -67,8 +74,32 @@ def again(adc_sch):
 
 
 def _reducer(doc):
-    """The second reducer's figures at typ and the worst corners, from the doc's levels."""
-    return {co: X.reducer_figures(doc["detail"][co]["thresholds"]) for co in _corners(doc)}
+    """The second reducer's figures at typ and the worst corners, from the doc's levels; a corner
+    with an undecided level (None) has no levels to reduce: {"error": ...}, its pairs fail."""
+    out = {}
+    for co in _corners(doc):
+        th = doc["detail"][co]["thresholds"]
+        und = [k + 1 for k, x in enumerate(th) if x is None]
+        out[co] = {"error": f"level(s) {und} undecided"} if und else X.reducer_figures(th)
+    return out
+
+
+def _not_measured(doc, co, k) -> bool:
+    """Whether the primary did not measure figure k at corner co; if so its detail says why (an
+    undecided transition)."""
+    if doc["corners"][co][k] is not None:
+        return False
+    assert "undecided" in doc["detail"][co]["not_measured"][k], (co, k)
+    return True
+
+
+def _second_ran(second: dict, doc, co, k) -> None:
+    """The second method ran at co, or, where the primary did not measure k there, stopped for
+    that reason (no level to place its window on)."""
+    if _not_measured(doc, co, k):
+        assert "undecided" in second[co].get("error", ""), (co, second[co].get("error"))
+    else:
+        assert "error" not in second[co], (co, second[co]["error"])
 
 
 # ---------------------------------------------------------------- the reducer, on known transfers
@@ -107,13 +138,13 @@ def test_histogram_reducer_on_known_transfers():
 
 
 class _Fake:
-    """A run's ramp.txt from a decision table (slices x steps)."""
+    """A run's ramp.txt from a decision table (slices x steps), every line ended as ngspice writes it."""
     def __init__(self, tab):
         self.tab = tab
 
     def text(self, _):
         cols = " ".join(f"d{s}" for s in range(self.tab.shape[1]))
-        return f"Index {cols}\n" + "\n".join(f"{k} " + " ".join(str(x) for x in r) for k, r in enumerate(self.tab))
+        return f"Index {cols}\n" + "".join(f"{k} " + " ".join(str(x) for x in r) + "\n" for k, r in enumerate(self.tab))
 
 
 def _ideal_table(plan, th):
@@ -153,6 +184,19 @@ def test_two_passes_and_the_window_check():
             X.coarse_decisions(_Fake(bad), p)
 
 
+def test_pairs_fail_where_a_side_is_missing():
+    """A second method that stopped (no window on an undecided level) gives a failing pair for
+    every figure, its reason kept; a primary figure not measured (None) fails against a measured
+    second; both measured and equal agree."""
+    prim = {"dnl_max_lsb": 0.3, "inl_max_lsb": None, "missing_codes": 0, "fs_msps": 500.0}
+    stopped = X.pairs(None, {"error": "level(s) [5] are undecided"}, "ff_hot", primary=prim)
+    assert [p.figure for p in stopped] == list(prim) and not any(p.ok for p in stopped)
+    assert all("level(s) [5] are undecided" in p.extra["error"] for p in stopped)
+    sec = {"dnl_max_lsb": 0.3, "inl_max_lsb": 0.2, "missing_codes": 0, "fs_msps": 500.0}
+    got = {p.figure: p.ok for p in X.pairs(None, sec, "ff_hot", primary=prim)}
+    assert got == {"dnl_max_lsb": True, "inl_max_lsb": False, "missing_codes": True, "fs_msps": True}
+
+
 # ---------------------------------------------------------------- the cross-checks
 def test_reduction_is_the_reported_figure(adc_sch, again):
     """The primary re-reduced from its stored runs gives the figures characterize() reported (so
@@ -172,74 +216,121 @@ def test_ramp_histogram_agrees_at_typ(adc_sch, ramp, again):
     assert_agree(X.pairs(adc_sch, r, "typ", primary=again["typ"]))
 
 
-def test_ramp_histogram_agrees_at_the_worst_corner(adc_sch, ramp):
+def test_ramp_histogram_dnl_codes_rate_at_the_worst_corner(adc_sch, ramp):
     """DNL, missing codes and sample rate at their rows' worst CI corner: primary vs the
-    transistor-level ramp histogram (the same two codes missing)."""
+    transistor-level ramp histogram.  At ff_hot the primary's are not measured (KNOWN): 7
+    transitions undecided at the search's bracket edge (5, 11, 52 low; 10, 53, 55, 58 high), the
+    ramp histogram places no window on them and stops, and every pair fails."""
     pairs = []
     for k in ("dnl_max_lsb", "missing_codes", "fs_msps"):
         co = _worst(adc_sch)[k]
+        _second_ran(ramp, adc_sch, co, k)
         pairs += X.pairs(adc_sch, ramp[co], co, figures=[k])
-    assert_agree(pairs)
+        if _not_measured(adc_sch, co, k):
+            assert not pairs[-1].ok, pairs[-1].line()
+    _hold(pairs)
 
 
 def test_ramp_histogram_inl_at_the_worst_corner(adc_sch, ramp):
     """INL at its row's worst CI corner: primary vs the transistor-level ramp histogram.  At ff_hot
-    they disagree (KNOWN): INL 1.21 (primary) vs 1.79 (ramp): decided with the converter's
-    kickback pattern the end slices' levels move (slice 1 +0.63, slice 63 -1.06 LSB) and tilt the
-    endpoint line; the primary's search decides every comparator near its own threshold at once,
-    a pattern the converter never has (crosscheck_static docstring)."""
+    the primary's INL is not measured (KNOWN: 7 transitions undecided), the ramp histogram stops
+    there, and the pair fails.  Before, from levels since found undecided, they disagreed too:
+    INL 1.21 (primary) vs 1.79 (ramp): decided with the converter's kickback pattern the end
+    slices' levels move (slice 1 +0.63, slice 63 -1.06 LSB) and tilt the endpoint line; the
+    primary's search decides every comparator near its own threshold at once, a pattern the
+    converter never has (crosscheck_static docstring)."""
     co = _worst(adc_sch)["inl_max_lsb"]
-    _hold(X.pairs(adc_sch, ramp[co], co, figures=["inl_max_lsb"]))
+    _second_ran(ramp, adc_sch, co, "inl_max_lsb")
+    pairs = X.pairs(adc_sch, ramp[co], co, figures=["inl_max_lsb"])
+    if _not_measured(adc_sch, co, "inl_max_lsb"):
+        assert not pairs[0].ok, pairs[0].line()
+    _hold(pairs)
 
 
 def test_second_reducer_agrees(adc_sch):
-    """The reducers alone: every figure at typ, INL at the worst corner, primary vs the code
-    density of an ideal-comparator ramp through the primary's levels."""
+    """The reducers alone: every figure at typ, primary vs the code density of an
+    ideal-comparator ramp through the primary's levels."""
     red = _reducer(adc_sch)
-    pairs = X.pairs(adc_sch, red["typ"], "typ", method="reducer")
-    pairs += X.pairs(adc_sch, red[_worst(adc_sch)["inl_max_lsb"]], _worst(adc_sch)["inl_max_lsb"],
-                     figures=["inl_max_lsb"], method="reducer")
-    assert_agree(pairs)
+    assert_agree(X.pairs(adc_sch, red["typ"], "typ", method="reducer"),
+                 expect=[(k, "typ") for k in (*ROWS, "resolution_bit")])
 
 
-def test_second_reducer_dnl_codes_rate_at_the_worst_corner(adc_sch):
-    """DNL, missing codes and sample rate at their worst CI corner by the second reducer.  At
-    ff_hot they disagree (KNOWN): two level pairs out of order (by 0.18 and 0.48 LSB) and 4 levels
-    at the bisection's bracket edge: linearity() counts the swaps as missing codes (DNL -1.48) and
-    characterize() sets fs 0; through the encoder's majority vote the converter has every code
-    (DNL 1.33, fs 500) -- the transistor-level ramp still finds codes 10 and 53 missing."""
+def test_second_reducer_at_the_worst_corner(adc_sch):
+    """DNL, INL, missing codes and sample rate at their worst CI corner by the second reducer.  At
+    ff_hot the primary's are not measured (KNOWN: 7 transitions undecided at the search's bracket
+    edge): it has no levels to reduce there, and every pair fails.  Before, from those levels (at
+    the bracket's edges), DNL, missing codes and the sample rate disagreed too: two level pairs
+    out of order (by 0.18 and 0.48 LSB): linearity() counts the swaps as missing codes (DNL -1.48)
+    and the sample rate 0; through the encoder's majority vote the converter has every code (DNL
+    1.33, fs 500) -- the transistor-level ramp still found codes 10 and 53 missing."""
     red = _reducer(adc_sch)
     pairs = []
-    for k in ("dnl_max_lsb", "missing_codes", "fs_msps"):
+    for k in ROWS:
         co = _worst(adc_sch)[k]
+        _second_ran(red, adc_sch, co, k)
         pairs += X.pairs(adc_sch, red[co], co, figures=[k], method="reducer")
+        if _not_measured(adc_sch, co, k):
+            assert not pairs[-1].ok, pairs[-1].line()
     _hold(pairs)
 
 
 # ---------------------------------------------------------------- planted errors
+def _measured_planted(doc, planted, k) -> list:
+    """typ and k's worst corner where the planted primary measured k (at a corner where it did
+    not, the figure is None with or without the plant: there is nothing of it to catch)."""
+    cs = [co for co in _corners(doc) if co in ("typ", _worst(doc)[k])]
+    for co in cs:
+        assert (planted[co][k] is None) == (doc["corners"][co][k] is None), (co, k)
+    out = [co for co in cs if planted[co][k] is not None]
+    assert "typ" in out
+    return out
+
+
+def _stepped_transfer():
+    """Levels 0.01 V apart with one code 1.5 LSB wide and the next 0.5 (DNL +0.5 / -0.5)."""
+    th = np.arange(1, 64) * 0.01
+    th[20] += 0.005
+    return th
+
+
 def test_planted_min_for_max_dnl_is_caught(adc_sch, ramp, monkeypatch):
     """The primary's reducer reports min |DNL| for max |DNL|: re-reduced from the stored runs, the
-    ramp histogram's DNL pair fails at the worst corner, the second reducer's at typ and there."""
+    second reducer's DNL pair fails at typ and at the worst corner where that measures DNL; the
+    ramp histogram's at the worst corner where that measures DNL (at typ min |DNL| lies within
+    the ramp's 0.25 LSB of the ramp's DNL: not resolved there, the second reducer holds it).
+    Where the worst corner's DNL is not measured (ff_hot, KNOWN) the ramp's tolerance is shown to
+    resolve the plant on a known transfer instead: levels with DNL +-0.5, decided by the sign
+    rule and reduced by the ramp's histogram reducer, against the planted linearity of the same
+    levels (0.5 off; the true reducer agrees)."""
+    th = _stepped_transfer()
+    hist = X.histogram_figures(X.histogram(_dec(th, X.ramp_plan(6, th, hits=16)["v"]), 6), 500e6)
+    assert_agree(X.pairs(None, hist, "known", figures=["dnl_max_lsb"], primary=ab.linearity(th)))
     monkeypatch.setattr(ab, "linearity", F.dnl_min_for_max(ab.linearity))
+    with pytest.raises(AssertionError, match=r"dnl_max_lsb \(sch, known\)"):
+        assert_agree(X.pairs(None, hist, "known", figures=["dnl_max_lsb"], primary=ab.linearity(th)))
     p = X.primary_static(_corners(adc_sch))
+    at = _measured_planted(adc_sch, p, "dnl_max_lsb")
     co = _worst(adc_sch)["dnl_max_lsb"]
-    with pytest.raises(AssertionError, match=rf"dnl_max_lsb \(sch, {co}\)"):
-        assert_agree(X.pairs(adc_sch, ramp[co], co, figures=["dnl_max_lsb"], primary=p[co]))
+    if co in at:
+        _second_ran(ramp, adc_sch, co, "dnl_max_lsb")
+        with pytest.raises(AssertionError, match=rf"dnl_max_lsb \(sch, {co}\)"):
+            assert_agree(X.pairs(adc_sch, ramp[co], co, figures=["dnl_max_lsb"], primary=p[co]))
     red = _reducer(adc_sch)
-    for co in ("typ", _worst(adc_sch)["dnl_max_lsb"]):
+    for co in at:
         with pytest.raises(AssertionError, match=rf"dnl_max_lsb \(sch, {co}\)"):
             assert_agree(X.pairs(adc_sch, red[co], co, figures=["dnl_max_lsb"], primary=p[co], method="reducer"))
 
 
 def test_planted_inl_factor_two_is_caught(adc_sch, ramp, monkeypatch):
     """The primary's reducer doubles INL: the ramp histogram's INL pair fails at typ, the second
-    reducer's at typ and at the worst corner."""
+    reducer's at typ and at the worst corner where that measures INL (ff_hot does not: KNOWN)."""
     monkeypatch.setattr(ab, "linearity", F.inl_doubled(ab.linearity))
     p = X.primary_static(_corners(adc_sch))
+    _second_ran(ramp, adc_sch, "typ", "inl_max_lsb")
     with pytest.raises(AssertionError, match=r"inl_max_lsb \(sch, typ\)"):
         assert_agree(X.pairs(adc_sch, ramp["typ"], "typ", figures=["inl_max_lsb"], primary=p["typ"]))
     red = _reducer(adc_sch)
-    for co in ("typ", _worst(adc_sch)["inl_max_lsb"]):
+    for co in _measured_planted(adc_sch, p, "inl_max_lsb"):
         with pytest.raises(AssertionError, match=rf"inl_max_lsb \(sch, {co}\)"):
             assert_agree(X.pairs(adc_sch, red[co], co, figures=["inl_max_lsb"], primary=p[co], method="reducer"))
 
@@ -249,5 +340,6 @@ def test_planted_sign_flip_in_missing_codes_is_caught(adc_sch, ramp, monkeypatch
     and sample-rate pairs of the ramp histogram fail at typ."""
     monkeypatch.setattr(ab, "linearity", F.missing_codes_sign_flipped(ab.linearity))
     p = X.primary_static(_corners(adc_sch))
+    _second_ran(ramp, adc_sch, "typ", "missing_codes")
     with pytest.raises(AssertionError, match=r"missing_codes \(sch, typ\).*\n.*fs_msps \(sch, typ\)"):
         assert_agree(X.pairs(adc_sch, ramp["typ"], "typ", figures=["missing_codes", "fs_msps"], primary=p["typ"]))

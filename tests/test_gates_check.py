@@ -24,17 +24,12 @@ from ixla.check import unmet
 from ixla.check.table import evaluate, expected, format_table, load_results
 from ixla.errors import UsageError
 from faults import common as fc
+from gate_helpers import one_line
 from test_check import _all_pass_results
 from test_gate_edges import figure, stored
 
 IXLA = [sys.executable, "-m", "ixla"]
 CASES = Path(__file__).parent / "cases" / "gates_check"
-
-
-def _one_line(e) -> str:
-    text = str(e.value if hasattr(e, "value") else e)
-    assert "\n" not in text.strip(), text
-    return text
 
 
 def _cli_one_line(r) -> str:
@@ -98,7 +93,7 @@ def test_worst_record_removed_or_garbled_fails_loading(tmp_path, text, words):
     p = _spec_with_record(tmp_path, text)
     with pytest.raises(UsageError, match=words) as e:
         spec_mod.load(path=p)
-    assert str(tmp_path / "worst.yaml") in _one_line(e)
+    assert str(tmp_path / "worst.yaml") in one_line(e)
 
 
 def test_worst_record_garbled_is_one_line_from_the_checker(tmp_path):
@@ -146,7 +141,7 @@ def test_garbled_spec_is_one_line(tmp_path, how, words):
         fc.write_damaged(p, cut, f"spec/lna.yaml {how} (truncated or garbled)", "the spec loader", "#")
     with pytest.raises(UsageError, match=words) as e:
         spec_mod.load(path=p)
-    assert str(p) in _one_line(e)
+    assert str(p) in one_line(e)
     assert str(p) in _cli_one_line(subprocess.run(IXLA + ["check", "--spec", str(p)], capture_output=True, text=True))
 
 
@@ -207,7 +202,7 @@ def test_garbled_results_file_is_one_line(tmp_path, content, words):
     p.write_bytes(content if isinstance(content, bytes) else content.encode())
     with pytest.raises(UsageError, match=words) as e:
         load_results(spec, tmp_path)
-    assert str(p) in _one_line(e)
+    assert str(p) in one_line(e)
 
 
 def test_nan_in_a_results_file_fails_its_check(tmp_path):
@@ -268,10 +263,37 @@ def test_crosscheck_worst_corner_in_both_orders(kind):
     lo, hi = {"a": {"f": 1.0}, "b": {"f": 2.0}}, {"a": {"f": 2.0}, "b": {"f": 1.0}}
     want = {"min": ("a", "b"), "max": ("b", "a")}[kind]
     assert (xc.worst_corner(lo, "f", kind), xc.worst_corner(hi, "f", kind)) == want
-    nan = {"a": {"f": float("nan")}, "b": {"f": 1.5}, "c": {}}          # a corner without a number never wins
-    assert xc.worst_corner(nan, "f", kind) == "b"
-    with pytest.raises(KeyError, match="no corner has figure f"):
-        xc.worst_corner({"a": {"f": None}}, "f", kind)
+    nan = {"b": {"f": 1.5}, "a": {"f": float("nan")}, "c": {}}          # a corner without a number is the worst
+    assert xc.worst_corner(nan, "f", kind) == "a"
+    with pytest.raises(KeyError, match=r"no corner of \['x'\] in the results to judge f at"):
+        xc.worst_corner({"a": {"f": None}}, "f", kind, ["x"])
+
+
+@pytest.mark.parametrize("kind", ["min", "max"])
+@pytest.mark.parametrize("bad", [None, float("nan"), float("inf"), "1.0", True, "absent", "no dict"])
+def test_crosscheck_worst_corner_not_measured_is_the_worst(kind, bad):
+    """A corner whose figure was not measured (None, nan, not a number, absent, no figures at all)
+    is where the row's check fails: worst_corner returns it before any measured corner, whichever
+    the measured corners' order, and the first such corner in the given order; a corner the
+    results do not hold is not among the corners judged."""
+    fig = {"f": bad} if bad not in ("absent", "no dict") else ({} if bad == "absent" else {"error": "stopped"})
+    res = {"typ": {"f": 1.0}, "hot": fig, "cold": {"f": 2.0}}
+    if bad == "no dict":
+        res["hot"] = "stopped"
+    lo, hi = {"a": {"f": 1.0}, "b": {"f": 2.0}}, {"a": {"f": 2.0}, "b": {"f": 1.0}}
+    for good in (lo, hi):                       # unequal measured corners, both orders, plus one not measured
+        assert xc.worst_corner(dict(good, n=res["hot"]), "f", kind) == "n"
+        assert xc.worst_corner(dict(good, n=res["hot"]), "f", kind, ["a", "n", "b"]) == "n"
+        want = {"min": "a", "max": "b"}[kind] if good is lo else {"min": "b", "max": "a"}[kind]
+        assert xc.worst_corner(dict(good, n=res["hot"]), "f", kind, ["a", "b"]) == want
+    assert xc.worst_corner(res, "f", kind) == "hot"
+    assert xc.worst_corner(res, "f", kind, ["cold", "typ"]) == {"min": "typ", "max": "cold"}[kind]
+    two = dict(res, warm={"f": None})
+    assert xc.worst_corner(two, "f", kind, ["typ", "warm", "hot"]) == "warm"    # the first not measured
+    assert xc.worst_corner(two, "f", kind, ["hot", "warm"]) == "hot"
+    assert xc.worst_corner(res, "f", kind, ["gone", "cold", "typ"]) == {"min": "typ", "max": "cold"}[kind]
+    with pytest.raises(ValueError, match="kind must be min or max"):
+        xc.worst_corner(res, "f", "mean")
 
 
 # ---------------------------------------------------------------- the unmet list: values held against the run
@@ -364,7 +386,7 @@ def test_garbled_unmet_entry_fails_loading(tmp_path, edit, words):
     p = _write_list(tmp_path, yaml.safe_dump({"unmet": [e]}))
     with pytest.raises(UsageError, match=words) as x:
         unmet.load(p)
-    assert str(p) in _one_line(x)
+    assert str(p) in one_line(x)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -384,7 +406,7 @@ def test_garbled_unmet_list_fails_loading(tmp_path, text, words):
         _write_list(tmp_path, text)
     with pytest.raises(UsageError, match=words) as x:
         unmet.load(p)
-    assert str(p) in _one_line(x)
+    assert str(p) in one_line(x)
 
 
 def test_truncated_unmet_list_fails_loading_and_the_check():
@@ -392,7 +414,7 @@ def test_truncated_unmet_list_fails_loading_and_the_check():
     p = CASES / "unmet_truncated.yaml"
     with pytest.raises(UsageError, match=r"YAML error: line \d+") as x:
         unmet.load(p)
-    assert str(p) in _one_line(x)
+    assert str(p) in one_line(x)
     line = _cli_one_line(subprocess.run(IXLA + ["check", "--block", "lna", "--unmet", str(p)],
                                         capture_output=True, text=True))
     assert str(p) in line and "YAML error" in line
@@ -513,7 +535,7 @@ def test_pair_with_a_missing_figure_never_agrees(kind, tol, side, bad):
 def test_pair_with_an_unusable_tolerance_is_refused(kind, tol):
     with pytest.raises(ValueError, match="cross-check x: .*tolerance") as e:
         xc.Pair("x", "typ", 1.0, 1.0, tol, kind)
-    _one_line(e)
+    one_line(e)
 
 
 # exact binary fractions, so that "at" lands on the tolerance exactly and one ulp-scale step
@@ -579,7 +601,7 @@ def test_garbled_crosscheck_table_is_one_line(tmp_path, edit, words):
     p = _table_copy(tmp_path, edit)
     with pytest.raises(UsageError, match=words) as e:
         xc.load_table(p)
-    assert str(p) in _one_line(e)
+    assert str(p) in one_line(e)
 
 
 @pytest.mark.parametrize("cut", [0.25, 0.5, 0.75])
@@ -594,14 +616,14 @@ def test_truncated_crosscheck_table_is_one_line(tmp_path, cut):
         p = _table_copy(tmp_path, text=t)
         with pytest.raises(UsageError) as e:
             xc.load_table(p)
-        assert str(p) in _one_line(e)
+        assert str(p) in one_line(e)
 
 
 def test_crosscheck_table_missing_or_not_text(tmp_path):
     with pytest.raises(UsageError, match="cannot read") as e:
         xc.load_table(tmp_path / "none.yaml")
-    _one_line(e)
+    one_line(e)
     (tmp_path / "b.yaml").write_bytes(b"checks: \xff\n")
     with pytest.raises(UsageError, match="not UTF-8 text") as e:
         xc.load_table(tmp_path / "b.yaml")
-    _one_line(e)
+    one_line(e)

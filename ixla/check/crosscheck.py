@@ -109,13 +109,25 @@ def assert_agree(pairs, expect=()) -> None:
 
 def worst_corner(results: dict, measure: str, kind: str, corners=None) -> str:
     """The corner whose figure `measure` is worst for a spec row of `kind` (min: lowest, max:
-    highest) among `results` ({corner: {figure: value}}), limited to `corners` if given."""
-    cs = [c for c in (corners or results) if c in results and isinstance(results[c].get(measure), (int, float))
-          and math.isfinite(results[c][measure])]
+    highest) among `results` ({corner: {figure: value}}), limited to `corners` if given (a
+    corner `results` does not hold is not among them).  A corner whose figure was not measured
+    (absent, None, not a number or not finite) is where the row's check fails: it is the worst,
+    the first such corner in the given order (`corners`, else `results`')."""
+    if kind not in ("min", "max"):
+        raise ValueError(f"worst_corner: kind must be min or max, got {kind!r}")
+    cs = [c for c in (corners or results) if c in results]
     if not cs:
-        raise KeyError(f"no corner has figure {measure}")
+        raise KeyError(f"no corner of {list(corners or results)} in the results to judge {measure} at")
+
+    def value(c):
+        v = results[c].get(measure) if isinstance(results[c], dict) else None
+        v = _real(v)
+        return v if v is not None and math.isfinite(v) else None
+    gone = [c for c in cs if value(c) is None]
+    if gone:
+        return gone[0]
     pick = min if kind == "min" else max
-    return pick(cs, key=lambda c: results[c][measure])
+    return pick(cs, key=value)
 
 
 # ---------------------------------------------------------------- layout area, a second reader

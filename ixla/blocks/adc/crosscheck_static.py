@@ -57,7 +57,8 @@ What limits agreement (each pair's `why` states its tolerance), measured on the 
     LSB = +-0.048 fitted LSB (the comparators' gain is compressed ~35 %), +-0.1 LSB per width;
   - the kickback pattern: between the methods the levels move by up to 0.18 LSB at typ, and by up
     to 1.06 LSB at ff_hot (the end slices: slice 1 +0.63, slice 63 -1.06), which tilts the
-    endpoint line: INL 1.79 (histogram) against 1.21 (primary) at ff_hot;
+    endpoint line: INL 1.79 (histogram) against 1.21 (primary, from levels since found
+    undecided: not measured now) at ff_hot;
   - the encoder: a level pair out of order (th_k+1 < th_k) is a negative width to the primary
     (a missing code, DNL < -1) but, through the majority vote, a code as wide as the swap to the
     histogram (DNL >= -1 by construction).
@@ -381,24 +382,27 @@ def pairs(doc: dict, second: dict, corner: str, figures=None, view: str = "sch",
           method: str = "ramp") -> list[Pair]:
     """The Pairs of one corner: primary figures (doc['corners'][corner], or `primary` when given,
     e.g. re-reduced) against the second method's (`second`: measure(...)[corner], method 'ramp';
-    reducer_figures(...), method 'reducer')."""
+    reducer_figures(...), method 'reducer').  A second method that stopped ({"error": ...}, e.g.
+    no window on an undecided level) gives pairs that fail (second nan, the reason in extra
+    'error'), never none."""
     prim = primary if primary is not None else doc["corners"][corner]
     tol = TOL[method]
     # every figure the primary reports at this corner; one it did not measure (None) is a pair
     # that fails (primary nan), never one left out
     names = figures or [k for k in tol if k in prim]
-    if "error" in second:
-        raise RuntimeError(f"{corner}: the second method stopped: {second['error']}")
+    stopped = second.get("error")
     out = []
     for k in names:
         t, unit, why = tol[k]
         out.append(Pair(figure=k, corner=corner, primary=math.nan if prim[k] is None else float(prim[k]),
-                        second=float(second[k]), tol=t,
+                        second=math.nan if stopped is not None else float(second[k]), tol=t,
                         unit=unit, why=why, view=view,
                         extra=dict(method={"ramp": "slow-ramp code histogram, transistor level",
                                            "reducer": "code histogram of an ideal-comparator ramp through the "
                                                       "primary's levels"}[method],
-                                   hits=second.get("hits"), steps=second.get("nsteps"))))
+                                   hits=second.get("hits"), steps=second.get("nsteps"),
+                                   **({"error": f"the second method stopped: {stopped}"} if stopped is not None
+                                      else {}))))
     return out
 
 

@@ -600,7 +600,9 @@ def static_only(corners: list[str], b: int = 6, form: str = "short", log=print, 
     """The static stage of characterize (same decks, reused when already run) at `corners`, reduced
     to the static figures (DNL, INL, missing codes, sample-rate check, analog power, clock charge);
     written as a part file build/adc/pex/static_pex_<corners>.json (the digital and dynamic
-    figures need characterize's second stage)."""
+    figures need characterize's second stage).  The static figures are characterize()'s
+    (adc_benches.static_figures): with an undecided transition they are None (not measured, the
+    table judges them FAIL) and `not_measured` says why."""
     from ixla.blocks.adc import adc_benches as AB
     from ixla.blocks.adc import comp_benches as CB
     from ixla.check import spec as spec_mod
@@ -618,12 +620,13 @@ def static_only(corners: list[str], b: int = 6, form: str = "short", log=print, 
     out = {}
     for co in corners:
         s = AB.static_reduce(sims[co], b, AB.corner_of(co)["vdd"], nbis=f["nbis"])
-        ok = s["at_bracket_edge"] == 0 and s["missing_codes"] == 0
-        out[co] = dict(dnl_max_lsb=s["dnl_max_lsb"], inl_max_lsb=s["inl_max_lsb"], missing_codes=s["missing_codes"],
-                       fs_msps=AB.conditions()["fs"] / 1e6 if ok else 0.0, p_analog_w=s["p_analog_w"],
+        sf = AB.static_figures(s, AB.conditions()["fs"])
+        out[co] = dict(dnl_max_lsb=sf["dnl_max_lsb"], inl_max_lsb=sf["inl_max_lsb"], missing_codes=sf["missing_codes"],
+                       fs_msps=sf["fs_msps"], resolution_bit=sf["resolution_bit"], p_analog_w=s["p_analog_w"],
                        p_ref_w=s["p_ref_w"], c_clk_eq=s.get("c_clk_eq"), at_bracket_edge=s["at_bracket_edge"],
-                       code_range_hit=s["code_range_hit"], gain_error=s["gain_error"], codes=s["codes"],
-                       thresholds=s["thresholds"], raw=s["raw"])
+                       undecided=s["undecided"], code_range_hit=s["code_range_hit"], gain_error=s["gain_error"],
+                       codes=s["codes"], thresholds=s["thresholds"], search_levels=s["search_levels"], raw=s["raw"],
+                       not_measured=sf["not_measured"])
     path = WORK / f"static_{variant}_{'_'.join(corners)}.json"
     path.write_text(json.dumps(dict(form=form, b=b, view="pex", variant=variant, corners=out, seconds=time.time() - t0),
                                indent=1, default=float))

@@ -42,7 +42,10 @@ its trim bits from sources, one clocked decision per step, all slices in paralle
 2. **targets**: the least-squares line through them;
 3. **calibration**: binary search of each slice's signed trim code at its target (6 decisions);
 4. **transitions**: bisection over target ± ½ LSB (4 decisions short form, 5 long), then DNL/INL
-   (endpoint fit), missing codes;
+   (endpoint fit), missing codes; a transition whose bisection ends at its bracket's edge (every
+   decision alike) is undecided, its level may lie beyond the bracket: it and the figures that
+   depend on it (DNL, INL, missing codes, sample rate, resolution) are reported as not measured,
+   each judged FAIL;
 5. analog power over clock periods at fs.
 
 Calibrating to the *ideal* thresholds (the previous helper's version) ran out of trim range at
@@ -300,8 +303,10 @@ ss_hot (static only, 520 s): DNL 0.28 → **1.06**, INL 0.27 → **0.87** LSB, m
 bracket-edge transitions 0 → 49, slices at the trim range's end 0 → 62, analog power 9.2 → 10.7 mW,
 c_clk_eq 0.777 → 2.214 pF. sf and fs were not run (the run was stopped at the session's end).
 
-(ss_cold took 911 s. A missing-code count of 0 with transitions at the bracket edge is a count of
-clipped transitions: the sample-rate row is the one that flags them.)
+(ss_cold took 911 s. These figures were reduced before an undecided transition was reported as
+such: where transitions sit at the bracket edge, the DNL, INL and missing codes above are of
+clipped levels and only the sample-rate row's 0 flagged them. The static search now reports such
+a corner's DNL, INL, missing codes, sample rate and resolution as not measured, each judged FAIL.)
 
 What these mean: the raw-threshold search brackets ±12 LSB about the ideal transitions, and the
 reference lines put the lower ~20 slices' references above their bracket (raw thresholds of

@@ -20,7 +20,7 @@ Each figure a datasheet reports is measured by its primary bench and reducer and
 | `mc_s21_min_db_3s`, `mc_nf_max_db_3s`, `mc_s11_max_db_3s`, `mc_supply_current_a_3s`, `Monte Carlo table mean / sigma / worst run of the five figures` | lna | schematic, extracted | mc_lna, 20 runs, seed 12345, each run's worst in band; mean + or - 3 sigma on the worse side (benches.reduce_mc) | the same bench with seed 12346, 20 runs, this module's own statistics (the listing read by the project's one print reader); and a second reducer on the primary's own mc.txt (mean, sigma, worst, bound to 1e-9) | bound and mean - 4 standard errors of the difference of two 20-run samples (bound SE = sigma sqrt(1/n1 + 9/(2(n1-1)) + 1/n2 + 9/(2(n2-1))), about 3 sigma); worst run - the pooled runs' median-to-extreme span; sigma within a factor 2.5 (the re-reduction catches x2) | typ + the three PVT corners of the rows (each row's worst among them) | `tests/test_crosscheck_lna_large.py::test_mc_rows_second_seed_schematic` | `tests/test_crosscheck_lna_large.py::test_planted_mc_min_for_max_caught` |
 | `Monte Carlo (mismatch libraries) supply current and NF mean / sigma / worst (datasheet section)` | lna, lna_wb, lna_gnss, lna_2g4 | schematic | mc_lna_bias, 20 runs, seed 12345 (benches.characterize 'mc') | the same bench with seed 12346, this module's statistics; tolerances as lna_mc | as lna_mc | typ (the section's only corner) | `tests/test_crosscheck_lna_large.py::test_mc_bias_second_seed_schematic` | — |
 | `real-parts network table: NF, S11, S21` | lna | schematic | the lossy cascade (ixla.blocks.lna.match_parts) - the ladder's real parts in front of the cell's measured two-port and noise parameters | the same ladder with real resistors in front of the cell in ngspice, .sp (S11, S21) and .noise (NF at T0) (match_parts.validate_spice) | NF 0.02 dB, S21 0.02 dB, worst-in-band S11 0.1 dB abs (ngspice and the cascade differ by ~1e-4 per reactive part; 0.1 dB in a notch) | typ + the table's worst corner (slow_iref_lo), the stated network | `tests/test_crosscheck_lna_match.py::test_real_parts_table_by_ngspice` | `tests/test_crosscheck_lna_match.py::test_real_parts_planted_errors_are_caught`, `tests/test_lna_match_parts.py::test_planted_fault_low_q_is_caught` |
-| `dnl_max_lsb`, `inl_max_lsb`, `missing_codes`, `resolution_bit`, `fs_msps`, `DNL and INL per corner (datasheet table)` | adc | schematic | code-transition search on the slice array (tran_adc_static - raw thresholds, calibration, bisection of every threshold; adc_benches.static_reduce / linearity, endpoint fit) | ramp - a slow-ramp code histogram at transistor level on the same slice array and trim codes (benches/tran_adc_ramp.cir, 16 hits per LSB, two passes near each threshold, the sign rule elsewhere checked at each window's outer samples, the converter's encoder logic, its own code-density reducer); reducer - the same histogram reducer on an ideal-comparator ramp through the primary's levels (64 hits per LSB) | ramp - DNL 0.25 LSB, INL 0.12 LSB abs (histogram 1/16 LSB per width, bisection 0.1 LSB, kickback moving single levels by up to 0.18 LSB); reducer - DNL and INL 0.05 LSB; missing codes, resolution and fs must be equal | typ + the rows' worst corner of CI's (ff_hot); at ff_hot INL and the reducer's DNL / missing codes / fs disagree and stand in spec/unmet.yaml (unbuilt) | `tests/test_crosscheck_adc_static.py::test_ramp_histogram_agrees_at_typ` | `tests/test_crosscheck_adc_static.py::test_planted_min_for_max_dnl_is_caught`, `tests/test_crosscheck_adc_static.py::test_planted_inl_factor_two_is_caught`, `tests/test_crosscheck_adc_static.py::test_planted_sign_flip_in_missing_codes_is_caught` |
+| `dnl_max_lsb`, `inl_max_lsb`, `missing_codes`, `resolution_bit`, `fs_msps`, `DNL and INL per corner (datasheet table)` | adc | schematic | code-transition search on the slice array (tran_adc_static - raw thresholds, calibration, bisection of every threshold; adc_benches.static_reduce / linearity, endpoint fit) | ramp - a slow-ramp code histogram at transistor level on the same slice array and trim codes (benches/tran_adc_ramp.cir, 16 hits per LSB, two passes near each threshold, the sign rule elsewhere checked at each window's outer samples, the converter's encoder logic, its own code-density reducer); reducer - the same histogram reducer on an ideal-comparator ramp through the primary's levels (64 hits per LSB) | ramp - DNL 0.25 LSB, INL 0.12 LSB abs (histogram 1/16 LSB per width, bisection 0.1 LSB, kickback moving single levels by up to 0.18 LSB); reducer - DNL and INL 0.05 LSB; missing codes, resolution and fs must be equal | typ + the rows' worst corner of CI's (ff_hot); at ff_hot the static search leaves transitions undecided, so DNL, INL, missing codes and fs are not measured there and every pair at ff_hot fails; it stands in spec/unmet.yaml (unbuilt) | `tests/test_crosscheck_adc_static.py::test_ramp_histogram_agrees_at_typ` | `tests/test_crosscheck_adc_static.py::test_planted_min_for_max_dnl_is_caught`, `tests/test_crosscheck_adc_static.py::test_planted_inl_factor_two_is_caught`, `tests/test_crosscheck_adc_static.py::test_planted_sign_flip_in_missing_codes_is_caught` |
 
 ## Not cross-checked yet
 

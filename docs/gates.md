@@ -22,7 +22,7 @@ test exists, and each row names at least one test of the first kind.  All of the
 | spec table loader (`ixla.check.spec.load`) | `test_gates_check.py::test_garbled_spec_is_one_line`, `test_unmet.py::test_spec_it_does_not_understand_is_refused`, `test_unmet.py::test_yaml_syntax_error_names_its_line`, `test_fuzz.py::test_spec_mutations` | no limit of its own |
 | PVT worst record (`spec/worst/lna.yaml`, `pvt.worst`) | `test_gates_check.py::test_worst_record_removed_or_garbled_fails_loading`, `test_gates_check.py::test_worst_record_garbled_is_one_line_from_the_checker`, `test_check.py::test_pvt_worst_record_joins_and_is_checked` | a corner outside the matrix, in the same tests |
 | checker (`ixla.check.table.evaluate`, `load_results`) | `test_gates_check.py::test_figure_that_is_not_a_number_fails`, `test_gates_check.py::test_missing_corner_or_view_fails_every_check_there`, `test_gates_check.py::test_garbled_results_file_is_one_line`, `test_gates_check.py::test_nan_in_a_results_file_fails_its_check`, `test_data_validation.py::test_truncated_results_name_the_file` | `test_gate_edges.py::test_row_edge` (every row, view and corner: min, max, strict), `test_gate_edges.py::test_check_command_at_the_edge`, `test_gates_check.py::test_one_corner_past_its_limit_fails_alone` |
-| worst of a row over its corners (datasheet, `crosscheck.worst_corner`) | `test_gates_check.py::test_crosscheck_worst_corner_in_both_orders` (a corner without the figure) | `test_gates_check.py::test_datasheet_worst_follows_the_figure_in_both_orders`, `test_gates_check.py::test_crosscheck_worst_corner_in_both_orders` |
+| worst of a row over its corners (datasheet, `crosscheck.worst_corner`) | `test_gates_check.py::test_crosscheck_worst_corner_not_measured_is_the_worst` (a corner without the figure is the worst), `test_gates_check.py::test_crosscheck_worst_corner_in_both_orders` | `test_gates_check.py::test_datasheet_worst_follows_the_figure_in_both_orders`, `test_gates_check.py::test_crosscheck_worst_corner_in_both_orders` |
 | the unmet list, its keys (strict both ways) | `test_gates_check.py::test_garbled_unmet_entry_fails_loading`, `test_gates_check.py::test_garbled_unmet_list_fails_loading`, `test_gates_check.py::test_truncated_unmet_list_fails_loading_and_the_check`, `test_unmet.py::test_unmet_entry_needs_every_key` | `test_unmet.py::test_check_marks_listed_and_unlisted_fails` |
 | the unmet list, its values (within `VALUE_REL` of the run's figure) | `test_gates_check.py::test_listed_value_of_a_missing_figure`, `test_gates_check.py::test_entries_the_run_did_not_compute_are_named_not_compared` | `test_gates_check.py::test_listed_value_just_inside_and_just_past`, `test_gates_check.py::test_check_fails_on_a_stale_listed_value` |
 | datasheet freshness, text and plots (`ixla.check.datasheet.stale`) | `test_gates_check.py::test_stale_on_a_removed_or_garbled_datasheet_or_plot`, `test_datasheet_fresh.py::test_stale_on_each_side` | `test_gates_check.py::test_check_fails_on_a_plot_that_differs`, `test_datasheet_fresh.py::test_check_fails_on_a_stale_datasheet` |
@@ -71,7 +71,7 @@ Verilog-A reference bench reads its operating point through `read_op` too).
 | static.txt and power.dat | `test_gates_adc.py::test_garbled_static_txt_is_one_line`, `test_gates_adc.py::test_missing_or_garbled_power_dat_is_one_line`, `test_gates_adc.py::test_search_of_other_bisection_count_is_refused` | one digit off the bisection grid in `test_gates_adc.py::test_garbled_static_txt_is_one_line` |
 | ngspice prints of the converter (`_print_table` over `read_print`, sine.txt) | `test_gates_adc.py::test_print_table_joins_a_split_print`, `test_gates_adc.py::test_sine_decisions_cut_or_garbled_are_one_line` | no limit of its own |
 | the converter's worst over codes, samples and corners | `test_gates_adc.py::test_converter_row_not_measured_and_missing` | `test_gates_adc.py::test_linearity_worst_code_in_both_orders`, `test_gates_adc.py::test_yield_model_per_sample_maxima_in_both_orders`, `test_gates_adc.py::test_sfdr_is_against_the_largest_spur_in_both_orders`, `test_gates_adc.py::test_largest_trim_code_in_both_orders`, `test_gates_adc.py::test_p_meta_takes_the_slower_tau_in_both_orders`, `test_gates_adc.py::test_latency_with_the_fewest_wrong_codes` |
-| the static cross-checks' inputs | `test_gates_adc.py::test_static_pairs_fail_a_figure_not_measured`, `test_gates_adc.py::test_ramp_histogram_stops_on_an_undecided_level` | see "Cross-checks" (docs/crosschecks.md) |
+| the static cross-checks' inputs | `test_gates_adc.py::test_static_pairs_fail_a_figure_not_measured`, `test_gates_adc.py::test_ramp_histogram_stops_on_an_undecided_level`, `test_crosscheck_adc_static.py::test_pairs_fail_where_a_side_is_missing` | see "Cross-checks" (docs/crosschecks.md) |
 | comparator: functional run (`comp_benches.functional_reduce`) | `test_gates_comp.py::test_functional_reduce_garbled_inputs_fail_in_one_line`, `test_gates_comp.py::test_functional_reduce_undecided_is_not_measured` | `test_gates_comp.py::test_functional_reduce_latch_and_output_times_are_positive_and_known` |
 | comparator: decision run (`decision_reduce`, `_regen_tau`, `fit_thresholds`) | `test_gates_comp.py::test_functional_reduce_garbled_inputs_fail_in_one_line`, `test_gates_comp.py::test_decision_reduce_without_tau_is_not_measured`, `test_gates_comp.py::test_regen_tau_not_measured` | `test_gates_comp.py::test_decision_reduce_on_committed_typ_deck_gives_the_record`, `test_gates_comp.py::test_decision_reduce_known_answer`, `test_gates_comp.py::test_regen_tau_known_growth`, `test_gates_comp.py::test_decision_reduce_extrapolation_above_undecided_distance` |
 | comparator: kickback (`kick_reduce`) | `test_gates_comp.py::test_kick_reduce_garbled_inputs` | `test_gates_comp.py::test_kick_reduce_known_answer` (the larger charge of either sign, on each reference) |
