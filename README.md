@@ -41,7 +41,9 @@ The test suite (CI; within 60 minutes on two cores, docs/bench.md "CI on two cor
 lna_n64 (schematic, layout, extraction), adc_b6 (layout; its table at typ and at ff_hot, where
 its rows are worst), every leaf cell and view, and the generator end to end on a user's table,
 cross-checks every datasheet figure by a second method (docs/crosschecks.md), shows every check
-failing on its planted faults (the document "Planted faults"), and holds spec/unmet.yaml against what it ran.  The rest
+failing on its planted faults (the document "Planted faults"), shows every gate failing on a
+missing, cut-short or garbled input and on a case just past its limit (the document "Gates and
+the tests that make them fail"), and holds spec/unmet.yaml, its values too, against what it ran.  The rest
 is the main job's, and `make check` holds the whole list against it: the committed chips lna_wb,
 lna_gnss and lna_2g4 (`make lna-chips`, unless fresh results of it are in build/), adc_b6 at its
 other four corners (`make adc-sch`) and the ADC's extracted view (`make adc-pex-sim`).
