@@ -25,7 +25,7 @@ registers at edge n+2: **2 cycles**, D valid t_cq after edge n+2 (measured: tran
 The comparator's raw offset (σ ≈ 11 mV at tt, 0.7 LSB of B = 6) gives a linearity yield of 0 %;
 the yield row needs σ ≤ 0.104 LSB, which sizing alone buys only at 3.8× the input-capacitance
 row (docs/adc_hand_analysis.md). So the converter is **calibrated in the foreground** and must
-hold 10 bits per slice. The store chosen (by the previous helper, kept after review) is a
+hold 10 bits per slice. The store chosen is a
 write-only 6-transistor bit per trim bit, written through bit lines shared by the column and a
 per-slice word line decoded from two predecoded lines: 6 transistors per bit instead of the 20
 of a flip-flop (the hand analysis had 0.108 mm² of flip-flops for 630 bits). Alternatives and
@@ -48,7 +48,7 @@ its trim bits from sources, one clocked decision per step, all slices in paralle
    each judged FAIL;
 5. analog power over clock periods at fs.
 
-Calibrating to the *ideal* thresholds (the previous helper's version) ran out of trim range at
+Calibrating to the *ideal* thresholds (an earlier version of the calibration) ran out of trim range at
 B = 6 (36 to 48 of 63 slices at ±31 codes, even without mismatch): the converter's thresholds are
 **compressed by about 35 %** against (VRP − VRN) (gain error −33 … −40 % over the corners;
 −16 % at B = 4). The differential-difference comparator's reference pair sees the ladder taps
@@ -83,7 +83,7 @@ codes at typ from the static bench, the trim range (±31): per sample every slic
 offset, its calibration needs codes_nom + raw/step, a slice beyond ±31 keeps the excess, the
 others a calibration residual. The long form can run the transistor-level static bench on
 `mos_tt_mismatch` with one seed per sample (`static_call(..., mismatch=True, seed=s)`); at
-≈ 4 CPU-min per sample, 200 samples are ≈ 13 CPU-hours, not run in this session.
+≈ 4 CPU-min per sample, 200 samples are ≈ 13 CPU-hours; it has not been run.
 
 **Metastability.** From part 1's measured regeneration (dv_meta at the end of the comparator's
 evaluation, T/2): the SR latch holds the state through reset and the slice's flip-flop samples
@@ -168,10 +168,11 @@ measured at typ with the calibration, DNL / INL 6.5e-6 / 6.1e-6 LSB (short) and 
 (2×), no missing code; the test runs the raw transfer only. The requirement's cut emitter strap
 does not apply: adc_b<B> holds no HBT (MOS devices and rsil resistors only).
 
-## Not done in this session
-RC extraction and the post-layout benches (issue step 3; the extracted view's checks stay in
-spec/unmet.yaml as missing), the transistor-level Monte Carlo, the B = 6 full-converter transient,
-the xschem testbench, the symbol/LEF views of adc_b<B>.
+## Not in the first converter
+RC extraction and the post-layout benches came after it (the extracted view below; its checks
+that fail stand in spec/unmet.yaml).  The transistor-level Monte Carlo, the B = 6 full-converter
+transient through the cell's own pins and the xschem schematic are not built (spec/unmet.yaml
+lists what the briefs ask for and is not built yet).
 
 ## Extracted view (issue 13 step 3; `ixla/blocks/adc/pex.py`, `make adc-pex`, `make adc-pex-sim`)
 
