@@ -171,7 +171,8 @@ does not apply: adc_b<B> holds no HBT (MOS devices and rsil resistors only).
 ## Not in the first converter
 RC extraction and the post-layout benches came after it (the extracted view below; its checks
 that fail stand in spec/unmet.yaml).  The transistor-level Monte Carlo, the B = 6 full-converter
-transient through the cell's own pins and the xschem schematic are not built (spec/unmet.yaml
+transient through the cell's own pins, the xschem schematic and the converter's symbol, LEF and
+Verilog-A views are not built (spec/unmet.yaml
 lists what the briefs ask for and is not built yet).
 
 ## Extracted view (issue 13 step 3; `ixla/blocks/adc/pex.py`, `make adc-pex`, `make adc-pex-sim`)
