@@ -165,6 +165,14 @@ and the programs its tests ran), then each background run (tests/long_runs.py) w
 | issue 37 (planted faults in the tests: the fixed list on four designs, a size step and a port swap on every cell to be signed off, LVS's interface term), cores 0,1 | 0397982 | 886 | 4590 s | **78.1 min** | 7937 + 230 s | 174 % | quiet, host slower: the pre-37 work took about 2.3× the CPU seconds of 319610d; the project's CI ran the same commit's successor d190f9d in 60.7 min |
 | + the CDL copies compared with the clean run's extraction (the kit's netlist-vs-netlist flow), one DRC run per sheet of small cells, cores 0,1 | a6c7f6b | 890 | 4219 s | **71.9 min** | 7375 + 202 s | 175 % | quiet but for one 12-second LVS timing on core 5; the host as slow as for 0397982 (the LNA's LVS 10.1–11.1 CPU-s): 591 CPU-s less for the same tests plus four |
 | the same code (+ this table), cores 0,1 | 81a6cee | 890 | 4035 s | **68.6 min** | 6938 + 196 s | 173 % | quiet; the LNA's LVS 9.9 CPU-s on an idle core just before |
+| issue 40 (every gate fails on a garbled input: tests/test_gates_*), cores 0,1 | 2025c4f | 1436 | 3943 s | **66.8 min** | 6612 + 186 s | 169 % | the main job on cores 2-7 the whole time; 35 failed: two LVS log fixtures not committed (`*.log` is ignored; force-added in d6dd5ba), the converter's static cross-checks not yet updated to the undecided ff_hot transitions, the stale ADC datasheet and unmet values |
+| the same with those fixed but the ADC datasheet not yet republished, cores 0,1 | 1883cb6 | 1451 | 4308 s | **73.2 min** | 7217 + 209 s | 170 % | the main job on cores 2-7 the whole time (its extracted converter, 6 corners at once); 1 failed: test_adc_datasheet_at_the_ci_corners, the committed ADC datasheet stale against this run (republished from the main job afterwards) |
+
+Issue 40's runs are over the 60-minute limit on this host, with the main job on the other six
+cores for all of both runs: the gate tests themselves cost about 45 CPU-s (test_gates_check 24,
+test_gates_comp 9, test_gates_adc 6, test_gates_signoff 3, test_gates_sim 2, test_gates_doc 0; stage table
+of 2025c4f), the rest is the suite as before on a host that ran it in 6,938 CPU-s at 81a6cee
+(quiet) and 6,798 and 7,426 here beside the main job.  The project's CI ran 4ed8aae in 2880 s.
 
 Issue 37's runs (0397982, a6c7f6b) are over the 60-minute limit on this host as it was that
 day: the work CI did before the issue (everything but the fault tests) took about 6,800 CPU-s
