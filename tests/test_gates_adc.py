@@ -429,10 +429,10 @@ def test_datasheet_held_against_results_that_print_as_it():
 
 @pytest.mark.parametrize("change, words", [
     (lambda r: r["corners"]["typ"].update(p_meta=1.8e-20), ["metastability error rate: typ (sch)", "p_meta"]),
-    (lambda r: r["corners"]["ff_hot"].update(dnl_max_lsb=1.6), ["DNL: worst (sch) 1.508 at ff_hot", "ff_hot: DNL"]),
+    (lambda r: r["corners"]["typ"].update(dnl_max_lsb=0.41), ["DNL: typ (sch) '0.3819', these results '0.41'", "typ: DNL"]),
     (lambda r: r["corners"]["ff_hot"].update(power_w=0.0231), ["power: ff_hot 23.1 is worse", "ff_hot: P total"]),
-    (lambda r: r["corners"]["ff_hot"].update(dnl_max_lsb=None), ["DNL: worst (sch) 1.508 at ff_hot, these results —",
-                                                                 "'not measured'"]),
+    (lambda r: r["corners"]["typ"].update(dnl_max_lsb=None), ["DNL: typ (sch) '0.3819', these results '—'",
+                                                              "'not measured'"]),
     (lambda r: r["detail"]["typ"].update(codes=[24] + [0] * 62), ["typ: max trim code '23', these results '24'"]),
     (lambda r: r["corners"]["typ"].update(lin_yield_pct=96.0), ["lin_yield (schematic, typ) passes"]),
 ])
@@ -456,8 +456,9 @@ def test_datasheet_with_one_figure_changed_is_stale(change, words):
     (lambda t: t.replace("| typ | 0.382 | 0.262 | -35.3 % | 23 |", "| typ | 0.382 | -35.3 % | 23 |"),
      ["typ: 10 cells, 11 expected"]),
     (lambda t: t.replace("| ENOB near fs/2 | SFDR near fs/2 |", "| ENOB | SFDR near fs/2 |"), ["header"]),
-    (lambda t: t.replace("| ff_hot | 1.508 |", "| ff_hot | 1.508 |\n| ff_hot | 1.508 |"), ["2 rows of corner ff_hot"]),
-    (lambda t: t.replace("| 0.3819 | 1.508 (ff_hot) |", "| 0.3819 | 1.508 ff_hot |"), ["does not parse"]),
+    (lambda t: t.replace("| ff_hot | not measured |", "| ff_hot | not measured |\n| ff_hot | not measured |"),
+     ["2 rows of corner ff_hot"]),
+    (lambda t: t.replace("| 0.3819 | 0.6073 (ff_cold) |", "| 0.3819 | 0.6073 ff_cold |"), ["does not parse"]),
 ])
 def test_datasheet_garbled_is_stale(garble, words):
     """A section removed, a column garbled (a cell dropped, a header renamed, a row twice, a worst
@@ -496,7 +497,7 @@ def test_datasheet_pinout_is_the_netlists(tmp_path, monkeypatch):
      ["corners line"]),
     (lambda t: t.replace("| ≤ 0.5 LSB | ≤ 0.5 LSB | 0.3819", "| ≤ 0.6 LSB | ≤ 0.5 LSB | 0.3819"),
      ["no row 'DNL'"]),
-    (lambda t: t.replace("60 of 113 row/corner/view", "61 of 113 row/corner/view"), ["count of checks"]),
+    (lambda t: t.replace("55 of 113 row/corner/view", "56 of 113 row/corner/view"), ["count of checks"]),
     (lambda t: t.replace("power (schematic, ff_hot), ", ""), ["power (schematic, ff_hot) is in the unmet list"]),
     (lambda t: t.replace("p_meta (extracted, sf), p_meta (extracted, fs)**",
                          "p_meta (extracted, sf), p_meta (lna, fs)**"),

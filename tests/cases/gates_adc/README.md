@@ -11,7 +11,7 @@ its own copy.
                an ngspice `print d0 ... d8 > file` wider than `set width`: ngspice splits it
                into two tables, each with its own Index column
     adc_sch_ci.json
-               results of adc_b6 at typ and ff_hot in characterize()'s form, made up so that
-               every figure prints as docs/adc_datasheet.md prints it (its specification table's
-               schematic cells and its converter table's rows at those corners); the ones the
-               datasheet does not print (trim codes but their largest) are placeholders
+               adc_b6's results at typ and ff_hot in characterize()'s form, cut from the main
+               job's build/results/adc_sch.json (fresh clone of afe8805, results 03a81abbd1fa) from
+               which docs/adc_datasheet.md was published, so every figure prints as the datasheet
+               prints it; cut again from the next main job whenever the datasheet is published
