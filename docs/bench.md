@@ -312,6 +312,9 @@ cores ran the other measurement and CI:
 | the same clone pulled to e1b86ef, `make` again | e1b86ef | 4 | 5.7 min | 411 s | | **0**, `git status` clean |
 | `taskset -c 3-7 make` (issue 22) | 45a7518 | 5 | **84.6 min** (5077 s) | 13909 s | 55 % | 1 at `make check`: docs/adc_datasheet.md stale (its p_meta column, stale since c32669e: issue 40), and docs/adc_comparator.md's results header rewritten by its generator; lna_n64's and the chips' datasheets equal to the committed ones |
 | the same clone pulled to 0383650 (both published), `make` again | 0383650 | 5 | 21.7 min (1301 s) | 1848 s | | **0**, `git status` clean |
+| `taskset -c 2-7 make` (issue 40), empty HOME | afe8805 | 6 | **126.4 min** (7584 s) | 25732 s | 57 % | 2 at the ADC datasheet: five checks of the extracted view (missing codes at typ, ss_cold, sf, fs; resolution at typ) no longer computed from clipped transitions and not yet listed |
+| the same clone pulled to 2f9c8fe (those five listed), `make` again | 2f9c8fe | 6 | 37.8 min (2266 s) | 5391 s | | 1 at `make check`: docs/adc_datasheet.md stale only (the comparator's long form, the leaf checks, the three chips and the datasheets ran here, after the stop above) |
+| the same clone pulled to b0d5c86 (the ADC datasheet published from this run), `make` again | b0d5c86 | 6 | 8.5 min (507 s) | 554 s | | **0**, `git status` clean |
 
 (The issue-22 rows ran on 2026-12-18 beside CI on cores 0,1.  The second run took 21.7 min, not
 about 5, because the pull brought ff8187d, a change of ixla/blocks/lna/benches.py: make's derived
