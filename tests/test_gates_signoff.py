@@ -5,9 +5,9 @@ the DRC result database (ixla.signoff.drc), the LNA's layout summary that sums s
 resistors' operating-point listing (ixla.signoff.res_rating); and each judges its limit right
 just inside and just past it.
 
-Inputs in tests/cases/gates_signoff/: drc_clean.lyrdb and drc_dirty.lyrdb are the kit's DRC
-result databases of a clean and a dirty Metal1 test cell with the rule categories cut to five
-(their first comment says how they were made); drc_nested.lyrdb a nested report written by
+Inputs in tests/cases/gates_signoff/ (the DRC ones named .xml: no check database is committed as
+one): drc_clean_lyrdb.xml and drc_dirty_lyrdb.xml are the kit's DRC result databases of a clean and a dirty Metal1 test cell with the rule categories cut to five
+(their first comment says how they were made); drc_nested_lyrdb.xml a nested report written by
 KLayout's own report-database writer; lvs_clean.log and lvs_mismatch.log the last lines of the
 kit's LVS log of hbt_array_n1 against its CDL and against a copy with Q1's le doubled, with
 lvs_interface.json the clean run's interface verdict; res_show.txt ngspice's `show n : ibody
@@ -31,13 +31,13 @@ CASES = Path(__file__).parent / "cases" / "gates_signoff"
 
 def test_drc_clean_kit_database_is_no_violation():
     """The kit's deck writes an empty <items> section for a clean run: zero, and a pass."""
-    assert drc.parse_lyrdb(CASES / "drc_clean.lyrdb") == Counter()
-    assert drc.read_results([CASES / "drc_clean.lyrdb"]) == Counter()
+    assert drc.parse_lyrdb(CASES / "drc_clean_lyrdb.xml") == Counter()
+    assert drc.read_results([CASES / "drc_clean_lyrdb.xml"]) == Counter()
 
 
 def test_drc_dirty_kit_database_counts_each_rule():
     """Just past the limit of zero: the dirty cell's one violation each of three rules."""
-    assert drc.parse_lyrdb(CASES / "drc_dirty.lyrdb") == {"M1.a": 1, "M1.b": 1, "M1.e": 1}
+    assert drc.parse_lyrdb(CASES / "drc_dirty_lyrdb.xml") == {"M1.a": 1, "M1.b": 1, "M1.e": 1}
 
 
 def test_drc_nested_report_names_and_totals_agree_with_klayout():
@@ -45,10 +45,10 @@ def test_drc_nested_report_names_and_totals_agree_with_klayout():
     kit's rule names keep their dots), the parent's own item under the parent; every
     category's total (its items and its sub-categories') as KLayout's reader gives it."""
     import klayout.rdb as rdb
-    got = drc.parse_lyrdb(CASES / "drc_nested.lyrdb")
+    got = drc.parse_lyrdb(CASES / "drc_nested_lyrdb.xml")
     assert got == {"Metal1/M1.a": 2, "Metal1/M1.b": 1, "Metal1": 1, "NW.f1.digibnd": 1}
     ref = rdb.ReportDatabase("ref")
-    ref.load(str(CASES / "drc_nested.lyrdb"))
+    ref.load(str(CASES / "drc_nested_lyrdb.xml"))
     assert sum(got.values()) == ref.num_items() == 5
 
     def walk(cats, parent=()):
@@ -73,11 +73,11 @@ def test_drc_category_paths():
 
 
 def _clean():
-    return (CASES / "drc_clean.lyrdb").read_text()
+    return (CASES / "drc_clean_lyrdb.xml").read_text()
 
 
 def _dirty():
-    return (CASES / "drc_dirty.lyrdb").read_text()
+    return (CASES / "drc_dirty_lyrdb.xml").read_text()
 
 
 def _cut_categories(instead: str) -> str:
@@ -163,7 +163,7 @@ def _run_fake(tmp_path, monkeypatch, body, src=""):
 @pytest.mark.process_state
 def test_run_drc_clean_one_and_just_past(tmp_path, monkeypatch):
     """The gate's limit is zero violations: the kit's clean database passes, one item fails."""
-    r = _run_fake(tmp_path, monkeypatch, '(run / "t_full.lyrdb").write_text(src.read_text())', CASES / "drc_clean.lyrdb")
+    r = _run_fake(tmp_path, monkeypatch, '(run / "t_full.lyrdb").write_text(src.read_text())', CASES / "drc_clean_lyrdb.xml")
     assert r.passed and r.errors == 0
     one = tmp_path / "one.lyrdb"
     t = _dirty()
@@ -188,7 +188,7 @@ def test_run_drc_without_a_whole_result_fails(tmp_path, monkeypatch, body, words
     """The runner wrote no database, a database without its items or cut short, lost one deck's
     results (parallel mode logs it and goes on), or exits 1 on a clean database: one KitError."""
     with pytest.raises(KitError) as e:
-        _run_fake(tmp_path, monkeypatch, body, CASES / "drc_clean.lyrdb")
+        _run_fake(tmp_path, monkeypatch, body, CASES / "drc_clean_lyrdb.xml")
     assert words in one_line(e)
 
 
