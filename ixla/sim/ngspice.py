@@ -194,6 +194,17 @@ def read_op(text: str, where) -> dict[str, float]:
     return out
 
 
+def op_value(listing: dict, name: str, where, what: str = "") -> float:
+    """The value of `name` in an operating-point listing read by read_op: a name the listing
+    lacks, or a value that is not finite, is one line naming `where` (`what` names the kind, e.g.
+    "node ")."""
+    if name not in listing:
+        raise SimError(f"{where}: {what}{name} missing")
+    if not np.isfinite(listing[name]):
+        raise SimError(f"{where}: {what}{name} = {listing[name]} (not a finite number)")
+    return listing[name]
+
+
 def read_scalar(text: str, name: str, where) -> float:
     """The value of `print <name> > file` at an operating point (the one line `<name> = value`):
     anything else, or a value that is not finite, is one line naming `where`."""

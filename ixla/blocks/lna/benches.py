@@ -22,7 +22,7 @@ from ixla import BUILD, SPEC
 from ixla.blocks.lna.chip import DESIGN, MC_HZ, P1DB_HZ
 from ixla.blocks.lna.netlist import LnaParams, cell_name, devices, write
 from ixla.blocks.lna.netlist import pins as nl_pins
-from ixla.sim.ngspice import SimError, read_op, read_print, read_scalar, run_many, write_atomic
+from ixla.sim.ngspice import SimError, op_value, read_op, read_print, read_scalar, run_many, write_atomic
 
 K, T0 = 1.380649e-23, 290.0
 
@@ -257,9 +257,7 @@ def op_node(text: str, params: LnaParams, nets: dict | None = None, where="op li
             n = nets[n]
         for key in (n.lower(), f"xdut.{n.lower()}"):
             if key in v:
-                if not math.isfinite(v[key]):
-                    raise SimError(f"{where}: node {key} = {v[key]} (not a finite number)")
-                return v[key]
+                return op_value(v, key, where, "node ")
         raise SimError(f"{where}: no node {n.lower()} or xdut.{n.lower()} in the operating-point listing")
     return node
 

@@ -33,7 +33,7 @@ from ixla.blocks.lna import benches as lb
 from ixla.kit import KitError
 from ixla.blocks.lna.netlist import LnaParams, cell_name
 from ixla.blocks.lna.netlist import pins as nl_pins
-from ixla.sim.ngspice import SimError, read_op, render, run
+from ixla.sim.ngspice import SimError, op_value, read_op, render, run
 from ixla.views.va import compile_va
 
 KB = 1.380649e-23
@@ -102,10 +102,8 @@ def reference(n: int | None = None, netlist: Path | None = None, workdir: Path |
     where = sim.deck.parent / "op.txt"
     listing = read_op(sim.text("op.txt"), where)
 
-    def op(name):                       # a figure the listing lacks or that is not finite: one line
-        if name not in listing or not np.isfinite(listing[name]):
-            raise SimError(f"{where}: {name} {'missing' if name not in listing else '= ' + str(listing[name])}")
-        return listing[name]
+    def op(name):
+        return op_value(listing, name, where)
     d = sim.data("sp")
     f = d["frequency"].real
     s = np.stack([[d["S_1_1"], d["S_1_2"]], [d["S_2_1"], d["S_2_2"]]]).transpose(2, 0, 1)
